@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist clean
+
+all: netlist
+
+# XSCHEM NETLISTS
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# TESTS AND SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest signoff pending lane-tt lane-behavioural
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: netlist pytest
+	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory signoff
+
+# DESIGN RUNS
+lane-tt: netlist
+	signoff sim signoff/gumtap.toml lane --corner tt
+
+lane-behavioural:
+	@mkdir -p build/behavioural
+	$(PYTHON) lane/lane_bench.py --header spice/behavioural/header.spice \
+	  --netlist spice/behavioural/cells.spice --dir build/behavioural
+
+# One lane at tt with the listed cells as transistors and the rest behavioural,
+# e.g. make lane-mixed TRANSISTORS=rx_pad,rx_term,bias,ctle
+TRANSISTORS ?=
+lane-mixed: netlist
+	@mkdir -p build/mixed
+	$(PYTHON) lane/mixed.py --transistors "$(TRANSISTORS)" --out build/mixed/cells.spice
+	$(PYTHON) lane/tt_header.py > build/mixed/header.spice
+	$(PYTHON) lane/lane_bench.py --header build/mixed/header.spice --netlist build/mixed/cells.spice --dir build/mixed

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "lane"), str(ROOT / "channel")]
+
+import fit  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+import driver  # noqa: E402
+import prbs  # noqa: E402
+
+UI = 625e-12
+CLOCK = 2 * UI
+EDGE = 50e-12
+SETTLE_BITS = 40
+COMPARED_BITS = 254  # two PRBS7 periods, so that the pads average to zero
+LEAD_IN = 10e-9
+CODE_OHMS = 1000
+CLOCK_OHMS = 50
+IREF = 50e-6
+STEP = 5e-12  # maximum time step of the lane runs; events get finer steps from the error control
+
+
+# NGSPICE
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower() and "warning" not in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed on {name}: {(failed or ['exit %d' % result.returncode])[0]}")
+    return result.stdout
+
+
+def deck_head(setup, title, *extra):
+    includes = [setup.header, setup.netlist, *extra]
+    return "\n".join([f"* {title}", *(f".include {path}" for path in includes), ""])
+
+
+def control(analysis, vectors, out):
+    return "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=9", analysis, f"wrdata {out} {' '.join(vectors)}", ".endc", ".end", ""])
+
+
+# SOURCES
+def code_source(net, bit, vdd):
+    return f"v_{net} {net}_src 0 {vdd if bit else 0}\nr_{net} {net}_src {net} {CODE_OHMS}"
+
+
+def clock_source(net, first_rise, vdd, stop):
+    # Edges and width sit a few fs off the picosecond grid, so that no breakpoint interval is
+    # a whole number of maximum steps (ngspice then aborts with a time step too small).
+    period = CLOCK
+    edge = EDGE + 1.3e-15
+    width = period / 2 - edge + 0.7e-15
+    delay = first_rise - edge / 2
+    while delay < 0:
+        delay += period
+    return (f"v_{net} {net}_src 0 pulse(0 {vdd} {delay:.9e} {edge:.9e} {edge:.9e} {width:.9e} {period:.6e})\n"
+            f"r_{net} {net}_src {net} {CLOCK_OHMS}")
+
+
+def lane_codes(codes):
+    """Every static code port of rx_lane with its bit value."""
+    bits = {"ctle_c0": 1, "ctle_c1": 1, "ctle_c2": 1, "cal_en": 0, "cal_fa": 0, "cal_fb": 0}
+    for name, code in (("h2", codes["h2"]), ("hs", codes["slide"])):
+        sign, magnitude = measure.sign_magnitude(code, 5)
+        bits[f"{name}_s"] = sign
+        bits.update({f"{name}_m{k}": bit for k, bit in enumerate(magnitude)})
+    position = codes["position"] - fit.SLIDE_FIRST
+    bits.update({f"hs_pos{k}": (position >> k) & 1 for k in range(3)})
+    for half in "eo":
+        for slicer in "abx":
+            for k, bit in enumerate(measure.twos_complement(codes[f"thr_{half}_{slicer}"], 9)):
+                bits[f"thr_{half}_{slicer}{k}"] = bit
+    return bits
+
+
+LANE_PORTS = None
+
+
+def lane_ports():
+    global LANE_PORTS
+    if LANE_PORTS is None:
+        text = (ROOT / "spice" / "rx_lane.spice").read_text().replace("\n+", " ")
+        line = next(line for line in text.splitlines() if line.lower().startswith(".subckt rx_lane"))
+        LANE_PORTS = line.split()[2:]
+    return LANE_PORTS
+
+
+def lane_instance(setup, codes, clock_rise, stop, bits):
+    """The lane behind the driver and channel. With clock_rise None the clocks rest low."""
+    vdd = setup.vdd
+    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "",
+             "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=LEAD_IN),
+             "xchannel chin_p chin_n inp inn 0 channel", "", "* CLOCKS"]
+    for k, net in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        if clock_rise is None:
+            lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
+        else:
+            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd, stop))
+    lines += ["", "* CODES"]
+    lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
+    nets = ["0" if port == "vss" else port for port in lane_ports()]
+    lines += ["", "* LANE", "xlane " + " ".join(nets) + " rx_lane", ""]
+    return "\n".join(lines)
+
+
+# BLOCK SIMULATIONS
+def slicer_fixture(setup, inputs, codes):
+    """A clock buffer loaded as in the lane, driving three slicers with their own inputs and thresholds."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}",
+             "xbias iref vbn vdd 0 bias", "xck ck k vdd 0 clkbuf"]
+    for index, (wave, code) in enumerate(zip(inputs, codes)):
+        lines.append(f"v_ip{index} ip{index}_src 0 pwl({wave[0]})")
+        lines.append(f"v_in{index} in{index}_src 0 pwl({wave[1]})")
+        lines.append(f"r_ip{index} ip{index}_src ip{index} 200")
+        lines.append(f"r_in{index} in{index}_src in{index} 200")
+        for k, bit in enumerate(measure.twos_complement(code, 9)):
+            lines.append(code_source(f"b{index}_{k}", bit, vdd))
+        lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
+        lines.append(f"xs{index} ip{index} in{index} thp{index} thn{index} k q{index} qb{index} vdd 0 slicer")
+    lines.append("xml q0 q1 q2 k 0 0 ml vdd 0 mux_latch")
+    lines += [f"xf{k} 0 k f{k} vdd 0 dff" for k in range(12)]
+    return "\n".join(lines)
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+
+
+def differential_steps(common, levels, times, edge=20e-12):
+    """PWL texts for the two legs of a differential input that holds levels[k] from times[k]."""
+    plus, minus = [(0.0, common + levels[0] / 2)], [(0.0, common - levels[0] / 2)]
+    for level, start in zip(levels[1:], times[1:]):
+        previous = plus[-1][1] - common
+        plus += [(start - edge / 2, common + previous), (start + edge / 2, common + level / 2)]
+        minus += [(start - edge / 2, common - previous), (start + edge / 2, common - level / 2)]
+    return pwl_text(plus), pwl_text(minus)
+
+
+def sampling_delay(setup):
+    """Effective sampling instant of a slicer behind its clock buffer, after the bench clock's midpoint."""
+    first = 2e-9 + 2 * CLOCK
+    count = 40
+    offsets = -100e-12 + 10e-12 * np.arange(count)
+    levels, times = [-0.02], [0.0]
+    for k, offset in enumerate(offsets):
+        edge = first + k * CLOCK
+        levels += [0.02, -0.02]
+        times += [edge + offset, edge + CLOCK / 2 + 100e-12]
+    wave = differential_steps(setup.common, levels, times)
+    quiet = (f"0 {setup.common}", f"0 {setup.common}")
+    stop = first + count * CLOCK
+    text = deck_head(setup, "sampling delay") + slicer_fixture(setup, [wave, quiet, quiet], [0, 0, 0])
+    text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd, stop) + "\n"
+    text += f".tran 2p {stop:.6e}\n" + control("run", ["v(ck)", "v(q0)"], "delay.txt")
+    run_ngspice(setup.folder, "delay", text)
+    wave = measure.read_wrdata(setup.folder / "delay.txt", ["v(q0)"])
+    decided = measure.sample(wave["time"], wave["v(q0)"], first + np.arange(count) * CLOCK + 0.55 * CLOCK)
+    bits = measure.logic_levels(decided, setup.vdd)
+    late = np.nonzero(bits == 0)[0]
+    if bits[0] != 1 or late.size == 0 or np.any(bits[late[0]:] == 1):
+        raise MeasureError(f"the slicer's sampling instant was not bracketed: {''.join(map(str, bits))}")
+    return float((offsets[late[0] - 1] + offsets[late[0]]) / 2)
+
+
+def threshold_gain(setup, code=100, count=60):
+    """Slicer trip points at threshold codes 0 and +-code: input offset and threshold LSB."""
+    first = 2e-9 + 2 * CLOCK
+    span = [(-0.03, 0.03), (code * 0.002 - 0.06, code * 0.002 + 0.06), (-code * 0.002 - 0.06, -code * 0.002 + 0.06)]
+    waves = []
+    for low, high in span:
+        levels = list(np.linspace(low, high, count))
+        times = [0.0] + [first + k * CLOCK + CLOCK / 2 + 100e-12 for k in range(count - 1)]
+        waves.append(differential_steps(setup.common, levels, times))
+    stop = first + count * CLOCK
+    text = deck_head(setup, "threshold gain") + slicer_fixture(setup, waves, [0, code, -code])
+    text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd, stop) + "\n"
+    text += f".tran 5p {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], "threshold.txt")
+    run_ngspice(setup.folder, "threshold", text)
+    wave = measure.read_wrdata(setup.folder / "threshold.txt", ["v(q0)", "v(q1)", "v(q2)"])
+    instants = first + np.arange(count) * CLOCK + 0.55 * CLOCK
+    trips = []
+    for index, (low, high) in enumerate(span):
+        bits = measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
+        ones = np.nonzero(bits == 1)[0]
+        if bits[0] != 0 or ones.size == 0 or np.any(bits[ones[0]:] == 0):
+            raise MeasureError(f"trip point of threshold {index} not bracketed: {''.join(map(str, bits))}")
+        levels = np.linspace(low, high, count)
+        trips.append((levels[ones[0] - 1] + levels[ones[0]]) / 2)
+    return trips[0], (trips[1] - trips[2]) / (2 * code)
+
+
+def tap_steps(setup):
+    """h2 and sliding DAC steps at the summer output, from DC runs at full scale."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias",
+             "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
+             "xctle inp inn cp cn c1 c1 c1 cal vbn vdd 0 ctle",
+             f"v_c1 c1 0 {vdd}", f"v_cal cal 0 {vdd}",
+             "xsum cp cn op on h2d hsd h2s m1 m1 m1 m1 m1 hss m1 m1 m1 m1 m1 vbn vdd 0 summer",
+             f"v_m1 m1 0 {vdd}", "v_h2s h2s 0 0", "v_hss hss 0 0", "v_h2d h2d 0 0", "v_hsd hsd 0 0",
+             "cl_p op 0 45f", "cl_n on 0 45f"]
+    runs = []
+    for name in ("h2d", "hsd"):
+        for level in (vdd, 0):
+            runs.append(f"alter v_h2d dc = 0\nalter v_hsd dc = 0\nalter v_{name} dc = {level}\nop\n"
+                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2")
+    text = deck_head(setup, "tap steps") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
+    output = run_ngspice(setup.folder, "taps", text)
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("v(op)-v(on) =")]
+    commons = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(op)+v(on))/2 =")]
+    if len(values) != 4 or len(commons) != 4:
+        raise MeasureError(f"tap steps: {len(values)} operating points instead of 4")
+    h2 = (values[1] - values[0]) / 62
+    slide = (values[3] - values[2]) / 62
+    if h2 <= 0 or slide <= 0:
+        raise MeasureError(f"a tap DAC has the wrong sign: h2 {h2:g}, sliding {slide:g}")
+    return h2, slide, float(np.mean(commons))
+
+
+def pulse_response(setup, codes):
+    """Pads to even summer output for one bit, with the clocks at rest.
+
+    One run holds an isolated one among zeros and a second run the zeros alone, so that the slow
+    settling from the zero lead-in drops out of the difference: p = (with - without) / 2.
+    """
+    before, after = 20, 48
+    waves = []
+    for name, pulse in (("pulse", 1), ("base", 0)):
+        bits = [0] * before + [pulse] + [0] * after
+        stop = driver.pattern_start(LEAD_IN) + len(bits) * UI
+        text = deck_head(setup, "pulse response", *setup.levels) + lane_instance(setup, codes, None, stop, bits)
+        text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)"], f"{name}.txt")
+        run_ngspice(setup.folder, name, text)
+        wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)"])
+        waves.append((wave["time"], wave["v(xlane.xeven.sump)"] - wave["v(xlane.xeven.sumn)"]))
+    launch = driver.pattern_start(LEAD_IN) + before * UI
+    tau = np.arange(0, (after - 2) * UI, 2e-12)
+    with_pulse, without = (np.interp(launch + tau, time, diff) for time, diff in waves)
+    return tau, (with_pulse - without) / 2
+
+
+# LANE RUN
+def lane_run(setup, codes, delay, phase):
+    sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + 40)
+    start = driver.pattern_start(LEAD_IN)
+    stop = start + len(sequence) * UI
+    even_sample = start + phase
+    clock_rise = even_sample - delay
+    probes = ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)", "v(xlane.xodd.sump)", "v(xlane.xodd.sumn)",
+              "v(clk400)", "v(inp)", "v(inn)", "v(iref)", "i(vdd)"]
+    probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
+    text = deck_head(setup, "lane", *setup.levels) + lane_instance(setup, codes, clock_rise, stop, sequence)
+    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
+    run_ngspice(setup.folder, "lane", text)
+    wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
+    return sequence, even_sample, wave
+
+
+def lane_figures(setup, codes, sequence, even_sample, wave):
+    time = wave["time"]
+    compared = range(SETTLE_BITS, SETTLE_BITS + COMPARED_BITS)
+    instants = np.array([even_sample + index * UI for index in compared])
+    start, stop = instants[0] - UI / 2, instants[-1] + UI / 2
+
+    # received bits
+    edges = measure.rising_edges(time, wave["v(clk400)"], setup.vdd / 2)
+    edges = edges[(edges > start) & (edges < time[-1] - UI / 2)]
+    words = [[measure.logic_levels(measure.sample(time, wave[f"v(rx_data{k})"], [edge]), setup.vdd)[0]
+              for k in range(4)] for edge in edges]
+    errors_words = [[measure.logic_levels(measure.sample(time, wave[f"v(rx_err{k})"], [edge]), setup.vdd)[0]
+                     for k in range(4)] for edge in edges]
+    received = measure.words_to_bits(words)
+    errors, count, shift = measure.align_and_count(
+        sequence[:SETTLE_BITS + COMPARED_BITS], received, SETTLE_BITS, range(-len(received), len(sequence)))
+    print(f"capture_shift = {shift}")
+
+    # eye at the summer outputs
+    samples, bits, previous = [], [], []
+    for index, instant in zip(compared, instants):
+        half = "even" if index % 2 == 0 else "odd"
+        diff = wave[f"v(xlane.x{half}.sump)"] - wave[f"v(xlane.x{half}.sumn)"]
+        samples.append(measure.sample(time, diff, [instant])[0])
+        bits.append(sequence[index])
+        previous.append(sequence[index - 1])
+    eye = measure.eye_height(samples, bits, previous, codes["h1"])
+
+    # bus order: bit 0 even, rx_err beside its own bit
+    order_errors = 0
+    if shift % 2:
+        order_errors += len(received)
+    received_errors = measure.words_to_bits(errors_words)
+    for r, bit in enumerate(received_errors):
+        index = r + shift
+        if index not in compared:
+            continue
+        sample_value = samples[index - SETTLE_BITS]
+        level = codes["level_even_v"] if index % 2 == 0 else codes["level_odd_v"]
+        if abs(sample_value - level) > 0.01 and bit != int(sample_value > level):
+            order_errors += 1
+
+    # energy and pad balance
+    power = setup.vdd * -wave["i(vdd)"] + wave["v(iref)"] * IREF
+    energy = measure.energy_per_bit(time, power, start, stop, 1 / UI)
+    pads = measure.mean_over(time, wave["v(inp)"] - wave["v(inn)"], start, stop)
+    return {"prbs_errors": errors, "prbs_bits": count, "eye_height_mv": eye * 1e3,
+            "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pads * 1e3, "bus_order_errors": order_errors}
+
+
+# MAIN
+class Setup:
+    def __init__(self, header, netlist, folder, vdd, levels):
+        self.header, self.netlist, self.folder = header, netlist, Path(folder)
+        self.vdd = vdd
+        self.levels = levels
+        self.common = 1.3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    args = parser.parse_args(argv)
+    if not (args.header and args.netlist and args.dir):
+        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
+    levels = [str(ROOT / "spice" / "rx_half.spice"), str(ROOT / "spice" / "rx_lane.spice"),
+              str(ROOT / "channel" / "channel.spice")]
+    setup = Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(), args.vdd, levels)
+    setup.folder.mkdir(parents=True, exist_ok=True)
+
+    # blocks
+    h2_lsb, slide_lsb, setup.common = tap_steps(setup)
+    delay = sampling_delay(setup)
+    offset, threshold_lsb = threshold_gain(setup)
+    print(f"sampling_delay_ps = {delay * 1e12:.1f}")
+    print(f"slicer_offset_mv = {offset * 1e3:.2f}")
+    print(f"threshold_lsb_mv = {threshold_lsb * 1e3:.3f}")
+    print(f"h2_lsb_mv = {h2_lsb * 1e3:.3f}")
+    print(f"slide_lsb_mv = {slide_lsb * 1e3:.3f}")
+    print(f"summer_common_v = {setup.common:.3f}")
+
+    # front end and codes
+    zero = {"h2": 0, "slide": 0, "position": 3, **{f"thr_{h}_{s}": 0 for h in "eo" for s in "abx"}}
+    tau, pulse = pulse_response(setup, zero)
+    phase = fit.best_phase(tau, pulse, UI, h2_lsb, slide_lsb, threshold_lsb)
+    result = fit.zero_force(fit.cursors_at(tau, pulse, phase, UI), h2_lsb, slide_lsb, threshold_lsb, offset)
+    codes = {"h2": result.h2_code, "slide": result.slide_code, "position": result.slide_position,
+             "thr_e_a": result.threshold_a, "thr_e_b": result.threshold_b, "thr_e_x": result.level_even,
+             "thr_o_a": result.threshold_a, "thr_o_b": result.threshold_b, "thr_o_x": result.level_odd,
+             "h1": result.h1, "level_even_v": result.h0 + result.h1, "level_odd_v": result.h0 - result.h1}
+    print(f"main_cursor_mv = {result.h0 * 1e3:.2f}")
+    print(f"h1_mv = {result.h1 * 1e3:.2f}")
+    print(f"sample_phase_ps = {phase * 1e12:.1f}")
+    (setup.folder / "codes.json").write_text(json.dumps(
+        {"codes": codes, "cursors_mv": {k: v * 1e3 for k, v in result.cursors.items()}}, indent=1))
+
+    # lane
+    sequence, even_sample, wave = lane_run(setup, codes, delay, phase)
+    info = json.loads((setup.folder / "codes.json").read_text())
+    info["compared_instants"] = [even_sample + SETTLE_BITS * UI, even_sample + (SETTLE_BITS + COMPARED_BITS - 1) * UI]
+    (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
+    figures = lane_figures(setup, codes, sequence, even_sample, wave)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if abs(figures["pad_mean_mv"]) > 10:
+        print(f"mean pad differential {figures['pad_mean_mv']:.1f} mV exceeds 10 mV", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasureError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

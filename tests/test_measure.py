@@ -1,0 +1,167 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lane"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# BIT COMPARE
+def pattern(count, seed=3):
+    return list(np.random.default_rng(seed).integers(0, 2, count))
+
+
+def test_align_finds_latency_and_counts_errors():
+    sent = pattern(300)
+    received = sent[17:17 + 250]
+    received[100] ^= 1
+    received[101] ^= 1
+    errors, compared, shift = measure.align_and_count(sent, received, 40, range(-50, 50))
+    assert shift == 17
+    assert errors == 2
+    assert compared == 250 - (40 - 17)
+
+
+def test_align_counts_only_after_settling():
+    sent = pattern(200)
+    received = list(sent)
+    received[5] ^= 1
+    errors, compared, _ = measure.align_and_count(sent, received, 40, [0])
+    assert errors == 0
+    assert compared == 160
+
+
+def test_inverted_stream_is_not_a_match():
+    sent = pattern(200)
+    received = [1 - bit for bit in sent]
+    errors, _, _ = measure.align_and_count(sent, received, 40, range(-5, 6))
+    assert errors > 40
+
+
+def test_align_rejects_garbage():
+    with pytest.raises(MeasureError):
+        measure.align_and_count([0, 1, 2], [0, 1], 0, [0])
+    with pytest.raises(MeasureError):
+        measure.align_and_count([], [0, 1], 0, [0])
+    with pytest.raises(MeasureError):
+        measure.align_and_count([0, 1], [0, 1], 0, [50])
+
+
+def test_words_keep_bit_zero_first():
+    assert measure.words_to_bits([[1, 0, 0, 0], [0, 0, 1, 1]]) == [1, 0, 0, 0, 0, 0, 1, 1]
+    with pytest.raises(MeasureError):
+        measure.words_to_bits([[1, 0, 0]])
+
+
+def test_logic_levels():
+    assert list(measure.logic_levels([0.05, 1.75, 1.5, 0.3], 1.8)) == [0, 1, 1, 0]
+    with pytest.raises(MeasureError):
+        measure.logic_levels([0.9], 1.8)
+
+
+# EYE
+def test_eye_height_known_answer():
+    # after removing h1 d[n-1] with h1 = 30 mV: ones at 150 and 130 mV, zeros at -140 and -100 mV
+    samples = np.array([0.180, 0.100, -0.110, -0.130])
+    bits, previous = [1, 1, 0, 0], [1, 0, 1, 0]
+    assert measure.eye_height(samples, bits, previous, 0.030) == pytest.approx(0.230)
+
+
+def test_eye_height_sign_of_h1_matters():
+    samples = np.array([0.180, 0.100, -0.110, -0.130])
+    bits, previous = [1, 1, 0, 0], [1, 0, 1, 0]
+    right = measure.eye_height(samples, bits, previous, 0.030)
+    wrong = measure.eye_height(samples, bits, previous, -0.030)
+    assert right > wrong + 0.05
+
+
+def test_eye_height_picks_worst_in_either_order():
+    bits, previous = [1, 1, 0, 0], [0, 0, 0, 0]
+    forward = measure.eye_height([0.2, 0.1, -0.1, -0.05], bits, previous, 0.0)
+    backward = measure.eye_height([0.1, 0.2, -0.05, -0.1], bits, previous, 0.0)
+    assert forward == pytest.approx(0.15)
+    assert backward == pytest.approx(0.15)
+
+
+def test_closed_eye_is_negative():
+    assert measure.eye_height([0.01, -0.02], [1, 0], [0, 0], 0.0) == pytest.approx(0.03)
+    assert measure.eye_height([-0.01, 0.02], [1, 0], [0, 0], 0.0) == pytest.approx(-0.03)
+
+
+def test_eye_height_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.eye_height([0.1], [1, 0], [0, 0], 0.0)
+    with pytest.raises(MeasureError):
+        measure.eye_height([0.1, 0.2], [1, 1], [0, 0], 0.0)
+
+
+# POWER
+def test_energy_known_answer():
+    time = np.linspace(0, 100e-9, 1001)
+    power = np.where(time < 50e-9, 0.010, 0.030)
+    assert measure.energy_per_bit(time, power, 50e-9, 100e-9, 1.6e9) == pytest.approx(0.030 / 1.6e9, rel=1e-3)
+    assert measure.energy_per_bit(time, power, 0, 100e-9, 1.6e9) == pytest.approx(0.020 / 1.6e9, rel=0.02)
+
+
+def test_energy_rejects_window_outside_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.ones(11), 5e-9, 20e-9, 1.6e9)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.ones(11), 0, 5e-9, 0)
+
+
+# EDGES AND SAMPLES
+def test_rising_edges_only_rising():
+    time = np.linspace(0, 4, 401)
+    square = np.where((time % 2) < 1, 0.0, 1.8)
+    edges = measure.rising_edges(time, square, 0.9)
+    assert np.allclose(edges, [1.0, 3.0], atol=0.011)
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(MeasureError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+# CODES
+def test_code_formats():
+    assert measure.twos_complement(-1, 9) == [1] * 9
+    assert measure.twos_complement(5, 9) == [1, 0, 1, 0, 0, 0, 0, 0, 0]
+    assert measure.twos_complement(-256, 9)[-1] == 1
+    with pytest.raises(MeasureError):
+        measure.twos_complement(256, 9)
+    assert measure.sign_magnitude(-6, 5) == (1, [0, 1, 1, 0, 0])
+    assert measure.sign_magnitude(6, 5) == (0, [0, 1, 1, 0, 0])
+    with pytest.raises(MeasureError):
+        measure.sign_magnitude(32, 5)
+    assert measure.saturate(300.4, -256, 255) == 255
+    assert measure.saturate(-2.5, -256, 255) == -2
+
+
+# FILES
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b)\n 0 0 1\n 1e-9 0.5 1.5\n 2e-9 1 2\n")
+    wave = measure.read_wrdata(path, ["v(a)", "v(b)"])
+    assert wave["v(b)"][2] == 2
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1 x\n", " v(a) time\n 0 1\n 1 2\n",
+                                  " time v(a)\n 1 1\n 0 2\n"])
+def test_read_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["v(a)"])
