@@ -24,9 +24,13 @@ Xterm inp inn vdd 0 rx_term
 Xctle inp inn outp outn c0 c1 c2 cal_en vbn vdd 0 ctle
 
 * LOAD
-* two summer inputs (about 30 fF per side each) until the summer is placed here
-Clp outp 0 60f
-Cln outn 0 60f
+* both summers, taps off, each output loaded as by three slicers
+Xsume outp outn sep sen 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 summer
+Xsumo outp outn sop son 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 summer
+Csep sep 0 45f
+Csen sen 0 45f
+Csop sop 0 45f
+Cson son 0 45f
 
 .control
 set num_threads=1

@@ -20,13 +20,16 @@ import prbs  # noqa: E402
 UI = 625e-12
 CLOCK = 2 * UI
 EDGE = 50e-12
-SETTLE_BITS = 40
-COMPARED_BITS = 254  # two PRBS7 periods, so that the pads average to zero
-LEAD_IN = 10e-9
+# The compared window holds as many ones as zeros of the PRBS7, so that the mean pad differential
+# measures only the offset left on the coupling capacitors.
+SETTLE_BITS = 16
+COMPARED_BITS = 162
+TAIL_BITS = 32
+LEAD_IN = 6e-9
 CODE_OHMS = 1000
 CLOCK_OHMS = 50
 IREF = 50e-6
-STEP = 5e-12  # maximum time step of the lane runs; events get finer steps from the error control
+STEP = 5e-12  # maximum time step of the lane runs; edges get finer steps from the error control
 
 
 # NGSPICE
@@ -48,7 +51,7 @@ def run_ngspice(folder, name, text):
 
 def deck_head(setup, title, *extra):
     includes = [setup.header, setup.netlist, *extra]
-    return "\n".join([f"* {title}", *(f".include {path}" for path in includes), ""])
+    return "\n".join([f"* {title}", *(f".include {path}" for path in includes), ".options bypass=1", ""])
 
 
 def control(analysis, vectors, out):
@@ -155,57 +158,69 @@ def differential_steps(common, levels, times, edge=20e-12):
     return pwl_text(plus), pwl_text(minus)
 
 
-def sampling_delay(setup):
-    """Effective sampling instant of a slicer behind its clock buffer, after the bench clock's midpoint."""
+def threshold_voltages(setup, code):
+    """Differential thdac output at +code and -code, which centres the trip-point ramps."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias"]
+    for index, value in enumerate((code, -code)):
+        for k, bit in enumerate(measure.twos_complement(value, 9)):
+            lines.append(code_source(f"b{index}_{k}", bit, vdd))
+        lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
+    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\nop\nprint v(thp0)-v(thn0) v(thp1)-v(thn1)\n.endc\n.end\n"
+    output = run_ngspice(setup.folder, "thresholds", text)
+    values = [float(line.split("=")[1]) for line in output.splitlines() if "v(thp" in line and "=" in line]
+    if len(values) != 2 or not values[0] > 0 > values[1]:
+        raise MeasureError(f"threshold DAC outputs at +-{code}: {values}")
+    return values
+
+
+def slicer_blocks(setup, code=100, count=24):
+    """One run of the slicer fixture for three figures.
+
+    Slicer 0 sees a 40 mV step swept across its clock edges, which gives the sampling instant
+    after the bench clock's midpoint. Slicers 1 and 2 sit at threshold codes +code and -code and
+    see slow ramps across their trip points, which give the input offset and the threshold LSB.
+    """
     first = 2e-9 + 2 * CLOCK
-    count = 40
-    offsets = -100e-12 + 10e-12 * np.arange(count)
+    edges = first + CLOCK * np.arange(count)
+    offsets = -60e-12 + 330e-12 * np.arange(count) / (count - 1)
     levels, times = [-0.02], [0.0]
-    for k, offset in enumerate(offsets):
-        edge = first + k * CLOCK
+    for edge, offset in zip(edges, offsets):
         levels += [0.02, -0.02]
         times += [edge + offset, edge + CLOCK / 2 + 100e-12]
-    wave = differential_steps(setup.common, levels, times)
-    quiet = (f"0 {setup.common}", f"0 {setup.common}")
+    waves = [differential_steps(setup.common, levels, times)]
+    ramps = []
+    for centre in threshold_voltages(setup, code):
+        ramp = centre + np.linspace(-0.03, 0.03, count)
+        times = [0.0] + [edge + CLOCK / 2 + 100e-12 for edge in edges[:-1]]
+        waves.append(differential_steps(setup.common, list(ramp), times))
+        ramps.append(ramp)
     stop = first + count * CLOCK
-    text = deck_head(setup, "sampling delay") + slicer_fixture(setup, [wave, quiet, quiet], [0, 0, 0])
+    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code])
     text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd, stop) + "\n"
-    text += f".tran 2p {stop:.6e}\n" + control("run", ["v(ck)", "v(q0)"], "delay.txt")
-    run_ngspice(setup.folder, "delay", text)
-    wave = measure.read_wrdata(setup.folder / "delay.txt", ["v(q0)"])
-    decided = measure.sample(wave["time"], wave["v(q0)"], first + np.arange(count) * CLOCK + 0.55 * CLOCK)
-    bits = measure.logic_levels(decided, setup.vdd)
+    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], "slicers.txt")
+    run_ngspice(setup.folder, "slicers", text)
+    wave = measure.read_wrdata(setup.folder / "slicers.txt", ["v(q0)", "v(q1)", "v(q2)"])
+    instants = edges + 0.55 * CLOCK
+
+    def decisions(index):
+        return measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
+
+    bits = decisions(0)
     late = np.nonzero(bits == 0)[0]
     if bits[0] != 1 or late.size == 0 or np.any(bits[late[0]:] == 1):
         raise MeasureError(f"the slicer's sampling instant was not bracketed: {''.join(map(str, bits))}")
-    return float((offsets[late[0] - 1] + offsets[late[0]]) / 2)
+    delay = float((offsets[late[0] - 1] + offsets[late[0]]) / 2)
 
-
-def threshold_gain(setup, code=100, count=60):
-    """Slicer trip points at threshold codes 0 and +-code: input offset and threshold LSB."""
-    first = 2e-9 + 2 * CLOCK
-    span = [(-0.03, 0.03), (code * 0.002 - 0.06, code * 0.002 + 0.06), (-code * 0.002 - 0.06, -code * 0.002 + 0.06)]
-    waves = []
-    for low, high in span:
-        levels = list(np.linspace(low, high, count))
-        times = [0.0] + [first + k * CLOCK + CLOCK / 2 + 100e-12 for k in range(count - 1)]
-        waves.append(differential_steps(setup.common, levels, times))
-    stop = first + count * CLOCK
-    text = deck_head(setup, "threshold gain") + slicer_fixture(setup, waves, [0, code, -code])
-    text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd, stop) + "\n"
-    text += f".tran 5p {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], "threshold.txt")
-    run_ngspice(setup.folder, "threshold", text)
-    wave = measure.read_wrdata(setup.folder / "threshold.txt", ["v(q0)", "v(q1)", "v(q2)"])
-    instants = first + np.arange(count) * CLOCK + 0.55 * CLOCK
     trips = []
-    for index, (low, high) in enumerate(span):
-        bits = measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
+    for index, ramp in zip((1, 2), ramps):
+        bits = decisions(index)
         ones = np.nonzero(bits == 1)[0]
         if bits[0] != 0 or ones.size == 0 or np.any(bits[ones[0]:] == 0):
-            raise MeasureError(f"trip point of threshold {index} not bracketed: {''.join(map(str, bits))}")
-        levels = np.linspace(low, high, count)
-        trips.append((levels[ones[0] - 1] + levels[ones[0]]) / 2)
-    return trips[0], (trips[1] - trips[2]) / (2 * code)
+            raise MeasureError(f"trip point of slicer {index} not bracketed: {''.join(map(str, bits))}")
+        trips.append(float((ramp[ones[0] - 1] + ramp[ones[0]]) / 2))
+    return delay, (trips[0] + trips[1]) / 2, (trips[0] - trips[1]) / (2 * code)
 
 
 def tap_steps(setup):
@@ -237,8 +252,33 @@ def tap_steps(setup):
     return h2, slide, float(np.mean(commons))
 
 
-def pulse_response(setup, codes):
-    """Pads to even summer output for one bit, with the clocks at rest.
+def front_end(setup, bits):
+    """Driver, channel, pads, CTLE and both summers with their slicers and thresholds, clocks at rest.
+
+    The flops, muxes and divider of the lane are left out, because with the clocks at rest and the
+    taps at zero they only hold static levels.
+    """
+    vdd = setup.vdd
+    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}",
+             "xbias iref vbn vdd 0 bias", "", "* DRIVER AND CHANNEL",
+             driver.driver_text(bits, "chin_p", "chin_n", lead_in=LEAD_IN),
+             "xchannel chin_p chin_n inp inn 0 channel", "", "* FRONT END",
+             "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
+             "xctle inp inn cp cn hi hi hi lo vbn vdd 0 ctle",
+             f"v_hi hi_src 0 {vdd}", f"r_hi hi_src hi {CODE_OHMS}", "v_lo lo_src 0 0", f"r_lo lo_src lo {CODE_OHMS}",
+             "v_ck ck_src 0 0", f"r_ck ck_src ck {CLOCK_OHMS}", ""]
+    for half in ("even", "odd"):
+        lines.append(f"x{half}_sum cp cn {half}_p {half}_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer")
+        for slicer in "abx":
+            zeros = " ".join(["lo"] * 9)
+            lines.append(f"x{half}_th{slicer} {zeros} {half}_t{slicer}p {half}_t{slicer}n vbn vdd 0 thdac")
+            lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
+                         f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
+    return "\n".join(lines) + "\n"
+
+
+def pulse_response(setup):
+    """Pads to even summer output for one bit.
 
     One run holds an isolated one among zeros and a second run the zeros alone, so that the slow
     settling from the zero lead-in drops out of the difference: p = (with - without) / 2.
@@ -248,11 +288,11 @@ def pulse_response(setup, codes):
     for name, pulse in (("pulse", 1), ("base", 0)):
         bits = [0] * before + [pulse] + [0] * after
         stop = driver.pattern_start(LEAD_IN) + len(bits) * UI
-        text = deck_head(setup, "pulse response", *setup.levels) + lane_instance(setup, codes, None, stop, bits)
-        text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)"], f"{name}.txt")
+        text = deck_head(setup, "pulse response", *setup.levels) + front_end(setup, bits)
+        text += f".tran {2 * STEP:g} {stop:.6e}\n" + control("run", ["v(even_p)", "v(even_n)"], f"{name}.txt")
         run_ngspice(setup.folder, name, text)
-        wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)"])
-        waves.append((wave["time"], wave["v(xlane.xeven.sump)"] - wave["v(xlane.xeven.sumn)"]))
+        wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(even_p)", "v(even_n)"])
+        waves.append((wave["time"], wave["v(even_p)"] - wave["v(even_n)"]))
     launch = driver.pattern_start(LEAD_IN) + before * UI
     tau = np.arange(0, (after - 2) * UI, 2e-12)
     with_pulse, without = (np.interp(launch + tau, time, diff) for time, diff in waves)
@@ -261,7 +301,10 @@ def pulse_response(setup, codes):
 
 # LANE RUN
 def lane_run(setup, codes, delay, phase):
-    sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + 40)
+    sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
+    window = sequence[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
+    if 2 * sum(window) != len(window):
+        raise MeasureError("the compared PRBS7 window is not balanced")
     start = driver.pattern_start(LEAD_IN)
     stop = start + len(sequence) * UI
     even_sample = start + phase
@@ -270,7 +313,7 @@ def lane_run(setup, codes, delay, phase):
               "v(clk400)", "v(inp)", "v(inn)", "v(iref)", "i(vdd)"]
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
     text = deck_head(setup, "lane", *setup.levels) + lane_instance(setup, codes, clock_rise, stop, sequence)
-    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
+    text += f".options klu\n.tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
     wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
     return sequence, even_sample, wave
@@ -351,8 +394,7 @@ def main(argv=None):
 
     # blocks
     h2_lsb, slide_lsb, setup.common = tap_steps(setup)
-    delay = sampling_delay(setup)
-    offset, threshold_lsb = threshold_gain(setup)
+    delay, offset, threshold_lsb = slicer_blocks(setup)
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
     print(f"slicer_offset_mv = {offset * 1e3:.2f}")
     print(f"threshold_lsb_mv = {threshold_lsb * 1e3:.3f}")
@@ -361,8 +403,7 @@ def main(argv=None):
     print(f"summer_common_v = {setup.common:.3f}")
 
     # front end and codes
-    zero = {"h2": 0, "slide": 0, "position": 3, **{f"thr_{h}_{s}": 0 for h in "eo" for s in "abx"}}
-    tau, pulse = pulse_response(setup, zero)
+    tau, pulse = pulse_response(setup)
     phase = fit.best_phase(tau, pulse, UI, h2_lsb, slide_lsb, threshold_lsb)
     result = fit.zero_force(fit.cursors_at(tau, pulse, phase, UI), h2_lsb, slide_lsb, threshold_lsb, offset)
     codes = {"h2": result.h2_code, "slide": result.slide_code, "position": result.slide_position,

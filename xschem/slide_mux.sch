@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 2180 120 0 0 {name=l25 lab=dec3_p1}
 C {devices/lab_pin.sym} 2180 60 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 2140 90 0 0 {name=l27 lab=s2}
 C {devices/lab_pin.sym} 2180 90 0 0 {name=l28 lab=vdd}
-T {code 0} 2120 138 0 0 0.15 0.15 {}
+T {static, min, code 0} 2120 138 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 90 0 0 {name=MPdec3b L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 120 0 0 {name=l29 lab=dec3_p2}
 C {devices/lab_pin.sym} 2540 60 0 0 {name=l30 lab=dec3_p1}
@@ -86,6 +86,7 @@ C {devices/lab_pin.sym} 1460 380 0 0 {name=l49 lab=dec4_p1}
 C {devices/lab_pin.sym} 1460 320 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1420 350 0 0 {name=l51 lab=s2}
 C {devices/lab_pin.sym} 1460 350 0 0 {name=l52 lab=vdd}
+T {static, min, code 1} 1400 398 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 350 0 0 {name=MPdec4b L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 380 0 0 {name=l53 lab=dec4_p2}
 C {devices/lab_pin.sym} 1820 320 0 0 {name=l54 lab=dec4_p1}
@@ -116,6 +117,7 @@ C {devices/lab_pin.sym} 740 640 0 0 {name=l73 lab=dec5_p1}
 C {devices/lab_pin.sym} 740 580 0 0 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 700 610 0 0 {name=l75 lab=s2}
 C {devices/lab_pin.sym} 740 610 0 0 {name=l76 lab=vdd}
+T {static, min, code 2} 680 658 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 610 0 0 {name=MPdec5b L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 640 0 0 {name=l77 lab=dec5_p2}
 C {devices/lab_pin.sym} 1100 580 0 0 {name=l78 lab=dec5_p1}
@@ -146,6 +148,7 @@ C {devices/lab_pin.sym} 20 900 0 0 {name=l97 lab=dec6_p1}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} -20 870 0 0 {name=l99 lab=s2}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l100 lab=vdd}
+T {static, min, code 3} -40 918 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 870 0 0 {name=MPdec6b L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l101 lab=dec6_p2}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l102 lab=dec6_p1}
@@ -176,6 +179,7 @@ C {devices/lab_pin.sym} 2180 900 0 0 {name=l121 lab=dec7_p1}
 C {devices/lab_pin.sym} 2180 840 0 0 {name=l122 lab=vdd}
 C {devices/lab_pin.sym} 2140 870 0 0 {name=l123 lab=s2n}
 C {devices/lab_pin.sym} 2180 870 0 0 {name=l124 lab=vdd}
+T {static, min, code 4} 2120 918 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 870 0 0 {name=MPdec7b L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 900 0 0 {name=l125 lab=dec7_p2}
 C {devices/lab_pin.sym} 2540 840 0 0 {name=l126 lab=dec7_p1}
@@ -227,6 +231,7 @@ C {devices/lab_pin.sym} 20 1420 0 0 {name=l161 lab=dec8_p}
 C {devices/lab_pin.sym} 20 1360 0 0 {name=l162 lab=vdd}
 C {devices/lab_pin.sym} -20 1390 0 0 {name=l163 lab=s2n}
 C {devices/lab_pin.sym} 20 1390 0 0 {name=l164 lab=vdd}
+T {static, min} -40 1438 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1390 0 0 {name=MPdec8b L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1420 0 0 {name=l165 lab=en8}
 C {devices/lab_pin.sym} 380 1360 0 0 {name=l166 lab=dec8_p}
@@ -258,6 +263,7 @@ C {devices/lab_pin.sym} 2180 1420 0 0 {name=l185 lab=en4n}
 C {devices/lab_pin.sym} 2180 1360 0 0 {name=l186 lab=vdd}
 C {devices/lab_pin.sym} 2140 1390 0 0 {name=l187 lab=en4}
 C {devices/lab_pin.sym} 2180 1390 0 0 {name=l188 lab=vdd}
+T {static, min} 2120 1438 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1390 0 0 {name=MNen4 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1360 0 0 {name=l189 lab=en4n}
 C {devices/lab_pin.sym} 2540 1420 0 0 {name=l190 lab=vss}
@@ -268,6 +274,7 @@ C {devices/lab_pin.sym} 20 1680 0 0 {name=l193 lab=en5n}
 C {devices/lab_pin.sym} 20 1620 0 0 {name=l194 lab=vdd}
 C {devices/lab_pin.sym} -20 1650 0 0 {name=l195 lab=en5}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l196 lab=vdd}
+T {static, min} -40 1698 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1650 0 0 {name=MNen5 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1620 0 0 {name=l197 lab=en5n}
 C {devices/lab_pin.sym} 380 1680 0 0 {name=l198 lab=vss}
@@ -278,6 +285,7 @@ C {devices/lab_pin.sym} 740 1680 0 0 {name=l201 lab=en6n}
 C {devices/lab_pin.sym} 740 1620 0 0 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 700 1650 0 0 {name=l203 lab=en6}
 C {devices/lab_pin.sym} 740 1650 0 0 {name=l204 lab=vdd}
+T {static, min} 680 1698 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1650 0 0 {name=MNen6 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1620 0 0 {name=l205 lab=en6n}
 C {devices/lab_pin.sym} 1100 1680 0 0 {name=l206 lab=vss}
@@ -288,6 +296,7 @@ C {devices/lab_pin.sym} 1460 1680 0 0 {name=l209 lab=en7n}
 C {devices/lab_pin.sym} 1460 1620 0 0 {name=l210 lab=vdd}
 C {devices/lab_pin.sym} 1420 1650 0 0 {name=l211 lab=en7}
 C {devices/lab_pin.sym} 1460 1650 0 0 {name=l212 lab=vdd}
+T {static, min} 1400 1698 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1650 0 0 {name=MNen7 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1620 0 0 {name=l213 lab=en7n}
 C {devices/lab_pin.sym} 1820 1680 0 0 {name=l214 lab=vss}
@@ -298,69 +307,75 @@ C {devices/lab_pin.sym} 2180 1680 0 0 {name=l217 lab=en8n}
 C {devices/lab_pin.sym} 2180 1620 0 0 {name=l218 lab=vdd}
 C {devices/lab_pin.sym} 2140 1650 0 0 {name=l219 lab=en8}
 C {devices/lab_pin.sym} 2180 1650 0 0 {name=l220 lab=vdd}
+T {static, min} 2120 1698 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1650 0 0 {name=MNen8 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1620 0 0 {name=l221 lab=en8n}
 C {devices/lab_pin.sym} 2540 1680 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 2500 1650 0 0 {name=l223 lab=en8}
 C {devices/lab_pin.sym} 2540 1650 0 0 {name=l224 lab=vss}
 T {SELECTION GATES} -60 1900 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNtg3 L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNtg3 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l225 lab=d3}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l226 lab=x}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l227 lab=en3}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l228 lab=vss}
-T {six drains on x} -40 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MPtg3 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fingers, six of these load x} -40 2048 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MPtg3 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2030 0 0 {name=l229 lab=x}
 C {devices/lab_pin.sym} 380 1970 0 0 {name=l230 lab=d3}
 C {devices/lab_pin.sym} 340 2000 0 0 {name=l231 lab=en3n}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l232 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=MNtg4 L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=MNtg4 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1970 0 0 {name=l233 lab=d4}
 C {devices/lab_pin.sym} 740 2030 0 0 {name=l234 lab=x}
 C {devices/lab_pin.sym} 700 2000 0 0 {name=l235 lab=en4}
 C {devices/lab_pin.sym} 740 2000 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2000 0 0 {name=MPtg4 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fingers, six of these load x} 680 2048 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2000 0 0 {name=MPtg4 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2030 0 0 {name=l237 lab=x}
 C {devices/lab_pin.sym} 1100 1970 0 0 {name=l238 lab=d4}
 C {devices/lab_pin.sym} 1060 2000 0 0 {name=l239 lab=en4n}
 C {devices/lab_pin.sym} 1100 2000 0 0 {name=l240 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=MNtg5 L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=MNtg5 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1970 0 0 {name=l241 lab=d5}
 C {devices/lab_pin.sym} 1460 2030 0 0 {name=l242 lab=x}
 C {devices/lab_pin.sym} 1420 2000 0 0 {name=l243 lab=en5}
 C {devices/lab_pin.sym} 1460 2000 0 0 {name=l244 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MPtg5 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fingers, six of these load x} 1400 2048 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MPtg5 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2030 0 0 {name=l245 lab=x}
 C {devices/lab_pin.sym} 1820 1970 0 0 {name=l246 lab=d5}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l247 lab=en5n}
 C {devices/lab_pin.sym} 1820 2000 0 0 {name=l248 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 2000 0 0 {name=MNtg6 L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2000 0 0 {name=MNtg6 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1970 0 0 {name=l249 lab=d6}
 C {devices/lab_pin.sym} 2180 2030 0 0 {name=l250 lab=x}
 C {devices/lab_pin.sym} 2140 2000 0 0 {name=l251 lab=en6}
 C {devices/lab_pin.sym} 2180 2000 0 0 {name=l252 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 2000 0 0 {name=MPtg6 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fingers, six of these load x} 2120 2048 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2000 0 0 {name=MPtg6 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 2030 0 0 {name=l253 lab=x}
 C {devices/lab_pin.sym} 2540 1970 0 0 {name=l254 lab=d6}
 C {devices/lab_pin.sym} 2500 2000 0 0 {name=l255 lab=en6n}
 C {devices/lab_pin.sym} 2540 2000 0 0 {name=l256 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2260 0 0 {name=MNtg7 L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2260 0 0 {name=MNtg7 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l257 lab=d7}
 C {devices/lab_pin.sym} 20 2290 0 0 {name=l258 lab=x}
 C {devices/lab_pin.sym} -20 2260 0 0 {name=l259 lab=en7}
 C {devices/lab_pin.sym} 20 2260 0 0 {name=l260 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2260 0 0 {name=MPtg7 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fingers, six of these load x} -40 2308 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2260 0 0 {name=MPtg7 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2290 0 0 {name=l261 lab=x}
 C {devices/lab_pin.sym} 380 2230 0 0 {name=l262 lab=d7}
 C {devices/lab_pin.sym} 340 2260 0 0 {name=l263 lab=en7n}
 C {devices/lab_pin.sym} 380 2260 0 0 {name=l264 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2260 0 0 {name=MNtg8 L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2260 0 0 {name=MNtg8 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 2230 0 0 {name=l265 lab=d8}
 C {devices/lab_pin.sym} 740 2290 0 0 {name=l266 lab=x}
 C {devices/lab_pin.sym} 700 2260 0 0 {name=l267 lab=en8}
 C {devices/lab_pin.sym} 740 2260 0 0 {name=l268 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2260 0 0 {name=MPtg8 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fingers, six of these load x} 680 2308 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2260 0 0 {name=MPtg8 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2290 0 0 {name=l269 lab=x}
 C {devices/lab_pin.sym} 1100 2230 0 0 {name=l270 lab=d8}
 C {devices/lab_pin.sym} 1060 2260 0 0 {name=l271 lab=en8n}
@@ -371,19 +386,19 @@ C {devices/lab_pin.sym} 20 2640 0 0 {name=l273 lab=xb}
 C {devices/lab_pin.sym} 20 2580 0 0 {name=l274 lab=vdd}
 C {devices/lab_pin.sym} -20 2610 0 0 {name=l275 lab=x}
 C {devices/lab_pin.sym} 20 2610 0 0 {name=l276 lab=vdd}
-T {small, x is driven by the flop} -40 2658 0 0 0.15 0.15 {}
+T {small, keeps x light} -40 2658 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 2610 0 0 {name=MNx L=0.15 W=0.6 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2580 0 0 {name=l277 lab=xb}
 C {devices/lab_pin.sym} 380 2640 0 0 {name=l278 lab=vss}
 C {devices/lab_pin.sym} 340 2610 0 0 {name=l279 lab=x}
 C {devices/lab_pin.sym} 380 2610 0 0 {name=l280 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2610 0 0 {name=MPy L=0.15 W=3.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2610 0 0 {name=MPy L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 2640 0 0 {name=l281 lab=y}
 C {devices/lab_pin.sym} 740 2580 0 0 {name=l282 lab=vdd}
 C {devices/lab_pin.sym} 700 2610 0 0 {name=l283 lab=xb}
 C {devices/lab_pin.sym} 740 2610 0 0 {name=l284 lab=vdd}
 T {XOR gate and wire, about 8 fF} 680 2658 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2610 0 0 {name=MNy L=0.15 W=1.2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2610 0 0 {name=MNy L=0.15 W=1.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2580 0 0 {name=l285 lab=y}
 C {devices/lab_pin.sym} 1100 2640 0 0 {name=l286 lab=vss}
 C {devices/lab_pin.sym} 1060 2610 0 0 {name=l287 lab=xb}

@@ -1,0 +1,31 @@
+# Lane bench notes
+
+The lane bench (lane/lane_bench.py) runs as the signoff command bench `lane`. At each corner it first simulates blocks of the lane, fits the codes from them, and then runs the whole transistor lane behind the driver and the channel.
+
+| Step | Deck | What it gives |
+|---|---|---|
+| tap steps | pads, rx_term, CTLE with cal_en high, one summer at full-scale codes | h2 and sliding LSB, summer output common mode |
+| sampling delay | clkbuf loaded as in the lane (3 slicers, a mux_latch, 12 flops), a 40 mV step swept across 40 clock edges | clock midpoint to effective sampling instant |
+| threshold gain | the same fixture, slow input ramps at threshold codes 0 and +-100 | slicer offset and threshold LSB at the slicer input |
+| pulse response | the whole lane with its clocks at rest, one run with an isolated one and one without | cursors at the even summer output |
+| lane | the whole lane, PRBS7, 38 settling bits and 160 compared bits | the figures below |
+
+The codes come from a zero-forcing fit. The sampling phase is the one within a UI of the peak that leaves the largest main cursor less the worst-case residual ISI. h2 is cancelled, the sliding tap takes the largest cursor from 3 to 8, the A and B slicers sit at +h1 and -h1, and the even and odd error slicers at h0 + h1 and h0 - h1. Every threshold has the measured slicer offset taken off.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| prbs_errors, prbs_bits | errors and bits compared after the best alignment of the rx_data stream (bit 0 first) with the sent PRBS7 |
+| eye_height_mv | smallest gap between ones and zeros of the summer output less h1 d[n-1], at the sampling instants of the compared bits |
+| energy_pj_per_bit | mean power from vdd and iref over the compared bits, over the bit rate |
+| pad_mean_mv | mean pad differential over the compared bits; the bench fails above 10 mV |
+| bus_order_errors | compared bits whose rx_err sign disagrees with the summer output against its level (samples within 10 mV of the level are not judged), plus every bit if bit 0 is odd |
+
+## Failures met
+
+- **Decisions read one clock late.** The behavioural stand-ins first used XSPICE bridges with their default 1 ns delay, so every decision of the sampling-delay sweep landed in the next cycle. Every bridge now has its delay set.
+- **Floating lane ground.** The lane instance first passed the port name vss as a net, so the lane floated against the bench's ground. The instance now maps vss to node 0.
+- **Time step collapse in mixed runs.** A behavioural slicer compared its inputs with a hard condition, which chattered while the summer output sat exactly at the threshold with the clocks at rest, and the run stalled at its first nanosecond. The stand-in now uses a steep tanh.
+- **Pad mean over 10 mV.** With 176 compared bits the PRBS7 window is unbalanced by a few bits, which left 11 mV at the pads although the coupling capacitors were balanced. The compared window now starts where 160 bits of the PRBS7 hold exactly 80 ones, and the bench checks that balance.
+- **Slow settling from the lead-in.** A single isolated pulse measured against the level before it carried the slow skin-effect settling from the zero lead-in, which showed as a constant -4 mV on every late cursor. The pulse response is now the difference of two runs, with and without the pulse.
