@@ -24,12 +24,12 @@ EDGE = 50e-12
 # measures only the offset left on the coupling capacitors.
 SETTLE_BITS = 16
 COMPARED_BITS = 162
-TAIL_BITS = 32
-LEAD_IN = 6e-9
+TAIL_BITS = 26
+LEAD_IN = 4e-9
 CODE_OHMS = 1000
 CLOCK_OHMS = 50
 IREF = 50e-6
-STEP = 5e-12  # maximum time step of the lane runs; edges get finer steps from the error control
+STEP = 10e-12  # maximum time step of the lane runs; edges get finer steps from the error control
 
 
 # NGSPICE
@@ -175,51 +175,56 @@ def threshold_voltages(setup, code):
     return values
 
 
-def slicer_blocks(setup, code=100, count=24):
-    """One run of the slicer fixture for three figures.
+def slicer_run(setup, name, scan, spans, code, count, below):
+    """One run of the slicer fixture.
 
-    Slicer 0 sees a 40 mV step swept across its clock edges, which gives the sampling instant
-    after the bench clock's midpoint. Slicers 1 and 2 sit at threshold codes +code and -code and
-    see slow ramps across their trip points, which give the input offset and the threshold LSB.
+    With scan, slicer 0 sees a 40 mV step swept across its clock edges. Slicers 1 and 2 sit at
+    threshold codes +code and -code and see rising ramps over spans, after warm-up cycles below
+    them by below, so that every trip point is approached from below.
     """
     first = 2e-9 + 2 * CLOCK
     edges = first + CLOCK * np.arange(count)
     offsets = -60e-12 + 330e-12 * np.arange(count) / (count - 1)
-    levels, times = [-0.02], [0.0]
-    for edge, offset in zip(edges, offsets):
-        levels += [0.02, -0.02]
-        times += [edge + offset, edge + CLOCK / 2 + 100e-12]
-    waves = [differential_steps(setup.common, levels, times)]
+    quiet = (f"0 {setup.common - 0.01}", f"0 {setup.common + 0.01}")
+    waves = [quiet]
+    if scan:
+        levels, times = [-0.02], [0.0]
+        for edge, offset in zip(edges, offsets):
+            levels += [0.02, -0.02]
+            times += [edge + offset, edge + CLOCK / 2 + 100e-12]
+        waves = [differential_steps(setup.common, levels, times)]
     ramps = []
-    for centre in threshold_voltages(setup, code):
-        ramp = centre + np.linspace(-0.03, 0.03, count)
-        times = [0.0] + [edge + CLOCK / 2 + 100e-12 for edge in edges[:-1]]
-        waves.append(differential_steps(setup.common, list(ramp), times))
+    for low, high in spans:
+        ramp = np.linspace(low, high, count)
+        times = [0.0] + [edge - CLOCK / 2 + 100e-12 for edge in edges]
+        waves.append(differential_steps(setup.common, [low - below] + list(ramp), times))
         ramps.append(ramp)
     stop = first + count * CLOCK
     text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code])
     text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd, stop) + "\n"
-    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], "slicers.txt")
-    run_ngspice(setup.folder, "slicers", text)
-    wave = measure.read_wrdata(setup.folder / "slicers.txt", ["v(q0)", "v(q1)", "v(q2)"])
+    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], f"{name}.txt")
+    run_ngspice(setup.folder, name, text)
+    wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(q0)", "v(q1)", "v(q2)"])
     instants = edges + 0.55 * CLOCK
+    decisions = [measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
+                 for index in range(3)]
 
-    def decisions(index):
-        return measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
+    delay = measure.switch_point(decisions[0], offsets, 1) if scan else None
+    trips = [measure.switch_point(bits, ramp, 0) for bits, ramp in zip(decisions[1:], ramps)]
+    return delay, trips
 
-    bits = decisions(0)
-    late = np.nonzero(bits == 0)[0]
-    if bits[0] != 1 or late.size == 0 or np.any(bits[late[0]:] == 1):
-        raise MeasureError(f"the slicer's sampling instant was not bracketed: {''.join(map(str, bits))}")
-    delay = float((offsets[late[0] - 1] + offsets[late[0]]) / 2)
 
-    trips = []
-    for index, ramp in zip((1, 2), ramps):
-        bits = decisions(index)
-        ones = np.nonzero(bits == 1)[0]
-        if bits[0] != 0 or ones.size == 0 or np.any(bits[ones[0]:] == 0):
-            raise MeasureError(f"trip point of slicer {index} not bracketed: {''.join(map(str, bits))}")
-        trips.append(float((ramp[ones[0] - 1] + ramp[ones[0]]) / 2))
+def slicer_blocks(setup, code=100, count=24):
+    """Sampling delay, input offset and threshold LSB of a slicer behind its clock buffer.
+
+    A coarse run brackets the trip points at threshold codes +code and -code, from a fifth to 1.6
+    times the DAC outputs, and a fine run places them to about 2 mV. The fine ramps start 40 mV
+    under the coarse trips, because after the coarse run's large overdrive a slicer can trip late.
+    """
+    spans = [tuple(sorted((0.2 * volts - 0.05 * np.sign(volts), 1.6 * volts + 0.05 * np.sign(volts))))
+             for volts in threshold_voltages(setup, code)]
+    delay, coarse = slicer_run(setup, "slicers", True, spans, code, count, 0.1)
+    _, trips = slicer_run(setup, "trips", False, [(trip - 0.04, trip + 0.01) for trip in coarse], code, count, 0.02)
     return delay, (trips[0] + trips[1]) / 2, (trips[0] - trips[1]) / (2 * code)
 
 
@@ -348,18 +353,8 @@ def lane_figures(setup, codes, sequence, even_sample, wave):
     eye = measure.eye_height(samples, bits, previous, codes["h1"])
 
     # bus order: bit 0 even, rx_err beside its own bit
-    order_errors = 0
-    if shift % 2:
-        order_errors += len(received)
-    received_errors = measure.words_to_bits(errors_words)
-    for r, bit in enumerate(received_errors):
-        index = r + shift
-        if index not in compared:
-            continue
-        sample_value = samples[index - SETTLE_BITS]
-        level = codes["level_even_v"] if index % 2 == 0 else codes["level_odd_v"]
-        if abs(sample_value - level) > 0.01 and bit != int(sample_value > level):
-            order_errors += 1
+    order_errors = measure.bus_order_errors(shift, measure.words_to_bits(errors_words), SETTLE_BITS, samples,
+                                            (codes["level_even_v"], codes["level_odd_v"]), 0.01)
 
     # energy and pad balance
     power = setup.vdd * -wave["i(vdd)"] + wave["v(iref)"] * IREF

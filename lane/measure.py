@@ -145,3 +145,42 @@ def sign_magnitude(code, magnitude_bits):
 
 def saturate(value, low, high):
     return max(low, min(high, int(math.floor(value + 0.5))))
+
+
+# SWEEPS
+def switch_point(bits, settings, first):
+    """Setting halfway between the last one that gave first and the next, in a monotonic sweep.
+
+    The sweep must start at first, switch once to the other value and hold it to the end.
+    """
+    bits = np.asarray(bits, dtype=int)
+    settings = np.asarray(settings, dtype=float)
+    if bits.size != settings.size or bits.size < 2:
+        raise MeasureError("a sweep needs as many settings as decisions, and two at least")
+    other = np.nonzero(bits != first)[0]
+    if bits[0] != first or other.size == 0 or np.any(bits[other[0]:] == first):
+        raise MeasureError(f"the sweep was not bracketed: {''.join(map(str, bits))}")
+    return float((settings[other[0] - 1] + settings[other[0]]) / 2)
+
+
+# BUS ORDER
+def bus_order_errors(shift, error_bits, first, samples, levels, guard):
+    """Error signs that disagree with the summer output against their half's level.
+
+    error_bits[r] belongs to sent bit r + shift, whose summer sample is samples[r + shift - first].
+    levels holds the even and the odd level. Samples within guard of their level are not judged.
+    An odd shift puts an odd bit at bit 0, which counts every bit as an error.
+    """
+    if len(levels) != 2 or guard < 0:
+        raise MeasureError("two levels and a non-negative guard are needed")
+    if shift % 2:
+        return len(error_bits)
+    errors = 0
+    for r, bit in enumerate(error_bits):
+        index = r + shift - first
+        if not 0 <= index < len(samples):
+            continue
+        value, level = samples[index], levels[(r + shift) % 2]
+        if abs(value - level) > guard and bit != int(value > level):
+            errors += 1
+    return errors

@@ -29,7 +29,7 @@ def main():
     time = wave["time"]
     first, last = info["compared_instants"]
 
-    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=80)
     for half, (plus, minus) in SUMMERS.items():
         diff = (wave[plus] - wave[minus]) * 1e3
         start = first + (0 if half == "even" else UI)

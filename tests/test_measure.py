@@ -165,3 +165,55 @@ def test_read_wrdata_rejects_garbled(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+# SWEEPS
+def test_switch_point_known_answer():
+    assert measure.switch_point([0, 0, 0, 1, 1], [10, 20, 30, 40, 50], 0) == pytest.approx(35)
+    assert measure.switch_point([1, 1, 0, 0], [-60, -40, -20, 0], 1) == pytest.approx(-30)
+
+
+def test_switch_point_direction_matters():
+    with pytest.raises(MeasureError):
+        measure.switch_point([0, 0, 1, 1], [1, 2, 3, 4], 1)
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 0, 0], [0, 1, 0, 1], [1, 1, 1, 1], [0]])
+def test_switch_point_rejects_unbracketed(bits):
+    with pytest.raises(MeasureError):
+        measure.switch_point(bits, list(range(len(bits))), 0)
+
+
+def test_switch_point_rejects_mismatched_lengths():
+    with pytest.raises(MeasureError):
+        measure.switch_point([0, 1], [1, 2, 3], 0)
+
+
+# BUS ORDER
+def test_bus_order_known_answer():
+    samples = [0.30, 0.10, 0.30, 0.10]          # summer output of sent bits 10 to 13
+    levels = (0.20, 0.25)                       # even, odd
+    good = [1, 0, 1, 0]
+    assert measure.bus_order_errors(10, good, 10, samples, levels, 0.01) == 0
+    assert measure.bus_order_errors(10, [1, 1, 1, 0], 10, samples, levels, 0.01) == 1
+
+
+def test_bus_order_catches_swapped_halves():
+    samples = [0.22, 0.22, 0.22, 0.22]
+    levels = (0.20, 0.25)
+    right = [1, 0, 1, 0]
+    assert measure.bus_order_errors(0, right, 0, samples, levels, 0.01) == 0
+    assert measure.bus_order_errors(0, right, 0, samples, (0.25, 0.20), 0.01) == 4
+
+
+def test_bus_order_odd_bit_zero_fails_everything():
+    assert measure.bus_order_errors(1, [1, 0, 1], 0, [0.3] * 5, (0.2, 0.2), 0.01) == 3
+
+
+def test_bus_order_guard_skips_ambiguous():
+    assert measure.bus_order_errors(0, [0, 0], 0, [0.205, 0.3], (0.2, 0.2), 0.01) == 1
+
+
+def test_bus_order_rejects_bad_levels():
+    with pytest.raises(MeasureError):
+        measure.bus_order_errors(0, [0], 0, [0.1], (0.2,), 0.01)

@@ -99,19 +99,19 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l55 lab=outp}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l56 lab=vdd}
 T {removes what the precharge leaves} 840 30 0 0 0.2 0.2 {}
 T {SR LATCH} 1100 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -200 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l58 lab=outn}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l60 lab=vdd}
-T {sets q one gate after outn falls} 1240 -170 0 0 0.2 0.2 {}
+T {high Vt, stays off in the common-mode dip of outn} 1240 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l61 lab=q}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=qb}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l64 lab=vdd}
 T {hold only} 1440 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M16 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l65 lab=q}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l66 lab=qb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l67 lab=nq}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l70 lab=outn}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l72 lab=vss}
 T {low Vt, its gate is the winning side while it recovers} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -200 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l73 lab=qb}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l74 lab=outp}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l75 lab=vdd}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1920 -170 0 0 {name=l77 lab=qb}
 C {devices/lab_pin.sym} 1880 -200 0 0 {name=l78 lab=q}
 C {devices/lab_pin.sym} 1920 -230 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=M20 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l81 lab=qb}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l82 lab=q}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l83 lab=nqb}
@@ -143,17 +143,5 @@ C {devices/lab_pin.sym} 1720 170 0 0 {name=l85 lab=nqb}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l86 lab=outp}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l88 lab=vss}
-T {HYSTERESIS TRIM} 1100 350 0 0 0.3 0.3 {}
-T {MOS caps from outn to q and from outp to qb. Without them the NAND whose output is low} 1100 390 0 0 0.2 0.2 {}
-T {kicks its input up in the common-mode dip and the slicer repeats its last decision (7 mV).} 1100 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M22 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=l89 lab=q}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l90 lab=outn}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l91 lab=q}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l92 lab=vdd}
-T {1.5 um sets the residual to under 3 mV at every corner} 1240 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=M23 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l93 lab=qb}
-C {devices/lab_pin.sym} 1680 500 0 0 {name=l94 lab=outp}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l95 lab=qb}
-C {devices/lab_pin.sym} 1720 500 0 0 {name=l96 lab=vdd}
+T {Standard-Vt set devices start to pull the low output up in the dip, and their Miller charge} 1100 350 0 0 0.2 0.2 {}
+T {made the slicer repeat its last decision (7 mV hysteresis at ff). High Vt keeps it near 1 mV.} 1100 370 0 0 0.2 0.2 {}

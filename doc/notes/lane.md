@@ -29,3 +29,4 @@ The codes come from a zero-forcing fit. The sampling phase is the one within a U
 - **Time step collapse in mixed runs.** A behavioural slicer compared its inputs with a hard condition, which chattered while the summer output sat exactly at the threshold with the clocks at rest, and the run stalled at its first nanosecond. The stand-in now uses a steep tanh.
 - **Pad mean over 10 mV.** With 176 compared bits the PRBS7 window is unbalanced by a few bits, which left 11 mV at the pads although the coupling capacitors were balanced. The compared window now starts where 160 bits of the PRBS7 hold exactly 80 ones, and the bench checks that balance.
 - **Slow settling from the lead-in.** A single isolated pulse measured against the level before it carried the slow skin-effect settling from the zero lead-in, which showed as a constant -4 mV on every late cursor. The pulse response is now the difference of two runs, with and without the pulse.
+- **Lane run too slow for its time-out.** The first whole transistor lane (about 1,500 devices, 2 ps and then 5 ps maximum step, 334 UI) had not finished after 30 minutes at tt. The sky130 BSIM4 models cost about 12 ms of CPU for each Newton iteration of the lane, and the netlist expansion alone takes about 90 s. We cut the run to 230 UI (16 settling bits, a balanced 162-bit window, a 26-bit tail), let the error control pick the steps under a 10 ps maximum, use KLU for the lane run, simulate the pulse response on the front end alone (the flops, muxes and divider only hold static levels with the clocks at rest), and merged the three slicer block runs into one. The bench's time-out is 90 minutes.
