@@ -214,17 +214,17 @@ def slicer_run(setup, name, scan, spans, code, count, below):
     return delay, trips
 
 
-def slicer_blocks(setup, code=100, count=24):
+def slicer_blocks(setup, code=100, count=40):
     """Sampling delay, input offset and threshold LSB of a slicer behind its clock buffer.
 
-    A coarse run brackets the trip points at threshold codes +code and -code, from a fifth to 1.6
-    times the DAC outputs, and a fine run places them to about 2 mV. The fine ramps start 40 mV
-    under the coarse trips, because after the coarse run's large overdrive a slicer can trip late.
+    The ramps run from a fifth to 1.6 times the DAC outputs at threshold codes +code and -code,
+    in steps of about 8 mV. A finer second ramp was dropped, because these slicers trip up to
+    about 15 mV later after a long run of large overdrive than after small steps, which the
+    fine ramp then missed.
     """
     spans = [tuple(sorted((0.2 * volts - 0.05 * np.sign(volts), 1.6 * volts + 0.05 * np.sign(volts))))
              for volts in threshold_voltages(setup, code)]
-    delay, coarse = slicer_run(setup, "slicers", True, spans, code, count, 0.1)
-    _, trips = slicer_run(setup, "trips", False, [(trip - 0.04, trip + 0.01) for trip in coarse], code, count, 0.02)
+    delay, trips = slicer_run(setup, "slicers", True, spans, code, count, 0.1)
     return delay, (trips[0] + trips[1]) / 2, (trips[0] - trips[1]) / (2 * code)
 
 
@@ -242,19 +242,20 @@ def tap_steps(setup):
     for name in ("h2d", "hsd"):
         for level in (vdd, 0):
             runs.append(f"alter v_h2d dc = 0\nalter v_hsd dc = 0\nalter v_{name} dc = {level}\nop\n"
-                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2")
+                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2\nprint (v(cp)+v(cn))/2")
     text = deck_head(setup, "tap steps") + "\n".join(lines) + "\n"
     text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
     output = run_ngspice(setup.folder, "taps", text)
     values = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("v(op)-v(on) =")]
     commons = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(op)+v(on))/2 =")]
-    if len(values) != 4 or len(commons) != 4:
+    inputs = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(cp)+v(cn))/2 =")]
+    if len(values) != 4 or len(commons) != 4 or len(inputs) != 4:
         raise MeasureError(f"tap steps: {len(values)} operating points instead of 4")
     h2 = (values[1] - values[0]) / 62
     slide = (values[3] - values[2]) / 62
     if h2 <= 0 or slide <= 0:
         raise MeasureError(f"a tap DAC has the wrong sign: h2 {h2:g}, sliding {slide:g}")
-    return h2, slide, float(np.mean(commons))
+    return h2, slide, float(np.mean(commons)), float(np.mean(inputs))
 
 
 def front_end(setup, bits):
@@ -293,7 +294,7 @@ def pulse_response(setup):
     for name, pulse in (("pulse", 1), ("base", 0)):
         bits = [0] * before + [pulse] + [0] * after
         stop = driver.pattern_start(LEAD_IN) + len(bits) * UI
-        text = deck_head(setup, "pulse response", *setup.levels) + front_end(setup, bits)
+        text = deck_head(setup, "pulse response", *setup.levels) + front_end(setup, bits) + setup.nodesets()
         text += f".tran {2 * STEP:g} {stop:.6e}\n" + control("run", ["v(even_p)", "v(even_n)"], f"{name}.txt")
         run_ngspice(setup.folder, name, text)
         wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(even_p)", "v(even_n)"])
@@ -318,6 +319,7 @@ def lane_run(setup, codes, delay, phase):
               "v(clk400)", "v(inp)", "v(inn)", "v(iref)", "i(vdd)"]
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
     text = deck_head(setup, "lane", *setup.levels) + lane_instance(setup, codes, clock_rise, stop, sequence)
+    text += setup.nodesets("xlane.")
     text += f".options klu\n.tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
     wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
@@ -371,6 +373,19 @@ class Setup:
         self.vdd = vdd
         self.levels = levels
         self.common = 1.3
+        self.ctle_common = 1.4
+
+    def nodesets(self, prefix=""):
+        """Starting guesses for the CTLE and summer outputs.
+
+        At ff the operating point of the lane once settled with both summer outputs at vdd, after
+        dynamic gmin stepping failed, so the runs start from the levels of the DC tap run.
+        """
+        summers = ("xeven.sump", "xeven.sumn", "xodd.sump", "xodd.sumn") if prefix else (
+            "even_p", "even_n", "odd_p", "odd_n")
+        guesses = [f"v({prefix}cp)={self.ctle_common:.4f}", f"v({prefix}cn)={self.ctle_common:.4f}"]
+        guesses += [f"v({prefix}{node})={self.common:.4f}" for node in summers]
+        return ".nodeset " + " ".join(guesses) + "\n"
 
 
 def main(argv=None):
@@ -388,7 +403,7 @@ def main(argv=None):
     setup.folder.mkdir(parents=True, exist_ok=True)
 
     # blocks
-    h2_lsb, slide_lsb, setup.common = tap_steps(setup)
+    h2_lsb, slide_lsb, setup.common, setup.ctle_common = tap_steps(setup)
     delay, offset, threshold_lsb = slicer_blocks(setup)
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
     print(f"slicer_offset_mv = {offset * 1e3:.2f}")
