@@ -65,7 +65,7 @@ def code_source(net, bit, vdd):
     return f"v_{net} {net}_src 0 {vdd if bit else 0}\nr_{net} {net}_src {net} {CODE_OHMS}"
 
 
-def clock_source(net, first_rise, vdd, stop):
+def clock_source(net, first_rise, vdd):
     # Edges and width sit a few fs off the picosecond grid, so that no breakpoint interval is
     # a whole number of maximum steps (ngspice then aborts with a time step too small).
     period = CLOCK
@@ -106,7 +106,7 @@ def lane_ports():
     return LANE_PORTS
 
 
-def lane_instance(setup, codes, clock_rise, stop, bits):
+def lane_instance(setup, codes, clock_rise, bits):
     """The lane behind the driver and channel. With clock_rise None the clocks rest low."""
     vdd = setup.vdd
     lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "",
@@ -116,7 +116,7 @@ def lane_instance(setup, codes, clock_rise, stop, bits):
         if clock_rise is None:
             lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
         else:
-            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd, stop))
+            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd))
     lines += ["", "* CODES"]
     lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
     nets = ["0" if port == "vss" else port for port in lane_ports()]
@@ -166,7 +166,7 @@ def threshold_voltages(setup, code):
         for k, bit in enumerate(measure.twos_complement(value, 9)):
             lines.append(code_source(f"b{index}_{k}", bit, vdd))
         lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
-    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n"
+    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n" + setup.bias_nodeset()
     text += ".control\nset num_threads=1\nop\nprint v(thp0)-v(thn0) v(thp1)-v(thn1)\n.endc\n.end\n"
     output = run_ngspice(setup.folder, "thresholds", text)
     values = [float(line.split("=")[1]) for line in output.splitlines() if "v(thp" in line and "=" in line]
@@ -200,8 +200,8 @@ def slicer_run(setup, name, scan, spans, code, count, below):
         waves.append(differential_steps(setup.common, [low - below] + list(ramp), times))
         ramps.append(ramp)
     stop = first + count * CLOCK
-    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code])
-    text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd, stop) + "\n"
+    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code]) + "\n" + setup.bias_nodeset()
+    text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
     text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], f"{name}.txt")
     run_ngspice(setup.folder, name, text)
     wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(q0)", "v(q1)", "v(q2)"])
@@ -242,19 +242,23 @@ def tap_steps(setup):
     for name in ("h2d", "hsd"):
         for level in (vdd, 0):
             runs.append(f"alter v_h2d dc = 0\nalter v_hsd dc = 0\nalter v_{name} dc = {level}\nop\n"
-                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2\nprint (v(cp)+v(cn))/2")
+                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2\nprint (v(cp)+v(cn))/2\n"
+                        f"print v(vbn)\nprint (v(inp)+v(inn))/2")
     text = deck_head(setup, "tap steps") + "\n".join(lines) + "\n"
     text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
     output = run_ngspice(setup.folder, "taps", text)
     values = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("v(op)-v(on) =")]
     commons = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(op)+v(on))/2 =")]
     inputs = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(cp)+v(cn))/2 =")]
-    if len(values) != 4 or len(commons) != 4 or len(inputs) != 4:
+    bias = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("v(vbn) =")]
+    pads = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(inp)+v(inn))/2 =")]
+    if len(values) != 4 or len(commons) != 4 or len(inputs) != 4 or len(bias) != 4 or len(pads) != 4:
         raise MeasureError(f"tap steps: {len(values)} operating points instead of 4")
     h2 = (values[1] - values[0]) / 62
     slide = (values[3] - values[2]) / 62
     if h2 <= 0 or slide <= 0:
         raise MeasureError(f"a tap DAC has the wrong sign: h2 {h2:g}, sliding {slide:g}")
+    setup.bias, setup.pad_common = float(np.mean(bias)), float(np.mean(pads))
     return h2, slide, float(np.mean(commons)), float(np.mean(inputs))
 
 
@@ -318,7 +322,7 @@ def lane_run(setup, codes, delay, phase):
     probes = ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)", "v(xlane.xodd.sump)", "v(xlane.xodd.sumn)",
               "v(clk400)", "v(inp)", "v(inn)", "v(iref)", "i(vdd)"]
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
-    text = deck_head(setup, "lane", *setup.levels) + lane_instance(setup, codes, clock_rise, stop, sequence)
+    text = deck_head(setup, "lane", *setup.levels) + lane_instance(setup, codes, clock_rise, sequence)
     text += setup.nodesets("xlane.")
     text += f".options klu\n.tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
@@ -374,16 +378,24 @@ class Setup:
         self.levels = levels
         self.common = 1.3
         self.ctle_common = 1.4
+        self.bias = 0.95
+        self.pad_common = 1.1
+
+    def bias_nodeset(self):
+        return f".nodeset v(iref)={self.bias:.4f} v(vbn)={self.bias:.4f}\n"
 
     def nodesets(self, prefix=""):
-        """Starting guesses for the CTLE and summer outputs.
+        """Starting guesses for the bias, the pads, the CTLE and the summer outputs.
 
-        At ff the operating point of the lane once settled with both summer outputs at vdd, after
-        dynamic gmin stepping failed, so the runs start from the levels of the DC tap run.
+        At ff, with signoff's start-up file, dynamic gmin stepping failed and true gmin stepping
+        settled on a solution with vbn at 9 mV and 0.39 A from vdd, so the runs start from the
+        levels of the DC tap run.
         """
         summers = ("xeven.sump", "xeven.sumn", "xodd.sump", "xodd.sumn") if prefix else (
             "even_p", "even_n", "odd_p", "odd_n")
-        guesses = [f"v({prefix}cp)={self.ctle_common:.4f}", f"v({prefix}cn)={self.ctle_common:.4f}"]
+        guesses = [f"v(iref)={self.bias:.4f}", f"v({prefix}vbn)={self.bias:.4f}",
+                   f"v(inp)={self.pad_common:.4f}", f"v(inn)={self.pad_common:.4f}",
+                   f"v({prefix}cp)={self.ctle_common:.4f}", f"v({prefix}cn)={self.ctle_common:.4f}"]
         guesses += [f"v({prefix}{node})={self.common:.4f}" for node in summers]
         return ".nodeset " + " ".join(guesses) + "\n"
 

@@ -45,20 +45,20 @@ C {devices/lab_pin.sym} -280 230 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l16 lab=vss}
 T {128 cells, so each cell sinks 24 nA} -260 230 0 0 0.2 0.2 {}
 T {LOADS} -100 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -900 0 0 {name=R1 L=41.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -900 0 0 {name=R1 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 0 -870 0 0 {name=l18 lab=rp}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l19 lab=vss}
-T {2 x 20 kohm per side, LSB = 2 R Icell = 1.95 mV} 20 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -800 0 0 {name=R2 L=41.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {2 x 18.7 kohm per side, LSB = 2 R Icell = 1.8 mV} 20 -870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -800 0 0 {name=R2 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -830 0 0 {name=l20 lab=rp}
 C {devices/lab_pin.sym} 0 -770 0 0 {name=l21 lab=thp}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -900 0 0 {name=R3 L=41.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -900 0 0 {name=R3 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -930 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 300 -870 0 0 {name=l24 lab=rn}
 C {devices/lab_pin.sym} 280 -900 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -800 0 0 {name=R4 L=41.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -800 0 0 {name=R4 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -830 0 0 {name=l26 lab=rn}
 C {devices/lab_pin.sym} 300 -770 0 0 {name=l27 lab=thn}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l28 lab=vss}
@@ -70,13 +70,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -850 0 0 {name=C2 model=cap_mim_m3_1 W=16 
 C {devices/lab_pin.sym} 800 -880 0 0 {name=l31 lab=thn}
 C {devices/lab_pin.sym} 800 -820 0 0 {name=l32 lab=vss}
 T {COMMON MODE} 1000 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=M5 L=4 W=0.5 nf=1 mult=162 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=M5 L=4 W=0.5 nf=1 mult=192 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -880 0 0 {name=l33 lab=thp}
 C {devices/lab_pin.sym} 1080 -850 0 0 {name=l34 lab=ndio}
 C {devices/lab_pin.sym} 1120 -820 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1120 -850 0 0 {name=l36 lab=vss}
-T {162 cells per side put the output CM on the summer output CM} 1140 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=162 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {192 cells per side put the output CM on the summer output CM} 1140 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=192 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -880 0 0 {name=l37 lab=thn}
 C {devices/lab_pin.sym} 1380 -850 0 0 {name=l38 lab=ndio}
 C {devices/lab_pin.sym} 1420 -820 0 0 {name=l39 lab=vss}
