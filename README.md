@@ -13,21 +13,21 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-All figures are from transistor schematics (no layout is drawn yet) in a whole signoff run (`signoff run signoff/gumtap.toml`, corners of signoff/gumtap.limits.toml). Lane figures come from one lane run at each corner of 16 settling and 162 compared PRBS7 bits, with codes from a zero-forcing fit of that lane's own front end at that corner, not yet from the logic. ngspice's devices are silent in transient, so the bit count proves no error rate.
+All figures are from transistor schematics (no layout is drawn yet) in one whole signoff run (`signoff run signoff/gumtap.toml` from .ci/run on a fresh clone, corners of signoff/gumtap.limits.toml). Each lane run has 16 settling and 162 compared PRBS7 bits, with CTLE code 7 and the other codes from a zero-forcing fit of that lane's own front end at that corner, not yet from the logic. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | not run | lane bench, schematic |
-| Eye height at the summer output (mV) | 40 at ss with the summer extracted | 474 | 617 | not run | lane bench, schematic |
+| Eye height at the summer output (mV) | 40 at ss with the summer extracted | 475 | 627 | not run | lane bench, schematic |
 | Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 10.8 | 9.7 | not run | lane bench, schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
 | Mean pad differential over the compared bits (mV) | +-10 (project row) | -4.8 | -5.1 | not run | lane bench, schematic |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 0 | 0 | not run | lane bench, schematic |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 2 | 0 | not run | lane bench, schematic |
 
-The ff lane stopped in its pulse-response run, and its threshold DAC reaches only 0.27 mV per LSB at the slicer input there, because the summer output sits at 1.52 V at ff. signoff/pending gives the reason for each open row. Slicer offset after trim, the sliding-tap rows, the model's agreement, the logic's rows and the 2 Gb/s stretch have no bench yet.
+The ff lane stops in its pulse-response run, whose operating point settles on a false solution, and at tt 2 error signs disagree with the fitted error-slicer levels. signoff/pending gives the reason for each open row. Slicer offset after trim, the sliding-tap rows, the model's agreement, the logic's rows and the 2 Gb/s stretch have no bench yet.
 
-Block figures that the lane bench measured in the same run, at tt and ss: main cursor 304 and 395 mV and h1 -13 and +10 mV at the summer output, h2 LSB 2.39 and 2.81 mV, sliding LSB 0.59 and 0.71 mV, threshold LSB 1.95 and 1.62 mV, slicer offset 9.6 and 10.7 mV (systematic, taken off the thresholds), sampling instant 114 and 139 ps after the bench clock's midpoint. Budgets that the first-cut leaves miss are listed in their notes (doc/notes).
+Block figures that the lane bench measured in the same run, at tt and ss: main cursor 305 and 394 mV and h1 -16 and +9 mV at the summer output, h2 LSB 2.39 and 2.81 mV, sliding LSB 0.59 and 0.71 mV, threshold LSB 1.77 and 1.50 mV at the slicer input, slicer offset 13.6 and 10.2 mV (systematic, taken off the thresholds), sampling instant 105 and 130 ps after the bench clock's midpoint. Budgets that the first-cut leaves miss are listed in their notes (doc/notes). CI took 1,265 s on 8 cores, most of it the three lane runs in parallel.
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png)
 
@@ -44,7 +44,7 @@ python3 -m pip install -r requirements.txt && make lane-tt
 make test
 ```
 
-The first command netlists the schematics and runs the transistor lane at tt (about 25 minutes on one core). The second runs the unit tests and `signoff run` on every configuration in signoff/, which is what CI (.ci/run) calls.
+The first command netlists the schematics and runs the transistor lane at tt (about 20 minutes on one core). The second runs the unit tests and `signoff run` on every configuration in signoff/, which is what CI (.ci/run) calls.
 
 | Target | What it does |
 |---|---|

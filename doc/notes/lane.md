@@ -31,5 +31,6 @@ The codes come from a zero-forcing fit. The sampling phase is the one within a U
 - **Slow settling from the lead-in.** A single isolated pulse measured against the level before it carried the slow skin-effect settling from the zero lead-in, which showed as a constant -4 mV on every late cursor. The pulse response is now the difference of two runs, with and without the pulse.
 - **Lane run too slow for its time-out.** The first whole transistor lane (about 1,500 devices, 2 ps and then 5 ps maximum step, 334 UI) had not finished after 30 minutes at tt. The sky130 BSIM4 models cost about 12 ms of CPU for each Newton iteration of the lane, and the netlist expansion alone takes about 90 s. We cut the run to 230 UI (16 settling bits, a balanced 162-bit window, a 26-bit tail), let the error control pick the steps under a 10 ps maximum, use KLU for the lane run, simulate the pulse response on the front end alone (the flops, muxes and divider only hold static levels with the clocks at rest), and merged the three slicer block runs into one. The bench's time-out is 90 minutes.
 - **Trip points out of their ramps at ss and ff.** The first threshold run ramped +-30 mV around the DAC outputs at codes +-100. At ff the threshold pair sits far from the main pair's common mode (the summer output is at 1.52 V there) and the trips moved out of the ramp. A second, finer ramp that started just under the first trip then failed at ss and, with the later slicer, at tt: these slicers trip up to about 15 mV later after a long run of large overdrive than after small steps. The threshold run is now a single ramp from a fifth to 1.6 times the DAC output in steps of about 8 mV, approached from below. The history dependence itself is a slicer problem and stays open.
-- **Dead front end at ff.** In the signoff run at ff the pulse-response run settled with both summer outputs near ground and then at vdd, so the pulse was flat and the bench stopped. signoff's start-up file (ngbehavior=hsa together with ng_nomodcheck) made dynamic gmin stepping fail, and true gmin stepping settled on a false solution with vbn at 9 mV and 0.39 A drawn from vdd. Every run now starts from nodesets for iref, vbn, the pads, the CTLE and the summer outputs, taken from the DC tap run at the same corner, and the ff front end finds its real operating point.
-- **Threshold DAC nearly idle at ff.** At ff the threshold LSB at the slicer input is 0.27 mV against 1.95 mV at tt, and the slicer offset is -30 mV. The summer output sits at 1.52 V there, far above the threshold pair's common mode. This is a miss of the summer and thdac budgets at ff and stays open.
+- **Dead front end at ff, still open.** In the signoff run at ff the pulse-response run settled with both summer outputs near the rails, so the pulse was flat and the bench stopped. signoff's start-up file (ngbehavior=hsa together with ng_nomodcheck) makes dynamic gmin stepping fail, and true gmin stepping settles on a false solution (in one case vbn at 9 mV and 0.39 A drawn from vdd). Every run now starts from nodesets for iref, vbn, the pads, the CTLE and the summer outputs, taken from the DC tap run at the same corner. That found the real operating point in a separate run of the deck with the same start-up file, but not in the signoff run that followed (with a later thdac), so the ff lane stays on the pending list.
+- **Threshold DAC nearly idle at ff.** With the first thdac the threshold LSB at the slicer input was 0.27 mV at ff, against 1.95 mV at tt, because the summer output sits at 1.52 V there, far above the threshold pair's common mode. The thdac now sets its output common mode to the summer's at every corner (thdac notes), and the lane bench measured 1.75 mV at ff.
+- **Error signs against the fitted levels.** At tt 2 of the 162 compared error signs disagree with the summer output against its fitted level, outside the 10 mV guard. The levels are built from the threshold LSB and offset of a trip search in 8 mV steps, and the thdac outputs settle in about 20 ns under the slicer's kickback, so the fitted level can sit several mV off. A trip search on settled thresholds is needed before lane_bus_order can hold.
