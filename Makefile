@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist clean
+.PHONY: all netlist fixtures clean
 
 all: netlist
 
@@ -16,6 +16,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# Neighbours of a drawn block in its own bench are plain subcircuits, not cells of that configuration.
+FIXTURES := $(addprefix build/fixtures/,$(addsuffix .spice,$(CELLS)))
+fixtures: $(FIXTURES)
+
+build/fixtures/%.spice: build/xschem/%.spice
+	@mkdir -p build/fixtures
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 clean:
 	rm -rf build
@@ -28,7 +36,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist fixtures
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -39,6 +47,9 @@ pending:
 test: netlist pytest
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff
+
+# LOGIC, MODEL AND CHANNEL
+-include rtl/rtl.mk dv/dv.mk model/model.mk channel/channel.mk
 
 # DESIGN RUNS
 lane-tt: netlist
