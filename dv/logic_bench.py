@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).absolute().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dv import logic_checks as checks  # noqa: E402
+from dv import sim  # noqa: E402
+from dv.train import HOLD_UI  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
+ECHO_UI = 5
+TRAIN_UIS = 300_000
+SEED = 1
+RESERVED_ADDRESS = 0x1F
+
+# The offset is 1.5 times the widest trim range. The extra cursor is 2.5 times the sliding
+# DAC's full scale, so the echo plus it lies beyond that scale whatever the echo's sign.
+OFFSET_SCALE = 1.5
+CURSOR_SCALE = 2.5
+
+PRBS7_CHECK = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768, "flips": 12, "flip_spacing": 1001}
+
+
+def link(pattern="prbs31", echo_ui=ECHO_UI, **extra):
+    return dict({"params": str(PARAMS), "echo_ui": echo_ui, "pattern": pattern, "seed": SEED}, **extra)
+
+
+def model_settings(path):
+    """Bring-up CTLE code and the full scales of the threshold DAC (widest over the slicers)
+    and the sliding DAC, in volts, from the parameter set."""
+    params = json.loads(Path(path).read_text())
+    try:
+        code = params["bring_up_code"]
+        threshold = 256 * max(params["threshold_lsb"].values())
+        sliding = 31 * params["slide_lsb"]
+    except (KeyError, AttributeError, TypeError) as error:
+        raise ValueError(f"{path} lacks bring_up_code, threshold_lsb or slide_lsb") from error
+    if code not in range(8):
+        raise ValueError(f"{path} has no bring-up code from 0 to 7")
+    if not threshold > 0 or not sliding > 0:
+        raise ValueError(f"{path} has no positive DAC step")
+    return {"ctle_code": code, "threshold_scale": threshold, "sliding_scale": sliding}
+
+
+def sessions(model):
+    """(name, session, config, [(case, verdict)]) in the order the cases are printed."""
+    def training(**extra):
+        return dict({"divider_phase": 0, "ctle_code": model["ctle_code"], "uis": TRAIN_UIS, "hold_uis": HOLD_UI},
+                    **extra)
+
+    threshold_scale, sliding_scale = model["threshold_scale"], model["sliding_scale"]
+    items = [
+        ("prbs31", "train_then_check", dict(training(prbs7=PRBS7_CHECK), link=link()), [
+            ("training_prbs31", checks.check_locked),
+            ("prbs7_after_lock", checks.check_prbs_clean),
+            ("checker_counts_injected", checks.check_injected),
+        ]),
+        ("calibration_fail", "train", dict(training(), link=link(offsets={"e_a": OFFSET_SCALE * threshold_scale})), [
+            ("calibration_fail", lambda result: checks.check_fail(result, 2)),
+        ]),
+        ("rail", "train", dict(training(), link=link(cursors=[["echo", CURSOR_SCALE * sliding_scale]])), [
+            ("sliding_tap_rail", checks.check_sliding_rail),
+        ]),
+        ("restart", "restart", dict(training(), link=link()), [
+            ("restart_after_lock", checks.check_restart),
+        ]),
+        ("registers", "registers", dict(training(writes=[
+            ["reserved", RESERVED_ADDRESS, 0x0001],
+            ["ctle8", 0x02, 8],
+            ["ctle5", 0x02, 5],
+        ]), link=link()), [
+            ("refused_reserved_address", lambda result: checks.check_refused(result, "reserved")),
+            ("refused_ctle_8", lambda result: checks.check_refused(result, "ctle8")),
+            ("accepted_ctle_5", lambda result: checks.check_accepted(result, "ctle5")),
+        ]),
+    ]
+    for phase in (1, 2, 3):
+        items.append((f"phase{phase}", "train", dict(training(divider_phase=phase), link=link()), [
+            (f"divider_phase_{phase}", checks.check_locked),
+        ]))
+    items.append(("prbs7_echo6", "train", dict(training(), link=link(pattern="prbs7", echo_ui=6)), [
+        ("prbs7_training_echo6", checks.check_ambiguous),
+    ]))
+    return items
+
+
+def run_session(item, out_dir):
+    name, session, config, _ = item
+    started = time.monotonic()
+    try:
+        result = sim.run(session, config, out_dir, name)
+        error = None
+    except sim.SimulationError as failure:
+        result, error = None, str(failure)
+    print(f"logic: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr)
+    return result, error
+
+
+def verdicts(item, result, error):
+    """(case, passed, text) for each case of one session."""
+    rows = []
+    for case, verdict in item[3]:
+        if error is not None:
+            rows.append((case, False, "simulation failed: " + error.splitlines()[0]))
+            continue
+        try:
+            passed, text = verdict(result)
+        except (checks.CaseError, KeyError, TypeError) as failure:
+            passed, text = False, f"garbled result ({failure})"
+        rows.append((case, passed, text))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--only", nargs="*", help="session names")
+    args = parser.parse_args(argv)
+
+    if not PARAMS.is_file():
+        print(f"logic: model parameter set {PARAMS.relative_to(ROOT)} is missing "
+              "(made by the model's make target)", file=sys.stderr)
+        return 1
+    try:
+        model = model_settings(PARAMS)
+    except (ValueError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    items = sessions(model)
+    if args.only:
+        unknown = set(args.only) - {item[0] for item in items}
+        if unknown:
+            parser.error(f"no session {' '.join(sorted(unknown))}")
+        items = [item for item in items if item[0] in args.only]
+
+    out_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dv" / "logic")).absolute()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        sim.build(out_dir)
+    except sim.SimulationError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = list(pool.map(lambda item: run_session(item, out_dir), items))
+
+    rows, crashed = [], 0
+    for item, (result, error) in zip(items, outcomes):
+        crashed += error is not None
+        rows += verdicts(item, result, error)
+    for case, passed, text in rows:
+        print(f"{'PASS' if passed else 'FAIL'} {case}: {text}")
+    (out_dir / "cases.json").write_text(json.dumps(rows, indent=1))
+    print(f"failures = {sum(not passed for _, passed, _ in rows)}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,159 @@
+STATUS_ADDRESS = 0x01
+REFUSED = 1 << 8
+
+
+class CaseError(ValueError):
+    """A result that lacks what its case needs."""
+
+
+def field(result, key):
+    if not isinstance(result, dict) or key not in result:
+        raise CaseError(f"result has no {key}")
+    return result[key]
+
+
+def placed(result):
+    """hs_pos as a cursor, or None when the position code is outside 0 to 5."""
+    position = field(result, "hs_pos")
+    if not isinstance(position, int) or not 0 <= position <= 5:
+        return None
+    return position + 3
+
+
+def states_seen(result):
+    history = field(result, "history")
+    try:
+        return [entry[1] for entry in history]
+    except (TypeError, IndexError) as error:
+        raise CaseError(f"garbled history {history!r}") from error
+
+
+def check_locked(result):
+    """LOCKED with the sliding tap on the link's echo cursor."""
+    state = field(result, "state")
+    echo = field(result, "echo_cursor")
+    if state != "LOCKED":
+        return False, f"ends in {state} cause {field(result, 'cause')}, expected LOCKED"
+    cursor = placed(result)
+    if echo is None or cursor != echo:
+        return False, f"LOCKED with the sliding tap on cursor {cursor}, echo on {echo}"
+    return True, f"LOCKED at {field(result, 'locked_ui')} UI, sliding tap on cursor {cursor} as the echo"
+
+
+def check_fail(result, cause):
+    """FAIL with the given cause, never having passed through LOCKED."""
+    state = field(result, "state")
+    seen = field(result, "cause")
+    if "LOCKED" in states_seen(result):
+        return False, f"passed through LOCKED before {state}"
+    if state != "FAIL" or seen != cause:
+        return False, f"ends in {state} cause {seen}, expected FAIL cause {cause}"
+    return True, f"FAIL cause {cause} after {' '.join(states_seen(result))}"
+
+
+def check_sliding_rail(result):
+    """FAIL cause 4 at the end of TRACK with the sliding tap at its rail, not another code."""
+    passed, text = check_fail(result, 4)
+    if not passed:
+        return passed, text
+    seen = states_seen(result)
+    code = field(result, "codes")["hs_code"]
+    if len(seen) < 2 or seen[-2] != "TRACK":
+        return False, f"FAIL cause 4 came from {seen[-2] if len(seen) > 1 else 'nowhere'}, not TRACK"
+    if abs(code) != 31:
+        return False, f"FAIL cause 4 with hs_code {code}, not at its rail"
+    return True, f"FAIL cause 4 at the end of TRACK with hs_code {code}"
+
+
+def check_ambiguous(result):
+    """An ambiguous search, and no placement of the sliding tap on the way."""
+    seen = states_seen(result)
+    if "TRACK" in seen or "LOCKED" in seen:
+        return False, (f"search placed the tap on cursor {placed(result)} "
+                       f"(echo {field(result, 'echo_cursor')}) and went on to {seen[-1]}")
+    return check_fail(result, 3)
+
+
+def check_prbs_clean(result):
+    """Checker locked on PRBS7 after training and counted no error over the window."""
+    check = field(result, "prbs7")
+    if not check.get("ran"):
+        return False, "no PRBS7 traffic, training did not lock"
+    if not check["locked"]:
+        return False, f"checker not locked after {check['lock_uis']} UI of PRBS7"
+    if check["bits"] <= 0:
+        return False, "no bits checked"
+    if check["errors"] != 0 or not check["still_locked"]:
+        return False, f"{check['errors']} errors in {check['bits']} bits, locked {check['still_locked']}"
+    return True, f"0 errors in {check['bits']} PRBS7 bits after lock"
+
+
+def check_injected(result):
+    """Every bit error injected at the logic's input is counted, once."""
+    check = field(result, "injection")
+    if not check.get("ran"):
+        return False, "no injection, PRBS7 check did not run"
+    injected, counted = check["injected"], check["counted"]
+    if injected <= 0:
+        return False, "no error was injected"
+    if counted != injected:
+        return False, f"{counted} errors counted for {injected} injected"
+    return True, f"{counted} errors counted for {injected} injected"
+
+
+def check_restart(result):
+    """A restart from LOCKED recalibrates with h2 and hs at zero and locks again."""
+    before = field(result, "before_restart")
+    if before.get("state") != "LOCKED":
+        return False, f"first training ends in {before.get('state')}, expected LOCKED"
+    codes = before["codes"]
+    if codes["h2_code"] == 0 and codes["hs_code"] == 0:
+        return False, "both taps were zero before the restart, so the CAL hold is not tested"
+    seen = states_seen(result)
+    if "CAL" not in seen or field(result, "cal_batches") == 0:
+        return False, f"no CAL after the restart ({' '.join(seen)})"
+    violations = field(result, "cal_tap_violations")
+    if violations:
+        return False, f"h2_code or hs_code not zero in {violations} CAL words"
+    locked, text = check_locked(result)
+    if not locked:
+        return False, "after restart: " + text
+    return True, (f"CAL with h2 and hs at zero (were {codes['h2_code']} and {codes['hs_code']}), "
+                  f"then {text}")
+
+
+def register_changes(before, after):
+    """Addresses whose read value differs, STATUS aside."""
+    if len(before) != len(after) or not before:
+        raise CaseError("register dumps differ in length")
+    return [address for address, (old, new) in enumerate(zip(before, after))
+            if address != STATUS_ADDRESS and old != new]
+
+
+def check_refused(result, name):
+    """A bad write sets STATUS bit 8 and leaves every register as it was."""
+    writes = field(result, "writes")
+    if name not in writes:
+        raise CaseError(f"no write {name}")
+    write = writes[name]
+    changed = register_changes(write["before"], write["after"])
+    if not write["status"] & REFUSED:
+        return False, f"write of {write['data']:#x} to {write['address']:#04x} not refused"
+    if changed:
+        return False, f"refused write changed {' '.join(f'{a:#04x}' for a in changed)}"
+    if write["status_cleared"] & REFUSED:
+        return False, "STATUS bit 8 still set after writing STATUS"
+    return True, f"write of {write['data']:#x} to {write['address']:#04x} refused, registers unchanged"
+
+
+def check_accepted(result, name):
+    """A good write is taken and does not set STATUS bit 8."""
+    write = field(result, "writes")[name]
+    if write["status"] & REFUSED:
+        return False, f"write of {write['data']:#x} to {write['address']:#04x} refused"
+    if write["after"][write["address"]] != write["data"]:
+        return False, f"register {write['address']:#04x} reads {write['after'][write['address']]:#x}"
+    changed = [a for a in register_changes(write["before"], write["after"]) if a != write["address"]]
+    if changed:
+        return False, f"write also changed {' '.join(f'{a:#04x}' for a in changed)}"
+    return True, f"write of {write['data']:#x} to {write['address']:#04x} taken"

@@ -1,0 +1,146 @@
+import json
+import os
+
+import cocotb
+
+from dv.harness import CTLE, CTRL, LOCKED, PRBS_ERRORS, STATUS, LinkBench
+
+REGISTER_COUNT = 32
+UI_GUARD = 256
+CHECKER_LOCKED = 1 << 9
+
+
+def load_config():
+    with open(os.environ["DV_CONFIG"]) as handle:
+        return json.load(handle)
+
+
+def make_link(settings):
+    from model.link import Link
+
+    link = Link.from_file(settings["params"], echo_ui=settings["echo_ui"], pattern=settings["pattern"],
+                          seed=settings["seed"], noise=settings.get("noise", True))
+    for key, volts in settings.get("offsets", {}).items():
+        if key not in link.offsets:
+            raise KeyError(f"no slicer offset {key}")
+        link.offsets[key] = volts
+    for cursor, volts in settings.get("cursors", []):
+        link.add_cursor(link.echo_cursor if cursor == "echo" else cursor, volts)
+    return link
+
+
+def save(config, result):
+    with open(config["result"], "w") as handle:
+        json.dump(result, handle)
+
+
+async def dump(bench):
+    return [await bench.read(address) for address in range(REGISTER_COUNT)]
+
+
+async def start(dut, config):
+    bench = LinkBench(dut, make_link(config["link"]), config.get("divider_phase", 0))
+    await bench.start()
+    await bench.settle_reset()
+    return bench
+
+
+async def begin_training(bench, config):
+    if config.get("ctle_code") is not None:
+        await bench.write(CTLE, config["ctle_code"])
+    await bench.write(CTRL, 1)
+    bench.restart_origin()
+
+
+async def training(bench, config):
+    await begin_training(bench, config)
+    await bench.run(config["uis"], bench.settled(config["hold_uis"]))
+    result = bench.summary()
+    result["registers"] = await dump(bench)
+    return result
+
+
+def finish(bench, config, result):
+    result["stray_changes"] = bench.stray_changes()
+    save(config, result)
+
+
+# TRAINING
+@cocotb.test()
+async def train(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    finish(bench, config, await training(bench, config))
+
+
+# TRAINING, THEN PRBS7 TRAFFIC AND INJECTED ERRORS
+@cocotb.test()
+async def train_then_check(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    result = await training(bench, config)
+    result["prbs7"] = {"ran": False}
+    result["injection"] = {"ran": False}
+    if bench.state != LOCKED:
+        finish(bench, config, result)
+        return
+
+    # The PRBS7 link is a second model instance with the same channel, so its first
+    # UIs see no history. The count is cleared well after the checker locks.
+    check = config["prbs7"]
+    bench.link = make_link(dict(config["link"], pattern="prbs7"))
+    locked = await bench.run(check["lock_uis"], lambda b: b.status & CHECKER_LOCKED)
+    await bench.run(check["settle_uis"])
+    await bench.write(PRBS_ERRORS, 0)
+    cleared_ui = bench.ui
+    await bench.run(check["uis"])
+    result["prbs7"] = {
+        "ran": True, "locked": bool(locked), "lock_uis": check["lock_uis"],
+        "bits": bench.ui - cleared_ui, "errors": bench.prbs_errors,
+        "still_locked": bool(bench.status & CHECKER_LOCKED),
+    }
+
+    # Flips step by an odd count of UI, so they visit every bit of a capture and a word.
+    base = bench.prbs_errors
+    flips = [bench.ui + UI_GUARD + check["flip_spacing"] * k for k in range(check["flips"])]
+    bench.inject(flips)
+    await bench.run(flips[-1] - bench.ui + 4 * UI_GUARD)
+    result["injection"] = {"ran": True, "injected": bench.flipped, "counted": bench.prbs_errors - base}
+    finish(bench, config, result)
+
+
+# RESTART FROM LOCKED
+@cocotb.test()
+async def restart(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    before = await training(bench, config)
+    if bench.state != LOCKED:
+        result = dict(before, before_restart=before)
+        finish(bench, config, result)
+        return
+    await bench.write(CTRL, 1)
+    bench.restart_origin()
+    await bench.run(config["uis"], bench.settled(config["hold_uis"]))
+    result = bench.summary()
+    result["before_restart"] = {"state": before["state"], "codes": before["codes"]}
+    finish(bench, config, result)
+
+
+# REGISTER WRITES
+@cocotb.test()
+async def registers(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    writes = {}
+    for name, address, data in config["writes"]:
+        before = await dump(bench)
+        await bench.write(address, data)
+        status = await bench.read(STATUS)
+        after = await dump(bench)
+        await bench.write(STATUS, 0)
+        writes[name] = {"address": address, "data": data, "before": before, "after": after,
+                        "status": status, "status_cleared": await bench.read(STATUS)}
+    result = bench.summary()
+    result["writes"] = writes
+    finish(bench, config, result)

@@ -1,0 +1,298 @@
+import numpy as np
+
+from model import params as model_params  # also puts lane/ and channel/ on the path
+import lane_bench
+import measure
+from lane_bench import IREF, code_source, deck_head, run_ngspice
+from measure import MeasureError
+
+
+SOURCE_OHMS = 50         # each leg of the channel's 100 ohm differential impedance
+COUPLING = "100n"
+HISTORY = (3, 4, 5, 6, 7, 8)
+
+
+# FRONT END
+def front_end_deck(setup):
+    """Pads, rx_term, CTLE and both summers loaded by their slicers and thdacs, from 100 ohm differential.
+
+    The AC source drives 1 V differential behind 2 x 50 ohm and the coupling capacitors, so the pads
+    keep the termination's own common mode.
+    """
+    vdd = setup.vdd
+    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}",
+             "xbias iref vbn vdd 0 bias", "",
+             "* PORT",
+             "v_srcp srcp 0 dc 0 ac 0.5", "v_srcn srcn 0 dc 0 ac 0.5 180",
+             f"r_srcp srcp drvp {SOURCE_OHMS}", f"r_srcn srcn drvn {SOURCE_OHMS}",
+             f"c_drvp drvp inp {COUPLING}", f"c_drvn drvn inn {COUPLING}", "",
+             "* FRONT END",
+             "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
+             "xctle inp inn cp cn c0 c1 c2 lo vbn vdd 0 ctle",
+             code_source("c0", 0, vdd), code_source("c1", 0, vdd), code_source("c2", 0, vdd),
+             "v_lo lo_src 0 0", f"r_lo lo_src lo {lane_bench.CODE_OHMS}",
+             "v_ck ck_src 0 0", f"r_ck ck_src ck {lane_bench.CLOCK_OHMS}", ""]
+    for half in ("even", "odd"):
+        lines.append(f"x{half}_sum cp cn {half}_p {half}_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer")
+        for slicer in "abx":
+            zeros = " ".join(["lo"] * 9)
+            lines.append(f"x{half}_th{slicer} {zeros} {half}_t{slicer}p {half}_t{slicer}n vbn vdd 0 thdac")
+            lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
+                         f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
+    return "\n".join(lines) + "\n"
+
+
+def front_end_response(setup, noise=True):
+    """Transfer from the pad differential to each summer output, and the pads' input impedance, per code.
+
+    Returns (frequencies, {"even": {code: H}, "odd": ...}, {code: Zin}, {code: noise rms}, operating points).
+    """
+    frequencies = model_params.grid()
+    count = len(frequencies) - 1
+    vectors = ["v(inp)", "v(inn)", "v(drvp)", "v(drvn)", "v(even_p)", "v(even_n)", "v(odd_p)", "v(odd_n)"]
+    runs = []
+    for code in model_params.CODES:
+        alters = "\n".join(f"alter v_c{k} dc = {setup.vdd if (code >> k) & 1 else 0}" for k in range(3))
+        runs.append(
+            f"{alters}\nop\nprint v(vbn) (v(even_p)+v(even_n))/2 (v(odd_p)+v(odd_n))/2 i(vdd)\n"
+            f"ac lin 1 {model_params.LOW_HZ:g} {model_params.LOW_HZ:g}\nwrdata fe_low{code}.txt {' '.join(vectors)}\n"
+            f"ac lin {count} {model_params.STEP_HZ:g} {model_params.TOP_HZ:g}\nwrdata fe{code}.txt {' '.join(vectors)}")
+        if noise:
+            runs.append(f"noise v(even_p,even_n) v_srcp dec 20 {model_params.LOW_HZ:g} {model_params.NOISE_TOP_HZ:g}\n"
+                        "print onoise_total")
+    text = deck_head(setup, "front end response") + front_end_deck(setup)
+    text += ".options gminsteps=0\n"
+    text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+    text += "\n".join(runs) + "\n.endc\n.end\n"
+    output = run_ngspice(setup.folder, "front_end", text)
+
+    points = [line.split("=")[1] for line in output.splitlines() if line.strip().startswith("v(vbn) =")]
+    summers = [float(line.split("=")[1]) for line in output.splitlines()
+               if line.strip().startswith("(v(even_p)+v(even_n))/2 =")]
+    currents = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("i(vdd) =")]
+    noises = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("onoise_total =")]
+    if len(points) != 8 or len(summers) != 8 or len(currents) != 8 or (noise and len(noises) != 8):
+        raise MeasureError(f"front end: {len(points)} operating points and {len(noises)} noise runs instead of 8")
+    bias = [float(value) for value in points]
+
+    transfer = {"even": {}, "odd": {}}
+    impedance = {}
+    for code in model_params.CODES:
+        columns = [read_complex(setup.folder / f"fe_low{code}.txt", vectors),
+                   read_complex(setup.folder / f"fe{code}.txt", vectors)]
+        wave = {name: np.concatenate([c[name] for c in columns]) for name in vectors}
+        freq = np.concatenate([c["frequency"] for c in columns])
+        if not np.allclose(freq, frequencies, rtol=1e-6):
+            raise MeasureError("front end: the AC grid is not the expected one")
+        pads = wave["v(inp)"] - wave["v(inn)"]
+        current = ((0.5 - wave["v(drvp)"]) - (-0.5 - wave["v(drvn)"])) / SOURCE_OHMS / 2
+        impedance[code] = pads / current
+        for half in ("even", "odd"):
+            transfer[half][code] = (wave[f"v({half}_p)"] - wave[f"v({half}_n)"]) / pads
+    return frequencies, transfer, impedance, dict(zip(model_params.CODES, noises or [0.0] * 8)), {
+        "vbn": bias, "summer_common": summers, "supply_current": [-value for value in currents]}
+
+
+def read_complex(path, names):
+    """An ngspice wrdata file of complex vectors: frequency, then real and imaginary of each."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    # ngspice names each complex vector twice, once for its real and once for its imaginary column
+    names_found = header[1::2]
+    if not header or header[0] != "frequency" or header[2::2] != names_found or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for the header {header}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    columns = {"frequency": data[:, 0]}
+    for index, name in enumerate(names_found):
+        columns[name.lower()] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return columns
+
+
+# POSITION MAP
+def position_map(setup, common):
+    """Which slide_mux input moves the summer output at each hs_pos, and with which sign.
+
+    The summer sits at sliding code +31 with its inputs at the CTLE's common mode. For each
+    position every history input is raised alone from an all-low pattern. The input whose step
+    moves the output by most of the full scale is the one selected; a positive code must move
+    the output down when its history bit is 1 (the DAC subtracts code x LSB x d).
+    """
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias",
+             f"v_inp inp 0 {common}", f"v_inn inn 0 {common}",
+             "xsum inp inn op on lo hsd lo lo lo lo lo lo lo hi hi hi hi hi vbn vdd 0 summer",
+             f"v_hi hi 0 {vdd}", "v_lo lo 0 0",
+             "xmux d3 d4 d5 d6 d7 d8 s0 s1 s2 hsd vdd 0 slide_mux",
+             "cl_p op 0 45f", "cl_n on 0 45f"]
+    lines += [code_source(f"d{k}", 0, vdd) for k in HISTORY]
+    lines += [code_source(f"s{k}", 0, vdd) for k in range(3)]
+    runs = []
+    for position in range(6):
+        selects = "\n".join(f"alter v_s{k} dc = {vdd if (position >> k) & 1 else 0}" for k in range(3))
+        runs.append(selects)
+        for raised in (None,) + HISTORY:
+            pattern = "\n".join(f"alter v_d{k} dc = {vdd if k == raised else 0}" for k in HISTORY)
+            runs.append(f"{pattern}\nop\nprint v(op)-v(on)\nprint v(vbn)")
+    text = deck_head(setup, "position map") + "\n".join(lines) + "\n.options gminsteps=0\n"
+    text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
+    output = run_ngspice(setup.folder, "positions", text)
+    values = printed(output, "v(op)-v(on)", 6 * (1 + len(HISTORY)))
+    bias = printed(output, "v(vbn)", 6 * (1 + len(HISTORY)))
+    if not all(0.7 < value < 1.2 for value in bias):
+        raise MeasureError(f"position map: false operating point, vbn {min(bias):.3f} to {max(bias):.3f} V")
+    return decode_positions(np.reshape(values, (6, 1 + len(HISTORY))))
+
+
+def decode_positions(table):
+    """[cursor, sign] for each position from rows of (all low, each history input raised alone).
+
+    A raised input moves the output by twice the full scale when it is the selected one, so the
+    largest step of a row must be at least ten times the next.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 1 + len(HISTORY) or table.shape[0] != 6:
+        raise MeasureError(f"position map: {table.shape} operating points")
+    result = []
+    for position, row in enumerate(table):
+        steps = row[1:] - row[0]
+        order = np.argsort(-np.abs(steps))
+        if abs(steps[order[0]]) < 10 * abs(steps[order[1]]) or abs(steps[order[0]]) < 1e-3:
+            raise MeasureError(f"position {position}: no single history input moves the summer "
+                               f"({', '.join(f'{1e3 * s:.2f}' for s in steps)} mV)")
+        # a 1 on the selected input pulls the output down for a positive code
+        result.append([HISTORY[order[0]], 1 if steps[order[0]] < 0 else -1])
+    return result
+
+
+def printed(output, name, count):
+    values = [line.split("=", 1)[1] for line in output.splitlines() if line.strip().startswith(f"{name} =")]
+    try:
+        values = [float(value) for value in values]
+    except ValueError as error:
+        raise MeasureError(f"unparsed value of {name}: {error}") from error
+    if len(values) != count:
+        raise MeasureError(f"{len(values)} values of {name} printed instead of {count}")
+    return values
+
+
+# SLICER MEMORY AND RESOLVING TIME
+MEMORY_BLOCK = 24        # cycles of one history, as in the thdac's memory figure
+MEMORY_LEVEL = 0.150
+
+
+def slicer_memory(setup):
+    """Threshold memory at the thdac output, its time constant, and the resolving time.
+
+    Slicer 0 sees one block of +150 mV and one of -150 mV, and its thp - thn is read at every
+    clock edge. Slicer 1 sees +-5 mV flipping every cycle, and the clock-to-q time of each flip is
+    its resolving time.
+    """
+    count = 2 * MEMORY_BLOCK
+    first = 2e-9 + 2 * lane_bench.CLOCK
+    edges = first + lane_bench.CLOCK * np.arange(count)
+    changes = [0.0] + [edge - lane_bench.CLOCK / 2 + 100e-12 for edge in edges]
+    blocks = [MEMORY_LEVEL if index < MEMORY_BLOCK else -MEMORY_LEVEL for index in range(count)]
+    flips = [0.005 if index % 2 == 0 else -0.005 for index in range(count)]
+    waves = [lane_bench.differential_steps(setup.common, [0.0] + blocks, changes),
+             lane_bench.differential_steps(setup.common, [-0.005] + flips, changes),
+             (f"0 {setup.common - 0.01}", f"0 {setup.common + 0.01}")]
+    stop = first + count * lane_bench.CLOCK
+    text = deck_head(setup, "slicer memory") + lane_bench.slicer_fixture(setup, waves, [0, 0, 0]) + "\n"
+    text += ".options gminsteps=0\n" + lane_bench.clock_source("ck", first - 2 * lane_bench.CLOCK, setup.vdd) + "\n"
+    probes = ["v(thp0)", "v(thn0)", "v(q1)", "v(k)", "v(vbn)"]
+    text += f".tran {lane_bench.STEP:g} {stop:.6e}\n" + lane_bench.control("run", probes, "memory.txt")
+    run_ngspice(setup.folder, "memory", text)
+    wave = measure.read_wrdata(setup.folder / "memory.txt", probes)
+    if not 0.7 < wave["v(vbn)"][0] < 1.2:
+        raise MeasureError(f"slicer memory: false operating point, vbn {wave['v(vbn)'][0]:.3f} V")
+    quiet = float(measure.sample(wave["time"], wave["v(thp0)"] - wave["v(thn0)"], [first - lane_bench.CLOCK])[0])
+    threshold = measure.sample(wave["time"], wave["v(thp0)"] - wave["v(thn0)"], edges) - quiet
+    memory, tau = memory_figures(threshold, MEMORY_BLOCK, lane_bench.CLOCK)
+
+    clock = measure.rising_edges(wave["time"], wave["v(k)"], setup.vdd / 2)
+    rises = measure.rising_edges(wave["time"], wave["v(q1)"], setup.vdd / 2)
+    falls = measure.rising_edges(wave["time"], -wave["v(q1)"], -setup.vdd / 2)
+    delays = [crossing - clock[clock < crossing][-1] for crossing in np.concatenate((rises, falls))
+              if np.any(clock < crossing) and crossing > edges[2]]
+    if len(delays) < count // 2:
+        raise MeasureError(f"slicer memory: q flipped {len(delays)} times in {count} cycles of +-5 mV")
+    return memory, tau, float(max(delays))
+
+
+def memory_figures(threshold, block, period, tail=4):
+    """Threshold memory after a block of each history, and the time constant of its approach.
+
+    threshold holds thp - thn less its quiet value at each clock edge: one block of + history,
+    then one of - history. The memory is the mean of the last tail edges of the + block less
+    that of the - block. The time constant comes from one least-squares fit of both blocks to
+    v[k+1] = r v[k] + (1 - r) s, with s the settled shift of the block's history. When the
+    memory is lost in the kickback's scatter the fit finds no decay, or one faster than two
+    cycles, and the time constant is taken as one block instead.
+    """
+    threshold = np.asarray(threshold, dtype=float)
+    if threshold.size != 2 * block or block <= tail:
+        raise MeasureError(f"the memory run needs {2 * block} edges, not {threshold.size}")
+    memory = float(threshold[block - tail:block].mean() - threshold[-tail:].mean())
+    plus = np.arange(1, 2 * block) < block
+    regressors = np.column_stack((threshold[:-1], plus, ~plus)).astype(float)
+    (ratio, _, _), *_ = np.linalg.lstsq(regressors, threshold[1:], rcond=None)
+    tau = float(-period / np.log(ratio)) if 0 < ratio < 1 else 0.0
+    if not 2 * period <= tau <= 100 * block * period:
+        tau = block * period
+    return memory, tau
+
+
+# ALL BLOCKS
+def measure_corner(setup, corner, temp, noise=True):
+    """Every model parameter of one corner from its block simulations."""
+    h2_lsb, slide_lsb, setup.common, setup.ctle_common = lane_bench.tap_steps(setup)
+    positions = position_map(setup, setup.ctle_common)
+    delay, offset, threshold_lsb = lane_bench.slicer_blocks(setup)
+    code = 100
+    plus, minus = lane_bench.threshold_voltages(setup, code)
+    dac_lsb = (plus - minus) / (2 * code)
+    memory, tau, resolve = slicer_memory(setup)
+
+    # Refer the memory to the slicer input. The ramps of the slicer blocks come from below, after
+    # a run of zeros about as long as the memory's block, so their offset holds the shift of a
+    # - history (minus half the memory, which is negative), and that is taken off.
+    memory_input = memory * threshold_lsb / dac_lsb
+    neutral = offset + memory_input / 2
+    frequencies, transfer, impedance, noise_rms, points = front_end_response(setup, noise)
+    if not all(0.7 < value < 1.2 for value in points["vbn"]) or not all(
+            1.0 < value < 1.7 for value in points["summer_common"]):
+        raise MeasureError(f"front end: false operating point {points}")
+
+    slicers = model_params.SLICERS
+    return model_params.Params(
+        corner=corner, vdd=setup.vdd, temp=temp, ui=model_params.UI,
+        frequencies=[float(f) for f in frequencies],
+        transfer={half: {str(c): model_params.complex_pairs(transfer[half][c]) for c in model_params.CODES}
+                  for half in ("even", "odd")},
+        input_impedance={str(c): model_params.complex_pairs(impedance[c]) for c in model_params.CODES},
+        noise_rms={str(c): float(noise_rms[c]) for c in model_params.CODES},
+        h2_lsb=float(h2_lsb), slide_lsb=float(slide_lsb), position_map=positions,
+        threshold_lsb={name: float(threshold_lsb) for name in slicers},
+        offsets={name: float(neutral) for name in slicers},
+        memory={name: float(memory_input) for name in slicers},
+        memory_tau=float(tau), sampling_delay=float(delay), resolve_time=float(resolve),
+        summer_common=float(setup.common),
+        sources={
+            "transfer, input_impedance, noise_rms": "AC and .noise of pads, rx_term, CTLE and both summers loaded "
+                                                    "by their slicers and thdacs, 100 ohm source, each code",
+            "h2_lsb, slide_lsb": "lane bench tap steps (DC, full-scale codes)",
+            "position_map": "DC steps of each slide_mux input into a summer at sliding code +31, each hs_pos",
+            "threshold_lsb, offsets, sampling_delay": "lane bench slicer blocks (clkbuf, three slicers, "
+                                                      "ramps approached from below), one value for all six",
+            "memory, memory_tau, resolve_time": "thp - thn of a slicer after 24 cycles of +150 mV less after "
+                                                "24 cycles of -150 mV, scaled to the slicer input; "
+                                                "clock to q at +-5 mV",
+        })

@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import blocks, eye, lms  # noqa: E402
+from model import link as model_link  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model import pulse as model_pulse  # noqa: E402
+import lane_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PLACEMENTS = range(3, 9)
+UIS = 300_000
+SEED = 1
+WORKERS = 2
+SETTLE_LSB = 2
+RESIDUAL_SHARE = 1 / 3
+AMBIGUOUS = 3            # FAIL cause of an ambiguous search
+THRESHOLD_RANGE = (-256, 255)
+STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CHANNELS AND CURSORS
+def channel_ports(folder):
+    """Ports of every placement with and without its echo connectors, and of the channel without echo."""
+    ports = {}
+    for placement in PLACEMENTS:
+        ports[placement] = tuple(model_pulse.channel_port(model_pulse.channel_text(placement, echo, folder), folder)
+                                 for echo in (True, False))
+    ports[None] = model_pulse.channel_port(model_pulse.channel_text(None, False, folder), folder)
+    return ports
+
+
+def cursor_pair(params, code, port, phase=None):
+    """Cursors of both halves at the phase of the even half's pulse (its best phase when not given)."""
+    tau, even = model_pulse.summer_pulse(params, code, port, "even")
+    _, odd = model_pulse.summer_pulse(params, code, port, "odd")
+    if phase is None:
+        phase = model_link.best_phase(tau, even, params.ui)
+    return phase, [model_pulse.cursors(tau, shape, phase, params.ui) for shape in (even, odd)]
+
+
+# CTLE CODE
+def code_sweep(params, port, seed=SEED):
+    """Trained PRBS7 eye of every CTLE code on the nominal channel, each at its own best phase."""
+    first = -model_pulse.PRECURSORS
+    rows = {}
+    for code in model_params.CODES:
+        _, pair = cursor_pair(params, code, port)
+        state = lms.train(pair, params, params.noise_rms[str(code)], seed)
+        codes = lms.codes_of(state, code)
+        height = eye.prbs7_cursor_eye(pair[0], first, codes, params)[0]
+        rows[code] = (height, codes)
+    return rows
+
+
+def bring_up_code(rows):
+    """Code of the largest trained eye; a tie goes to the lower code."""
+    return max(sorted(rows), key=lambda code: rows[code][0])
+
+
+def corner_params(setup, corner, temp, folder):
+    """Block simulations and the CTLE code sweep of one corner: the parameter set, with its bring-up code.
+
+    Returns (params, sweep rows). The lane bench calls this for its own parameter set.
+    """
+    params = blocks.measure_corner(setup, corner, temp)
+    nominal = model_pulse.channel_port(model_pulse.channel_text(None, True, folder), folder)
+    sweep = code_sweep(params, nominal)
+    params.bring_up_code = bring_up_code(sweep)
+    return params, sweep
+
+
+# TRAINING FIGURES
+def search_ratio(h, first):
+    """Runner-up over winner of |2 h[p] - h[p-1] - h[p+1]| for p = 3 to 8, with h2 cancelled as ADAPT leaves it.
+
+    The logic's search sees these values through its error correlations, so a ratio near 1 is a
+    search that its margin calls ambiguous.
+    """
+    h = np.array(h, dtype=float)
+    h[2 - first] = 0.0
+    excess = sorted((abs(2 * h[p - first] - h[p - 1 - first] - h[p + 1 - first]) for p in range(3, 9)), reverse=True)
+    if excess[0] <= 0:
+        raise BenchError("no cursor of 3 to 8 stands out at all")
+    return excess[1] / excess[0]
+
+
+def settle_ui(trace, lsb=SETTLE_LSB):
+    """First UI of the trace after which every tap stays within lsb of its final code and hs_pos is final.
+
+    trace holds (ui, codes) rows; the taps are h2_code, hs_code and the two levels.
+    """
+    if not trace:
+        raise BenchError("a training returned no trace")
+    final = trace[-1][1]
+    keys = ("h2_code", "hs_code", "thr_e_x", "thr_o_x")
+    settled = trace[0][0]
+    for ui, codes in trace:
+        if codes["hs_pos"] != final["hs_pos"] or any(abs(codes[key] - final[key]) > lsb for key in keys):
+            settled = None
+        elif settled is None:
+            settled = ui
+    if settled is None:
+        raise BenchError("the last trace row is not its own final code")
+    return settled
+
+
+def placement_figures(params, result, cursors_even, echo, echo_cursor):
+    """Placed cursor, residual at the echo's cursor, and whether the placement is a hit.
+
+    The placed cursor is the position map's entry at the final hs_pos. The residual is the pulse
+    at the echo's cursor less what the sliding DAC takes off there.
+    """
+    first = -model_pulse.PRECURSORS
+    codes = result["codes"]
+    placed, sign = params.position_map[codes["hs_pos"]]
+    value = cursors_even[echo_cursor - first]
+    if placed == echo_cursor:
+        value -= codes["hs_code"] * sign * params.slide_lsb
+    size = abs(echo[echo_cursor - first])
+    hit = bool(result["state"] == "LOCKED" and placed == echo_cursor and abs(value) < RESIDUAL_SHARE * size)
+    return placed, value, hit
+
+
+def run_trainings(jobs, train, timeout):
+    """Trainings two at a time; jobs maps a name to keyword arguments of train().
+
+    A sequencer that is neither LOCKED nor FAIL at the end of its UI count is a result (a miss),
+    not a bench failure; a simulator failure stops the bench.
+    """
+    def one(arguments):
+        try:
+            return train(**arguments)
+        except timeout as error:
+            return dict(error.result, state=error.result.get("state", "TIMEOUT"))
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(one, arguments): name for name, arguments in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    return results
+
+
+def load_train():
+    path = ROOT / "dv" / "train.py"
+    if not path.is_file():
+        raise BenchError(f"{path.relative_to(ROOT)} does not exist, so the RTL cannot be trained on the model")
+    from dv.train import TrainingTimeout, train
+    return train, TrainingTimeout
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--params-only", type=Path, default=os.environ.get("MODEL_PARAMS_ONLY"),
+                        help="write the parameter file here and stop (make model-params)")
+    args = parser.parse_args(argv)
+    if not (args.header and args.netlist and args.dir):
+        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = lane_bench.Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), folder, args.vdd, [])
+
+    # block simulations and CTLE code
+    channel_folder = folder / "channels"
+    params, sweep = corner_params(setup, args.corner, args.temp, channel_folder)
+    code = params.bring_up_code
+    print(f"h2_lsb_mv = {params.h2_lsb * 1e3:.3f}")
+    print(f"slide_lsb_mv = {params.slide_lsb * 1e3:.3f}")
+    print(f"threshold_lsb_mv = {params.threshold_lsb['e_x'] * 1e3:.3f}")
+    print(f"slicer_offset_mv = {params.offsets['e_x'] * 1e3:.2f}")
+    print(f"threshold_memory_mv = {params.memory['e_x'] * 1e3:.2f}")
+    print(f"sampling_delay_ps = {params.sampling_delay * 1e12:.1f}")
+    print(f"resolve_time_ps = {params.resolve_time * 1e12:.1f}")
+    for position, (cursor, sign) in enumerate(params.position_map):
+        print(f"position_{position}_cursor = {cursor * sign}")
+
+    for each, (height, _) in sorted(sweep.items()):
+        print(f"trained_eye_code{each}_mv = {height * 1e3:.2f}")
+    params.generator = (f"model/model_bench.py at {args.corner}" if not args.params_only else
+                        "make model-params (model/model.mk): model/model_bench.py through "
+                        "signoff sim signoff/gumtap.toml model --corner tt")
+    params_path = folder / "model_params.json"
+    params.save(params_path)
+    print(f"ctle_code = {code}")
+    if args.params_only:
+        params.save(args.params_only)
+        return 0
+
+    # tail, echoes and threshold range
+    ports = channel_ports(channel_folder)
+    first = -model_pulse.PRECURSORS
+    _, plain = cursor_pair(params, code, ports[None])
+    tail = plain[0][3 - first]
+    print(f"tail_3ui_mv = {tail * 1e3:.2f}")
+    print(f"no_echo_search_ratio = {search_ratio(plain[0], first):.3f}")
+    print(f"main_cursor_mv = {plain[0][-first] * 1e3:.1f}")
+    echoes = {}
+    for placement in PLACEMENTS:
+        # at the phase the link of this placement samples at
+        with_echo, without = ports[placement]
+        placement_phase, pair = cursor_pair(params, code, with_echo)
+        _, base = cursor_pair(params, code, without, placement_phase)
+        echo = pair[0] - base[0]
+        cursor = model_link.echo_cursor_of(echo, first)
+        echoes[placement] = (pair[0], echo, cursor)
+        print(f"echo{placement}_cursor = {cursor}")
+        print(f"echo{placement}_mv = {echo[cursor - first] * 1e3:.2f}")
+        print(f"echo{placement}_search_ratio = {search_ratio(pair[0], first):.3f}")
+    echo_8 = abs(echoes[8][1][echoes[8][2] - first])
+    if abs(tail) >= echo_8 / 2:
+        print(f"tail at 3 UI {tail * 1e3:.2f} mV is not under half the echo at 8 UI ({echo_8 * 1e3:.2f} mV)",
+              file=sys.stderr)
+    h0, h1 = plain[0][-first], plain[0][1 - first]
+    lsb = params.threshold_lsb["e_x"]
+    levels = [(h0 + h1) / lsb, (h0 - h1) / lsb]
+    print(f"level_code_max = {max(levels):.1f}")
+    if max(levels) > THRESHOLD_RANGE[1]:
+        print(f"a level code ({max(levels):.0f}) exceeds the threshold DAC's range at {args.corner}",
+              file=sys.stderr)
+
+    # trainings
+    train, timeout = load_train()
+    jobs = {placement: dict(params_path=str(params_path), echo_ui=placement, pattern="prbs31", uis=UIS, seed=SEED,
+                            out_dir=str(folder / f"train_echo{placement}"), ctle_code=code)
+            for placement in PLACEMENTS}
+    ambiguous_jobs = {
+        "no_echo": dict(params_path=str(params_path), echo_ui=None, pattern="prbs31", uis=UIS, seed=SEED,
+                        out_dir=str(folder / "train_no_echo"), ctle_code=code),
+        "prbs7_6": dict(params_path=str(params_path), echo_ui=6, pattern="prbs7", uis=UIS, seed=SEED,
+                        out_dir=str(folder / "train_prbs7_6"), ctle_code=code),
+        "prbs7_7": dict(params_path=str(params_path), echo_ui=7, pattern="prbs7", uis=UIS, seed=SEED,
+                        out_dir=str(folder / "train_prbs7_7"), ctle_code=code),
+    }
+    results = run_trainings({**jobs, **ambiguous_jobs}, train, timeout)
+
+    hits, settles, record = 0, [], {}
+    for placement in PLACEMENTS:
+        result = results[placement]
+        total, echo, cursor = echoes[placement]
+        placed, residual_value, hit = placement_figures(params, result, total, echo, cursor)
+        hits += hit
+        settle = settle_ui(result["trace"]) if result["state"] == "LOCKED" else UIS
+        settles.append(settle)
+        print(f"echo{placement}_placed = {placed}")
+        print(f"echo{placement}_residual_mv = {residual_value * 1e3:.2f}")
+        print(f"echo{placement}_settle_ui = {settle}")
+        if result["state"] != "LOCKED":
+            print(f"echo at {placement} UI ended in {result['state']} (cause {result['cause']})", file=sys.stderr)
+        record[placement] = {"state": result["state"], "cause": result["cause"], "codes": result["codes"],
+                             "trace": result["trace"], "echo_cursor": cursor, "placed": placed}
+    misses = 0
+    for name in ambiguous_jobs:
+        result = results[name]
+        ambiguous = result["state"] == "FAIL" and result["cause"] == AMBIGUOUS
+        misses += not ambiguous
+        print(f"{name}_state = {STATES.index(result['state']) if result['state'] in STATES else -1}")
+        print(f"{name}_cause = {result['cause']}")
+        record[name] = {"state": result["state"], "cause": result["cause"], "codes": result["codes"]}
+    (folder / "trainings.json").write_text(json.dumps(record, default=str))
+    print(f"ambiguous_misses = {misses}")
+    print(f"cursor_hits = {hits}")
+    print(f"settle_ui = {max(settles)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (lane_bench.SimulationError, MeasureError, model_params.ParamsError, model_pulse.PulseError,
+            BenchError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

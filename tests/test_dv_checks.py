@@ -1,0 +1,193 @@
+import pytest
+
+from dv import logic_checks as checks
+from dv import logic_bench
+from dv.logic_bench import model_settings, verdicts
+
+CODES = {"ctle_code": 4, "h2_code": 6, "hs_code": -9, "hs_pos": 2}
+
+
+def trained(state="LOCKED", cause=0, hs_pos=2, echo=5, history=None):
+    return {"state": state, "cause": cause, "hs_pos": hs_pos, "echo_cursor": echo, "locked_ui": 120_000,
+            "codes": dict(CODES, hs_pos=hs_pos),
+            "history": history or [[0, "LOAD", 0], [900, "CAL", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0],
+                                   [90000, "TRACK", 0], [120000, state, cause]]}
+
+
+def test_locked_on_echo_passes():
+    assert checks.check_locked(trained())[0]
+
+
+@pytest.mark.parametrize("hs_pos, echo", [(1, 5), (3, 5), (2, 4), (2, None), (6, 9)])
+def test_locked_off_echo_fails(hs_pos, echo):
+    assert not checks.check_locked(trained(hs_pos=hs_pos, echo=echo))[0]
+
+
+def test_not_locked_fails():
+    assert not checks.check_locked(trained(state="TRACK"))[0]
+
+
+def test_fail_with_its_cause():
+    history = [[0, "LOAD", 0], [900, "CAL", 0], [4000, "FAIL", 2]]
+    assert checks.check_fail(trained("FAIL", 2, history=history), 2)[0]
+    assert not checks.check_fail(trained("FAIL", 2, history=history), 4)[0]
+    assert not checks.check_fail(trained("FAIL", 4, history=history), 2)[0]
+
+
+def test_fail_after_lock_is_not_the_case():
+    history = [[0, "LOAD", 0], [100, "LOCKED", 0], [200, "FAIL", 4]]
+    assert not checks.check_fail(trained("FAIL", 4, history=history), 4)[0]
+
+
+def test_sliding_rail_from_track():
+    history = [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "TRACK", 0], [120000, "FAIL", 4]]
+    result = trained("FAIL", 4, history=history)
+    for code in (31, -31):
+        result["codes"]["hs_code"] = code
+        assert checks.check_sliding_rail(result)[0]
+    result["codes"]["hs_code"] = 30
+    assert not checks.check_sliding_rail(result)[0]
+
+
+def test_rail_of_another_code_fails():
+    history = [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "FAIL", 4]]
+    result = trained("FAIL", 4, history=history)
+    result["codes"]["hs_code"] = 31
+    assert not checks.check_sliding_rail(result)[0]
+
+
+def test_ambiguous_search():
+    history = [[0, "LOAD", 0], [900, "CAL", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", 3]]
+    assert checks.check_ambiguous(trained("FAIL", 3, history=history))[0]
+    assert not checks.check_ambiguous(trained("FAIL", 4, history=history))[0]
+
+
+def test_wrong_placement_is_not_ambiguous():
+    history = [[0, "SEARCH", 0], [100, "TRACK", 0], [200, "FAIL", 3]]
+    assert not checks.check_ambiguous(trained("FAIL", 3, history=history))[0]
+
+
+def prbs(errors=0, bits=32768, locked=True, still=True, injected=12, counted=12):
+    return {"prbs7": {"ran": True, "locked": locked, "lock_uis": 4096, "bits": bits, "errors": errors,
+                      "still_locked": still},
+            "injection": {"ran": True, "injected": injected, "counted": counted}}
+
+
+def test_prbs_clean():
+    assert checks.check_prbs_clean(prbs())[0]
+    assert not checks.check_prbs_clean(prbs(errors=1))[0]
+    assert not checks.check_prbs_clean(prbs(locked=False))[0]
+    assert not checks.check_prbs_clean(prbs(still=False))[0]
+    assert not checks.check_prbs_clean(prbs(bits=0))[0]
+    assert not checks.check_prbs_clean({"prbs7": {"ran": False}})[0]
+
+
+@pytest.mark.parametrize("injected, counted, passed", [(12, 12, True), (12, 6, False), (12, 24, False),
+                                                       (12, 36, False), (0, 0, False)])
+def test_injected_errors_counted_once(injected, counted, passed):
+    assert checks.check_injected(prbs(injected=injected, counted=counted))[0] is passed
+
+
+def restarted(violations=0, cal_batches=40, before_codes=CODES, **extra):
+    result = trained(**extra)
+    result.update(cal_batches=cal_batches, cal_tap_violations=violations,
+                  before_restart={"state": "LOCKED", "codes": before_codes})
+    return result
+
+
+def test_restart():
+    assert checks.check_restart(restarted())[0]
+    assert not checks.check_restart(restarted(violations=3))[0]
+    assert not checks.check_restart(restarted(cal_batches=0))[0]
+    assert not checks.check_restart(restarted(state="FAIL", cause=1))[0]
+    assert not checks.check_restart(restarted(before_codes=dict(CODES, h2_code=0, hs_code=0)))[0]
+
+
+def writes(status=0x100, cleared=0, change=None):
+    before = [0] * 32
+    before[2] = 4
+    after = list(before)
+    after[1] = status
+    if change is not None:
+        after[change] += 1
+    return {"writes": {"bad": {"address": 0x1F, "data": 1, "before": before, "after": after,
+                               "status": status, "status_cleared": cleared},
+                       "good": {"address": 2, "data": 5, "before": before,
+                                "after": [5 if a == 2 else v for a, v in enumerate(before)],
+                                "status": 0, "status_cleared": 0}}}
+
+
+def test_refused_write():
+    assert checks.check_refused(writes(), "bad")[0]
+    assert not checks.check_refused(writes(status=0), "bad")[0]
+    assert not checks.check_refused(writes(change=2), "bad")[0]
+    assert not checks.check_refused(writes(cleared=0x100), "bad")[0]
+
+
+def test_status_alone_may_change():
+    assert checks.register_changes([0, 0, 4], [0, 0x100, 4]) == []
+    assert checks.register_changes([0, 0, 4], [1, 0, 4]) == [0]
+    assert checks.register_changes([0, 0, 5], [0, 0, 4]) == [2]
+
+
+def test_accepted_write():
+    assert checks.check_accepted(writes(), "good")[0]
+    assert not checks.check_accepted(writes(), "bad")[0]
+
+
+@pytest.mark.parametrize("verdict", [checks.check_locked, checks.check_restart, checks.check_prbs_clean,
+                                     checks.check_injected, checks.check_ambiguous, checks.check_sliding_rail,
+                                     lambda r: checks.check_fail(r, 2), lambda r: checks.check_refused(r, "bad")])
+def test_garbled_result_fails(verdict):
+    for result in ({}, None, {"state": "LOCKED"}):
+        with pytest.raises((checks.CaseError, KeyError, TypeError)):
+            verdict(result)
+
+
+def test_register_dumps_of_unequal_length_fail():
+    with pytest.raises(checks.CaseError):
+        checks.register_changes([0, 1], [0])
+
+
+def test_model_settings(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"bring_up_code": 6, "threshold_lsb": {"e_a": 0.002, "o_b": 0.0015}, "slide_lsb": 0.0006}')
+    model = model_settings(path)
+    assert model["ctle_code"] == 6
+    assert model["threshold_scale"] == pytest.approx(256 * 0.002)
+    assert model["sliding_scale"] == pytest.approx(31 * 0.0006)
+    path.write_text('{"bring_up_code": 6, "threshold_lsb": {"e_a": 0.0015, "o_b": 0.002}, "slide_lsb": 0.0006}')
+    assert model_settings(path)["threshold_scale"] == pytest.approx(256 * 0.002)
+
+
+@pytest.mark.parametrize("text", ['{"threshold_lsb": {"e_a": 0.002}, "slide_lsb": 0.0006}',
+                                  '{"bring_up_code": 8, "threshold_lsb": {"e_a": 0.002}, "slide_lsb": 0.0006}',
+                                  '{"bring_up_code": 3, "threshold_lsb": {"e_a": 0.002}}',
+                                  '{"bring_up_code": 3, "threshold_lsb": {"e_a": 0.0}, "slide_lsb": 0.0006}'])
+def test_model_settings_garbled(tmp_path, text):
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model_settings(path)
+
+
+def test_bench_fails_without_parameter_set(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "PARAMS", logic_bench.ROOT / "tests" / "cases" / "no_such_model.json")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_bench.main([]) == 1
+
+
+def test_bench_refuses_unknown_session(tmp_path, monkeypatch):
+    path = tmp_path / "params.json"
+    path.write_text('{"bring_up_code": 6, "threshold_lsb": {"e_a": 0.002}, "slide_lsb": 0.0006}')
+    monkeypatch.setattr(logic_bench, "PARAMS", path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out"))
+    with pytest.raises(SystemExit):
+        logic_bench.main(["--only", "nosuch"])
+    assert not (tmp_path / "out").exists()
+
+
+def test_crashed_session_fails_its_cases():
+    item = ("prbs31", "train", {}, [("a", checks.check_locked), ("b", checks.check_locked)])
+    rows = verdicts(item, None, "prbs31: simulation failed\nlog")
+    assert [(case, passed) for case, passed, _ in rows] == [("a", False), ("b", False)]

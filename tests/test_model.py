@@ -1,0 +1,417 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import blocks, eye, lms, model_bench  # noqa: E402
+from model import link as model_link  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model import pulse as model_pulse  # noqa: E402
+import prbs  # noqa: E402
+
+FIRST = -model_pulse.PRECURSORS
+ZERO_CODES = {"ctle_code": 0, "h2_code": 0, "hs_code": 0, "hs_pos": 0, "cal_en": 0, "cal_force": 0,
+              "thr_e_a": 0, "thr_e_b": 0, "thr_e_x": 0, "thr_o_a": 0, "thr_o_b": 0, "thr_o_x": 0}
+
+
+def make_params(**changes):
+    """A small parameter set with round numbers: 2.4 mV h2 LSB, 0.6 mV sliding LSB, 2 mV thresholds."""
+    frequencies = [1e6, 25e6, 50e6]
+    flat = [[1.0, 0.0]] * 3
+    values = dict(
+        corner="test", vdd=1.8, temp=27, ui=625e-12, frequencies=frequencies,
+        transfer={half: {str(c): flat for c in range(8)} for half in ("even", "odd")},
+        input_impedance={str(c): [[100.0, 0.0]] * 3 for c in range(8)},
+        noise_rms={str(c): 0.0 for c in range(8)},
+        h2_lsb=0.0024, slide_lsb=0.0006,
+        position_map=[[3 + k, 1] for k in range(6)],
+        threshold_lsb={name: 0.002 for name in model_params.SLICERS},
+        offsets={name: 0.0 for name in model_params.SLICERS},
+        memory={name: 0.0 for name in model_params.SLICERS},
+        memory_tau=20e-9, sampling_delay=105e-12, resolve_time=190e-12, summer_common=1.37,
+        sources={}, bring_up_code=3)
+    values.update(changes)
+    return model_params.Params(**values)
+
+
+def cursor_array(values):
+    h = np.zeros(model_pulse.PRECURSORS + model_pulse.POSTCURSORS + 1)
+    for k, volts in values.items():
+        h[k - FIRST] = volts
+    return h
+
+
+def make_link(values, params=None, pattern="prbs31", seed=3):
+    params = params or make_params()
+    h = cursor_array(values)
+    return model_link.Link(params, lambda code: (h, h), pattern, seed, noise=False)
+
+
+def run(link, codes, captures=200):
+    outputs, data = [], []
+    for _ in range(captures):
+        bits, _ = link.capture(codes)
+        outputs.extend(link.last_summer)
+        data.extend((bits >> i) & 1 for i in range(4))
+    return np.array(outputs), np.array(link.sent), np.array(data)
+
+
+# LINK EQUATIONS
+def test_single_cursor_is_the_summer_output():
+    output, sent, data = run(make_link({0: 0.3}), ZERO_CODES)
+    assert np.allclose(output, 0.3 * (2 * sent - 1))
+    assert np.array_equal(data, sent)
+
+
+def test_h1_mux_picks_slicer_a_after_a_one():
+    # With h1 = 0.2 and slicers at +-0.2, a one after a one and a zero after a zero sit 0.1 from the
+    # wrong slicer; the mux must pick A (+0.2) after a one and B (-0.2) after a zero.
+    codes = dict(ZERO_CODES, thr_e_a=100, thr_o_a=100, thr_e_b=-100, thr_o_b=-100)
+    _, sent, data = run(make_link({0: 0.1, 1: 0.2}), codes)
+    assert np.array_equal(data[8:], sent[8:])
+    _, sent, data = run(make_link({0: 0.1, 1: 0.2}), dict(codes, cal_force=2))
+    assert not np.array_equal(data[8:], sent[8:])
+
+
+def test_h2_code_cancels_its_cursor():
+    link = make_link({0: 0.3, 2: 10 * 0.0024})
+    output, sent, _ = run(link, dict(ZERO_CODES, h2_code=10))
+    assert np.allclose(output[8:], 0.3 * (2 * sent[8:] - 1))
+    output, sent, _ = run(make_link({0: 0.3, 2: 10 * 0.0024}), dict(ZERO_CODES, h2_code=-10))
+    assert np.allclose(output[8:], 0.3 * (2 * sent[8:] - 1) + 2 * 0.024 * (2 * sent[6:-2] - 1))
+
+
+def test_sliding_code_cancels_its_cursor_through_the_map():
+    codes = dict(ZERO_CODES, hs_code=10, hs_pos=2)
+    output, sent, _ = run(make_link({0: 0.3, 5: 0.006}), codes)
+    assert np.allclose(output[8:], 0.3 * (2 * sent[8:] - 1))
+
+
+def test_wrong_map_entry_places_the_tap_elsewhere():
+    slipped = make_params(position_map=[[3, 1], [4, 1], [6, 1], [6, 1], [7, 1], [8, 1]])
+    codes = dict(ZERO_CODES, hs_code=10, hs_pos=2)
+    output, sent, _ = run(make_link({0: 0.3, 5: 0.006}, slipped), codes)
+    d = 2 * sent - 1
+    assert np.allclose(output[8:], 0.3 * d[8:] + 0.006 * d[3:-5] - 0.006 * d[2:-6])
+
+
+def test_negative_map_sign_inverts_the_tap():
+    inverted = make_params(position_map=[[3, 1], [4, 1], [5, -1], [6, 1], [7, 1], [8, 1]])
+    output, sent, _ = run(make_link({0: 0.3, 5: 0.006}, inverted), dict(ZERO_CODES, hs_code=10, hs_pos=2))
+    d = 2 * sent - 1
+    assert np.allclose(output[8:], 0.3 * d[8:] + 0.012 * d[3:-5])
+
+
+def test_cal_en_nulls_the_input_and_keeps_offsets():
+    params = make_params(offsets=dict(make_params().offsets, e_x=0.004, o_x=-0.004))
+    link = make_link({0: 0.3}, params)
+    output, _, _ = run(link, dict(ZERO_CODES, cal_en=1), captures=10)
+    assert np.all(output == 0)
+    errors = [link.capture(dict(ZERO_CODES, cal_en=1))[1] for _ in range(10)]
+    # even error slicer sits at +4 mV and odd at -4 mV: bits 1 and 3 are odd
+    assert all(error == 0b1010 for error in errors)
+
+
+def test_threshold_codes_and_offsets():
+    params = make_params(offsets=dict(make_params().offsets, e_x=0.010))
+    link = make_link({0: 0.3}, params)
+    for code, expected in ((144, 1), (146, 0)):
+        # 0.3 V against 144 x 2 mV + 10 mV = 298 mV and 146 x 2 mV + 10 mV = 302 mV
+        link = make_link({0: 0.3}, params)
+        ones = []
+        for _ in range(50):
+            _, error = link.capture(dict(ZERO_CODES, thr_e_x=code))
+            ones += [(error >> i) & 1 for i, bit in enumerate(link.sent[-4:]) if i % 2 == 0 and bit]
+        assert set(ones) == {expected}
+
+
+def test_add_cursor_moves_both_halves():
+    link = make_link({0: 0.3})
+    run(link, ZERO_CODES, 10)
+    link.add_cursor(4, 0.05)
+    output, sent, _ = run(link, ZERO_CODES, 50)
+    d = 2 * sent[-200:] - 1
+    assert np.allclose(output, 0.3 * d + 0.05 * (2 * sent[-204:-4] - 1))
+
+
+def test_noise_is_seeded_and_sized():
+    params = make_params(noise_rms={str(c): 0.002 for c in range(8)})
+    h = cursor_array({0: 0.3})
+    outputs = []
+    for _ in range(2):
+        link = model_link.Link(params, lambda code: (h, h), "prbs31", 5, noise=True)
+        output, sent, _ = run(link, ZERO_CODES, 2000)
+        outputs.append(output - 0.3 * (2 * sent - 1))
+    assert np.array_equal(outputs[0], outputs[1])
+    assert np.std(outputs[0]) == pytest.approx(0.002, rel=0.05)
+
+
+def test_memory_moves_the_trip_against_the_data():
+    # -20 mV of memory: after a run of ones the trip falls by up to 10 mV
+    params = make_params(memory={name: -0.020 for name in model_params.SLICERS})
+    link = make_link({0: 0.3}, params)
+    assert link.memory_swing["e_a"] < -0.020
+    link.memory_state["e_a"] = 1.0
+    assert link.memory_swing["e_a"] / 2 * link.memory_state["e_a"] < -0.010
+
+
+# PATTERNS
+def test_prbs_matches_the_project_generator():
+    bits, state = model_link.prbs((7, 6), 300, 0x7F)
+    assert list(bits) == prbs.prbs7(300)
+    more, _ = model_link.prbs((7, 6), 10, state)
+    assert list(more) == prbs.prbs7(310)[300:]
+    bits, _ = model_link.prbs((31, 28), 500, 0x12345)
+    assert list(bits) == prbs.prbs31(500, 0x12345)
+
+
+def test_prbs7_period():
+    bits, _ = model_link.prbs((7, 6), 254, 1)
+    assert list(bits[:127]) == list(bits[127:]) and sum(bits[:127]) == 64
+
+
+# PULSE
+def test_symbol_pulse_is_the_driver_bit():
+    frequencies = model_pulse.channel_grid()
+    tau, p = model_pulse.periodic_response(frequencies, model_pulse.symbol_spectrum(frequencies, 625e-12))
+    at = lambda t: float(np.interp(t, tau, p))  # noqa: E731
+    assert at(50e-12) == pytest.approx(0.4, abs=0.03)       # halfway up the rising edge
+    assert at(360e-12) == pytest.approx(0.8, abs=0.01)
+    assert at(675e-12) == pytest.approx(0.4, abs=0.03)      # halfway down the falling edge
+    assert abs(at(1.5e-9)) < 0.01 and abs(at(-1e-9 % tau[-1])) < 0.01
+
+
+def test_matched_load_halves_the_open_voltage():
+    params = make_params()
+    frequencies = model_pulse.channel_grid()
+    port = (frequencies, np.ones(frequencies.size, dtype=complex), np.full(frequencies.size, 100.0 + 0j))
+    tau, p = model_pulse.summer_pulse(params, 0, port)
+    assert float(np.interp(360e-12, tau, p)) == pytest.approx(0.4, abs=0.01)
+
+
+def test_cursors_sample_at_phase():
+    tau = np.arange(0, 50e-9, 5e-12)
+    pulse = np.interp(tau, [1e-9, 2e-9, 3e-9], [0, 1, 0])
+    h = model_pulse.cursors(tau, pulse, 2e-9, 0.5e-9)
+    assert h[-FIRST] == pytest.approx(1) and h[1 - FIRST] == pytest.approx(0.5) and h[-1 - FIRST] == pytest.approx(0.5)
+    with pytest.raises(model_pulse.PulseError):
+        model_pulse.cursors(tau, pulse, 0.2e-9, 0.5e-9)
+
+
+# SEARCH RULES
+@pytest.mark.parametrize("reverse", [False, True])
+def test_excess_position_and_echo_cursor(reverse):
+    # second differences: 3 gives |0.020 - 0.004 - 0.003| = 0.013, 5 gives |-0.016 - 0.004 - 0.001| = 0.021
+    values = {2: 0.003, 3: 0.010, 4: 0.004, 5: -0.008, 6: 0.001}
+    if reverse:
+        values = {2: 0.001, 3: -0.008, 4: 0.004, 5: 0.010, 6: 0.003}
+    h = cursor_array(values)
+    assert model_link.excess_position(h, FIRST) == (3 if reverse else 5)
+    echo = cursor_array({4: 0.006, 5: -0.015, 6: 0.009} if not reverse else {4: 0.009, 5: -0.015, 6: 0.006})
+    assert model_link.echo_cursor_of(echo, FIRST) == 5
+
+
+def test_tail_does_not_win_the_excess_rule():
+    # a smooth tail larger than the echo at 8 UI
+    h = cursor_array({2: 0.03, 3: 0.02, 4: 0.014, 5: 0.010, 6: 0.008, 7: 0.007, 8: 0.011, 9: 0.006})
+    assert model_link.excess_position(h, FIRST) == 8
+
+
+# EYE
+def test_prbs7_eye_of_known_cursors():
+    params = make_params()
+    codes = dict(ZERO_CODES, thr_e_x=160, thr_o_x=140)   # h1 = 10 codes = 20 mV
+    height = eye.prbs7_cursor_eye(cursor_array({0: 0.3, 1: 0.02}), FIRST, codes, params)[0]
+    assert height == pytest.approx(0.6)
+    height = eye.prbs7_cursor_eye(cursor_array({0: 0.3, 1: 0.02, 2: 0.01}), FIRST, codes, params)[0]
+    assert height == pytest.approx(0.58)
+    height = eye.prbs7_cursor_eye(cursor_array({0: 0.3, 1: 0.02, 2: 0.012}), FIRST,
+                                  dict(codes, h2_code=5), params)[0]
+    assert height == pytest.approx(0.6)
+
+
+def test_lane_eye_matches_the_lane_definition():
+    # one sample of a one at 0.25 and one of a zero at -0.3 with h1 = 0: gap 0.55
+    assert eye.eye_height([0.25, -0.3], [1, 0], [1, 1], 0.0) == pytest.approx(0.55)
+    assert eye.eye_height([-0.3, 0.25], [0, 1], [1, 1], 0.0) == pytest.approx(0.55)
+
+
+def test_ber_estimate_is_the_gaussian_tail():
+    value = eye.ber_estimate([0.01, -0.01], [1, 0], [1, 1], 0.0, (0.0, 0.0), [0.0, 0.0], 0.01, 625e-12)
+    assert value == pytest.approx(0.5 * math.erfc(1 / math.sqrt(2)), rel=1e-6)
+    with pytest.raises(Exception):
+        eye.ber_estimate([0.01], [1], [1], 0.0, (0.0, 0.0), [0.0], 0.0, 625e-12, jitter_ui=0)
+
+
+# TRAINING FIGURES AND CODE CHOICE
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bring_up_code_takes_the_largest_eye(reverse):
+    rows = {0: (0.10, None), 1: (0.25, None), 2: (0.20, None)}
+    if reverse:
+        rows = {0: (0.20, None), 1: (0.25, None), 2: (0.10, None)}
+    assert model_bench.bring_up_code(rows) == 1
+
+
+def test_settle_ui():
+    base = dict(ZERO_CODES, h2_code=10, hs_code=8, hs_pos=2, thr_e_x=170, thr_o_x=150)
+    trace = [(0, dict(base, h2_code=0)), (256, dict(base, h2_code=7)), (512, dict(base, h2_code=9)),
+             (768, dict(base, hs_code=11)), (1024, base), (1280, base)]
+    assert model_bench.settle_ui(trace) == 1024
+    trace[3] = (768, dict(base, hs_code=10))
+    assert model_bench.settle_ui(trace) == 512
+    trace[2] = (512, dict(base, hs_pos=3))
+    assert model_bench.settle_ui(trace) == 768
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settle_ui([])
+
+
+def test_placement_hit_needs_the_map_and_the_residual():
+    params = make_params()
+    total = cursor_array({0: 0.3, 5: -0.015})
+    echo = cursor_array({5: -0.015})
+    result = {"state": "LOCKED", "codes": dict(ZERO_CODES, hs_pos=2, hs_code=-24)}
+    placed, value, hit = model_bench.placement_figures(params, result, total, echo, 5)
+    assert (placed, hit) == (5, True) and value == pytest.approx(-0.0006)
+    result["codes"]["hs_code"] = -10
+    assert model_bench.placement_figures(params, result, total, echo, 5)[2] is False
+    slipped = make_params(position_map=[[3, 1], [4, 1], [6, 1], [6, 1], [7, 1], [8, 1]])
+    result["codes"]["hs_code"] = -24
+    placed, _, hit = model_bench.placement_figures(slipped, result, total, echo, 5)
+    assert (placed, hit) == (6, False)
+
+
+def test_python_lms_cancels_h2_and_finds_the_echo():
+    params = make_params()
+    h = cursor_array({0: 0.3, 1: 0.02, 2: 0.024, 3: 0.004, 4: 0.002, 6: -0.006, 7: 0.001})
+    state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000)
+    assert state["position"] == 6
+    assert abs(state["h2"] - 10) <= 1 and abs(state["slide"] + 10) <= 2
+    assert abs(state["level_even"] - 160) <= 2 and abs(state["level_odd"] - 140) <= 2
+
+
+# BLOCK MEASUREMENTS
+def test_decode_positions():
+    table = np.zeros((6, 7))
+    for position in range(6):
+        table[position, 1:] = 0.0001
+        table[position, 1 + position] = -0.036
+    assert blocks.decode_positions(table) == [[3 + k, 1] for k in range(6)]
+    table[2, 3], table[2, 4] = 0.0001, -0.036          # decode slip: position 2 reads input 6
+    table[1, 2] = 0.036                                 # inverted sign at position 1
+    assert blocks.decode_positions(table)[1:3] == [[4, -1], [6, 1]]
+    table[0, 2] = -0.030                                # two inputs move the output
+    with pytest.raises(blocks.MeasureError):
+        blocks.decode_positions(table)
+    with pytest.raises(blocks.MeasureError):
+        blocks.decode_positions(np.zeros((5, 7)))
+
+
+def test_memory_figures():
+    period, tau = 1.25e-9, 20e-9
+    ratio = math.exp(-period / tau)
+    values, value = [], 0.0
+    for k in range(48):
+        values.append(value)
+        target = -0.010 if k < 23 else 0.010
+        value = target + (value - target) * ratio
+    memory, fitted = blocks.memory_figures(values, 24, period)
+    assert memory == pytest.approx(np.mean(values[20:24]) - np.mean(values[44:48]))
+    assert -0.016 < memory < -0.010
+    assert fitted == pytest.approx(tau, rel=1e-6)
+    flat = [0.001 * (-1) ** k for k in range(48)]                 # scatter and no decay
+    assert blocks.memory_figures(flat, 24, period) == (pytest.approx(0.0), 24 * period)
+    fast = [0.001 * (k % 3 == 0) for k in range(48)]               # scatter that fits a fast decay
+    assert blocks.memory_figures(fast, 24, period)[1] == 24 * period
+    with pytest.raises(blocks.MeasureError):
+        blocks.memory_figures(values[:40], 24, period)
+
+
+def test_read_complex(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency v(a) v(a) v(b) v(b)\n 1e6 1 2 3 4\n 2e6 5 6 7 8\n")
+    columns = blocks.read_complex(path, ["v(a)", "v(b)"])
+    assert columns["v(a)"][1] == 5 + 6j and columns["v(b)"][0] == 3 + 4j
+    path.write_text(" frequency v(a) v(a)\n 1e6 1 2 3\n")
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_complex(path, ["v(a)"])
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_complex(tmp_path / "missing.txt", ["v(a)"])
+
+
+# PARAMETER FILES
+def test_params_round_trip(tmp_path):
+    params = make_params()
+    params.save(tmp_path / "p.json")
+    again = model_params.Params.load(tmp_path / "p.json")
+    assert again == params
+
+
+def test_missing_or_garbled_params_fail(tmp_path):
+    with pytest.raises(model_params.ParamsError):
+        model_params.Params.load(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{ not json")
+    with pytest.raises(model_params.ParamsError):
+        model_params.Params.load(tmp_path / "bad.json")
+    make_params().save(tmp_path / "p.json")
+    data = json.loads((tmp_path / "p.json").read_text())
+    del data["h2_lsb"]
+    (tmp_path / "short.json").write_text(json.dumps(data))
+    with pytest.raises(model_params.ParamsError):
+        model_params.Params.load(tmp_path / "short.json")
+    data = json.loads((tmp_path / "p.json").read_text())
+    data["position_map"][2] = [5, 0]
+    (tmp_path / "sign.json").write_text(json.dumps(data))
+    with pytest.raises(model_params.ParamsError):
+        model_params.Params.load(tmp_path / "sign.json")
+    data = json.loads((tmp_path / "p.json").read_text())
+    data["transfer"]["odd"]["7"] = data["transfer"]["odd"]["7"][:2]
+    (tmp_path / "short_table.json").write_text(json.dumps(data))
+    with pytest.raises(model_params.ParamsError):
+        model_params.Params.load(tmp_path / "short_table.json")
+
+
+def test_summer_samples_of_a_flat_front_end():
+    # 100 ohm source into 100 ohm: each bit is 0.4 V at mid-bit and nothing one UI away
+    params = make_params()
+    frequencies = model_pulse.channel_grid()
+    port = (frequencies, np.ones(frequencies.size, dtype=complex), np.full(frequencies.size, 100.0 + 0j))
+    bits = prbs.prbs7(40)
+    indices = np.arange(10, 40)
+    launch = 2e-9
+    instants = launch + indices * params.ui + 360e-12
+    samples = eye.summer_samples(params, port, ZERO_CODES, bits, launch, instants, indices)
+    d = 2 * np.array(bits) - 1
+    assert np.allclose(samples, 0.4 * d[indices], atol=0.01)
+    codes = dict(ZERO_CODES, h2_code=10)
+    samples = eye.summer_samples(params, port, codes, bits, launch, instants, indices)
+    assert np.allclose(samples, 0.4 * d[indices] - 0.024 * d[indices - 2], atol=0.01)
+    with pytest.raises(Exception):
+        eye.summer_samples(params, port, ZERO_CODES, bits, launch, instants, indices - 8)
+
+
+def test_search_ratio_ignores_h2():
+    # h2 is cancelled before the search: 5 gives |-0.02 - 0.004 - 0.003| = 0.027, 4 gives |0.008 + 0.01 - 0| = 0.018
+    h = cursor_array({2: 0.05, 3: 0.0, 4: 0.004, 5: -0.010, 6: 0.003})
+    assert model_bench.search_ratio(h, FIRST) == pytest.approx(0.018 / 0.027)
+    flipped = cursor_array({2: -0.05, 3: 0.0, 4: -0.004, 5: 0.010, 6: -0.003})
+    assert model_bench.search_ratio(flipped, FIRST) == pytest.approx(0.018 / 0.027)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.search_ratio(cursor_array({0: 0.3}), FIRST)
+
+
+def test_bench_fails_without_the_training_runner(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.load_train()
+
+
+def test_committed_parameter_set_loads():
+    params = model_params.Params.load(Path(__file__).resolve().parent / "cases" / "model_tt.json")
+    assert params.corner == "tt" and params.bring_up_code in range(8)
+    assert "model-params" in params.generator
+    assert params.position_map == [[3 + k, 1] for k in range(6)]

@@ -1,0 +1,187 @@
+# Logic
+
+gumtap_logic turns the lane's 4-bit captures into 16-bit words, trains every code of the lane on live traffic and checks PRBS7 once it is trained. It is synthesisable SystemVerilog in rtl/, one module a file, listed in elaboration order as RTL_FILES in rtl/rtl.mk. Everything runs on clk100 except the capture side of the gearbox, which runs on clk400.
+
+| File | Contents |
+|---|---|
+| gumtap_logic.sv | top, output flops to the lane |
+| gumtap_reset_sync.sv | asynchronous assert, synchronous release, one per clock |
+| gumtap_gearbox.sv | 400 MHz capture and handoff to clk100 |
+| gumtap_word_stats.sv | usable samples, sign sums and correlations of one word |
+| gumtap_sequencer.sv | states, time-outs and FAIL causes |
+| gumtap_offset_cal.sv | trim search of the six slicers |
+| gumtap_sar.sv | nine-step binary search of a 9-bit code |
+| gumtap_adapt.sv | coarse level search, LMS on levels, h2 and the sliding tap |
+| gumtap_lms_tap.sv | up/down accumulator and code of one tap |
+| gumtap_sliding_search.sv | correlations at lags 2 to 9, placement and tie detection |
+| gumtap_thresholds.sv | threshold codes, saturated |
+| gumtap_prbs7_checker.sv | PRBS7 checker |
+| gumtap_regs.sv | register block |
+
+Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr, and an unknown or reserved address reads 0.
+
+## Gearbox
+
+The lane launches rx_data and rx_err on the falling edge of clk400, and the gearbox takes them on the rising edge into the top nibble of two 16-bit shift registers. Each clk400 cycle shifts the registers down by four, so bit 0 is always the oldest bit. Because every capture starts on an even bit, bit 0 of the word and every even position is an even-half sample whatever the word boundary.
+
+clk100 flops take the whole shift register on every rising edge of clk100. The word they take is the last four captures, launched one clk400 period (2.5 ns) earlier, so consecutive words are contiguous for every one of the four divider phases. A capture counter sets word_valid once four captures have been made after reset.
+
+The handoff assumes the following:
+
+- clk100 rises on a rising edge of clk400 from the same divider, and at the logic's flops the two edges stay within the hold margin of the shift register (its clock to Q). Static timing must treat clk100 as clk400 divided by 4 (a generated clock, or two clocks with a common origin), so that the path from the shift register to the clk100 flops is timed in one clk400 period and held against the coinciding edge.
+- Nothing else crosses between the two clocks. Each clock has its own reset synchroniser.
+
+## Word statistics
+
+A sample is usable for LMS when its own bit is 1 and the bit before it matches the half's level pattern: an even bit after a 1 (level h0+h1), an odd bit after a 0 (level h0-h1). The history is the previous word, so every lag up to 16 is available at every bit, across the word boundary. For each word the statistics give:
+
+- the ones among the eight even and eight odd decisions and error signs (calibration);
+- the usable samples of each half and how many of them had the error sign 1 (levels);
+- sums of s(e) s(d[n-p]) for p = 2 to 9, with s(x) = 2x - 1 (search), of which p = 2 feeds h2 and p = hs_pos + 3 feeds the sliding tap;
+- for every pair of lags in 2 to 9 and each half, whether the two decisions agreed and whether they differed on a usable sample (tie detection).
+
+Every count is a balanced tree of small adders, and a sign sum is twice the agreements less the usable count. The statistics take two clk100 stages, counts first and sign sums second, because the popcount trees and the subtraction do not fit in one cycle at the slow corner.
+
+## Sequencer
+
+After reset the sequencer waits in RESET. An accepted write to CTRL clears every code and restarts it from RESET. With run set it goes on through the states below, and with run clear it stays in RESET with every code at zero. A timer counts clk100 cycles from the entry of each state, and a state that is still in place when the timer reaches its time-out register ends in FAIL with cause 1. LOCKED and FAIL have no time-out and hold until CTRL is written.
+
+| State | Code | Does | Leaves when |
+|---|---|---|---|
+| RESET | 0 | clears codes, trims, levels, position | run set, words valid, 4 cycles after entry |
+| LOAD | 1 | drives ctle_code from the CTLE register | 32 cycles after entry |
+| CAL | 2 | cal_en, h2_code and hs_code held at 0, trim search | the search ends (FAIL cause 2 if a trim is at -256 or 255) |
+| ADAPT | 3 | coarse level search, then LMS on both levels and h2 | ADAPT_SAMPLES usable samples after the coarse search (FAIL cause 4 if a level or h2 is at its rail) |
+| SEARCH | 4 | correlations over 2048 usable samples, LMS continues | ranking ends (FAIL cause 3 if ambiguous) |
+| TRACK | 5 | LMS on levels, h2 and the sliding tap | TRACK_SAMPLES usable samples (FAIL cause 4 if a level, h2 or hs is at its rail) |
+| LOCKED | 6 | codes frozen, or adapting if CTRL.keep_adapt | CTRL write |
+| FAIL | 7 | codes held, cal_en low, cause in STATUS | CTRL write |
+
+The ctle_code output changes only in LOAD, so a write to the CTLE register during training takes effect at the next run.
+
+## Offset calibration
+
+CAL asserts cal_en, which nulls both summer inputs, and holds h2_code and hs_code at zero. Phase A forces both mux_latches to slicer A (cal_force = 1). The A slicers of both halves are then seen in rx_data (even and odd positions) and the two error slicers in rx_err, so four trims are searched together. Phase B forces slicer B (cal_force = 2) and searches the two B trims.
+
+Each trim is a binary search over -256 to 255 that starts at 0. A decision of 1 means the nulled input is above code x LSB plus the slicer's offset, so a majority of ones among 64 decisions (8 words of 8) keeps the trial bit and the code rises. Eight words are thrown away after every trial code. They cover the output flops, the thdac's settling (about 20 ns), the slicers, the history and capture flops, the gearbox and the two stages of the statistics. The trim ends within one LSB below the code where the decisions split. A trim that ends at -256 or 255 cannot be told from one beyond the range, so it is a calibration failure.
+
+## Thresholds
+
+| Output | Code |
+|---|---|
+| thr_e_a, thr_o_a | h1 + trim |
+| thr_e_b, thr_o_b | -h1 + trim |
+| thr_e_x | level_even + trim_e_x |
+| thr_o_x | level_odd + trim_o_x |
+
+h1 is (level_even - level_odd) / 2, rounded down, and has its own flop. Every sum saturates to -256..255 and never wraps. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
+
+## Adaptation
+
+The data levels can lie 150 to 260 codes from zero. Sign-sign LMS from zero would need one accumulator period per code, so ADAPT first bisects both levels together. Each of nine steps waits eight words, then takes the majority of the error signs of at least 64 usable samples per half, and raises the level when most samples were above it. The result is the median of the summer output on the half's pattern, which is also where LMS settles.
+
+LMS then runs on every usable sample, with e the error sign of that sample:
+
+- level (of the sample's half) += s(e)
+- h2 += s(e) s(d[n-2])
+- hs += s(e) s(d[n-p]), p = hs_pos + 3 (TRACK and later only)
+
+Each tap sums its updates in a signed accumulator. When the accumulator has reached +threshold or -threshold, the code steps one LSB up or down on the next word and the accumulator restarts from that word's sum. Deciding on the registered accumulator keeps the adder and the compare out of series. h2 and hs run from -31 to 31 and leave as sign-magnitude codes, and a positive code cancels a positive cursor. Codes stop at their rails, and a rail at the end of ADAPT or TRACK is FAIL cause 4. The sliding tap starts adapting four cycles into TRACK, after hs_pos has passed its output flop and the word statistics.
+
+## Sliding-tap search
+
+SEARCH waits eight words and then sums c_p, the correlation of s(e) with s(d[n-p]) for p = 2 to 9, over 2048 usable samples. h2 has been adapted in ADAPT, so c_2 is close to zero. The excess of each candidate p = 3 to 8 is |c_p - (c_(p-1) + c_(p+1)) / 2|, and the tap is placed at the largest excess. The excess rather than |c_p| is used because the smooth post-cursor tail after the CTLE can be as large at 3 UI as an echo at 8 UI, while only the echo stands out from its neighbours. After the sums are complete, the candidates go one a cycle through a short pipeline (selection, sum of the neighbours, difference, magnitude, compare with the two best so far).
+
+The search is ambiguous, and ends in FAIL cause 3 without a placement, in two cases:
+
+- the winner's excess leads the runner-up's by less than SEARCH_MARGIN counts;
+- the winner's lag is tied to another lag on the usable samples.
+
+A tie is what PRBS7 (x^7 + x^6 + 1) does to the search. On a usable sample d[n] = 1 and d[n-1] is fixed, so d[n-6], d[n-7] and d[n-8] are one variable up to sign, and c_6 = -c_7 exactly. With a side lobe of the echo next to them, the excess of one of these lags can still lead by well over a margin set for noise. For every pair of lags and each half the search counts the words in which the two decisions agreed and the words in which they differed. A pair with fewer than three words of either kind in either half is tied. Counting words rather than setting a flag keeps one decision error from hiding a tie. On PRBS31 every pair sees both relations within the first few words.
+
+SEARCH_BEST and SEARCH_SECOND hold the two largest excess values and SEARCH_RESULT holds the winner and whether it was tied, so a failed search can be read back.
+
+## PRBS7 checker
+
+The checker works on whole words and needs no alignment. While unlocked it seeds its seven-bit state from the last seven received bits of each word, predicts the next word with d[n] = d[n-6] xor d[n-7], and locks after two consecutive words are predicted exactly. An all-zero seed never counts, because it is the generator's stuck state. Once locked it runs free on its own prediction, so a single bit error is counted once (a self-synchronising checker would count it three times). A word's errors reach the count one cycle after the word, and the count saturates at 65535. A word with five or more errors drops lock, and the checker reseeds. The count is cleared by a write of 0 to PRBS_ERRORS and by any CTRL write. STATUS bit 9 shows lock.
+
+## Registers
+
+All registers are 16 bits on clk100. A write to a reserved address or a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
+
+| Address | Name | Access | Reset | Range | Contents |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0 | 0 to 3 | bit 0 run (a write restarts from RESET), bit 1 keep_adapt |
+| 0x01 | STATUS | ro, write clears bit 8 | 0 | | bits 3:0 state, 7:4 FAIL cause, 8 refused write, 9 checker locked |
+| 0x02 | CTLE | rw | 4 | 0 to 7 | CTLE boost code, applied in LOAD |
+| 0x03 | H2 | ro | 0 | | h2_code as driven (sign-magnitude) |
+| 0x04 | HS | ro | 0 | | hs_code as driven (sign-magnitude) |
+| 0x05 | HS_POS | ro | 0 | | sliding position, 0 to 5 for 3 to 8 UI |
+| 0x06 | LEVEL_EVEN | ro | 0 | | even data level (h0+h1), threshold codes |
+| 0x07 | LEVEL_ODD | ro | 0 | | odd data level (h0-h1) |
+| 0x08 to 0x0d | TRIM_E_A, TRIM_E_B, TRIM_E_X, TRIM_O_A, TRIM_O_B, TRIM_O_X | ro | 0 | | calibration trims |
+| 0x0e | PRBS_ERRORS | rw | 0 | 0 only | checker error count, a write of 0 clears it |
+| 0x0f | SEARCH_BEST | ro | 0 | | largest excess (counts) |
+| 0x10 | SEARCH_SECOND | ro | 0 | | second largest excess |
+| 0x11 | TIMEOUT_RESET | rw | 64 | 1 to 65535 | time-out of RESET (cycles) |
+| 0x12 | TIMEOUT_LOAD | rw | 128 | 1 to 65535 | time-out of LOAD |
+| 0x13 | TIMEOUT_CAL | rw | 512 | 1 to 65535 | time-out of CAL |
+| 0x14 | TIMEOUT_ADAPT | rw | 4096 | 1 to 65535 | time-out of ADAPT |
+| 0x15 | TIMEOUT_SEARCH | rw | 1536 | 1 to 65535 | time-out of SEARCH |
+| 0x16 | TIMEOUT_TRACK | rw | 4096 | 1 to 65535 | time-out of TRACK |
+| 0x17 | SEARCH_MARGIN | rw | 32 | 0 to 4095 | lead of the winner's excess (counts) |
+| 0x18 | LEVEL_STEP | rw | 16 | 1 to 1023 | accumulator threshold of the levels |
+| 0x19 | H2_STEP | rw | 16 | 1 to 1023 | accumulator threshold of h2 |
+| 0x1a | HS_STEP | rw | 16 | 1 to 1023 | accumulator threshold of the sliding tap |
+| 0x1b | ADAPT_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of LMS in ADAPT |
+| 0x1c | TRACK_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of TRACK |
+| 0x1d | SEARCH_RESULT | ro | 0 | | bits 2:0 winner (0 to 5), bit 3 winner tied |
+| 0x1e, 0x1f | | reserved | | | read 0, writes refused |
+
+## Defaults
+
+On random data a bit is usable with probability 1/4, so a word carries 4 usable samples on average (2 per half). One clk100 cycle is 16 UI. The budget is the specification's 200,000 UI (12,500 cycles) from the run bit to settled taps.
+
+| State | Work | Cycles | Time-out |
+|---|---|---|---|
+| RESET | 4 cycles after entry, words valid | 5 | 64 |
+| LOAD | fixed wait | 33 | 128 |
+| CAL | 2 phases x 9 steps x (8 + 8 words) | 290 | 512 |
+| ADAPT | 9 steps x (8 + about 32 words for 64 per half), then 8192 / 4 | about 2,410 | 4096 |
+| SEARCH | 8 + 2048 / 4 + 11 ranking | about 530 | 1536 |
+| TRACK | 8192 / 4 | about 2,050 | 4096 |
+| Total | | about 5,320 (85,000 UI) | 10,432 (166,912 UI) |
+
+Codes freeze in LOCKED, so every tap is final from the lock. The time-outs add up to 166,912 UI, so a training that does not fail has locked within the budget even on traffic with half the usual density of usable samples (the ADAPT and TRACK time-outs are twice their nominal length).
+
+The accumulator thresholds set speed against wander. With a threshold of 16 and a correlation of 0.2 between the error sign and the data, a tap moves one LSB per 16 / (4 x 0.2) = 20 cycles, so a full swing of 31 codes takes about 620 cycles. This is well inside the 2048 cycles of LMS in ADAPT and TRACK. At the optimum the sign-sign loop wanders by about 1 to 2 LSB. The levels need no fast path after the coarse search, which leaves them within a few codes.
+
+SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the lead. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous.
+
+## Known limits
+
+The logic was run on the link model with the same tt parameter set, its bring-up CTLE code (7), PRBS31 and seed 1, for the echo at 3 to 8 UI. The search placed the tap on the echo's cursor at 3, 4, 5, 6 and 7 UI. Two placements still fail:
+
+- Echo at 3 UI: the net cursor there is about -20 mV, and the sliding DAC's full scale is 31 x 0.59 mV = 18 mV, so hs ends at -31 and TRACK ends in FAIL cause 4. The sliding DAC needs more range (a larger LSB) for this case.
+- Echo at 8 UI: the echo's side lobe at 7 UI plus the tail makes a larger residual there than the centre lobe at 8 UI, so the two excess values are nearly equal (lead of 4 counts) and the search is ambiguous. This is a property of the excess rule with this echo shape, not of the margin alone.
+
+A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a level ends at its rail and ADAPT ends in FAIL cause 4.
+
+## Lint and synthesis
+
+`make rtl-lint` reads every file with Yosys's read_slang, elaborates gumtap_logic, runs proc and fails on any latch or any problem that `check` finds, then runs `synth -top gumtap_logic` to show that the design maps. The same sources compile in Icarus with -g2012. Icarus prints "constant selects in always_* processes are not fully supported" for a few part-selects. That only widens the sensitivity list and does not change the result.
+
+The logic needs its adders built by ABC for the clock period, not from the platform's full-adder cells. A sky130_fd_sc_hd full adder takes about 0.8 ns from carry in to carry out at the slow corner, so a ripple chain of 14 bits fills a clk100 cycle on its own. We ran the kit's stock OpenROAD flow to clock tree synthesis as a trial (slow and fast corners, clk400 at 2.5 ns and clk100 at 10 ns with a common origin, input delays of 0.3 ns after the falling edge of clk400). With the platform's adder map the slow corner was 2.1 ns short. With ADDER_MAP_FILE left empty, as in the stock gcd design, the final RTL met setup with 0.63 ns of slack and hold with 0.14 ns (11,048 cells, 99,235 um2 of cells). The worst setup path there is the clk400 to clk100 handoff, behind a delay cell that the hold repair inserted because the clk100 tree reached its flops about 1 ns after the clk400 tree (slow corner). The clk100 logic on its own reported a minimum period of 8.8 ns. The flow should therefore clear ADDER_MAP_FILE and keep the two clock trees balanced.
+
+## Failures met
+
+- An instance named checker stopped read_slang, because checker is a SystemVerilog keyword. It is now prbs_checker.
+- Icarus refused a sign extension written as a replication with a variable array index, and nested packed selects with a loop variable as the outer index. Correlations are now signed unpacked arrays, and the pair logic is built from generate blocks.
+- A latch written as always_comb with a missing else did not show up as a latch cell in Yosys with read_slang, but as a combinational loop. The lint target therefore fails on `check -assert` as well as on latch cells.
+- On a stand-in link with PRBS7 and an echo at 6 UI, the excess of lag 6 led lag 7 by about 160 counts, because the echo's side lobe at 5 UI breaks the symmetry of the tied lags. The search placed the tap instead of failing. We added the tie detection described above, after which every PRBS7 case with the echo at 6 or 7 UI ended ambiguous. On the link model at tt the leads were larger still (410 counts with the echo at 6 UI, 152 at 7 UI), and both searches ended ambiguous on the tie alone.
+- The first SEARCH_MARGIN of 128 counts came from the noise of a correlation over 2048 samples. On the link model it made the searches with the echo at 5 and 8 UI ambiguous even where the echo's cursor won, so the default is now 32 counts (see Defaults).
+- SEARCH_RESULT first read the tie flag straight from the counters, which are empty after reset, so it read "tied" before any search. The flag is now registered at the end of the ranking and cleared with the codes.
+- The sliding tap adapted from the first cycle of TRACK, while hs_pos was still on its way through the output flop, so its first sums used the old lag. The tap now starts four cycles into TRACK.
+- A trial run of the kit's OpenROAD flow showed the statistics far too slow at its first timing repair: every sign sum was a running sum over the sixteen bits, a chain of sixteen adders. The sums became popcount trees. A trial to clock tree synthesis then missed by 1.0 ns from the word flops through the popcount, the subtraction and the hs_pos selection. The statistics now take two stages, and the discarded words after a code change went from four to eight to keep the margin for the thdac's settling.
+- The next trial missed by 2.1 ns from the candidate register through the selection of the correlations and the sum of the neighbours (a multiplexer and a 16-bit ripple adder). The ranking now gives the selection its own stage. The LMS accumulator (addition, then compare) and the sample counters of the sequencer and the search (addition, then compare) were changed at the same time, so that each compares a registered value.
+- On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This follows from the excess rule and is not changed in the logic. It is the reason for the budget on the residual tail at 3 UI.

@@ -1,0 +1,99 @@
+# Logic benches
+
+The logic has two benches. The logic bench (dv/logic_bench.py, signoff bench `logic`) closes the logic's loops around the link model in Icarus through cocotb, and the reset test (dv/reset_bench.py, signoff bench `reset`) runs the RTL alone in Icarus. Both take the RTL list from RTL_FILES in rtl/rtl.mk through `make dv-rtl-files`, and neither depends on a transistor corner.
+
+## Harness
+
+dv/tb_gumtap.sv is the testbench top. It makes clk400 (2.5 ns) and clk100 (10 ns) in one process, so both rising edges fall in the same time step and every flop of either domain samples the values from before the edge. clk100 rises on clk400 rising edge number divider_phase (mod 4), given as a plusarg. rst_n goes low at 0.5 ns, so every asynchronous reset sees an edge, and is released after 40 clk400 cycles at a fixed time, so the release moves against clk100 with the divider phase.
+
+dv/harness.py runs inside the simulation. Once per clk100 period, on the clk400 falling edge after the clk100 rising edge, it reads every code output as one 75-bit probe, calls Link.capture() four times with those codes and writes the four {rx_err, rx_data} captures into a 32-bit register. The testbench plays one capture per clk400 falling edge from it, which is when the lane launches them. This is exact only while the codes change on clk100 rising edges alone, so the testbench counts every other change of the probe and the runner fails a run that has one.
+
+The captures that fall before the first clk100 edge are dropped, so the word boundary sits divider_phase captures into the model's stream. The register helper drives reg_addr, reg_wdata and reg_we from clk100 falling edges and samples reg_rdata one full period after the address, which suits either read timing.
+
+tests/test_dv_stream.py runs the harness against a stand-in logic (tests/cases/dv_echo_logic.sv) that shows its two newest captures on two threshold outputs, and a link stand-in whose captures count up. It pins the slot order, the latency from capture to code and the divider phase offset.
+
+dv/sim.py compiles the RTL and the testbench once per process (iverilog -g2012 through cocotb_tools.runner) and runs each session of dv/sessions.py as its own simulation, with a JSON configuration in and a JSON result out, under the caller's folder. A session that raises, a result that is missing and an unknown code output all fail the run.
+
+## Training runner
+
+dv/train.py gives train(), which the model, lane and logic benches share. It writes CTLE when a code is given, writes CTRL with the run bit, and streams until the sequencer has held LOCKED or FAIL for 20,000 UI or until the UI count runs out. The result holds:
+
+| Key | Meaning |
+|---|---|
+| state | STATUS state name (LOCKED, FAIL, ...) |
+| cause | FAIL cause, 0 to 4 |
+| codes, hs_pos | code outputs at the end, as Link.capture() takes them |
+| trace | (UI, codes) every 256 UI |
+| locked_ui | UI of the last entry into LOCKED, or None |
+| history | (UI, state, cause) at every state change |
+| registers | reads of addresses 0 to 31 at the end |
+| start_ui | stream UI of the CTRL write |
+
+Every UI counts from the CTRL write. A sequencer still in a training state at the end of the count raises TrainingTimeout, which carries the partial result, and a failed simulation raises SimulationError.
+
+## Logic bench
+
+The bench reads the committed model parameter set tests/cases/model_tt.json (tt), trains at its bring-up CTLE code, and stops with an error when the file is missing. Each session is one simulation of at most 300,000 UI after the run bit, with PRBS31 seed 1 and the echo placed at 5 UI unless the table says otherwise. Two sessions run at a time. A case prints one line, PASS or FAIL with what was seen, and the bench ends with `failures = N`. A session that cannot run fails its cases and makes the bench exit non-zero.
+
+| Case | Setup | Passes when |
+|---|---|---|
+| training_prbs31 | divider phase 0 | LOCKED with hs_pos + 3 on the link's echo_cursor |
+| prbs7_after_lock | after LOCKED, a second link instance with PRBS7 | checker locked within 4,096 UI, then 0 errors over 32,768 UI after clearing PRBS_ERRORS |
+| checker_counts_injected | 12 rx_data bits inverted between the model and the logic, 1,001 UI apart | the count rises by exactly 12 |
+| calibration_fail | offset of slicer e_a at 1.5 times the widest trim range (256 threshold LSB) | FAIL cause 2, never LOCKED |
+| sliding_tap_rail | 2.5 times the sliding DAC's full scale (31 LSB) added to the echo cursor | FAIL cause 4 at the end of TRACK with hs_code at +-31 |
+| restart_after_lock | a CTRL write once LOCKED | CAL seen with h2_code and hs_code at 0 in every word of it (they were not 0 before), then LOCKED on the echo again |
+| refused_reserved_address | write 0x0001 to 0x1f, idle sequencer | STATUS bit 8 set, all 32 addresses read back unchanged (STATUS aside), bit 8 cleared by a STATUS write |
+| refused_ctle_8 | write 8 to CTLE | as above |
+| accepted_ctle_5 | write 5 to CTLE | taken, no bit 8, no other register moved |
+| divider_phase_1 to 3 | clk100 on clk400 edge 1, 2 or 3 | LOCKED on the echo |
+| prbs7_training_echo6 | PRBS7 training, echo at 6 UI | FAIL cause 3 without passing through TRACK or LOCKED |
+
+Divider phase 0 is the first case. The extra cursor of the rail case is 2.5 times the full scale, so the echo plus it lies beyond the DAC whatever the echo's sign. The rail case also checks where the FAIL came from, because a fault that rails h2 in ADAPT gives the same cause.
+
+## Reset test
+
+The reset test generates its testbench (tb_reset.sv in its run folder) from the port list of the interface. It drives X on every input but the clocks and rst_n, asserts rst_n at 0.5 ns and holds it for 20 clk100 cycles, then releases it with every input at 0. Every output bit is sampled 0.5 ns after each clk400 edge for the following 400 clk100 cycles, and a bit counts once if it was ever x or z. The bench prints the names of those bits and `unknown_outputs = N`, and a compile error, a simulation error or a garbled log fails it.
+
+## Results
+
+The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the committed RTL and the committed parameter set (model, tt, bring-up code 7), run folder out-signoff-logic-final2, and on a copy of the project with the planted fault dv/faults/lms_sign.patch, run folder out-signoff-logic-fault2. The clean run took 3.2 minutes (4.0 CPU minutes) with other simulations on the machine.
+
+| Case | Clean | With the fault |
+|---|---|---|
+| training_prbs31 | PASS, LOCKED at 85,280 UI, hs_pos 2 (cursor 5) | FAIL, cause 4 |
+| prbs7_after_lock | PASS, 0 errors in 32,784 bits | FAIL, not reached |
+| checker_counts_injected | PASS, 12 of 12 | FAIL, not reached |
+| calibration_fail | PASS, FAIL cause 2 from CAL | PASS |
+| sliding_tap_rail | PASS, FAIL cause 4 from TRACK, hs_code 31 | FAIL, rail from ADAPT |
+| restart_after_lock | PASS, h2 and hs were -9 and -18, held at 0 in CAL, LOCKED again at 84,752 UI | FAIL |
+| refused_reserved_address | PASS | PASS |
+| refused_ctle_8 | PASS | PASS |
+| accepted_ctle_5 | PASS | PASS |
+| divider_phase_1 to 3 | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
+| prbs7_training_echo6 | PASS, FAIL cause 3 from SEARCH | FAIL, cause 4 |
+| failures | 0 | 9 |
+
+The reset test prints `unknown_outputs = 0` on the committed RTL, run folder out-signoff-reset-final2. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
+
+## Speed
+
+The harness reads the outputs and writes the captures once per clk100 period, so its own cost is small next to the RTL in Icarus and the model's set-up. We timed the first 40,000 UI (10,000 clk400 cycles) of a training at tt with the committed RTL while other simulations shared the machine (load average about 7, run folders out-time-null, out-time-model and replay):
+
+| Run | Wall time |
+|---|---|
+| harness and RTL with a link stand-in that returns fixed captures (RTL in FAIL after its own time-out) | 1.4 s |
+| harness, RTL and the link model, sequencer in ADAPT | 14.2 s in the simulator |
+| of which Link.from_file (channel ports) | 4.7 s |
+| of which Link.capture | about 1.3 s |
+| the same capture stream replayed into the RTL by a plain Verilog testbench, without cocotb | 7.1 to 7.5 s |
+
+So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is nine sessions of 7,000 to about 210,000 UI (the restart session trains twice).
+
+## Failures met
+
+- **Codes unknown at the first batch.** rst_n was 0 from time 0, which is no edge, so the asynchronous resets took effect only at the first clock edge. With divider phase 3 the first clk100 edge came after the first read of the codes, which were still x. rst_n now starts at x and falls at 0.5 ns.
+- **Batch started on slot 1.** The wake signal was high on slots 0 and 1, and with divider phase 3 the first falling edge is slot 1, so the first batch started one capture late. Wake is now high on slot 0 alone.
+- **Runner without a build.** cocotb_tools' Icarus runner raised an AttributeError from test() on a runner object that had not built, because it looks for the VHDL sources of the build. The runner now passes hdl_toplevel_lang. Its test() also calls sys.exit() when the simulator fails, so sim.py catches SystemExit too.
+- **Rail case passed for the wrong reason.** With the planted LMS sign fault, h2 ran to its rail in ADAPT and the rail case, which first asked only for FAIL cause 4, still passed. It now asks for FAIL from TRACK with hs_code at +-31.
+- **Ambiguous search at echo 5.** With SEARCH_MARGIN at 128 counts every training on the model at echo 5 ended in FAIL cause 3 (run folder out-signoff-logic-final). The search ranked cursor 5 first, but SEARCH_BEST (1592) led SEARCH_SECOND (1542) by only 50 counts. The model's cursors at code 7 (h3 to h7 at -4.20, +11.06, -9.54, +8.21 and +3.58 mV) put the excess at cursor 4 within 7% of that at cursor 5. The logic's default margin is now 32 counts, and the same cases pass.

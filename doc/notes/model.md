@@ -1,0 +1,146 @@
+# Link model
+
+The link model (model/) is a bit-by-bit Python model of the lane from the bench driver to the 400 MHz capture. The real RTL runs against it in Icarus through cocotb (dv/train.py), and the model bench uses it to place echoes from 3 to 8 UI without a transistor run per placement. Every parameter comes from transistor block simulations at the corner being judged, through the kit's expanded models and the cells' netlists that signoff hands the bench.
+
+## Equations
+
+The model works on symbols d = 2b - 1 and on one sampling instant per half. Bit n belongs to the even half when n is even.
+
+- Front end. Each channel is reduced to its far end: the open-circuit voltage per volt of driver EMF, V_oc(f), and the differential source impedance Z_s(f), from one ngspice AC run of the channel netlist (no transistors). The pads see V_pad = V_oc Z_in / (Z_in + Z_s), where Z_in(f) is the lane's differential input impedance at the CTLE code in force. The summer output is V_sum = H(f) V_pad, with H(f) the transfer from the pad differential to that half's summer output.
+- Pulse. One symbol is a 625 ps bit of 0.8 V EMF with 100 ps linear edges (half the driver's open-circuit swing, so the response is the one to d = +1 against d = 0). p(t) is the inverse FFT of its spectrum times V_oc Z_in/(Z_in + Z_s) H on a 12.5 MHz grid to 12.5 GHz (80 ns period, 5 ps steps).
+- Cursors. h_k = p(phase + k UI) for k = -3 to 60, at each half's instant. The even and odd halves use their own H (the two summers are identical and load the CTLE alike, so the two tables agree).
+- Summer output: y[n] = sum over k of h_k d[n-k] + noise - L_h2 c_h2 q[n-2] - L_s c_s s q[n-c], where q are the lane's own decisions (as +-1), c_h2 and c_s are the signed tap codes, and (c, s) is the position map's entry at hs_pos.
+- Slicers: q = 1 when y > code L_thr + offset + (M/2) m, with m the slicer's memory state. m follows the slicer's own decisions, m <- a m + (1 - a)(+-1), a = exp(-1.25 ns / tau) per evaluation.
+- Unrolled h1: a half takes slicer A when the other half's latest decision was 1 and B when it was 0. cal_force bit 0 forces A and bit 1 forces B. cal_en sets the input term to zero and leaves the DAC terms, the offsets, the memory and the noise.
+- Noise: Gaussian, seeded by the link's seed, with the rms of the summer's output noise from .noise (pads, termination, CTLE and summer, 100 ohm source, integrated to 20 GHz).
+- Patterns: PRBS31 (x^31 + x^28 + 1) and PRBS7 (x^7 + x^6 + 1), started from a state drawn from the seed.
+
+The sampling phase is fixed per link, like the bench clocks of the lane. It is the phase within a UI of the peak that leaves the largest h0 less every cursor from -3 to 60 that an ideal DFE does not take (h1 by unrolling, h2, and the sliding cursor picked by the logic's search rule), at the bring-up CTLE code.
+
+The echo's cursor is where the echo alone (the pulse with the echo connectors less the pulse with them replaced by line, at the same phase) is largest, over cursors 2 to 10.
+
+## Parameters and their block simulations
+
+model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Most of their time goes to the two slicer fixtures, whose three thdacs hold 512 cells each. On the shared 8-core machine the whole bench took 9 to 15 minutes of wall time per corner (runs out-tt3, out-ss2, out-ff2), over the plan's 8 CPU minutes; the CPU time itself was not measured.
+
+| Parameters | Deck |
+|---|---|
+| H(f) of each half and Z_in(f), codes 0 to 7 | pads, rx_term, CTLE and both summers, each loaded by its three slicers and thdacs as in the lane, driven from 2 x 50 ohm through 100 nF; one operating point, one AC sweep (1 MHz, then 25 MHz to 12.5 GHz in 25 MHz steps) and one .noise per code, codes set by `alter` |
+| output noise rms, codes 0 to 7 | .noise of the same deck with the default solver |
+| h2 and sliding LSB | lane bench tap steps (DC, codes +-31) |
+| position map | summer at sliding code +31 behind slide_mux, inputs at the CTLE's common mode; for each hs_pos every history input is raised alone, and the one that moves the output by most of twice the full scale is the selected cursor, with the sign of the move |
+| threshold LSB, offset, sampling delay | lane bench slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
+| threshold memory, its time constant, resolving time | the same fixture with one slicer under 24 cycles of +150 mV then 24 of -150 mV, its thp - thn read at every edge; a second slicer flips at +-5 mV every cycle and its slowest clock-to-q is the resolving time |
+
+Notes on the slicer figures:
+
+- No slicer bench figure reaches the model (benches share no results), so the model measures its own memory from the thdac outputs: thp - thn over the last 4 edges of the + block less that of the - block, referred to the slicer input by the ratio of the threshold LSB at the input to the DAC's own LSB. The time constant comes from one first-order fit of both blocks. When the memory is lost in the kickback's scatter the fit finds no decay, or one faster than two cycles, and the time constant is taken as one block (30 ns).
+- The slicer blocks' ramps come from below after a run of zeros, so their offset holds the shift of a - history. The model's offset is that figure plus half the (negative) memory, which is the slicer's offset at a neutral history.
+- The lane has no mismatch, so all six slicers get the same offset, gain and memory.
+
+The front end is linear in the model. Its agreement with the transistor lane's own pulse is given below.
+
+## Agreement with the transistor pulse
+
+We compared the model's pulse with the lane bench's pulse_response at tt, code 7, on the committed nominal channel: the whole front end (pads to both summers, every slicer and thdac) in transient with the clocks at rest, an isolated one against the zeros alone. Both are schematic figures, with the model's tt parameter set from run out-tt1, before the thdac and slicer were redrawn. Cursors in mV at the model's phase:
+
+| Cursor | -1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|---|
+| transistors, full swing | 4.3 | 259.3 | -2.1 | -17.4 | -5.0 | 8.5 | -8.5 | 5.6 |
+| transistors, quarter swing, scaled by 4 | 4.5 | 262.2 | -6.6 | -23.3 | -9.5 | 8.7 | -5.9 | 6.4 |
+| model | 5.4 | 270.2 | -6.7 | -19.3 | -4.2 | 11.1 | -9.6 | 8.2 |
+
+- The main cursor of the model is 4.2% above the transistor pulse at full swing and 3.0% above it at a quarter swing, so the summer and CTLE compress the full-swing pulse by about 1.1%.
+- h0 less the sum of |h3| to |h30| is 203.3 mV in the model and 203.1 mV on transistors.
+- The two transistor runs differ by up to 6 mV on single small cursors once the quarter-swing run is scaled up, so the transient (20 ps maximum step) does not settle the smaller cursors to better than a few mV. The model's echo lobes (cursors 4 to 6) sit 1 to 3 mV above the full-swing run.
+- The model's peak comes 9 ps before the transistor pulse's.
+- With the same trained codes (Python LMS on the model's cursors, code 7), the PRBS7 eye built from the model's cursors is 450.7 mV and the one built by superposing the full-swing transistor pulse is 458.0 mV, 1.6% apart. This is a linear superposition of the transistor pulse, not a lane run; model_eye_agreement itself comes from the lane bench.
+
+## Parameter file of the logic bench
+
+`make model-params` runs the model bench at tt through signoff with MODEL_PARAMS_ONLY set, so it stops after the block simulations and the code sweep and writes tests/cases/model_tt.json, which names that command in its generator field. The committed file comes from run out-params2 (bring-up code 7). It predates the guard on the memory's time constant (see Failures met), so its memory_tau is 0.97 ns for a memory of -1.6 mV.
+
+## Bring-up CTLE code
+
+The bring-up code is the one with the largest trained eye on the nominal channel, each code at its own best phase. The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL: levels and h2 adapt for 80,000 UI, the sliding tap is placed by the logic's rule |2 c(p) - c(p-1) - c(p+1)| over 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
+
+## Eye, bathtub and BER estimate
+
+model/eye.py computes the eye as the lane bench does: the smallest distance between ones and zeros of the summer output less h1 d[n-1], with h1 = (level_even - level_odd)/2. `lane_eye()` takes the lane's parameter file, the codes loaded into the lane, its bits, the launch of its first bit, the sampling instants and the channel netlist, and gives the model's eye for model_eye_error_pct.
+
+The bathtub gives the eye and a BER estimate over sampling phase. The BER estimate is the mean over one PRBS7 period of Q(distance to the picked slicer's threshold / sigma), with sigma^2 the summer's output noise squared plus (slope x jitter)^2 and a jitter of 1% UI rms, because no bench measures more. It is an estimate and never a simulated rate.
+
+## Model bench
+
+model/model_bench.py runs as the signoff command bench `model` at every corner:
+
+1. the block simulations and the CTLE code sweep, writing the parameter set to $SIGNOFF_DIR/model_params.json;
+2. the pulse of every placement from 3 to 8 UI with and without its echo connectors, and of the channel without echo, from the channel generator;
+3. the RTL trained through dv/train.py on PRBS31 for 300,000 UI on each placement, two at a time, and three cases that must end in an ambiguous search (FAIL cause 3): the channel without echo on PRBS31, and PRBS7 with the echo at 6 and at 7 UI.
+
+| Figure | Meaning |
+|---|---|
+| cursor_hits | placements that end LOCKED with the position map's cursor at the final hs_pos on the echo's cursor, and the pulse there less the sliding DAC's share under a third of the echo |
+| settle_ui | worst placement: first trace UI after which h2, the sliding code and both levels stay within 2 LSB of their final codes and hs_pos is final; a placement that does not lock counts 300,000 |
+| ambiguous_misses | cases of the three above that did not end in an ambiguous search |
+| tail_3ui_mv | cursor 3 of the channel without echo at the bring-up code |
+| echoN_cursor, echoN_mv, echoN_placed, echoN_residual_mv | per placement |
+| ctle_code, trained_eye_codeN_mv | the sweep |
+| level_code_max | the larger of (h0 +- h1) / threshold LSB, against the thdac's 255 |
+
+## Results
+
+Model figures from the schematic netlists of every leaf, one run of `signoff sim signoff/gumtap.toml model --corner C` per corner (run folders out-tt3, out-ss2 and out-ff2). The thdac and slicer were redrawn between the first corner runs and these, so only these are given. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| h2 / sliding LSB (mV) | 2.385 / 0.593 | 2.813 / 0.706 | 1.944 / 0.484 |
+| threshold LSB at the slicer input (mV) | 1.829 | 1.629 | 1.659 |
+| slicer offset, neutral history (mV) | -0.81 | 3.76 | 7.08 |
+| threshold memory, 24 cycles of +-150 mV (mV) | -1.62 | -1.37 | -0.19 |
+| sampling delay / resolving time at 5 mV (ps) | 105 / 197 | 130 / 391 | 80 / 204 |
+| position map | 3 to 8, sign + | 3 to 8, sign + | 3 to 8, sign + |
+| trained eye, code 0 / 7 (mV) | 160 / 472 | 207 / 601 | 137 / 353 |
+| bring-up CTLE code | 7 | 7 | 7 |
+| main cursor, channel without echo (mV) | 299.5 | 394.1 | 230.1 |
+| tail at 3 UI (mV) | -1.38 | -11.57 | 4.43 |
+| echo at 8 UI (mV) | -9.39 | -13.43 | -5.98 |
+| largest level code, (h0 + abs(h1)) / LSB | 182 | 254 | 153 |
+| cursor_hits (of 6) | 3 (4, 6, 7) | 3 (4, 6, 8) | 4 (3, 4, 6, 7) |
+| settle_ui, worst placement | 300,000 | 300,000 | 300,000 |
+| settle_ui of the placements that lock | 80,640 | 66,304 to 81,152 | 76,288 to 82,176 |
+| ambiguous_misses (of 3) | 0 | 1 | 1 |
+
+How each placement ended: echo centre at the summer output (mV), search ratio (runner-up over winner of |2 h(p) - h(p-1) - h(p+1)| from the model's cursors with h2 cancelled) and the end state of the RTL.
+
+| Echo at | tt | ss | ff |
+|---|---|---|---|
+| 3 UI | -20.5, 0.73, FAIL 4 (sliding code -31) | -26.0, 0.60, FAIL 4 (sliding code -31) | -15.5, 0.87, LOCKED at 3 |
+| 4 UI | -14.7, 0.61, LOCKED at 4 | -18.6, 0.67, LOCKED at 4 | -11.0, 0.80, LOCKED at 4 |
+| 5 UI | -12.9, 0.94, FAIL 3 | -16.1, 0.91, LOCKED at 4 (wrong) | -9.6, 0.83, FAIL 3 |
+| 6 UI | -12.5, 0.76, LOCKED at 6 | -15.3, 0.83, LOCKED at 6 | -9.8, 0.73, LOCKED at 6 |
+| 7 UI | -10.6, 0.81, LOCKED at 7 | -13.0, 0.93, LOCKED at 3 (wrong) | -8.0, 0.77, LOCKED at 7 |
+| 8 UI | -9.4, 0.91, FAIL 3 | -13.4, 0.84, LOCKED at 8 | -6.0, 0.99, LOCKED at 7 (wrong) |
+| no echo | 0.52, FAIL 3 | 0.39, FAIL 4 (odd level code 252) | 0.52, LOCKED at 3 (wrong) |
+| PRBS7 at 6 and 7 UI | FAIL 3, FAIL 3 | FAIL 3, FAIL 3 | FAIL 3, FAIL 3 |
+
+The rows sliding_tap_cursor and sliding_tap_settle are missed at every corner. The model shows these causes, none of which lies in the model:
+
+- The sliding DAC's full scale (31 LSB, 18.4 mV at tt and 21.9 mV at ss) is smaller than cursor 3 with the echo at 3 UI (about 22 mV at tt and 38 mV at ss, tail included), so TRACK ends with the code at its rail.
+- The echo is three-lobed, and with the CTLE's tail added its first side lobe comes close to its centre in the search's measure. At tt with the echo at 5 UI the search ratio is 0.94, and the logic calls the search ambiguous. Where the ratio is 0.9 or more the search is ambiguous or wrong at every corner, and at ff the echo at 5 UI (0.83) is ambiguous too.
+- At ss the level h0 + abs(h1) needs code 254 of the thdac's 255 before any trim, and the no-echo training ends with a level at its rail.
+- The tail at 3 UI is under half the echo at 8 UI only at tt (ss -11.6 mV against 6.7 mV, ff 4.4 mV against 3.0 mV). On the channel without echo at ff the tail's curvature at 3 UI wins the search, and the logic places the tap there instead of calling the search ambiguous.
+
+The resolving time at ss (391 ps at 5 mV, the slowest flip in the fixture, with the redrawn slicer) is well above the 266 ps of the slicer notes; the model does not use it in its decisions, but the h1 loop budget at ss should be checked against it.
+
+Settling is not the problem: every placement that locks has its taps within 2 LSB of final by 83,000 UI, but a placement that does not lock counts as 300,000.
+
+The training trace of the echo at 6 UI at tt (run out-tt3) and the bathtub of its trained codes are in doc/model_training_tt.png and doc/model_bathtub_tt.png. The bathtub's BER estimate assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter; the model eye at the centre is 484 mV and the estimate stays under 1e-12 from -0.37 to +0.39 UI. It is an estimate from Gaussian noise and jitter, not a simulated error rate.
+
+## Failures met
+
+- **Memory fit ran away.** The first fit took each history block on its own and gave the memory as the settled shifts. The - block rose almost linearly for 24 cycles, and its fit put the settled shift at +62 mV, which made the neutral offset -24 mV. A joint fit with one time constant was better, but on the redrawn thdac the memory sank into the kickback's 1 mV scatter and the fit's ratio came out negative, which stopped the bench at tt (run out-tt2). The memory is now read directly at the end of each block, and only the time constant comes from the fit. In the next parameter set the fit found a decay of 1 ns in the scatter, so a time constant under two cycles is now rejected as well. The corner runs out-tt3, out-ss2 and out-ff2 predate that last guard, which only changes the time constant of a memory under 2 mV.
+- **Memory run too slow.** Four blocks of 48 cycles on the slicer fixture (three thdacs of 512 cells) took 235 s at tt. Two blocks of 24 cycles, the memory figure's own length, take about a minute at tt, and up to 7 minutes at ff on the loaded machine.
+- **Wrong search rule in the model.** Our first rule ranked |c(p)| less the mean of |c(p-1)| and |c(p+1)|, and with the nominal echo at tt it picked cursor 4. The logic ranks |2 c(p) - c(p-1) - c(p+1)|, which picks 5 there, so the model's phase choice, its Python LMS and the bench's search ratio now use the logic's rule.
+- **Source impedance halved.** The first channel port pushed 0.5 A into each leg and read the differential voltage as the impedance, which gave 60 ohm at 1 MHz instead of 120 ohm. Each leg now takes 1 A in opposite phase.
+- **Front end without nodesets.** The lane bench's Setup dropped its nodesets for source stepping while the model was being built, so the front-end deck now relies on gminsteps=0 and checks vbn and the summer common mode of every code.
