@@ -44,7 +44,7 @@ signoff: netlist fixtures
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: netlist pytest
+test: netlist pytest rtl-lint
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff
 
@@ -57,7 +57,7 @@ lane-tt: netlist
 
 lane-behavioural:
 	@mkdir -p build/behavioural
-	$(PYTHON) lane/lane_bench.py --header spice/behavioural/header.spice \
+	$(PYTHON) lane/lane_bench.py --stand-ins --header spice/behavioural/header.spice \
 	  --netlist spice/behavioural/cells.spice --dir build/behavioural
 
 # One lane at tt with the listed cells as transistors and the rest behavioural,
@@ -67,4 +67,4 @@ lane-mixed: netlist
 	@mkdir -p build/mixed
 	$(PYTHON) lane/mixed.py --transistors "$(TRANSISTORS)" --out build/mixed/cells.spice
 	$(PYTHON) lane/tt_header.py > build/mixed/header.spice
-	$(PYTHON) lane/lane_bench.py --header build/mixed/header.spice --netlist build/mixed/cells.spice --dir build/mixed
+	$(PYTHON) lane/lane_bench.py --stand-ins --header build/mixed/header.spice --netlist build/mixed/cells.spice --dir build/mixed

@@ -106,3 +106,92 @@ belongs to a part that is on the pending list.
        on its rising edge. The flow's constraints must carry the simulated data delays and
        the clk400 to clk100 offset.
      - rx_lane capture flops on clk400b; flow constraints (not built yet)
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read again after it ran, with its netlists, benches, notes and
+waveforms, and single blocks were reproduced at one corner. Each case below was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The fit placed the sliding tap by the largest cursor magnitude, so at tt it sat on the
+       CTLE's tail at 3 UI and never on the echo.
+     - defeats the sliding tap
+     - Every placement (lane fit, logic search, model) uses the excess over the neighbours.
+       The lane bench prints the position it placed, the echo's cursor (from a second front-end
+       run on the channel without echo) and their difference.
+     - tests/test_fit.py (excess rule); lane bench row lane_tap_on_echo, still missed by one
+       cursor at tt and ss (signoff/pending)
+   * - L2
+     - The echo's centre lobe arrived 5.43 UI after the sampling instant, so cursor 5 sampled
+       its flank.
+     - blocks the sliding-tap rows
+     - The stripline delay (160.3 ps/in, within FR4's range) puts the centre lobe exactly 5 UI
+       after the main pulse's peak at the pads. Placements of 3 to 8 UI move only the spacing.
+     - tests/test_channel.py (echo alone peaks on its cursor within 0.15 UI for 3 to 8 UI)
+   * - L3
+     - The thdac's 37 kohm loads and 0.5 pF integrated the latch's kickback, so the trip moved
+       by 25 mV between long runs of +150 and -150 mV, and a trim found with cal_en did not hold
+       in traffic.
+     - breaks slicer offset in traffic
+     - 0.8 kohm thdac loads without capacitors, with the cell current raised to keep the LSB,
+       and the slicer's pair drains precharged.
+     - benches/thmem.sp (project row threshold_memory); slicer bench with traffic
+       (slicer_offset)
+   * - L4
+     - At ff gmin stepping under signoff's start-up file settled on a false operating point, and
+       the bench stopped only by chance.
+     - blocks the ff lane
+     - Source stepping in every block deck, and a check of the bias line, common modes and
+       supply current after every operating point, with a clear failure.
+     - tests/test_lane.py (real and false ff points); lane bench at ff, whose whole-lane
+       operating point is still not found (signoff/pending)
+   * - L5
+     - The loss fit was refitted for every echo variant, so moving the echo changed the trace.
+     - skews the model's placements
+     - The skin coefficient is fitted once on the bare trace, and the connectors are added to
+       that same trace for every placement and for the channel without echo.
+     - tests/test_channel.py (one trace for every variant)
+   * - L6
+     - The divider had no reset and started in one of 8 word alignments, once with a 2.5 ns
+       first clk100 period.
+     - undefined word phase
+     - rst_n on rx_lane and div, synchronised inside the lane and released on a clock edge.
+     - benches/div.sp; lane bench reset figures; logic bench at every word phase
+   * - L7
+     - The capture flops loaded the odd history chain, leaving about 6 ps of sliding-tap margin
+       at ss.
+     - thin timing margin
+     - The chain is buffered before the capture flops, and the slide_mux bench loads the mux as
+       in the lane.
+     - benches/slide_mux.sp at ss
+   * - L8
+     - The CTLE was fixed at code 7, which over-equalises at tt and doubles the tail at 3 UI.
+     - erodes margin, confuses the search
+     - The model sweeps every code with a trained eye at each corner and picks the largest.
+       It still picks code 7 at every corner, and the tail at 3 UI misses its budget at ss and
+       ff (signoff/pending).
+     - model bench (ctle_code, tail_3ui_mv)
+   * - L9
+     - Tests that could not fail: a period-long list against a 127-bit list, no test of
+       pulse_response, lane_codes or lane_figures, a tie rule against its docstring.
+     - hides faults
+     - Known-answer tests for each, which catch a flipped pulse, an hs_pos off by one, a swapped
+       bus bit and a swapped level.
+     - tests/test_lane.py, tests/test_measure.py, tests/test_driver.py
+   * - L10
+     - Most devices of mux_latch, dff, div, slide_mux and clkbuf had no sizing reason, notes were
+       stale, and multi-finger devices were listed as unchecked.
+     - style, stale notes
+     - A reason beside every device or matched group, notes corrected, and a run comparing every
+       multi-finger device with single fingers.
+     - reading; the nf run in doc/notes/digital.md

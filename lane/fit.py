@@ -38,8 +38,27 @@ def cursors_at(time, pulse, phase, ui, first=-2, last=TAIL):
     return Cursors(phase, dict(zip(range(first, last + 1), np.interp(instants, time, pulse))))
 
 
+def slide_position(values):
+    """Cursor of 3 to 8 that stands out most from its neighbours: |h_k - (h_k-1 + h_k+1) / 2|.
+
+    A smooth tail has little excess, so an echo wins over a larger but smooth cursor. A tie goes
+    to the earlier cursor.
+    """
+    missing = [k for k in range(SLIDE_FIRST - 1, SLIDE_LAST + 2) if k not in values]
+    if missing:
+        raise MeasureError(f"cursors {missing} are needed for the sliding position")
+    excess = {k: abs(values[k] - (values[k - 1] + values[k + 1]) / 2) for k in range(SLIDE_FIRST, SLIDE_LAST + 1)}
+    return max(excess, key=lambda k: (excess[k], -k))
+
+
+def echo_cursor(time, echo, phase, ui, first=SLIDE_FIRST - 1, last=TAIL):
+    """Cursor from first to last on which the echo alone is largest at the sampling phase."""
+    values = cursors_at(time, echo, phase, ui, first, last).values
+    return max(values, key=lambda k: (abs(values[k]), -k))
+
+
 def zero_force(cursors, h2_lsb, slide_lsb, threshold_lsb, threshold_offset=0.0):
-    """Tap and threshold codes that cancel h1, h2 and the largest cursor of 3 to 8.
+    """Tap and threshold codes that cancel h1, h2 and the cursor of 3 to 8 that slide_position picks.
 
     Offsets are the slicers' input offsets in volts; a threshold code adds their negative.
     """
@@ -49,8 +68,8 @@ def zero_force(cursors, h2_lsb, slide_lsb, threshold_lsb, threshold_offset=0.0):
     h0, h1, h2 = h[0], h[1], h[2]
     if h0 <= 0:
         raise MeasureError("the main cursor is not positive")
-    position = max(range(SLIDE_FIRST, SLIDE_LAST + 1), key=lambda k: abs(h[k]))
     h2_code = saturate(h2 / h2_lsb, -31, 31)
+    position = slide_position(h)
     slide_code = saturate(h[position] / slide_lsb, -31, 31)
     cancelled = {0: h0, 1: h1, 2: h2 - h2_code * h2_lsb, position: h[position] - slide_code * slide_lsb}
     residual = sum(abs(value) for key, value in h.items() if key not in (0, 1, 2, position))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "lane"), str(ROOT / "channel")]
+sys.path[:0] = [str(ROOT / "lane"), str(ROOT / "channel"), str(ROOT)]
 
 import fit  # noqa: E402
 import measure  # noqa: E402
@@ -30,6 +30,18 @@ CODE_OHMS = 1000
 CLOCK_OHMS = 50
 IREF = 50e-6
 STEP = 10e-12  # maximum time step of the lane runs; edges get finer steps from the error control
+RESET_OHMS = 1000
+RESET_CYCLES = 4  # ck90 periods with rst_n low after the first edge
+RESET_EDGES = 3  # the divider's clk400 and clk100 first rise on the third ck90 edge after the release
+
+# OPERATING POINT WINDOWS
+# Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
+# common mode 1.22 to 1.53 V (summer notes). Supply windows are in mA for each deck.
+BIAS_WINDOW = (0.85, 1.10)
+PAD_WINDOW = (0.95, 1.25)  # rx_term's VCM, 1.05 to 1.16 V in our runs
+SUMMER_WINDOW = (1.10, 1.65)
+SUPPLY_WINDOWS = {"taps": (2.0, 8.0), "slicers": (1.0, 8.0), "front end": (6.0, 20.0), "lane": (8.0, 24.0)}
+CHECK_POINTS = True  # off only for behavioural stand-ins, which draw no supply current
 
 
 # NGSPICE
@@ -49,15 +61,45 @@ def run_ngspice(folder, name, text):
     return result.stdout
 
 
-def deck_head(setup, title, *extra):
+# Source stepping goes straight from plain Newton to source stepping. Under signoff's start-up
+# file (ngbehavior=hsa) true gmin stepping settled the ff front end on a false point, while source
+# stepping fails on the whole lane, whose fallback then leaves the coupling capacitors uncharged.
+STEPPING = {"source stepping": "gminsteps=0", "gmin stepping": ""}
+LANE_STEPPING = ("gmin stepping", "source stepping")  # gmin first, because the failing source stepping costs minutes
+
+
+def deck_head(setup, title, *extra, stepping="source stepping"):
     includes = [setup.header, setup.netlist, *extra]
-    return "\n".join([f"* {title}", *(f".include {path}" for path in includes), ".options bypass=1", ""])
+    options = f".options bypass=1 {STEPPING[stepping]}".rstrip()
+    return "\n".join([f"* {title}", *(f".include {path}" for path in includes), options, ""])
 
 
 def control(analysis, vectors, out):
     return "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "option numdgt=9", analysis, f"wrdata {out} {' '.join(vectors)}", ".endc", ".end", ""])
+
+
+def check_operating_point(deck, bias, summers=(), supply=None, pads=None):
+    """Fail unless the bias line, the summer common modes, the supply current and the pads' common
+    mode lie in their windows.
+
+    supply is the current drawn from vdd in amperes, judged against the deck's window.
+    """
+    values = {"vbn": bias}
+    windows = {"vbn": BIAS_WINDOW}
+    if pads is not None:
+        values["pad common mode"] = pads
+        windows["pad common mode"] = PAD_WINDOW
+    for index, common in enumerate(summers):
+        values[f"summer common mode {index}"] = common
+        windows[f"summer common mode {index}"] = SUMMER_WINDOW
+    if supply is not None:
+        values["supply mA"] = supply * 1e3
+        windows["supply mA"] = SUPPLY_WINDOWS[deck]
+    faults = measure.window_faults(values, windows)
+    if faults and CHECK_POINTS:
+        raise MeasureError(f"{deck}: false operating point ({'; '.join(faults)})")
 
 
 # SOURCES
@@ -78,6 +120,25 @@ def clock_source(net, first_rise, vdd):
             f"r_{net} {net}_src {net} {CLOCK_OHMS}")
 
 
+def reset_release(clock_rise):
+    """Midpoint of the rst_n edge: halfway between two ck90 rises, RESET_CYCLES periods after the first.
+
+    Halfway keeps the release a quarter period away from either ck90 edge, so the lane's own
+    synchroniser takes it on a known edge.
+    """
+    first = (clock_rise + CLOCK / 4) % CLOCK
+    if first < EDGE / 2:
+        first += CLOCK
+    return first + (RESET_CYCLES + 0.5) * CLOCK
+
+
+def reset_source(release, vdd):
+    edge = EDGE + 1.1e-15
+    start = release - edge / 2
+    return (f"v_rst rst_n_src 0 pwl(0 0 {start:.9e} 0 {start + edge:.9e} {vdd})\n"
+            f"r_rst rst_n_src rst_n {RESET_OHMS}")
+
+
 def lane_codes(codes):
     """Every static code port of rx_lane with its bit value."""
     bits = {"ctle_c0": 1, "ctle_c1": 1, "ctle_c2": 1, "cal_en": 0, "cal_fa": 0, "cal_fb": 0}
@@ -86,6 +147,8 @@ def lane_codes(codes):
         bits[f"{name}_s"] = sign
         bits.update({f"{name}_m{k}": bit for k, bit in enumerate(magnitude)})
     position = codes["position"] - fit.SLIDE_FIRST
+    if not 0 <= position <= fit.SLIDE_LAST - fit.SLIDE_FIRST:
+        raise MeasureError(f"sliding position {codes['position']} outside {fit.SLIDE_FIRST} to {fit.SLIDE_LAST}")
     bits.update({f"hs_pos{k}": (position >> k) & 1 for k in range(3)})
     for half in "eo":
         for slicer in "abx":
@@ -107,7 +170,7 @@ def lane_ports():
 
 
 def lane_instance(setup, codes, clock_rise, bits):
-    """The lane behind the driver and channel. With clock_rise None the clocks rest low."""
+    """The lane behind the driver and channel. With clock_rise None the clocks rest low and rst_n stays low."""
     vdd = setup.vdd
     lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "",
              "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=LEAD_IN),
@@ -117,6 +180,12 @@ def lane_instance(setup, codes, clock_rise, bits):
             lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
         else:
             lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd))
+    if "rst_n" in lane_ports():
+        lines += ["", "* RESET"]
+        if clock_rise is None:
+            lines.append(f"v_rst rst_n_src 0 0\nr_rst rst_n_src rst_n {RESET_OHMS}")
+        else:
+            lines.append(reset_source(reset_release(clock_rise), vdd))
     lines += ["", "* CODES"]
     lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
     nets = ["0" if port == "vss" else port for port in lane_ports()]
@@ -125,6 +194,18 @@ def lane_instance(setup, codes, clock_rise, bits):
 
 
 # BLOCK SIMULATIONS
+def printed(output, name, count):
+    """Values that ngspice printed as 'name = value', exactly count of them."""
+    values = [line.split("=", 1)[1] for line in output.splitlines() if line.strip().startswith(f"{name} =")]
+    try:
+        values = [float(value) for value in values]
+    except ValueError as error:
+        raise MeasureError(f"unparsed value of {name}: {error}") from error
+    if len(values) != count:
+        raise MeasureError(f"{len(values)} values of {name} printed instead of {count}")
+    return values
+
+
 def slicer_fixture(setup, inputs, codes):
     """A clock buffer loaded as in the lane, driving three slicers with their own inputs and thresholds."""
     vdd = setup.vdd
@@ -166,9 +247,10 @@ def threshold_voltages(setup, code):
         for k, bit in enumerate(measure.twos_complement(value, 9)):
             lines.append(code_source(f"b{index}_{k}", bit, vdd))
         lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
-    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n" + setup.bias_nodeset()
-    text += ".control\nset num_threads=1\nop\nprint v(thp0)-v(thn0) v(thp1)-v(thn1)\n.endc\n.end\n"
+    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\nop\nprint v(thp0)-v(thn0) v(thp1)-v(thn1)\nprint v(vbn)\n.endc\n.end\n"
     output = run_ngspice(setup.folder, "thresholds", text)
+    check_operating_point("thresholds", printed(output, "v(vbn)", 1)[0])
     values = [float(line.split("=")[1]) for line in output.splitlines() if "v(thp" in line and "=" in line]
     if len(values) != 2 or not values[0] > 0 > values[1]:
         raise MeasureError(f"threshold DAC outputs at +-{code}: {values}")
@@ -200,11 +282,13 @@ def slicer_run(setup, name, scan, spans, code, count, below):
         waves.append(differential_steps(setup.common, [low - below] + list(ramp), times))
         ramps.append(ramp)
     stop = first + count * CLOCK
-    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code]) + "\n" + setup.bias_nodeset()
+    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code]) + "\n"
     text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
-    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", ["v(q0)", "v(q1)", "v(q2)"], f"{name}.txt")
+    probes = ["v(q0)", "v(q1)", "v(q2)", "v(vbn)", "i(vdd)"]
+    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, f"{name}.txt")
     run_ngspice(setup.folder, name, text)
-    wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(q0)", "v(q1)", "v(q2)"])
+    wave = measure.read_wrdata(setup.folder / f"{name}.txt", probes)
+    check_operating_point("slicers", wave["v(vbn)"][0], supply=-wave["i(vdd)"][0])
     instants = edges + 0.55 * CLOCK
     decisions = [measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
                  for index in range(3)]
@@ -243,22 +327,21 @@ def tap_steps(setup):
         for level in (vdd, 0):
             runs.append(f"alter v_h2d dc = 0\nalter v_hsd dc = 0\nalter v_{name} dc = {level}\nop\n"
                         f"print v(op)-v(on)\nprint (v(op)+v(on))/2\nprint (v(cp)+v(cn))/2\n"
-                        f"print v(vbn)\nprint (v(inp)+v(inn))/2")
+                        f"print v(vbn)\nprint -i(vdd)")
     text = deck_head(setup, "tap steps") + "\n".join(lines) + "\n"
     text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
     output = run_ngspice(setup.folder, "taps", text)
-    values = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("v(op)-v(on) =")]
-    commons = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(op)+v(on))/2 =")]
-    inputs = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(cp)+v(cn))/2 =")]
-    bias = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("v(vbn) =")]
-    pads = [float(line.split("=")[1]) for line in output.splitlines() if line.strip().startswith("(v(inp)+v(inn))/2 =")]
-    if len(values) != 4 or len(commons) != 4 or len(inputs) != 4 or len(bias) != 4 or len(pads) != 4:
-        raise MeasureError(f"tap steps: {len(values)} operating points instead of 4")
+    values = printed(output, "v(op)-v(on)", 4)
+    commons = printed(output, "(v(op)+v(on))/2", 4)
+    inputs = printed(output, "(v(cp)+v(cn))/2", 4)
+    bias = printed(output, "v(vbn)", 4)
+    supplies = printed(output, "-i(vdd)", 4)
+    for point in zip(bias, commons, supplies):
+        check_operating_point("taps", point[0], point[1:2], point[2])
     h2 = (values[1] - values[0]) / 62
     slide = (values[3] - values[2]) / 62
     if h2 <= 0 or slide <= 0:
         raise MeasureError(f"a tap DAC has the wrong sign: h2 {h2:g}, sliding {slide:g}")
-    setup.bias, setup.pad_common = float(np.mean(bias)), float(np.mean(pads))
     return h2, slide, float(np.mean(commons)), float(np.mean(inputs))
 
 
@@ -287,26 +370,68 @@ def front_end(setup, bits):
     return "\n".join(lines) + "\n"
 
 
-def pulse_response(setup):
+PULSE_BEFORE, PULSE_AFTER = 20, 48
+PULSE_PROBES = ["v(even_p)", "v(even_n)", "v(odd_p)", "v(odd_n)", "v(vbn)", "v(inp)", "v(inn)", "i(vdd)"]
+
+
+def pulse_difference(waves, launch, span, step=2e-12):
+    """Pulse response from two runs: p = (with - without) / 2 on tau = 0 to span after launch.
+
+    waves holds (time, differential) of the run with the isolated one and of the run without it.
+    Half the difference is the response to one symbol of +-1, in the units of h1 d[n-1].
+    """
+    if len(waves) != 2:
+        raise MeasureError("a pulse response needs the run with the pulse and the run without it")
+    tau = np.arange(0, span, step)
+    if tau.size < 2:
+        raise MeasureError("the pulse span is shorter than two steps")
+    shapes = []
+    for time, diff in waves:
+        time, diff = np.asarray(time, dtype=float), np.asarray(diff, dtype=float)
+        if time.size != diff.size or time.size < 2:
+            raise MeasureError("a pulse run has no wave")
+        shapes.append(measure.sample(time, diff, launch + tau))
+    return tau, (shapes[0] - shapes[1]) / 2
+
+
+def pulse_response(setup, channel=None, tag=""):
     """Pads to even summer output for one bit.
 
     One run holds an isolated one among zeros and a second run the zeros alone, so that the slow
-    settling from the zero lead-in drops out of the difference: p = (with - without) / 2.
+    settling from the zero lead-in drops out of the difference. channel is a netlist that takes
+    the place of the lane's channel, and tag names the runs.
     """
-    before, after = 20, 48
+    levels = [channel if channel and level.endswith("channel.spice") else level for level in setup.levels]
     waves = []
-    for name, pulse in (("pulse", 1), ("base", 0)):
-        bits = [0] * before + [pulse] + [0] * after
+    for name, pulse in ((f"pulse{tag}", 1), (f"base{tag}", 0)):
+        bits = [0] * PULSE_BEFORE + [pulse] + [0] * PULSE_AFTER
         stop = driver.pattern_start(LEAD_IN) + len(bits) * UI
-        text = deck_head(setup, "pulse response", *setup.levels) + front_end(setup, bits) + setup.nodesets()
-        text += f".tran {2 * STEP:g} {stop:.6e}\n" + control("run", ["v(even_p)", "v(even_n)"], f"{name}.txt")
+        text = deck_head(setup, "pulse response", *levels) + front_end(setup, bits)
+        text += f".tran {2 * STEP:g} {stop:.6e}\n" + control("run", PULSE_PROBES, f"{name}.txt")
         run_ngspice(setup.folder, name, text)
-        wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["v(even_p)", "v(even_n)"])
+        wave = measure.read_wrdata(setup.folder / f"{name}.txt", PULSE_PROBES)
+        commons = [(wave[f"v({half}_p)"][0] + wave[f"v({half}_n)"][0]) / 2 for half in ("even", "odd")]
+        check_operating_point("front end", wave["v(vbn)"][0], commons, -wave["i(vdd)"][0],
+                              (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
         waves.append((wave["time"], wave["v(even_p)"] - wave["v(even_n)"]))
-    launch = driver.pattern_start(LEAD_IN) + before * UI
-    tau = np.arange(0, (after - 2) * UI, 2e-12)
-    with_pulse, without = (np.interp(launch + tau, time, diff) for time, diff in waves)
-    return tau, (with_pulse - without) / 2
+    launch = driver.pattern_start(LEAD_IN) + PULSE_BEFORE * UI
+    return pulse_difference(waves, launch, (PULSE_AFTER - 2) * UI)
+
+
+def echo_alone(setup, tau, pulse):
+    """The echo at the even summer output: the lane's pulse less the pulse of the channel without echo."""
+    from channel import generate
+
+    try:
+        text = generate.netlist_text(echo=False)
+    except TypeError as error:
+        raise MeasureError(f"channel/generate.py gives no channel without echo: {error}") from error
+    path = setup.folder / "channel_no_echo.spice"
+    path.write_text(text)
+    plain_tau, plain = pulse_response(setup, str(path), "_no_echo")
+    if not np.array_equal(plain_tau, tau):
+        raise MeasureError("the pulse responses with and without echo differ in time grid")
+    return pulse - plain
 
 
 # LANE RUN
@@ -320,14 +445,43 @@ def lane_run(setup, codes, delay, phase):
     even_sample = start + phase
     clock_rise = even_sample - delay
     probes = ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)", "v(xlane.xodd.sump)", "v(xlane.xodd.sumn)",
-              "v(clk400)", "v(inp)", "v(inn)", "v(iref)", "i(vdd)"]
+              "v(clk400)", "v(clk100)", "v(ck90)", "v(inp)", "v(inn)", "v(iref)", "v(xlane.vbn)", "i(vdd)"]
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
-    text = deck_head(setup, "lane", *setup.levels) + lane_instance(setup, codes, clock_rise, sequence)
-    text += setup.nodesets("xlane.")
-    text += f".options klu\n.tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
+    if "rst_n" in lane_ports():
+        probes.append("v(rst_n)")
+    body = lane_instance(setup, codes, clock_rise, sequence) + ".options klu\n"
+    stepping = lane_stepping(setup, body)
+    print(f"lane operating point by {stepping}", file=sys.stderr)
+    text = deck_head(setup, "lane", *setup.levels, stepping=stepping) + body
+    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
     wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
+    commons = [(wave[f"v(xlane.x{half}.sump)"][0] + wave[f"v(xlane.x{half}.sumn)"][0]) / 2 for half in ("even", "odd")]
+    check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
+                          (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
     return sequence, even_sample, wave
+
+
+def lane_stepping(setup, body):
+    """The first stepping method whose operating point of the lane passes the check.
+
+    Each method gets its own op run, so the long transient never starts from a false point.
+    """
+    faults = []
+    prints = ["v(xlane.vbn)", "(v(xlane.xeven.sump)+v(xlane.xeven.sumn))/2",
+              "(v(xlane.xodd.sump)+v(xlane.xodd.sumn))/2", "-i(vdd)", "(v(inp)+v(inn))/2"]
+    for index, method in enumerate(LANE_STEPPING):
+        text = deck_head(setup, f"lane operating point by {method}", *setup.levels, stepping=method) + body
+        text += ".control\nset num_threads=1\nop\n" + "\n".join(f"print {name}" for name in prints) + "\n.endc\n.end\n"
+        try:
+            output = run_ngspice(setup.folder, f"lane_op{index}", text)
+            bias, even, odd, supply, pads = (printed(output, name, 1)[0] for name in prints)
+            check_operating_point("lane", bias, (even, odd), supply, pads)
+        except (SimulationError, MeasureError) as error:
+            faults.append(f"{method}: {error}")
+            continue
+        return method
+    raise MeasureError("no stepping method finds the lane's operating point (" + "; ".join(faults) + ")")
 
 
 def lane_figures(setup, codes, sequence, even_sample, wave):
@@ -345,8 +499,8 @@ def lane_figures(setup, codes, sequence, even_sample, wave):
                      for k in range(4)] for edge in edges]
     received = measure.words_to_bits(words)
     errors, count, shift = measure.align_and_count(
-        sequence[:SETTLE_BITS + COMPARED_BITS], received, SETTLE_BITS, range(-len(received), len(sequence)))
-    print(f"capture_shift = {shift}")
+        sequence[:SETTLE_BITS + COMPARED_BITS], received, SETTLE_BITS, range(-len(received), len(sequence)),
+        COMPARED_BITS)
 
     # eye at the summer outputs
     samples, bits, previous = [], [], []
@@ -366,8 +520,40 @@ def lane_figures(setup, codes, sequence, even_sample, wave):
     power = setup.vdd * -wave["i(vdd)"] + wave["v(iref)"] * IREF
     energy = measure.energy_per_bit(time, power, start, stop, 1 / UI)
     pads = measure.mean_over(time, wave["v(inp)"] - wave["v(inn)"], start, stop)
-    return {"prbs_errors": errors, "prbs_bits": count, "eye_height_mv": eye * 1e3,
+    return {"prbs_errors": errors, "prbs_bits": count, "capture_shift": shift, "eye_height_mv": eye * 1e3,
             "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pads * 1e3, "bus_order_errors": order_errors}
+
+
+def reset_figures(setup, wave, release):
+    """clk400 edges while rst_n is low, and ck90 rises from the release to the first clk400 rise."""
+    time = wave["time"]
+    clk400 = measure.rising_edges(time, wave["v(clk400)"], setup.vdd / 2)
+    ck90 = measure.rising_edges(time, wave["v(ck90)"], setup.vdd / 2)
+    after = clk400[clk400 > release]
+    if after.size == 0:
+        raise MeasureError("clk400 never rises after the reset release")
+    held = int(np.count_nonzero(clk400 < release))
+    return {"reset_clk400_edges": held,
+            "reset_release_cycles": int(np.count_nonzero((ck90 > release) & (ck90 < after[0])))}
+
+
+def reset_faults(figures):
+    faults = []
+    if figures["reset_clk400_edges"]:
+        faults.append(f"clk400 rose {figures['reset_clk400_edges']} times while rst_n was low")
+    if figures["reset_release_cycles"] != RESET_EDGES:
+        faults.append(f"clk400 first rose after {figures['reset_release_cycles']} ck90 edges from the release, "
+                      f"not {RESET_EDGES}")
+    return faults
+
+
+# CODES
+def fitted_codes(result):
+    """Lane codes from a zero-forcing fit, the same set for both halves."""
+    return {"h2": result.h2_code, "slide": result.slide_code, "position": result.slide_position,
+            "thr_e_a": result.threshold_a, "thr_e_b": result.threshold_b, "thr_e_x": result.level_even,
+            "thr_o_a": result.threshold_a, "thr_o_b": result.threshold_b, "thr_o_x": result.level_odd,
+            "h1": result.h1, "level_even_v": result.h0 + result.h1, "level_odd_v": result.h0 - result.h1}
 
 
 # MAIN
@@ -378,26 +564,6 @@ class Setup:
         self.levels = levels
         self.common = 1.3
         self.ctle_common = 1.4
-        self.bias = 0.95
-        self.pad_common = 1.1
-
-    def bias_nodeset(self):
-        return f".nodeset v(iref)={self.bias:.4f} v(vbn)={self.bias:.4f}\n"
-
-    def nodesets(self, prefix=""):
-        """Starting guesses for the bias, the pads, the CTLE and the summer outputs.
-
-        At ff, with signoff's start-up file, dynamic gmin stepping failed and true gmin stepping
-        settled on a solution with vbn at 9 mV and 0.39 A from vdd, so the runs start from the
-        levels of the DC tap run.
-        """
-        summers = ("xeven.sump", "xeven.sumn", "xodd.sump", "xodd.sumn") if prefix else (
-            "even_p", "even_n", "odd_p", "odd_n")
-        guesses = [f"v(iref)={self.bias:.4f}", f"v({prefix}vbn)={self.bias:.4f}",
-                   f"v(inp)={self.pad_common:.4f}", f"v(inn)={self.pad_common:.4f}",
-                   f"v({prefix}cp)={self.ctle_common:.4f}", f"v({prefix}cn)={self.ctle_common:.4f}"]
-        guesses += [f"v({prefix}{node})={self.common:.4f}" for node in summers]
-        return ".nodeset " + " ".join(guesses) + "\n"
 
 
 def main(argv=None):
@@ -406,6 +572,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--blocks-only", action="store_true", help="stop after the pulse responses and the fit")
+    parser.add_argument("--stand-ins", action="store_true",
+                        help="the cells are behavioural stand-ins, so the operating points are not checked")
     args = parser.parse_args(argv)
     if not (args.header and args.netlist and args.dir):
         parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
@@ -413,6 +582,11 @@ def main(argv=None):
               str(ROOT / "channel" / "channel.spice")]
     setup = Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(), args.vdd, levels)
     setup.folder.mkdir(parents=True, exist_ok=True)
+    failures = []
+    global CHECK_POINTS
+    CHECK_POINTS = not args.stand_ins
+    if args.stand_ins:
+        print("operating points not checked: behavioural stand-ins", file=sys.stderr)
 
     # blocks
     h2_lsb, slide_lsb, setup.common, setup.ctle_common = tap_steps(setup)
@@ -428,28 +602,47 @@ def main(argv=None):
     tau, pulse = pulse_response(setup)
     phase = fit.best_phase(tau, pulse, UI, h2_lsb, slide_lsb, threshold_lsb)
     result = fit.zero_force(fit.cursors_at(tau, pulse, phase, UI), h2_lsb, slide_lsb, threshold_lsb, offset)
-    codes = {"h2": result.h2_code, "slide": result.slide_code, "position": result.slide_position,
-             "thr_e_a": result.threshold_a, "thr_e_b": result.threshold_b, "thr_e_x": result.level_even,
-             "thr_o_a": result.threshold_a, "thr_o_b": result.threshold_b, "thr_o_x": result.level_odd,
-             "h1": result.h1, "level_even_v": result.h0 + result.h1, "level_odd_v": result.h0 - result.h1}
+    codes = fitted_codes(result)
     print(f"main_cursor_mv = {result.h0 * 1e3:.2f}")
     print(f"h1_mv = {result.h1 * 1e3:.2f}")
     print(f"sample_phase_ps = {phase * 1e12:.1f}")
-    (setup.folder / "codes.json").write_text(json.dumps(
-        {"codes": codes, "cursors_mv": {k: v * 1e3 for k, v in result.cursors.items()}}, indent=1))
+    print(f"slide_position = {codes['position']}")
+    info = {"codes": codes, "cursors_mv": {k: v * 1e3 for k, v in result.cursors.items()}}
+
+    # echo's own cursor
+    try:
+        echo = echo_alone(setup, tau, pulse)
+        cursor = fit.echo_cursor(tau, echo, phase, UI)
+        print(f"echo_cursor = {cursor}")
+        print(f"tap_position_error = {abs(codes['position'] - cursor)}")
+        info["echo_mv"] = {k: v * 1e3 for k, v in fit.cursors_at(tau, echo, phase, UI).values.items()}
+    except (SimulationError, MeasureError) as error:
+        failures.append(f"echo cursor: {error}")
+    (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
+    if args.blocks_only:
+        return report(failures)
 
     # lane
     sequence, even_sample, wave = lane_run(setup, codes, delay, phase)
-    info = json.loads((setup.folder / "codes.json").read_text())
     info["compared_instants"] = [even_sample + SETTLE_BITS * UI, even_sample + (SETTLE_BITS + COMPARED_BITS - 1) * UI]
     (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
+    print(f"op_bias_v = {wave['v(xlane.vbn)'][0]:.3f}")
+    print(f"op_supply_ma = {-wave['i(vdd)'][0] * 1e3:.2f}")
     figures = lane_figures(setup, codes, sequence, even_sample, wave)
+    if "rst_n" in lane_ports():
+        figures.update(reset_figures(setup, wave, reset_release(even_sample - delay)))
+        failures += reset_faults(figures)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if abs(figures["pad_mean_mv"]) > 10:
-        print(f"mean pad differential {figures['pad_mean_mv']:.1f} mV exceeds 10 mV", file=sys.stderr)
-        return 1
-    return 0
+        failures.append(f"mean pad differential {figures['pad_mean_mv']:.1f} mV exceeds 10 mV")
+    return report(failures)
+
+
+def report(failures):
+    for failure in failures:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

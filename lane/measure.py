@@ -48,12 +48,12 @@ def rising_edges(time, values, level):
 
 
 # BIT COMPARE
-def align_and_count(sent, received, first, shifts):
+def align_and_count(sent, received, first, shifts, least=1):
     """Errors of received against sent at the best alignment.
 
-    received[r] is taken as sent[r + shift]. Only sent bits from index first on are compared.
-    Returns (errors, compared, shift) for the shift with the fewest errors; a tie goes to the
-    smaller shift.
+    received[r] is taken as sent[r + shift]. Only sent bits from index first on are compared, and
+    a shift that compares fewer than least bits is not considered. Returns (errors, compared, shift) for the shift with the fewest errors. Among equal errors the
+    shift that compares more bits wins, and then the smaller shift.
     """
     sent = np.asarray(sent, dtype=int)
     received = np.asarray(received, dtype=int)
@@ -66,10 +66,10 @@ def align_and_count(sent, received, first, shifts):
         index = np.arange(received.size) + shift
         keep = (index >= first) & (index < sent.size)
         compared = int(keep.sum())
-        if compared == 0:
+        if compared < max(least, 1):
             continue
         errors = int(np.count_nonzero(received[keep] != sent[index[keep]]))
-        if best is None or errors < best[0] or errors == best[0] and compared > best[1]:
+        if best is None or (errors, -compared, shift) < (best[0], -best[1], best[2]):
             best = (errors, compared, shift)
     if best is None:
         raise MeasureError("no shift overlaps the compared bits")
@@ -184,3 +184,19 @@ def bus_order_errors(shift, error_bits, first, samples, levels, guard):
         if abs(value - level) > guard and bit != int(value > level):
             errors += 1
     return errors
+
+
+# OPERATING POINT
+def window_faults(values, windows):
+    """Each value outside its (low, high) window, as text. A value without a window, or a window
+    without a value, is a fault too."""
+    faults = []
+    for name in sorted(set(values) | set(windows)):
+        if name not in values or name not in windows:
+            faults.append(f"{name} has no {'window' if name in values else 'value'}")
+            continue
+        low, high = windows[name]
+        value = values[name]
+        if not (np.isfinite(value) and low <= value <= high):
+            faults.append(f"{name} {value:.4g} outside {low:g} to {high:g}")
+    return faults

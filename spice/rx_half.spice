@@ -1,13 +1,12 @@
 * rx_half: one half-rate slice (summer, threshold DACs, data and error slicers, h1 mux latch)
-.subckt rx_half inp inn clk sel h2_d p3 p4 p5 p6 p7 p8 pos0 pos1 pos2
+.subckt rx_half inp inn clk sel h2_d hs_d
 + h2_s h2_m0 h2_m1 h2_m2 h2_m3 h2_m4 hs_s hs_m0 hs_m1 hs_m2 hs_m3 hs_m4
 + ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8
 + tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 tx8 fa fb dec err vbn vdd vss
 
-* SUMMER AND SLIDING TAP
+* SUMMER
 xsum inp inn sump sumn h2_d hs_d h2_s h2_m0 h2_m1 h2_m2 h2_m3 h2_m4
 + hs_s hs_m0 hs_m1 hs_m2 hs_m3 hs_m4 vbn vdd vss summer
-xslide p3 p4 p5 p6 p7 p8 pos0 pos1 pos2 hs_d vdd vss slide_mux
 
 * THRESHOLDS
 xtha ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 thap than vbn vdd vss thdac

@@ -136,7 +136,7 @@ def test_prbs7_period():
     bits = prbs7(254)
     assert bits[:127] == bits[127:]
     assert sum(bits[:127]) == 64
-    assert all(bits[:period] != bits[period:period + 127] for period in (1, 7, 63, 126))
+    assert all(bits[:127] != bits[period:period + 127] for period in (1, 7, 63, 126))
 
 
 def test_prbs7_recurrence():

@@ -44,6 +44,33 @@ def test_inverted_stream_is_not_a_match():
     assert errors > 40
 
 
+@pytest.mark.parametrize("shifts", [[5, 3], [3, 5]])
+def test_align_tie_goes_to_the_smaller_shift(shifts):
+    # a period-2 pattern matches at shifts 3 and 5 alike, with equal compared counts
+    sent = [0, 1] * 20
+    received = [1, 0] * 5
+    errors, compared, shift = measure.align_and_count(sent, received, 0, shifts)
+    assert (errors, compared, shift) == (0, 10, 3)
+
+
+@pytest.mark.parametrize("shifts", [[0, 35], [35, 0]])
+def test_align_tie_prefers_more_compared_bits(shifts):
+    sent = [0, 1] * 20
+    received = [0, 1] * 5
+    errors, compared, shift = measure.align_and_count(sent, received, 0, shifts)
+    assert (errors, compared, shift) == (0, 10, 0)
+
+
+def test_align_ignores_shifts_that_compare_too_few_bits():
+    # one wrong bit at the true shift loses to a shift with 3 matching bits unless least holds it out
+    sent = pattern(200)
+    received = list(sent)
+    received[60] ^= 1
+    loose = measure.align_and_count(sent, received, 40, range(-200, 200))
+    assert loose[0] == 0 and loose[1] < 20
+    assert measure.align_and_count(sent, received, 40, range(-200, 200), least=160) == (1, 160, 0)
+
+
 def test_align_rejects_garbage():
     with pytest.raises(MeasureError):
         measure.align_and_count([0, 1, 2], [0, 1], 0, [0])
@@ -51,6 +78,8 @@ def test_align_rejects_garbage():
         measure.align_and_count([], [0, 1], 0, [0])
     with pytest.raises(MeasureError):
         measure.align_and_count([0, 1], [0, 1], 0, [50])
+    with pytest.raises(MeasureError):
+        measure.align_and_count([0, 1, 1], [0, 1, 1], 0, [0], least=4)
 
 
 def test_words_keep_bit_zero_first():
@@ -217,3 +246,22 @@ def test_bus_order_guard_skips_ambiguous():
 def test_bus_order_rejects_bad_levels():
     with pytest.raises(MeasureError):
         measure.bus_order_errors(0, [0], 0, [0.1], (0.2,), 0.01)
+
+
+# OPERATING POINT
+def test_window_faults_known_answer():
+    windows = {"vbn": (0.85, 1.10), "supply mA": (4.0, 12.0)}
+    assert measure.window_faults({"vbn": 0.935, "supply mA": 6.7}, windows) == []
+    faults = measure.window_faults({"vbn": 0.030, "supply mA": 190.0}, windows)
+    assert len(faults) == 2
+    assert "vbn 0.03 outside" in faults[1]
+
+
+@pytest.mark.parametrize("value", [0.84, 1.11, float("nan")])
+def test_window_faults_edges(value):
+    assert measure.window_faults({"vbn": value}, {"vbn": (0.85, 1.10)})
+
+
+def test_window_faults_missing_value_or_window():
+    assert measure.window_faults({}, {"vbn": (0.85, 1.10)}) == ["vbn has no value"]
+    assert measure.window_faults({"vbn": 0.9}, {}) == ["vbn has no window"]

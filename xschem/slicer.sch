@@ -91,57 +91,112 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l49 lab=xa}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l50 lab=clk}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l51 lab=xb}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l52 lab=vdd}
-T {xa and xb are only equalized, they charge to about 1 V through M6 and M7} 640 30 0 0 0.2 0.2 {}
+T {equalizes xa and xb while they precharge} 640 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l53 lab=outn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l54 lab=clk}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l55 lab=outp}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l56 lab=vdd}
 T {removes what the precharge leaves} 840 30 0 0 0.2 0.2 {}
-T {SR LATCH} 1100 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l401 lab=xa}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l402 lab=clk}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l403 lab=vdd}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l404 lab=vdd}
+T {xa and xb start every decision from vdd, so the kick into the 1.6 kohm thdac carries no history} 640 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l405 lab=xb}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l406 lab=clk}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l407 lab=vdd}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l408 lab=vdd}
+T {OUTPUT BUFFERS} 1100 -320 0 0 0.3 0.3 {}
+T {The output latch sits behind inverters, so the StrongARM outputs see the same load whatever the held decision.} 1100 -380 0 0 0.2 0.2 {}
+T {Driven directly, the state of an SR latch moved the trip by 2.8 mV with the last decision.} 1100 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -200 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l57 lab=q}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l58 lab=outn}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l60 lab=vdd}
-T {high Vt, stays off in the common-mode dip of outn} 1240 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -170 0 0 {name=l61 lab=q}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=qb}
-C {devices/lab_pin.sym} 1420 -230 0 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 1420 -200 0 0 {name=l64 lab=vdd}
-T {hold only} 1440 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M16 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l65 lab=q}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l66 lab=qb}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l67 lab=nq}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l68 lab=vss}
-T {late input on top of the stack} 1240 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l69 lab=nq}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l70 lab=outn}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l72 lab=vss}
-T {low Vt, its gate is the winning side while it recovers} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -200 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -170 0 0 {name=l73 lab=qb}
-C {devices/lab_pin.sym} 1680 -200 0 0 {name=l74 lab=outp}
-C {devices/lab_pin.sym} 1720 -230 0 0 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 1720 -200 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -170 0 0 {name=l77 lab=qb}
-C {devices/lab_pin.sym} 1880 -200 0 0 {name=l78 lab=q}
-C {devices/lab_pin.sym} 1920 -230 0 0 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 1920 -200 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=M20 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l81 lab=qb}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l82 lab=q}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l83 lab=nqb}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 200 0 0 {name=M21 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 170 0 0 {name=l85 lab=nqb}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l86 lab=outp}
-C {devices/lab_pin.sym} 1720 230 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1720 200 0 0 {name=l88 lab=vss}
-T {Standard-Vt set devices start to pull the low output up in the dip, and their Miller charge} 1100 350 0 0 0.2 0.2 {}
-T {made the slicer repeat its last decision (7 mV hysteresis at ff). High Vt keeps it near 1 mV.} 1100 370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l201 lab=sp}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l202 lab=outp}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l204 lab=vdd}
+T {high Vt, stays off in the 0.8 V common-mode dip} 1240 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l205 lab=sp}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l206 lab=outp}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l208 lab=vss}
+T {low switching point, fires on the falling side only} 1240 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -200 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l209 lab=sn}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l210 lab=outn}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l213 lab=sn}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l214 lab=outn}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l217 lab=spb}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l218 lab=sp}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l220 lab=vdd}
+T {skewed for a fast falling output} 1640 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l221 lab=spb}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l222 lab=sp}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l224 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l225 lab=snb}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l226 lab=sn}
+C {devices/lab_pin.sym} 1820 -230 0 0 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 1820 -200 0 0 {name=l228 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l229 lab=snb}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l230 lab=sn}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l232 lab=vss}
+T {OUTPUT LATCH} 2100 -320 0 0 0.3 0.3 {}
+T {Each output is pulled up and down by its own decision path, and a weak keeper holds it through the precharge.} 2100 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M22 L=0.15 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -170 0 0 {name=l233 lab=q}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l234 lab=snb}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=l236 lab=vdd}
+T {sets q on a 1, sized against the 12 fF of the mux_latch and flop inputs} 2240 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l237 lab=q}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l238 lab=sp}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l240 lab=vss}
+T {clears q on a 0} 2240 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M24 L=0.15 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -170 0 0 {name=l241 lab=qb}
+C {devices/lab_pin.sym} 2580 -200 0 0 {name=l242 lab=spb}
+C {devices/lab_pin.sym} 2620 -230 0 0 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 2620 -200 0 0 {name=l244 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l245 lab=qb}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l246 lab=sn}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=l248 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 330 0 0 {name=l249 lab=q}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l250 lab=qb}
+C {devices/lab_pin.sym} 2220 270 0 0 {name=l251 lab=vdd}
+C {devices/lab_pin.sym} 2220 300 0 0 {name=l252 lab=vdd}
+T {keeper, minimum size so the set devices win at once} 2240 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 470 0 0 {name=l253 lab=q}
+C {devices/lab_pin.sym} 2180 500 0 0 {name=l254 lab=qb}
+C {devices/lab_pin.sym} 2220 530 0 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 2220 500 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 300 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 330 0 0 {name=l257 lab=qb}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l258 lab=q}
+C {devices/lab_pin.sym} 2620 270 0 0 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 2620 300 0 0 {name=l260 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 470 0 0 {name=l261 lab=qb}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=l262 lab=q}
+C {devices/lab_pin.sym} 2620 530 0 0 {name=l263 lab=vss}
+C {devices/lab_pin.sym} 2620 500 0 0 {name=l264 lab=vss}

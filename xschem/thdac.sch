@@ -32,51 +32,44 @@ C {devices/lab_pin.sym} -520 -200 0 0 {name=l6 lab=pref}
 C {devices/lab_pin.sym} -480 -230 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} -480 -200 0 0 {name=l8 lab=vdd}
 T {8:1 mirror, long L against CLM} -460 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=22 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -170 0 0 {name=l9 lab=ndio}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l10 lab=pref}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} -280 -200 0 0 {name=l12 lab=vdd}
-T {3.1 uA into the cell diode} -260 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M4 L=4 W=0.5 nf=1 mult=128 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {22 units, 69 uA into the cell diode} -260 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M4 L=4 W=0.5 nf=1 mult=72 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 170 0 0 {name=l13 lab=ndio}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l14 lab=ndio}
 C {devices/lab_pin.sym} -280 230 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l16 lab=vss}
-T {128 cells, so each cell sinks 24 nA} -260 230 0 0 0.2 0.2 {}
+T {72 cells, so each cell sinks 0.95 uA, in strong inversion} -260 230 0 0 0.2 0.2 {}
 T {LOADS} -100 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -900 0 0 {name=R1 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -900 0 0 {name=R1 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 0 -870 0 0 {name=l18 lab=rp}
+C {devices/lab_pin.sym} 0 -870 0 0 {name=l18 lab=thp}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l19 lab=vss}
-T {2 x 18.7 kohm per side, LSB = 2 R Icell = 1.8 mV} 20 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -800 0 0 {name=R2 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -830 0 0 {name=l20 lab=rp}
-C {devices/lab_pin.sym} 0 -770 0 0 {name=l21 lab=thp}
-C {devices/lab_pin.sym} -20 -800 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -900 0 0 {name=R3 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {two summer load fingers, 0.8 kohm, so LSB and CM follow the summer's poly} 20 -870 0 0 0.2 0.2 {}
+T {Kickback settles well inside a UI; at 1.6 kohm it still left 3 mV of memory at tt.} 20 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -900 0 0 {name=R2 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -930 0 0 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 300 -870 0 0 {name=l24 lab=rn}
+C {devices/lab_pin.sym} 300 -870 0 0 {name=l24 lab=thn}
 C {devices/lab_pin.sym} 280 -900 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -800 0 0 {name=R4 L=38.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -830 0 0 {name=l26 lab=rn}
-C {devices/lab_pin.sym} 300 -770 0 0 {name=l27 lab=thn}
-C {devices/lab_pin.sym} 280 -800 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -850 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/capa.sym} 600 -850 0 0 {name=cw_thp m=1 value=5f}
 C {devices/lab_pin.sym} 600 -880 0 0 {name=l29 lab=thp}
 C {devices/lab_pin.sym} 600 -820 0 0 {name=l30 lab=vss}
-T {0.5 pF holds the level against slicer kickback} 620 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -850 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {about 50 um of met2 to the slicer} 620 -820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -850 0 0 {name=cw_thn m=1 value=5f}
 C {devices/lab_pin.sym} 800 -880 0 0 {name=l31 lab=thn}
 C {devices/lab_pin.sym} 800 -820 0 0 {name=l32 lab=vss}
 T {COMMON MODE} 1000 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=M5 L=4 W=0.5 nf=1 mult=192 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=M5 L=4 W=0.5 nf=1 mult=288 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -880 0 0 {name=l33 lab=thp}
 C {devices/lab_pin.sym} 1080 -850 0 0 {name=l34 lab=ndio}
 C {devices/lab_pin.sym} 1120 -820 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1120 -850 0 0 {name=l36 lab=vss}
-T {192 cells per side put the output CM on the summer output CM} 1140 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=192 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {288 cells per side put the output CM on the summer output CM at tt} 1140 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=288 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -880 0 0 {name=l37 lab=thn}
 C {devices/lab_pin.sym} 1380 -850 0 0 {name=l38 lab=ndio}
 C {devices/lab_pin.sym} 1420 -820 0 0 {name=l39 lab=vss}
@@ -323,3 +316,12 @@ C {devices/lab_pin.sym} 2820 170 0 0 {name=l225 lab=thp}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 2820 230 0 0 {name=l227 lab=c9}
 C {devices/lab_pin.sym} 2820 200 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 -900 0 0 {name=R3 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 -930 0 0 {name=l601 lab=vdd}
+C {devices/lab_pin.sym} 100 -870 0 0 {name=l602 lab=thp}
+C {devices/lab_pin.sym} 80 -900 0 0 {name=l603 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -900 0 0 {name=R4 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -930 0 0 {name=l604 lab=vdd}
+C {devices/lab_pin.sym} 400 -870 0 0 {name=l605 lab=thn}
+C {devices/lab_pin.sym} 380 -900 0 0 {name=l606 lab=vss}
+T {separate instances, because mult on the kit's resistor was applied in some decks and not in others} 20 -830 0 0 0.2 0.2 {}

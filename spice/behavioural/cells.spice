@@ -4,6 +4,7 @@
 .model gum_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model gum_dac dac_bridge(out_low=0 out_high=1.8 t_rise=20p t_fall=20p)
 .model gum_dff d_dff(clk_delay=60p rise_delay=10p fall_delay=10p ic=0)
+.model gum_inv d_inverter(rise_delay=10p fall_delay=10p)
 .model gum_latch d_dlatch(data_delay=40p enable_delay=40p rise_delay=10p fall_delay=10p)
 
 .subckt rx_pad pad vdd vss
@@ -87,11 +88,13 @@ ry yi y 100
 cy y vss 100f
 .ends slide_mux
 
-.subckt div ck clk400 clk400b clk100 vdd vss
-aadc [ck] [dck] gum_adc
-af1 d1b dck null null d1 d1b gum_dff
-af2 d2b d1 null null d2 d2b gum_dff
-af3 d3b d2 null null d3 d3b gum_dff
+.subckt div ck rst_n clk400 clk400b clk100 vdd vss
+* reset is asynchronous here, the synchroniser is left out
+aadc [ck rst_n] [dck drstn] gum_adc
+ainv drstn drst gum_inv
+af1 d1b dck null drst d1 d1b gum_dff
+af2 d2b d1 null drst d2 d2b gum_dff
+af3 d3b d2 null drst d3 d3b gum_dff
 adac [d1 d1b d3] [clk400 clk400b clk100] gum_dac
 .ends div
 

@@ -1,0 +1,298 @@
+* slicer offset after trim, summer in front
+.param swing=0.4
+.param hist=0.18
+.param ramp=0.015
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Xbias iref vbn vdd 0 bias
+
+* DRIVER
+* 800 mVppd into 100 ohm with 100 ps edges, AC coupled and at zero through the operating point.
+* During the trim (to 23.7 ns) it sends PRBS7 (x^7 + x^6 + 1 from all ones), which the CTLE's
+* calibration gates must keep out. Then come runs at -hist and +hist, a falling ramp, a run at
+* -hist and a rising ramp, each level changed at a falling clock edge. Vop and Von centre the
+* ramps on the null once the first two runs have given the gain.
+Vdp drvp_src 0 pwl(
++ 0 {0} 0.2500n {0} 0.3500n {swing*1} 4.6250n {swing*1} 4.7250n {swing*-1} 8.3750n {swing*-1}
++ 8.4750n {swing*1} 9.0000n {swing*1} 9.1000n {swing*-1} 12.1250n {swing*-1} 12.2250n {swing*1}
++ 13.3750n {swing*1} 13.4750n {swing*-1} 15.8750n {swing*-1} 15.9750n {swing*1} 16.5000n {swing*1}
++ 16.6000n {swing*-1} 17.1250n {swing*-1} 17.2250n {swing*1} 17.7500n {swing*1} 17.8500n {swing*-1}
++ 19.6250n {swing*-1} 19.7250n {swing*1} 22.1250n {swing*1} 22.2250n {swing*-1} 23.6750n {swing*-1}
++ 23.7750n {-hist} 31.1750n {-hist} 31.2750n {hist} 38.6750n {hist} 38.7750n {ramp*1}
++ 41.1750n {ramp*1} 41.2750n {ramp*0.6} 42.4250n {ramp*0.6} 42.5250n {ramp*0.2} 43.6750n {ramp*0.2}
++ 43.7750n {ramp*-0.2} 44.9250n {ramp*-0.2} 45.0250n {ramp*-0.6} 46.1750n {ramp*-0.6}
++ 46.2750n {ramp*-1} 47.4250n {ramp*-1} 47.5250n {-hist} 54.9250n {-hist} 55.0250n {ramp*-1}
++ 57.4250n {ramp*-1} 57.5250n {ramp*-0.6} 58.6750n {ramp*-0.6} 58.7750n {ramp*-0.2}
++ 59.9250n {ramp*-0.2} 60.0250n {ramp*0.2} 61.1750n {ramp*0.2} 61.2750n {ramp*0.6}
++ 62.4250n {ramp*0.6} 62.5250n {ramp*1})
+Vdn drvn_src 0 pwl(
++ 0 {-(0)} 0.2500n {-(0)} 0.3500n {-(swing*1)} 4.6250n {-(swing*1)} 4.7250n {-(swing*-1)}
++ 8.3750n {-(swing*-1)} 8.4750n {-(swing*1)} 9.0000n {-(swing*1)} 9.1000n {-(swing*-1)}
++ 12.1250n {-(swing*-1)} 12.2250n {-(swing*1)} 13.3750n {-(swing*1)} 13.4750n {-(swing*-1)}
++ 15.8750n {-(swing*-1)} 15.9750n {-(swing*1)} 16.5000n {-(swing*1)} 16.6000n {-(swing*-1)}
++ 17.1250n {-(swing*-1)} 17.2250n {-(swing*1)} 17.7500n {-(swing*1)} 17.8500n {-(swing*-1)}
++ 19.6250n {-(swing*-1)} 19.7250n {-(swing*1)} 22.1250n {-(swing*1)} 22.2250n {-(swing*-1)}
++ 23.6750n {-(swing*-1)} 23.7750n {-(-hist)} 31.1750n {-(-hist)} 31.2750n {-(hist)}
++ 38.6750n {-(hist)} 38.7750n {-(ramp*1)} 41.1750n {-(ramp*1)} 41.2750n {-(ramp*0.6)}
++ 42.4250n {-(ramp*0.6)} 42.5250n {-(ramp*0.2)} 43.6750n {-(ramp*0.2)} 43.7750n {-(ramp*-0.2)}
++ 44.9250n {-(ramp*-0.2)} 45.0250n {-(ramp*-0.6)} 46.1750n {-(ramp*-0.6)} 46.2750n {-(ramp*-1)}
++ 47.4250n {-(ramp*-1)} 47.5250n {-(-hist)} 54.9250n {-(-hist)} 55.0250n {-(ramp*-1)}
++ 57.4250n {-(ramp*-1)} 57.5250n {-(ramp*-0.6)} 58.6750n {-(ramp*-0.6)} 58.7750n {-(ramp*-0.2)}
++ 59.9250n {-(ramp*-0.2)} 60.0250n {-(ramp*0.2)} 61.1750n {-(ramp*0.2)} 61.2750n {-(ramp*0.6)}
++ 62.4250n {-(ramp*0.6)} 62.5250n {-(ramp*1)})
+Vop drvp_off drvp_src 0
+Von drvn_off drvn_src 0
+Rdp drvp_off drvp 50
+Rdn drvn_off drvn 50
+Cdp drvp padp 100n
+Cdn drvn padn 100n
+
+* FRONT END
+Xpadp padp vdd 0 rx_pad
+Xpadn padn vdd 0 rx_pad
+Xterm padp padn vdd 0 rx_term
+Xctle padp padn cp cn hi hi hi cal vbn vdd 0 ctle
+Xsum cp cn sump sumn lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer
+Rlo lo 0 1k
+Rhi hi vdd 1k
+* calibration until the trim ends, then traffic
+Vcal cal_src 0 pwl(0 {vdd} 23.7n {vdd} 23.75n 0)
+Rcal cal_src cal 1k
+
+* CLOCK
+* 800 MHz from 50 ohm with 50 ps edges; the first rising edge is at 0.6 ns
+Vck cksrc 0 pulse(0 {vdd} 0.575n 50p 50p 575p 1.25n)
+Rck cksrc ck 50
+Xck ck k vdd 0 clkbuf
+* clock pins of the other ten flops on ck0, 9.3 fF each from their charge per edge at tt
+Cflops k 0 93f
+
+* THRESHOLDS
+* every code bit from 1 kohm, altered by the search
+Va0 a0s 0 0
+Va1 a1s 0 0
+Va2 a2s 0 0
+Va3 a3s 0 0
+Va4 a4s 0 0
+Va5 a5s 0 0
+Va6 a6s 0 0
+Va7 a7s 0 0
+Va8 a8s 0 0
+Vb0 b0s 0 0
+Vb1 b1s 0 0
+Vb2 b2s 0 0
+Vb3 b3s 0 0
+Vb4 b4s 0 0
+Vb5 b5s 0 0
+Vb6 b6s 0 0
+Vb7 b7s 0 0
+Vb8 b8s 0 0
+Vx0 x0s 0 0
+Vx1 x1s 0 0
+Vx2 x2s 0 0
+Vx3 x3s 0 0
+Vx4 x4s 0 0
+Vx5 x5s 0 0
+Vx6 x6s 0 0
+Vx7 x7s 0 0
+Vx8 x8s 0 0
+Ra0 a0s a0 1k
+Ra1 a1s a1 1k
+Ra2 a2s a2 1k
+Ra3 a3s a3 1k
+Ra4 a4s a4 1k
+Ra5 a5s a5 1k
+Ra6 a6s a6 1k
+Ra7 a7s a7 1k
+Ra8 a8s a8 1k
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
+Rb4 b4s b4 1k
+Rb5 b5s b5 1k
+Rb6 b6s b6 1k
+Rb7 b7s b7 1k
+Rb8 b8s b8 1k
+Rx0 x0s x0 1k
+Rx1 x1s x1 1k
+Rx2 x2s x2 1k
+Rx3 x3s x3 1k
+Rx4 x4s x4 1k
+Rx5 x5s x5 1k
+Rx6 x6s x6 1k
+Rx7 x7s x7 1k
+Rx8 x8s x8 1k
+Xtha a0 a1 a2 a3 a4 a5 a6 a7 a8 thap than vbn vdd 0 thdac
+Xthb b0 b1 b2 b3 b4 b5 b6 b7 b8 thbp thbn vbn vdd 0 thdac
+Xthx x0 x1 x2 x3 x4 x5 x6 x7 x8 thxp thxn vbn vdd 0 thdac
+
+* SLICERS AND THEIR LOADS
+Xsla sump sumn thap than k qa qab vdd 0 slicer
+Xslb sump sumn thbp thbn k qb qbb vdd 0 slicer
+Xslx sump sumn thxp thxn k qx qxb vdd 0 slicer
+Xml qa qb lo k lo lo dec vdd 0 mux_latch
+Xff qx k err vdd 0 dff
+
+.options klu bypass=1
+.control
+set num_threads=1
+
+* TRIM
+* The logic's search, for the three slicers at once: a binary search of the offset-binary code
+* (code + 256) from the top bit, keeping a bit when the slicer decides 1. The logic takes the
+* majority of 64 decisions, which a noiseless run does not need, so each step here takes one
+* decision, on the second clock edge after the code change (edges 2j + 2), to leave the
+* threshold a full period to settle.
+foreach s a b x
+  let u$s = 0
+end
+let step = 0
+let weight = 256
+stop when time > 0.62n
+tran 10p 64.1n
+let supply = v(vdd)[0]
+while step < 9
+  foreach s a b x
+    let code = u$s + weight - 256
+    if code < 0
+      let code = code + 512
+    end
+    let bit = 0
+    while bit < 9
+      let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
+      alter v{$s}$&bit dc=$&level
+      let bit = bit + 1
+    end
+  end
+  delete all
+  let tstop = 0.6e-9 + (2*step + 2.5)*1.25e-9
+  stop when time > $&tstop
+  resume
+  let tread = 0.6e-9 + (2*step + 2.4)*1.25e-9
+  foreach s a b x
+    meas tran qnow find v(q$s) at=$&tread
+    if qnow > supply/2
+      let u$s = u$s + weight
+    end
+  end
+  let weight = weight/2
+  let step = step + 1
+end
+
+* TRIMMED CODES
+foreach s a b x
+  let trimmed = u$s - 256
+  echo "trim_{$s} = $&trimmed"
+  let code = trimmed
+  if code < 0
+    let code = code + 512
+  end
+  let bit = 0
+  while bit < 9
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
+    alter v{$s}$&bit dc=$&level
+    let bit = bit + 1
+  end
+end
+delete all
+stop when time > 38.725n
+resume
+
+* NULL
+* the summer output with its input nulled, at the sampling instants of the trim
+let vsum = v(sump) - v(sumn)
+let null = 0
+let edge = 1
+while edge < 19
+  let tsample = 0.6e-9 + (edge + 0.04)*1.25e-9
+  meas tran vnow find vsum at=$&tsample
+  let null = null + vnow/18
+  let edge = edge + 1
+end
+let null_mv = 1000*null
+echo "null_mv = $&null_mv"
+
+* RAMP CENTRE
+* gain from the driver to the summer output, from the ends of the runs on edges 24 and 30
+* (0.18 is the hist parameter)
+meas tran vdown find vsum at=30.65n
+meas tran vup find vsum at=38.15n
+let gain = (vup - vdown)/(4*0.18)
+let centre = (null - (vup + vdown)/2)/gain
+let half = centre/2
+let minus = -half
+alter vop dc=$&half
+alter von dc=$&minus
+let run_up_mv = 1000*vup
+let run_down_mv = 1000*vdown
+echo "run_up_mv = $&run_up_mv"
+echo "run_down_mv = $&run_down_mv"
+delete all
+resume
+
+* TRIPS AFTER EACH HISTORY
+* The falling ramp on edges 31 to 37 follows the run at +hist and the rising ramp on edges 44
+* to 50 a run at -hist. The first edge of a ramp repeats its first level, because the CTLE's
+* peaking still carries the step from the run there, and is skipped. The trip is the mean of
+* the summer outputs on either side of the first change of decision.
+let vsum = v(sump) - v(sumn)
+let worst = 0
+let found = 0
+foreach history 1 -1
+  if $history > 0
+    set tag = up
+    let first = 32
+  else
+    set tag = down
+    let first = 45
+  end
+  foreach s a b x
+    let before = -1
+    let vbefore = 0
+    let trip = 0
+    let flips = 0
+    let edge = first
+    while edge < first + 6
+      let tread = 0.6e-9 + (edge + 0.4)*1.25e-9
+      let tsample = 0.6e-9 + (edge + 0.04)*1.25e-9
+      meas tran qnow find v(q$s) at=$&tread
+      meas tran vnow find vsum at=$&tsample
+      let decision = 0
+      if qnow > supply/2
+        let decision = 1
+      end
+      if before >= 0
+        if decision ne before
+          if flips eq 0
+            let trip = (vnow + vbefore)/2
+          end
+          let flips = flips + 1
+        end
+      end
+      let before = decision
+      let vbefore = vnow
+      let edge = edge + 1
+    end
+    let offset = 1000*(trip - null)
+    echo "offset_{$s}_{$tag}_mv = $&offset"
+    echo "flips_{$s}_{$tag} = $&flips"
+    if flips > 0
+      let found = found + 1
+      if abs(offset) > worst
+        let worst = abs(offset)
+      end
+    end
+  end
+end
+
+* A ramp without a change of decision leaves no offset, so the figure is not printed.
+if found eq 6
+  echo "offset_mv = $&worst"
+else
+  echo "a trip lies outside its ramp"
+end
+.endc
+.end

@@ -1,0 +1,272 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lane"))
+
+import lane_bench  # noqa: E402
+from lane_bench import CLOCK, UI  # noqa: E402
+from measure import MeasureError  # noqa: E402
+import prbs  # noqa: E402
+
+NOT_CODES = {"inp", "inn", "vdd", "vss", "iref", "rst_n", "ck0", "ck90", "ck180", "ck270", "clk400", "clk100",
+             *(f"rx_data{k}" for k in range(4)), *(f"rx_err{k}" for k in range(4))}
+
+
+# CODES
+def codes(**changes):
+    values = {"h2": -6, "slide": 13, "position": 5, "thr_e_a": 5, "thr_e_b": -1, "thr_e_x": 255,
+              "thr_o_a": -256, "thr_o_b": 0, "thr_o_x": 100}
+    values.update(changes)
+    return values
+
+
+def test_lane_codes_known_bits():
+    bits = lane_bench.lane_codes(codes())
+    assert [bits[f"h2_{name}"] for name in ("s", "m0", "m1", "m2", "m3", "m4")] == [1, 0, 1, 1, 0, 0]
+    assert [bits[f"hs_{name}"] for name in ("s", "m0", "m1", "m2", "m3", "m4")] == [0, 1, 0, 1, 1, 0]
+    assert [bits[f"thr_e_a{k}"] for k in range(9)] == [1, 0, 1, 0, 0, 0, 0, 0, 0]
+    assert [bits[f"thr_e_b{k}"] for k in range(9)] == [1] * 9
+    assert [bits[f"thr_e_x{k}"] for k in range(9)] == [1] * 8 + [0]
+    assert [bits[f"thr_o_a{k}"] for k in range(9)] == [0] * 8 + [1]
+    assert [bits[f"thr_o_x{k}"] for k in range(9)] == [0, 0, 1, 0, 0, 1, 1, 0, 0]
+    assert (bits["ctle_c0"], bits["ctle_c1"], bits["ctle_c2"]) == (1, 1, 1)
+    assert (bits["cal_en"], bits["cal_fa"], bits["cal_fb"]) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("position,expected", [(3, (0, 0, 0)), (4, (1, 0, 0)), (5, (0, 1, 0)), (8, (1, 0, 1))])
+def test_lane_codes_position(position, expected):
+    bits = lane_bench.lane_codes(codes(position=position))
+    assert (bits["hs_pos0"], bits["hs_pos1"], bits["hs_pos2"]) == expected
+
+
+@pytest.mark.parametrize("change", [{"position": 2}, {"position": 9}, {"h2": 32}, {"thr_o_b": 256}])
+def test_lane_codes_reject_out_of_range(change):
+    with pytest.raises(MeasureError):
+        lane_bench.lane_codes(codes(**change))
+
+
+def test_lane_codes_cover_every_code_port():
+    assert set(lane_bench.lane_codes(codes())) == set(lane_bench.lane_ports()) - NOT_CODES
+
+
+# PULSE RESPONSE
+def pulse(tau):
+    return 0.3 * np.exp(-((tau - 700e-12) / 200e-12) ** 2) - 0.02 * np.exp(-((tau - 1900e-12) / 200e-12) ** 2)
+
+
+def pulse_runs(launch):
+    # uneven time grids and a slow settling common to both runs
+    with_time = np.sort(np.random.default_rng(1).uniform(0, 40e-9, 20000))
+    base_time = np.linspace(0, 40e-9, 7001)
+    settle = lambda t: -0.1 * np.exp(-t / 8e-9)  # noqa: E731
+    with_wave = settle(with_time) + 2 * np.where(with_time > launch, pulse(with_time - launch), 0)
+    return [(with_time, with_wave), (base_time, settle(base_time))]
+
+
+def test_pulse_difference_known_answer():
+    launch = 10e-9
+    tau, response = lane_bench.pulse_difference(pulse_runs(launch), launch, 20 * UI)
+    assert tau[0] == 0 and tau[-1] == pytest.approx(20 * UI, abs=2e-12)
+    assert np.max(np.abs(response - pulse(tau))) < 2e-3
+    assert tau[np.argmax(response)] == pytest.approx(700e-12, abs=4e-12)
+
+
+def test_pulse_difference_order_of_runs_matters():
+    launch = 10e-9
+    runs = pulse_runs(launch)
+    _, response = lane_bench.pulse_difference(runs[::-1], launch, 20 * UI)
+    assert np.min(response) == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_pulse_difference_rejects_bad_runs():
+    launch = 10e-9
+    runs = pulse_runs(launch)
+    with pytest.raises(MeasureError):
+        lane_bench.pulse_difference(runs[:1], launch, 20 * UI)
+    with pytest.raises(MeasureError):
+        lane_bench.pulse_difference(runs, launch, 60 * UI)
+    with pytest.raises(MeasureError):
+        lane_bench.pulse_difference([runs[0], (np.array([0.0]), np.array([0.0]))], launch, 20 * UI)
+
+
+# OPERATING POINT
+def test_operating_point_real_and_false():
+    lane_bench.check_operating_point("front end", 0.935, (1.519, 1.52), 6.7e-3)
+    with pytest.raises(MeasureError, match="front end: false operating point"):
+        lane_bench.check_operating_point("front end", 0.030, (1.519, 1.52), 0.19)
+    with pytest.raises(MeasureError, match="summer common mode 1"):
+        lane_bench.check_operating_point("lane", 0.935, (1.519, 1.79), 6.7e-3)
+    with pytest.raises(KeyError):
+        lane_bench.check_operating_point("unknown deck", 0.935, (), 6.7e-3)
+
+
+def test_operating_point_pads_window():
+    lane_bench.check_operating_point("lane", 0.966, (1.37, 1.37), 9.3e-3, 1.102)
+    with pytest.raises(MeasureError, match="pad common mode"):
+        lane_bench.check_operating_point("lane", 0.966, (1.37, 1.37), 9.3e-3, 0.086)
+
+
+class Files:
+    header, netlist = Path("header.spice"), Path("cells.spice")
+
+
+def test_deck_head_stepping():
+    source = lane_bench.deck_head(Files(), "deck", "rx_lane.spice")
+    gmin = lane_bench.deck_head(Files(), "deck", "rx_lane.spice", stepping="gmin stepping")
+    assert source.splitlines()[0] == "* deck"
+    assert ".include rx_lane.spice" in source
+    assert ".options bypass=1 gminsteps=0" in source.splitlines()
+    assert ".options bypass=1" in gmin.splitlines() and "gminsteps" not in gmin
+    with pytest.raises(KeyError):
+        lane_bench.deck_head(Files(), "deck", stepping="newton")
+
+
+# RESET
+@pytest.mark.parametrize("clock_rise,release", [(0.2e-9, 0.5125e-9 + 5.625e-9), (-1.0e-9, 0.5625e-9 + 5.625e-9)])
+def test_reset_release_known_answer(clock_rise, release):
+    assert lane_bench.reset_release(clock_rise) == pytest.approx(release, abs=1e-15)
+
+
+def test_reset_release_sits_between_ck90_rises():
+    for clock_rise in np.linspace(-3e-9, 3e-9, 37):
+        release = lane_bench.reset_release(clock_rise)
+        assert (release - clock_rise - CLOCK / 4) % CLOCK == pytest.approx(CLOCK / 2, abs=1e-15)
+        assert lane_bench.RESET_CYCLES * CLOCK < release < (lane_bench.RESET_CYCLES + 2) * CLOCK
+
+
+class Bench:
+    vdd = 1.8
+
+
+def square(time, first_rise, period):
+    return np.where(((time - first_rise) % period < period / 2) & (time >= first_rise), 1.8, 0.0)
+
+
+def test_reset_figures_known_answer():
+    time = np.arange(0, 20e-9, 5e-12)
+    release = 6.0e-9
+    wave = {"time": time, "v(ck90)": square(time, 0.3e-9, CLOCK), "v(clk400)": square(time, 0.3e-9 + 7 * CLOCK, 2 * CLOCK)}
+    figures = lane_bench.reset_figures(Bench(), wave, release)
+    # ck90 rises at 6.55, 7.8 and 9.05 ns before clk400's first rise at 9.05 ns
+    assert figures == {"reset_clk400_edges": 0, "reset_release_cycles": 2}
+    wave["v(clk400)"] = square(time, 0.3e-9, 2 * CLOCK)
+    assert lane_bench.reset_figures(Bench(), wave, release)["reset_clk400_edges"] == 3
+
+
+def test_reset_faults():
+    assert lane_bench.reset_faults({"reset_clk400_edges": 0, "reset_release_cycles": 3}) == []
+    assert len(lane_bench.reset_faults({"reset_clk400_edges": 0, "reset_release_cycles": 2})) == 1
+    assert len(lane_bench.reset_faults({"reset_clk400_edges": 0, "reset_release_cycles": 4})) == 1
+    assert len(lane_bench.reset_faults({"reset_clk400_edges": 1, "reset_release_cycles": 3})) == 1
+
+
+def test_reset_figures_need_a_clk400_edge():
+    time = np.arange(0, 20e-9, 5e-12)
+    wave = {"time": time, "v(ck90)": square(time, 0.3e-9, CLOCK), "v(clk400)": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        lane_bench.reset_figures(Bench(), wave, 6e-9)
+
+
+# LANE FIGURES
+H0, H1 = 0.300, 0.020
+EVEN_SAMPLE = 5e-9
+
+
+def lane_wave(base=12, flip=None, odd_first=False):
+    """Waves of a lane that received the PRBS7 without error, with capture words of bits base + 4j."""
+    count = lane_bench.SETTLE_BITS + lane_bench.COMPARED_BITS + lane_bench.TAIL_BITS
+    sequence = prbs.prbs7(count)
+    time = np.arange(0, EVEN_SAMPLE + (count + 4) * UI, 5e-12)
+    index = np.clip(np.floor((time - EVEN_SAMPLE + UI / 2) / UI).astype(int), 0, count - 1)
+    bits = np.array(sequence)
+    symbols = 2 * bits - 1
+    previous = np.concatenate(([-1], symbols[:-1]))
+    per_bit = H0 * symbols + H1 * previous
+    value = per_bit[index]
+    even = np.where(index % 2 == 0, value, -value)
+    wave = {"time": time, "v(xlane.xeven.sump)": 1.3 + even / 2, "v(xlane.xeven.sumn)": 1.3 - even / 2,
+            "v(xlane.xodd.sump)": 1.3 - even / 2, "v(xlane.xodd.sumn)": 1.3 + even / 2,
+            "v(inp)": np.full_like(time, 1.101), "v(inn)": np.full_like(time, 1.099),
+            "v(iref)": np.full_like(time, 1.0), "i(vdd)": np.full_like(time, -0.010)}
+
+    # capture words change on the falling edge of clk400 and are read on its rising edge
+    first = EVEN_SAMPLE + (lane_bench.SETTLE_BITS + 0.5) * UI
+    word = np.floor((time - first + 2 * UI) / (4 * UI)).astype(int)
+    wave["v(clk400)"] = np.where((time - first) % (4 * UI) < 2 * UI, 1.8, 0.0)
+    levels = (H0 + H1 + 0.02, H0 - H1 - 0.02)
+    padded = np.concatenate((bits, np.zeros(64, dtype=int)))
+    samples = np.concatenate((per_bit, np.zeros(64)))
+    for k in range(4):
+        sent = np.clip(base + 4 * word + k, 0, None)
+        data = padded[sent]
+        if flip is not None:
+            data = np.where(sent == flip, 1 - data, data)
+        error = (samples[sent] > np.where(sent % 2 == 0, levels[0], levels[1])).astype(int)
+        wave[f"v(rx_data{k})"] = 1.8 * data
+        wave[f"v(rx_err{k})"] = 1.8 * error
+    if odd_first:
+        for name in ("rx_data", "rx_err"):
+            wave[f"v({name}0)"], wave[f"v({name}1)"] = wave[f"v({name}1)"], wave[f"v({name}0)"]
+    codes = {"h1": H1, "level_even_v": levels[0], "level_odd_v": levels[1]}
+    return codes, sequence, wave
+
+
+def test_lane_figures_known_answer():
+    codes, sequence, wave = lane_wave()
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_bits"] == lane_bench.COMPARED_BITS
+    assert figures["capture_shift"] == 12
+    assert figures["eye_height_mv"] == pytest.approx(2 * H0 * 1e3, abs=0.5)
+    assert figures["energy_pj_per_bit"] == pytest.approx((1.8 * 0.010 + 50e-6) * UI * 1e12, rel=1e-3)
+    assert figures["pad_mean_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["bus_order_errors"] == 0
+
+
+def test_lane_figures_sign_of_h1():
+    codes, sequence, wave = lane_wave()
+    codes["h1"] = -H1
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    assert figures["eye_height_mv"] == pytest.approx((2 * H0 - 4 * H1) * 1e3, abs=0.5)
+
+
+def test_lane_figures_count_a_wrong_bit():
+    codes, sequence, wave = lane_wave(flip=40)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    assert (figures["prbs_errors"], figures["capture_shift"]) == (1, 12)
+
+
+def test_lane_figures_swapped_levels_fail_bus_order():
+    codes, sequence, wave = lane_wave()
+    codes["level_even_v"], codes["level_odd_v"] = codes["level_odd_v"], codes["level_even_v"]
+    assert lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)["bus_order_errors"] > 20
+
+
+def test_lane_figures_odd_bit_zero_fails_bus_order():
+    codes, sequence, wave = lane_wave(base=13)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    assert figures["prbs_errors"] == 0 and figures["capture_shift"] == 13
+    assert figures["bus_order_errors"] > 100
+
+
+def test_lane_figures_swapped_bus_bits_are_errors():
+    codes, sequence, wave = lane_wave(odd_first=True)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    assert figures["prbs_errors"] > 20
+
+
+def test_lane_figures_reject_a_missing_wave():
+    codes, sequence, wave = lane_wave()
+    del wave["v(rx_err2)"]
+    with pytest.raises(KeyError):
+        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+
+
+def test_lane_figures_reject_a_short_run():
+    codes, sequence, wave = lane_wave()
+    keep = wave["time"] < EVEN_SAMPLE + 100 * UI
+    with pytest.raises(MeasureError):
+        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, {name: values[keep] for name, values in wave.items()})

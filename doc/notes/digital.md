@@ -1,10 +1,10 @@
 # Digital leaf cells
 
-The lane's digital cells are static CMOS at L = 0.15 with no standard cells. They are the decision latch (mux_latch), the history and capture flop (dff), the sliding tap selector (slide_mux), the clock divider (div) and the per-phase clock buffer (clkbuf). Every cell carries its own wire estimate as a cw_ capacitor.
+The lane's digital cells are static CMOS at L = 0.15 with no standard cells. They are the decision latch (mux_latch), the history and capture flop (dff), the position selector (slide_mux), the clock divider with its reset synchroniser (div) and the per-phase clock buffer (clkbuf). Every cell carries its own wire estimate as a cw_ capacitor, and every device has its sizing reason beside it in the schematic.
 
 ## Cells
 
-**dff** is a static master-slave flop with transmission gates. The master is open while clk is low and the slave while clk is high. One local inverter makes cb, and the clk pin drives the other gate of each pair directly, so the n side of the slave gate starts moving s1 before cb falls. q comes from an inverter on the slave node, which gives clean edges into the next flop and the slide_mux. Both latches have minimum clocked keepers, so the flop holds at any clock rate.
+**dff** is a static master-slave flop with transmission gates. d goes through one small inverter before the master gate, so the chain, the slide_mux and the capture never see the master's large inverter. The master holds m1 with a minimum clocked keeper and drives the slave gate through two inverters (a small one for the keeper and a 5/1.5 um stage for s1). The master is open while clk is low and the slave while clk is high. One local inverter makes cb, and the clk pin drives the other gate of each pair directly, so the n side of the slave gate starts moving s1 before cb falls. q comes from an inverter on the slave node.
 
 **mux_latch** has two clocked input stages (one for a, one for b) that drive the latch node l, and an output inverter that drives q. In each stage the data devices sit next to l and wide enable devices sit at the rails, so the data path has no transmission gate. The enables are NAND(sela, clk) and its inverse (and the same for b). sela = fa or (sel and not fb), so fa wins when both force inputs are high. A minimum keeper holds l while clk is low.
 
@@ -15,9 +15,13 @@ The lane's digital cells are static CMOS at L = 0.15 with no standard cells. The
 | 0 | 0 | 1 | a |
 | 0 | 0 | 0 | b |
 
-**slide_mux** decodes s2s1s0 with static NOR gates into six one-hot enables. The enabled transmission gate connects the flop output to node x, and two inverters drive y. Codes 5, 6 and 7 all pick d8.
+**slide_mux** decodes s2s1s0 with static NOR gates into six one-hot enables. The enabled transmission gate connects its input to node x, and two inverters drive y. Codes 5, 6 and 7 all pick d8.
 
-**div** has four flops of the dff structure on a shared local clock (ckb, cki), so the ck pin sees one inverter. ft toggles and fc takes t, so tb is the complement of t from the same edge. A two-bit Johnson counter (f0, f1) steps only on the edges where t is low, so clk100 rises on the same ck edge as clk400. Every state of the four flops is part of the cycle or leaves it on the first edge, so no reset is needed. clk400, clk400b and clk100 are buffered from the slave nodes, which all carry the same load. The clk400b stage has a stronger n device because its load is twice that of clk400, and this lines up its falling edge with the rise of clk400.
+**div** has four flops of the dff structure on a shared local clock (ckb, cki), so the ck pin sees one inverter. ft toggles and fc takes t, so tb is the complement of t from the same edge. A two-bit Johnson counter (f0, f1) steps only on the edges where t is low, so clk100 rises on the same ck edge as clk400. clk400, clk400b and clk100 are buffered from the slave nodes, which all carry the same load. The clk400b stage has a stronger n device because its load is twice that of clk400, and this lines up its falling edge with the rise of clk400.
+
+The divider's reset comes from rst_n through a two-flop synchroniser on the same local clock. Both synchroniser flops clear at once when rst_n falls, and their output (rs, rsn) forces the four divider flops through a NAND or NOR in place of the master and output inverters. In reset, clk400 and clk100 are low and clk400b is high. After rst_n rises, the first synchroniser flop takes it on the next ck edge, the second on the edge after, and rs falls shortly after that second edge while the divider's masters are closed. The reset state (t = 0, tb = 1, j0 = 1, j1 = 0) is one that the flops hold by themselves, so the release makes no glitch, and the divider's first edge is the third ck edge after the release. On that edge clk400 and clk100 both rise, and each then runs a full period. The word phase is therefore fixed by the ck edge on which rst_n is taken.
+
+Note that clk100 stops while rst_n is low. The logic must therefore drive rst_n from its own asynchronous reset, never from a state that needs clk100 to leave reset.
 
 **clkbuf** is two inverters (8/20 um and 16/40 um). Its first stage puts 35 fF on the 50 ohm source, which costs about 2 ps.
 
@@ -31,15 +35,24 @@ The lane's digital cells are static CMOS at L = 0.15 with no standard cells. The
 | | fa, fb | in | static force to a or to b |
 | | q | out | decision |
 | dff | d, clk, q | in, in, out | rising-edge flop |
-| slide_mux | d3 to d8 | in | history positions 3 to 8 |
+| slide_mux | d3 to d8 | in | inputs of history positions 3 to 8 |
 | | s0, s1, s2 | in | static position code |
-| | y | out | selected position |
+| | y | out | selected input |
 | div | ck | in | 800 MHz clock from a clkbuf |
+| | rst_n | in | asynchronous reset, active low, released on a ck edge inside |
 | | clk400, clk400b | out | ck/2 and its complement |
 | | clk100 | out | ck/8, rises with clk400 |
 | clkbuf | in, out | in, out | one clock phase |
 
 Every cell also has vdd and vss.
+
+## History chains and sliding candidates
+
+Each chain holds positions 2 to 6 (rx_lane, ep2 to ep6 on ck180 and op2 to op6 on ck0). The sliding tap does not read a position directly. Each half's slide_mux picks among the inputs of positions 3 to 8 (the other chain's position 2, then its own positions 2 to 6), and one dff on the chain's clock turns the selected input into the selected position. The summer's hs_d is that flop's q, so only a flop's clock to q lies in the 1 UI loop from the chain's clock edge to the summer's sampling edge. The mux works ahead of the edge instead. Its worst input is position 3, the other chain's position 2, which changes half a period before the edge.
+
+The capture flops and the chain flops see only the dff's input inverter, so the chain nets carry no heavy flop load. The position map that the model reads (hs_pos to history position and sign) is unchanged, because slide_mux input dk still becomes position k at the summer.
+
+rx_lane's ports, in order: inp inn vdd vss iref rst_n ck0 ck90 ck180 ck270, then the static codes (ctle_c, h2, hs, hs_pos, thr_e_a/b/x, thr_o_a/b/x), cal_en cal_fa cal_fb, rx_data0 to 3, rx_err0 to 3, clk400 and clk100.
 
 ## Wire estimates and pin loads
 
@@ -47,16 +60,16 @@ Every cell also has vdd and vss.
 |---|---|---|
 | dff | cw_q 2 fF | about 15 um of met1 to the next flop and the slide_mux |
 | mux_latch | cw_q 5 fF | about 35 um of met2 to the other half, a flop and the summer |
-| slide_mux | cw_y 3 fF | about 20 um of met2 to the summer XOR |
-| div | cw_clk400b 20 fF | about 130 um of met2 at 0.15 fF/um along ten capture flops |
-| clkbuf | cw_out 30 fF | about 200 um of met2 at 0.15 fF/um to 3 slicers, 1 latch and 12 flops |
+| slide_mux | cw_y 3 fF | about 20 um of met2 to its retiming flop |
+| div | cw_clk400b 20 fF | about 130 um of met2 at 0.15 fF/um along eight capture flops |
+| clkbuf | cw_out 30 fF | about 200 um of met2 at 0.15 fF/um to 3 slicers, 1 latch and up to 11 flops |
 
-Pin capacitances at tt come from the charge drawn over one edge through 50 ohm.
+Pin capacitances come from the charge drawn over one edge through 50 ohm. The dff d pin was measured at ss in the dffc runs (see Results), and the others at tt on the first-cut cells. The dff clk pin has not been measured again since its master gate's p device went from 2 to 1.2 um, so it is now somewhat below the first-cut value.
 
 | Pin | fF |
 |---|---|
 | dff clk | 9.3 |
-| dff d, master open / closed | 13.8 / 1.6 |
+| dff d, clock low / high, ss | 2.6 / 2.7 |
 | mux_latch a or b, selected | 7.5 |
 | mux_latch sel | 3.0 |
 | mux_latch clk | 13.8 |
@@ -66,48 +79,98 @@ Pin capacitances at tt come from the charge drawn over one edge through 50 ohm.
 
 ## Results
 
-The figures come from plain ngspice transients with the signoff model headers (one thread). Clocks and data come from 50 ohm sources with 50 ps ramps, and static inputs come through 1 kohm. Delays run from the 50% point at the cell pin to the 50% point at the output.
+Every figure below, except the first-cut table, comes from the schematics through the signoff model header and its start-up file (ngbehavior=hsa), one thread. Clocks and data come from 50 ohm sources with 50 ps ramps, and static inputs come through 1 kohm.
 
-- The dff drives 8 fF. Setup and hold were swept in 5 ps steps, and they are the limits where clock to q grows by 10%.
-- The mux_latch drives a second mux_latch's sel pin, a dff with its master open (its clock held low) and 3 fF for the summer XOR.
-- Every slide_mux input comes from a dff clocked at 800 MHz with 5 fF extra on its q, and y has 5 fF. All eight codes were checked at tt.
-- The div gets 800 MHz on ck, clk400 and clk100 each have 50 fF, and clk400b drives ten dff clock pins. Six power-up states were forced with .ic on the eight latch nodes (all low, all high and four seeded random states), and each run is checked from the third ck cycle on. One run also had a clkbuf in front.
-- The clkbuf is loaded with 3 x 15 fF, one mux_latch clk and twelve dff clk pins, about 200 fF with its own cw_out.
+### Divider reset
+
+The div bench (benches/div.sp) runs eight starts side by side, each a clkbuf and div with clk400b driving eight capture flops and 50 fF on clk400 and clk100. In each start the divider runs from its own power-up state, rst_n falls at a different phase, and rst_n rises seven periods later at 0.3 to 0.95 of a period after a ck90 edge. A start counts as a word phase error when clk100 does not rise on the third ck90 edge after the release, when it does not rise with clk400 (within 50 ps), when its first period is off 10 ns by more than 0.1 ns, or when any output moves while rst_n is low.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dff clock to q, rise / fall (ps) | 69 / 90 | 88 / 117 | 55 / 70 |
-| dff setup, capture 0 / 1 (ps) | 40 / 75 | 50 / 95 | 35 / 60 |
-| dff hold, capture 0 / 1 (ps) | 0 / 0 | -15 / 0 | 5 / 0 |
-| mux_latch a to q, rise / fall (ps) | 95 / 102 | 123 / 126 | 81 / 87 |
-| mux_latch b to q, rise / fall (ps) | 108 / 102 | 145 / 131 | 89 / 83 |
-| mux_latch sel to q while clk high (ps) | 314 | 413 | 249 |
-| mux_latch sel to internal select (ps) | 169 | 208 | |
+| word_phase_errors (of 8 starts) | 0 | 0 | 0 |
+| first_period_ns, every start | 10.000 | 10.000 | 10.000 |
+| sync_sample_ps, ck90 pin to the synchroniser's clock | 148 | 188 | 119 |
+
+Runs: /work/runs/digital/out-div-tt, out-div-ss and out-div-ff (signoff sim, schematic).
+
+### Sliding candidate
+
+The slide_mux bench (benches/slide_mux.sp) builds both chains, the error flops, the divider with its capture flops, both slide_muxes with their retiming flops and the odd summer, all as in the lane, with the three slicers on the summer's outputs. The odd summer runs with h2 off and the sliding tap at +31. The slicers' own clock rests, so that their kickback does not enter the settling, and the sampling edge is taken from the k180 buffer output that clocks them in the lane. The two halves' slicers and latches load k0 and k180 as clock-pin capacitances (3 x 15 fF and 13.8 fF). Both latch outputs change every 2.5 ns, so each position holds every value for two periods.
+
+- candidate_margin_ps is the time from the last exit of the summer output from its final value +-1 sliding LSB to the next k180 edge, for a rise and a fall of hs_d. The slicer's own delay after its clock pin is extra margin that the figure does not take.
+- slide_mux_delay_ps is the selected input to y, 50% to 50%.
+- slide_mux_slack_ps is the time from y to the retiming flop's clock pin, which must cover the flop's setup.
+
+| Figure, positions 3 and 8, rise and fall | tt | ss | ff |
+|---|---|---|---|
+| candidate_margin_ps, worst | 266 | 168 | 333 |
+| slide_mux_delay_ps, worst | 131 | 175 | 97 |
+| slide_mux_slack_ps, worst | 395 | 317 | 451 |
+
+Runs: /work/runs/digital/out-slide_mux-tt, -ss and -ff (signoff sim, schematic).
+
+### dff
+
+The dffc runs (/work/runs/digital/scratch, dffchar2.py, schematic) put 26 flops on one clkbuf, about the lane's load, and each flop drives 8 fF and the d pin of a second flop. Clock to q runs from the 50% point at the flop's clk pin. Setup is where clock to q grows by 10%, and the capture limit is the latest d edge that is still taken on that clock edge, both before the clk pin.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| clock to q, rise / fall (ps) | 90 / 112 | 125 / 149 | 68 / 85 |
+| setup, capture 1 / 0 (ps) | 157 / 137 | 196 / 176 | 121 / 121 |
+| capture limit, capture 1 / 0 (ps) | 77 / 117 | 96 / 136 | 61 / 101 |
+| d pin, clock low / high (fF) | 2.6 / 2.6 | 2.6 / 2.7 | 2.6 / 2.6 |
+
+No d edge later than the capture limit is taken, and the shortest clock to q is 68 ps at ff, so flops in a chain on one clock cannot race. Because the master regenerates after a late d, clock to q grows slowly from the setup point to the capture limit instead of failing at once. A mux_latch driving a history flop (h1char.py at ss, a dff d pin, a mux_latch sel pin and 15 fF on the flop's q, both flops on one heavily loaded clkbuf) shows what this means for the h1 path. With the first dff the latch's a input could change up to 560 ps after the ck180 pin edge and still be taken, with q 118 ps later than for early data. With the present dff the limit is 600 ps, and for a change at 540 ps q is 20 ps later than with the first dff.
+
+The mux_latch drives the lane's load (a dff d pin, a mux_latch sel pin and its 5 fF wire) in the mux runs (muxchar.py, clk held high, force to the input under test):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| mux_latch a or b to q, rise / fall (ps) | 95 / 88 | 129 / 111 | 73 / 71 |
+
+### Cells not changed since the first cut
+
+mux_latch, slide_mux and clkbuf have kept their devices. These first-cut figures (plain ngspice decks, schematic) were not run again:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
 | mux_latch clk to q, data waiting (ps) | 165 | 214 | 134 |
-| slide_mux d to y, rise / fall (ps) | 137 / 134 | 182 / 176 | 101 / 102 |
-| dff clk to slide_mux y (ps) | 231 | 306 | 176 |
-| div ck to clk400 (ps) | 291 | 371 | 236 |
-| div clk400 to clk400b skew, worst (ps) | 7 | 14 | 3 |
-| div clk100 rise to clk400 rise (ps) | 0.6 | 0.9 | 0.4 |
-| div clk400 duty | 0.51 | 0.51 | 0.51 |
 | clkbuf in to out, rise / fall (ps) | 80 / 84 | 95 / 101 | 63 / 67 |
 | clkbuf edge 20-80%, rise / fall (ps) | 49 / 40 | 56 / 51 | 42 / 30 |
 
-The hold time is at most 5 ps after the clock edge, and the shortest clock to q is 55 ps (ff). Data that changes 40 ps after the edge is therefore captured correctly, and a chain of flops on one clock has at least 50 ps of hold margin. All six start states of div divide correctly from the third cycle. The mux_latch force and hold cases pass at every corner.
+### Multi-finger devices
 
-At tt, clkbuf draws 0.68 mA with its load and div draws 0.34 mA with its outputs loaded. The lane should add the clkbuf delay above to the sampling phase.
+Every device with nf above 1 in clkbuf, ctle, div, mux_latch, slide_mux and summer was compared with nf single fingers of W/nf, at |vgs| and |vds| of (0.9, 0.9), (1.8, 0.1), (1.8, 1.8), (0.6, 1.8) and (1.2, 0.4) V. The table gives the worst difference of the multi-finger device's drain current per cell, over all points and over the points with |vgs| of 0.9 V and above.
+
+| Cell | tt | ss, all / 0.9 V and above | ff, all / 0.9 V and above |
+|---|---|---|---|
+| clkbuf | 0.00% | +10.1% / +4.4% | -15.1% / -4.9% |
+| ctle | 0.01% | +3.9% / +1.8% | -6.2% / -1.7% |
+| div | 0.00% | +8.2% / +3.6% | -12.3% / -4.1% |
+| mux_latch | 0.00% | +18.0% / +7.8% | -24.2% / -8.8% |
+| slide_mux | 0.00% | +37.1% / +15.2% | -41.7% / -16.0% |
+| summer | 0.00% | +3.9% / +1.8% | -6.2% / -1.6% |
+
+Runs: /work/runs/digital/nf (nf_check.py, one operating point per device and bias through the signoff header of each corner, nf_tt.txt, nf_ss.txt, nf_ff.txt).
+
+At tt the two agree exactly, so the model bin follows W/nf. At the corners a multi-finger device moves less than its single fingers would, as if the corner shift followed the total W, most near threshold and most for narrow fingers (slide_mux's 0.5 um n gates). A multi-finger device therefore reads up to 15% strong at ss and 16% weak at ff in strong inversion, which is optimistic for delay at ss. The worst such devices are the slide_mux gates, which are now out of the sliding loop, and the mux_latch data devices (+7.8% at ss).
 
 ## Budgets missed
 
-- mux_latch, a or b to q, is 126 ps (145 ps for b rising) at ss against 120 ps. At tt it is 95 to 108 ps. The worst case is b rising while a is low, because the idle branch's p-side node stays connected to l and adds about 3 fF. The h1 loop at ss is then 200 + 145 = 345 ps against 440 ps.
-- mux_latch, sel to q while clk is high, is about 400 ps at ss. This path does not occur in the lane, because sel comes from the other half's latch, which is opaque while this one is open. What counts is that the select decode settles before this latch opens. At ss the other half's q moves up to 345 ps into this latch's low phase, and the decode needs 210 ps, so it is done about 70 ps before the latch opens.
-- slide_mux, d to y, is 137 ps at tt and 182 ps at ss against 80 ps. The flop plus mux is 231 ps at tt and 306 ps at ss against 200 ps. At ss this leaves the sliding DAC 320 ps of the UI instead of the 350 ps it needs. We did not find a non-inverting 6:1 structure with two stages and a light selected node that is faster. Wider gates add six drains to x, and clocked input stages put the idle branches' internal nodes on x.
+- mux_latch, a or b to q, is 129 ps rising at ss against 120 ps, with the lane's load on q.
+- slide_mux, d to y, is 175 ps at ss against the old 80 ps. With the retiming flop the slide_mux is no longer in the 1 UI loop, and its budget becomes the half period from position 3's input to the retiming edge less the flop's setup (slide_mux_slack_ps above).
+- dff, clock to q, is 149 ps falling at ss against 120 ps, measured from a clk pin that carries 26 flops. The first cut's 117 ps came from a 50 ohm source on the clk pin and is not comparable.
 
 ## Design notes
 
 - The first dff, a transmission-gate flop with 0.42 um devices and an output inverter, gave 151 ps clock to q at ss. s1 rises through the slave p device, which waits for cb, and it fights the keeper until cb falls. We sized the local clock inverter and the slave path up (cb 1.5/3, slave gate 2/4, master inverter 1.5/5).
-- A dff that took q directly from the slave gate was fast into 8 fF (81 ps at ss). However, q rose in 180 ps (20-80%) at 14 fF because the series p devices are about 10 kohm um each, and the slide_mux behind it became slow. We put the output inverter back.
-- A clocked-inverter master input with 0.84 um p devices needed more than 150 ps of setup to capture a 0, because the two series p devices charge m1 slowly. The master now has a transmission gate with a 2 um p device.
+- A dff that took q directly from the slave node was fast into 8 fF (81 ps at ss). However, q rose in 180 ps (20-80%) at 14 fF because the series p devices are about 10 kohm um each, and the slide_mux behind it became slow. We put the output inverter back.
+- A clocked-inverter master input with 0.84 um p devices needed more than 150 ps of setup to capture a 0, because the two series p devices charge m1 slowly.
+- The first dff put its 5/1.5 um master inverter on d through the master gate (13.8 fF with the master open). The capture flops then loaded op3 to op5 of the odd chain by 13.8 fF each, which left the odd sliding loop at ss with almost no margin (Design review, review of the first lane). The input inverter takes the d pin down to 2.7 fF in both clock phases, and the retiming flop takes the slide_mux out of the loop.
 - A mux_latch built from an AOI22 and a latch gate took 170 to 200 ps at tt. The series p devices and the two transmission gates sit in series with large nodes. The clocked input stages, with the data devices at l and the wide enables at the rails, brought it down to 95 to 108 ps.
-- Some SKY130 model bins are broken. nfet_01v8 at L = 0.15 with W = 6 nf = 4 stops with "u0 not positive" at every corner, and W = 4.5 nf = 4 stops at ss with "Pclm not positive". The same per-finger width at other totals (W = 3 nf = 2) works. Therefore every W and nf combination used in these cells was checked for drive current at tt, ss and ff before the final runs.
-- With equal div buffers, clk400b lagged by 52 ps because of its heavier load and the slower rise of the slave node that drives it. Cross-coupled inverters between the two buffer chains cut the skew to 13 ps, but they moved clk400 28 ps away from clk100, so we removed them. A wider n device in the clk400b output stage gives 7 ps at tt and keeps clk100 aligned.
+- The first div had no reset. It started in one of eight word alignments, and from one state its first clk100 period was 2.5 ns (Design review, review of the first lane). The two-flop synchroniser and the reset gates fixed both.
+- The first div bench saved every vector with a 2 ps step. It used 2.7 GB and had not finished at tt after 11 minutes. With a 5 ps maximum step and only the measured nets saved, it takes about 10 minutes at tt and 20 at ss on a loaded machine.
+- A slide_mux bench with the odd slicers clocked put their kickback on the summer output, larger than one sliding LSB, right at the sampling edge, so the settling time always ended after the edge. The slicers now rest, and the sampling edge comes from k180.
+- Scratch decks run without signoff's start-up file (ngbehavior=hsa) gave multi-finger currents up to 76% away from nf single fingers even at tt. Every figure in this note comes from decks with the start-up file.
+- Some SKY130 model bins are broken. nfet_01v8 at L = 0.15 with W = 6 nf = 4 stops with "u0 not positive" at every corner, and W = 4.5 nf = 4 stops at ss with "Pclm not positive". The same per-finger width at other totals (W = 3 nf = 2) works.
+- With equal div buffers, clk400b lagged by 52 ps because of its heavier load and the slower rise of the slave node that drives it. Cross-coupled inverters between the two buffer chains cut the skew to 13 ps, but they moved clk400 28 ps away from clk100, so we removed them. A wider n device in the clk400b output stage lines the edges up and keeps clk100 aligned.

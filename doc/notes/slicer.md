@@ -1,11 +1,12 @@
 # Slicer
 
-The slicer is a StrongARM latch with two input pairs on one clocked tail, followed by a NAND SR latch. The main pair (M1, M2) takes inp and inn, and the threshold pair (M3, M4) takes thn on the inp side and thp on the inn side. Both pairs are the same device (nfet_01v8, W 2.5, L 0.15, m 4), so the latch compares (inp - inn) with (thp - thn). clk high evaluates and clk low precharges. q = 1 when (inp - inn) > (thp - thn), and the SR latch holds q and qb through the precharge.
+The slicer is a StrongARM latch with two input pairs on one clocked tail, followed by inverters and an output latch. The main pair (M1, M2) takes inp and inn, and the threshold pair (M3, M4) takes thn on the inp side and thp on the inn side. Both pairs are the same device (nfet_01v8, W 2.5, L 0.15, m 4), so the latch compares (inp - inn) with (thp - thn). clk high evaluates and clk low precharges. q = 1 when (inp - inn) > (thp - thn), and the output latch holds q and qb through the precharge.
 
 - The latch NMOS (M6, M7) are nfet_01v8_lvt. The standard device is close to threshold at the 0.8 V where both outputs dip at ss, and regeneration there was slow.
-- Only outp and outn are precharged (M10, M11). The pair drains xa and xb are not precharged to vdd. They charge to about 1 V through M6 and M7, and M12 and M13 equalize xa with xb and outp with outn while clk is low. This saves about 50 ps against a full four-device precharge and leaves no memory (see the design notes).
-- In the SR latch, the set devices (M14, M18) are pfet_01v8_hvt, W 4. They stay off in the common-mode dip of the StrongARM outputs, so the state of the latch does not load its inputs. The NMOS stacks are nfet_01v8_lvt, because the bottom device is gated by the winning output while it is still recovering.
-- cw_outp and cw_outn (1 fF each) stand for about 15 um of met1 from the latch to the SR latch.
+- All four internal nodes are precharged while clk is low: outp and outn by M10 and M11, the pair drains xa and xb by M30 and M31. M12 and M13 equalize xa with xb and outp with outn.
+- Each StrongARM output drives one inverter (M14 to M17) with a high-Vt PMOS, whose switching point is low enough that the common-mode dip of both outputs does not fire it. The inverter loads its StrongARM output in the same way after every decision, which an SR latch on the outputs did not (see the design notes).
+- The output latch sets q through M22 (gated by the inverted sn) and clears it through M23 (gated by sp), and qb the other way round. A minimum-size cross-coupled keeper (M26 to M29) holds the state while both inverters are low during the precharge.
+- cw_outp and cw_outn (1 fF each) stand for about 15 um of met1 from the latch to the inverters.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -17,31 +18,39 @@ The slicer is a StrongARM latch with two input pairs on one clocked tail, follow
 
 ## Results
 
-The benches are plain ngspice decks with the signoff model headers. The clock comes from a 50 ohm source with 50 ps edges at 800 MHz. inp and inn come from 50 ohm at the summer output common mode of each corner (1.377, 1.222 and 1.528 V). thp and thn come from a thdac biased by the bias cell from 50 uA, with the code bits driven through 1 kohm. q drives one mux_latch input (selected, holding) and one dff input, and qb drives 3 fF. The thdac is clocked for 30 to 60 ns before any figure is taken, because its outputs settle with a 20 ns time constant under kickback. Decision time is from the 50% point of the clock to q crossing vdd/2. The falling q is slower because it goes through both NAND gates.
+All figures are from schematics, in the run folders named below. Every bench clocks the slicer through the lane's clkbuf from a 50 ohm source with 50 ps edges at 800 MHz, loads q with a mux_latch input and a dff, and loads the clock buffer with the two other slicers of a half, a mux_latch, a dff and 93 fF for the clock pins of the other ten flops on that phase (9.3 fF each, from their charge per edge at tt).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Decision time, 5 mV, q rising / falling (ps) | 158 / 192 | 213 / 266 | 162 / 163 |
-| Decision time, 5 mV, with 5 fF on q instead of the cells (ps) | 143 / 182 | 196 / 251 | 130 / 155 |
-| Decision time, 1 mV (ps) | 185 / 213 | 346 / 316 | 190 / 183 |
-| Errors at 800 MHz, +-10 mV after +-50 mV, flipping and repeating patterns | 0 | 0 | 0 |
-| Largest excursion of q or qb when the decision repeats, 10 mV input (mV) | 83 | 71 | 109 |
-| Hysteresis, trip after a 1 minus trip after a 0 (mV) | +1.3 | -1.3 | 0.0 |
-| Systematic offset (mV) | 0.3 | 0.3 | 0.3 |
-| Trip over thp - thn at code +-100, 50 ohm input source | 1.06 | 1.03 | 1.06 |
-| Trip over thp - thn at code 100, 550 ohm and 30 fF input source | 1.20 | 1.17 | 1.21 |
-| Slicer supply current at 800 MHz (uA) | 171 | 165 | 179 |
+| Threshold memory (mV), thmem | 2.03 | 0.16 | 1.09 |
+| Trip after +150 / -150 mV runs, code 4 (mV) | 10.86 / 12.89 | 11.33 / 11.48 | 9.45 / 8.36 |
+| Offset after trim, worst of the samples (mV), slicer bench | 4.34 (4 samples) | 7.61 (4 samples) | 5.28 (4 samples) |
+| Decision time, 5 mV, q rising / falling (ps) | 181 / 161 | 253 / 219 | 150 / 149 |
+| Sampling instant after the bench clock (ps), lane fixture | 113.5 | 147.3 | 88.1 |
+| Threshold LSB at the slicer input (mV), lane fixture | 1.700 | 1.663 | 1.506 |
+| Offset without mismatch (mV), lane fixture | 3.96 | 0.00 | 0.00 |
 
-At tt the input capacitance is 13.3 fF per side (averaged over the clock cycle, from a 100 MHz test tone with the decision held), and the clock pin takes 41 fC per rising edge (22.8 fF at vdd). Kickback reaches 11 mV at the input pins behind 50 ohm. The resolution of the trip searches is 0.3 mV.
+Runs: thmem-final2-CORNER (memory), out-slicer-final-CORNER (offset, signoff sim with 4 fixed-seed mismatch samples, about 1 minute per sample on one core at tt), dec-final2-CORNER (decision time, thdac at code 0, +-5 mV from 50 ohm), lanecheck/CORNER (lane fixture). The locked row asks for 20 samples at each corner, which were not run in this round.
 
-The input pairs give an offset sigma of 9.5 mV by the kit's matching constants (4.7 mV per device, four devices). A first mismatch run of 10 samples at tt (ideal thresholds) gave a sigma of 15 mV, so the latch and the rest of the cell add about 11 mV, and the 10 mV budget is missed. The thdac range (+-400 mV at ff) still covers this many times over.
+The residual offsets after trim are all negative (the trip sits below the null) and are larger at ss. At ss the worst sample comes from one slicer after the run at +150 mV (-7.6 mV, against -1.4 mV for the other two), while the memory bench gives much less. The difference between the trim (cal_en high) and the traffic that follows (cal_en low, a different CTLE output state feeding the summer) has not been separated from memory yet.
+
+- Threshold memory is the trip after 24 cycles of +150 mV less the trip after 24 cycles of -150 mV, each found by nine halvings of a +-40 mV window on the first decision after the run (benches/thmem.sp). The inputs come from 550 ohm and 30 fF around the common mode of a summer in the same run, the slicer's thdac is at code 4, and the two other slicers of the half share the inputs at codes +53 and -54. The figure is printed as a magnitude (memory_mv), with the two trips beside it (trip_up_mv, trip_down_mv).
+- Offset after trim is the worst of the three slicers of a half and of the two histories, per mismatch sample (benches/slicer.sp, see below).
+- Decision time is from the 50% point of the slicer's clock to q crossing vdd/2, with +-5 mV alternating from 50 ohm, so q changes on every decision.
+- Sampling delay and threshold LSB come from the lane bench's own slicer fixture (slicer_blocks, 200 ohm input sources, trips at codes +-100), run on its own with these cells.
+
+### Offset bench
+
+benches/slicer.sp puts the slicers behind the real front end: pads, rx_term, the CTLE at code 7 and one summer with its taps at zero, loaded by its three slicers with their thdacs. A driver (800 mVppd into 100 ohm, 100 ps edges, AC coupled) sends PRBS7 while cal_en is high, so the trim must hold with traffic at the pads. In one transient with stop and resume, the three threshold codes go through the logic's search at once: a binary search of code + 256 from the top bit, one decision per step on the second clock edge after each code change. The logic takes the majority of 64 decisions, which a noiseless run does not need, and one decision per step keeps a sample near one minute. The null is the summer output at the sampling instants of the trim.
+
+After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of six levels 5 mV apart at the summer output (+-12.5 mV), so a trip is known to +-2.5 mV. The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. A ramp without a change of decision prints no offset_mv, so the row fails.
 
 ## Design notes
 
-- We first drew the wide devices with nf = 2 and nf = 4. The kit models pick their bin from the total W, so the per-finger width fell outside the bin and the threshold came out 0.15 V high (W 6, nf 2 carried the current of W 1 at Vgs 0.9 V, and W 6, nf 3 stopped the simulator). Every device now has nf = 1, and width is made with mult.
-- Without the xa and xb precharge, and without equalizers, the slicer looked 75 ps faster on an alternating pattern but failed a pattern that repeats a small decision after a large one. The pair drains charge through M6 and M7 in subthreshold and never finish, and the side that lost the last decision starts lower. M12 and M13 remove the difference and keep most of the speed.
-- With standard-Vt set devices in the SR latch the slicer favoured its last decision by 7.5 mV at tt. In the common-mode dip (both outputs fall to about 0.8 V before one recovers), the NAND whose output is low starts to pull up, and its Miller charge slows its own input. MOS capacitors from each output to its own NAND output cancelled this at tt, but the mux_latch load left 7 mV at ff. High-Vt set devices stay off in the dip and leave about 1 mV at every corner, for about 15 ps at ss.
-- Both pairs share one tail, so the pair with the higher common mode takes more of the current at the start of evaluation, when the pairs are near threshold. The trip then moves by about 4% of the threshold per 10 mV of common-mode difference between inp/inn and thp/thn (a 100 mV difference gave a ratio of 0.67). We set the thdac common mode to the summer's. Split tails cut the sensitivity to about 1% per 10 mV, but left 10 mV of memory at code 100, so we kept the shared tail.
-- The ratio of trip to thp - thn depends on the source impedance of the inputs, because kickback on the pair that conducts more is larger. With 50 ohm on both sides it is 1.00, with 50 ohm on the inputs and the thdac it is 1.03 to 1.06, and with 550 ohm and 30 fF on the inputs (close to the summer output) it is 1.17 to 1.21. The thdac LSB is therefore set to 1.8 mV at tt, so the LSB at the slicer input stays inside 1.5 to 2.5 mV for ratios from 1.0 to 1.2. The lane measures the real gain for the model.
-- Decision time at ss misses the 200 ps budget: 266 ps for a falling q and 213 ps for a rising q with the real loads (251 and 196 ps with 5 fF). At ss the PMOS are weak (|Vt| near 0.8 V at 1.71 V), so both outputs dip to 0.8 V before one recovers, and the falling q needs both NAND gates. Wider latch devices, a wider tail and a larger input pair gained at most 15 ps each, and inverter buffers in front of the SR latch lost 70 ps. The h1 loop still fits: 266 ps plus 120 ps of mux_latch is 386 ps against 440 ps.
-- The mux_latch input (W 4 and 1.4) and the dff input load q with about 12 fF instead of the 5 fF in the plan, which costs 10 to 30 ps depending on the corner.
+- We first drew the wide devices with nf = 2 and nf = 4. The threshold came out 0.15 V high and one geometry stopped the simulator, so every device has nf = 1 and width is made with mult.
+- Without the xa and xb precharge, and without equalizers, the first cut looked 75 ps faster on an alternating pattern but failed a pattern that repeats a small decision after a large one. It then kept the equalizers M12 and M13 but left xa and xb to charge to about 1 V through M6 and M7 in subthreshold. With 50 ohm behind the thresholds that left no measurable memory, but behind the 1.6 kohm thdac the trip after +150 mV runs sat 3.3 mV (tt) and 9.1 mV (ss) below the trip after -150 mV runs (runs thmem-fin-tt and thmem-fin-ss). The pair drains start each decision from where the last input left them, and their kick into a high-impedance threshold differs with it. M30 and M31 precharge xa and xb to vdd. In development runs of the memory bench (seven halvings, 0.6 mV resolution, fixed common mode, no summer in the deck) this took ss to 0.0 mV but left tt at 3.1 mV, and halving the thdac's loads to 0.8 kohm brought the final figures under the 3 mV of the plan. It also made the slicer faster at ss (257 ps instead of 284 ps for a rising q), because the latch starts from full headroom.
+- With standard-Vt set devices in a NAND SR latch on the StrongARM outputs, the slicer favoured its last decision by 7.5 mV at tt. High-Vt set devices cut this, but with the summer's 550 ohm at the input and three slicers on it the trip still moved by 2.8 mV with the last decision alone (24 cycles of one sign with the last cycle of the other gave the trips of the other sign). An ideal buffer in front of the whole latch removed it (0.0 mV at 0.3 mV resolution), in front of the PMOS set devices alone left 0.6 mV. The gate charge of those W 4 devices depends on whether their drain (q or qb) is high or low, so the load on each StrongARM output depended on the held state. The inverters in front of the output latch fix this, because their outputs are low at the start of every evaluation.
+- A NOR SR latch behind the inverters removed the hysteresis (0.3 mV) but q rose in 376 ps at ss, because q then rises through two series PMOS after qb has fallen. A ratioed latch (set NMOS against cross-coupled inverters) held q at 0 at ss. The present latch drives each output directly from its own decision path: q rose in 284 ps and fell in 208 ps at ss before the pair drains were precharged.
+- Both pairs share one tail, so the pair with the higher common mode takes more of the current at the start of evaluation. The trip moves by about 4% of the threshold per 10 mV of common-mode difference between inp/inn and thp/thn, so the thdac common mode follows the summer's.
+- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac it is 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio, which leaves the ff LSB at the slicer input just above the 1.5 mV floor (see the thdac note).
+- Decision time at ss still misses the 200 ps budget of the plan (253 ps for a rising q, 219 ps falling, against 266 ps for the first cut). The h1 loop still fits: 253 ps plus 120 ps of mux_latch is 373 ps against 440 ps.

@@ -4,7 +4,7 @@ The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (
 
 Both DACs (h2 and sliding) have the same structure:
 
-- 31 binary-weighted cells (1, 2, 4, 8, 16) mirror a local diode. One vbn unit draws 24 uA through a PMOS diode, and PMOS fingers mirrored from it feed the h2 diode (40 uA into 8 cells) and the sliding diode (16 uA into 13 cells).
+- 31 binary-weighted cells (1, 2, 4, 8, 16) mirror a local diode. One vbn unit draws 24 uA through a PMOS diode, and PMOS fingers mirrored from it feed the h2 diode (40 uA into 8 cells) and the sliding diode (32 uA into 13 cells).
 - Every bit sends its cells either to the DAC tail (enable switch) or to a shared dump pair. The dump pair has its gates at vdd and splits the idle current equally between the loads, so the output common mode does not depend on the code.
 - The tail feeds two steering pairs through two sign devices. Pair A (sign 0) draws from outp when d = 1, and pair B (sign 1) draws from outn when d = 1. Because the sign picks the pair, there is no XOR between d and the steering gates. The two pairs also cancel the gate feedthrough of each other.
 - d reaches the steering gates through one inverter and a cross-coupled NAND pair. The rising gate always leads the falling one, so the tail always has a path.
@@ -43,6 +43,8 @@ The figures come from plain ngspice decks with the signoff model headers. Inputs
 | h2 LSB, code 1 / full scale (mV) | 2.42 / 2.37 | 2.90 / 2.77 | 2.01 / 1.98 |
 | h2 full scale (mV) | +-73.5 | +-85.9 | +-61.3 |
 | sliding LSB, code 1 / full scale (mV) | 0.60 / 0.59 | 0.71 / 0.69 | 0.50 / 0.49 |
+
+The sliding rows of this table are from the first cut, whose sliding diode took 16 uA.
 | sliding full scale (mV) | +-18.2 | +-21.5 | +-15.2 |
 | common mode shift over all codes (mV) | 0.6 | 1.1 | 1.0 |
 | h2 settling, d rise / fall (ps) | 238 / 208 | 337 / 297 | 252 / 164 |
@@ -64,3 +66,4 @@ Loads that the summer puts on its neighbours:
 - In ngspice, mult and m on the fixed-width res_high_po symbols have no effect, and the value stays that of one finger. The loads are therefore drawn as three separate instances per side.
 - The output common mode reaches 1.53 V at ff, which is above the 1.2 to 1.4 V window. The loads are referenced to vdd and the tails are fixed by iref, so vdd (+-5%) and the poly sheet (+-14%) together move the common mode by about +-0.16 V. This is not fixed in the first cut. A fix needs a tail current that tracks the poly resistance.
 - At ss the h2 step settles in 337 ps, which leaves little margin to the 350 ps budget. At tt the d inverter and the NAND pair take about 100 ps of the settling time. Larger drive gates would help, but they would raise the d pin load.
+- With 16 uA in the sliding diode the sliding DAC reached 18.4 mV at tt and 21.9 mV at ss, but the echo at 3 UI needs about 20 mV at tt and 26 mV at ss at the summer output, so the logic railed the tap and failed (model bench, runs of the model bench at tt and ss before this change). We doubled the sliding diode's feed to 32 uA (M10, four fingers). The model bench measured a sliding LSB of 1.104 mV at tt and 1.122 mV at ss after the change (schematic, `signoff sim signoff/gumtap.toml model` at tt and ss), so 2 LSB stays well under the smallest echo (9.4 mV at 8 UI, tt).
