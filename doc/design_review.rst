@@ -22,7 +22,8 @@ belongs to a part that is on the pending list.
      - blocks the sliding-tap row
      - Train and search on PRBS31. PRBS7 serves the checker after LOCKED and the transistor
        lane. An ambiguous search is a FAIL cause.
-     - model bench PRBS7 case at 6 and 7 UI (not built yet)
+     - model bench PRBS7 cases at 6 and 7 UI (project row search_ambiguous_cases); logic bench
+       PRBS7 case
    * - R2
      - The 100 nF coupling capacitors charge to the first bit at the operating point, so the
        pads sit 360 mV off for the whole run.
@@ -43,7 +44,7 @@ belongs to a part that is on the pending list.
      - blocks the sliding-tap row
      - The search places the tap where the correlation stands out from its neighbours, and a
        budget keeps the tail at 3 UI under half the echo at 8 UI.
-     - model bench (not built yet)
+     - model bench (placements at 3 to 8 UI, channel without echo, tail_3ui_mv); tests/test_fit.py
    * - R5
      - Trims found on a mismatched model would be loaded into corner lanes without mismatch.
      - breaks PRBS at ss
@@ -55,20 +56,21 @@ belongs to a part that is on the pending list.
      - hides offset
      - cal_en nulls at the CTLE outputs with the summers' main pairs in circuit. CAL holds the
        taps at zero.
-     - slicer bench and logic restart case (not built yet)
+     - slicer bench (summer in front, traffic at the pads); logic bench restart case
    * - R7
      - An 8-bit threshold DAC cannot give both a fine LSB and +-300 mV over the poly spread.
        A level at its rail still reached LOCKED, and level plus trim could wrap.
      - degrades margin at ff
      - 9-bit thdac, LSB 1.5 to 2.5 mV, range +-350 mV at every corner. The sum saturates. A
        code at its rail is a FAIL cause.
-     - thdac block runs (doc/notes/slicer.md), logic rail case (not built yet)
+     - thdac block runs (doc/notes/thdac.md), logic bench rail case
    * - R8
      - A sliding-DAC fault could not be caught, because the search runs with the tap at zero
        and the model had no position map.
      - the fault would fail CI
      - The model steps every position in a block run. The fault is a slide_mux decode slip.
-     - fault entry on slide_mux (not built yet)
+     - model bench position map (position_N_cursor); fault entry on slide_mux (not built yet,
+       because sliding_tap_cursor is not met)
    * - R9
      - The CI estimate left out repeated block runs, lane_2g, slicer samples and faults.
      - misses the CI aim
@@ -82,14 +84,16 @@ belongs to a part that is on the pending list.
      - cal_en also steers the CTLE input pair's tail current into matched devices that feed
        both loads equally, so no traffic passes. The slicer bench and the model's calibration
        must run with traffic at the pads.
-     - ctle cal residual in doc/notes/ctle.md; slicer bench with traffic (not built yet)
+     - ctle cal residual in doc/notes/ctle.md; slicer bench with traffic
    * - C2
      - With a 4 mV sliding LSB the allowed residual of 2 LSB exceeds the whole echo, so a tap
        stuck at zero passes every row.
      - hides a dead tap
-     - Sliding DAC LSB about 0.6 mV (31 steps cover about 18 mV). The model bench must also hold
-       the final residual under a third of the echo.
-     - summer block runs (slide_lsb_mv in the lane bench); model bench rule (not built yet)
+     - A fine sliding DAC, so 2 LSB stays well under the smallest echo. It is now about 1.1 mV
+       (31 steps cover about 34 mV at tt), because 0.6 mV could not reach the echo at 3 UI. The
+       model bench holds the final residual under a third of the echo.
+     - summer block runs (slide_lsb_mv in the lane and model benches); model bench
+       (cursor_hits counts a placement only with that residual)
    * - C3
      - The order of rx_data and rx_err by half was undefined, so calibration could watch the
        wrong half on silicon while every row passed.
@@ -152,7 +156,8 @@ waveforms, and single blocks were reproduced at one corner. Each case below was 
        the bench stopped only by chance.
      - blocks the ff lane
      - Source stepping in every block deck, and a check of the bias line, common modes and
-       supply current after every operating point, with a clear failure.
+       supply current after every operating point, with a clear failure. The whole lane takes
+       the first of gmin and source stepping whose point passes the check.
      - tests/test_lane.py (real and false ff points); lane bench at ff, whose whole-lane
        operating point is still not found (signoff/pending)
    * - L5
@@ -166,14 +171,18 @@ waveforms, and single blocks were reproduced at one corner. Each case below was 
        first clk100 period.
      - undefined word phase
      - rst_n on rx_lane and div, synchronised inside the lane and released on a clock edge.
-     - benches/div.sp; lane bench reset figures; logic bench at every word phase
+     - benches/div.sp (project rows div_word_phase and div_first_period); lane bench reset
+       figures; logic bench at every word phase
    * - L7
      - The capture flops loaded the odd history chain, leaving about 6 ps of sliding-tap margin
        at ss.
      - thin timing margin
-     - The chain is buffered before the capture flops, and the slide_mux bench loads the mux as
-       in the lane.
-     - benches/slide_mux.sp at ss
+     - The slide_mux moved out of the 1 UI loop: it picks among the chain's inputs, and a flop on
+       the chain's clock retimes its output, so only a flop's clock to output remains in the loop.
+       The flops take a buffered input (2.6 fF instead of 13.8 fF). The slide_mux bench loads the
+       mux as in the lane.
+     - benches/slide_mux.sp at every corner (project rows sliding_candidate_margin and
+       sliding_retime_slack)
    * - L8
      - The CTLE was fixed at code 7, which over-equalises at tt and doubles the tail at 3 UI.
      - erodes margin, confuses the search

@@ -360,6 +360,12 @@ def front_end(setup, bits):
              "xctle inp inn cp cn hi hi hi lo vbn vdd 0 ctle",
              f"v_hi hi_src 0 {vdd}", f"r_hi hi_src hi {CODE_OHMS}", "v_lo lo_src 0 0", f"r_lo lo_src lo {CODE_OHMS}",
              "v_ck ck_src 0 0", f"r_ck ck_src ck {CLOCK_OHMS}", ""]
+    return "\n".join(lines + summers_with_slicers()) + "\n"
+
+
+def summers_with_slicers():
+    """Both summers on cp/cn with taps off, each loaded by its three slicers and their thdacs at code 0."""
+    lines = []
     for half in ("even", "odd"):
         lines.append(f"x{half}_sum cp cn {half}_p {half}_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer")
         for slicer in "abx":
@@ -367,7 +373,7 @@ def front_end(setup, bits):
             lines.append(f"x{half}_th{slicer} {zeros} {half}_t{slicer}p {half}_t{slicer}n vbn vdd 0 thdac")
             lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
                          f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 PULSE_BEFORE, PULSE_AFTER = 20, 48

@@ -32,14 +32,7 @@ def front_end_deck(setup):
              code_source("c0", 0, vdd), code_source("c1", 0, vdd), code_source("c2", 0, vdd),
              "v_lo lo_src 0 0", f"r_lo lo_src lo {lane_bench.CODE_OHMS}",
              "v_ck ck_src 0 0", f"r_ck ck_src ck {lane_bench.CLOCK_OHMS}", ""]
-    for half in ("even", "odd"):
-        lines.append(f"x{half}_sum cp cn {half}_p {half}_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer")
-        for slicer in "abx":
-            zeros = " ".join(["lo"] * 9)
-            lines.append(f"x{half}_th{slicer} {zeros} {half}_t{slicer}p {half}_t{slicer}n vbn vdd 0 thdac")
-            lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
-                         f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + lane_bench.summers_with_slicers()) + "\n"
 
 
 def front_end_response(setup, noise=True):
@@ -172,15 +165,7 @@ def decode_positions(table):
     return result
 
 
-def printed(output, name, count):
-    values = [line.split("=", 1)[1] for line in output.splitlines() if line.strip().startswith(f"{name} =")]
-    try:
-        values = [float(value) for value in values]
-    except ValueError as error:
-        raise MeasureError(f"unparsed value of {name}: {error}") from error
-    if len(values) != count:
-        raise MeasureError(f"{len(values)} values of {name} printed instead of {count}")
-    return values
+printed = lane_bench.printed
 
 
 # SLICER MEMORY AND RESOLVING TIME

@@ -5,31 +5,36 @@ gumtap is a half-rate NRZ receiver lane for SKY130 at 1.8 V. It takes a 1.6 Gb/s
 ```
 driver -> 100 nF -> channel -> rx_pad x2 -> rx_term -> ctle -+-> summer (even) -> slicers A, B, E -> mux_latch -+
                                                             +-> summer (odd)  -> slicers A, B, E -> mux_latch -+
-mux_latch outputs -> history chains (ck0, ck180) -> slide_mux -> sliding DAC of each summer
-history chains -> capture on clk400 (falling edge) -> rx_data[3:0], rx_err[3:0]
+mux_latch outputs -> history chains (ck0, ck180) -> slide_mux -> retiming flop -> sliding DAC of each summer
+history chains -> capture on clk400 (falling edge) -> rx_data[3:0], rx_err[3:0] -> gumtap_logic (rtl/)
 ```
 
-Every leaf of the data path is an xschem schematic in xschem/ on the kit's devices, with the reason for each size beside the device. The levels above them (spice/rx_half.spice, spice/rx_lane.spice) are hand-written SPICE. The channel is our own RLGC model (channel/), generated from one parameter file. The bench driver is 800 mVppd into 100 ohm with 100 ps edges, behind 100 nF coupling capacitors, and holds zero differential through the operating point.
+Every leaf of the data path is an xschem schematic in xschem/ on the kit's devices, with the reason for each size beside the device. The levels above them (spice/rx_half.spice, spice/rx_lane.spice) are hand-written SPICE. The channel is our own RLGC model (channel/), generated from one parameter file. The logic (rtl/, SystemVerilog) calibrates the slicer offsets, trains the levels, h2 and the sliding tap by sign-sign LMS, places the sliding tap by a correlation search, and checks PRBS7. The bit-by-bit link model (model/) takes its parameters from block simulations at each corner and drives the real RTL through cocotb (dv/). The bench driver is 800 mVppd into 100 ohm with 100 ps edges, behind 100 nF coupling capacitors, and holds zero differential through the operating point.
 
 ## Results
 
-All figures are from transistor schematics (no layout is drawn yet) in one whole signoff run (`signoff run signoff/gumtap.toml` from .ci/run on a fresh clone, corners of signoff/gumtap.limits.toml). Each lane run has 16 settling and 162 compared PRBS7 bits, with CTLE code 7 and the other codes from a zero-forcing fit of that lane's own front end at that corner, not yet from the logic. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says, in one whole fresh-clone CI run of this project (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits). Each lane run compares 162 PRBS7 bits after 16 settling bits, with CTLE code 7 and the other codes from a zero-forcing fit of that lane's own front end at that corner. The logic trains on the model, but the lane does not load its codes yet, because the training does not place the sliding tap on the echo at every placement and corner. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | not run | lane bench, schematic |
-| Eye height at the summer output (mV) | 40 at ss with the summer extracted | 475 | 627 | not run | lane bench, schematic |
-| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 10.8 | 9.7 | not run | lane bench, schematic |
+| Eye height at the summer output (mV) | 40 at ss with the summer extracted | 374.5 | 480.3 | not run | lane bench, schematic |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.2 | 16.8 | not run | lane bench, schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Mean pad differential over the compared bits (mV) | +-10 (project row) | -4.8 | -5.1 | not run | lane bench, schematic |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 2 | 0 | not run | lane bench, schematic |
+| Threshold memory, +150 mV history less -150 mV history (mV) | 3 (project row) | 1.4 | 1.1 | 0.2 | thmem bench, schematic |
+| Sliding position placed by the lane's fit, against the echo's cursor | equal (project row) | 5, 5 | 4, 5 | not run | lane bench, schematic |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 5 | 3 | 4 | model bench, model with the real RTL |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 300,000 | 300,000 | 300,000 | model bench, model with the real RTL |
+| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.5 | -5.9 | not run | lane bench, schematic |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 0 | 3 | not run | lane bench, schematic |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
 
-The ff lane stops in its pulse-response run, whose operating point settles on a false solution, and at tt 2 error signs disagree with the fitted error-slicer levels. signoff/pending gives the reason for each open row. Slicer offset after trim, the sliding-tap rows, the model's agreement, the logic's rows and the 2 Gb/s stretch have no bench yet.
+The ff lane stops at its operating point. Under signoff's start-up file, gmin stepping lands on a false point, and source stepping leaves the coupling capacitors uncharged (lane notes). In the model bench a placement that never locks counts as 300,000 UI. The placements that lock settle within 82,000 UI. The search misses where the echo's side lobe and the CTLE's tail at code 7 come close to its centre lobe in the excess rule (model and logic notes). signoff/pending gives the reason for each open row.
 
-Block figures that the lane bench measured in the same run, at tt and ss: main cursor 305 and 394 mV and h1 -16 and +9 mV at the summer output, h2 LSB 2.39 and 2.81 mV, sliding LSB 0.59 and 0.71 mV, threshold LSB 1.77 and 1.50 mV at the slicer input, slicer offset 13.6 and 10.2 mV (systematic, taken off the thresholds), sampling instant 105 and 130 ps after the bench clock's midpoint. Budgets that the first-cut leaves miss are listed in their notes (doc/notes). CI took 1,265 s on 8 cores, most of it the three lane runs in parallel.
+Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 265, 346 and 203 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, slicer offset 0.0, 4.4 and 3.6 mV (taken off the thresholds), sampling instant 114, 139 and 88 ps after the bench clock's midpoint. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png)
+![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
 ## Sign-off
 
@@ -44,18 +49,22 @@ python3 -m pip install -r requirements.txt && make lane-tt
 make test
 ```
 
-The first command netlists the schematics and runs the transistor lane at tt (about 20 minutes on one core). The second runs the unit tests and `signoff run` on every configuration in signoff/, which is what CI (.ci/run) calls.
+The first command netlists the schematics and runs the transistor lane at tt (about 30 minutes on one core). The second runs the unit tests, the logic's lint and `signoff run` on every configuration in signoff/, which is what CI (.ci/run) calls. The logic's benches need Icarus Verilog and Yosys with read_slang, which this kind of machine has.
 
 | Target | What it does |
 |---|---|
 | make netlist | xschem netlists of every leaf into build/xschem |
-| make pytest | unit tests of the measurements, the code fit, the channel and the driver |
+| make pytest | unit tests of the measurements, the code fit, the channel, the driver, the model and the logic benches' checks |
 | make signoff | `signoff run` on every configuration in signoff/ |
 | make lane-tt | the lane bench at tt through `signoff sim` |
 | make lane-behavioural | the lane bench on behavioural stand-ins (spice/behavioural), for debugging only |
 | make lane-mixed TRANSISTORS=a,b | the lane with the listed leaves as transistors and the rest behavioural |
+| make rtl-lint | Yosys (read_slang) on the logic, failing on any latch or error, then a generic synthesis |
+| make logic-bench, make reset-bench | the cocotb bench of the logic around the model, and the Icarus reset test |
+| make model-params | the model's block simulations at tt, written to tests/cases/model_tt.json |
+| make channel | the channel netlist and loss plot from channel/params.toml |
 
 ## Documents
 
 - doc/design_review.rst: failing cases found in the plan, their fixes and the runs that cover them.
-- doc/notes/: one note per block with its design and every failure met, with cause and fix.
+- doc/notes/: one note per block, bench, the logic and the model, with the design and every failure met, with cause and fix. doc/notes/corners.md holds the crossed corners.
