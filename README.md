@@ -23,6 +23,9 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
 | Threshold memory, +150 mV history less -150 mV history (mV) | 3 (project row) | 1.4 | 1.1 | 0.2 | thmem bench, schematic |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.0 | 8.4 | 5.9 | slicer bench, schematic |
+| Divider word-phase errors over 8 reset releases | 0 (project row) | 0 | 0 | 0 | div bench, schematic |
+| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 296 | 238 | 358 | slide_mux bench, schematic |
 | Sliding position placed by the lane's fit, against the echo's cursor | equal (project row) | 5, 5 | 4, 5 | not run | lane bench, schematic |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 5 | 3 | 4 | model bench, model with the real RTL |
 | UI until every tap is within 2 LSB of final, worst placement | 200,000 | 300,000 | 300,000 | 300,000 | model bench, model with the real RTL |

@@ -85,6 +85,24 @@ The figures below come from transistor schematics (no layout is drawn), each fro
 | bus_order_errors | 0 | 7 | not run |
 | capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 | not run |
 
+A fresh-clone CI run (`signoff run signoff/gumtap.toml`) followed, with the thdac's final 0.8 kohm loads, the retimed sliding candidates and the sliding DAC widened to about 1.1 mV per LSB. Its lane figures, from the schematics:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| sampling_delay_ps | 113.5 | 138.8 | 88.1 |
+| slicer_offset_mv, threshold_lsb_mv | -0.00, 1.740 | 4.42, 1.708 | 3.57, 1.541 |
+| h2_lsb_mv, slide_lsb_mv | 2.384, 1.104 | 2.811, 1.122 | 1.943, 0.922 |
+| main_cursor_mv, h1_mv | 265.31, -0.56 | 346.21, 23.29 | 202.68, 2.00 |
+| slide_position, echo_cursor, tap_position_error | 5, 5, 0 | 4, 5, 1 | 5, 5, 0 |
+| op_bias_v, op_supply_ma | 0.966, 12.67 | 1.007, 12.17 | none passed the check |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | not run |
+| eye_height_mv | 374.5 | 480.3 | not run |
+| energy_pj_per_bit | 18.24 | 16.75 | not run |
+| pad_mean_mv | -5.454 | -5.852 | not run |
+| bus_order_errors | 0 | 3 | not run |
+
+The energy rose by about 4 pJ/bit with the thdac's lower loads, and the wider sliding DAC moved the tt placement onto the echo's cursor.
+
 Open points from these runs:
 
 - At tt and ss the fit places the sliding tap on cursor 4, one before the echo. At tt the excess is 15.35 mV at 4 and 15.31 mV at 5. The echo alone has lobes of +6.7, -11.7 and +2.9 mV on cursors 4, 5 and 6, and the pulse without echo still rises from -1.8 mV at 3 to +1.8 at 4 and +3.5 at 5 (CTLE code 7 over-equalises at tt), which together lift cursor 4. At ff the tap lands on 5.
