@@ -35,7 +35,7 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 
 The ff lane stops at its operating point. Under signoff's start-up file, gmin stepping lands on a false point, and source stepping leaves the coupling capacitors uncharged (lane notes). In the model bench a placement that never locks counts as 300,000 UI. The placements that lock settle within 82,000 UI. The search misses where the echo's side lobe and the CTLE's tail at code 7 come close to its centre lobe in the excess rule (model and logic notes). signoff/pending gives the reason for each open row.
 
-Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 265, 346 and 203 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, slicer offset 0.0, 4.4 and 3.6 mV (taken off the thresholds), sampling instant 114, 139 and 88 ps after the bench clock's midpoint. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
+Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 265, 346 and 203 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, slicer offset 0.0, 4.4 and 3.6 mV (taken off the thresholds), sampling instant 114, 139 and 88 ps after the bench clock's midpoint. The whole CI run took 2,525 s on 8 cores, most of it the three lane runs and the 60 slicer samples in parallel. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
