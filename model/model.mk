@@ -3,7 +3,7 @@
 # CTLE code sweep, writing the parameter set that the logic bench reads.
 MODEL_CASE := tests/cases/model_tt.json
 
-.PHONY: model-params model-tt
+.PHONY: model-params model-tt search-study
 
 model-params: netlist
 	@mkdir -p tests/cases
@@ -14,3 +14,18 @@ model-params: netlist
 
 model-tt: netlist
 	signoff sim signoff/gumtap.toml model --corner tt --out build/model-tt -j 1
+
+# search-study writes the parameter sets of tt, ss and ff and ranks the placement rules on their cursors
+STUDY_DIR := build/search-study
+
+search-study: netlist
+	@mkdir -p $(STUDY_DIR)
+	for corner in tt ss ff; do \
+	  rm -f $(CURDIR)/$(STUDY_DIR)/params_$$corner.json; \
+	  MODEL_PARAMS_ONLY=$(CURDIR)/$(STUDY_DIR)/params_$$corner.json \
+	    signoff sim signoff/gumtap.toml model --corner $$corner --out $(STUDY_DIR)/$$corner -j 1 > $(STUDY_DIR)/$$corner.log 2>&1; \
+	  test -s $(STUDY_DIR)/params_$$corner.json || { echo "search-study: no parameter set at $$corner"; exit 1; }; \
+	done
+	$(PYTHON) model/search_study.py $(STUDY_DIR)/params_tt.json $(STUDY_DIR)/params_ss.json $(STUDY_DIR)/params_ff.json | tee $(STUDY_DIR)/study.txt
+	$(PYTHON) model/search_study.py $(STUDY_DIR)/params_tt.json $(STUDY_DIR)/params_ss.json $(STUDY_DIR)/params_ff.json \
+	  --lf-zero 25e6 --lf-ratio 1.3 | tee $(STUDY_DIR)/study_lf.txt

@@ -201,7 +201,7 @@ def main(argv=None):
         print(f"trained_eye_code{each}_mv = {height * 1e3:.2f}")
     params.generator = (f"model/model_bench.py at {args.corner}" if not args.params_only else
                         "make model-params (model/model.mk): model/model_bench.py through "
-                        "signoff sim signoff/gumtap.toml model --corner tt")
+                        f"signoff sim signoff/gumtap.toml model --corner {args.corner}")
     params_path = folder / "model_params.json"
     params.save(params_path)
     print(f"ctle_code = {code}")
