@@ -85,6 +85,15 @@ def corner_params(setup, corner, temp, folder):
     return params, sweep
 
 
+def sliding_tap_eyes(params, codes, port):
+    """PRBS7 eye of the sweep's trained codes at the bring-up code, as trained and with the sliding code at zero."""
+    _, pair = cursor_pair(params, codes["ctle_code"], port)
+    first = -model_pulse.PRECURSORS
+    with_slide = eye.prbs7_cursor_eye(pair[0], first, codes, params)[0]
+    without_slide = eye.prbs7_cursor_eye(pair[0], first, dict(codes, hs_code=0), params)[0]
+    return with_slide, without_slide
+
+
 # TRAINING FIGURES
 def search_ratio(h, first):
     """Runner-up over winner of |2 h[p] - h[p-1] - h[p+1]| for p = 3 to 8, with h2 cancelled as ADAPT leaves it.
@@ -212,6 +221,10 @@ def main(argv=None):
     # tail, echoes and threshold range
     ports = channel_ports(channel_folder)
     first = -model_pulse.PRECURSORS
+    nominal = model_pulse.channel_port(model_pulse.channel_text(None, True, channel_folder), channel_folder)
+    with_slide, without_slide = sliding_tap_eyes(params, sweep[code][1], nominal)
+    print(f"eye_with_sliding_tap_mv = {with_slide * 1e3:.2f}")
+    print(f"eye_without_sliding_tap_mv = {without_slide * 1e3:.2f}")
     _, plain = cursor_pair(params, code, ports[None])
     tail = plain[0][3 - first]
     print(f"tail_3ui_mv = {tail * 1e3:.2f}")

@@ -235,6 +235,20 @@ def test_prbs7_eye_of_known_cursors():
     assert height == pytest.approx(0.6)
 
 
+def test_sliding_tap_eyes_with_and_without_the_tap(monkeypatch):
+    # position 0 is cursor 3; 10 codes of 0.6 mV cancel the 6 mV there, which costs 12 mV of eye when off
+    params = make_params()
+    h = cursor_array({0: 0.3, 1: 0.02, 3: 0.006})
+    monkeypatch.setattr(model_bench, "cursor_pair", lambda params, code, port, phase=None: (0.0, [h, h]))
+    codes = dict(ZERO_CODES, thr_e_x=160, thr_o_x=140, hs_code=10, hs_pos=0)
+    with_tap, without_tap = model_bench.sliding_tap_eyes(params, codes, None)
+    assert with_tap == pytest.approx(0.6)
+    assert without_tap == pytest.approx(0.588)
+    codes.pop("hs_pos")
+    with pytest.raises(KeyError):
+        model_bench.sliding_tap_eyes(params, codes, None)
+
+
 def test_lane_eye_matches_the_lane_definition():
     # one sample of a one at 0.25 and one of a zero at -0.3 with h1 = 0: gap 0.55
     assert eye.eye_height([0.25, -0.3], [1, 0], [1, 1], 0.0) == pytest.approx(0.55)
