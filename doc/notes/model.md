@@ -137,6 +137,36 @@ Settling is not the problem: every placement that locks has its taps within 2 LS
 
 The training trace of the echo at 6 UI at tt (run out-tt3) and the bathtub of its trained codes are in doc/model_training_tt.png and doc/model_bathtub_tt.png. The bathtub's BER estimate assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter; the model eye at the centre is 484 mV and the estimate stays under 1e-12 from -0.37 to +0.39 UI. It is an estimate from Gaussian noise and jitter, not a simulated error rate.
 
+## Attempts on the sliding-tap placement
+
+sliding_tap_cursor, sliding_tap_settle and search_ambiguous_cases are still missed after three recorded attempts:
+
+1. The logic's first search ranked |2 c(p) - c(p-1) - c(p+1)| of the error correlations with a margin of 128 counts. On the tt parameter set every search with the echo at 5 or 8 UI came out ambiguous, even where the echo's cursor won (logic notes, Failures met).
+2. A margin of 32 counts, the tie detection for PRBS7 and a sliding DAC widened to about 1.1 mV per LSB. The fresh-clone CI run of the lane with the retimed sliding candidates gave cursor_hits 5, 3 and 4 of 6 at tt, ss and ff.
+3. A study of the placement rule itself on the model's cursors (`make search-study`, model/search_study.py, parameter sets from the model bench's block simulations at tt, ss and ff, results in build/search-study). It ranks three rules on the cursors with h0 to h2 taken off, as the search sees them after ADAPT, but without the compression of a sign-sign correlation, so it shows the best that any correlation of the error with the data could give. The rules are the logic's curvature |2 h(p) - h(p-1) - h(p+1)|, the magnitude less the larger neighbour, and the magnitude alone.
+
+Results of the third attempt, model figures at CTLE code 7 (the winner, and in parentheses the runner-up over the winner):
+
+| Echo at | tt curvature | ss curvature | ff curvature | ff magnitude less neighbour |
+|---|---|---|---|---|
+| 3 UI | 3 (0.73) | 3 (0.60) | 3 (0.87) | 4 (-0.14) |
+| 4 UI | 4 (0.61) | 4 (0.67) | 4 (0.80) | 8 (0.50) |
+| 5 UI | 5 (0.94) | 4 (0.90) | 5 (0.83) | 4 (0.34) |
+| 6 UI | 6 (0.76) | 6 (0.83) | 6 (0.73) | 5 (0.19) |
+| 7 UI | 7 (0.81) | 7 (0.93) | 7 (0.77) | 6 (0.65) |
+| 8 UI | 8 (0.91) | 8 (0.84) | 7 (0.99) | 7 (0.57) |
+| no echo | 3 (0.52) | 3 (0.39) | 3 (0.52) | 7 (0.56) |
+
+The curvature places every echo only at tt, and there with ratios of 0.91 and 0.94 at 5 and 8 UI, which the correlation's compression and noise turn into ties. The other two rules place the echo's leading lobe at most placements. On the channel without echo every rule has a clear winner, at 3 UI at ss (the tail there is -11.5 mV), so the search does not end ambiguous.
+
+The causes lie in the front end and the echo, not in the rule:
+
+- At the summer output the echo is three-lobed. Its leading lobe is 0.36 to 0.78 of its centre lobe, and most at ff with the echo at 8 UI (4.7 mV against 6.0 mV).
+- The single-zero CTLE leaves a slowly decaying tail of 1.3 to 4.1 mV from 5 to 12 UI (skin effect), which adds to the side lobes and takes from the centre. The cursors of the channel without echo also step by up to 1.6 mV from one UI to the next, which is more than the 1.3 mV between the echo's centre and leading lobe at ff and 8 UI.
+- At ss code 7 over-equalises, and the tail at 3 UI (-11.5 mV) is 1.7 times the budget of half the echo at 8 UI.
+
+With an ideal low-frequency zero (25 MHz, pole 1.3 times higher) added to the model's front end, the tail from 6 UI on drops under 1 mV at tt and ff and the magnitude places every echo at tt and all but 8 UI at ff (leading lobe 0.76 of the centre there), while ss still places 3 UI at 5 to 8 UI on its tail. This points at a low-frequency equaliser in the CTLE and a bring-up code that keeps the tail at 3 UI in budget at ss, which are not built. Until they are, the three rows stay pending with these figures.
+
 ## Failures met
 
 - **Memory fit ran away.** The first fit took each history block on its own and gave the memory as the settled shifts. The - block rose almost linearly for 24 cycles, and its fit put the settled shift at +62 mV, which made the neutral offset -24 mV. A joint fit with one time constant was better, but on the redrawn thdac the memory sank into the kickback's 1 mV scatter and the fit's ratio came out negative, which stopped the bench at tt (run out-tt2). The memory is now read directly at the end of each block, and only the time constant comes from the fit. In the next parameter set the fit found a decay of 1 ns in the scatter, so a time constant under two cycles is now rejected as well. The corner runs out-tt3, out-ss2 and out-ff2 predate that last guard, which only changes the time constant of a memory under 2 mV.
