@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import argparse
+import numbers
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
+import lane_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FIRST_CURSOR = 3
+POSITIONS = 6
+
+
+def position_map_errors(position_map):
+    """Number of hs_pos whose [cursor, sign] is not [hs_pos + 3, +1]."""
+    if len(position_map) != POSITIONS:
+        raise MeasureError(f"the position map has {len(position_map)} entries instead of {POSITIONS}")
+    errors = 0
+    for position, entry in enumerate(position_map):
+        try:
+            cursor, sign = entry
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"position {position}: {entry!r} is not [cursor, sign]") from error
+        if isinstance(cursor, bool) or not isinstance(cursor, numbers.Integral) or sign not in (1, -1):
+            raise MeasureError(f"position {position}: {entry!r} is not [cursor, sign]")
+        errors += [cursor, sign] != [position + FIRST_CURSOR, 1]
+    return errors
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    args = parser.parse_args(argv)
+    if not (args.header and args.netlist and args.dir):
+        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = lane_bench.Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), folder, args.vdd, [])
+
+    # The map is read at the CTLE's common mode, as the model's block simulations read it.
+    _, _, setup.common, setup.ctle_common = lane_bench.tap_steps(setup)
+    position_map = blocks.position_map(setup, setup.ctle_common)
+    print(f"ctle_common_v = {setup.ctle_common:.4f}")
+    for position, (cursor, sign) in enumerate(position_map):
+        print(f"position_{position}_cursor = {cursor * sign}")
+    print(f"position_map_errors = {position_map_errors(position_map)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (lane_bench.SimulationError, MeasureError) as error:
+        print(f"position bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
