@@ -109,6 +109,23 @@ The slide_mux bench (benches/slide_mux.sp) builds both chains, the error flops, 
 
 Runs: /work/runs/digital/out-slide_mux-tt, -ss and -ff (signoff sim, schematic).
 
+### Position map
+
+The posmap bench (model/position_bench.py) runs the model's own position-map deck (blocks.position_map) at each corner, so a decode error in slide_mux shows up without the long model bench. It first runs the lane bench's tap steps for the CTLE's output common mode, then puts a summer at sliding code +31 behind slide_mux with its inputs at that common mode. For each hs_pos every history input is raised alone, and the input that moves the summer output is the selected cursor, with the sign of the move. position_map_errors counts the hs_pos codes whose entry is not cursor hs_pos + 3 with a positive sign (project row sliding_position_map).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| position_0_cursor to position_5_cursor | 3 to 8 | 3 to 8 | 3 to 8 |
+| position_map_errors | 0 | 0 | 0 |
+| step of the selected input (mV) | -68.0 | -69.1 | -56.9 |
+| largest step of an unselected input (mV) | below 0.001 | below 0.001 | below 0.001 |
+| CTLE common mode (V) | 1.401 | 1.242 | 1.553 |
+| wall time of one run (s) | 7.0 | 6.6 | 11.4 |
+
+Runs: /work/runs/posmap/out-tt, out-ss and out-ff (signoff sim, schematic).
+
+The fault entry slide_mux_decode (tests/faults/slide_mux_decode.patch) enables each selection gate with the decode of the next cursor, so hs_pos k selects cursor k + 2 and hs_pos 0 selects cursor 8. On a patched copy of the schematics the bench printed the map 8, 3, 4, 5, 6, 7 at ss and position_map_errors = 6, so the row fails (/work/runs/posmap/out-fault-ss, schematic). Only ss was run with the fault.
+
 ### dff
 
 The dffc runs (/work/runs/digital/scratch, dffchar2.py, schematic) put 26 flops on one clkbuf, about the lane's load, and each flop drives 8 fF and the d pin of a second flop. Clock to q runs from the 50% point at the flop's clk pin. Setup is where clock to q grows by 10%, and the capture limit is the latest d edge that is still taken on that clock edge, both before the clk pin.

@@ -38,6 +38,8 @@ Notes on the slicer figures:
 - The slicer blocks' ramps come from below after a run of zeros, so their offset holds the shift of a - history. The model's offset is that figure plus half the (negative) memory, which is the slicer's offset at a neutral history.
 - The lane has no mismatch, so all six slicers get the same offset, gain and memory.
 
+The position map also runs alone as the posmap bench at every corner, which holds the project row sliding_position_map and catches the slide_mux decode fault without the long model bench (digital notes).
+
 The front end is linear in the model. Its agreement with the transistor lane's own pulse is given below.
 
 ## Agreement with the transistor pulse
