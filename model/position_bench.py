@@ -19,8 +19,8 @@ POSITIONS = 6
 
 def position_map_errors(position_map):
     """Number of hs_pos whose [cursor, sign] is not [hs_pos + 3, +1]."""
-    if len(position_map) != POSITIONS:
-        raise MeasureError(f"the position map has {len(position_map)} entries instead of {POSITIONS}")
+    if position_map is None or len(position_map) != POSITIONS:
+        raise MeasureError(f"the position map {position_map!r} does not hold {POSITIONS} entries")
     errors = 0
     for position, entry in enumerate(position_map):
         try:

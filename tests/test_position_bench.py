@@ -34,6 +34,7 @@ def test_two_swapped_positions_count_two():
 
 
 @pytest.mark.parametrize("garbled", [
+    None,
     RIGHT[:5],
     RIGHT + [[9, 1]],
     [],
