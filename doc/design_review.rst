@@ -69,8 +69,10 @@ belongs to a part that is on the pending list.
        and the model had no position map.
      - the fault would fail CI
      - The model steps every position in a block run. The fault is a slide_mux decode slip.
-     - model bench position map (position_N_cursor); fault entry on slide_mux (not built yet,
-       because sliding_tap_cursor is not met)
+       Because sliding_tap_cursor is still missed, the fault is caught by the model's own
+       position-map run as a bench of its own, which must read cursors 3 to 8 with a plus sign.
+     - posmap bench at every corner (project row sliding_position_map); fault entry
+       slide_mux_decode (tests/faults/slide_mux_decode.patch)
    * - R9
      - The CI estimate left out repeated block runs, lane_2g, slicer samples and faults.
      - misses the CI aim
