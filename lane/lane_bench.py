@@ -10,8 +10,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "lane"), str(ROOT / "channel"), str(ROOT)]
+# The model's modules import lane_bench, so run as a script this file registers itself under that
+# name. Otherwise they would load a second copy, with its own CHECK_POINTS and SimulationError.
+sys.modules.setdefault("lane_bench", sys.modules[__name__])
 
-import fit  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 import driver  # noqa: E402
@@ -33,6 +35,18 @@ STEP = 10e-12  # maximum time step of the lane runs; edges get finer steps from 
 RESET_OHMS = 1000
 RESET_CYCLES = 4  # ck90 periods with rst_n low after the first edge
 RESET_EDGES = 3  # the divider's clk400 and clk100 first rise on the third ck90 edge after the release
+CHANNEL = ROOT / "channel" / "channel.spice"
+
+# TRAINING
+TRAIN_UIS = 300_000
+TRAIN_SEED = 1
+TRAIN_PATTERN = "prbs31"
+POSITIONS = 6
+THRESHOLDS = ("thr_e_a", "thr_e_b", "thr_e_x", "thr_o_a", "thr_o_b", "thr_o_x")
+STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
+REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_odd": 0x07,
+             "trim_e_a": 0x08, "trim_e_b": 0x09, "trim_e_x": 0x0A, "trim_o_a": 0x0B, "trim_o_b": 0x0C,
+             "trim_o_x": 0x0D}
 
 # OPERATING POINT WINDOWS
 # Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
@@ -140,20 +154,25 @@ def reset_source(release, vdd):
 
 
 def lane_codes(codes):
-    """Every static code port of rx_lane with its bit value."""
-    bits = {"ctle_c0": 1, "ctle_c1": 1, "ctle_c2": 1, "cal_en": 0, "cal_fa": 0, "cal_fb": 0}
-    for name, code in (("h2", codes["h2"]), ("hs", codes["slide"])):
-        sign, magnitude = measure.sign_magnitude(code, 5)
+    """Every static code port of rx_lane with the bit that the logic drives onto it.
+
+    codes holds the logic's outputs: ctle_code, h2_code and hs_code (signed), hs_pos, the six
+    threshold codes, cal_en and cal_force.
+    """
+    if codes["ctle_code"] not in range(8) or codes["cal_force"] not in range(4) or codes["cal_en"] not in (0, 1):
+        raise MeasureError(f"CTLE code {codes['ctle_code']}, cal_en {codes['cal_en']} or cal_force "
+                           f"{codes['cal_force']} out of range")
+    bits = {f"ctle_c{k}": (codes["ctle_code"] >> k) & 1 for k in range(3)}
+    bits.update({"cal_en": codes["cal_en"], "cal_fa": codes["cal_force"] & 1, "cal_fb": codes["cal_force"] >> 1})
+    for name in ("h2", "hs"):
+        sign, magnitude = measure.sign_magnitude(codes[f"{name}_code"], 5)
         bits[f"{name}_s"] = sign
         bits.update({f"{name}_m{k}": bit for k, bit in enumerate(magnitude)})
-    position = codes["position"] - fit.SLIDE_FIRST
-    if not 0 <= position <= fit.SLIDE_LAST - fit.SLIDE_FIRST:
-        raise MeasureError(f"sliding position {codes['position']} outside {fit.SLIDE_FIRST} to {fit.SLIDE_LAST}")
-    bits.update({f"hs_pos{k}": (position >> k) & 1 for k in range(3)})
-    for half in "eo":
-        for slicer in "abx":
-            for k, bit in enumerate(measure.twos_complement(codes[f"thr_{half}_{slicer}"], 9)):
-                bits[f"thr_{half}_{slicer}{k}"] = bit
+    if codes["hs_pos"] not in range(POSITIONS):
+        raise MeasureError(f"hs_pos {codes['hs_pos']} outside 0 to {POSITIONS - 1}")
+    bits.update({f"hs_pos{k}": (codes["hs_pos"] >> k) & 1 for k in range(3)})
+    for name in THRESHOLDS:
+        bits.update({f"{name}{k}": bit for k, bit in enumerate(measure.twos_complement(codes[name], 9))})
     return bits
 
 
@@ -345,24 +364,6 @@ def tap_steps(setup):
     return h2, slide, float(np.mean(commons)), float(np.mean(inputs))
 
 
-def front_end(setup, bits):
-    """Driver, channel, pads, CTLE and both summers with their slicers and thresholds, clocks at rest.
-
-    The flops, muxes and divider of the lane are left out, because with the clocks at rest and the
-    taps at zero they only hold static levels.
-    """
-    vdd = setup.vdd
-    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}",
-             "xbias iref vbn vdd 0 bias", "", "* DRIVER AND CHANNEL",
-             driver.driver_text(bits, "chin_p", "chin_n", lead_in=LEAD_IN),
-             "xchannel chin_p chin_n inp inn 0 channel", "", "* FRONT END",
-             "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
-             "xctle inp inn cp cn hi hi hi lo vbn vdd 0 ctle",
-             f"v_hi hi_src 0 {vdd}", f"r_hi hi_src hi {CODE_OHMS}", "v_lo lo_src 0 0", f"r_lo lo_src lo {CODE_OHMS}",
-             "v_ck ck_src 0 0", f"r_ck ck_src ck {CLOCK_OHMS}", ""]
-    return "\n".join(lines + summers_with_slicers()) + "\n"
-
-
 def summers_with_slicers():
     """Both summers on cp/cn with taps off, each loaded by its three slicers and their thdacs at code 0."""
     lines = []
@@ -374,70 +375,6 @@ def summers_with_slicers():
             lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
                          f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
     return lines
-
-
-PULSE_BEFORE, PULSE_AFTER = 20, 48
-PULSE_PROBES = ["v(even_p)", "v(even_n)", "v(odd_p)", "v(odd_n)", "v(vbn)", "v(inp)", "v(inn)", "i(vdd)"]
-
-
-def pulse_difference(waves, launch, span, step=2e-12):
-    """Pulse response from two runs: p = (with - without) / 2 on tau = 0 to span after launch.
-
-    waves holds (time, differential) of the run with the isolated one and of the run without it.
-    Half the difference is the response to one symbol of +-1, in the units of h1 d[n-1].
-    """
-    if len(waves) != 2:
-        raise MeasureError("a pulse response needs the run with the pulse and the run without it")
-    tau = np.arange(0, span, step)
-    if tau.size < 2:
-        raise MeasureError("the pulse span is shorter than two steps")
-    shapes = []
-    for time, diff in waves:
-        time, diff = np.asarray(time, dtype=float), np.asarray(diff, dtype=float)
-        if time.size != diff.size or time.size < 2:
-            raise MeasureError("a pulse run has no wave")
-        shapes.append(measure.sample(time, diff, launch + tau))
-    return tau, (shapes[0] - shapes[1]) / 2
-
-
-def pulse_response(setup, channel=None, tag=""):
-    """Pads to even summer output for one bit.
-
-    One run holds an isolated one among zeros and a second run the zeros alone, so that the slow
-    settling from the zero lead-in drops out of the difference. channel is a netlist that takes
-    the place of the lane's channel, and tag names the runs.
-    """
-    levels = [channel if channel and level.endswith("channel.spice") else level for level in setup.levels]
-    waves = []
-    for name, pulse in ((f"pulse{tag}", 1), (f"base{tag}", 0)):
-        bits = [0] * PULSE_BEFORE + [pulse] + [0] * PULSE_AFTER
-        stop = driver.pattern_start(LEAD_IN) + len(bits) * UI
-        text = deck_head(setup, "pulse response", *levels) + front_end(setup, bits)
-        text += f".tran {2 * STEP:g} {stop:.6e}\n" + control("run", PULSE_PROBES, f"{name}.txt")
-        run_ngspice(setup.folder, name, text)
-        wave = measure.read_wrdata(setup.folder / f"{name}.txt", PULSE_PROBES)
-        commons = [(wave[f"v({half}_p)"][0] + wave[f"v({half}_n)"][0]) / 2 for half in ("even", "odd")]
-        check_operating_point("front end", wave["v(vbn)"][0], commons, -wave["i(vdd)"][0],
-                              (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
-        waves.append((wave["time"], wave["v(even_p)"] - wave["v(even_n)"]))
-    launch = driver.pattern_start(LEAD_IN) + PULSE_BEFORE * UI
-    return pulse_difference(waves, launch, (PULSE_AFTER - 2) * UI)
-
-
-def echo_alone(setup, tau, pulse):
-    """The echo at the even summer output: the lane's pulse less the pulse of the channel without echo."""
-    from channel import generate
-
-    try:
-        text = generate.netlist_text(echo=False)
-    except TypeError as error:
-        raise MeasureError(f"channel/generate.py gives no channel without echo: {error}") from error
-    path = setup.folder / "channel_no_echo.spice"
-    path.write_text(text)
-    plain_tau, plain = pulse_response(setup, str(path), "_no_echo")
-    if not np.array_equal(plain_tau, tau):
-        raise MeasureError("the pulse responses with and without echo differ in time grid")
-    return pulse - plain
 
 
 # LANE RUN
@@ -490,7 +427,8 @@ def lane_stepping(setup, body):
     raise MeasureError("no stepping method finds the lane's operating point (" + "; ".join(faults) + ")")
 
 
-def lane_figures(setup, codes, sequence, even_sample, wave):
+def lane_figures(setup, levels, sequence, even_sample, wave):
+    """Lane figures; levels holds h1 and the even and odd data levels in volts at the summer output."""
     time = wave["time"]
     compared = range(SETTLE_BITS, SETTLE_BITS + COMPARED_BITS)
     instants = np.array([even_sample + index * UI for index in compared])
@@ -516,11 +454,11 @@ def lane_figures(setup, codes, sequence, even_sample, wave):
         samples.append(measure.sample(time, diff, [instant])[0])
         bits.append(sequence[index])
         previous.append(sequence[index - 1])
-    eye = measure.eye_height(samples, bits, previous, codes["h1"])
+    eye = measure.eye_height(samples, bits, previous, levels["h1"])
 
     # bus order: bit 0 even, rx_err beside its own bit
     order_errors = measure.bus_order_errors(shift, measure.words_to_bits(errors_words), SETTLE_BITS, samples,
-                                            (codes["level_even_v"], codes["level_odd_v"]), 0.01)
+                                            (levels["level_even_v"], levels["level_odd_v"]), 0.01)
 
     # energy and pad balance
     power = setup.vdd * -wave["i(vdd)"] + wave["v(iref)"] * IREF
@@ -553,13 +491,110 @@ def reset_faults(figures):
     return faults
 
 
-# CODES
-def fitted_codes(result):
-    """Lane codes from a zero-forcing fit, the same set for both halves."""
-    return {"h2": result.h2_code, "slide": result.slide_code, "position": result.slide_position,
-            "thr_e_a": result.threshold_a, "thr_e_b": result.threshold_b, "thr_e_x": result.level_even,
-            "thr_o_a": result.threshold_a, "thr_o_b": result.threshold_b, "thr_o_x": result.level_odd,
-            "h1": result.h1, "level_even_v": result.h0 + result.h1, "level_odd_v": result.h0 - result.h1}
+# TRAINED CODES
+def register_fields(registers):
+    """Signed fields of the register dump that the threshold and tap codes are built from."""
+    if len(registers) <= max(REGISTERS.values()):
+        raise MeasureError(f"the register dump holds {len(registers)} registers")
+    fields = {}
+    for name, address in REGISTERS.items():
+        value = int(registers[address])
+        if not 0 <= value < 1 << 16:
+            raise MeasureError(f"register {address:#04x} reads {value}, not a 16-bit value")
+        fields[name] = value - (1 << 16) if value & 0x8000 else value
+    for name in ("h2", "hs"):
+        magnitude = fields[name] & 0x1F
+        fields[name] = -magnitude if fields[name] & 0x20 else magnitude
+    return fields
+
+
+def saturated(value):
+    return max(-256, min(255, value))
+
+
+def driven_thresholds(fields, use_h1):
+    """Threshold codes as gumtap_thresholds drives them from the levels and trims.
+
+    A and B sit at +h1 and -h1 plus their trims once the coarse level search is done, and at
+    their trims alone before it. h1 is half the level difference, rounded down.
+    """
+    h1 = (fields["level_even"] - fields["level_odd"]) // 2 if use_h1 else 0
+    codes = {}
+    for half, level in (("e", fields["level_even"]), ("o", fields["level_odd"])):
+        codes[f"thr_{half}_a"] = saturated(h1 + fields[f"trim_{half}_a"])
+        codes[f"thr_{half}_b"] = saturated(-h1 + fields[f"trim_{half}_b"])
+        codes[f"thr_{half}_x"] = saturated(level + fields[f"trim_{half}_x"])
+    return codes
+
+
+def check_trained_codes(codes, registers):
+    """Fail unless the codes at the logic's pins agree with its registers; True when A and B carry h1."""
+    fields = register_fields(registers)
+    for name, key in (("h2", "h2_code"), ("hs", "hs_code"), ("hs_pos", "hs_pos")):
+        if fields[name] != codes[key]:
+            raise MeasureError(f"{key} {codes[key]} at the pins, {fields[name]} in the register")
+    pins = {name: codes[name] for name in THRESHOLDS}
+    for use_h1 in (True, False):
+        if driven_thresholds(fields, use_h1) == pins:
+            return use_h1
+    raise MeasureError(f"threshold codes at the pins {pins} are not the levels and trims of the registers {fields}")
+
+
+def lane_levels(params, codes):
+    """h1 and the two data levels in volts at the summer output, from the error slicers' codes.
+
+    A slicer trips at code x LSB plus its offset, so the error slicer's trained code gives the
+    level that its error sign was judged against.
+    """
+    volts = {half: codes[f"thr_{half}_x"] * params.threshold_lsb[f"{half}_x"] + params.offsets[f"{half}_x"]
+             for half in "eo"}
+    return {"h1": (volts["e"] - volts["o"]) / 2, "level_even_v": volts["e"], "level_odd_v": volts["o"]}
+
+
+def eye_error_pct(model, transistor):
+    """100 x (model eye - transistor eye) / transistor eye."""
+    if model is None or transistor is None or not np.isfinite(model) or not np.isfinite(transistor):
+        raise MeasureError(f"an eye is missing (model {model}, transistor {transistor})")
+    if transistor <= 0:
+        raise MeasureError(f"the transistor lane's eye is closed ({transistor * 1e3:.1f} mV)")
+    return 100 * (model - transistor) / transistor
+
+
+def train_lane(params_path, ctle_code, echo_ui, folder):
+    """The RTL's end state on the model link. A training that neither locked nor failed is a result too."""
+    from dv import sim
+    from dv.train import TrainingTimeout, train
+
+    try:
+        return train(str(params_path), echo_ui, pattern=TRAIN_PATTERN, uis=TRAIN_UIS, seed=TRAIN_SEED,
+                     out_dir=str(folder), ctle_code=ctle_code)
+    except TrainingTimeout as error:
+        return error.result
+    except sim.SimulationError as error:
+        raise SimulationError(f"training: {error}") from error
+
+
+def nominal_echo_ui():
+    import generate
+    return int(round(generate.load_params(generate.PARAMS)["echo"]["cursor"]))
+
+
+def model_placement(params, folder):
+    """Sampling phase of the model link on the lane's channel, the cursors there, and the echo alone.
+
+    The phase is the link's (best_phase of the even pulse at the bring-up code). The echo is the
+    pulse of the lane's channel less that of the same channel with its echo connectors as line,
+    both at that phase.
+    """
+    import generate
+    from model import model_bench, pulse
+
+    folder.mkdir(parents=True, exist_ok=True)
+    lane_port = pulse.channel_port(CHANNEL.read_text(), folder)
+    plain_port = pulse.channel_port(generate.netlist_text(echo=False, workdir=folder), folder)
+    phase, pair = model_bench.cursor_pair(params, params.bring_up_code, lane_port)
+    _, plain = model_bench.cursor_pair(params, params.bring_up_code, plain_port, phase)
+    return phase, pair[0], pair[0] - plain[0]
 
 
 # MAIN
@@ -578,14 +613,16 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--blocks-only", action="store_true", help="stop after the pulse responses and the fit")
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--codes-only", action="store_true",
+                        help="stop after the training, the placement and the model's eye")
     parser.add_argument("--stand-ins", action="store_true",
                         help="the cells are behavioural stand-ins, so the operating points are not checked")
     args = parser.parse_args(argv)
     if not (args.header and args.netlist and args.dir):
         parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
-    levels = [str(ROOT / "spice" / "rx_half.spice"), str(ROOT / "spice" / "rx_lane.spice"),
-              str(ROOT / "channel" / "channel.spice")]
+    levels = [str(ROOT / "spice" / "rx_half.spice"), str(ROOT / "spice" / "rx_lane.spice"), str(CHANNEL)]
     setup = Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(), args.vdd, levels)
     setup.folder.mkdir(parents=True, exist_ok=True)
     failures = []
@@ -594,47 +631,80 @@ def main(argv=None):
     if args.stand_ins:
         print("operating points not checked: behavioural stand-ins", file=sys.stderr)
 
-    # blocks
-    h2_lsb, slide_lsb, setup.common, setup.ctle_common = tap_steps(setup)
-    delay, offset, threshold_lsb = slicer_blocks(setup)
+    # parameter set
+    from model import eye as model_eye
+    from model import model_bench
+    from model import pulse as model_pulse
+
+    params, _ = model_bench.corner_params(setup, args.corner, args.temp, setup.folder / "channels")
+    params.generator = f"lane/lane_bench.py at {args.corner}"
+    params_path = setup.folder / "model_params.json"
+    params.save(params_path)
+    delay = params.sampling_delay
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
-    print(f"slicer_offset_mv = {offset * 1e3:.2f}")
-    print(f"threshold_lsb_mv = {threshold_lsb * 1e3:.3f}")
-    print(f"h2_lsb_mv = {h2_lsb * 1e3:.3f}")
-    print(f"slide_lsb_mv = {slide_lsb * 1e3:.3f}")
-    print(f"summer_common_v = {setup.common:.3f}")
+    print(f"slicer_offset_mv = {params.offsets['e_x'] * 1e3:.2f}")
+    print(f"threshold_lsb_mv = {params.threshold_lsb['e_x'] * 1e3:.3f}")
+    print(f"h2_lsb_mv = {params.h2_lsb * 1e3:.3f}")
+    print(f"slide_lsb_mv = {params.slide_lsb * 1e3:.3f}")
+    print(f"summer_common_v = {params.summer_common:.3f}")
+    print(f"bring_up_code = {params.bring_up_code}")
 
-    # front end and codes
-    tau, pulse = pulse_response(setup)
-    phase = fit.best_phase(tau, pulse, UI, h2_lsb, slide_lsb, threshold_lsb)
-    result = fit.zero_force(fit.cursors_at(tau, pulse, phase, UI), h2_lsb, slide_lsb, threshold_lsb, offset)
-    codes = fitted_codes(result)
-    print(f"main_cursor_mv = {result.h0 * 1e3:.2f}")
-    print(f"h1_mv = {result.h1 * 1e3:.2f}")
+    # training
+    echo_ui = nominal_echo_ui()
+    result = train_lane(params_path, params.bring_up_code, echo_ui, setup.folder / "train")
+    codes = result["codes"]
+    carries_h1 = check_trained_codes(codes, result["registers"])
+    state = result["state"]
+    print(f"train_state = {STATES.index(state) if state in STATES else -1}")
+    print(f"train_cause = {result['cause']}")
+    print(f"train_ui = {result['ui']}")
+    print(f"training ended in {state} (cause {result['cause']}) after {result['ui']} UI, echo at {echo_ui} UI",
+          file=sys.stderr)
+    if state != "LOCKED":
+        print("the lane runs on the codes of a training that did not lock", file=sys.stderr)
+    for name in ("ctle_code", "h2_code", "hs_code", "hs_pos", *THRESHOLDS):
+        print(f"{name} = {codes[name]}")
+
+    # placement and phase
+    phase, cursors, echo = model_placement(params, setup.folder / "channels")
+    first = -model_pulse.PRECURSORS
+    placed, sign = params.position_map[codes["hs_pos"]]
+    cursor = model_bench.model_link.echo_cursor_of(echo, first)
     print(f"sample_phase_ps = {phase * 1e12:.1f}")
-    print(f"slide_position = {codes['position']}")
-    info = {"codes": codes, "cursors_mv": {k: v * 1e3 for k, v in result.cursors.items()}}
+    print(f"main_cursor_mv = {cursors[-first] * 1e3:.2f}")
+    print(f"h1_mv = {cursors[1 - first] * 1e3:.2f}")
+    print(f"slide_position = {placed}")
+    print(f"echo_cursor = {cursor}")
+    print(f"tap_position_error = {abs(placed - cursor)}")
 
-    # echo's own cursor
-    try:
-        echo = echo_alone(setup, tau, pulse)
-        cursor = fit.echo_cursor(tau, echo, phase, UI)
-        print(f"echo_cursor = {cursor}")
-        print(f"tap_position_error = {abs(codes['position'] - cursor)}")
-        info["echo_mv"] = {k: v * 1e3 for k, v in fit.cursors_at(tau, echo, phase, UI).values.items()}
-    except (SimulationError, MeasureError) as error:
-        failures.append(f"echo cursor: {error}")
+    # model eye on the lane's bits, codes and instants
+    sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
+    launch = driver.pattern_start(LEAD_IN)
+    even_sample = launch + phase
+    compared = np.arange(SETTLE_BITS, SETTLE_BITS + COMPARED_BITS)
+    instants = even_sample + compared * UI
+    lane_levels_v = lane_levels(params, codes)
+    eye_codes = dict(codes, h1=lane_levels_v["h1"])
+    model = model_eye.lane_eye(params_path, eye_codes, sequence, launch, instants, compared, CHANNEL)
+    print(f"model_eye_mv = {model * 1e3:.2f}")
+    info = {"params": str(params_path), "train_state": state, "train_cause": result["cause"],
+            "train_ui": result["ui"], "echo_ui": echo_ui, "codes": codes, "registers": result["registers"],
+            "a_b_carry_h1": carries_h1, "levels_v": lane_levels_v, "phase_s": phase, "placed_cursor": placed,
+            "placed_sign": sign, "echo_cursor": cursor,
+            "cursors_mv": dict(zip(range(first, first + len(cursors)), (cursors * 1e3).tolist())),
+            "echo_mv": dict(zip(range(first, first + len(echo)), (echo * 1e3).tolist())),
+            "compared_instants": [instants[0], instants[-1]], "model_eye_mv": model * 1e3}
     (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
-    if args.blocks_only:
+    if args.codes_only:
         return report(failures)
 
     # lane
-    sequence, even_sample, wave = lane_run(setup, codes, delay, phase)
-    info["compared_instants"] = [even_sample + SETTLE_BITS * UI, even_sample + (SETTLE_BITS + COMPARED_BITS - 1) * UI]
-    (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
+    sent, lane_sample, wave = lane_run(setup, codes, delay, phase)
+    if list(sent) != list(sequence) or abs(lane_sample - even_sample) > 1e-15:
+        raise MeasureError("the lane ran other bits or instants than the model's eye")
     print(f"op_bias_v = {wave['v(xlane.vbn)'][0]:.3f}")
     print(f"op_supply_ma = {-wave['i(vdd)'][0] * 1e3:.2f}")
-    figures = lane_figures(setup, codes, sequence, even_sample, wave)
+    figures = lane_figures(setup, lane_levels_v, sequence, even_sample, wave)
     if "rst_n" in lane_ports():
         figures.update(reset_figures(setup, wave, reset_release(even_sample - delay)))
         failures += reset_faults(figures)
@@ -642,6 +712,10 @@ def main(argv=None):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if abs(figures["pad_mean_mv"]) > 10:
         failures.append(f"mean pad differential {figures['pad_mean_mv']:.1f} mV exceeds 10 mV")
+    try:
+        print(f"model_eye_error_pct = {eye_error_pct(model * 1e3, figures['eye_height_mv']):.2f}")
+    except MeasureError as error:
+        failures.append(f"model eye error: {error}")
     return report(failures)
 
 
@@ -654,6 +728,7 @@ def report(failures):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError, ValueError) as error:
+        # ValueError covers the model's ParamsError and PulseError
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

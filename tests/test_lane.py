@@ -17,82 +17,146 @@ NOT_CODES = {"inp", "inn", "vdd", "vss", "iref", "rst_n", "ck0", "ck90", "ck180"
 
 # CODES
 def codes(**changes):
-    values = {"h2": -6, "slide": 13, "position": 5, "thr_e_a": 5, "thr_e_b": -1, "thr_e_x": 255,
-              "thr_o_a": -256, "thr_o_b": 0, "thr_o_x": 100}
+    values = {"ctle_code": 6, "h2_code": -6, "hs_code": 13, "hs_pos": 2, "thr_e_a": 5, "thr_e_b": -1,
+              "thr_e_x": 255, "thr_o_a": -256, "thr_o_b": 0, "thr_o_x": 100, "cal_en": 0, "cal_force": 0}
     values.update(changes)
     return values
 
 
+EXPECTED_BITS = {
+    "ctle": [0, 1, 1], "h2": [1, 0, 1, 1, 0, 0], "hs": [0, 1, 0, 1, 1, 0], "hs_pos": [0, 1, 0],
+    "thr_e_a": [1, 0, 1, 0, 0, 0, 0, 0, 0], "thr_e_b": [1] * 9, "thr_e_x": [1] * 8 + [0],
+    "thr_o_a": [0] * 8 + [1], "thr_o_b": [0] * 9, "thr_o_x": [0, 0, 1, 0, 0, 1, 1, 0, 0],
+}
+
+
+def pin_bits(bits):
+    grouped = {"ctle": [bits[f"ctle_c{k}"] for k in range(3)],
+               "hs_pos": [bits[f"hs_pos{k}"] for k in range(3)]}
+    for name in ("h2", "hs"):
+        grouped[name] = [bits[f"{name}_{field}"] for field in ("s", "m0", "m1", "m2", "m3", "m4")]
+    for name in lane_bench.THRESHOLDS:
+        grouped[name] = [bits[f"{name}{k}"] for k in range(9)]
+    return grouped
+
+
 def test_lane_codes_known_bits():
     bits = lane_bench.lane_codes(codes())
-    assert [bits[f"h2_{name}"] for name in ("s", "m0", "m1", "m2", "m3", "m4")] == [1, 0, 1, 1, 0, 0]
-    assert [bits[f"hs_{name}"] for name in ("s", "m0", "m1", "m2", "m3", "m4")] == [0, 1, 0, 1, 1, 0]
-    assert [bits[f"thr_e_a{k}"] for k in range(9)] == [1, 0, 1, 0, 0, 0, 0, 0, 0]
-    assert [bits[f"thr_e_b{k}"] for k in range(9)] == [1] * 9
-    assert [bits[f"thr_e_x{k}"] for k in range(9)] == [1] * 8 + [0]
-    assert [bits[f"thr_o_a{k}"] for k in range(9)] == [0] * 8 + [1]
-    assert [bits[f"thr_o_x{k}"] for k in range(9)] == [0, 0, 1, 0, 0, 1, 1, 0, 0]
-    assert (bits["ctle_c0"], bits["ctle_c1"], bits["ctle_c2"]) == (1, 1, 1)
+    assert pin_bits(bits) == EXPECTED_BITS
     assert (bits["cal_en"], bits["cal_fa"], bits["cal_fb"]) == (0, 0, 0)
 
 
-@pytest.mark.parametrize("position,expected", [(3, (0, 0, 0)), (4, (1, 0, 0)), (5, (0, 1, 0)), (8, (1, 0, 1))])
-def test_lane_codes_position(position, expected):
-    bits = lane_bench.lane_codes(codes(position=position))
-    assert (bits["hs_pos0"], bits["hs_pos1"], bits["hs_pos2"]) == expected
+@pytest.mark.parametrize("change", [
+    {"thr_e_x": 100, "thr_o_x": 255},                         # even and odd swapped
+    {"thr_e_a": -256, "thr_o_a": 5},
+    {"h2_code": 6}, {"hs_code": -13}, {"thr_e_a": -5},        # signs
+    {"hs_pos": 1}, {"hs_pos": 3}, {"ctle_code": 3}])          # off by one, bit order
+def test_lane_codes_catch_wrong_codes(change):
+    assert pin_bits(lane_bench.lane_codes(codes(**change))) != EXPECTED_BITS
 
 
-@pytest.mark.parametrize("change", [{"position": 2}, {"position": 9}, {"h2": 32}, {"thr_o_b": 256}])
+@pytest.mark.parametrize("force,expected", [(0, (1, 0, 0)), (1, (1, 1, 0)), (2, (1, 0, 1))])
+def test_lane_codes_calibration_pins(force, expected):
+    bits = lane_bench.lane_codes(codes(cal_en=1, cal_force=force))
+    assert (bits["cal_en"], bits["cal_fa"], bits["cal_fb"]) == expected
+
+
+@pytest.mark.parametrize("change", [{"hs_pos": 6}, {"hs_pos": -1}, {"h2_code": 32}, {"hs_code": -32},
+                                    {"thr_o_b": 256}, {"ctle_code": 8}, {"cal_force": 4}])
 def test_lane_codes_reject_out_of_range(change):
     with pytest.raises(MeasureError):
         lane_bench.lane_codes(codes(**change))
+
+
+def test_lane_codes_need_every_code():
+    values = codes()
+    del values["thr_o_x"]
+    with pytest.raises(KeyError):
+        lane_bench.lane_codes(values)
 
 
 def test_lane_codes_cover_every_code_port():
     assert set(lane_bench.lane_codes(codes())) == set(lane_bench.lane_ports()) - NOT_CODES
 
 
-# PULSE RESPONSE
-def pulse(tau):
-    return 0.3 * np.exp(-((tau - 700e-12) / 200e-12) ** 2) - 0.02 * np.exp(-((tau - 1900e-12) / 200e-12) ** 2)
+# REGISTERS AGAINST PINS
+def registers(level_even=144, level_odd=151, trims=(3, -2, 1, 0, 4, -5), h2=-8, hs=18, hs_pos=2):
+    """A register dump as the training returns it: 16-bit words, signed fields sign-extended."""
+    dump = [0] * 0x1E
+    magnitude = {"h2": h2, "hs": hs}
+    for name, address in (("h2", 0x03), ("hs", 0x04)):
+        dump[address] = (0x20 if magnitude[name] < 0 else 0) | abs(magnitude[name])
+    dump[0x05] = hs_pos
+    for address, value in zip(range(0x06, 0x0E), (level_even, level_odd, *trims)):
+        dump[address] = value & 0xFFFF
+    return dump
 
 
-def pulse_runs(launch):
-    # uneven time grids and a slow settling common to both runs
-    with_time = np.sort(np.random.default_rng(1).uniform(0, 40e-9, 20000))
-    base_time = np.linspace(0, 40e-9, 7001)
-    settle = lambda t: -0.1 * np.exp(-t / 8e-9)  # noqa: E731
-    with_wave = settle(with_time) + 2 * np.where(with_time > launch, pulse(with_time - launch), 0)
-    return [(with_time, with_wave), (base_time, settle(base_time))]
+def trained(**changes):
+    # h1 = (144 - 151) / 2 rounded down is -4
+    values = {"ctle_code": 7, "h2_code": -8, "hs_code": 18, "hs_pos": 2, "thr_e_a": -1, "thr_e_b": 2,
+              "thr_e_x": 145, "thr_o_a": -4, "thr_o_b": 8, "thr_o_x": 146, "cal_en": 0, "cal_force": 0}
+    values.update(changes)
+    return values
 
 
-def test_pulse_difference_known_answer():
-    launch = 10e-9
-    tau, response = lane_bench.pulse_difference(pulse_runs(launch), launch, 20 * UI)
-    assert tau[0] == 0 and tau[-1] == pytest.approx(20 * UI, abs=2e-12)
-    assert np.max(np.abs(response - pulse(tau))) < 2e-3
-    assert tau[np.argmax(response)] == pytest.approx(700e-12, abs=4e-12)
+def test_driven_thresholds_known_answer():
+    fields = lane_bench.register_fields(registers())
+    assert fields["level_odd"] == 151 and fields["trim_o_x"] == -5 and fields["h2"] == -8
+    assert lane_bench.driven_thresholds(fields, True) == {name: trained()[name] for name in lane_bench.THRESHOLDS}
+    alone = lane_bench.driven_thresholds(fields, False)
+    assert (alone["thr_e_a"], alone["thr_e_b"], alone["thr_o_a"], alone["thr_o_b"]) == (3, -2, 0, 4)
 
 
-def test_pulse_difference_order_of_runs_matters():
-    launch = 10e-9
-    runs = pulse_runs(launch)
-    _, response = lane_bench.pulse_difference(runs[::-1], launch, 20 * UI)
-    assert np.min(response) == pytest.approx(-0.3, abs=2e-3)
+def test_driven_thresholds_saturate():
+    fields = lane_bench.register_fields(registers(level_even=250, level_odd=-240, trims=(0, 0, 9, 0, 0, -20)))
+    codes = lane_bench.driven_thresholds(fields, True)
+    assert (codes["thr_e_x"], codes["thr_o_x"], codes["thr_e_a"], codes["thr_e_b"]) == (255, -256, 245, -245)
 
 
-def test_pulse_difference_rejects_bad_runs():
-    launch = 10e-9
-    runs = pulse_runs(launch)
+def test_check_trained_codes():
+    assert lane_bench.check_trained_codes(trained(), registers()) is True
+    assert lane_bench.check_trained_codes(trained(thr_e_a=3, thr_e_b=-2, thr_o_a=0, thr_o_b=4), registers()) is False
+
+
+@pytest.mark.parametrize("change", [{"thr_e_x": 146, "thr_o_x": 145}, {"thr_e_a": 7}, {"hs_pos": 3},
+                                    {"h2_code": 8}, {"hs_code": -18}])
+def test_check_trained_codes_catch_wrong_pins(change):
     with pytest.raises(MeasureError):
-        lane_bench.pulse_difference(runs[:1], launch, 20 * UI)
-    with pytest.raises(MeasureError):
-        lane_bench.pulse_difference(runs, launch, 60 * UI)
-    with pytest.raises(MeasureError):
-        lane_bench.pulse_difference([runs[0], (np.array([0.0]), np.array([0.0]))], launch, 20 * UI)
+        lane_bench.check_trained_codes(trained(**change), registers())
 
 
-# OPERATING POINT
+def test_check_trained_codes_need_the_registers():
+    with pytest.raises(MeasureError, match="register dump"):
+        lane_bench.check_trained_codes(trained(), registers()[:8])
+
+
+# LEVELS AND MODEL EYE ERROR
+class Params:
+    threshold_lsb = {"e_x": 0.002, "o_x": 0.001}
+    offsets = {"e_x": 0.004, "o_x": -0.003}
+
+
+def test_lane_levels_known_answer():
+    levels = lane_bench.lane_levels(Params(), trained(thr_e_x=150, thr_o_x=-100))
+    assert levels["level_even_v"] == pytest.approx(0.304)
+    assert levels["level_odd_v"] == pytest.approx(-0.103)
+    assert levels["h1"] == pytest.approx(0.2035)
+
+
+def test_eye_error_pct_known_answer():
+    assert lane_bench.eye_error_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert lane_bench.eye_error_pct(100.0, 120.0) == pytest.approx(-16.6667, abs=1e-3)
+    assert lane_bench.eye_error_pct(50.0, 100.0) == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("model,transistor", [(None, 100.0), (100.0, None), (float("nan"), 100.0),
+                                              (100.0, 0.0), (100.0, -20.0)])
+def test_eye_error_pct_rejects_missing_or_closed(model, transistor):
+    with pytest.raises(MeasureError):
+        lane_bench.eye_error_pct(model, transistor)
+
+
 def test_operating_point_real_and_false():
     lane_bench.check_operating_point("front end", 0.935, (1.519, 1.52), 6.7e-3)
     with pytest.raises(MeasureError, match="front end: false operating point"):
