@@ -1,29 +1,65 @@
 # Lane bench notes
 
-The lane bench (lane/lane_bench.py) runs as the signoff command bench `lane`. At each corner it first simulates blocks of the lane, fits the codes from them, and then runs the whole transistor lane behind the driver and the channel.
+The lane bench (lane/lane_bench.py) runs as the signoff command bench `lane`. At each corner it runs the link model's block simulations, trains the real RTL on the model, and then runs the whole transistor lane behind the driver and the channel with the codes that the RTL ended with. The bench shares no results with the model bench and writes no cache, so every corner's lane runs on its own parameter set.
 
-| Step | Deck | What it gives |
+| Step | Deck or tool | What it gives |
 |---|---|---|
-| tap steps | pads, rx_term, CTLE with cal_en high, one summer at full-scale codes | h2 and sliding LSB, summer output common mode |
-| sampling delay | clkbuf loaded as in the lane (3 slicers, a mux_latch, 12 flops), a 40 mV step swept across 40 clock edges | clock midpoint to effective sampling instant |
-| threshold gain | the same fixture, slow input ramps at threshold codes 0 and +-100 | slicer offset and threshold LSB at the slicer input |
-| pulse response | the front end with its clocks at rest, one run with an isolated one and one without | cursors at the even summer output |
-| echo | the same two runs on the channel without echo | the echo alone and its cursor |
+| parameter set | model/model_bench.py corner_params: tap steps, position map, slicer blocks, slicer memory, AC and noise of the front end at every CTLE code, then the CTLE code sweep | $SIGNOFF_DIR/model_params.json and its bring-up code |
+| training | dv/train.py, the RTL in Icarus around the link model | the logic's end state, its register dump and the codes at its pins |
+| placement and phase | AC runs of the lane's channel with and without its echo connectors, through the model's front end | the model link's sampling phase, cursors and the echo alone |
+| model eye | model/eye.py lane_eye | the model's eye for the lane's codes, bits and instants |
 | lane | the whole lane, PRBS7, 16 settling bits and 162 compared bits, then a 26-bit tail | the figures below |
 
-The codes come from a zero-forcing fit. The sampling phase is the one within a UI of the peak that leaves the largest main cursor less the worst-case residual ISI. h2 is cancelled, the A and B slicers sit at +h1 and -h1, and the even and odd error slicers at h0 + h1 and h0 - h1. Every threshold has the measured slicer offset taken off. The codes that the logic trains on the link model will replace the fit in the lane run (the `fitted_codes` step of the bench), and the fit then stays as a cross-check.
+## Codes
+
+The training runs once a corner, at the bring-up CTLE code, on PRBS31 with seed 1 for at most 300,000 UI, and stops once LOCKED or FAIL has held for 20,000 UI. The link model places its echo at the channel's nominal cursor (channel/params.toml, cursor 5). That channel's echo card is 9.0025 inches long against the committed channel's 9.0 inches, and both put the centre lobe 5.00 UI after the main peak.
+
+The lane loads every code at the logic's pins as the training ended, whatever the end state. Nothing falls back on another set of codes.
+
+| Lane pins | Logic output | Coding |
+|---|---|---|
+| ctle_c0 to ctle_c2 | ctle_code | binary, c0 is bit 0 |
+| h2_s, h2_m0 to h2_m4 | h2_code | sign and magnitude, a positive code cancels a positive cursor |
+| hs_s, hs_m0 to hs_m4 | hs_code | the same |
+| hs_pos0 to hs_pos2 | hs_pos | binary, 0 to 5 |
+| thr_e_a, thr_o_a | h1 + trim | 9-bit two's complement, saturated |
+| thr_e_b, thr_o_b | -h1 + trim | the same |
+| thr_e_x, thr_o_x | level + trim | the same |
+| cal_en, cal_fa, cal_fb | cal_en, cal_force bits 0 and 1 | low after training |
+
+h1 is (level_even - level_odd) / 2, rounded down. Until the coarse level search ends it is held at zero, so a training that failed before that leaves the A and B slicers at their trims alone. The bench rebuilds the six threshold codes from the levels and trims of the register dump, with and without h1, and stops unless one of the two equals the codes at the pins. h2, hs and hs_pos are checked against their registers in the same way.
+
+The bench prints `train_state` and `train_cause` (the STATUS codes, 6 is LOCKED and 7 is FAIL), `train_ui` and every loaded code. A training that did not lock is also reported on stderr.
+
+## Sampling phase
+
+The lane's clocks are placed as the model link samples. The even summer output is sampled at the link's phase after the launch of the first bit, which is the phase within a UI of the peak that leaves the largest main cursor less the residual ISI of an ideal DFE (model/link.py best_phase), taken on the even pulse of the lane's own channel at the bring-up code. The ck0 rise comes earlier by the clock-pin-to-sampling delay of the parameter set (sampling_delay, from the slicer blocks).
+
+## Model eye
+
+The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 230 bits and launch, the same 162 sampling instants and the committed channel netlist that the lane runs. Both eyes use one h1, half the difference of the two error-slicer levels in volts. The bench prints `model_eye_mv` before the lane's transient, and afterwards
+
+model_eye_error_pct = 100 x (model eye - transistor eye) / transistor eye.
+
+A closed or missing transistor eye gives no percentage and fails the bench.
+
+## Data levels
+
+The bus-order check compares each error sign with the summer output against its half's level. Each level in volts is the error slicer's trained code times the threshold LSB plus the slicer offset, both from the parameter set (a slicer trips at code x LSB plus its offset).
 
 ## Sliding tap placement
 
-The sliding tap goes to the cursor k of 3 to 8 with the largest excess over its neighbours, |h_k - (h_k-1 + h_k+1) / 2|, taken on the pulse response as it is (h2 included, before its cancellation). The logic's search and the model use the same rule. A smooth tail has little excess, so it does not win against a smaller echo. A fast-falling tail still can, which is why the plan bounds the tail at 3 UI. The largest magnitude is never used, because at tt the CTLE's tail at 3 UI is larger than the echo's centre lobe.
-
 The bench prints three figures for the placement:
 
-- `slide_position`, the cursor that the fit placed;
-- `echo_cursor`, the cursor from 2 on where the echo alone is largest at the lane's sampling phase;
+- `slide_position`, the cursor of the position map at the final hs_pos;
+- `echo_cursor`, the cursor from 2 on where the echo alone is largest at the link's sampling phase;
 - `tap_position_error`, the distance between the two.
 
-The echo alone is the pulse response of the lane's channel less that of the channel without echo (channel/generate.py, `netlist_text(echo=False)`), both run through the transistor front end at the same corner. It costs two more front-end runs of about two minutes each. The search starts at cursor 2 because the connectors also reshape the main pulse (the difference holds about -25 mV at cursor 0 and +30 mV at cursor 1).
+The echo alone is the model's pulse of the lane's channel less that of the same channel with its echo connectors as line (channel/generate.py, `netlist_text(echo=False)`), both through the model's front end at the bring-up code, as in the model bench. A training that failed before SEARCH leaves hs_pos at 0, so the placement then reads 3.
+
+## Dropped runs
+
+The bench used to fit its codes by zero forcing on a transient pulse response of the transistor front end, and took the echo's cursor from two more transient runs on the channel without echo. These four runs (about two minutes each) and the fit are gone, because the codes now come from the training and the echo's cursor from the model. CPU time decided it: the whole CI run aims at about 30 minutes, and the lane bench is its longest job. In out-tt1 the whole parameter set, tap steps and slicer blocks included, took 5.5 minutes. lane/fit.py and tests/test_fit.py stay, because the design review cites them for the excess rule.
 
 ## Operating point
 
@@ -34,7 +70,6 @@ The block decks run with `.options gminsteps=0`, so ngspice goes from plain Newt
 | tap steps | each of the four DC points | vbn, summer common mode, supply |
 | thresholds | the DC point | vbn |
 | slicer blocks | t = 0 of the transient | vbn, supply |
-| pulse and echo runs | t = 0 of each transient | vbn, both summer common modes, supply, pad common mode |
 | lane, each stepping method | the op run | vbn, both summer common modes, supply, pad common mode |
 | lane | t = 0 of the transient | the same |
 
@@ -61,53 +96,68 @@ The divider's first clk400 and clk100 rise comes on the third ck90 edge after th
 | energy_pj_per_bit | mean power from vdd and iref over the compared bits, over the bit rate |
 | pad_mean_mv | mean pad differential over the compared bits; the bench fails above 10 mV |
 | bus_order_errors | compared bits whose rx_err sign disagrees with the summer output against its level (samples within 10 mV of the level are not judged), plus every bit if bit 0 is odd |
+| train_state, train_cause, train_ui | the logic's STATUS state and FAIL cause at the end of its training, and the UI it ran |
 | slide_position, echo_cursor, tap_position_error | placement of the sliding tap against the echo |
+| model_eye_mv, model_eye_error_pct | the model's eye for the lane's run, and its error against the transistor eye in percent of the latter |
 | op_bias_v, op_supply_ma | vbn and supply current at the lane's operating point |
 
 ## Results
 
-The figures below come from transistor schematics (no layout is drawn), each from one run of `signoff sim signoff/gumtap.toml lane --corner CORNER` on the schematics with the reset divider, the new slicer and thdac and the buffered history chains, and the channel with its echo on cursor 5. Codes come from the zero-forcing fit, with CTLE code 7. At ff the bench stopped before the lane's transient, so the lane's figures are missing there.
+The figures below come from transistor schematics (no layout is drawn) and from the link model, in the runs out-tt1 and out-ss1 of `signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, with the codes trained by the RTL on each corner's own parameter set. ff was not run with trained codes, because its lane still stops at the operating point.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| sampling_delay_ps | 105.0 | 130.4 | 79.6 |
-| slicer_offset_mv | -0.00 | 4.44 | 7.18 |
-| threshold_lsb_mv | 1.829 | 1.629 | 1.659 |
-| h2_lsb_mv, slide_lsb_mv | 2.385, 0.593 | 2.813, 0.706 | 1.944, 0.484 |
-| summer_common_v | 1.375 | 1.258 | 1.521 |
-| main_cursor_mv, h1_mv | 265.26, 0.59 | 346.79, 23.78 | 204.45, 0.54 |
-| slide_position, echo_cursor, tap_position_error | 4, 5, 1 | 4, 5, 1 | 5, 5, 0 |
-| lane operating point | gmin stepping, vbn 0.966 V, 9.32 mA | gmin stepping, vbn 1.007 V, 8.96 mA | none passed the check |
-| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | not run |
-| eye_height_mv | 407.7 | 508.9 | not run |
-| energy_pj_per_bit | 14.36 | 13.1 | not run |
-| pad_mean_mv | -5.468 | -5.851 | not run |
-| bus_order_errors | 0 | 7 | not run |
-| capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 | not run |
+| Figure | tt | ss |
+|---|---|---|
+| sampling_delay_ps | 113.5 | 138.8 |
+| slicer_offset_mv, threshold_lsb_mv | -0.51, 1.740 | 4.44, 1.708 |
+| h2_lsb_mv, slide_lsb_mv | 2.384, 1.104 | 2.811, 1.122 |
+| bring_up_code | 7 | 7 |
+| train_state, train_cause, train_ui | 6 (LOCKED), 0, 105,296 | 6 (LOCKED), 0, 105,296 |
+| h2_code, hs_code, hs_pos | -9, -10, 2 | -16, 11, 1 |
+| thr_e_a, thr_e_b, thr_e_x | -4, 4, 152 | 7, -13, 215 |
+| thr_o_a, thr_o_b, thr_o_x | -4, 4, 159 | 7, -13, 195 |
+| sample_phase_ps (from the launch at the driver) | 7115.7 | 7155.9 |
+| main_cursor_mv, h1_mv (model) | 269.68, -6.67 | 355.45, 16.77 |
+| slide_position, echo_cursor, tap_position_error | 5, 5, 0 | 4, 5, 1 |
+| op_bias_v, op_supply_ma | 0.966, 12.67 | 1.007, 12.17 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) |
+| eye_height_mv | 380.4 | 467.2 |
+| model_eye_mv | 463.66 | 588.94 |
+| model_eye_error_pct | 21.89 | 26.07 |
+| energy_pj_per_bit | 18.23 | 16.77 |
+| pad_mean_mv | -5.405 | -5.859 |
+| bus_order_errors | 0 | 2 |
+| capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 |
 
-A fresh-clone CI run (`signoff run signoff/gumtap.toml`) followed, with the thdac's final 0.8 kohm loads, the retimed sliding candidates and the sliding DAC widened to about 1.1 mV per LSB. Its lane figures, from the schematics:
+Each run took about 29 minutes on one core: 5.5 minutes for the parameter set, under a minute for the training and the model's placement and eye, and 22.5 minutes for the lane's transient. With the zero-forcing fit the last fresh-clone CI run had 374.5 and 480.3 mV of eye at tt and ss.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| sampling_delay_ps | 113.5 | 138.8 | 88.1 |
-| slicer_offset_mv, threshold_lsb_mv | -0.00, 1.740 | 4.42, 1.708 | 3.57, 1.541 |
-| h2_lsb_mv, slide_lsb_mv | 2.384, 1.104 | 2.811, 1.122 | 1.943, 0.922 |
-| main_cursor_mv, h1_mv | 265.31, -0.56 | 346.21, 23.29 | 202.68, 2.00 |
-| slide_position, echo_cursor, tap_position_error | 5, 5, 0 | 4, 5, 1 | 5, 5, 0 |
-| op_bias_v, op_supply_ma | 0.966, 12.67 | 1.007, 12.17 | none passed the check |
-| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | not run |
-| eye_height_mv | 374.5 | 480.3 | not run |
-| energy_pj_per_bit | 18.24 | 16.75 | not run |
-| pad_mean_mv | -5.454 | -5.852 | not run |
-| bus_order_errors | 0 | 3 | not run |
+At ss the training placed the sliding tap on cursor 4. The model's cursors there are +10.8 mV on 4 and -13.4 mV on 5, with +8.7 mV on 6, so the excess rule ranks 4 (51.2 mV) above 5 (46.3 mV). The logic's search is being reworked for this case (logic notes).
 
-The energy rose by about 4 pJ/bit with the thdac's lower loads, and the wider sliding DAC moved the tt placement onto the echo's cursor.
+### Eye against the model
 
-Open points from these runs:
+The transistor summer output agrees with the model except within about 30 ps of the sampling instant. Fitting the 162 compared samples of out-tt1 as gain x model + offset gives:
 
-- At tt and ss the fit places the sliding tap on cursor 4, one before the echo. At tt the excess is 15.35 mV at 4 and 15.31 mV at 5. The echo alone has lobes of +6.7, -11.7 and +2.9 mV on cursors 4, 5 and 6, and the pulse without echo still rises from -1.8 mV at 3 to +1.8 at 4 and +3.5 at 5 (CTLE code 7 over-equalises at tt), which together lift cursor 4. At ff the tap lands on 5.
-- At ss 7 error signs of the odd error slicer read 0 on ones after ones, with the summer output 12 to 41 mV above the fitted odd level (323 mV, code 196). The levels come from the threshold gain measured at codes +-100 and are extrapolated to codes near 200, which is the first suspect. At tt all error signs agree.
-- At ff the front end's operating point is real (vbn 0.935 V, summers 1.519 V, 6.7 mA), but neither stepping method finds the whole lane's (see below).
+| Instant from the sampling instant (ps) | -50 | -30 | -10 | 0 | +10 | +30 | +50 |
+|---|---|---|---|---|---|---|---|
+| gain at tt | 0.997 | 0.970 | 0.825 | 0.805 | 0.849 | 0.931 | 0.929 |
+| offset at tt (mV) | -0.1 | 0.0 | 8.2 | 11.9 | 7.2 | -7.7 | -6.1 |
+| gain at ss | 0.991 | 0.948 | 0.840 | 0.812 | 0.817 | 0.882 | 0.922 |
+
+The dip is the three slicers' kickback onto the summer output as they start to evaluate. The model takes the front end from AC runs and the slicers from the slicer blocks, where every slicer has its own 200 ohm input, so it does not see the dip. 50 ps before the instant the eyes are 439.2 (model) and 428.3 mV (transistors) at tt. model_eye_agreement is missed at both corners.
+
+### Error signs
+
+Apart from its power-up state in the first 15.5 ns, rx_err stayed 0 on every bit in both runs, also on ones 90 mV above the trained level 50 ps before the instant. At tt the bus-order check still passes because no summer sample reaches the level. At ss two odd ones 10.6 and 20.7 mV above the odd level (337.4 mV, code 195) at the instant read 0.
+
+The threshold DAC is not the cause. In a DC run at ss its output per code stays within 0.03% from code 50 to 255 (run folder thdac-ss), and the slicer blocks' threshold LSB at ss is 1.665, 1.652 and 1.650 mV at codes 100, 200 and 250 (gain-ss). The error slicers trip late because of kickback. The runs below (xslicer-ss, on the cells and models of out-ss1 and out-tt1) alternate a cycle 650 mV below the threshold with test cycles that step from 40 mV below to 130 mV above it, and give the source level at which the slicer first decides 1:
+
+| Error slicer at its trained code | ss, code 195 | tt, code 159 |
+|---|---|---|
+| alone, 200 ohm source (as in the slicer blocks) | +4.3 mV | |
+| alone, 550 ohm source (the summer's output resistance) | +63.5 mV | |
+| with the A and B slicers at codes +-4 on one input, 200 ohm | +78.3 mV | |
+| with the A and B slicers at codes +-4 on one input, 550 ohm (as in rx_half) | none up to +130 mV | none up to +130 mV |
+
+In the last case the input node at the sampling instant is 0.807 x source + 21 mV at ss and 0.783 x source + 22 mV at tt, close to what the lane shows. The error slicer, near its threshold, is still resolving while its own kick and the faster kick of the A and B slicers (large overdrive) pull the shared summer output. So the error slicers sit far above the levels that the model assigns to their codes, and the trained levels cannot be checked from the lane's error signs. This is open. The slicers' kickback onto the summer output must come down (slicer notes), and the slicer blocks should then measure the threshold gain and offset with all three slicers on one input behind the summer's output resistance, so that the model carries what remains.
 
 ## Failures met
 
@@ -124,3 +174,6 @@ Open points from these runs:
 - **Tap placed on the CTLE's tail.** The first fit put the sliding tap on the largest cursor of 3 to 8, which at tt and ss was the CTLE's tail at 3 UI and not the echo. The fit now places it by excess over the neighbours, and the bench prints the echo's own cursor beside it.
 - **A short alignment won over the true one.** The bit compare searched every shift and took the fewest errors, so one wrong bit at the true alignment lost to a shift that overlapped the sent bits by a few bits with none wrong. Only shifts that cover the whole compared window count now.
 - **Error signs against the fitted levels.** At tt, 2 of the 162 compared error signs disagreed with the summer output against its fitted level, outside the 10 mV guard. The levels are built from the threshold LSB and offset of a trip search in 8 mV steps, and the first thdac's outputs settled in about 20 ns under the slicer's kickback, so the fitted level could sit several mV off. With the slicer and thdac redesigned against kickback memory, the tt lane shows no disagreement (bus_order_errors 0), and the measured offset at tt dropped from 9.1 mV to 0.0 mV.
+- **Error slicers that never fire.** With the trained codes rx_err stayed 0 on every compared bit at tt and ss (out-tt1, out-ss1), so the bus-order check passed at tt only because no summer sample reached the level, and at ss two samples above the odd level read 0. We first suspected the threshold gain at codes near 200, which the zero-forcing levels were extrapolated to, but it is within 1% of the gain at code 100. The cause is the slicers' kickback onto the shared summer output, which moves the error slicer's trip up by more than 130 mV at its trained code (Error signs above). The fix is open.
+- **Model eye above the transistor eye.** model_eye_error_pct is 21.89 at tt and 26.07 at ss. Away from the sampling instant the transistor summer output follows the model within 1%, but at the instant the kickback dip scales it by 0.81. The model does not carry the dip, so the fix is open with the kickback.
+- **Tap one cursor early at ss.** The training locked with hs_pos 1 (cursor 4) while the echo's cursor is 5, because the excess rule ranks cursor 4 first on the model's ss cursors. The search is being reworked (logic notes).
