@@ -334,3 +334,39 @@ def test_lane_figures_reject_a_short_run():
     keep = wave["time"] < EVEN_SAMPLE + 100 * UI
     with pytest.raises(MeasureError):
         lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, {name: values[keep] for name, values in wave.items()})
+
+
+# TRAINING END STATES
+def test_train_lane_keeps_a_training_that_timed_out(monkeypatch, tmp_path):
+    from dv import train as dv_train
+
+    ended = {"state": "SEARCH", "cause": 0, "codes": trained(), "registers": registers(), "ui": 300_000}
+
+    def timed_out(*args, **kwargs):
+        raise dv_train.TrainingTimeout("still in SEARCH", ended)
+
+    monkeypatch.setattr(dv_train, "train", timed_out)
+    assert lane_bench.train_lane(tmp_path / "params.json", 7, 5, tmp_path) is ended
+
+
+def test_train_lane_passes_its_settings(monkeypatch, tmp_path):
+    from dv import train as dv_train
+
+    calls = []
+    monkeypatch.setattr(dv_train, "train", lambda *args, **kwargs: calls.append((args, kwargs)) or {"state": "FAIL"})
+    assert lane_bench.train_lane(tmp_path / "params.json", 6, 5, tmp_path)["state"] == "FAIL"
+    (args, kwargs), = calls
+    assert args == (str(tmp_path / "params.json"), 5)
+    assert kwargs == {"pattern": "prbs31", "uis": 300_000, "seed": 1, "out_dir": str(tmp_path), "ctle_code": 6}
+
+
+def test_train_lane_stops_on_a_simulator_failure(monkeypatch, tmp_path):
+    from dv import sim
+    from dv import train as dv_train
+
+    def broken(*args, **kwargs):
+        raise sim.SimulationError("Icarus build failed")
+
+    monkeypatch.setattr(dv_train, "train", broken)
+    with pytest.raises(lane_bench.SimulationError, match="training"):
+        lane_bench.train_lane(tmp_path / "params.json", 7, 5, tmp_path)
