@@ -20,7 +20,8 @@ cct ct vss 20p
 .ends rx_term
 
 .subckt bias iref vbn vdd vss
-rref iref vss 14k
+* 19.4k puts vbn at the schematic's 0.97 V, inside the model's block checks (0.7 to 1.2 V)
+rref iref vss 19.4k
 cvbn iref vss 1p
 rvbn iref vbn 1
 .ends bias

@@ -177,3 +177,4 @@ In the last case the input node at the sampling instant is 0.807 x source + 21 m
 - **Error slicers that never fire.** With the trained codes rx_err stayed 0 on every compared bit at tt and ss (out-tt1, out-ss1), so the bus-order check passed at tt only because no summer sample reached the level, and at ss two samples above the odd level read 0. We first suspected the threshold gain at codes near 200, which the zero-forcing levels were extrapolated to, but it is within 1% of the gain at code 100. The cause is the slicers' kickback onto the shared summer output, which moves the error slicer's trip up by more than 130 mV at its trained code (Error signs above). The fix is open.
 - **Model eye above the transistor eye.** model_eye_error_pct is 21.89 at tt and 26.07 at ss. Away from the sampling instant the transistor summer output follows the model within 1%, but at the instant the kickback dip scales it by 0.81. The model does not carry the dip, so the fix is open with the kickback.
 - **Tap one cursor early at ss.** The training locked with hs_pos 1 (cursor 4) while the echo's cursor is 5, because the excess rule ranks cursor 4 first on the model's ss cursors. The search is being reworked (logic notes).
+- **Stand-ins stopped at the position map.** With the model's block simulations in the lane bench, `make lane-behavioural` stopped at the position map's own vbn check, because the behavioural bias gave exactly 0.700 V. Its resistor now sets the schematic's 0.97 V, and a run with `--codes-only` on the stand-ins reaches the model's eye.
