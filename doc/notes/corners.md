@@ -11,85 +11,83 @@ The locked corners tie process, supply, temperature and the passives together: s
 | ss_hot_rc_low | ss | 1.71 | 125 | low | the ss corner with the passives swapped |
 | ff_cold_rc_high | ff | 1.89 | -40 | high | the ff corner with the passives swapped |
 
-The corners were added in a private signoff configuration that includes the project's configuration and adds these six [[corner]] entries, and each bench was run once with `signoff sim` at each corner, one simulation at a time. The locked corners were rerun in the same way for reference. All runs of one bench used the same snapshot of the netlists, so its columns are comparable.
+The corners were added in a private signoff configuration that includes the project's configuration and adds these six [[corner]] entries, and a second one that does the same for the summer's configuration. Each bench was run once with `signoff sim CONFIG BENCH --corner CORNER -j 1` at each corner, at most three simulations at a time. The short benches were rerun at the locked corners in the same way for reference. Every run used one snapshot of the netlists (`make netlist` and `make fixtures` on the final slicer, thdac, dff, slide_mux, div and summer), and each run's folder is named out-BENCH-CORNER under /work/runs/crossed. An earlier snapshot of the same crossings, taken while the slicer, thdac, dff, slide_mux, div and the summer's sliding DAC were still being redesigned, is superseded by the figures below.
 
 ## Benches
 
-- ctle and input are the project's benches (CTLE boost at code 7, loaded by both summers, and the input return loss with pads and ESD).
-- summer is the drawn summer's own bench (full-scale h2 step from a history flop, three slicers with their thdacs on each output). It was run through a second private configuration that includes the summer's configuration and adds the same corners.
-- slicer is the project's slicer bench, run with 2 mismatch samples per corner (the row's 20 samples were not run), and thmem is the slicer threshold memory bench, added to the private configuration because the project's configuration has no entry for it yet. Both ran on the slicer, thdac and flop netlists of a later snapshot than the other benches, while those blocks were still being redesigned, so their figures hold only for that snapshot.
-- slide_mux is the project's sliding candidate bench. It stops at every corner on a measurement window that runs past the end of the simulation (below), so only the figures it printed for position 3 are given.
-- The DC run calls tap_steps() of the lane bench (pads, rx_term, CTLE with cal_en high, one summer at full-scale codes), and then takes one operating point in normal operation (cal_en low, code 7, both DACs at full scale with d low). It prints the bias line, the common modes, the supply current of each block and the saturation margin (vds less vdsat) of the tails, so that a dead bias or a stage near a rail shows. The script is not part of the project.
+- ctle, input, slicer, thmem, slide_mux and div are the project's benches. The slicer ran the row's 20 mismatch samples at every crossing, and div runs its eight reset starts in one transient.
+- summer is the drawn summer's own bench, run through a second private configuration that includes the summer's configuration and adds the same corners.
+- dc is a private deck in the run folder (benches/dc.sp there), not part of the project. It holds the bias cell, both pads, rx_term, the CTLE and one summer with each supply on its own source. The tap steps are taken as in the lane bench's tap step runs (cal_en high, full scale, d high and low), and once more at code 1 to show how far the full scale falls short of 31 code-1 steps. One operating point in normal operation follows (cal_en low, CTLE code 7, both DACs at full scale with d low), which gives the bias line, the common modes, the supply currents and the saturation margin (vds less vdsat) of the summer's main tail, the upper device of each CTLE tail stack and the MSB cell of each DAC. The lower device of each CTLE stack shares vbn with the upper one and sits in triode by design, so its margin is not listed.
 
 ## Results
 
-Every figure is from the schematic. Each cell names its run as bench and corner (for example "ctle at ss_cold" is the ctle bench at ss_cold).
+Every figure is from the schematic, in the run folder out-BENCH-CORNER (for example out-summer-ss_cold). The slicer and divider figures at the locked corners are not from this snapshot: the slicer's come from the fresh-clone CI run and the divider's from the runs in the digital notes.
 
 | Figure (bench) | Limit | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CTLE boost at code 7, dB (ctle) | >= 7 (>= 8 budget) | 11.77 | 11.02 | 10.87 | 12.62 | 9.94 | 12.97 | 10.34 | 9.44 | 13.46 |
 | CTLE gain at 1 kHz, dB (ctle) | -6 to 0 budget | -3.71 | -2.69 | -3.99 | -3.11 | -3.94 | -3.60 | -3.86 | -3.41 | -3.62 |
 | Return loss to 800 MHz, dB (input) | <= -10 | -23.07 | -17.79 | -19.79 | -20.94 | -21.50 | -19.75 | -20.08 | -21.17 | -21.01 |
-| h2 settling, worst edge, ps (summer) | <= 400 (350 budget) | 301.6 | 287.3 | 245.3 | 351.7 | 312.5 | 256.7 | 350.4 | 267.4 | 241.3 |
-| h2 LSB, mV (DC) | 2 to 4 budget | 2.385 | 2.813 | 1.944 | 2.486 | 2.143 | 2.634 | 2.058 | 2.136 | 2.546 |
-| Sliding LSB, mV (DC) | none | 0.593 | 0.706 | 0.484 | 0.619 | 0.535 | 0.656 | 0.511 | 0.535 | 0.634 |
-| vbn, V (DC) | alive | 0.966 | 1.007 | 0.935 | 0.998 | 0.935 | 0.934 | 1.000 | 1.007 | 0.935 |
-| Pad common mode, V (DC) | about 1.1 | 1.102 | 1.047 | 1.157 | 1.047 | 1.047 | 1.102 | 1.102 | 1.047 | 1.157 |
-| CTLE output common mode, V (DC) | 1.3 to 1.4 (summer input) | 1.416 | 1.266 | 1.566 | 1.290 | 1.370 | 1.361 | 1.474 | 1.377 | 1.458 |
-| Summer output common mode, V (DC) | 1.2 to 1.4 (summer), 1.2 to 1.5 (slicer input) | 1.374 | 1.249 | 1.520 | 1.265 | 1.322 | 1.310 | 1.439 | 1.342 | 1.405 |
-| CTLE supply current, mA (DC) | 3 budget | 2.65 | 2.56 | 2.69 | 2.63 | 2.59 | 2.66 | 2.64 | 2.56 | 2.69 |
-| Summer supply current, mA (DC) | 2.5 budget | 1.64 | 1.50 | 1.69 | 1.56 | 1.65 | 1.65 | 1.64 | 1.58 | 1.67 |
-| Summer main tail margin, mV (DC) | > 0 | 199 | -32 | 442 | 84 | 152 | 207 | 202 | 57 | 341 |
-| CTLE tail margin, mV (DC) | > 0 | 142 | 18 | 248 | 88 | 90 | 174 | 109 | 19 | 247 |
-| h2 MSB cell margin, mV (DC) | > 0 | 153 | 31 | 156 | 114 | 109 | 154 | 144 | 35 | 155 |
-| Sliding MSB cell margin, mV (DC) | > 0 | 150 | 4 | 158 | 85 | 133 | 169 | 113 | 5 | 157 |
-| Slicer offset after trim, worst of 2 samples, mV (slicer) | <= 12 | 8.41 | 14.74 | not run | no value | 2.76 | 9.14 | no value | not run | not run |
-| Threshold memory, mV (thmem) | 3 budget | 3.28 | 9.06 | not run | 11.41 | 2.19 | 2.66 | 14.38 | not run | not run |
-| slide_mux delay at position 3, worst edge, ps (slide_mux) | 80 budget at ss | 127.5 | not run | not run | 176.7 | not run | not run | not run | not run | not run |
-| Candidate settling margin at position 3, worst edge, ps (slide_mux) | > 0 | 266.0 | not run | not run | 200.3 | not run | not run | not run | not run | not run |
-
-The summer bench's own h2 LSB agrees with the DC run within 0.01 mV at every corner.
+| h2 settling, worst edge, ps (summer) | <= 400 (350 budget) | 303.1 | 288.4 | 245.0 | 355.0 | 314.0 | 258.3 | 351.7 | 266.4 | 243.0 |
+| h2 LSB, mV (summer) | 2 to 4 budget | 2.376 | 2.800 | 1.937 | 2.476 | 2.135 | 2.619 | 2.052 | 2.129 | 2.532 |
+| Slicer offset after trim, worst of 20 samples, mV (slicer) | <= 12 | 8.04 | 8.35 | 5.91 | 12.39 | 6.00 | 11.56 | 6.40 | 7.86 | 9.53 |
+| Threshold memory, mV (thmem) | -3 to 3 | 1.41 | 1.09 | 0.16 | 0.47 | 0.31 | 1.88 | 2.97 | 1.09 | 0.16 |
+| Candidate margin, worst, ps (slide_mux) | >= 0 | 296.1 | 237.7 | 358.0 | 285.2 | 354.7 | 373.4 | 234.5 | 262.7 | 393.0 |
+| Retiming slack, worst, ps (slide_mux) | >= 200 | 395.4 | 317.5 | 450.9 | 333.0 | 404.1 | 428.9 | 353.8 | 317.5 | 450.9 |
+| slide_mux delay, worst, ps (slide_mux) | <= 80 budget at ss | 131.0 | 175.3 | 97.4 | 181.6 | 120.0 | 107.9 | 158.8 | 175.3 | 97.4 |
+| Word phase errors, of 8 starts (div) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| First clk100 period, every start, ns (div) | 9.9 to 10.1 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 |
+| rst_n sampling after the ck90 pin, ps (div) | none | 148 | 188 | 119 | 176 | 146 | 131 | 168 | 188 | 119 |
+| h2 LSB, mV (dc) | 2 to 4 budget | 2.384 | 2.811 | 1.943 | 2.486 | 2.142 | 2.632 | 2.057 | 2.135 | 2.544 |
+| Sliding LSB, full scale / 31, mV (dc) | none | 1.104 | 1.122 | 0.922 | 1.108 | 0.963 | 1.238 | 0.920 | 0.854 | 1.207 |
+| Sliding full scale below 31 code-1 steps, % (dc) | none | 6.3 | 20.4 | 4.4 | 10.3 | 9.0 | 4.7 | 9.6 | 20.3 | 4.3 |
+| vbn, V (dc) | alive | 0.966 | 1.007 | 0.935 | 0.998 | 0.935 | 0.933 | 1.000 | 1.007 | 0.935 |
+| Pad common mode, V (dc) | about 1.1 | 1.102 | 1.047 | 1.157 | 1.047 | 1.047 | 1.102 | 1.102 | 1.047 | 1.157 |
+| CTLE output common mode, V (dc) | 1.3 to 1.4 (summer input) | 1.416 | 1.266 | 1.566 | 1.290 | 1.370 | 1.361 | 1.474 | 1.377 | 1.458 |
+| Summer output common mode, V (dc) | 1.2 to 1.4 (summer), 1.2 to 1.5 (slicer) | 1.365 | 1.242 | 1.513 | 1.257 | 1.314 | 1.299 | 1.432 | 1.337 | 1.395 |
+| CTLE supply current, mA (dc) | 3 budget | 2.65 | 2.56 | 2.69 | 2.63 | 2.59 | 2.66 | 2.64 | 2.56 | 2.69 |
+| Summer supply current, mA (dc) | 2.5 budget | 1.69 | 1.53 | 1.74 | 1.60 | 1.69 | 1.70 | 1.68 | 1.62 | 1.72 |
+| Summer main tail margin, mV (dc) | > 0 | 205 | -25 | 448 | 90 | 158 | 213 | 209 | 64 | 348 |
+| CTLE upper tail device margin, mV (dc) | > 0 | 145 | 21 | 252 | 92 | 93 | 177 | 113 | 22 | 250 |
+| h2 MSB cell margin, mV (dc) | > 0 | 154 | 32 | 157 | 115 | 110 | 155 | 145 | 36 | 156 |
+| Sliding MSB cell margin, mV (dc) | > 0 | -79 | -252 | -24 | -109 | -121 | -48 | -130 | -251 | -25 |
 
 ## What the crossings show
 
-The front end (ctle, input and the DC run) and the summer's h2 step meet every specification row at every crossing, but the locked corners do not bound every figure:
+Every specification row is met at every crossing, except the slicer offset at ss_cold, which misses by 0.39 mV in one of 20 samples, within the bench's resolution (below). Of the plan's budgets, only h2 settling misses at a crossing while it is met at every locked corner. The other budgets that miss at a crossing miss at a locked corner too.
 
-- The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner (10.87 dB at ff). Both are hot with res and cap low, and the loss is in the gain at 800 MHz (6.0 dB at both, against 6.9 dB at ff), while the gain at 1 kHz barely moves. They keep 1.4 dB over the plan's 8 dB target at ss.
-- h2 settling is slowest at ss_cold (351.7 ps) and ss_rc_low (350.4 ps), against 287.3 ps at the locked ss. Both miss the plan's 350 ps budget for the summer by less than 2 ps and meet the drawn summer's 400 ps row. The rising step is the slow one at both.
-- The slicer offset is worst at ss_cold and the threshold memory at ss_rc_low and ss_cold, beyond the locked ss.
-- The return loss, the h2 LSB range, the extremes of both common modes and every saturation margin are worst at a locked corner.
+- h2 settling is slowest at ss_cold (355.0 ps) and ss_rc_low (351.7 ps), both on the rising step, against 288.4 ps at the locked ss. Both miss the plan's 350 ps budget and meet the summer row's 400 ps. The slow corners are the ss ones at -40 and 27 C, where the threshold is highest. The hot ss corners (ss, ss_hot_rc_low) are faster although their mobility is lower, which points at the overdrive of the DAC's steering and sign devices rather than at the load's RC.
+- The slicer offset is worst at ss_cold (12.39 mV) and ff_rc_high (11.56 mV, with a second sample at 11.06 mV), and ff_cold_rc_high gives 9.53 mV. In each of these samples one slicer trips 9 to 12 mV below the null after at least one history, while the other two slicers stay within about 6 mV. The trip is the mean of two ramp levels about 6 mV apart at the summer output, so each figure is known to about +-3 mV, and the bench cannot tell 12.4 mV from 10 mV.
+- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt).
+- The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner. Both are hot with res and cap low, and the loss is in the gain at 800 MHz. The CTLE and input cells did not change since the earlier snapshot, and their figures repeat it to the last digit.
+- slide_mux meets both rows everywhere, with the least candidate margin at ss_rc_low (234.5 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
+- The divider starts every one of its eight releases on the right word phase with a 10.000 ns first period at every corner run.
+- The sliding DAC's full scale falls 4 to 20% short of 31 code-1 steps at every corner, worst at the hot ss corners (20.4% at ss, 20.3% at ss_hot_rc_low). Its MSB cells sit below saturation everywhere (vds 244 to 350 mV against vdsat 317 to 532 mV). Since the feed was doubled to 32 uA each cell (W 0.42, L 4) carries about 2.5 uA, which sets a vdsat of 0.3 to 0.5 V, and the 0.42 um switch of the 16-cell bit takes the rest of the headroom under the DAC tail (0.37 to 0.49 V). The full scale at ss_hot_rc_low is 26.5 mV (31 times 0.854 mV), against about 26 mV that the echo at 3 UI needs at ss (summer notes).
+- The return loss, the h2 LSB range, the extremes of both common modes, the supply currents and the other saturation margins are worst at a locked corner.
 
 ## Misses
 
 At the crossings:
 
-- slicer at ss_cold: no offset_mv in either sample, so the row reads "not measured". In each sample at least one of the 12 trips lies outside its ramp, which spans about +-15 mV at the summer output there, and the trips that were found reach 19.5 mV (sample 2, slicer A after the positive run), 18.5 mV (sample 1, slicer X after the positive run) and 15.8 mV (sample 2, slicer X after the negative run). The limit is 12 mV.
-- slicer at ss_rc_low: no offset_mv in either sample. Here the gain from the driver to the summer output is 0.34 (0.41 at tt), so the ramp spans only about +-10 mV at the summer output, narrower than the 12 mV limit. A trip outside the ramp therefore proves no miss, and the trips that were found reach 11.0 mV. The bench needs a ramp of at least +-12 mV at the summer output at every corner before this crossing can be judged.
-- thmem at ss_cold: threshold memory 11.41 mV (trip 6.48 mV after 24 cycles of +150 mV, 17.89 mV after 24 cycles of -150 mV) against the plan's 3 mV budget.
-- thmem at ss_rc_low: threshold memory 14.38 mV (trips 3.67 and 18.05 mV), the worst of the corners run. ff_rc_high and ff_hot_low keep 2.66 mV and 2.19 mV.
-- summer at ss_cold: h2 settling 351.7 ps against the plan's 350 ps budget (the summer row's 400 ps is met).
-- summer at ss_rc_low: h2 settling 350.4 ps against the same 350 ps budget.
-- DC at ss_rc_low and ff_cold_rc_high: summer output common mode 1.439 V and 1.405 V, over the 1.2 to 1.4 V window of the summer notes (the slicer's 1.2 to 1.5 V input range is met).
-- DC at ss_cold, ss_rc_low and ff_cold_rc_high: CTLE output common mode 1.290 V, 1.474 V and 1.458 V, outside the 1.3 to 1.4 V that the summer notes give for its inputs. That range is where the summer's gain was checked (within 2%), not a budget.
-- slide_mux at ss_cold: the slide_mux delay at position 3 is 176.7 ps against the plan's 80 ps at ss (127.5 ps at tt). The bench's own figures were not judged, because the run stops first (below).
+- slicer at ss_cold: 12.39 mV in sample 19 against the 12 mV row (the other 19 samples give 4.07 to 6.79 mV). Slicer X of that sample was trimmed to code 15 against a summer null of 13.7 mV and trips 12.39 mV (after +150 mV) and 9.31 mV (after -150 mV) below the null, while A and B trip within 6.6 mV. The sample was rerun by hand from its own deck (run folders diag19, diag19_noprbs, diag19_nocal and diag19_fine under /work/runs/crossed). Without the PRBS during the trim the same codes came out and X gave 9.30 mV. With the ramp steps halved and the ramps centred 10 mV below the null, X tripped at -5.37 and -3.90 mV. The figure therefore moves with the ramp by more than its margin to the row, and this miss is at the bench's resolution rather than a proven loss of trim. The trim (cal_en high) against the traffic that follows is still not separated from the ramp's own dynamics, as the slicer notes say.
+- slicer at ff_rc_high, for reference: 11.56 mV in sample 6 meets the row by 0.44 mV with the same pattern (slicer B at -11.56 and -9.31 mV, A and X within 1.4 mV), so the same resolution applies.
+- summer at ss_cold and ss_rc_low: h2 settling 355.0 and 351.7 ps against the plan's 350 ps budget (the summer row's 400 ps is met). The earlier snapshot gave 351.7 and 350.4 ps.
+- dc at ss_rc_low: summer output common mode 1.432 V, over the 1.2 to 1.4 V of the summer notes (the slicer's 1.2 to 1.5 V input range is met).
+- dc at ss_cold, ss_rc_low and ff_cold_rc_high: CTLE output common mode 1.290, 1.474 and 1.458 V, outside the 1.3 to 1.4 V where the summer's gain was checked. That range is not a budget.
+- slide_mux at every ss crossing: delay 158.8 to 181.6 ps against the plan's 80 ps at ss.
 
 At the locked corners, for reference (not caused by a crossing):
 
-- slicer at ss: 14.74 mV worst of 2 samples (13.12 and 14.74 mV) against the 12 mV limit.
-- thmem at tt and ss: 3.28 mV and 9.06 mV against the plan's 3 mV budget.
-- DC at ff: h2 LSB 1.944 mV under the plan's 2 to 4 mV window.
-- DC at ff: summer output common mode 1.520 V above both the summer's 1.2 to 1.4 V window and the slicer's 1.2 to 1.5 V input range. The CTLE output is at 1.566 V at ff and 1.266 V at ss, outside 1.3 to 1.4 V at both.
-- DC at ss: the summer's main tail sits 32 mV below saturation (vds 0.318 V), and the CTLE tail and the sliding DAC's MSB cell keep 18 mV and 4 mV. ss_hot_rc_low is nearly as tight (57, 19 and 5 mV).
-- The sliding LSB (0.48 to 0.71 mV) is outside the plan's 2 to 4 mV DAC window at every corner. The summer notes set it to a quarter of the h2 LSB by design.
+- dc at ff: h2 LSB 1.943 mV under the plan's 2 to 4 mV window, and summer output common mode 1.513 V above both the summer's window and the slicer's input range.
+- dc at ss: the summer's main tail sits 25 mV below saturation, and the CTLE's upper tail devices and the h2 MSB cells keep 21 and 32 mV. ss_hot_rc_low is nearly as tight (64, 22 and 36 mV).
+- dc at every corner: the sliding DAC's MSB cells are below saturation (above).
+- slide_mux at ss: delay 175.3 ps against the plan's 80 ps.
 
-## Bench failures
+## Not run
 
-- slide_mux stops at tt and at ss_cold alike. At position 8 the first rise of hs_o after 8 ns comes at about 12.2 ns, so the window for its final value (from 13.4 ns) starts after the 13 ns end of the run, and signoff rejects the zero that ngspice then gives. The run must last until the launch edge plus 2.3 ns for every position, or the edges must be taken earlier.
+- The lane and model benches take 10 to 90 minutes a corner, so they were left out.
+- The slicer and the divider were not rerun at the locked corners, because their figures there come from the fresh-clone CI run and the digital notes.
 
-## Not run at the crossings
+## Failures met
 
-- The lane bench and the model bench take 10 to 90 minutes a corner, so they were left out.
-- The divider bench (div) was not run. One run takes 15 to 20 minutes on this machine, and a trial at tt on an earlier netlist was stopped by our 20 minute time-out before it printed a figure.
-- slicer at ff, ss_hot_rc_low and ff_cold_rc_high, and the 20-sample run of the row, for lack of time.
-- thmem at ff, ss_hot_rc_low and ff_cold_rc_high, for lack of time.
-- slide_mux beyond tt and ss_cold, because the bench stops on its window at every corner.
+- The first dc deck kept its tap steps in vectors, which each op run left behind in its own plot, so the later lines found nothing and ngspice stopped. The steps are now carried in control variables.
