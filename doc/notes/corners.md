@@ -69,7 +69,7 @@ Every specification row is met at every crossing, except the slicer offset at ss
 
 At the crossings:
 
-- slicer at ss_cold: 12.39 mV in sample 19 against the 12 mV row (the other 19 samples give 4.07 to 6.79 mV). Slicer X of that sample was trimmed to code 15 against a summer null of 13.7 mV and trips 12.39 mV (after +150 mV) and 9.31 mV (after -150 mV) below the null, while A and B trip within 6.6 mV. The sample was rerun by hand from its own deck (run folders diag19, diag19_noprbs, diag19_nocal and diag19_fine under /work/runs/crossed). Without the PRBS during the trim the same codes came out and X gave 9.30 mV. With the ramp steps halved and the ramps centred 10 mV below the null, X tripped at -5.37 and -3.90 mV. The figure therefore moves with the ramp by more than its margin to the row, and this miss is at the bench's resolution rather than a proven loss of trim. The trim (cal_en high) against the traffic that follows is still not separated from the ramp's own dynamics, as the slicer notes say.
+- slicer at ss_cold: 12.39 mV in sample 19 against the 12 mV row (the other 19 samples give 4.07 to 6.79 mV). Slicer X of that sample was trimmed to code 15 against a summer null of 13.7 mV and trips 12.39 mV (after +150 mV) and 9.31 mV (after -150 mV) below the null, while A and B trip within 6.6 mV. The sample was rerun by hand from its own deck (run folders diag19, diag19_noprbs, diag19_nocal and diag19_fine under /work/runs/crossed). Without the PRBS during the trim the same codes came out and X gave 9.30 mV. With cal_en low and no traffic during the trim, the sample gave 5.85 mV. With the ramp steps halved and the ramps centred 10 mV below the null, X tripped at -5.37 and -3.90 mV. The figure therefore moves with the ramp by more than its margin to the row, and this miss is at the bench's resolution rather than a proven loss of trim. The trim (cal_en high) against the traffic that follows is still not separated from the ramp's own dynamics, as the slicer notes say.
 - slicer at ff_rc_high, for reference: 11.56 mV in sample 6 meets the row by 0.44 mV with the same pattern (slicer B at -11.56 and -9.31 mV, A and X within 1.4 mV), so the same resolution applies.
 - summer at ss_cold and ss_rc_low: h2 settling 355.0 and 351.7 ps against the plan's 350 ps budget (the summer row's 400 ps is met). The earlier snapshot gave 351.7 and 350.4 ps.
 - dc at ss_rc_low: summer output common mode 1.432 V, over the 1.2 to 1.4 V of the summer notes (the slicer's 1.2 to 1.5 V input range is met).
