@@ -22,7 +22,8 @@ All figures are from schematics, in the run folders named below. Every bench clo
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Threshold memory (mV), thmem | 2.03 | 0.16 | 1.09 |
+| Threshold memory (mV), thmem, development runs | 2.03 | 0.16 | 1.09 |
+| Threshold memory (mV), thmem in the fresh-clone CI run, and again in the crossed-corner runs | 1.41 | 1.09 | 0.16 |
 | Trip after +150 / -150 mV runs, code 4 (mV) | 10.86 / 12.89 | 11.33 / 11.48 | 9.45 / 8.36 |
 | Offset after trim, worst of the samples (mV), slicer bench | 4.34 (4 samples) | 7.61 (4 samples) | 5.28 (4 samples) |
 | Offset after trim, worst of 20 samples (mV), slicer bench in the fresh-clone CI run | 8.04 | 8.35 | 5.91 |
@@ -31,7 +32,7 @@ All figures are from schematics, in the run folders named below. Every bench clo
 | Threshold LSB at the slicer input (mV), lane fixture | 1.700 | 1.663 | 1.506 |
 | Offset without mismatch (mV), lane fixture | 3.96 | 0.00 | 0.00 |
 
-Runs: thmem-final2-CORNER (memory), out-slicer-final-CORNER (offset, signoff sim with 4 fixed-seed mismatch samples, about 1 minute per sample on one core at tt), dec-final2-CORNER (decision time, thdac at code 0, +-5 mV from 50 ohm), lanecheck/CORNER (lane fixture). The locked row's 20 samples at each corner were run in a fresh-clone CI run (`signoff run signoff/gumtap.toml`), and the row is met at every corner.
+Runs: thmem-final2-CORNER (memory, development runs whose ss and ff figures differ from every later run of the committed bench; the run folders were not kept), out-slicer-final-CORNER (offset, signoff sim with 4 fixed-seed mismatch samples, about 1 minute per sample on one core at tt), dec-final2-CORNER (decision time, thdac at code 0, +-5 mV from 50 ohm), lanecheck/CORNER (lane fixture). The locked row's 20 samples at each corner were run in a fresh-clone CI run (`signoff run signoff/gumtap.toml`), and the row is met at every corner.
 
 The residual offsets after trim are all negative (the trip sits below the null) and are larger at ss. At ss the worst sample comes from one slicer after the run at +150 mV (-7.6 mV, against -1.4 mV for the other two), while the memory bench gives much less. The difference between the trim (cal_en high) and the traffic that follows (cal_en low, a different CTLE output state feeding the summer) has not been separated from memory yet.
 
