@@ -390,6 +390,7 @@ def lane_run(setup, codes, delay, phase):
     probes = ["v(xlane.xeven.sump)", "v(xlane.xeven.sumn)", "v(xlane.xodd.sump)", "v(xlane.xodd.sumn)",
               "v(clk400)", "v(clk100)", "v(ck90)", "v(inp)", "v(inn)", "v(iref)", "v(xlane.vbn)", "i(vdd)"]
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
+    probes += ["v(xlane.k0)", "v(xlane.k180)"]
     if "rst_n" in lane_ports():
         probes.append("v(rst_n)")
     body = lane_instance(setup, codes, clock_rise, sequence) + ".options klu\n"
@@ -427,12 +428,33 @@ def lane_stepping(setup, body):
     raise MeasureError("no stepping method finds the lane's operating point (" + "; ".join(faults) + ")")
 
 
-def lane_figures(setup, levels, sequence, even_sample, wave):
-    """Lane figures; levels holds h1 and the even and odd data levels in volts at the summer output."""
+def slicer_clock_edges(setup, wave, pin_rises, indices):
+    """Rise of each compared bit's slicer clock at vdd/2: k0 drives the even half and k180 the odd half.
+
+    pin_rises[j] is the clock pin's rise for bit indices[j]; its buffered edge is the one within a UI after it.
+    """
+    time = wave["time"]
+    edges = {half: measure.rising_edges(time, wave[f"v(xlane.{net})"], setup.vdd / 2)
+             for half, net in (("even", "k0"), ("odd", "k180"))}
+    crossings = np.empty(len(indices))
+    for parity, half in enumerate(("even", "odd")):
+        mine = np.asarray(indices) % 2 == parity
+        crossings[mine] = measure.edges_after(edges[half], np.asarray(pin_rises)[mine], UI)
+    return crossings
+
+
+def lane_figures(setup, levels, sequence, even_sample, delay, wave):
+    """Lane figures and the slicer clock edges of the compared bits.
+
+    levels holds h1 and the even and odd data levels in volts at the summer output. The summer
+    outputs are read where each half's buffered slicer clock crosses vdd/2, which is where the plan
+    defines the eye, ahead of the slicers' kickback.
+    """
     time = wave["time"]
     compared = range(SETTLE_BITS, SETTLE_BITS + COMPARED_BITS)
     instants = np.array([even_sample + index * UI for index in compared])
     start, stop = instants[0] - UI / 2, instants[-1] + UI / 2
+    crossings = slicer_clock_edges(setup, wave, instants - delay, list(compared))
 
     # received bits
     edges = measure.rising_edges(time, wave["v(clk400)"], setup.vdd / 2)
@@ -446,9 +468,9 @@ def lane_figures(setup, levels, sequence, even_sample, wave):
         sequence[:SETTLE_BITS + COMPARED_BITS], received, SETTLE_BITS, range(-len(received), len(sequence)),
         COMPARED_BITS)
 
-    # eye at the summer outputs
+    # eye at the summer outputs, at the slicer clock edges
     samples, bits, previous = [], [], []
-    for index, instant in zip(compared, instants):
+    for index, instant in zip(compared, crossings):
         half = "even" if index % 2 == 0 else "odd"
         diff = wave[f"v(xlane.x{half}.sump)"] - wave[f"v(xlane.x{half}.sumn)"]
         samples.append(measure.sample(time, diff, [instant])[0])
@@ -464,8 +486,10 @@ def lane_figures(setup, levels, sequence, even_sample, wave):
     power = setup.vdd * -wave["i(vdd)"] + wave["v(iref)"] * IREF
     energy = measure.energy_per_bit(time, power, start, stop, 1 / UI)
     pads = measure.mean_over(time, wave["v(inp)"] - wave["v(inn)"], start, stop)
-    return {"prbs_errors": errors, "prbs_bits": count, "capture_shift": shift, "eye_height_mv": eye * 1e3,
-            "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pads * 1e3, "bus_order_errors": order_errors}
+    figures = {"prbs_errors": errors, "prbs_bits": count, "capture_shift": shift, "eye_height_mv": eye * 1e3,
+               "edge_to_sampling_ps": float(np.mean(instants - crossings)) * 1e12,
+               "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pads * 1e3, "bus_order_errors": order_errors}
+    return figures, crossings
 
 
 def reset_figures(setup, wave, release):
@@ -677,7 +701,7 @@ def main(argv=None):
     print(f"echo_cursor = {cursor}")
     print(f"tap_position_error = {abs(placed - cursor)}")
 
-    # model eye on the lane's bits, codes and instants
+    # model eye on the lane's bits and codes, at the effective sampling instants
     sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
     launch = driver.pattern_start(LEAD_IN)
     even_sample = launch + phase
@@ -685,15 +709,15 @@ def main(argv=None):
     instants = even_sample + compared * UI
     lane_levels_v = lane_levels(params, codes)
     eye_codes = dict(codes, h1=lane_levels_v["h1"])
-    model = model_eye.lane_eye(params_path, eye_codes, sequence, launch, instants, compared, CHANNEL)
-    print(f"model_eye_mv = {model * 1e3:.2f}")
+    at_sampling = model_eye.lane_eye(params_path, eye_codes, sequence, launch, instants, compared, CHANNEL)
+    print(f"model_eye_sampling_mv = {at_sampling * 1e3:.2f}")
     info = {"params": str(params_path), "train_state": state, "train_cause": result["cause"],
             "train_ui": result["ui"], "echo_ui": echo_ui, "codes": codes, "registers": result["registers"],
             "a_b_carry_h1": carries_h1, "levels_v": lane_levels_v, "phase_s": phase, "placed_cursor": placed,
             "placed_sign": sign, "echo_cursor": cursor,
             "cursors_mv": dict(zip(range(first, first + len(cursors)), (cursors * 1e3).tolist())),
             "echo_mv": dict(zip(range(first, first + len(echo)), (echo * 1e3).tolist())),
-            "compared_instants": [instants[0], instants[-1]], "model_eye_mv": model * 1e3}
+            "compared_instants": [instants[0], instants[-1]], "model_eye_sampling_mv": at_sampling * 1e3}
     (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
     if args.codes_only:
         return report(failures)
@@ -704,7 +728,7 @@ def main(argv=None):
         raise MeasureError("the lane ran other bits or instants than the model's eye")
     print(f"op_bias_v = {wave['v(xlane.vbn)'][0]:.3f}")
     print(f"op_supply_ma = {-wave['i(vdd)'][0] * 1e3:.2f}")
-    figures = lane_figures(setup, lane_levels_v, sequence, even_sample, wave)
+    figures, edges = lane_figures(setup, lane_levels_v, sequence, even_sample, delay, wave)
     if "rst_n" in lane_ports():
         figures.update(reset_figures(setup, wave, reset_release(even_sample - delay)))
         failures += reset_faults(figures)
@@ -712,6 +736,12 @@ def main(argv=None):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if abs(figures["pad_mean_mv"]) > 10:
         failures.append(f"mean pad differential {figures['pad_mean_mv']:.1f} mV exceeds 10 mV")
+
+    # model eye at the lane's slicer clock edges
+    model = model_eye.lane_eye(params_path, eye_codes, sequence, launch, edges, compared, CHANNEL)
+    print(f"model_eye_mv = {model * 1e3:.2f}")
+    info.update(slicer_clock_edges_s=edges.tolist(), model_eye_mv=model * 1e3)
+    (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))
     try:
         print(f"model_eye_error_pct = {eye_error_pct(model * 1e3, figures['eye_height_mv']):.2f}")
     except MeasureError as error:

@@ -47,6 +47,23 @@ def rising_edges(time, values, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def edges_after(edges, starts, span):
+    """The one edge within span after each start (start included). Edges must come in time order."""
+    edges = np.asarray(edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges out of time order")
+    if span <= 0:
+        raise MeasureError("the span after each start must be positive")
+    picked = np.empty(starts.size)
+    for index, start in enumerate(starts):
+        inside = edges[(edges >= start) & (edges < start + span)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} edges within {span * 1e12:.1f} ps after {start * 1e9:.4f} ns")
+        picked[index] = inside[0]
+    return picked
+
+
 # BIT COMPARE
 def align_and_count(sent, received, first, shifts, least=1):
     """Errors of received against sent at the best alignment.

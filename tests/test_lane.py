@@ -237,10 +237,22 @@ def test_reset_figures_need_a_clk400_edge():
 # LANE FIGURES
 H0, H1 = 0.300, 0.020
 EVEN_SAMPLE = 5e-9
+DELAY = 100e-12  # clock pin to effective sampling instant
+LEAD = 60e-12  # slicer clock edge before the effective sampling instant
 
 
-def lane_wave(base=12, flip=None, odd_first=False):
-    """Waves of a lane that received the PRBS7 without error, with capture words of bits base + 4j."""
+def slicer_clock(time, first_rise):
+    """A clock of period CLOCK whose rise crosses 0.9 V exactly at first_rise + k CLOCK, on a 20 ps ramp."""
+    phase = (time - first_rise + CLOCK / 4) % CLOCK - CLOCK / 4
+    return np.where(phase < CLOCK / 2, 1.8 * np.clip(0.5 + phase / 20e-12, 0, 1), 0.0)
+
+
+def lane_wave(base=12, flip=None, odd_first=False, lead=LEAD):
+    """Waves of a lane that received the PRBS7 without error, with capture words of bits base + 4j.
+
+    The summer outputs hold each bit's value for the UI around its effective sampling instant, and
+    the slicer clocks rise lead before it.
+    """
     count = lane_bench.SETTLE_BITS + lane_bench.COMPARED_BITS + lane_bench.TAIL_BITS
     sequence = prbs.prbs7(count)
     time = np.arange(0, EVEN_SAMPLE + (count + 4) * UI, 5e-12)
@@ -254,7 +266,9 @@ def lane_wave(base=12, flip=None, odd_first=False):
     wave = {"time": time, "v(xlane.xeven.sump)": 1.3 + even / 2, "v(xlane.xeven.sumn)": 1.3 - even / 2,
             "v(xlane.xodd.sump)": 1.3 - even / 2, "v(xlane.xodd.sumn)": 1.3 + even / 2,
             "v(inp)": np.full_like(time, 1.101), "v(inn)": np.full_like(time, 1.099),
-            "v(iref)": np.full_like(time, 1.0), "i(vdd)": np.full_like(time, -0.010)}
+            "v(iref)": np.full_like(time, 1.0), "i(vdd)": np.full_like(time, -0.010),
+            "v(xlane.k0)": slicer_clock(time, EVEN_SAMPLE - lead),
+            "v(xlane.k180)": slicer_clock(time, EVEN_SAMPLE + UI - lead)}
 
     # capture words change on the falling edge of clk400 and are read on its rising edge
     first = EVEN_SAMPLE + (lane_bench.SETTLE_BITS + 0.5) * UI
@@ -280,7 +294,7 @@ def lane_wave(base=12, flip=None, odd_first=False):
 
 def test_lane_figures_known_answer():
     codes, sequence, wave = lane_wave()
-    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
     assert figures["prbs_errors"] == 0
     assert figures["prbs_bits"] == lane_bench.COMPARED_BITS
     assert figures["capture_shift"] == 12
@@ -290,35 +304,58 @@ def test_lane_figures_known_answer():
     assert figures["bus_order_errors"] == 0
 
 
+def test_lane_figures_read_the_slicer_clock_edges():
+    codes, sequence, wave = lane_wave()
+    figures, edges = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)
+    compared = np.arange(lane_bench.SETTLE_BITS, lane_bench.SETTLE_BITS + lane_bench.COMPARED_BITS)
+    assert edges == pytest.approx(EVEN_SAMPLE + compared * UI - LEAD, abs=1e-15)
+    assert figures["edge_to_sampling_ps"] == pytest.approx(LEAD * 1e12, abs=1e-3)
+
+
+def test_lane_figures_take_the_summer_output_at_the_edge():
+    # edges 0.6 UI before the sampling instants fall in the previous bit, which closes the eye
+    codes, sequence, wave = lane_wave(lead=0.6 * UI)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY + 0.6 * UI, wave)[0]
+    assert figures["edge_to_sampling_ps"] == pytest.approx(0.6 * UI * 1e12, abs=1e-3)
+    assert figures["eye_height_mv"] < 0
+
+
+def test_lane_figures_need_a_slicer_clock_edge_for_every_bit():
+    codes, sequence, wave = lane_wave()
+    wave["v(xlane.k180)"] = np.where(wave["time"] < EVEN_SAMPLE + 100 * UI, wave["v(xlane.k180)"], 0.0)
+    with pytest.raises(MeasureError):
+        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)
+
+
 def test_lane_figures_sign_of_h1():
     codes, sequence, wave = lane_wave()
     codes["h1"] = -H1
-    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
     assert figures["eye_height_mv"] == pytest.approx((2 * H0 - 4 * H1) * 1e3, abs=0.5)
 
 
 def test_lane_figures_count_a_wrong_bit():
     codes, sequence, wave = lane_wave(flip=40)
-    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
     assert (figures["prbs_errors"], figures["capture_shift"]) == (1, 12)
 
 
 def test_lane_figures_swapped_levels_fail_bus_order():
     codes, sequence, wave = lane_wave()
     codes["level_even_v"], codes["level_odd_v"] = codes["level_odd_v"], codes["level_even_v"]
-    assert lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)["bus_order_errors"] > 20
+    assert lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]["bus_order_errors"] > 20
 
 
 def test_lane_figures_odd_bit_zero_fails_bus_order():
     codes, sequence, wave = lane_wave(base=13)
-    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
     assert figures["prbs_errors"] == 0 and figures["capture_shift"] == 13
     assert figures["bus_order_errors"] > 100
 
 
 def test_lane_figures_swapped_bus_bits_are_errors():
     codes, sequence, wave = lane_wave(odd_first=True)
-    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
     assert figures["prbs_errors"] > 20
 
 
@@ -326,14 +363,14 @@ def test_lane_figures_reject_a_missing_wave():
     codes, sequence, wave = lane_wave()
     del wave["v(rx_err2)"]
     with pytest.raises(KeyError):
-        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, wave)
+        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
 
 
 def test_lane_figures_reject_a_short_run():
     codes, sequence, wave = lane_wave()
     keep = wave["time"] < EVEN_SAMPLE + 100 * UI
     with pytest.raises(MeasureError):
-        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, {name: values[keep] for name, values in wave.items()})
+        lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, {name: values[keep] for name, values in wave.items()})
 
 
 # TRAINING END STATES

@@ -154,6 +154,23 @@ def test_rising_edges_only_rising():
     assert np.allclose(edges, [1.0, 3.0], atol=0.011)
 
 
+def test_edges_after_known_answer():
+    # clock edges every 2 units, starts a little earlier; the edge at 2.9 is the only one in [2.5, 3.5)
+    edges = [0.9, 2.9, 4.9, 6.9]
+    assert measure.edges_after(edges, [2.5, 0.5, 6.9], 1.0) == pytest.approx([2.9, 0.9, 6.9])
+
+
+def test_edges_after_rejects_edges_out_of_order():
+    with pytest.raises(MeasureError):
+        measure.edges_after([2.9, 0.9, 4.9], [0.5], 1.0)
+
+
+@pytest.mark.parametrize("starts, span", [([0.5, 7.0], 1.0), ([0.5], 2.5), ([0.5], 0.0)])
+def test_edges_after_missing_or_extra_edge_fails(starts, span):
+    with pytest.raises(MeasureError):
+        measure.edges_after([0.9, 2.9, 4.9, 6.9], starts, span)
+
+
 def test_sample_outside_run_fails():
     with pytest.raises(MeasureError):
         measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
