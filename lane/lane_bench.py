@@ -54,7 +54,8 @@ REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_
 BIAS_WINDOW = (0.85, 1.10)
 PAD_WINDOW = (0.95, 1.25)  # rx_term's VCM, 1.05 to 1.16 V in our runs
 SUMMER_WINDOW = (1.10, 1.65)
-SUPPLY_WINDOWS = {"taps": (2.0, 8.0), "slicers": (1.0, 8.0), "front end": (6.0, 20.0), "lane": (8.0, 24.0)}
+SUPPLY_WINDOWS = {"taps": (2.0, 8.0), "slicers": (1.0, 8.0), "halves": (5.0, 18.0), "front end": (6.0, 20.0),
+                  "lane": (8.0, 24.0)}
 CHECK_POINTS = True  # off only for behavioural stand-ins, which draw no supply current
 
 
@@ -668,6 +669,8 @@ def main(argv=None):
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
     print(f"slicer_offset_mv = {params.offsets['e_x'] * 1e3:.2f}")
     print(f"threshold_lsb_mv = {params.threshold_lsb['e_x'] * 1e3:.3f}")
+    print(f"data_slicer_offset_mv = {params.offsets['e_a'] * 1e3:.2f}")
+    print(f"data_threshold_lsb_mv = {params.threshold_lsb['e_a'] * 1e3:.3f}")
     print(f"h2_lsb_mv = {params.h2_lsb * 1e3:.3f}")
     print(f"slide_lsb_mv = {params.slide_lsb * 1e3:.3f}")
     print(f"summer_common_v = {params.summer_common:.3f}")

@@ -235,6 +235,113 @@ def memory_figures(threshold, block, period, tail=4):
     return memory, tau
 
 
+# ERROR SLICERS BEHIND THE SUMMER
+# Each rx_half copy has its own clock buffer loaded by the even chain's ten flops, as k0 is in the lane.
+ERROR_CODES = (60, 140)  # around the levels that the RTL trains, about 90 to 130 codes
+DATA_CODE = 4            # A at +4 and B at -4, about h1 at tt
+ZERO_INPUT = -0.23       # summer input of the cycle before each test, about -300 mV at its output
+SUMMER_GAIN = 1.3        # first guess for the coarse ramp only
+COARSE_SPAN = (0.8, 3.0)  # coarse tests at the summer output, in thdac outputs at the error code
+COARSE_TESTS = 24
+FINE_TESTS = 12
+FINE_SPAN = 1.5          # fine ramp half-width in coarse steps
+
+
+def halves_deck(setup, inputs):
+    """Two rx_half copies, each on its own summer input wave, error slicers at ERROR_CODES."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias",
+             "v_lo lo 0 0"]
+    for half, (wave, code) in enumerate(zip(inputs, ERROR_CODES)):
+        lines += [f"v_ip{half} ip{half} 0 pwl({wave[0]})", f"v_in{half} in{half} 0 pwl({wave[1]})",
+                  f"xck{half} ck k{half} vdd 0 clkbuf"]
+        ports = []
+        for slicer, value in (("a", DATA_CODE), ("b", -DATA_CODE), ("x", code)):
+            for k, bit in enumerate(measure.twos_complement(value, 9)):
+                lines.append(code_source(f"t{half}{slicer}{k}", bit, vdd))
+                ports.append(f"t{half}{slicer}{k}")
+        taps = " ".join(["lo"] * 14)  # h2_d, hs_d and both tap codes at zero
+        lines.append(f"xhalf{half} ip{half} in{half} k{half} lo {taps} {' '.join(ports)} lo lo dec{half} err{half} "
+                     f"vbn vdd 0 rx_half")
+        lines += [f"xf{half}_{k} lo k{half} f{half}_{k} vdd 0 dff" for k in range(10)]
+    text = deck_head(setup, "slicers behind the summer", lane_bench.ROOT / "spice" / "rx_half.spice")
+    text += "\n".join(lines) + "\n" + lane_bench.clock_source("ck", 2e-9, vdd) + "\n"
+    return text
+
+
+def halves_run(setup, name, tests):
+    """Summer output at each test's slicer clock edge and the error slicer's decision, for each half.
+
+    tests[half] holds summer input levels. Every test cycle follows a cycle at ZERO_INPUT, so the error
+    slicer meets each test after a large zero as it does on data.
+    """
+    count = 2 * len(tests[0])
+    first = 2e-9 + 2 * lane_bench.CLOCK
+    edges = first + lane_bench.CLOCK * np.arange(count)
+    changes = [0.0] + [edge - lane_bench.CLOCK / 2 + 100e-12 for edge in edges]
+    inputs = []
+    for levels in tests:
+        sequence = [ZERO_INPUT] + [value for level in levels for value in (ZERO_INPUT, level)]
+        inputs.append(lane_bench.differential_steps(setup.ctle_common, sequence, changes))
+    probes = ["v(k0)", "v(k1)", "v(err0)", "v(err1)", "v(xhalf0.sump)", "v(xhalf0.sumn)", "v(xhalf1.sump)",
+              "v(xhalf1.sumn)", "v(vbn)", "i(vdd)"]
+    stop = first + count * lane_bench.CLOCK
+    text = halves_deck(setup, inputs) + f".tran {lane_bench.STEP:g} {stop:.6e}\n"
+    text += lane_bench.control("run", probes, f"{name}.txt")
+    run_ngspice(setup.folder, name, text)
+    wave = measure.read_wrdata(setup.folder / f"{name}.txt", probes)
+    commons = [(wave[f"v(xhalf{half}.sump)"][0] + wave[f"v(xhalf{half}.sumn)"][0]) / 2 for half in (0, 1)]
+    lane_bench.check_operating_point("halves", wave["v(vbn)"][0], commons, -wave["i(vdd)"][0])
+    time, results = wave["time"], []
+    for half in (0, 1):
+        clock = measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2)
+        at = measure.edges_after(clock, edges[1::2], lane_bench.UI)
+        summer = measure.sample(time, wave[f"v(xhalf{half}.sump)"] - wave[f"v(xhalf{half}.sumn)"], at)
+        decisions = measure.logic_levels(
+            measure.sample(time, wave[f"v(err{half})"], edges[1::2] + 0.55 * lane_bench.CLOCK), setup.vdd)
+        results.append((summer, decisions))
+    return results
+
+
+def fine_tests(levels, summer, trip, coarse_step, count=FINE_TESTS):
+    """Summer inputs of a fine ramp across the coarse trip, from a straight-line fit of the coarse ramp."""
+    gain, offset = np.polyfit(np.asarray(levels, dtype=float), np.asarray(summer, dtype=float), 1)
+    if gain <= 0:
+        raise MeasureError(f"the summer output falls as its input rises (gain {gain:.3g})")
+    centre = (trip - offset) / gain
+    half_width = FINE_SPAN * coarse_step
+    return list(centre + np.linspace(-half_width, half_width, count))
+
+
+def trip_line(codes, trips):
+    """Threshold LSB and offset from the trips at two error codes: a trip is code x LSB + offset."""
+    (low, high), (first, second) = codes, trips
+    if low == high:
+        raise MeasureError("the trip line needs two different codes")
+    lsb = (second - first) / (high - low)
+    if not lsb > 0:
+        raise MeasureError(f"the trip falls as the code rises ({first * 1e3:.1f} mV at {low}, "
+                           f"{second * 1e3:.1f} mV at {high})")
+    return lsb, first - low * lsb
+
+
+def error_slicer_line(setup, dac_lsb):
+    """LSB and offset of the error slicer, referred to the summer output at its slicer clock edge.
+
+    The three slicers of a half share the summer output as in the lane, so their kickback is in
+    the trip. A coarse ramp finds each trip, and a fine ramp across it gives the figure.
+    """
+    coarse = [list(np.linspace(COARSE_SPAN[0], COARSE_SPAN[1], COARSE_TESTS) * code * dac_lsb / SUMMER_GAIN)
+              for code in ERROR_CODES]
+    trips, fine = [], []
+    for levels, (summer, decisions) in zip(coarse, halves_run(setup, "halves_coarse", coarse)):
+        trip = measure.switch_point(decisions, summer, 0)
+        fine.append(fine_tests(levels, summer, trip, levels[1] - levels[0]))
+    for summer, decisions in halves_run(setup, "halves_fine", fine):
+        trips.append(measure.switch_point(decisions, summer, 0))
+    return trip_line(ERROR_CODES, trips)
+
+
 # ALL BLOCKS
 def measure_corner(setup, corner, temp, noise=True):
     """Every model parameter of one corner from its block simulations."""
@@ -251,6 +358,9 @@ def measure_corner(setup, corner, temp, noise=True):
     # - history (minus half the memory, which is negative), and that is taken off.
     memory_input = memory * threshold_lsb / dac_lsb
     neutral = offset + memory_input / 2
+    error_lsb, error_offset = error_slicer_line(setup, dac_lsb)
+    error_memory = memory * error_lsb / dac_lsb
+    error_neutral = error_offset + error_memory / 2
     frequencies, transfer, impedance, noise_rms, points = front_end_response(setup, noise)
     if not all(0.7 < value < 1.2 for value in points["vbn"]) or not all(
             1.0 < value < 1.7 for value in points["summer_common"]):
@@ -265,9 +375,9 @@ def measure_corner(setup, corner, temp, noise=True):
         input_impedance={str(c): model_params.complex_pairs(impedance[c]) for c in model_params.CODES},
         noise_rms={str(c): float(noise_rms[c]) for c in model_params.CODES},
         h2_lsb=float(h2_lsb), slide_lsb=float(slide_lsb), position_map=positions,
-        threshold_lsb={name: float(threshold_lsb) for name in slicers},
-        offsets={name: float(neutral) for name in slicers},
-        memory={name: float(memory_input) for name in slicers},
+        threshold_lsb={name: float(error_lsb if name.endswith("x") else threshold_lsb) for name in slicers},
+        offsets={name: float(error_neutral if name.endswith("x") else neutral) for name in slicers},
+        memory={name: float(error_memory if name.endswith("x") else memory_input) for name in slicers},
         memory_tau=float(tau), sampling_delay=float(delay), resolve_time=float(resolve),
         summer_common=float(setup.common),
         sources={
@@ -275,8 +385,10 @@ def measure_corner(setup, corner, temp, noise=True):
                                                     "by their slicers and thdacs, 100 ohm source, each code",
             "h2_lsb, slide_lsb": "lane bench tap steps (DC, full-scale codes)",
             "position_map": "DC steps of each slide_mux input into a summer at sliding code +31, each hs_pos",
-            "threshold_lsb, offsets, sampling_delay": "lane bench slicer blocks (clkbuf, three slicers, "
-                                                      "ramps approached from below), one value for all six",
+            "threshold_lsb, offsets, sampling_delay": "A and B and the sampling delay: lane bench slicer blocks "
+                                                      "(clkbuf, three slicers, ramps approached from below); "
+                                                      "error slicers: two rx_half copies, trips at codes 60 and "
+                                                      "140 after a zero, summer output at the slicer clock edge",
             "memory, memory_tau, resolve_time": "thp - thn of a slicer after 24 cycles of +150 mV less after "
                                                 "24 cycles of -150 mV, scaled to the slicer input; "
                                                 "clock to q at +-5 mV",

@@ -325,6 +325,34 @@ def test_decode_positions():
         blocks.decode_positions(np.zeros((5, 7)))
 
 
+@pytest.mark.parametrize("codes, trips", [((60, 140), (0.160, 0.420)), ((140, 60), (0.420, 0.160))])
+def test_trip_line_known_answer(codes, trips):
+    # 260 mV over 80 codes is 3.25 mV per code, and 160 mV at code 60 leaves -35 mV at code 0
+    lsb, offset = blocks.trip_line(codes, trips)
+    assert lsb == pytest.approx(3.25e-3)
+    assert offset == pytest.approx(-0.035)
+
+
+@pytest.mark.parametrize("codes, trips", [((60, 140), (0.420, 0.160)), ((60, 60), (0.16, 0.17))])
+def test_trip_line_rejects_a_falling_or_single_code(codes, trips):
+    with pytest.raises(blocks.MeasureError):
+        blocks.trip_line(codes, trips)
+
+
+def test_fine_tests_centre_on_the_trip():
+    # summer output 1.25 x input + 10 mV, trip at 260 mV: the fine ramp is centred on an input of 200 mV
+    levels = np.linspace(0.1, 0.4, 7)
+    tests = blocks.fine_tests(levels, 1.25 * levels + 0.010, 0.260, 0.05, count=5)
+    half_width = blocks.FINE_SPAN * 0.05
+    assert tests == pytest.approx(0.200 + np.linspace(-half_width, half_width, 5))
+
+
+def test_fine_tests_reject_a_falling_summer():
+    levels = np.linspace(0.1, 0.4, 7)
+    with pytest.raises(blocks.MeasureError):
+        blocks.fine_tests(levels, -levels, 0.260, 0.05)
+
+
 def test_memory_figures():
     period, tau = 1.25e-9, 20e-9
     ratio = math.exp(-period / tau)

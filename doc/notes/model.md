@@ -44,7 +44,7 @@ The front end is linear in the model. Its agreement with the transistor lane's o
 
 ## Agreement with the transistor pulse
 
-We compared the model's pulse with the lane bench's pulse_response at tt, code 7, on the committed nominal channel: the whole front end (pads to both summers, every slicer and thdac) in transient with the clocks at rest, an isolated one against the zeros alone. Both are schematic figures, with the model's tt parameter set from run out-tt1, before the thdac and slicer were redrawn. Cursors in mV at the model's phase:
+We compared the model's pulse with a transient pulse of the transistor front end at tt, code 7, on the committed nominal channel: the whole front end (pads to both summers, every slicer and thdac) with the clocks at rest, an isolated one against the zeros alone. The lane bench made that pulse while it still fitted its codes by zero forcing. The run has since been dropped (lane notes, Dropped runs), so the table below cannot be made again from the present bench. Both are schematic figures, with the model's tt parameter set from run out-tt1, before the thdac and slicer were redrawn. Cursors in mV at the model's phase:
 
 | Cursor | -1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|---|
