@@ -4,7 +4,7 @@ The lane bench (lane/lane_bench.py) runs as the signoff command bench `lane`. At
 
 | Step | Deck or tool | What it gives |
 |---|---|---|
-| parameter set | model/model_bench.py corner_params: tap steps, position map, slicer blocks, slicer memory, AC and noise of the front end at every CTLE code, then the CTLE code sweep | $SIGNOFF_DIR/model_params.json and its bring-up code |
+| parameter set | model/model_bench.py corner_params: tap steps, position map, slicer blocks, error slicers behind the summer, slicer memory, AC and noise of the front end at every CTLE code, then the CTLE code sweep | $SIGNOFF_DIR/model_params.json and its bring-up code |
 | training | dv/train.py, the RTL in Icarus around the link model | the logic's end state, its register dump and the codes at its pins |
 | placement and phase | AC runs of the lane's channel with and without its echo connectors, through the model's front end | the model link's sampling phase, cursors and the echo alone |
 | model eye | model/eye.py lane_eye | the model's eye for the lane's codes, bits and instants |
@@ -35,9 +35,15 @@ The bench prints `train_state` and `train_cause` (the STATUS codes, 6 is LOCKED 
 
 The lane's clocks are placed as the model link samples. The even summer output is sampled at the link's phase after the launch of the first bit, which is the phase within a UI of the peak that leaves the largest main cursor less the residual ISI of an ideal DFE (model/link.py best_phase), taken on the even pulse of the lane's own channel at the bring-up code. The ck0 rise comes earlier by the clock-pin-to-sampling delay of the parameter set (sampling_delay, from the slicer blocks).
 
+## Eye
+
+The eye is read where the plan defines it, at the slicer clock edges. For each compared bit the bench takes the rise of its half's buffered slicer clock (xlane.k0 for the even half, xlane.k180 for the odd half) through vdd/2, the one edge within a UI after the clock pin's rise, and reads the summer output there. A bit without exactly one such edge fails the bench. The eye is the smallest distance between ones and zeros of the summer output less h1 d[n-1] over the 162 compared bits.
+
+The buffered edge comes about 32 ps before the effective sampling instant (clock pin rise plus sampling_delay), which the bench prints as `edge_to_sampling_ps`. By the effective instant the slicers' kickback has already pulled the summer output down (Eye against the model), so an eye read there measures the kickback as well as the front end.
+
 ## Model eye
 
-The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 230 bits and launch, the same 162 sampling instants and the committed channel netlist that the lane runs. Both eyes use one h1, half the difference of the two error-slicer levels in volts. The bench prints `model_eye_mv` before the lane's transient, and afterwards
+The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 230 bits and launch, the committed channel netlist that the lane runs, and the lane's own slicer clock edges. Both eyes use one h1, half the difference of the two error-slicer levels in volts. Before the lane's transient the bench prints `model_eye_sampling_mv`, the model's eye at the effective sampling instants, which is all that a run with `--codes-only` gives. After the transient it prints `model_eye_mv` at the clock edges and
 
 model_eye_error_pct = 100 x (model eye - transistor eye) / transistor eye.
 
@@ -45,7 +51,7 @@ A closed or missing transistor eye gives no percentage and fails the bench.
 
 ## Data levels
 
-The bus-order check compares each error sign with the summer output against its half's level. Each level in volts is the error slicer's trained code times the threshold LSB plus the slicer offset, both from the parameter set (a slicer trips at code x LSB plus its offset).
+The bus-order check compares each error sign with the summer output at its slicer clock edge against its half's level. Each level in volts is the error slicer's trained code times the threshold LSB plus the slicer offset, both from the parameter set. The model measures these two figures for the error slicers behind the summer, with the A and B slicers on the same node, and refers them to the summer output at the slicer clock edge (model notes), so a level is where the lane's error slicer trips.
 
 ## Sliding tap placement
 
@@ -92,49 +98,58 @@ The divider's first clk400 and clk100 rise comes on the third ck90 edge after th
 | Figure | Meaning |
 |---|---|
 | prbs_errors, prbs_bits | errors and bits compared after the best alignment of the rx_data stream (bit 0 first) with the sent PRBS7; only alignments that cover the whole compared window count |
-| eye_height_mv | smallest gap between ones and zeros of the summer output less h1 d[n-1], at the sampling instants of the compared bits |
+| eye_height_mv | smallest gap between ones and zeros of the summer output less h1 d[n-1], at the slicer clock edges of the compared bits |
+| edge_to_sampling_ps | mean time from the slicer clock edge to the effective sampling instant over the compared bits |
 | energy_pj_per_bit | mean power from vdd and iref over the compared bits, over the bit rate |
 | pad_mean_mv | mean pad differential over the compared bits; the bench fails above 10 mV |
 | bus_order_errors | compared bits whose rx_err sign disagrees with the summer output against its level (samples within 10 mV of the level are not judged), plus every bit if bit 0 is odd |
 | train_state, train_cause, train_ui | the logic's STATUS state and FAIL cause at the end of its training, and the UI it ran |
 | slide_position, echo_cursor, tap_position_error | placement of the sliding tap against the echo |
-| model_eye_mv, model_eye_error_pct | the model's eye for the lane's run, and its error against the transistor eye in percent of the latter |
+| model_eye_sampling_mv | the model's eye at the effective sampling instants, printed before the lane's transient |
+| model_eye_mv, model_eye_error_pct | the model's eye at the lane's slicer clock edges, and its error against the transistor eye in percent of the latter |
+| threshold_lsb_mv, slicer_offset_mv | the error slicers' LSB and offset at the summer output (model notes) |
+| data_threshold_lsb_mv, data_slicer_offset_mv | the same for the A and B slicers, from the slicer blocks |
 | op_bias_v, op_supply_ma | vbn and supply current at the lane's operating point |
 
 ## Results
 
-The figures below come from transistor schematics (no layout is drawn) and from the link model, in the runs out-tt1 and out-ss1 of `signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, with the codes trained by the RTL on each corner's own parameter set. ff was not run with trained codes, because its lane still stops at the operating point.
+The figures below come from transistor schematics (no layout is drawn) and from the link model, in the runs kick/out-tt2 and kick/out-ss1 of `signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, with the codes trained by the RTL on each corner's own parameter set. Both eyes are read at the slicer clock edges, and the error slicers' LSB and offset come from the model's rx_half fixture. ff was not run with trained codes, because its lane still stops at the operating point.
 
 | Figure | tt | ss |
 |---|---|---|
 | sampling_delay_ps | 113.5 | 138.8 |
-| slicer_offset_mv, threshold_lsb_mv | -0.51, 1.740 | 4.44, 1.708 |
+| slicer_offset_mv, threshold_lsb_mv (error slicers) | -27.06, 3.158 | -20.85, 2.960 |
+| data_slicer_offset_mv, data_threshold_lsb_mv | -0.51, 1.740 | 4.44, 1.708 |
 | h2_lsb_mv, slide_lsb_mv | 2.384, 1.104 | 2.811, 1.122 |
 | bring_up_code | 7 | 7 |
 | train_state, train_cause, train_ui | 6 (LOCKED), 0, 105,296 | 6 (LOCKED), 0, 105,296 |
-| h2_code, hs_code, hs_pos | -9, -10, 2 | -16, 11, 1 |
-| thr_e_a, thr_e_b, thr_e_x | -4, 4, 152 | 7, -13, 215 |
-| thr_o_a, thr_o_b, thr_o_x | -4, 4, 159 | 7, -13, 195 |
+| h2_code, hs_code, hs_pos | -9, -10, 2 | -15, 12, 1 |
+| thr_e_a, thr_e_b, thr_e_x | -2, 2, 92 | 2, -8, 133 |
+| thr_o_a, thr_o_b, thr_o_x | -2, 2, 96 | 2, -8, 121 |
 | sample_phase_ps (from the launch at the driver) | 7115.7 | 7155.9 |
 | main_cursor_mv, h1_mv (model) | 269.68, -6.67 | 355.45, 16.77 |
 | slide_position, echo_cursor, tap_position_error | 5, 5, 0 | 4, 5, 1 |
-| op_bias_v, op_supply_ma | 0.966, 12.67 | 1.007, 12.17 |
+| op_bias_v, op_supply_ma | 0.966, 12.57 | 1.007, 12.17 |
 | prbs_errors (prbs_bits) | 0 (162) | 0 (162) |
-| eye_height_mv | 380.4 | 467.2 |
-| model_eye_mv | 463.66 | 588.94 |
-| model_eye_error_pct | 21.89 | 26.07 |
-| energy_pj_per_bit | 18.23 | 16.77 |
-| pad_mean_mv | -5.405 | -5.859 |
-| bus_order_errors | 0 | 2 |
+| edge_to_sampling_ps | 32.1 | 40.4 |
+| eye_height_mv | 441.0 | 514.1 |
+| model_eye_mv | 457.91 | 545.30 |
+| model_eye_error_pct | 3.82 | 6.06 |
+| model_eye_sampling_mv | 464.11 | 590.16 |
+| energy_pj_per_bit | 18.36 | 16.87 |
+| pad_mean_mv | -5.409 | -5.855 |
+| bus_order_errors | 11 | 11 |
 | capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 |
 
-Each run took about 29 minutes on one core: 5.5 minutes for the parameter set, under a minute for the training and the model's placement and eye, and 22.5 minutes for the lane's transient. With the zero-forcing fit the last fresh-clone CI run had 374.5 and 480.3 mV of eye at tt and ss.
+Each run took about 38 minutes on one core, of which about 10 minutes went to the two rx_half runs of the parameter set (9:55 at tt). A tt run with the eye at the clock edges but the error levels still from the slicer blocks (kick/out-tt1) gave the same eyes (441.1 and 458.41 mV, 3.92%) with bus_order_errors 8. The earlier runs trained/out-tt1 and trained/out-ss1 read both eyes at the effective sampling instants and gave 380.4 and 467.2 mV of transistor eye against 463.66 and 588.94 mV in the model (21.89% and 26.07%).
+
+The A and B codes are smaller than before (2 instead of 4 at tt) because the logic applies h1, half the difference of the two levels in error-slicer codes, to the A and B codes as it is. With the error slicers' LSB now 1.8 times that of A and B, the A and B thresholds carry about 0.55 of h1 (3.5 mV of 6.7 mV at tt). The logic assumes one LSB for all slicers, and this is open.
 
 At ss the training placed the sliding tap on cursor 4. The model's cursors there are +10.8 mV on 4 and -13.4 mV on 5, with +8.7 mV on 6, so the excess rule ranks 4 (51.2 mV) above 5 (46.3 mV). The logic's search is being reworked for this case (logic notes).
 
 ### Eye against the model
 
-The transistor summer output agrees with the model except within about 30 ps of the sampling instant. Fitting the 162 compared samples of out-tt1 as gain x model + offset gives:
+The transistor summer output agrees with the model except within about 30 ps of the effective sampling instant. Fitting the 162 compared samples of trained/out-tt1 as gain x model + offset gives:
 
 | Instant from the sampling instant (ps) | -50 | -30 | -10 | 0 | +10 | +30 | +50 |
 |---|---|---|---|---|---|---|---|
@@ -142,13 +157,11 @@ The transistor summer output agrees with the model except within about 30 ps of 
 | offset at tt (mV) | -0.1 | 0.0 | 8.2 | 11.9 | 7.2 | -7.7 | -6.1 |
 | gain at ss | 0.991 | 0.948 | 0.840 | 0.812 | 0.817 | 0.882 | 0.922 |
 
-The dip is the three slicers' kickback onto the summer output as they start to evaluate. The model takes the front end from AC runs and the slicers from the slicer blocks, where every slicer has its own 200 ohm input, so it does not see the dip. 50 ps before the instant the eyes are 439.2 (model) and 428.3 mV (transistors) at tt. model_eye_agreement is missed at both corners.
+The dip is the three slicers' kickback onto the summer output as they start to evaluate. The model takes the front end from AC runs, so it does not carry the dip. The slicer clock edges come 32 ps (tt) and 40 ps (ss) before the effective instant, where the gain is still about 0.97, and the two eyes read there agree within 3.8% and 6.1%. The kickback itself is unchanged: by the effective instant the slicers see about 0.81 of the summer output that the model gives.
 
 ### Error signs
 
-Apart from its power-up state in the first 15.5 ns, rx_err stayed 0 on every bit in both runs, also on ones 90 mV above the trained level 50 ps before the instant. At tt the bus-order check still passes because no summer sample reaches the level. At ss two odd ones 10.6 and 20.7 mV above the odd level (337.4 mV, code 195) at the instant read 0.
-
-The threshold DAC is not the cause. In a DC run at ss its output per code stays within 0.03% from code 50 to 255 (run folder thdac-ss), and the slicer blocks' threshold LSB at ss is 1.665, 1.652 and 1.650 mV at codes 100, 200 and 250 (gain-ss). The error slicers trip late because of kickback. The runs below (xslicer-ss, on the cells and models of out-ss1 and out-tt1) alternate a cycle 650 mV below the threshold with test cycles that step from 40 mV below to 130 mV above it, and give the source level at which the slicer first decides 1:
+In the lane the three slicers of a half share the summer output, whose output resistance is about 550 ohm per side. The slicer blocks drive each slicer alone from 200 ohm, and there the error slicer trips at code x 1.74 mV at tt. Behind the summer it trips far higher: in the runs xslicer-ss (on the cells of trained/out-ss1 and trained/out-tt1) the error slicer at its trained code (195 at ss, 159 at tt) did not decide 1 up to 130 mV above code x LSB. The runs below alternate a cycle at the level of a zero with test cycles that step from 40 mV below to 130 mV above the threshold, and give the source level at which the slicer first decides 1:
 
 | Error slicer at its trained code | ss, code 195 | tt, code 159 |
 |---|---|---|
@@ -157,7 +170,9 @@ The threshold DAC is not the cause. In a DC run at ss its output per code stays 
 | with the A and B slicers at codes +-4 on one input, 200 ohm | +78.3 mV | |
 | with the A and B slicers at codes +-4 on one input, 550 ohm (as in rx_half) | none up to +130 mV | none up to +130 mV |
 
-In the last case the input node at the sampling instant is 0.807 x source + 21 mV at ss and 0.783 x source + 22 mV at tt, close to what the lane shows. The error slicer, near its threshold, is still resolving while its own kick and the faster kick of the A and B slicers (large overdrive) pull the shared summer output. So the error slicers sit far above the levels that the model assigns to their codes, and the trained levels cannot be checked from the lane's error signs. This is open. The slicers' kickback onto the summer output must come down (slicer notes), and the slicer blocks should then measure the threshold gain and offset with all three slicers on one input behind the summer's output resistance, so that the model carries what remains.
+The error slicer, near its threshold, is still resolving while its own kick and the faster kick of the A and B slicers (large overdrive) pull the shared node. The model now measures the error slicers in two rx_half copies and refers the trip to the summer output at the slicer clock edge (model notes). The LSB there is 3.158 mV at tt and 2.960 mV at ss, against 1.740 and 1.708 mV from the slicer blocks.
+
+With the levels trained on that model, rx_err toggles in the lane. Of the 81 compared ones, 37 at tt and 25 at ss read rx_err = 1, against none before. The bus-order check still counts 11 disagreements outside its 10 mV guard at both corners, because the trip moves with the previous bit. Referred to the summer output at the clock edge, a one after a zero reads 1 from about 15 mV below its level at tt (27 mV at ss), and a one after a one only from about 5 mV above it (20 to 25 mV at ss). The fixture tests flat levels after a zero. In the lane a one after a zero is still rising at the clock edge, and in the 15 ps after the edge the summer output falls by 20 mV after a zero and 30 mV after a one at tt (8 and 26 mV at ss), kickback and the signal's own slope together. A level per code at the clock edge cannot hold both histories, so lane_bus_order stays missed. These counts come from the lane waves of both runs (run folder kick/analysis).
 
 ## Failures met
 
@@ -174,7 +189,6 @@ In the last case the input node at the sampling instant is 0.807 x source + 21 m
 - **Tap placed on the CTLE's tail.** The first fit put the sliding tap on the largest cursor of 3 to 8, which at tt and ss was the CTLE's tail at 3 UI and not the echo. The fit now places it by excess over the neighbours, and the bench prints the echo's own cursor beside it.
 - **A short alignment won over the true one.** The bit compare searched every shift and took the fewest errors, so one wrong bit at the true alignment lost to a shift that overlapped the sent bits by a few bits with none wrong. Only shifts that cover the whole compared window count now.
 - **Error signs against the fitted levels.** At tt, 2 of the 162 compared error signs disagreed with the summer output against its fitted level, outside the 10 mV guard. The levels are built from the threshold LSB and offset of a trip search in 8 mV steps, and the first thdac's outputs settled in about 20 ns under the slicer's kickback, so the fitted level could sit several mV off. With the slicer and thdac redesigned against kickback memory, the tt lane shows no disagreement (bus_order_errors 0), and the measured offset at tt dropped from 9.1 mV to 0.0 mV.
-- **Error slicers that never fire.** With the trained codes rx_err stayed 0 on every compared bit at tt and ss (out-tt1, out-ss1), so the bus-order check passed at tt only because no summer sample reached the level, and at ss two samples above the odd level read 0. We first suspected the threshold gain at codes near 200, which the zero-forcing levels were extrapolated to, but it is within 1% of the gain at code 100. The cause is the slicers' kickback onto the shared summer output, which moves the error slicer's trip up by more than 130 mV at its trained code (Error signs above). The fix is open.
-- **Model eye above the transistor eye.** model_eye_error_pct is 21.89 at tt and 26.07 at ss. Away from the sampling instant the transistor summer output follows the model within 1%, but at the instant the kickback dip scales it by 0.81. The model does not carry the dip, so the fix is open with the kickback.
+- **Slicer kickback in the eye and the levels.** With the eye read at the effective sampling instant, model_eye_error_pct was 21.89 at tt and 26.07 at ss, and rx_err stayed 0 on every compared bit (trained/out-tt1, trained/out-ss1). The three slicers of a half kick back onto the shared summer output (about 550 ohm per side), which scales it by about 0.81 at the effective instant, and the error slicer near its threshold trips more than 130 mV above the level that the slicer blocks assign to its code. We first suspected the threshold gain at codes near 200, but it is within 1% of the gain at code 100 (gain-ss, thdac-ss). Both eyes are now read at the slicer clock edges, as the plan defines the eye, which brought the error to 3.82% at tt and 6.06% at ss. The model now takes the error slicers' LSB and offset from two rx_half copies behind the summer, so rx_err reads 1 on 37 of the 81 compared ones at tt and 25 at ss. The kickback itself is not reduced (slicer notes), and the trip still moves with the previous bit by 20 mV at tt and about 50 mV at ss (Error signs), so lane_bus_order is still missed at both corners.
 - **Tap one cursor early at ss.** The training locked with hs_pos 1 (cursor 4) while the echo's cursor is 5, because the excess rule ranks cursor 4 first on the model's ss cursors. The search is being reworked (logic notes).
 - **Stand-ins stopped at the position map.** With the model's block simulations in the lane bench, `make lane-behavioural` stopped at the position map's own vbn check, because the behavioural bias gave exactly 0.700 V. Its resistor now sets the schematic's 0.97 V, and a run with `--codes-only` on the stand-ins reaches the model's eye.

@@ -30,13 +30,17 @@ model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SI
 | h2 and sliding LSB | lane bench tap steps (DC, codes +-31) |
 | position map | summer at sliding code +31 behind slide_mux, inputs at the CTLE's common mode; for each hs_pos every history input is raised alone, and the one that moves the output by most of twice the full scale is the selected cursor, with the sign of the move |
 | threshold LSB, offset, sampling delay | lane bench slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
+| error slicers' threshold LSB and offset | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test cycle follows a zero of about -300 mV; a coarse ramp of 24 tests and a fine ramp of 12 across its trip; trips read as the summer output at the slicer clock edge |
 | threshold memory, its time constant, resolving time | the same fixture with one slicer under 24 cycles of +150 mV then 24 of -150 mV, its thp - thn read at every edge; a second slicer flips at +-5 mV every cycle and its slowest clock-to-q is the resolving time |
 
 Notes on the slicer figures:
 
 - No slicer bench figure reaches the model (benches share no results), so the model measures its own memory from the thdac outputs: thp - thn over the last 4 edges of the + block less that of the - block, referred to the slicer input by the ratio of the threshold LSB at the input to the DAC's own LSB. The time constant comes from one first-order fit of both blocks. When the memory is lost in the kickback's scatter the fit finds no decay, or one faster than two cycles, and the time constant is taken as one block (30 ns).
 - The slicer blocks' ramps come from below after a run of zeros, so their offset holds the shift of a - history. The model's offset is that figure plus half the (negative) memory, which is the slicer's offset at a neutral history.
-- The lane has no mismatch, so all six slicers get the same offset, gain and memory.
+- The three slicers of a half share the summer output, whose output resistance is about 550 ohm per side. Once they start to evaluate, their kickback pulls that node, and an error slicer near its threshold is still resolving while the A and B slicers, far from theirs, kick hardest. Referred to the summer output at the slicer clock edge, the error slicer therefore trips well above code x LSB of the slicer blocks, and its LSB there is about 1.8 times theirs (3.158 mV at tt and 2.960 mV at ss, lane runs kick/out-tt2 and kick/out-ss1). The model takes the error slicers' LSB and offset from the rx_half fixture, where the kickback is in the trip, and keeps the slicer blocks' figures for A and B. The memory of each is scaled by its own LSB over the DAC's.
+- The fixture tests flat levels after a zero. In the lane a one after a zero is still rising at the clock edge, and the trip moves with the previous bit by about 20 mV at tt and 50 mV at ss (lane notes, Error signs), which a single LSB and offset do not carry.
+- The error slicer's trip is close to linear in its code. At tt, four codes in one fixture run gave 162.2, 285.6, 420.0 and 613.1 mV at codes 60, 100, 140 and 200, within 4 mV of one line of 3.23 mV per code (coarse ramps only, schematic, run folders kick/fixture/p1 and p2).
+- The lane has no mismatch, so the three slicers of each kind get the same offset, gain and memory in both halves.
 
 The position map also runs alone as the posmap bench at every corner, which holds the project row sliding_position_map and catches the slide_mux decode fault without the long model bench (digital notes).
 
@@ -68,7 +72,7 @@ The bring-up code is the one with the largest trained eye on the nominal channel
 
 ## Eye, bathtub and BER estimate
 
-model/eye.py computes the eye as the lane bench does: the smallest distance between ones and zeros of the summer output less h1 d[n-1], with h1 = (level_even - level_odd)/2. `lane_eye()` takes the lane's parameter file, the codes loaded into the lane, its bits, the launch of its first bit, the sampling instants and the channel netlist, and gives the model's eye for model_eye_error_pct.
+model/eye.py computes the eye as the lane bench does: the smallest distance between ones and zeros of the summer output less h1 d[n-1], with h1 = (level_even - level_odd)/2. `lane_eye()` takes the lane's parameter file, the codes loaded into the lane, its bits, the launch of its first bit, the instants and the channel netlist, and gives the model's eye for model_eye_error_pct. The lane bench passes the instants at which its slicer clocks crossed vdd/2, so both eyes are read at the same times.
 
 The bathtub gives the eye and a BER estimate over sampling phase. The BER estimate is the mean over one PRBS7 period of Q(distance to the picked slicer's threshold / sigma), with sigma^2 the summer's output noise squared plus (slope x jitter)^2 and a jitter of 1% UI rms, because no bench measures more. It is an estimate and never a simulated rate.
 
@@ -92,7 +96,7 @@ model/model_bench.py runs as the signoff command bench `model` at every corner:
 
 ## Results
 
-Model figures from the schematic netlists of every leaf, one run of `signoff sim signoff/gumtap.toml model --corner C` per corner (run folders out-tt3, out-ss2 and out-ff2). The thdac and slicer were redrawn between the first corner runs and these, so only these are given. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code.
+Model figures from the schematic netlists of every leaf, one run of `signoff sim signoff/gumtap.toml model --corner C` per corner (run folders out-tt3, out-ss2 and out-ff2). These runs predate the error slicers' rx_half fixture, so their threshold LSB, offset and level codes are those of the slicer blocks. The committed tests/cases/model_tt.json predates it too. The thdac and slicer were redrawn between the first corner runs and these, so only these are given. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
