@@ -39,7 +39,7 @@ The lane's clocks are placed as the model link samples. The even summer output i
 
 The eye is read where the plan defines it, at the slicer clock edges. For each compared bit the bench takes the rise of its half's buffered slicer clock (xlane.k0 for the even half, xlane.k180 for the odd half) through vdd/2, the one edge within a UI after the clock pin's rise, and reads the summer output there. A bit without exactly one such edge fails the bench. The eye is the smallest distance between ones and zeros of the summer output less h1 d[n-1] over the 162 compared bits.
 
-The buffered edge comes about 32 ps before the effective sampling instant (clock pin rise plus sampling_delay), which the bench prints as `edge_to_sampling_ps`. By the effective instant the slicers' kickback has already pulled the summer output down (Eye against the model), so an eye read there measures the kickback as well as the front end.
+The buffered edge comes 32 ps (tt) to 40 ps (ss) before the effective sampling instant (clock pin rise plus sampling_delay), which the bench prints as `edge_to_sampling_ps`. By the effective instant the slicers' kickback has already pulled the summer output down (Eye against the model), so an eye read there measures the kickback as well as the front end.
 
 ## Model eye
 
@@ -51,7 +51,7 @@ A closed or missing transistor eye gives no percentage and fails the bench.
 
 ## Data levels
 
-The bus-order check compares each error sign with the summer output at its slicer clock edge against its half's level. Each level in volts is the error slicer's trained code times the threshold LSB plus the slicer offset, both from the parameter set. The model measures these two figures for the error slicers behind the summer, with the A and B slicers on the same node, and refers them to the summer output at the slicer clock edge (model notes), so a level is where the lane's error slicer trips.
+The bus-order check compares each error sign with the summer output at its slicer clock edge against its half's level. Each level in volts is the error slicer's trained code times the threshold LSB plus the slicer offset, both from the parameter set. The model measures these two figures for the error slicers behind the summer, with the A and B slicers on the same node, and refers them to the summer output at the slicer clock edge (model notes). A level is therefore where the error slicer trips on a flat input after a zero. In the lane the trip still moves with the previous bit (Error signs).
 
 ## Sliding tap placement
 
