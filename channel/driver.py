@@ -56,23 +56,26 @@ def _pwl(points, offset, scale):
 
 
 def driver_lines(bits, outp, outn, gnd="0", bit_period=BIT_PERIOD, edge=EDGE,
-                 lead_in=LEAD_IN, swing=SWING, common=0.0, name="drv"):
+                 lead_in=LEAD_IN, swing=SWING, common=0.0, name="drv", load_common=None):
     """SPICE lines of the bench driver, AC coupled onto outp and outn.
 
     One PWL source a leg, the two antisymmetric about common, each behind its own
     source resistor and coupling capacitor. swing is the open-circuit differential
-    peak to peak, so a matched 100 ohm load sees half of it.
+    peak to peak, so a matched 100 ohm load sees half of it. With load_common, the
+    common mode of outp and outn, the capacitors start charged to common less
+    load_common (ic=, which only a uic transient applies).
     """
     points = levels(bits, bit_period, edge, lead_in)
     amplitude = swing / 4
+    charge = "" if load_common is None else f" ic={common - load_common:.9g}"
     return [
         f"* {name}: {len(bits)} bits at {1e-9 / bit_period:g} Gb/s from {lead_in * 1e9:g} ns",
         f"V{name}_p {name}_sp {gnd} {_pwl(points, common, amplitude)}",
         f"V{name}_n {name}_sn {gnd} {_pwl(points, common, -amplitude)}",
         f"R{name}_p {name}_sp {name}_rp {SOURCE_OHM:g}",
         f"R{name}_n {name}_sn {name}_rn {SOURCE_OHM:g}",
-        f"C{name}_p {name}_rp {outp} {COUPLING_F:g}",
-        f"C{name}_n {name}_rn {outn} {COUPLING_F:g}",
+        f"C{name}_p {name}_rp {outp} {COUPLING_F:g}{charge}",
+        f"C{name}_n {name}_rn {outn} {COUPLING_F:g}{charge}",
     ]
 
 

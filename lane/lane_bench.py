@@ -34,6 +34,13 @@ RESET_OHMS = 1000
 RESET_CYCLES = 4  # ck90 periods with rst_n low after the first edge
 RESET_EDGES = 3  # the divider's clk400 and clk100 first rise on the third ck90 edge after the release
 
+# POWER-UP
+# The lane's transient starts from zero under uic, so no operating point of the whole lane is
+# solved. vdd, vref and iref ramp up over SUPPLY_RAMP, and the pattern, clocks and reset keep
+# their old times counted from the end of POWER_UP, where the lane's waves begin.
+SUPPLY_RAMP = 2e-9
+POWER_UP = 30e-9
+
 # OPERATING POINT WINDOWS
 # Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
 # common mode 1.22 to 1.53 V (summer notes). Supply windows are in mA for each deck.
@@ -62,10 +69,8 @@ def run_ngspice(folder, name, text):
 
 
 # Source stepping goes straight from plain Newton to source stepping. Under signoff's start-up
-# file (ngbehavior=hsa) true gmin stepping settled the ff front end on a false point, while source
-# stepping fails on the whole lane, whose fallback then leaves the coupling capacitors uncharged.
+# file (ngbehavior=hsa) true gmin stepping settled the ff front end on a false point.
 STEPPING = {"source stepping": "gminsteps=0", "gmin stepping": ""}
-LANE_STEPPING = ("gmin stepping", "source stepping")  # gmin first, because the failing source stepping costs minutes
 
 
 def deck_head(setup, title, *extra, stepping="source stepping"):
@@ -107,14 +112,14 @@ def code_source(net, bit, vdd):
     return f"v_{net} {net}_src 0 {vdd if bit else 0}\nr_{net} {net}_src {net} {CODE_OHMS}"
 
 
-def clock_source(net, first_rise, vdd):
+def clock_source(net, first_rise, vdd, earliest=0.0):
     # Edges and width sit a few fs off the picosecond grid, so that no breakpoint interval is
     # a whole number of maximum steps (ngspice then aborts with a time step too small).
     period = CLOCK
     edge = EDGE + 1.3e-15
     width = period / 2 - edge + 0.7e-15
     delay = first_rise - edge / 2
-    while delay < 0:
+    while delay < earliest:
         delay += period
     return (f"v_{net} {net}_src 0 pulse(0 {vdd} {delay:.9e} {edge:.9e} {edge:.9e} {width:.9e} {period:.6e})\n"
             f"r_{net} {net}_src {net} {CLOCK_OHMS}")
@@ -169,25 +174,31 @@ def lane_ports():
     return LANE_PORTS
 
 
-def lane_instance(setup, codes, clock_rise, bits):
-    """The lane behind the driver and channel. With clock_rise None the clocks rest low and rst_n stays low."""
+def supply_ramp(value):
+    """PWL from 0 to value over SUPPLY_RAMP, with a breakpoint at the end of POWER_UP."""
+    return f"pwl(0 0 {SUPPLY_RAMP:.6e} {value:.9g} {POWER_UP:.6e} {value:.9g})"
+
+
+def lane_instance(setup, codes, clock_rise, bits, pad_common):
+    """The lane behind the driver and channel, powered up from zero.
+
+    clock_rise counts from the end of POWER_UP. The coupling capacitors start charged to the
+    driver's common mode less pad_common, and every other node starts at zero.
+    """
     vdd = setup.vdd
-    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "",
-             "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=LEAD_IN),
+    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {supply_ramp(vdd)}", f"vref vref 0 {supply_ramp(vdd)}",
+             f"iiref vref iref {supply_ramp(IREF)}", "",
+             "* DRIVER AND CHANNEL",
+             driver.driver_text(bits, "chin_p", "chin_n", lead_in=POWER_UP + LEAD_IN, load_common=pad_common),
              "xchannel chin_p chin_n inp inn 0 channel", "", "* CLOCKS"]
     for k, net in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        if clock_rise is None:
-            lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
-        else:
-            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd))
+        lines.append(clock_source(net, POWER_UP + clock_rise + k * CLOCK / 4, vdd, earliest=POWER_UP))
     if "rst_n" in lane_ports():
-        lines += ["", "* RESET"]
-        if clock_rise is None:
-            lines.append(f"v_rst rst_n_src 0 0\nr_rst rst_n_src rst_n {RESET_OHMS}")
-        else:
-            lines.append(reset_source(reset_release(clock_rise), vdd))
-    lines += ["", "* CODES"]
-    lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
+        lines += ["", "* RESET", reset_source(POWER_UP + reset_release(clock_rise), vdd)]
+
+    # codes follow the supply up
+    lines += ["", "* CODES", f"v_codes code_high 0 {supply_ramp(vdd)}"]
+    lines += [f"r_{net} {'code_high' if bit else '0'} {net} {CODE_OHMS}" for net, bit in lane_codes(codes).items()]
     nets = ["0" if port == "vss" else port for port in lane_ports()]
     lines += ["", "* LANE", "xlane " + " ".join(nets) + " rx_lane", ""]
     return "\n".join(lines)
@@ -455,39 +466,42 @@ def lane_run(setup, codes, delay, phase):
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
     if "rst_n" in lane_ports():
         probes.append("v(rst_n)")
-    body = lane_instance(setup, codes, clock_rise, sequence) + ".options klu\n"
-    stepping = lane_stepping(setup, body)
-    print(f"lane operating point by {stepping}", file=sys.stderr)
-    text = deck_head(setup, "lane", *setup.levels, stepping=stepping) + body
-    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
+    body = lane_instance(setup, codes, clock_rise, sequence, pad_common(setup)) + ".options klu\n"
+    text = deck_head(setup, "lane", *setup.levels) + body
+    text += f".tran {STEP:g} {POWER_UP + stop:.6e} uic\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
-    wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
-    commons = [(wave[f"v(xlane.x{half}.sump)"][0] + wave[f"v(xlane.x{half}.sumn)"][0]) / 2 for half in ("even", "odd")]
-    check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
-                          (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
+    wave = after_power_up(measure.read_wrdata(setup.folder / "lane.txt", probes), POWER_UP)
+    check_lane_point(wave)
     return sequence, even_sample, wave
 
 
-def lane_stepping(setup, body):
-    """The first stepping method whose operating point of the lane passes the check.
+def pad_common(setup):
+    """DC common mode of the pads, set by rx_term alone, which the coupling capacitors must hold."""
+    lines = [f"vdd vdd 0 {setup.vdd}", "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term"]
+    text = deck_head(setup, "pad common mode") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\nop\nprint (v(inp)+v(inn))/2\n.endc\n.end\n"
+    return printed(run_ngspice(setup.folder, "pads", text), "(v(inp)+v(inn))/2", 1)[0]
 
-    Each method gets its own op run, so the long transient never starts from a false point.
-    """
-    faults = []
-    prints = ["v(xlane.vbn)", "(v(xlane.xeven.sump)+v(xlane.xeven.sumn))/2",
-              "(v(xlane.xodd.sump)+v(xlane.xodd.sumn))/2", "-i(vdd)", "(v(inp)+v(inn))/2"]
-    for index, method in enumerate(LANE_STEPPING):
-        text = deck_head(setup, f"lane operating point by {method}", *setup.levels, stepping=method) + body
-        text += ".control\nset num_threads=1\nop\n" + "\n".join(f"print {name}" for name in prints) + "\n.endc\n.end\n"
-        try:
-            output = run_ngspice(setup.folder, f"lane_op{index}", text)
-            bias, even, odd, supply, pads = (printed(output, name, 1)[0] for name in prints)
-            check_operating_point("lane", bias, (even, odd), supply, pads)
-        except (SimulationError, MeasureError) as error:
-            faults.append(f"{method}: {error}")
-            continue
-        return method
-    raise MeasureError("no stepping method finds the lane's operating point (" + "; ".join(faults) + ")")
+
+def after_power_up(wave, instant):
+    """The waves from instant on, with time counted from there. The first row is interpolated at instant."""
+    time = np.asarray(wave["time"], dtype=float)
+    if time.size < 2 or time[-1] <= instant:
+        raise MeasureError("the lane run ends before its power-up does")
+    keep = time > instant
+    shifted = {"time": np.concatenate(([0.0], time[keep] - instant))}
+    for name, values in wave.items():
+        if name != "time":
+            values = np.asarray(values, dtype=float)
+            shifted[name] = np.concatenate(([np.interp(instant, time, values)], values[keep]))
+    return shifted
+
+
+def check_lane_point(wave):
+    """The operating-point check on the first row of the lane's waves."""
+    commons = [(wave[f"v(xlane.x{half}.sump)"][0] + wave[f"v(xlane.x{half}.sumn)"][0]) / 2 for half in ("even", "odd")]
+    check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
+                          (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
 
 
 def lane_figures(setup, codes, sequence, even_sample, wave):

@@ -57,6 +57,14 @@ def test_edges():
     assert np.allclose(starts, np.round(starts), atol=1e-6)
 
 
+def test_coupling_charge():
+    plain = [line for line in driver.driver_lines(BITS, "a", "b") if line.startswith("C")]
+    assert plain and not any("ic=" in line for line in plain)
+    charged = [line for line in driver.driver_lines(BITS, "a", "b", common=0.2, load_common=1.15)
+               if line.startswith("C")]
+    assert [line.split()[-1] for line in charged] == ["ic=-0.95", "ic=-0.95"]
+
+
 def test_bad_bits():
     with pytest.raises(ValueError):
         driver.driver_lines([1, 2], "a", "b")

@@ -124,6 +124,82 @@ def test_deck_head_stepping():
         lane_bench.deck_head(Files(), "deck", stepping="newton")
 
 
+# POWER-UP
+def power_up_wave():
+    time = np.array([0.0, 10e-9, 20e-9, 30e-9, 31e-9, 40e-9])
+    return {"time": time, "v(a)": time * 1e8, "i(vdd)": -time * 1e6}
+
+
+def test_after_power_up_known_answer():
+    shifted = lane_bench.after_power_up(power_up_wave(), 25e-9)
+    assert shifted["time"] == pytest.approx([0.0, 5e-9, 6e-9, 15e-9])
+    assert shifted["v(a)"] == pytest.approx([2.5, 3.0, 3.1, 4.0])
+    assert shifted["i(vdd)"][0] == pytest.approx(-0.025)
+    assert lane_bench.after_power_up(power_up_wave(), 30e-9)["v(a)"] == pytest.approx([3.0, 3.1, 4.0])
+
+
+def test_after_power_up_needs_a_run_past_the_power_up():
+    with pytest.raises(MeasureError):
+        lane_bench.after_power_up(power_up_wave(), 40e-9)
+    with pytest.raises(MeasureError):
+        lane_bench.after_power_up({"time": np.array([0.0]), "v(a)": np.array([0.0])}, 1e-9)
+    wave = power_up_wave()
+    del wave["time"]
+    with pytest.raises(KeyError):
+        lane_bench.after_power_up(wave, 25e-9)
+
+
+def lane_point(bias=0.935, even=1.52, odd=1.52, supply=12e-3, pads=1.157):
+    wave = {"v(xlane.vbn)": [bias], "v(xlane.xeven.sump)": [even + 0.1], "v(xlane.xeven.sumn)": [even - 0.1],
+            "v(xlane.xodd.sump)": [odd - 0.1], "v(xlane.xodd.sumn)": [odd + 0.1], "i(vdd)": [-supply],
+            "v(inp)": [pads + 0.01], "v(inn)": [pads - 0.01]}
+    return {name: np.array(values) for name, values in wave.items()}
+
+
+def test_check_lane_point():
+    lane_bench.check_lane_point(lane_point())
+    with pytest.raises(MeasureError, match="vbn"):
+        lane_bench.check_lane_point(lane_point(bias=0.009))
+    with pytest.raises(MeasureError, match="summer common mode 1"):
+        lane_bench.check_lane_point(lane_point(odd=0.16))
+    with pytest.raises(MeasureError, match="supply mA"):
+        lane_bench.check_lane_point(lane_point(supply=0.36))
+    with pytest.raises(MeasureError, match="supply mA"):
+        lane_bench.check_lane_point(lane_point(supply=-12e-3))
+    with pytest.raises(MeasureError, match="pad common mode"):
+        lane_bench.check_lane_point(lane_point(pads=0.09))
+
+
+def pwl_points(text, name):
+    line = next(line for line in text.replace("\n+", " ").splitlines() if line.split()[:1] == [name])
+    numbers = np.array(line[line.index("pwl(") + 4:line.index(")")].split(), dtype=float)
+    return numbers[0::2], numbers[1::2]
+
+
+def test_lane_instance_powers_up():
+    text = lane_bench.lane_instance(Bench(), codes(), 4.5e-9, prbs.prbs7(20), 1.157)
+    up = lane_bench.POWER_UP
+    for name, final in (("vdd", 1.8), ("vref", 1.8), ("iiref", lane_bench.IREF), ("v_codes", 1.8)):
+        times, values = pwl_points(text, name)
+        assert values[0] == 0 and values[-1] == pytest.approx(final)
+        assert times[np.argmax(values)] == pytest.approx(lane_bench.SUPPLY_RAMP)
+    couplings = [line for line in text.splitlines() if line.startswith("Cdrv")]
+    assert [line.split()[-1] for line in couplings] == ["ic=-1.157", "ic=-1.157"]
+    times, values = pwl_points(text, "v_rst")
+    release = times[values > 0][0] - lane_bench.EDGE / 2
+    assert release == pytest.approx(up + lane_bench.reset_release(4.5e-9), abs=1e-14)
+    for line in text.splitlines():
+        if line.startswith("v_ck"):
+            delay = float(line.split("pulse(")[1].split()[2])
+            assert up < delay < up + 4.5e-9 + CLOCK
+
+
+def test_clock_source_starts_after_earliest():
+    line = lane_bench.clock_source("ck", 0.3e-9, 1.8, earliest=30e-9)
+    delay = float(line.split("pulse(")[1].split()[2])
+    assert delay == pytest.approx(0.3e-9 - (lane_bench.EDGE + 1.3e-15) / 2 + 24 * CLOCK, abs=1e-15)
+
+
 # RESET
 @pytest.mark.parametrize("clock_rise,release", [(0.2e-9, 0.5125e-9 + 5.625e-9), (-1.0e-9, 0.5625e-9 + 5.625e-9)])
 def test_reset_release_known_answer(clock_rise, release):
