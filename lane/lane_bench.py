@@ -35,11 +35,13 @@ RESET_CYCLES = 4  # ck90 periods with rst_n low after the first edge
 RESET_EDGES = 3  # the divider's clk400 and clk100 first rise on the third ck90 edge after the release
 
 # POWER-UP
-# The lane's transient starts from zero under uic, so no operating point of the whole lane is
-# solved. vdd, vref and iref ramp up over SUPPLY_RAMP, and the pattern, clocks and reset keep
-# their old times counted from the end of POWER_UP, where the lane's waves begin.
+# Neither stepping method finds the whole lane's operating point at ff. The lane is therefore
+# powered up alone from zero under uic, with its clocks at rest, and its final node voltages
+# are the lane run's nodesets, from which plain Newton converges.
 SUPPLY_RAMP = 2e-9
-POWER_UP = 30e-9
+POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode settle with about 35 ns
+POWER_UP_SAVED = 1e-9  # end of the power-up that is written out
+POWER_UP_STEP = 1e-9
 
 # OPERATING POINT WINDOWS
 # Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
@@ -112,14 +114,14 @@ def code_source(net, bit, vdd):
     return f"v_{net} {net}_src 0 {vdd if bit else 0}\nr_{net} {net}_src {net} {CODE_OHMS}"
 
 
-def clock_source(net, first_rise, vdd, earliest=0.0):
+def clock_source(net, first_rise, vdd):
     # Edges and width sit a few fs off the picosecond grid, so that no breakpoint interval is
     # a whole number of maximum steps (ngspice then aborts with a time step too small).
     period = CLOCK
     edge = EDGE + 1.3e-15
     width = period / 2 - edge + 0.7e-15
     delay = first_rise - edge / 2
-    while delay < earliest:
+    while delay < 0:
         delay += period
     return (f"v_{net} {net}_src 0 pulse(0 {vdd} {delay:.9e} {edge:.9e} {edge:.9e} {width:.9e} {period:.6e})\n"
             f"r_{net} {net}_src {net} {CLOCK_OHMS}")
@@ -175,30 +177,41 @@ def lane_ports():
 
 
 def supply_ramp(value):
-    """PWL from 0 to value over SUPPLY_RAMP, with a breakpoint at the end of POWER_UP."""
-    return f"pwl(0 0 {SUPPLY_RAMP:.6e} {value:.9g} {POWER_UP:.6e} {value:.9g})"
+    """PWL from 0 to value over SUPPLY_RAMP."""
+    return f"pwl(0 0 {SUPPLY_RAMP:.6e} {value:.9g})"
 
 
-def lane_instance(setup, codes, clock_rise, bits, pad_common):
-    """The lane behind the driver and channel, powered up from zero.
+def lane_instance(setup, codes, clock_rise, bits, pad_common=None, lead_in=LEAD_IN):
+    """The lane behind the driver and channel. With clock_rise None the clocks rest low and rst_n stays low.
 
-    clock_rise counts from the end of POWER_UP. The coupling capacitors start charged to the
-    driver's common mode less pad_common, and every other node starts at zero.
+    With pad_common the deck is a power-up under uic: vdd, vref, iref and the codes ramp up from
+    zero, and the coupling capacitors start charged to the driver's common mode less pad_common.
     """
     vdd = setup.vdd
-    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {supply_ramp(vdd)}", f"vref vref 0 {supply_ramp(vdd)}",
-             f"iiref vref iref {supply_ramp(IREF)}", "",
-             "* DRIVER AND CHANNEL",
-             driver.driver_text(bits, "chin_p", "chin_n", lead_in=POWER_UP + LEAD_IN, load_common=pad_common),
+    if pad_common is None:
+        supplies = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}"]
+    else:
+        supplies = [f"vdd vdd 0 {supply_ramp(vdd)}", f"vref vref 0 {supply_ramp(vdd)}",
+                    f"iiref vref iref {supply_ramp(IREF)}", f"v_codes code_high 0 {supply_ramp(vdd)}"]
+    lines = ["* SUPPLY AND BIAS", *supplies, "",
+             "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=lead_in, load_common=pad_common),
              "xchannel chin_p chin_n inp inn 0 channel", "", "* CLOCKS"]
     for k, net in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        lines.append(clock_source(net, POWER_UP + clock_rise + k * CLOCK / 4, vdd, earliest=POWER_UP))
+        if clock_rise is None:
+            lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
+        else:
+            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd))
     if "rst_n" in lane_ports():
-        lines += ["", "* RESET", reset_source(POWER_UP + reset_release(clock_rise), vdd)]
-
-    # codes follow the supply up
-    lines += ["", "* CODES", f"v_codes code_high 0 {supply_ramp(vdd)}"]
-    lines += [f"r_{net} {'code_high' if bit else '0'} {net} {CODE_OHMS}" for net, bit in lane_codes(codes).items()]
+        lines += ["", "* RESET"]
+        if clock_rise is None:
+            lines.append(f"v_rst rst_n_src 0 0\nr_rst rst_n_src rst_n {RESET_OHMS}")
+        else:
+            lines.append(reset_source(reset_release(clock_rise), vdd))
+    lines += ["", "* CODES"]
+    if pad_common is None:
+        lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
+    else:
+        lines += [f"r_{net} {'code_high' if bit else '0'} {net} {CODE_OHMS}" for net, bit in lane_codes(codes).items()]
     nets = ["0" if port == "vss" else port for port in lane_ports()]
     lines += ["", "* LANE", "xlane " + " ".join(nets) + " rx_lane", ""]
     return "\n".join(lines)
@@ -466,11 +479,12 @@ def lane_run(setup, codes, delay, phase):
     probes += [f"v(rx_data{k})" for k in range(4)] + [f"v(rx_err{k})" for k in range(4)]
     if "rst_n" in lane_ports():
         probes.append("v(rst_n)")
-    body = lane_instance(setup, codes, clock_rise, sequence, pad_common(setup)) + ".options klu\n"
+    settled = power_up(setup, codes)
+    body = lane_instance(setup, codes, clock_rise, sequence) + node_sets(settled) + ".options klu\n"
     text = deck_head(setup, "lane", *setup.levels) + body
-    text += f".tran {STEP:g} {POWER_UP + stop:.6e} uic\n" + control("run", probes, "lane.txt")
+    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
-    wave = after_power_up(measure.read_wrdata(setup.folder / "lane.txt", probes), POWER_UP)
+    wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
     check_lane_point(wave)
     return sequence, even_sample, wave
 
@@ -483,18 +497,45 @@ def pad_common(setup):
     return printed(run_ngspice(setup.folder, "pads", text), "(v(inp)+v(inn))/2", 1)[0]
 
 
-def after_power_up(wave, instant):
-    """The waves from instant on, with time counted from there. The first row is interpolated at instant."""
-    time = np.asarray(wave["time"], dtype=float)
-    if time.size < 2 or time[-1] <= instant:
-        raise MeasureError("the lane run ends before its power-up does")
-    keep = time > instant
-    shifted = {"time": np.concatenate(([0.0], time[keep] - instant))}
+def power_up(setup, codes):
+    """Node voltages of the lane at the end of a power-up from zero, with the clocks at rest."""
+    # the pattern starts after the power-up ends, so the driver only holds its common mode
+    body = lane_instance(setup, codes, None, [0], pad_common(setup), lead_in=2 * POWER_UP) + ".options klu\n"
+    text = deck_head(setup, "lane power-up", *setup.levels) + body
+    text += f".tran {POWER_UP_STEP:g} {POWER_UP:.6e} {POWER_UP - POWER_UP_SAVED:.6e} {POWER_UP_STEP:g} uic\n"
+    text += control("run", ["all"], "power_up.txt")
+    run_ngspice(setup.folder, "power_up", text)
+    settled, drift = settled_nodes(measure.read_wrdata(setup.folder / "power_up.txt", []))
+    print(f"lane power-up: {len(settled)} nodes, largest drift {drift[1] * 1e3:.3f} mV over the last "
+          f"{POWER_UP_SAVED * 1e9:g} ns on {drift[0]}", file=sys.stderr)
+    return settled
+
+
+def settled_nodes(wave):
+    """The last value of every node of the lane, the channel and the lane's ports, and the largest drift.
+
+    Branch currents, device-internal nodes (names with #) and the bench's own sources are left out.
+    The drift is (node, volts), the largest change of a kept node over the saved steps.
+    """
+    ports = {port for port in lane_ports() if port not in ("vdd", "vss")} | {"chin_p", "chin_n"}
+    settled, drift = {}, ("none", 0.0)
     for name, values in wave.items():
-        if name != "time":
-            values = np.asarray(values, dtype=float)
-            shifted[name] = np.concatenate(([np.interp(instant, time, values)], values[keep]))
-    return shifted
+        if "#" in name or not (name.startswith(("xlane.", "xchannel.")) or name in ports):
+            continue
+        settled[name] = float(values[-1])
+        change = float(np.max(values) - np.min(values))
+        if change > drift[1]:
+            drift = (name, change)
+    missing = sorted({"xlane.vbn", "inp", "inn"} - set(settled))
+    if missing:
+        raise MeasureError(f"the power-up gives no value of {', '.join(missing)}")
+    return settled, drift
+
+
+def node_sets(settled):
+    # .ic holds in place of nodesets pass the operating point, but the first time step then
+    # fails on a singular channel line.
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(settled.items()))
 
 
 def check_lane_point(wave):

@@ -126,27 +126,32 @@ def test_deck_head_stepping():
 
 # POWER-UP
 def power_up_wave():
-    time = np.array([0.0, 10e-9, 20e-9, 30e-9, 31e-9, 40e-9])
-    return {"time": time, "v(a)": time * 1e8, "i(vdd)": -time * 1e6}
+    steps = np.arange(4.0)
+    return {"time": 1e-9 * steps, "xlane.vbn": 0.935 + 1e-4 * steps, "inp": np.full(4, 1.157),
+            "inn": np.full(4, 1.156), "xchannel.xp.x1.y0": 1.1 - 2e-3 * steps, "xlane.xm1#dbody": np.zeros(4),
+            "vdd#branch": np.full(4, -0.012), "code_high": np.full(4, 1.8), "ck90": np.zeros(4), "vdd": np.full(4, 1.8)}
 
 
-def test_after_power_up_known_answer():
-    shifted = lane_bench.after_power_up(power_up_wave(), 25e-9)
-    assert shifted["time"] == pytest.approx([0.0, 5e-9, 6e-9, 15e-9])
-    assert shifted["v(a)"] == pytest.approx([2.5, 3.0, 3.1, 4.0])
-    assert shifted["i(vdd)"][0] == pytest.approx(-0.025)
-    assert lane_bench.after_power_up(power_up_wave(), 30e-9)["v(a)"] == pytest.approx([3.0, 3.1, 4.0])
-
-
-def test_after_power_up_needs_a_run_past_the_power_up():
-    with pytest.raises(MeasureError):
-        lane_bench.after_power_up(power_up_wave(), 40e-9)
-    with pytest.raises(MeasureError):
-        lane_bench.after_power_up({"time": np.array([0.0]), "v(a)": np.array([0.0])}, 1e-9)
+def test_settled_nodes_known_answer():
+    held, drift = lane_bench.settled_nodes(power_up_wave())
+    assert held == pytest.approx({"xlane.vbn": 0.9353, "inp": 1.157, "inn": 1.156, "xchannel.xp.x1.y0": 1.094,
+                                  "ck90": 0.0})
+    assert drift[0] == "xchannel.xp.x1.y0" and drift[1] == pytest.approx(6e-3)
     wave = power_up_wave()
-    del wave["time"]
-    with pytest.raises(KeyError):
-        lane_bench.after_power_up(wave, 25e-9)
+    wave["xlane.vbn"] = 0.935 - 0.02 * np.arange(4.0)
+    assert lane_bench.settled_nodes(wave)[1] == ("xlane.vbn", pytest.approx(0.06))
+
+
+def test_settled_nodes_need_the_bias_and_pads():
+    wave = power_up_wave()
+    del wave["inn"]
+    with pytest.raises(MeasureError, match="inn"):
+        lane_bench.settled_nodes(wave)
+
+
+def test_node_sets():
+    text = lane_bench.node_sets({"xlane.vbn": 0.93481234567, "inp": 1.157})
+    assert text.splitlines() == [".nodeset v(inp)=1.157", ".nodeset v(xlane.vbn)=0.934812346"]
 
 
 def lane_point(bias=0.935, even=1.52, odd=1.52, supply=12e-3, pads=1.157):
@@ -176,28 +181,21 @@ def pwl_points(text, name):
     return numbers[0::2], numbers[1::2]
 
 
-def test_lane_instance_powers_up():
-    text = lane_bench.lane_instance(Bench(), codes(), 4.5e-9, prbs.prbs7(20), 1.157)
-    up = lane_bench.POWER_UP
+def test_lane_instance_power_up():
+    text = lane_bench.lane_instance(Bench(), codes(), None, [0], 1.157)
     for name, final in (("vdd", 1.8), ("vref", 1.8), ("iiref", lane_bench.IREF), ("v_codes", 1.8)):
         times, values = pwl_points(text, name)
-        assert values[0] == 0 and values[-1] == pytest.approx(final)
-        assert times[np.argmax(values)] == pytest.approx(lane_bench.SUPPLY_RAMP)
+        assert list(values) == pytest.approx([0, final]) and times[-1] == pytest.approx(lane_bench.SUPPLY_RAMP)
     couplings = [line for line in text.splitlines() if line.startswith("Cdrv")]
     assert [line.split()[-1] for line in couplings] == ["ic=-1.157", "ic=-1.157"]
-    times, values = pwl_points(text, "v_rst")
-    release = times[values > 0][0] - lane_bench.EDGE / 2
-    assert release == pytest.approx(up + lane_bench.reset_release(4.5e-9), abs=1e-14)
-    for line in text.splitlines():
-        if line.startswith("v_ck"):
-            delay = float(line.split("pulse(")[1].split()[2])
-            assert up < delay < up + 4.5e-9 + CLOCK
+    assert "r_thr_e_x8 0 thr_e_x8" in text and "r_ctle_c0 code_high ctle_c0" in text
+    assert "pulse(" not in text and "v_rst rst_n_src 0 0" in text
 
 
-def test_clock_source_starts_after_earliest():
-    line = lane_bench.clock_source("ck", 0.3e-9, 1.8, earliest=30e-9)
-    delay = float(line.split("pulse(")[1].split()[2])
-    assert delay == pytest.approx(0.3e-9 - (lane_bench.EDGE + 1.3e-15) / 2 + 24 * CLOCK, abs=1e-15)
+def test_lane_instance_run():
+    text = lane_bench.lane_instance(Bench(), codes(), 4.5e-9, prbs.prbs7(20))
+    assert "vdd vdd 0 1.8" in text.splitlines() and "ic=" not in text and "code_high" not in text
+    assert text.count("pulse(") == 4 and "v_rst rst_n_src 0 pwl(" in text
 
 
 # RESET
