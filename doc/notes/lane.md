@@ -27,7 +27,15 @@ The echo alone is the pulse response of the lane's channel less that of the chan
 
 ## Operating point
 
-The block decks run with `.options gminsteps=0`, so ngspice goes from plain Newton straight to source stepping. The lane deck first tries its operating point alone, with gmin stepping and then with source stepping, and the transient takes the first method whose point passes the check below. Each try is an op run, of about a minute with gmin stepping and up to ten with source stepping, whose fallback on the lane is a pseudo-transient. Every deck then checks its operating point before its figures are used:
+The block decks run with `.options gminsteps=0`, so ngspice goes from plain Newton straight to source stepping. The whole lane finds its operating point with neither method at ff (see "Failures met"), so it starts from a power-up instead, the same way at every corner:
+
+1. An op run of the two pads and rx_term alone gives the pads' common mode (1.157 V at ff).
+2. The lane deck is powered up from zero under `uic`, with the clocks at rest, rst_n low and the driver at zero differential. vdd, vref, iref and the code lines ramp up over 2 ns. Every node starts at 0 V except the two 100 nF coupling capacitors, which start charged (`ic=`) to the driver's common mode (0 V) less the pads' common mode. The run lasts 500 ns in steps of at most 1 ns, and the node voltages of the lane, the channel and the lane's ports at its end are kept.
+3. The lane run takes these voltages as `.nodeset` lines. Its operating point then converges by plain Newton, and the transient starts from it as before, so the pattern, the clocks and the reset keep their times.
+
+The power-up has to be long because two nodes settle slowly. vbn sits behind R1 (9.9 kohm) with the gates of every tail on it, which gives a time constant of about 35 ns, and the channel's common mode charges the channel's 5 MHz dielectric branches with about 32 ns. The nodesets only have to bring Newton near the real point, and the operating point then puts every node exactly on it. After a 100 ns power-up vbn was still 29 mV low and the summer and CTLE outputs 60 to 70 mV high, and the operating point fell through Newton and source stepping to the pseudo-transient, which left the pads at 0.07 V.
+
+Every deck checks its operating point before its figures are used:
 
 | Deck | Checked at | Windows |
 |---|---|---|
@@ -35,8 +43,7 @@ The block decks run with `.options gminsteps=0`, so ngspice goes from plain Newt
 | thresholds | the DC point | vbn |
 | slicer blocks | t = 0 of the transient | vbn, supply |
 | pulse and echo runs | t = 0 of each transient | vbn, both summer common modes, supply, pad common mode |
-| lane, each stepping method | the op run | vbn, both summer common modes, supply, pad common mode |
-| lane | t = 0 of the transient | the same |
+| lane | t = 0 of the transient, after the nodesets | vbn, both summer common modes, supply, pad common mode |
 
 The windows are vbn 0.85 to 1.10 V, summer common mode 1.10 to 1.65 V, pad common mode 0.95 to 1.25 V, and supply current (mA) 2 to 8 for the tap steps, 1 to 8 for the slicer blocks, 6 to 20 for the front end and 8 to 24 for the lane. They hold every corner's block figures (vbn 0.935 to 1.007 V in the bias notes, summer output 1.22 to 1.53 V in the summer notes, pads 1.05 to 1.16 V, 4.4 to 4.5 mA for the tap steps) with margin. The slicer, front-end and lane windows were raised when the thdac's loads were cut to 0.8 kohm, because each thdac now draws about 1.09 mA (3.2 mA for the slicer fixture at tt, about 6.2 mA more for the front end and the lane than the 6.4 to 6.7 and 9.0 to 9.3 mA of the runs with the first thdac). A deck outside a window stops the bench with `false operating point` and every value that missed.
 
@@ -107,7 +114,6 @@ Open points from these runs:
 
 - At tt and ss the fit places the sliding tap on cursor 4, one before the echo. At tt the excess is 15.35 mV at 4 and 15.31 mV at 5. The echo alone has lobes of +6.7, -11.7 and +2.9 mV on cursors 4, 5 and 6, and the pulse without echo still rises from -1.8 mV at 3 to +1.8 at 4 and +3.5 at 5 (CTLE code 7 over-equalises at tt), which together lift cursor 4. At ff the tap lands on 5.
 - At ss 7 error signs of the odd error slicer read 0 on ones after ones, with the summer output 12 to 41 mV above the fitted odd level (323 mV, code 196). The levels come from the threshold gain measured at codes +-100 and are extrapolated to codes near 200, which is the first suspect. At tt all error signs agree.
-- At ff the front end's operating point is real (vbn 0.935 V, summers 1.519 V, 6.7 mA), but neither stepping method finds the whole lane's (see below).
 
 ## Failures met
 
@@ -119,7 +125,15 @@ Open points from these runs:
 - **Lane run too slow for its time-out.** The first whole transistor lane (about 1,500 devices, 2 ps and then 5 ps maximum step, 334 UI) had not finished after 30 minutes at tt. The sky130 BSIM4 models cost about 12 ms of CPU for each Newton iteration of the lane, and the netlist expansion alone takes about 90 s. We cut the run to 230 UI (16 settling bits, a balanced 162-bit window, a 26-bit tail), let the error control pick the steps under a 10 ps maximum, use KLU for the lane run, simulate the pulse response on the front end alone (the flops, muxes and divider only hold static levels with the clocks at rest), and merged the three slicer block runs into one. The bench's time-out is 90 minutes.
 - **Trip points out of their ramps at ss and ff.** The first threshold run ramped +-30 mV around the DAC outputs at codes +-100. At ff the threshold pair sits far from the main pair's common mode (the summer output is at 1.52 V there) and the trips moved out of the ramp. A second, finer ramp that started just under the first trip then failed at ss and, with the later slicer, at tt: these slicers trip up to about 15 mV later after a long run of large overdrive than after small steps. The threshold run is now a single ramp from a fifth to 1.6 times the DAC output in steps of about 8 mV, approached from below.
 - **False operating point at ff.** With signoff's start-up file (ngbehavior=hsa) dynamic gmin stepping fails on the front end at ff, and true gmin stepping settles on a false point. Rerunning the ff pulse deck without the fix gave vbn 9 mV, both summer outputs at 0.16 V and 0.45 A from vdd. Nodesets from the DC tap run did not cure it. Every deck now uses source stepping (`gminsteps=0`), which finds vbn 0.935 V, summer outputs 1.519 V and 6.7 mA, and checks its operating point against the windows above. The false point fails that check on all four values.
-- **Source stepping fails on the whole lane.** On the lane deck (front end, clock buffers, history, capture and divider) source stepping fails at tt and ff, with and without KLU, with nodesets on the analog nodes, with every node set from the tt solution, with 100 fixed source steps and with a 1 Tohm shunt on every node. ngspice then falls back on a pseudo-transient of 10 us, which leaves the 100 nF coupling capacitors nearly uncharged: the tt lane started with the pads at 0.09 V, the CTLE outputs at the rail and 3.7 mA from vdd, and the first runs with source stepping alone stopped on the check after the whole transient. At tt gmin stepping finds the real point of the lane (pads 1.102 V, vbn 0.966 V, summers 1.37 V, 9.3 mA), while at ff it lands on a false one (vbn 9 to 30 mV, 0.36 to 1.6 A), with or without nodesets. The lane now tries both methods in short op runs and runs its transient with the first that passes the check, which is gmin stepping at tt and ss. Holding the pads with `.ic` made the pseudo-transient fail on a singular channel line instead, and a pseudo-transient set to 20 ms in 100 us steps still left the pads at 0.08 V. At ff the lane stays open: the bench stops with both false points listed.
+- **Source stepping fails on the whole lane.** On the lane deck (front end, clock buffers, history, capture and divider) source stepping fails at tt and ff, with and without KLU, with nodesets on the analog nodes, with every node set from the tt solution, with 100 fixed source steps and with a 1 Tohm shunt on every node. ngspice then falls back on a pseudo-transient of 10 us, which leaves the 100 nF coupling capacitors nearly uncharged: the tt lane started with the pads at 0.09 V, the CTLE outputs at the rail and 3.7 mA from vdd, and the first runs with source stepping alone stopped on the check after the whole transient. At tt gmin stepping finds the real point of the lane (pads 1.102 V, vbn 0.966 V, summers 1.37 V, 9.3 mA), while at ff it lands on a false one (vbn 9 to 30 mV, 0.36 to 1.6 A), with or without nodesets. The lane then tried both methods in short op runs and ran its transient with the first that passed the check, which was gmin stepping at tt and ss. Holding the pads with `.ic` made the pseudo-transient fail on a singular channel line instead, and a pseudo-transient set to 20 ms in 100 us steps still left the pads at 0.08 V. At ff the bench stopped with both false points listed, until the start from a power-up below.
+- **Start of the whole lane at ff.** We tried five starts on a reduced ff deck, the whole lane with its ff codes and 24 bits (runs in /work/runs/oppoint, schematics):
+  - A power-up transient alone, with the coupling capacitors, vbn and iref preset (reduced-ff-A). It passes the check after 100 ns, but vbn (0.948 V), the pads (1.142 V) and the summer outputs (1.479 V) are still moving towards 0.935, 1.157 and 1.511 V, and settling to a millivolt would take about 250 ns more at the lane's 10 ps steps.
+  - An op run with vbn, iref and the pads held by `.ic` at the values of their own cells (reduced-ff-B). It lands on a false point again, with the summer outputs at 0.16 V and 1.9 A from vdd.
+  - `.ic` holds on every node from a power-up (stages-ff/ic). The op passes, but the first time step fails on a singular matrix at the channel's first line (t1).
+  - Nodesets from a 100 ns power-up (stages-ff100). Newton and source stepping fail, and the pseudo-transient leaves the pads at 0.07 V.
+  - Nodesets from a 500 ns power-up (stages-ff500/nodeset). Plain Newton converges on vbn 0.935 V, summer outputs 1.511 V, pads 1.157 V and 12.84 mA, and the reset figures are 0 and 3. This is the start the lane uses now.
+
+  A 100 nF capacitor with `ic=` keeps its charge under `uic` (-1.150 V at 0 and -1.1497 V at 30 ns behind 50 ohm and rx_term), and a T line under `uic` starts at rest and carries the step (run ic-check).
 - **Threshold DAC nearly idle at ff.** With the first thdac the threshold LSB at the slicer input was 0.27 mV at ff, against 1.95 mV at tt, because the summer output sits at 1.52 V there, far above the threshold pair's common mode. The thdac now sets its output common mode to the summer's at every corner (thdac notes), and the lane bench measured 1.79 mV at ff.
 - **Tap placed on the CTLE's tail.** The first fit put the sliding tap on the largest cursor of 3 to 8, which at tt and ss was the CTLE's tail at 3 UI and not the echo. The fit now places it by excess over the neighbours, and the bench prints the echo's own cursor beside it.
 - **A short alignment won over the true one.** The bit compare searched every shift and took the fewest errors, so one wrong bit at the true alignment lost to a shift that overlapped the sent bits by a few bits with none wrong. Only shifts that cover the whole compared window count now.
