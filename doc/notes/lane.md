@@ -110,6 +110,21 @@ A fresh-clone CI run (`signoff run signoff/gumtap.toml`) followed, with the thda
 
 The energy rose by about 4 pJ/bit with the thdac's lower loads, and the wider sliding DAC moved the tt placement onto the echo's cursor.
 
+With the start from a power-up (see "Operating point"), the lane ran at ff and again at tt, with the same schematics, block figures and codes as the fresh-clone run (runs /work/runs/oppoint/out-ff1 and out-tt1, `signoff sim signoff/gumtap.toml lane --corner CORNER`):
+
+| Figure | tt | ff |
+|---|---|---|
+| op_bias_v, op_supply_ma | 0.966, 12.57 | 0.935, 12.84 |
+| summer and pad common modes at t = 0 (V) | 1.363, 1.102 | 1.511, 1.157 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) |
+| eye_height_mv | 375.2 | 276.2 |
+| energy_pj_per_bit | 18.25 | 19.58 |
+| pad_mean_mv | -5.454 | -4.991 |
+| bus_order_errors | 0 | 0 |
+| capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 |
+
+The operating point converged by plain Newton at both corners. At tt the figures match the start by gmin stepping within 1 mV of eye and 0.01 pJ/bit, and the supply current at t = 0 is 0.1 mA lower. The power-up adds about 7 minutes to each lane bench.
+
 Open points from these runs:
 
 - At tt and ss the fit places the sliding tap on cursor 4, one before the echo. At tt the excess is 15.35 mV at 4 and 15.31 mV at 5. The echo alone has lobes of +6.7, -11.7 and +2.9 mV on cursors 4, 5 and 6, and the pulse without echo still rises from -1.8 mV at 3 to +1.8 at 4 and +3.5 at 5 (CTLE code 7 over-equalises at tt), which together lift cursor 4. At ff the tap lands on 5.
