@@ -39,7 +39,7 @@ RESET_EDGES = 3  # the divider's clk400 and clk100 first rise on the third ck90 
 # powered up alone from zero under uic, with its clocks at rest, and its final node voltages
 # are the lane run's nodesets, from which plain Newton converges.
 SUPPLY_RAMP = 2e-9
-POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode settle with about 35 ns
+POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode have time constants near 35 ns
 POWER_UP_SAVED = 1e-9  # end of the power-up that is written out
 POWER_UP_STEP = 1e-9
 
@@ -505,31 +505,24 @@ def power_up(setup, codes):
     text += f".tran {POWER_UP_STEP:g} {POWER_UP:.6e} {POWER_UP - POWER_UP_SAVED:.6e} {POWER_UP_STEP:g} uic\n"
     text += control("run", ["all"], "power_up.txt")
     run_ngspice(setup.folder, "power_up", text)
-    settled, drift = settled_nodes(measure.read_wrdata(setup.folder / "power_up.txt", []))
-    print(f"lane power-up: {len(settled)} nodes, largest drift {drift[1] * 1e3:.3f} mV over the last "
-          f"{POWER_UP_SAVED * 1e9:g} ns on {drift[0]}", file=sys.stderr)
+    settled = settled_nodes(measure.read_wrdata(setup.folder / "power_up.txt", []))
+    print(f"lane power-up: {len(settled)} nodes, vbn {settled['xlane.vbn']:.4f} V, "
+          f"pads {(settled['inp'] + settled['inn']) / 2:.4f} V", file=sys.stderr)
     return settled
 
 
 def settled_nodes(wave):
-    """The last value of every node of the lane, the channel and the lane's ports, and the largest drift.
+    """The last value of every node of the lane, the channel and the lane's ports.
 
     Branch currents, device-internal nodes (names with #) and the bench's own sources are left out.
-    The drift is (node, volts), the largest change of a kept node over the saved steps.
     """
     ports = {port for port in lane_ports() if port not in ("vdd", "vss")} | {"chin_p", "chin_n"}
-    settled, drift = {}, ("none", 0.0)
-    for name, values in wave.items():
-        if "#" in name or not (name.startswith(("xlane.", "xchannel.")) or name in ports):
-            continue
-        settled[name] = float(values[-1])
-        change = float(np.max(values) - np.min(values))
-        if change > drift[1]:
-            drift = (name, change)
+    settled = {name: float(values[-1]) for name, values in wave.items()
+               if "#" not in name and (name.startswith(("xlane.", "xchannel.")) or name in ports)}
     missing = sorted({"xlane.vbn", "inp", "inn"} - set(settled))
     if missing:
         raise MeasureError(f"the power-up gives no value of {', '.join(missing)}")
-    return settled, drift
+    return settled
 
 
 def node_sets(settled):

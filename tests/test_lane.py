@@ -133,13 +133,9 @@ def power_up_wave():
 
 
 def test_settled_nodes_known_answer():
-    held, drift = lane_bench.settled_nodes(power_up_wave())
-    assert held == pytest.approx({"xlane.vbn": 0.9353, "inp": 1.157, "inn": 1.156, "xchannel.xp.x1.y0": 1.094,
-                                  "ck90": 0.0})
-    assert drift[0] == "xchannel.xp.x1.y0" and drift[1] == pytest.approx(6e-3)
-    wave = power_up_wave()
-    wave["xlane.vbn"] = 0.935 - 0.02 * np.arange(4.0)
-    assert lane_bench.settled_nodes(wave)[1] == ("xlane.vbn", pytest.approx(0.06))
+    settled = lane_bench.settled_nodes(power_up_wave())
+    assert settled == pytest.approx({"xlane.vbn": 0.9353, "inp": 1.157, "inn": 1.156, "xchannel.xp.x1.y0": 1.094,
+                                     "ck90": 0.0})
 
 
 def test_settled_nodes_need_the_bias_and_pads():

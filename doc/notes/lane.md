@@ -123,7 +123,7 @@ With the start from a power-up (see "Operating point"), the lane ran at ff and a
 | bus_order_errors | 0 | 0 |
 | capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 |
 
-The operating point converged by plain Newton at both corners. At tt the figures match the start by gmin stepping within 1 mV of eye and 0.01 pJ/bit, and the supply current at t = 0 is 0.1 mA lower. The power-up adds about 7 minutes to each lane bench.
+The operating point converged by plain Newton at both corners. At tt the figures match the start by gmin stepping within 1 mV of eye and 0.01 pJ/bit, and the supply current at t = 0 is 0.1 mA lower. The power-up adds about 8 minutes to each lane bench.
 
 Open points from these runs:
 
