@@ -144,7 +144,7 @@ Open points from these runs:
 - **Start of the whole lane at ff.** We tried five starts on a reduced ff deck, the whole lane with its ff codes and 24 bits (runs in /work/runs/oppoint, schematics):
   - A power-up transient alone, with the coupling capacitors, vbn and iref preset (reduced-ff-A). It passes the check after 100 ns, but vbn (0.948 V), the pads (1.142 V) and the summer outputs (1.479 V) are still moving towards 0.935, 1.157 and 1.511 V, and settling to a millivolt would take about 250 ns more at the lane's 10 ps steps.
   - An op run with vbn, iref and the pads held by `.ic` at the values of their own cells (reduced-ff-B). It lands on a false point again, with the summer outputs at 0.16 V and 1.9 A from vdd.
-  - `.ic` holds on every node from a power-up (stages-ff/ic). The op passes, but the first time step fails on a singular matrix at the channel's first line (t1).
+  - `.ic` holds on every node from a 100 ns power-up that still had the driver's first bit on (stages-ff/ic). The op passes, but the first time step fails on a singular matrix at the channel's first line (t1).
   - Nodesets from a 100 ns power-up (stages-ff100). Newton and source stepping fail, and the pseudo-transient leaves the pads at 0.07 V.
   - Nodesets from a 500 ns power-up (stages-ff500/nodeset). Plain Newton converges on vbn 0.935 V, summer outputs 1.511 V, pads 1.157 V and 12.84 mA, and the reset figures are 0 and 3. This is the start the lane uses now.
 
