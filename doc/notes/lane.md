@@ -110,20 +110,20 @@ A fresh-clone CI run (`signoff run signoff/gumtap.toml`) followed, with the thda
 
 The energy rose by about 4 pJ/bit with the thdac's lower loads, and the wider sliding DAC moved the tt placement onto the echo's cursor.
 
-With the start from a power-up (see "Operating point"), the lane ran at ff and again at tt, with the same schematics, block figures and codes as the fresh-clone run (runs /work/runs/oppoint/out-ff1 and out-tt1, `signoff sim signoff/gumtap.toml lane --corner CORNER`):
+With the start from a power-up (see "Operating point"), the lane ran again at every corner, with the same schematics, block figures and codes as the fresh-clone run (runs /work/runs/oppoint/out-tt1, out-ss1 and out-ff1, `signoff sim signoff/gumtap.toml lane --corner CORNER`):
 
-| Figure | tt | ff |
-|---|---|---|
-| op_bias_v, op_supply_ma | 0.966, 12.57 | 0.935, 12.84 |
-| summer and pad common modes at t = 0 (V) | 1.363, 1.102 | 1.511, 1.157 |
-| prbs_errors (prbs_bits) | 0 (162) | 0 (162) |
-| eye_height_mv | 375.2 | 276.2 |
-| energy_pj_per_bit | 18.25 | 19.58 |
-| pad_mean_mv | -5.454 | -4.991 |
-| bus_order_errors | 0 | 0 |
-| capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| op_bias_v, op_supply_ma | 0.966, 12.57 | 1.007, 12.08 | 0.935, 12.84 |
+| summer and pad common modes at t = 0 (V) | 1.363, 1.102 | 1.238, 1.047 | 1.511, 1.157 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv | 375.2 | 482.1 | 276.2 |
+| energy_pj_per_bit | 18.25 | 16.78 | 19.58 |
+| pad_mean_mv | -5.454 | -5.851 | -4.991 |
+| bus_order_errors | 0 | 3 | 0 |
+| capture_shift, reset_clk400_edges, reset_release_cycles | 10, 0, 3 | 10, 0, 3 | 10, 0, 3 |
 
-The operating point converged by plain Newton at both corners. At tt the figures match the start by gmin stepping within 1 mV of eye and 0.01 pJ/bit, and the supply current at t = 0 is 0.1 mA lower. The power-up adds about 8 minutes to each lane bench.
+The operating point converged by plain Newton at every corner. At tt and ss the figures match the start by gmin stepping within 2 mV of eye and 0.03 pJ/bit, and the supply current at t = 0 is 0.1 mA lower. The power-up adds about 7 to 8 minutes to each lane bench.
 
 Open points from these runs:
 
