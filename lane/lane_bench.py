@@ -48,6 +48,15 @@ REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_
              "trim_e_a": 0x08, "trim_e_b": 0x09, "trim_e_x": 0x0A, "trim_o_a": 0x0B, "trim_o_b": 0x0C,
              "trim_o_x": 0x0D}
 
+# POWER-UP
+# Neither stepping method finds the whole lane's operating point at ff. The lane is therefore
+# powered up alone from zero under uic, with its clocks at rest, and its final node voltages
+# are the lane run's nodesets, from which plain Newton converges.
+SUPPLY_RAMP = 2e-9
+POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode have time constants near 35 ns
+POWER_UP_SAVED = 1e-9  # end of the power-up that is written out
+POWER_UP_STEP = 1e-9
+
 # OPERATING POINT WINDOWS
 # Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
 # common mode 1.22 to 1.53 V (summer notes). Supply windows are in mA for each deck.
@@ -77,10 +86,8 @@ def run_ngspice(folder, name, text):
 
 
 # Source stepping goes straight from plain Newton to source stepping. Under signoff's start-up
-# file (ngbehavior=hsa) true gmin stepping settled the ff front end on a false point, while source
-# stepping fails on the whole lane, whose fallback then leaves the coupling capacitors uncharged.
+# file (ngbehavior=hsa) true gmin stepping settled the ff front end on a false point.
 STEPPING = {"source stepping": "gminsteps=0", "gmin stepping": ""}
-LANE_STEPPING = ("gmin stepping", "source stepping")  # gmin first, because the failing source stepping costs minutes
 
 
 def deck_head(setup, title, *extra, stepping="source stepping"):
@@ -189,11 +196,25 @@ def lane_ports():
     return LANE_PORTS
 
 
-def lane_instance(setup, codes, clock_rise, bits):
-    """The lane behind the driver and channel. With clock_rise None the clocks rest low and rst_n stays low."""
+def supply_ramp(value):
+    """PWL from 0 to value over SUPPLY_RAMP."""
+    return f"pwl(0 0 {SUPPLY_RAMP:.6e} {value:.9g})"
+
+
+def lane_instance(setup, codes, clock_rise, bits, pad_common=None, lead_in=LEAD_IN):
+    """The lane behind the driver and channel. With clock_rise None the clocks rest low and rst_n stays low.
+
+    With pad_common the deck is a power-up under uic: vdd, vref, iref and the codes ramp up from
+    zero, and the coupling capacitors start charged to the driver's common mode less pad_common.
+    """
     vdd = setup.vdd
-    lines = ["* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "",
-             "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=LEAD_IN),
+    if pad_common is None:
+        supplies = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}"]
+    else:
+        supplies = [f"vdd vdd 0 {supply_ramp(vdd)}", f"vref vref 0 {supply_ramp(vdd)}",
+                    f"iiref vref iref {supply_ramp(IREF)}", f"v_codes code_high 0 {supply_ramp(vdd)}"]
+    lines = ["* SUPPLY AND BIAS", *supplies, "",
+             "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=lead_in, load_common=pad_common),
              "xchannel chin_p chin_n inp inn 0 channel", "", "* CLOCKS"]
     for k, net in enumerate(("ck0", "ck90", "ck180", "ck270")):
         if clock_rise is None:
@@ -207,7 +228,10 @@ def lane_instance(setup, codes, clock_rise, bits):
         else:
             lines.append(reset_source(reset_release(clock_rise), vdd))
     lines += ["", "* CODES"]
-    lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
+    if pad_common is None:
+        lines += [code_source(net, bit, vdd) for net, bit in lane_codes(codes).items()]
+    else:
+        lines += [f"r_{net} {'code_high' if bit else '0'} {net} {CODE_OHMS}" for net, bit in lane_codes(codes).items()]
     nets = ["0" if port == "vss" else port for port in lane_ports()]
     lines += ["", "* LANE", "xlane " + " ".join(nets) + " rx_lane", ""]
     return "\n".join(lines)
@@ -394,39 +418,63 @@ def lane_run(setup, codes, delay, phase):
     probes += ["v(xlane.k0)", "v(xlane.k180)"]
     if "rst_n" in lane_ports():
         probes.append("v(rst_n)")
-    body = lane_instance(setup, codes, clock_rise, sequence) + ".options klu\n"
-    stepping = lane_stepping(setup, body)
-    print(f"lane operating point by {stepping}", file=sys.stderr)
-    text = deck_head(setup, "lane", *setup.levels, stepping=stepping) + body
+    settled = power_up(setup, codes)
+    body = lane_instance(setup, codes, clock_rise, sequence) + node_sets(settled) + ".options klu\n"
+    text = deck_head(setup, "lane", *setup.levels) + body
     text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
     wave = measure.read_wrdata(setup.folder / "lane.txt", probes)
-    commons = [(wave[f"v(xlane.x{half}.sump)"][0] + wave[f"v(xlane.x{half}.sumn)"][0]) / 2 for half in ("even", "odd")]
-    check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
-                          (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
+    check_lane_point(wave)
     return sequence, even_sample, wave
 
 
-def lane_stepping(setup, body):
-    """The first stepping method whose operating point of the lane passes the check.
+def pad_common(setup):
+    """DC common mode of the pads, set by rx_term alone, which the coupling capacitors must hold."""
+    lines = [f"vdd vdd 0 {setup.vdd}", "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term"]
+    text = deck_head(setup, "pad common mode") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\nop\nprint (v(inp)+v(inn))/2\n.endc\n.end\n"
+    return printed(run_ngspice(setup.folder, "pads", text), "(v(inp)+v(inn))/2", 1)[0]
 
-    Each method gets its own op run, so the long transient never starts from a false point.
+
+def power_up(setup, codes):
+    """Node voltages of the lane at the end of a power-up from zero, with the clocks at rest."""
+    # the pattern starts after the power-up ends, so the driver only holds its common mode
+    body = lane_instance(setup, codes, None, [0], pad_common(setup), lead_in=2 * POWER_UP) + ".options klu\n"
+    text = deck_head(setup, "lane power-up", *setup.levels) + body
+    text += f".tran {POWER_UP_STEP:g} {POWER_UP:.6e} {POWER_UP - POWER_UP_SAVED:.6e} {POWER_UP_STEP:g} uic\n"
+    text += control("run", ["all"], "power_up.txt")
+    run_ngspice(setup.folder, "power_up", text)
+    settled = settled_nodes(measure.read_wrdata(setup.folder / "power_up.txt", []))
+    print(f"lane power-up: {len(settled)} nodes, vbn {settled['xlane.vbn']:.4f} V, "
+          f"pads {(settled['inp'] + settled['inn']) / 2:.4f} V", file=sys.stderr)
+    return settled
+
+
+def settled_nodes(wave):
+    """The last value of every node of the lane, the channel and the lane's ports.
+
+    Branch currents, device-internal nodes (names with #) and the bench's own sources are left out.
     """
-    faults = []
-    prints = ["v(xlane.vbn)", "(v(xlane.xeven.sump)+v(xlane.xeven.sumn))/2",
-              "(v(xlane.xodd.sump)+v(xlane.xodd.sumn))/2", "-i(vdd)", "(v(inp)+v(inn))/2"]
-    for index, method in enumerate(LANE_STEPPING):
-        text = deck_head(setup, f"lane operating point by {method}", *setup.levels, stepping=method) + body
-        text += ".control\nset num_threads=1\nop\n" + "\n".join(f"print {name}" for name in prints) + "\n.endc\n.end\n"
-        try:
-            output = run_ngspice(setup.folder, f"lane_op{index}", text)
-            bias, even, odd, supply, pads = (printed(output, name, 1)[0] for name in prints)
-            check_operating_point("lane", bias, (even, odd), supply, pads)
-        except (SimulationError, MeasureError) as error:
-            faults.append(f"{method}: {error}")
-            continue
-        return method
-    raise MeasureError("no stepping method finds the lane's operating point (" + "; ".join(faults) + ")")
+    ports = {port for port in lane_ports() if port not in ("vdd", "vss")} | {"chin_p", "chin_n"}
+    settled = {name: float(values[-1]) for name, values in wave.items()
+               if "#" not in name and (name.startswith(("xlane.", "xchannel.")) or name in ports)}
+    missing = sorted({"xlane.vbn", "inp", "inn"} - set(settled))
+    if missing:
+        raise MeasureError(f"the power-up gives no value of {', '.join(missing)}")
+    return settled
+
+
+def node_sets(settled):
+    # .ic holds in place of nodesets pass the operating point, but the first time step then
+    # fails on a singular channel line.
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(settled.items()))
+
+
+def check_lane_point(wave):
+    """The operating-point check on the first row of the lane's waves."""
+    commons = [(wave[f"v(xlane.x{half}.sump)"][0] + wave[f"v(xlane.x{half}.sumn)"][0]) / 2 for half in ("even", "odd")]
+    check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
+                          (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
 
 
 def slicer_clock_edges(setup, wave, pin_rises, indices):

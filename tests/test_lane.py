@@ -188,6 +188,76 @@ def test_deck_head_stepping():
         lane_bench.deck_head(Files(), "deck", stepping="newton")
 
 
+# POWER-UP
+def power_up_wave():
+    steps = np.arange(4.0)
+    return {"time": 1e-9 * steps, "xlane.vbn": 0.935 + 1e-4 * steps, "inp": np.full(4, 1.157),
+            "inn": np.full(4, 1.156), "xchannel.xp.x1.y0": 1.1 - 2e-3 * steps, "xlane.xm1#dbody": np.zeros(4),
+            "vdd#branch": np.full(4, -0.012), "code_high": np.full(4, 1.8), "ck90": np.zeros(4), "vdd": np.full(4, 1.8)}
+
+
+def test_settled_nodes_known_answer():
+    settled = lane_bench.settled_nodes(power_up_wave())
+    assert settled == pytest.approx({"xlane.vbn": 0.9353, "inp": 1.157, "inn": 1.156, "xchannel.xp.x1.y0": 1.094,
+                                     "ck90": 0.0})
+
+
+def test_settled_nodes_need_the_bias_and_pads():
+    wave = power_up_wave()
+    del wave["inn"]
+    with pytest.raises(MeasureError, match="inn"):
+        lane_bench.settled_nodes(wave)
+
+
+def test_node_sets():
+    text = lane_bench.node_sets({"xlane.vbn": 0.93481234567, "inp": 1.157})
+    assert text.splitlines() == [".nodeset v(inp)=1.157", ".nodeset v(xlane.vbn)=0.934812346"]
+
+
+def lane_point(bias=0.935, even=1.52, odd=1.52, supply=12e-3, pads=1.157):
+    wave = {"v(xlane.vbn)": [bias], "v(xlane.xeven.sump)": [even + 0.1], "v(xlane.xeven.sumn)": [even - 0.1],
+            "v(xlane.xodd.sump)": [odd - 0.1], "v(xlane.xodd.sumn)": [odd + 0.1], "i(vdd)": [-supply],
+            "v(inp)": [pads + 0.01], "v(inn)": [pads - 0.01]}
+    return {name: np.array(values) for name, values in wave.items()}
+
+
+def test_check_lane_point():
+    lane_bench.check_lane_point(lane_point())
+    with pytest.raises(MeasureError, match="vbn"):
+        lane_bench.check_lane_point(lane_point(bias=0.009))
+    with pytest.raises(MeasureError, match="summer common mode 1"):
+        lane_bench.check_lane_point(lane_point(odd=0.16))
+    with pytest.raises(MeasureError, match="supply mA"):
+        lane_bench.check_lane_point(lane_point(supply=0.36))
+    with pytest.raises(MeasureError, match="supply mA"):
+        lane_bench.check_lane_point(lane_point(supply=-12e-3))
+    with pytest.raises(MeasureError, match="pad common mode"):
+        lane_bench.check_lane_point(lane_point(pads=0.09))
+
+
+def pwl_points(text, name):
+    line = next(line for line in text.replace("\n+", " ").splitlines() if line.split()[:1] == [name])
+    numbers = np.array(line[line.index("pwl(") + 4:line.index(")")].split(), dtype=float)
+    return numbers[0::2], numbers[1::2]
+
+
+def test_lane_instance_power_up():
+    text = lane_bench.lane_instance(Bench(), codes(), None, [0], 1.157)
+    for name, final in (("vdd", 1.8), ("vref", 1.8), ("iiref", lane_bench.IREF), ("v_codes", 1.8)):
+        times, values = pwl_points(text, name)
+        assert list(values) == pytest.approx([0, final]) and times[-1] == pytest.approx(lane_bench.SUPPLY_RAMP)
+    couplings = [line for line in text.splitlines() if line.startswith("Cdrv")]
+    assert [line.split()[-1] for line in couplings] == ["ic=-1.157", "ic=-1.157"]
+    assert "r_thr_e_x8 0 thr_e_x8" in text and "r_ctle_c1 code_high ctle_c1" in text and "r_ctle_c0 0 ctle_c0" in text
+    assert "pulse(" not in text and "v_rst rst_n_src 0 0" in text
+
+
+def test_lane_instance_run():
+    text = lane_bench.lane_instance(Bench(), codes(), 4.5e-9, prbs.prbs7(20))
+    assert "vdd vdd 0 1.8" in text.splitlines() and "ic=" not in text and "code_high" not in text
+    assert text.count("pulse(") == 4 and "v_rst rst_n_src 0 pwl(" in text
+
+
 # RESET
 @pytest.mark.parametrize("clock_rise,release", [(0.2e-9, 0.5125e-9 + 5.625e-9), (-1.0e-9, 0.5625e-9 + 5.625e-9)])
 def test_reset_release_known_answer(clock_rise, release):

@@ -91,7 +91,7 @@ The div bench (benches/div.sp) runs eight starts side by side, each a clkbuf and
 | first_period_ns, every start | 10.000 | 10.000 | 10.000 |
 | sync_sample_ps, ck90 pin to the synchroniser's clock | 148 | 188 | 119 |
 
-Runs: /work/runs/digital/out-div-tt, out-div-ss and out-div-ff (signoff sim, schematic).
+Runs: digital/out-div-tt, out-div-ss and out-div-ff (signoff sim, schematic).
 
 ### Sliding candidate
 
@@ -107,7 +107,7 @@ The slide_mux bench (benches/slide_mux.sp) builds both chains, the error flops, 
 | slide_mux_delay_ps, worst | 131 | 175 | 97 |
 | slide_mux_slack_ps, worst | 395 | 317 | 451 |
 
-Runs: /work/runs/digital/out-slide_mux-tt, -ss and -ff (signoff sim, schematic).
+Runs: digital/out-slide_mux-tt, -ss and -ff (signoff sim, schematic).
 
 ### Position map
 
@@ -122,13 +122,13 @@ The posmap bench (model/position_bench.py) runs the model's own position-map dec
 | CTLE common mode (V) | 1.401 | 1.242 | 1.553 |
 | wall time of one run (s) | 7.0 | 6.6 | 11.4 |
 
-Runs: /work/runs/posmap/out-tt, out-ss and out-ff (signoff sim, schematic).
+Runs: posmap/out-tt, out-ss and out-ff (signoff sim, schematic).
 
-The fault entry slide_mux_decode (tests/faults/slide_mux_decode.patch) enables each selection gate with the decode of the next cursor, so hs_pos k selects cursor k + 2 and hs_pos 0 selects cursor 8. On a patched copy of the schematics the bench printed the map 8, 3, 4, 5, 6, 7 at ss and position_map_errors = 6, so the row fails (/work/runs/posmap/out-fault-ss, schematic). Only ss was run with the fault.
+The fault entry slide_mux_decode (tests/faults/slide_mux_decode.patch) enables each selection gate with the decode of the next cursor, so hs_pos k selects cursor k + 2 and hs_pos 0 selects cursor 8. On a patched copy of the schematics the bench printed the map 8, 3, 4, 5, 6, 7 at ss and position_map_errors = 6, so the row fails (posmap/out-fault-ss, schematic). Only ss was run with the fault.
 
 ### dff
 
-The dffc runs (/work/runs/digital/scratch, dffchar2.py, schematic) put 26 flops on one clkbuf, about the lane's load, and each flop drives 8 fF and the d pin of a second flop. Clock to q runs from the 50% point at the flop's clk pin. Setup is where clock to q grows by 10%, and the capture limit is the latest d edge that is still taken on that clock edge, both before the clk pin.
+The dffc runs (digital/scratch, dffchar2.py, schematic) put 26 flops on one clkbuf, about the lane's load, and each flop drives 8 fF and the d pin of a second flop. Clock to q runs from the 50% point at the flop's clk pin. Setup is where clock to q grows by 10%, and the capture limit is the latest d edge that is still taken on that clock edge, both before the clk pin.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -168,7 +168,7 @@ Every device with nf above 1 in clkbuf, ctle, div, mux_latch, slide_mux and summ
 | slide_mux | 0.00% | +37.1% / +15.2% | -41.7% / -16.0% |
 | summer | 0.00% | +3.9% / +1.8% | -6.2% / -1.6% |
 
-Runs: /work/runs/digital/nf (nf_check.py, one operating point per device and bias through the signoff header of each corner, nf_tt.txt, nf_ss.txt, nf_ff.txt).
+Runs: digital/nf (nf_check.py, one operating point per device and bias through the signoff header of each corner, nf_tt.txt, nf_ss.txt, nf_ff.txt).
 
 At tt the two agree exactly, so the model bin follows W/nf. At the corners a multi-finger device moves less than its single fingers would, as if the corner shift followed the total W, most near threshold and most for narrow fingers (slide_mux's 0.5 um n gates). A multi-finger device therefore reads up to 15% strong at ss and 16% weak at ff in strong inversion, which is optimistic for delay at ss. The worst such devices are the slide_mux gates, which are now out of the sliding loop, and the mux_latch data devices (+7.8% at ss).
 
