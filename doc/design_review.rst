@@ -158,10 +158,10 @@ waveforms, and single blocks were reproduced at one corner. Each case below was 
        the bench stopped only by chance.
      - blocks the ff lane
      - Source stepping in every block deck, and a check of the bias line, common modes and
-       supply current after every operating point, with a clear failure. The whole lane takes
-       the first of gmin and source stepping whose point passes the check.
-     - tests/test_lane.py (real and false ff points); lane bench at ff, whose whole-lane
-       operating point is still not found (signoff/pending)
+       supply current after every operating point, with a clear failure. The whole lane starts
+       from a power-up transient with the coupling capacitors charged to their DC voltage, and
+       its end becomes the nodesets of the lane's own operating point, at every corner.
+     - tests/test_lane.py (real and false ff points, power-up deck); lane bench at ff
    * - L5
      - The loss fit was refitted for every echo variant, so moving the echo changed the trace.
      - skews the model's placements
@@ -206,3 +206,51 @@ waveforms, and single blocks were reproduced at one corner. Each case below was 
      - A reason beside every device or matched group, notes corrected, and a run comparing every
        multi-finger device with single fingers.
      - reading; the nf run in doc/notes/digital.md
+
+Found while closing the corners
+-------------------------------
+
+These cases came up when the lane first ran on the codes that the logic trained on the model, and
+in the study of the sliding-tap placement. Each was seen in a run named in the notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The three slicers of a half share the summer output (about 550 ohm per side). As they
+       start to evaluate, their kickback pulls the node to about 0.81 of the model's summer
+       output at the effective sampling instant, so the transistor eye read there was 22% (tt)
+       and 26% (ss) below the model's. Behind the summer the error slicer trips about 1.8 times
+       its thdac step above the null, while the model had measured each slicer alone from
+       200 ohm, so rx_err never read 1 in the lane.
+     - breaks model agreement and the error signs
+     - Both eyes are read at the slicer clock edges, as the plan defines the eye, before the
+       kickback. The model measures the error slicers in two rx_half copies behind the summer.
+       The kickback itself is not reduced: the error slicer's trip still moves with the previous
+       bit by 20 to 50 mV, and the logic's h1 reaches the data slicers at about 0.55 of its size,
+       because it assumes one LSB for all slicers (signoff/pending).
+     - lane bench (model_eye_error_pct, bus_order_errors); lane notes
+   * - K2
+     - At the summer output the echo is three-lobed, its leading lobe 0.36 to 0.78 of its
+       centre, and the single-zero CTLE leaves a tail of 1.3 to 4.1 mV from 5 to 12 UI. No
+       placement rule on cursors 2 to 9 puts the tap on the echo's cursor at every placement
+       and corner, and at ss the tail at 3 UI (-11.5 mV at code 7) wins on the channel without
+       echo.
+     - blocks sliding_tap_cursor
+     - None yet. With an ideal low-frequency zero in the model the magnitude of the cursors
+       places every echo at tt and all but 8 UI at ff, which points at a low-frequency
+       equaliser in the CTLE and a bring-up code that keeps the tail at 3 UI in budget.
+     - make search-study (model notes, three recorded attempts); model bench
+   * - K3
+     - The sliding DAC's 16-cell current cells leave saturation at every corner once its feed
+       was doubled, so its full scale is 6.3% short of linear at tt and 20.4% at ss.
+     - narrows the sliding range
+     - None yet. The model reads the DAC's LSB from full-scale steps, so the training sees the
+       real range.
+     - crossed-corner runs (corners notes); signoff/pending
