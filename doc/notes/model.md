@@ -143,6 +143,19 @@ Settling is not the problem: every placement that locks has its taps within 2 LS
 
 The training trace of the echo at 6 UI at tt (run out-tt3) and the bathtub of its trained codes are in doc/model_training_tt.png and doc/model_bathtub_tt.png. The bathtub's BER estimate assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter; the model eye at the centre is 484 mV and the estimate stays under 1e-12 from -0.37 to +0.39 UI. It is an estimate from Gaussian noise and jitter, not a simulated error rate.
 
+## Whole run before the fresh-clone CI run
+
+The last whole run of `signoff run signoff/gumtap.toml` (on the code of the fresh-clone CI run that followed, with the error slicers measured behind the summer) gave these model figures. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at CTLE code 7, which the sweep picked at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| placed cursor for the echo at 3, 4, 5, 6, 7, 8 UI | 3, 4, 5, 6, 7, 3 | 3, 4, 4, 6, 3, 8 | 3, 4, 5, 6, 7, 7 |
+| cursor_hits (of 6) | 5 | 3 | 5 |
+| settle_ui, worst placement | 300,000 | 300,000 | 82,176 |
+| ambiguous_misses (of 3, the channel without echo locks) | 1 | 1 | 1 |
+| tail at 3 UI (mV) | -1.38 | -11.54 | 4.42 |
+| PRBS7 eye of the sweep's codes, with / without the sliding tap (mV) | 470.3 / 459.3 | 597.3 / 586.2 | 351.4 / 344.1 |
+
 ## Attempts on the sliding-tap placement
 
 sliding_tap_cursor, sliding_tap_settle and search_ambiguous_cases are still missed after three recorded attempts:
