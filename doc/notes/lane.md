@@ -120,7 +120,23 @@ The divider's first clk400 and clk100 rise comes on the third ck90 edge after th
 
 ## Results
 
-The figures below come from transistor schematics (no layout is drawn) and from the link model, in the runs kick/out-tt2 and kick/out-ss1 of `signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, with the codes trained by the RTL on each corner's own parameter set. Both eyes are read at the slicer clock edges, and the error slicers' LSB and offset come from the model's rx_half fixture. ff was not run with trained codes, because its lane still stops at the operating point.
+The last whole run of `signoff run signoff/gumtap.toml`, on the code of the fresh-clone CI run that followed, ran the lane with trained codes and the power-up start at every corner (schematic, with the model's eye beside it):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| train_state, train_ui | LOCKED, 105,296 | LOCKED, 105,296 | LOCKED, 105,296 |
+| slide_position, echo_cursor | 5, 5 | 4, 5 | 5, 5 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv, model_eye_mv, model_eye_error_pct | 440.2, 457.91, 4.02 | 517.6, 545.30, 5.35 | 325.8, 341.32, 4.77 |
+| edge_to_sampling_ps | 32.08 | 40.42 | 20.22 |
+| energy_pj_per_bit | 18.37 | 16.88 | 19.66 |
+| pad_mean_mv | -5.409 | -5.856 | -4.971 |
+| bus_order_errors | 9 | 11 | 1 |
+| op_bias_v, op_supply_ma | 0.966, 12.57 | 1.007, 12.08 | 0.935, 12.84 |
+
+Each lane bench took about 49 minutes on one core of the loaded machine. The runs below came before it.
+
+The figures below come from transistor schematics (no layout is drawn) and from the link model, in the runs kick/out-tt2 and kick/out-ss1 of `signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, with the codes trained by the RTL on each corner's own parameter set. Both eyes are read at the slicer clock edges, and the error slicers' LSB and offset come from the model's rx_half fixture. ff was not run with trained codes in these two runs.
 
 | Figure | tt | ss |
 |---|---|---|
