@@ -133,10 +133,10 @@ waveforms, and single blocks were reproduced at one corner. Each case below was 
        CTLE's tail at 3 UI and never on the echo.
      - defeats the sliding tap
      - Every placement (lane fit, logic search, model) uses the excess over the neighbours.
-       The lane bench prints the position it placed, the echo's cursor (from a second front-end
-       run on the channel without echo) and their difference.
-     - tests/test_fit.py (excess rule); lane bench row lane_tap_on_echo, still missed by one
-       cursor at tt and ss (signoff/pending)
+       The lane bench prints the position that the trained logic placed, the echo's cursor
+       (from the model's pulses with and without the echo connectors) and their difference.
+     - tests/test_fit.py (excess rule); lane bench row lane_tap_on_echo, met at tt and ff and
+       missed by one cursor at ss (signoff/pending)
    * - L2
      - The echo's centre lobe arrived 5.43 UI after the sampling instant, so cursor 5 sampled
        its flank.
