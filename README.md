@@ -48,7 +48,7 @@ The model's BER estimate at tt, for the trained codes of the echo at 6 UI (run o
 
 Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 270, 355 and 206 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, data-slicer threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, and error-slicer threshold LSB 3.16, 2.96 and 2.64 mV referred to the summer output behind the summer. The slicer clock edges come 32, 40 and 20 ps before the effective sampling instant. The lane starts from a power-up transient whose end sets the nodesets of its operating point, at every corner (lane notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench takes about 49 minutes a corner on one core (the model's block simulations, the training, the power-up and a 230 UI transient), so the whole CI run takes longer than the 30 minutes it aims at. The time of the fresh-clone run is printed at its end (`CI time`).
+The lane bench takes about 49 minutes a corner on one core (the model's block simulations, the training, the power-up and a 230 UI transient), so the whole CI run takes longer than the 30 minutes it aims at. The fresh-clone run on 8 cores took 3,161 s (`CI time`, printed at its end).
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
