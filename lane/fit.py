@@ -52,9 +52,11 @@ def slide_position(values):
 
 
 def echo_cursor(time, echo, phase, ui, first=SLIDE_FIRST - 1, last=TAIL):
-    """Cursor from first to last on which the echo alone is largest at the sampling phase."""
+    """Cursor from first to last of the echo alone's negative centre lobe at the sampling phase."""
     values = cursors_at(time, echo, phase, ui, first, last).values
-    return max(values, key=lambda k: (abs(values[k]), -k))
+    if min(values.values()) >= 0:
+        raise MeasureError("the echo alone has no negative cursor")
+    return min(values, key=lambda k: (values[k], k))
 
 
 def zero_force(cursors, h2_lsb, slide_lsb, threshold_lsb, threshold_offset=0.0):

@@ -96,8 +96,17 @@ def residual(h, first):
 
 
 def echo_cursor_of(echo, first):
-    """Cursor on which the echo alone is largest."""
-    return max(ECHO_SEARCH, key=lambda k: abs(echo[k - first]))
+    """Cursor of the echo alone's centre lobe, its most negative sample.
+
+    The channel's connectors are low-impedance, so the centre lobe is negative. Its leading
+    side lobe can come near it in size, so the largest magnitude is not used. Ties go to the
+    earlier cursor.
+    """
+    cursors = list(ECHO_SEARCH)
+    values = [echo[k - first] for k in cursors]
+    if min(values) >= 0:
+        raise ValueError("the echo alone has no negative cursor")
+    return cursors[int(np.argmin(values))]
 
 
 # LINK

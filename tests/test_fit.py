@@ -90,7 +90,12 @@ def test_echo_cursor_on_a_three_lobed_echo():
     echo = sum(level * np.exp(-((time - centre - shift * UI) / (0.35 * UI)) ** 2)
                for level, shift in ((0.008, -1), (-0.015, 0), (0.006, 1)))
     assert fit.echo_cursor(time, echo, phase, UI, last=20) == 5
-    assert fit.echo_cursor(time, -echo, phase, UI, last=20) == 5
+    # a positive side lobe larger than the centre lobe, before it and after it
+    for shift in (-1, 1):
+        larger = echo + 0.012 * np.exp(-((time - centre - shift * UI) / (0.35 * UI)) ** 2)
+        assert fit.echo_cursor(time, larger, phase, UI, last=20) == 5
+    with pytest.raises(MeasureError):
+        fit.echo_cursor(time, abs(echo), phase, UI, last=20)
     assert fit.echo_cursor(time, echo, phase + UI, UI, last=20) == 4
 
 

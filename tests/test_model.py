@@ -216,6 +216,18 @@ def test_excess_position_and_echo_cursor(reverse):
     assert model_link.echo_cursor_of(echo, FIRST) == 5
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_echo_cursor_is_the_negative_centre_lobe(reverse):
+    # the positive side lobe is the larger in magnitude
+    values = {4: 0.018, 5: -0.015, 6: 0.006} if not reverse else {6: 0.018, 7: -0.015, 8: 0.006}
+    assert model_link.echo_cursor_of(cursor_array(values), FIRST) == (5 if not reverse else 7)
+
+
+def test_echo_cursor_needs_a_negative_lobe():
+    with pytest.raises(ValueError):
+        model_link.echo_cursor_of(cursor_array({4: 0.006, 5: 0.015}), FIRST)
+
+
 def test_tail_does_not_win_the_excess_rule():
     # a smooth tail larger than the echo at 8 UI
     h = cursor_array({2: 0.03, 3: 0.02, 4: 0.014, 5: 0.010, 6: 0.008, 7: 0.007, 8: 0.011, 9: 0.006})

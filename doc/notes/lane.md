@@ -58,7 +58,7 @@ The bus-order check compares each error sign with the summer output at its slice
 The bench prints three figures for the placement:
 
 - `slide_position`, the cursor of the position map at the final hs_pos;
-- `echo_cursor`, the cursor from 2 on where the echo alone is largest at the link's sampling phase;
+- `echo_cursor`, the cursor from 2 on of the echo alone's negative centre lobe at the link's sampling phase (its most negative sample, as in the channel notes);
 - `tap_position_error`, the distance between the two.
 
 The echo alone is the model's pulse of the lane's channel less that of the same channel with its echo connectors as line (channel/generate.py, `netlist_text(echo=False)`), both through the model's front end at the bring-up code, as in the model bench. A training that failed before SEARCH leaves hs_pos at 0, so the placement then reads 3.
