@@ -680,7 +680,8 @@ class Setup:
         self.ctle_common = 1.4
 
 
-def main(argv=None):
+def bench_parser():
+    """Arguments of a command bench, with signoff's environment as their defaults."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -688,16 +689,28 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    return parser
+
+
+def bench_setup(parser, args, levels=()):
+    """The Setup of a command bench, with its run folder made."""
+    if not (args.header and args.netlist and args.dir):
+        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
+    setup = Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(), args.vdd,
+                  list(levels))
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    return setup
+
+
+def main(argv=None):
+    parser = bench_parser()
     parser.add_argument("--codes-only", action="store_true",
                         help="stop after the training, the placement and the model's eye")
     parser.add_argument("--stand-ins", action="store_true",
                         help="the cells are behavioural stand-ins, so the operating points are not checked")
     args = parser.parse_args(argv)
-    if not (args.header and args.netlist and args.dir):
-        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
     levels = [str(ROOT / "spice" / "rx_half.spice"), str(ROOT / "spice" / "rx_lane.spice"), str(CHANNEL)]
-    setup = Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(), args.vdd, levels)
-    setup.folder.mkdir(parents=True, exist_ok=True)
+    setup = bench_setup(parser, args, levels)
     failures = []
     global CHECK_POINTS
     CHECK_POINTS = not args.stand_ins

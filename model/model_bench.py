@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import concurrent.futures
 import json
 import os
@@ -176,21 +175,12 @@ def load_train():
 
 # MAIN
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser = lane_bench.bench_parser()
     parser.add_argument("--params-only", type=Path, default=os.environ.get("MODEL_PARAMS_ONLY"),
                         help="write the parameter file here and stop (make model-params)")
     args = parser.parse_args(argv)
-    if not (args.header and args.netlist and args.dir):
-        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
-    folder = Path(args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    setup = lane_bench.Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), folder, args.vdd, [])
+    setup = lane_bench.bench_setup(parser, args)
+    folder = setup.folder
 
     # block simulations and CTLE code
     channel_folder = folder / "channels"

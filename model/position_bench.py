@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import argparse
 import numbers
-import os
 import sys
 from pathlib import Path
 
@@ -35,17 +33,9 @@ def position_map_errors(position_map):
 
 # MAIN
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser = lane_bench.bench_parser()
     args = parser.parse_args(argv)
-    if not (args.header and args.netlist and args.dir):
-        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
-    folder = Path(args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    setup = lane_bench.Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), folder, args.vdd, [])
+    setup = lane_bench.bench_setup(parser, args)
 
     # The map is read at the CTLE's common mode, as the model's block simulations read it.
     _, _, setup.common, setup.ctle_common = lane_bench.tap_steps(setup)

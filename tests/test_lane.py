@@ -477,3 +477,21 @@ def test_train_lane_stops_on_a_simulator_failure(monkeypatch, tmp_path):
     monkeypatch.setattr(dv_train, "train", broken)
     with pytest.raises(lane_bench.SimulationError, match="training"):
         lane_bench.train_lane(tmp_path / "params.json", 7, 5, tmp_path)
+
+
+# COMMAND BENCH ARGUMENTS
+def test_bench_setup_makes_its_folder(tmp_path):
+    parser = lane_bench.bench_parser()
+    args = parser.parse_args(["--header", "h.spice", "--netlist", "n.spice", "--dir", str(tmp_path / "run"),
+                              "--vdd", "1.71", "--corner", "ss"])
+    setup = lane_bench.bench_setup(parser, args, ["a.spice"])
+    assert setup.folder.is_dir() and setup.vdd == 1.71 and setup.levels == ["a.spice"] and args.corner == "ss"
+
+
+def test_bench_setup_needs_the_signoff_files(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    parser = lane_bench.bench_parser()
+    args = parser.parse_args(["--header", "h.spice", "--dir", str(tmp_path)])
+    with pytest.raises(SystemExit):
+        lane_bench.bench_setup(parser, args)
