@@ -90,9 +90,11 @@ cy y vss 100f
 .ends slide_mux
 
 .subckt div ck rst_n clk400 clk400b clk100 vdd vss
-* reset is asynchronous here, the synchroniser is left out
+* two-flop reset synchroniser, cleared at once by rst_n
 aadc [ck rst_n] [dck drstn] gum_adc
-ainv drstn drst gum_inv
+ainv drstn dclear gum_inv
+as1 drstn dck null dclear ds1 ds1b gum_dff
+as2 ds1 dck null dclear ds2 drst gum_dff
 af1 d1b dck null drst d1 d1b gum_dff
 af2 d2b d1 null drst d2 d2b gum_dff
 af3 d3b d2 null drst d3 d3b gum_dff
