@@ -10,6 +10,7 @@ from measure import MeasureError
 SOURCE_OHMS = 50         # each leg of the channel's 100 ohm differential impedance
 COUPLING = "100n"
 HISTORY = (3, 4, 5, 6, 7, 8)
+RUN = "run\nrusage time"  # the log then holds the CPU time of the run
 
 
 # FRONT END
@@ -56,7 +57,7 @@ def front_end_response(setup, noise=True):
     text = deck_head(setup, "front end response") + front_end_deck(setup)
     text += ".options gminsteps=0\n"
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-    text += "\n".join(runs) + "\n.endc\n.end\n"
+    text += "\n".join(runs) + "\nrusage time\n.endc\n.end\n"
     output = run_ngspice(setup.folder, "front_end", text)
 
     points = [line.split("=")[1] for line in output.splitlines() if line.strip().startswith("v(vbn) =")]
@@ -193,7 +194,7 @@ def slicer_memory(setup):
     text = deck_head(setup, "slicer memory") + lane_bench.slicer_fixture(setup, waves, [0, 0, 0]) + "\n"
     text += ".options gminsteps=0\n" + lane_bench.clock_source("ck", first - 2 * lane_bench.CLOCK, setup.vdd) + "\n"
     probes = ["v(thp0)", "v(thn0)", "v(q1)", "v(k)", "v(vbn)"]
-    text += f".tran {lane_bench.STEP:g} {stop:.6e}\n" + lane_bench.control("run", probes, "memory.txt")
+    text += f".tran {lane_bench.STEP:g} {stop:.6e}\n" + lane_bench.control(RUN, probes, "memory.txt")
     run_ngspice(setup.folder, "memory", text)
     wave = measure.read_wrdata(setup.folder / "memory.txt", probes)
     if not 0.7 < wave["v(vbn)"][0] < 1.2:
@@ -240,11 +241,11 @@ def memory_figures(threshold, block, period, tail=4):
 ERROR_CODES = (60, 140)  # around the levels that the RTL trains, about 90 to 130 codes
 DATA_CODE = 4            # A at +4 and B at -4, about h1 at tt
 ZERO_INPUT = -0.23       # summer input of the cycle before each test, about -300 mV at its output
-SUMMER_GAIN = 1.3        # first guess for the coarse ramp only
-COARSE_SPAN = (0.8, 3.0)  # coarse tests at the summer output, in thdac outputs at the error code
-COARSE_TESTS = 24
-FINE_TESTS = 12
-FINE_SPAN = 1.5          # fine ramp half-width in coarse steps
+SUMMER_GAIN = 1.3        # first guess for the test levels only
+SEARCH_SPAN = (0.8, 3.0)  # tests at the summer output, in thdac outputs at the error code
+SEARCH_STEPS = 85        # trip resolution of span / 85, about 1.8 mV at the summer input at code 60
+SEARCH_PASSES = (6, 4, 3)  # tests of each halves run, which close 85 steps to one
+HALVES_LEAD = 0.25e-9    # the halves decks start at their operating point, so the clock starts early
 
 
 def halves_deck(setup, inputs):
@@ -265,7 +266,8 @@ def halves_deck(setup, inputs):
                      f"vbn vdd 0 rx_half")
         lines += [f"xf{half}_{k} lo k{half} f{half}_{k} vdd 0 dff" for k in range(10)]
     text = deck_head(setup, "slicers behind the summer", lane_bench.ROOT / "spice" / "rx_half.spice")
-    text += "\n".join(lines) + "\n" + lane_bench.clock_source("ck", 2e-9, vdd) + "\n"
+    text += ".options klu\n"
+    text += "\n".join(lines) + "\n" + lane_bench.clock_source("ck", HALVES_LEAD, vdd) + "\n"
     return text
 
 
@@ -276,7 +278,7 @@ def halves_run(setup, name, tests):
     slicer meets each test after a large zero as it does on data.
     """
     count = 2 * len(tests[0])
-    first = 2e-9 + 2 * lane_bench.CLOCK
+    first = HALVES_LEAD + 2 * lane_bench.CLOCK
     edges = first + lane_bench.CLOCK * np.arange(count)
     changes = [0.0] + [edge - lane_bench.CLOCK / 2 + 100e-12 for edge in edges]
     inputs = []
@@ -287,7 +289,7 @@ def halves_run(setup, name, tests):
               "v(xhalf1.sumn)", "v(vbn)", "i(vdd)"]
     stop = first + count * lane_bench.CLOCK
     text = halves_deck(setup, inputs) + f".tran {lane_bench.STEP:g} {stop:.6e}\n"
-    text += lane_bench.control("run", probes, f"{name}.txt")
+    text += lane_bench.control(RUN, probes, f"{name}.txt")
     run_ngspice(setup.folder, name, text)
     wave = measure.read_wrdata(setup.folder / f"{name}.txt", probes)
     commons = [(wave[f"v(xhalf{half}.sump)"][0] + wave[f"v(xhalf{half}.sumn)"][0]) / 2 for half in (0, 1)]
@@ -303,14 +305,48 @@ def halves_run(setup, name, tests):
     return results
 
 
-def fine_tests(levels, summer, trip, coarse_step, count=FINE_TESTS):
-    """Summer inputs of a fine ramp across the coarse trip, from a straight-line fit of the coarse ramp."""
-    gain, offset = np.polyfit(np.asarray(levels, dtype=float), np.asarray(summer, dtype=float), 1)
-    if gain <= 0:
-        raise MeasureError(f"the summer output falls as its input rises (gain {gain:.3g})")
-    centre = (trip - offset) / gain
-    half_width = FINE_SPAN * coarse_step
-    return list(centre + np.linspace(-half_width, half_width, count))
+def trip_search(run, halves, steps=SEARCH_STEPS, passes=SEARCH_PASSES):
+    """Trip of each half on a grid of steps + 1 test levels, as the summer output midway between the
+    two adjacent grid points around it.
+
+    run takes one list of grid indices per half, all of one length and rising, and returns
+    (summer outputs, decisions) per half. The first pass spans the whole grid and must find a 0 at
+    its bottom and a 1 at its top. Every later pass tests points inside the bracket left by the
+    passes before, and a half whose bracket is closed repeats its top.
+    """
+    brackets = [(0, steps)] * halves
+    summers = [{} for _ in range(halves)]
+    for number, count in enumerate(passes):
+        tests = []
+        for low, high in brackets:
+            if number == 0:
+                points = np.linspace(low, high, count)
+            else:
+                points = np.linspace(low, high, count + 2)[1:-1]
+            tests.append(sorted({int(round(point)) for point in points} - ({low, high} if number else set())))
+        length = max(len(points) for points in tests)
+        if length == 0:
+            break
+        tests = [points + [high] * (length - len(points)) for points, (_, high) in zip(tests, brackets)]
+        for half, (points, (summer, decisions)) in enumerate(zip(tests, run(tests))):
+            decisions = [int(bit) for bit in decisions]
+            if len(decisions) != len(points) or len(summer) != len(points):
+                raise MeasureError(f"pass {number + 1}: {len(decisions)} decisions for {len(points)} tests")
+            if decisions != sorted(decisions):
+                raise MeasureError(f"pass {number + 1}, half {half}: the trip is not monotonic: "
+                                   f"{''.join(map(str, decisions))}")
+            if number == 0 and (decisions[0] != 0 or decisions[-1] != 1):
+                raise MeasureError(f"half {half}: no trip within the span ({''.join(map(str, decisions))})")
+            summers[half].update(zip(points, summer))
+            low, high = brackets[half]
+            brackets[half] = (max([low] + [p for p, bit in zip(points, decisions) if bit == 0]),
+                              min([high] + [p for p, bit in zip(points, decisions) if bit == 1]))
+    trips = []
+    for half, (low, high) in enumerate(brackets):
+        if high - low != 1:
+            raise MeasureError(f"half {half}: the search left a bracket of {high - low} steps")
+        trips.append(float((summers[half][low] + summers[half][high]) / 2))
+    return trips
 
 
 def trip_line(codes, trips):
@@ -329,17 +365,18 @@ def error_slicer_line(setup, dac_lsb):
     """LSB and offset of the error slicer, referred to the summer output at its slicer clock edge.
 
     The three slicers of a half share the summer output as in the lane, so their kickback is in
-    the trip. A coarse ramp finds each trip, and a fine ramp across it gives the figure.
+    the trip. Each code's trip comes from a search over three short halves runs.
     """
-    coarse = [list(np.linspace(COARSE_SPAN[0], COARSE_SPAN[1], COARSE_TESTS) * code * dac_lsb / SUMMER_GAIN)
-              for code in ERROR_CODES]
-    trips, fine = [], []
-    for levels, (summer, decisions) in zip(coarse, halves_run(setup, "halves_coarse", coarse)):
-        trip = measure.switch_point(decisions, summer, 0)
-        fine.append(fine_tests(levels, summer, trip, levels[1] - levels[0]))
-    for summer, decisions in halves_run(setup, "halves_fine", fine):
-        trips.append(measure.switch_point(decisions, summer, 0))
-    return trip_line(ERROR_CODES, trips)
+    scales = [code * dac_lsb / SUMMER_GAIN for code in ERROR_CODES]
+    low, high = SEARCH_SPAN
+    runs = iter(range(1, len(SEARCH_PASSES) + 1))
+
+    def run(indices):
+        tests = [[(low + (high - low) * index / SEARCH_STEPS) * scale for index in points]
+                 for points, scale in zip(indices, scales)]
+        return halves_run(setup, f"halves{next(runs)}", tests)
+
+    return trip_line(ERROR_CODES, trip_search(run, len(ERROR_CODES)))
 
 
 # ALL BLOCKS

@@ -339,18 +339,60 @@ def test_trip_line_rejects_a_falling_or_single_code(codes, trips):
         blocks.trip_line(codes, trips)
 
 
-def test_fine_tests_centre_on_the_trip():
-    # summer output 1.25 x input + 10 mV, trip at 260 mV: the fine ramp is centred on an input of 200 mV
-    levels = np.linspace(0.1, 0.4, 7)
-    tests = blocks.fine_tests(levels, 1.25 * levels + 0.010, 0.260, 0.05, count=5)
-    half_width = blocks.FINE_SPAN * 0.05
-    assert tests == pytest.approx(0.200 + np.linspace(-half_width, half_width, 5))
+class SlicerStandIn:
+    """Summer output 1.25 x grid index mV + 10 mV per half; the error slicer decides 1 above its trip."""
+
+    def __init__(self, trips, flip=None):
+        self.trips, self.flip, self.runs = trips, flip, []
+
+    def __call__(self, indices):
+        self.runs.append(indices)
+        results = []
+        for points, trip in zip(indices, self.trips):
+            summer = 0.010 + 1.25e-3 * np.asarray(points, dtype=float)
+            decisions = (summer > trip).astype(int)
+            if self.flip is not None and len(self.runs) == self.flip:
+                decisions[-1] = 0
+            results.append((summer, decisions))
+        return results
 
 
-def test_fine_tests_reject_a_falling_summer():
-    levels = np.linspace(0.1, 0.4, 7)
+@pytest.mark.parametrize("trips", [(0.0627, 0.1003), (0.1003, 0.0627), (0.0107, 0.1160)])
+def test_trip_search_known_answer(trips):
+    # 1.25 mV per step: a trip of 62.7 mV lies between steps 42 (62.5 mV) and 43 (63.75 mV)
+    stand_in = SlicerStandIn(trips)
+    found = blocks.trip_search(stand_in, 2, steps=85, passes=(6, 4, 3))
+    for value, trip in zip(found, trips):
+        below = math.floor((trip - 0.010) / 1.25e-3)
+        assert value == pytest.approx(0.010 + 1.25e-3 * (below + 0.5))
+        assert abs(value - trip) <= 1.25e-3 / 2
+    assert len(stand_in.runs) == 3
+    assert [len(points) for points in stand_in.runs[0]] == [6, 6]
+    assert all(len(points) <= 4 for run in stand_in.runs[1:] for points in run)
+
+
+def test_trip_search_closes_on_every_step():
+    for step in range(85):
+        trip = 0.010 + 1.25e-3 * (step + 0.3)
+        found = blocks.trip_search(SlicerStandIn((trip, trip)), 2)
+        assert found == pytest.approx([0.010 + 1.25e-3 * (step + 0.5)] * 2)
+
+
+@pytest.mark.parametrize("trips", [(0.2, 0.05), (0.05, 0.005), (0.05, 0.12)])
+def test_trip_search_fails_without_a_trip_in_the_span(trips):
+    # the grid runs from 10 mV (step 0) to 116.25 mV (step 85)
     with pytest.raises(blocks.MeasureError):
-        blocks.fine_tests(levels, -levels, 0.260, 0.05)
+        blocks.trip_search(SlicerStandIn(trips), 2)
+
+
+def test_trip_search_fails_on_a_decision_that_falls_back():
+    with pytest.raises(blocks.MeasureError):
+        blocks.trip_search(SlicerStandIn((0.05, 0.06), flip=2), 2)
+
+
+def test_trip_search_fails_on_an_open_bracket():
+    with pytest.raises(blocks.MeasureError):
+        blocks.trip_search(SlicerStandIn((0.05, 0.06)), 2, passes=(6, 2))
 
 
 def test_memory_figures():
