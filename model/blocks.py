@@ -10,7 +10,7 @@ from measure import MeasureError
 SOURCE_OHMS = 50         # each leg of the channel's 100 ohm differential impedance
 COUPLING = "100n"
 HISTORY = (3, 4, 5, 6, 7, 8)
-RUN = "run\nrusage time"  # the log then holds the CPU time of the run
+RUN = "run\nrusage time"  # the log then holds the time of the analysis
 
 
 # FRONT END
