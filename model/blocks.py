@@ -312,7 +312,7 @@ def trip_search(run, halves, steps=SEARCH_STEPS, passes=SEARCH_PASSES):
     run takes one list of grid indices per half, all of one length and rising, and returns
     (summer outputs, decisions) per half. The first pass spans the whole grid and must find a 0 at
     its bottom and a 1 at its top. Every later pass tests points inside the bracket left by the
-    passes before, and a half whose bracket is closed repeats its top.
+    passes before. A half with fewer points repeats its top, and those repeats are not read.
     """
     brackets = [(0, steps)] * halves
     summers = [{} for _ in range(halves)]
@@ -327,11 +327,11 @@ def trip_search(run, halves, steps=SEARCH_STEPS, passes=SEARCH_PASSES):
         length = max(len(points) for points in tests)
         if length == 0:
             break
-        tests = [points + [high] * (length - len(points)) for points, (_, high) in zip(tests, brackets)]
-        for half, (points, (summer, decisions)) in enumerate(zip(tests, run(tests))):
-            decisions = [int(bit) for bit in decisions]
-            if len(decisions) != len(points) or len(summer) != len(points):
-                raise MeasureError(f"pass {number + 1}: {len(decisions)} decisions for {len(points)} tests")
+        padded = [points + [high] * (length - len(points)) for points, (_, high) in zip(tests, brackets)]
+        for half, (points, (summer, decisions)) in enumerate(zip(tests, run(padded))):
+            if len(decisions) != length or len(summer) != length:
+                raise MeasureError(f"pass {number + 1}: {len(decisions)} decisions for {length} tests")
+            decisions = [int(bit) for bit in decisions[:len(points)]]
             if decisions != sorted(decisions):
                 raise MeasureError(f"pass {number + 1}, half {half}: the trip is not monotonic: "
                                    f"{''.join(map(str, decisions))}")

@@ -351,7 +351,10 @@ class SlicerStandIn:
         for points, trip in zip(indices, self.trips):
             summer = 0.010 + 1.25e-3 * np.asarray(points, dtype=float)
             decisions = (summer > trip).astype(int)
-            if self.flip is not None and len(self.runs) == self.flip:
+            if self.flip == "repeats":  # a point tested in an earlier run reads 0 now
+                earlier = {point for run in self.runs[:-1] for point in run[len(results)]}
+                decisions[[point in earlier for point in points]] = 0
+            elif self.flip is not None and len(self.runs) == self.flip:
                 decisions[-1] = 0
             results.append((summer, decisions))
         return results
@@ -376,6 +379,16 @@ def test_trip_search_closes_on_every_step():
         trip = 0.010 + 1.25e-3 * (step + 0.3)
         found = blocks.trip_search(SlicerStandIn((trip, trip)), 2)
         assert found == pytest.approx([0.010 + 1.25e-3 * (step + 0.5)] * 2)
+
+
+def test_trip_search_ignores_the_repeats_of_a_closed_bracket():
+    # after two runs half 0 is left with steps 17 to 20 and half 1 with 20 to 24, so the last run
+    # tests two points for half 0 and three for half 1; the repeat of step 20 reads 0 there
+    trips = (0.010 + 1.25e-3 * 18.3, 0.010 + 1.25e-3 * 22.3)
+    stand_in = SlicerStandIn(trips, flip="repeats")
+    found = blocks.trip_search(stand_in, 2)
+    assert found == pytest.approx([0.010 + 1.25e-3 * 18.5, 0.010 + 1.25e-3 * 22.5])
+    assert stand_in.runs[2] == [[18, 19, 20], [21, 22, 23]]
 
 
 @pytest.mark.parametrize("trips", [(0.2, 0.05), (0.05, 0.005), (0.05, 0.12)])
