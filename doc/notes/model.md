@@ -21,7 +21,7 @@ The echo's cursor is where the echo alone (the pulse with the echo connectors le
 
 ## Parameters and their block simulations
 
-model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Most of their time goes to the two slicer fixtures, whose three thdacs hold 512 cells each. On the shared 8-core machine the whole bench took 9 to 15 minutes of wall time per corner (runs out-tt3, out-ss2, out-ff2), over the plan's 8 CPU minutes; the CPU time itself was not measured.
+model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Most of their time goes to the slicer fixture and the two rx_half copies, whose thdacs hold 512 cells each. Their CPU time is given under CPU time of the block runs below.
 
 | Parameters | Deck |
 |---|---|
@@ -30,7 +30,7 @@ model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SI
 | h2 and sliding LSB | lane bench tap steps (DC, codes +-31) |
 | position map | summer at sliding code +31 behind slide_mux, inputs at the CTLE's common mode; for each hs_pos every history input is raised alone, and the one that moves the output by most of twice the full scale is the selected cursor, with the sign of the move |
 | threshold LSB, offset, sampling delay | lane bench slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
-| error slicers' threshold LSB and offset | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test cycle follows a zero of about -300 mV; a coarse ramp of 24 tests and a fine ramp of 12 across its trip; trips read as the summer output at the slicer clock edge |
+| error slicers' threshold LSB and offset | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test cycle follows a zero of about -300 mV; the trip is searched on a grid of 85 steps from 0.8 to 3 times the thdac output at the error code (at the summer output, through a first guess of its gain) in three runs of 6, 4 and 3 tests, each run inside the bracket left by the runs before; the trip is the summer output at the slicer clock edge midway between the two grid points around it |
 | threshold memory, its time constant, resolving time | the same fixture with one slicer under 24 cycles of +150 mV then 24 of -150 mV, its thp - thn read at every edge; a second slicer flips at +-5 mV every cycle and its slowest clock-to-q is the resolving time |
 
 Notes on the slicer figures:
@@ -41,6 +41,36 @@ Notes on the slicer figures:
 - The fixture tests flat levels after a zero. In the lane a one after a zero is still rising at the clock edge, and the trip moves with the previous bit by about 20 mV at tt and 50 mV at ss (lane notes, Error signs), which a single LSB and offset do not carry.
 - The error slicer's trip is close to linear in its code. At tt, four codes in one fixture run gave 162.2, 285.6, 420.0 and 613.1 mV at codes 60, 100, 140 and 200, within 4 mV of one line of 3.23 mV per code (coarse ramps only, schematic, run folders kick/fixture/p1 and p2).
 - The lane has no mismatch, so the three slicers of each kind get the same offset, gain and memory in both halves.
+
+### CPU time of the block runs
+
+Every block deck runs on one thread at the lane runs' 10 ps maximum step. The error slicers' trip is searched in three short halves runs under KLU, and their clock starts at 0.25 ns instead of 2 ns, because the deck starts at its operating point and nothing moves before the clock. The other decks are as before. We ran the decks of the fresh-clone CI run at tt (before) and those of model bench run blocktime/out-tt1 (after) side by side on two cores of the loaded machine, so that both saw the same load (schematic netlists, user CPU seconds from /usr/bin/time, run folder blocktime/trial/paired).
+
+| Run | Before (s) | After (s) |
+|---|---|---|
+| taps, positions, thresholds | 5 | 5 |
+| slicers (40 cycles) | 119 | 119 |
+| memory (48 cycles) | 139 | 139 |
+| error slicers: coarse ramp of 24 tests, fine ramp of 12 | 406 + 187 | |
+| error slicers: three runs of 6, 4 and 3 tests | | 73 + 54 + 43 |
+| front end (AC and .noise, 8 codes) | 63 | 63 |
+| total | 919 (15.3 min) | 496 (8.3 min) |
+
+The same deck took 20 to 26% more CPU time when the machine was busier. Run one at a time earlier in the day, the total was 847 s before and about 410 s (6.8 min) after. ngspice's "Total analysis time", which the memory, halves and front-end logs now end with, follows the wall time in this build and reads high on a loaded machine.
+
+The model bench at tt and ss (runs blocktime/out-tt1 and out-ss1) gave every parameter of the CI run's set exactly, except the error slicers' LSB and offset and their memory, which is scaled by their LSB. The placement figures did not change (cursor_hits, settle_ui, ambiguous_misses and tail_3ui_mv at both corners).
+
+| Error slicer figure | tt, CI run | tt, out-tt1 | ss, CI run | ss, out-ss1 |
+|---|---|---|---|---|
+| threshold LSB (mV) | 3.158 | 3.161 | 2.960 | 2.919 |
+| offset, neutral history (mV) | -27.06 | -25.94 | -20.85 | -17.15 |
+| PRBS7 eye of the sweep, with the sliding tap (mV) | 470.3 | 467.1 | 597.3 | 594.8 |
+
+Both searches read each trip to half a grid step (about 1.2 mV at code 60 and 2.5 mV at code 140 at the summer output at tt), and the offset, extrapolated to code 0, takes 1.75 and 0.75 times those errors. The trips also move with the numerics:
+
+- The CI run's fine ramp rerun with KLU and nothing else moved both trips at tt by one step of that ramp (163.3 to 165.7 mV and 415.9 to 420.9 mV), which gives 3.190 mV and -26.6 mV.
+- A 20 ps maximum step moved the coarse trips at tt from 163 to 144 mV and from 411 to 349 mV, and the slicer blocks' A and B trips by one ramp step each (threshold LSB 1.740 to 1.819 mV), so every block run keeps 10 ps.
+- The memory figure (about 1 mV at the thdac) lies within the thdac output's scatter of about 1 mV from one clock edge to the next. KLU alone moved it by 0.7 mV, so the memory deck keeps the default solver. The slicer blocks under KLU gave the same trips and sampling delay in 27% less time, but that deck is built by the lane bench and was not changed.
 
 The position map also runs alone as the posmap bench at every corner, which holds the project row sliding_position_map and catches the slide_mux decode fault without the long model bench (digital notes).
 
