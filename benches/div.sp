@@ -84,13 +84,14 @@ Rrst8 rst8_src rst8 1k
 Xs8 ck8 rst8 c400_8 c400b_8 c100_8 vdd 0 start
 .ic v(xs8.xdiv.ft_s1)=0.0 v(xs8.xdiv.fc_s1)=0.0 v(xs8.xdiv.f0_s1)=1.8 v(xs8.xdiv.f1_s1)=0.0
 
+.options klu bypass=1
 .control
 set num_threads=1
 save v(vdd) v(xs1.xdiv.cki)
 foreach k 1 2 3 4 5 6 7 8
   save v(rst$k) v(ck$k) v(c400_$k) v(c400b_$k) v(c100_$k)
 end
-tran 5p 24n
+tran 10p 24n
 let half = v(vdd)[0] / 2
 meas tran pin when v(ck1)=$&half rise=3
 meas tran local when v(xs1.xdiv.cki)=$&half rise=1 td=pin
