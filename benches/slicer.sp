@@ -151,6 +151,7 @@ foreach s a b x
 end
 let step = 0
 let weight = 256
+save v(vdd) v(sump) v(sumn) v(qa) v(qb) v(qx)
 stop when time > 0.62n
 tran 10p 64.1n
 let supply = v(vdd)[0]
