@@ -72,6 +72,7 @@ foreach history 0.15 -0.15
     set middle = "$&middle"
     alterparam vtest=$middle
     reset
+    save v(q) v(vdd)
     tran 10p 31.4n
     meas tran qlevel find v(q) at=31.29n
     meas tran supply find v(vdd) at=31.29n
