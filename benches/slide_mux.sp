@@ -100,6 +100,9 @@ Xslx sump sumn cm cm rest err errb vdd 0 slicer
 Ck180 k180 0 58.8f
 Ck0 k0 0 58.8f
 
+* Bypass or a 10 ps step moves candidate_margin_ps by 4 to 55 ps, because the settling ends where a
+* ripple on the summer output leaves the 1 LSB band. Both stay off.
+.options klu
 .control
 set num_threads=1
 let period = 1.25e-9
