@@ -146,6 +146,8 @@ set num_threads=1
 * majority of 64 decisions, which a noiseless run does not need, so each step here takes one
 * decision, on the second clock edge after the code change (edges 2j + 2), to leave the
 * threshold a full period to settle.
+* A 20 to 50 ps step changed the trim codes of the first sample at tt and moved its offset_mv by
+* 0.3 to 0.7 mV, so the step stays at 10 ps.
 foreach s a b x
   let u$s = 0
 end
