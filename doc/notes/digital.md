@@ -174,7 +174,7 @@ At tt the two agree exactly, so the model bin follows W/nf. At the corners a mul
 
 ### Bench run time
 
-The div and slide_mux benches are two of the longer jobs in CI, so their solver settings were tuned on copies of the decks of the fresh-clone CI run at tt. Each trial ran on one thread under signoff's start-up file, in pairs with the unchanged deck on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage).
+The div and slide_mux benches are two of the longer jobs in CI, so their solver settings were tuned on copies of the decks of the fresh-clone CI run at tt. Each trial ran on one thread under signoff's start-up file, two at a time on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage).
 
 | Bench at tt | Settings | CPU before (s) | CPU after (s) | Figures |
 |---|---|---|---|---|
@@ -185,7 +185,7 @@ The faster settings that were tried change figures:
 
 - div with KLU and a 20 ps step took 130 s, but moved the first clk100 rise by 3 ps and sync_sample_ps by 1.2 ps, and three starts printed first_period_ns = 9.99999. With 50 ps and bypass (94 s) sync_sample_ps moved by 3.5 ps.
 - KLU alone keeps every div figure as printed (341 s), and KLU with bypass at 5 ps (300 s) turned three first_period_ns into 9.99999. The first period is two crossings 10 ns apart, and it prints as 10 only while their difference is within a few femtoseconds of 10 ns.
-- slide_mux with KLU and bypass took 135 s, but moved one candidate_margin_ps from 296 to 351 ps, and KLU with a 10 ps step moved it by 4 ps at position 3. The figure ends where the summer output last leaves the 1 LSB band, and a ripple of about that size on the output decides which crossing is the last.
+- slide_mux with KLU and bypass took 135 s, but moved one candidate_margin_ps from 296 to 351 ps, and KLU with a 10 ps step moved it by 4 ps at position 3. The figure ends where the summer output last leaves the 1 LSB band, so a change of a fraction of an LSB in the output can move that crossing by tens of picoseconds.
 - Starting the slide_mux clocks and patterns 1.25 ns earlier, with KLU, left every figure within 0.01 ps, but the run took 152 s against 143 s, within the scatter of the loaded machine.
 
 Runs: decktime/trials/div-base, div-klu-bp-10p, slide_mux-base and smux-klu (trials), decktime/out-div-tt1 and out-slide_mux-tt1 (signoff sim, schematic).

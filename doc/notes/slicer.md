@@ -47,6 +47,27 @@ benches/slicer.sp puts the slicers behind the real front end: pads, rx_term, the
 
 After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of six levels 5 mV apart at the summer output (+-12.5 mV), so a trip is known to +-2.5 mV. The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. A ramp without a change of decision prints no offset_mv, so the row fails.
 
+### Bench run time
+
+The thmem and slicer benches already ran with KLU and bypass. Both figures hang on single decisions near a trip, so they follow the solver's small errors, and a longer step that saves time moves them. Both benches therefore keep their 10 ps step and now save only the nets they measure, which leaves every printed figure as it was. The trials ran at tt on copies of the decks of the fresh-clone CI run, on one thread under signoff's start-up file, two at a time on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage). The unchanged thmem deck ran twice, beside the 25 ps trial (532 s) and beside the saved-nets trial (460 s).
+
+| Deck at tt | Step | CPU (s) | Figures |
+|---|---|---|---|
+| thmem, as in CI | 10 ps | 532, 460 | trip_up_mv 11.02, trip_down_mv 12.42, memory_mv 1.41 |
+| thmem, measured nets saved | 10 ps | 412 | as in CI |
+| thmem | 25 ps | 263 | trip_up_mv 9.92, trip_down_mv 12.42, memory_mv 2.50 |
+| slicer sample 1, as in CI | 10 ps | 61 | trims -2, 3, -3, offset_mv 3.77 |
+| slicer sample 1, measured nets saved | 10 ps | 56 | as in CI |
+| slicer sample 1 | 20 ps | 40 | trims -1, 4, -3, offset_mv 3.11 |
+| slicer sample 1 | 30 ps | 35 | trims -2, 4, -4, offset_mv 3.46 |
+| slicer sample 1 | 50 ps | 31 | trims -5, 4, -5, offset_mv 3.50 |
+
+Through signoff sim the committed decks print the figures of the CI run exactly, for thmem at tt and for slicer samples 1 to 3 at tt and ss (ss sample 3 is the worst of the 20 at ss).
+
+In thmem only the trip after the +150 mV history moved, by 1.1 mV, and the cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 5 mV apart, so a small change in the summer output can move a trip to the next level.
+
+Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
+
 ## Design notes
 
 - We first drew the wide devices with nf = 2 and nf = 4. The threshold came out 0.15 V high and one geometry stopped the simulator, so every device has nf = 1 and width is made with mult.
