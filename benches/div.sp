@@ -91,7 +91,9 @@ save v(vdd) v(xs1.xdiv.cki)
 foreach k 1 2 3 4 5 6 7 8
   save v(rst$k) v(ck$k) v(c400_$k) v(c400b_$k) v(c100_$k)
 end
-tran 10p 24n
+* A 15 ps step moves first_period_ns in its last printed digit at tt, and 12 ps keeps every edge
+* within 1.5 ps of a 5 ps run at every corner.
+tran 12p 24n
 let half = v(vdd)[0] / 2
 meas tran pin when v(ck1)=$&half rise=3
 meas tran local when v(xs1.xdiv.cki)=$&half rise=1 td=pin
