@@ -178,17 +178,19 @@ The div and slide_mux benches are two of the longer jobs in CI, so their solver 
 
 | Bench at tt | Settings | CPU before (s) | CPU after (s) | Figures |
 |---|---|---|---|---|
-| div | KLU, bypass, 10 ps maximum step (was sparse, 5 ps) | 690 | 186 | word_phase_errors and every first_period_ns as before; sync_sample_ps 148.93 against 148.47 |
+| div | KLU, bypass, 12 ps maximum step (was sparse, 5 ps) | 690 | 150 | word_phase_errors and every first_period_ns as before; sync_sample_ps 148.79 against 148.47 |
 | slide_mux | KLU (was sparse), 5 ps step kept | 176 | 143 | every printed figure as before |
 
-The faster settings that were tried change figures:
+At ss and ff the 12 ps deck (146 s and 196 s) was compared with the CI run's logs. word_phase_errors stays 0, sync_sample_ps moves from 187.80 to 188.11 ps (ss) and from 119.16 to 119.76 ps (ff), and every edge time is within 0.8 ps (ss) and 1.4 ps (ff) of the 5 ps run. first_period_ns moves in its last printed digit, because it prints as 10 only while two crossings 10 ns apart differ by less than a few femtoseconds from 10 ns. The CI run itself printed 9.99999 for three starts at ss, where the 12 ps deck prints 10 for all eight, and at ff two starts now print 9.99999.
+
+Other settings that were tried:
 
 - div with KLU and a 20 ps step took 130 s, but moved the first clk100 rise by 3 ps and sync_sample_ps by 1.2 ps, and three starts printed first_period_ns = 9.99999. With 50 ps and bypass (94 s) sync_sample_ps moved by 3.5 ps.
-- KLU alone keeps every div figure as printed (341 s), and KLU with bypass at 5 ps (300 s) turned three first_period_ns into 9.99999. The first period is two crossings 10 ns apart, and it prints as 10 only while their difference is within a few femtoseconds of 10 ns.
+- KLU alone keeps every div figure as printed (341 s), and KLU with bypass at 5 ps (300 s) turned three first_period_ns into 9.99999. With bypass, 10 ps took 186 s and 15 ps 134 s, and 15 ps also printed 9.99999 for three starts at tt.
 - slide_mux with KLU and bypass took 135 s, but moved one candidate_margin_ps from 296 to 351 ps, and KLU with a 10 ps step moved it by 4 ps at position 3. The figure ends where the summer output last leaves the 1 LSB band, so a change of a fraction of an LSB in the output can move that crossing by tens of picoseconds.
 - Starting the slide_mux clocks and patterns 1.25 ns earlier, with KLU, left every figure within 0.01 ps, but the run took 152 s against 143 s, within the scatter of the loaded machine.
 
-Runs: decktime/trials/div-base, div-klu-bp-10p, slide_mux-base and smux-klu (trials), decktime/out-div-tt1 and out-slide_mux-tt1 (signoff sim, schematic).
+Runs: decktime/trials/div-base, div-klu-bp-12p, div-klu-bp-12p-ss, div-klu-bp-12p-ff, slide_mux-base and smux-klu (trials), decktime/out-div-tt2 and out-slide_mux-tt1 (signoff sim, schematic).
 
 ## Budgets missed
 
@@ -204,7 +206,7 @@ Runs: decktime/trials/div-base, div-klu-bp-10p, slide_mux-base and smux-klu (tri
 - The first dff put its 5/1.5 um master inverter on d through the master gate (13.8 fF with the master open). The capture flops then loaded op3 to op5 of the odd chain by 13.8 fF each, which left the odd sliding loop at ss with almost no margin (Design review, review of the first lane). The input inverter takes the d pin down to 2.7 fF in both clock phases, and the retiming flop takes the slide_mux out of the loop.
 - A mux_latch built from an AOI22 and a latch gate took 170 to 200 ps at tt. The series p devices and the two transmission gates sit in series with large nodes. The clocked input stages, with the data devices at l and the wide enables at the rails, brought it down to 95 to 108 ps.
 - The first div had no reset. It started in one of eight word alignments, and from one state its first clk100 period was 2.5 ns (Design review, review of the first lane). The two-flop synchroniser and the reset gates fixed both.
-- The first div bench saved every vector with a 2 ps step. It used 2.7 GB and had not finished at tt after 11 minutes. With a 5 ps maximum step and only the measured nets saved, it took about 10 minutes at tt and 20 at ss on a loaded machine, and KLU with a 10 ps step has since cut that by a factor of 3.7 (Bench run time).
+- The first div bench saved every vector with a 2 ps step. It used 2.7 GB and had not finished at tt after 11 minutes. With a 5 ps maximum step and only the measured nets saved, it took about 10 minutes at tt and 20 at ss on a loaded machine, and KLU with a 12 ps step has since cut that by a factor of 4.6 (Bench run time).
 - A slide_mux bench with the odd slicers clocked put their kickback on the summer output, larger than one sliding LSB, right at the sampling edge, so the settling time always ended after the edge. The slicers now rest, and the sampling edge comes from k180.
 - Scratch decks run without signoff's start-up file (ngbehavior=hsa) gave multi-finger currents up to 76% away from nf single fingers even at tt. Every figure in this note comes from decks with the start-up file.
 - Some SKY130 model bins are broken. nfet_01v8 at L = 0.15 with W = 6 nf = 4 stops with "u0 not positive" at every corner, and W = 4.5 nf = 4 stops at ss with "Pclm not positive". The same per-finger width at other totals (W = 3 nf = 2) works.
