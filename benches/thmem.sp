@@ -63,7 +63,7 @@ set num_threads=1
 * TRIP SEARCH
 * The decision of interest follows the clock edge at 30.6 ns and is read 0.55 periods later.
 * Nine halvings of +-40 mV after each history give 0.16 mV resolution.
-* A 25 ps step halves the run time but moves trip_up_mv by 1.1 mV, so the step stays at 10 ps.
+* A 15 or 25 ps step moves the trips by up to 2 mV, so the step stays at 10 ps.
 foreach history 0.15 -0.15
   alterparam hist=$history
   set low = -0.04

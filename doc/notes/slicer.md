@@ -55,6 +55,7 @@ The thmem and slicer benches already ran with KLU and bypass. Both figures hang 
 |---|---|---|---|
 | thmem, as in CI | 10 ps | 532, 460 | trip_up_mv 11.02, trip_down_mv 12.42, memory_mv 1.41 |
 | thmem, measured nets saved | 10 ps | 412 | as in CI |
+| thmem, measured nets saved | 15 ps | 305 | trip_up_mv 10.70, trip_down_mv 10.39, memory_mv 0.31 |
 | thmem | 25 ps | 263 | trip_up_mv 9.92, trip_down_mv 12.42, memory_mv 2.50 |
 | slicer sample 1, as in CI | 10 ps | 61 | trims -2, 3, -3, offset_mv 3.77 |
 | slicer sample 1, measured nets saved | 10 ps | 56 | as in CI |
@@ -64,9 +65,9 @@ The thmem and slicer benches already ran with KLU and bypass. Both figures hang 
 
 Through signoff sim the committed decks print the figures of the CI run exactly, for thmem at tt and for slicer samples 1 to 3 at tt and ss (ss sample 3 is the worst of the 20 at ss).
 
-In thmem only the trip after the +150 mV history moved, by 1.1 mV, and the cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 5 mV apart, so a small change in the summer output can move a trip to the next level.
+In thmem the trips moved by up to 2 mV with the step (memory_mv 0.31 at 15 ps, 1.41 at 10 ps, 2.50 at 25 ps), so the figure is not settled against the step at 0.16 mV resolution, and the cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 5 mV apart, so a small change in the summer output can move a trip to the next level.
 
-Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
+Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
 
 ## Design notes
 
