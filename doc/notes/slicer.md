@@ -55,6 +55,8 @@ The thmem and slicer benches already ran with KLU and bypass. Both figures hang 
 |---|---|---|---|
 | thmem, as in CI | 10 ps | 532, 460 | trip_up_mv 11.02, trip_down_mv 12.42, memory_mv 1.41 |
 | thmem, measured nets saved | 10 ps | 412 | as in CI |
+| thmem, measured nets saved | 5 ps | 584 | trip_up_mv 11.02, trip_down_mv 11.33, memory_mv 0.31 |
+| thmem, measured nets saved, reltol 1e-4 | 10 ps | 484 | trip_up_mv 9.77, trip_down_mv 9.14, memory_mv 0.63 |
 | thmem, measured nets saved | 15 ps | 305 | trip_up_mv 10.70, trip_down_mv 10.39, memory_mv 0.31 |
 | thmem | 25 ps | 263 | trip_up_mv 9.92, trip_down_mv 12.42, memory_mv 2.50 |
 | slicer sample 1, as in CI | 10 ps | 61 | trims -2, 3, -3, offset_mv 3.77 |
@@ -65,9 +67,9 @@ The thmem and slicer benches already ran with KLU and bypass. Both figures hang 
 
 Through signoff sim the committed decks print the figures of the CI run exactly, for thmem at tt and for slicer samples 1 to 3 at tt and ss (ss sample 3 is the worst of the 20 at ss).
 
-In thmem the trips moved by up to 2 mV with the step (memory_mv 0.31 at 15 ps, 1.41 at 10 ps, 2.50 at 25 ps), so the figure is not settled against the step at 0.16 mV resolution, and the cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 5 mV apart, so a small change in the summer output can move a trip to the next level.
+In thmem the trips moved by up to 2 mV with the step and the tolerance. trip_up_mv less trip_down_mv was -0.31 mV at 5 ps, -1.41 mV at 10 ps, +0.31 mV at 15 ps, -2.50 mV at 25 ps and +0.63 mV at 10 ps with reltol 1e-4. The memory figure is therefore known to about 2 mV, not to the search's 0.16 mV, although every run stays inside the 3 mV row. The cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 5 mV apart, so a small change in the summer output can move a trip to the next level.
 
-Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
+Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p, thmem-5p, thmem-reltol, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
 
 ## Design notes
 
