@@ -63,7 +63,8 @@ set num_threads=1
 * TRIP SEARCH
 * The decision of interest follows the clock edge at 30.6 ns and is read 0.55 periods later.
 * Nine halvings of +-40 mV after each history give 0.16 mV resolution.
-* A 15 or 25 ps step moves the trips by up to 2 mV, so the step stays at 10 ps.
+* The trips move by up to 2 mV between 5, 10, 15 and 25 ps steps and with reltol 1e-4 (slicer notes).
+* The step stays at 10 ps so that the figures match earlier runs.
 foreach history 0.15 -0.15
   alterparam hist=$history
   set low = -0.04

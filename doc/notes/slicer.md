@@ -58,7 +58,7 @@ The thmem and slicer benches already ran with KLU and bypass. Both figures hang 
 | thmem, measured nets saved | 5 ps | 584 | trip_up_mv 11.02, trip_down_mv 11.33, memory_mv 0.31 |
 | thmem, measured nets saved, reltol 1e-4 | 10 ps | 484 | trip_up_mv 9.77, trip_down_mv 9.14, memory_mv 0.63 |
 | thmem, measured nets saved | 15 ps | 305 | trip_up_mv 10.70, trip_down_mv 10.39, memory_mv 0.31 |
-| thmem | 25 ps | 263 | trip_up_mv 9.92, trip_down_mv 12.42, memory_mv 2.50 |
+| thmem, measured nets saved | 25 ps | 263 | trip_up_mv 9.92, trip_down_mv 12.42, memory_mv 2.50 |
 | slicer sample 1, as in CI | 10 ps | 61 | trims -2, 3, -3, offset_mv 3.77 |
 | slicer sample 1, measured nets saved | 10 ps | 56 | as in CI |
 | slicer sample 1 | 20 ps | 40 | trims -1, 4, -3, offset_mv 3.11 |
