@@ -146,11 +146,14 @@ set num_threads=1
 * majority of 64 decisions, which a noiseless run does not need, so each step here takes one
 * decision, on the second clock edge after the code change (edges 2j + 2), to leave the
 * threshold a full period to settle.
+* A 20 to 50 ps step changed the trim codes of the first sample at tt and moved its offset_mv by
+* 0.3 to 0.7 mV, so the step stays at 10 ps.
 foreach s a b x
   let u$s = 0
 end
 let step = 0
 let weight = 256
+save v(vdd) v(sump) v(sumn) v(qa) v(qb) v(qx)
 stop when time > 0.62n
 tran 10p 64.1n
 let supply = v(vdd)[0]

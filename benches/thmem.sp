@@ -63,6 +63,8 @@ set num_threads=1
 * TRIP SEARCH
 * The decision of interest follows the clock edge at 30.6 ns and is read 0.55 periods later.
 * Nine halvings of +-40 mV after each history give 0.16 mV resolution.
+* The trips move by up to 2 mV between 5, 10, 15 and 25 ps steps and with reltol 1e-4 (slicer notes).
+* The step stays at 10 ps so that the figures match earlier runs.
 foreach history 0.15 -0.15
   alterparam hist=$history
   set low = -0.04
@@ -72,6 +74,7 @@ foreach history 0.15 -0.15
     set middle = "$&middle"
     alterparam vtest=$middle
     reset
+    save v(q) v(vdd)
     tran 10p 31.4n
     meas tran qlevel find v(q) at=31.29n
     meas tran supply find v(vdd) at=31.29n
