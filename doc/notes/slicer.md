@@ -1,11 +1,12 @@
 # Slicer
 
-The slicer is a StrongARM latch with two input pairs on one clocked tail, followed by inverters and an output latch. The main pair (M1, M2) takes inp and inn, and the threshold pair (M3, M4) takes thn on the inp side and thp on the inn side. Both pairs are the same device (nfet_01v8, W 2.5, L 0.15, m 4), so the latch compares (inp - inn) with (thp - thn). clk high evaluates and clk low precharges. q = 1 when (inp - inn) > (thp - thn), and the output latch holds q and qb through the precharge.
+The slicer is a StrongARM latch with two input pairs on one clocked tail, followed by inverters and an output latch. The main pair (M1, M2) takes inp and inn, and the threshold pair (M3, M4) takes thn on the inp side and thp on the inn side. Both pairs are the same device (nfet_01v8, W 2.5, L 0.15, m 2), so the latch compares (inp - inn) with (thp - thn). clk high evaluates and clk low precharges. q = 1 when (inp - inn) > (thp - thn), and the output latch holds q and qb through the precharge.
 
 - The latch NMOS (M6, M7) are nfet_01v8_lvt. The standard device is close to threshold at the 0.8 V where both outputs dip at ss, and regeneration there was slow.
 - All four internal nodes are precharged while clk is low: outp and outn by M10 and M11, the pair drains xa and xb by M30 and M31. M12 and M13 equalize xa with xb and outp with outn.
 - Each StrongARM output drives one inverter (M14 to M17) with a high-Vt PMOS, whose switching point is low enough that the common-mode dip of both outputs does not fire it. The inverter loads its StrongARM output in the same way after every decision, which an SR latch on the outputs did not (see the design notes).
 - The output latch sets q through M22 (gated by the inverted sn) and clears it through M23 (gated by sp), and qb the other way round. A minimum-size cross-coupled keeper (M26 to M29) holds the state while both inverters are low during the precharge.
+- Four dummies (M32 to M35, nfet_01v8 W 2.5 m 1, drain and source tied) neutralise the pairs' gate-drain charge. Each input and each threshold line has one on the opposite pair drain, so a difference between xa and xb puts no difference of charge on inp and inn (or thp and thn). See "Kickback on the summer output".
 - cw_outp and cw_outn (1 fF each) stand for about 15 um of met1 from the latch to the inverters.
 
 | Port | Dir | Meaning |
@@ -18,7 +19,7 @@ The slicer is a StrongARM latch with two input pairs on one clocked tail, follow
 
 ## Results
 
-All figures are from schematics, in the run folders named below. Every bench clocks the slicer through the lane's clkbuf from a 50 ohm source with 50 ps edges at 800 MHz, loads q with a mux_latch input and a dff, and loads the clock buffer with the two other slicers of a half, a mux_latch, a dff and 93 fF for the clock pins of the other ten flops on that phase (9.3 fF each, from their charge per edge at tt).
+All figures are from schematics, in the run folders named below. The table below was run on the first cut of the pairs (m 4, no dummies). The figures of the present slicer are in "Kickback on the summer output". Every bench clocks the slicer through the lane's clkbuf from a 50 ohm source with 50 ps edges at 800 MHz, loads q with a mux_latch input and a dff, and loads the clock buffer with the two other slicers of a half, a mux_latch, a dff and 93 fF for the clock pins of the other ten flops on that phase (9.3 fF each, from their charge per edge at tt).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -47,6 +48,44 @@ benches/slicer.sp puts the slicers behind the real front end: pads, rx_term, the
 
 After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of six levels 5 mV apart at the summer output (+-12.5 mV), so a trip is known to +-2.5 mV. The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. A ramp without a change of decision prints no offset_mv, so the row fails.
 
+### Kickback on the summer output
+
+In the lane the three slicers of a half share the summer output, about 550 ohm per side. When the tail switches on, each pair draws gate charge in proportion to the input it sees, and the shared node drops by a fixed fraction of the signal for a few tens of picoseconds while a slicer near its threshold is still integrating. Once the pair drains part, each input also kicks through its own gate-drain charge. With the first cut the summer output fell by 15% of its level within 25 ps of the slicer clock edge, so the error slicer, read at that edge, tripped far above code x LSB. The present slicer halves both pairs and neutralises their gate-drain charge with the dummies M32 to M35. The dip is now 6% at 25 ps and 9% at its largest (fixture/kickshape.py on the fine ramps of tt-base-zero and tt-bothsmall-zero).
+
+The error slicer line is model/blocks.py error_slicer_line: two rx_half copies behind the summer, A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other, trips read as the summer output at the slicer clock edge. The fixture in the run folder repeats it with the cycle before every test at +300 mV instead of -300 mV, which gives the trip after a one. The fine ramps step 2.3 mV (code 60) and 5.2 mV (code 140) at tt.
+
+| Figure | first cut, tt | tt | ss | ff |
+|---|---|---|---|---|
+| Error slicer LSB behind the summer (mV) | 3.191 | 1.948 | 2.110 | not run |
+| Error slicer offset behind the summer (mV) | -24.1 | -2.7 | 0.6 | |
+| Data slicer LSB, slicer blocks (mV) | 1.740 | 1.581 | 1.709 | 1.362 |
+| Error slicer LSB over data slicer LSB | 1.83 | 1.23 | 1.23 | |
+| Trips at codes 60 / 140 after a zero (mV) | 167.4 / 422.7 | 114.2 / 270.0 | 127.1 / 295.9 | |
+| Trips at codes 60 / 140 after a one (mV) | 165.0 / 422.8 | 114.1 / 275.3 | 127.1 / 296.0 | |
+| Threshold memory, thmem (mV) | 1.41 | 0.31 | 0.00 | 0.00 |
+| Offset after trim, worst of 20 samples (mV), slicer bench | 8.04 | 4.27 | | |
+| Decision time, +-5 mV, q rising / falling, mean (ps) | 183.6 / 163.1 | 192.9 / 174.4 | 263.0 / 238.8 | |
+| Resolving time, largest of the memory fixture (ps) | 194.7 | 197.8 | 273.8 | |
+| Sampling delay, slicer blocks (ps) | 113.5 | 113.5 | 147.3 | |
+
+Run folders (under neutral/): fixture/tt-base-zero and tt-base-one (first cut), fixture/tt-bothsmall-zero, tt-bothsmall-one, ss-bothsmall-zero and ss-bothsmall-one (error slicer line), fixture/CORNER-bothsmall-blocks and ff-base-blocks (slicer blocks), fixture/CORNER-base-mem and CORNER-bothsmall-mem (blocks.slicer_memory, whose resolving time is the largest clock-to-q of the +-5 mV slicer), out-thmem-CORNER and out-slicer-tt (signoff sim). The first-cut LSB of the data slicers is from the model runs of the lane (kick/out-tt2). The decision times here come from the memory fixture (200 ohm sources), not from the 50 ohm runs of the table above, so only the columns of this table compare. At ss the first cut gave 245.8 / 220.7 ps (resolving time 260.1 ps) in the same fixture, so the present slicer is 7% and 8% slower there, and 5% and 7% at tt.
+
+The flat levels of the fixture show no history in either cut: the trip after a one is within one ramp step of the trip after a zero. In the lane the previous bit still moves the trip by about as much as before (see below), so that shift most likely comes from the input's own movement after the clock edge rather than from the kickback. The two were not separated. The fixture does not show the effect, so it is not proposed as a bench.
+
+The lane ran at tt on the present slicer (run out-lane-tt1, `signoff sim signoff/gumtap.toml lane --corner tt`):
+
+| Figure | whole run before (lane notes, Results) | present slicer |
+|---|---|---|
+| Error slicer LSB behind the summer, model (mV) | 3.158 (run kick/out-tt2) | 1.984 |
+| Data slicer LSB, model (mV) | 1.740 | 1.581 |
+| bus_order_errors (of 162) | 9 | 4 |
+| prbs_errors | 0 | 0 |
+| eye_height_mv | 440.2 | 437.4 |
+| model_eye_error_pct | 4.02 | 4.09 |
+| energy_pj_per_bit | 18.37 | 18.23 |
+
+The error slicers train to codes 136 and 143 (92 and 96 in run kick/out-tt2). Read from the lane waves (run analysis/prev-tt1.txt), a one after a zero reads 1 from about 19 mV below its level, and a one after a one from about 3 mV above it, with a 0 up to 9 mV above. The 4 disagreements are all in the even half.
+
 ## Design notes
 
 - We first drew the wide devices with nf = 2 and nf = 4. The threshold came out 0.15 V high and one geometry stopped the simulator, so every device has nf = 1 and width is made with mult.
@@ -54,5 +93,21 @@ After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at th
 - With standard-Vt set devices in a NAND SR latch on the StrongARM outputs, the slicer favoured its last decision by 7.5 mV at tt. High-Vt set devices cut this, but with the summer's 550 ohm at the input and three slicers on it the trip still moved by 2.8 mV with the last decision alone (24 cycles of one sign with the last cycle of the other gave the trips of the other sign). An ideal buffer in front of the whole latch removed it (0.0 mV at 0.3 mV resolution), in front of the PMOS set devices alone left 0.6 mV. The gate charge of those W 4 devices depends on whether their drain (q or qb) is high or low, so the load on each StrongARM output depended on the held state. The inverters in front of the output latch fix this, because their outputs are low at the start of every evaluation.
 - A NOR SR latch behind the inverters removed the hysteresis (0.3 mV) but q rose in 376 ps at ss, because q then rises through two series PMOS after qb has fallen. A ratioed latch (set NMOS against cross-coupled inverters) held q at 0 at ss. The present latch drives each output directly from its own decision path: q rose in 284 ps and fell in 208 ps at ss before the pair drains were precharged.
 - Both pairs share one tail, so the pair with the higher common mode takes more of the current at the start of evaluation. The trip moves by about 4% of the threshold per 10 mV of common-mode difference between inp/inn and thp/thn, so the thdac common mode follows the summer's.
-- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac it is 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio, which leaves the ff LSB at the slicer input just above the 1.5 mV floor (see the thdac note).
-- Decision time at ss still misses the 200 ps budget of the plan (253 ps for a rising q, 219 ps falling, against 266 ps for the first cut). The h1 loop still fits: 253 ps plus 120 ps of mux_latch is 373 ps against 440 ps.
+- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac and the first cut's pairs it was 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio. The present pairs kick less, so the ratio is 1.06 at tt (1.581 mV against the DAC's 1.493 mV), and at ff the data slicers' LSB falls from 1.576 to 1.362 mV in the slicer blocks (runs fixture/ff-base-blocks and ff-bothsmall-blocks). That is under the 1.5 mV floor, and the range at the slicer input (256 steps) falls to about +-349 mV against +-350 mV. The thdac's step at ff must rise by about 12% to restore both, which has not been done.
+- The kickback on the shared summer output is mostly the pairs' gate charge at turn-on. It follows the input, so it acts as a loss of gain that the error slicer, near its threshold, meets in full, and the neutralisation dummies alone do little against it. Halving the pairs halves that charge. Their mismatch offset before trim grows by about 1.4 times (half the area), which the thdac's range of about +-400 mV at the slicer input covers, and the decision time grows by about 6% because the pairs carry less current. A quarter of the first cut's pairs was not tried, because the decision time already grows by up to 8% at ss with half. The attempts, all at tt with the error slicer line of the model (runs under fixture/, first cut 3.191 mV and -24.1 mV):
+
+| Attempt | Error slicer LSB (mV) | Offset (mV) |
+|---|---|---|
+| Dummies on both pairs, pairs at m 4 | 2.960 | -26.6 |
+| Dummies on the main pair only, pairs at m 4 | no trip | |
+| Pairs at m 2, no dummies | 2.074 | -10.4 |
+| Pairs at m 2, dummies on the main pair only | 1.976 | -6.8 |
+| Pairs at m 2, dummies on both pairs (kept) | 1.948 | -2.7 |
+
+With dummies on the main pair alone and the pairs at m 4, the fine ramp at code 60 read 0, 1 and then 0 again before the trip, so it gave no figure. The dummies on the threshold pair keep the two pairs alike, and they bring the line's offset closer to zero.
+
+- Decision time at ss still misses the 200 ps budget of the plan (253 ps for a rising q, 219 ps falling, against 266 ps for the first cut). The h1 loop still fits: 253 ps plus 120 ps of mux_latch is 373 ps against 440 ps. The present pairs are 7% slower at ss in the memory fixture, which would put a rising q near 271 ps in the 50 ohm runs (not run) and the h1 loop near 391 ps.
+
+## Failures met
+
+- **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The first cut's pairs (m 4) pulled the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge was 1.8 times the data slicers' LSB from the slicer blocks. The pairs were halved and neutralised with cross-coupled dummies (see "Kickback on the summer output").
