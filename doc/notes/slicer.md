@@ -56,19 +56,19 @@ The error slicer line is model/blocks.py error_slicer_line: two rx_half copies b
 
 | Figure | first cut, tt | tt | ss | ff |
 |---|---|---|---|---|
-| Error slicer LSB behind the summer (mV) | 3.191 | 1.948 | 2.110 | not run |
-| Error slicer offset behind the summer (mV) | -24.1 | -2.7 | 0.6 | |
+| Error slicer LSB behind the summer (mV) | 3.191 | 1.948 | 2.110 | 1.654 |
+| Error slicer offset behind the summer (mV) | -24.1 | -2.7 | 0.6 | -5.5 |
 | Data slicer LSB, slicer blocks (mV) | 1.740 | 1.581 | 1.709 | 1.362 |
-| Error slicer LSB over data slicer LSB | 1.83 | 1.23 | 1.23 | |
-| Trips at codes 60 / 140 after a zero (mV) | 167.4 / 422.7 | 114.2 / 270.0 | 127.1 / 295.9 | |
-| Trips at codes 60 / 140 after a one (mV) | 165.0 / 422.8 | 114.1 / 275.3 | 127.1 / 296.0 | |
+| Error slicer LSB over data slicer LSB | 1.83 | 1.23 | 1.23 | 1.21 |
+| Trips at codes 60 / 140 after a zero (mV) | 167.4 / 422.7 | 114.2 / 270.0 | 127.1 / 295.9 | 93.7 / 226.0 |
+| Trips at codes 60 / 140 after a one (mV) | 165.0 / 422.8 | 114.1 / 275.3 | 127.1 / 296.0 | not run |
 | Threshold memory, thmem (mV) | 1.41 | 0.31 | 0.00 | 0.00 |
 | Offset after trim, worst of 20 samples (mV), slicer bench | 8.04 | 4.27 | | |
-| Decision time, +-5 mV, q rising / falling, mean (ps) | 183.6 / 163.1 | 192.9 / 174.4 | 263.0 / 238.8 | |
-| Resolving time, largest of the memory fixture (ps) | 194.7 | 197.8 | 273.8 | |
+| Decision time, +-5 mV, q rising / falling, mean (ps) | 183.6 / 163.1 | 192.9 / 174.4 | 263.0 / 238.8 | 158.5 / 147.6 |
+| Resolving time, largest of the memory fixture (ps) | 194.7 | 197.8 | 273.8 | 162.0 |
 | Sampling delay, slicer blocks (ps) | 113.5 | 113.5 | 147.3 | |
 
-Run folders (under neutral/): fixture/tt-base-zero and tt-base-one (first cut), fixture/tt-bothsmall-zero, tt-bothsmall-one, ss-bothsmall-zero and ss-bothsmall-one (error slicer line), fixture/CORNER-bothsmall-blocks and ff-base-blocks (slicer blocks), fixture/CORNER-base-mem and CORNER-bothsmall-mem (blocks.slicer_memory, whose resolving time is the largest clock-to-q of the +-5 mV slicer), out-thmem-CORNER and out-slicer-tt (signoff sim). The first-cut LSB of the data slicers is from the model runs of the lane (kick/out-tt2). The decision times here come from the memory fixture (200 ohm sources), not from the 50 ohm runs of the table above, so only the columns of this table compare. At ss the first cut gave 245.8 / 220.7 ps (resolving time 260.1 ps) in the same fixture, so the present slicer is 7% and 8% slower there, and 5% and 7% at tt.
+Run folders (under neutral/): fixture/tt-base-zero and tt-base-one (first cut), fixture/tt-bothsmall-zero, tt-bothsmall-one, ss-bothsmall-zero, ss-bothsmall-one and ff-bothsmall-zero (error slicer line), fixture/CORNER-bothsmall-blocks and ff-base-blocks (slicer blocks), fixture/CORNER-base-mem and CORNER-bothsmall-mem (blocks.slicer_memory, whose resolving time is the largest clock-to-q of the +-5 mV slicer), out-thmem-CORNER and out-slicer-tt (signoff sim). The first-cut LSB of the data slicers is from the model runs of the lane (kick/out-tt2). The decision times here come from the memory fixture (200 ohm sources), not from the 50 ohm runs of the table above, so only the columns of this table compare. At ss the first cut gave 245.8 / 220.7 ps (resolving time 260.1 ps) in the same fixture, so the present slicer is 7% and 8% slower there, 5% and 7% at tt, and 4% and 6% at ff (first cut 151.9 / 139.8 ps).
 
 The flat levels of the fixture show no history in either cut: the trip after a one is within one ramp step of the trip after a zero. In the lane the previous bit still moves the trip by about as much as before (see below), so that shift most likely comes from the input's own movement after the clock edge rather than from the kickback. The two were not separated. The fixture does not show the effect, so it is not proposed as a bench.
 
