@@ -53,6 +53,9 @@ REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_
 # powered up alone from zero under uic, with its clocks at rest, and its final node voltages
 # are the lane run's nodesets, from which plain Newton converges.
 SUPPLY_RAMP = 2e-9
+# It runs on a DC twin of the channel, whose T lines are 1 mohm resistors. The coupling
+# capacitors pass no DC current, so the twin holds the channel's DC point. The T lines' own
+# step control held the real channel to steps of about 60 ps here (8,200 points in 500 ns).
 POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode have time constants near 35 ns
 POWER_UP_SAVED = 1e-9  # end of the power-up that is written out
 POWER_UP_STEP = 1e-9
@@ -129,12 +132,16 @@ def code_source(net, bit, vdd):
     return f"v_{net} {net}_src 0 {vdd if bit else 0}\nr_{net} {net}_src {net} {CODE_OHMS}"
 
 
-def clock_source(net, first_rise, vdd):
+def clock_source(net, first_rise, vdd, paired=False):
     # Edges and width sit a few fs off the picosecond grid, so that no breakpoint interval is
     # a whole number of maximum steps (ngspice then aborts with a time step too small).
     period = CLOCK
     edge = EDGE + 1.3e-15
     width = period / 2 - edge + 0.7e-15
+    if paired:
+        # One phase must fall exactly where its complement rises. Breakpoints 0.7 fs apart made
+        # ngspice restart from a 0.07 fs step at every clock edge, about 20 steps each time.
+        width = period / 2 - edge
     delay = first_rise - edge / 2
     while delay < 0:
         delay += period
@@ -220,7 +227,7 @@ def lane_instance(setup, codes, clock_rise, bits, pad_common=None, lead_in=LEAD_
         if clock_rise is None:
             lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
         else:
-            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd))
+            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd, paired=True))
     if "rst_n" in lane_ports():
         lines += ["", "* RESET"]
         if clock_rise is None:
@@ -436,11 +443,33 @@ def pad_common(setup):
     return printed(run_ngspice(setup.folder, "pads", text), "(v(inp)+v(inn))/2", 1)[0]
 
 
+def dc_channel(text):
+    """The channel netlist with every T line replaced by a 1 mohm resistor between its signal ends.
+
+    This holds the DC point only where both ends of a line share one reference node.
+    """
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Tt":
+            if len(words) < 5 or words[2] != words[4]:
+                raise MeasureError(f"T line without one reference node: {line.strip()}")
+            line = f"R{words[0]} {words[1]} {words[3]} 1e-3"
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise MeasureError("the channel holds no T line")
+    return "\n".join(lines) + "\n"
+
+
 def power_up(setup, codes):
     """Node voltages of the lane at the end of a power-up from zero, with the clocks at rest."""
     # the pattern starts after the power-up ends, so the driver only holds its common mode
     body = lane_instance(setup, codes, None, [0], pad_common(setup), lead_in=2 * POWER_UP) + ".options klu\n"
-    text = deck_head(setup, "lane power-up", *setup.levels) + body
+    twin = setup.folder / "channel_dc.spice"
+    twin.write_text(dc_channel(CHANNEL.read_text()))
+    levels = [str(twin) if Path(level) == CHANNEL else level for level in setup.levels]
+    text = deck_head(setup, "lane power-up", *levels) + body
     text += f".tran {POWER_UP_STEP:g} {POWER_UP:.6e} {POWER_UP - POWER_UP_SAVED:.6e} {POWER_UP_STEP:g} uic\n"
     text += control("run", ["all"], "power_up.txt")
     run_ngspice(setup.folder, "power_up", text)

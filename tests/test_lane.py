@@ -258,6 +258,80 @@ def test_lane_instance_run():
     assert text.count("pulse(") == 4 and "v_rst rst_n_src 0 pwl(" in text
 
 
+def pulse_breakpoints(text, name):
+    """Rise start, rise end, fall start and fall end of a pulse source's first period."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+    _, _, delay, rise, fall, width, _ = line[line.index("pulse(") + 6:line.index(")")].split()
+    delay, rise, fall, width = map(float, (delay, rise, fall, width))
+    return np.array([delay, delay + rise, delay + rise + width, delay + rise + width + fall])
+
+
+def test_lane_clock_phases_share_breakpoints():
+    text = lane_bench.lane_instance(Bench(), codes(), 4.5e-9, prbs.prbs7(20))
+    for phase, complement in (("v_ck0", "v_ck180"), ("v_ck90", "v_ck270")):
+        falls = pulse_breakpoints(text, phase)[2:]
+        rises = pulse_breakpoints(text, complement)[:2]
+        assert np.abs(falls - rises).max() < 1e-20
+    quarter = pulse_breakpoints(text, "v_ck90") - pulse_breakpoints(text, "v_ck0")
+    assert quarter == pytest.approx(CLOCK / 4, abs=1e-18)
+
+
+def test_single_clock_stays_off_the_grid():
+    points = pulse_breakpoints(lane_bench.clock_source("ck", 2e-9, 1.8), "v_ck")
+    width = points[2] - points[1]
+    assert width - (CLOCK / 2 - (lane_bench.EDGE + 1.3e-15)) == pytest.approx(0.7e-15, abs=1e-18)
+
+
+CHANNEL_TEXT = """* two cards
+.subckt channel_leg in out gnd
+T1 in gnd n1 gnd z0=50 td=218.175p rel=10
+X1 n1 n2 gnd channel_loss len=3
+t2 n2 gnd out gnd z0=42 td=40p rel=10
+.ends channel_leg
+"""
+
+
+def test_dc_channel_known_answer():
+    lines = lane_bench.dc_channel(CHANNEL_TEXT).splitlines()
+    assert lines == ["* two cards", ".subckt channel_leg in out gnd", "RT1 in n1 1e-3",
+                     "X1 n1 n2 gnd channel_loss len=3", "Rt2 n2 out 1e-3", ".ends channel_leg"]
+
+
+def test_dc_channel_of_the_committed_channel():
+    text = lane_bench.CHANNEL.read_text()
+    twin = lane_bench.dc_channel(text)
+    lines = [line.split() for line in text.splitlines()]
+    assert twin.count(" 1e-3\n") == sum(1 for words in lines if words and words[0][0] == "T") > 0
+    assert not [line for line in twin.splitlines() if line[:1] in "Tt" and line.strip()]
+
+
+def test_power_up_runs_on_the_dc_channel(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_ngspice(folder, name, text):
+        decks[name] = text
+        if name == "pads":
+            return "(v(inp)+v(inn))/2 = 1.157\n"
+        raise lane_bench.SimulationError("stop after the deck")
+
+    setup = lane_bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8,
+                             ["rx_half.spice", "rx_lane.spice", str(lane_bench.CHANNEL)])
+    monkeypatch.setattr(lane_bench, "run_ngspice", fake_ngspice)
+    with pytest.raises(lane_bench.SimulationError):
+        lane_bench.power_up(setup, codes())
+    includes = [line.split()[1] for line in decks["power_up"].splitlines() if line.startswith(".include")]
+    assert includes[2:] == ["rx_half.spice", "rx_lane.spice", str(tmp_path / "channel_dc.spice")]
+    assert (tmp_path / "channel_dc.spice").read_text() == lane_bench.dc_channel(lane_bench.CHANNEL.read_text())
+    assert " uic\n" in decks["power_up"]
+
+
+@pytest.mark.parametrize("text", [CHANNEL_TEXT.replace("n1 gnd z0=50", "n1 ref z0=50"), "T1 in gnd n1\n",
+                                  "* no lines\nR1 a b 50\n"])
+def test_dc_channel_rejects_what_it_cannot_replace(text):
+    with pytest.raises(MeasureError):
+        lane_bench.dc_channel(text)
+
+
 # RESET
 @pytest.mark.parametrize("clock_rise,release", [(0.2e-9, 0.5125e-9 + 5.625e-9), (-1.0e-9, 0.5625e-9 + 5.625e-9)])
 def test_reset_release_known_answer(clock_rise, release):

@@ -72,7 +72,7 @@ The bench used to fit its codes by zero forcing on a transient pulse response of
 The block decks run with `.options gminsteps=0`, so ngspice goes from plain Newton straight to source stepping. The whole lane finds its operating point with neither method at ff (see "Failures met"), so it starts from a power-up instead, the same way at every corner:
 
 1. An op run of the two pads and rx_term alone gives the pads' common mode (1.157 V at ff).
-2. The lane deck is powered up from zero under `uic`, with the clocks at rest, rst_n low and the driver at zero differential. vdd, vref, iref and the code lines ramp up over 2 ns. Every node starts at 0 V except the two 100 nF coupling capacitors, which start charged (`ic=`) to the driver's common mode (0 V) less the pads' common mode. The run lasts 500 ns in steps of at most 1 ns, and the node voltages of the lane, the channel and the lane's ports at its end are kept.
+2. The lane deck is powered up from zero under `uic`, with the clocks at rest, rst_n low and the driver at zero differential. vdd, vref, iref and the code lines ramp up over 2 ns. Every node starts at 0 V except the two 100 nF coupling capacitors, which start charged (`ic=`) to the driver's common mode (0 V) less the pads' common mode. The run lasts 500 ns in steps of at most 1 ns, and the node voltages of the lane, the channel and the lane's ports at its end are kept. It runs on a DC twin of the channel (channel_dc.spice in the run folder), in which every T line is a 1 mohm resistor between its two signal ends. No DC current flows in the channel behind the coupling capacitors, so the twin ends on the channel's own DC point.
 3. The lane run takes these voltages as `.nodeset` lines. Its operating point then converges by plain Newton, and the transient starts from it as before, so the pattern, the clocks and the reset keep their times.
 
 The power-up has to be long because two nodes settle slowly. vbn sits behind R1 (9.9 kohm) with the gates of every tail on it, which gives a time constant of about 35 ns, and the channel's common mode charges the channel's 5 MHz dielectric branches with about 32 ns. The nodesets only have to bring Newton near the real point, and the operating point then puts every node exactly on it. After a 100 ns power-up vbn was still 29 mV low and the summer and CTLE outputs 60 to 70 mV high, and the operating point fell through Newton and source stepping to the pseudo-transient, which left the pads at 0.07 V.
