@@ -26,7 +26,7 @@ EDGE = 50e-12
 # measures only the offset left on the coupling capacitors.
 SETTLE_BITS = 16
 COMPARED_BITS = 162
-TAIL_BITS = 26
+TAIL_BITS = 16  # the last compared word is captured within 15 at tt, ss and ff
 LEAD_IN = 4e-9
 CODE_OHMS = 1000
 CLOCK_OHMS = 50

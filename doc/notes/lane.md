@@ -8,7 +8,7 @@ The lane bench (lane/lane_bench.py) runs as the signoff command bench `lane`. At
 | training | dv/train.py, the RTL in Icarus around the link model | the logic's end state, its register dump and the codes at its pins |
 | placement and phase | AC runs of the lane's channel with and without its echo connectors, through the model's front end | the model link's sampling phase, cursors and the echo alone |
 | model eye | model/eye.py lane_eye | the model's eye for the lane's codes, bits and instants |
-| lane | the whole lane, PRBS7, 16 settling bits and 162 compared bits, then a 26-bit tail | the figures below |
+| lane | the whole lane, PRBS7, 16 settling bits and 162 compared bits, then a 16-bit tail | the figures below |
 
 ## Codes
 
@@ -43,7 +43,7 @@ The buffered edge comes 32 ps (tt) to 40 ps (ss) before the effective sampling i
 
 ## Model eye
 
-The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 230 bits and launch, the committed channel netlist that the lane runs, and the lane's own slicer clock edges. Both eyes use one h1, half the difference of the two error-slicer levels in volts. Before the lane's transient the bench prints `model_eye_sampling_mv`, the model's eye at the effective sampling instants, which is all that a run with `--codes-only` gives. After the transient it prints `model_eye_mv` at the clock edges and
+The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 194 bits and launch, the committed channel netlist that the lane runs, and the lane's own slicer clock edges. Both eyes use one h1, half the difference of the two error-slicer levels in volts. Before the lane's transient the bench prints `model_eye_sampling_mv`, the model's eye at the effective sampling instants, which is all that a run with `--codes-only` gives. After the transient it prints `model_eye_mv` at the clock edges and
 
 model_eye_error_pct = 100 x (model eye - transistor eye) / transistor eye.
 
