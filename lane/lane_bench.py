@@ -55,7 +55,7 @@ REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_
 SUPPLY_RAMP = 2e-9
 # It runs on a DC twin of the channel, whose T lines are 1 mohm resistors. The coupling
 # capacitors pass no DC current, so the twin holds the channel's DC point. The T lines' own
-# step control held the real channel to steps of about 60 ps here (8,200 points in 500 ns).
+# step control held the real channel to steps of about 60 ps (7,700 points in 500 ns, 544 on the twin).
 POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode have time constants near 35 ns
 POWER_UP_SAVED = 1e-9  # end of the power-up that is written out
 POWER_UP_STEP = 1e-9

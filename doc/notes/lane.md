@@ -118,6 +118,37 @@ The divider's first clk400 and clk100 rise comes on the third ck90 edge after th
 | data_threshold_lsb_mv, data_slicer_offset_mv | the same for the A and B slicers, from the slicer blocks |
 | op_bias_v, op_supply_ma | vbn and supply current at the lane's operating point |
 
+## Run time
+
+The lane's own two runs, the power-up and the transient, took about 27 minutes of CPU at tt and now take about 12.5 minutes. Both keep their maximum steps (1 ns and 10 ps) and ngspice's default tolerances, and the transient starts from the same operating point. The times are the CPU time of the ngspice process on one core of the loaded machine, so they move with the load.
+
+| Run at tt | Before | After |
+|---|---|---|
+| power-up, 500 ns | 7,724 points, 324 s (lanetime/trials/tt-pu-base) | 544 points, 25 s (lanetime/trials/tt-pu-after) |
+| lane transient | 230 UI, 30,097 points, 1,290 s (lanetime/trials/tt-lane-base) | 194 UI, 15,663 points, 722 s (lanetime/trials/tt-lane-after) |
+
+Both "before" runs are the decks of the fresh-clone CI run, and the "after" runs are the decks of lanetime/out-tt1, whose figures they repeat exactly. All ran on the cells of the CI run.
+
+- The T lines of the channel held the power-up to steps of about 60 ps, with 3,188 steps rejected, because a T line limits the step to its delay whenever the slope at its ends changes. The DC twin of the channel (see "Operating point") has no lines, and the power-up takes its 1 ns steps. From its nodesets plain Newton lands on the operating point of the old start within 0.1 uV at tt, ss and ff (lanetime/trials/tt-op-dc500, ss-bench-op and ff-bench-op, the last two with the bench's own power-up).
+- Each clock phase fell 0.7 fs after its complement rose. After a breakpoint ngspice starts with a tenth of the distance to the next one, so every clock edge began with a 0.07 fs step and took about 20 steps to get back to 10 ps. 11,520 of the 30,097 steps were shorter than 0.1 ps. The lane's four phases now share these breakpoints exactly, and the single clocks of the block decks keep their 0.7 fs.
+- The tail after the compared window is 16 bits instead of 26. With the waves of the CI run cut short, 15 tail bits still capture the last compared word at tt, ss and ff and 14 do not at tt, and no figure changes.
+- A 20 ps maximum step (10,518 points, 589 s for 194 UI) was not taken. It moved the eye to 435.3 mV, the model eye error to 5.27% and bus_order_errors to 23 (lanetime/trials/tt-lane-step20-tail16).
+
+The schematic figures at tt move only by the changed time steps:
+
+| Figure at tt | CI run | lanetime/out-tt1 |
+|---|---|---|
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) |
+| eye_height_mv | 440.2 | 441.8 |
+| model_eye_mv, model_eye_error_pct | 457.91, 4.02 | 457.91, 3.65 |
+| edge_to_sampling_ps | 32.08 | 32.09 |
+| energy_pj_per_bit | 18.37 | 18.37 |
+| pad_mean_mv | -5.409 | -5.408 |
+| bus_order_errors | 9 | 9 |
+| op_bias_v, op_supply_ma | 0.966, 12.57 | 0.966, 12.57 |
+
+In lanetime/out-tt1 the whole lane bench took 28 minutes, of which the model's block simulations took 15.
+
 ## Results
 
 The last whole run of `signoff run signoff/gumtap.toml`, on the code of the fresh-clone CI run that followed, ran the lane with trained codes and the power-up start at every corner (schematic, with the model's eye beside it):
