@@ -131,7 +131,7 @@ Both "before" runs are the decks of the fresh-clone CI run, and the "after" runs
 
 - The T lines of the channel held the power-up to steps of about 60 ps, with 3,188 steps rejected, because a T line limits the step to its delay whenever the slope at its ends changes. The DC twin of the channel (see "Operating point") has no lines, and the power-up takes its 1 ns steps. From its nodesets plain Newton lands on the operating point of the old start within 0.1 uV at tt, ss and ff (lanetime/trials/tt-op-dc500, ss-bench-op and ff-bench-op, the last two with the bench's own power-up).
 - Each clock phase fell 0.7 fs after its complement rose. After a breakpoint ngspice starts with a tenth of the distance to the next one, so every clock edge began with a 0.07 fs step and took about 20 steps to get back to 10 ps. 11,520 of the 30,097 steps were shorter than 0.1 ps. The lane's four phases now share these breakpoints exactly, and the single clocks of the block decks keep their 0.7 fs.
-- The tail after the compared window is 16 bits instead of 26. With the waves of the CI run cut short, 15 tail bits still capture the last compared word at tt, ss and ff and 14 do not at tt, and no figure changes.
+- The tail after the compared window is 16 bits instead of 26. With the waves of the CI run cut short, 15 tail bits still capture the last compared word at tt, ss and ff and 14 do not, and no figure changes.
 - A 20 ps maximum step (10,518 points, 589 s for 194 UI) was not taken. It moved the eye to 435.3 mV, the model eye error to 5.27% and bus_order_errors to 23 (lanetime/trials/tt-lane-step20-tail16).
 
 The schematic figures at tt move only by the changed time steps:
@@ -148,6 +148,19 @@ The schematic figures at tt move only by the changed time steps:
 | op_bias_v, op_supply_ma | 0.966, 12.57 | 0.966, 12.57 |
 
 In lanetime/out-tt1 the whole lane bench took 28 minutes, of which the model's block simulations took 15.
+
+At ss and ff only the lane transient was rerun, on the decks of the CI run with the new clocks, tail and nodesets (lanetime/trials/ss-lane-after and ff-lane-after, read with the bench's own functions). ff stays within the tolerances of tt, but at ss the eye moves by 1.5% and one more error sign disagrees:
+
+| Figure | ss, CI run | ss, after | ff, CI run | ff, after |
+|---|---|---|---|---|
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv | 517.6 | 509.9 | 325.8 | 325.2 |
+| model_eye_error_pct | 5.35 | 6.95 | 4.77 | 4.94 |
+| energy_pj_per_bit | 16.88 | 16.81 | 19.66 | 19.67 |
+| pad_mean_mv | -5.856 | -5.854 | -4.971 | -4.972 |
+| bus_order_errors | 11 | 12 | 1 | 1 |
+
+The summer outputs of the two ss runs differ by 1.9 mV rms and up to 8.6 mV, while the slicer clock edges agree within 0.1 ps, so the eye, a minimum over 162 samples, carries a numerical error of several mV at a 10 ps maximum step whichever way the steps fall. Which of the two ss eyes is nearer the truth needs a run at a finer step, which was not made.
 
 ## Results
 
