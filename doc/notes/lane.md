@@ -8,7 +8,7 @@ The lane bench (lane/lane_bench.py) runs as the signoff command bench `lane`. At
 | training | dv/train.py, the RTL in Icarus around the link model | the logic's end state, its register dump and the codes at its pins |
 | placement and phase | AC runs of the lane's channel with and without its echo connectors, through the model's front end | the model link's sampling phase, cursors and the echo alone |
 | model eye | model/eye.py lane_eye | the model's eye for the lane's codes, bits and instants |
-| lane | the whole lane, PRBS7, 16 settling bits and 162 compared bits, then a 26-bit tail | the figures below |
+| lane | the whole lane, PRBS7, 16 settling bits and 162 compared bits, then a 16-bit tail | the figures below |
 
 ## Codes
 
@@ -43,7 +43,7 @@ The buffered edge comes 32 ps (tt) to 40 ps (ss) before the effective sampling i
 
 ## Model eye
 
-The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 230 bits and launch, the committed channel netlist that the lane runs, and the lane's own slicer clock edges. Both eyes use one h1, half the difference of the two error-slicer levels in volts. Before the lane's transient the bench prints `model_eye_sampling_mv`, the model's eye at the effective sampling instants, which is all that a run with `--codes-only` gives. After the transient it prints `model_eye_mv` at the clock edges and
+The model's eye comes from model/eye.py lane_eye on the same parameter file, the same loaded codes, the same 194 bits and launch, the committed channel netlist that the lane runs, and the lane's own slicer clock edges. Both eyes use one h1, half the difference of the two error-slicer levels in volts. Before the lane's transient the bench prints `model_eye_sampling_mv`, the model's eye at the effective sampling instants, which is all that a run with `--codes-only` gives. After the transient it prints `model_eye_mv` at the clock edges and
 
 model_eye_error_pct = 100 x (model eye - transistor eye) / transistor eye.
 
@@ -72,7 +72,7 @@ The bench used to fit its codes by zero forcing on a transient pulse response of
 The block decks run with `.options gminsteps=0`, so ngspice goes from plain Newton straight to source stepping. The whole lane finds its operating point with neither method at ff (see "Failures met"), so it starts from a power-up instead, the same way at every corner:
 
 1. An op run of the two pads and rx_term alone gives the pads' common mode (1.157 V at ff).
-2. The lane deck is powered up from zero under `uic`, with the clocks at rest, rst_n low and the driver at zero differential. vdd, vref, iref and the code lines ramp up over 2 ns. Every node starts at 0 V except the two 100 nF coupling capacitors, which start charged (`ic=`) to the driver's common mode (0 V) less the pads' common mode. The run lasts 500 ns in steps of at most 1 ns, and the node voltages of the lane, the channel and the lane's ports at its end are kept.
+2. The lane deck is powered up from zero under `uic`, with the clocks at rest, rst_n low and the driver at zero differential. vdd, vref, iref and the code lines ramp up over 2 ns. Every node starts at 0 V except the two 100 nF coupling capacitors, which start charged (`ic=`) to the driver's common mode (0 V) less the pads' common mode. The run lasts 500 ns in steps of at most 1 ns, and the node voltages of the lane, the channel and the lane's ports at its end are kept. It runs on a DC twin of the channel (channel_dc.spice in the run folder), in which every T line is a 1 mohm resistor between its two signal ends. No DC current flows in the channel behind the coupling capacitors, so the twin ends on the channel's own DC point.
 3. The lane run takes these voltages as `.nodeset` lines. Its operating point then converges by plain Newton, and the transient starts from it as before, so the pattern, the clocks and the reset keep their times.
 
 The power-up has to be long because two nodes settle slowly. vbn sits behind R1 (9.9 kohm) with the gates of every tail on it, which gives a time constant of about 35 ns, and the channel's common mode charges the channel's 5 MHz dielectric branches with about 32 ns. The nodesets only have to bring Newton near the real point, and the operating point then puts every node exactly on it. After a 100 ns power-up vbn was still 29 mV low and the summer and CTLE outputs 60 to 70 mV high, and the operating point fell through Newton and source stepping to the pseudo-transient, which left the pads at 0.07 V.
@@ -117,6 +117,50 @@ The divider's first clk400 and clk100 rise comes on the third ck90 edge after th
 | threshold_lsb_mv, slicer_offset_mv | the error slicers' LSB and offset at the summer output (model notes) |
 | data_threshold_lsb_mv, data_slicer_offset_mv | the same for the A and B slicers, from the slicer blocks |
 | op_bias_v, op_supply_ma | vbn and supply current at the lane's operating point |
+
+## Run time
+
+The lane's own two runs, the power-up and the transient, took about 27 minutes of CPU at tt and now take about 12.5 minutes. Both keep their maximum steps (1 ns and 10 ps) and ngspice's default tolerances, and the transient starts from the same operating point. The times are the CPU time of the ngspice process on one core of the loaded machine, so they move with the load.
+
+| Run at tt | Before | After |
+|---|---|---|
+| power-up, 500 ns | 7,724 points, 324 s (lanetime/trials/tt-pu-base) | 544 points, 25 s (lanetime/trials/tt-pu-after) |
+| lane transient | 230 UI, 30,097 points, 1,290 s (lanetime/trials/tt-lane-base) | 194 UI, 15,663 points, 722 s (lanetime/trials/tt-lane-after) |
+
+Both "before" runs are the decks of the fresh-clone CI run, and the "after" runs are the decks of lanetime/out-tt1, whose figures they repeat exactly. All ran on the cells of the CI run.
+
+- The T lines of the channel held the power-up to steps of about 60 ps, with 3,188 steps rejected, because a T line limits the step to its delay whenever the slope at its ends changes. The DC twin of the channel (see "Operating point") has no lines, and the power-up takes its 1 ns steps. From its nodesets plain Newton lands on the operating point of the old start within 0.1 uV at tt, ss and ff (lanetime/trials/tt-op-dc500, ss-bench-op and ff-bench-op, the last two with the bench's own power-up).
+- Each clock phase fell 0.7 fs after its complement rose. After a breakpoint ngspice starts with a tenth of the distance to the next one, so every clock edge began with a 0.07 fs step and took about 20 steps to get back to 10 ps. 11,520 of the 30,097 steps were shorter than 0.1 ps. The lane's four phases now share these breakpoints exactly, and the single clocks of the block decks keep their 0.7 fs.
+- The tail after the compared window is 16 bits instead of 26. With the waves of the CI run cut short, 15 tail bits still capture the last compared word at tt, ss and ff and 14 do not, and no figure changes.
+- A 20 ps maximum step (10,518 points, 589 s for 194 UI) was not taken. It moved the eye to 435.3 mV, the model eye error to 5.27% and bus_order_errors to 23 (lanetime/trials/tt-lane-step20-tail16).
+
+The schematic figures at tt move only by the changed time steps:
+
+| Figure at tt | CI run | lanetime/out-tt1 |
+|---|---|---|
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) |
+| eye_height_mv | 440.2 | 441.8 |
+| model_eye_mv, model_eye_error_pct | 457.91, 4.02 | 457.91, 3.65 |
+| edge_to_sampling_ps | 32.08 | 32.09 |
+| energy_pj_per_bit | 18.37 | 18.37 |
+| pad_mean_mv | -5.409 | -5.408 |
+| bus_order_errors | 9 | 9 |
+| op_bias_v, op_supply_ma | 0.966, 12.57 | 0.966, 12.57 |
+
+In lanetime/out-tt1 the whole lane bench took 28 minutes, of which the model's block simulations took 15.
+
+At ss and ff only the lane transient was rerun, on the decks of the CI run with the new clocks, tail and nodesets (lanetime/trials/ss-lane-after and ff-lane-after, read with the bench's own functions). ff stays within the tolerances of tt, but at ss the eye moves by 1.5% and one more error sign disagrees:
+
+| Figure | ss, CI run | ss, after | ff, CI run | ff, after |
+|---|---|---|---|---|
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv | 517.6 | 509.9 | 325.8 | 325.2 |
+| model_eye_error_pct | 5.35 | 6.95 | 4.77 | 4.94 |
+| energy_pj_per_bit | 16.88 | 16.81 | 19.66 | 19.67 |
+| pad_mean_mv | -5.856 | -5.854 | -4.971 | -4.972 |
+| bus_order_errors | 11 | 12 | 1 | 1 |
+
+The summer outputs of the two ss runs differ by 1.9 mV rms and up to 8.6 mV, while the slicer clock edges agree within 0.1 ps, so the eye, a minimum over 162 samples, carries a numerical error of several mV at a 10 ps maximum step whichever way the steps fall. Which of the two ss eyes is nearer the truth needs a run at a finer step, which was not made.
 
 ## Results
 
