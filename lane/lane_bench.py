@@ -223,11 +223,15 @@ def lane_instance(setup, codes, clock_rise, bits, pad_common=None, lead_in=LEAD_
     lines = ["* SUPPLY AND BIAS", *supplies, "",
              "* DRIVER AND CHANNEL", driver.driver_text(bits, "chin_p", "chin_n", lead_in=lead_in, load_common=pad_common),
              "xchannel chin_p chin_n inp inn 0 channel", "", "* CLOCKS"]
+    if clock_rise is not None:
+        # The clocks run from the first period on, so that rst_n is held low through RESET_CYCLES
+        # ck90 periods. Only their phase is set by clock_rise.
+        first_rise = reset_release(clock_rise) - (RESET_CYCLES + 0.5) * CLOCK - CLOCK / 4
     for k, net in enumerate(("ck0", "ck90", "ck180", "ck270")):
         if clock_rise is None:
             lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
         else:
-            lines.append(clock_source(net, clock_rise + k * CLOCK / 4, vdd, paired=True))
+            lines.append(clock_source(net, first_rise + k * CLOCK / 4, vdd, paired=True))
     if "rst_n" in lane_ports():
         lines += ["", "* RESET"]
         if clock_rise is None:
@@ -426,7 +430,10 @@ def lane_run(setup, codes, delay, phase):
     if "rst_n" in lane_ports():
         probes.append("v(rst_n)")
     settled = power_up(setup, codes)
-    body = lane_instance(setup, codes, clock_rise, sequence) + node_sets(settled) + ".options klu\n"
+    # KLU cannot add a matrix entry for a nodeset on a net that only XSPICE bridges drive, which
+    # the behavioural stand-ins have, so they keep the default solver.
+    body = lane_instance(setup, codes, clock_rise, sequence) + node_sets(settled)
+    body += ".options klu\n" if CHECK_POINTS else ""
     text = deck_head(setup, "lane", *setup.levels) + body
     text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)

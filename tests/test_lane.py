@@ -276,6 +276,17 @@ def test_lane_clock_phases_share_breakpoints():
     assert quarter == pytest.approx(CLOCK / 4, abs=1e-18)
 
 
+@pytest.mark.parametrize("clock_rise", [4.5e-9, 7.1157e-9, 11.3e-9])
+def test_lane_clocks_run_through_the_reset(clock_rise):
+    text = lane_bench.lane_instance(Bench(), codes(), clock_rise, prbs.prbs7(20))
+    edge = lane_bench.EDGE + 1.3e-15
+    rises = {net: pulse_breakpoints(text, f"v_{net}")[0] + edge / 2 for net in ("ck0", "ck90")}
+    release = lane_bench.reset_release(clock_rise)
+    assert release - rises["ck90"] == pytest.approx((lane_bench.RESET_CYCLES + 0.5) * CLOCK, abs=1e-15)
+    assert rises["ck90"] < CLOCK + lane_bench.EDGE
+    assert (rises["ck0"] - clock_rise) / CLOCK == pytest.approx(round((rises["ck0"] - clock_rise) / CLOCK), abs=1e-6)
+
+
 def test_single_clock_stays_off_the_grid():
     points = pulse_breakpoints(lane_bench.clock_source("ck", 2e-9, 1.8), "v_ck")
     width = points[2] - points[1]
