@@ -338,7 +338,7 @@ def slicer_run(setup, name, scan, spans, code, count, below):
         ramps.append(ramp)
     stop = first + count * CLOCK
     text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code]) + "\n"
-    text += "\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
+    text += ".options klu\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
     probes = ["v(q0)", "v(q1)", "v(q2)", "v(vbn)", "i(vdd)"]
     text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, f"{name}.txt")
     run_ngspice(setup.folder, name, text)
