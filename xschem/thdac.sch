@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -280 -170 0 0 {name=l9 lab=ndio}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l10 lab=pref}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} -280 -200 0 0 {name=l12 lab=vdd}
-T {28 units, 88 uA into the cell diode. 28 rather than 22 centres the slicer-input LSB of the half-size pairs in the window at every corner.} -260 -170 0 0 0.2 0.2 {}
+T {28 units, 88 uA into the cell diode, so the slicer-input LSB sits mid-window from ff to ss} -260 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M4 L=4 W=0.5 nf=1 mult=72 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 170 0 0 {name=l13 lab=ndio}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l14 lab=ndio}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1120 -880 0 0 {name=l33 lab=thp}
 C {devices/lab_pin.sym} 1080 -850 0 0 {name=l34 lab=ndio}
 C {devices/lab_pin.sym} 1120 -820 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1120 -850 0 0 {name=l36 lab=vss}
-T {171 cells per side put the output CM on the summer output CM at tt (the cells and sinks keep the 22-finger load current)} 1140 -820 0 0 0.2 0.2 {}
+T {171 cells per side keep the load current, and the output CM, of the 22-finger sizing, which matched the summer at tt} 1140 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=171 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -880 0 0 {name=l37 lab=thn}
 C {devices/lab_pin.sym} 1380 -850 0 0 {name=l38 lab=ndio}
