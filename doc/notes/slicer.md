@@ -86,6 +86,25 @@ The lane ran at tt on the present slicer (run out-lane-tt1, `signoff sim signoff
 
 The error slicers train to codes 136 and 143 (92 and 96 in run kick/out-tt2). Read from the lane waves (run analysis/prev-tt1.txt), a one after a zero reads 1 from about 19 mV below its level, and a one after a one from about 3 mV above it, with a 0 up to 9 mV above. The 4 disagreements are all in the even half.
 
+### With the 28-finger thdac
+
+The thdac's mirror was raised from 22 to 28 fingers to bring the data slicers' LSB back inside 1.5 to 2.5 mV (see the thdac note). The same fixtures and benches then gave the following (runs under thdac/: fixture/CORNER-blocks, fixture/CORNER-zero, out-thmem-CORNER, out-slicer-tt).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Data slicer LSB, slicer blocks (mV) | 2.038 | 2.164 | 1.753 |
+| Sampling delay, slicer blocks (ps) | 113.5 | 138.8 | 88.1 |
+| Error slicer LSB behind the summer (mV) | 2.623 | 2.816 | 2.147 |
+| Error slicer offset behind the summer (mV) | -12.2 | -7.7 | -9.5 |
+| Error slicer LSB over data slicer LSB | 1.29 | 1.30 | 1.22 |
+| Trips at codes 60 / 140 after a zero (mV) | 145.2 / 355.0 | 161.2 / 386.5 | 119.3 / 291.1 |
+| Threshold memory, thmem (mV) | 0.94 | 0.16 | 0.16 |
+| Offset after trim, worst of 20 samples (mV), slicer bench | 7.99 | | |
+
+- The error slicer's trip grows faster than its code at large thresholds. The trip over code x DAC LSB rises from code 60 to code 140 by 1.27 to 1.33 at tt, 1.21 to 1.24 at ss and 1.23 to 1.28 at ff, against 1.27 to 1.29 at tt with 22 fingers, so the line through the two trips is steeper and its offset more negative. The larger step puts code 140 at 266 mV of thp - thn instead of 209 mV, further into that curvature. On this line the error slicers' level in the lane at tt (about 270 mV) falls near code 108 instead of 140. The lane was not run with this thdac.
+- The sampling delay at ss is one step of the fixture's clock scan (8.5 ps) below the run with 22 fingers.
+- 19 of the 20 offset samples lie between 2.9 and 4.1 mV. The worst (sample 7, slicer B) trips at -3.1 mV after the +150 mV run and at -8.0 mV after the -150 mV run, and its trim landed at code 5 where 22 fingers gave code 8 (6 expected from the ratio of the steps). This was not separated into trim and memory. The row's limit (12 mV) is met.
+
 ## Design notes
 
 - We first drew the wide devices with nf = 2 and nf = 4. The threshold came out 0.15 V high and one geometry stopped the simulator, so every device has nf = 1 and width is made with mult.
@@ -93,8 +112,8 @@ The error slicers train to codes 136 and 143 (92 and 96 in run kick/out-tt2). Re
 - With standard-Vt set devices in a NAND SR latch on the StrongARM outputs, the slicer favoured its last decision by 7.5 mV at tt. High-Vt set devices cut this, but with the summer's 550 ohm at the input and three slicers on it the trip still moved by 2.8 mV with the last decision alone (24 cycles of one sign with the last cycle of the other gave the trips of the other sign). An ideal buffer in front of the whole latch removed it (0.0 mV at 0.3 mV resolution), in front of the PMOS set devices alone left 0.6 mV. The gate charge of those W 4 devices depends on whether their drain (q or qb) is high or low, so the load on each StrongARM output depended on the held state. The inverters in front of the output latch fix this, because their outputs are low at the start of every evaluation.
 - A NOR SR latch behind the inverters removed the hysteresis (0.3 mV) but q rose in 376 ps at ss, because q then rises through two series PMOS after qb has fallen. A ratioed latch (set NMOS against cross-coupled inverters) held q at 0 at ss. The present latch drives each output directly from its own decision path: q rose in 284 ps and fell in 208 ps at ss before the pair drains were precharged.
 - Both pairs share one tail, so the pair with the higher common mode takes more of the current at the start of evaluation. The trip moves by about 4% of the threshold per 10 mV of common-mode difference between inp/inn and thp/thn, so the thdac common mode follows the summer's.
-- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac and the first cut's pairs it was 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio. The present pairs kick less, so the ratio is 1.06 at tt (1.581 mV against the DAC's 1.493 mV), and at ff the data slicers' LSB falls from 1.576 to 1.362 mV in the slicer blocks (runs fixture/ff-base-blocks and ff-bothsmall-blocks). That is under the 1.5 mV floor, and the range at the slicer input (256 steps) falls to about +-349 mV against +-350 mV. The thdac's step at ff must rise by about 12% to restore both, which has not been done.
-- The kickback on the shared summer output is mostly the pairs' gate charge at turn-on. It follows the input, so it acts as a loss of gain that the error slicer, near its threshold, meets in full, and the neutralisation dummies alone do little against it. Halving the pairs halves that charge. Their mismatch offset before trim grows by about 1.4 times (half the area), which the thdac's range of about +-400 mV at the slicer input covers, and the decision time grows by about 6% because the pairs carry less current. A quarter of the first cut's pairs was not tried, because the decision time already grows by up to 8% at ss with half. The attempts, all at tt with the error slicer line of the model (runs under fixture/, first cut 3.191 mV and -24.1 mV):
+- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac and the first cut's pairs it was 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio. The present pairs kick less, so the ratio is 1.06 at tt (1.581 mV against the DAC's 1.493 mV), and at ff the data slicers' LSB falls from 1.576 to 1.362 mV in the slicer blocks (runs fixture/ff-base-blocks and ff-bothsmall-blocks). That was under the 1.5 mV floor, and the range at the slicer input (256 steps) fell to about +-349 mV against +-350 mV. The thdac's mirror was then raised from 22 to 28 fingers, which puts the data slicers' LSB at 2.038, 2.164 and 1.753 mV at tt, ss and ff and the range at the slicer input at +-447 mV or more (see the thdac note).
+- The kickback on the shared summer output is mostly the pairs' gate charge at turn-on. It follows the input, so it acts as a loss of gain that the error slicer, near its threshold, meets in full, and the neutralisation dummies alone do little against it. Halving the pairs halves that charge. Their mismatch offset before trim grows by about 1.4 times (half the area), which the thdac's range of at least +-447 mV at the slicer input covers, and the decision time grows by about 6% because the pairs carry less current. A quarter of the first cut's pairs was not tried, because the decision time already grows by up to 8% at ss with half. The attempts, all at tt with the error slicer line of the model (runs under fixture/, first cut 3.191 mV and -24.1 mV):
 
 | Attempt | Error slicer LSB (mV) | Offset (mV) |
 |---|---|---|
