@@ -76,7 +76,10 @@ belongs to a part that is on the pending list.
    * - R9
      - The CI estimate left out repeated block runs, lane_2g, slicer samples and faults.
      - misses the CI aim
-     - Echo placements are convolved in Python from one front-end response per code.
+     - Echo placements are convolved in Python from one front-end response per code. The lane
+       powers up on a copy of the channel without its T lines and its four clock phases share
+       their breakpoints, the error slicer's trip is found in three short runs, and the divider
+       and slide_mux decks run under KLU (lane, model, digital and slicer notes, run time).
      - CI run time, printed by .ci/run
    * - C1
      - During CAL the partner keeps sending PRBS31. Gates across the CTLE outputs leave about a
@@ -232,10 +235,16 @@ in the study of the sliding-tap placement. Each was seen in a run named in the n
      - breaks model agreement and the error signs
      - Both eyes are read at the slicer clock edges, as the plan defines the eye, before the
        kickback. The model measures the error slicers in two rx_half copies behind the summer.
-       The kickback itself is not reduced: the error slicer's trip still moves with the previous
-       bit by 20 to 50 mV, and the logic's h1 reaches the data slicers at about 0.55 of its size,
-       because it assumes one LSB for all slicers (signoff/pending).
-     - lane bench (model_eye_error_pct, bus_order_errors); lane notes
+       The slicer's input and threshold pairs are halved and their gate-drain charge is
+       neutralised by cross-coupled dummies, which cuts the dip at the shared node from 15% to
+       6 to 9% of the signal, and the thdac's mirror is raised from 22 to 28 fingers to put the
+       slicer-input LSB back inside 1.5 to 2.5 mV. The error slicer's LSB behind the summer is
+       now 1.22 to 1.30 times the data slicers' (1.83 before), so the logic's h1 still reaches
+       the data slicers short of its size, and a one after a zero still reads 1 below its
+       level, which points at the summer output's own slope after the clock edge
+       (signoff/pending).
+     - lane bench (model_eye_error_pct, bus_order_errors); slicer notes (kickback on the
+       summer output, with the attempts)
    * - K2
      - At the summer output the echo is three-lobed, its leading lobe 0.36 to 0.78 of its
        centre, and the single-zero CTLE leaves a tail of 1.3 to 4.1 mV from 5 to 12 UI. No
@@ -254,3 +263,23 @@ in the study of the sliding-tap placement. Each was seen in a run named in the n
      - None yet. The model reads the DAC's LSB from full-scale steps, so the training sees the
        real range.
      - crossed-corner runs (corners notes); signoff/pending
+   * - K4
+     - Figures that hang on single decisions near a trip follow the simulator's step. The
+       threshold memory at tt read -0.31, -1.41, +0.31 and -2.50 mV at 5, 10, 15 and 25 ps
+       maximum steps, and +0.63 mV at 10 ps with reltol 1e-4. A 20 ps step in the lane moved
+       bus_order_errors at tt from 9 to 23, and two 10 ps lane runs at ss whose time points
+       differ gave eyes 1.5% apart.
+     - figures known to about 2 mV, not to the search's resolution
+     - Every deck keeps a 10 ps maximum step (5 ps in slide_mux, 12 ps in the divider, whose
+       figures did not move), and the notes give the spread beside the figure. The 3 mV memory
+       row is met at every step tried.
+     - slicer notes (bench run time); lane notes (run time)
+   * - K5
+     - The lane's reset check released rst_n at about 5.7 ns while its clocks only started
+       with the data, near 11 ns, so clk400 could not move while rst_n was low and the count of
+       clk400 edges in reset could not fail.
+     - a check that could not fail
+     - The lane's clocks run from the first period, so rst_n is low through four ck90 periods
+       of running clocks before its release. The divider bench holds rst_n through running
+       clocks at eight phases as before.
+     - lane bench (reset_clk400_edges, reset_release_cycles); test_lane.py
