@@ -235,14 +235,12 @@ in the study of the sliding-tap placement. Each was seen in a run named in the n
      - breaks model agreement and the error signs
      - Both eyes are read at the slicer clock edges, as the plan defines the eye, before the
        kickback. The model measures the error slicers in two rx_half copies behind the summer.
-       The slicer's input and threshold pairs are halved and their gate-drain charge is
-       neutralised by cross-coupled dummies, which cuts the dip at the shared node from 15% to
-       6 to 9% of the signal, and the thdac's mirror is raised from 22 to 28 fingers to put the
-       slicer-input LSB back inside 1.5 to 2.5 mV. The error slicer's LSB behind the summer is
-       now 1.22 to 1.30 times the data slicers' (1.83 before), so the logic's h1 still reaches
-       the data slicers short of its size, and a one after a zero still reads 1 below its
-       level, which points at the summer output's own slope after the clock edge
-       (signoff/pending).
+       The kickback itself is not reduced: the error slicer's trip still moves with the
+       previous bit, and the logic's h1 reaches the data slicers at about 0.55 of its size,
+       because it assumes one LSB for all slicers. Halved pairs with cross-coupled
+       neutralisation dummies and a 28-finger thdac cut the dip at the shared node from 15% to
+       6 to 9% and the LSB ratio from 1.8 to 1.3, but in a whole run no missed lane row became
+       met and the ff training ended ambiguous, so that attempt was not kept (signoff/pending).
      - lane bench (model_eye_error_pct, bus_order_errors); slicer notes (kickback on the
        summer output, with the attempts)
    * - K2

@@ -15,24 +15,24 @@ C {devices/iopin.sym} -700 -120 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -700 -80 0 0 {name=p9 lab=vss}
 T {PORTS} -720 -450 0 0 0.3 0.3 {}
 T {INPUT AND THRESHOLD PAIRS} -300 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M1 L=0.15 W=2.5 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M1 L=0.15 W=2.5 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 170 0 0 {name=l1 lab=xa}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} -180 230 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l4 lab=vss}
-T {5 um each: half the gate charge drawn from the shared summer output, and the trim covers the 1.4x offset} -160 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2 L=0.15 W=2.5 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 um each, both pairs give about 10 mV offset sigma} -160 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2 L=0.15 W=2.5 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l5 lab=xb}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=M3 L=0.15 W=2.5 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=M3 L=0.15 W=2.5 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 370 0 0 {name=l9 lab=xa}
 C {devices/lab_pin.sym} -220 400 0 0 {name=l10 lab=thn}
 C {devices/lab_pin.sym} -180 430 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} -180 400 0 0 {name=l12 lab=vss}
 T {same as the main pair, so the trip follows thp - thn 1:1} -160 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M4 L=0.15 W=2.5 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M4 L=0.15 W=2.5 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l13 lab=xb}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l14 lab=thp}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l15 lab=tail}
@@ -44,30 +44,6 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=clk}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l20 lab=vss}
 T {12 um clocked tail, fast turn-on for both pairs} 40 630 0 0 0.2 0.2 {}
-T {NEUTRALISATION} -300 720 0 0 0.3 0.3 {}
-T {Each input also sees the opposite pair drain through a dummy, so a differential drain swing puts no differential charge on the shared summer output.} -300 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 900 0 0 {name=M32 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 870 0 0 {name=l_M32d lab=xb}
-C {devices/lab_pin.sym} -220 900 0 0 {name=l_M32g lab=inp}
-C {devices/lab_pin.sym} -180 930 0 0 {name=l_M32s lab=xb}
-C {devices/lab_pin.sym} -180 900 0 0 {name=l_M32b lab=vss}
-T {half of M1, drain and source on xb: its gate charge follows the gate-drain charge of M1 in saturation and in triode} -160 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M33 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 870 0 0 {name=l_M33d lab=xa}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l_M33g lab=inn}
-C {devices/lab_pin.sym} 220 930 0 0 {name=l_M33s lab=xa}
-C {devices/lab_pin.sym} 220 900 0 0 {name=l_M33b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1100 0 0 {name=M34 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 1070 0 0 {name=l_M34d lab=xb}
-C {devices/lab_pin.sym} -220 1100 0 0 {name=l_M34g lab=thn}
-C {devices/lab_pin.sym} -180 1130 0 0 {name=l_M34s lab=xb}
-C {devices/lab_pin.sym} -180 1100 0 0 {name=l_M34b lab=vss}
-T {same for the threshold pair, so the trip stays at thp - thn} -160 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=M35 L=0.15 W=2.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 0 {name=l_M35d lab=xa}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l_M35g lab=thp}
-C {devices/lab_pin.sym} 220 1130 0 0 {name=l_M35s lab=xa}
-C {devices/lab_pin.sym} 220 1100 0 0 {name=l_M35b lab=vss}
 T {LATCH} -300 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=M6 L=0.15 W=3 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l21 lab=outn}

@@ -32,18 +32,18 @@ C {devices/lab_pin.sym} -520 -200 0 0 {name=l6 lab=pref}
 C {devices/lab_pin.sym} -480 -230 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} -480 -200 0 0 {name=l8 lab=vdd}
 T {8:1 mirror, long L against CLM} -460 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=28 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=22 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -170 0 0 {name=l9 lab=ndio}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l10 lab=pref}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} -280 -200 0 0 {name=l12 lab=vdd}
-T {28 units, 88 uA into the cell diode, so the slicer-input LSB sits mid-window from ff to ss} -260 -170 0 0 0.2 0.2 {}
+T {22 units, 69 uA into the cell diode} -260 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M4 L=4 W=0.5 nf=1 mult=72 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 170 0 0 {name=l13 lab=ndio}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l14 lab=ndio}
 C {devices/lab_pin.sym} -280 230 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l16 lab=vss}
-T {72 cells, so each cell sinks 1.2 uA, in strong inversion} -260 230 0 0 0.2 0.2 {}
+T {72 cells, so each cell sinks 0.95 uA, in strong inversion} -260 230 0 0 0.2 0.2 {}
 T {LOADS} -100 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -900 0 0 {name=R1 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=l17 lab=vdd}
@@ -63,13 +63,13 @@ C {devices/capa.sym} 800 -850 0 0 {name=cw_thn m=1 value=5f}
 C {devices/lab_pin.sym} 800 -880 0 0 {name=l31 lab=thn}
 C {devices/lab_pin.sym} 800 -820 0 0 {name=l32 lab=vss}
 T {COMMON MODE} 1000 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=M5 L=4 W=0.5 nf=1 mult=171 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=M5 L=4 W=0.5 nf=1 mult=288 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -880 0 0 {name=l33 lab=thp}
 C {devices/lab_pin.sym} 1080 -850 0 0 {name=l34 lab=ndio}
 C {devices/lab_pin.sym} 1120 -820 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1120 -850 0 0 {name=l36 lab=vss}
-T {171 cells per side keep the load current, and the output CM, of the 22-finger sizing, which matched the summer at tt} 1140 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=171 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {288 cells per side put the output CM on the summer output CM at tt} 1140 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=M6 L=4 W=0.5 nf=1 mult=288 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -880 0 0 {name=l37 lab=thn}
 C {devices/lab_pin.sym} 1380 -850 0 0 {name=l38 lab=ndio}
 C {devices/lab_pin.sym} 1420 -820 0 0 {name=l39 lab=vss}

@@ -1,12 +1,11 @@
 # Slicer
 
-The slicer is a StrongARM latch with two input pairs on one clocked tail, followed by inverters and an output latch. The main pair (M1, M2) takes inp and inn, and the threshold pair (M3, M4) takes thn on the inp side and thp on the inn side. Both pairs are the same device (nfet_01v8, W 2.5, L 0.15, m 2), so the latch compares (inp - inn) with (thp - thn). clk high evaluates and clk low precharges. q = 1 when (inp - inn) > (thp - thn), and the output latch holds q and qb through the precharge.
+The slicer is a StrongARM latch with two input pairs on one clocked tail, followed by inverters and an output latch. The main pair (M1, M2) takes inp and inn, and the threshold pair (M3, M4) takes thn on the inp side and thp on the inn side. Both pairs are the same device (nfet_01v8, W 2.5, L 0.15, m 4), so the latch compares (inp - inn) with (thp - thn). clk high evaluates and clk low precharges. q = 1 when (inp - inn) > (thp - thn), and the output latch holds q and qb through the precharge.
 
 - The latch NMOS (M6, M7) are nfet_01v8_lvt. The standard device is close to threshold at the 0.8 V where both outputs dip at ss, and regeneration there was slow.
 - All four internal nodes are precharged while clk is low: outp and outn by M10 and M11, the pair drains xa and xb by M30 and M31. M12 and M13 equalize xa with xb and outp with outn.
 - Each StrongARM output drives one inverter (M14 to M17) with a high-Vt PMOS, whose switching point is low enough that the common-mode dip of both outputs does not fire it. The inverter loads its StrongARM output in the same way after every decision, which an SR latch on the outputs did not (see the design notes).
 - The output latch sets q through M22 (gated by the inverted sn) and clears it through M23 (gated by sp), and qb the other way round. A minimum-size cross-coupled keeper (M26 to M29) holds the state while both inverters are low during the precharge.
-- Four dummies (M32 to M35, nfet_01v8 W 2.5 m 1, drain and source tied) neutralise the pairs' gate-drain charge. Each input and each threshold line has one on the opposite pair drain, so a difference between xa and xb puts no difference of charge on inp and inn (or thp and thn). See "Kickback on the summer output".
 - cw_outp and cw_outn (1 fF each) stand for about 15 um of met1 from the latch to the inverters.
 
 | Port | Dir | Meaning |
@@ -19,7 +18,7 @@ The slicer is a StrongARM latch with two input pairs on one clocked tail, follow
 
 ## Results
 
-All figures are from schematics, in the run folders named below. The table below was run on the first cut of the pairs (m 4, no dummies). The figures of the present slicer are in "Kickback on the summer output". Every bench clocks the slicer through the lane's clkbuf from a 50 ohm source with 50 ps edges at 800 MHz, loads q with a mux_latch input and a dff, and loads the clock buffer with the two other slicers of a half, a mux_latch, a dff and 93 fF for the clock pins of the other ten flops on that phase (9.3 fF each, from their charge per edge at tt).
+All figures are from schematics, in the run folders named below. Every bench clocks the slicer through the lane's clkbuf from a 50 ohm source with 50 ps edges at 800 MHz, loads q with a mux_latch input and a dff, and loads the clock buffer with the two other slicers of a half, a mux_latch, a dff and 93 fF for the clock pins of the other ten flops on that phase (9.3 fF each, from their charge per edge at tt).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -48,13 +47,13 @@ benches/slicer.sp puts the slicers behind the real front end: pads, rx_term, the
 
 After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of six levels 5 mV apart at the summer output (+-12.5 mV), so a trip is known to +-2.5 mV. The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. A ramp without a change of decision prints no offset_mv, so the row fails.
 
-### Kickback on the summer output
+### Attempt against the kickback on the summer output (not kept)
 
-In the lane the three slicers of a half share the summer output, about 550 ohm per side. When the tail switches on, each pair draws gate charge in proportion to the input it sees, and the shared node drops by a fixed fraction of the signal for a few tens of picoseconds while a slicer near its threshold is still integrating. Once the pair drains part, each input also kicks through its own gate-drain charge. With the first cut the summer output fell by 15% of its level within 25 ps of the slicer clock edge, so the error slicer, read at that edge, tripped far above code x LSB. The present slicer halves both pairs and neutralises their gate-drain charge with the dummies M32 to M35. The dip is now 6% at 25 ps and 9% at its largest (fixture/kickshape.py on the fine ramps of tt-base-zero and tt-bothsmall-zero).
+In the lane the three slicers of a half share the summer output, about 550 ohm per side. When the tail switches on, each pair draws gate charge in proportion to the input it sees, and the shared node drops by a fixed fraction of the signal for a few tens of picoseconds while a slicer near its threshold is still integrating. Once the pair drains part, each input also kicks through its own gate-drain charge. With the committed slicer the summer output falls by 15% of its level within 25 ps of the slicer clock edge, so the error slicer, read at that edge, tripped far above code x LSB. The attempt halved both pairs (M1 to M4 at m 2) and neutralised their gate-drain charge with four dummies (nfet_01v8 W 2.5 m 1, drain and source tied, each input and threshold line on the opposite pair drain). The dip fell to 6% at 25 ps and 9% at its largest (fixture/kickshape.py on the fine ramps of tt-base-zero and tt-bothsmall-zero).
 
 The error slicer line is model/blocks.py error_slicer_line: two rx_half copies behind the summer, A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other, trips read as the summer output at the slicer clock edge. The fixture in the run folder repeats it with the cycle before every test at +300 mV instead of -300 mV, which gives the trip after a one. The fine ramps step 2.3 mV (code 60) and 5.2 mV (code 140) at tt.
 
-| Figure | first cut, tt | tt | ss | ff |
+| Figure | committed slicer, tt | tt | ss | ff |
 |---|---|---|---|---|
 | Error slicer LSB behind the summer (mV) | 3.191 | 1.948 | 2.110 | 1.654 |
 | Error slicer offset behind the summer (mV) | -24.1 | -2.7 | 0.6 | -5.5 |
@@ -68,13 +67,13 @@ The error slicer line is model/blocks.py error_slicer_line: two rx_half copies b
 | Resolving time, largest of the memory fixture (ps) | 194.7 | 197.8 | 273.8 | 162.0 |
 | Sampling delay, slicer blocks (ps) | 113.5 | 113.5 | 147.3 | |
 
-Run folders (under neutral/): fixture/tt-base-zero and tt-base-one (first cut), fixture/tt-bothsmall-zero, tt-bothsmall-one, ss-bothsmall-zero, ss-bothsmall-one and ff-bothsmall-zero (error slicer line), fixture/CORNER-bothsmall-blocks and ff-base-blocks (slicer blocks), fixture/CORNER-base-mem and CORNER-bothsmall-mem (blocks.slicer_memory, whose resolving time is the largest clock-to-q of the +-5 mV slicer), out-thmem-CORNER and out-slicer-tt (signoff sim). The first-cut LSB of the data slicers is from the model runs of the lane (kick/out-tt2). The decision times here come from the memory fixture (200 ohm sources), not from the 50 ohm runs of the table above, so only the columns of this table compare. At ss the first cut gave 245.8 / 220.7 ps (resolving time 260.1 ps) in the same fixture, so the present slicer is 7% and 8% slower there, 5% and 7% at tt, and 4% and 6% at ff (first cut 151.9 / 139.8 ps).
+Run folders (under neutral/): fixture/tt-base-zero and tt-base-one (first cut), fixture/tt-bothsmall-zero, tt-bothsmall-one, ss-bothsmall-zero, ss-bothsmall-one and ff-bothsmall-zero (error slicer line), fixture/CORNER-bothsmall-blocks and ff-base-blocks (slicer blocks), fixture/CORNER-base-mem and CORNER-bothsmall-mem (blocks.slicer_memory, whose resolving time is the largest clock-to-q of the +-5 mV slicer), out-thmem-CORNER and out-slicer-tt (signoff sim). The first-cut LSB of the data slicers is from the model runs of the lane (kick/out-tt2). The decision times here come from the memory fixture (200 ohm sources), not from the 50 ohm runs of the table above, so only the columns of this table compare. At ss the first cut gave 245.8 / 220.7 ps (resolving time 260.1 ps) in the same fixture, so the attempted slicer is 7% and 8% slower there, 5% and 7% at tt, and 4% and 6% at ff (first cut 151.9 / 139.8 ps).
 
 The flat levels of the fixture show no history in either cut: the trip after a one is within one ramp step of the trip after a zero. In the lane the previous bit still moves the trip by about as much as before (see below), so that shift most likely comes from the input's own movement after the clock edge rather than from the kickback. The two were not separated. The fixture does not show the effect, so it is not proposed as a bench.
 
-The lane ran at tt on the present slicer (run out-lane-tt1, `signoff sim signoff/gumtap.toml lane --corner tt`):
+The lane ran at tt on the attempted slicer (run out-lane-tt1, `signoff sim signoff/gumtap.toml lane --corner tt`):
 
-| Figure | whole run before (lane notes, Results) | present slicer |
+| Figure | whole run before (lane notes, Results) | attempted slicer |
 |---|---|---|
 | Error slicer LSB behind the summer, model (mV) | 3.158 (run kick/out-tt2) | 1.984 |
 | Data slicer LSB, model (mV) | 1.740 | 1.581 |
@@ -86,9 +85,21 @@ The lane ran at tt on the present slicer (run out-lane-tt1, `signoff sim signoff
 
 The error slicers train to codes 136 and 143 (92 and 96 in run kick/out-tt2). Read from the lane waves (run analysis/prev-tt1.txt), a one after a zero reads 1 from about 19 mV below its level, and a one after a one from about 3 mV above it, with a 0 up to 9 mV above. The 4 disagreements are all in the even half.
 
-### With the 28-finger thdac
+The kickback on the shared summer output is mostly the pairs' gate charge at turn-on. It follows the input, so it acts as a loss of gain that the error slicer, near its threshold, meets in full, and the neutralisation dummies alone do little against it. Halving the pairs halves that charge. Their mismatch offset before trim grows by about 1.4 times (half the area), which the thdac's range of at least +-447 mV at the slicer input covers, and the decision time grows by about 6% because the pairs carry less current. A quarter of the first cut's pairs was not tried, because the decision time already grows by up to 8% at ss with half. The attempts, all at tt with the error slicer line of the model (runs under fixture/, first cut 3.191 mV and -24.1 mV):
 
-The thdac's mirror was raised from 22 to 28 fingers to bring the data slicers' LSB back inside 1.5 to 2.5 mV (see the thdac note). The same fixtures and benches then gave the following (runs under thdac/: fixture/CORNER-blocks, fixture/CORNER-zero, out-thmem-CORNER, out-slicer-tt).
+| Attempt | Error slicer LSB (mV) | Offset (mV) |
+|---|---|---|
+| Dummies on both pairs, pairs at m 4 | 2.960 | -26.6 |
+| Dummies on the main pair only, pairs at m 4 | no trip | |
+| Pairs at m 2, no dummies | 2.074 | -10.4 |
+| Pairs at m 2, dummies on the main pair only | 1.976 | -6.8 |
+| Pairs at m 2, dummies on both pairs (taken to the whole run) | 1.948 | -2.7 |
+
+With dummies on the main pair alone and the pairs at m 4, the fine ramp at code 60 read 0, 1 and then 0 again before the trip, so it gave no figure. The dummies on the threshold pair keep the two pairs alike, and they bring the line's offset closer to zero.
+
+#### With a 28-finger thdac
+
+With the halved pairs the data slicers' LSB at ff fell to 1.362 mV, under the 1.5 mV floor of the plan, so the thdac's mirror was raised from 22 to 28 fingers to bring the data slicers' LSB back inside 1.5 to 2.5 mV (see the thdac note). The same fixtures and benches then gave the following (runs under thdac/: fixture/CORNER-blocks, fixture/CORNER-zero, out-thmem-CORNER, out-slicer-tt).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -105,9 +116,27 @@ The thdac's mirror was raised from 22 to 28 fingers to bring the data slicers' L
 - The sampling delay at ss is one step of the fixture's clock scan (8.5 ps) below the run with 22 fingers.
 - 19 of the 20 offset samples lie between 2.9 and 4.1 mV. The worst (sample 7, slicer B) trips at -3.1 mV after the +150 mV run and at -8.0 mV after the -150 mV run, and its trim landed at code 5 where 22 fingers gave code 8 (6 expected from the ratio of the steps). This was not separated into trim and memory. The row's limit (12 mV) is met.
 
+#### Whole run and why it was not kept
+
+A whole `signoff run signoff/gumtap.toml` on the attempt with the 28-finger thdac (run folder whole/newslicer, schematic; its logic bench did not run because the logic's parameter set was being rewritten at the time) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| train_state, slide_position, echo_cursor (lane) | LOCKED, 5, 5 | LOCKED, 4, 5 | FAIL (ambiguous search), 3, 5 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv, model_eye_error_pct | 439.4, 3.73 | 500.8, 6.18 | 328.4, 3.97 |
+| bus_order_errors | 11 | 9 | 5 |
+| error-slicer and data-slicer LSB in the lane's parameter set (mV) | 2.670, 2.038 | 2.841, 2.215 | 2.145, 1.796 |
+| cursor_hits (model bench) | 5 | 3 | 4 |
+| slicer offset after trim, worst of 20 (mV) | 7.99 | 8.81 | 5.82 |
+| threshold memory (mV) | 0.94 | 0.16 | 0.16 |
+
+The kickback fell, and so did the gap between the two LSBs, but no lane row that was missed became met. bus_order_errors stayed about where it was (9, 11 and 1 on the committed slicer), because a one after a zero still reads 1 about 19 mV below its level, most likely from the summer output's own slope after the clock edge. At ff the training at echo 5 now ended in an ambiguous search, so the lane ran on codes of a failed training, where the committed slicer locks with the tap on the echo. The committed slicer was therefore kept, and the kickback stays open (signoff/pending). The halved pairs, the dummies and the 28-finger thdac are in the project's history (the merges of the attempt and their revert).
+
+
 ### Bench run time
 
-These trials ran on the first-cut slicer, before the pairs were halved. The thmem and slicer benches already ran with KLU and bypass. Both figures hang on single decisions near a trip, so they follow the solver's small errors, and a longer step that saves time moves them. Both benches therefore keep their 10 ps step and now save only the nets they measure, which leaves every printed figure as it was. The trials ran at tt on copies of the decks of the fresh-clone CI run, on one thread under signoff's start-up file, two at a time on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage). The unchanged thmem deck ran twice, beside the 25 ps trial (532 s) and beside the saved-nets trial (460 s).
+The thmem and slicer benches already ran with KLU and bypass. Both figures hang on single decisions near a trip, so they follow the solver's small errors, and a longer step that saves time moves them. Both benches therefore keep their 10 ps step and now save only the nets they measure, which leaves every printed figure as it was. The trials ran at tt on copies of the decks of the fresh-clone CI run, on one thread under signoff's start-up file, two at a time on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage). The unchanged thmem deck ran twice, beside the 25 ps trial (532 s) and beside the saved-nets trial (460 s).
 
 | Deck at tt | Step | CPU (s) | Figures |
 |---|---|---|---|
@@ -136,21 +165,9 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
 - With standard-Vt set devices in a NAND SR latch on the StrongARM outputs, the slicer favoured its last decision by 7.5 mV at tt. High-Vt set devices cut this, but with the summer's 550 ohm at the input and three slicers on it the trip still moved by 2.8 mV with the last decision alone (24 cycles of one sign with the last cycle of the other gave the trips of the other sign). An ideal buffer in front of the whole latch removed it (0.0 mV at 0.3 mV resolution), in front of the PMOS set devices alone left 0.6 mV. The gate charge of those W 4 devices depends on whether their drain (q or qb) is high or low, so the load on each StrongARM output depended on the held state. The inverters in front of the output latch fix this, because their outputs are low at the start of every evaluation.
 - A NOR SR latch behind the inverters removed the hysteresis (0.3 mV) but q rose in 376 ps at ss, because q then rises through two series PMOS after qb has fallen. A ratioed latch (set NMOS against cross-coupled inverters) held q at 0 at ss. The present latch drives each output directly from its own decision path: q rose in 284 ps and fell in 208 ps at ss before the pair drains were precharged.
 - Both pairs share one tail, so the pair with the higher common mode takes more of the current at the start of evaluation. The trip moves by about 4% of the threshold per 10 mV of common-mode difference between inp/inn and thp/thn, so the thdac common mode follows the summer's.
-- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac and the first cut's pairs it was 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio. The present pairs kick less, so the ratio is 1.06 at tt (1.581 mV against the DAC's 1.493 mV), and at ff the data slicers' LSB falls from 1.576 to 1.362 mV in the slicer blocks (runs fixture/ff-base-blocks and ff-bothsmall-blocks). That was under the 1.5 mV floor, and the range at the slicer input (256 steps) fell to about +-349 mV against +-350 mV. The thdac's mirror was then raised from 22 to 28 fingers, which puts the data slicers' LSB at 2.038, 2.164 and 1.753 mV at tt, ss and ff and the range at the slicer input at +-447 mV or more (see the thdac note).
-- The kickback on the shared summer output is mostly the pairs' gate charge at turn-on. It follows the input, so it acts as a loss of gain that the error slicer, near its threshold, meets in full, and the neutralisation dummies alone do little against it. Halving the pairs halves that charge. Their mismatch offset before trim grows by about 1.4 times (half the area), which the thdac's range of at least +-447 mV at the slicer input covers, and the decision time grows by about 6% because the pairs carry less current. A quarter of the first cut's pairs was not tried, because the decision time already grows by up to 8% at ss with half. The attempts, all at tt with the error slicer line of the model (runs under fixture/, first cut 3.191 mV and -24.1 mV):
-
-| Attempt | Error slicer LSB (mV) | Offset (mV) |
-|---|---|---|
-| Dummies on both pairs, pairs at m 4 | 2.960 | -26.6 |
-| Dummies on the main pair only, pairs at m 4 | no trip | |
-| Pairs at m 2, no dummies | 2.074 | -10.4 |
-| Pairs at m 2, dummies on the main pair only | 1.976 | -6.8 |
-| Pairs at m 2, dummies on both pairs (kept) | 1.948 | -2.7 |
-
-With dummies on the main pair alone and the pairs at m 4, the fine ramp at code 60 read 0, 1 and then 0 again before the trip, so it gave no figure. The dummies on the threshold pair keep the two pairs alike, and they bring the line's offset closer to zero.
-
-- Decision time at ss still misses the 200 ps budget of the plan (253 ps for a rising q, 219 ps falling, against 266 ps for the first cut). The h1 loop still fits: 253 ps plus 120 ps of mux_latch is 373 ps against 440 ps. The present pairs are 7% slower at ss in the memory fixture, which would put a rising q near 271 ps in the 50 ohm runs (not run) and the h1 loop near 391 ps.
+- The ratio of the trip to thp - thn depends on the source impedance on each side, because kickback on the pair that conducts more is larger. With a 1.6 kohm thdac it was 1.26 in the lane's fixture (trips at codes +-100), and with the 0.8 kohm thdac it is 1.14 at tt and 1.18 at ff. The DAC LSB was set for the 1.6 kohm ratio, which leaves the ff LSB at the slicer input just above the 1.5 mV floor (see the thdac note).
+- Decision time at ss still misses the 200 ps budget of the plan (253 ps for a rising q, 219 ps falling, against 266 ps for the first cut). The h1 loop still fits: 253 ps plus 120 ps of mux_latch is 373 ps against 440 ps.
 
 ## Failures met
 
-- **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The first cut's pairs (m 4) pulled the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge was 1.8 times the data slicers' LSB from the slicer blocks. The pairs were halved and neutralised with cross-coupled dummies (see "Kickback on the summer output").
+- **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The pairs (m 4) pull the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge is 1.8 times the data slicers' LSB from the slicer blocks. Halved, neutralised pairs cut it to 1.2 to 1.3 times, but the lane rows did not improve and the ff training ended ambiguous, so that attempt was not kept (see "Attempt against the kickback on the summer output"). Open.
