@@ -13,15 +13,15 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from one whole run of `signoff run signoff/gumtap.toml` on this machine, on the code of the fresh-clone CI run that followed it (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits). At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from the fresh-clone CI run of this code (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits), in its build/signoff/gumtap folder. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, schematic |
-| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 440.2 | 517.6 | 325.8 | lane bench, schematic |
-| Model eye for the same codes, bits and instants (mV) | | 457.9 | 545.3 | 341.3 | lane bench, model |
-| Model eye against the transistor eye (%) | 20 | 4.02 | 5.35 | 4.77 | lane bench |
-| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.4 | 16.9 | 19.7 | lane bench, schematic |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 438.3 | 497.3 | 327.0 | lane bench, schematic |
+| Model eye for the same codes, bits and instants (mV) | | 454.7 | 534.0 | 343.2 | lane bench, model |
+| Model eye against the transistor eye (%) | 20 | 3.74 | 7.38 | 4.94 | lane bench |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.4 | 16.8 | 19.7 | lane bench, schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
 | Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.0 | 8.4 | 5.9 | slicer bench, schematic |
@@ -31,28 +31,28 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 | slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, schematic |
 | Sliding position placed by the logic in the lane, echo's cursor | equal (project row) | 5, 5 | 4, 5 | 5, 5 | lane bench, model |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 5 | 3 | 5 | model bench, model with the real RTL |
-| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 300,000 | 300,000 | 82,176 | model bench, model with the real RTL |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 300,000 | 300,000 | 81,920 | model bench, model with the real RTL |
 | Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 1 | 1 | 1 | model bench, model with the real RTL |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 470.3 / 459.3 | 597.3 / 586.2 | 351.4 / 344.1 | model bench, model |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 467.1 / 459.3 | 594.8 / 585.8 | 348.1 / 338.8 | model bench, model |
 | Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -5.0 | lane bench, schematic |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 9 | 11 | 1 | lane bench, schematic |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 8 | 13 | 2 | lane bench, schematic |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
 
 What is still missed, each with its reason in signoff/pending:
 
 - The sliding-tap search lands on the echo's cursor at 5, 3 and 5 of the 6 placements. At the summer output the echo is three-lobed, its leading lobe up to 0.78 of its centre, and the single-zero CTLE leaves a slow tail of 1.3 to 4.1 mV from 5 to 12 UI. Three recorded attempts, the last a study of the placement rule on the model's cursors (`make search-study`), show that no rule on cursors 2 to 9 places every echo at every corner with this front end (model notes). At ss the lane's own training places the tap on cursor 4.
-- The sliding tap adds 11 mV (tt), 11 mV (ss) and 7 mV (ff) to the model's PRBS7 eye of the trained codes on the nominal channel. That eye is one PRBS7 period, not a worst case.
-- The three slicers of a half share the summer output, and their kickback moves the error slicer's trip with the previous bit by 20 to 50 mV, so the error signs disagree with the summer output against the level on 9, 11 and 1 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes).
+- The sliding tap adds 8 mV (tt), 9 mV (ss) and 9 mV (ff) to the model's PRBS7 eye of the trained codes on the nominal channel. That eye is one PRBS7 period, not a worst case.
+- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 8, 13 and 2 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). Halved slicer pairs with neutralisation dummies cut the kickback by about two thirds, but in a whole run they met no missed lane row and ended the ff training ambiguous, so they were not kept (slicer notes).
 
-The model's BER estimate at tt, for the trained codes of the echo at 6 UI (run out-tt3 of the model notes, an earlier parameter set), stays under 1e-12 from -0.37 to +0.39 UI of sampling phase. It assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
+The model's BER estimate at tt, for the codes that the RTL trained with the echo at 5 UI in the model bench of the same CI run, stays under 1e-12 from -0.355 to +0.380 UI of sampling phase. It assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
 
-Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 270, 355 and 206 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, data-slicer threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, and error-slicer threshold LSB 3.16, 2.96 and 2.64 mV referred to the summer output behind the summer. The slicer clock edges come 32, 40 and 20 ps before the effective sampling instant. The lane starts from a power-up transient whose end sets the nodesets of its operating point, at every corner (lane notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
+Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 270, 355 and 206 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, data-slicer threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, and error-slicer threshold LSB 3.16, 2.92 and 2.60 mV referred to the summer output behind the summer. The slicer clock edges come 32, 49 and 20 ps before the effective sampling instant. At ss the slicer blocks now find a sampling delay of 147.3 ps, one step of their clock scan (8.5 ps) above the 138.8 ps of the run before, which moves the clock edges and lowers the ss eye from 517.6 to 497.3 mV (lane notes). The lane starts from a power-up transient on a copy of the channel without its lines, whose end sets the nodesets of its operating point, at every corner, and its clocks run from the first period so that rst_n is held low through four ck90 periods (lane notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench takes about 49 minutes a corner on one core (the model's block simulations, the training, the power-up and a 230 UI transient), so the whole CI run takes longer than the 30 minutes it aims at. The fresh-clone run on 8 cores took 3,161 s (`CI time`, printed at its end).
+The lane bench, the longest job, took about 34 minutes a corner in the CI run with all 8 cores busy (about 10 for the model's block simulations, under a minute for the training and the power-up, and about 23 for the 194 UI transient, which takes 12 minutes of CPU alone). The fresh-clone run on 8 cores took 2,263 s (`CI time`, printed at its end), down from 3,161 s, and still over the 30 minutes that CI aims at (signoff/pending).
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
-The eye plot is from an earlier lane run on the zero-forcing codes, and the training trace and bathtub from model run out-tt3 (model notes).
+The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of the fresh-clone CI run (lane/plot_eye.py, model/plots.py).
 
 ## Sign-off
 
@@ -67,7 +67,7 @@ python3 -m pip install -r requirements.txt && make lane-tt
 make test
 ```
 
-The first command netlists the schematics and runs the transistor lane at tt (about 50 minutes on one core). The second runs the unit tests, the logic's lint and `signoff run` on every configuration in signoff/, which is what CI (.ci/run) calls. The logic's benches need Icarus Verilog and Yosys with read_slang, which this kind of machine has.
+The first command netlists the schematics and runs the transistor lane at tt (about 30 minutes on one core). The second runs the unit tests, the logic's lint and `signoff run` on every configuration in signoff/, which is what CI (.ci/run) calls. The logic's benches need Icarus Verilog and Yosys with read_slang, which this kind of machine has.
 
 | Target | What it does |
 |---|---|

@@ -164,21 +164,22 @@ The summer outputs of the two ss runs differ by 1.9 mV rms and up to 8.6 mV, whi
 
 ## Results
 
-The last whole run of `signoff run signoff/gumtap.toml`, on the code of the fresh-clone CI run that followed, ran the lane with trained codes and the power-up start at every corner (schematic, with the model's eye beside it):
+The fresh-clone CI run of this code (`.ci/run`, CI time 2,263 s) ran the lane with trained codes, the power-up start on the channel without lines, the shared clock breakpoints, the 16-bit tail and clocks that run from the first period, at every corner (schematic, with the model's eye beside it):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | train_state, train_ui | LOCKED, 105,296 | LOCKED, 105,296 | LOCKED, 105,296 |
 | slide_position, echo_cursor | 5, 5 | 4, 5 | 5, 5 |
 | prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) |
-| eye_height_mv, model_eye_mv, model_eye_error_pct | 440.2, 457.91, 4.02 | 517.6, 545.30, 5.35 | 325.8, 341.32, 4.77 |
-| edge_to_sampling_ps | 32.08 | 40.42 | 20.22 |
-| energy_pj_per_bit | 18.37 | 16.88 | 19.66 |
-| pad_mean_mv | -5.409 | -5.856 | -4.971 |
-| bus_order_errors | 9 | 11 | 1 |
+| eye_height_mv, model_eye_mv, model_eye_error_pct | 438.3, 454.74, 3.74 | 497.3, 534.02, 7.38 | 327.0, 343.15, 4.94 |
+| sampling_delay_ps, edge_to_sampling_ps | 113.5, 32.09 | 147.3, 48.91 | 88.1, 20.25 |
+| energy_pj_per_bit | 18.35 | 16.76 | 19.67 |
+| pad_mean_mv | -5.405 | -5.857 | -4.971 |
+| bus_order_errors | 8 | 13 | 2 |
+| reset_clk400_edges, reset_release_cycles | 0, 3 | 0, 3 | 0, 3 |
 | op_bias_v, op_supply_ma | 0.966, 12.57 | 1.007, 12.08 | 0.935, 12.84 |
 
-Each lane bench took about 49 minutes on one core of the loaded machine. The runs below came before it.
+The whole run before (CI time 3,161 s) gave eyes of 440.2 / 517.6 / 325.8 mV (4.02 / 5.35 / 4.77%) and bus_order_errors 9 / 11 / 1. At ss the slicer blocks, now under KLU, find a sampling delay of 147.3 ps instead of 138.8 ps. That is one step of their clock scan, so the clocks sit 8.5 ps earlier against the data and the eye read at the clock edges is 20 mV lower. The other differences are within the spread of the time step (run time, below). Each lane bench took about 34 minutes of wall time with all 8 cores busy.
 
 The figures below come from transistor schematics (no layout is drawn) and from the link model, in the runs kick/out-tt2 and kick/out-ss1 of `signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, with the codes trained by the RTL on each corner's own parameter set. Both eyes are read at the slicer clock edges, and the error slicers' LSB and offset come from the model's rx_half fixture. ff was not run with trained codes in these two runs.
 
@@ -260,6 +261,7 @@ The operating point converged by plain Newton at every corner. At tt and ss the 
 
 ## Failures met
 
+- **Reset check that could not fail.** rst_n was released at about 5.7 ns, RESET_CYCLES ck90 periods after a first edge taken modulo one period, while the clocks only started with the data near 11 ns. clk400 could not move while rst_n was low, so reset_clk400_edges counted nothing. The lane's four clocks now run from the first period at the phase that the model gives, and the release comes 4.5 ck90 periods after their first ck90 rise (test_lane.py pins both).
 - **Decisions read one clock late.** The behavioural stand-ins first used XSPICE bridges with their default 1 ns delay, so every decision of the sampling-delay sweep landed in the next cycle. Every bridge now has its delay set.
 - **Floating lane ground.** The lane instance first passed the port name vss as a net, so the lane floated against the bench's ground. The instance now maps vss to node 0.
 - **Time step collapse in mixed runs.** A behavioural slicer compared its inputs with a hard condition, which chattered while the summer output sat exactly at the threshold with the clocks at rest, and the run stalled at its first nanosecond. The stand-in now uses a steep tanh.

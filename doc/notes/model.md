@@ -171,7 +171,7 @@ The resolving time at ss (391 ps at 5 mV, the slowest flip in the fixture, with 
 
 Settling is not the problem: every placement that locks has its taps within 2 LSB of final by 83,000 UI, but a placement that does not lock counts as 300,000.
 
-The training trace of the echo at 6 UI at tt (run out-tt3) and the bathtub of its trained codes are in doc/model_training_tt.png and doc/model_bathtub_tt.png. The bathtub's BER estimate assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter; the model eye at the centre is 484 mV and the estimate stays under 1e-12 from -0.37 to +0.39 UI. It is an estimate from Gaussian noise and jitter, not a simulated error rate.
+The training trace of the echo at 5 UI at tt and the bathtub of its trained codes, from the model bench of the fresh-clone CI run (model/plots.py), are in doc/model_training_tt.png and doc/model_bathtub_tt.png. The bathtub's BER estimate assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter; the model eye at the centre is 471 mV and the estimate stays under 1e-12 from -0.355 to +0.380 UI. It is an estimate from Gaussian noise and jitter, not a simulated error rate. An earlier parameter set (run out-tt3, echo at 6 UI) gave 484 mV and -0.37 to +0.39 UI.
 
 ## Whole run before the fresh-clone CI run
 
@@ -185,6 +185,8 @@ The last whole run of `signoff run signoff/gumtap.toml` (on the code of the fres
 | ambiguous_misses (of 3, the channel without echo locks) | 1 | 1 | 1 |
 | tail at 3 UI (mV) | -1.38 | -11.54 | 4.42 |
 | PRBS7 eye of the sweep's codes, with / without the sliding tap (mV) | 470.3 / 459.3 | 597.3 / 586.2 | 351.4 / 344.1 |
+
+The fresh-clone CI run of the present code, with the error slicer's trip found by the three-run search, gave the same placements, cursor_hits, ambiguous_misses and tails at every corner. settle_ui at ff is 81,920, and the PRBS7 eyes with / without the sliding tap are 467.1 / 459.3, 594.8 / 585.8 and 348.1 / 338.8 mV.
 
 ## Attempts on the sliding-tap placement
 
