@@ -48,7 +48,7 @@ The model's BER estimate at tt, for the codes that the RTL trained with the echo
 
 Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 270, 355 and 206 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, data-slicer threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, and error-slicer threshold LSB 3.16, 2.92 and 2.60 mV referred to the summer output behind the summer. The slicer clock edges come 32, 49 and 20 ps before the effective sampling instant. At ss the slicer blocks now find a sampling delay of 147.3 ps, one step of their clock scan (8.5 ps) above the 138.8 ps of the run before, which moves the clock edges and lowers the ss eye from 517.6 to 497.3 mV (lane notes). The lane starts from a power-up transient on a copy of the channel without its lines, whose end sets the nodesets of its operating point, at every corner, and its clocks run from the first period so that rst_n is held low through four ck90 periods (lane notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench, the longest job, took about 34 minutes a corner in the CI run with all 8 cores busy (about 10 for the model's block simulations, under a minute for the training and the power-up, and about 23 for the 194 UI transient, which takes 12 minutes of CPU alone). The fresh-clone run on 8 cores took 2,263 s (`CI time`, printed at its end), down from 3,161 s, and still over the 30 minutes that CI aims at (signoff/pending).
+The lane bench, the longest job, took about 34 minutes a corner in the CI run with all 8 cores busy (about 10 for the model's block simulations, under a minute for the training and the power-up, and about 23 for the 194 UI transient, which takes 12 minutes of CPU alone). Two fresh-clone runs of this code on 8 cores took 2,263 s and 2,117 s (`CI time`, printed at the end), with the same figures, down from 3,161 s, and still over the 30 minutes that CI aims at (signoff/pending).
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 

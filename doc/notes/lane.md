@@ -164,7 +164,7 @@ The summer outputs of the two ss runs differ by 1.9 mV rms and up to 8.6 mV, whi
 
 ## Results
 
-The fresh-clone CI run of this code (`.ci/run`, CI time 2,263 s) ran the lane with trained codes, the power-up start on the channel without lines, the shared clock breakpoints, the 16-bit tail and clocks that run from the first period, at every corner (schematic, with the model's eye beside it):
+The fresh-clone CI run of this code (`.ci/run`, CI time 2,263 s; a second one on the same code took 2,117 s and printed the same figures) ran the lane with trained codes, the power-up start on the channel without lines, the shared clock breakpoints, the 16-bit tail and clocks that run from the first period, at every corner (schematic, with the model's eye beside it):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
