@@ -149,16 +149,21 @@ def clock_source(net, first_rise, vdd, paired=False):
             f"r_{net} {net}_src {net} {CLOCK_OHMS}")
 
 
+def first_ck90_rise(clock_rise):
+    """The lane's first ck90 rise, in its first clock period, at the phase that clock_rise sets."""
+    first = (clock_rise + CLOCK / 4) % CLOCK
+    if first < EDGE / 2:
+        first += CLOCK
+    return first
+
+
 def reset_release(clock_rise):
     """Midpoint of the rst_n edge: halfway between two ck90 rises, RESET_CYCLES periods after the first.
 
     Halfway keeps the release a quarter period away from either ck90 edge, so the lane's own
     synchroniser takes it on a known edge.
     """
-    first = (clock_rise + CLOCK / 4) % CLOCK
-    if first < EDGE / 2:
-        first += CLOCK
-    return first + (RESET_CYCLES + 0.5) * CLOCK
+    return first_ck90_rise(clock_rise) + (RESET_CYCLES + 0.5) * CLOCK
 
 
 def reset_source(release, vdd):
@@ -226,7 +231,7 @@ def lane_instance(setup, codes, clock_rise, bits, pad_common=None, lead_in=LEAD_
     if clock_rise is not None:
         # The clocks run from the first period on, so that rst_n is held low through RESET_CYCLES
         # ck90 periods. Only their phase is set by clock_rise.
-        first_rise = reset_release(clock_rise) - (RESET_CYCLES + 0.5) * CLOCK - CLOCK / 4
+        first_rise = first_ck90_rise(clock_rise) - CLOCK / 4
     for k, net in enumerate(("ck0", "ck90", "ck180", "ck270")):
         if clock_rise is None:
             lines.append(f"v_{net} {net}_src 0 0\nr_{net} {net}_src {net} {CLOCK_OHMS}")
