@@ -41,6 +41,7 @@ Two of the current summer schematics plus 10 fF of wire in place of the 60 fF lo
 
 - benches/ctle.sp drives rx_term from a 100 ohm differential source through 100 nF and takes the gain from the CTLE input pins to its outputs, so the source and the coupling do not enter the figure. The bias comes from the bias cell with 50 uA into iref.
 - benches/input.sp looks into two rx_pad cells, rx_term and the CTLE input, all powered and biased. The port is 100 ohm differential behind 1 uF blocking capacitors, and SDD11 is 2 Vd - 1 for a 1 V source. The worst value over 1 MHz to 800 MHz is taken, with 800 MHz itself included.
+- benches/resmult.sp reads the loads and R3 by DC and the banks at 1 MHz with the pair off, to show that their multipliers apply (rx_pad notes). The loads are 289.5, 347.2 and 241.4 ohm at tt, ss and ff, and bank c0 is 206, 234 and 180 fF, with c1 and c2 at 2 and 4 times that.
 - At code 7 every bank is on, so a permutation of c0, c1 and c2 does not change boost_db. A fault must leave a bank on a wrong level to be seen.
 
 ## Design issues

@@ -40,7 +40,7 @@ The LSB follows the poly sheet, because the cell current is a fixed fraction of 
 - With the cell current raised, the old unit device (W 0.5, L 4) moved from weak into strong inversion, which also makes the cell current depend less on temperature. The diode and the mirror were rescaled instead of the cells.
 - The slicer's trip moves with the common-mode difference between its two pairs (about 4% of the threshold per 10 mV). The output common mode is set with M5 and M6 to the summer's at tt. It sits 35 mV low at ss, because the thdac's current rises more than the summer's there (both loads are the same poly). A change in the summer's load current or resistors must be followed here.
 - A thdac draws 1.09 mA at tt (two thdacs and the bias cell took 2.22 mA from vdd in run q1b): the bias unit, 69 uA in the cell diode, 490 uA in the cells and 550 uA in the common-mode sinks. The six in the lane take 6.5 mA, about 7.3 pJ/bit at 1.6 Gb/s, where the first cut's took 0.3 mA. The first lane used about 11 pJ/bit of its 28.
-- We first drew each load as one resistor instance with mult = 2. In a deck that held only thdacs and the bias cell, ngspice applied the multiplier on the transistors but not on the kit's resistor subcircuit, so the loads were 1.6 kohm with the doubled cell current: the LSB doubled (2.93 mV at the DAC output, codes +-100) and the common mode fell to 0.98 V. In a deck that also held a summer (whose res_high_po_1p41 have mult = 1) the same netlist gave 0.8 kohm. Two separate instances per side give the same result in every deck (1.493 mV and 1.386 V at tt without a summer). Other cells that use mult on the kit's resistors (rx_term, ctle) may depend on the deck in the same way.
+- We first drew each load as one resistor instance with mult = 2. In a deck that held only thdacs and the bias cell, ngspice applied the multiplier on the transistors but not on the kit's resistor subcircuit, so the loads were 1.6 kohm with the doubled cell current: the LSB doubled (2.93 mV at the DAC output, codes +-100) and the common mode fell to 0.98 V. In a deck that also held a summer the same netlist gave 0.8 kohm. The summer's own wrappers do not let m through, so that deck must also have called the generic res_high_po with m, as the CTLE ahead of the summer does. ngspice passes m through a wrapper only in such a deck (rx_pad notes). Two separate instances per side give the same result in every deck (1.493 mV and 1.386 V at tt without a summer). rx_term and the CTLE put m on the generic res_high_po itself, which holds in every deck (resmult bench, rx_pad notes).
 
 - An attempt against the slicers' kickback halved the slicer's pairs, which lowered the trip's ratio to thp - thn and left the ff LSB at the slicer input at 1.362 mV. The mirror was then raised from 22 to 28 fingers (and the common-mode sinks cut from 288 to 171 cells to keep the load current), which gave 2.038 / 2.164 / 1.753 mV at tt / ss / ff and a range of at least +-447 mV, monotonic over all 512 codes (runs thdac/fixture/CORNER-blocks and thdac/dc/sweep-CORNER, schematic). The attempt was not kept (slicer notes), so the thdac is back at 22 fingers.
 
