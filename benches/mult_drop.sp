@@ -1,6 +1,6 @@
 * device multiplier bench without a direct multiplied device
 * This deck must never call the generic res_high_po or cap_mim_m3_1 with m,
-* because one such call makes ngspice pass m through every level below.
+* because one such call lets m through the wrapper and the nested subcircuits below.
 
 * FIXED-WIDTH WRAPPER
 * bias cell's finger (0p69, L 20), alone and as 2 in parallel
