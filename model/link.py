@@ -4,6 +4,7 @@ import tempfile
 import numpy as np
 
 from model import params as model_params
+from model import placement
 from model import pulse as model_pulse
 
 BLOCK = 8192             # bits generated and filtered ahead
@@ -66,7 +67,7 @@ def unrolled(q_a, q_b, previous, force):
     return q_a if previous else q_b
 
 
-def best_phase(tau, pulse, ui, steps=PHASE_STEPS):
+def best_phase(tau, pulse, ui, steps=PHASE_STEPS, polarity=placement.POLARITY):
     """Phase within a UI around the peak that leaves the largest h0 less the residual ISI of an ideal DFE.
 
     The DFE takes h1 (unrolled), h2 and the one cursor of 3 to 8 that the search rule picks;
@@ -77,21 +78,15 @@ def best_phase(tau, pulse, ui, steps=PHASE_STEPS):
     for phase in peak + ui * (np.arange(steps) / steps - 0.5):
         h = model_pulse.cursors(tau, pulse, phase, ui)
         first = -model_pulse.PRECURSORS
-        opening = h[-first] - residual(h, first)
+        opening = h[-first] - residual(h, first, polarity)
         if best is None or opening > best[0]:
             best = (opening, phase)
     return float(best[1])
 
 
-def excess_position(h, first):
-    """Cursor p of 3 to 8 with the largest |2 h[p] - h[p-1] - h[p+1]|, the logic's search rule."""
-    def value(k):
-        return h[k - first]
-    return max(range(3, 9), key=lambda k: abs(2 * value(k) - value(k - 1) - value(k + 1)))
-
-
-def residual(h, first):
-    taken = {0, 1, 2, excess_position(h, first)}
+def residual(h, first, polarity=placement.POLARITY):
+    """Sum of |h| over the cursors that an ideal DFE leaves, with the sliding cursor placed by the search rule."""
+    taken = {0, 1, 2, placement.place_cursors(h, first, polarity).position}
     return sum(abs(v) for k, v in enumerate(h, start=first) if k not in taken)
 
 

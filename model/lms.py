@@ -1,13 +1,15 @@
 import numpy as np
 
 from model import link as model_link
+from model import placement
 from model import pulse as model_pulse
 
 BLOCK = 256              # UI per update
 ADAPT_UI = 80_000
 SEARCH_SAMPLES = 2048
 TRACK_UI = 60_000
-POSITIONS = range(3, 9)
+SEARCH_FLOOR = 1024      # counts of 2 c(p) - c(p-1) - c(p+1)
+SEARCH_MARGIN = 64
 
 
 def received(cursors, first, signs, noise):
@@ -20,12 +22,14 @@ def received(cursors, first, signs, noise):
     return last, np.where(parity, values_odd, values_even) + noise[last:signs.size + first]
 
 
-def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_UI):
+def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_UI,
+          polarity=placement.POLARITY, floor=SEARCH_FLOOR, margin=SEARCH_MARGIN):
     """Sign-sign LMS of the levels, h2 and the sliding tap on decisions equal to the sent bits.
 
     A fast stand-in for the logic, used to rank CTLE codes: levels and h2 adapt, the search
-    places the sliding tap by |2 c(p) - c(p-1) - c(p+1)| of the error correlations, and
-    then every tap tracks. Each tap moves at most one LSB per block of BLOCK UI.
+    places the sliding tap on the error correlations by the logic's rule (model/placement.py),
+    and then every tap tracks. Each tap moves at most one LSB per block of BLOCK UI. An
+    ambiguous search leaves the sliding tap off, and the levels and h2 still track.
     """
     first = -model_pulse.PRECURSORS
     total = adapt_ui + SEARCH_SAMPLES * 4 + track_ui
@@ -34,7 +38,8 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
     rng = np.random.default_rng(seed)
     start, values = received(cursors, first, signs, rng.normal(0.0, noise_rms, signs.size))
     lsb = params.threshold_lsb["e_x"]
-    state = {"level_even": 0, "level_odd": 0, "h2": 0, "slide": 0, "position": 3}
+    state = {"level_even": 0, "level_odd": 0, "h2": 0, "slide": 0, "position": 3, "ambiguous": False, "search_winner": None,
+             "search_best": 0.0, "search_second": 0.0}
 
     def errors(n):
         """Error signs and the judged samples of the bits n (d[n] = 1 and d[n-1] as the level expects)."""
@@ -65,13 +70,16 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
     n = np.arange(n0, n0 + SEARCH_SAMPLES * 4)
     sign, even, odd = errors(n)
     judged = even | odd
-    correlation = {p: float((sign * signs[n - p])[judged].sum()) for p in range(2, 10)}
-    state["position"] = max(POSITIONS, key=lambda p: abs(2 * correlation[p] - correlation[p - 1]
-                                                         - correlation[p + 1]))
+    correlation = {p: float((sign * signs[n - p])[judged].sum()) for p in placement.LAGS}
+    search = placement.place(correlation, polarity, floor, margin)
+    state.update(ambiguous=search.ambiguous, search_winner=search.position, search_best=search.best,
+                 search_second=search.second)
+    if not search.ambiguous:
+        state["position"] = search.position
     n0 += SEARCH_SAMPLES * 4
 
     for block in range(track_ui // BLOCK):
-        step(np.arange(n0 + block * BLOCK, n0 + (block + 1) * BLOCK), True)
+        step(np.arange(n0 + block * BLOCK, n0 + (block + 1) * BLOCK), not search.ambiguous)
     return state
 
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
+import collections
 import concurrent.futures
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -14,6 +16,7 @@ if str(ROOT) not in sys.path:
 from model import blocks, eye, lms  # noqa: E402
 from model import link as model_link  # noqa: E402
 from model import params as model_params  # noqa: E402
+from model import placement as model_placement  # noqa: E402
 from model import pulse as model_pulse  # noqa: E402
 import lane_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -27,6 +30,10 @@ RESIDUAL_SHARE = 1 / 3
 AMBIGUOUS = 3            # FAIL cause of an ambiguous search
 THRESHOLD_RANGE = (-256, 255)
 STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
+TAIL_CURSOR = 3
+BUDGET_PLACEMENT = 8     # the smallest echo sets the tail budget
+
+SweepRow = collections.namedtuple("SweepRow", "eye codes tail budget")
 
 
 class BenchError(RuntimeError):
@@ -34,10 +41,10 @@ class BenchError(RuntimeError):
 
 
 # CHANNELS AND CURSORS
-def channel_ports(folder):
+def channel_ports(folder, placements=PLACEMENTS):
     """Ports of every placement with and without its echo connectors, and of the channel without echo."""
     ports = {}
-    for placement in PLACEMENTS:
+    for placement in placements:
         ports[placement] = tuple(model_pulse.channel_port(model_pulse.channel_text(placement, echo, folder), folder)
                                  for echo in (True, False))
     ports[None] = model_pulse.channel_port(model_pulse.channel_text(None, False, folder), folder)
@@ -54,22 +61,61 @@ def cursor_pair(params, code, port, phase=None):
 
 
 # CTLE CODE
-def code_sweep(params, port, seed=SEED):
-    """Trained PRBS7 eye of every CTLE code on the nominal channel, each at its own best phase."""
+def echo_alone(params, code, ports, placement_ui):
+    """Cursors of the placement's channel, the echo alone at that channel's phase, and the echo's cursor."""
+    first = -model_pulse.PRECURSORS
+    with_echo, without = ports[placement_ui]
+    phase, pair = cursor_pair(params, code, with_echo)
+    _, base = cursor_pair(params, code, without, phase)
+    echo = pair[0] - base[0]
+    return pair, echo, model_link.echo_cursor_of(echo, first)
+
+
+def tail_and_budget(params, code, ports):
+    """Cursor 3 of the channel without echo, and half the echo at 8 UI, both at this code."""
+    first = -model_pulse.PRECURSORS
+    _, plain = cursor_pair(params, code, ports[None])
+    _, echo, cursor = echo_alone(params, code, ports, BUDGET_PLACEMENT)
+    return float(plain[0][TAIL_CURSOR - first]), abs(float(echo[cursor - first])) / 2
+
+
+def code_sweep(params, nominal, ports, seed=SEED):
+    """Trained PRBS7 eye, tail at 3 UI and tail budget of every CTLE code, each code at its own best phase.
+
+    The eye is on the nominal channel; ports holds the channel without echo (None) and the
+    placement that sets the budget, as channel_ports() gives them.
+    """
     first = -model_pulse.PRECURSORS
     rows = {}
     for code in model_params.CODES:
-        _, pair = cursor_pair(params, code, port)
+        _, pair = cursor_pair(params, code, nominal)
         state = lms.train(pair, params, params.noise_rms[str(code)], seed)
         codes = lms.codes_of(state, code)
         height = eye.prbs7_cursor_eye(pair[0], first, codes, params)[0]
-        rows[code] = (height, codes)
+        rows[code] = SweepRow(height, codes, *tail_and_budget(params, code, ports))
     return rows
 
 
 def bring_up_code(rows):
-    """Code of the largest trained eye; a tie goes to the lower code."""
-    return max(sorted(rows), key=lambda code: rows[code][0])
+    """Code of the largest trained eye among the codes whose tail at 3 UI is under its budget.
+
+    Returns (code, within budget). When no code meets the budget, the code of the smallest tail
+    over budget is returned with False. Ties go to the lower code.
+    """
+    if not rows:
+        raise BenchError("the code sweep has no rows")
+    for code, row in rows.items():
+        if code not in model_params.CODES:
+            raise BenchError(f"the code sweep holds code {code!r}, which is not a CTLE code")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in row[:1] + row[2:]):
+            raise BenchError(f"code {code}: eye, tail or budget is not a number")
+        if row.budget <= 0:
+            raise BenchError(f"code {code}: the tail budget is {row.budget}, so the echo at 8 UI is missing")
+    codes = sorted(rows)
+    within = [code for code in codes if abs(rows[code].tail) < rows[code].budget]
+    if within:
+        return max(within, key=lambda code: rows[code].eye), True
+    return min(codes, key=lambda code: abs(rows[code].tail) / rows[code].budget), False
 
 
 def corner_params(setup, corner, temp, folder):
@@ -78,10 +124,32 @@ def corner_params(setup, corner, temp, folder):
     Returns (params, sweep rows). The lane bench calls this for its own parameter set.
     """
     params = blocks.measure_corner(setup, corner, temp)
+    return params, choose_code(params, folder)
+
+
+def choose_code(params, folder):
+    """Sweep every code on the channels written to folder and set the parameter set's bring-up code."""
     nominal = model_pulse.channel_port(model_pulse.channel_text(None, True, folder), folder)
-    sweep = code_sweep(params, nominal)
-    params.bring_up_code = bring_up_code(sweep)
-    return params, sweep
+    ports = channel_ports(folder, (BUDGET_PLACEMENT,))
+    sweep = code_sweep(params, nominal, ports)
+    params.bring_up_code = bring_up_code(sweep)[0]
+    return sweep
+
+
+def print_sweep(sweep):
+    code, within = bring_up_code(sweep)
+    for each, row in sorted(sweep.items()):
+        print(f"trained_eye_code{each}_mv = {row.eye * 1e3:.2f}")
+        print(f"tail_3ui_code{each}_mv = {row.tail * 1e3:.2f}")
+        print(f"tail_budget_code{each}_mv = {row.budget * 1e3:.2f}")
+    row = sweep[code]
+    print(f"ctle_code = {code}")
+    print(f"tail_3ui_mv = {row.tail * 1e3:.2f}")
+    print(f"tail_budget_mv = {row.budget * 1e3:.2f}")
+    print(f"tail_in_budget = {int(within)}")
+    if not within:
+        print(f"no CTLE code keeps the tail at 3 UI under half the echo at 8 UI; code {code} has the smallest "
+              f"tail over budget ({row.tail * 1e3:.2f} mV against {row.budget * 1e3:.2f} mV)", file=sys.stderr)
 
 
 def sliding_tap_eyes(params, codes, port):
@@ -94,18 +162,33 @@ def sliding_tap_eyes(params, codes, port):
 
 
 # TRAINING FIGURES
-def search_ratio(h, first):
-    """Runner-up over winner of |2 h[p] - h[p-1] - h[p+1]| for p = 3 to 8, with h2 cancelled as ADAPT leaves it.
+def search_ratio(h, first, polarity=model_placement.POLARITY):
+    """Winner and runner-up over winner of the logic's search rule on the cursors, with h2 cancelled.
 
     The logic's search sees these values through its error correlations, so a ratio near 1 is a
-    search that its margin calls ambiguous.
+    search that its margin calls ambiguous. With no eligible candidate the winner is None and
+    the ratio 1.
     """
-    h = np.array(h, dtype=float)
-    h[2 - first] = 0.0
-    excess = sorted((abs(2 * h[p - first] - h[p - 1 - first] - h[p + 1 - first]) for p in range(3, 9)), reverse=True)
-    if excess[0] <= 0:
-        raise BenchError("no cursor of 3 to 8 stands out at all")
-    return excess[1] / excess[0]
+    search = model_placement.place_cursors(h, first, polarity)
+    if search.position is None:
+        return None, 1.0
+    return search.position, search.second / search.best
+
+
+def lms_placement(params, code, pair, seed=SEED):
+    """Python LMS on one channel's cursors: the placed cursor, or None when its search is ambiguous."""
+    state = lms.train(pair, params, params.noise_rms[str(code)], seed)
+    return None if state["ambiguous"] else state["position"], state
+
+
+def print_search(name, h, first, params, code, pair):
+    winner, ratio = search_ratio(h, first)
+    placed, state = lms_placement(params, code, pair)
+    print(f"{name}_search_winner = {winner or 0}")
+    print(f"{name}_search_ratio = {ratio:.3f}")
+    print(f"{name}_lms_placed = {placed or 0}")
+    print(f"{name}_lms_best = {state['search_best']:.0f}")
+    print(f"{name}_lms_second = {state['search_second']:.0f}")
 
 
 def settle_ui(trace, lsb=SETTLE_LSB):
@@ -196,46 +279,34 @@ def main(argv=None):
     for position, (cursor, sign) in enumerate(params.position_map):
         print(f"position_{position}_cursor = {cursor * sign}")
 
-    for each, (height, _) in sorted(sweep.items()):
-        print(f"trained_eye_code{each}_mv = {height * 1e3:.2f}")
+    print_sweep(sweep)
     params.generator = (f"model/model_bench.py at {args.corner}" if not args.params_only else
                         "make model-params (model/model.mk): model/model_bench.py through "
                         f"signoff sim signoff/gumtap.toml model --corner {args.corner}")
     params_path = folder / "model_params.json"
     params.save(params_path)
-    print(f"ctle_code = {code}")
     if args.params_only:
         params.save(args.params_only)
         return 0
 
-    # tail, echoes and threshold range
+    # echoes and threshold range
     ports = channel_ports(channel_folder)
     first = -model_pulse.PRECURSORS
     nominal = model_pulse.channel_port(model_pulse.channel_text(None, True, channel_folder), channel_folder)
-    with_slide, without_slide = sliding_tap_eyes(params, sweep[code][1], nominal)
+    with_slide, without_slide = sliding_tap_eyes(params, sweep[code].codes, nominal)
     print(f"eye_with_sliding_tap_mv = {with_slide * 1e3:.2f}")
     print(f"eye_without_sliding_tap_mv = {without_slide * 1e3:.2f}")
     _, plain = cursor_pair(params, code, ports[None])
-    tail = plain[0][3 - first]
-    print(f"tail_3ui_mv = {tail * 1e3:.2f}")
-    print(f"no_echo_search_ratio = {search_ratio(plain[0], first):.3f}")
+    print_search("no_echo", plain[0], first, params, code, plain)
     print(f"main_cursor_mv = {plain[0][-first] * 1e3:.1f}")
     echoes = {}
     for placement in PLACEMENTS:
         # at the phase the link of this placement samples at
-        with_echo, without = ports[placement]
-        placement_phase, pair = cursor_pair(params, code, with_echo)
-        _, base = cursor_pair(params, code, without, placement_phase)
-        echo = pair[0] - base[0]
-        cursor = model_link.echo_cursor_of(echo, first)
+        pair, echo, cursor = echo_alone(params, code, ports, placement)
         echoes[placement] = (pair[0], echo, cursor)
         print(f"echo{placement}_cursor = {cursor}")
         print(f"echo{placement}_mv = {echo[cursor - first] * 1e3:.2f}")
-        print(f"echo{placement}_search_ratio = {search_ratio(pair[0], first):.3f}")
-    echo_8 = abs(echoes[8][1][echoes[8][2] - first])
-    if abs(tail) >= echo_8 / 2:
-        print(f"tail at 3 UI {tail * 1e3:.2f} mV is not under half the echo at 8 UI ({echo_8 * 1e3:.2f} mV)",
-              file=sys.stderr)
+        print_search(f"echo{placement}", pair[0], first, params, code, pair)
     h0, h1 = plain[0][-first], plain[0][1 - first]
     lsb = params.threshold_lsb["e_x"]
     levels = [(h0 + h1) / lsb, (h0 - h1) / lsb]

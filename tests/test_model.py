@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, eye, lms, model_bench  # noqa: E402
 from model import link as model_link  # noqa: E402
 from model import params as model_params  # noqa: E402
+from model import placement  # noqa: E402
 from model import pulse as model_pulse  # noqa: E402
 import prbs  # noqa: E402
 
@@ -204,16 +205,115 @@ def test_cursors_sample_at_phase():
 
 
 # SEARCH RULES
+# A three-lobed echo on a negative tail: leading lobe +12 mV at 4, centre -13 mV at 5, trailing +5 mV at 6.
+SIDE_LOBE = {3: -0.008, 4: 0.012, 5: -0.013, 6: 0.005}
+
+
+def old_rule(h):
+    return max(range(3, 9), key=lambda p: abs(2 * h[p - FIRST] - h[p - 1 - FIRST] - h[p + 1 - FIRST]))
+
+
+def lags(values):
+    return {lag: values.get(lag, 0.0) for lag in placement.LAGS}
+
+
+def test_signed_rule_takes_the_centre_where_the_old_rule_took_the_side_lobe():
+    # old rule: |0.024 + 0.008 + 0.013| = 0.045 at 4 against |-0.026 - 0.012 - 0.005| = 0.043 at 5
+    h = cursor_array(SIDE_LOBE)
+    assert old_rule(h) == 4
+    # new rule: 4 and 6 are positive, so only 3 (0.016 + 0.012 = 0.028) and 5 (0.043) score
+    search = placement.place_cursors(h, FIRST)
+    assert (search.position, search.ambiguous) == (5, False)
+    assert search.best == pytest.approx(0.043) and search.second == pytest.approx(0.028)
+    assert search.scores[4] == 0 and search.scores[6] == 0
+
+
+def test_positive_polarity_mirrors_the_rule():
+    flipped = cursor_array({k: -v for k, v in SIDE_LOBE.items()})
+    search = placement.place_cursors(flipped, FIRST, polarity=1)
+    assert search.position == 5 and search.best == pytest.approx(0.043)
+    # expecting a negative centre on a positive echo lands on its negative leading lobe
+    # (0.024 + 0.008 + 0.013 = 0.045 at 4, against 0.010 + 0.013 = 0.023 at 6)
+    search = placement.place_cursors(flipped, FIRST)
+    assert search.position == 4 and search.best == pytest.approx(0.045)
+    assert search.second == pytest.approx(0.023)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
-def test_excess_position_and_echo_cursor(reverse):
-    # second differences: 3 gives |0.020 - 0.004 - 0.003| = 0.013, 5 gives |-0.016 - 0.004 - 0.001| = 0.021
-    values = {2: 0.003, 3: 0.010, 4: 0.004, 5: -0.008, 6: 0.001}
-    if reverse:
-        values = {2: 0.001, 3: -0.008, 4: 0.004, 5: 0.010, 6: 0.003}
-    h = cursor_array(values)
-    assert model_link.excess_position(h, FIRST) == (3 if reverse else 5)
-    echo = cursor_array({4: 0.006, 5: -0.015, 6: 0.009} if not reverse else {4: 0.009, 5: -0.015, 6: 0.006})
-    assert model_link.echo_cursor_of(echo, FIRST) == 5
+def test_larger_centre_wins_in_either_order(reverse):
+    # -10 mV alone scores 20 mV, -6 mV alone 12 mV
+    values = {4: -0.010, 7: -0.006} if not reverse else {4: -0.006, 7: -0.010}
+    search = placement.place(lags(values))
+    assert search.position == (4 if not reverse else 7)
+    assert search.best == pytest.approx(0.020) and search.second == pytest.approx(0.012)
+
+
+def test_h2_is_cancelled_before_the_search():
+    # h2 = +50 mV would give cursor 3 a score of 50 mV; cancelled, 3 scores 2 x 4 mV - 1 mV = 7 mV
+    h = cursor_array({2: 0.05, 3: -0.004, 4: -0.001, 6: -0.005})
+    search = placement.place_cursors(h, FIRST)
+    assert search.position == 6 and search.best == pytest.approx(0.010)
+    assert search.scores[3] == pytest.approx(0.007)
+
+
+def test_no_echo_falls_under_the_floor():
+    # a decaying negative tail is convex, so only cursor 3 scores, against the cancelled h2:
+    # 2 x 4 mV - 3 mV = 5 mV
+    tail = {3: -0.004, 4: -0.003, 5: -0.00225, 6: -0.0017, 7: -0.0013, 8: -0.001, 9: -0.0008}
+    search = placement.place_cursors(cursor_array(tail), FIRST)
+    assert search.position == 3 and search.best == pytest.approx(0.005) and search.second == 0
+    assert not search.ambiguous
+    search = placement.place_cursors(cursor_array(tail), FIRST, floor=0.006)
+    assert search.position == 3 and search.ambiguous
+    nothing = placement.place_cursors(cursor_array({0: 0.3, 5: 0.004}), FIRST)
+    assert nothing.position is None and nothing.ambiguous
+
+
+def test_margin_and_ties():
+    # scores 20 and 12: a lead of 8 passes a margin of 8 and fails one of 8.001
+    values = lags({4: -0.010, 7: -0.006})
+    assert not placement.place(values, margin=0.008).ambiguous
+    assert placement.place(values, margin=0.00801).ambiguous
+    assert placement.place(values, floor=0.02).ambiguous
+    assert not placement.place(values, floor=0.0199).ambiguous
+    tie = placement.place(lags({4: -0.010, 7: -0.010}), margin=0.001)
+    assert tie.position == 4 and tie.ambiguous
+
+
+@pytest.mark.parametrize("change", [
+    lambda c: c.pop(9), lambda c: c.update({5: float("nan")}), lambda c: c.update({5: "low"}),
+    lambda c: c.update({3: None})])
+def test_garbled_correlations_fail(change):
+    values = lags({5: -0.010})
+    change(values)
+    with pytest.raises(ValueError):
+        placement.place(values)
+
+
+@pytest.mark.parametrize("arguments", [dict(polarity=0), dict(polarity=-2), dict(floor=-1.0),
+                                       dict(margin=float("nan")), dict(margin="32")])
+def test_garbled_settings_fail(arguments):
+    with pytest.raises(ValueError):
+        placement.place(lags({5: -0.010}), **arguments)
+
+
+def test_short_cursors_fail():
+    with pytest.raises(ValueError):
+        placement.place_cursors(np.zeros(10), FIRST)
+    with pytest.raises(ValueError):
+        placement.place(None)
+
+
+def test_residual_leaves_the_placed_centre_out():
+    # the ideal DFE takes 0, 1, 2 and the centre at 5, so 3, 4 and 6 remain
+    h = cursor_array({**SIDE_LOBE, 0: 0.3, 1: 0.02, 2: 0.01})
+    assert model_link.residual(h, FIRST) == pytest.approx(0.008 + 0.012 + 0.005)
+    assert model_link.residual(h, FIRST, polarity=1) == pytest.approx(0.008 + 0.013 + 0.005)
+
+
+def test_echo_cursor_of_a_triplet():
+    for values in ({4: 0.006, 5: -0.015, 6: 0.009}, {4: 0.009, 5: -0.015, 6: 0.006}):
+        assert model_link.echo_cursor_of(cursor_array(values), FIRST) == 5
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -226,12 +326,6 @@ def test_echo_cursor_is_the_negative_centre_lobe(reverse):
 def test_echo_cursor_needs_a_negative_lobe():
     with pytest.raises(ValueError):
         model_link.echo_cursor_of(cursor_array({4: 0.006, 5: 0.015}), FIRST)
-
-
-def test_tail_does_not_win_the_excess_rule():
-    # a smooth tail larger than the echo at 8 UI
-    h = cursor_array({2: 0.03, 3: 0.02, 4: 0.014, 5: 0.010, 6: 0.008, 7: 0.007, 8: 0.011, 9: 0.006})
-    assert model_link.excess_position(h, FIRST) == 8
 
 
 # EYE
@@ -275,12 +369,89 @@ def test_ber_estimate_is_the_gaussian_tail():
 
 
 # TRAINING FIGURES AND CODE CHOICE
+def sweep_rows(values):
+    """values: code -> (eye, tail, budget)."""
+    return {code: model_bench.SweepRow(eye_mv, None, tail, budget) for code, (eye_mv, tail, budget) in values.items()}
+
+
 @pytest.mark.parametrize("reverse", [False, True])
-def test_bring_up_code_takes_the_largest_eye(reverse):
-    rows = {0: (0.10, None), 1: (0.25, None), 2: (0.20, None)}
+def test_bring_up_code_takes_the_largest_eye_within_budget(reverse):
+    # code 7 has the largest eye but a tail of -11.5 mV against 6.7 mV
+    rows = {5: (0.52, -0.003, 0.0065), 6: (0.565, -0.0061, 0.0066), 7: (0.595, -0.0115, 0.0067)}
     if reverse:
-        rows = {0: (0.20, None), 1: (0.25, None), 2: (0.10, None)}
-    assert model_bench.bring_up_code(rows) == 1
+        rows[5], rows[6] = (0.565, -0.003, 0.0065), (0.52, -0.0061, 0.0066)
+    assert model_bench.bring_up_code(sweep_rows(rows)) == ((5 if reverse else 6), True)
+
+
+def test_bring_up_code_budget_is_strict_and_takes_the_magnitude():
+    rows = {6: (0.50, 0.005, 0.005), 7: (0.60, -0.006, 0.005), 3: (0.30, 0.004, 0.005)}
+    assert model_bench.bring_up_code(sweep_rows(rows)) == (3, True)
+    rows[6] = (0.50, -0.0049, 0.005)
+    assert model_bench.bring_up_code(sweep_rows(rows)) == (6, True)
+    # a tie in eye goes to the lower code
+    rows[3] = (0.50, 0.001, 0.005)
+    assert model_bench.bring_up_code(sweep_rows(rows)) == (3, True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bring_up_code_without_a_code_in_budget(reverse):
+    # ratios 2.0 and 1.5: the smaller ratio wins although its tail and eye are the larger
+    rows = {6: (0.50, 0.004, 0.002), 7: (0.60, -0.009, 0.006)}
+    if reverse:
+        rows = {6: (0.60, -0.009, 0.006), 7: (0.50, 0.004, 0.002)}
+    assert model_bench.bring_up_code(sweep_rows(rows)) == ((6 if reverse else 7), False)
+
+
+@pytest.mark.parametrize("rows", [{}, {8: (0.5, 0.001, 0.005)}, {7: (float("nan"), 0.001, 0.005)},
+                                  {7: (0.5, None, 0.005)}, {7: (0.5, 0.001, 0.0)}])
+def test_bring_up_code_fails_on_a_garbled_sweep(rows):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bring_up_code(sweep_rows(rows))
+
+
+def test_print_sweep_names_the_code_and_its_budget(capsys):
+    model_bench.print_sweep(sweep_rows({6: (0.565, -0.0061, 0.0066), 7: (0.595, -0.0115, 0.0067)}))
+    out, err = capsys.readouterr()
+    assert "ctle_code = 6\n" in out and "tail_3ui_mv = -6.10\n" in out and "tail_budget_mv = 6.60\n" in out
+    assert "trained_eye_code7_mv = 595.00\n" in out and "tail_3ui_code7_mv = -11.50\n" in out
+    assert "tail_in_budget = 1\n" in out and err == ""
+    model_bench.print_sweep(sweep_rows({6: (0.50, 0.004, 0.002), 7: (0.60, -0.009, 0.006)}))
+    out, err = capsys.readouterr()
+    assert "ctle_code = 7\n" in out and "tail_in_budget = 0\n" in out and "no CTLE code" in err
+
+
+def fake_ports(monkeypatch, tails):
+    """cursor_pair stand-in: the channel without echo has tails[code] at 3 UI, the echo at 8 UI is -10 mV."""
+    base = {0: 0.3, 1: 0.02, 4: 0.001}
+
+    def cursor_pair(params, code, port, phase=None):
+        values = dict(base)
+        if port == "plain":
+            values[3] = tails[code]
+        elif port == "with8":
+            values.update({7: 0.004, 8: -0.010, 9: 0.002})
+        h = cursor_array(values)
+        return 0.0, [h, h]
+
+    monkeypatch.setattr(model_bench, "cursor_pair", cursor_pair)
+    return {None: "plain", 8: ("with8", "without8")}
+
+
+def test_tail_and_budget_known_answer(monkeypatch):
+    ports = fake_ports(monkeypatch, {5: -0.006})
+    tail, budget = model_bench.tail_and_budget(make_params(), 5, ports)
+    assert tail == pytest.approx(-0.006) and budget == pytest.approx(0.005)
+
+
+def test_code_sweep_keeps_each_codes_tail(monkeypatch):
+    tails = {code: -0.002 * code for code in range(8)}
+    ports = fake_ports(monkeypatch, tails)
+    rows = model_bench.code_sweep(make_params(), "nominal", ports)
+    assert sorted(rows) == list(range(8))
+    assert [row.tail for row in rows.values()] == pytest.approx([tails[code] for code in range(8)])
+    assert all(row.budget == pytest.approx(0.005) for row in rows.values())
+    # every code sees the same nominal cursors here, so the eyes agree and the lowest code wins
+    assert model_bench.bring_up_code(rows) == (0, True)
 
 
 def test_settle_ui():
@@ -315,9 +486,37 @@ def test_python_lms_cancels_h2_and_finds_the_echo():
     params = make_params()
     h = cursor_array({0: 0.3, 1: 0.02, 2: 0.024, 3: 0.004, 4: 0.002, 6: -0.006, 7: 0.001})
     state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000)
-    assert state["position"] == 6
+    assert state["position"] == 6 and not state["ambiguous"]
     assert abs(state["h2"] - 10) <= 1 and abs(state["slide"] + 10) <= 2
     assert abs(state["level_even"] - 160) <= 2 and abs(state["level_odd"] - 140) <= 2
+
+
+def test_python_lms_places_the_centre_of_a_triplet():
+    params = make_params()
+    h = cursor_array({**SIDE_LOBE, 0: 0.3, 1: 0.02})
+    assert old_rule(h) == 4
+    state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000)
+    assert state["position"] == 5 and not state["ambiguous"]
+    assert abs(state["slide"] + 22) <= 2
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_python_lms_follows_the_polarity(sign):
+    params = make_params()
+    h = cursor_array({0: 0.3, 1: 0.02, 6: sign * 0.006})
+    state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000, polarity=sign)
+    assert state["position"] == 6 and state["slide"] * sign > 0
+    # the other polarity leaves cursor 6 ineligible, so the tap ends on a neighbour or stays off
+    state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000, polarity=-sign)
+    assert state["search_winner"] in (None, 5, 7)
+
+
+def test_python_lms_without_echo_is_ambiguous():
+    params = make_params()
+    h = cursor_array({0: 0.3, 1: 0.02, 3: -0.0015, 4: -0.001, 5: -0.0007})
+    state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000)
+    assert state["ambiguous"] and state["slide"] == 0
+    assert state["search_best"] <= lms.SEARCH_FLOOR
 
 
 # BLOCK MEASUREMENTS
@@ -503,14 +702,15 @@ def test_summer_samples_of_a_flat_front_end():
         eye.summer_samples(params, port, ZERO_CODES, bits, launch, instants, indices - 8)
 
 
-def test_search_ratio_ignores_h2():
-    # h2 is cancelled before the search: 5 gives |-0.02 - 0.004 - 0.003| = 0.027, 4 gives |0.008 + 0.01 - 0| = 0.018
-    h = cursor_array({2: 0.05, 3: 0.0, 4: 0.004, 5: -0.010, 6: 0.003})
-    assert model_bench.search_ratio(h, FIRST) == pytest.approx(0.018 / 0.027)
-    flipped = cursor_array({2: -0.05, 3: 0.0, 4: -0.004, 5: 0.010, 6: -0.003})
-    assert model_bench.search_ratio(flipped, FIRST) == pytest.approx(0.018 / 0.027)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.search_ratio(cursor_array({0: 0.3}), FIRST)
+def test_search_ratio_of_the_signed_rule():
+    # 5 scores 43 mV and 3 scores 28 mV, whatever h2 is
+    h = cursor_array({**SIDE_LOBE, 2: 0.05})
+    winner, ratio = model_bench.search_ratio(h, FIRST)
+    assert winner == 5 and ratio == pytest.approx(0.028 / 0.043)
+    flipped = cursor_array({k: -v for k, v in SIDE_LOBE.items()})
+    winner, ratio = model_bench.search_ratio(flipped, FIRST, polarity=1)
+    assert winner == 5 and ratio == pytest.approx(0.028 / 0.043)
+    assert model_bench.search_ratio(cursor_array({0: 0.3}), FIRST) == (None, 1.0)
 
 
 def test_bench_fails_without_the_training_runner(tmp_path, monkeypatch):
