@@ -8,7 +8,7 @@ BLOCK = 256              # UI per update
 ADAPT_UI = 80_000
 SEARCH_SAMPLES = 2048
 TRACK_UI = 60_000
-SEARCH_FLOOR = 1024      # counts of 2 c(p) - c(p-1) - c(p+1)
+SEARCH_FLOOR = 2048      # counts of 2 c(p) - c(p-1) - c(p+1), twice the logic's excess registers
 SEARCH_MARGIN = 64
 
 

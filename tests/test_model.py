@@ -713,6 +713,32 @@ def test_search_ratio_of_the_signed_rule():
     assert model_bench.search_ratio(cursor_array({0: 0.3}), FIRST) == (None, 1.0)
 
 
+def test_params_only_writes_the_swept_parameter_set(tmp_path, monkeypatch, capsys):
+    # codes 0 to 3 keep the tail under the 5 mV budget; the eyes rise with the code, so 3 wins
+    tails = {code: 0.0015 * code for code in range(8)}
+    ports = fake_ports(monkeypatch, tails)
+    plain_pair = model_bench.cursor_pair
+
+    def cursor_pair(params, code, port, phase=None):
+        if port == "nominal":
+            h = cursor_array({0: 0.1 + 0.02 * code, 1: 0.02})
+            return 0.0, [h, h]
+        return plain_pair(params, code, port, phase)
+
+    monkeypatch.setattr(model_bench, "cursor_pair", cursor_pair)
+    monkeypatch.setattr(model_bench, "channel_ports", lambda folder, placements=None: ports)
+    monkeypatch.setattr(model_pulse, "channel_text", lambda *arguments: "")
+    monkeypatch.setattr(model_pulse, "channel_port", lambda *arguments: "nominal")
+    monkeypatch.setattr(blocks, "measure_corner", lambda setup, corner, temp: make_params(bring_up_code=None))
+    out = tmp_path / "model_tt.json"
+    assert model_bench.main(["--header", "h", "--netlist", "n", "--dir", str(tmp_path / "run"),
+                             "--params-only", str(out)]) == 0
+    params = model_params.Params.load(out)
+    assert params.bring_up_code == 3 and "model-params" in params.generator
+    printed = capsys.readouterr().out
+    assert "ctle_code = 3\n" in printed and "tail_3ui_mv = 4.50\n" in printed and "tail_budget_mv = 5.00\n" in printed
+
+
 def test_bench_fails_without_the_training_runner(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     with pytest.raises(model_bench.BenchError):
