@@ -17,6 +17,8 @@ The model works on symbols d = 2b - 1 and on one sampling instant per half. Bit 
 
 The sampling phase is fixed per link, like the bench clocks of the lane. It is the phase within a UI of the peak that leaves the largest h0 less every cursor from -3 to 60 that an ideal DFE does not take (h1 by unrolling, h2, and the sliding cursor picked by the logic's search rule), at the bring-up CTLE code.
 
+The search rule is model/placement.py, which the phase choice, the Python LMS and the bench's search figures all call. With the expected polarity s (-1 by default, for the negative centre lobe of two low-impedance connector pairs), a candidate p of 3 to 8 is eligible only when its own correlation c(p) has the sign s, and eligible candidates are ranked by s (2 c(p) - c(p-1) - c(p+1)). Ineligible candidates and negative scores count as zero, as in the logic. The winner must exceed an absolute floor and lead the runner-up by a margin, or the search is ambiguous. On pulse cursors the rule runs on h2 cancelled, as ADAPT leaves it, with no floor or margin.
+
 The echo's cursor is where the echo alone (the pulse with the echo connectors less the pulse with them replaced by line, at the same phase) is largest, over cursors 2 to 10.
 
 ## Parameters and their block simulations
@@ -94,11 +96,46 @@ We compared the model's pulse with a transient pulse of the transistor front end
 
 ## Parameter file of the logic bench
 
-`make model-params` runs the model bench at tt through signoff with MODEL_PARAMS_ONLY set, so it stops after the block simulations and the code sweep and writes tests/cases/model_tt.json, which names that command in its generator field. The committed file comes from run out-params2 (bring-up code 7). It predates the guard on the memory's time constant (see Failures met), so its memory_tau is 0.97 ns for a memory of -1.6 mV.
+`make model-params` runs the model bench at tt through signoff with MODEL_PARAMS_ONLY set, so it stops after the block simulations and the code sweep and writes tests/cases/model_tt.json, which names that command in its generator field. The committed file (bring-up code 7) holds the error slicers' LSB and offset from the rx_half fixture (3.161 mV and -25.9 mV) and a memory of -1.0 mV for A and B and -1.8 mV for the error slicers. Its memory_tau is 30 ns, the one-block value that the guard on the time constant takes when the memory is lost in the kickback's scatter (see Failures met).
 
 ## Bring-up CTLE code
 
-The bring-up code is the one with the largest trained eye on the nominal channel, each code at its own best phase. The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL: levels and h2 adapt for 80,000 UI, the sliding tap is placed by the logic's rule |2 c(p) - c(p-1) - c(p+1)| over 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
+The bring-up code is the one with the largest trained eye on the nominal channel among the codes whose tail stays in budget, each code at its own best phase. The tail is cursor 3 of the channel without echo, and its budget is half the echo's centre at 8 UI, both at that code and corner. A code is in budget when |tail| is under the budget. When no code is, the bench takes the code with the smallest |tail| over budget, prints tail_in_budget = 0 and says so on stderr. The bench prints the eye, tail and budget of every code, and the chosen code with its tail and budget.
+
+The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL. Levels and h2 adapt for 80,000 UI, the search places the sliding tap by the rule of model/placement.py over about 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. An ambiguous search leaves the sliding tap off. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
+
+The Python search has a margin of 64 counts and a floor of 2048 counts, both in units of 2 c(p) - c(p-1) - c(p+1). The logic's excess registers hold half of that, so these are 32 and 1024 there. The floor sits between the channel without echo and the smallest echo at the chosen codes. Over seeds 1 to 5 the channel without echo scored up to 1142 counts at tt and up to 1826 at ss (the tail at 3 UI), and the echoes at 5, 7 and 8 UI scored at least 2212 (ss, 7 UI).
+
+`python3 model/code_sweep.py PARAMS...` redoes the sweep and the Python LMS placements from parameter files, without block simulations. We ran it on the parameter sets of the present code at tt, ss and ff (run folder runs/params), with the results in run folder runs/bringup/sweep2. All figures are model figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bring-up CTLE code | 7 | 6 | 7 (no code in budget) |
+| tail at 3 UI / budget at that code (mV) | -1.38 / 4.68 | -6.14 / 6.19 | 4.31 / 3.05 |
+| trained eye, codes 0 to 3 (mV) | 135.6, 182.9, 233.8, 275.6 | 177.7, 251.4, 325.3, 393.9 | 113.9, 144.0, 177.6, 204.4 |
+| trained eye, codes 4 to 7 (mV) | 334.8, 387.1, 434.0, 467.1 | 466.2, 515.2, 566.0, 605.0 | 230.8, 278.1, 316.5, 348.1 |
+| tail at 3 UI, codes 0 to 7 (mV) | 14.5, 13.2, 11.5, 9.4, 7.0, 4.4, 1.6, -1.4 | 18.7, 16.0, 12.4, 8.4, 3.9, -1.0, -6.1, -11.5 | 12.6, 12.0, 11.3, 10.2, 9.0, 7.5, 6.0, 4.3 |
+| budget, codes 0 to 7 (mV) | 1.2, 1.8, 2.3, 2.8, 3.3, 3.8, 4.3, 4.7 | 2.0, 2.9, 3.7, 4.4, 5.0, 5.7, 6.2, 6.7 | 0.8, 1.1, 1.4, 1.8, 2.1, 2.4, 2.8, 3.1 |
+
+Placements at the bring-up code: the cursor that the Python LMS placed, and in parentheses the winner's and runner-up's counts. The echo's cursor is its own placement at every corner. The ss column at code 7 shows the code that the old sweep chose.
+
+| Echo at | tt, code 7 | ss, code 6 | ff, code 7 | ss, code 7 |
+|---|---|---|---|---|
+| 3 UI | 3 (3586, 0) | 3 (3738, 0) | 3 (2830, 0) | 3 (4026, 0) |
+| 4 UI | 4 (3214, 0) | 4 (2558, 0) | 4 (3126, 0) | 4 (2506, 0) |
+| 5 UI | 5 (3328, 1678) | 5 (2968, 2234) | 5 (3044, 0) | 3 (2854, 2576) |
+| 6 UI | 6 (3376, 598) | 6 (2916, 1166) | 6 (3004, 0) | 3 (2402, 2180) |
+| 7 UI | 7 (2744, 634) | 7 (2420, 1550) | 7 (2540, 0) | 3 (2250, 2172) |
+| 8 UI | 8 (2722, 554) | 8 (2686, 1042) | 8 (2322, 0) | 8 (2586, 1466) |
+| no echo | ambiguous (706, 0) | ambiguous (1346, 0) | ambiguous (0, 0) | 3 (2062, 0) |
+
+The rule on the model's cursors (h2 cancelled, no floor) picks the same cursor for every echo in every column, with runner-up over winner of at most 0.51 at tt, 0.75 at ss code 6, 0 at ff and 0.997 at ss code 7. Without a floor it places the channel without echo on cursor 3 at tt and ss.
+
+- At ss, code 7 over-equalises. Its tail at 3 UI (-11.5 mV) is eligible under the expected polarity and outscores the echo at 5, 6 and 7 UI, as in the RTL's training at ss, which placed the echo at 7 UI on cursor 3. Code 6 gives up 39 mV of trained eye and places every echo.
+- Code 6 at ss is in budget by only 0.05 mV. A small shift of the front end can move the choice to code 5 (515.2 mV).
+- At ff no code is in budget. The tail is positive at every code, so it is never eligible under a negative expected polarity, and every echo is placed with no runner-up. The budget is kept on |tail|, because with a positive expected polarity this tail would compete.
+- The sweep's eyes moved from the parameter runs (565.2 and 594.8 mV at ss codes 6 and 7) to 566.0 and 605.0 mV, because the phase choice and the Python search now use the signed rule.
+- The committed tests/cases/model_tt.json gives code 7 under the new choice too, so it was not regenerated.
 
 ## Eye, bathtub and BER estimate
 
@@ -119,14 +156,16 @@ model/model_bench.py runs as the signoff command bench `model` at every corner:
 | cursor_hits | placements that end LOCKED with the position map's cursor at the final hs_pos on the echo's cursor, and the pulse there less the sliding DAC's share under a third of the echo |
 | settle_ui | worst placement: first trace UI after which h2, the sliding code and both levels stay within 2 LSB of their final codes and hs_pos is final; a placement that does not lock counts 300,000 |
 | ambiguous_misses | cases of the three above that did not end in an ambiguous search |
-| tail_3ui_mv | cursor 3 of the channel without echo at the bring-up code |
+| tail_3ui_mv, tail_budget_mv, tail_in_budget | cursor 3 of the channel without echo at the bring-up code, half the echo at 8 UI there, and 1 when the first is under the second |
 | echoN_cursor, echoN_mv, echoN_placed, echoN_residual_mv | per placement |
-| ctle_code, trained_eye_codeN_mv | the sweep |
+| ctle_code, trained_eye_codeN_mv, tail_3ui_codeN_mv, tail_budget_codeN_mv | the sweep |
+| echoN_search_winner, echoN_search_ratio, no_echo_search_winner, no_echo_search_ratio | the search rule on the model's cursors: winner (0 when no candidate is eligible) and runner-up over winner |
+| echoN_lms_placed, echoN_lms_best, echoN_lms_second, and the same for no_echo | the Python LMS on the same channel: placed cursor (0 when its search is ambiguous) and its two best scores in counts |
 | level_code_max | the larger of (h0 +- h1) / threshold LSB, against the thdac's 255 |
 
 ## Results
 
-Model figures from the schematic netlists of every leaf, one run of `signoff sim signoff/gumtap.toml model --corner C` per corner (run folders out-tt3, out-ss2 and out-ff2). These runs predate the error slicers' rx_half fixture, so their threshold LSB, offset and level codes are those of the slicer blocks. The committed tests/cases/model_tt.json predates it too. The thdac and slicer were redrawn between the first corner runs and these, so only these are given. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code.
+Model figures from the schematic netlists of every leaf, one run of `signoff sim signoff/gumtap.toml model --corner C` per corner (run folders out-tt3, out-ss2 and out-ff2). These runs predate the error slicers' rx_half fixture, so their threshold LSB, offset and level codes are those of the slicer blocks. The thdac and slicer were redrawn between the first corner runs and these, so only these are given. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -141,7 +180,7 @@ Model figures from the schematic netlists of every leaf, one run of `signoff sim
 | main cursor, channel without echo (mV) | 299.5 | 394.1 | 230.1 |
 | tail at 3 UI (mV) | -1.38 | -11.57 | 4.43 |
 | echo at 8 UI (mV) | -9.39 | -13.43 | -5.98 |
-| largest level code, (h0 + abs(h1)) / LSB | 182 | 254 | 153 |
+| largest level code, (h0 + abs(h1)) / slicer blocks' LSB | 182 | 254 | 153 |
 | cursor_hits (of 6) | 3 (4, 6, 7) | 3 (4, 6, 8) | 4 (3, 4, 6, 7) |
 | settle_ui, worst placement | 300,000 | 300,000 | 300,000 |
 | settle_ui of the placements that lock | 80,640 | 66,304 to 81,152 | 76,288 to 82,176 |
@@ -164,10 +203,10 @@ The rows sliding_tap_cursor and sliding_tap_settle are missed at every corner. T
 
 - The sliding DAC's full scale (31 LSB, 18.4 mV at tt and 21.9 mV at ss) is smaller than cursor 3 with the echo at 3 UI (about 22 mV at tt and 38 mV at ss, tail included), so TRACK ends with the code at its rail.
 - The echo is three-lobed, and with the CTLE's tail added its first side lobe comes close to its centre in the search's measure. At tt with the echo at 5 UI the search ratio is 0.94, and the logic calls the search ambiguous. Where the ratio is 0.9 or more the search is ambiguous or wrong at every corner, and at ff the echo at 5 UI (0.83) is ambiguous too.
-- At ss the level h0 + abs(h1) needs code 254 of the thdac's 255 before any trim, and the no-echo training ends with a level at its rail.
+- These runs gave the error slicers the slicer blocks' LSB (1.63 mV at ss), so the level h0 + abs(h1) came to code 254 of the thdac's 255 at ss, and the no-echo training ended with a level at its rail. The error slicers' LSB behind the summer is 2.92 mV at ss, and on the parameter set of the present code the largest level code (level_code_max) is 141.5 at code 7 and 129.9 at code 6, which leaves range.
 - The tail at 3 UI is under half the echo at 8 UI only at tt (ss -11.6 mV against 6.7 mV, ff 4.4 mV against 3.0 mV). On the channel without echo at ff the tail's curvature at 3 UI wins the search, and the logic places the tap there instead of calling the search ambiguous.
 
-The resolving time at ss (391 ps at 5 mV, the slowest flip in the fixture, with the redrawn slicer) is well above the 266 ps of the slicer notes; the model does not use it in its decisions, but the h1 loop budget at ss should be checked against it.
+Run out-ss2 recorded a resolving time of 391 ps at ss. The present cells give 253.2 ps there (191.1 ps at tt and 152.2 ps at ff, parameter sets of the present code in run folder runs/params), the 253 ps of the slicer notes, so the h1 loop keeps the budget given there. The model does not use the resolving time in its decisions.
 
 Settling is not the problem: every placement that locks has its taps within 2 LSB of final by 83,000 UI, but a placement that does not lock counts as 300,000.
 
@@ -222,6 +261,7 @@ With an ideal low-frequency zero (25 MHz, pole 1.3 times higher) added to the mo
 
 - **Memory fit ran away.** The first fit took each history block on its own and gave the memory as the settled shifts. The - block rose almost linearly for 24 cycles, and its fit put the settled shift at +62 mV, which made the neutral offset -24 mV. A joint fit with one time constant was better, but on the redrawn thdac the memory sank into the kickback's 1 mV scatter and the fit's ratio came out negative, which stopped the bench at tt (run out-tt2). The memory is now read directly at the end of each block, and only the time constant comes from the fit. In the next parameter set the fit found a decay of 1 ns in the scatter, so a time constant under two cycles is now rejected as well. The corner runs out-tt3, out-ss2 and out-ff2 predate that last guard, which only changes the time constant of a memory under 2 mV.
 - **Memory run too slow.** Four blocks of 48 cycles on the slicer fixture (three thdacs of 512 cells) took 235 s at tt. Two blocks of 24 cycles, the memory figure's own length, take about a minute at tt, and up to 7 minutes at ff on the loaded machine.
-- **Wrong search rule in the model.** Our first rule ranked |c(p)| less the mean of |c(p-1)| and |c(p+1)|, and with the nominal echo at tt it picked cursor 4. The logic ranks |2 c(p) - c(p-1) - c(p+1)|, which picks 5 there, so the model's phase choice, its Python LMS and the bench's search ratio now use the logic's rule.
+- **Wrong search rule in the model.** Our first rule ranked |c(p)| less the mean of |c(p-1)| and |c(p+1)|, and with the nominal echo at tt it picked cursor 4. The logic then ranked |2 c(p) - c(p-1) - c(p+1)|, which picks 5 there, so the model took that rule. That rule scores a positive side lobe about as high as the negative centre, and at ss code 7 it placed the echo at 5 UI on its leading lobe. The logic now ranks by the expected polarity, and the model's phase choice, its Python LMS and the bench's search figures call one function with the same rule (model/placement.py).
+- **Bring-up code over the tail budget.** The sweep took the largest trained eye, which at ss was code 7 with a tail at 3 UI of -11.5 mV against a budget of 6.7 mV. With the echo at 3 UI cursor 3 was then beyond the sliding DAC's full scale, and the tail won the search with the echo at 7 UI. The sweep now takes the largest eye among the codes in budget (Bring-up CTLE code).
 - **Source impedance halved.** The first channel port pushed 0.5 A into each leg and read the differential voltage as the impedance, which gave 60 ohm at 1 MHz instead of 120 ohm. Each leg now takes 1 A in opposite phase.
 - **Front end without nodesets.** The lane bench's Setup dropped its nodesets for source stepping while the model was being built, so the front-end deck now relies on gminsteps=0 and checks vbn and the summer common mode of every code.
