@@ -739,6 +739,18 @@ def test_params_only_writes_the_swept_parameter_set(tmp_path, monkeypatch, capsy
     assert "ctle_code = 3\n" in printed and "tail_3ui_mv = 4.50\n" in printed and "tail_budget_mv = 5.00\n" in printed
 
 
+@pytest.mark.parametrize("ambiguous, placed", [(False, 5), (True, 0)])
+def test_print_search_figures(monkeypatch, capsys, ambiguous, placed):
+    state = {"ambiguous": ambiguous, "position": 5, "search_best": 2968.0, "search_second": 2234.0}
+    monkeypatch.setattr(lms, "train", lambda *arguments, **keywords: state)
+    h = cursor_array({**SIDE_LOBE, 0: 0.3})
+    model_bench.print_search("echo5", h, FIRST, make_params(), 6, (h, h))
+    out = capsys.readouterr().out
+    assert "echo5_search_winner = 5\n" in out and f"echo5_search_ratio = {0.028 / 0.043:.3f}\n" in out
+    assert f"echo5_lms_placed = {placed}\n" in out
+    assert "echo5_lms_best = 2968\n" in out and "echo5_lms_second = 2234\n" in out
+
+
 def test_bench_fails_without_the_training_runner(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     with pytest.raises(model_bench.BenchError):
