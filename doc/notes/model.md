@@ -148,7 +148,7 @@ The bathtub gives the eye and a BER estimate over sampling phase. The BER estima
 model/model_bench.py runs as the signoff command bench `model` at every corner:
 
 1. the block simulations and the CTLE code sweep, writing the parameter set to $SIGNOFF_DIR/model_params.json;
-2. the pulse of every placement from 3 to 8 UI with and without its echo connectors, and of the channel without echo, from the channel generator;
+2. the pulse of every placement from 3 to 8 UI with and without its echo connectors, and of the channel without echo, from the channel generator, with the search rule on their cursors and the Python LMS placement of each;
 3. the RTL trained through dv/train.py on PRBS31 for 300,000 UI on each placement, two at a time, and three cases that must end in an ambiguous search (FAIL cause 3): the channel without echo on PRBS31, and PRBS7 with the echo at 6 and at 7 UI.
 
 | Figure | Meaning |
