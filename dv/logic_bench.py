@@ -18,7 +18,13 @@ PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
 ECHO_UI = 5
 TRAIN_UIS = 300_000
 SEED = 1
-RESERVED_ADDRESS = 0x1F
+
+# REGISTERS
+CTLE = 0x02
+SEARCH_BEST = 0x0F
+SEARCH_FLOOR = 0x1E
+H1_SCALE = 0x1F
+POSITIVE = 0x8000          # SEARCH_FLOOR bit 15, centre lobe expected positive
 
 # The offset is 1.5 times the widest trim range. The extra cursor is 2.5 times the sliding
 # DAC's full scale, so the echo plus it lies beyond that scale whatever the echo's sign.
@@ -27,26 +33,34 @@ CURSOR_SCALE = 2.5
 
 PRBS7_CHECK = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768, "flips": 12, "flip_spacing": 1001}
 
+# The added h1 takes the model's own h1 (-6.7 mV at tt) past -50 mV. A and B must then sit at
+# +-h1 within H1_TOLERANCE data-slicer LSB, where a scale of one would leave them about 13 LSB short.
+LARGE_H1 = -0.045
+LEAST_H1 = 0.040
+H1_TOLERANCE = 4.0
+LEADING_SHARE = 1.0        # leading lobe raised to the size of the echo's centre
+
 
 def link(pattern="prbs31", echo_ui=ECHO_UI, **extra):
     return dict({"params": str(PARAMS), "echo_ui": echo_ui, "pattern": pattern, "seed": SEED}, **extra)
 
 
 def model_settings(path):
-    """Bring-up CTLE code and the full scales of the threshold DAC (widest over the slicers)
-    and the sliding DAC, in volts, from the parameter set."""
+    """Bring-up CTLE code, the full scales of the threshold DAC (widest over the slicers) and
+    the sliding DAC, and the data slicers' LSB, in volts, from the parameter set."""
     params = json.loads(Path(path).read_text())
     try:
         code = params["bring_up_code"]
         threshold = 256 * max(params["threshold_lsb"].values())
         sliding = 31 * params["slide_lsb"]
+        data_lsb = params["threshold_lsb"]["e_a"]
     except (KeyError, AttributeError, TypeError) as error:
         raise ValueError(f"{path} lacks bring_up_code, threshold_lsb or slide_lsb") from error
     if code not in range(8):
         raise ValueError(f"{path} has no bring-up code from 0 to 7")
-    if not threshold > 0 or not sliding > 0:
+    if not threshold > 0 or not sliding > 0 or not data_lsb > 0:
         raise ValueError(f"{path} has no positive DAC step")
-    return {"ctle_code": code, "threshold_scale": threshold, "sliding_scale": sliding}
+    return {"ctle_code": code, "threshold_scale": threshold, "sliding_scale": sliding, "data_lsb": data_lsb}
 
 
 def sessions(model):
@@ -55,7 +69,7 @@ def sessions(model):
         return dict({"divider_phase": 0, "ctle_code": model["ctle_code"], "uis": TRAIN_UIS, "hold_uis": HOLD_UI},
                     **extra)
 
-    threshold_scale, sliding_scale = model["threshold_scale"], model["sliding_scale"]
+    threshold_scale, sliding_scale, data_lsb = model["threshold_scale"], model["sliding_scale"], model["data_lsb"]
     items = [
         ("prbs31", "train_then_check", dict(training(prbs7=PRBS7_CHECK), link=link()), [
             ("training_prbs31", checks.check_locked),
@@ -72,13 +86,21 @@ def sessions(model):
             ("restart_after_lock", checks.check_restart),
         ]),
         ("registers", "registers", dict(training(writes=[
-            ["reserved", RESERVED_ADDRESS, 0x0001],
-            ["ctle8", 0x02, 8],
-            ["ctle5", 0x02, 5],
+            ["read_only", SEARCH_BEST, 0x0001],
+            ["ctle8", CTLE, 8],
+            ["floor_bit12", SEARCH_FLOOR, 0x1000],
+            ["h1_scale_64", H1_SCALE, 64],
+            ["ctle5", CTLE, 5],
+            ["floor_positive", SEARCH_FLOOR, POSITIVE | 100],
+            ["h1_scale_29", H1_SCALE, 29],
         ]), link=link()), [
-            ("refused_reserved_address", lambda result: checks.check_refused(result, "reserved")),
+            ("refused_read_only", lambda result: checks.check_refused(result, "read_only")),
             ("refused_ctle_8", lambda result: checks.check_refused(result, "ctle8")),
+            ("refused_search_floor_bit12", lambda result: checks.check_refused(result, "floor_bit12")),
+            ("refused_h1_scale_64", lambda result: checks.check_refused(result, "h1_scale_64")),
             ("accepted_ctle_5", lambda result: checks.check_accepted(result, "ctle5")),
+            ("accepted_search_floor_positive", lambda result: checks.check_accepted(result, "floor_positive")),
+            ("accepted_h1_scale_29", lambda result: checks.check_accepted(result, "h1_scale_29")),
         ]),
     ]
     for phase in (1, 2, 3):
@@ -88,6 +110,24 @@ def sessions(model):
     items.append(("prbs7_echo6", "train", dict(training(), link=link(pattern="prbs7", echo_ui=6)), [
         ("prbs7_training_echo6", checks.check_ambiguous),
     ]))
+
+    # SLIDING-TAP SEARCH AND h1
+    items += [
+        ("no_echo", "train", dict(training(), link=link(echo_ui=None)), [
+            ("no_echo_under_floor", checks.check_floor),
+        ]),
+        ("positive_echo", "train", dict(training(setup_writes=[[SEARCH_FLOOR, POSITIVE, POSITIVE]]),
+                                        link=link(invert_echo=True)), [
+            ("positive_echo_placed", checks.check_locked),
+        ]),
+        ("leading_lobe", "train", dict(training(), link=link(leading_share=LEADING_SHARE)), [
+            ("leading_lobe_at_centre_size", checks.check_locked),
+        ]),
+        ("large_h1", "train", dict(training(), link=link(cursors=[[1, LARGE_H1]])), [
+            ("large_h1_thresholds",
+             lambda result: checks.check_h1_thresholds(result, data_lsb, H1_TOLERANCE, LEAST_H1)),
+        ]),
+    ]
     return items
 
 

@@ -1,4 +1,7 @@
 STATUS_ADDRESS = 0x01
+SEARCH_BEST = 0x0F
+SEARCH_FLOOR = 0x1E
+TRIMS = {"e_a": 0x08, "e_b": 0x09, "o_a": 0x0B, "o_b": 0x0C}
 REFUSED = 1 << 8
 
 
@@ -72,6 +75,60 @@ def check_ambiguous(result):
         return False, (f"search placed the tap on cursor {placed(result)} "
                        f"(echo {field(result, 'echo_cursor')}) and went on to {seen[-1]}")
     return check_fail(result, 3)
+
+
+def register(result, address):
+    dump = field(result, "registers")
+    if not isinstance(dump, list) or len(dump) <= address or not isinstance(dump[address], int):
+        raise CaseError(f"register dump lacks {address:#04x}")
+    return dump[address]
+
+
+def signed16(value):
+    return value - (1 << 16) if value & 0x8000 else value
+
+
+def check_floor(result):
+    """An ambiguous search whose winner scored under SEARCH_FLOOR."""
+    passed, text = check_ambiguous(result)
+    if not passed:
+        return passed, text
+    best, floor = register(result, SEARCH_BEST), register(result, SEARCH_FLOOR) & 0xFFF
+    if best >= floor:
+        return False, f"ambiguous, but SEARCH_BEST {best} is not under the floor {floor}"
+    return True, f"FAIL cause 3 from SEARCH, SEARCH_BEST {best} under the floor {floor}"
+
+
+def h1_errors(result, data_lsb):
+    """h1 of the link (mean of the halves, V) and each data slicer's code less its trim against
+    +h1 (A) or -h1 (B), in data-slicer LSB."""
+    codes = field(result, "codes")
+    cursors = field(result, "main_cursors")
+    try:
+        h1 = (cursors["even"][1] + cursors["odd"][1]) / 2
+    except (KeyError, IndexError, TypeError) as error:
+        raise CaseError(f"garbled main cursors {cursors!r}") from error
+    errors = {}
+    for name, address in TRIMS.items():
+        sign = 1 if name.endswith("a") else -1
+        code = codes["thr_" + name] - signed16(register(result, address))
+        errors[name] = code - sign * h1 / data_lsb
+    return h1, errors
+
+
+def check_h1_thresholds(result, data_lsb, tolerance, least_h1):
+    """LOCKED with A and B at +h1 and -h1 within tolerance data-slicer LSB, on a link whose h1 is large."""
+    state = field(result, "state")
+    if state != "LOCKED":
+        return False, f"ends in {state} cause {field(result, 'cause')}, expected LOCKED"
+    h1, errors = h1_errors(result, data_lsb)
+    if abs(h1) < least_h1:
+        return False, f"h1 of the link is {h1 * 1e3:.1f} mV, under the {least_h1 * 1e3:.0f} mV this case needs"
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    text = ", ".join(f"{name} {errors[name]:+.1f}" for name in errors)
+    if abs(errors[worst]) > tolerance:
+        return False, f"h1 {h1 * 1e3:.1f} mV, thresholds off by {text} data-slicer LSB"
+    return True, f"h1 {h1 * 1e3:.1f} mV, A and B within {abs(errors[worst]):.1f} data-slicer LSB ({text})"
 
 
 def check_prbs_clean(result):

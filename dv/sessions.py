@@ -17,6 +17,7 @@ def load_config():
 
 def make_link(settings):
     from model.link import Link
+    from model.pulse import PRECURSORS
 
     link = Link.from_file(settings["params"], echo_ui=settings["echo_ui"], pattern=settings["pattern"],
                           seed=settings["seed"], noise=settings.get("noise", True))
@@ -26,7 +27,31 @@ def make_link(settings):
         link.offsets[key] = volts
     for cursor, volts in settings.get("cursors", []):
         link.add_cursor(link.echo_cursor if cursor == "echo" else cursor, volts)
+    if settings.get("invert_echo"):
+        for k, volts in enumerate(echo_alone(link), start=-PRECURSORS):
+            link.add_cursor(k, -2 * volts)
+    if settings.get("leading_share") is not None:
+        echo = echo_alone(link)
+        centre = echo[link.echo_cursor + PRECURSORS]
+        leading = echo[link.echo_cursor - 1 + PRECURSORS]
+        # the raised leading lobe keeps the sign opposite to the centre's
+        link.add_cursor(link.echo_cursor - 1, -settings["leading_share"] * centre - leading)
     return link
+
+
+def echo_alone(link):
+    if link.echo is None:
+        raise ValueError("the link has no echo to change")
+    return list(link.echo)
+
+
+def main_cursors(link, code):
+    """h0 and h1 of each half at the given CTLE code, added cursors included, in volts."""
+    from model.pulse import PRECURSORS
+
+    even, odd = link.cursors(code)
+    return {"even": [float(even[PRECURSORS]), float(even[1 + PRECURSORS])],
+            "odd": [float(odd[PRECURSORS]), float(odd[1 + PRECURSORS])]}
 
 
 def save(config, result):
@@ -46,6 +71,10 @@ async def start(dut, config):
 
 
 async def begin_training(bench, config):
+    for address, data, *mask in config.get("setup_writes", []):
+        if mask:
+            data = (await bench.read(address) & ~mask[0]) | (data & mask[0])
+        await bench.write(address, data)
     if config.get("ctle_code") is not None:
         await bench.write(CTLE, config["ctle_code"])
     await bench.write(CTRL, 1)
@@ -57,6 +86,7 @@ async def training(bench, config):
     await bench.run(config["uis"], bench.settled(config["hold_uis"]))
     result = bench.summary()
     result["registers"] = await dump(bench)
+    result["main_cursors"] = main_cursors(bench.link, result["codes"]["ctle_code"])
     return result
 
 

@@ -24,22 +24,28 @@ def link_settings(params_path, echo_ui, pattern, seed):
 
 
 def train(params_path, echo_ui, pattern="prbs31", uis=300_000, seed=1, out_dir="build/dv/train",
-          ctle_code=None, divider_phase=0, name=None, hold_uis=HOLD_UI):
+          ctle_code=None, divider_phase=0, name=None, hold_uis=HOLD_UI, writes=()):
     """Trains the RTL on the link; state is the STATUS state name and every UI counts from the run bit.
 
-    The run stops once LOCKED or FAIL has held for hold_uis. A sequencer still in another
-    state after uis raises TrainingTimeout, and a simulation that fails raises sim.SimulationError.
+    writes are (address, data) or (address, data, mask) register writes made before the CTLE
+    code and the run bit, the second kind changing only the bits of mask. The run stops once
+    LOCKED or FAIL has held for hold_uis. A sequencer still in another state after uis raises
+    TrainingTimeout, and a simulation that fails raises sim.SimulationError.
     """
     if divider_phase not in range(4):
         raise ValueError(f"divider_phase {divider_phase} is not 0 to 3")
     if ctle_code is not None and ctle_code not in range(8):
         raise ValueError(f"ctle_code {ctle_code} is not 0 to 7")
+    for write in writes:
+        if len(write) not in (2, 3) or not 0 <= write[0] < 32 or any(not 0 <= v < 1 << 16 for v in write[1:]):
+            raise ValueError(f"register write {write!r} is not (address, data) or (address, data, mask)")
     config = {
         "link": link_settings(params_path, echo_ui, pattern, seed),
         "divider_phase": divider_phase,
         "ctle_code": ctle_code,
         "uis": int(uis),
         "hold_uis": int(hold_uis),
+        "setup_writes": [[int(value) for value in write] for write in writes],
     }
     name = name or f"train_{pattern}_echo{echo_ui}_seed{seed}_phase{divider_phase}"
     result = sim.run("train", config, out_dir, name)

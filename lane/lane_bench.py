@@ -626,13 +626,26 @@ def saturated(value):
     return max(-256, min(255, value))
 
 
+H1_SCALE_DEFAULT = 28    # H1_SCALE at reset, error-slicer LSB over data-slicer LSB in 1/16
+
+
+def scaled_h1(level_even, level_odd, scale):
+    """h1 in data-slicer codes as gumtap_thresholds makes it: (difference x scale + 16) / 32, rounded down."""
+    product = (level_even - level_odd) * scale + 16
+    return max(-512, min(511, product >> 5))
+
+
 def driven_thresholds(fields, use_h1):
     """Threshold codes as gumtap_thresholds drives them from the levels and trims.
 
     A and B sit at +h1 and -h1 plus their trims once the coarse level search is done, and at
-    their trims alone before it. h1 is half the level difference, rounded down.
+    their trims alone before it. h1 is half the level difference in error-slicer codes, carried
+    to data-slicer codes by H1_SCALE (fields["h1_scale"], its reset value when the dump lacks it).
     """
-    h1 = (fields["level_even"] - fields["level_odd"]) // 2 if use_h1 else 0
+    scale = fields.get("h1_scale", H1_SCALE_DEFAULT)
+    if not isinstance(scale, int) or not 0 <= scale <= 63:
+        raise MeasureError(f"H1_SCALE {scale!r} is not 0 to 63")
+    h1 = scaled_h1(fields["level_even"], fields["level_odd"], scale) if use_h1 else 0
     codes = {}
     for half, level in (("e", fields["level_even"]), ("o", fields["level_odd"])):
         codes[f"thr_{half}_a"] = saturated(h1 + fields[f"trim_{half}_a"])

@@ -15,17 +15,21 @@ model-params: netlist
 model-tt: netlist
 	signoff sim signoff/gumtap.toml model --corner tt --out build/model-tt -j 1
 
-# search-study writes the parameter sets of tt, ss and ff and ranks the placement rules on their cursors
+# search-study writes the parameter sets of tt, ss and ff and ranks the placement rules on their
+# cursors at CTLE codes 5 to 7. STUDY_PARAMS names existing parameter files instead, which skips
+# the block simulations.
 STUDY_DIR := build/search-study
+STUDY_PARAMS ?=
+STUDY_FILES = $(if $(STUDY_PARAMS),$(STUDY_PARAMS),$(foreach corner,tt ss ff,$(STUDY_DIR)/params_$(corner).json))
 
-search-study: netlist
+search-study: $(if $(STUDY_PARAMS),,netlist)
 	@mkdir -p $(STUDY_DIR)
-	for corner in tt ss ff; do \
+	$(if $(STUDY_PARAMS),,for corner in tt ss ff; do \
 	  rm -f $(CURDIR)/$(STUDY_DIR)/params_$$corner.json; \
 	  MODEL_PARAMS_ONLY=$(CURDIR)/$(STUDY_DIR)/params_$$corner.json \
 	    signoff sim signoff/gumtap.toml model --corner $$corner --out $(STUDY_DIR)/$$corner -j 1 > $(STUDY_DIR)/$$corner.log 2>&1; \
 	  test -s $(STUDY_DIR)/params_$$corner.json || { echo "search-study: no parameter set at $$corner"; exit 1; }; \
-	done
-	$(PYTHON) model/search_study.py $(STUDY_DIR)/params_tt.json $(STUDY_DIR)/params_ss.json $(STUDY_DIR)/params_ff.json | tee $(STUDY_DIR)/study.txt
-	$(PYTHON) model/search_study.py $(STUDY_DIR)/params_tt.json $(STUDY_DIR)/params_ss.json $(STUDY_DIR)/params_ff.json \
-	  --lf-zero 25e6 --lf-ratio 1.3 | tee $(STUDY_DIR)/study_lf.txt
+	done)
+	$(PYTHON) model/search_study.py $(STUDY_FILES) --codes 5 6 7 > $(STUDY_DIR)/study.txt && cat $(STUDY_DIR)/study.txt
+	$(PYTHON) model/search_study.py $(STUDY_FILES) --codes 7 --lf-zero 25e6 --lf-ratio 1.3 > $(STUDY_DIR)/study_lf.txt \
+	  && cat $(STUDY_DIR)/study_lf.txt

@@ -61,7 +61,9 @@ module gumtap_logic (
   logic              restart, prbs_clear, run, keep_adapt;
   logic [2:0]        ctle;
   logic [15:0]       timeout_reset, timeout_load, timeout_cal, timeout_adapt, timeout_search, timeout_track;
-  logic [11:0]       search_margin;
+  logic [11:0]       search_margin, search_floor;
+  logic              search_positive;
+  logic [5:0]        h1_scale;
   logic [9:0]        level_step, h2_step, hs_step;
   logic [15:0]       adapt_samples, track_samples;
   logic [2:0]        state;
@@ -69,7 +71,7 @@ module gumtap_logic (
   logic              prbs_locked;
   logic signed [8:0] level_even, level_odd;
   logic signed [8:0] trim_e_a, trim_e_b, trim_e_x, trim_o_a, trim_o_b, trim_o_x;
-  logic [13:0]       best_excess, second_excess;
+  logic [13:0]       best_score, second_score;
   logic [2:0]        search_winner;
   logic              search_aliased;
 
@@ -77,10 +79,10 @@ module gumtap_logic (
     .clk(clk100), .rst_n(rst100_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .state, .cause, .prbs_locked, .prbs_errors, .h2_code, .hs_code, .hs_pos,
     .level_even, .level_odd, .trim_e_a, .trim_e_b, .trim_e_x, .trim_o_a, .trim_o_b, .trim_o_x,
-    .best_excess, .second_excess, .search_winner, .search_aliased,
+    .best_score, .second_score, .search_winner, .search_aliased,
     .restart, .prbs_clear, .run, .keep_adapt, .ctle,
     .timeout_reset, .timeout_load, .timeout_cal, .timeout_adapt, .timeout_search, .timeout_track,
-    .search_margin, .level_step, .h2_step, .hs_step, .adapt_samples, .track_samples, .status);
+    .search_margin, .search_floor, .search_positive, .h1_scale, .level_step, .h2_step, .hs_step, .adapt_samples, .track_samples, .status);
 
   // SEQUENCER
   logic clear_codes, load_ctle, cal_start, coarse_start, search_start;
@@ -120,9 +122,9 @@ module gumtap_logic (
   gumtap_sliding_search search (
     .clk(clk100), .rst_n(rst100_n), .clear(clear_codes), .start(search_start), .abort(!search_active),
     .stats_valid, .usable_total, .corr_sum, .equal_even, .opposite_even, .equal_odd, .opposite_odd,
-    .margin(search_margin), .busy(), .done(search_done), .ambiguous(search_ambiguous), .aliased(search_aliased),
+    .margin(search_margin), .score_floor(search_floor), .positive(search_positive), .busy(), .done(search_done), .ambiguous(search_ambiguous), .aliased(search_aliased),
     .position, .winner(search_winner),
-    .best_excess, .second_excess);
+    .best_score, .second_score);
 
   // PRBS7 CHECKER
   gumtap_prbs7_checker prbs_checker (
@@ -136,7 +138,7 @@ module gumtap_logic (
   endfunction
 
   gumtap_thresholds thresholds (
-    .clk(clk100), .rst_n(rst100_n), .use_h1, .level_even, .level_odd,
+    .clk(clk100), .rst_n(rst100_n), .use_h1, .h1_scale, .level_even, .level_odd,
     .trim_e_a, .trim_e_b, .trim_e_x, .trim_o_a, .trim_o_b, .trim_o_x,
     .thr_e_a, .thr_e_b, .thr_e_x, .thr_o_a, .thr_o_b, .thr_o_x);
 

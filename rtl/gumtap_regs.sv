@@ -24,8 +24,8 @@ module gumtap_regs #(
   input  logic signed [8:0] trim_o_a,
   input  logic signed [8:0] trim_o_b,
   input  logic signed [8:0] trim_o_x,
-  input  logic [13:0]       best_excess,
-  input  logic [13:0]       second_excess,
+  input  logic [13:0]       best_score,
+  input  logic [13:0]       second_score,
   input  logic [2:0]        search_winner,
   input  logic              search_aliased,
   // control
@@ -41,6 +41,9 @@ module gumtap_regs #(
   output logic [15:0]       timeout_search,
   output logic [15:0]       timeout_track,
   output logic [11:0]       search_margin,
+  output logic [11:0]       search_floor,
+  output logic              search_positive,
+  output logic [5:0]        h1_scale,        // error-slicer LSB over data-slicer LSB, in 1/16
   output logic [9:0]        level_step,
   output logic [9:0]        h2_step,
   output logic [9:0]        hs_step,
@@ -80,6 +83,8 @@ module gumtap_regs #(
   localparam logic [4:0] ADAPT_SAMPLES  = 5'h1b;
   localparam logic [4:0] TRACK_SAMPLES  = 5'h1c;
   localparam logic [4:0] SEARCH_RESULT  = 5'h1d;
+  localparam logic [4:0] SEARCH_FLOOR   = 5'h1e;
+  localparam logic [4:0] H1_SCALE       = 5'h1f;
 
   // RESET VALUES
   localparam logic [15:0] TIMEOUT_RESET_DEFAULT  = 16'd64;
@@ -89,6 +94,8 @@ module gumtap_regs #(
   localparam logic [15:0] TIMEOUT_SEARCH_DEFAULT = 16'd1536;
   localparam logic [15:0] TIMEOUT_TRACK_DEFAULT  = 16'd4096;
   localparam logic [11:0] SEARCH_MARGIN_DEFAULT  = 12'd32;
+  localparam logic [11:0] SEARCH_FLOOR_DEFAULT   = 12'd950;
+  localparam logic [5:0]  H1_SCALE_DEFAULT       = 6'd28;
   localparam logic [9:0]  LEVEL_STEP_DEFAULT     = 10'd16;
   localparam logic [9:0]  H2_STEP_DEFAULT        = 10'd16;
   localparam logic [9:0]  HS_STEP_DEFAULT        = 10'd16;
@@ -100,8 +107,8 @@ module gumtap_regs #(
   assign status = {6'd0, prbs_locked, refused, cause, 1'b0, state};
 
   // WRITES
-  // A value outside the field's range, a read-only register or a reserved
-  // address leaves every register as it was and sets STATUS bit 8.
+  // A value outside the field's range or a write to a read-only register
+  // leaves every register as it was and sets STATUS bit 8.
   logic accept;
 
   always_comb begin
@@ -115,6 +122,8 @@ module gumtap_regs #(
       ADAPT_SAMPLES, TRACK_SAMPLES:
                                  accept = (reg_wdata != '0);
       SEARCH_MARGIN:             accept = (reg_wdata[15:12] == '0);
+      SEARCH_FLOOR:              accept = (reg_wdata[14:12] == '0);
+      H1_SCALE:                  accept = (reg_wdata[15:6] == '0);
       LEVEL_STEP, H2_STEP, HS_STEP:
                                  accept = (reg_wdata[15:10] == '0) && (reg_wdata != '0);
       default:                   accept = 1'b0;
@@ -126,22 +135,25 @@ module gumtap_regs #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      run            <= 1'b0;
-      keep_adapt     <= 1'b0;
-      refused        <= 1'b0;
-      ctle           <= CTLE_DEFAULT;
-      timeout_reset  <= TIMEOUT_RESET_DEFAULT;
-      timeout_load   <= TIMEOUT_LOAD_DEFAULT;
-      timeout_cal    <= TIMEOUT_CAL_DEFAULT;
-      timeout_adapt  <= TIMEOUT_ADAPT_DEFAULT;
-      timeout_search <= TIMEOUT_SEARCH_DEFAULT;
-      timeout_track  <= TIMEOUT_TRACK_DEFAULT;
-      search_margin  <= SEARCH_MARGIN_DEFAULT;
-      level_step     <= LEVEL_STEP_DEFAULT;
-      h2_step        <= H2_STEP_DEFAULT;
-      hs_step        <= HS_STEP_DEFAULT;
-      adapt_samples  <= ADAPT_SAMPLES_DEFAULT;
-      track_samples  <= TRACK_SAMPLES_DEFAULT;
+      run             <= 1'b0;
+      keep_adapt      <= 1'b0;
+      refused         <= 1'b0;
+      ctle            <= CTLE_DEFAULT;
+      timeout_reset   <= TIMEOUT_RESET_DEFAULT;
+      timeout_load    <= TIMEOUT_LOAD_DEFAULT;
+      timeout_cal     <= TIMEOUT_CAL_DEFAULT;
+      timeout_adapt   <= TIMEOUT_ADAPT_DEFAULT;
+      timeout_search  <= TIMEOUT_SEARCH_DEFAULT;
+      timeout_track   <= TIMEOUT_TRACK_DEFAULT;
+      search_margin   <= SEARCH_MARGIN_DEFAULT;
+      search_floor    <= SEARCH_FLOOR_DEFAULT;
+      search_positive <= 1'b0;
+      h1_scale        <= H1_SCALE_DEFAULT;
+      level_step      <= LEVEL_STEP_DEFAULT;
+      h2_step         <= H2_STEP_DEFAULT;
+      hs_step         <= HS_STEP_DEFAULT;
+      adapt_samples   <= ADAPT_SAMPLES_DEFAULT;
+      track_samples   <= TRACK_SAMPLES_DEFAULT;
     end else if (reg_we) begin
       if (!accept) begin
         refused <= 1'b1;
@@ -160,6 +172,11 @@ module gumtap_regs #(
           TIMEOUT_SEARCH: timeout_search <= reg_wdata;
           TIMEOUT_TRACK:  timeout_track  <= reg_wdata;
           SEARCH_MARGIN:  search_margin  <= reg_wdata[11:0];
+          SEARCH_FLOOR: begin
+            search_floor    <= reg_wdata[11:0];
+            search_positive <= reg_wdata[15];
+          end
+          H1_SCALE:       h1_scale       <= reg_wdata[5:0];
           LEVEL_STEP:     level_step     <= reg_wdata[9:0];
           H2_STEP:        h2_step        <= reg_wdata[9:0];
           HS_STEP:        hs_step        <= reg_wdata[9:0];
@@ -193,8 +210,8 @@ module gumtap_regs #(
       TRIM_O_B:       reg_rdata = extend(trim_o_b);
       TRIM_O_X:       reg_rdata = extend(trim_o_x);
       PRBS_ERRORS:    reg_rdata = prbs_errors;
-      SEARCH_BEST:    reg_rdata = {2'd0, best_excess};
-      SEARCH_SECOND:  reg_rdata = {2'd0, second_excess};
+      SEARCH_BEST:    reg_rdata = {2'd0, best_score};
+      SEARCH_SECOND:  reg_rdata = {2'd0, second_score};
       TIMEOUT_RESET:  reg_rdata = timeout_reset;
       TIMEOUT_LOAD:   reg_rdata = timeout_load;
       TIMEOUT_CAL:    reg_rdata = timeout_cal;
@@ -208,6 +225,8 @@ module gumtap_regs #(
       ADAPT_SAMPLES:  reg_rdata = adapt_samples;
       TRACK_SAMPLES:  reg_rdata = track_samples;
       SEARCH_RESULT:  reg_rdata = {12'd0, search_aliased, search_winner};
+      SEARCH_FLOOR:   reg_rdata = {search_positive, 3'd0, search_floor};
+      H1_SCALE:       reg_rdata = {10'd0, h1_scale};
       default:        reg_rdata = '0;
     endcase
   end

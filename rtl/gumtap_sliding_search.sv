@@ -1,4 +1,4 @@
-// Places the sliding tap where the error correlation stands out most from its neighbours.
+// Places the sliding tap on the lag whose error correlation has the echo's polarity and stands out most from its neighbours.
 module gumtap_sliding_search (
   input  logic              clk,
   input  logic              rst_n,
@@ -13,14 +13,16 @@ module gumtap_sliding_search (
   input  logic [7:0][7:0]   equal_odd,
   input  logic [7:0][7:0]   opposite_odd,
   input  logic [11:0]       margin,         // counts
+  input  logic [11:0]       score_floor,    // counts, least score of a winner
+  input  logic              positive,       // centre lobe expected positive
   output logic              busy,
   output logic              done,           // one cycle, result valid
   output logic              ambiguous,      // with done
   output logic              aliased,        // from the cycle after done: the winner's lag is tied to another
   output logic [2:0]        position,       // 0 to 5 for lags 3 to 8, from the cycle after done
   output logic [2:0]        winner,         // best position, placed or not
-  output logic [13:0]       best_excess,    // counts
-  output logic [13:0]       second_excess
+  output logic [13:0]       best_score,     // counts
+  output logic [13:0]       second_score
 );
 
   localparam int SETTLE_WORDS = 8;
@@ -35,13 +37,13 @@ module gumtap_sliding_search (
   logic signed [13:0] corr [8];             // lag k+2, at most 2048 + 15 in size
   logic signed [5:0]  corr_delta [8];
   logic [2:0]         candidate;
-  logic [14:0]        best, second;         // twice the excess
+  logic [14:0]        best, second;         // twice the score
   logic [2:0]         best_position;
 
   assign busy          = (phase != IDLE);
   assign done          = (phase == FINISH);
-  assign best_excess   = best[14:1];
-  assign second_excess = second[14:1];
+  assign best_score    = best[14:1];
+  assign second_score  = second[14:1];
   assign winner        = best_position;
 
   for (genvar k = 0; k < 8; k++) begin : g_delta
@@ -49,21 +51,28 @@ module gumtap_sliding_search (
   end
 
   // RANKING
-  // Twice the excess of lag p is |2 c(p) - c(p-1) - c(p+1)|, so nothing is
-  // halved. One candidate enters the pipeline per cycle. The selection, the
-  // sum of the neighbours, the difference, the magnitude and the compare
-  // each take a cycle, because a ripple adder of 14 bits alone nearly fills
-  // a clk100 cycle at the slow corner.
+  // The curvature of lag p is t(p) = 2 c(p) - c(p-1) - c(p+1), so nothing is
+  // halved. A lag is a candidate only when c(p) itself has the expected
+  // polarity, and its score is t(p) with that polarity's sign, or zero when
+  // that is not positive. The side lobes of an echo have the opposite sign
+  // to its centre, so they can never score. One candidate enters the
+  // pipeline per cycle. The selection, the sum of the neighbours, the
+  // difference, the signed score and the compare each take a cycle, because
+  // a ripple adder of 14 bits alone nearly fills a clk100 cycle at the slow
+  // corner.
   logic signed [15:0] left, middle, right;
   logic signed [15:0] neighbours, doubled, difference;
-  logic [14:0]        magnitude;
-  logic [3:0]         valid_stages;                  // selection, neighbours, difference, magnitude
+  logic [14:0]        score;
+  logic [1:0]         own_sign;                      // c(p) has the expected polarity, stages 2 and 3
+  logic               rising;                        // the signed curvature is above zero
+  logic [3:0]         valid_stages;                  // selection, neighbours, difference, score
   logic [2:0]         stage_position [4];
   logic               issuing;
   logic [15:0]        best_lead;
 
   assign issuing   = (phase == RANK) && (candidate <= 3'd5);
   assign best_lead = {1'b0, best} - {1'b0, second};
+  assign rising    = positive ? (!difference[15] && (difference != '0)) : difference[15];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,7 +82,8 @@ module gumtap_sliding_search (
       neighbours   <= '0;
       doubled      <= '0;
       difference   <= '0;
-      magnitude    <= '0;
+      own_sign     <= '0;
+      score        <= '0;
       valid_stages <= '0;
       for (int i = 0; i < 4; i++)
         stage_position[i] <= '0;
@@ -83,8 +93,13 @@ module gumtap_sliding_search (
       right             <= corr[candidate + 3'd2];
       neighbours        <= left + right;
       doubled           <= middle <<< 1;
+      own_sign[0]       <= positive ? (!middle[15] && (middle != '0)) : middle[15];
       difference        <= doubled - neighbours;
-      magnitude         <= difference[15] ? 15'(-difference) : difference[14:0];
+      own_sign[1]       <= own_sign[0];
+      if (own_sign[1] && rising)
+        score <= positive ? difference[14:0] : 15'(-difference);
+      else
+        score <= '0;
       valid_stages      <= {valid_stages[2:0], issuing};
       stage_position[0] <= candidate;
       for (int i = 1; i < 4; i++)
@@ -160,8 +175,13 @@ module gumtap_sliding_search (
     assign lag_tied[j] = |partners;
   end
 
+  // A winner under the floor is the channel's own tail, not an echo. A
+  // search in which no lag scored has best at zero and ends here too.
+  logic under_floor;
+
+  assign under_floor = (best < {2'b00, score_floor, 1'b0}) || (best == '0);
   assign winner_tied = lag_tied[best_position + 3'd1];
-  assign ambiguous   = (best_lead < {3'b000, margin, 1'b0}) || winner_tied;
+  assign ambiguous   = (best_lead < {3'b000, margin, 1'b0}) || under_floor || winner_tied;
 
   // CONTROL
   always_ff @(posedge clk or negedge rst_n) begin
@@ -224,12 +244,12 @@ module gumtap_sliding_search (
           if (candidate <= 3'd5)
             candidate <= candidate + 3'd1;
           if (valid_stages[3]) begin
-            if (magnitude > best) begin
+            if (score > best) begin
               second        <= best;
-              best          <= magnitude;
+              best          <= score;
               best_position <= stage_position[3];
-            end else if (magnitude > second) begin
-              second <= magnitude;
+            end else if (score > second) begin
+              second <= score;
             end
             if (stage_position[3] == 3'd5)
               phase <= FINISH;

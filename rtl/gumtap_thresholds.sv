@@ -3,6 +3,7 @@ module gumtap_thresholds (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              use_h1,        // 0 puts A and B at their trims
+  input  logic [5:0]        h1_scale,      // error-slicer LSB over data-slicer LSB, in 1/16
   input  logic signed [8:0] level_even,
   input  logic signed [8:0] level_odd,
   input  logic signed [8:0] trim_e_a,
@@ -28,22 +29,42 @@ module gumtap_thresholds (
       return value[8:0];
   endfunction
 
+  // h1 beyond +-511 saturates every sum below anyway
+  function automatic logic signed [10:0] clamp(input logic signed [17:0] value);
+    if (value > 18'sd511)
+      return 11'sd511;
+    else if (value < -18'sd512)
+      return -11'sd512;
+    else
+      return value[10:0];
+  endfunction
+
   function automatic logic signed [10:0] widen(input logic signed [8:0] value);
     return {{2{value[8]}}, value};
   endfunction
 
-  // h1 = (level_even - level_odd) / 2, rounded towards minus infinity
+  // h1 is half the level difference in error-slicer codes. The data slicers
+  // have a finer LSB behind the summer (about 1.8 times finer), so A and B
+  // take h1 x h1_scale / 16, rounded to nearest: (difference x scale + 16) / 32.
   logic signed [10:0] level_difference;
+  logic signed [10:0] difference;
+  logic signed [17:0] product;
   logic signed [10:0] h1;
 
   assign level_difference = widen(level_even) - widen(level_odd);
 
-  // h1 has its own flop, so the subtraction and the sums below are not in series
+  // The subtraction, the product, the clamp and the sums below each have
+  // their own flop, so no two adders are in series.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      h1 <= '0;
-    else
-      h1 <= use_h1 ? {level_difference[10], level_difference[10:1]} : 11'sd0;
+    if (!rst_n) begin
+      difference <= '0;
+      product    <= '0;
+      h1         <= '0;
+    end else begin
+      difference <= use_h1 ? level_difference : 11'sd0;
+      product    <= difference * $signed({1'b0, h1_scale}) + 18'sd16;
+      h1         <= clamp(product >>> 5);
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -137,11 +137,87 @@ def test_accepted_write():
 
 @pytest.mark.parametrize("verdict", [checks.check_locked, checks.check_restart, checks.check_prbs_clean,
                                      checks.check_injected, checks.check_ambiguous, checks.check_sliding_rail,
-                                     lambda r: checks.check_fail(r, 2), lambda r: checks.check_refused(r, "bad")])
+                                     lambda r: checks.check_fail(r, 2), lambda r: checks.check_refused(r, "bad"),
+                                     checks.check_floor, lambda r: checks.check_h1_thresholds(r, 0.0017, 4, 0.04)])
 def test_garbled_result_fails(verdict):
     for result in ({}, None, {"state": "LOCKED"}):
         with pytest.raises((checks.CaseError, KeyError, TypeError)):
             verdict(result)
+
+
+# SEARCH FLOOR
+def floored(best, floor_register, history=None):
+    history = history or [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", 3]]
+    result = trained("FAIL", 3, history=history)
+    result["registers"] = [0] * 32
+    result["registers"][0x0F] = best
+    result["registers"][0x1E] = floor_register
+    return result
+
+
+def test_floor_case_needs_the_winner_under_the_floor():
+    assert checks.check_floor(floored(327, 640))[0]
+    assert checks.check_floor(floored(327, 0x8000 | 640))[0]     # the polarity bit is not the floor
+    assert not checks.check_floor(floored(640, 640))[0]
+    assert not checks.check_floor(floored(900, 640))[0]
+
+
+def test_floor_case_needs_an_ambiguous_search():
+    history = [[0, "SEARCH", 0], [100, "TRACK", 0], [200, "LOCKED", 0]]
+    assert not checks.check_floor(floored(327, 640, history))[0]
+
+
+def test_floor_case_needs_the_registers():
+    result = floored(327, 640)
+    result["registers"] = result["registers"][:0x10]
+    with pytest.raises(checks.CaseError):
+        checks.check_floor(result)
+
+
+# h1 ON THE DATA SLICERS
+LSB = 0.00174
+
+
+def h1_result(h1_even=-0.052, h1_odd=-0.050, a=-30, b=30, trims=(2, -3, 0, 1), state="LOCKED"):
+    """A and B codes (trims added) for thresholds at a and b data-slicer LSB from zero."""
+    result = trained(state)
+    result["main_cursors"] = {"even": [0.27, h1_even], "odd": [0.27, h1_odd]}
+    result["registers"] = [0] * 32
+    for address, trim in zip((0x08, 0x09, 0x0B, 0x0C), trims):
+        result["registers"][address] = trim & 0xFFFF
+    result["codes"].update(thr_e_a=a + trims[0], thr_e_b=b + trims[1], thr_o_a=a + trims[2], thr_o_b=b + trims[3])
+    return result
+
+
+def test_h1_known_answer():
+    h1, errors = checks.h1_errors(h1_result(), LSB)
+    assert h1 == pytest.approx(-0.051)
+    assert errors["e_a"] == pytest.approx(-30 + 0.051 / LSB)
+    assert errors["e_b"] == pytest.approx(30 - 0.051 / LSB)
+
+
+def test_h1_at_full_size_passes():
+    assert checks.check_h1_thresholds(h1_result(a=-29, b=29), LSB, 4, 0.04)[0]
+
+
+@pytest.mark.parametrize("a, b", [(-16, 16),      # h1 at 0.55 of its size
+                                  (-59, 59),      # twice half the level difference
+                                  (29, -29),      # signs swapped
+                                  (-29, 20)])     # one slicer alone off
+def test_h1_off_size_fails(a, b):
+    assert not checks.check_h1_thresholds(h1_result(a=a, b=b), LSB, 4, 0.04)[0]
+
+
+def test_h1_case_needs_a_large_h1_and_a_lock():
+    assert not checks.check_h1_thresholds(h1_result(h1_even=-0.007, h1_odd=-0.007, a=-4, b=4), LSB, 4, 0.04)[0]
+    assert not checks.check_h1_thresholds(h1_result(state="FAIL"), LSB, 4, 0.04)[0]
+
+
+def test_h1_case_with_garbled_cursors_fails():
+    result = h1_result()
+    result["main_cursors"] = {"even": [0.27]}
+    with pytest.raises(checks.CaseError):
+        checks.h1_errors(result, LSB)
 
 
 def test_register_dumps_of_unequal_length_fail():
@@ -156,6 +232,7 @@ def test_model_settings(tmp_path):
     assert model["ctle_code"] == 6
     assert model["threshold_scale"] == pytest.approx(256 * 0.002)
     assert model["sliding_scale"] == pytest.approx(31 * 0.0006)
+    assert model["data_lsb"] == pytest.approx(0.002)
     path.write_text('{"bring_up_code": 6, "threshold_lsb": {"e_a": 0.0015, "o_b": 0.002}, "slide_lsb": 0.0006}')
     assert model_settings(path)["threshold_scale"] == pytest.approx(256 * 0.002)
 

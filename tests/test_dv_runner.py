@@ -52,3 +52,11 @@ def test_train_refuses_bad_arguments(tmp_path):
         train(params, 5, ctle_code=8, out_dir=tmp_path)
     with pytest.raises(FileNotFoundError):
         train(tmp_path / "missing.json", 5, out_dir=tmp_path)
+
+
+@pytest.mark.parametrize("writes", [[(0x20, 1)], [(0x1E,)], [(0x1E, 1 << 16)], [(0x1E, 1, 2, 3)], [(-1, 0)]])
+def test_train_refuses_bad_register_writes(tmp_path, writes):
+    params = tmp_path / "params.json"
+    params.write_text("{}")
+    with pytest.raises(ValueError, match="register write"):
+        train(params, 5, out_dir=tmp_path, writes=writes)

@@ -25,6 +25,9 @@ class Link:
         data = self.count % 16
         self.count += 1
         return data, 15 - data
+
+    def cursors(self, code):
+        return [[0.0] * 8, [0.0] * 8]
 '''
 
 
@@ -34,6 +37,7 @@ def fake_project(tmp_path, monkeypatch):
     package.mkdir(parents=True)
     (package / "__init__.py").write_text("")
     (package / "link.py").write_text(FAKE_LINK)
+    (package / "pulse.py").write_text("PRECURSORS = 3\n")
     monkeypatch.syspath_prepend(str(tmp_path / "fake"))
     monkeypatch.setattr(sim, "rtl_files", lambda: [CASES / "dv_echo_logic.sv"])
     params = tmp_path / "params.json"

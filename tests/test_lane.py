@@ -93,9 +93,9 @@ def registers(level_even=144, level_odd=151, trims=(3, -2, 1, 0, 4, -5), h2=-8, 
 
 
 def trained(**changes):
-    # h1 = (144 - 151) / 2 rounded down is -4
-    values = {"ctle_code": 7, "h2_code": -8, "hs_code": 18, "hs_pos": 2, "thr_e_a": -1, "thr_e_b": 2,
-              "thr_e_x": 145, "thr_o_a": -4, "thr_o_b": 8, "thr_o_x": 146, "cal_en": 0, "cal_force": 0}
+    # h1 = (144 - 151) x 28 / 32 = -6.125, which (-196 + 16) >> 5 rounds to -6
+    values = {"ctle_code": 7, "h2_code": -8, "hs_code": 18, "hs_pos": 2, "thr_e_a": -3, "thr_e_b": 4,
+              "thr_e_x": 145, "thr_o_a": -6, "thr_o_b": 10, "thr_o_x": 146, "cal_en": 0, "cal_force": 0}
     values.update(changes)
     return values
 
@@ -108,10 +108,37 @@ def test_driven_thresholds_known_answer():
     assert (alone["thr_e_a"], alone["thr_e_b"], alone["thr_o_a"], alone["thr_o_b"]) == (3, -2, 0, 4)
 
 
+@pytest.mark.parametrize("level_even,level_odd,scale,h1", [
+    (100, 160, 28, -52),      # -30 error codes x 1.75 = -52.5
+    (160, 100, 28, 53),       # +52.5 rounds up
+    (100, 160, 16, -30),      # a scale of one leaves half the difference
+    (100, 160, 32, -60),
+    (-256, 255, 63, -512),    # clamped, the sums saturate anyway
+    (255, -256, 63, 511),
+])
+def test_scaled_h1_known_answer(level_even, level_odd, scale, h1):
+    assert lane_bench.scaled_h1(level_even, level_odd, scale) == h1
+
+
+def test_driven_thresholds_carry_h1_at_data_slicer_size():
+    fields = lane_bench.register_fields(registers(level_even=100, level_odd=160, trims=(0, 0, 0, 2, -2, 0)))
+    codes = lane_bench.driven_thresholds(fields, True)
+    assert (codes["thr_e_a"], codes["thr_e_b"], codes["thr_o_a"], codes["thr_o_b"]) == (-52, 52, -50, 50)
+    codes = lane_bench.driven_thresholds(dict(fields, h1_scale=16), True)
+    assert (codes["thr_e_a"], codes["thr_e_b"]) == (-30, 30)
+
+
+@pytest.mark.parametrize("scale", [-1, 64, 1.5])
+def test_driven_thresholds_refuse_a_scale_out_of_range(scale):
+    fields = dict(lane_bench.register_fields(registers()), h1_scale=scale)
+    with pytest.raises(MeasureError, match="H1_SCALE"):
+        lane_bench.driven_thresholds(fields, True)
+
+
 def test_driven_thresholds_saturate():
     fields = lane_bench.register_fields(registers(level_even=250, level_odd=-240, trims=(0, 0, 9, 0, 0, -20)))
     codes = lane_bench.driven_thresholds(fields, True)
-    assert (codes["thr_e_x"], codes["thr_o_x"], codes["thr_e_a"], codes["thr_e_b"]) == (255, -256, 245, -245)
+    assert (codes["thr_e_x"], codes["thr_o_x"], codes["thr_e_a"], codes["thr_e_b"]) == (255, -256, 255, -256)
 
 
 def test_check_trained_codes():
@@ -120,6 +147,7 @@ def test_check_trained_codes():
 
 
 @pytest.mark.parametrize("change", [{"thr_e_x": 146, "thr_o_x": 145}, {"thr_e_a": 7}, {"hs_pos": 3},
+                                    {"thr_e_a": -1, "thr_e_b": 2, "thr_o_a": -4, "thr_o_b": 8},   # h1 unscaled
                                     {"h2_code": 8}, {"hs_code": -18}])
 def test_check_trained_codes_catch_wrong_pins(change):
     with pytest.raises(MeasureError):

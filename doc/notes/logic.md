@@ -18,7 +18,7 @@ gumtap_logic turns the lane's 4-bit captures into 16-bit words, trains every cod
 | gumtap_prbs7_checker.sv | PRBS7 checker |
 | gumtap_regs.sv | register block |
 
-Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr, and an unknown or reserved address reads 0.
+Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr.
 
 ## Gearbox
 
@@ -69,12 +69,14 @@ Each trim is a binary search over -256 to 255 that starts at 0. A decision of 1 
 
 | Output | Code |
 |---|---|
-| thr_e_a, thr_o_a | h1 + trim |
-| thr_e_b, thr_o_b | -h1 + trim |
+| thr_e_a, thr_o_a | h1_data + trim |
+| thr_e_b, thr_o_b | -h1_data + trim |
 | thr_e_x | level_even + trim_e_x |
 | thr_o_x | level_odd + trim_o_x |
 
-h1 is (level_even - level_odd) / 2, rounded down, and has its own flop. Every sum saturates to -256..255 and never wraps. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
+The levels are counted in error-slicer codes, and h1 is half their difference. Behind the summer the error slicers' LSB is about 1.8 times that of the data slicers, because their trip includes the kickback of A and B (model notes). The data slicers therefore take h1_data = (level_even - level_odd) x H1_SCALE / 32, rounded to nearest (half up), where H1_SCALE is the ratio of the two LSBs in sixteenths. Without the scale, A and B would carry 0.55 of h1, which on a channel with h1 near 50 mV leaves them 22 mV short.
+
+The difference, the product with the rounding constant, a clamp to +-511 and the sums each have their own flop, so A and B follow a level change four clk100 cycles later. Every sum saturates to -256..255 and never wraps, and the clamp does not change any saturated result because the trims lie within -256..255. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
 
 ## Adaptation
 
@@ -90,16 +92,27 @@ Each tap sums its updates in a signed accumulator. When the accumulator has reac
 
 ## Sliding-tap search
 
-SEARCH waits eight words and then sums c_p, the correlation of s(e) with s(d[n-p]) for p = 2 to 9, over 2048 usable samples. h2 has been adapted in ADAPT, so c_2 is close to zero. The excess of each candidate p = 3 to 8 is |c_p - (c_(p-1) + c_(p+1)) / 2|, and the tap is placed at the largest excess. The excess rather than |c_p| is used because the smooth post-cursor tail after the CTLE can be as large at 3 UI as an echo at 8 UI, while only the echo stands out from its neighbours. After the sums are complete, the candidates go one a cycle through a short pipeline (selection, sum of the neighbours, difference, magnitude, compare with the two best so far).
+SEARCH waits eight words and then sums c_p, the correlation of s(e) with s(d[n-p]) for p = 2 to 9, over 2048 usable samples. h2 has been adapted in ADAPT, so c_2 is close to zero. A residual cursor of the same sign as the main cursor gives a positive c_p.
 
-The search is ambiguous, and ends in FAIL cause 3 without a placement, in two cases:
+The echo of two like connector discontinuities (both low in impedance) has a negative centre lobe on a positive main cursor and positive side lobes of 0.36 to 0.8 of the centre. The search therefore expects a polarity, negative by default and positive when SEARCH_FLOOR bit 15 is set, with s = -1 or +1 to match. For each candidate p = 3 to 8 it forms the curvature t(p) = 2 c_p - c_(p-1) - c_(p+1). The score of p is s t(p) when c_p itself has the sign s and s t(p) is positive, and 0 otherwise. The tap is placed at the largest score.
 
-- the winner's excess leads the runner-up's by less than SEARCH_MARGIN counts;
+- The curvature, not c_p alone, is used because the smooth post-cursor tail after the CTLE can be as large at 3 UI as an echo at 8 UI, while only the echo stands out from its neighbours.
+- The sign of the curvature keeps the ranking from treating a side lobe like the centre. A side lobe is a peak of the other sign, so its signed curvature is negative.
+- The gate on c_p's own sign removes the remaining case, a cursor of the other sign that sits in a dip between two larger side lobes or tail cursors. A side lobe of the opposite sign can never score, however large it is.
+
+After the sums are complete, the candidates go one a cycle through a short pipeline (selection, sum of the neighbours and the sign of c_p, difference, signed score, compare with the two best so far). The negation of the signed score is a 16-bit adder like the magnitude it replaced, so no stage gained an adder.
+
+The search is ambiguous, and ends in FAIL cause 3 without a placement, in three cases:
+
+- the winner's score leads the runner-up's by less than SEARCH_MARGIN counts;
+- the winner's score is under the floor in SEARCH_FLOOR bits 11:0, or no candidate scored at all;
 - the winner's lag is tied to another lag on the usable samples.
 
-A tie is what PRBS7 (x^7 + x^6 + 1) does to the search. On a usable sample d[n] = 1 and d[n-1] is fixed, so d[n-6], d[n-7] and d[n-8] are one variable up to sign, and c_6 = -c_7 exactly. With a side lobe of the echo next to them, the excess of one of these lags can still lead by well over a margin set for noise. For every pair of lags and each half the search counts the words in which the two decisions agreed and the words in which they differed. A pair with fewer than three words of either kind in either half is tied. Counting words rather than setting a flag keeps one decision error from hiding a tie. On PRBS31 every pair sees both relations within the first few words.
+The floor handles a channel without echo. Its tail still has a winner, and with a clear lead when the other lags score 0, so the margin alone would place the tap on the tail. The default of the floor is sized under Defaults.
 
-SEARCH_BEST and SEARCH_SECOND hold the two largest excess values and SEARCH_RESULT holds the winner and whether it was tied, so a failed search can be read back.
+A tie is what PRBS7 (x^7 + x^6 + 1) does to the search. On a usable sample d[n] = 1 and d[n-1] is fixed, so d[n-6], d[n-7] and d[n-8] are one variable up to sign, and c_6 = -c_7 exactly. With a side lobe of the echo next to them, the score of one of these lags can still lead by well over a margin set for noise. For every pair of lags and each half the search counts the words in which the two decisions agreed and the words in which they differed. A pair with fewer than three words of either kind in either half is tied. Counting words rather than setting a flag keeps one decision error from hiding a tie. On PRBS31 every pair sees both relations within the first few words.
+
+SEARCH_BEST and SEARCH_SECOND hold the two largest scores, halved, and SEARCH_RESULT holds the winner and whether it was tied, so a failed search can be read back.
 
 ## PRBS7 checker
 
@@ -107,7 +120,7 @@ The checker works on whole words and needs no alignment. While unlocked it seeds
 
 ## Registers
 
-All registers are 16 bits on clk100. A write to a reserved address or a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
+All registers are 16 bits on clk100, and every address of the 5-bit space is in use. A write to a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
 
 | Address | Name | Access | Reset | Range | Contents |
 |---|---|---|---|---|---|
@@ -121,22 +134,23 @@ All registers are 16 bits on clk100. A write to a reserved address or a read-onl
 | 0x07 | LEVEL_ODD | ro | 0 | | odd data level (h0-h1) |
 | 0x08 to 0x0d | TRIM_E_A, TRIM_E_B, TRIM_E_X, TRIM_O_A, TRIM_O_B, TRIM_O_X | ro | 0 | | calibration trims |
 | 0x0e | PRBS_ERRORS | rw | 0 | 0 only | checker error count, a write of 0 clears it |
-| 0x0f | SEARCH_BEST | ro | 0 | | largest excess (counts) |
-| 0x10 | SEARCH_SECOND | ro | 0 | | second largest excess |
+| 0x0f | SEARCH_BEST | ro | 0 | | largest score, halved (counts) |
+| 0x10 | SEARCH_SECOND | ro | 0 | | second largest score, halved |
 | 0x11 | TIMEOUT_RESET | rw | 64 | 1 to 65535 | time-out of RESET (cycles) |
 | 0x12 | TIMEOUT_LOAD | rw | 128 | 1 to 65535 | time-out of LOAD |
 | 0x13 | TIMEOUT_CAL | rw | 512 | 1 to 65535 | time-out of CAL |
 | 0x14 | TIMEOUT_ADAPT | rw | 4096 | 1 to 65535 | time-out of ADAPT |
 | 0x15 | TIMEOUT_SEARCH | rw | 1536 | 1 to 65535 | time-out of SEARCH |
 | 0x16 | TIMEOUT_TRACK | rw | 4096 | 1 to 65535 | time-out of TRACK |
-| 0x17 | SEARCH_MARGIN | rw | 32 | 0 to 4095 | lead of the winner's excess (counts) |
+| 0x17 | SEARCH_MARGIN | rw | 32 | 0 to 4095 | least lead of the winner's score, halved (counts) |
 | 0x18 | LEVEL_STEP | rw | 16 | 1 to 1023 | accumulator threshold of the levels |
 | 0x19 | H2_STEP | rw | 16 | 1 to 1023 | accumulator threshold of h2 |
 | 0x1a | HS_STEP | rw | 16 | 1 to 1023 | accumulator threshold of the sliding tap |
 | 0x1b | ADAPT_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of LMS in ADAPT |
 | 0x1c | TRACK_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of TRACK |
 | 0x1d | SEARCH_RESULT | ro | 0 | | bits 2:0 winner (0 to 5), bit 3 winner tied |
-| 0x1e, 0x1f | | reserved | | | read 0, writes refused |
+| 0x1e | SEARCH_FLOOR | rw | FLOOR_DEFAULT | bits 11:0 and 15 | bits 11:0 least winner's score, halved (counts); bit 15 set when the echo's centre lobe is expected positive |
+| 0x1f | H1_SCALE | rw | 28 | 0 to 63 | error-slicer LSB over data-slicer LSB, in sixteenths |
 
 ## Defaults
 
