@@ -27,9 +27,10 @@ H1_SCALE = 0x1F
 POSITIVE = 0x8000          # SEARCH_FLOOR bit 15, centre lobe expected positive
 
 # The offset is 1.5 times the widest trim range. The extra cursor is 2.5 times the sliding
-# DAC's full scale, so the echo plus it lies beyond that scale whatever the echo's sign.
+# DAC's full scale and negative like the echo's centre lobe, so the echo plus it lies beyond
+# that scale and the search, which expects a negative centre, still places the tap on it.
 OFFSET_SCALE = 1.5
-CURSOR_SCALE = 2.5
+CURSOR_SCALE = -2.5
 
 PRBS7_CHECK = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768, "flips": 12, "flip_spacing": 1001}
 

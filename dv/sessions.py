@@ -28,8 +28,11 @@ def make_link(settings):
     for cursor, volts in settings.get("cursors", []):
         link.add_cursor(link.echo_cursor if cursor == "echo" else cursor, volts)
     if settings.get("invert_echo"):
+        # The connectors also reshape the main pulse (h0 and h1 of the echo alone are tens of mV),
+        # so only the echo from cursor 2 on is mirrored.
         for k, volts in enumerate(echo_alone(link), start=-PRECURSORS):
-            link.add_cursor(k, -2 * volts)
+            if k >= 2:
+                link.add_cursor(k, -2 * volts)
     if settings.get("leading_share") is not None:
         echo = echo_alone(link)
         centre = echo[link.echo_cursor + PRECURSORS]

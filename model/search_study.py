@@ -91,10 +91,13 @@ def raised_lead(cursors, echo, cursor, share):
 
 # FIGURES
 def floor_margin(echo_scores, plain_score):
-    """Smallest echo winner's score over the no-echo winner's score (infinite when nothing wins without echo)."""
+    """Smallest echo score over the no-echo winner's score: infinite when nothing wins without echo,
+    0 when an echo does not score at all."""
     if not echo_scores:
         raise ValueError("no echo placement to size a floor from")
     smallest = min(echo_scores)
+    if smallest <= 0:
+        return 0.0
     return smallest / plain_score if plain_score > 0 else float("inf")
 
 

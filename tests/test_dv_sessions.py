@@ -15,7 +15,7 @@ class StandInLink:
         self.echo = None
         if echo:
             self.echo = np.zeros(PRECURSORS + 13)
-            for cursor, volts in ((4, 0.006), (5, -0.010), (6, 0.004)):
+            for cursor, volts in ((0, -0.030), (1, 0.035), (4, 0.006), (5, -0.010), (6, 0.004)):
                 self.echo[cursor + PRECURSORS] = volts
 
     def add_cursor(self, k, volts):
@@ -41,7 +41,7 @@ def settings(**extra):
     return dict({"params": "p.json", "echo_ui": 5, "pattern": "prbs31", "seed": 1}, **extra)
 
 
-def test_inverted_echo_mirrors_every_lobe(stand_in):
+def test_inverted_echo_mirrors_every_lobe_from_cursor_2(stand_in):
     link = sessions.make_link(settings(invert_echo=True))
     added = {k: volts for k, volts in link.extra.items() if volts}
     assert added == {4: pytest.approx(-0.012), 5: pytest.approx(0.020), 6: pytest.approx(-0.008)}

@@ -87,6 +87,7 @@ def test_echo_without_centre_fails():
 def test_floor_margin_takes_the_smallest_echo_in_any_order(scores):
     assert search_study.floor_margin(scores, 5.0) == pytest.approx(4.0)
     assert search_study.floor_margin(scores, 0.0) == float("inf")
+    assert search_study.floor_margin(scores + [-1.0], 5.0) == 0.0
 
 
 @pytest.mark.parametrize("rows", [[(True, 0.2), (True, 0.6), (False, 0.95)],
