@@ -44,8 +44,12 @@ def peak_excess(h, polarity=NEGATIVE):
     return {p: abs(h[p]) - max(abs(h[p - 1]), abs(h[p + 1])) for p in CANDIDATES}
 
 
+def magnitude(h, polarity=NEGATIVE):
+    return {p: abs(h[p]) for p in CANDIDATES}
+
+
 RULES = {"curvature": curvature, "signed": signed_curvature, "gated": gated_curvature,
-         "peak_excess": peak_excess}
+         "peak_excess": peak_excess, "magnitude": magnitude}
 
 
 def ranked(scores):

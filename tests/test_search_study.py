@@ -136,3 +136,8 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
 def test_codes_outside_the_ctle_fail(tmp_path):
     with pytest.raises(SystemExit):
         search_study.main([str(tmp_path / "any.json"), "--codes", "8"])
+
+
+def test_larger_leading_lobe_wins_magnitude_in_both_orders():
+    assert search_study.ranked(search_study.magnitude(seen({4: 3.0, 5: -2.0})))[0] == 4
+    assert search_study.ranked(search_study.magnitude(seen({4: 2.0, 5: -3.0})))[0] == 5

@@ -76,7 +76,7 @@ Each trim is a binary search over -256 to 255 that starts at 0. A decision of 1 
 
 The levels are counted in error-slicer codes, and h1 is half their difference. Behind the summer the error slicers' LSB is about 1.8 times that of the data slicers, because their trip includes the kickback of A and B (model notes). The data slicers therefore take h1_data = (level_even - level_odd) x H1_SCALE / 32, rounded to nearest (half up), where H1_SCALE is the ratio of the two LSBs in sixteenths. Without the scale, A and B would carry 0.55 of h1, which on a channel with h1 near 50 mV leaves them 22 mV short.
 
-The difference, the product with the rounding constant, a clamp to +-511 and the sums each have their own flop, so A and B follow a level change four clk100 cycles later. Every sum saturates to -256..255 and never wraps, and the clamp does not change any saturated result because the trims lie within -256..255. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
+The difference, the product with the rounding constant, a clamp to -512..511 and the sums each have their own flop, so A and B follow a level change four clk100 cycles later. Every sum saturates to -256..255 and never wraps, and the clamp does not change any saturated result because the trims lie within -256..255. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
 
 ## Adaptation
 
@@ -149,7 +149,7 @@ All registers are 16 bits on clk100, and every address of the 5-bit space is in 
 | 0x1b | ADAPT_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of LMS in ADAPT |
 | 0x1c | TRACK_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of TRACK |
 | 0x1d | SEARCH_RESULT | ro | 0 | | bits 2:0 winner (0 to 5), bit 3 winner tied |
-| 0x1e | SEARCH_FLOOR | rw | FLOOR_DEFAULT | bits 11:0 and 15 | bits 11:0 least winner's score, halved (counts); bit 15 set when the echo's centre lobe is expected positive |
+| 0x1e | SEARCH_FLOOR | rw | 950 | bits 11:0 and 15 (bits 14:12 zero) | least score of a winner, halved (counts), in bits 11:0, and bit 15 set when the echo's centre lobe is expected positive |
 | 0x1f | H1_SCALE | rw | 28 | 0 to 63 | error-slicer LSB over data-slicer LSB, in sixteenths |
 
 ## Defaults
@@ -170,14 +170,40 @@ Codes freeze in LOCKED, so every tap is final from the lock. The time-outs add u
 
 The accumulator thresholds set speed against wander. With a threshold of 16 and a correlation of 0.2 between the error sign and the data, a tap moves one LSB per 16 / (4 x 0.2) = 20 cycles, so a full swing of 31 codes takes about 620 cycles. This is well inside the 2048 cycles of LMS in ADAPT and TRACK. At the optimum the sign-sign loop wanders by about 1 to 2 LSB. The levels need no fast path after the coarse search, which leaves them within a few codes.
 
-SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous.
+SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous. These figures are from the excess rule. With the signed rule every placed echo at tt, ss code 6 and ff led its runner-up by 403 counts or more (run folders under /work/runs/search/final).
+
+The floor must pass the smallest echo to be placed and stop the tail of the channel without echo. We trained the RTL on the link model with the model bench's trainings (PRBS31, seed 1, echo at 3 to 8 UI and the channel without echo) on parameter sets of the present blocks at tt, ss and ff (run folders under /work/runs/search/train1). SEARCH_BEST read:
+
+| Corner, CTLE code | Smallest echo placed (echo at) | Channel without echo (winner) |
+|---|---|---|
+| tt, 7 | 1382 (8 UI) | 327 (cursor 3) |
+| ss, 6 | 1304 (7 UI) | 765 (cursor 3) |
+| ff, 7 | 1142 (8 UI) | 0 (no lag scored) |
+| ss, 7 | 1280 (8 UI), and cursor 3 at 1171 with the echo at 7 UI | 1219 (cursor 3) |
+
+The default of 950 counts lies 185 counts above the largest tail (ss, code 6) and 192 below the smallest echo (ff, 8 UI). The curvature has six times the variance of one correlation over 2048 samples, so a score (halved) has a noise of about sqrt(6 x 2048) / 2 = 55 counts rms, and both gaps are more than three standard deviations. At ss code 7 the tail at 3 UI (-11.5 mV) scores as high as the echoes, and no floor separates them. That code breaks the tail budget at 3 UI, and the bring-up code at ss is to move to 6.
+
+H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data slicers' LSB. The model's parameter sets give 3.161 / 1.740 mV = 1.817 at tt, 2.919 / 1.708 mV = 1.709 at ss and 2.604 / 1.541 mV = 1.689 at ff. The default of 28 (1.75) puts A and B within 3.7% of h1 at every corner, which is 1.9 mV, or 1.1 data-slicer LSB, on an h1 of 52 mV. A finer step would not help, because the spread comes from the corners. A part that is characterised can have its own ratio written.
 
 ## Known limits
 
-The logic was run on the link model with the same tt parameter set, its bring-up CTLE code (7), PRBS31 and seed 1, for the echo at 3 to 8 UI. The search placed the tap on the echo's cursor at 3, 4, 5, 6 and 7 UI. Two placements still fail:
+We trained the logic on the link model with the model bench's own trainings (PRBS31, seed 1, 300,000 UI) on parameter sets of the present blocks, at the bring-up code of each set and at code 6 for ss (run folders under /work/runs/search/final). These are model figures with the real RTL.
 
-- Echo at 3 UI: the net cursor there is about -20 mV, and the sliding DAC's full scale is 31 x 0.59 mV = 18 mV, so hs ends at -31 and TRACK ends in FAIL cause 4. The sliding DAC needs more range (a larger LSB) for this case.
-- Echo at 8 UI: the echo's side lobe at 7 UI plus the tail makes a larger residual there than the centre lobe at 8 UI, so the two excess values are nearly equal (lead of 4 counts) and the search is ambiguous. This is a property of the excess rule with this echo shape, not of the margin alone.
+| Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses |
+|---|---|---|---|---|
+| tt, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 |
+| ss, 6 | 3, 4, 5, 6, 7, 8 | 6 | 80,384 | 0 |
+| ff, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 |
+| ss, 7 | FAIL 4 (on 3), 4, 5, 6, FAIL 3, 8 | 4 | 300,000 | 1 |
+
+At ss code 7 the tail at 3 UI is -11.5 mV, and two cases fail there:
+
+- Echo at 3 UI: cursor 3 holds the echo and the tail, beyond the sliding DAC's full scale, so hs ends at -31 and TRACK ends in FAIL cause 4.
+- Echo at 7 UI and no echo: the tail's score at 3 UI (1171 and 1219 counts) is as large as an echo's. With the echo at 7 UI it ties the echo (1150 counts) and the search is ambiguous, and without echo it passes the floor and the tap is placed on cursor 3.
+
+Both are gone at code 6, where the tail is -6.1 mV.
+
+The polarity in SEARCH_FLOOR must match the channel. With the default (negative) on a channel whose echo has a positive centre, the search places the echo's negative leading lobe (see Failures met).
 
 A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a level ends at its rail and ADAPT ends in FAIL cause 4.
 
@@ -186,6 +212,8 @@ A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a lev
 `make rtl-lint` reads every file with Yosys's read_slang, elaborates gumtap_logic, runs proc and fails on any latch or any problem that `check` finds, then runs `synth -top gumtap_logic` to show that the design maps. The same sources compile in Icarus with -g2012. Icarus prints "constant selects in always_* processes are not fully supported" for a few part-selects. That only widens the sensitivity list and does not change the result.
 
 The logic needs its adders built by ABC for the clock period, not from the platform's full-adder cells. A sky130_fd_sc_hd full adder takes about 0.8 ns from carry in to carry out at the slow corner, so a ripple chain of 14 bits fills a clk100 cycle on its own. We ran the kit's stock OpenROAD flow to clock tree synthesis as a trial (slow and fast corners, clk400 at 2.5 ns and clk100 at 10 ns with a common origin, input delays of 0.3 ns after the falling edge of clk400). With the platform's adder map the slow corner was 2.1 ns short. With ADDER_MAP_FILE left empty, as in the stock gcd design, the final RTL met setup with 0.63 ns of slack and hold with 0.14 ns (11,048 cells, 99,235 um2 of cells). The worst setup path there is the clk400 to clk100 handoff, behind a delay cell that the hold repair inserted because the clk100 tree reached its flops about 1 ns after the clk400 tree (slow corner). The clk100 logic on its own reported a minimum period of 8.8 ns. The flow should therefore clear ADDER_MAP_FILE and keep the two clock trees balanced.
+
+The signed search, the floor and the h1 scale have not been through the kit's flow yet. As a rough check, the two changed modules alone were mapped by Yosys and ABC to the slow library (ss, 100 C, 1.60 V) and buffered by OpenROAD's repair_design, without wires, placement or sizing (run folder /work/runs/search/sta). The worst paths are adders that were already there, the subtraction of the neighbours in the search (10.0 ns) and h1 into the B thresholds (9.0 ns), not the score stage or the product. The same check on the previous RTL puts its worst paths on the same adders at 9.2 and 8.5 ns, so the difference is the spread of ABC's mapping of one ripple adder, which sizing in the real flow should absorb.
 
 ## Failures met
 
@@ -198,4 +226,8 @@ The logic needs its adders built by ABC for the clock period, not from the platf
 - The sliding tap adapted from the first cycle of TRACK, while hs_pos was still on its way through the output flop, so its first sums used the old lag. The tap now starts four cycles into TRACK.
 - A trial run of the kit's OpenROAD flow showed the statistics far too slow at its first timing repair: every sign sum was a running sum over the sixteen bits, a chain of sixteen adders. The sums became popcount trees. A trial to clock tree synthesis then missed by 1.0 ns from the word flops through the popcount, the subtraction and the hs_pos selection. The statistics now take two stages, and the discarded words after a code change went from four to eight to keep the margin for the thdac's settling.
 - The next trial missed by 2.1 ns from the candidate register through the selection of the correlations and the sum of the neighbours (a multiplexer and a 16-bit ripple adder). The ranking now gives the selection its own stage. The LMS accumulator (addition, then compare) and the sample counters of the sequencer and the search (addition, then compare) were changed at the same time, so that each compares a registered value.
-- On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This follows from the excess rule and is not changed in the logic. It is the reason for the budget on the residual tail at 3 UI.
+- On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This followed from the excess rule, and it is the reason for the budget on the residual tail at 3 UI. With the polarity gate the positive side lobe at 4 UI can no longer win.
+- The excess |2 c_p - c_(p-1) - c_(p+1)| discarded the echo's polarity. The positive side lobes of the echo (0.36 to 0.8 of its centre) scored nearly as high as the centre, with runner-up over winner of 0.90 to 0.99 on the model's cursors (tt 5 UI, ss 5 and 7 UI, ff 8 UI), so those searches ended ambiguous or on the leading lobe. The search now ranks the signed curvature of the lags that have the expected sign (see Sliding-tap search). Ranked that way, the model's cursors place every echo from 3 to 8 UI at tt, ss and ff (model notes, Attempts on the sliding-tap placement).
+- On the channel without echo at tt the search locked on cursor 3 with a sliding code of -1. Its excess (327 counts) led the runner-up (246) by more than the margin, while every echo placement scored 1386 to 1809. The search now also needs the winner to reach SEARCH_FLOOR.
+- The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder /work/runs/search/side).
+- A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder /work/runs/search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.

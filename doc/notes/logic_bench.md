@@ -16,7 +16,7 @@ dv/sim.py compiles the RTL and the testbench once per process (iverilog -g2012 t
 
 ## Training runner
 
-dv/train.py gives train(), which the model, lane and logic benches share. It writes CTLE when a code is given, writes CTRL with the run bit, and streams until the sequencer has held LOCKED or FAIL for 20,000 UI or until the UI count runs out. The result holds:
+dv/train.py gives train(), which the model, lane and logic benches share. It makes the register writes it is given (a masked write reads the register first and changes only the masked bits), writes CTLE when a code is given, writes CTRL with the run bit, and streams until the sequencer has held LOCKED or FAIL for 20,000 UI or until the UI count runs out. The result holds:
 
 | Key | Meaning |
 |---|---|
@@ -27,6 +27,7 @@ dv/train.py gives train(), which the model, lane and logic benches share. It wri
 | locked_ui | UI of the last entry into LOCKED, or None |
 | history | (UI, state, cause) at every state change |
 | registers | reads of addresses 0 to 31 at the end |
+| main_cursors | h0 and h1 of each half at the final CTLE code, added cursors included (V) |
 | start_ui | stream UI of the CTRL write |
 
 Every UI counts from the CTRL write. A sequencer still in a training state at the end of the count raises TrainingTimeout, which carries the partial result, and a failed simulation raises SimulationError.
@@ -41,15 +42,25 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 | prbs7_after_lock | after LOCKED, a second link instance with PRBS7 | checker locked within 4,096 UI, then 0 errors over 32,768 UI after clearing PRBS_ERRORS |
 | checker_counts_injected | 12 rx_data bits inverted between the model and the logic, 1,001 UI apart | the count rises by exactly 12 |
 | calibration_fail | offset of slicer e_a at 1.5 times the widest trim range (256 threshold LSB) | FAIL cause 2, never LOCKED |
-| sliding_tap_rail | 2.5 times the sliding DAC's full scale (31 LSB) added to the echo cursor | FAIL cause 4 at the end of TRACK with hs_code at +-31 |
+| sliding_tap_rail | 2.5 times the sliding DAC's full scale (31 LSB) taken from the echo cursor | FAIL cause 4 at the end of TRACK with hs_code at +-31 |
 | restart_after_lock | a CTRL write once LOCKED | CAL seen with h2_code and hs_code at 0 in every word of it (they were not 0 before), then LOCKED on the echo again |
-| refused_reserved_address | write 0x0001 to 0x1f, idle sequencer | STATUS bit 8 set, all 32 addresses read back unchanged (STATUS aside), bit 8 cleared by a STATUS write |
+| refused_read_only | write 0x0001 to SEARCH_BEST (0x0f), idle sequencer | STATUS bit 8 set, all 32 addresses read back unchanged (STATUS aside), bit 8 cleared by a STATUS write |
 | refused_ctle_8 | write 8 to CTLE | as above |
+| refused_search_floor_bit12 | write 0x1000 to SEARCH_FLOOR | as above |
+| refused_h1_scale_64 | write 64 to H1_SCALE | as above |
 | accepted_ctle_5 | write 5 to CTLE | taken, no bit 8, no other register moved |
+| accepted_search_floor_positive | write 0x8064 to SEARCH_FLOOR | as above |
+| accepted_h1_scale_29 | write 29 to H1_SCALE | as above |
 | divider_phase_1 to 3 | clk100 on clk400 edge 1, 2 or 3 | LOCKED on the echo |
 | prbs7_training_echo6 | PRBS7 training, echo at 6 UI | FAIL cause 3 without passing through TRACK or LOCKED |
+| no_echo_under_floor | channel without echo | FAIL cause 3 without TRACK or LOCKED, SEARCH_BEST under the floor in SEARCH_FLOOR |
+| positive_echo_placed | echo alone from cursor 2 on mirrored (positive centre), SEARCH_FLOOR bit 15 set | LOCKED on the echo's cursor |
+| leading_lobe_at_centre_size | the echo's leading lobe raised to the size of its centre, default polarity | LOCKED on the echo's cursor |
+| large_h1_thresholds | -45 mV added to h1 (about -52 mV in all), default H1_SCALE | LOCKED, link h1 of 40 mV or more, and every A and B code less its trim within 4 data-slicer LSB of +h1 (A) or -h1 (B) |
 
-Divider phase 0 is the first case. The extra cursor of the rail case is 2.5 times the full scale, so the echo plus it lies beyond the DAC whatever the echo's sign. The rail case also checks where the FAIL came from, because a fault that rails h2 in ADAPT gives the same cause.
+Divider phase 0 is the first case. The extra cursor of the rail case is 2.5 times the full scale with the sign of the echo's centre, so the echo plus it lies beyond the DAC and still has the polarity that the search expects. The rail case also checks where the FAIL came from, because a fault that rails h2 in ADAPT gives the same cause.
+
+The mirrored echo of the polarity case leaves cursors 0 and 1 alone, because the echo alone (with the connectors less without) also holds the connectors' change of the main pulse, -29 mV on h0 and +35 mV on h1 at tt. The h1 case takes the link's h1 as the mean of the two halves' cursor 1 at the trained code, and A and B as their codes less their trims, so the calibration does not enter. A scale of one (H1_SCALE = 16) would leave them about 14 LSB short.
 
 ## Reset test
 
@@ -57,7 +68,7 @@ The reset test generates its testbench (tb_reset.sv in its run folder) from the 
 
 ## Results
 
-The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the committed RTL and the committed parameter set (model, tt, bring-up code 7), run folder out-signoff-logic-final2, and on a copy of the project with the planted fault dv/faults/lms_sign.patch, run folder out-signoff-logic-fault2. The clean run took 3.2 minutes (4.0 CPU minutes) with other simulations on the machine.
+The logic bench was run with `python3 dv/logic_bench.py` on the RTL of the signed search, the floor and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder /work/runs/search/logic2, and on a copy with the planted fault dv/faults/lms_sign.patch, run folder /work/runs/search/logic2_fault. The clean run took 2.3 minutes with two sessions at a time.
 
 | Case | Clean | With the fault |
 |---|---|---|
@@ -65,16 +76,22 @@ The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the c
 | prbs7_after_lock | PASS, 0 errors in 32,784 bits | FAIL, not reached |
 | checker_counts_injected | PASS, 12 of 12 | FAIL, not reached |
 | calibration_fail | PASS, FAIL cause 2 from CAL | PASS |
-| sliding_tap_rail | PASS, FAIL cause 4 from TRACK, hs_code 31 | FAIL, rail from ADAPT |
-| restart_after_lock | PASS, h2 and hs were -9 and -18, held at 0 in CAL, LOCKED again at 84,752 UI | FAIL |
-| refused_reserved_address | PASS | PASS |
-| refused_ctle_8 | PASS | PASS |
-| accepted_ctle_5 | PASS | PASS |
+| sliding_tap_rail | PASS, FAIL cause 4 from TRACK, hs_code -31 | FAIL, rail from ADAPT |
+| restart_after_lock | PASS, h2 and hs were -9 and -10, held at 0 in CAL, LOCKED again at 84,752 UI | FAIL |
+| refused_read_only, refused_ctle_8 | PASS | PASS |
+| refused_search_floor_bit12, refused_h1_scale_64 | PASS | PASS |
+| accepted_ctle_5, accepted_search_floor_positive, accepted_h1_scale_29 | PASS | PASS |
 | divider_phase_1 to 3 | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
 | prbs7_training_echo6 | PASS, FAIL cause 3 from SEARCH | FAIL, cause 4 |
-| failures | 0 | 9 |
+| no_echo_under_floor | PASS, FAIL cause 3 from SEARCH, SEARCH_BEST 327 under the floor of 950 | FAIL, cause 4 |
+| positive_echo_placed | PASS, LOCKED at 85,408 UI on cursor 5 | FAIL, cause 4 |
+| leading_lobe_at_centre_size | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
+| large_h1_thresholds | PASS, h1 -51.7 mV, A and B within 0.7 data-slicer LSB | FAIL, cause 4 |
+| failures | 0 | 13 |
 
-The reset test prints `unknown_outputs = 0` on the committed RTL, run folder out-signoff-reset-final2. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
+The same large-h1 link with H1_SCALE written to 16, which is the scale of the previous RTL, leaves A and B 13.7 LSB short, and the case fails (run folder /work/runs/search/side).
+
+The reset test prints `unknown_outputs = 0` on this RTL, run folder /work/runs/search/reset1. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
 
 ## Speed
 
@@ -88,7 +105,7 @@ The harness reads the outputs and writes the captures once per clk100 period, so
 | of which Link.capture | about 1.3 s |
 | the same capture stream replayed into the RTL by a plain Verilog testbench, without cocotb | 7.1 to 7.5 s |
 
-So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is nine sessions of 7,000 to about 210,000 UI (the restart session trains twice).
+So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is thirteen sessions of 7,000 to about 210,000 UI (the restart session trains twice).
 
 ## Failures met
 
@@ -97,3 +114,6 @@ So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts.
 - **Runner without a build.** cocotb_tools' Icarus runner raised an AttributeError from test() on a runner object that had not built, because it looks for the VHDL sources of the build. The runner now passes hdl_toplevel_lang. Its test() also calls sys.exit() when the simulator fails, so sim.py catches SystemExit too.
 - **Rail case passed for the wrong reason.** With the planted LMS sign fault, h2 ran to its rail in ADAPT and the rail case, which first asked only for FAIL cause 4, still passed. It now asks for FAIL from TRACK with hs_code at +-31.
 - **Ambiguous search at echo 5.** With SEARCH_MARGIN at 128 counts every training on the model at echo 5 ended in FAIL cause 3 (run folder out-signoff-logic-final). The search ranked cursor 5 first, but SEARCH_BEST (1592) led SEARCH_SECOND (1542) by only 50 counts. The model's cursors at code 7 (h3 to h7 at -4.20, +11.06, -9.54, +8.21 and +3.58 mV) put the excess at cursor 4 within 7% of that at cursor 5. The logic's default margin is now 32 counts, and the same cases pass.
+- **Rail case ended ambiguous.** The rail case added 2.5 times the sliding DAC's full scale, positive, to the echo's cursor. Once the search expected a negative centre lobe, that cursor had the wrong sign and scored nothing, so the search ended in FAIL cause 3 instead of the rail (run folder /work/runs/search/logic1). The added cursor now has the sign of the echo's centre.
+- **Mirrored echo moved the levels.** The first positive echo was the whole echo alone inverted. The echo alone also holds the connectors' change of the main pulse (-29 mV on h0 and +35 mV on h1 at tt), so the levels ended 49 codes apart instead of 4. Only the echo from cursor 2 on is mirrored now.
+- **No reserved address left.** SEARCH_FLOOR and H1_SCALE took 0x1e and 0x1f, so the refused write of 0x0001 to 0x1f became a write to the read-only SEARCH_BEST, and the new fields got their own refused and accepted writes.

@@ -190,7 +190,7 @@ The fresh-clone CI run of the present code, with the error slicer's trip found b
 
 ## Attempts on the sliding-tap placement
 
-sliding_tap_cursor, sliding_tap_settle and search_ambiguous_cases are still missed after three recorded attempts:
+sliding_tap_cursor, sliding_tap_settle and search_ambiguous_cases were missed after the first three of these attempts:
 
 1. The logic's first search ranked |2 c(p) - c(p-1) - c(p+1)| of the error correlations with a margin of 128 counts. On the tt parameter set every search with the echo at 5 or 8 UI came out ambiguous, even where the echo's cursor won (logic notes, Failures met).
 2. A margin of 32 counts, the tie detection for PRBS7 and a sliding DAC widened to about 1.1 mV per LSB. The fresh-clone CI run of the lane with the retimed sliding candidates gave cursor_hits 5, 3 and 4 of 6 at tt, ss and ff.
@@ -210,13 +210,45 @@ Results of the third attempt, model figures at CTLE code 7 (the winner, and in p
 
 The curvature places every echo only at tt, and there with ratios of 0.91 and 0.94 at 5 and 8 UI, which the correlation's compression and noise turn into ties. The other two rules place the echo's leading lobe at most placements. On the channel without echo every rule has a clear winner, at 3 UI at ss (the tail there is -11.5 mV), so the search does not end ambiguous.
 
-The causes lie in the front end and the echo, not in the rule:
+We then took the causes to lie in the front end and the echo rather than in the rule:
 
 - At the summer output the echo is three-lobed. Its leading lobe is 0.36 to 0.78 of its centre lobe, and most at ff with the echo at 8 UI (4.7 mV against 6.0 mV).
 - The single-zero CTLE leaves a slowly decaying tail of 1.3 to 4.1 mV from 5 to 12 UI (skin effect), which adds to the side lobes and takes from the centre. The cursors of the channel without echo also step by up to 1.6 mV from one UI to the next, which is more than the 1.3 mV between the echo's centre and leading lobe at ff and 8 UI.
 - At ss code 7 over-equalises, and the tail at 3 UI (-11.5 mV) is 1.7 times the budget of half the echo at 8 UI.
 
-With an ideal low-frequency zero (25 MHz, pole 1.3 times higher) added to the model's front end, the tail from 6 UI on drops under 1 mV at tt and ff and the magnitude places every echo at tt and all but 8 UI at ff (leading lobe 0.76 of the centre there), while ss still places 3 UI at 5 to 8 UI on its tail. This points at a low-frequency equaliser in the CTLE and a bring-up code that keeps the tail at 3 UI in budget at ss, which are not built. Until they are, the three rows stay pending with these figures.
+With an ideal low-frequency zero (25 MHz, pole 1.3 times higher) added to the model's front end, the tail from 6 UI on drops under 1 mV at tt and ff and the magnitude places every echo at tt and all but 8 UI at ff (leading lobe 0.76 of the centre there), while ss still places 3 UI at 5 to 8 UI on its tail. This pointed at a low-frequency equaliser in the CTLE and a bring-up code that keeps the tail at 3 UI in budget at ss. The fourth attempt showed that the rule was missing the echo's polarity, and that of these only the bring-up code at ss is still needed.
+
+4. The signed curvature with a gate on the cursor's own sign and a floor on the winner's score, now in the logic (logic notes, Sliding-tap search). The study (`make search-study`, where STUDY_PARAMS can name existing parameter files so that no block simulation is rerun) ranks the rules at CTLE codes 5, 6 and 7 on the same cursors as before. The rules are the curvature |2 h(p) - h(p-1) - h(p+1)|, the signed curvature -(2 h(p) - h(p-1) - h(p+1)) for the negative centre lobe of like discontinuities, the same with the cursor's own sign required to be negative and the score never below 0 (the logic's rule), and the magnitude less the larger neighbour. It also raises each echo's leading lobe to 0.8 and then to 1.0 of its centre and ranks again, to find any rule that places a side lobe.
+
+Results of the fourth attempt, model figures from parameter sets of the present blocks at tt, ss and ff (files in /work/runs/params, study output in run folder /work/runs/search/study). Each rule gives its hits of 6 placements and, in parentheses, the largest runner-up over winner among its hits (0.00 when no other lag scored). The scores of the second last column are those of the logic's rule. The last column counts the side lobes placed over the 12 raised cases by the curvature, the signed curvature and the logic's rule.
+
+| Corner, code | Curvature | Signed | Signed, own sign | Magnitude less neighbour | Largest leading lobe over centre | No echo / smallest echo score (mV) | Side lobes placed, lead raised |
+|---|---|---|---|---|---|---|---|
+| tt, 5 | 6 (0.92) | 6 (0.51) | 6 (0.00) | 0 | 0.72 | 0.0 / 24.7 | 1, 0, 0 |
+| tt, 6 | 6 (0.91) | 6 (0.50) | 6 (0.37) | 1 | 0.70 | 0.0 / 27.8 | 2, 0, 0 |
+| tt, 7 | 6 (0.94) | 6 (0.51) | 6 (0.51) | 2 | 0.69 | 5.0 / 30.5 | 2, 0, 0 |
+| ss, 5 | 5 (0.86) | 6 (0.55) | 6 (0.55) | 1 | 0.72 | 6.4 / 30.8 | 2, 0, 0 |
+| ss, 6 | 5 (0.87) | 6 (0.75) | 6 (0.75) | 2 | 0.71 | 14.6 / 31.4 | 2, 0, 0 |
+| ss, 7 | 5 (0.93) | 6 (0.93) | 6 (0.93) | 2 | 0.70 | 23.1 / 32.3 | 2, 0, 0 |
+| ff, 5 | 3 (0.79) | 6 (0.61) | 6 (0.00) | 0 | 0.83 | 0.0 / 16.4 | 6, 0, 0 |
+| ff, 6 | 5 (0.95) | 6 (0.60) | 6 (0.00) | 0 | 0.80 | 0.0 / 18.7 | 3, 0, 0 |
+| ff, 7 | 5 (0.87) | 6 (0.59) | 6 (0.00) | 0 | 0.78 | 0.0 / 20.2 | 2, 0, 0 |
+
+- Both signed rules place every echo at every corner and code. The runner-up stays at 0.75 of the winner or less except at ss code 7 (0.93, the echo at 5 and 7 UI against the tail at 3 UI). The curvature and the magnitude less the neighbour are dropped.
+- Neither signed rule places a side lobe, neither where the leading lobe reaches 0.8 of the centre on its own (ff, 8 UI, codes 5 and 6) nor in any raised case. The curvature places the leading lobe in 1 to 6 of the 12 raised cases.
+- The gate changes no placement here. It leaves the echo alone to score at ff and at tt codes 5 and 6, where the cursors around the echo are positive, and it leaves the channel without echo with no winner at all there. Without the gate the no-echo winner is a positive tail cursor (1.7 to 2.3 mV).
+- The floor has room between the two scores of the second last column, widely at tt and ff, by a factor of 2.1 at ss code 6 and of only 1.4 at ss code 7.
+
+We trained the RTL on the same parameter files with the model bench's own functions (PRBS31, seed 1, 300,000 UI, echo at 3 to 8 UI, the channel without echo and PRBS7 at 6 and 7 UI), at each file's bring-up code and at code 6 for ss. These are model figures with the real RTL, run folders under /work/runs/search/final.
+
+| Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses | SEARCH_BEST without echo / smallest echo placed |
+|---|---|---|---|---|---|
+| tt, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 | 327 / 1382 |
+| ss, 6 | 3, 4, 5, 6, 7, 8 | 6 | 80,384 | 0 | 765 / 1304 |
+| ff, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 | 0 / 1142 |
+| ss, 7 | FAIL 4 (on 3), 4, 5, 6, FAIL 3, 8 | 4 | 300,000 | 1 (no echo locks on 3) | 1219 / 1280 |
+
+Every PRBS7 case (echo at 6 and 7 UI) ended ambiguous on the tie. At tt, ss code 6 and ff every placement lands on the echo's cursor with its taps within 2 LSB of final by 81,920 UI, and the channel without echo ends under the floor (950 counts). At ss code 7 the tail at 3 UI (-11.5 mV) puts cursor 3 with the echo at 3 UI beyond the sliding DAC, ties the echo at 7 UI (1171 against 1150 counts) and passes the floor without echo. These cases need the bring-up code at ss to keep the tail within its budget (code 6), not another rule.
 
 ## Failures met
 
