@@ -149,7 +149,7 @@ All registers are 16 bits on clk100, and every address of the 5-bit space is in 
 | 0x1b | ADAPT_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of LMS in ADAPT |
 | 0x1c | TRACK_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of TRACK |
 | 0x1d | SEARCH_RESULT | ro | 0 | | bits 2:0 winner (0 to 5), bit 3 winner tied |
-| 0x1e | SEARCH_FLOOR | rw | 950 | bits 11:0 and 15 (bits 14:12 zero) | least score of a winner, halved (counts), in bits 11:0, and bit 15 set when the echo's centre lobe is expected positive |
+| 0x1e | SEARCH_FLOOR | rw | 976 | bits 11:0 and 15 (bits 14:12 zero) | least score of a winner, halved (counts), in bits 11:0, and bit 15 set when the echo's centre lobe is expected positive |
 | 0x1f | H1_SCALE | rw | 28 | 0 to 63 | error-slicer LSB over data-slicer LSB, in sixteenths |
 
 ## Defaults
@@ -181,7 +181,9 @@ The floor must pass the smallest echo to be placed and stop the tail of the chan
 | ff, 7 | 1142 (8 UI) | 0 (no lag scored) |
 | ss, 7 | 1280 (8 UI), and cursor 3 at 1171 with the echo at 7 UI | 1219 (cursor 3) |
 
-The default of 950 counts lies 185 counts above the largest tail (ss, code 6) and 192 below the smallest echo (ff, 8 UI). The curvature has six times the variance of one correlation over 2048 samples, so a score (halved) has a noise of about sqrt(6 x 2048) / 2 = 55 counts rms, and both gaps are more than three standard deviations. At ss code 7 the tail at 3 UI (-11.5 mV) scores as high as the echoes, and no floor separates them. That code breaks the tail budget at 3 UI, and the bring-up code at ss is to move to 6.
+The two cases that bound the floor are the tail at ss code 6 and the echo at 8 UI at ff, so we trained them again with seeds 2 to 6 (run folders under /work/runs/search/seeds). Over the six seeds the tail at ss code 6 scored 717 to 937 counts (mean 823) and the echo at 8 UI at ff 1013 to 1218 (mean 1140). The echo at 7 UI at ss code 6 scored 1169 to 1314, and at tt the tail 327 to 489 and the echo at 8 UI 1287 to 1382 (seeds 1 to 3).
+
+The default of 976 counts lies midway between the highest tail and the lowest echo that we saw, and within 5 counts of midway between the two means. The curvature has six times the variance of one correlation over 2048 samples, so a score (halved) has a noise of about sqrt(6 x 2048) / 2 = 55 counts rms, and the seeds spread by 72 to 78 counts rms. The floor is therefore about two standard deviations from either mean, and a training at ss code 6 without echo, or at ff with the echo at 8 UI, can still end on the wrong side. The two scores differ by the ratio of the cursors themselves (14.6 mV of curvature for the tail against 20.2 mV for the echo in the model notes' study), so a longer search is the way to more margin. At 4096 samples the gap between the means would grow to about three standard deviations each way. At ss code 7 the tail at 3 UI (-11.5 mV) scores as high as the echoes, and no floor separates them. That code breaks the tail budget at 3 UI, and the bring-up code at ss is to move to 6.
 
 H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data slicers' LSB. The model's parameter sets give 3.161 / 1.740 mV = 1.817 at tt, 2.919 / 1.708 mV = 1.709 at ss and 2.604 / 1.541 mV = 1.689 at ff. The default of 28 (1.75) puts A and B within 3.7% of h1 at every corner, which is 1.9 mV, or 1.1 data-slicer LSB, on an h1 of 52 mV. A finer step would not help, because the spread comes from the corners. A part that is characterised can have its own ratio written.
 
@@ -202,6 +204,8 @@ At ss code 7 the tail at 3 UI is -11.5 mV, and two cases fail there:
 - Echo at 7 UI and no echo: the tail's score at 3 UI (1171 and 1219 counts) is as large as an echo's. With the echo at 7 UI it ties the echo (1150 counts) and the search is ambiguous, and without echo it passes the floor and the tap is placed on cursor 3.
 
 Both are gone at code 6, where the tail is -6.1 mV.
+
+The floor is about two standard deviations of a score's seed-to-seed spread from both the tail at ss code 6 and the echo at 8 UI at ff (see Defaults), so a small share of trainings on those two channels can still end on the wrong side of it.
 
 The polarity in SEARCH_FLOOR must match the channel. With the default (negative) on a channel whose echo has a positive centre, the search places the echo's negative leading lobe (see Failures met).
 

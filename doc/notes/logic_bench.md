@@ -68,7 +68,7 @@ The reset test generates its testbench (tb_reset.sv in its run folder) from the 
 
 ## Results
 
-The logic bench was run with `python3 dv/logic_bench.py` on the RTL of the signed search, the floor and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder /work/runs/search/logic2, and on a copy with the planted fault dv/faults/lms_sign.patch, run folder /work/runs/search/logic2_fault. The clean run took 2.3 minutes with two sessions at a time.
+The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the RTL of the signed search, the floor (976 counts) and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder /work/runs/search/signoff-logic, and with `python3 dv/logic_bench.py` on a copy with the planted fault dv/faults/lms_sign.patch and the floor at 950, run folder /work/runs/search/logic2_fault. The clean run took 2.5 minutes with two sessions at a time, and a run of the same bench with the floor at 950 (run folder /work/runs/search/logic2) gave the same lines.
 
 | Case | Clean | With the fault |
 |---|---|---|
@@ -83,7 +83,7 @@ The logic bench was run with `python3 dv/logic_bench.py` on the RTL of the signe
 | accepted_ctle_5, accepted_search_floor_positive, accepted_h1_scale_29 | PASS | PASS |
 | divider_phase_1 to 3 | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
 | prbs7_training_echo6 | PASS, FAIL cause 3 from SEARCH | FAIL, cause 4 |
-| no_echo_under_floor | PASS, FAIL cause 3 from SEARCH, SEARCH_BEST 327 under the floor of 950 | FAIL, cause 4 |
+| no_echo_under_floor | PASS, FAIL cause 3 from SEARCH, SEARCH_BEST 327 under the floor of 976 | FAIL, cause 4 |
 | positive_echo_placed | PASS, LOCKED at 85,408 UI on cursor 5 | FAIL, cause 4 |
 | leading_lobe_at_centre_size | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
 | large_h1_thresholds | PASS, h1 -51.7 mV, A and B within 0.7 data-slicer LSB | FAIL, cause 4 |

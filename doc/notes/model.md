@@ -248,7 +248,7 @@ We trained the RTL on the same parameter files with the model bench's own functi
 | ff, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 | 0 / 1142 |
 | ss, 7 | FAIL 4 (on 3), 4, 5, 6, FAIL 3, 8 | 4 | 300,000 | 1 (no echo locks on 3) | 1219 / 1280 |
 
-Every PRBS7 case (echo at 6 and 7 UI) ended ambiguous on the tie. At tt, ss code 6 and ff every placement lands on the echo's cursor with its taps within 2 LSB of final by 81,920 UI, and the channel without echo ends under the floor (950 counts). At ss code 7 the tail at 3 UI (-11.5 mV) puts cursor 3 with the echo at 3 UI beyond the sliding DAC, ties the echo at 7 UI (1171 against 1150 counts) and passes the floor without echo. These cases need the bring-up code at ss to keep the tail within its budget (code 6), not another rule.
+Every PRBS7 case (echo at 6 and 7 UI) ended ambiguous on the tie. At tt, ss code 6 and ff every placement lands on the echo's cursor with its taps within 2 LSB of final by 81,920 UI, and the channel without echo ends under the floor (976 counts). At ss code 7 the tail at 3 UI (-11.5 mV) puts cursor 3 with the echo at 3 UI beyond the sliding DAC, ties the echo at 7 UI (1171 against 1150 counts) and passes the floor without echo. These cases need the bring-up code at ss to keep the tail within its budget (code 6), not another rule.
 
 ## Failures met
 
