@@ -170,7 +170,7 @@ Codes freeze in LOCKED, so every tap is final from the lock. The time-outs add u
 
 The accumulator thresholds set speed against wander. With a threshold of 16 and a correlation of 0.2 between the error sign and the data, a tap moves one LSB per 16 / (4 x 0.2) = 20 cycles, so a full swing of 31 codes takes about 620 cycles. This is well inside the 2048 cycles of LMS in ADAPT and TRACK. At the optimum the sign-sign loop wanders by about 1 to 2 LSB. The levels need no fast path after the coarse search, which leaves them within a few codes.
 
-SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous. These figures are from the excess rule. With the signed rule every placed echo at tt, ss code 6 and ff led its runner-up by 403 counts or more (run folders under /work/runs/search/final).
+SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous. These figures are from the excess rule. With the signed rule every placed echo at tt, ss code 6 and ff led its runner-up by 403 counts or more (run folders under /work/runs/search/final2).
 
 The floor must pass the smallest echo to be placed and stop the tail of the channel without echo. We trained the RTL on the link model with the model bench's trainings (PRBS31, seed 1, echo at 3 to 8 UI and the channel without echo) on parameter sets of the present blocks at tt, ss and ff (run folders under /work/runs/search/train1). SEARCH_BEST read:
 
@@ -189,7 +189,7 @@ H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data sl
 
 ## Known limits
 
-We trained the logic on the link model with the model bench's own trainings (PRBS31, seed 1, 300,000 UI) on parameter sets of the present blocks, at the bring-up code of each set and at code 6 for ss (run folders under /work/runs/search/final). These are model figures with the real RTL.
+We trained the logic on the link model with the model bench's own trainings (PRBS31, seed 1, 300,000 UI) on parameter sets of the present blocks, at the bring-up code of each set and at code 6 for ss (run folders under /work/runs/search/final2). These are model figures with the real RTL.
 
 | Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses |
 |---|---|---|---|---|

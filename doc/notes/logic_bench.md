@@ -68,7 +68,7 @@ The reset test generates its testbench (tb_reset.sv in its run folder) from the 
 
 ## Results
 
-The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the RTL of the signed search, the floor (976 counts) and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder /work/runs/search/signoff-logic, and with `python3 dv/logic_bench.py` on a copy with the planted fault dv/faults/lms_sign.patch and the floor at 950, run folder /work/runs/search/logic2_fault. The clean run took 2.5 minutes with two sessions at a time, and a run of the same bench with the floor at 950 (run folder /work/runs/search/logic2) gave the same lines.
+The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the RTL of the signed search, the floor (976 counts) and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder /work/runs/search/signoff-logic, and with `python3 dv/logic_bench.py` on a copy with the planted fault dv/faults/lms_sign.patch and the floor at 950, run folder /work/runs/search/logic2_fault. The clean run took 2.5 minutes with two sessions at a time, and a run of the same bench with the floor at 950 (run folder /work/runs/search/logic2) gave the same verdicts.
 
 | Case | Clean | With the fault |
 |---|---|---|

@@ -239,7 +239,7 @@ Results of the fourth attempt, model figures from parameter sets of the present 
 - The gate changes no placement here. It leaves the echo alone to score at ff and at tt codes 5 and 6, where the cursors around the echo are positive, and it leaves the channel without echo with no winner at all there. Without the gate the no-echo winner is a positive tail cursor (1.7 to 2.3 mV).
 - The floor has room between the two scores of the second last column, widely at tt and ff, by a factor of 2.1 at ss code 6 and of only 1.4 at ss code 7.
 
-We trained the RTL on the same parameter files with the model bench's own functions (PRBS31, seed 1, 300,000 UI, echo at 3 to 8 UI, the channel without echo and PRBS7 at 6 and 7 UI), at each file's bring-up code and at code 6 for ss. These are model figures with the real RTL, run folders under /work/runs/search/final.
+We trained the RTL on the same parameter files with the model bench's own functions (PRBS31, seed 1, 300,000 UI, echo at 3 to 8 UI, the channel without echo and PRBS7 at 6 and 7 UI), at each file's bring-up code and at code 6 for ss. These are model figures with the real RTL, run folders under /work/runs/search/final2.
 
 | Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses | SEARCH_BEST without echo / smallest echo placed |
 |---|---|---|---|---|---|
