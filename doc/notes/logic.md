@@ -18,7 +18,7 @@ gumtap_logic turns the lane's 4-bit captures into 16-bit words, trains every cod
 | gumtap_prbs7_checker.sv | PRBS7 checker |
 | gumtap_regs.sv | register block |
 
-Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr, and an unknown or reserved address reads 0.
+Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr.
 
 ## Gearbox
 
@@ -69,12 +69,14 @@ Each trim is a binary search over -256 to 255 that starts at 0. A decision of 1 
 
 | Output | Code |
 |---|---|
-| thr_e_a, thr_o_a | h1 + trim |
-| thr_e_b, thr_o_b | -h1 + trim |
+| thr_e_a, thr_o_a | h1_data + trim |
+| thr_e_b, thr_o_b | -h1_data + trim |
 | thr_e_x | level_even + trim_e_x |
 | thr_o_x | level_odd + trim_o_x |
 
-h1 is (level_even - level_odd) / 2, rounded down, and has its own flop. Every sum saturates to -256..255 and never wraps. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
+The levels are counted in error-slicer codes, and h1 is half their difference. Behind the summer the error slicers' LSB is about 1.8 times that of the data slicers, because their trip includes the kickback of A and B (model notes). The data slicers therefore take h1_data = (level_even - level_odd) x H1_SCALE / 32, rounded to nearest (half up), where H1_SCALE is the ratio of the two LSBs in sixteenths. Without the scale, A and B would carry 0.55 of h1, which on a channel with h1 near 50 mV leaves them 22 mV short.
+
+The difference, the product with the rounding constant, a clamp to -512..511 and the sums each have their own flop, so A and B follow a level change four clk100 cycles later. Every sum saturates to -256..255 and never wraps, and the clamp does not change any saturated result because the trims lie within -256..255. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
 
 ## Adaptation
 
@@ -90,16 +92,27 @@ Each tap sums its updates in a signed accumulator. When the accumulator has reac
 
 ## Sliding-tap search
 
-SEARCH waits eight words and then sums c_p, the correlation of s(e) with s(d[n-p]) for p = 2 to 9, over 2048 usable samples. h2 has been adapted in ADAPT, so c_2 is close to zero. The excess of each candidate p = 3 to 8 is |c_p - (c_(p-1) + c_(p+1)) / 2|, and the tap is placed at the largest excess. The excess rather than |c_p| is used because the smooth post-cursor tail after the CTLE can be as large at 3 UI as an echo at 8 UI, while only the echo stands out from its neighbours. After the sums are complete, the candidates go one a cycle through a short pipeline (selection, sum of the neighbours, difference, magnitude, compare with the two best so far).
+SEARCH waits eight words and then sums c_p, the correlation of s(e) with s(d[n-p]) for p = 2 to 9, over 2048 usable samples. h2 has been adapted in ADAPT, so c_2 is close to zero. A residual cursor of the same sign as the main cursor gives a positive c_p.
 
-The search is ambiguous, and ends in FAIL cause 3 without a placement, in two cases:
+The echo of two like connector discontinuities (both low in impedance) has a negative centre lobe on a positive main cursor and positive side lobes of 0.36 to 0.8 of the centre. The search therefore expects a polarity, negative by default and positive when SEARCH_FLOOR bit 15 is set, with s = -1 or +1 to match. For each candidate p = 3 to 8 it forms the curvature t(p) = 2 c_p - c_(p-1) - c_(p+1). The score of p is s t(p) when c_p itself has the sign s and s t(p) is positive, and 0 otherwise. The tap is placed at the largest score.
 
-- the winner's excess leads the runner-up's by less than SEARCH_MARGIN counts;
+- The curvature, not c_p alone, is used because the smooth post-cursor tail after the CTLE can be as large at 3 UI as an echo at 8 UI, while only the echo stands out from its neighbours.
+- The sign of the curvature keeps the ranking from treating a side lobe like the centre. A side lobe is a peak of the other sign, so its signed curvature is negative.
+- The gate on c_p's own sign removes the remaining case, a cursor of the other sign that sits in a dip between two larger side lobes or tail cursors. A side lobe of the opposite sign can never score, however large it is.
+
+After the sums are complete, the candidates go one a cycle through a short pipeline (selection, sum of the neighbours and the sign of c_p, difference, signed score, compare with the two best so far). The negation of the signed score is a 16-bit adder like the magnitude it replaced, so no stage gained an adder.
+
+The search is ambiguous, and ends in FAIL cause 3 without a placement, in three cases:
+
+- the winner's score leads the runner-up's by less than SEARCH_MARGIN counts;
+- the winner's score is under the floor in SEARCH_FLOOR bits 11:0, or no candidate scored at all;
 - the winner's lag is tied to another lag on the usable samples.
 
-A tie is what PRBS7 (x^7 + x^6 + 1) does to the search. On a usable sample d[n] = 1 and d[n-1] is fixed, so d[n-6], d[n-7] and d[n-8] are one variable up to sign, and c_6 = -c_7 exactly. With a side lobe of the echo next to them, the excess of one of these lags can still lead by well over a margin set for noise. For every pair of lags and each half the search counts the words in which the two decisions agreed and the words in which they differed. A pair with fewer than three words of either kind in either half is tied. Counting words rather than setting a flag keeps one decision error from hiding a tie. On PRBS31 every pair sees both relations within the first few words.
+The floor handles a channel without echo. Its tail still has a winner, and with a clear lead when the other lags score 0, so the margin alone would place the tap on the tail. The default of the floor is sized under Defaults.
 
-SEARCH_BEST and SEARCH_SECOND hold the two largest excess values and SEARCH_RESULT holds the winner and whether it was tied, so a failed search can be read back.
+A tie is what PRBS7 (x^7 + x^6 + 1) does to the search. On a usable sample d[n] = 1 and d[n-1] is fixed, so d[n-6], d[n-7] and d[n-8] are one variable up to sign, and c_6 = -c_7 exactly. With a side lobe of the echo next to them, the score of one of these lags can still lead by well over a margin set for noise. For every pair of lags and each half the search counts the words in which the two decisions agreed and the words in which they differed. A pair with fewer than three words of either kind in either half is tied. Counting words rather than setting a flag keeps one decision error from hiding a tie. On PRBS31 every pair sees both relations within the first few words.
+
+SEARCH_BEST and SEARCH_SECOND hold the two largest scores, halved, and SEARCH_RESULT holds the winner and whether it was tied, so a failed search can be read back.
 
 ## PRBS7 checker
 
@@ -107,7 +120,7 @@ The checker works on whole words and needs no alignment. While unlocked it seeds
 
 ## Registers
 
-All registers are 16 bits on clk100. A write to a reserved address or a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
+All registers are 16 bits on clk100, and every address of the 5-bit space is in use. A write to a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
 
 | Address | Name | Access | Reset | Range | Contents |
 |---|---|---|---|---|---|
@@ -121,22 +134,23 @@ All registers are 16 bits on clk100. A write to a reserved address or a read-onl
 | 0x07 | LEVEL_ODD | ro | 0 | | odd data level (h0-h1) |
 | 0x08 to 0x0d | TRIM_E_A, TRIM_E_B, TRIM_E_X, TRIM_O_A, TRIM_O_B, TRIM_O_X | ro | 0 | | calibration trims |
 | 0x0e | PRBS_ERRORS | rw | 0 | 0 only | checker error count, a write of 0 clears it |
-| 0x0f | SEARCH_BEST | ro | 0 | | largest excess (counts) |
-| 0x10 | SEARCH_SECOND | ro | 0 | | second largest excess |
+| 0x0f | SEARCH_BEST | ro | 0 | | largest score, halved (counts) |
+| 0x10 | SEARCH_SECOND | ro | 0 | | second largest score, halved |
 | 0x11 | TIMEOUT_RESET | rw | 64 | 1 to 65535 | time-out of RESET (cycles) |
 | 0x12 | TIMEOUT_LOAD | rw | 128 | 1 to 65535 | time-out of LOAD |
 | 0x13 | TIMEOUT_CAL | rw | 512 | 1 to 65535 | time-out of CAL |
 | 0x14 | TIMEOUT_ADAPT | rw | 4096 | 1 to 65535 | time-out of ADAPT |
 | 0x15 | TIMEOUT_SEARCH | rw | 1536 | 1 to 65535 | time-out of SEARCH |
 | 0x16 | TIMEOUT_TRACK | rw | 4096 | 1 to 65535 | time-out of TRACK |
-| 0x17 | SEARCH_MARGIN | rw | 32 | 0 to 4095 | lead of the winner's excess (counts) |
+| 0x17 | SEARCH_MARGIN | rw | 32 | 0 to 4095 | least lead of the winner's score, halved (counts) |
 | 0x18 | LEVEL_STEP | rw | 16 | 1 to 1023 | accumulator threshold of the levels |
 | 0x19 | H2_STEP | rw | 16 | 1 to 1023 | accumulator threshold of h2 |
 | 0x1a | HS_STEP | rw | 16 | 1 to 1023 | accumulator threshold of the sliding tap |
 | 0x1b | ADAPT_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of LMS in ADAPT |
 | 0x1c | TRACK_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of TRACK |
 | 0x1d | SEARCH_RESULT | ro | 0 | | bits 2:0 winner (0 to 5), bit 3 winner tied |
-| 0x1e, 0x1f | | reserved | | | read 0, writes refused |
+| 0x1e | SEARCH_FLOOR | rw | 976 | bits 11:0 and 15 (bits 14:12 zero) | least score of a winner, halved (counts), in bits 11:0, and bit 15 set when the echo's centre lobe is expected positive |
+| 0x1f | H1_SCALE | rw | 28 | 0 to 63 | error-slicer LSB over data-slicer LSB, in sixteenths |
 
 ## Defaults
 
@@ -156,14 +170,44 @@ Codes freeze in LOCKED, so every tap is final from the lock. The time-outs add u
 
 The accumulator thresholds set speed against wander. With a threshold of 16 and a correlation of 0.2 between the error sign and the data, a tap moves one LSB per 16 / (4 x 0.2) = 20 cycles, so a full swing of 31 codes takes about 620 cycles. This is well inside the 2048 cycles of LMS in ADAPT and TRACK. At the optimum the sign-sign loop wanders by about 1 to 2 LSB. The levels need no fast path after the coarse search, which leaves them within a few codes.
 
-SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous.
+SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous. These figures are from the excess rule. With the signed rule every placed echo at tt, ss code 6 and ff led its runner-up by 403 counts or more (run folders under /work/runs/search/final2).
+
+The floor must pass the smallest echo to be placed and stop the tail of the channel without echo. We trained the RTL on the link model with the model bench's trainings (PRBS31, seed 1, echo at 3 to 8 UI and the channel without echo) on parameter sets of the present blocks at tt, ss and ff (run folders under /work/runs/search/train1). SEARCH_BEST read:
+
+| Corner, CTLE code | Smallest echo placed (echo at) | Channel without echo (winner) |
+|---|---|---|
+| tt, 7 | 1382 (8 UI) | 327 (cursor 3) |
+| ss, 6 | 1304 (7 UI) | 765 (cursor 3) |
+| ff, 7 | 1142 (8 UI) | 0 (no lag scored) |
+| ss, 7 | 1280 (8 UI), and cursor 3 at 1171 with the echo at 7 UI | 1219 (cursor 3) |
+
+The two cases that bound the floor are the tail at ss code 6 and the echo at 8 UI at ff, so we trained them again with seeds 2 to 6 (run folders under /work/runs/search/seeds). Over the six seeds the tail at ss code 6 scored 717 to 937 counts (mean 823) and the echo at 8 UI at ff 1013 to 1218 (mean 1140). The echo at 7 UI at ss code 6 scored 1169 to 1314, and at tt the tail 327 to 489 and the echo at 8 UI 1287 to 1382 (seeds 1 to 3).
+
+The default of 976 counts lies midway between the highest tail and the lowest echo that we saw, and within 5 counts of midway between the two means. The curvature has six times the variance of one correlation over 2048 samples, so a score (halved) has a noise of about sqrt(6 x 2048) / 2 = 55 counts rms, and the seeds spread by 72 to 78 counts rms. The floor is therefore about two standard deviations from either mean, and a training at ss code 6 without echo, or at ff with the echo at 8 UI, can still end on the wrong side. The two scores differ by the ratio of the cursors themselves (14.6 mV of curvature for the tail against 20.2 mV for the echo in the model notes' study), so a longer search is the way to more margin. At 4096 samples the gap between the means would grow to about three standard deviations each way. At ss code 7 the tail at 3 UI (-11.5 mV) scores as high as the echoes, and no floor separates them. That code breaks the tail budget at 3 UI, and the bring-up code at ss is to move to 6.
+
+H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data slicers' LSB. The model's parameter sets give 3.161 / 1.740 mV = 1.817 at tt, 2.919 / 1.708 mV = 1.709 at ss and 2.604 / 1.541 mV = 1.689 at ff. The default of 28 (1.75) puts A and B within 3.7% of h1 at every corner, which is 1.9 mV, or 1.1 data-slicer LSB, on an h1 of 52 mV. A finer step would not help, because the spread comes from the corners. A part that is characterised can have its own ratio written.
 
 ## Known limits
 
-The logic was run on the link model with the same tt parameter set, its bring-up CTLE code (7), PRBS31 and seed 1, for the echo at 3 to 8 UI. The search placed the tap on the echo's cursor at 3, 4, 5, 6 and 7 UI. Two placements still fail:
+We trained the logic on the link model with the model bench's own trainings (PRBS31, seed 1, 300,000 UI) on parameter sets of the present blocks, at the bring-up code of each set and at code 6 for ss (run folders under /work/runs/search/final2). These are model figures with the real RTL.
 
-- Echo at 3 UI: the net cursor there is about -20 mV, and the sliding DAC's full scale is 31 x 0.59 mV = 18 mV, so hs ends at -31 and TRACK ends in FAIL cause 4. The sliding DAC needs more range (a larger LSB) for this case.
-- Echo at 8 UI: the echo's side lobe at 7 UI plus the tail makes a larger residual there than the centre lobe at 8 UI, so the two excess values are nearly equal (lead of 4 counts) and the search is ambiguous. This is a property of the excess rule with this echo shape, not of the margin alone.
+| Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses |
+|---|---|---|---|---|
+| tt, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 |
+| ss, 6 | 3, 4, 5, 6, 7, 8 | 6 | 80,384 | 0 |
+| ff, 7 | 3, 4, 5, 6, 7, 8 | 6 | 81,920 | 0 |
+| ss, 7 | FAIL 4 (on 3), 4, 5, 6, FAIL 3, 8 | 4 | 300,000 | 1 |
+
+At ss code 7 the tail at 3 UI is -11.5 mV, and two cases fail there:
+
+- Echo at 3 UI: cursor 3 holds the echo and the tail, beyond the sliding DAC's full scale, so hs ends at -31 and TRACK ends in FAIL cause 4.
+- Echo at 7 UI and no echo: the tail's score at 3 UI (1171 and 1219 counts) is as large as an echo's. With the echo at 7 UI it ties the echo (1150 counts) and the search is ambiguous, and without echo it passes the floor and the tap is placed on cursor 3.
+
+Both are gone at code 6, where the tail is -6.1 mV.
+
+The floor is about two standard deviations of a score's seed-to-seed spread from both the tail at ss code 6 and the echo at 8 UI at ff (see Defaults), so a small share of trainings on those two channels can still end on the wrong side of it.
+
+The polarity in SEARCH_FLOOR must match the channel. With the default (negative) on a channel whose echo has a positive centre, the search places the echo's negative leading lobe (see Failures met).
 
 A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a level ends at its rail and ADAPT ends in FAIL cause 4.
 
@@ -172,6 +216,8 @@ A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a lev
 `make rtl-lint` reads every file with Yosys's read_slang, elaborates gumtap_logic, runs proc and fails on any latch or any problem that `check` finds, then runs `synth -top gumtap_logic` to show that the design maps. The same sources compile in Icarus with -g2012. Icarus prints "constant selects in always_* processes are not fully supported" for a few part-selects. That only widens the sensitivity list and does not change the result.
 
 The logic needs its adders built by ABC for the clock period, not from the platform's full-adder cells. A sky130_fd_sc_hd full adder takes about 0.8 ns from carry in to carry out at the slow corner, so a ripple chain of 14 bits fills a clk100 cycle on its own. We ran the kit's stock OpenROAD flow to clock tree synthesis as a trial (slow and fast corners, clk400 at 2.5 ns and clk100 at 10 ns with a common origin, input delays of 0.3 ns after the falling edge of clk400). With the platform's adder map the slow corner was 2.1 ns short. With ADDER_MAP_FILE left empty, as in the stock gcd design, the final RTL met setup with 0.63 ns of slack and hold with 0.14 ns (11,048 cells, 99,235 um2 of cells). The worst setup path there is the clk400 to clk100 handoff, behind a delay cell that the hold repair inserted because the clk100 tree reached its flops about 1 ns after the clk400 tree (slow corner). The clk100 logic on its own reported a minimum period of 8.8 ns. The flow should therefore clear ADDER_MAP_FILE and keep the two clock trees balanced.
+
+The signed search, the floor and the h1 scale have not been through the kit's flow yet. As a rough check, the two changed modules alone were mapped by Yosys and ABC to the slow library (ss, 100 C, 1.60 V) and buffered by OpenROAD's repair_design, without wires, placement or sizing (run folder /work/runs/search/sta). The worst paths are adders that were already there, the subtraction of the neighbours in the search (10.0 ns) and h1 into the B thresholds (9.0 ns), not the score stage or the product. The same check on the previous RTL puts its worst paths on the same adders at 9.2 and 8.5 ns, so the difference is the spread of ABC's mapping of one ripple adder, which sizing in the real flow should absorb.
 
 ## Failures met
 
@@ -184,4 +230,8 @@ The logic needs its adders built by ABC for the clock period, not from the platf
 - The sliding tap adapted from the first cycle of TRACK, while hs_pos was still on its way through the output flop, so its first sums used the old lag. The tap now starts four cycles into TRACK.
 - A trial run of the kit's OpenROAD flow showed the statistics far too slow at its first timing repair: every sign sum was a running sum over the sixteen bits, a chain of sixteen adders. The sums became popcount trees. A trial to clock tree synthesis then missed by 1.0 ns from the word flops through the popcount, the subtraction and the hs_pos selection. The statistics now take two stages, and the discarded words after a code change went from four to eight to keep the margin for the thdac's settling.
 - The next trial missed by 2.1 ns from the candidate register through the selection of the correlations and the sum of the neighbours (a multiplexer and a 16-bit ripple adder). The ranking now gives the selection its own stage. The LMS accumulator (addition, then compare) and the sample counters of the sequencer and the search (addition, then compare) were changed at the same time, so that each compares a registered value.
-- On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This follows from the excess rule and is not changed in the logic. It is the reason for the budget on the residual tail at 3 UI.
+- On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This followed from the excess rule, and it is the reason for the budget on the residual tail at 3 UI. With the polarity gate the positive side lobe at 4 UI can no longer win.
+- The excess |2 c_p - c_(p-1) - c_(p+1)| discarded the echo's polarity. The positive side lobes of the echo (0.36 to 0.8 of its centre) scored nearly as high as the centre, with runner-up over winner of 0.90 to 0.99 on the model's cursors (tt 5 UI, ss 5 and 7 UI, ff 8 UI), so those searches ended ambiguous or on the leading lobe. The search now ranks the signed curvature of the lags that have the expected sign (see Sliding-tap search). Ranked that way, the model's cursors place every echo from 3 to 8 UI at tt, ss and ff (model notes, Attempts on the sliding-tap placement).
+- On the channel without echo at tt the search locked on cursor 3 with a sliding code of -1. Its excess (327 counts) led the runner-up (246) by more than the margin, while every echo placement scored 1386 to 1809. The search now also needs the winner to reach SEARCH_FLOOR.
+- The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder /work/runs/search/side).
+- A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder /work/runs/search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.
