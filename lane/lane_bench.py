@@ -46,7 +46,7 @@ THRESHOLDS = ("thr_e_a", "thr_e_b", "thr_e_x", "thr_o_a", "thr_o_b", "thr_o_x")
 STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
 REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_odd": 0x07,
              "trim_e_a": 0x08, "trim_e_b": 0x09, "trim_e_x": 0x0A, "trim_o_a": 0x0B, "trim_o_b": 0x0C,
-             "trim_o_x": 0x0D}
+             "trim_o_x": 0x0D, "h1_scale": 0x1F}
 
 # POWER-UP
 # Neither stepping method finds the whole lane's operating point at ff. The lane is therefore

@@ -8,8 +8,9 @@ BLOCK = 256              # UI per update
 ADAPT_UI = 80_000
 SEARCH_SAMPLES = 2048
 TRACK_UI = 60_000
-SEARCH_FLOOR = 2048      # counts of 2 c(p) - c(p-1) - c(p+1), twice the logic's excess registers
-SEARCH_MARGIN = 64
+SEARCH_FLOOR = 1952      # counts of 2 c(p) - c(p-1) - c(p+1), twice the logic's SEARCH_FLOOR default of 976
+SEARCH_MARGIN = 64       # twice the logic's margin default of 32
+H1_SCALE = 28            # the logic's H1_SCALE default, error-slicer over data-slicer LSB in 1/16
 
 
 def received(cursors, first, signs, noise):
@@ -84,9 +85,9 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
 
 
 def codes_of(state, ctle_code):
-    """Interface codes from a trained state, with the data slicers at +-h1."""
-    h1 = (state["level_even"] - state["level_odd"]) / 2
+    """Interface codes from a trained state, with the data slicers at +-h1 as gumtap_thresholds scales it."""
+    h1 = ((state["level_even"] - state["level_odd"]) * H1_SCALE + 16) >> 5
     return {"ctle_code": ctle_code, "h2_code": state["h2"], "hs_code": state["slide"],
             "hs_pos": state["position"] - 3, "thr_e_x": state["level_even"], "thr_o_x": state["level_odd"],
-            "thr_e_a": round(h1), "thr_e_b": -round(h1), "thr_o_a": round(h1), "thr_o_b": -round(h1),
+            "thr_e_a": h1, "thr_e_b": -h1, "thr_o_a": h1, "thr_o_b": -h1,
             "cal_en": 0, "cal_force": 0}

@@ -82,7 +82,9 @@ def test_lane_codes_cover_every_code_port():
 # REGISTERS AGAINST PINS
 def registers(level_even=144, level_odd=151, trims=(3, -2, 1, 0, 4, -5), h2=-8, hs=18, hs_pos=2):
     """A register dump as the training returns it: 16-bit words, signed fields sign-extended."""
-    dump = [0] * 0x1E
+    dump = [0] * 0x20
+    dump[0x1E] = 976
+    dump[0x1F] = 28
     magnitude = {"h2": h2, "hs": hs}
     for name, address in (("h2", 0x03), ("hs", 0x04)):
         dump[address] = (0x20 if magnitude[name] < 0 else 0) | abs(magnitude[name])
