@@ -14,7 +14,8 @@ Xterm inp inn vdd 0 rx_term
 Rc0 c0 vdd 1k
 Rc1 c1 vdd 1k
 Rc2 c2 vdd 1k
-Rcal cal_en vdd 1k
+Vcal cal_src 0 {vdd}
+Rcal cal_src cal_en 1k
 Xctle inp inn cp cn c0 c1 c2 cal_en vbn vdd 0 ctle
 
 * H2 DECISION
@@ -27,13 +28,19 @@ Rd dsrc dd 50
 Xflop dd k h2d vdd 0 dff
 
 * CODES
-* h2 at full scale (sign 0, magnitude 31), sliding tap off
+* h2 at full scale (sign 0, magnitude 31)
 Rm h2m vdd 1k
 Rs h2s 0 1k
 Rz zero 0 1k
 
+* SLIDING TAP
+* sign 0 and magnitude 31 for the operating points, off in the transient
+Vhsm hsm_src 0 {vdd}
+Rhsm hsm_src hsm 1k
+Vhsd hsd 0 {vdd}
+
 * DEVICE UNDER TEST
-Xsum cp cn outp outn h2d zero h2s h2m h2m h2m h2m h2m zero zero zero zero zero zero vbn vdd 0 summer
+Xsum cp cn outp outn h2d hsd h2s h2m h2m h2m h2m h2m zero hsm hsm hsm hsm hsm vbn vdd 0 summer
 
 * LOAD
 * three slicers on each output with their threshold DACs, clock at rest
@@ -51,6 +58,42 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* OPERATING POINTS
+* Sliding tap at +31 with hs_d high and then low, with cal_en high as in the transient and then low.
+* Every point prints the output common mode and the saturation margins (vds less vdsat) of both main
+* tails and of the sliding DAC's 16-cell bit. The full scale is half the step between the two d levels.
+op
+let vdd_now = v(vdd)
+set vdd_value = "$&vdd_now"
+foreach cal_level $vdd_value 0
+  alter vcal dc = $cal_level
+  alter vhsd dc = $vdd_value
+  op
+  let step_high = v(outp) - v(outn)
+  set hs_high = "$&step_high"
+  let out_cm_v = (v(outp) + v(outn)) / 2
+  let tail_margin_mv = (@m.xsum.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xsum.xm3.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  print out_cm_v tail_margin_mv
+  let tail_margin_mv = (@m.xsum.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xsum.xm4.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let hs_cell_margin_mv = (@m.xsum.xm90.msky130_fd_pr__nfet_01v8[vds] - @m.xsum.xm90.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  print tail_margin_mv hs_cell_margin_mv
+  alter vhsd dc = 0
+  op
+  let hs_full_scale_mv = abs($hs_high - (v(outp) - v(outn))) * 500
+  print hs_full_scale_mv
+  let out_cm_v = (v(outp) + v(outn)) / 2
+  let tail_margin_mv = (@m.xsum.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xsum.xm3.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  print out_cm_v tail_margin_mv
+  let tail_margin_mv = (@m.xsum.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xsum.xm4.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let hs_cell_margin_mv = (@m.xsum.xm90.msky130_fd_pr__nfet_01v8[vds] - @m.xsum.xm90.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  print tail_margin_mv hs_cell_margin_mv
+end
+
+* TRANSIENT
+alter vcal dc = $vdd_value
+alter vhsd dc = 0
+alter vhsm dc = 0
 tran 2p 16n
 wrdata summer.txt v(outp) v(outn) v(h2d)
 .endc
