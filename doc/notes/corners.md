@@ -13,6 +13,8 @@ The locked corners tie process, supply, temperature and the passives together: s
 
 The corners were added in a private signoff configuration that includes the project's configuration and adds these six [[corner]] entries, and a second one that does the same for the summer's configuration. Each bench was run once with `signoff sim CONFIG BENCH --corner CORNER -j 1` at each corner, at most three simulations at a time. The short benches were rerun at the locked corners in the same way for reference. Every run used one snapshot of the netlists (`make netlist` and `make fixtures` on the final slicer, thdac, dff, slide_mux, div and summer), and each run's folder is named out-BENCH-CORNER under crossed. An earlier snapshot of the same crossings, taken while the slicer, thdac, dff, slide_mux, div and the summer's sliding DAC were still being redesigned, is superseded by the figures below.
 
+The summer was redesigned after this snapshot, with a replica tail bias and new sliding cells (summer notes). Its rows below come from the new summer: the summer bench through the same private configuration (run folders out-summer-CORNER of that change), and the summer's dc figures from a deck of the same content in that change's run folder (explore/dc-final). The CTLE, pad and bias rows of dc are from the snapshot above, because those cells did not change. The slicer, thmem and slide_mux benches have a summer in front of the cell they test, and their rows are still from the previous summer, except slide_mux, which was rerun on the new summer (below).
+
 ## Benches
 
 - ctle, input, slicer, thmem, slide_mux and div are the project's benches. The slicer ran the row's 20 mismatch samples at every crossing, and div runs its eight reset starts in one transient.
@@ -28,8 +30,12 @@ Every figure is from the schematic, in the run folder out-BENCH-CORNER (for exam
 | CTLE boost at code 7, dB (ctle) | >= 7 (>= 8 budget) | 11.77 | 11.02 | 10.87 | 12.62 | 9.94 | 12.97 | 10.34 | 9.44 | 13.46 |
 | CTLE gain at 1 kHz, dB (ctle) | -6 to 0 budget | -3.71 | -2.69 | -3.99 | -3.11 | -3.94 | -3.60 | -3.86 | -3.41 | -3.62 |
 | Return loss to 800 MHz, dB (input) | <= -10 | -23.07 | -17.79 | -19.79 | -20.94 | -21.50 | -19.75 | -20.08 | -21.17 | -21.01 |
-| h2 settling, worst edge, ps (summer) | <= 400 (350 budget) | 303.1 | 288.4 | 245.0 | 355.0 | 314.0 | 258.3 | 351.7 | 266.4 | 243.0 |
-| h2 LSB, mV (summer) | 2 to 4 budget | 2.376 | 2.800 | 1.937 | 2.476 | 2.135 | 2.619 | 2.052 | 2.129 | 2.532 |
+| h2 settling, worst edge, ps (summer) | <= 400 (350 budget) | 293.1 | 284.4 | 239.0 | 333.0 | 300.0 | 250.3 | 317.7 | 274.4 | 247.0 |
+| h2 LSB, mV (summer) | 2 to 4 budget | 2.583 | 2.535 | 2.589 | 2.390 | 2.392 | 2.502 | 2.634 | 2.480 | 2.606 |
+| Summer main tail margin, worst of 8, mV (summer) | >= 0 (project row) | 270 | 107 | 449 | 160 | 235 | 302 | 241 | 139 | 401 |
+| Summer output common mode, lowest and highest of 4, V (summer) | 1.2 to 1.5 (project row) | 1.371 | 1.316, 1.318 | 1.425 | 1.313, 1.315 | 1.307 | 1.372, 1.373 | 1.367 | 1.310, 1.311 | 1.431, 1.432 |
+| Sliding full scale, worst of 2, mV (summer) | >= 36 (project row) | 44.85 | 44.08 | 44.83 | 41.34 | 41.72 | 43.41 | 45.74 | 43.36 | 45.02 |
+| Sliding 16-cell bit margin, worst of 4, mV (summer) | >= 0 (project row) | 215 | 179 | 206 | 155 | 189 | 195 | 178 | 94 | 178 |
 | Slicer offset after trim, worst of 20 samples, mV (slicer) | <= 12 | 8.04 | 8.35 | 5.91 | 12.39 | 6.00 | 11.56 | 6.40 | 7.86 | 9.53 |
 | Threshold memory, mV (thmem) | -3 to 3 | 1.41 | 1.09 | 0.16 | 0.47 | 0.31 | 1.88 | 2.97 | 1.09 | 0.16 |
 | Candidate margin, worst, ps (slide_mux) | >= 0 | 296.1 | 237.7 | 358.0 | 285.2 | 354.7 | 373.4 | 234.5 | 262.7 | 393.0 |
@@ -38,32 +44,29 @@ Every figure is from the schematic, in the run folder out-BENCH-CORNER (for exam
 | Word phase errors, of 8 starts (div) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | First clk100 period, every start, ns (div) | 9.9 to 10.1 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 | 10.000 |
 | rst_n sampling after the ck90 pin, ps (div) | none | 148 | 188 | 119 | 176 | 146 | 131 | 168 | 188 | 119 |
-| h2 LSB, mV (dc) | 2 to 4 budget | 2.384 | 2.811 | 1.943 | 2.486 | 2.142 | 2.632 | 2.057 | 2.135 | 2.544 |
-| Sliding LSB, full scale / 31, mV (dc) | none | 1.104 | 1.122 | 0.922 | 1.108 | 0.963 | 1.238 | 0.920 | 0.854 | 1.207 |
-| Sliding full scale below 31 code-1 steps, % (dc) | none | 6.3 | 20.4 | 4.4 | 10.3 | 9.0 | 4.7 | 9.6 | 20.3 | 4.3 |
+| h2 LSB, mV (dc) | 2 to 4 budget | 2.594 | 2.545 | 2.601 | 2.399 | 2.402 | 2.514 | 2.644 | 2.489 | 2.619 |
+| Sliding LSB, full scale / 31, mV (dc) | 1.6 at ff | 1.448 | 1.423 | 1.448 | 1.334 | 1.347 | 1.403 | 1.476 | 1.400 | 1.455 |
+| Sliding full scale below 31 code-1 steps, % (dc) | none | 1.9 | 2.3 | 2.0 | 2.2 | 2.2 | 1.9 | 2.4 | 3.5 | 2.0 |
 | vbn, V (dc) | alive | 0.966 | 1.007 | 0.935 | 0.998 | 0.935 | 0.933 | 1.000 | 1.007 | 0.935 |
 | Pad common mode, V (dc) | about 1.1 | 1.102 | 1.047 | 1.157 | 1.047 | 1.047 | 1.102 | 1.102 | 1.047 | 1.157 |
 | CTLE output common mode, V (dc) | 1.3 to 1.4 (summer input) | 1.416 | 1.266 | 1.566 | 1.290 | 1.370 | 1.361 | 1.474 | 1.377 | 1.458 |
-| Summer output common mode, V (dc) | 1.2 to 1.4 (summer), 1.2 to 1.5 (slicer) | 1.365 | 1.242 | 1.513 | 1.257 | 1.314 | 1.299 | 1.432 | 1.337 | 1.395 |
 | CTLE supply current, mA (dc) | 3 budget | 2.65 | 2.56 | 2.69 | 2.63 | 2.59 | 2.66 | 2.64 | 2.56 | 2.69 |
-| Summer supply current, mA (dc) | 2.5 budget | 1.69 | 1.53 | 1.74 | 1.60 | 1.69 | 1.70 | 1.68 | 1.62 | 1.72 |
-| Summer main tail margin, mV (dc) | > 0 | 205 | -25 | 448 | 90 | 158 | 213 | 209 | 64 | 348 |
+| Summer supply current, mA (dc) | 2.5 budget | 1.81 | 1.41 | 2.33 | 1.53 | 1.88 | 1.58 | 2.15 | 1.89 | 1.74 |
 | CTLE upper tail device margin, mV (dc) | > 0 | 145 | 21 | 252 | 92 | 93 | 177 | 113 | 22 | 250 |
-| h2 MSB cell margin, mV (dc) | > 0 | 154 | 32 | 157 | 115 | 110 | 155 | 145 | 36 | 156 |
-| Sliding MSB cell margin, mV (dc) | > 0 | -79 | -252 | -24 | -109 | -121 | -48 | -130 | -251 | -25 |
+| h2 MSB cell margin, worst, mV (dc) | > 0 | 178 | 147 | 183 | 133 | 140 | 164 | 147 | 61 | 165 |
 
 ## What the crossings show
 
-Every specification row is met at every crossing, except the slicer offset at ss_cold, which misses by 0.39 mV in one of 20 samples, within the bench's resolution (below). Of the plan's budgets, only h2 settling misses at a crossing while it is met at every locked corner. The other budgets that miss at a crossing miss at a locked corner too.
+Every specification row is met at every crossing, except the slicer offset at ss_cold, which misses by 0.39 mV in one of 20 samples, within the bench's resolution (below). Every budget of the plan that misses at a crossing misses at a locked corner too. On the previous summer h2 settling missed at two crossings only.
 
-- h2 settling is slowest at ss_cold (355.0 ps) and ss_rc_low (351.7 ps), both on the rising step, against 288.4 ps at the locked ss. Both miss the plan's 350 ps budget and meet the summer row's 400 ps. The slow corners are the ss ones at -40 and 27 C, where the threshold is highest. The hot ss corners (ss, ss_hot_rc_low) are faster although their mobility is lower, which points at the overdrive of the DAC's steering and sign devices rather than at the load's RC.
+- h2 settling is slowest at ss_cold (333.0 ps) and ss_rc_low (317.7 ps), both on the rising step, against 284.4 ps at the locked ss, and meets the plan's 350 ps budget everywhere. The previous summer gave 355.0 and 351.7 ps at these crossings. We did not separate which change of the new summer (the h2 cells at W 2, vcas near 1.43 V, the tail bias) gained the 22 to 34 ps. The slow corners are the ss ones at -40 and 27 C, where the threshold is highest. The hot ss corners (ss, ss_hot_rc_low) are faster although their mobility is lower, which points at the overdrive of the DAC's steering and sign devices rather than at the load's RC.
 - The slicer offset is worst at ss_cold (12.39 mV) and ff_rc_high (11.56 mV, with a second sample at 11.06 mV), and ff_cold_rc_high gives 9.53 mV. In each of these samples one slicer trips 9 to 12 mV below the null after at least one history, while the other two slicers stay within about 6 mV. The trip is the mean of two ramp levels about 6 mV apart at the summer output, so each figure is known to about +-3 mV, and the bench cannot tell 12.4 mV from 10 mV.
 - Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt).
 - The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner. Both are hot with res and cap low, and the loss is in the gain at 800 MHz. The CTLE and input cells did not change since the earlier snapshot, and their figures repeat it to the last digit.
 - slide_mux meets both rows everywhere, with the least candidate margin at ss_rc_low (234.5 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
 - The divider starts every one of its eight releases on the right word phase with a 10.000 ns first period at every corner run.
-- The sliding DAC's full scale falls 4 to 20% short of 31 code-1 steps at every corner, worst at the hot ss corners (20.4% at ss, 20.3% at ss_hot_rc_low). Its MSB cells sit below saturation everywhere (vds 244 to 350 mV against vdsat 317 to 532 mV). Since the feed was doubled to 32 uA each cell (W 0.42, L 4) carries about 2.5 uA, which sets a vdsat of 0.3 to 0.5 V, and the 0.42 um switch of the 16-cell bit takes the rest of the headroom under the DAC tail (0.37 to 0.49 V). The full scale at ss_hot_rc_low is 26.5 mV (31 times 0.854 mV), against about 26 mV that the echo at 3 UI needs at ss (summer notes).
-- The return loss, the h2 LSB range, the extremes of both common modes, the supply currents and the other saturation margins are worst at a locked corner.
+- The sliding DAC's full scale falls 1.9 to 3.5% short of 31 code-1 steps, and its 16-cell bit keeps 94 mV (ss_hot_rc_low) to 215 mV (tt) of margin. The full scale is lowest at ss_cold (41.34 mV) and ff_hot_low (41.72 mV), both at 1.71 V, against the 35.2 mV of cursor 3 with the echo at 3 UI at ss. The previous summer fell 4 to 20% short, its 16-cell bit sat below saturation everywhere, and its full scale was 26.5 mV at ss_hot_rc_low (summer notes).
+- The return loss, the CTLE's common mode, supply current and tail margin, and the summer's tail margin and supply current are worst at a locked corner. The summer's common mode, its h2 LSB and the cell margins of both DACs are worst at crossings (1.307 V at ff_hot_low and 1.432 V at ff_cold_rc_high, 2.390 mV at ss_cold and 2.634 mV at ss_rc_low, 94 and 61 mV at ss_hot_rc_low), all inside their limits. The summer's currents now follow vdd over the load poly, so its extremes come from vdd and temperature more than from the locked pairing of process and passives.
 
 ## Misses
 
@@ -71,21 +74,20 @@ At the crossings:
 
 - slicer at ss_cold: 12.39 mV in sample 19 against the 12 mV row (the other 19 samples give 4.07 to 6.79 mV). Slicer X of that sample was trimmed to code 15 against a summer null of 13.7 mV and trips 12.39 mV (after +150 mV) and 9.31 mV (after -150 mV) below the null, while A and B trip within 6.6 mV. The sample was rerun by hand from its own deck (run folders diag19, diag19_noprbs, diag19_nocal and diag19_fine under crossed). Without the PRBS during the trim the same codes came out and X gave 9.30 mV. With cal_en low and no traffic during the trim, the sample gave 5.85 mV. With the ramp steps halved and the ramps centred 10 mV below the null, X tripped at -5.37 and -3.90 mV. The figure therefore moves with the ramp by more than its margin to the row, and this miss is at the bench's resolution rather than a proven loss of trim. The trim (cal_en high) against the traffic that follows is still not separated from the ramp's own dynamics, as the slicer notes say.
 - slicer at ff_rc_high, for reference: 11.56 mV in sample 6 meets the row by 0.44 mV with the same pattern (slicer B at -11.56 and -9.31 mV, A and X within 1.4 mV), so the same resolution applies.
-- summer at ss_cold and ss_rc_low: h2 settling 355.0 and 351.7 ps against the plan's 350 ps budget (the summer row's 400 ps is met). The earlier snapshot gave 351.7 and 350.4 ps.
-- dc at ss_rc_low: summer output common mode 1.432 V, over the 1.2 to 1.4 V of the summer notes (the slicer's 1.2 to 1.5 V input range is met).
 - dc at ss_cold, ss_rc_low and ff_cold_rc_high: CTLE output common mode 1.290, 1.474 and 1.458 V, outside the 1.3 to 1.4 V where the summer's gain was checked. That range is not a budget.
 - slide_mux at every ss crossing: delay 158.8 to 181.6 ps against the plan's 80 ps at ss.
 
+The previous summer also missed the plan's 350 ps h2 settling at ss_cold and ss_rc_low, its output common mode at ff (1.513 V, above the slicers' input range), its main tail's saturation at ss (-25 mV), the 2 mV h2 LSB at ff (1.943 mV) and the saturation of its sliding 16-cell bit at every corner. The new summer meets all of these.
+
 At the locked corners, for reference (not caused by a crossing):
 
-- dc at ff: h2 LSB 1.943 mV under the plan's 2 to 4 mV window, and summer output common mode 1.513 V above both the summer's window and the slicer's input range.
-- dc at ss: the summer's main tail sits 25 mV below saturation, and the CTLE's upper tail devices and the h2 MSB cells keep 21 and 32 mV. ss_hot_rc_low is nearly as tight (64, 22 and 36 mV).
-- dc at every corner: the sliding DAC's MSB cells are below saturation (above).
+- dc at ss: the CTLE's upper tail devices keep 21 mV (22 mV at ss_hot_rc_low).
 - slide_mux at ss: delay 175.3 ps against the plan's 80 ps.
 
 ## Not run
 
-- The lane and model benches take 10 to 90 minutes a corner, so they were left out.
+- The lane and model benches take 10 to 90 minutes a corner, so they were left out at the crossings. On the new summer the lane bench ran at ss and the model bench's block simulations at ss and ff (summer notes).
+- The slicer and thmem benches, which have a summer in front of the slicer, were not rerun on the new summer at any corner.
 - The slicer and the divider were not rerun at the locked corners, because their figures there come from the fresh-clone CI run and the digital notes.
 
 ## Failures met

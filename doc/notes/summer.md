@@ -1,14 +1,28 @@
 # Summer
 
-The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (M1, M2, 16 um, L 0.15) has a 325 ohm res_high_po_2p85 degeneration resistor between split tails of 29 units per side. Each load is three res_high_po_1p41 fingers of 6 um (553 ohm per side). With three slicers (15 fF per side each) and the cw_outp/cw_outn wire estimate (10 fF, about 70 um of met2), the output pole sits at 4.5 GHz at tt.
+The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (M1, M2, 16 um, L 0.15) has a 325 ohm res_high_po_2p85 degeneration resistor between split tails of 31 units (W 2, L 0.5) per side. Each load is three res_high_po_1p41 fingers of 6 um (553 ohm per side). With three slicers (15 fF per side each) and the cw_outp/cw_outn wire estimate (10 fF, about 70 um of met2), the output pole sits at 4.5 GHz at tt.
+
+## Tail bias
+
+The tails do not mirror vbn. Their gates sit on vtail, which a replica loop inside the summer sets, so that the drop across the poly loads is a fixed share of vdd at every res corner and the output common mode follows vdd instead of the poly sheet.
+
+- A divider of nine res_high_po_0p69 fingers (25 um each, about 17 uA) puts vref at 7/9 of vdd.
+- A replica load of four load fingers in series (12 times one load) carries the current of a replica tail (MRT, 3 units on vtail). A cascode on vbn (MRC, 16 um) holds the replica tail's drain near 0.27 V, close to the 0.3 to 0.6 V of the main tails' drains.
+- An error amplifier (MOA and MOB with a PMOS mirror, one vbn unit of tail) compares the replica node rep with vref and drives MP, which feeds the vtail diode MD (two tail units). CC (1.8 pF from pg to vdd) sets the dominant pole.
+
+The loop holds rep within 4 mV of vref. The output common mode sits 14 to 45 mV under vref, because the main tails have more vds than the replica and the DAC current on each side is only roughly in the 31 to 3 ratio. The loop starts by itself: with no tail current rep sits at vdd, which pulls pg down and turns MP on. A 50 mV step on vdd with a 50 ps edge moves vtail with an overshoot of 3 to 9% of its change at tt, ss_cold, ff and ss_hot_rc_low (explore/step), so the loop is well damped.
+
+The local DAC reference (M7) is one tail unit on vtail (21 uA at tt), so every DAC current also scales as vdd over the load poly. The tap LSBs at the output therefore move with vdd and the devices' mirror errors, not with the res corner.
+
+## Tap DACs
 
 Both DACs (h2 and sliding) have the same structure:
 
-- 31 binary-weighted cells (1, 2, 4, 8, 16) mirror a local diode. One vbn unit draws 24 uA through a PMOS diode, and PMOS fingers mirrored from it feed the h2 diode (40 uA into 8 cells) and the sliding diode (32 uA into 13 cells).
+- 31 binary-weighted cells (1, 2, 4, 8, 16) mirror a local diode. M7 draws its current through a PMOS diode (M8, three fingers), and PMOS fingers mirrored from it feed the h2 diode (six fingers into 8 cells, about 5.3 uA per cell at tt) and the sliding diode (five fingers into 12 cells, about 2.9 uA per cell at tt). The cells of both DACs are W 2, L 2, which keeps their vdsat near 0.15 to 0.25 V.
 - Every bit sends its cells either to the DAC tail (enable switch) or to a shared dump pair. The dump pair has its gates at vdd and splits the idle current equally between the loads, so the output common mode does not depend on the code.
 - The tail feeds two steering pairs through two sign devices. Pair A (sign 0) draws from outp when d = 1, and pair B (sign 1) draws from outn when d = 1. Because the sign picks the pair, there is no XOR between d and the steering gates. The two pairs also cancel the gate feedthrough of each other.
 - d reaches the steering gates through one inverter and a cross-coupled NAND pair. The rising gate always leads the falling one, so the tail always has a path.
-- The sign devices take their gates from vcas (about 1.47 V, a weak diode fed from the local bias) instead of vdd. They therefore act as cascodes and hide the cell and switch capacitance from the steering node.
+- The sign devices take their gates from vcas (about 1.43 V at tt, a weak diode fed from the local bias) instead of vdd. They therefore act as cascodes and hide the cell and switch capacitance from the steering node.
 
 | sign | d | outp - outn relative to code 0 |
 |---|---|---|
@@ -31,39 +45,46 @@ Both DACs (h2 and sliding) have the same structure:
 
 ## Results
 
-The figures come from plain ngspice decks with the signoff model headers. Inputs are driven from 50 ohm at 1.35 V common mode, code bits through 1 kohm, and d from a kit inverter (edges 53 to 68 ps at the pin). Each output is loaded with 45 fF. The bias cell makes vbn from 50 uA. The LSB is given both from code 1 and as the full-scale value divided by 31. Settling is the time from the 50% crossing of d to the last exit from a band of 1 LSB around the final value, for a full-scale step (code 31).
+The summer bench (benches/summer.sp through signoff/summer.toml) holds the summer between the pads, rx_term and the CTLE with cal_en high, loads each output with three slicers and their thdacs, and drives h2_d from a history flop behind the lane's clock buffer. Before its transient it takes four operating points with the sliding tap at +31 (sign 0), hs_d high and low, with cal_en high and then low (CTLE code 7). Each point prints the output common mode and the saturation margin (vds less vdsat) of both main tails (M3, M4) and of the sliding DAC's 16-cell bit (M90). The sliding full scale is half the DC step between hs_d high and low, as the lane's tap steps take it. The margins read the schematic's device names, so they must be mapped to the extracted devices when the layout lands.
+
+The other figures come from plain ngspice decks with the signoff model headers in the run folder. Inputs are driven from 50 ohm at 1.35 V common mode, and each output is loaded with 45 fF for gain and bandwidth. The supply current, code-1 steps and h2 cell margin come from a deck of the bias cell, pads, rx_term, CTLE and one summer on its own supply. Settling is the time from the 50% crossing of d to the last exit from a band of 1 LSB around the final value, for a full-scale step (code 31). Every figure is from the schematic, in the run folders out-summer-tt, out-summer-ss and out-summer-ff (summer bench), explore/acnew (gain and bandwidth) and explore/dc-final (supply current, code-1 steps and h2 cell margin) of this change.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| supply current (mA) | 1.63 | 1.58 | 1.66 |
-| output common mode (V) | 1.38 | 1.22 | 1.53 |
-| gain at DC / 800 MHz | 1.30 / 1.28 | 1.32 / 1.29 | 1.42 / 1.40 |
-| bandwidth (GHz) | 4.5 | 3.6 | 5.5 |
-| worst deviation from a line over +-150 mV input (mV) | 0.40 | 0.39 | 0.69 |
-| h2 LSB, code 1 / full scale (mV) | 2.42 / 2.37 | 2.90 / 2.77 | 2.01 / 1.98 |
-| h2 full scale (mV) | +-73.5 | +-85.9 | +-61.3 |
-| sliding LSB, code 1 / full scale (mV) | 0.60 / 0.59 | 0.71 / 0.69 | 0.50 / 0.49 |
+| supply current (mA) | 1.81 | 1.41 | 2.33 |
+| output common mode, summer bench (V) | 1.371 | 1.316 | 1.425 |
+| main tail margin, worst of both tails and four points (mV) | 270 | 107 | 449 |
+| gain at DC / 800 MHz | 1.32 / 1.30 | 1.30 / 1.27 | 1.37 / 1.36 |
+| bandwidth (GHz) | 4.48 | 3.63 | 5.55 |
+| h2 LSB, full scale / 31 (mV) | 2.583 | 2.535 | 2.589 |
+| h2 16-cell bit margin (mV) | 178 | 147 | 183 |
+| sliding full scale (mV) | 44.85 | 44.08 | 44.83 |
+| sliding LSB, full scale / 31 / code 1 (mV) | 1.447 / 1.476 | 1.422 / 1.456 | 1.446 / 1.477 |
+| sliding 16-cell bit margin (mV) | 215 | 179 | 206 |
+| h2 settling, d rise / fall (ps) | 293.1 / 179.0 | 284.4 / 250.2 | 239.0 / 199.9 |
 
-The sliding rows of this table are from the first cut, whose sliding diode took 16 uA.
-| sliding full scale (mV) | +-18.2 | +-21.5 | +-15.2 |
-| common mode shift over all codes (mV) | 0.6 | 1.1 | 1.0 |
-| h2 settling, d rise / fall (ps) | 238 / 208 | 337 / 297 | 252 / 164 |
-| sliding settling, d rise / fall (ps) | 221 / 194 | 315 / 275 | 235 / 154 |
+The previous summer gave 1.34 / 1.39 / 1.37 of DC gain and 4.39 / 3.55 / 5.41 GHz of bandwidth in the same gain deck, so the gain and the pole hold. The sliding full scale falls 1.9 to 3.5% short of 31 code-1 steps at every corner and crossing (it was 4.4 to 20.4%). Crossed corners are in the corner notes.
 
-The sign convention holds at every corner, and moving the input common mode between 1.3 and 1.4 V changes the gain by less than 1% at tt and 2% at ss. The h2 LSB is set to 2.4 mV at tt so that it stays at 2.0 mV at ff, where the loads are 14% low.
+The model bench's block simulations (MODEL_PARAMS_ONLY, schematic, run folders out-model-ss and out-model-ff) find a sliding LSB of 1.423 mV at ss and 1.448 mV at ff, and an h2 LSB of 2.545 and 2.600 mV. With the ss parameter set, cursor 3 with the echo at 3 UI is -32.5 mV at the bring-up code 7 (echo -23.8 mV, tail at 3 UI -10.8 mV), so the 44.1 mV full scale covers it with 11.6 mV to spare. These cursors come from the model's own pulse functions on the saved parameter sets, without a training. At ff the echo at 8 UI is -6.0 mV at its cursor, and sign-sign LMS leaves a residual of 1 LSB (1.45 mV), under a third of the echo.
 
 Loads that the summer puts on its neighbours:
 
 - inp and inn are about 20 fF each at 800 MHz, so the CTLE sees about 40 fF per side from the two summers.
 - A full swing on h2_d or hs_d takes the charge of about 8 fF.
-- The summer hangs 59 unit gates on vbn (58 tail units and the local reference).
+- The summer hangs two gates on vbn (MRC, 16 um at L 0.15, and MOT, one unit), where it hung 59 unit gates before.
 
 ## Design notes
 
 - Our first drive formed d XOR sign with pass-gate muxes in front of a single steering pair. The gates moved 150 ps after d and crossed low, so the DAC tail collapsed and the h2 step took 420 ps to settle. We moved the sign into the choice of pair and drove the gates from the cross-coupled NAND pair.
-- The sliding DAC carries only 24 uA. After each step the cell network (roughly 30 fF) recharged through the steering device with a time constant near 150 ps and left an overshoot of 1 LSB. We put the sign device gates on vcas so that these devices run as cascodes, and the tt settling dropped from 341 ps to 226 ps. A lower vcas (1.2 V) isolates better but starves the enabled cells and compresses the full scale, so vcas is kept near 1.47 V.
-- With 0.42 um enable switches, the MSB switch dropped more than 0.1 V, the MSB cells lost current through channel-length modulation, and the full scale compressed by 4%. We widened the h2 switches for bits 3 and 4 and lengthened the cells (L 2 um for h2, 4 um for sliding). The compression is now 1.8% for h2 and 1.4% for the sliding DAC.
-- In ngspice, mult and m on the fixed-width res_high_po symbols have no effect, and the value stays that of one finger. The loads are therefore drawn as three separate instances per side.
-- The output common mode reaches 1.53 V at ff, which is above the 1.2 to 1.4 V window. The loads are referenced to vdd and the tails are fixed by iref, so vdd (+-5%) and the poly sheet (+-14%) together move the common mode by about +-0.16 V. This is not fixed in the first cut. A fix needs a tail current that tracks the poly resistance.
-- At ss the h2 step settles in 337 ps, which leaves little margin to the 350 ps budget. At tt the d inverter and the NAND pair take about 100 ps of the settling time. Larger drive gates would help, but they would raise the d pin load.
-- With 16 uA in the sliding diode the sliding DAC reached 18.4 mV at tt and 21.9 mV at ss, but the echo at 3 UI needs about 20 mV at tt and 26 mV at ss at the summer output, so the logic railed the tap and failed (model bench, runs of the model bench at tt and ss before this change). We doubled the sliding diode's feed to 32 uA (M10, four fingers). The model bench measured a sliding LSB of 1.104 mV at tt and 1.122 mV at ss after the change (schematic, `signoff sim signoff/gumtap.toml model` at tt and ss), so 2 LSB stays well under the smallest echo (9.4 mV at 8 UI, tt).
+- The sliding DAC carried only 24 uA in its first cut. After each step the cell network (roughly 30 fF) recharged through the steering device with a time constant near 150 ps and left an overshoot of 1 LSB. We put the sign device gates on vcas so that these devices run as cascodes, and the tt settling dropped from 341 ps to 226 ps. A lower vcas (1.2 V) isolates better but starves the enabled cells and compresses the full scale, so vcas is kept near 1.45 V.
+- In ngspice, mult and m on the fixed-width res_high_po symbols have no effect, and the value stays that of one finger. The loads, the replica load and the divider are therefore drawn as separate instances.
+- With 16 uA in the sliding diode the sliding DAC reached 18.4 mV at tt and 21.9 mV at ss, but the echo at 3 UI needs about 20 mV at tt and 26 mV at ss at the summer output, so the logic railed the tap and failed (model bench). We doubled the sliding diode's feed to 32 uA.
+- The doubled feed ran about 2.5 uA through cells of W 0.42 and L 4, whose vdsat of 0.3 to 0.5 V was more than the headroom under the DAC tail, and the 0.42 um switch of the 16-cell bit dropped 0.1 to 0.16 V. The 16-cell bit sat 24 to 252 mV below saturation at every corner, and the full scale fell 4 to 20% short of 31 code-1 steps (34.8 mV at ss, 26.5 mV at ss_hot_rc_low). We redrew the sliding cells at W 2, L 2 (vdsat near 0.15 V), widened the enable switches of bits 3 and 4 to 0.84 and 1.68 um, and raised the feed to five fingers into 12 cells. The 16-cell bit now keeps 94 to 215 mV of margin.
+- The loads were referenced to vdd and the tails were fixed by iref, so vdd (+-5%) and the poly sheet (+-14%) together moved the output common mode by about +-0.16 V, to 1.513 V at ff. At ss the main tails (W 1, L 0.5) sat 25 mV below saturation. The replica loop above replaced the vbn mirror, and the tails were redrawn at W 2 for a lower vdsat.
+
+## Failures met
+
+- The error amplifier's PMOS mirror and MP were first drawn at W 2 and 4 um, L 0.5. In this kit a pfet of W 1, L 0.5 carries only about 8 uA at 1.26 V of source-gate voltage, so the mirror diode pulled oa to 0.56 V and the input pair into triode, and pg sat at the bottom of its range with MP delivering 28 uA. rep stayed 0.2 V above vref and the output common mode went to 1.53 V at tt. The mirror is now 8 um and MP 16 um, both at L 0.25.
+- The replica cascode was first 2 um wide. Its source sat at 0.09 V, so the replica tail ran in triode, the loop raised vtail until each main tail carried 1.3 mA, and the output common mode fell to 0.95 V at tt and 0.82 V at ff. At 16 um the replica tail's drain sits at 0.21 to 0.31 V.
+- With vref at 3/4 of vdd the summer drew 2.56 mA at ff, over the 2.5 mA budget. vref went to 7/9 of vdd, which cut the ff current to 2.33 mA and raised the common mode by about 45 mV. The h2 feed went from five to six fingers and the sliding feed from four fingers into 11 cells to five into 12, to hold both LSBs.
+- The larger h2 feed left the h2 16-cell bit 19 mV below saturation at ss_hot_rc_low. The h2 cells were redrawn at W 2 (from W 1), which gives 61 mV there.
