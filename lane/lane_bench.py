@@ -62,7 +62,7 @@ POWER_UP_STEP = 1e-9
 
 # OPERATING POINT WINDOWS
 # Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
-# common mode 1.22 to 1.53 V (summer notes). Supply windows are in mA for each deck.
+# common mode 1.31 to 1.43 V (summer notes). Supply windows are in mA for each deck.
 BIAS_WINDOW = (0.85, 1.10)
 PAD_WINDOW = (0.95, 1.25)  # rx_term's VCM, 1.05 to 1.16 V in our runs
 SUMMER_WINDOW = (1.10, 1.65)

@@ -38,7 +38,7 @@ Every figure is from the schematic, in the run folder out-BENCH-CORNER (for exam
 | Sliding 16-cell bit margin, worst of 4, mV (summer) | >= 0 (project row) | 215 | 179 | 206 | 155 | 189 | 195 | 178 | 94 | 178 |
 | Slicer offset after trim, worst of 20 samples, mV (slicer) | <= 12 | 8.04 | 8.35 | 5.91 | 12.39 | 6.00 | 11.56 | 6.40 | 7.86 | 9.53 |
 | Threshold memory, mV (thmem) | -3 to 3 | 1.41 | 1.09 | 0.16 | 0.47 | 0.31 | 1.88 | 2.97 | 1.09 | 0.16 |
-| Candidate margin, worst, ps (slide_mux) | >= 0 | 296.1 | 237.7 | 358.0 | 285.2 | 354.7 | 373.4 | 234.5 | 262.7 | 393.0 |
+| Candidate margin, worst, ps (slide_mux) | >= 0 | 341.1 | 227.7 | 410.5 | 275.1 | 339.7 | 368.4 | 294.5 | 242.7 | 383.0 |
 | Retiming slack, worst, ps (slide_mux) | >= 200 | 395.4 | 317.5 | 450.9 | 333.0 | 404.1 | 428.9 | 353.8 | 317.5 | 450.9 |
 | slide_mux delay, worst, ps (slide_mux) | <= 80 budget at ss | 131.0 | 175.3 | 97.4 | 181.6 | 120.0 | 107.9 | 158.8 | 175.3 | 97.4 |
 | Word phase errors, of 8 starts (div) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -63,7 +63,7 @@ Every specification row is met at every crossing, except the slicer offset at ss
 - The slicer offset is worst at ss_cold (12.39 mV) and ff_rc_high (11.56 mV, with a second sample at 11.06 mV), and ff_cold_rc_high gives 9.53 mV. In each of these samples one slicer trips 9 to 12 mV below the null after at least one history, while the other two slicers stay within about 6 mV. The trip is the mean of two ramp levels about 6 mV apart at the summer output, so each figure is known to about +-3 mV, and the bench cannot tell 12.4 mV from 10 mV.
 - Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt).
 - The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner. Both are hot with res and cap low, and the loss is in the gain at 800 MHz. The CTLE and input cells did not change since the earlier snapshot, and their figures repeat it to the last digit.
-- slide_mux meets both rows everywhere, with the least candidate margin at ss_rc_low (234.5 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
+- slide_mux meets both rows everywhere, with the least candidate margin at ss (227.7 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). On the new summer (run folders out-slide_mux-CORNER of that change) the candidate margin moved by -10 to +52 ps against the previous summer, and the slack and delay repeat to the last digit. Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
 - The divider starts every one of its eight releases on the right word phase with a 10.000 ns first period at every corner run.
 - The sliding DAC's full scale falls 1.9 to 3.5% short of 31 code-1 steps, and its 16-cell bit keeps 94 mV (ss_hot_rc_low) to 215 mV (tt) of margin. The full scale is lowest at ss_cold (41.34 mV) and ff_hot_low (41.72 mV), both at 1.71 V, against the 35.2 mV of cursor 3 with the echo at 3 UI at ss. The previous summer fell 4 to 20% short, its 16-cell bit sat below saturation everywhere, and its full scale was 26.5 mV at ss_hot_rc_low (summer notes).
 - The return loss, the CTLE's common mode, supply current and tail margin, and the summer's tail margin and supply current are worst at a locked corner. The summer's common mode, its h2 LSB and the cell margins of both DACs are worst at crossings (1.307 V at ff_hot_low and 1.432 V at ff_cold_rc_high, 2.390 mV at ss_cold and 2.634 mV at ss_rc_low, 94 and 61 mV at ss_hot_rc_low), all inside their limits. The summer's currents now follow vdd over the load poly, so its extremes come from vdd and temperature more than from the locked pairing of process and passives.

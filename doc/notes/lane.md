@@ -86,7 +86,7 @@ Every deck checks its operating point before its figures are used:
 | slicer blocks | t = 0 of the transient | vbn, supply |
 | lane | t = 0 of the transient, after the nodesets | vbn, both summer common modes, supply, pad common mode |
 
-The windows are vbn 0.85 to 1.10 V, summer common mode 1.10 to 1.65 V, pad common mode 0.95 to 1.25 V, and supply current (mA) 2 to 8 for the tap steps, 1 to 8 for the slicer blocks, 6 to 20 for the front end and 8 to 24 for the lane. They hold every corner's block figures (vbn 0.935 to 1.007 V in the bias notes, summer output 1.22 to 1.53 V in the summer notes, pads 1.05 to 1.16 V, 4.4 to 4.5 mA for the tap steps) with margin. The slicer, front-end and lane windows were raised when the thdac's loads were cut to 0.8 kohm, because each thdac now draws about 1.09 mA (3.2 mA for the slicer fixture at tt, about 6.2 mA more for the front end and the lane than the 6.4 to 6.7 and 9.0 to 9.3 mA of the runs with the first thdac). A deck outside a window stops the bench with `false operating point` and every value that missed.
+The windows are vbn 0.85 to 1.10 V, summer common mode 1.10 to 1.65 V, pad common mode 0.95 to 1.25 V, and supply current (mA) 2 to 8 for the tap steps, 1 to 8 for the slicer blocks, 6 to 20 for the front end and 8 to 24 for the lane. They hold every corner's block figures (vbn 0.935 to 1.007 V in the bias notes, summer output 1.31 to 1.43 V in the summer notes, pads 1.05 to 1.16 V, 4.12 mA for the tap steps at ss on the present summer and about 5.0 mA at ff from the CTLE and summer currents) with margin. The slicer, front-end and lane windows were raised when the thdac's loads were cut to 0.8 kohm, because each thdac now draws about 1.09 mA (3.2 mA for the slicer fixture at tt, about 6.2 mA more for the front end and the lane than the 6.4 to 6.7 and 9.0 to 9.3 mA of the runs with the first thdac). A deck outside a window stops the bench with `false operating point` and every value that missed.
 
 The check catches a point that is wrong by a wide margin (the false points we met had vbn under 30 mV and 0.19 to 1.6 A from vdd, or pads under 0.1 V). It does not prove the point is unique, and a false point that happens to fall inside every window would pass. The behavioural stand-ins draw no supply current and make vbn from a resistor, so a run on them takes `--stand-ins`, which leaves the check out and says so.
 

@@ -67,6 +67,8 @@ The previous summer gave 1.34 / 1.39 / 1.37 of DC gain and 4.39 / 3.55 / 5.41 GH
 
 The model bench's block simulations (MODEL_PARAMS_ONLY, schematic, run folders out-model-ss and out-model-ff) find a sliding LSB of 1.423 mV at ss and 1.448 mV at ff, and an h2 LSB of 2.545 and 2.600 mV. With the ss parameter set, cursor 3 with the echo at 3 UI is -32.5 mV at the bring-up code 7 (echo -23.8 mV, tail at 3 UI -10.8 mV), so the 44.1 mV full scale covers it with 11.6 mV to spare. These cursors come from the model's own pulse functions on the saved parameter sets, without a training. At ff the echo at 8 UI is -6.0 mV at its cursor, and sign-sign LMS leaves a residual of 1 LSB (1.45 mV), under a third of the echo.
 
+The lane bench at ss on this summer (run folder out-lane-ss, schematic, with the codes that the RTL trained on the model) reached LOCKED at CTLE code 7, h2 code -16 and sliding code +8 on cursor 4 (the echo's cursor is 5, as in the CI run). It gave 0 PRBS7 errors in 162 bits, an eye of 471.5 mV at the summer output, 16.52 pJ/bit, a model eye 6.98% above the transistor eye, 10 rx_err order errors and a mean pad differential of -5.85 mV. The eye is 25.8 mV under the 497.3 mV of the CI run, because the main cursor at the summer output fell from 355 to 329 mV. The ss tails now carry 500 uA instead of 600 uA, which lowers the DC gain at ss from 1.39 to 1.30.
+
 Loads that the summer puts on its neighbours:
 
 - inp and inn are about 20 fF each at 800 MHz, so the CTLE sees about 40 fF per side from the two summers.
