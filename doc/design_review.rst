@@ -250,16 +250,16 @@ in the study of the sliding-tap placement. Each was seen in a run named in the n
        and corner, and at ss the tail at 3 UI (-11.5 mV at code 7) wins on the channel without
        echo.
      - blocks sliding_tap_cursor
-     - None yet. With an ideal low-frequency zero in the model the magnitude of the cursors
-       places every echo at tt and all but 8 UI at ff, which points at a low-frequency
-       equaliser in the CTLE and a bring-up code that keeps the tail at 3 UI in budget.
-     - make search-study (model notes, three recorded attempts); model bench
+     - The search ranks the signed curvature with the echo's expected polarity, has a floor
+       on the winner's score, and the bring-up code keeps the tail at 3 UI in budget where a
+       code can (T1 to T3 below). The study showed that the rule, not the front end, was the
+       cause: no low-frequency equaliser was needed.
+     - make search-study (model notes, fourth attempt); model bench (sliding_tap_cursor)
    * - K3
      - The sliding DAC's 16-cell current cells leave saturation at every corner once its feed
        was doubled, so its full scale is 6.3% short of linear at tt and 20.4% at ss.
      - narrows the sliding range
-     - None yet. The model reads the DAC's LSB from full-scale steps, so the training sees the
-       real range.
+     - The sliding cells were redrawn at W 2, L 2 with wider enable switches (T4 below).
      - crossed-corner runs (corners notes); signoff/pending
    * - K4
      - Figures that hang on single decisions near a trip follow the simulator's step. The
@@ -281,3 +281,105 @@ in the study of the sliding-tap placement. Each was seen in a run named in the n
        of running clocks before its release. The divider bench holds rst_n through running
        clocks at eight phases as before.
      - lane bench (reset_clk400_edges, reset_release_cycles); test_lane.py
+
+Review of the trained lane
+--------------------------
+
+The lane with its logic, model and three corners was read again with a fresh-clone CI run's
+figures, the model's block simulations at ss, trainings of the RTL on the model and a ranking of
+placement rules on the model's cursors. Each case below was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The bring-up CTLE code ignored the tail budget. At ss the sweep took code 7, whose tail
+       at 3 UI (-11.5 mV) is beyond half the echo at 8 UI (6.7 mV), so with the echo at 3 UI
+       cursor 3 reached -35.2 mV and the sliding code railed, and with the echo at 7 UI the
+       search took cursor 3.
+     - breaks sliding_tap_cursor at ss
+     - The bring-up code is the largest trained eye among the codes whose tail at 3 UI is
+       under the budget, and the code of the smallest tail ratio when none is. The model bench
+       prints the code, its tail and the budget. At ss it takes code 6; at ff no code meets the
+       budget, because the tail there is positive at every code, and code 7 is taken.
+     - model bench (ctle_code, tail_3ui_mv, tail_budget_mv, tail_in_budget);
+       tests/test_model.py
+   * - T2
+     - The search ranked the magnitude of the curvature and so discarded the echo's polarity.
+       The positive side lobes of the negative centre scored nearly as high as the centre
+       (runner-up over winner 0.90 to 0.99), and the search ended ambiguous or on a side lobe.
+     - breaks sliding_tap_cursor at every corner
+     - A polarity bit in SEARCH_FLOOR (negative centre lobe by default). A lag is eligible only
+       when its own correlation has that sign, and the eligible lags are ranked by the signed
+       curvature. The model's Python LMS and phase choice use the same rule (model/placement.py).
+       In the study no kept rule places a side lobe with the leading lobe raised to 0.8 or 1.0
+       of the centre.
+     - model bench (sliding_tap_cursor); make search-study (model notes, fourth attempt);
+       logic bench cases positive_echo_placed and leading_lobe_at_centre_size
+   * - T3
+     - Ambiguity was judged only against the runner-up, so the channel without echo locked on
+       the tail at 3 UI (best 327 and second 246 counts at tt).
+     - breaks search_ambiguous_cases
+     - A floor on the winner's score (SEARCH_FLOOR, 976 counts by default), midway between the
+       largest tail and the smallest echo over six seeds at the bring-up codes.
+     - model bench (search_ambiguous_cases); logic bench case no_echo_under_floor
+   * - T4
+     - The sliding DAC's full scale was 34.8 mV at ss against the 35.2 mV of cursor 3 with the
+       echo at 3 UI, 26.5 mV at ss_hot_rc_low, and its 16-cell bit sat 24 to 252 mV below
+       saturation at every locked corner.
+     - narrows the sliding tap, breaks 3 UI
+     - Sliding cells redrawn at W 2, L 2 with wider enable switches and a larger feed. The full
+       scale is 41.3 mV or more at every locked and crossed corner, with the 16-cell bit 94 mV
+       or more in saturation, and the LSB at ff is 1.45 mV.
+     - summer bench rows sliding_full_scale and sliding_cell_margin at every corner;
+       crossed-corner notes; model bench
+   * - T5
+     - The summer's main tail sat 25 mV below saturation at ss and its output common mode
+       reached 1.513 V at ff, above the slicer's input range, because the poly loads and the
+       fixed tails let vdd and the sheet resistance move the drop.
+     - erodes gain at ss, slicer range at ff
+     - A replica loop inside the summer sets the tail current so that the drop across the poly
+       loads is 2/9 of vdd, and the tails were redrawn for a lower vdsat. The tail keeps 107 mV
+       or more and the common mode stays within 1.307 to 1.432 V at every locked and crossed
+       corner.
+     - summer bench rows summer_tail_margin and summer_output_cm at every corner;
+       crossed-corner notes
+   * - T6
+     - The logic put h1, counted in error-slicer codes, on the data slicers, whose LSB is about
+       1.75 times smaller, so A and B carried 0.55 of h1.
+     - erodes margin, grows with h1
+     - The logic scales h1 by H1_SCALE (error-slicer over data-slicer LSB in 1/16, 28 by
+       default, within 3.7% of the model's ratio at every corner). The lane bench and the
+       model's LMS apply the same scale.
+     - logic bench case large_h1_thresholds (h1 of -51.7 mV, A and B within 0.7 data-slicer LSB);
+       tests/test_lane.py (scaled_h1)
+   * - T7
+     - The slide_mux fault moved only a project row, so no circuit fault moved a row of the
+       model.
+     - a required check missing
+     - The slide_mux decode fault is aimed at sliding_tap_cursor, which the shifted position
+       map breaks in the model.
+     - [[fault]] slide_mux_decode
+   * - T8
+     - Records that were not true: pending reasons of the sliding-tap rows, the model notes'
+       resolving time and level code at ss, and the memory time constant said to be in the
+       logic bench's parameter set.
+     - hides the real causes
+     - Each corrected from the files and runs.
+     - reading (signoff/pending, model notes)
+   * - M1
+     - ngspice hands an instance's m into a subcircuit only when the deck also calls that
+       subcircuit with m written out, so m on a fixed-width res_high_po wrapper, or on a
+       subcircuit around a generic device, can be dropped.
+     - a resistor off by its multiplier
+     - Cells put m only on the generic res_high_po and cap_mim_m3_1 and draw wrapper fingers as
+       separate instances. A deck holds rx_term's and the CTLE's multiplied devices to m times
+       one finger, and a second deck shows the drop.
+     - resmult bench (rows res_mult_generic, res_mult_nested, mim_mult, ctle_load_mult,
+       rx_term_resistance); mult_drop bench
