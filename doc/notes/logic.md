@@ -170,9 +170,9 @@ Codes freeze in LOCKED, so every tap is final from the lock. The time-outs add u
 
 The accumulator thresholds set speed against wander. With a threshold of 16 and a correlation of 0.2 between the error sign and the data, a tap moves one LSB per 16 / (4 x 0.2) = 20 cycles, so a full swing of 31 codes takes about 620 cycles. This is well inside the 2048 cycles of LMS in ADAPT and TRACK. At the optimum the sign-sign loop wanders by about 1 to 2 LSB. The levels need no fast path after the coarse search, which leaves them within a few codes.
 
-SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous. These figures are from the excess rule. With the signed rule every placed echo at tt, ss code 6 and ff led its runner-up by 403 counts or more (run folders under /work/runs/search/final2).
+SEARCH_MARGIN only guards against near ties, because ties from the pattern itself are caught by the tie detection whatever the winner's margin. We ran the logic on the link model with the tt parameter set that the logic bench uses and its bring-up CTLE code (7). These figures come from the model. With the echo at 5 and 8 UI and four seeds each, the echo's cursor won seven of the eight searches with leads of 4 to 110 counts, and the one wrong winner (lag 4 for the echo at 5 UI) led by 25 counts. The echo's side lobe next to the centre and the positive tail make the two lags nearly equal there. A margin of 32 counts turns the wrong winner and the closest true one into an ambiguous search and places the rest. A margin of 128 counts, our first value, made every one of these eight searches ambiguous. These figures are from the excess rule. With the signed rule every placed echo at tt, ss code 6 and ff led its runner-up by 403 counts or more (run folders under search/final2).
 
-The floor must pass the smallest echo to be placed and stop the tail of the channel without echo. We trained the RTL on the link model with the model bench's trainings (PRBS31, seed 1, echo at 3 to 8 UI and the channel without echo) on parameter sets of the present blocks at tt, ss and ff (run folders under /work/runs/search/train1). SEARCH_BEST read:
+The floor must pass the smallest echo to be placed and stop the tail of the channel without echo. We trained the RTL on the link model with the model bench's trainings (PRBS31, seed 1, echo at 3 to 8 UI and the channel without echo) on parameter sets of the present blocks at tt, ss and ff (run folders under search/train1). SEARCH_BEST read:
 
 | Corner, CTLE code | Smallest echo placed (echo at) | Channel without echo (winner) |
 |---|---|---|
@@ -181,7 +181,7 @@ The floor must pass the smallest echo to be placed and stop the tail of the chan
 | ff, 7 | 1142 (8 UI) | 0 (no lag scored) |
 | ss, 7 | 1280 (8 UI), and cursor 3 at 1171 with the echo at 7 UI | 1219 (cursor 3) |
 
-The two cases that bound the floor are the tail at ss code 6 and the echo at 8 UI at ff, so we trained them again with seeds 2 to 6 (run folders under /work/runs/search/seeds). Over the six seeds the tail at ss code 6 scored 717 to 937 counts (mean 823) and the echo at 8 UI at ff 1013 to 1218 (mean 1140). The echo at 7 UI at ss code 6 scored 1169 to 1314, and at tt the tail 327 to 489 and the echo at 8 UI 1287 to 1382 (seeds 1 to 3).
+The two cases that bound the floor are the tail at ss code 6 and the echo at 8 UI at ff, so we trained them again with seeds 2 to 6 (run folders under search/seeds). Over the six seeds the tail at ss code 6 scored 717 to 937 counts (mean 823) and the echo at 8 UI at ff 1013 to 1218 (mean 1140). The echo at 7 UI at ss code 6 scored 1169 to 1314, and at tt the tail 327 to 489 and the echo at 8 UI 1287 to 1382 (seeds 1 to 3).
 
 The default of 976 counts lies midway between the highest tail and the lowest echo that we saw, and within 5 counts of midway between the two means. The curvature has six times the variance of one correlation over 2048 samples, so a score (halved) has a noise of about sqrt(6 x 2048) / 2 = 55 counts rms, and the seeds spread by 72 to 78 counts rms. The floor is therefore about two standard deviations from either mean, and a training at ss code 6 without echo, or at ff with the echo at 8 UI, can still end on the wrong side. The two scores differ by the ratio of the cursors themselves (14.6 mV of curvature for the tail against 20.2 mV for the echo in the model notes' study), so a longer search is the way to more margin. At 4096 samples the gap between the means would grow to about three standard deviations each way. At ss code 7 the tail at 3 UI (-11.5 mV) scores as high as the echoes, and no floor separates them. That code breaks the tail budget at 3 UI, and the bring-up code at ss is to move to 6.
 
@@ -189,7 +189,7 @@ H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data sl
 
 ## Known limits
 
-We trained the logic on the link model with the model bench's own trainings (PRBS31, seed 1, 300,000 UI) on parameter sets of the present blocks, at the bring-up code of each set and at code 6 for ss (run folders under /work/runs/search/final2). These are model figures with the real RTL.
+We trained the logic on the link model with the model bench's own trainings (PRBS31, seed 1, 300,000 UI) on parameter sets of the present blocks, at the bring-up code of each set and at code 6 for ss (run folders under search/final2). These are model figures with the real RTL.
 
 | Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses |
 |---|---|---|---|---|
@@ -217,7 +217,7 @@ A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a lev
 
 The logic needs its adders built by ABC for the clock period, not from the platform's full-adder cells. A sky130_fd_sc_hd full adder takes about 0.8 ns from carry in to carry out at the slow corner, so a ripple chain of 14 bits fills a clk100 cycle on its own. We ran the kit's stock OpenROAD flow to clock tree synthesis as a trial (slow and fast corners, clk400 at 2.5 ns and clk100 at 10 ns with a common origin, input delays of 0.3 ns after the falling edge of clk400). With the platform's adder map the slow corner was 2.1 ns short. With ADDER_MAP_FILE left empty, as in the stock gcd design, the final RTL met setup with 0.63 ns of slack and hold with 0.14 ns (11,048 cells, 99,235 um2 of cells). The worst setup path there is the clk400 to clk100 handoff, behind a delay cell that the hold repair inserted because the clk100 tree reached its flops about 1 ns after the clk400 tree (slow corner). The clk100 logic on its own reported a minimum period of 8.8 ns. The flow should therefore clear ADDER_MAP_FILE and keep the two clock trees balanced.
 
-The signed search, the floor and the h1 scale have not been through the kit's flow yet. As a rough check, the two changed modules alone were mapped by Yosys and ABC to the slow library (ss, 100 C, 1.60 V) and buffered by OpenROAD's repair_design, without wires, placement or sizing (run folder /work/runs/search/sta). The worst paths are adders that were already there, the subtraction of the neighbours in the search (10.0 ns) and h1 into the B thresholds (9.0 ns), not the score stage or the product. The same check on the previous RTL puts its worst paths on the same adders at 9.2 and 8.5 ns, so the difference is the spread of ABC's mapping of one ripple adder, which sizing in the real flow should absorb.
+The signed search, the floor and the h1 scale have not been through the kit's flow yet. As a rough check, the two changed modules alone were mapped by Yosys and ABC to the slow library (ss, 100 C, 1.60 V) and buffered by OpenROAD's repair_design, without wires, placement or sizing (run folder search/sta). The worst paths are adders that were already there, the subtraction of the neighbours in the search (10.0 ns) and h1 into the B thresholds (9.0 ns), not the score stage or the product. The same check on the previous RTL puts its worst paths on the same adders at 9.2 and 8.5 ns, so the difference is the spread of ABC's mapping of one ripple adder, which sizing in the real flow should absorb.
 
 ## Failures met
 
@@ -233,5 +233,5 @@ The signed search, the floor and the h1 scale have not been through the kit's fl
 - On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This followed from the excess rule, and it is the reason for the budget on the residual tail at 3 UI. With the polarity gate the positive side lobe at 4 UI can no longer win.
 - The excess |2 c_p - c_(p-1) - c_(p+1)| discarded the echo's polarity. The positive side lobes of the echo (0.36 to 0.8 of its centre) scored nearly as high as the centre, with runner-up over winner of 0.90 to 0.99 on the model's cursors (tt 5 UI, ss 5 and 7 UI, ff 8 UI), so those searches ended ambiguous or on the leading lobe. The search now ranks the signed curvature of the lags that have the expected sign (see Sliding-tap search). Ranked that way, the model's cursors place every echo from 3 to 8 UI at tt, ss and ff (model notes, Attempts on the sliding-tap placement).
 - On the channel without echo at tt the search locked on cursor 3 with a sliding code of -1. Its excess (327 counts) led the runner-up (246) by more than the margin, while every echo placement scored 1386 to 1809. The search now also needs the winner to reach SEARCH_FLOOR.
-- The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder /work/runs/search/side).
-- A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder /work/runs/search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.
+- The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder search/side).
+- A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.

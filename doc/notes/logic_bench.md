@@ -68,7 +68,7 @@ The reset test generates its testbench (tb_reset.sv in its run folder) from the 
 
 ## Results
 
-The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the RTL of the signed search, the floor (976 counts) and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder /work/runs/search/signoff-logic, and with `python3 dv/logic_bench.py` on a copy with the planted fault dv/faults/lms_sign.patch and the floor at 950, run folder /work/runs/search/logic2_fault. The clean run took 2.5 minutes with two sessions at a time, and a run of the same bench with the floor at 950 (run folder /work/runs/search/logic2) gave the same verdicts.
+The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the RTL of the signed search, the floor (976 counts) and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder search/signoff-logic, and with `python3 dv/logic_bench.py` on a copy with the planted fault dv/faults/lms_sign.patch and the floor at 950, run folder search/logic2_fault. The clean run took 2.5 minutes with two sessions at a time, and a run of the same bench with the floor at 950 (run folder search/logic2) gave the same verdicts.
 
 | Case | Clean | With the fault |
 |---|---|---|
@@ -89,9 +89,9 @@ The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the R
 | large_h1_thresholds | PASS, h1 -51.7 mV, A and B within 0.7 data-slicer LSB | FAIL, cause 4 |
 | failures | 0 | 13 |
 
-The same large-h1 link with H1_SCALE written to 16, which is the scale of the previous RTL, leaves A and B 13.7 LSB short, and the case fails (run folder /work/runs/search/side).
+The same large-h1 link with H1_SCALE written to 16, which is the scale of the previous RTL, leaves A and B 13.7 LSB short, and the case fails (run folder search/side).
 
-The reset test prints `unknown_outputs = 0` on this RTL, run folder /work/runs/search/reset1. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
+The reset test prints `unknown_outputs = 0` on this RTL, run folder search/reset1. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
 
 ## Speed
 
@@ -114,6 +114,6 @@ So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts.
 - **Runner without a build.** cocotb_tools' Icarus runner raised an AttributeError from test() on a runner object that had not built, because it looks for the VHDL sources of the build. The runner now passes hdl_toplevel_lang. Its test() also calls sys.exit() when the simulator fails, so sim.py catches SystemExit too.
 - **Rail case passed for the wrong reason.** With the planted LMS sign fault, h2 ran to its rail in ADAPT and the rail case, which first asked only for FAIL cause 4, still passed. It now asks for FAIL from TRACK with hs_code at +-31.
 - **Ambiguous search at echo 5.** With SEARCH_MARGIN at 128 counts every training on the model at echo 5 ended in FAIL cause 3 (run folder out-signoff-logic-final). The search ranked cursor 5 first, but SEARCH_BEST (1592) led SEARCH_SECOND (1542) by only 50 counts. The model's cursors at code 7 (h3 to h7 at -4.20, +11.06, -9.54, +8.21 and +3.58 mV) put the excess at cursor 4 within 7% of that at cursor 5. The logic's default margin is now 32 counts, and the same cases pass.
-- **Rail case ended ambiguous.** The rail case added 2.5 times the sliding DAC's full scale, positive, to the echo's cursor. Once the search expected a negative centre lobe, that cursor had the wrong sign and scored nothing, so the search ended in FAIL cause 3 instead of the rail (run folder /work/runs/search/logic1). The added cursor now has the sign of the echo's centre.
+- **Rail case ended ambiguous.** The rail case added 2.5 times the sliding DAC's full scale, positive, to the echo's cursor. Once the search expected a negative centre lobe, that cursor had the wrong sign and scored nothing, so the search ended in FAIL cause 3 instead of the rail (run folder search/logic1). The added cursor now has the sign of the echo's centre.
 - **Mirrored echo moved the levels.** The first positive echo was the whole echo alone inverted. The echo alone also holds the connectors' change of the main pulse (-29 mV on h0 and +35 mV on h1 at tt), so the levels ended 49 codes apart instead of 4. Only the echo from cursor 2 on is mirrored now.
 - **No reserved address left.** SEARCH_FLOOR and H1_SCALE took 0x1e and 0x1f, so the refused write of 0x0001 to 0x1f became a write to the read-only SEARCH_BEST, and the new fields got their own refused and accepted writes.

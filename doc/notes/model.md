@@ -259,7 +259,7 @@ With an ideal low-frequency zero (25 MHz, pole 1.3 times higher) added to the mo
 
 4. The signed curvature with a gate on the cursor's own sign and a floor on the winner's score, now in the logic (logic notes, Sliding-tap search). The study (`make search-study`, where STUDY_PARAMS can name existing parameter files so that no block simulation is rerun) ranks the rules at CTLE codes 5, 6 and 7 on the same cursors as before. The rules are the curvature |2 h(p) - h(p-1) - h(p+1)|, the signed curvature -(2 h(p) - h(p-1) - h(p+1)) for the negative centre lobe of like discontinuities, the same with the cursor's own sign required to be negative and the score never below 0 (the logic's rule), and the magnitude less the larger neighbour. It also raises each echo's leading lobe to 0.8 and then to 1.0 of its centre and ranks again, to find any rule that places a side lobe.
 
-Results of the fourth attempt, model figures from parameter sets of the present blocks at tt, ss and ff (files in /work/runs/params, study output in run folder /work/runs/search/study). Each rule gives its hits of 6 placements and, in parentheses, the largest runner-up over winner among its hits (0.00 when no other lag scored). The scores of the second last column are those of the logic's rule. The last column counts the side lobes placed over the 12 raised cases by the curvature, the signed curvature and the logic's rule.
+Results of the fourth attempt, model figures from parameter sets of the present blocks at tt, ss and ff (files in params, study output in run folder search/study). Each rule gives its hits of 6 placements and, in parentheses, the largest runner-up over winner among its hits (0.00 when no other lag scored). The scores of the second last column are those of the logic's rule. The last column counts the side lobes placed over the 12 raised cases by the curvature, the signed curvature and the logic's rule.
 
 | Corner, code | Curvature | Signed | Signed, own sign | Magnitude less neighbour | Largest leading lobe over centre | No echo / smallest echo score (mV) | Side lobes placed, lead raised |
 |---|---|---|---|---|---|---|---|
@@ -278,7 +278,7 @@ Results of the fourth attempt, model figures from parameter sets of the present 
 - The gate changes no placement here. It leaves the echo alone to score at ff and at tt codes 5 and 6, where the cursors around the echo are positive, and it leaves the channel without echo with no winner at all there. Without the gate the no-echo winner is a positive tail cursor (1.7 to 2.3 mV).
 - The floor has room between the two scores of the second last column, widely at tt and ff, by a factor of 2.1 at ss code 6 and of only 1.4 at ss code 7.
 
-We trained the RTL on the same parameter files with the model bench's own functions (PRBS31, seed 1, 300,000 UI, echo at 3 to 8 UI, the channel without echo and PRBS7 at 6 and 7 UI), at each file's bring-up code and at code 6 for ss. These are model figures with the real RTL, run folders under /work/runs/search/final2.
+We trained the RTL on the same parameter files with the model bench's own functions (PRBS31, seed 1, 300,000 UI, echo at 3 to 8 UI, the channel without echo and PRBS7 at 6 and 7 UI), at each file's bring-up code and at code 6 for ss. These are model figures with the real RTL, run folders under search/final2.
 
 | Corner, CTLE code | Placed cursor, echo at 3 to 8 UI | cursor_hits | settle_ui | ambiguous_misses | SEARCH_BEST without echo / smallest echo placed |
 |---|---|---|---|---|---|
