@@ -136,7 +136,9 @@ Xslx sump sumn thxp thxn k qx qxb vdd 0 slicer
 Xml qa qb lo k lo lo dec vdd 0 mux_latch
 Xff qx k err vdd 0 dff
 
-.options klu bypass=1
+* Source stepping for the operating point. At ff dynamic gmin stepping fails on this deck, and true
+* gmin stepping can settle with vbn and the CTLE outputs near 0 V, which the trim then runs from.
+.options klu bypass=1 gminsteps=0
 .control
 set num_threads=1
 
