@@ -93,4 +93,4 @@ At the locked corners, for reference (not caused by a crossing):
 ## Failures met
 
 - The first dc deck kept its tap steps in vectors, which each op run left behind in its own plot, so the later lines found nothing and ngspice stopped. The steps are now carried in control variables.
-- The slicer bench at ff on the new summer lost 3 of its 20 samples (9, 13 and 19) with "a trip lies outside its ramp". Dynamic gmin stepping failed in every ff sample, and in these three true gmin stepping settled on a false point with the CTLE outputs at 0.12 V and the summer's replica node at 0.04 V. vbn and the CTLE then recovered only during the trim, so the trim railed (codes up to 256) and the summer output did not follow the runs (5 mV for a run of 150 mV). Sample 9 rerun from its own deck with source stepping (gminsteps=0) found the real point (CTLE outputs 1.56 V, replica node 1.47 V) and gave 5.92 mV (run folder diag9). The slicer bench now uses source stepping, and its ff rerun is in out-slicer2-ff.
+- The slicer bench at ff on the new summer lost 3 of its 20 samples (9, 13 and 19) with "a trip lies outside its ramp". Dynamic gmin stepping failed in every ff sample, and in these three true gmin stepping settled on a false point with the CTLE outputs at 0.12 V and the summer's replica node at 0.04 V. vbn and the CTLE then recovered only during the trim, so the trim railed (codes up to 256) and the summer output did not follow the runs (5 mV for a run of 150 mV). Sample 9 rerun from its own deck with source stepping (gminsteps=0) found the real point (CTLE outputs 1.56 V, replica node 1.47 V) and gave 5.92 mV (run folder diag9). The slicer bench now uses source stepping. Its ff rerun (out-slicer2-ff) measured samples 1 to 12 (1.00 to 10.80 mV), but in sample 13 source stepping failed too and the transient's own operating point had not converged after 13 minutes, so the run was stopped and samples 13 to 20 were not run. The slicer row at ff on the new summer is therefore open: the operating point of the slicer deck at ff needs a start that converges in every sample (for example the lane's power-up with nodesets).
