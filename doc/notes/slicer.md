@@ -134,6 +134,62 @@ A whole `signoff run signoff/gumtap.toml` on the attempt with the 28-finger thda
 The kickback fell, and so did the gap between the two LSBs, but no lane row that was missed became met. bus_order_errors stayed about where it was (9, 11 and 1 on the committed slicer), because a one after a zero still reads 1 about 19 mV below its level, most likely from the summer output's own slope after the clock edge. At ff the training at echo 5 now ended in an ambiguous search, so the lane ran on codes of a failed training, where the committed slicer locks with the tap on the echo. The committed slicer was therefore kept, and the kickback stays open (signoff/pending). The halved pairs, the dummies and the 28-finger thdac are in the project's history (the merges of the attempt and their revert).
 
 
+### Second trial with the signed search
+
+The halved, neutralised pairs and the 28-finger thdac were tried again once the sliding-tap search ranked the echo's signed curvature and held the winner to a floor (logic notes). The trial used the cells of the first attempt, unchanged (the merges of that attempt, before their revert). Their ports are those of the committed cells, so rx_half, the lane and the benches take them as they are. Every run used `signoff sim` with -j 1 on the schematics. The present cells' bench figures are those of the fresh-clone CI run (README), and their parameter sets were made by the model bench's block simulations on the committed cells (params/params_CORNER.json).
+
+| Figure | tt present | tt halved | ss present | ss halved | ff present | ff halved | Source |
+|---|---|---|---|---|---|---|---|
+| Data slicer LSB at the slicer input (mV) | 1.740 | 2.038 | 1.708 | 2.215 | 1.541 | 1.796 | model blocks |
+| Error slicer LSB behind the summer (mV) | 3.161 | 2.670 | 2.919 | 2.841 | 2.604 | 2.145 | model blocks |
+| Error slicer LSB over data slicer LSB | 1.82 | 1.31 | 1.71 | 1.28 | 1.69 | 1.19 | model blocks |
+| Data slicer offset (mV) | -0.51 | 4.88 | 4.44 | 0.15 | 3.66 | -0.01 | model blocks |
+| Error slicer offset behind the summer (mV) | -25.94 | -16.32 | -17.15 | -11.52 | -19.12 | -6.07 | model blocks |
+| Memory, data / error slicer (mV) | -1.02 / -1.85 | 0.37 / 0.48 | 0.04 / 0.06 | 0.31 / 0.40 | 0.18 / 0.30 | -0.01 / -0.02 | model blocks |
+| Resolving time (ps) | 191.1 | 200.0 | 253.2 | 273.9 | 152.2 | 158.8 | model blocks |
+| Summer output noise at code 7 (mV rms) | 0.895 | 0.926 | 1.044 | 1.082 | 0.781 | 0.805 | model blocks |
+| Threshold memory, thmem (mV) | 1.41 | 0.94 | 1.09 | 0.16 | 0.16 | 0.16 | thmem bench |
+| Offset after trim, worst of 20 samples (mV) | 8.04 | 7.99 | 8.35 | 8.81 | 5.91 | 5.82 | slicer bench |
+
+Runs: kick/out-model-CORNER (block simulations only, parameter sets kick/params_CORNER.json), out-thmem-CORNER and out-slicer-CORNER, all schematic. The sampling delay is unchanged (113.5, 147.3 and 88.1 ps). Every figure that the first attempt's whole run also gave (LSBs, memory and offset after trim) came out the same, so the cells reproduce. The worst offset samples are 7 at tt, 5 at ss and 14 at ff. The resolving time grows by 5%, 8% and 4%, which leaves 274 ps plus 120 ps of mux_latch at ss inside the 440 ps of the h1 loop.
+
+The logic now carries h1 to the data slicers with H1_SCALE (reset value 28, that is 1.75, sized on the committed cells' ratio of 1.69 to 1.82). With the halved pairs the ratio is 1.19 to 1.31, so A and B would take 1.34 (tt) to 1.47 (ff) times h1. On the nominal channel the lane's h1 is -6.2 mV at tt and -0.2 mV at ff, so A and B sit at most about 2 mV (one data-slicer LSB) beyond it, but cells with halved pairs need a reset value near 20. The trainings below ran at the reset value.
+
+We trained the real RTL on these parameter sets with the model bench's own code (PRBS31, seed 1, 300,000 UI, echo at 3 to 8 UI, the channel without echo, PRBS7 at 6 and 7 UI), at each set's bring-up code and at code 6 for ss. The block simulations were replaced by the stored parameter set, and the rest of model/model_bench.py ran as it is. The "committed RTL" rows ran before the signed search was merged. These are model figures with the real RTL.
+
+| Corner, code, RTL | Placed cursor, echo at 3 to 8 UI, present / halved | cursor_hits | settle_ui | ambiguous_misses |
+|---|---|---|---|---|
+| ff, 7, committed RTL | 3, 4, 5, 6, 7, 7 / 3, 4, FAIL 3 (on 3), 6, 7, 7 | 5 / 4 | 81,920 / 300,000 | 1 / 1 |
+| ff, 7, signed search | 3, 4, 5, 6, 7, 8 / 3, 4, 5, 6, 7, 8 | 6 / 6 | 81,920 / 82,432 | 0 / 0 |
+| tt, 7, signed search | 3, 4, 5, 6, 7, 8 / 3, 4, 5, 6, 7, 8 | 6 / 6 | 81,920 / 81,920 | 0 / 0 |
+| ss, 7, signed search | FAIL 4 (on 3), 4, 5, 6, FAIL 3 (on 3), 8 / FAIL 4 (on 3), 4, 5, 6, 3, 8 | 4 / 4 | 300,000 / 300,000 | 1 / 1 |
+| ss, 6, signed search | 3, 4, 5, 6, 7, 8 / 3, 4, 5, 6, 7, 8 | 6 / 6 | 80,384 / 80,640 | 0 / 0 |
+
+Runs: kick/train-present-rtl/{present,halved}-ff and kick/train-merged/{present,halved}-CORNER (code 6 in the folders ending -code6). At ss code 7 both cells miss in the same way, from the CTLE tail at 3 UI (-11.6 mV), and with the halved pairs the echo at 7 UI locks on cursor 3 instead of ending ambiguous. The ff training that ended ambiguous in the first attempt now places every echo.
+
+The lane ran at ff, and then at tt, with the signed search (`signoff sim signoff/gumtap.toml lane --corner CORNER -j 1`, run folders kick/out-lane-CORNER, schematic). The present cells' column is the fresh-clone CI run, which had the committed RTL.
+
+| Figure | tt present | tt halved | ff present | ff halved |
+|---|---|---|---|---|
+| train_state, train_ui | LOCKED, 105,296 | LOCKED, 105,296 | LOCKED, 105,296 | LOCKED, 105,296 |
+| slide_position, echo_cursor | 5, 5 | 5, 5 | 5, 5 | 5, 5 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv | 438.3 | 438.0 | 327.0 | 324.9 |
+| model_eye_mv, model_eye_error_pct | 454.74, 3.74 | 455.82, 4.06 | 343.15, 4.94 | 341.03, 4.95 |
+| bus_order_errors | 8 | 10 | 2 | 5 |
+| energy_pj_per_bit | 18.35 | 18.36 | 19.67 | 19.64 |
+| pad_mean_mv | -5.41 | -5.43 | -4.97 | -4.97 |
+| edge_to_sampling_ps | 32.09 | 32.12 | 20.25 | 20.22 |
+| op_supply_ma | 12.57 | 12.64 | 12.84 | 12.90 |
+
+Every lane row that the present cells meet at tt and ff is met, and the ff training that placed the tap on cursor 3 in the first attempt now locks on the echo. bus_order_errors, already missed, rose from 8 to 10 at tt and from 2 to 5 at ff, where the first attempt also gave 5 at ff. The lane was not run at ss.
+
+The short benches whose decks hold slicers also ran on the halved cells (run folders kick/out-slide_mux-CORNER and out-summer-CORNER, schematic). sliding_candidate_margin came out at 286.1, 252.7 and 353.0 ps at tt, ss and ff against 296, 238 and 358 ps in the CI run, which lies within the 4 to 55 ps that this figure moves with the solver's steps. sliding_retime_slack was 395.5, 317.5 and 450.9 ps. The summer's h2 settling with its three halved slicers took 303.1, 278.4 and 245.0 ps against 302, 287 and 245 ps on the committed cells, so the 400 ps row holds.
+
+Every met row that these runs cover holds with the halved pairs: offset after trim, threshold memory, the lane rows at tt and ff, the slide_mux rows and the summer's h2 settling. The model bench's placements are the same as on the committed cells at every corner and code. These runs stand on the summer of the code they branched from, and the ss lane, the crossed corners and a whole `signoff run` were not repeated. A change of the summer (its output common mode or load) would need the block figures and the lane again.
+
+The halved pairs were not taken into the committed cells. The summer was redrawn in the same change (summer notes), so every figure above stands on the previous summer, the lane at ss was not run with them, and H1_SCALE would need a reset value near 20 instead of 28. The committed slicer and thdac therefore stay, and the kickback stays open (signoff/pending) until the halved pairs are run on the present summer at every corner.
+
 ### Bench run time
 
 The thmem and slicer benches already ran with KLU and bypass. Both figures hang on single decisions near a trip, so they follow the solver's small errors, and a longer step that saves time moves them. Both benches therefore keep their 10 ps step and now save only the nets they measure, which leaves every printed figure as it was. The trials ran at tt on copies of the decks of the fresh-clone CI run, on one thread under signoff's start-up file, two at a time on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage). The unchanged thmem deck ran twice, beside the 25 ps trial (532 s) and beside the saved-nets trial (460 s).
@@ -170,4 +226,4 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
 
 ## Failures met
 
-- **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The pairs (m 4) pull the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge is 1.8 times the data slicers' LSB from the slicer blocks. Halved, neutralised pairs cut it to 1.2 to 1.3 times, but the lane rows did not improve and the ff training ended ambiguous, so that attempt was not kept (see "Attempt against the kickback on the summer output"). Open.
+- **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The pairs (m 4) pull the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge is 1.8 times the data slicers' LSB from the slicer blocks. Halved, neutralised pairs cut it to 1.2 to 1.3 times, but the lane rows did not improve and the ff training ended ambiguous, so that attempt was not kept (see "Attempt against the kickback on the summer output"). A second trial with the signed search placed every echo at ff and held every met row that it ran, with the error slicers' LSB 1.19 to 1.31 times the data slicers' (see "Second trial with the signed search"). Open.
