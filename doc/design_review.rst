@@ -241,6 +241,9 @@ in the study of the sliding-tap placement. Each was seen in a run named in the n
        neutralisation dummies and a 28-finger thdac cut the dip at the shared node from 15% to
        6 to 9% and the LSB ratio from 1.8 to 1.3, but in a whole run no missed lane row became
        met and the ff training ended ambiguous, so that attempt was not kept (signoff/pending).
+       A second trial with the signed search (T2) placed every echo at ff and held every met
+       row it ran at tt and ff, on the previous summer and without the ss lane, so the cells are
+       not taken in yet. The logic's H1_SCALE now carries h1 at full size (T6).
      - lane bench (model_eye_error_pct, bus_order_errors); slicer notes (kickback on the
        summer output, with the attempts)
    * - K2
