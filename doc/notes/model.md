@@ -96,7 +96,7 @@ We compared the model's pulse with a transient pulse of the transistor front end
 
 ## Parameter file of the logic bench
 
-`make model-params` runs the model bench at tt through signoff with MODEL_PARAMS_ONLY set, so it stops after the block simulations and the code sweep and writes tests/cases/model_tt.json, which names that command in its generator field. The committed file (bring-up code 7) holds the error slicers' LSB and offset from the rx_half fixture (3.161 mV and -25.9 mV) and a memory of -1.0 mV for A and B and -1.8 mV for the error slicers. Its memory_tau is 30 ns, the one-block value that the guard on the time constant takes when the memory is lost in the kickback's scatter (see Failures met).
+`make model-params` runs the model bench at tt through signoff with MODEL_PARAMS_ONLY set, so it stops after the block simulations and the code sweep and writes tests/cases/model_tt.json, which names that command in its generator field. The committed file was made on the summer with the replica tail bias (bring-up code 7). It holds the error slicers' LSB and offset from the rx_half fixture (3.026 mV and -21.5 mV), a data-slicer LSB of 1.740 mV, a sliding LSB of 1.448 mV, an h2 LSB of 2.594 mV, and a memory of -0.5 mV for A and B and -0.9 mV for the error slicers. Its memory_tau is 30 ns, the one-block value that the guard on the time constant takes when the memory is lost in the kickback's scatter (see Failures met).
 
 ## Bring-up CTLE code
 
