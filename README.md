@@ -13,46 +13,53 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from the fresh-clone CI run of this code (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits), in its build/signoff/gumtap folder. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from a fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 01b4f7b, in its build/signoff/gumtap folder. The code after it changes only the slicer bench's start at ff, the notes and this file. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, schematic |
-| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 438.3 | 497.3 | 327.0 | lane bench, schematic |
-| Model eye for the same codes, bits and instants (mV) | | 454.7 | 534.0 | 343.2 | lane bench, model |
-| Model eye against the transistor eye (%) | 20 | 3.74 | 7.38 | 4.94 | lane bench |
-| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.4 | 16.8 | 19.7 | lane bench, schematic |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 435.0 | 463.1 | 326.0 | lane bench, schematic |
+| Model eye for the same codes, bits and instants (mV) | | 452.2 | 493.1 | 339.1 | lane bench, model |
+| Model eye against the transistor eye (%) | 20 | 3.95 | 6.48 | 4.04 | lane bench |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.6 | 16.5 | 21.0 | lane bench, schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.0 | 8.4 | 5.9 | slicer bench, schematic |
-| Threshold memory, +150 mV history less -150 mV history (mV) | 3 (project row) | 1.4 | 1.1 | 0.2 | thmem bench, schematic |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 3.9 | 8.1 | 10.0 (17 of 20 ran) | slicer bench, schematic |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 81,920 | 83,968 | 80,640 | model bench, model with the real RTL |
+| Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
+| Bring-up CTLE code, its tail at 3 UI against the budget (mV) | tail under budget (project) | 7, -1.32 / 4.69 | 6, -5.73 / 5.74 | 7, 4.33 / 3.00 | model bench, model |
+| Sliding position placed by the logic in the lane, echo's cursor | equal (project row) | 5, 5 | 5, 5 | 5, 5 | lane bench, model |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 466.0 / 456.8 | 518.1 / 514.1 | 352.5 / 345.7 | model bench, model |
+| Threshold memory, +150 mV history less -150 mV history (mV) | 3 (project row) | 1.6 | 0.8 | 1.4 | thmem bench, schematic |
 | Divider word-phase errors over 8 reset releases | 0 (project row) | 0 | 0 | 0 | div bench, schematic |
-| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 296 | 238 | 358 | slide_mux bench, schematic |
+| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 341 | 228 | 410 | slide_mux bench, schematic |
 | slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, schematic |
-| Sliding position placed by the logic in the lane, echo's cursor | equal (project row) | 5, 5 | 4, 5 | 5, 5 | lane bench, model |
-| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 5 | 3 | 5 | model bench, model with the real RTL |
-| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 300,000 | 300,000 | 81,920 | model bench, model with the real RTL |
-| Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 1 | 1 | 1 | model bench, model with the real RTL |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 467.1 / 459.3 | 594.8 / 585.8 | 348.1 / 338.8 | model bench, model |
+| rx_term DC resistance, inp to inn (ohm) | 80 to 120 (project row) | 99.8 | 118.6 | 83.9 | resmult bench, schematic |
+| Summer main tail margin, lowest (mV) | 0 (summer row) | 270 | 107 | 449 | summer bench, schematic |
+| Summer output common mode (V) | 1.2 to 1.5 (summer row) | 1.371 | 1.316 | 1.425 | summer bench, schematic |
+| Sliding DAC full scale (mV), 16-cell bit margin (mV) | 36, 0 (summer rows) | 44.9, 215 | 44.1, 179 | 44.8, 206 | summer bench, schematic |
 | Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -5.0 | lane bench, schematic |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 8 | 13 | 2 | lane bench, schematic |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 9 | 4 | 2 | lane bench, schematic |
+| Logic bench failures (of 21 cases), reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
 
 What is still missed, each with its reason in signoff/pending:
 
-- The sliding-tap search lands on the echo's cursor at 5, 3 and 5 of the 6 placements. At the summer output the echo is three-lobed, its leading lobe up to 0.78 of its centre, and the single-zero CTLE leaves a slow tail of 1.3 to 4.1 mV from 5 to 12 UI. Three recorded attempts, the last a study of the placement rule on the model's cursors (`make search-study`), show that no rule on cursors 2 to 9 places every echo at every corner with this front end (model notes). At ss the lane's own training places the tap on cursor 4.
-- The sliding tap adds 8 mV (tt), 9 mV (ss) and 9 mV (ff) to the model's PRBS7 eye of the trained codes on the nominal channel. That eye is one PRBS7 period, not a worst case.
-- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 8, 13 and 2 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). Halved slicer pairs with neutralisation dummies cut the kickback by about two thirds, but in a whole run they met no missed lane row and ended the ff training ambiguous, so they were not kept (slicer notes).
+- In that run three of the 20 ff samples of the slicer bench found no operating point after the summer's redesign, so the row had no figure there. The bench now starts from source stepping and nodesets of the bias line and the summer's loop (slicer notes), and the figure at ff is from that change's own run.
+- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 9, 4 and 2 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). A second trial of halved slicer pairs with neutralisation dummies held every met row that it ran, but on the previous summer, so it is not taken in yet (slicer notes).
+- At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code, so the bring-up code falls back to code 7. The signed search does not place a positive tail, so every echo is still placed there.
 
-The model's BER estimate at tt, for the codes that the RTL trained with the echo at 5 UI in the model bench of the same CI run, stays under 1e-12 from -0.355 to +0.380 UI of sampling phase. It assumes the summer's output noise of 0.90 mV rms from .noise and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
+The sliding tap is placed by the signed curvature of the error correlations, with the echo's expected polarity (negative for two like connector discontinuities) and a floor on the winner's score. The bring-up CTLE code is the largest trained eye among the codes whose tail at 3 UI is under half the echo at 8 UI. The logic carries h1 to the data slicers scaled by H1_SCALE, the ratio of the error slicers' LSB behind the summer to the data slicers' LSB (design review T1 to T6).
 
-Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 270, 355 and 206 mV at the summer output, h2 LSB 2.38, 2.81 and 1.94 mV, sliding LSB 1.10, 1.12 and 0.92 mV, data-slicer threshold LSB 1.74, 1.71 and 1.54 mV at the slicer input, and error-slicer threshold LSB 3.16, 2.92 and 2.60 mV referred to the summer output behind the summer. The slicer clock edges come 32, 49 and 20 ps before the effective sampling instant. At ss the slicer blocks now find a sampling delay of 147.3 ps, one step of their clock scan (8.5 ps) above the 138.8 ps of the run before, which moves the clock edges and lowers the ss eye from 517.6 to 497.3 mV (lane notes). The lane starts from a power-up transient on a copy of the channel without its lines, whose end sets the nodesets of its operating point, at every corner, and its clocks run from the first period so that rst_n is held low through four ck90 periods (lane notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
+The model's BER estimate at tt, for the codes that the RTL trained with the echo at 5 UI in the model bench of the same CI run, stays under 1e-12 from -0.355 to +0.375 UI of sampling phase. It assumes the summer's output noise of 0.93 mV rms from .noise at code 7 and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
 
-The lane bench, the longest job, took about 34 minutes a corner in the CI run with all 8 cores busy (about 10 for the model's block simulations, under a minute for the training and the power-up, and about 23 for the 194 UI transient, which takes 12 minutes of CPU alone). Two fresh-clone runs of this code on 8 cores took 2,263 s and 2,117 s (`CI time`, printed at the end), with the same figures, down from 3,161 s, and still over the 30 minutes that CI aims at (signoff/pending).
+Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 267, 306 and 206 mV at the summer output, h2 LSB 2.59, 2.55 and 2.60 mV, sliding LSB 1.45, 1.42 and 1.45 mV, data-slicer threshold LSB 1.74, 1.31 and 2.22 mV at the slicer input, and error-slicer threshold LSB 3.03, 2.22 and 3.59 mV referred to the summer output behind the summer. The slicer clock edges come 32, 40 and 20 ps before the effective sampling instant. The summer's tail current now follows vdd over the load poly (summer notes), which lowers the ss main cursor from 355 to 306 mV at code 6 and the ss eye from 497.3 to 463.1 mV against the previous run at code 7. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
+
+The lane bench, the longest job, and the model bench's block simulations dominate CI. That run took CI_TIME_RUN1 s on 8 cores shared with other simulations, over the 30 minutes that CI aims at (signoff/pending). The slide_mux decode fault now reruns the model bench at every corner, because it is caught by sliding_tap_cursor.
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
-The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of the fresh-clone CI run (lane/plot_eye.py, model/plots.py).
+The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of that fresh-clone CI run (lane/plot_eye.py, model/plots.py).
 
 ## Sign-off
 

@@ -165,6 +165,31 @@ model/model_bench.py runs as the signoff command bench `model` at every corner:
 
 ## Results
 
+Model figures of the fresh-clone CI run on commit 01b4f7b (model bench at tt, ss and ff, schematic netlists of every leaf with the summer's replica tail bias, README). Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code, with the signed search and the floor of 976 counts. These are model figures with the real RTL.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| h2 / sliding LSB (mV) | 2.594 / 1.448 | 2.545 / 1.423 | 2.600 / 1.448 |
+| resolving time at 5 mV (ps) | 198.7 | 246.7 | 159.1 |
+| bring-up CTLE code | 7 | 6 | 7 (no code in budget) |
+| tail at 3 UI / budget at that code (mV) | -1.32 / 4.69 | -5.73 / 5.74 | 4.33 / 3.00 |
+| trained eye, code 6 / 7 (mV) | 425.2 / 466.0 | 518.1 / 564.3 | 311.0 / 352.5 |
+| main cursor, channel without echo (mV) | 296.1 | 338.0 | 229.2 |
+| echo centre at 3 to 8 UI (mV) | -20.3 to -9.4 | -22.0 to -11.1 | -15.2 to -6.0 |
+| placed cursor for the echo at 3, 4, 5, 6, 7, 8 UI | 3, 4, 5, 6, 7, 8 | 3, 4, 5, 6, 7, 8 | 3, 4, 5, 6, 7, 8 |
+| largest residual on the echo's cursor after training (mV) | 2.12 (5 UI) | 2.63 (5 UI) | 1.66 (5 UI) |
+| cursor_hits (of 6) | 6 | 6 | 6 |
+| settle_ui, worst placement | 81,920 | 83,968 | 80,640 |
+| channel without echo, PRBS7 at 6 and 7 UI | FAIL 3, FAIL 3, FAIL 3 | FAIL 3, FAIL 3, FAIL 3 | FAIL 3, FAIL 3, FAIL 3 |
+| ambiguous_misses (of 3) | 0 | 0 | 0 |
+| largest level code, (h0 + abs(h1)) / LSB | 109 | 158 | 70 |
+| PRBS7 eye of the trained codes, with / without the sliding tap (mV) | 466.0 / 456.8 | 518.1 / 514.1 | 352.5 / 345.7 |
+
+The ss code keeps its tail in budget by 0.01 mV, so a small change of the front end can move the choice to code 5 (tail -0.9 mV, trained eye about 483 mV), which places every echo as well in the Python LMS (run folder sweep2 of the bring-up change). At ff no code meets the tail budget, because the tail is positive at every code, and the signed search never ranks a positive lag, so every echo is still placed.
+
+## Results before the signed search
+
+
 Model figures from the schematic netlists of every leaf, one run of `signoff sim signoff/gumtap.toml model --corner C` per corner (run folders out-tt3, out-ss2 and out-ff2). These runs predate the error slicers' rx_half fixture, so their threshold LSB, offset and level codes are those of the slicer blocks. The thdac and slicer were redrawn between the first corner runs and these, so only these are given. Every training is the RTL in Icarus on PRBS31, 300,000 UI, seed 1, at the bring-up code.
 
 | Figure | tt | ss | ff |
