@@ -136,9 +136,53 @@ Xslx sump sumn thxp thxn k qx qxb vdd 0 slicer
 Xml qa qb lo k lo lo dec vdd 0 mux_latch
 Xff qx k err vdd 0 dff
 
-* Source stepping for the operating point. At ff dynamic gmin stepping fails on this deck, and true
-* gmin stepping can settle with vbn and the CTLE outputs near 0 V, which the trim then runs from.
-.options klu bypass=1 gminsteps=0
+* OPERATING POINT
+* Every node of the circuit starts from its tt point, rounded to 10 mV, with the latches in fixed
+* states. From there plain Newton converges in every sample at tt, ss and ff. Without it, gmin
+* stepping settled on false points at ff (vbn near 0 V, KCL unmet), and source stepping fell back
+* to ngspice's transient operating point, which leaves the pads near 0 V behind the 100 nF caps.
+.nodeset v(iref)=0.96 v(vbn)=0.96 v(padp)=1.1 v(padn)=1.1 v(xterm.ctap)=1.1
+.nodeset v(cn)=1.42 v(cp)=1.42 v(xctle.sp)=0.94 v(xctle.sn)=0.94 v(xctle.tp)=0.09 v(xctle.tn)=0.09
++ v(xctle.a0)=0.94 v(xctle.b0)=0.94 v(xctle.a1)=0.94 v(xctle.b1)=0.94 v(xctle.a2)=0.94
++ v(xctle.b2)=0.94 v(xctle.cal_enb)=0
+.nodeset v(sump)=1.36 v(sumn)=1.36 v(xsum.sp)=0.47 v(xsum.sn)=0.47 v(xsum.vtail)=0.84
++ v(xsum.dump)=0.59 v(xsum.pbias)=0.56 v(xsum.nbias_h2)=0.78 v(xsum.nbias_hs)=0.72 v(xsum.vcas)=1.42
++ v(xsum.h2_gp)=0 v(xsum.h2_ta)=1.35 v(xsum.h2_gn)=1.8 v(xsum.h2_tb)=1.35 v(xsum.h2_ca)=1.42
++ v(xsum.h2_tail)=1.11 v(xsum.h2_cb)=0 v(xsum.h2_x0)=0.57 v(xsum.h2_mb0)=1.8 v(xsum.h2_x1)=0.55
++ v(xsum.h2_mb1)=1.8 v(xsum.h2_x2)=0.47 v(xsum.h2_mb2)=1.8 v(xsum.h2_x3)=0.48 v(xsum.h2_mb3)=1.8
++ v(xsum.h2_x4)=0.5 v(xsum.h2_mb4)=1.8 v(xsum.h2_sb)=1.8 v(xsum.h2_db)=1.8 v(xsum.h2_np)=0
++ v(xsum.h2_nn)=0.04 v(xsum.hs_gp)=0 v(xsum.hs_ta)=1.31 v(xsum.hs_gn)=1.8 v(xsum.hs_tb)=1.34
++ v(xsum.hs_ca)=1.42 v(xsum.hs_tail)=1.08 v(xsum.hs_cb)=0 v(xsum.hs_x0)=0.57 v(xsum.hs_mb0)=1.8
++ v(xsum.hs_x1)=0.56 v(xsum.hs_mb1)=1.8 v(xsum.hs_x2)=0.54 v(xsum.hs_mb2)=1.8 v(xsum.hs_x3)=0.54
++ v(xsum.hs_mb3)=1.8 v(xsum.hs_x4)=0.54 v(xsum.hs_mb4)=1.8 v(xsum.hs_sb)=1.8 v(xsum.hs_db)=1.8
++ v(xsum.hs_np)=0 v(xsum.hs_nn)=0.06 v(xsum.vt1)=1.6 v(xsum.vref)=1.4 v(xsum.vb1)=1.2 v(xsum.vb2)=1
++ v(xsum.vb3)=0.8 v(xsum.vb4)=0.6 v(xsum.vb5)=0.4 v(xsum.vb6)=0.2 v(xsum.vr1)=1.7 v(xsum.vr2)=1.61
++ v(xsum.vr3)=1.51 v(xsum.rep)=1.41 v(xsum.rx)=0.25 v(xsum.oa)=0.85 v(xsum.ot)=0.57 v(xsum.pg)=0.79
+.nodeset v(xtha.pref)=0.51 v(xtha.ndio)=0.81 v(thap)=1.39 v(than)=1.39 v(xtha.c0)=0.85
++ v(xtha.b0_n)=1.8 v(xtha.c1)=0.99 v(xtha.b1_n)=1.8 v(xtha.c2)=0.98 v(xtha.b2_n)=1.8 v(xtha.c3)=0.94
++ v(xtha.b3_n)=1.8 v(xtha.c4)=0.94 v(xtha.b4_n)=1.8 v(xtha.c5)=0.95 v(xtha.b5_n)=1.8 v(xtha.c6)=0.93
++ v(xtha.b6_n)=1.8 v(xtha.c7)=0.94 v(xtha.b7_n)=1.8 v(xtha.c8)=0.94 v(xtha.b8_n)=1.8 v(xtha.c9)=0.9
++ v(xthb.pref)=0.53 v(xthb.ndio)=0.79 v(thbp)=1.43 v(thbn)=1.43 v(xthb.c0)=0.91 v(xthb.b0_n)=1.8
++ v(xthb.c1)=0.93 v(xthb.b1_n)=1.8 v(xthb.c2)=0.96 v(xthb.b2_n)=1.8 v(xthb.c3)=0.96 v(xthb.b3_n)=1.8
++ v(xthb.c4)=0.95 v(xthb.b4_n)=1.8 v(xthb.c5)=0.94 v(xthb.b5_n)=1.8 v(xthb.c6)=0.95 v(xthb.b6_n)=1.8
++ v(xthb.c7)=0.95 v(xthb.b7_n)=1.8 v(xthb.c8)=0.96 v(xthb.b8_n)=1.8 v(xthb.c9)=0.95
++ v(xthx.pref)=0.52 v(xthx.ndio)=0.8 v(thxp)=1.41 v(thxn)=1.41 v(xthx.c0)=0.95 v(xthx.b0_n)=1.8
++ v(xthx.c1)=0.87 v(xthx.b1_n)=1.8 v(xthx.c2)=0.96 v(xthx.b2_n)=1.8 v(xthx.c3)=0.93 v(xthx.b3_n)=1.8
++ v(xthx.c4)=0.96 v(xthx.b4_n)=1.8 v(xthx.c5)=0.95 v(xthx.b5_n)=1.8 v(xthx.c6)=0.94 v(xthx.b6_n)=1.8
++ v(xthx.c7)=0.94 v(xthx.b7_n)=1.8 v(xthx.c8)=0.95 v(xthx.b8_n)=1.8 v(xthx.c9)=0.97
+.nodeset v(xck.mid)=1.8 v(k)=0
+.nodeset v(xsla.xa)=1.8 v(xsla.tail)=1.13 v(xsla.xb)=1.8 v(xsla.outn)=1.8 v(xsla.outp)=1.8
++ v(xsla.sp)=0 v(xsla.sn)=0 v(xsla.spb)=1.8 v(xsla.snb)=1.8 v(qa)=1.8 v(qab)=0 v(xslb.xa)=1.8
++ v(xslb.tail)=1.16 v(xslb.xb)=1.8 v(xslb.outn)=1.8 v(xslb.outp)=1.8 v(xslb.sp)=0 v(xslb.sn)=0
++ v(xslb.spb)=1.8 v(xslb.snb)=1.8 v(qb)=0 v(qbb)=1.8 v(xslx.xa)=1.8 v(xslx.tail)=1.15 v(xslx.xb)=1.8
++ v(xslx.outn)=1.8 v(xslx.outp)=1.8 v(xslx.sp)=0 v(xslx.sn)=0 v(xslx.spb)=1.8 v(xslx.snb)=1.8
++ v(qx)=1.8 v(qxb)=0
+.nodeset v(xml.fbn)=1.8 v(xml.sa_p)=1.8 v(xml.selan)=1.8 v(xml.sa_n)=0 v(xml.sela)=0 v(xml.enan)=1.8
++ v(xml.ea_n)=0.06 v(xml.ena)=0 v(xml.enbn)=1.8 v(xml.eb_n)=1.47 v(xml.enb)=0 v(xml.l)=0
++ v(xml.pa)=1.65 v(xml.na)=0 v(xml.pb)=0.36 v(xml.nb)=0 v(xml.cb)=1.8 v(xml.kp_p)=0.31 v(dec)=1.8
++ v(xml.kp_n)=0 v(xff.cb)=1.8 v(xff.dn)=0 v(xff.m1)=0 v(xff.mb)=1.8 v(xff.m2)=0 v(xff.fbm_p)=1.72
++ v(xff.fbm_n)=0 v(xff.s1)=0 v(xff.fbs_p)=0.28 v(err)=1.8 v(xff.fbs_n)=0
+.options klu bypass=1
 .control
 set num_threads=1
 
@@ -155,10 +199,27 @@ foreach s a b x
 end
 let step = 0
 let weight = 256
-save v(vdd) v(sump) v(sumn) v(qa) v(qb) v(qx)
+save v(vdd) v(sump) v(sumn) v(qa) v(qb) v(qx) v(vbn) v(padp) v(padn) i(vdd)
 stop when time > 0.62n
 tran 10p 64.1n
 let supply = v(vdd)[0]
+
+* OPERATING POINT CHECK
+* A point outside these windows voids the run, so no figure comes from a false start.
+let op_bias_v = v(vbn)[0]
+let op_summer_v = (v(sump)[0] + v(sumn)[0])/2
+let op_pad_v = (v(padp)[0] + v(padn)[0])/2
+let op_supply_ma = -1000*i(vdd)[0]
+echo "op_bias_v = $&op_bias_v"
+echo "op_summer_v = $&op_summer_v"
+echo "op_pad_v = $&op_pad_v"
+echo "op_supply_ma = $&op_supply_ma"
+let op_bad = (op_bias_v < 0.85) + (op_bias_v > 1.10) + (op_summer_v < 1.10) + (op_summer_v > 1.65)
+let op_bad = op_bad + (op_pad_v < 0.95) + (op_pad_v > 1.25) + (op_supply_ma < 6) + (op_supply_ma > 20)
+if op_bad > 0
+  echo "Error: false operating point"
+  quit 1
+end
 while step < 9
   foreach s a b x
     let code = u$s + weight - 256
