@@ -214,8 +214,9 @@ echo "op_bias_v = $&op_bias_v"
 echo "op_summer_v = $&op_summer_v"
 echo "op_pad_v = $&op_pad_v"
 echo "op_supply_ma = $&op_supply_ma"
-let op_bad = (op_bias_v < 0.85) + (op_bias_v > 1.10) + (op_summer_v < 1.10) + (op_summer_v > 1.65)
-let op_bad = op_bad + (op_pad_v < 0.95) + (op_pad_v > 1.25) + (op_supply_ma < 6) + (op_supply_ma > 20)
+* lt and gt, because > in a let line is a redirection
+let op_bad = (op_bias_v lt 0.85) + (op_bias_v gt 1.10) + (op_summer_v lt 1.10) + (op_summer_v gt 1.65)
+let op_bad = op_bad + (op_pad_v lt 0.95) + (op_pad_v gt 1.25) + (op_supply_ma lt 6) + (op_supply_ma gt 20)
 if op_bad > 0
   echo "Error: false operating point"
   quit 1
