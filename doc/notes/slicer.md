@@ -171,3 +171,30 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
 ## Failures met
 
 - **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The pairs (m 4) pull the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge is 1.8 times the data slicers' LSB from the slicer blocks. Halved, neutralised pairs cut it to 1.2 to 1.3 times, but the lane rows did not improve and the ff training ended ambiguous, so that attempt was not kept (see "Attempt against the kickback on the summer output"). Open.
+- **False operating point of the slicer bench at ff, on the replica-biased summer.** In the fresh-clone CI run (build/signoff/gumtap/spec/slicer of /work/ci1/main) ff samples 9, 13 and 19 printed no offset. Under the kit's ngbehavior=hsa, plain Newton from the all-zero start failed, dynamic gmin stepping failed, and true gmin stepping stopped on this point:
+
+  | Node | False point (sample 9) | Real point (sample 13) |
+  |---|---|---|
+  | vbn | 9 mV | 0.933 V |
+  | cp, cn | 0.12 V | 1.56 V |
+  | sump, sumn | 0.16 V | 1.41 V |
+  | xsum.vtail | 1.18 V | 0.863 V |
+  | xsum.pg | 1.13 V | 0.779 V |
+  | xsum.rep (vref 1.47 V) | 0.04 V | 1.469 V |
+  | xsum.vcas | 1.60 V | 1.37 V |
+  | supply current | 591 mA | 8.6 mA |
+
+  That point does not solve the circuit. The 50 uA of iref flows into the bias diode at 9 mV, and no device carries the 591 mA that vdd delivers. The transient could not take its first step from it ("Too many iterations without convergence"), and the trim railed. With source stepping (`gminsteps=0`) sample 13 failed too, and ngspice then fell back to its own transient operating point, which starts every capacitor at 0 V and leaves the pads near 0 V behind the 100 nF caps. In operating-point runs of all 60 samples the same source stepping left the pads at 3 to 200 mV in 17 tt and 8 ss samples, with vbn and the summer in place, and the bench did not check the pads.
+
+  We tried the start on the failing samples with operating-point runs only (run folder t under /work/runs/slicerop). Nodesets on the bias line and the summer's loop alone (vbn, iref, pads, CTLE and summer outputs, vtail, pg, rep, oa, ot, rx, vcas) did not help, nor did spice3 gmin stepping, 1000 Newton iterations or a rounded set of 111 nodes without the DAC cells' internal nodes (ff sample 19 still failed). The deck now sets a nodeset on every node of the circuit that no source drives (222 nodes), at the tt point of sample 1 rounded to 10 mV, with the latches in fixed states. From there plain Newton converges in all 60 samples at tt, ss and ff without any stepping, and it lands on the analog point of the CI run's converged samples (vbn, pads and summer outputs within 10 uV). Only the latch states differ, since the CI run's gmin stepping left several output latches at their metastable points near 0.85 V. The nodesets name inner nets of the schematics, so they must be mapped when a layout is extracted.
+
+  Every run now prints its operating point at t = 0 and stops with "Error: false operating point" outside these windows, so a false start voids the run instead of giving a figure:
+
+  | Figure | Window | tt | ss | ff |
+  |---|---|---|---|---|
+  | op_bias_v (V) | 0.85 to 1.10 | 0.954 to 0.979 | 0.994 to 1.020 | 0.922 to 0.947 |
+  | op_summer_v, output common mode (V) | 1.10 to 1.65 | 1.347 to 1.397 | 1.297 to 1.342 | 1.398 to 1.453 |
+  | op_pad_v (V) | 0.95 to 1.25 | 1.100 to 1.105 | 1.045 to 1.049 | 1.155 to 1.160 |
+  | op_supply_ma (mA) | 6 to 20 | 7.62 to 8.25 | 7.16 to 7.66 | 8.18 to 8.95 |
+
+  The summer's loop has no second state. A power-up of the whole deck from 0 V (vdd ramped over 2 ns, `uic`, coupling caps charged to the pads' common mode) reaches the Newton point at tt and in ff samples 9 and 13: at 400 ns vtail is 0.859 and 0.863 V and rep 1.471 and 1.467 V at ff, against 0.859 and 0.863 V and 1.472 and 1.469 V from Newton. The tails carry no current for the first 100 ns or so while the error amplifier pulls pg down from vdd across CC, and the loop then settles by 200 ns. The false point came from the solver, not from the circuit.

@@ -90,4 +90,4 @@ Loads that the summer puts on its neighbours:
 - The replica cascode was first 2 um wide. Its source sat at 0.09 V, so the replica tail ran in triode, the loop raised vtail until each main tail carried 1.3 mA, and the output common mode fell to 0.95 V at tt and 0.82 V at ff. At 16 um the replica tail's drain sits at 0.21 to 0.31 V.
 - With vref at 3/4 of vdd the summer drew 2.56 mA at ff, over the 2.5 mA budget. vref went to 7/9 of vdd, which cut the ff current to 2.33 mA and raised the common mode by about 45 mV. The h2 feed went from five to six fingers and the sliding feed from four fingers into 11 cells to five into 12, to hold both LSBs.
 - The larger h2 feed left the h2 16-cell bit 19 mV below saturation at ss_hot_rc_low. The h2 cells were redrawn at W 2 (from W 1), which gives 61 mV there.
-- The slicer bench at ff, with this summer in front of the slicer, lost 3 of its 20 samples to a false operating point from true gmin stepping, with vbn and the CTLE outputs near 0 V (corner notes). That bench now takes its operating point by source stepping, as the lane decks do.
+- The slicer bench at ff, with this summer in front of the slicer, lost 3 of its 20 samples to a false operating point from true gmin stepping, with vbn and the CTLE outputs near 0 V (corner notes). Source stepping failed there too, and the bench now starts from nodesets at the tt point on every node and checks its operating point (slicer notes). The loop itself has no second state: a power-up from 0 V reaches the same point.
