@@ -198,3 +198,13 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
   | op_supply_ma (mA) | 6 to 20 | 7.62 to 8.25 | 7.16 to 7.66 | 8.18 to 8.95 |
 
   The summer's loop has no second state. A power-up of the whole deck from 0 V (vdd ramped over 2 ns, `uic`, coupling caps charged to the pads' common mode) reaches the Newton point at tt and in ff samples 9 and 13: at 400 ns vtail is 0.859 and 0.863 V and rep 1.471 and 1.467 V at ff, against 0.859 and 0.863 V and 1.472 and 1.469 V from Newton. The tails carry no current for the first 100 ns or so while the error amplifier pulls pg down from vdd across CC, and the loop then settles by 200 ns. The false point came from the solver, not from the circuit.
+
+  With this start the bench ran all 20 samples at each corner (run folders out-tt, out-ss and out-ff2 under /work/runs/slicerop, `signoff sim` on the committed deck). No sample needed gmin or source stepping.
+
+  | Corner | Samples with a figure | Worst offset after trim (mV) |
+  |---|---|---|
+  | tt | 20 | 8.59 (sample 20) |
+  | ss | 20 | 8.35 (sample 17) |
+  | ff | 19 | 10.33 (sample 10) |
+
+  ff sample 16 prints "a trip lies outside its ramp". Its operating point is the real one (vbn 0.927 V, pads 1.158 V, 8.34 mA), and its trim gives codes 10, -9 and -6. Slicer A trips 5.2 mV below the null on the falling ramp, but after the -150 mV run it decides 1 on every edge of the rising ramp from -11.4 mV on, so its trip there lies more than 10.5 mV below the null. In the CI run the same sample trimmed A to the same code 10 (B to -10) and A tripped 3.3 mV below the null. Rerun by hand with the output latches of A and B started in the opposite states (run folder t/s16flip), the trim gave codes 11, -9 and -7 and the sample 5.74 mV. The first decisions of the trim therefore depend on the state the output latches start in, and one code of A moves its trip after the -150 mV run by more than 7 mV in this sample. The ff row stays open on this sample until that is understood. It is not an operating-point failure, and the start was not tuned to hide it.
