@@ -13,7 +13,7 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from a fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 01b4f7b, in its build/signoff/gumtap folder. The code after it changes only the slicer bench's start at ff, the notes and this file. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from a fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 01b4f7b, in its build/signoff/gumtap folder. The code after it changes only the slicer bench's start, the notes and this file. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 | Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.6 | 16.5 | 21.0 | lane bench, schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 3.9 | 8.1 | 10.0 (17 of 20 ran) | slicer bench, schematic |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.6 | 8.4 | 10.3 (19 of 20) | slicer bench with the nodeset start, schematic (own runs, below) |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL |
 | UI until every tap is within 2 LSB of final, worst placement | 200,000 | 81,920 | 83,968 | 80,640 | model bench, model with the real RTL |
 | Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
@@ -45,7 +45,7 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 
 What is still missed, each with its reason in signoff/pending:
 
-- In that run three of the 20 ff samples of the slicer bench found no operating point after the summer's redesign, so the row had no figure there. The bench now starts from source stepping and nodesets of the bias line and the summer's loop (slicer notes), and the figure at ff is from that change's own run.
+- In that run three of the 20 ff samples of the slicer bench found no operating point after the summer's redesign (3.9, 8.1 and 10.0 mV at tt, ss and ff over the samples that ran). Gmin and source stepping stopped on points that do not solve the circuit, and the summer's loop has no second state (a power-up from 0 V reaches the same point). The bench now starts every sample from nodesets at the tt point and stops on a false operating point, which moves the trims and the worst figures to those in the table (slicer bench runs out-tt, out-ss and out-ff2 of that change, schematic). ff sample 16 still prints no figure: slicer A's trip after the -150 mV history lies below its ramp, and the trim of that sample hangs on the first states of the output latches (slicer notes).
 - The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 9, 4 and 2 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). A second trial of halved slicer pairs with neutralisation dummies held every met row that it ran, but on the previous summer, so it is not taken in yet (slicer notes).
 - At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code, so the bring-up code falls back to code 7. The signed search does not place a positive tail, so every echo is still placed there.
 
