@@ -164,6 +164,28 @@ The summer outputs of the two ss runs differ by 1.9 mV rms and up to 8.6 mV, whi
 
 ## Results
 
+The fresh-clone CI run on commit 01b4f7b (the signed search, its floor, H1_SCALE, the bring-up code within the tail budget and the summer with its replica tail bias; CI time 4,200 s on a shared machine) gave these lane figures, schematic, with the model's eye beside them:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| train_state, train_ui, ctle_code | LOCKED, 105,296, 7 | LOCKED, 105,296, 6 | LOCKED, 105,296, 7 |
+| slide_position, echo_cursor | 5, 5 | 5, 5 | 5, 5 |
+| h2_code, hs_code | -8, -8 | -11, -9 | -1, -5 |
+| thr_e_a, thr_e_b, thr_e_x, thr_o_x | -4, 4, 93, 98 | 13, -13, 150, 135 | -1, 1, 58, 59 |
+| prbs_errors (prbs_bits) | 0 (162) | 0 (162) | 0 (162) |
+| eye_height_mv, model_eye_mv, model_eye_error_pct | 435.0, 452.20, 3.95 | 463.1, 493.08, 6.48 | 326.0, 339.12, 4.04 |
+| main_cursor_mv, h1_mv | 267.16, -7.14 | 305.82, 17.58 | 205.70, 0.01 |
+| sampling_delay_ps, edge_to_sampling_ps | 113.5, 32.09 | 138.8, 40.44 | 88.1, 20.25 |
+| energy_pj_per_bit, op_supply_ma | 18.62, 12.82 | 16.49, 11.82 | 21.01, 14.01 |
+| pad_mean_mv | -5.408 | -5.882 | -4.970 |
+| bus_order_errors | 9 | 4 | 2 |
+| reset_clk400_edges, reset_release_cycles | 0, 3 | 0, 3 | 0, 3 |
+
+The sliding tap now sits on the echo's cursor at every corner, and A and B carry h1 scaled by H1_SCALE. The summer's tail current follows vdd over the load poly, so at ss the main cursor and the eye are lower than in the run below (305.8 against 355 mV, at code 6 instead of 7), and at ff the supply current is higher (14.0 against about 12.8 mA), which raises the energy to 21.0 pJ/bit. The ss sampling delay is back at 138.8 ps.
+
+### Run before the signed search
+
+
 The fresh-clone CI run of this code (`.ci/run`, CI time 2,263 s; a second one on the same code took 2,117 s and printed the same figures) ran the lane with trained codes, the power-up start on the channel without lines, the shared clock breakpoints, the 16-bit tail and clocks that run from the first period, at every corner (schematic, with the model's eye beside it):
 
 | Figure | tt | ss | ff |
@@ -211,9 +233,9 @@ The figures below come from transistor schematics (no layout is drawn) and from 
 
 Each run took about 38 minutes on one core, of which about 10 minutes went to the two rx_half runs of the parameter set (9:55 at tt). A tt run with the eye at the clock edges but the error levels still from the slicer blocks (kick/out-tt1) gave the same eyes (441.1 and 458.41 mV, 3.92%) with bus_order_errors 8. The earlier runs trained/out-tt1 and trained/out-ss1 read both eyes at the effective sampling instants and gave 380.4 and 467.2 mV of transistor eye against 463.66 and 588.94 mV in the model (21.89% and 26.07%).
 
-The A and B codes are smaller than before (2 instead of 4 at tt) because the logic applies h1, half the difference of the two levels in error-slicer codes, to the A and B codes as it is. With the error slicers' LSB now 1.8 times that of A and B, the A and B thresholds carry about 0.55 of h1 (3.5 mV of 6.7 mV at tt). The logic assumes one LSB for all slicers, and this is open.
+The A and B codes are smaller than before (2 instead of 4 at tt) because the logic applies h1, half the difference of the two levels in error-slicer codes, to the A and B codes as it is. With the error slicers' LSB now 1.8 times that of A and B, the A and B thresholds carry about 0.55 of h1 (3.5 mV of 6.7 mV at tt). The logic assumed one LSB for all slicers. It now scales h1 by H1_SCALE (logic notes).
 
-At ss the training placed the sliding tap on cursor 4. The model's cursors there are +10.8 mV on 4 and -13.4 mV on 5, with +8.7 mV on 6, so the excess rule ranks 4 (51.2 mV) above 5 (46.3 mV). The logic's search is being reworked for this case (logic notes).
+At ss the training placed the sliding tap on cursor 4. The model's cursors there are +10.8 mV on 4 and -13.4 mV on 5, with +8.7 mV on 6, so the excess rule ranks 4 (51.2 mV) above 5 (46.3 mV). The signed search now places it on 5 (Results above).
 
 ### Eye against the model
 
