@@ -88,7 +88,7 @@ The first command netlists the schematics and runs the transistor lane at tt (ab
 | make logic-bench, make reset-bench | the cocotb bench of the logic around the model, and the Icarus reset test |
 | make model-params | the model's block simulations at tt, written to tests/cases/model_tt.json |
 | make channel | the channel netlist and loss plot from channel/params.toml |
-| make search-study | the model's parameter sets at tt, ss and ff, and the sliding-tap placement rules ranked on their cursors (build/search-study) |
+| make search-study | the model's parameter sets at tt, ss and ff, and the sliding-tap placement rules ranked on their cursors at codes 5 to 7 (build/search-study); STUDY_PARAMS="a.json b.json" ranks existing parameter files instead |
 
 ## Documents
 

@@ -106,7 +106,7 @@ The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not t
 
 The Python search has a margin of 64 counts and a floor of 2048 counts, both in units of 2 c(p) - c(p-1) - c(p+1). The logic's excess registers hold half of that, so these are 32 and 1024 there. The floor sits between the channel without echo and the smallest echo at the chosen codes. Over seeds 1 to 5 the channel without echo scored up to 1142 counts at tt and up to 1826 at ss (the tail at 3 UI), and the echoes at 5, 7 and 8 UI scored at least 2212 (ss, 7 UI).
 
-`python3 model/code_sweep.py PARAMS...` redoes the sweep and the Python LMS placements from parameter files, without block simulations. We ran it on the parameter sets of the present code at tt, ss and ff (run folder runs/params), with the results in run folder runs/bringup/sweep2. All figures are model figures.
+`python3 model/code_sweep.py PARAMS...` redoes the sweep and the Python LMS placements from parameter files, without block simulations. We ran it on the parameter sets of the present code at tt, ss and ff (run folder params), with the results in run folder bringup/sweep2. All figures are model figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
