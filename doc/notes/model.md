@@ -231,7 +231,7 @@ The rows sliding_tap_cursor and sliding_tap_settle are missed at every corner. T
 - These runs gave the error slicers the slicer blocks' LSB (1.63 mV at ss), so the level h0 + abs(h1) came to code 254 of the thdac's 255 at ss, and the no-echo training ended with a level at its rail. The error slicers' LSB behind the summer is 2.92 mV at ss, and on the parameter set of the present code the largest level code (level_code_max) is 141.5 at code 7 and 129.9 at code 6, which leaves range.
 - The tail at 3 UI is under half the echo at 8 UI only at tt (ss -11.6 mV against 6.7 mV, ff 4.4 mV against 3.0 mV). On the channel without echo at ff the tail's curvature at 3 UI wins the search, and the logic places the tap there instead of calling the search ambiguous.
 
-Run out-ss2 recorded a resolving time of 391 ps at ss. The present cells give 253.2 ps there (191.1 ps at tt and 152.2 ps at ff, parameter sets of the present code in run folder runs/params), the 253 ps of the slicer notes, so the h1 loop keeps the budget given there. The model does not use the resolving time in its decisions.
+Run out-ss2 recorded a resolving time of 391 ps at ss. The present cells give 253.2 ps there (191.1 ps at tt and 152.2 ps at ff, parameter sets of the present code in run folder params), the 253 ps of the slicer notes, so the h1 loop keeps the budget given there. The model does not use the resolving time in its decisions.
 
 Settling is not the problem: every placement that locks has its taps within 2 LSB of final by 83,000 UI, but a placement that does not lock counts as 300,000.
 
