@@ -13,7 +13,7 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from a fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 01b4f7b, in its build/signoff/gumtap folder. The code after it changes only the slicer bench's start, the notes and this file. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics (no layout is drawn yet) or from the link model, as the last column says. They come from two fresh-clone CI runs (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits), on commit 01b4f7b and on commit 1847d45, which adds the slicer bench's nodeset start. Both gave the same lane, model and block figures to the printed digit, except the slicer bench, whose figures are those of 1847d45. The commits after it change only the notes and this file. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 | Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.6 | 16.5 | 21.0 | lane bench, schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.6 | 8.4 | 10.3 (19 of 20) | slicer bench with the nodeset start, schematic (own runs, below) |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.6 | 8.4 | 10.3 (19 of 20) | slicer bench with the nodeset start, schematic |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL |
 | UI until every tap is within 2 LSB of final, worst placement | 200,000 | 81,920 | 83,968 | 80,640 | model bench, model with the real RTL |
 | Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
@@ -45,7 +45,7 @@ Every figure below is from transistor schematics (no layout is drawn yet) or fro
 
 What is still missed, each with its reason in signoff/pending:
 
-- In that run three of the 20 ff samples of the slicer bench found no operating point after the summer's redesign (3.9, 8.1 and 10.0 mV at tt, ss and ff over the samples that ran). Gmin and source stepping stopped on points that do not solve the circuit, and the summer's loop has no second state (a power-up from 0 V reaches the same point). The bench now starts every sample from nodesets at the tt point and stops on a false operating point, which moves the trims and the worst figures to those in the table (slicer bench runs out-tt, out-ss and out-ff2 of that change, schematic). ff sample 16 still prints no figure: slicer A's trip after the -150 mV history lies below its ramp, and the trim of that sample hangs on the first states of the output latches (slicer notes).
+- In that run three of the 20 ff samples of the slicer bench found no operating point after the summer's redesign (3.9, 8.1 and 10.0 mV at tt, ss and ff over the samples that ran). Gmin and source stepping stopped on points that do not solve the circuit, and the summer's loop has no second state (a power-up from 0 V reaches the same point). The bench now starts every sample from nodesets at the tt point and stops on a false operating point, which moves the trims and the worst figures to those in the table. ff sample 16 still prints no figure: slicer A's trip after the -150 mV history lies below its ramp, and the trim of that sample hangs on the first states of the output latches (slicer notes).
 - The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 9, 4 and 2 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). A second trial of halved slicer pairs with neutralisation dummies held every met row that it ran, but on the previous summer, so it is not taken in yet (slicer notes).
 - At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code, so the bring-up code falls back to code 7. The signed search does not place a positive tail, so every echo is still placed there.
 
@@ -55,7 +55,7 @@ The model's BER estimate at tt, for the codes that the RTL trained with the echo
 
 Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 267, 306 and 206 mV at the summer output, h2 LSB 2.59, 2.55 and 2.60 mV, sliding LSB 1.45, 1.42 and 1.45 mV, data-slicer threshold LSB 1.74, 1.31 and 2.22 mV at the slicer input, and error-slicer threshold LSB 3.03, 2.22 and 3.59 mV referred to the summer output behind the summer. The slicer clock edges come 32, 40 and 20 ps before the effective sampling instant. The summer's tail current now follows vdd over the load poly (summer notes), which lowers the ss main cursor from 355 to 306 mV at code 6 and the ss eye from 497.3 to 463.1 mV against the previous run at code 7. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench, the longest job, and the model bench's block simulations dominate CI. That run took 4,200 s (3,038 s for the gumtap rows and 1,038 s for its three faults) on 8 cores shared with other simulations, over the 30 minutes that CI aims at (signoff/pending). The slide_mux decode fault now reruns the model bench at every corner, because it is caught by sliding_tap_cursor.
+The lane bench, the longest job, and the model bench's block simulations dominate CI. The run on 1847d45 took 2,619 s on 8 cores (1,522 s for the gumtap rows and 965 s for its three faults), and the run on 01b4f7b took 4,200 s on cores shared with other simulations, both over the 30 minutes that CI aims at (signoff/pending). The slide_mux decode fault now reruns the model bench at every corner, because it is caught by sliding_tap_cursor.
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
