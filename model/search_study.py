@@ -85,7 +85,7 @@ def leading_share(echo, cursor):
     return abs(leading / centre)
 
 
-def raised_lead(cursors, echo, cursor, share):
+def raised_leading_lobe(cursors, echo, cursor, share):
     """Cursors with the echo's leading lobe raised (or lowered) to share of its centre, opposite in sign."""
     leading, centre, _ = lobes(echo, cursor)
     raised = np.array(cursors, dtype=float)
@@ -122,7 +122,7 @@ def study(params, ports, code, polarity=NEGATIVE):
         echo = pair[0] - base[0]
         cursor = model_link.echo_cursor_of(echo, FIRST)
         ranks = {name: ranked(rule(cancelled(pair[0]), polarity)) for name, rule in RULES.items()}
-        stressed = {share: {name: ranked(rule(cancelled(raised_lead(pair[0], echo, cursor, share)), polarity))[0]
+        stressed = {share: {name: ranked(rule(cancelled(raised_leading_lobe(pair[0], echo, cursor, share)), polarity))[0]
                             for name, rule in RULES.items()}
                     for share in SIDE_LOBE_SHARES}
         own = {name: rule(cancelled(pair[0]), polarity)[cursor] for name, rule in RULES.items()}
@@ -167,7 +167,7 @@ def report(params, code, rows, plain_ranks, plain):
         for name, (winner, ratio, score) in row["ranks"].items():
             text += f" {name} {winner} ({ratio:.2f}, {score * 1e3:.1f} mV)"
         for share in SIDE_LOBE_SHARES:
-            text += f"; lead at {share:.1f}: " + " ".join(str(row["stressed"][share][name]) for name in RULES)
+            text += f"; leading lobe at {share:.1f}: " + " ".join(str(row["stressed"][share][name]) for name in RULES)
         print(text)
     text = "  no echo:"
     for name, (winner, ratio, score) in plain_ranks.items():
@@ -176,7 +176,7 @@ def report(params, code, rows, plain_ranks, plain):
     for name, figure in summary(rows, plain_ranks).items():
         print(f"  {name}: hits {figure['hits']} of {len(rows)}, worst ratio of a hit {figure['worst_ratio']:.2f}, "
               f"no echo {figure['plain'] * 1e3:.2f} mV against smallest echo {figure['smallest_echo'] * 1e3:.2f} mV "
-              f"(x{figure['floor_margin']:.1f}), side lobes placed with the lead raised {figure['side_lobes']}")
+              f"(x{figure['floor_margin']:.1f}), side lobes placed with the leading lobe raised {figure['side_lobes']}")
 
 
 # LOW-FREQUENCY EQUALISER

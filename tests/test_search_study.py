@@ -67,12 +67,12 @@ def test_search_sees_h0_to_h2_cancelled():
 
 
 # ECHO LOBES
-def test_leading_share_and_raised_lead():
+def test_leading_share_and_raised_leading_lobe():
     echo = cursors_with({4: 1.0, 5: -4.0, 6: 0.5})
     assert search_study.lobes(echo, 5) == (1.0, -4.0, 0.5)
     assert search_study.leading_share(echo, 5) == pytest.approx(0.25)
     total = cursors_with({0: 100.0, 4: 2.0, 5: -3.0})
-    raised = search_study.raised_lead(total, echo, 5, 0.8)
+    raised = search_study.raised_leading_lobe(total, echo, 5, 0.8)
     assert raised[4 - search_study.FIRST] == pytest.approx(2.0 + 3.2 - 1.0)
     assert raised[5 - search_study.FIRST] == pytest.approx(-3.0)
 

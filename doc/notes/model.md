@@ -286,7 +286,7 @@ With an ideal low-frequency zero (25 MHz, pole 1.3 times higher) added to the mo
 
 Results of the fourth attempt, model figures from parameter sets of the present blocks at tt, ss and ff (files in params, study output in run folder search/study). Each rule gives its hits of 6 placements and, in parentheses, the largest runner-up over winner among its hits (0.00 when no other lag scored). The scores of the second last column are those of the logic's rule. The last column counts the side lobes placed over the 12 raised cases by the curvature, the signed curvature and the logic's rule.
 
-| Corner, code | Curvature | Signed | Signed, own sign | Magnitude less neighbour | Largest leading lobe over centre | No echo / smallest echo score (mV) | Side lobes placed, lead raised |
+| Corner, code | Curvature | Signed | Signed, own sign | Magnitude less neighbour | Largest leading lobe over centre | No echo / smallest echo score (mV) | Side lobes placed, leading lobe raised |
 |---|---|---|---|---|---|---|---|
 | tt, 5 | 6 (0.92) | 6 (0.51) | 6 (0.00) | 0 | 0.72 | 0.0 / 24.7 | 1, 0, 0 |
 | tt, 6 | 6 (0.91) | 6 (0.50) | 6 (0.37) | 1 | 0.70 | 0.0 / 27.8 | 2, 0, 0 |
