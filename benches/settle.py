@@ -5,16 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lane"))
-from measure import MeasureError, read_wrdata  # noqa: E402
-
-
-def crossings(time, values, level):
-    """Times where values cross level, interpolated, with +1 for a rise and -1 for a fall."""
-    above = values > level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), np.where(above[index + 1], 1, -1)
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 
 def settle_times(time, output, drive, vdd, steps, hold=1e-9, guard=250e-12):

@@ -1,6 +1,6 @@
 # PLACE AND ROUTE
 FLOW_REPORT := build/flow/logs/sky130hd/gumtap_logic/base/6_report.log
-FLOW_SOURCES := $(RTL_FILES) $(wildcard flow/*.sdc flow/*.tcl) flow/config.mk flow/run.sh
+FLOW_SOURCES := $(shell $(PYTHON) flow/flow_bench.py --inputs)
 
 .PHONY: flow flow-bench
 

@@ -183,7 +183,15 @@ def main():
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow")
     parser.add_argument("--record", action="store_true", help="read the flow's reports and record them")
     parser.add_argument("--result", type=Path, default=RECORD, help="the recorded result")
+    parser.add_argument("--inputs", action="store_true", help="list the flow's inputs, as make flow depends on them")
     args = parser.parse_args()
+
+    if args.inputs:
+        try:
+            print(" ".join(str(path.relative_to(ROOT)) for path in flow_inputs()))
+        except ReportError as error:
+            sys.exit(f"flow_bench: {error}")
+        return
 
     try:
         if args.record:

@@ -32,15 +32,6 @@ def supply(folder):
     return float(found[0])
 
 
-def crossings(time, values, level):
-    """Times at which values cross level in either direction, interpolated."""
-    above = values > level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def check_period(edges, name, period):
     if edges.size < 3:
         raise MeasureError(f"{name} rises {edges.size} times")
@@ -71,7 +62,7 @@ def corner_timing(folder):
     fall400 = measure.rising_edges(time, -wave["v(clk400)"], -level)
     delays = []
     for name in CAPTURES:
-        moves = crossings(time, wave[name], level)
+        moves, _ = measure.crossings(time, wave[name], level)
         moves = moves[moves > fall400[0]]
         launch = fall400[np.searchsorted(fall400, moves) - 1]
         delays.append(moves - launch)

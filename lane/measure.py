@@ -38,13 +38,19 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def rising_edges(time, values, level):
-    """Times at which values cross level upwards, interpolated."""
+def crossings(time, values, level):
+    """Times at which values cross level, interpolated, with +1 for a rise and -1 for a fall."""
     above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    index = np.nonzero(above[:-1] != above[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), np.where(above[index + 1], 1, -1)
+
+
+def rising_edges(time, values, level):
+    """Times at which values cross level upwards, interpolated."""
+    times, senses = crossings(time, values, level)
+    return times[senses > 0]
 
 
 def edges_after(edges, starts, span):

@@ -103,3 +103,11 @@ def test_digest_follows_the_inputs(tmp_path):
     first = flow_bench.inputs_digest(tmp_path)
     (tmp_path / "rtl/a.sv").write_text("changed")
     assert flow_bench.inputs_digest(tmp_path) != first
+
+
+def test_make_depends_on_the_digested_inputs():
+    listed = subprocess.run([sys.executable, str(ROOT / "flow" / "flow_bench.py"), "--inputs"],
+                            capture_output=True, text=True, check=True).stdout.split()
+    assert listed == [str(path.relative_to(ROOT)) for path in flow_bench.flow_inputs()]
+    assert "flow/config.mk" in listed and "flow/run.sh" in listed
+    assert any(name.startswith("rtl/") and name.endswith(".sv") for name in listed)

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from settle import crossings, settle_times  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from settle import settle_times  # noqa: E402
+from measure import MeasureError, crossings  # noqa: E402
 
 VDD = 1.8
 
