@@ -6,6 +6,9 @@ namespace eval summer_taps {
     variable column_pitch 0.8   ;# metal4 column pitch
     variable gap 0.5            ;# between devices, keeps stubs and diffusions apart
     variable rail 1.0           ;# supply rail width
+    # Drain strips on these nets are contacted at their top end and join the channel above
+    # the row, where the gates they drive are, so the steering gates need no column.
+    variable top_strips {h2_gn h2_gp hs_gn hs_gp}
 }
 
 # GEOMETRY
@@ -100,21 +103,30 @@ proc summer_taps::dac_logic {p o} {
 }
 
 # Inverter and cross-coupled NAND driver of one DAC, placed in the switch row next to the
-# sign cascodes so that the steering gates stay a few microns long. The devices gated by
-# gp and gn sit nearest the quad, the lower halves of the NAND stacks furthest from it.
+# sign cascodes. The pfets on gp and gn sit nearest the quad and the cross-coupled nfets next
+# to them, so both steering gates end within a few devices of the quad. The lower halves of
+# the NAND stacks and the inverter sit furthest out.
+# Devices wider than 3 um are split into parallel halves that face each other on their
+# drains, which keeps the switch row low and so every stub across it short.
 proc summer_taps::dac_driver {p o} {
-    set items [list [list M[expr {53 + $o}] n 2.8 0.15 1 [list vss ${p}_db] ${p}_d]]
+    set items [split_device M[expr {53 + $o}] n 2.8 [list vss ${p}_db] ${p}_d]
+    lappend items {*}[split_device M[expr {52 + $o}] p 4.2 [list vdd ${p}_db] ${p}_d]
     lappend items [list M[expr {61 + $o}] n 3 0.15 1 [list vss ${p}_nn] ${p}_d]
     lappend items [list M[expr {57 + $o}] n 3 0.15 1 [list vss ${p}_np] ${p}_db]
-    lappend items [list T${p}dw ntap vdd]
-    lappend items [list M[expr {52 + $o}] p 4.2 0.15 1 [list vdd ${p}_db] ${p}_d]
-    lappend items [list M[expr {58 + $o}] p 6 0.15 1 [list vdd ${p}_gn] ${p}_d]
-    lappend items [list M[expr {54 + $o}] p 6 0.15 1 [list vdd ${p}_gp] ${p}_db]
-    lappend items [list M[expr {59 + $o}] p 1 0.15 1 [list vdd ${p}_gn] ${p}_gp]
-    lappend items [list M[expr {55 + $o}] p 1 0.15 1 [list vdd ${p}_gp] ${p}_gn]
     lappend items [list M[expr {60 + $o}] n 3 0.15 1 [list ${p}_nn ${p}_gn] ${p}_gp]
     lappend items [list M[expr {56 + $o}] n 3 0.15 1 [list ${p}_np ${p}_gp] ${p}_gn]
+    lappend items {*}[split_device M[expr {58 + $o}] p 6 [list vdd ${p}_gn] ${p}_d]
+    lappend items {*}[split_device M[expr {54 + $o}] p 6 [list vdd ${p}_gp] ${p}_db]
+    lappend items [list M[expr {59 + $o}] p 1 0.15 1 [list vdd ${p}_gn] ${p}_gp]
+    lappend items [list M[expr {55 + $o}] p 1 0.15 1 [list vdd ${p}_gp] ${p}_gn]
     return $items
+}
+
+# Two parallel halves of one device, the second mirrored so that the drains sit side by side.
+proc summer_taps::split_device {name type w strips gate} {
+    set half [expr {$w / 2.0}]
+    return [list [list ${name}a $type $half 0.15 1 $strips $gate] \
+        [list ${name}b $type $half 0.15 1 [lreverse $strips] $gate]]
 }
 
 # Binary current sources of one DAC, two fingers per item. The two rows hold the two halves of
@@ -147,9 +159,13 @@ proc summer_taps::dac_switches {p o driver} {
         lappend items [list M$on n $w 0.15 1 [list ${p}_x$k ${p}_tail] ${p}_m$k]
     }
     lappend items {*}$driver
-    if {$p eq "h2"} { set w 4 } else { set w 2 }
-    lappend items [list M[expr {19 + $o}] n $w 0.15 1 [list ${p}_tail ${p}_ta] ${p}_ca]
-    lappend items [list M[expr {20 + $o}] n $w 0.15 1 [list ${p}_tail ${p}_tb] ${p}_cb]
+    if {$p eq "h2"} {
+        lappend items {*}[split_device M[expr {19 + $o}] n 4 [list ${p}_tail ${p}_ta] ${p}_ca]
+        lappend items {*}[split_device M[expr {20 + $o}] n 4 [list ${p}_tail ${p}_tb] ${p}_cb]
+    } else {
+        lappend items [list M[expr {19 + $o}] n 2 0.15 1 [list ${p}_tail ${p}_ta] ${p}_ca]
+        lappend items [list M[expr {20 + $o}] n 2 0.15 1 [list ${p}_tail ${p}_tb] ${p}_cb]
+    }
     return $items
 }
 
@@ -210,16 +226,35 @@ proc summer_taps::rows {} {
     return [list $logic [list [list center $bias]] {*}$sources [list [list center $switch]]]
 }
 
-# Pairs of nets that never take neighbouring tracks where they overlap: the two steering
-# gates switch in opposite directions, the DAC tails sit beside the busy dump line, and
-# the two cascode gates of a DAC stay apart.
-proc summer_taps::beside {tracks net x0 x1 k} {
-    set apart {h2_gp h2_gn hs_gp hs_gn h2_tail dump hs_tail dump h2_ca h2_cb hs_ca hs_cb}
+# Nets that take the tracks nearest their row first, in this order, so that their stubs
+# stay short: the steering gates and the NAND stacks, the outputs, the DAC's cell nodes,
+# then the driver's input.
+proc summer_taps::rank {net} {
+    set i 0
+    foreach pattern {*_gp *_gn *_np *_nn outp outn *_tail *_ta *_tb *_x4 *_x3 *_x2 *_x1 *_x0 *_d *_db} {
+        if {[string match $pattern $net]} { return $i }
+        incr i
+    }
+    return $i
+}
+
+# Whether track k is taken for a segment of net, where it overlaps another segment. Two
+# segments never share a track. Pairs of nets that never take neighbouring tracks: the
+# DAC tails beside the busy dump line, and the two cascode gates of a DAC. The steering
+# gates have no neighbour at all and keep two empty tracks between them, because they
+# switch in opposite directions.
+proc summer_taps::taken {tracks net x0 x1 k} {
+    set apart {h2_tail dump hs_tail dump h2_ca h2_cb hs_ca hs_cb outp outn}
+    set alone {h2_gp h2_gn hs_gp hs_gn}
     foreach t $tracks {
         lassign $t other a b j
-        if {abs($j - $k) != 1 || $b + 0.75 < $x0 || $a > $x1 + 0.75} { continue }
+        if {$b + 0.75 < $x0 || $a > $x1 + 0.75} { continue }
+        set distance [expr {abs($j - $k)}]
+        if {$distance == 0} { return 1 }
+        if {$distance == 1 && ($net in $alone || $other in $alone)} { return 1 }
+        if {$distance <= 2 && $net in $alone && $other in $alone} { return 1 }
         foreach {n1 n2} $apart {
-            if {($net eq $n1 && $other eq $n2) || ($net eq $n2 && $other eq $n1)} { return 1 }
+            if {$distance == 1 && (($net eq $n1 && $other eq $n2) || ($net eq $n2 && $other eq $n1))} { return 1 }
         }
     }
     return 0
@@ -253,7 +288,7 @@ proc summer_taps::add_taps {items} {
 # DRAWING
 proc draw_summer_taps {} {
     global taps_pin
-    namespace upvar summer_taps pitch pitch column_pitch column_pitch gap gap rail rail
+    namespace upvar summer_taps pitch pitch column_pitch column_pitch gap gap rail rail top_strips top_strips
     set rows [summer_taps::rows]
     set nrows [llength $rows]
 
@@ -307,7 +342,14 @@ proc draw_summer_taps {} {
                     lassign $item name type wd l nf strips gate
                     set i 0
                     foreach net $strips {
-                        lappend high($r) [list $net [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}] $r $dy]
+                        set xstrip [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}]
+                        if {$net in $top_strips} {
+                            # the stub leaves sideways, clear of the gate pad beside the strip
+                            set side [expr {$i == 0 ? -0.2 : 0.2}]
+                            lappend low([expr {$r + 1}]) [list $net [expr {$xstrip + $side}] $r [expr {$dy + $wd - 0.16}]]
+                        } else {
+                            lappend high($r) [list $net $xstrip $r $dy]
+                        }
                         incr i
                     }
                     set j [expr {$nf / 2}]
@@ -334,7 +376,7 @@ proc draw_summer_taps {} {
     foreach item_x $placed([expr {$nrows - 1}]) {
         lassign $item_x item x
         foreach {p o} {h2 0 hs 47} step {-0.8 0.8} {
-            if {[lindex $item 0] ne "M[expr {53 + $o}]"} { continue }
+            if {[lindex $item 0] ne "M[expr {53 + $o}]a"} { continue }
             set xd [expr {$x + 0.365}]
             while {[llength [lmap {n xp} $bottom_pins {expr {abs($xp - $xd) < 1.0 ? 1 : [continue]}}]]} {
                 set xd [expr {$xd + $step}]
@@ -445,28 +487,25 @@ proc draw_summer_taps {} {
                 if {$x1 - $x0 < 0.5} { set x1 [expr {$x0 + 0.5}] }
                 lappend segs [list $net $x0 $x1]
             }
-            set ends {}
+            # Rank 0 is the track nearest the row whose terminals the group holds. The sort
+            # is stable, so segments of equal rank keep their order along x.
+            set order [lsort -real -index 1 $segs]
+            set order [lsort -command {apply {{a b} {
+                expr {[summer_taps::rank [lindex $a 0]] - [summer_taps::rank [lindex $b 0]]}
+            }}} $order]
             set track($c,$group) {}
-            # Under the steering row, outp and outn get the two top tracks to themselves, so
-            # that both see the same neighbours and the shortest stubs.
-            set outputs {}
-            if {$c == $nrows - 1 && $group eq "high"} {
-                set outputs [lsearch -all -inline -regexp $segs {^out[pn] }]
-                set segs [lsearch -all -inline -not -regexp $segs {^out[pn] }]
-            }
-            foreach seg [lsort -real -index 1 $segs] {
+            set count($c,$group) 0
+            foreach seg $order {
                 lassign $seg net x0 x1
                 set k 0
-                while {$k < [llength $ends] && ([lindex $ends $k] + 0.75 > $x0 || [summer_taps::beside $track($c,$group) $net $x0 $x1 $k])} { incr k }
-                if {$k == [llength $ends]} { lappend ends $x1 } else { lset ends $k $x1 }
+                while {[summer_taps::taken $track($c,$group) $net $x0 $x1 $k]} { incr k }
                 lappend track($c,$group) [list $net $x0 $x1 $k]
+                set count($c,$group) [expr {max($count($c,$group), $k + 1)}]
             }
-            foreach seg [lsort -index 0 $outputs] {
-                lassign $seg net x0 x1
-                lappend track($c,$group) [list $net $x0 $x1 [llength $ends]]
-                lappend ends $x1
+            if {$group eq "high"} {
+                set n $count($c,$group)
+                set track($c,$group) [lmap t $track($c,$group) {lset t 3 [expr {$n - 1 - [lindex $t 3]}]}]
             }
-            set count($c,$group) [llength $ends]
         }
     }
 
@@ -529,7 +568,15 @@ proc draw_summer_taps {} {
             }
             summer_taps::via1 $gx [expr {$y0 + $gy}] 1
             for {set i 0} {$i <= $nf} {incr i} {
-                summer_taps::via1 [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}] [expr {$y0 + $dy + 0.16}]
+                set xstrip [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}]
+                if {[lindex $strips $i] in $top_strips} {
+                    set yv [expr {$y0 + $dy + $wd - 0.16}]
+                    set xj [expr {$xstrip + ($i == 0 ? -0.2 : 0.2)}]
+                    summer_taps::via1 $xstrip $yv
+                    summer_taps::rect metal2 [expr {min($xstrip, $xj) - 0.07}] [expr {$yv - 0.07}] [expr {max($xstrip, $xj) + 0.07}] [expr {$yv + 0.07}]
+                } else {
+                    summer_taps::via1 $xstrip [expr {$y0 + $dy + 0.16}]
+                }
             }
         }
         if {$run ne ""} {
