@@ -6,9 +6,11 @@ namespace eval summer_taps {
     variable column_pitch 0.8   ;# metal4 column pitch
     variable gap 0.5            ;# between devices, keeps stubs and diffusions apart
     variable rail 1.0           ;# supply rail width
-    # Drain strips on these nets are contacted at their top end and join the channel above
-    # the row, where the gates they drive are, so the steering gates need no column.
-    variable top_strips {h2_gn h2_gp hs_gn hs_gp}
+    # Each steering gate keeps to one channel, so neither needs a column and the two never
+    # share a channel: gp above the switch row, gn below it. Strips on gp are contacted at
+    # their top end, and devices gated by gn have their gate contact at the bottom.
+    variable top_strips {h2_gp hs_gp}
+    variable bottom_gates {h2_gn hs_gn}
 }
 
 # GEOMETRY
@@ -25,14 +27,39 @@ proc summer_taps::rect {layer x0 y0 x1 y1} {
 # width height diffusion_x diffusion_y gate_pad_y.
 proc summer_taps::shape {item} {
     lassign $item name type w l nf
+    set flipped [flipped $item]
     switch $type {
-        n   { set dx 0.0;  set dy 0.13; set gate [expr {0.13 + $w + 0.275}]; set h [expr {$w + 0.57}] }
-        p   { set dx 0.18; set dy 0.31; set gate [expr {0.31 + $w + 0.32}];  set h [expr {$w + 0.81}] }
+        n {
+            set dx 0.0; set h [expr {$w + 0.57}]
+            if {$flipped} { set dy 0.44; set gate 0.165 } else { set dy 0.13; set gate [expr {0.13 + $w + 0.275}] }
+        }
+        p {
+            set dx 0.18; set h [expr {$w + 0.81}]
+            if {$flipped} { set dy 0.5; set gate 0.18 } else { set dy 0.31; set gate [expr {0.31 + $w + 0.32}] }
+        }
         ntap { return [list 0.77 1.62 0.18 0.31 0] }
         ptap { return [list 0.41 1.26 0.0 0.13 0] }
     }
     set width [expr {$nf * ($l + 0.29) + 0.29 + 2 * $dx}]
     return [list $width $h $dx $dy $gate]
+}
+
+# Whether a device has its gate contact below its diffusion.
+proc summer_taps::flipped {item} {
+    variable bottom_gates
+    return [expr {[llength $item] > 6 && [lindex $item 6] in $bottom_gates}]
+}
+
+# End of strip i that is contacted, and the sideways step of its stub. A stub that passes
+# the gate contact leaves sideways, out of the device, to clear the gate's via.
+proc summer_taps::strip_contact {item i} {
+    variable top_strips
+    set step [expr {$i == 0 ? -0.2 : 0.2}]
+    set flipped [flipped $item]
+    if {[lindex $item 5 $i] in $top_strips} {
+        return [list top [expr {$flipped ? 0 : $step}]]
+    }
+    return [list bottom [expr {$flipped ? $step : 0}]]
 }
 
 # TAPS
@@ -288,7 +315,7 @@ proc summer_taps::add_taps {items} {
 # DRAWING
 proc draw_summer_taps {} {
     global taps_pin
-    namespace upvar summer_taps pitch pitch column_pitch column_pitch gap gap rail rail top_strips top_strips
+    namespace upvar summer_taps pitch pitch column_pitch column_pitch gap gap rail rail
     set rows [summer_taps::rows]
     set nrows [llength $rows]
 
@@ -342,18 +369,22 @@ proc draw_summer_taps {} {
                     lassign $item name type wd l nf strips gate
                     set i 0
                     foreach net $strips {
-                        set xstrip [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}]
-                        if {$net in $top_strips} {
-                            # the stub leaves sideways, clear of the gate pad beside the strip
-                            set side [expr {$i == 0 ? -0.2 : 0.2}]
-                            lappend low([expr {$r + 1}]) [list $net [expr {$xstrip + $side}] $r [expr {$dy + $wd - 0.16}]]
+                        lassign [summer_taps::strip_contact $item $i] end step
+                        set xt [expr {$x + $dx + 0.145 + $i * ($l + 0.29) + $step}]
+                        if {$end eq "top"} {
+                            lappend low([expr {$r + 1}]) [list $net $xt $r [expr {$dy + $wd - 0.16}]]
                         } else {
-                            lappend high($r) [list $net $xstrip $r $dy]
+                            lappend high($r) [list $net $xt $r $dy]
                         }
                         incr i
                     }
                     set j [expr {$nf / 2}]
-                    lappend low([expr {$r + 1}]) [list $gate [expr {$x + $dx + 0.29 + $j * ($l + 0.29) + $l / 2.0}] $r $gy]
+                    set xg [expr {$x + $dx + 0.29 + $j * ($l + 0.29) + $l / 2.0}]
+                    if {[summer_taps::flipped $item]} {
+                        lappend high($r) [list $gate $xg $r [expr {$gy - 0.16}]]
+                    } else {
+                        lappend low([expr {$r + 1}]) [list $gate $xg $r $gy]
+                    }
                 }
                 set x [expr {$x + $w + $gap}]
             }
@@ -557,8 +588,9 @@ proc draw_summer_taps {} {
             }
             lassign $item name type wd l nf strips gate
             box [format %.3fum $x] [format %.3fum $y0] [format %.3fum $x] [format %.3fum $y0]
+            set flipped [summer_taps::flipped $item]
             magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $wd l $l nf $nf m 1 \
-                guard 0 topc 1 botc 0 full_metal 1
+                guard 0 topc [expr {!$flipped}] botc $flipped full_metal 1
             set g0 [expr {$x + $dx + 0.29 + $l / 2.0}]
             set g1 [expr {$g0 + ($nf - 1) * ($l + 0.29)}]
             set gx [expr {$g0 + ($nf / 2) * ($l + 0.29)}]
@@ -568,14 +600,13 @@ proc draw_summer_taps {} {
             }
             summer_taps::via1 $gx [expr {$y0 + $gy}] 1
             for {set i 0} {$i <= $nf} {incr i} {
+                lassign [summer_taps::strip_contact $item $i] end step
                 set xstrip [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}]
-                if {[lindex $strips $i] in $top_strips} {
-                    set yv [expr {$y0 + $dy + $wd - 0.16}]
-                    set xj [expr {$xstrip + ($i == 0 ? -0.2 : 0.2)}]
-                    summer_taps::via1 $xstrip $yv
-                    summer_taps::rect metal2 [expr {min($xstrip, $xj) - 0.07}] [expr {$yv - 0.07}] [expr {max($xstrip, $xj) + 0.07}] [expr {$yv + 0.07}]
-                } else {
-                    summer_taps::via1 $xstrip [expr {$y0 + $dy + 0.16}]
+                set yv [expr {$end eq "top" ? $y0 + $dy + $wd - 0.16 : $y0 + $dy + 0.16}]
+                summer_taps::via1 $xstrip $yv
+                if {$step != 0} {
+                    summer_taps::rect metal2 [expr {min($xstrip, $xstrip + $step) - 0.07}] [expr {$yv - 0.07}] \
+                        [expr {max($xstrip, $xstrip + $step) + 0.07}] [expr {$yv + 0.07}]
                 }
             }
         }
