@@ -252,10 +252,8 @@ set left_edge -3.0
 rect metal1 $left_edge $vss_rail0 $taps_width $vss_rail1
 rect metal1 $left_edge [pin vss 1] [expr {[pin vss 0] + 0.2}] [pin vss 3]
 
-# Levels of the metal2 jogs from the taps' top pins (vtail, outp, outn)
+# level of the metal2 jog from the taps' vtail pin
 set jog(vtail) [expr {$base + 0.7}]
-set jog(outp) [expr {$base + 1.15}]
-set jog(outn) [expr {$base + 1.6}]
 
 # vdd stub on the top edge of the taps rail, lifted to metal2 at x
 proc vdd_drop {x} {
@@ -443,20 +441,9 @@ set p_outp [expr {$pair_y + 3.3}]
 set p_sn [expr {$pair_y + 4.3}]
 set x_sp [expr {[dict get $rdeg x] + 1.2}]
 set x_sn [expr {[dict get $rdeg x] + 2.8}]
-# Output columns right of the pair, moved clear of the taps pins that rise beside them
-set x_outn [expr {[dict get $a2 right] + 0.8}]
-for {set step 0} {$step < 20} {incr step} {
-    set x_outp [expr {$x_outn + 2.0}]
-    set clear 1
-    foreach name {outp outn vtail} {
-        set xc [expr {([pin $name 0] + [pin $name 2]) / 2.0}]
-        foreach {column own} [list $x_outn outn $x_outp outp] {
-            if {abs($xc - $column) < 0.7 && ($name ne $own || abs($xc - $column) > 0.01)} {set clear 0}
-        }
-    }
-    if {$clear} break
-    set x_outn [expr {$x_outn + 0.5}]
-}
+# The outputs rise on metal4 from the taps' pins, straight over the pair and the loads.
+set x_outn [expr {([pin outn 0] + [pin outn 2]) / 2.0}]
+set x_outp [expr {([pin outp 0] + [pin outp 2]) / 2.0}]
 
 # sp and sn tracks run over RDEG, whose heads they take, to the columns down to the tails
 foreach {g strips} [list $a1 {0 1 3} $a2 {0 2 3}] {foreach k $strips {via1 [sx $g $k] $p_sp}}
@@ -473,10 +460,10 @@ foreach {x from to} [list $x_sp $p_sp $t_sp $x_sn $p_sn $t_sn] {
 
 via1 [sx $a1 2] $p_outn
 via1 [sx $a2 1] $p_outn
-hwire metal2 $p_outn [sx $a1 2] $x_outn
+hwire metal2 $p_outn [expr {min([sx $a1 2], $x_outn)}] [expr {max([sx $a2 1], $x_outn)}]
 via1 [sx $b 1] $p_outp
 via1 [sx $b 3] $p_outp
-hwire metal2 $p_outp [sx $b 1] $taps_width
+hwire metal2 $p_outp [expr {min([sx $b 1], $x_outp)}] $taps_width
 
 dummy $a1 0 0
 dummy $a2 2 3
@@ -537,15 +524,16 @@ foreach k {6 7 10} {via1 [hx $loads $k] $l_outn}
 # outp leaves at the level of the pair's outp track, outn at the loads, so that the
 # two exits to the slicers lie 6.75 um apart.
 set right_edge $taps_width
-hwire metal2 $l_outp [hx $loads 5] $x_outp
-hwire metal2 $l_outn [hx $loads 6] $right_edge
+hwire metal2 $l_outp [expr {min([hx $loads 5], $x_outp)}] [expr {max([hx $loads 9], $x_outp)}]
+hwire metal2 $l_outn [expr {min([hx $loads 6], $x_outn)}] $right_edge
 
 # Output columns: taps pins, pair drains and loads
-foreach {name x track line} [list outp $x_outp $p_outp $l_outp outn $x_outn $p_outn $l_outn] {
-    pin_jog $name $x
-    vwire metal3 $x $jog($name) $line
-    via2 $x $track
-    via2 $x $line
+foreach {x track line} [list $x_outp $p_outp $l_outp $x_outn $p_outn $l_outn] {
+    rect metal4 [expr {$x - 0.17}] [expr {$base - 0.5}] [expr {$x + 0.17}] $line
+    foreach y [list $track $line] {
+        via2 $x $y
+        via3 $x $y
+    }
 }
 
 # Rings of the pair, RDEG and the loads tied together and to the vss shield
@@ -645,14 +633,12 @@ foreach name {h2_d hs_d h2_s h2_m0 h2_m1 h2_m2 h2_m3 h2_m4 hs_s hs_m0 hs_m1 hs_m
 port_label vss metal1 $left_edge $vss_rail0 [expr {$left_edge + 1.5}] $vss_rail1
 port_label vdd metal1 0 [expr {$vdd_top - 0.4}] 1.5 [expr {$vdd_top + 0.4}]
 
-# The taps' top pins rise on metal3 through the jog levels: warn where one would
-# meet a riser of another net (LVS then reports the short).
-foreach name {vtail outp outn} {
-    set xc [expr {([pin $name 0] + [pin $name 2]) / 2.0}]
-    foreach {x owner} [list [dict get $pf x] vdd $x_spine vdd $x_vtail vtail $x_outn outn $x_outp outp] {
-        if {$owner ne $name && abs($xc - $x) < 0.8} {
-            puts "summer.tcl: taps pin $name at x = $xc meets the $owner riser at x = $x"
-        }
+# The taps' vtail pin rises on metal3 through the jog level: warn where it would meet a
+# vdd riser (LVS then reports the short).
+set xc [expr {([pin vtail 0] + [pin vtail 2]) / 2.0}]
+foreach x [list [dict get $pf x] $x_spine] {
+    if {abs($xc - $x) < 0.8} {
+        puts "summer.tcl: taps pin vtail at x = $xc meets the vdd riser at x = $x"
     }
 }
 

@@ -391,7 +391,8 @@ proc draw_summer_taps {} {
         }
     }
 
-    # pins: digital inputs under their inverters, outputs over the dump pair
+    # Pins: digital inputs under their inverters, vtail over the h2 quad. The outputs leave
+    # on metal4 columns that rise from their track under the switch row to the top edge.
     set bottom_pins {}
     foreach item_x $placed(0) {
         lassign $item_x item x
@@ -421,7 +422,7 @@ proc draw_summer_taps {} {
         if {[lindex $item 0] eq "M5"} { set x5 $x }
     }
     set axis [expr {$x5 + 1.13}]
-    lappend top_pins outp [expr {$axis - 2.2}] outn [expr {$axis + 2.2}] vtail [expr {$axis - 6.0}]
+    lappend top_pins vtail [expr {$axis - 6.0}]
     foreach {net x} $bottom_pins { lappend low(0) [list $net $x -1 0] }
     foreach {net x} $top_pins { lappend high($nrows) [list $net $x $nrows 0] }
 
@@ -466,17 +467,22 @@ proc draw_summer_taps {} {
         if {[string match vss:* $net]} { set lo($net) -1 }
         if {[string match vdd:* $net]} { set hi($net) [expr {$nrows + 1}] }
     }
+    foreach net {outp outn} { set hi($net) [expr {$nrows + 1}] }
     # vcas first, so that it takes the column that drops onto the MIM's top plate
     set nets [concat vcas [lsearch -all -inline -not $nets vcas]]
     # Columns of the switching nets keep an empty column pitch on each side.
-    set switching {h2_d hs_d h2_db hs_db h2_gp h2_gn hs_gp hs_gn}
+    set switching {h2_d hs_d h2_db hs_db h2_gp h2_gn hs_gp hs_gn outp outn}
     set used {}
     foreach net $nets {
         set supply [regexp {^(vss|vdd):} $net]
-        if {[llength [lsort -unique [dict get $seen $net]]] < 2 && !$supply && $net ne "vcas"} { continue }
+        set output [expr {$net in {outp outn}}]
+        if {[llength [lsort -unique [dict get $seen $net]]] < 2 && !$supply && $net ne "vcas" && !$output} { continue }
         set list [lsort -real [dict get $xs $net]]
         set want [lindex $list [expr {[llength $list] / 2}]]
         if {$net eq "vcas"} { set want $middle; set lo(vcas) 0 }
+        # outn rises over the input pair's outn drains, outp over the pair's outp drains
+        if {$net eq "outn"} { set want [expr {$axis - 1.5}] }
+        if {$net eq "outp"} { set want [expr {$axis + 1.5}] }
         set best ""
         for {set k 0} {$k < 400} {incr k} {
             # the first and last 2 um of the rails stay free for the straps of the top cell
@@ -489,6 +495,7 @@ proc draw_summer_taps {} {
                 if {$net in $switching || $unet in $switching} { set space [expr {2 * $column_pitch - 0.01}] }
                 if {$net in {h2_d hs_d} || $unet in {h2_d hs_d}} { set space [expr {3 * $column_pitch - 0.01}] }
                 if {[lsort [list $net $unet]] in {{h2_ca h2_cb} {hs_ca hs_cb}}} { set space [expr {2 * $column_pitch - 0.01}] }
+                if {[lsort [list $net $unet]] eq {outn outp}} { set space [expr {3 * $column_pitch - 0.01}] }
                 if {abs($ux - $cx) < $space && !($hi($net) < $ulo - 1 || $lo($net) > $uhi + 1)} { set free 0 }
             }
             # Only vcas may cross the MIM. Other columns keep 1.8 um from it, so that a track
@@ -656,6 +663,7 @@ proc draw_summer_taps {} {
         if {[string match vss:* $net]} { lappend list $rail_vss; summer_taps::stack $column($net) $rail_vss }
         if {[string match vdd:* $net]} { lappend list $rail_vdd; summer_taps::stack $column($net) $rail_vdd }
         if {$net eq "vcas"} { lappend list $landing }
+        if {$net in {outp outn}} { lappend list [expr {$height_all - 0.165}] }
         set y0 [tcl::mathfunc::min {*}$list]
         set y1 [tcl::mathfunc::max {*}$list]
         if {$y1 - $y0 < 0.8} { set y1 [expr {$y0 + 0.8}] }
@@ -683,6 +691,9 @@ proc draw_summer_taps {} {
     }
     foreach {net x} $top_pins {
         set taps_pin($net) [list [expr {$x - 0.15}] $top [expr {$x + 0.15}] $height_all metal2]
+    }
+    foreach net {outp outn} {
+        set taps_pin($net) [list [expr {$column($net) - 0.165}] $top [expr {$column($net) + 0.165}] $height_all metal4]
     }
     foreach net [array names taps_pin] {
         set taps_pin($net) [lmap v $taps_pin($net) {
