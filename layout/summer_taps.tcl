@@ -87,15 +87,19 @@ proc summer_taps::via1 {x y {wide_x 0}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc summer_taps::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+# A wide via2 has its metal2 pad stretched along x, for a metal2 track, and a larger metal3 pad.
+proc summer_taps::via2 {x y {wide 0}} {
+    if {$wide} { set hx 0.185; set hy 0.14; set h3 0.17 } else { set hx 0.14; set hy 0.185; set h3 0.165 }
+    rect metal2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect metal3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc summer_taps::via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+# A wide via3 lands on a 0.6 um metal3 pad.
+proc summer_taps::via3 {x y {wide 0}} {
+    if {$wide} { set h3 0.3; set h4 0.17 } else { set h3 0.19; set h4 0.165 }
+    rect metal3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]
+    rect metal4 [expr {$x - $h4}] [expr {$y - $h4}] [expr {$x + $h4}] [expr {$y + $h4}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
