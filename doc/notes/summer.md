@@ -1,6 +1,6 @@
 # Summer
 
-The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (M1, M2, 16 um, L 0.15) has a 325 ohm res_high_po_2p85 degeneration resistor between split tails of 31 units (W 2, L 0.5) per side. Each load is three res_high_po_1p41 fingers of 6 um (553 ohm per side). With three slicers (15 fF per side each) and the route to them (about 70 um of met2, estimated at 10 fF per side at the level above), the output pole sits at 4.5 GHz at tt on the schematic and at 3.25 GHz on the extracted layout.
+The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (M1, M2, 16 um, L 0.15) has a 325 ohm res_high_po_2p85 degeneration resistor between split tails of 31 units (W 2, L 0.5) per side. Each load is three res_high_po_1p41 fingers of 6 um (553 ohm per side). With three slicers (15 fF per side each) and the route to them (about 70 um of met2, estimated at 10 fF per side at the level above), the output pole sits at 4.5 GHz at tt on the schematic and at 3.35 GHz on the extracted layout.
 
 ## Tail bias
 
@@ -72,12 +72,12 @@ The lane bench at ss on this summer (run folder out-lane-ss, schematic, with the
 Loads that the summer puts on its neighbours:
 
 - inp and inn are about 20 fF each at 800 MHz, so the CTLE sees about 40 fF per side from the two summers.
-- A full swing on h2_d or hs_d takes the charge of about 33 fF at ss (extracted), of which about 13 fF is the wire from the pin to the driver beside the steering quad.
+- A full swing on h2_d or hs_d takes the charge of about 33 fF at ss (extracted), of which about 14 fF is the wire from the pin to the driver beside the steering quad.
 - The summer hangs two gates on vbn (MRC, 16 um at L 0.15, and MOT, one unit), where it hung 59 unit gates before.
 
 ## Layout
 
-The summer's top cell is drawn by layout/summer.tcl from the kit's device generators, and `make layout` writes build/layout/summer.gds for signoff. The script sources layout/summer_taps.tcl, places one summer_taps at the origin and reads its pins from `taps_pin`, so the top cell follows the taps cell when those pins move. The drawn summer is 116.4 um wide and 109.8 um tall (12,783 um2). summer_taps takes the lower 113.1 by 65.0 um of it.
+The summer's top cell is drawn by layout/summer.tcl from the kit's device generators, and `make layout` writes build/layout/summer.gds for signoff. The script sources layout/summer_taps.tcl, places one summer_taps at the origin and reads its pins from `taps_pin`, so the top cell follows the taps cell when those pins move. The drawn summer is 116.4 um wide and 107.5 um tall (12,513 um2). summer_taps takes the lower 113.1 by 62.7 um of it.
 
 ### Floorplan
 
@@ -87,9 +87,9 @@ summer_taps sits at the bottom with the 14 digital inputs on its lower edge. Eve
 - The bottom row holds, from left to right, the cascode MRC, the amplifier tail MOT, the amplifier pair MOA/MOB, the PMOS row (MOPA, MOPB, MP), MRT with MD, and the main tails M3/M4 as one row of 64 fingers. MRT and MD sit beside the main tails, so the vtail gate strap runs straight from one row into the other, and the taps' vtail pin joins it between them.
 - Over the main tails are the degeneration resistor and the input pair, with the two output columns to the right of the pair. Above them one resistor array holds the replica load and the six load fingers, with a vdd rail over it.
 - The compensation MIM (CC, 30 by 30 um) takes the top left corner, with the vref divider under it. The MIM uses only metal3 and up, so the divider's poly and metal1 fit beneath it. A metal4 spine beside the MIM takes vdd from the taps' rail to the rails over the MIM and over the loads.
-- inp, inn and vbn enter on the left edge on metal2. inp and inn run along a channel between the bottom row and the MIM with a vss line on each side, which keeps their coupling to each other and to the replica's lines low and equal (18.1 and 17.3 fF, 2.6 fF between them). outp and outn leave on the right edge on metal2, outp at the height of the pair and outn at the height of the loads, 6.75 um apart.
+- inp, inn and vbn enter on the left edge on metal2. inp and inn run along a channel between the bottom row and the MIM with a vss line on each side, which keeps their coupling to each other and to the replica's lines low and equal (18.1 and 17.3 fF, 2.6 fF between them). outp and outn come up from summer_taps on two metal4 columns 2.4 um apart, outn over the pair's outn drains and outp over its outp drains, and land on the pair's drain tracks and the load tracks. They leave on the right edge on metal2, outp at the height of the pair and outn at the height of the loads, 6.75 um apart.
 
-Within the rows, metal1 carries the device straps, metal2 the tracks along a row, metal3 the columns between rows and metal4 the vdd spine.
+Within the rows, metal1 carries the device straps, metal2 the tracks along a row, metal3 the columns between rows and metal4 the vdd spine and the output columns.
 
 ### Matching
 
@@ -102,49 +102,49 @@ Within the rows, metal1 carries the device straps, metal2 the tracks along a row
 
 ### Wiring capacitance
 
-The extracted netlist (build/extracted/summer.spice, parasitics "c") holds 1,170 fF of wiring in all, most of it in the taps' DAC and logic. The nets of the signal path, including their share inside summer_taps:
+The extracted netlist (parasitics "c") holds 1,125 fF of wiring in all, most of it in the taps' DAC and logic. The nets of the signal path, including their share inside summer_taps (run folder lay2/signoff-1):
 
 | Net | Wiring (fF) | Largest parts (fF) |
 |---|---|---|
-| outp | 24.5 | vss 8.6, outn 6.8, sn 3.0 |
-| outn | 23.8 | vss 8.4, outp 6.8, sp 3.6 |
-| sp | 28.3 | vss 12.9, sn 5.6, vtail 4.3, outn 3.6 |
+| outp | 21.8 | vss 6.7, outn 5.7, sn 3.0, hs_ta 0.8, h2_ta 0.8 |
+| outn | 23.2 | vss 7.5, outp 5.7, sp 3.1, h2_tb 1.2, dump 1.0 |
+| sp | 28.0 | vss 13.2, sn 5.6, vtail 4.3, outn 3.1 |
 | sn | 26.0 | vss 11.8, sp 5.6, vtail 4.0, outp 3.0 |
-| vtail | 44.0 | vss 26.7, vdd 5.1, sp 4.3, sn 4.0 |
+| vtail | 43.3 | vss 27.0, sp 4.3, vdd 4.3, sn 4.0 |
 
-The schematic carried 10 fF on each output for the route to the slicers, and that estimate now belongs to the level above. The drawn summer adds about 24 fF of its own on each output, of which 6.5 fF lies between outp and outn and so counts twice for the differential signal. About 17 fF of it is in the top cell (measured with the taps stub): about 3.7 fF for the 48 to 50 um from the output columns to the right edge, which is the first part of the route to the slicers, 3.8 fF between outp and outn (1 fF of it from the interleaved loads), 3 fF from each drain to its own source node in the pair, and the rest in the jogs from the taps pins, the columns and the load heads. The other 7 fF is the taps' own wiring. The taps pins sit near the middle of the cell, so each output net has to span from x = 54 to 58 um out to the right edge whatever the placement of the pair.
+The schematic carried 10 fF on each output for the route to the slicers, and that estimate now belongs to the level above. Of the output wiring, 8.5 fF (outp) and 9.7 fF (outn) lie in summer_taps, where each output joins two quads and the dump pair along a track under the switch row. The top cell holds the rest. About 3.4 fF of it is the 45 um run from the loads or the pair to the right edge, which is the first part of the route to the slicers. About 3 fF is the drain strips of the input pair beside their own source strips, and another 1.3 fF the same inside the quads and the dump pair, which no routing changes.
 
-We compared the extracted summer with the schematic in the gain deck of the results above (50 ohm sources, 1.35 V common mode, all taps at code 0), with 55 fF on each output (three slicers and the 10 fF route). The extracted netlist is the one that signoff simulates (run folder acfinal/ac55, on the final layout with the tap drivers beside their quads).
+We compared the extracted summer with the schematic in the gain deck of the results above (50 ohm sources, 1.35 V common mode, all taps at code 0), with 55 fF on each output (three slicers and the 10 fF route). The extracted netlist is the one that signoff simulates (run folder lay2/ac/after, on the netlist of lay2/signoff-1). The earlier layout gave 3.25, 2.64 and 4.01 GHz in the same deck (run folders acfinal/ac55 and lay2/ac/before).
 
 | 55 fF per output | tt | ss | ff |
 |---|---|---|---|
 | bandwidth, schematic (GHz) | 4.48 | 3.63 | 5.55 |
-| bandwidth, extracted (GHz) | 3.25 | 2.64 | 4.01 |
+| bandwidth, extracted (GHz) | 3.35 | 2.72 | 4.13 |
 | gain at 800 MHz, schematic | 1.302 | 1.265 | 1.360 |
-| gain at 800 MHz, extracted | 1.300 | 1.252 | 1.367 |
+| gain at 800 MHz, extracted | 1.303 | 1.256 | 1.370 |
 | DC gain, schematic / extracted | 1.324 / 1.344 | 1.303 / 1.319 | 1.375 / 1.398 |
 
-The drawn wiring lowers the output pole by 27 to 28% at every corner. At 800 MHz, the Nyquist frequency, the gain moves by 1% at most, and the DC gain rises by 1.5%.
+The drawn wiring lowers the output pole by 25% at every corner. At 800 MHz, the Nyquist frequency, the gain moves by 1% at most, and the DC gain rises by 1.5%.
 
 ### Schematic and extraction
 
-The summer bench on the extracted netlist (run folder full1/summer, the signoff run of signoff/summer.toml on the final layout) against the schematic with the same tap drivers (run folder taps2/sim-sch-4, settling) and the Results table above (LSBs and full scale):
+The summer bench on the extracted netlist (run folder lay2/signoff-1, the signoff run of signoff/summer.toml on the final layout) against the schematic with the same tap drivers (run folder taps2/sim-sch-4, settling) and the Results table above (LSBs and full scale). The h2 LSB is from the earlier layout (run folder full1/summer). Every other extracted row is the same to the last digit on both layouts.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | h2 settling, schematic, rise / fall (ps) | 185.4 / 173.6 | 259.6 / 237.2 | 147.9 / 137.6 |
-| h2 settling, extracted, rise / fall (ps) | 274.7 / 276.5 | 366.0 / 366.9 | 215.8 / 218.6 |
+| h2 settling, extracted, rise / fall (ps) | 246.3 / 281.7 | 343.2 / 357.4 | 187.7 / 228.6 |
 | h2 LSB, schematic / extracted (mV) | 2.583 / 2.607 | 2.535 / 2.557 | 2.589 / 2.585 |
 | sliding full scale, schematic / extracted (mV) | 44.85 / 45.27 | 44.08 / 44.45 | 44.83 / 44.75 |
 | main tail margin, extracted, lowest (mV) | 272.5 | 106.3 | 456.6 |
 | output common mode, extracted (V) | 1.366 to 1.367 | 1.313 to 1.315 | 1.424 to 1.425 |
 | sliding 16-cell bit margin, extracted, lowest (mV) | 220.6 | 186.7 | 210.9 |
 
-The LSBs and the full scale move by 1% at most, because they are set by DC currents into the loads. The settling moves the most, by 90 to 110 ps, and the output pole (27% lower, table above) takes most of that. The operating point does not move. The h2 row is met at every corner with 33 ps to spare at ss.
+The LSBs and the full scale move by 1% at most, because they are set by DC currents into the loads. The settling moves the most, by 40 to 120 ps, and the output pole (25% lower, table above) takes most of that. The operating point does not move. The h2 row is met at every corner with 42 ps to spare at ss. Against the earlier layout the rising step settles 22 to 28 ps sooner at every corner, and the falling one 9.5 ps sooner at ss but 5 and 10 ps later at tt and ff.
 
 ### Back in the lane
 
-We ran signoff/gumtap.toml whole with the summer's layout key, so that every lane and model bench simulated the extracted summer and every other leaf as its schematic (run folder full1/gumtap, on the layout of this change). The lane rows hold at every corner:
+We ran signoff/gumtap.toml whole with the summer's layout key, so that every lane and model bench simulated the extracted summer and every other leaf as its schematic (run folder full1/gumtap, on the layout before the steering gates and outputs were redrawn, see Steering gates and outputs below). The lane rows hold at every corner:
 
 | Lane bench, extracted summer | tt | ss | ff |
 |---|---|---|---|
@@ -157,12 +157,12 @@ We ran signoff/gumtap.toml whole with the summer's layout key, so that every lan
 
 The eye at ss with the extracted summer is 433.1 mV against the 40 mV that the specification asks. The model bench chose bring-up code 5 at ss on the extracted summer, where it chose 6 on the schematic.
 
-Two other rows failed in that run, so the lane and model benches in signoff/gumtap.toml still simulate the summer's schematic (signoff/pending, summer_in_lane):
+Two other rows failed in that run, so the lane and model benches in signoff/gumtap.toml still simulate the summer's schematic (signoff/pending, summer_in_lane). The whole lane run has not been repeated on the redrawn summer.
 
-- The sliding candidate margin fell to 38.5, -74.8 and 178 ps at tt, ss and ff (worst of positions 3 and 8), from 243 ps at ss on the schematic with the same tap drivers (run folder hsfix/sch-ss). Probes at ss (position 3, hs_d rising, run folder hsfix/p-ext against hsfix/p-sch) show two causes. The retiming flop drives the larger driver input and the wire up the taps cell, so hs_o rises in 166 ps instead of 110 ps and hs_gn crosses 213 ps after it instead of 125 ps. The output then leaves the 1 sliding LSB band (1.45 mV) only 522 ps after hs_o instead of 254 ps, because hs_tail and hs_x4 creep back by 7 and 6 mV over 600 ps after the step. A second probe of the same runs (run folders hsfix/p-ext2 and hsfix/p-sch2) finds the source of that creep in the sign cascode's gate. On the extracted summer hs_ca dips by 20 mV (1483 to 1463 mV) 300 ps after hs_o and takes about 400 ps to return, vcas moves by 4 mV and returns over about 600 ps, and the dump node swings by 7 mV. On the schematic hs_ca moves by 4 mV and is back within 200 ps, and vcas and dump move by less than 0.5 mV. hs_ca is held only by a 0.84 um pfet from vcas, and vcas is a weak diode behind C3, so the charge that the drawn wiring couples into them from the steering and driver lines leaves slowly, and the cascode's current and the tail follow. The sliding cells carry 2.9 uA each, about half the h2 cells' current, so their tail and cell nodes also recover more slowly than the h2 DAC's.
-- At ff one of the six echo placements missed (cursor_hits 5, model bench). The lower output pole raises the positive tail at 3 UI after the CTLE from 4.3 to 7.6 mV at code 7 (budget 3.0 mV), and with the echo at 8 UI (-6.0 mV at its cursor) the logic placed the tap at cursor 3. This is the ff tail budget that signoff/pending already lists, made worse by the drawn wiring.
+- The sliding candidate margin fell to 38.5, -74.8 and 178 ps at tt, ss and ff (worst of positions 3 and 8, extracted), from 243 ps at ss on the schematic with the same tap drivers (run folder hsfix/sch-ss). Probes at ss (position 3, hs_d rising, run folder hsfix/p-ext against hsfix/p-sch) show two causes. The retiming flop drives the larger driver input and the wire up the taps cell, so hs_o rises in 166 ps instead of 110 ps and hs_gn crosses 213 ps after it instead of 125 ps. The output then leaves the 1 sliding LSB band (1.45 mV) only 522 ps after hs_o instead of 254 ps, because hs_tail and hs_x4 creep back by 7 and 6 mV over 600 ps after the step. A second probe of the same runs (run folders hsfix/p-ext2 and hsfix/p-sch2) finds the source of that creep in the sign cascode's gate. On the extracted summer hs_ca dips by 20 mV (1483 to 1463 mV) 300 ps after hs_o and takes about 400 ps to return, vcas moves by 4 mV and returns over about 600 ps, and the dump node swings by 7 mV. On the schematic hs_ca moves by 4 mV and is back within 200 ps, and vcas and dump move by less than 0.5 mV. hs_ca is held only by a 0.84 um pfet from vcas, and vcas is a weak diode behind C3, so the charge that the drawn wiring couples into them from the steering and driver lines leaves slowly, and the cascode's current and the tail follow. The sliding cells carry 2.9 uA each, about half the h2 cells' current, so their tail and cell nodes also recover more slowly than the h2 DAC's. Copies of the extracted ss deck with the wire capacitors of chosen nets scaled (run folder cure) then showed that the steering gate lines were the main load. Halving the wiring of hs_gn, hs_gp, hs_np and hs_nn moved position 3 from -57 / -43 ps (rise / fall) to +33 / +125 ps, and halving the cell nodes as well gave +98 / +140 ps. More capacitance on hs_ca, hs_cb or vcas, a stronger vcas or wider driver devices did not help. The slow steering edges kick the tail and cell nodes at each step, and those recover over about 500 ps. With the steering gates and outputs redrawn (below) the margin is 241, 80.3 and 313 ps at tt, ss and ff on the slide_mux bench with the extracted summer (run folders lay2/sm-tt-3, lay2/sm-ss-3 and lay2/sm-ff-3).
+- At ff one of the six echo placements missed (cursor_hits 5, model bench). The lower output pole raises the positive tail at 3 UI after the CTLE from 4.3 to 7.6 mV at code 7 (budget 3.0 mV), and with the echo at 8 UI (-6.0 mV at its cursor) the logic placed the tap at cursor 3. This is the ff tail budget that signoff/pending already lists, made worse by the drawn wiring. The redraw raises the output pole by 3% only, so we expect this miss to remain.
 
-The cures we see are hs_ca, hs_cb and vcas shielded from the switching lines in summer_taps, with a local capacitor on each cascode gate or a stronger gate driver, a buffer between the retiming flop and hs_d, and less wiring on outp and outn (the taps' output pins in the middle of the cell make every output span half its width). None of them has been drawn yet.
+Less wiring on the steering gates, with faster edges, is drawn (below) and clears the sliding candidate margin. The other cures we saw are a buffer between the retiming flop and hs_d, and much less wiring on outp and outn. Neither has been drawn.
 
 ### Tap drivers
 
@@ -178,7 +178,53 @@ We made three changes:
 |---|---|---|---|
 | h2 settling, d rise / fall (ps) | 274.7 / 276.5 | 366.0 / 366.9 | 215.8 / 218.6 |
 
-The other summer rows hold at every corner (run folder taps2/sim-5). At ss (d rising) the probes give h2_gp at 127 ps, h2_gn at 199 ps and the output zero crossing at 213 ps after h2_d. The output overshoot is 1.3 mV, h2_tail rises to 484 mV while both gates are high and dips to 433 mV from 452 mV, and h2_x4 dips to 362 mV from 373 mV. The rest of the gap to the schematic is mainly the output pole. In copies of the ss deck, removing the output wiring from the extracted netlist lowers the figure by about 55 ps, and removing the gp and gn wiring by about 25 ps. Splitting each 6 um pfet into two 3 um devices, which keeps the switch row at the height of the sign cascodes, gave 414 ps at ss and was dropped (run folder taps2/sim-ss-5).
+The other summer rows hold at every corner (run folder taps2/sim-5). At ss (d rising) the probes give h2_gp at 127 ps, h2_gn at 199 ps and the output zero crossing at 213 ps after h2_d. The output overshoot is 1.3 mV, h2_tail rises to 484 mV while both gates are high and dips to 433 mV from 452 mV, and h2_x4 dips to 362 mV from 373 mV. The rest of the gap to the schematic is mainly the output pole. In copies of the ss deck, removing the output wiring from the extracted netlist lowers the figure by about 55 ps, and removing the gp and gn wiring by about 25 ps. Splitting each 6 um pfet into two 3 um devices, which keeps the switch row at the height of the sign cascodes, gave 414 ps at ss and was dropped (run folder taps2/sim-ss-5). The redraw below splits them again, together with the other changes that it needs to pay off.
+
+### Steering gates and outputs
+
+The drivers above still left the steering gates at 12 to 16 fF each, and the sliding candidate margin at -74.8 ps at ss (Back in the lane). We redrew the switch row and its two channels so that the gate lines and the outputs carry less wiring:
+
+- gp stays in the channel above the switch row and gn in the channel under it, so neither needs a metal4 column and the two never run side by side. The drain strips on gp are contacted at their top end. The devices gated by gn (the middle pair of each quad and the two cross-coupled devices gated by gn) are drawn with their gate contact at the bottom. A stub that passes a gate contact steps 0.2 um sideways, out of its device.
+- The driver devices on gp and gn sit between the sign cascodes and the rest of the driver, the pfets first and the cross-coupled nfets next to them. Each lower NAND device sits beside its upper one, so np and nn are a device long.
+- The 6 um pfets, the inverter devices and the 4 um sign cascodes of the h2 DAC are drawn as two parallel halves that face each other on their drains. The switch row is then 3.81 um high instead of 6.81 um, which shortens every stub and column across it. The schematic is unchanged, and LVS adds the halves.
+- In every channel the tracks are packed by rank, nearest their row first: the steering gates, the NAND stacks, the outputs, the tails and cell nodes, then d and db. A steering gate has no track beside it where it overlaps another segment, and outp and outn are never neighbours.
+- The outputs leave their track under the switch row on metal4 columns that run through the top of summer_taps and on through the top cell to the pair and the loads. The metal2 jogs between the taps pins and the metal3 columns beside the pair are gone.
+
+The common-centroid order of the cells, the dummies and the quads' order are unchanged. Wiring per net before and after the redraw (sum of the wire capacitors of each net in the extracted summer, run folders lay2/sm-ss-0 and lay2/signoff-1):
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| hs_gn / hs_gp | 13.1 / 15.6 | 8.4 / 8.1 |
+| hs_gn to hs_gp | 2.4 | 0.57 |
+| hs_np / hs_nn | 6.7 / 5.6 | 3.1 / 3.5 |
+| h2_gn / h2_gp | 13.5 / 12.2 | 8.8 / 8.7 |
+| h2_gn to h2_gp | 2.4 | 0.61 |
+| h2_np / h2_nn | 5.8 / 6.2 | 3.2 / 3.4 |
+| hs_d / hs_db | 13.8 / 11.6 | 13.6 / 9.1 |
+| h2_d / h2_db | 12.6 / 9.9 | 14.3 / 9.8 |
+| hs_x4 / hs_x3 / hs_x0 | 28.9 / 18.9 / 12.0 | 23.9 / 17.7 / 11.9 |
+| hs_tail / hs_ta / hs_tb | 14.8 / 5.6 / 3.0 | 13.0 / 4.6 / 3.7 |
+| h2_x4 / h2_x3 / h2_tail | 28.3 / 20.6 / 16.7 | 24.3 / 18.6 / 16.7 |
+| hs_ca / hs_cb / vcas | 22.5 / 22.3 / 34.8 | 19.6 / 17.9 / 30.9 |
+| outp / outn | 24.5 / 23.8 | 21.8 / 23.2 |
+| outp to outn | 6.8 | 5.7 |
+| dump | 33.8 | 28.2 |
+| all wiring | 1,170 | 1,125 |
+
+Of the 8.4 fF left on hs_gn, about 1.7 fF is the drain strips of its 3 um devices beside their own source strips. The tail and cell nodes are as short as the order of the cells lets them be. hs_tail still runs about 36 um from the sign cascodes past the driver to the enable switches, and the x3 and x4 tracks span both cell rows.
+
+Sliding candidate margin on the slide_mux bench with the extracted summer (worst of positions 3 and 8, both edges, at least 0 ps):
+
+| Sliding candidate margin (ps) | tt | ss | ff |
+|---|---|---|---|
+| earlier layout | 38.5 | -74.8 | 178 |
+| redrawn, position 3 rise / fall | 281.1 / 246.2 | 114.3 / 127.7 | 368.0 / 323.1 |
+| redrawn, position 8 rise / fall | 256.2 / 241.0 | 80.3 / 127.7 | 353.1 / 313.0 |
+| redrawn, worst | 241.0 | 80.3 | 313.0 |
+
+The earlier figures at tt and ff are from the lane run (full1/gumtap), the one at ss is repeated in run folder lay2/sm-ss-0. The redrawn figures are from run folders lay2/sm-tt-3, lay2/sm-ss-3 and lay2/sm-ff-3. On the way, with gp and gn both in the channel above the row (drains contacted from above, no columns), the margin at ss was 25.3 ps (lay2/sm-ss-1). Moving gn under the row gave 75.3 ps (lay2/sm-ss-2), and the output columns then 80.3 ps.
+
+The outputs came down much less than the gate lines. Most of what is left is fixed by the floorplan and the devices: the run from the loads or the pair to the right edge (3.4 fF each), the drain strips beside their own source strips in the pair, the quads and the dump pair (about 4.3 fF each), and the track that joins both quads and the dump pair under the switch row. The output pole rose by 3% (table under Wiring capacitance), so the ff echo placement that missed in the lane run is expected to miss still.
 
 ## Design notes
 
