@@ -66,11 +66,11 @@ The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from t
 
 ## The drawn summer
 
-The summer with its h2 and sliding-tap DACs is drawn in Magic Tcl (layout/summer.tcl and layout/summer_taps.tcl, the kit's device generators placed and wired by the scripts), 116.4 by 109.8 um. `make layout` writes build/layout/summer.gds, and signoff/summer.toml holds it to zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against xschem/summer.sch, and its rows on the capacitance-only extraction (the summer rows of the table above). Its fault, a drain via of the main tails left out, is caught by LVS. The picture is drawn from the GDS by layout/picture.py (`make layout-picture`).
+The summer with its h2 and sliding-tap DACs is drawn in Magic Tcl (layout/summer.tcl and layout/summer_taps.tcl, the kit's device generators placed and wired by the scripts), 116.4 by 107.5 um. `make layout` writes build/layout/summer.gds, and signoff/summer.toml holds it to zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against xschem/summer.sch, and its rows on the capacitance-only extraction (the summer rows of the table above). Its fault, a drain via of the main tails left out, is caught by LVS. The picture is drawn from the GDS by layout/picture.py (`make layout-picture`).
 
 ![summer layout](doc/summer_layout.png)
 
-The drawn wiring lowers the summer's output pole by 27 to 28% (3.25, 2.64 and 4.01 GHz at tt, ss and ff with 55 fF per output, against 4.48, 3.63 and 5.55 GHz on the schematic, run folder acfinal/ac55). A whole signoff run with the extracted summer in every lane and model bench (run folder full1, extracted summer and the other leaves as schematics) met every lane row:
+The drawn wiring lowers the summer's output pole by 25% (3.35, 2.72 and 4.13 GHz at tt, ss and ff with 55 fF per output, against 4.48, 3.63 and 5.55 GHz on the schematic, run folder lay2/ac/after, extracted). A whole signoff run with the extracted summer in every lane and model bench (run folder full1, extracted summer and the other leaves as schematics, on the layout before the steering gates and outputs were redrawn) met every lane row:
 
 | Lane bench, extracted summer | tt | ss | ff |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The drawn wiring lowers the summer's output pole by 27 to 28% (3.25, 2.64 and 4.
 | Model eye against the transistor eye (%) | 4.71 | 5.10 | 7.88 |
 | Energy (pJ/bit) | 18.8 | 16.7 | 21.2 |
 
-The same run missed the sliding candidate margin at ss (-74.8 ps) and one of six echo placements at ff, so CI still simulates the summer's schematic in the lane and model benches (signoff/pending, summer_in_lane, and the summer notes).
+The same run missed the sliding candidate margin at ss (-74.8 ps) and one of six echo placements at ff, so CI still simulates the summer's schematic in the lane and model benches (signoff/pending, summer_in_lane, and the summer notes). With the steering gates redrawn, the slide_mux bench on the extracted summer gives a sliding candidate margin of 241, 80.3 and 313 ps at tt, ss and ff (run folders lay2/sm-tt-3, lay2/sm-ss-3 and lay2/sm-ff-3). The whole lane run has not been repeated on it.
 
 ## The logic placed and routed
 
