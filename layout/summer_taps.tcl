@@ -6,6 +6,11 @@ namespace eval summer_taps {
     variable column_pitch 0.8   ;# metal4 column pitch
     variable gap 0.5            ;# between devices, keeps stubs and diffusions apart
     variable rail 1.0           ;# supply rail width
+    # Each steering gate keeps to one channel, so neither needs a column and the two never
+    # share a channel: gp above the switch row, gn below it. Strips on gp are contacted at
+    # their top end, and devices gated by gn have their gate contact at the bottom.
+    variable top_strips {h2_gp hs_gp}
+    variable bottom_gates {h2_gn hs_gn}
 }
 
 # GEOMETRY
@@ -22,14 +27,39 @@ proc summer_taps::rect {layer x0 y0 x1 y1} {
 # width height diffusion_x diffusion_y gate_pad_y.
 proc summer_taps::shape {item} {
     lassign $item name type w l nf
+    set flipped [flipped $item]
     switch $type {
-        n   { set dx 0.0;  set dy 0.13; set gate [expr {0.13 + $w + 0.275}]; set h [expr {$w + 0.57}] }
-        p   { set dx 0.18; set dy 0.31; set gate [expr {0.31 + $w + 0.32}];  set h [expr {$w + 0.81}] }
+        n {
+            set dx 0.0; set h [expr {$w + 0.57}]
+            if {$flipped} { set dy 0.44; set gate 0.165 } else { set dy 0.13; set gate [expr {0.13 + $w + 0.275}] }
+        }
+        p {
+            set dx 0.18; set h [expr {$w + 0.81}]
+            if {$flipped} { set dy 0.5; set gate 0.18 } else { set dy 0.31; set gate [expr {0.31 + $w + 0.32}] }
+        }
         ntap { return [list 0.77 1.62 0.18 0.31 0] }
         ptap { return [list 0.41 1.26 0.0 0.13 0] }
     }
     set width [expr {$nf * ($l + 0.29) + 0.29 + 2 * $dx}]
     return [list $width $h $dx $dy $gate]
+}
+
+# Whether a device has its gate contact below its diffusion.
+proc summer_taps::flipped {item} {
+    variable bottom_gates
+    return [expr {[llength $item] > 6 && [lindex $item 6] in $bottom_gates}]
+}
+
+# End of strip i that is contacted, and the sideways step of its stub. A stub that passes
+# the gate contact leaves sideways, out of the device, to clear the gate's via.
+proc summer_taps::strip_contact {item i} {
+    variable top_strips
+    set step [expr {$i == 0 ? -0.2 : 0.2}]
+    set flipped [flipped $item]
+    if {[lindex $item 5 $i] in $top_strips} {
+        return [list top [expr {$flipped ? 0 : $step}]]
+    }
+    return [list bottom [expr {$flipped ? $step : 0}]]
 }
 
 # TAPS
@@ -57,15 +87,19 @@ proc summer_taps::via1 {x y {wide_x 0}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc summer_taps::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+# A wide via2 has its metal2 pad stretched along x, for a metal2 track, and a larger metal3 pad.
+proc summer_taps::via2 {x y {wide 0}} {
+    if {$wide} { set hx 0.185; set hy 0.14; set h3 0.17 } else { set hx 0.14; set hy 0.185; set h3 0.165 }
+    rect metal2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect metal3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc summer_taps::via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+# A wide via3 lands on a 0.6 um metal3 pad.
+proc summer_taps::via3 {x y {wide 0}} {
+    if {$wide} { set h3 0.3; set h4 0.17 } else { set h3 0.19; set h4 0.165 }
+    rect metal3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]
+    rect metal4 [expr {$x - $h4}] [expr {$y - $h4}] [expr {$x + $h4}] [expr {$y + $h4}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
@@ -100,21 +134,30 @@ proc summer_taps::dac_logic {p o} {
 }
 
 # Inverter and cross-coupled NAND driver of one DAC, placed in the switch row next to the
-# sign cascodes so that the steering gates stay a few microns long. The devices gated by
-# gp and gn sit nearest the quad, the lower halves of the NAND stacks furthest from it.
+# sign cascodes. The pfets on gp and gn sit nearest the quad and the cross-coupled nfets next
+# to them, so both steering gates end within a few devices of the quad. The lower halves of
+# the NAND stacks and the inverter sit furthest out.
+# Devices wider than 3 um are split into parallel halves that face each other on their
+# drains, which keeps the switch row low and so every stub across it short.
 proc summer_taps::dac_driver {p o} {
-    set items [list [list M[expr {53 + $o}] n 2.8 0.15 1 [list vss ${p}_db] ${p}_d]]
+    set items [split_device M[expr {53 + $o}] n 2.8 [list vss ${p}_db] ${p}_d]
+    lappend items {*}[split_device M[expr {52 + $o}] p 4.2 [list vdd ${p}_db] ${p}_d]
     lappend items [list M[expr {61 + $o}] n 3 0.15 1 [list vss ${p}_nn] ${p}_d]
     lappend items [list M[expr {57 + $o}] n 3 0.15 1 [list vss ${p}_np] ${p}_db]
-    lappend items [list T${p}dw ntap vdd]
-    lappend items [list M[expr {52 + $o}] p 4.2 0.15 1 [list vdd ${p}_db] ${p}_d]
-    lappend items [list M[expr {58 + $o}] p 6 0.15 1 [list vdd ${p}_gn] ${p}_d]
-    lappend items [list M[expr {54 + $o}] p 6 0.15 1 [list vdd ${p}_gp] ${p}_db]
-    lappend items [list M[expr {59 + $o}] p 1 0.15 1 [list vdd ${p}_gn] ${p}_gp]
-    lappend items [list M[expr {55 + $o}] p 1 0.15 1 [list vdd ${p}_gp] ${p}_gn]
     lappend items [list M[expr {60 + $o}] n 3 0.15 1 [list ${p}_nn ${p}_gn] ${p}_gp]
     lappend items [list M[expr {56 + $o}] n 3 0.15 1 [list ${p}_np ${p}_gp] ${p}_gn]
+    lappend items {*}[split_device M[expr {58 + $o}] p 6 [list vdd ${p}_gn] ${p}_d]
+    lappend items {*}[split_device M[expr {54 + $o}] p 6 [list vdd ${p}_gp] ${p}_db]
+    lappend items [list M[expr {59 + $o}] p 1 0.15 1 [list vdd ${p}_gn] ${p}_gp]
+    lappend items [list M[expr {55 + $o}] p 1 0.15 1 [list vdd ${p}_gp] ${p}_gn]
     return $items
+}
+
+# Two parallel halves of one device, the second mirrored so that the drains sit side by side.
+proc summer_taps::split_device {name type w strips gate} {
+    set half [expr {$w / 2.0}]
+    return [list [list ${name}a $type $half 0.15 1 $strips $gate] \
+        [list ${name}b $type $half 0.15 1 [lreverse $strips] $gate]]
 }
 
 # Binary current sources of one DAC, two fingers per item. The two rows hold the two halves of
@@ -147,9 +190,13 @@ proc summer_taps::dac_switches {p o driver} {
         lappend items [list M$on n $w 0.15 1 [list ${p}_x$k ${p}_tail] ${p}_m$k]
     }
     lappend items {*}$driver
-    if {$p eq "h2"} { set w 4 } else { set w 2 }
-    lappend items [list M[expr {19 + $o}] n $w 0.15 1 [list ${p}_tail ${p}_ta] ${p}_ca]
-    lappend items [list M[expr {20 + $o}] n $w 0.15 1 [list ${p}_tail ${p}_tb] ${p}_cb]
+    if {$p eq "h2"} {
+        lappend items {*}[split_device M[expr {19 + $o}] n 4 [list ${p}_tail ${p}_ta] ${p}_ca]
+        lappend items {*}[split_device M[expr {20 + $o}] n 4 [list ${p}_tail ${p}_tb] ${p}_cb]
+    } else {
+        lappend items [list M[expr {19 + $o}] n 2 0.15 1 [list ${p}_tail ${p}_ta] ${p}_ca]
+        lappend items [list M[expr {20 + $o}] n 2 0.15 1 [list ${p}_tail ${p}_tb] ${p}_cb]
+    }
     return $items
 }
 
@@ -210,16 +257,35 @@ proc summer_taps::rows {} {
     return [list $logic [list [list center $bias]] {*}$sources [list [list center $switch]]]
 }
 
-# Pairs of nets that never take neighbouring tracks where they overlap: the two steering
-# gates switch in opposite directions, the DAC tails sit beside the busy dump line, and
-# the two cascode gates of a DAC stay apart.
-proc summer_taps::beside {tracks net x0 x1 k} {
-    set apart {h2_gp h2_gn hs_gp hs_gn h2_tail dump hs_tail dump h2_ca h2_cb hs_ca hs_cb}
+# Nets that take the tracks nearest their row first, in this order, so that their stubs
+# stay short: the steering gates and the NAND stacks, the outputs, the DAC's cell nodes,
+# then the driver's input.
+proc summer_taps::rank {net} {
+    set i 0
+    foreach pattern {*_gp *_gn *_np *_nn outp outn *_tail *_ta *_tb *_x4 *_x3 *_x2 *_x1 *_x0 *_d *_db} {
+        if {[string match $pattern $net]} { return $i }
+        incr i
+    }
+    return $i
+}
+
+# Whether track k is taken for a segment of net, where it overlaps another segment. Two
+# segments never share a track. Pairs of nets that never take neighbouring tracks: the
+# DAC tails beside the busy dump line, and the two cascode gates of a DAC. The steering
+# gates have no neighbour at all and keep two empty tracks between them, because they
+# switch in opposite directions.
+proc summer_taps::taken {tracks net x0 x1 k} {
+    set apart {h2_tail dump hs_tail dump h2_ca h2_cb hs_ca hs_cb outp outn}
+    set alone {h2_gp h2_gn hs_gp hs_gn}
     foreach t $tracks {
         lassign $t other a b j
-        if {abs($j - $k) != 1 || $b + 0.75 < $x0 || $a > $x1 + 0.75} { continue }
+        if {$b + 0.75 < $x0 || $a > $x1 + 0.75} { continue }
+        set distance [expr {abs($j - $k)}]
+        if {$distance == 0} { return 1 }
+        if {$distance == 1 && ($net in $alone || $other in $alone)} { return 1 }
+        if {$distance <= 2 && $net in $alone && $other in $alone} { return 1 }
         foreach {n1 n2} $apart {
-            if {($net eq $n1 && $other eq $n2) || ($net eq $n2 && $other eq $n1)} { return 1 }
+            if {$distance == 1 && (($net eq $n1 && $other eq $n2) || ($net eq $n2 && $other eq $n1))} { return 1 }
         }
     }
     return 0
@@ -307,18 +373,30 @@ proc draw_summer_taps {} {
                     lassign $item name type wd l nf strips gate
                     set i 0
                     foreach net $strips {
-                        lappend high($r) [list $net [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}] $r $dy]
+                        lassign [summer_taps::strip_contact $item $i] end step
+                        set xt [expr {$x + $dx + 0.145 + $i * ($l + 0.29) + $step}]
+                        if {$end eq "top"} {
+                            lappend low([expr {$r + 1}]) [list $net $xt $r [expr {$dy + $wd - 0.16}]]
+                        } else {
+                            lappend high($r) [list $net $xt $r $dy]
+                        }
                         incr i
                     }
                     set j [expr {$nf / 2}]
-                    lappend low([expr {$r + 1}]) [list $gate [expr {$x + $dx + 0.29 + $j * ($l + 0.29) + $l / 2.0}] $r $gy]
+                    set xg [expr {$x + $dx + 0.29 + $j * ($l + 0.29) + $l / 2.0}]
+                    if {[summer_taps::flipped $item]} {
+                        lappend high($r) [list $gate $xg $r [expr {$gy - 0.16}]]
+                    } else {
+                        lappend low([expr {$r + 1}]) [list $gate $xg $r $gy]
+                    }
                 }
                 set x [expr {$x + $w + $gap}]
             }
         }
     }
 
-    # pins: digital inputs under their inverters, outputs over the dump pair
+    # Pins: digital inputs under their inverters, vtail over the h2 quad. The outputs leave
+    # on metal4 columns that rise from their track under the switch row to the top edge.
     set bottom_pins {}
     foreach item_x $placed(0) {
         lassign $item_x item x
@@ -334,7 +412,7 @@ proc draw_summer_taps {} {
     foreach item_x $placed([expr {$nrows - 1}]) {
         lassign $item_x item x
         foreach {p o} {h2 0 hs 47} step {-0.8 0.8} {
-            if {[lindex $item 0] ne "M[expr {53 + $o}]"} { continue }
+            if {[lindex $item 0] ne "M[expr {53 + $o}]a"} { continue }
             set xd [expr {$x + 0.365}]
             while {[llength [lmap {n xp} $bottom_pins {expr {abs($xp - $xd) < 1.0 ? 1 : [continue]}}]]} {
                 set xd [expr {$xd + $step}]
@@ -348,7 +426,7 @@ proc draw_summer_taps {} {
         if {[lindex $item 0] eq "M5"} { set x5 $x }
     }
     set axis [expr {$x5 + 1.13}]
-    lappend top_pins outp [expr {$axis - 2.2}] outn [expr {$axis + 2.2}] vtail [expr {$axis - 6.0}]
+    lappend top_pins vtail [expr {$axis - 6.0}]
     foreach {net x} $bottom_pins { lappend low(0) [list $net $x -1 0] }
     foreach {net x} $top_pins { lappend high($nrows) [list $net $x $nrows 0] }
 
@@ -393,17 +471,22 @@ proc draw_summer_taps {} {
         if {[string match vss:* $net]} { set lo($net) -1 }
         if {[string match vdd:* $net]} { set hi($net) [expr {$nrows + 1}] }
     }
+    foreach net {outp outn} { set hi($net) [expr {$nrows + 1}] }
     # vcas first, so that it takes the column that drops onto the MIM's top plate
     set nets [concat vcas [lsearch -all -inline -not $nets vcas]]
     # Columns of the switching nets keep an empty column pitch on each side.
-    set switching {h2_d hs_d h2_db hs_db h2_gp h2_gn hs_gp hs_gn}
+    set switching {h2_d hs_d h2_db hs_db h2_gp h2_gn hs_gp hs_gn outp outn}
     set used {}
     foreach net $nets {
         set supply [regexp {^(vss|vdd):} $net]
-        if {[llength [lsort -unique [dict get $seen $net]]] < 2 && !$supply && $net ne "vcas"} { continue }
+        set output [expr {$net in {outp outn}}]
+        if {[llength [lsort -unique [dict get $seen $net]]] < 2 && !$supply && $net ne "vcas" && !$output} { continue }
         set list [lsort -real [dict get $xs $net]]
         set want [lindex $list [expr {[llength $list] / 2}]]
         if {$net eq "vcas"} { set want $middle; set lo(vcas) 0 }
+        # outn rises over the input pair's outn drains, outp over the pair's outp drains
+        if {$net eq "outn"} { set want [expr {$axis - 1.5}] }
+        if {$net eq "outp"} { set want [expr {$axis + 1.5}] }
         set best ""
         for {set k 0} {$k < 400} {incr k} {
             # the first and last 2 um of the rails stay free for the straps of the top cell
@@ -416,6 +499,7 @@ proc draw_summer_taps {} {
                 if {$net in $switching || $unet in $switching} { set space [expr {2 * $column_pitch - 0.01}] }
                 if {$net in {h2_d hs_d} || $unet in {h2_d hs_d}} { set space [expr {3 * $column_pitch - 0.01}] }
                 if {[lsort [list $net $unet]] in {{h2_ca h2_cb} {hs_ca hs_cb}}} { set space [expr {2 * $column_pitch - 0.01}] }
+                if {[lsort [list $net $unet]] eq {outn outp}} { set space [expr {3 * $column_pitch - 0.01}] }
                 if {abs($ux - $cx) < $space && !($hi($net) < $ulo - 1 || $lo($net) > $uhi + 1)} { set free 0 }
             }
             # Only vcas may cross the MIM. Other columns keep 1.8 um from it, so that a track
@@ -445,28 +529,25 @@ proc draw_summer_taps {} {
                 if {$x1 - $x0 < 0.5} { set x1 [expr {$x0 + 0.5}] }
                 lappend segs [list $net $x0 $x1]
             }
-            set ends {}
+            # Rank 0 is the track nearest the row whose terminals the group holds. The sort
+            # is stable, so segments of equal rank keep their order along x.
+            set order [lsort -real -index 1 $segs]
+            set order [lsort -command {apply {{a b} {
+                expr {[summer_taps::rank [lindex $a 0]] - [summer_taps::rank [lindex $b 0]]}
+            }}} $order]
             set track($c,$group) {}
-            # Under the steering row, outp and outn get the two top tracks to themselves, so
-            # that both see the same neighbours and the shortest stubs.
-            set outputs {}
-            if {$c == $nrows - 1 && $group eq "high"} {
-                set outputs [lsearch -all -inline -regexp $segs {^out[pn] }]
-                set segs [lsearch -all -inline -not -regexp $segs {^out[pn] }]
-            }
-            foreach seg [lsort -real -index 1 $segs] {
+            set count($c,$group) 0
+            foreach seg $order {
                 lassign $seg net x0 x1
                 set k 0
-                while {$k < [llength $ends] && ([lindex $ends $k] + 0.75 > $x0 || [summer_taps::beside $track($c,$group) $net $x0 $x1 $k])} { incr k }
-                if {$k == [llength $ends]} { lappend ends $x1 } else { lset ends $k $x1 }
+                while {[summer_taps::taken $track($c,$group) $net $x0 $x1 $k]} { incr k }
                 lappend track($c,$group) [list $net $x0 $x1 $k]
+                set count($c,$group) [expr {max($count($c,$group), $k + 1)}]
             }
-            foreach seg [lsort -index 0 $outputs] {
-                lassign $seg net x0 x1
-                lappend track($c,$group) [list $net $x0 $x1 [llength $ends]]
-                lappend ends $x1
+            if {$group eq "high"} {
+                set n $count($c,$group)
+                set track($c,$group) [lmap t $track($c,$group) {lset t 3 [expr {$n - 1 - [lindex $t 3]}]}]
             }
-            set count($c,$group) [llength $ends]
         }
     }
 
@@ -518,8 +599,9 @@ proc draw_summer_taps {} {
             }
             lassign $item name type wd l nf strips gate
             box [format %.3fum $x] [format %.3fum $y0] [format %.3fum $x] [format %.3fum $y0]
+            set flipped [summer_taps::flipped $item]
             magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $wd l $l nf $nf m 1 \
-                guard 0 topc 1 botc 0 full_metal 1
+                guard 0 topc [expr {!$flipped}] botc $flipped full_metal 1
             set g0 [expr {$x + $dx + 0.29 + $l / 2.0}]
             set g1 [expr {$g0 + ($nf - 1) * ($l + 0.29)}]
             set gx [expr {$g0 + ($nf / 2) * ($l + 0.29)}]
@@ -529,7 +611,14 @@ proc draw_summer_taps {} {
             }
             summer_taps::via1 $gx [expr {$y0 + $gy}] 1
             for {set i 0} {$i <= $nf} {incr i} {
-                summer_taps::via1 [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}] [expr {$y0 + $dy + 0.16}]
+                lassign [summer_taps::strip_contact $item $i] end step
+                set xstrip [expr {$x + $dx + 0.145 + $i * ($l + 0.29)}]
+                set yv [expr {$end eq "top" ? $y0 + $dy + $wd - 0.16 : $y0 + $dy + 0.16}]
+                summer_taps::via1 $xstrip $yv
+                if {$step != 0} {
+                    summer_taps::rect metal2 [expr {min($xstrip, $xstrip + $step) - 0.07}] [expr {$yv - 0.07}] \
+                        [expr {max($xstrip, $xstrip + $step) + 0.07}] [expr {$yv + 0.07}]
+                }
             }
         }
         if {$run ne ""} {
@@ -578,6 +667,7 @@ proc draw_summer_taps {} {
         if {[string match vss:* $net]} { lappend list $rail_vss; summer_taps::stack $column($net) $rail_vss }
         if {[string match vdd:* $net]} { lappend list $rail_vdd; summer_taps::stack $column($net) $rail_vdd }
         if {$net eq "vcas"} { lappend list $landing }
+        if {$net in {outp outn}} { lappend list [expr {$height_all - 0.165}] }
         set y0 [tcl::mathfunc::min {*}$list]
         set y1 [tcl::mathfunc::max {*}$list]
         if {$y1 - $y0 < 0.8} { set y1 [expr {$y0 + 0.8}] }
@@ -605,6 +695,9 @@ proc draw_summer_taps {} {
     }
     foreach {net x} $top_pins {
         set taps_pin($net) [list [expr {$x - 0.15}] $top [expr {$x + 0.15}] $height_all metal2]
+    }
+    foreach net {outp outn} {
+        set taps_pin($net) [list [expr {$column($net) - 0.165}] $top [expr {$column($net) + 0.165}] $height_all metal4]
     }
     foreach net [array names taps_pin] {
         set taps_pin($net) [lmap v $taps_pin($net) {
