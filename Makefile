@@ -69,7 +69,7 @@ test: netlist pytest rtl-lint
 -include rtl/rtl.mk dv/dv.mk model/model.mk channel/channel.mk flow/flow.mk
 
 # DESIGN RUNS
-lane-tt: netlist
+lane-tt: netlist layout
 	signoff sim signoff/gumtap.toml lane --corner tt
 
 lane-behavioural:

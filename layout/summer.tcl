@@ -496,7 +496,7 @@ foreach {y end} [list $c_shield0 [expr {$x_inp - 0.5}] $c_shield $x_inn $c_shiel
 # One array: dummy, RR4 RR3 RR2 RR1, loads P N N P P N, dummy. The replica
 # load sits in the loads' array so that its poly tracks theirs.
 set load_y [expr {$pair_y + 7.6}]     ;# inp's top bus 0.7 um under the ring
-set loads [res loads sky130_fd_pr__res_high_po_1p41 1.41 6 12 [expr {$centre - 15.445}] $load_y]
+set loads [res loads sky130_fd_pr__res_high_po_1p41 1.41 4.5 12 [expr {$centre - 15.445}] $load_y]
 set l_outp [expr {$load_y + 0.85}]
 set l_outn [expr {$load_y + 2.45}]
 res_dummy $loads 0 left

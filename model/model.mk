@@ -5,14 +5,14 @@ MODEL_CASE := tests/cases/model_tt.json
 
 .PHONY: model-params model-tt search-study
 
-model-params: netlist
+model-params: netlist layout
 	@mkdir -p tests/cases
 	rm -f $(MODEL_CASE)
 	-MODEL_PARAMS_ONLY=$(CURDIR)/$(MODEL_CASE) signoff sim signoff/gumtap.toml model --corner tt --out build/model-params -j 1
 	@test -s $(MODEL_CASE) || { echo "model-params: $(MODEL_CASE) was not written"; exit 1; }
 	$(PYTHON) -c "import sys; sys.path.insert(0, '.'); from model.params import Params; Params.load('$(MODEL_CASE)')"
 
-model-tt: netlist
+model-tt: netlist layout
 	signoff sim signoff/gumtap.toml model --corner tt --out build/model-tt -j 1
 
 # search-study writes the parameter sets of tt, ss and ff and ranks the placement rules on their
@@ -22,7 +22,7 @@ STUDY_DIR := build/search-study
 STUDY_PARAMS ?=
 STUDY_FILES = $(if $(STUDY_PARAMS),$(STUDY_PARAMS),$(foreach corner,tt ss ff,$(STUDY_DIR)/params_$(corner).json))
 
-search-study: $(if $(STUDY_PARAMS),,netlist)
+search-study: $(if $(STUDY_PARAMS),,netlist layout)
 	@mkdir -p $(STUDY_DIR)
 	$(if $(STUDY_PARAMS),,for corner in tt ss ff; do \
 	  rm -f $(CURDIR)/$(STUDY_DIR)/params_$$corner.json; \
