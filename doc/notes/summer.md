@@ -1,6 +1,6 @@
 # Summer
 
-The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (M1, M2, 16 um, L 0.15) has a 325 ohm res_high_po_2p85 degeneration resistor between split tails of 31 units (W 2, L 0.5) per side. Each load is three res_high_po_1p41 fingers of 6 um (553 ohm per side). With three slicers (15 fF per side each) and the route to them (about 70 um of met2, estimated at 10 fF per side at the level above), the output pole sits at 4.5 GHz at tt on the schematic and at 3.35 GHz on the extracted layout.
+The summer is a CML stage with two tap DACs on its outputs. The main NMOS pair (M1, M2, 16 um, L 0.15) has a 325 ohm res_high_po_2p85 degeneration resistor between split tails of 31 units (W 2, L 0.5) per side. Each load is three res_high_po_1p41 fingers of 4.5 um (about 415 ohm per side). With three slicers (15 fF per side each) and the route to them (about 70 um of met2, estimated at 10 fF per side at the level above), the output pole sits at 4.38 GHz at tt on the extracted layout (Load fingers, below). The fingers were 6 um (553 ohm) until the drawn summer went into the lane, and the Results table below is from those loads.
 
 ## Tail bias
 
@@ -225,6 +225,35 @@ Sliding candidate margin on the slide_mux bench with the extracted summer (worst
 The earlier figures at tt and ff are from the lane run (full1/gumtap), the one at ss is repeated in run folder lay2/sm-ss-0. The redrawn figures are from run folders lay2/sm-tt-3, lay2/sm-ss-3 and lay2/sm-ff-3. On the way, with gp and gn both in the channel above the row (drains contacted from above, no columns), the margin at ss was 25.3 ps (lay2/sm-ss-1). Moving gn under the row gave 75.3 ps (lay2/sm-ss-2), and the output columns then 80.3 ps.
 
 The outputs came down much less than the gate lines. Most of what is left is fixed by the floorplan and the devices: the run from the loads or the pair to the right edge (3.4 fF each), the drain strips beside their own source strips in the pair, the quads and the dump pair (about 4.3 fF each), and the track that joins both quads and the dump pair under the switch row. The output pole rose by 3% (table under Wiring capacitance), so the ff echo placement that missed in the lane run is expected to miss still.
+
+### Load fingers
+
+With the redrawn gates the extracted summer still had its output pole 25% under the schematic's, and on the earlier layout that cost one echo placement at ff (Back in the lane). The output wiring is mostly fixed by the floorplan, so we shortened the load fingers from 6 um to 4.5 um instead, in the schematic and the layout together. The replica load is four of the same fingers, so the loop raises every tail and DAC current by the same 1/0.75. The output common mode and both LSBs stay where they were, because each is a current times a load finger. The pole rises by the ratio of the loads, and the gain falls by less, because the pair is degenerated.
+
+| Extracted, 55 fF per output | tt | ss | ff |
+|---|---|---|---|
+| bandwidth, 6 um fingers (GHz) | 3.35 | 2.72 | 4.13 |
+| bandwidth, 4.5 um fingers (GHz) | 4.38 | 3.62 | 5.34 |
+| DC gain, 6 um / 4.5 um | 1.344 / 1.130 | 1.319 / 1.114 | 1.398 / 1.167 |
+| gain at 800 MHz, 6 um / 4.5 um | 1.303 / 1.106 | 1.256 / 1.078 | 1.370 / 1.152 |
+| summer and bias cell supply current, 6 um / 4.5 um (mA) | 1.87 / 2.35 | 1.49 / 1.86 | 2.34 / 2.93 |
+
+The 6 um gain and bandwidth are from lay2/ac/after. The rest is from run folders rload/drawn and rload/cur, on the netlist that signoff extracted from each layout (lay2/signoff-1 and rload/summer-signoff). On the schematic with 4.5 um fingers the pole is 5.75, 4.74 and 7.05 GHz (rload/sch, 55 fF). A 5.1 um finger, tried by editing the resistors of the extracted netlist, gave 3.19 and 4.77 GHz at ss and ff (rload/e51-ss and e51-ff). The ff pole with 4.5 um fingers is within 4% of the 5.55 GHz that the schematic gave with 6 um fingers, where every echo was placed.
+
+The summer now draws about 2.29, 1.80 and 2.87 mA at tt, ss and ff (the figures above less about 60 uA for the bias cell), so it is over the plan's 2.5 mA budget at ff. Energy per bit is judged on the whole lane (README).
+
+The summer bench on the extracted netlist with the 4.5 um fingers (run folder rload/summer-signoff, SIGNOFF PASS of signoff/summer.toml):
+
+| Extracted, 4.5 um fingers | tt | ss | ff |
+|---|---|---|---|
+| h2 settling, rise / fall (ps) | 234.3 / 245.7 | 321.2 / 327.4 | 171.7 / 196.6 |
+| h2 LSB (mV) | 2.642 | 2.541 | 2.635 |
+| main tail margin, lowest (mV) | 224.8 | 56.7 | 413.5 |
+| output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 |
+| sliding full scale (mV) | 45.98 | 44.43 | 45.81 |
+| sliding 16-cell bit margin, lowest (mV) | 208.5 | 120.2 | 231.4 |
+
+The larger currents settle the h2 step 12 to 30 ps sooner. They also take about 50 mV from the main tails' margin at ss and 60 mV from the sliding 16-cell bit's, because the pair's gate-source voltage and the cells' vdsat grow. Both rows are still met, but the crossed corners were not rerun with these loads, and ss_hot_rc_low left the sliding 16-cell bit only 94 mV on the 6 um loads (corner notes).
 
 ## Design notes
 
