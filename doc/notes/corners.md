@@ -55,6 +55,20 @@ Every figure is from the schematic, in the run folder out-BENCH-CORNER (for exam
 | CTLE upper tail device margin, mV (dc) | > 0 | 145 | 21 | 252 | 92 | 93 | 177 | 113 | 22 | 250 |
 | h2 MSB cell margin, worst, mV (dc) | > 0 | 178 | 147 | 183 | 133 | 140 | 164 | 147 | 61 | 165 |
 
+## The extracted summer at the crossings
+
+The drawn summer with its 4.5 um load fingers (summer notes, Load fingers) ran its own bench on its extracted netlist at the six crossings (run folder xsum/out, through a private configuration that adds the crossings to signoff/summer.toml). Every summer row is met:
+
+| Extracted summer | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|
+| h2 settling, worst edge (ps) | 314.4 | 235.3 | 245.9 | 269.0 | 295.2 | 242.6 |
+| main tail margin, lowest (mV) | 124.9 | 183.9 | 266.2 | 183.0 | 76.4 | 371.7 |
+| output common mode (V) | 1.313 to 1.315 | 1.301 to 1.302 | 1.369 to 1.370 | 1.353 to 1.354 | 1.303 to 1.305 | 1.429 to 1.430 |
+| sliding full scale, lowest (mV) | 41.79 | 42.35 | 44.26 | 46.92 | 43.17 | 45.87 |
+| sliding 16-cell bit margin, lowest (mV) | 168.4 | 137.7 | 223.1 | 112.2 | 16.6 | 205.7 |
+
+The sliding 16-cell bit keeps only 16.6 mV at ss_hot_rc_low, against 94 mV on the schematic with 6 um loads, because its cells now carry a third more current. The other benches were not run at the crossings on this summer.
+
 ## What the crossings show
 
 Every specification row is met at every crossing, except the slicer offset at ss_cold, which misses by 0.39 mV in one of 20 samples, within the bench's resolution (below). Every budget of the plan that misses at a crossing misses at a locked corner too. On the previous summer h2 settling missed at two crossings only.
