@@ -75,7 +75,7 @@ Every specification row is met at every crossing, except the slicer offset at ss
 
 - h2 settling is slowest at ss_cold (333.0 ps) and ss_rc_low (317.7 ps), both on the rising step, against 284.4 ps at the locked ss, and meets the plan's 350 ps budget everywhere. The previous summer gave 355.0 and 351.7 ps at these crossings. We did not separate which change of the new summer (the h2 cells at W 2, vcas near 1.43 V, the tail bias) gained the 22 to 34 ps. The slow corners are the ss ones at -40 and 27 C, where the threshold is highest. The hot ss corners (ss, ss_hot_rc_low) are faster although their mobility is lower, which points at the overdrive of the DAC's steering and sign devices rather than at the load's RC.
 - The slicer offset is worst at ss_cold (12.39 mV) and ff_rc_high (11.56 mV, with a second sample at 11.06 mV), and ff_cold_rc_high gives 9.53 mV. In each of these samples one slicer trips 9 to 12 mV below the null after at least one history, while the other two slicers stay within about 6 mV. The trip is the mean of two ramp levels about 6 mV apart at the summer output, so each figure is known to about +-3 mV, and the bench cannot tell 12.4 mV from 10 mV. On the new summer the slicer gives 3.93 mV at tt, 8.12 mV at ss, 10.17 mV at ss_cold and 8.58 mV at ff_rc_high (run folders out-slicer-CORNER of that change), so the ss_cold miss below is not repeated, and the ff figure is in the failures below.
-- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt). On the new summer thmem gives 1.56 mV at tt, 0.78 mV at ss, 1.87 mV at ss_rc_low and 0.94 mV at ff_rc_high (run folders out-thmem-CORNER of that change). The four crossings left were run later on the same summer's schematic, still with its 6 um load fingers (run folders xthmem/CORNER): 0.47 mV at ss_cold, 0.16 mV at ff_hot_low, 0.47 mV at ss_hot_rc_low and 0.16 mV at ff_cold_rc_high, so thmem on the new summer is met at all six crossings. None of the crossings has been run on the extracted summer with 4.5 um load fingers (summer notes, Load fingers).
+- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt). On the new summer thmem gives 1.56 mV at tt, 0.78 mV at ss, 1.87 mV at ss_rc_low and 0.94 mV at ff_rc_high (run folders out-thmem-CORNER of that change). The four crossings left were run later on the same summer's schematic, still with its 6 um load fingers (run folders xthmem/CORNER): 0.47 mV at ss_cold, 0.16 mV at ff_hot_low, 0.47 mV at ss_hot_rc_low and 0.16 mV at ff_cold_rc_high, so thmem on the new summer is met at all six crossings. On the extracted summer with 4.5 um load fingers only the summer bench has run at the crossings (The extracted summer at the crossings).
 - The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner. Both are hot with res and cap low, and the loss is in the gain at 800 MHz. The CTLE and input cells did not change since the earlier snapshot, and their figures repeat it to the last digit.
 - slide_mux meets both rows everywhere, with the least candidate margin at ss (227.7 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). On the new summer (run folders out-slide_mux-CORNER of that change) the candidate margin moved by -10 to +52 ps against the previous summer, and the slack and delay repeat to the last digit. Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
 - The divider starts every one of its eight releases on the right word phase with a 10.000 ns first period at every corner run.
