@@ -12,8 +12,9 @@ Xbias iref vbn vdd 0 bias
 * 800 mVppd into 100 ohm with 100 ps edges, AC coupled and at zero through the operating point.
 * During the trim (to 23.7 ns) it sends PRBS7 (x^7 + x^6 + 1 from all ones), which the CTLE's
 * calibration gates must keep out. Then come runs at -hist and +hist, a falling ramp, a run at
-* -hist and a rising ramp, each level changed at a falling clock edge. Vop and Von centre the
-* ramps on the null once the first two runs have given the gain.
+* -hist and a rising ramp, each level changed at a falling clock edge. Each ramp has eleven levels
+* 0.2*ramp apart, about 2.5 mV at the summer output. Vop and Von centre the ramps on the null once
+* the first two runs have given the gain.
 Vdp drvp_src 0 pwl(
 + 0 {0} 0.2500n {0} 0.3500n {swing*1} 4.6250n {swing*1} 4.7250n {swing*-1} 8.3750n {swing*-1}
 + 8.4750n {swing*1} 9.0000n {swing*1} 9.1000n {swing*-1} 12.1250n {swing*-1} 12.2250n {swing*1}
@@ -21,12 +22,16 @@ Vdp drvp_src 0 pwl(
 + 16.6000n {swing*-1} 17.1250n {swing*-1} 17.2250n {swing*1} 17.7500n {swing*1} 17.8500n {swing*-1}
 + 19.6250n {swing*-1} 19.7250n {swing*1} 22.1250n {swing*1} 22.2250n {swing*-1} 23.6750n {swing*-1}
 + 23.7750n {-hist} 31.1750n {-hist} 31.2750n {hist} 38.6750n {hist} 38.7750n {ramp*1}
-+ 41.1750n {ramp*1} 41.2750n {ramp*0.6} 42.4250n {ramp*0.6} 42.5250n {ramp*0.2} 43.6750n {ramp*0.2}
-+ 43.7750n {ramp*-0.2} 44.9250n {ramp*-0.2} 45.0250n {ramp*-0.6} 46.1750n {ramp*-0.6}
-+ 46.2750n {ramp*-1} 47.4250n {ramp*-1} 47.5250n {-hist} 54.9250n {-hist} 55.0250n {ramp*-1}
-+ 57.4250n {ramp*-1} 57.5250n {ramp*-0.6} 58.6750n {ramp*-0.6} 58.7750n {ramp*-0.2}
-+ 59.9250n {ramp*-0.2} 60.0250n {ramp*0.2} 61.1750n {ramp*0.2} 61.2750n {ramp*0.6}
-+ 62.4250n {ramp*0.6} 62.5250n {ramp*1})
++ 41.1750n {ramp*1} 41.2750n {ramp*0.8} 42.4250n {ramp*0.8} 42.5250n {ramp*0.6} 43.6750n {ramp*0.6}
++ 43.7750n {ramp*0.4} 44.9250n {ramp*0.4} 45.0250n {ramp*0.2} 46.1750n {ramp*0.2} 46.2750n {ramp*0}
++ 47.4250n {ramp*0} 47.5250n {ramp*-0.2} 48.6750n {ramp*-0.2} 48.7750n {ramp*-0.4}
++ 49.9250n {ramp*-0.4} 50.0250n {ramp*-0.6} 51.1750n {ramp*-0.6} 51.2750n {ramp*-0.8}
++ 52.4250n {ramp*-0.8} 52.5250n {ramp*-1} 53.6750n {ramp*-1} 53.7750n {-hist} 61.1750n {-hist}
++ 61.2750n {ramp*-1} 63.6750n {ramp*-1} 63.7750n {ramp*-0.8} 64.9250n {ramp*-0.8}
++ 65.0250n {ramp*-0.6} 66.1750n {ramp*-0.6} 66.2750n {ramp*-0.4} 67.4250n {ramp*-0.4}
++ 67.5250n {ramp*-0.2} 68.6750n {ramp*-0.2} 68.7750n {ramp*0} 69.9250n {ramp*0} 70.0250n {ramp*0.2}
++ 71.1750n {ramp*0.2} 71.2750n {ramp*0.4} 72.4250n {ramp*0.4} 72.5250n {ramp*0.6}
++ 73.6750n {ramp*0.6} 73.7750n {ramp*0.8} 74.9250n {ramp*0.8} 75.0250n {ramp*1})
 Vdn drvn_src 0 pwl(
 + 0 {-(0)} 0.2500n {-(0)} 0.3500n {-(swing*1)} 4.6250n {-(swing*1)} 4.7250n {-(swing*-1)}
 + 8.3750n {-(swing*-1)} 8.4750n {-(swing*1)} 9.0000n {-(swing*1)} 9.1000n {-(swing*-1)}
@@ -35,13 +40,18 @@ Vdn drvn_src 0 pwl(
 + 17.1250n {-(swing*-1)} 17.2250n {-(swing*1)} 17.7500n {-(swing*1)} 17.8500n {-(swing*-1)}
 + 19.6250n {-(swing*-1)} 19.7250n {-(swing*1)} 22.1250n {-(swing*1)} 22.2250n {-(swing*-1)}
 + 23.6750n {-(swing*-1)} 23.7750n {-(-hist)} 31.1750n {-(-hist)} 31.2750n {-(hist)}
-+ 38.6750n {-(hist)} 38.7750n {-(ramp*1)} 41.1750n {-(ramp*1)} 41.2750n {-(ramp*0.6)}
-+ 42.4250n {-(ramp*0.6)} 42.5250n {-(ramp*0.2)} 43.6750n {-(ramp*0.2)} 43.7750n {-(ramp*-0.2)}
-+ 44.9250n {-(ramp*-0.2)} 45.0250n {-(ramp*-0.6)} 46.1750n {-(ramp*-0.6)} 46.2750n {-(ramp*-1)}
-+ 47.4250n {-(ramp*-1)} 47.5250n {-(-hist)} 54.9250n {-(-hist)} 55.0250n {-(ramp*-1)}
-+ 57.4250n {-(ramp*-1)} 57.5250n {-(ramp*-0.6)} 58.6750n {-(ramp*-0.6)} 58.7750n {-(ramp*-0.2)}
-+ 59.9250n {-(ramp*-0.2)} 60.0250n {-(ramp*0.2)} 61.1750n {-(ramp*0.2)} 61.2750n {-(ramp*0.6)}
-+ 62.4250n {-(ramp*0.6)} 62.5250n {-(ramp*1)})
++ 38.6750n {-(hist)} 38.7750n {-(ramp*1)} 41.1750n {-(ramp*1)} 41.2750n {-(ramp*0.8)}
++ 42.4250n {-(ramp*0.8)} 42.5250n {-(ramp*0.6)} 43.6750n {-(ramp*0.6)} 43.7750n {-(ramp*0.4)}
++ 44.9250n {-(ramp*0.4)} 45.0250n {-(ramp*0.2)} 46.1750n {-(ramp*0.2)} 46.2750n {-(ramp*0)}
++ 47.4250n {-(ramp*0)} 47.5250n {-(ramp*-0.2)} 48.6750n {-(ramp*-0.2)} 48.7750n {-(ramp*-0.4)}
++ 49.9250n {-(ramp*-0.4)} 50.0250n {-(ramp*-0.6)} 51.1750n {-(ramp*-0.6)} 51.2750n {-(ramp*-0.8)}
++ 52.4250n {-(ramp*-0.8)} 52.5250n {-(ramp*-1)} 53.6750n {-(ramp*-1)} 53.7750n {-(-hist)}
++ 61.1750n {-(-hist)} 61.2750n {-(ramp*-1)} 63.6750n {-(ramp*-1)} 63.7750n {-(ramp*-0.8)}
++ 64.9250n {-(ramp*-0.8)} 65.0250n {-(ramp*-0.6)} 66.1750n {-(ramp*-0.6)} 66.2750n {-(ramp*-0.4)}
++ 67.4250n {-(ramp*-0.4)} 67.5250n {-(ramp*-0.2)} 68.6750n {-(ramp*-0.2)} 68.7750n {-(ramp*0)}
++ 69.9250n {-(ramp*0)} 70.0250n {-(ramp*0.2)} 71.1750n {-(ramp*0.2)} 71.2750n {-(ramp*0.4)}
++ 72.4250n {-(ramp*0.4)} 72.5250n {-(ramp*0.6)} 73.6750n {-(ramp*0.6)} 73.7750n {-(ramp*0.8)}
++ 74.9250n {-(ramp*0.8)} 75.0250n {-(ramp*1)})
 Vop drvp_off drvp_src 0
 Von drvn_off drvn_src 0
 Rdp drvp_off drvp 50
@@ -206,7 +216,7 @@ let step = 0
 let weight = 256
 save v(vdd) v(sump) v(sumn) v(qa) v(qb) v(qx) v(vbn) v(padp) v(padn) i(vdd)
 stop when time > 0.62n
-tran 10p 64.1n
+tran 10p 76.6n
 let supply = v(vdd)[0]
 
 * OPERATING POINT CHECK
@@ -306,12 +316,15 @@ delete all
 resume
 
 * TRIPS AFTER EACH HISTORY
-* The falling ramp on edges 31 to 37 follows the run at +hist and the rising ramp on edges 44
-* to 50 a run at -hist. The first edge of a ramp repeats its first level, because the CTLE's
+* The falling ramp on edges 31 to 42 follows the run at +hist and the rising ramp on edges 49
+* to 60 a run at -hist. The first edge of a ramp repeats its first level, because the CTLE's
 * peaking still carries the step from the run there, and is skipped. The trip is the mean of
-* the summer outputs on either side of the first change of decision.
+* the summer outputs on either side of the first change of decision, and the trip is known to
+* half the gap between them (bracket). The coarse trip is read in the same way from every other
+* level (steps of 0.4*ramp), to show what the finer ramp adds.
 let vsum = v(sump) - v(sumn)
 let worst = 0
+let coarse_worst = 0
 let found = 0
 foreach history 1 -1
   if $history > 0
@@ -319,15 +332,20 @@ foreach history 1 -1
     let first = 32
   else
     set tag = down
-    let first = 45
+    let first = 50
   end
   foreach s a b x
     let before = -1
     let vbefore = 0
     let trip = 0
+    let bracket = 0
     let flips = 0
+    let coarse_before = -1
+    let coarse_vbefore = 0
+    let coarse_trip = 0
+    let coarse_flips = 0
     let edge = first
-    while edge < first + 6
+    while edge < first + 11
       let tread = 0.6e-9 + (edge + 0.4)*1.25e-9
       let tsample = 0.6e-9 + (edge + 0.04)*1.25e-9
       meas tran qnow find v(q$s) at=$&tread
@@ -340,25 +358,53 @@ foreach history 1 -1
         if decision ne before
           if flips eq 0
             let trip = (vnow + vbefore)/2
+            let bracket = abs(vnow - vbefore)
           end
           let flips = flips + 1
         end
       end
       let before = decision
       let vbefore = vnow
+
+      * coarse levels
+      let parity = (edge - first)/2 - floor((edge - first)/2)
+      if parity eq 0
+        if coarse_before >= 0
+          if decision ne coarse_before
+            if coarse_flips eq 0
+              let coarse_trip = (vnow + coarse_vbefore)/2
+            end
+            let coarse_flips = coarse_flips + 1
+          end
+        end
+        let coarse_before = decision
+        let coarse_vbefore = vnow
+      end
       let edge = edge + 1
     end
     let offset = 1000*(trip - null)
     echo "offset_{$s}_{$tag}_mv = $&offset"
     echo "flips_{$s}_{$tag} = $&flips"
+    let bracket_mv = 1000*bracket
+    echo "bracket_{$s}_{$tag}_mv = $&bracket_mv"
     if flips > 0
       let found = found + 1
       if abs(offset) > worst
         let worst = abs(offset)
       end
     end
+    if coarse_flips > 0
+      let coarse = 1000*(coarse_trip - null)
+      echo "coarse_{$s}_{$tag}_mv = $&coarse"
+      if abs(coarse) > coarse_worst
+        let coarse_worst = abs(coarse)
+      end
+    else
+      echo "coarse_{$s}_{$tag}: no change of decision"
+    end
   end
 end
+echo "coarse_worst_mv = $&coarse_worst"
 
 * A ramp without a change of decision leaves no offset, so the figure is not printed.
 if found eq 6
