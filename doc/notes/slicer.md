@@ -29,6 +29,7 @@ All figures are from schematics, in the run folders named below. Every bench clo
 | Offset after trim, worst of the samples (mV), slicer bench | 4.34 (4 samples) | 7.61 (4 samples) | 5.28 (4 samples) |
 | Offset after trim, worst of 20 samples (mV), slicer bench in the fresh-clone CI runs on the previous summer (the last on 369485f) | 8.04 | 8.35 | 5.91 |
 | Offset after trim, worst of 20 samples (mV), slicer bench with the nodeset start in the fresh-clone CI run on 1847d45 | 8.6 | 8.4 | 10.3 (19 of 20) |
+| Offset after trim, worst of 20 samples (mV), slicer bench with eleven-level ramps (Finer ramps) | 5.66 | 5.51 | 9.60 |
 | Decision time, 5 mV, q rising / falling (ps) | 181 / 161 | 253 / 219 | 150 / 149 |
 | Sampling instant after the bench clock (ps), lane fixture | 113.5 | 147.3 | 88.1 |
 | Threshold LSB at the slicer input (mV), lane fixture | 1.700 | 1.663 | 1.506 |
@@ -47,7 +48,30 @@ The residual offsets after trim are all negative (the trip sits below the null) 
 
 benches/slicer.sp puts the slicers behind the real front end: pads, rx_term, the CTLE at code 7 and one summer with its taps at zero, loaded by its three slicers with their thdacs. A driver (800 mVppd into 100 ohm, 100 ps edges, AC coupled) sends PRBS7 while cal_en is high, so the trim must hold with traffic at the pads. In one transient with stop and resume, the three threshold codes go through the logic's search at once: a binary search of code + 256 from the top bit, one decision per step on the second clock edge after each code change. The logic takes the majority of 64 decisions, which a noiseless run does not need, and one decision per step keeps a sample near one minute. The null is the summer output at the sampling instants of the trim.
 
-After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of six levels 5 mV apart at the summer output (+-12.5 mV), so a trip is known to +-2.5 mV. The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. A ramp without a change of decision prints no offset_mv, so the row fails.
+After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of eleven levels about 2.5 mV apart at the summer output (+-12.5 mV). The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. The gap between those two outputs is printed with each trip (bracket_S_H_mv), and the trip is known to half of it. Every other level is also read on its own as a ramp of 5 mV steps, which gives the coarse trips (coarse_S_H_mv and coarse_worst_mv). A ramp without a change of decision prints no offset_mv, so the row fails.
+
+### Finer ramps
+
+The ramps had six levels about 5 mV apart at the summer output, so each trip was known only to about 2.5 mV, and the first gap of a ramp reached 8 mV in some samples because the summer output on the first level still carries part of the run. That was too coarse to judge the 12 mV row where the worst slicer sits near 10 mV. The ramps now have eleven levels 0.2*ramp apart over the same span, with the same trim, runs and histories, and the first edge after each run is still skipped. This adds 12.5 ns to a 64.1 ns transient. We kept one ramp per history instead of a second run and a fine ramp around the coarse trips, because the two extra runs alone would have added 15 ns before any fine level.
+
+Both benches ran through `signoff sim` with all 20 samples on the schematic, the six-level bench in run folders sres/base-tt, sres/base-ss and sres/base-ff and the eleven-level bench in sres/out-tt-1, sres/out-ss-1 and sres/out-ff-1. Every sample trimmed to the same codes and null in both. The six-level ff figures repeat those of hsfix/slicer-ff exactly.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Worst offset, six levels (mV) | 8.42 (sample 20) | 7.94 (sample 18) | 10.53 (sample 1) |
+| Worst offset, eleven levels (mV) | 5.66 (sample 12) | 5.51 (sample 2) | 9.60 (sample 3) |
+| Worst coarse trip on the eleven-level ramps (mV) | 6.90 (sample 4) | 4.35 (sample 12) | 9.93 (sample 1) |
+| Gap around a trip, median / largest (mV) | 2.67 / 3.95 | 3.14 / 4.66 | 2.29 / 3.10 |
+| Trips whose six- and eleven-level gaps do not overlap (of 120) | 7 | 6 | 24 |
+| Trips with more than one change of decision, eleven levels (of 120) | 0 | 0 | 16 |
+
+Every corner meets the 12 mV row with the finer ramps. Where a slicer changes its decision the gap is often wider than the 2.5 mV step, since the summer output at the sampling instant moves with the slicers' decisions, so a trip is known to about 1.3 mV at tt, 1.6 mV at ss and 1.2 mV at ff (half the median gap).
+
+The eleven-level deck does 19.7% more work than the six-level one in tt sample 1 (8,625 against 7,205 accepted timepoints and 29,931 against 25,028 Newton iterations, run folders sres/trials/ru-tt1-base and ru-tt1-new). The machine carried other jobs (load 10 to 14 on 8 cores), and the CPU time of identical phases differed by up to 15% between two runs side by side, so the CPU figures below are rough. In four pairs of tt samples run side by side the eleven-level deck took 18% to 36% more CPU (24% in all, run folders sres/trials/pair-ttN-base and pair-ttN-new). Through `signoff sim` the CPU of samples 2 to 20 was 904 s against 1,034 s at tt, and at ss and ff the six-level runs, which ran under the heavier load, took more CPU than the eleven-level ones (1,401 against 1,334 s and 1,422 against 1,094 s for all 20 samples).
+
+The old worst trips sat in wide gaps (8.1, 5.9 and 4.4 mV at tt, ss and ff), and on eleven levels each of them changed within 1 mV above its old gap. Most of the fall therefore comes from reading those trips more closely: tt sample 20 (x after the -150 mV run) went from -8.42 to -2.63 mV, ss sample 18 (b after +150 mV) from -7.94 to -3.23 mV and ff sample 1 (b after +150 mV) from -10.53 to -6.30 mV. The new worst trips overlap their old gaps.
+
+Other trips moved further. At ff 24 of the 120 trips fell outside the gap of the six-level ramp, by up to 9 mV (sample 16, slicer x after the +150 mV run, from -6.4 mV between -8.5 and -4.3 mV on six levels to +2.7 mV between 1.5 and 3.9 mV on eleven), and 16 trips changed decision more than once along the ramp. To see why, we held the falling ramp of ff sample 16 at one level for all eleven edges (run folders sres/trials/flat-ff16-LEVEL, five levels). Slicer x decided 1 on every edge at +4.3 and +2.1 mV and 0 on every edge at -4.4 mV, but changed irregularly at 0.0 mV (6 ones in 11) and -2.2 mV (3 ones in 11), while the summer output at the sampling instants stayed within 0.8 mV. Slicers a and b did the same over a band that reaches below -4.4 mV. Near its trip a slicer's decision therefore depends on the decisions before it, through the shared summer output and the thresholds, and not on the summer output alone. A ramp reads the first change inside that band, so at ff its figure moves with the ramp's levels by up to the band's width, and a finer ramp cannot read a trip more closely than that. No trip changed decision twice at tt or ss, and the band was not measured there.
 
 ### Attempt against the kickback on the summer output (not kept)
 
@@ -212,7 +236,7 @@ The thmem and slicer benches already ran with KLU and bypass. Both figures hang 
 
 Through signoff sim the committed decks print the figures of the CI run exactly, for thmem at tt and for slicer samples 1 to 3 at tt and ss (ss sample 3 is the worst of the 20 at ss).
 
-In thmem the trips moved by up to 2 mV with the step and the tolerance. trip_up_mv less trip_down_mv was -0.31 mV at 5 ps, -1.41 mV at 10 ps, +0.31 mV at 15 ps, -2.50 mV at 25 ps and +0.63 mV at 10 ps with reltol 1e-4. The memory figure is therefore known to about 2 mV, not to the search's 0.16 mV, although every run stays inside the 3 mV row. The cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 5 mV apart, so a small change in the summer output can move a trip to the next level.
+In thmem the trips moved by up to 2 mV with the step and the tolerance. trip_up_mv less trip_down_mv was -0.31 mV at 5 ps, -1.41 mV at 10 ps, +0.31 mV at 15 ps, -2.50 mV at 25 ps and +0.63 mV at 10 ps with reltol 1e-4. The memory figure is therefore known to about 2 mV, not to the search's 0.16 mV, although every run stays inside the 3 mV row. The cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 2.5 mV apart (5 mV at the time of these trials), so a small change in the summer output can move a trip to the next level.
 
 Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p, thmem-5p, thmem-reltol, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
 
