@@ -67,7 +67,7 @@ Both benches ran through `signoff sim` with all 20 samples on the schematic, the
 
 Every corner meets the 12 mV row with the finer ramps. Where a slicer changes its decision the gap is often wider than the 2.5 mV step, since the summer output at the sampling instant moves with the slicers' decisions, so a trip is known to about 1.3 mV at tt, 1.6 mV at ss and 1.2 mV at ff (half the median gap).
 
-Both benches also ran at ss_cold, through a private configuration that adds that crossing as in the crossed-corner notes (run folders sres/base-ss_cold and sres/out-ss_cold-1, side by side, schematic). The worst offset fell from 8.96 mV (sample 1) to 7.64 mV (sample 12), every sample gave a figure, 9 of the 120 trips fell outside their six-level gaps and one trip changed decision twice. The median gap was 2.84 mV and the largest 5.34 mV, because the ramps span more of the summer output at ss_cold (+14.5 to -20 mV in sample 12).
+Both benches also ran at ss_cold, through a private configuration that adds that crossing as in the crossed-corner notes (run folders sres/base-ss_cold and sres/out-ss_cold-1, side by side, schematic). The worst offset fell from 8.96 mV (sample 1) to 7.64 mV (sample 12), every sample gave a figure, 9 of the 120 trips fell outside their six-level gaps and one trip changed decision twice. The median gap was 2.84 mV and the largest 5.34 mV, because the ramps span more of the summer output at ss_cold (+14.5 to -18.7 mV in sample 12).
 
 The eleven-level deck does 19.7% more work than the six-level one in tt sample 1 (8,625 against 7,205 accepted timepoints and 29,931 against 25,028 Newton iterations, run folders sres/trials/ru-tt1-base and ru-tt1-new). The machine carried other jobs (load 10 to 14 on 8 cores), and the CPU time of identical phases differed by up to 15% between two runs side by side, so the CPU figures below are rough. In four pairs of tt samples run side by side the eleven-level deck took 18% to 36% more CPU (24% in all, run folders sres/trials/pair-ttN-base and pair-ttN-new). Through `signoff sim` the CPU of samples 2 to 20 was 904 s against 1,034 s at tt, the two ss_cold runs side by side took 1,276 s and 1,508 s (18% more), and at ss and ff the six-level runs, which ran under the heavier load, took more CPU than the eleven-level ones (1,401 against 1,334 s and 1,422 against 1,094 s for all 20 samples).
 
