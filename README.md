@@ -13,56 +13,56 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. The lane and model benches still simulate the summer's schematic (The drawn summer, below). The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 6cf05aa. The commits after it change only the documents and signoff/pending's wording. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic, which the column gives as "extracted summer". The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 2ab6c63, except the summer's own rows, which come from signoff/summer.toml in run folder rload/summer-signoff on the same layout (SIGNOFF PASS). The commits after 2ab6c63 change the slicer bench's ramps (the slicer offset row, below), the notes, the layout picture and signoff/pending's wording. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, schematic |
-| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 434.0 | 465.9 | 325.5 | lane bench, schematic (extracted summer: The drawn summer) |
-| Model eye for the same codes, bits and instants (mV) | | 451.9 | 495.9 | 339.0 | lane bench, model |
-| Model eye against the transistor eye (%) | 20 | 4.13 | 6.46 | 4.16 | lane bench |
-| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 18.7 | 16.6 | 21.1 | lane bench, schematic |
-| CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.8 | 11.0 | 10.9 | ctle bench, schematic |
+| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, extracted summer |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 365.0 | 371.4 | 281.8 | lane bench, extracted summer |
+| Model eye for the same codes, bits and instants (mV) | | 379.7 | 388.5 | 290.7 | lane bench, model |
+| Model eye against the transistor eye (%) | 20 | 4.04 | 4.61 | 3.16 | lane bench, extracted summer |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 19.88 | 17.44 | 22.62 | lane bench, extracted summer |
+| CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.6 | 10.8 | 10.7 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 8.4 | 7.9 | 10.5 | slicer bench with the nodeset start, schematic |
-| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL |
-| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 81,920 | 80,640 | 80,384 | model bench, model with the real RTL |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | see signoff/pending | see signoff/pending | see signoff/pending | slicer bench, extracted summer (no figure, below) |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL on the extracted summer's block figures |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 | 81,152 | 80,640 | model bench, model with the real RTL |
 | Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
-| Bring-up CTLE code, its tail at 3 UI against the budget (mV) | tail under budget (project) | 7, -1.32 / 4.69 | 6, -5.73 / 5.75 | 7, 4.33 / 3.00 | model bench, model |
+| Bring-up CTLE code, its tail at 3 UI against the budget (mV) | tail under budget (project) | 7, -1.29 / 3.86 | 5, -0.95 / 4.44 | 7, 3.62 / 2.54 | model bench, model |
 | Sliding position placed by the logic in the lane, echo's cursor | equal (project row) | 5, 5 | 5, 5 | 5, 5 | lane bench, model |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 459.9 / 453.3 | 518.2 / 514.1 | 352.5 / 342.2 | model bench, model |
-| Threshold memory, +150 mV history less -150 mV history (mV) | -3 to 3 (project row) | 0.6 | 0.0 | 2.5 | thmem bench, schematic |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | model bench, model |
+| Threshold memory, +150 mV history less -150 mV history (mV) | -3 to 3 (project row) | 0.16 | 0.16 | 0.16 | thmem bench, extracted summer |
 | Divider word-phase errors over 8 reset releases | 0 (project row) | 0 | 0 | 0 | div bench, schematic |
-| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 351 | 243 | 410 | slide_mux bench, schematic |
-| slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, schematic |
+| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 256.0 | 117.3 | 338.0 | slide_mux bench, extracted summer |
+| slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, extracted summer |
 | rx_term DC resistance, inp to inn (ohm) | 80 to 120 (project row) | 99.8 | 118.6 | 83.9 | resmult bench, schematic |
-| Summer h2 step settled to 1 LSB, three slicers on each output (ps) | 400 (summer row) | 276.5 | 366.9 | 218.6 | summer bench, extracted layout |
-| Summer main tail margin, lowest (mV) | 0 (summer row) | 272.5 | 106.3 | 456.6 | summer bench, extracted layout |
-| Summer output common mode (V) | 1.2 to 1.5 (summer row) | 1.366 to 1.367 | 1.313 to 1.315 | 1.424 to 1.425 | summer bench, extracted layout |
-| Sliding DAC full scale (mV), 16-cell bit margin (mV) | 36, 0 (summer rows) | 45.3, 220.6 | 44.5, 186.7 | 44.8, 210.9 | summer bench, extracted layout |
-| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -5.0 | lane bench, schematic |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 13 | 4 | 2 | lane bench, schematic |
+| Summer h2 step settled to 1 LSB, three slicers on each output (ps) | 400 (summer row) | 245.7 | 327.4 | 196.6 | summer bench, extracted layout, rload/summer-signoff |
+| Summer main tail margin, lowest (mV) | 0 (summer row) | 224.8 | 56.7 | 413.5 | summer bench, extracted layout, rload/summer-signoff |
+| Summer output common mode (V) | 1.2 to 1.5 (summer row) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | summer bench, extracted layout, rload/summer-signoff |
+| Sliding DAC full scale (mV), 16-cell bit margin (mV) | 36, 0 (summer rows) | 45.98, 208.5 | 44.43, 120.2 | 45.81, 231.4 | summer bench, extracted layout, rload/summer-signoff |
+| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -4.9 | lane bench, extracted summer |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 11 | 2 | 3 | lane bench, extracted summer |
 | Logic bench failures (of 21 cases), reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
 | Routed logic: worst setup and hold slack at the slow and fast corners, 5% derate (ns); violations | 0, 0; 0 | 0.206, 0.133; 0 | | | flow bench, the result recorded by `make flow` |
-| PRBS7 errors at 2 Gb/s, tt (bits compared) | 0, stretch | 0 (162) | | | lane_2g bench, schematic |
+| PRBS7 errors at 2 Gb/s, tt (bits compared) | 0, stretch | 0 (162) | | | lane_2g bench, extracted summer |
 
 What is still missed, each with its reason in signoff/pending:
 
-- The lane and model benches in CI simulate the summer's schematic. With the extracted summer every lane row held, but the sliding candidate margin fell to -74.8 ps at ss and one echo placement missed at ff (summer_in_lane).
-- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 13, 4 and 2 of the 162 bits. Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). A second trial of halved slicer pairs with neutralisation dummies held every met row that it ran, but on the previous summer, so it is not taken in yet (slicer notes).
-- At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code, so the bring-up code falls back to code 7. The signed search does not place a positive tail, so every echo is still placed there on the schematic summer.
+- The slicer offset row gave no figure in the run on 2ab6c63. At ff sample 3, slicer X after the -150 mV history never changed its decision on its ramp, and the bench printed "a trip lies outside its ramp". The slicer bench has since moved to ramps of eleven levels about 2.5 mV apart (slicer notes, Finer ramps), and its CI figures will come from a later run. On the summer's schematic with 6 um load fingers the eleven-level bench gave 5.66 mV at tt and 5.51 mV at ss (run folders sres/out-tt-1 and sres/out-ss-1). Near its trip a slicer's decision at ff depends on its earlier decisions, so a trip read on a ramp moves with the ramp's levels (slicer_bench_resolution).
+- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 11, 2 and 3 of the 162 bits (lane_bus_order). Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). Halved slicer pairs with neutralisation dummies did not bring the count down in a whole run and were not kept (slicer notes).
+- At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code (3.62 mV against 2.54 mV at code 7), so the bring-up code falls back to code 7 (tail_budget). The signed search does not place a positive tail, and every echo is still placed on the extracted summer.
 
 The sliding tap is placed by the signed curvature of the error correlations, with the echo's expected polarity (negative for two like connector discontinuities) and a floor on the winner's score. The bring-up CTLE code is the largest trained eye among the codes whose tail at 3 UI is under half the echo at 8 UI. The logic carries h1 to the data slicers scaled by H1_SCALE, the ratio of the error slicers' LSB behind the summer to the data slicers' LSB (design review T1 to T6).
 
-The model's BER estimate at tt, for the codes that the RTL trained with the echo at 5 UI in the model bench of the earlier fresh-clone CI run on 01b4f7b, stays under 1e-12 from -0.355 to +0.375 UI of sampling phase. It assumes the summer's output noise of 0.93 mV rms from .noise at code 7 and 1% UI rms of jitter, and it is an estimate, not a simulated error rate. The model figures of that run and of the run on 6cf05aa agree to within 7 mV of eye.
+The model's BER estimate at tt was made for the codes that the RTL trained with the echo at 5 UI in the model bench of the earlier fresh-clone CI run on 01b4f7b, on the summer's schematic with 6 um load fingers. It stays under 1e-12 from -0.355 to +0.375 UI of sampling phase. It assumes the summer's output noise of 0.93 mV rms from .noise at code 7 and 1% UI rms of jitter, and it is an estimate, not a simulated error rate. It has not been repeated on the extracted summer, whose model eye at tt is 385.9 mV against 466.0 mV in that run.
 
-Block figures that the lane bench measured in the same run, at tt, ss and ff: main cursor 267, 306 and 206 mV at the summer output, h2 LSB 2.59, 2.55 and 2.60 mV, sliding LSB 1.45, 1.42 and 1.45 mV, data-slicer threshold LSB 1.74, 1.31 and 2.22 mV at the slicer input, and error-slicer threshold LSB 3.09, 2.22 and 3.69 mV referred to the summer output behind the summer. The ss main cursor (306 mV at code 6) and eye (465.9 mV) are lower than the 355 mV and 497.3 mV of the fresh-clone CI run before the signed search and the summer's replica tail bias, which ran at code 7 (lane notes, Run before the signed search). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
+Block figures that the lane bench measured in the run on 2ab6c63, at tt, ss and ff: main cursor 224.9, 238.4 and 173.8 mV at the summer output, h2 LSB 2.65, 2.55 and 2.65 mV, sliding LSB 1.48, 1.43 and 1.48 mV, data-slicer threshold LSB 1.78, 1.31 and 2.22 mV at the slicer input, and error-slicer threshold LSB 2.65, 1.95 and 3.23 mV behind the summer. The main cursor and the eye are lower than on the summer's schematic in the run on 6cf05aa (267, 306 and 206 mV, and 434.0, 465.9 and 325.5 mV), in line with the summer's DC gain, which fell from about 1.34 to 1.13 at tt with the shorter load fingers (The drawn summer). At ss the model chose bring-up code 5, where it chose 6 on the schematic. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench, the longest job, and the model bench's block simulations dominate CI. The run on 6cf05aa took 3,077 s on 8 cores (1,942 s for the gumtap rows, 913 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration), over the 30 minutes that CI aims at (signoff/pending). The lane_2g bench adds one more lane run at tt, and the slide_mux decode fault reruns the model bench at every corner, because it is caught by sliding_tap_cursor. That run ended with SIGNOFF OPEN for gumtap (32 of 33 spec items, only lane_bus_order failing, faults 3 of 3 caught) and SIGNOFF PASS for summer (its layout fault caught), with 451 unit tests passed.
+The lane bench, the longest job, and the model bench's block simulations dominate CI. The run on 6cf05aa took 3,077 s on 8 cores (1,942 s for the gumtap rows, 913 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration), over the 30 minutes that CI aims at (signoff/pending). The run on 2ab6c63 was slower. Its gumtap rows took 4,478 s while other simulations shared the machine, so it is no measure of CI time, which the final run will give. The lane_2g bench adds one more lane run at tt, and the slide_mux decode fault reruns the model bench at every corner, because it is caught by sliding_tap_cursor. In the run on 2ab6c63 452 unit tests passed, and gumtap's spec step passed 31 of 33 items (slicer_offset without a figure and lane_bus_order failing). Its faults and signoff/summer.toml were still running when these figures were taken.
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
-The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of the earlier fresh-clone CI run on 01b4f7b (lane/plot_eye.py, model/plots.py).
+The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of the earlier fresh-clone CI run on 01b4f7b, on the summer's schematic with 6 um load fingers (lane/plot_eye.py, model/plots.py). They have not been redrawn on the extracted summer.
 
 ## The drawn summer
 
@@ -70,16 +70,30 @@ The summer with its h2 and sliding-tap DACs is drawn in Magic Tcl (layout/summer
 
 ![summer layout](doc/summer_layout.png)
 
-The drawn wiring lowers the summer's output pole by 25% (3.35, 2.72 and 4.13 GHz at tt, ss and ff with 55 fF per output, against 4.48, 3.63 and 5.55 GHz on the schematic, run folder lay2/ac/after, extracted). A whole signoff run with the extracted summer in every lane and model bench (run folder full1, extracted summer and the other leaves as schematics, on the layout before the steering gates and outputs were redrawn) met every lane row:
+signoff/gumtap.toml carries the summer's layout key, so CI simulates the extracted summer in every lane and model bench and in the slicer, thmem, slide_mux and posmap benches. Two changes brought it there (summer notes, Steering gates and outputs, and Load fingers):
 
-| Lane bench, extracted summer | tt | ss | ff |
+- The steering gates and the outputs were redrawn with less wiring. On the earlier layout the sliding candidate margin was -74.8 ps at ss with the extracted summer in the lane (run folder full1).
+- The load fingers were shortened from 6 um to 4.5 um (about 415 ohm per side, from 553) in the schematic and the layout together. The drawn wiring had put the extracted output pole 25% under the schematic's, and on the earlier layout that cost one echo placement at ff.
+
+| Extracted summer, 55 fF per output | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 errors (bits compared) | 0 (162) | 0 (162) | 0 (162) |
-| Eye height at the summer output (mV) | 432.2 | 433.1 | 321.4 |
-| Model eye against the transistor eye (%) | 4.71 | 5.10 | 7.88 |
-| Energy (pJ/bit) | 18.8 | 16.7 | 21.2 |
+| Output pole, 6 um fingers (GHz) | 3.35 | 2.72 | 4.13 |
+| Output pole, 4.5 um fingers (GHz) | 4.38 | 3.62 | 5.34 |
+| DC gain, 6 um / 4.5 um | 1.344 / 1.130 | 1.319 / 1.114 | 1.398 / 1.167 |
+| Summer and bias cell supply current, 6 um / 4.5 um (mA) | 1.87 / 2.35 | 1.49 / 1.86 | 2.34 / 2.93 |
 
-The same run missed the sliding candidate margin at ss (-74.8 ps) and one of six echo placements at ff, so CI still simulates the summer's schematic in the lane and model benches (signoff/pending, summer_in_lane, and the summer notes). With the steering gates redrawn, the slide_mux bench on the extracted summer gives a sliding candidate margin of 241, 80.3 and 313 ps at tt, ss and ff (run folders lay2/sm-tt-3, lay2/sm-ss-3 and lay2/sm-ff-3). The whole lane run has not been repeated on it.
+The 6 um figures are from run folder lay2/ac/after and the 4.5 um figures from rload/drawn and rload/cur, on the netlists that signoff extracted. The pole with 4.5 um fingers is back near the schematic's with 6 um fingers (4.48, 3.63 and 5.55 GHz). The gain falls by less than the load, because the pair is degenerated. The replica loop raises every tail and DAC current by 1/0.75, so the output common mode and both LSBs stay where they were, and the summer alone draws about 2.87 mA at ff, over the plan's 2.5 mA budget. Energy per bit is judged on the whole lane.
+
+The lane on the extracted summer, in three runs:
+
+| Lane bench | tt | ss | ff |
+|---|---|---|---|
+| Eye height, summer schematic with 6 um fingers, CI run on 6cf05aa (mV) | 434.0 | 465.9 | 325.5 |
+| Eye height, extracted summer with 6 um fingers before the redraw, run folder full1 (mV) | 432.2 | 433.1 | 321.4 |
+| Eye height, extracted summer with 4.5 um fingers, CI run on 2ab6c63 (mV) | 365.0 | 371.4 | 281.8 |
+| Energy, same three runs (pJ/bit) | 18.7, 18.8, 19.88 | 16.6, 16.7, 17.44 | 21.1, 21.2, 22.62 |
+
+The run on 2ab6c63 met every lane and model row except lane_bus_order, which was already open, placed all six echoes at every corner and left at least 117.3 ps of sliding candidate margin (ss). The crossed corners ran only the summer bench on the extracted summer with 4.5 um fingers (every summer row met, crossed-corner notes). The lane and model benches did not run at the crossings.
 
 ## The logic placed and routed
 
@@ -95,7 +109,7 @@ The routed logic has 11,832 cells (112,012 um2 of cell area) on a die of 507 by 
 
 ## The 2 Gb/s stretch
 
-The lane bench at tt with GUMTAP_RATE=2e9 (UI 500 ps, 1 GHz clocks, clk100 at 125 MHz) trains the logic on the model at that rate and compares 162 PRBS7 bits in the transistor lane. It compared every bit with a 277.6 mV eye (run folder lane2g/out-tt1, schematic) and a 274.7 mV eye in the CI run on 6cf05aa, but the training ended in FAIL with an ambiguous search, because at 2 Gb/s the echo's centre lobe straddles cursors 6 and 7 and the channel's tail cancels it there, so the lane ran with the sliding tap off and prints slide_position 3 against echo_cursor 6 (lane notes, signoff/pending lane_2g_tap). The row prbs_errors_2g is a stretch and gates nothing. The logic's timing at 125 MHz is not proven.
+The lane bench at tt with GUMTAP_RATE=2e9 (UI 500 ps, 1 GHz clocks, clk100 at 125 MHz) trains the logic on the model at that rate and compares 162 PRBS7 bits in the transistor lane. In the CI run on 2ab6c63, on the extracted summer, it compared every bit with a 228.9 mV eye (274.7 mV on the summer's schematic in the run on 6cf05aa), but the training ended in FAIL with an ambiguous search, because at 2 Gb/s the echo's centre lobe straddles cursors 6 and 7 and the channel's tail cancels it there, so the lane ran with the sliding tap off and prints slide_position 3 against echo_cursor 6 (lane notes, signoff/pending lane_2g_tap). The row prbs_errors_2g is a stretch and gates nothing. The logic's timing at 125 MHz is not proven.
 
 ## Sign-off
 
