@@ -39,7 +39,7 @@ The mux_latch of each half passes slicer A when the other half's latest decision
 | Coupling | AC, 100 nF per leg at the driver |
 | Training pattern | PRBS31 or random data |
 
-The benches drive each clock phase from 50 ohm with 50 ps edges. ck0 rises at the model link's sampling phase less the slicers' sampling delay (113.5, 138.8 and 88.1 ps at tt, ss and ff, lane bench, CI 01b4f7b). The bench driver gives 800 mVppd into 100 ohm with 100 ps edges and holds zero differential through the operating point.
+The benches drive each clock phase from 50 ohm with 50 ps edges. ck0 rises at the model link's sampling phase less the slicers' sampling delay (113.5, 138.8 and 88.1 ps at tt, ss and ff, lane bench, in CI 01b4f7b on the summer's schematic and again in CI 2ab6c63 on the extracted summer). The bench driver gives 800 mVppd into 100 ohm with 100 ps edges and holds zero differential through the operating point.
 
 ## Ports
 
@@ -145,7 +145,7 @@ All registers are 16 bits on clk100. A write to a read-only register, or of a va
 | 0x1e | SEARCH_FLOOR | rw | 976 (0x03d0) | bits 14:12 zero | bits 11:0 least score of a winner, halved (counts), bit 15 set when the echo's centre lobe is expected positive |
 | 0x1f | H1_SCALE | rw | 28 | 0 to 63 | bits 5:0 error-slicer LSB over data-slicer LSB, in sixteenths |
 
-The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to nearest. A sets its threshold at h1 plus its trim, B at -h1 plus its trim, and each error slicer at its half's level plus its trim. The default of 28 (1.75) lies within 0.6%, 3.4% and 8.2% of the ratio measured at tt, ss and ff in CI 01b4f7b (1.739, 1.693 and 1.617), and a characterised part can have its own ratio written.
+The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to nearest. A sets its threshold at h1 plus its trim, B at -h1 plus its trim, and each error slicer at its half's level plus its trim. The default of 28 (1.75) lies within 0.6%, 3.4% and 8.2% of the ratio measured at tt, ss and ff in CI 01b4f7b (1.739, 1.693 and 1.617, summer schematic with 6 um load fingers). On the extracted summer with 4.5 um load fingers the lane bench of CI 2ab6c63 printed error- and data-slicer LSBs of 2.645 and 1.780 mV at tt, 1.945 and 1.310 mV at ss and 3.227 and 2.220 mV at ff, a ratio of 1.49, 1.48 and 1.45, so the default now lies 18 to 20% above it. The lane rows of that run were met with the default. A characterised part can have its own ratio written.
 
 ## Bring-up
 
@@ -180,15 +180,15 @@ A training without a failure takes about 5,320 cycles (53 us, 85,000 UI) on rand
 
 ### Recommended CTLE code
 
-The model bench picks the bring-up code as the code with the largest trained eye among those whose tail at 3 UI stays under half the echo at 8 UI. These are the codes of CI 01b4f7b (model), whose tails and budgets are in the Performance table.
+The model bench picks the bring-up code as the code with the largest trained eye among those whose tail at 3 UI stays under half the echo at 8 UI. These are the codes of CI 2ab6c63 (model on the extracted summer), whose tails and budgets are in the Performance table.
 
 | Corner | Code | Tail at 3 UI |
 |---|---|---|
 | tt | 7 | in budget |
-| ss | 6 | in budget |
+| ss | 5 | in budget |
 | ff | 7 | over budget at every code, so the bench falls back to code 7 |
 
-At ss, code 6 is in budget by 0.01 mV, so a small shift of the front end can move the choice to code 5. Code 7 at ss over-equalises (tail -11.5 mV), and in the model the echo at 3 UI then ends in FAIL cause 4 and the echo at 7 UI in FAIL cause 3, while the channel without echo locks on cursor 3 (model with the real RTL, run folders under search/final2). At ff the tail is positive at every code, and the search ranks only lags with the expected (negative) sign, so every echo is still placed at code 7.
+At ss, code 6 over-equalises on the extracted summer (tail -5.29 mV against a budget of 4.82 mV), so the bench chooses code 5, where it chose 6 on the summer's schematic in CI 01b4f7b. On that schematic code 7 at ss (tail -11.5 mV) ended in FAIL cause 4 with the echo at 3 UI and in FAIL cause 3 with the echo at 7 UI, while the channel without echo locked on cursor 3 (model with the real RTL, run folders under search/final2). At ff the tail is positive at every code, and the search ranks only lags with the expected (negative) sign, so every echo is still placed at code 7.
 
 ## Channel
 
@@ -208,50 +208,53 @@ The echo's centre lobe is negative between two positive side lobes, because both
 
 ## Performance
 
-Every figure below names its source and its run. CI 01b4f7b and CI 1847d45 are the two fresh-clone CI runs (`.ci/run`, which calls `signoff run` at the locked corners) on those commits. They gave the same lane, model and block figures, except the slicer bench, whose figures are those of 1847d45. In these runs every leaf, the summer included, was a schematic. At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
+Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. The table gives these benches as "extracted summer". The summer's own rows come from signoff/summer.toml on the same extracted netlist (run folder rload/summer-signoff, SIGNOFF PASS). At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, schematic, CI 01b4f7b and 1847d45 |
-| Eye height at the summer output, at the slicer clock edges (mV) | 435.0 | 463.1 | 326.0 | at least 40 at ss with the summer extracted | lane bench, schematic, CI 01b4f7b and 1847d45 |
-| Model eye for the same codes, bits and instants (mV) | 452.2 | 493.1 | 339.1 | none | lane bench, model, CI 01b4f7b and 1847d45 |
-| Model eye against the transistor eye (%) | 3.95 | 6.48 | 4.04 | at most 20 | lane bench, CI 01b4f7b and 1847d45 |
-| Energy of the analog lane with clock buffers (pJ/bit) | 18.6 | 16.5 | 21.0 | at most 28 at tt | lane bench, schematic, CI 01b4f7b and 1847d45 |
-| Supply current of the analog lane at its operating point (mA) | 12.82 | 11.82 | 14.01 | none | lane bench, schematic, CI 01b4f7b |
-| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -5.0 | -10 to 10 | lane bench, schematic, CI 01b4f7b and 1847d45 |
-| rx_err and bit-0 order errors (bits) | 9 | 4 | 2 | 0 | lane bench, schematic, CI 01b4f7b and 1847d45 |
-| Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI 01b4f7b and 1847d45 |
-| Sampling phase with a model BER estimate under 1e-12 (UI) | -0.355 to +0.375 | not made | not made | none | model bench, model, CI 01b4f7b and 1847d45 |
-| CTLE boost at 800 MHz over DC, code 7 (dB) | 11.8 | 11.0 | 10.9 | at least 7 | ctle bench, schematic, CI 01b4f7b and 1847d45 |
-| Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI 01b4f7b and 1847d45 |
-| rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI 01b4f7b and 1847d45 |
+| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, CI 2ab6c63 |
+| Eye height at the summer output, at the slicer clock edges (mV) | 365.0 | 371.4 | 281.8 | at least 40 at ss with the summer extracted | lane bench, extracted summer, CI 2ab6c63 |
+| Model eye for the same codes, bits and instants (mV) | 379.7 | 388.5 | 290.7 | none | lane bench, model, CI 2ab6c63 |
+| Model eye against the transistor eye (%) | 4.04 | 4.61 | 3.16 | at most 20 | lane bench, extracted summer, CI 2ab6c63 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 19.88 | 17.44 | 22.62 | at most 28 at tt | lane bench, extracted summer, CI 2ab6c63 |
+| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, CI 2ab6c63 |
+| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -4.9 | -10 to 10 | lane bench, extracted summer, CI 2ab6c63 |
+| rx_err and bit-0 order errors (bits) | 11 | 2 | 3 | 0 | lane bench, extracted summer, CI 2ab6c63 |
+| Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI 2ab6c63 |
+| Sampling phase with a model BER estimate under 1e-12 (UI) | -0.355 to +0.375 | not made | not made | none | model bench, model, CI 01b4f7b (summer schematic, 6 um load fingers) |
+| CTLE boost at 800 MHz over DC, code 7 (dB) | 11.6 | 10.8 | 10.7 | at least 7 | ctle bench, schematic, CI 2ab6c63 |
+| Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI 2ab6c63 |
+| rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI 2ab6c63 |
 | Pad common mode (V) | 1.102 | 1.047 | 1.157 | none | resmult bench, schematic, runs resmult/out-resmult-tt, -ss, -ff |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 8.6 | 8.4 | 10.5 | at most 12 | slicer bench with the nodeset start, schematic, CI 1847d45 at tt and ss, run hsfix/slicer-ff at ff |
-| Threshold memory, +150 mV history less -150 mV history (mV) | 1.6 | 0.8 | 1.4 | -3 to 3 | thmem bench, schematic, CI 01b4f7b and 1847d45 |
-| Summer main tail margin, lowest (mV) | 270 | 107 | 449 | at least 0 | summer bench, schematic, CI 01b4f7b and 1847d45 |
-| Summer output common mode (V) | 1.371 | 1.316 | 1.425 | 1.2 to 1.5 | summer bench, schematic, CI 01b4f7b and 1847d45 |
-| Sliding DAC full scale (mV) | 44.9 | 44.1 | 44.8 | at least 36 | summer bench, schematic, CI 01b4f7b and 1847d45 |
-| Sliding DAC 16-cell bit margin (mV) | 215 | 179 | 206 | at least 0 | summer bench, schematic, CI 01b4f7b and 1847d45 |
-| h2 settling, full-scale step, d rise / fall (ps) | 274.7 / 276.5 | 366.0 / 366.9 | 215.8 / 218.6 | at most 400 | summer bench, extracted layout, run full1/summer |
-| Summer bandwidth with 55 fF per output (GHz) | 3.25 | 2.64 | 4.01 | none | gain deck, extracted layout, run acfinal/ac55 |
-| Summer gain at 800 MHz with 55 fF per output | 1.300 | 1.252 | 1.367 | none | gain deck, extracted layout, run acfinal/ac55 |
-| Sliding candidate margin to the sampling edge (ps) | 341 | 228 | 410 | at least 0 | slide_mux bench, schematic, CI 01b4f7b and 1847d45 |
-| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, schematic, CI 01b4f7b and 1847d45 |
-| Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI 01b4f7b and 1847d45 |
-| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI 01b4f7b and 1847d45 |
-| UI until every tap is within 2 LSB of final, worst placement | 81,920 | 83,968 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI 01b4f7b and 1847d45 |
-| Trainings that must end ambiguous but did not (of 3) | 0 | 0 | 0 | 0 | model bench, model with the real RTL, CI 01b4f7b and 1847d45 |
-| Bring-up CTLE code | 7 | 6 | 7 | none | model bench, model, CI 01b4f7b and 1847d45 |
-| Tail at 3 UI against its budget at the bring-up code (mV) | -1.32 / 4.69 | -5.73 / 5.74 | 4.33 / 3.00 | tail under budget | model bench, model, CI 01b4f7b and 1847d45 |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 466.0 / 456.8 | 518.1 / 514.1 | 352.5 / 345.7 | none | model bench, model, CI 01b4f7b and 1847d45 |
-| Logic bench failures (of 21 cases) | 0 | | | 0 | logic bench, RTL in Icarus, CI 01b4f7b and 1847d45 |
-| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, CI 01b4f7b and 1847d45 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | see Known limits | see Known limits | see Known limits | at most 12 | slicer bench, extracted summer, CI 2ab6c63 (no figure) |
+| Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, CI 2ab6c63 |
+| Summer main tail margin, lowest (mV) | 224.8 | 56.7 | 413.5 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
+| Summer output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | 1.2 to 1.5 | summer bench, extracted layout, run rload/summer-signoff |
+| Sliding DAC full scale (mV) | 45.98 | 44.43 | 45.81 | at least 36 | summer bench, extracted layout, run rload/summer-signoff |
+| Sliding DAC 16-cell bit margin (mV) | 208.5 | 120.2 | 231.4 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
+| h2 settling, full-scale step, d rise / fall (ps) | 234.3 / 245.7 | 321.2 / 327.4 | 171.7 / 196.6 | at most 400 | summer bench, extracted layout, run rload/summer-signoff |
+| h2 LSB at the summer output (mV) | 2.642 | 2.541 | 2.635 | none | summer bench, extracted layout, run rload/summer-signoff |
+| Summer bandwidth with 55 fF per output (GHz) | 4.38 | 3.62 | 5.34 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
+| Summer DC gain with 55 fF per output | 1.130 | 1.114 | 1.167 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
+| Summer gain at 800 MHz with 55 fF per output | 1.106 | 1.078 | 1.152 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
+| Summer and bias cell supply current (mA) | 2.35 | 1.86 | 2.93 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
+| Sliding candidate margin to the sampling edge (ps) | 256.0 | 117.3 | 338.0 | at least 0 | slide_mux bench, extracted summer, CI 2ab6c63 |
+| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, CI 2ab6c63 |
+| Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI 2ab6c63 |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI 2ab6c63 |
+| UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,152 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI 2ab6c63 |
+| Trainings that must end ambiguous but did not (of 3) | 0 | 0 | 0 | 0 | model bench, model with the real RTL, CI 2ab6c63 |
+| Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI 2ab6c63 |
+| Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI 2ab6c63 |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | none | model bench, model, CI 2ab6c63 |
+| Logic bench failures (of 21 cases) | 0 | | | 0 | logic bench, RTL in Icarus, CI 2ab6c63 |
+| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, CI 2ab6c63 |
 
-The BER estimate is taken at tt for the codes that the RTL trained with the echo at 5 UI. It assumes the summer's output noise of 0.93 mV rms, from .noise at code 7, and 1% UI rms of jitter. It is an estimate from Gaussian noise and jitter, not a simulated error rate.
+The model bench's block simulations in CI 2ab6c63 also ran on the extracted summer, so every model figure above is on its block figures.
 
-The summer is drawn and extracted. Its h2 settling comes from the summer bench on the extracted netlist (run folder full1/summer), and its bandwidth and gain from the gain deck on the same netlist (run folder acfinal/ac55). The summer's other four rows were met at every corner on the extracted netlist as well (run folder full1/summer, summer notes), and the table keeps the schematic figures of the CI runs for them.
+The BER estimate is taken at tt for the codes that the RTL trained with the echo at 5 UI. It assumes the summer's output noise of 0.93 mV rms, from .noise at code 7, and 1% UI rms of jitter. It is an estimate from Gaussian noise and jitter, not a simulated error rate. It was made on the summer's schematic with 6 um load fingers and has not been repeated on the extracted summer, whose model eye at tt is 385.9 mV against 466.0 mV in CI 01b4f7b.
 
-At ff the slicer bench now gives a figure in all 20 samples, with the summer's schematic and its resized tap drivers in front (worst 10.53 mV, run folder hsfix/slicer-ff). In CI 1847d45 sample 16 gave none, because its trim depended on the first states of the output latches. That dependence was not studied further, so it may return with another change in front of the slicer.
+The summer's load fingers were shortened from 6 um to 4.5 um (about 415 ohm per side) in the schematic and the layout together, which brought the extracted output pole back near the schematic's (4.48, 3.63 and 5.55 GHz with 6 um fingers). The replica loop raises every tail and DAC current by the same ratio, so the output common mode and both LSBs stay where they were, while the gain falls. The lane's main cursor is 224.9, 238.4 and 173.8 mV at tt, ss and ff (lane bench, CI 2ab6c63), against 267, 306 and 206 mV on the summer's schematic with 6 um fingers in the fresh-clone CI run on 6cf05aa, and the eyes are lower by about as much (365.0, 371.4 and 281.8 mV against 434.0, 465.9 and 325.5 mV). At ss the bring-up code moved from 6 to 5. The summer alone draws about 2.87 mA at ff, over the plan's 2.5 mA budget for it.
 
 ### Routed logic
 
@@ -268,25 +271,25 @@ The routed logic has 11,832 cells with 112,012 um2 of cell area, on a die of 507
 
 ### 2 Gb/s stretch
 
-The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz, run folder lane2g/out-tt1, schematic). It compared 162 PRBS7 bits without an error, with an eye of 277.6 mV at the summer output. The training ended in FAIL cause 3, because at 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it. The lane therefore ran with the sliding tap off. Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
+The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). In CI 2ab6c63, on the extracted summer, it compared 162 PRBS7 bits without an error, with an eye of 228.9 mV at the summer output (277.6 mV on the summer's schematic with 6 um load fingers, run folder lane2g/out-tt1). The training ended in FAIL cause 3, because at 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it. The lane therefore ran with the sliding tap off. Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
 
-The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_training_tt.png) and the bathtub (doc/model_bathtub_tt.png) are drawn at tt from the lane and model benches of the CI runs above. `make channel` draws the channel's loss (channel/loss.png).
+The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_training_tt.png) and the bathtub (doc/model_bathtub_tt.png) are drawn at tt from the lane and model benches of CI 01b4f7b, on the summer's schematic with 6 um load fingers, and have not been redrawn on the extracted summer. `make channel` draws the channel's loss (channel/loss.png).
 
 ## Known limits
 
-CI's lane and model benches simulate the summer's schematic, so the lane rows above come from it, while the eye limit applies at ss with the summer extracted. A whole signoff run with the extracted summer in every lane and model bench (run folder full1) gave 432.2, 433.1 and 321.4 mV of eye at tt, ss and ff, with 0 errors in 162 bits at each. It missed the sliding candidate margin at ss and one echo placement at ff (signoff/pending, summer_in_lane). signoff/pending lists every item that is not met or not built:
+signoff/pending lists every item that is not met or not built:
 
-- Extracted summer in the lane (summer_in_lane). In run full1 the sliding candidate margin fell to -74.8 ps at ss, because the extracted sliding DAC's tail and cell nodes creep back for about 600 ps after a step and its driver chain is 90 ps slower. At ff the lower output pole raises the tail at 3 UI to 7.6 mV, and the echo at 8 UI was placed at cursor 3.
-- Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 9, 4 and 2 of 162 error signs disagree with the summer output against the trained level. The same runs gave no PRBS7 error.
+- Slicer offset (slicer_bench_resolution). In CI 2ab6c63 the slicer offset row gave no figure. At ff sample 3, slicer X after the -150 mV history never changed its decision on its ramp, and the bench printed "a trip lies outside its ramp". The bench has since moved to ramps of eleven levels about 2.5 mV apart, whose CI figures will come from a later run. On the summer's schematic with 6 um load fingers it gave 5.66 mV at tt and 5.51 mV at ss (run folders sres/out-tt-1 and sres/out-ss-1). Near its trip a slicer's decision at ff depends on its earlier decisions over a band of several mV, so a trip read on a ramp moves with the ramp's levels.
+- Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 11, 2 and 3 of 162 error signs disagree with the summer output against the trained level (CI 2ab6c63). The same runs gave no PRBS7 error.
 - Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE corrects h1 for the error slicers' larger LSB, but the kickback itself is not reduced. Halved, neutralised slicer pairs were tried on the previous summer and are not taken in.
-- Slicer bench resolution (slicer_bench_resolution). The bench reads each trip to about 3 mV, which is coarse against the 12 mV row.
-- Tail budget at ff (tail_budget). The tail at 3 UI is positive and over its budget at every code (4.33 mV against 3.00 mV at code 7 in CI 01b4f7b), so the bring-up code falls back to 7. Every echo is still placed.
-- Crossed corners (crossed_corners). The lane and model benches did not run at the six crossed corners. On the redrawn summer the slicer was not rerun at four crossings and thmem at two.
+- Tail budget at ff (tail_budget). The tail at 3 UI is positive and over its budget at every code (3.62 mV against 2.54 mV at code 7 in CI 2ab6c63), so the bring-up code falls back to 7. Every echo is still placed.
+- Crossed corners (crossed_corners). The lane and model benches did not run at the six crossed corners. On the extracted summer with 4.5 um load fingers only the summer bench ran there, and it met every summer row, with the sliding 16-cell bit at 16.6 mV at ss_hot_rc_low and the main tail margin at 76.4 mV there (run folder xsum/out).
 - Leaf budgets (block_budgets). At ss mux_latch takes 129 ps against 120 ps, dff clock to q 149 ps against 120 ps, and the slicer decision more than 200 ps.
 - Multi-finger devices (nf_bins). At ss and ff multi-finger devices differ from single fingers by up to 37% near threshold in slide_mux and 18 to 24% in mux_latch. The cells are not redrawn.
-- Second sliding tap (second_sliding_tap). Not built. Room is kept for it in the summer and the search.
+- Two sliding taps (second_sliding_tap). Not built. Room is kept for a second one in the summer and the search.
+- The 2 Gb/s tap (lane_2g_tap). At 2 Gb/s the sliding tap is not on the echo's cursor (2 Gb/s stretch).
 - Behavioural lane (lane_behavioural). The debugging target did not finish in 20 minutes. It is not in CI.
-- CI time (ci_time). The last fresh-clone CI run took 2,619 s on 8 cores against an aim of 30 minutes.
+- CI time (ci_time). The fresh-clone CI run on 6cf05aa took 3,077 s on 8 cores against an aim of 30 minutes. In CI 2ab6c63 the gumtap rows alone took 4,478 s while other simulations shared the machine, so the time will be given by the final run.
 
 Some limits of the training belong to the channel rather than to a row:
 
