@@ -343,9 +343,11 @@ placement rules on the model's cursors. Each case below was seen in a run.
        scale is 41.3 mV or more at every locked and crossed corner, with the 16-cell bit 94 mV
        or more in saturation, and the LSB at ff is 1.45 mV.
      - summer bench rows summer_hs_full_scale and summer_hs_cell_margin at every corner;
-       crossed-corner notes; model bench. On the drawn summer's extraction (signoff/summer.toml,
-       fresh-clone CI run on 6cf05aa) the full scale is 44.45 mV or more and the 16-cell bit
-       186.7 mV or more at tt, ss and ff.
+       crossed-corner notes; model bench. On the drawn summer's extraction with 4.5 um load
+       fingers (signoff/summer.toml, run folder rload/summer-signoff) the full scale is
+       44.43 mV or more and the 16-cell bit 120.2 mV or more at tt, ss and ff. At the crossings
+       the 16-cell bit keeps only 16.6 mV at ss_hot_rc_low (run folder xsum/out, crossed-corner
+       notes).
    * - T5
      - The summer's main tail sat 25 mV below saturation at ss and its output common mode
        reached 1.513 V at ff, above the slicer's input range, because the poly loads and the
@@ -356,9 +358,11 @@ placement rules on the model's cursors. Each case below was seen in a run.
        or more and the common mode stays within 1.307 to 1.432 V at every locked and crossed
        corner.
      - summer bench rows summer_tail_margin and summer_out_cm at every corner;
-       crossed-corner notes. On the drawn summer's extraction (signoff/summer.toml, fresh-clone
-       CI run on 6cf05aa) the tail keeps 106.3 mV and the common mode stays within 1.313 to
-       1.425 V at tt, ss and ff.
+       crossed-corner notes. On the drawn summer's extraction with 4.5 um load fingers
+       (signoff/summer.toml, run folder rload/summer-signoff) the tail keeps 56.7 mV or more
+       and the common mode stays within 1.315 to 1.421 V at tt, ss and ff. At the crossings
+       the tail keeps 76.4 mV or more (ss_hot_rc_low, run folder xsum/out, crossed-corner
+       notes).
    * - T6
      - The logic put h1, counted in error-slicer codes, on the data slicers, whose LSB is about
        1.75 times smaller, so A and B carried 0.55 of h1.
