@@ -13,38 +13,38 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic, which the column gives as "extracted summer". The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 2ab6c63, except the summer's own rows, which come from signoff/summer.toml in run folder rload/summer-signoff on the same layout (SIGNOFF PASS). The commits after 2ab6c63 change the slicer bench's ramps (the slicer offset row, below), the notes, the layout picture and signoff/pending's wording. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic. The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 2ab6c63, except the summer's own rows, which come from signoff/summer.toml in run folder rload/summer-signoff on the layout with the same 4.5 um load fingers (SIGNOFF PASS). The commits after 2ab6c63 change the slicer bench's ramps (the slicer offset row, below), the notes, the layout picture and signoff/pending's wording. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, extracted summer |
-| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 365.0 | 371.4 | 281.8 | lane bench, extracted summer |
+| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, extracted summer, other leaves schematic |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 365.0 | 371.4 | 281.8 | lane bench, extracted summer, other leaves schematic |
 | Model eye for the same codes, bits and instants (mV) | | 379.7 | 388.5 | 290.7 | lane bench, model |
-| Model eye against the transistor eye (%) | 20 | 4.04 | 4.61 | 3.16 | lane bench, extracted summer |
-| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 19.88 | 17.44 | 22.62 | lane bench, extracted summer |
+| Model eye against the transistor eye (%) | 20 | 4.04 | 4.61 | 3.16 | lane bench, extracted summer, other leaves schematic |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 19.88 | 17.44 | 22.62 | lane bench, extracted summer, other leaves schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.6 | 10.8 | 10.7 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | see signoff/pending | see signoff/pending | see signoff/pending | slicer bench, extracted summer (no figure, below) |
-| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL on the extracted summer's block figures |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | see signoff/pending | see signoff/pending | see signoff/pending | slicer bench, extracted summer, other leaves schematic (no figure, below) |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, block figures from the extracted summer, other leaves schematic |
 | UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 | 81,152 | 80,640 | model bench, model with the real RTL |
 | Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
 | Bring-up CTLE code, its tail at 3 UI against the budget (mV) | tail under budget (project) | 7, -1.29 / 3.86 | 5, -0.95 / 4.44 | 7, 3.62 / 2.54 | model bench, model |
 | Sliding position placed by the logic in the lane, echo's cursor | equal (project row) | 5, 5 | 5, 5 | 5, 5 | lane bench, model |
 | PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | model bench, model |
-| Threshold memory, +150 mV history less -150 mV history (mV) | -3 to 3 (project row) | 0.16 | 0.16 | 0.16 | thmem bench, extracted summer |
+| Threshold memory, +150 mV history less -150 mV history (mV) | -3 to 3 (project row) | 0.16 | 0.16 | 0.16 | thmem bench, extracted summer, other leaves schematic |
 | Divider word-phase errors over 8 reset releases | 0 (project row) | 0 | 0 | 0 | div bench, schematic |
-| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 256.0 | 117.3 | 338.0 | slide_mux bench, extracted summer |
-| slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, extracted summer |
+| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 256.0 | 117.3 | 338.0 | slide_mux bench, extracted summer, other leaves schematic |
+| slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic |
 | rx_term DC resistance, inp to inn (ohm) | 80 to 120 (project row) | 99.8 | 118.6 | 83.9 | resmult bench, schematic |
 | Summer h2 step settled to 1 LSB, three slicers on each output (ps) | 400 (summer row) | 245.7 | 327.4 | 196.6 | summer bench, extracted layout, rload/summer-signoff |
 | Summer main tail margin, lowest (mV) | 0 (summer row) | 224.8 | 56.7 | 413.5 | summer bench, extracted layout, rload/summer-signoff |
 | Summer output common mode (V) | 1.2 to 1.5 (summer row) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | summer bench, extracted layout, rload/summer-signoff |
 | Sliding DAC full scale (mV), 16-cell bit margin (mV) | 36, 0 (summer rows) | 45.98, 208.5 | 44.43, 120.2 | 45.81, 231.4 | summer bench, extracted layout, rload/summer-signoff |
-| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -4.9 | lane bench, extracted summer |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 11 | 2 | 3 | lane bench, extracted summer |
+| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -4.9 | lane bench, extracted summer, other leaves schematic |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 11 | 2 | 3 | lane bench, extracted summer, other leaves schematic |
 | Logic bench failures (of 21 cases), reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
 | Routed logic: worst setup and hold slack at the slow and fast corners, 5% derate (ns); violations | 0, 0; 0 | 0.206, 0.133; 0 | | | flow bench, the result recorded by `make flow` |
-| PRBS7 errors at 2 Gb/s, tt (bits compared) | 0, stretch | 0 (162) | | | lane_2g bench, extracted summer |
+| PRBS7 errors at 2 Gb/s, tt (bits compared) | 0, stretch | 0 (162) | | | lane_2g bench, extracted summer, other leaves schematic |
 
 What is still missed, each with its reason in signoff/pending:
 
@@ -84,7 +84,7 @@ signoff/gumtap.toml carries the summer's layout key, so CI simulates the extract
 
 The 6 um figures are from run folder lay2/ac/after and the 4.5 um figures from rload/drawn and rload/cur, on the netlists that signoff extracted. The pole with 4.5 um fingers is back near the schematic's with 6 um fingers (4.48, 3.63 and 5.55 GHz). The gain falls by less than the load, because the pair is degenerated. The replica loop raises every tail and DAC current by 1/0.75, so the output common mode and both LSBs stay where they were, and the summer alone draws about 2.87 mA at ff, over the plan's 2.5 mA budget. Energy per bit is judged on the whole lane.
 
-The lane on the extracted summer, in three runs:
+The lane in three runs, from the summer schematic to the extracted summer with 4.5 um fingers:
 
 | Lane bench | tt | ss | ff |
 |---|---|---|---|

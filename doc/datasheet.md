@@ -208,26 +208,26 @@ The echo's centre lobe is negative between two positive side lobes, because both
 
 ## Performance
 
-Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. The table gives these benches as "extracted summer". The summer's own rows come from signoff/summer.toml on the same extracted netlist (run folder rload/summer-signoff, SIGNOFF PASS). At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
+Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. The summer's own rows come from signoff/summer.toml on the same extracted netlist (run folder rload/summer-signoff, SIGNOFF PASS). At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, CI 2ab6c63 |
-| Eye height at the summer output, at the slicer clock edges (mV) | 365.0 | 371.4 | 281.8 | at least 40 at ss with the summer extracted | lane bench, extracted summer, CI 2ab6c63 |
+| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| Eye height at the summer output, at the slicer clock edges (mV) | 365.0 | 371.4 | 281.8 | at least 40 at ss with the summer extracted | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
 | Model eye for the same codes, bits and instants (mV) | 379.7 | 388.5 | 290.7 | none | lane bench, model, CI 2ab6c63 |
-| Model eye against the transistor eye (%) | 4.04 | 4.61 | 3.16 | at most 20 | lane bench, extracted summer, CI 2ab6c63 |
-| Energy of the analog lane with clock buffers (pJ/bit) | 19.88 | 17.44 | 22.62 | at most 28 at tt | lane bench, extracted summer, CI 2ab6c63 |
-| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, CI 2ab6c63 |
-| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -4.9 | -10 to 10 | lane bench, extracted summer, CI 2ab6c63 |
-| rx_err and bit-0 order errors (bits) | 11 | 2 | 3 | 0 | lane bench, extracted summer, CI 2ab6c63 |
+| Model eye against the transistor eye (%) | 4.04 | 4.61 | 3.16 | at most 20 | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 19.88 | 17.44 | 22.62 | at most 28 at tt | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -4.9 | -10 to 10 | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| rx_err and bit-0 order errors (bits) | 11 | 2 | 3 | 0 | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
 | Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI 2ab6c63 |
 | Sampling phase with a model BER estimate under 1e-12 (UI) | -0.355 to +0.375 | not made | not made | none | model bench, model, CI 01b4f7b (summer schematic, 6 um load fingers) |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 11.6 | 10.8 | 10.7 | at least 7 | ctle bench, schematic, CI 2ab6c63 |
 | Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI 2ab6c63 |
 | rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI 2ab6c63 |
 | Pad common mode (V) | 1.102 | 1.047 | 1.157 | none | resmult bench, schematic, runs resmult/out-resmult-tt, -ss, -ff |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | see Known limits | see Known limits | see Known limits | at most 12 | slicer bench, extracted summer, CI 2ab6c63 (no figure) |
-| Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, CI 2ab6c63 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | see Known limits | see Known limits | see Known limits | at most 12 | slicer bench, extracted summer, other leaves schematic, CI 2ab6c63 (no figure) |
+| Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, other leaves schematic, CI 2ab6c63 |
 | Summer main tail margin, lowest (mV) | 224.8 | 56.7 | 413.5 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
 | Summer output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | 1.2 to 1.5 | summer bench, extracted layout, run rload/summer-signoff |
 | Sliding DAC full scale (mV) | 45.98 | 44.43 | 45.81 | at least 36 | summer bench, extracted layout, run rload/summer-signoff |
@@ -238,8 +238,8 @@ Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone C
 | Summer DC gain with 55 fF per output | 1.130 | 1.114 | 1.167 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer gain at 800 MHz with 55 fF per output | 1.106 | 1.078 | 1.152 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer and bias cell supply current (mA) | 2.35 | 1.86 | 2.93 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
-| Sliding candidate margin to the sampling edge (ps) | 256.0 | 117.3 | 338.0 | at least 0 | slide_mux bench, extracted summer, CI 2ab6c63 |
-| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, CI 2ab6c63 |
+| Sliding candidate margin to the sampling edge (ps) | 256.0 | 117.3 | 338.0 | at least 0 | slide_mux bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic, CI 2ab6c63 |
 | Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI 2ab6c63 |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI 2ab6c63 |
 | UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,152 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI 2ab6c63 |
