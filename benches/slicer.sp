@@ -1,7 +1,7 @@
 * slicer offset after trim, summer in front
 .param swing=0.4
 .param hist=0.18
-.param ramp=0.015
+.param ramp=0.02
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -13,8 +13,10 @@ Xbias iref vbn vdd 0 bias
 * During the trim (to 23.7 ns) it sends PRBS7 (x^7 + x^6 + 1 from all ones), which the CTLE's
 * calibration gates must keep out. Then come runs at -hist and +hist, a falling ramp, a run at
 * -hist and a rising ramp, each level changed at a falling clock edge. Each ramp has eleven levels
-* 0.2*ramp apart, about 2.5 mV at the summer output. Vop and Von centre the ramps on the null once
-* the first two runs have given the gain.
+* 0.2*ramp apart. Vop and Von centre the ramps on the null once the first two runs have given the gain.
+* ramp is sized so that each ramp spans about +-12 mV, the row's limit, at the summer output, where
+* the driver's steps arrive with a gain near 0.63 at ff (extracted summer, 4.5 um loads). A trip
+* outside its ramp is then outside the limit as well.
 Vdp drvp_src 0 pwl(
 + 0 {0} 0.2500n {0} 0.3500n {swing*1} 4.6250n {swing*1} 4.7250n {swing*-1} 8.3750n {swing*-1}
 + 8.4750n {swing*1} 9.0000n {swing*1} 9.1000n {swing*-1} 12.1250n {swing*-1} 12.2250n {swing*1}

@@ -371,7 +371,10 @@ placement rules on the model's cursors. Each case below was seen in a run.
        default, within 3.7% of the model's ratio at every corner). The lane bench and the
        model's LMS apply the same scale.
      - logic bench case large_h1_thresholds (h1 of -51.7 mV, A and B within 0.7 data-slicer LSB);
-       tests/test_lane.py (scaled_h1)
+       tests/test_lane.py (scaled_h1). With the extracted summer and its 4.5 um loads the lane
+       measures a ratio of 1.486, 1.485 and 1.454 at tt, ss and ff (fresh-clone CI run on
+       2ab6c63), so the default of 28 is about 18% high there and stands in signoff/pending
+       (h1_scale).
    * - T7
      - The slide_mux fault moved only a project row, so no circuit fault moved a row of the
        model.

@@ -75,6 +75,10 @@ The old worst trips sat in wide gaps (8.1, 5.9 and 4.4 mV at tt, ss and ff), and
 
 Other trips moved further. At ff 24 of the 120 trips fell outside the gap of the six-level ramp, by up to 9 mV (sample 16, slicer x after the +150 mV run, from -6.4 mV between -8.5 and -4.3 mV on six levels to +2.7 mV between 1.5 and 3.9 mV on eleven), and 16 trips changed decision more than once along the ramp. To see why, we held the falling ramp of ff sample 16 at one level for all eleven edges (run folders sres/trials/flat-ff16-LEVEL, five levels). Slicer x decided 1 on every edge at +4.3 and +2.1 mV and 0 on every edge at -4.4 mV, but changed irregularly at 0.0 mV (6 ones in 11) and -2.2 mV (3 ones in 11), while the summer output at the sampling instants stayed within 0.8 mV. Slicers a and b did the same over a band that reaches below -4.4 mV. Near its trip a slicer's decision therefore depends on the decisions before it, through the shared summer output and the thresholds, and not on the summer output alone. A ramp reads the first change inside that band, so at ff its figure moves with the ramp's levels by up to the band's width, and a finer ramp cannot read a trip more closely than that. No trip changed decision twice at tt or ss, and the band was not measured there.
 
+### Ramp span on the extracted summer
+
+With the extracted summer and its 4.5 um load fingers in front, the first fresh-clone CI run (on 2ab6c63, six-level ramps) printed no offset for ff sample 3: slicer x never changed its decision on the rising ramp after the -150 mV run. The shorter loads lower the summer's gain, and the driver's steps reach the summer output with a gain near 0.63 at ff, so the ramp of 15 mV at the driver spanned only about +-9.5 mV around the null there. Holding the same sample on ramps of twice the span (run folder s3/out, bench copies with each decision printed) put that trip between -28.2 and -24.6 mV, 6.6 to 10.2 mV under the null of -18.0 mV, just outside the narrow ramp. A trip inside the row's limit must lie inside the ramp, so ramp is now 20 mV at the driver, which spans about +-12.6 mV at the summer output at ff and more at tt and ss, where the gain is higher. Each step is then about 2.5 mV at ff, as before. With this ramp, ff samples 1 to 14 gave 2.10 to 10.75 mV, sample 3 being the worst (run folder rload/slicer20-ff, stopped after sample 14 to leave the machine to CI).
+
 ### Attempt against the kickback on the summer output (not kept)
 
 In the lane the three slicers of a half share the summer output, about 550 ohm per side. When the tail switches on, each pair draws gate charge in proportion to the input it sees, and the shared node drops by a fixed fraction of the signal for a few tens of picoseconds while a slicer near its threshold is still integrating. Once the pair drains part, each input also kicks through its own gate-drain charge. With the committed slicer the summer output falls by 15% of its level within 25 ps of the slicer clock edge, so the error slicer, read at that edge, tripped far above code x LSB. The attempt halved both pairs (M1 to M4 at m 2) and neutralised their gate-drain charge with four dummies (nfet_01v8 W 2.5 m 1, drain and source tied, each input and threshold line on the opposite pair drain). The dip fell to 6% at 25 ps and 9% at its largest (fixture/kickshape.py on the fine ramps of tt-base-zero and tt-bothsmall-zero).
