@@ -157,12 +157,25 @@ We ran signoff/gumtap.toml whole with the summer's layout key, so that every lan
 
 The eye at ss with the extracted summer is 433.1 mV against the 40 mV that the specification asks. The model bench chose bring-up code 5 at ss on the extracted summer, where it chose 6 on the schematic.
 
-Two other rows failed in that run, so the lane and model benches in signoff/gumtap.toml still simulate the summer's schematic (signoff/pending, summer_in_lane). The whole lane run has not been repeated on the redrawn summer.
+Two other rows failed in that run, and the summer was redrawn and its loads shortened before the lane took it (Steering gates and outputs, Load fingers):
 
 - The sliding candidate margin fell to 38.5, -74.8 and 178 ps at tt, ss and ff (worst of positions 3 and 8, extracted), from 243 ps at ss on the schematic with the same tap drivers (run folder hsfix/sch-ss). Probes at ss (position 3, hs_d rising, run folder hsfix/p-ext against hsfix/p-sch) show two causes. The retiming flop drives the larger driver input and the wire up the taps cell, so hs_o rises in 166 ps instead of 110 ps and hs_gn crosses 213 ps after it instead of 125 ps. The output then leaves the 1 sliding LSB band (1.45 mV) only 522 ps after hs_o instead of 254 ps, because hs_tail and hs_x4 creep back by 7 and 6 mV over 600 ps after the step. A second probe of the same runs (run folders hsfix/p-ext2 and hsfix/p-sch2) finds the source of that creep in the sign cascode's gate. On the extracted summer hs_ca dips by 20 mV (1483 to 1463 mV) 300 ps after hs_o and takes about 400 ps to return, vcas moves by 4 mV and returns over about 600 ps, and the dump node swings by 7 mV. On the schematic hs_ca moves by 4 mV and is back within 200 ps, and vcas and dump move by less than 0.5 mV. hs_ca is held only by a 0.84 um pfet from vcas, and vcas is a weak diode behind C3, so the charge that the drawn wiring couples into them from the steering and driver lines leaves slowly, and the cascode's current and the tail follow. The sliding cells carry 2.9 uA each, about half the h2 cells' current, so their tail and cell nodes also recover more slowly than the h2 DAC's. Copies of the extracted ss deck with the wire capacitors of chosen nets scaled (run folder cure) then showed that the steering gate lines were the main load. Halving the wiring of hs_gn, hs_gp, hs_np and hs_nn moved position 3 from -57 / -43 ps (rise / fall) to +33 / +125 ps, and halving the cell nodes as well gave +98 / +140 ps. More capacitance on hs_ca, hs_cb or vcas, a stronger vcas or wider driver devices did not help. The slow steering edges kick the tail and cell nodes at each step, and those recover over about 500 ps. With the steering gates and outputs redrawn (below) the margin is 241, 80.3 and 313 ps at tt, ss and ff on the slide_mux bench with the extracted summer (run folders lay2/sm-tt-3, lay2/sm-ss-3 and lay2/sm-ff-3).
 - At ff one of the six echo placements missed (cursor_hits 5, model bench). The lower output pole raises the positive tail at 3 UI after the CTLE from 4.3 to 7.6 mV at code 7 (budget 3.0 mV), and with the echo at 8 UI (-6.0 mV at its cursor) the logic placed the tap at cursor 3. This is the ff tail budget that signoff/pending already lists, made worse by the drawn wiring. The redraw raises the output pole by 3% only, so we expect this miss to remain.
 
-Less wiring on the steering gates, with faster edges, is drawn (below) and clears the sliding candidate margin. The other cures we saw are a buffer between the retiming flop and hs_d, and much less wiring on outp and outn. Neither has been drawn.
+Less wiring on the steering gates, with faster edges, cleared the sliding candidate margin, and the 4.5 um load fingers brought the output pole back near the schematic's. signoff/gumtap.toml now carries the summer's layout key, so every bench that contains a summer simulates its extracted netlist. The fresh-clone CI run on 2ab6c63 met every lane and model row on it:
+
+| Lane bench, extracted summer with 4.5 um loads | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors (bits compared) | 0 (162) | 0 (162) | 0 (162) |
+| eye height at the summer output (mV) | 365.0 | 371.4 | 281.8 |
+| model eye against the transistor eye (%) | 4.04 | 4.61 | 3.16 |
+| energy (pJ/bit) | 19.88 | 17.44 | 22.62 |
+| CTLE code, h2 code, sliding code and position | 7, -7, -6, 5 | 5, -6, -5, 5 | 7, -1, -4, 5 |
+| rx_err order errors (bits) | 11 | 2 | 3 |
+| echo placements (model bench, of 6) | 6 | 6 | 6 |
+| sliding candidate margin, worst (ps) | 256.0 | 117.3 | 338.0 |
+
+The eyes are 15 to 17% under those of the earlier layout, in line with the summer's lower gain, and the energy rises by about 1.1 pJ/bit with the summer's current. At ff the tail at 3 UI is 3.62 mV at code 7 (budget 2.54 mV), and the echo at 8 UI is placed. In the same run the slicer bench gave no figure for ff sample 3, because the lower gain had narrowed its ramp at the summer output (slicer notes, Ramp span on the extracted summer).
 
 ### Tap drivers
 
