@@ -175,7 +175,7 @@ Less wiring on the steering gates, with faster edges, cleared the sliding candid
 | echo placements (model bench, of 6) | 6 | 6 | 6 |
 | sliding candidate margin, worst (ps) | 256.0 | 117.3 | 338.0 |
 
-The eyes are 15 to 17% under those of the earlier layout, in line with the summer's lower gain, and the energy rises by about 1.1 pJ/bit with the summer's current. At ff the tail at 3 UI is 3.62 mV at code 7 (budget 2.54 mV), and the echo at 8 UI is placed. In the same run the slicer bench gave no figure for ff sample 3, because the lower gain had narrowed its ramp at the summer output (slicer notes, Ramp span on the extracted summer).
+The eyes are 12 to 16% under those of the earlier layout, in line with the summer's lower gain, and the energy rises by 0.7 to 1.4 pJ/bit with the summer's current. At ff the tail at 3 UI is 3.62 mV at code 7 (budget 2.54 mV), and the echo at 8 UI is placed. In the same run the slicer bench gave no figure for ff sample 3, because the lower gain had narrowed its ramp at the summer output (slicer notes, Ramp span on the extracted summer).
 
 ### Tap drivers
 
