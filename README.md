@@ -13,7 +13,7 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic. The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 2ab6c63, except the summer's own rows, which come from signoff/summer.toml in run folder rload/summer-signoff on the layout with the same 4.5 um load fingers (SIGNOFF PASS). The commits after 2ab6c63 change the slicer bench's ramps (the slicer offset row, below), the notes, the layout picture and signoff/pending's wording. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic. The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit 2ab6c63, except the summer's own rows, which come from signoff/summer.toml in run folder rload/summer-signoff on the layout with the same 4.5 um load fingers (SIGNOFF PASS). The fresh-clone CI run on fa0323e, after the slicer bench's ramps were sized to the row's limit (the slicer offset row, below), repeated every other figure of the gumtap rows to the last digit and gave the slicer offset row. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below is from transistor schematics, from the summer's extracted la
 | Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 19.88 | 17.44 | 22.62 | lane bench, extracted summer, other leaves schematic |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.6 | 10.8 | 10.7 | ctle bench, schematic |
 | Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | see signoff/pending | see signoff/pending | see signoff/pending | slicer bench, extracted summer, other leaves schematic (no figure, below) |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 6.67 | 6.16 | 10.75 | slicer bench, extracted summer, other leaves schematic, fresh-clone CI run on fa0323e |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, block figures from the extracted summer, other leaves schematic |
 | UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 | 81,152 | 80,640 | model bench, model with the real RTL |
 | Trainings that must end ambiguous but did not (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
@@ -48,7 +48,7 @@ Every figure below is from transistor schematics, from the summer's extracted la
 
 What is still missed, each with its reason in signoff/pending:
 
-- The slicer offset row gave no figure in the run on 2ab6c63. At ff sample 3, slicer X after the -150 mV history never changed its decision on its ramp, and the bench printed "a trip lies outside its ramp". The slicer bench has since moved to ramps of eleven levels about 2.5 mV apart (slicer notes, Finer ramps), and its CI figures will come from a later run. On the summer's schematic with 6 um load fingers the eleven-level bench gave 5.66 mV at tt and 5.51 mV at ss (run folders sres/out-tt-1 and sres/out-ss-1). Near its trip a slicer's decision at ff depends on its earlier decisions, so a trip read on a ramp moves with the ramp's levels (slicer_bench_resolution).
+- The slicer offset row gave no figure in the run on 2ab6c63: at ff sample 3 the lower gain of the summer with 4.5 um loads had narrowed the bench's ramp to about +-9.5 mV at the summer output, and slicer X's trip after the -150 mV history lay just outside it. The ramp now spans the row's 12 mV at the summer output, and in the run on fa0323e every sample gave a figure (worst 10.75 mV at ff, sample 3). Near its trip a slicer's decision at ff depends on its earlier decisions, so a trip read on a ramp still moves with the ramp's levels (slicer_bench_resolution).
 - The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so the error signs disagree with the summer output against the level on 11, 2 and 3 of the 162 bits (lane_bus_order). Both eyes are read at the slicer clock edges, before the kickback, as the plan defines the eye (lane notes). Halved slicer pairs with neutralisation dummies did not bring the count down in a whole run and were not kept (slicer notes).
 - At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code (3.62 mV against 2.54 mV at code 7), so the bring-up code falls back to code 7 (tail_budget). The signed search does not place a positive tail, and every echo is still placed on the extracted summer.
 

@@ -208,7 +208,7 @@ The echo's centre lobe is negative between two positive side lobes, because both
 
 ## Performance
 
-Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. The summer's own rows come from signoff/summer.toml on the extracted netlist with the same 4.5 um load fingers (run folder rload/summer-signoff, SIGNOFF PASS). At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
+Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. CI fa0323e, after the slicer bench's ramps were sized to the row's limit, repeated every other gumtap figure to the last digit and gave the slicer offset. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. The summer's own rows come from signoff/summer.toml on the extracted netlist with the same 4.5 um load fingers (run folder rload/summer-signoff, SIGNOFF PASS). At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -226,7 +226,7 @@ Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone C
 | Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI 2ab6c63 |
 | rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI 2ab6c63 |
 | Pad common mode (V) | 1.102 | 1.047 | 1.157 | none | resmult bench, schematic, runs resmult/out-resmult-tt, -ss, -ff |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | see Known limits | see Known limits | see Known limits | at most 12 | slicer bench, extracted summer, other leaves schematic, CI 2ab6c63 (no figure) |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 6.67 | 6.16 | 10.75 | at most 12 | slicer bench, extracted summer, other leaves schematic, CI fa0323e |
 | Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, other leaves schematic, CI 2ab6c63 |
 | Summer main tail margin, lowest (mV) | 224.8 | 56.7 | 413.5 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
 | Summer output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | 1.2 to 1.5 | summer bench, extracted layout, run rload/summer-signoff |
@@ -279,7 +279,7 @@ The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_tra
 
 signoff/pending lists every item that is not met or not built:
 
-- Slicer offset (row slicer_offset, with the bench's reason under slicer_bench_resolution). In CI 2ab6c63 the slicer offset row gave no figure. At ff sample 3, slicer X after the -150 mV history never changed its decision on its ramp, and the bench printed "a trip lies outside its ramp". The bench has since moved to ramps of eleven levels about 2.5 mV apart, whose CI figures will come from a later run. On the summer's schematic with 6 um load fingers it gave 5.66 mV at tt and 5.51 mV at ss (run folders sres/out-tt-1 and sres/out-ss-1). Near its trip a slicer's decision at ff depends on its earlier decisions over a band of several mV, so a trip read on a ramp moves with the ramp's levels.
+- Slicer bench resolution (slicer_bench_resolution). The slicer bench reads each trip on ramps of eleven levels, about 2.5 mV apart at the summer output at ff, and each ramp spans the row's 12 mV. Near its trip a slicer's decision at ff depends on its earlier decisions over a band of several mV, so a trip read on a ramp moves with the ramp's levels. The offset row is met in CI fa0323e (worst 10.75 mV at ff, sample 3).
 - Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 11, 2 and 3 of 162 error signs disagree with the summer output against the trained level (CI 2ab6c63). The same runs gave no PRBS7 error.
 - Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE corrects h1 for the error slicers' larger LSB, but the kickback itself is not reduced. Halved, neutralised slicer pairs were tried on the previous summer and are not taken in.
 - Tail budget at ff (tail_budget). The tail at 3 UI is positive and over its budget at every code (3.62 mV against 2.54 mV at code 7 in CI 2ab6c63), so the bring-up code falls back to 7. Every echo is still placed.
