@@ -77,7 +77,7 @@ Other trips moved further. At ff 24 of the 120 trips fell outside the gap of the
 
 ### Ramp span on the extracted summer
 
-With the extracted summer and its 4.5 um load fingers in front, the first fresh-clone CI run (on 2ab6c63, six-level ramps) printed no offset for ff sample 3: slicer x never changed its decision on the rising ramp after the -150 mV run. The shorter loads lower the summer's gain, and the driver's steps reach the summer output with a gain near 0.63 at ff, so the ramp of 15 mV at the driver spanned only about +-9.5 mV around the null there. Holding the same sample on ramps of twice the span (run folder s3/out, bench copies with each decision printed) put that trip between -28.2 and -24.6 mV, 6.6 to 10.2 mV under the null of -18.0 mV, just outside the narrow ramp. A trip inside the row's limit must lie inside the ramp, so ramp is now 20 mV at the driver, which spans about +-12.6 mV at the summer output at ff and more at tt and ss, where the gain is higher. Each step is then about 2.5 mV at ff, as before. With this ramp, ff samples 1 to 14 gave 2.10 to 10.75 mV, sample 3 being the worst (run folder rload/slicer20-ff, stopped after sample 14 to leave the machine to CI).
+With the extracted summer and its 4.5 um load fingers in front, the first fresh-clone CI run (on 2ab6c63, six-level ramps) printed no offset for ff sample 3: slicer x never changed its decision on the rising ramp after the -150 mV run. The shorter loads lower the summer's gain, and the driver's steps reach the summer output with a gain near 0.63 at ff, so the ramp of 15 mV at the driver spanned only about +-9.5 mV around the null there. Holding the same sample on ramps of twice the span (run folder s3/out, bench copies with each decision printed) put that trip between -28.2 and -24.6 mV, 6.6 to 10.2 mV under the null of -18.0 mV, just outside the narrow ramp. A trip inside the row's limit must lie inside the ramp, so ramp is now 20 mV at the driver, which spans about +-12.6 mV at the summer output at ff and more at tt and ss, where the gain is higher. Each step is then about 2.5 mV at ff, as before. With this ramp, ff samples 1 to 14 gave 2.10 to 10.75 mV, sample 3 being the worst (run folder rload/slicer20-ff, stopped after sample 14 to leave the machine to CI). In the fresh-clone CI run on fa0323e every sample gave a figure, with the worst at 6.67 mV (tt, sample 3), 6.16 mV (ss, sample 15) and 10.75 mV (ff, sample 3), on the extracted summer.
 
 ### Attempt against the kickback on the summer output (not kept)
 
