@@ -58,7 +58,7 @@ The model's BER estimate at tt was made for the codes that the RTL trained with 
 
 Block figures that the lane bench measured in the run on 2ab6c63, at tt, ss and ff: main cursor 224.9, 238.4 and 173.8 mV at the summer output, h2 LSB 2.65, 2.55 and 2.65 mV, sliding LSB 1.48, 1.43 and 1.48 mV, data-slicer threshold LSB 1.78, 1.31 and 2.22 mV at the slicer input, and error-slicer threshold LSB 2.65, 1.95 and 3.23 mV behind the summer. The main cursor and the eye are lower than on the summer's schematic in the run on 6cf05aa (267, 306 and 206 mV, and 434.0, 465.9 and 325.5 mV), in line with the summer's DC gain, which fell from about 1.34 to 1.13 at tt with the shorter load fingers (The drawn summer). At ss the model chose bring-up code 5, where it chose 6 on the schematic. The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench, the longest job, and the model bench's block simulations dominate CI. The run on 6cf05aa took 3,077 s on 8 cores (1,942 s for the gumtap rows, 913 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration), over the 30 minutes that CI aims at (signoff/pending). The run on 2ab6c63 was slower. Its gumtap rows took 4,478 s while other simulations shared the machine, so it is no measure of CI time, which the final run will give. The lane_2g bench adds one more lane run at tt, and the slide_mux decode fault reruns the model bench at every corner, because it is caught by sliding_tap_cursor. In the run on 2ab6c63 452 unit tests passed, and gumtap's spec step passed 31 of 33 items (slicer_offset without a figure and lane_bus_order failing). Its faults and signoff/summer.toml were still running when these figures were taken.
+The lane bench, the longest job, and the model bench's block simulations dominate CI. The fresh-clone run on fa0323e, with the extracted summer in every bench that contains one, took 4,656 s on 8 cores (2,893 s for the gumtap rows, 1,484 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration), over the 30 minutes that CI aims at (signoff/pending). Six stray slicer simulations shared the machine during its first ten minutes. The run on 6cf05aa, on the summer's schematic, took 3,077 s. The lane_2g bench adds one more lane run at tt, and the slide_mux decode fault reruns the model bench at every corner, one after another, because it is caught by sliding_tap_cursor. In the run on fa0323e 452 unit tests passed, gumtap ended SIGNOFF OPEN with 32 of 33 items (only lane_bus_order failing, pending) and its three faults caught, and signoff/summer.toml ended SIGNOFF PASS. The run on 2ab6c63 took 6,077 s while other simulations shared the machine, and failed only on the slicer offset row (above).
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
