@@ -322,11 +322,9 @@ resume
 * to 60 a run at -hist. The first edge of a ramp repeats its first level, because the CTLE's
 * peaking still carries the step from the run there, and is skipped. The trip is the mean of
 * the summer outputs on either side of the first change of decision, and the trip is known to
-* half the gap between them (bracket). The coarse trip is read in the same way from every other
-* level (steps of 0.4*ramp), to show what the finer ramp adds.
+* half the gap between them (bracket).
 let vsum = v(sump) - v(sumn)
 let worst = 0
-let coarse_worst = 0
 let found = 0
 foreach history 1 -1
   if $history > 0
@@ -342,10 +340,6 @@ foreach history 1 -1
     let trip = 0
     let bracket = 0
     let flips = 0
-    let coarse_before = -1
-    let coarse_vbefore = 0
-    let coarse_trip = 0
-    let coarse_flips = 0
     let edge = first
     while edge < first + 11
       let tread = 0.6e-9 + (edge + 0.4)*1.25e-9
@@ -367,21 +361,6 @@ foreach history 1 -1
       end
       let before = decision
       let vbefore = vnow
-
-      * coarse levels
-      let parity = (edge - first)/2 - floor((edge - first)/2)
-      if parity eq 0
-        if coarse_before >= 0
-          if decision ne coarse_before
-            if coarse_flips eq 0
-              let coarse_trip = (vnow + coarse_vbefore)/2
-            end
-            let coarse_flips = coarse_flips + 1
-          end
-        end
-        let coarse_before = decision
-        let coarse_vbefore = vnow
-      end
       let edge = edge + 1
     end
     let offset = 1000*(trip - null)
@@ -395,18 +374,8 @@ foreach history 1 -1
         let worst = abs(offset)
       end
     end
-    if coarse_flips > 0
-      let coarse = 1000*(coarse_trip - null)
-      echo "coarse_{$s}_{$tag}_mv = $&coarse"
-      if abs(coarse) > coarse_worst
-        let coarse_worst = abs(coarse)
-      end
-    else
-      echo "coarse_{$s}_{$tag}: no change of decision"
-    end
   end
 end
-echo "coarse_worst_mv = $&coarse_worst"
 
 * A ramp without a change of decision leaves no offset, so the figure is not printed.
 if found eq 6

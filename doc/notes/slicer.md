@@ -48,7 +48,7 @@ The residual offsets after trim are all negative (the trip sits below the null) 
 
 benches/slicer.sp puts the slicers behind the real front end: pads, rx_term, the CTLE at code 7 and one summer with its taps at zero, loaded by its three slicers with their thdacs. A driver (800 mVppd into 100 ohm, 100 ps edges, AC coupled) sends PRBS7 while cal_en is high, so the trim must hold with traffic at the pads. In one transient with stop and resume, the three threshold codes go through the logic's search at once: a binary search of code + 256 from the top bit, one decision per step on the second clock edge after each code change. The logic takes the majority of 64 decisions, which a noiseless run does not need, and one decision per step keeps a sample near one minute. The null is the summer output at the sampling instants of the trim.
 
-After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of eleven levels about 2.5 mV apart at the summer output (+-12.5 mV). The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. The gap between those two outputs is printed with each trip (bracket_S_H_mv), and the trip is known to half of it. Every other level is also read on its own as a ramp of 5 mV steps, which gives the coarse trips (coarse_S_H_mv and coarse_worst_mv). A ramp without a change of decision prints no offset_mv, so the row fails.
+After the trim, cal_en falls and the driver gives runs of -150 and +150 mV at the slicer input (6 cycles each), which also give the gain from the driver to the summer output. A DC source in series with the driver then centres two ramps on the null: a falling ramp after a run at +150 mV and a rising ramp after a run at -150 mV, each of eleven levels 0.2*ramp apart, which span about +-12.6 mV at the summer output at ff (Ramp span on the extracted summer). The trip of each slicer is the mean of the summer outputs on either side of its first change of decision, and offset_mv is the largest |trip - null| over the three slicers and both ramps. The gap between those two outputs is printed with each trip (bracket_S_H_mv), and the trip is known to half of it. The runs of sres/out-CORNER-1 below also read every other level on its own as a ramp of 5 mV steps (the coarse trips of the table). That reading repeated the six-level bench inside the new one, and the bench no longer prints it. A ramp without a change of decision prints no offset_mv, so the row fails.
 
 ### Finer ramps
 
@@ -77,7 +77,7 @@ Other trips moved further. At ff 24 of the 120 trips fell outside the gap of the
 
 ### Ramp span on the extracted summer
 
-With the extracted summer and its 4.5 um load fingers in front, the first fresh-clone CI run (on 2ab6c63, six-level ramps) printed no offset for ff sample 3: slicer x never changed its decision on the rising ramp after the -150 mV run. The shorter loads lower the summer's gain, and the driver's steps reach the summer output with a gain near 0.63 at ff, so the ramp of 15 mV at the driver spanned only about +-9.5 mV around the null there. Holding the same sample on ramps of twice the span (run folder s3/out, bench copies with each decision printed) put that trip between -28.2 and -24.6 mV, 6.6 to 10.2 mV under the null of -18.0 mV, just outside the narrow ramp. A trip inside the row's limit must lie inside the ramp, so ramp is now 20 mV at the driver, which spans about +-12.6 mV at the summer output at ff and more at tt and ss, where the gain is higher. Each step is then about 2.5 mV at ff, as before. With this ramp, ff samples 1 to 14 gave 2.10 to 10.75 mV, sample 3 being the worst (run folder rload/slicer20-ff, stopped after sample 14 to leave the machine to CI). In the fresh-clone CI run on fa0323e every sample gave a figure, with the worst at 6.67 mV (tt, sample 3), 6.16 mV (ss, sample 15) and 10.75 mV (ff, sample 3), on the extracted summer.
+With the extracted summer and its 4.5 um load fingers in front, the first fresh-clone CI run (on 2ab6c63, six-level ramps) printed no offset for ff sample 3: slicer x never changed its decision on the rising ramp after the -150 mV run. The shorter loads lower the summer's gain, and the driver's steps reach the summer output with a gain near 0.63 at ff, so the ramp of 15 mV at the driver spanned only about +-9.5 mV around the null there. Holding the same sample on ramps of twice the span (run folder s3/out, bench copies with each decision printed) put that trip between -28.2 and -24.6 mV, 6.6 to 10.2 mV under the null of -18.0 mV, just outside the narrow ramp. A trip inside the row's limit must lie inside the ramp, so ramp is now 20 mV at the driver, which spans about +-12.6 mV at the summer output at ff and more at tt and ss, where the gain is higher. Each step is then about 2.5 mV at ff, as before. The ramp is still fixed at the driver, so another change of the summer's gain moves its span again. Setting the ramp from the gain that the two runs measure, as the centring already does, would hold the span at the summer output, but it is not built. With this ramp, ff samples 1 to 14 gave 2.10 to 10.75 mV, sample 3 being the worst (run folder rload/slicer20-ff, stopped after sample 14 to leave the machine to CI). In the fresh-clone CI run on fa0323e every sample gave a figure, with the worst at 6.67 mV (tt, sample 3), 6.16 mV (ss, sample 15) and 10.75 mV (ff, sample 3), on the extracted summer.
 
 ### Attempt against the kickback on the summer output (not kept)
 
