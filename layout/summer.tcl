@@ -34,9 +34,9 @@ proc vwire {layer x y0 y1} {
 
 # The taps' vias with the wide pads: stretched sideways, they give the one-axis enclosure
 # that both decks ask for.
-interp alias {} via1 {} apply {{x y} {summer_taps::via1 $x $y 1}}
-interp alias {} via2 {} apply {{x y} {summer_taps::via2 $x $y 1}}
-interp alias {} via3 {} apply {{x y} {summer_taps::via3 $x $y 1}}
+proc via1 {x y} {summer_taps::via1 $x $y 1}
+proc via2 {x y} {summer_taps::via2 $x $y 1}
+proc via3 {x y} {summer_taps::via3 $x $y 1}
 
 proc via12 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
