@@ -29,8 +29,9 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
 
     A fast stand-in for the logic, used to rank CTLE codes: levels and h2 adapt, the search
     places the sliding tap on the error correlations by the logic's rule (model/placement.py),
-    and then every tap tracks. Each tap moves at most one LSB per block of BLOCK UI. An
-    ambiguous search leaves the sliding tap off, and the levels and h2 still track.
+    and then every tap tracks. Each tap moves at most one LSB per block of BLOCK UI. A search
+    that ends ambiguous (a FAIL in the logic) or off leaves the sliding tap off, and the levels
+    and h2 still track.
     """
     first = -model_pulse.PRECURSORS
     total = adapt_ui + SEARCH_SAMPLES * 4 + track_ui
@@ -39,8 +40,8 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
     rng = np.random.default_rng(seed)
     start, values = received(cursors, first, signs, rng.normal(0.0, noise_rms, signs.size))
     lsb = params.threshold_lsb["e_x"]
-    state = {"level_even": 0, "level_odd": 0, "h2": 0, "slide": 0, "position": 3, "ambiguous": False, "search_winner": None,
-             "search_best": 0.0, "search_second": 0.0}
+    state = {"level_even": 0, "level_odd": 0, "h2": 0, "slide": 0, "position": 3, "ambiguous": False, "off": False,
+             "search_winner": None, "search_best": 0.0, "search_second": 0.0}
 
     def errors(n):
         """Error signs and the judged samples of the bits n (d[n] = 1 and d[n-1] as the level expects)."""
@@ -73,14 +74,15 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
     judged = even | odd
     correlation = {p: float((sign * signs[n - p])[judged].sum()) for p in placement.LAGS}
     search = placement.place(correlation, polarity, floor, margin)
-    state.update(ambiguous=search.ambiguous, search_winner=search.position, search_best=search.best,
-                 search_second=search.second)
-    if not search.ambiguous:
+    state.update(ambiguous=search.ambiguous, off=search.off, search_winner=search.position,
+                 search_best=search.best, search_second=search.second)
+    placed = not (search.ambiguous or search.off)
+    if placed:
         state["position"] = search.position
     n0 += SEARCH_SAMPLES * 4
 
     for block in range(track_ui // BLOCK):
-        step(np.arange(n0 + block * BLOCK, n0 + (block + 1) * BLOCK), not search.ambiguous)
+        step(np.arange(n0 + block * BLOCK, n0 + (block + 1) * BLOCK), placed)
     return state
 
 

@@ -26,10 +26,16 @@ WORKERS = 2
 SETTLE_LSB = 2
 RESIDUAL_SHARE = 1 / 3
 AMBIGUOUS = 3            # FAIL cause of an ambiguous search
+STATUS = 0x01
+SLIDING_OFF = 1 << 10    # STATUS bit 10, the search left the sliding tap off
 THRESHOLD_RANGE = (-256, 255)
 STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
 TAIL_CURSOR = 3
 BUDGET_PLACEMENT = 8     # the smallest echo sets the tail budget
+
+# How each search case must end. The channel without echo has nothing above the floor, so it
+# locks with the sliding tap off. PRBS7 ties lags 6 to 8, so those searches are ambiguous.
+SEARCH_ENDS = {"no_echo": "off", "prbs7_6": "ambiguous", "prbs7_7": "ambiguous"}
 
 SweepRow = collections.namedtuple("SweepRow", "eye codes tail budget")
 
@@ -174,9 +180,9 @@ def search_ratio(h, first, polarity=model_placement.POLARITY):
 
 
 def lms_placement(params, code, pair, seed=SEED):
-    """Python LMS on one channel's cursors: the placed cursor, or None when its search is ambiguous."""
+    """Python LMS on one channel's cursors: the placed cursor, or None when its search is ambiguous or off."""
     state = lms.train(pair, params, params.noise_rms[str(code)], seed)
-    return None if state["ambiguous"] else state["position"], state
+    return None if state["ambiguous"] or state["off"] else state["position"], state
 
 
 def print_search(name, h, first, params, code, pair):
@@ -224,6 +230,30 @@ def placement_figures(params, result, cursors_even, echo, echo_cursor):
     size = abs(echo[echo_cursor - first])
     hit = bool(result["state"] == "LOCKED" and placed == echo_cursor and abs(value) < RESIDUAL_SHARE * size)
     return placed, value, hit
+
+
+def search_end(result):
+    """How a training's search ended, from its end state, STATUS and sliding code.
+
+    "off" is LOCKED with STATUS bit 10 set and the sliding code at 0, "ambiguous" is FAIL cause 3
+    with bit 10 clear, and "placed" is LOCKED with bit 10 clear. Anything else is returned as the
+    state and cause.
+    """
+    try:
+        state, cause, hs_code = result["state"], result["cause"], result["codes"]["hs_code"]
+        status = result["registers"][STATUS]
+    except (KeyError, IndexError, TypeError) as error:
+        raise BenchError(f"a training result lacks its state, cause, sliding code or STATUS ({error!r})") from error
+    if not isinstance(status, int) or not 0 <= status < 1 << 16:
+        raise BenchError(f"STATUS reads {status!r}, not a 16-bit value")
+    off = bool(status & SLIDING_OFF)
+    if state == "LOCKED" and off and hs_code == 0:
+        return "off"
+    if state == "LOCKED" and not off:
+        return "placed"
+    if state == "FAIL" and cause == AMBIGUOUS and not off:
+        return "ambiguous"
+    return f"{state} cause {cause}" + (f", STATUS bit 10 set with hs_code {hs_code}" if off else "")
 
 
 def run_trainings(jobs, train, timeout):
@@ -346,11 +376,16 @@ def main(argv=None):
     misses = 0
     for name in ambiguous_jobs:
         result = results[name]
-        ambiguous = result["state"] == "FAIL" and result["cause"] == AMBIGUOUS
-        misses += not ambiguous
+        end = search_end(result)
+        misses += end != SEARCH_ENDS[name]
         print(f"{name}_state = {STATES.index(result['state']) if result['state'] in STATES else -1}")
         print(f"{name}_cause = {result['cause']}")
-        record[name] = {"state": result["state"], "cause": result["cause"], "codes": result["codes"]}
+        print(f"{name}_sliding_off = {int(end == 'off')}")
+        print(f"{name}_hs_code = {result['codes']['hs_code']}")
+        if end != SEARCH_ENDS[name]:
+            print(f"{name}: the search ended {end}, expected {SEARCH_ENDS[name]}", file=sys.stderr)
+        record[name] = {"state": result["state"], "cause": result["cause"], "codes": result["codes"],
+                        "status": result["registers"][STATUS], "search_end": end}
     (folder / "trainings.json").write_text(json.dumps(record, default=str))
     print(f"ambiguous_misses = {misses}")
     print(f"cursor_hits = {hits}")

@@ -73,13 +73,13 @@ module gumtap_logic (
   logic signed [8:0] trim_e_a, trim_e_b, trim_e_x, trim_o_a, trim_o_b, trim_o_x;
   logic [13:0]       best_score, second_score;
   logic [2:0]        search_winner;
-  logic              search_aliased;
+  logic              search_aliased, sliding_off;
 
   gumtap_regs #(.CTLE_DEFAULT(CTLE_DEFAULT)) regs (
     .clk(clk100), .rst_n(rst100_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .state, .cause, .prbs_locked, .prbs_errors, .h2_code, .hs_code, .hs_pos,
     .level_even, .level_odd, .trim_e_a, .trim_e_b, .trim_e_x, .trim_o_a, .trim_o_b, .trim_o_x,
-    .best_score, .second_score, .search_winner, .search_aliased,
+    .best_score, .second_score, .search_winner, .search_aliased, .sliding_off,
     .restart, .prbs_clear, .run, .keep_adapt, .ctle,
     .timeout_reset, .timeout_load, .timeout_cal, .timeout_adapt, .timeout_search, .timeout_track,
     .search_margin, .search_floor, .search_positive, .h1_scale, .level_step, .h2_step, .hs_step, .adapt_samples, .track_samples, .status);
@@ -94,7 +94,7 @@ module gumtap_logic (
     .clk(clk100), .rst_n(rst100_n), .restart, .run, .keep_adapt,
     .timeout_reset, .timeout_load, .timeout_cal, .timeout_adapt, .timeout_search, .timeout_track,
     .adapt_samples, .track_samples, .stats_valid, .usable_total,
-    .cal_done, .cal_rail, .coarse_done, .search_done, .search_ambiguous,
+    .cal_done, .cal_rail, .coarse_done, .search_done, .search_ambiguous, .sliding_off,
     .level_rail, .h2_rail, .hs_rail,
     .state, .cause, .clear_codes, .load_ctle, .cal_start, .coarse_start, .search_start,
     .adapt_main, .adapt_sliding, .use_h1, .cal_active, .adapt_active, .search_active);
@@ -123,7 +123,7 @@ module gumtap_logic (
     .clk(clk100), .rst_n(rst100_n), .clear(clear_codes), .start(search_start), .abort(!search_active),
     .stats_valid, .usable_total, .corr_sum, .equal_even, .opposite_even, .equal_odd, .opposite_odd,
     .margin(search_margin), .score_floor(search_floor), .positive(search_positive), .busy(), .done(search_done), .ambiguous(search_ambiguous), .aliased(search_aliased),
-    .position, .winner(search_winner),
+    .sliding_off, .position, .winner(search_winner),
     .best_score, .second_score);
 
   // PRBS7 CHECKER

@@ -28,6 +28,7 @@ module gumtap_regs #(
   input  logic [13:0]       second_score,
   input  logic [2:0]        search_winner,
   input  logic              search_aliased,
+  input  logic              sliding_off,
   // control
   output logic              restart,         // CTRL written
   output logic              prbs_clear,
@@ -104,7 +105,7 @@ module gumtap_regs #(
 
   logic refused;
 
-  assign status = {6'd0, prbs_locked, refused, cause, 1'b0, state};
+  assign status = {5'd0, sliding_off, prbs_locked, refused, cause, 1'b0, state};
 
   // WRITES
   // A value outside the field's range or a write to a read-only register

@@ -20,6 +20,7 @@ module gumtap_sequencer (
   input  logic        coarse_done,
   input  logic        search_done,
   input  logic        search_ambiguous,
+  input  logic        sliding_off,      // the search left the sliding tap off
   input  logic        level_rail,
   input  logic        h2_rail,
   input  logic        hs_rail,
@@ -83,7 +84,8 @@ module gumtap_sequencer (
   assign search_active = (state == SEARCH);
   assign adapt_main    = (state == ADAPT && lms_phase) || (state == SEARCH) || (state == TRACK)
                          || (state == LOCKED && keep_adapt);
-  assign adapt_sliding = (state == TRACK && timer >= 16'(POSITION_CYCLES)) || (state == LOCKED && keep_adapt);
+  assign adapt_sliding = ((state == TRACK && timer >= 16'(POSITION_CYCLES)) || (state == LOCKED && keep_adapt))
+                         && !sliding_off;
 
   // TRANSITIONS
   logic [2:0] next_state;

@@ -19,6 +19,7 @@ module gumtap_sliding_search (
   output logic              done,           // one cycle, result valid
   output logic              ambiguous,      // with done
   output logic              aliased,        // from the cycle after done: the winner's lag is tied to another
+  output logic              sliding_off,    // from the cycle after done: no echo above the floor, tap left off
   output logic [2:0]        position,       // 0 to 5 for lags 3 to 8, from the cycle after done
   output logic [2:0]        winner,         // best position, placed or not
   output logic [13:0]       best_score,     // counts
@@ -175,13 +176,20 @@ module gumtap_sliding_search (
     assign lag_tied[j] = |partners;
   end
 
-  // A winner under the floor is the channel's own tail, not an echo. A
-  // search in which no lag scored has best at zero and ends here too.
-  logic under_floor;
+  // VERDICT
+  // Every search ends in exactly one of three ways. A tied winner is
+  // ambiguous at any score, because the pattern and not the channel chose
+  // it. A winner under the floor, or a search in which no lag scored, is the
+  // channel's own tail: no echo stands out, so the tap stays off and
+  // training goes on. A winner at or above the floor is placed when it leads
+  // the runner-up by the margin, and is ambiguous otherwise.
+  logic no_score, under_floor, unplaced;
 
-  assign under_floor = (best < {2'b00, score_floor, 1'b0}) || (best == '0);
+  assign no_score    = (best == '0);
+  assign under_floor = (best < {2'b00, score_floor, 1'b0});
   assign winner_tied = lag_tied[best_position + 3'd1];
-  assign ambiguous   = (best_lead < {3'b000, margin, 1'b0}) || under_floor || winner_tied;
+  assign ambiguous   = !no_score && (winner_tied || (!under_floor && best_lead < {3'b000, margin, 1'b0}));
+  assign unplaced    = no_score || (under_floor && !winner_tied);
 
   // CONTROL
   always_ff @(posedge clk or negedge rst_n) begin
@@ -197,10 +205,12 @@ module gumtap_sliding_search (
       best_position <= '0;
       position      <= '0;
       aliased       <= 1'b0;
+      sliding_off   <= 1'b0;
     end else if (clear) begin
       phase         <= IDLE;
       position      <= '0;
       aliased       <= 1'b0;
+      sliding_off   <= 1'b0;
       best          <= '0;
       second        <= '0;
       best_position <= '0;
@@ -257,9 +267,10 @@ module gumtap_sliding_search (
         end
 
         FINISH: begin
-          phase   <= IDLE;
-          aliased <= winner_tied;
-          if (!ambiguous)
+          phase       <= IDLE;
+          aliased     <= winner_tied;
+          sliding_off <= unplaced;
+          if (!ambiguous && !unplaced)
             position <= best_position;
         end
 
