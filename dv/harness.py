@@ -12,6 +12,7 @@ CTRL = 0x00
 STATUS = 0x01
 CTLE = 0x02
 PRBS_ERRORS = 0x0E
+SLIDING_OFF = 1 << 10          # STATUS bit 10
 
 UI_PER_BATCH = 16              # four clk400 captures of four bits per clk100 period
 TRACE_UI = 256
@@ -44,7 +45,7 @@ def decode_codes(bus):
 
 
 def decode_status(status):
-    """STATUS register fields: state name, FAIL cause, refused write, checker locked."""
+    """STATUS register fields: state name, FAIL cause, refused write, checker locked, sliding tap off."""
     if not 0 <= status < 1 << 16:
         raise ValueError(f"status out of range: {status:#x}")
     return {
@@ -52,6 +53,7 @@ def decode_status(status):
         "cause": status >> 4 & 0xF,
         "refused": status >> 8 & 0x1,
         "prbs_locked": status >> 9 & 0x1,
+        "sliding_off": status >> 10 & 0x1,
     }
 
 
@@ -92,6 +94,7 @@ class LinkBench:
         self.locked_ui = None
         self.cal_batches = 0
         self.cal_tap_violations = 0  # batches in CAL with h2_code or hs_code not zero
+        self.cal_sliding_off = 0     # batches in CAL with STATUS bit 10 set
         self.flips = []              # UIs whose rx_data bit is inverted on its way to the logic
         self.flipped = 0
         self._waiters = []
@@ -161,6 +164,8 @@ class LinkBench:
             self.cal_batches += 1
             if self.codes["h2_code"] or self.codes["hs_code"]:
                 self.cal_tap_violations += 1
+            if self.status & SLIDING_OFF:
+                self.cal_sliding_off += 1
         if (self.ui - self.origin_ui) % TRACE_UI == 0:
             self.trace.append((self.ui - self.origin_ui, dict(self.codes)))
         if self._waiters:
@@ -186,6 +191,7 @@ class LinkBench:
         self.locked_ui = None
         self.cal_batches = 0
         self.cal_tap_violations = 0
+        self.cal_sliding_off = 0
 
     def settled(self, hold_uis):
         """A predicate: LOCKED or FAIL held for hold_uis."""
@@ -238,5 +244,6 @@ class LinkBench:
             "start_ui": self.origin_ui,
             "cal_batches": self.cal_batches,
             "cal_tap_violations": self.cal_tap_violations,
+            "cal_sliding_off": self.cal_sliding_off,
             "echo_cursor": self.link.echo_cursor,
         }

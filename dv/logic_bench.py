@@ -115,7 +115,10 @@ def sessions(model):
     # SLIDING-TAP SEARCH AND h1
     items += [
         ("no_echo", "train", dict(training(), link=link(echo_ui=None)), [
-            ("no_echo_under_floor", checks.check_floor),
+            ("no_echo_tap_off", checks.check_tap_off),
+        ]),
+        ("restart_no_echo", "restart", dict(training(), link=link(echo_ui=None)), [
+            ("restart_clears_tap_off", checks.check_restart_tap_off),
         ]),
         ("positive_echo", "train", dict(training(setup_writes=[[SEARCH_FLOOR, POSITIVE, POSITIVE]]),
                                         link=link(invert_echo=True)), [

@@ -3,6 +3,7 @@ SEARCH_BEST = 0x0F
 SEARCH_FLOOR = 0x1E
 TRIMS = {"e_a": 0x08, "e_b": 0x09, "o_a": 0x0B, "o_b": 0x0C}
 REFUSED = 1 << 8
+SLIDING_OFF = 1 << 10
 
 
 class CaseError(ValueError):
@@ -31,12 +32,25 @@ def states_seen(result):
         raise CaseError(f"garbled history {history!r}") from error
 
 
+def status_bits(value):
+    if not isinstance(value, int) or not 0 <= value < 1 << 16:
+        raise CaseError(f"garbled STATUS {value!r}")
+    return value
+
+
+def sliding_off(result):
+    """STATUS bit 10 at the end of the run: the search left the sliding tap off."""
+    return bool(status_bits(field(result, "status")) & SLIDING_OFF)
+
+
 def check_locked(result):
     """LOCKED with the sliding tap on the link's echo cursor."""
     state = field(result, "state")
     echo = field(result, "echo_cursor")
     if state != "LOCKED":
         return False, f"ends in {state} cause {field(result, 'cause')}, expected LOCKED"
+    if sliding_off(result):
+        return False, "LOCKED with the sliding tap left off (STATUS bit 10)"
     cursor = placed(result)
     if echo is None or cursor != echo:
         return False, f"LOCKED with the sliding tap on cursor {cursor}, echo on {echo}"
@@ -74,7 +88,10 @@ def check_ambiguous(result):
     if "TRACK" in seen or "LOCKED" in seen:
         return False, (f"search placed the tap on cursor {placed(result)} "
                        f"(echo {field(result, 'echo_cursor')}) and went on to {seen[-1]}")
-    return check_fail(result, 3)
+    passed, text = check_fail(result, 3)
+    if passed and sliding_off(result):
+        return False, "FAIL cause 3 with STATUS bit 10 set"
+    return passed, text
 
 
 def register(result, address):
@@ -88,15 +105,49 @@ def signed16(value):
     return value - (1 << 16) if value & 0x8000 else value
 
 
-def check_floor(result):
-    """An ambiguous search whose winner scored under SEARCH_FLOOR."""
-    passed, text = check_ambiguous(result)
-    if not passed:
-        return passed, text
+def check_tap_off(result):
+    """LOCKED through TRACK with STATUS bit 10 set, the sliding code at 0 in every trace row, and
+    SEARCH_BEST under the floor in SEARCH_FLOOR."""
+    state = field(result, "state")
+    seen = states_seen(result)
+    if state != "LOCKED":
+        return False, f"ends in {state} cause {field(result, 'cause')}, expected LOCKED with the sliding tap off"
+    if "SEARCH" not in seen or "TRACK" not in seen[seen.index("SEARCH"):]:
+        return False, f"LOCKED without SEARCH and then TRACK ({' '.join(seen)})"
+    if not sliding_off(result):
+        return False, f"LOCKED with STATUS bit 10 clear and the sliding tap on cursor {placed(result)}"
+    trace = field(result, "trace")
+    try:
+        codes = [row[1]["hs_code"] for row in trace] + [field(result, "codes")["hs_code"]]
+    except (TypeError, IndexError, KeyError) as error:
+        raise CaseError(f"garbled trace ({error!r})") from error
+    if len(codes) < 2:
+        raise CaseError("the trace is empty")
+    moved = [code for code in codes if code != 0]
+    if moved:
+        return False, f"STATUS bit 10 set, but hs_code moved to {moved[0]}"
     best, floor = register(result, SEARCH_BEST), register(result, SEARCH_FLOOR) & 0xFFF
     if best >= floor:
-        return False, f"ambiguous, but SEARCH_BEST {best} is not under the floor {floor}"
-    return True, f"FAIL cause 3 from SEARCH, SEARCH_BEST {best} under the floor {floor}"
+        return False, f"sliding tap off with SEARCH_BEST {best} at or above the floor {floor}"
+    return True, (f"LOCKED at {field(result, 'locked_ui')} UI with the sliding tap off (STATUS bit 10, hs_code 0 "
+                  f"throughout), SEARCH_BEST {best} under the floor {floor}")
+
+
+def check_restart_tap_off(result):
+    """A restart clears STATUS bit 10 before CAL, and the training leaves the tap off again."""
+    before = field(result, "before_restart")
+    if field(before, "state") != "LOCKED" or not status_bits(field(before, "status")) & SLIDING_OFF:
+        return False, "the first training did not lock with the sliding tap off, so the clear is not tested"
+    seen = states_seen(result)
+    if "CAL" not in seen or field(result, "cal_batches") == 0:
+        return False, f"no CAL after the restart ({' '.join(seen)})"
+    stale = field(result, "cal_sliding_off")
+    if stale:
+        return False, f"STATUS bit 10 still set in {stale} CAL words after the restart"
+    passed, text = check_tap_off(result)
+    if not passed:
+        return False, "after restart: " + text
+    return True, f"STATUS bit 10 clear through CAL after the restart, then {text}"
 
 
 def h1_errors(result, data_lsb):

@@ -156,7 +156,8 @@ async def restart(dut):
     bench.restart_origin()
     await bench.run(config["uis"], bench.settled(config["hold_uis"]))
     result = bench.summary()
-    result["before_restart"] = {"state": before["state"], "codes": before["codes"]}
+    result["registers"] = await dump(bench)
+    result["before_restart"] = {"state": before["state"], "codes": before["codes"], "status": before["status"]}
     finish(bench, config, result)
 
 

@@ -49,6 +49,8 @@ TRAIN_PATTERN = "prbs31"
 POSITIONS = 6
 THRESHOLDS = ("thr_e_a", "thr_e_b", "thr_e_x", "thr_o_a", "thr_o_b", "thr_o_x")
 STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
+STATUS = 0x01
+SLIDING_OFF = 1 << 10  # STATUS bit 10, no echo above the search's floor
 REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_odd": 0x07,
              "trim_e_a": 0x08, "trim_e_b": 0x09, "trim_e_x": 0x0A, "trim_o_a": 0x0B, "trim_o_b": 0x0C,
              "trim_o_x": 0x0D, "h1_scale": 0x1F}
@@ -708,6 +710,18 @@ def train_lane(params_path, ctle_code, echo_ui, folder):
         raise SimulationError(f"training: {error}") from error
 
 
+def sliding_tap_on(result):
+    """True when the search placed the sliding tap: it went on to TRACK with STATUS bit 10 clear."""
+    try:
+        status = result["registers"][STATUS]
+        seen = [entry[1] for entry in result["history"]]
+    except (KeyError, IndexError, TypeError) as error:
+        raise MeasureError(f"the training result lacks STATUS or its state history ({error!r})") from error
+    if not isinstance(status, int) or not 0 <= status < 1 << 16:
+        raise MeasureError(f"STATUS reads {status!r}, not a 16-bit value")
+    return "TRACK" in seen and not status & SLIDING_OFF
+
+
 def nominal_echo_ui():
     import generate
     return int(round(generate.load_params(generate.PARAMS)["echo"]["cursor"]))
@@ -832,13 +846,17 @@ def main(argv=None):
     codes = result["codes"]
     carries_h1 = check_trained_codes(codes, result["registers"])
     state = result["state"]
+    tap_on = sliding_tap_on(result)
     print(f"train_state = {STATES.index(state) if state in STATES else -1}")
     print(f"train_cause = {result['cause']}")
     print(f"train_ui = {result['ui']}")
+    print(f"sliding_tap_on = {int(tap_on)}")
     where = f"echo at {echo_ui} UI" if isinstance(echo_ui, int) else f"echo of the {echo_ui} channel"
-    print(f"training ended in {state} (cause {result['cause']}) after {result['ui']} UI, {where}", file=sys.stderr)
+    print(f"training ended in {state} (cause {result['cause']}) after {result['ui']} UI, {where}, "
+          f"sliding tap {'placed' if tap_on else 'off'}", file=sys.stderr)
     if state != "LOCKED":
         print("the lane runs on the codes of a training that did not lock", file=sys.stderr)
+        failures.append(f"training ended in {state} (cause {result['cause']}), not LOCKED")
     for name in ("ctle_code", "h2_code", "hs_code", "hs_pos", *THRESHOLDS):
         print(f"{name} = {codes[name]}")
 

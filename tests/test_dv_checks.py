@@ -7,9 +7,13 @@ from dv.logic_bench import model_settings, verdicts
 CODES = {"ctle_code": 4, "h2_code": 6, "hs_code": -9, "hs_pos": 2}
 
 
-def trained(state="LOCKED", cause=0, hs_pos=2, echo=5, history=None):
-    return {"state": state, "cause": cause, "hs_pos": hs_pos, "echo_cursor": echo, "locked_ui": 120_000,
-            "codes": dict(CODES, hs_pos=hs_pos),
+STATES = ("RESET", "LOAD", "CAL", "ADAPT", "SEARCH", "TRACK", "LOCKED", "FAIL")
+
+
+def trained(state="LOCKED", cause=0, hs_pos=2, echo=5, history=None, off=False):
+    status = STATES.index(state) | cause << 4 | off << 10
+    return {"state": state, "cause": cause, "status": status, "hs_pos": hs_pos, "echo_cursor": echo,
+            "locked_ui": 120_000, "codes": dict(CODES, hs_pos=hs_pos),
             "history": history or [[0, "LOAD", 0], [900, "CAL", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0],
                                    [90000, "TRACK", 0], [120000, state, cause]]}
 
@@ -25,6 +29,11 @@ def test_locked_off_echo_fails(hs_pos, echo):
 
 def test_not_locked_fails():
     assert not checks.check_locked(trained(state="TRACK"))[0]
+
+
+def test_locked_with_the_tap_left_off_is_not_placed():
+    assert not checks.check_locked(trained(off=True))[0]
+    assert checks.check_locked(dict(trained(), status=0x0206))[0]        # checker lock, bit 9, is not bit 10
 
 
 def test_fail_with_its_cause():
@@ -60,6 +69,11 @@ def test_ambiguous_search():
     history = [[0, "LOAD", 0], [900, "CAL", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", 3]]
     assert checks.check_ambiguous(trained("FAIL", 3, history=history))[0]
     assert not checks.check_ambiguous(trained("FAIL", 4, history=history))[0]
+
+
+def test_ambiguous_search_never_leaves_the_tap_off():
+    history = [[0, "LOAD", 0], [900, "CAL", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", 3]]
+    assert not checks.check_ambiguous(trained("FAIL", 3, history=history, off=True))[0]
 
 
 def test_wrong_placement_is_not_ambiguous():
@@ -138,40 +152,87 @@ def test_accepted_write():
 @pytest.mark.parametrize("verdict", [checks.check_locked, checks.check_restart, checks.check_prbs_clean,
                                      checks.check_injected, checks.check_ambiguous, checks.check_sliding_rail,
                                      lambda r: checks.check_fail(r, 2), lambda r: checks.check_refused(r, "bad"),
-                                     checks.check_floor, lambda r: checks.check_h1_thresholds(r, 0.0017, 4, 0.04)])
+                                     checks.check_tap_off, checks.check_restart_tap_off,
+                                     lambda r: checks.check_h1_thresholds(r, 0.0017, 4, 0.04)])
 def test_garbled_result_fails(verdict):
     for result in ({}, None, {"state": "LOCKED"}):
         with pytest.raises((checks.CaseError, KeyError, TypeError)):
             verdict(result)
 
 
-# SEARCH FLOOR
-def floored(best, floor_register, history=None):
-    history = history or [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", 3]]
-    result = trained("FAIL", 3, history=history)
+# SLIDING TAP LEFT OFF
+def tap_off(best=327, floor_register=976, history=None, off=True, hs_codes=(0, 0, 0)):
+    history = history or [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "TRACK", 0],
+                          [120000, "LOCKED", 0]]
+    result = trained("LOCKED", 0, hs_pos=0, echo=None, history=history, off=off)
+    result["codes"]["hs_code"] = hs_codes[-1]
+    result["trace"] = [[256 * k, dict(result["codes"], hs_code=code)] for k, code in enumerate(hs_codes)]
     result["registers"] = [0] * 32
     result["registers"][0x0F] = best
     result["registers"][0x1E] = floor_register
     return result
 
 
-def test_floor_case_needs_the_winner_under_the_floor():
-    assert checks.check_floor(floored(327, 640))[0]
-    assert checks.check_floor(floored(327, 0x8000 | 640))[0]     # the polarity bit is not the floor
-    assert not checks.check_floor(floored(640, 640))[0]
-    assert not checks.check_floor(floored(900, 640))[0]
+def test_tap_off_known_answer():
+    assert checks.check_tap_off(tap_off())[0]
+    assert checks.check_tap_off(tap_off(floor_register=0x8000 | 976))[0]     # the polarity bit is not the floor
 
 
-def test_floor_case_needs_an_ambiguous_search():
-    history = [[0, "SEARCH", 0], [100, "TRACK", 0], [200, "LOCKED", 0]]
-    assert not checks.check_floor(floored(327, 640, history))[0]
+def test_tap_off_needs_the_status_bit():
+    assert not checks.check_tap_off(tap_off(off=False))[0]
 
 
-def test_floor_case_needs_the_registers():
-    result = floored(327, 640)
-    result["registers"] = result["registers"][:0x10]
+def test_tap_off_needs_the_winner_under_the_floor():
+    assert checks.check_tap_off(tap_off(best=975))[0]
+    assert not checks.check_tap_off(tap_off(best=976))[0]
+    assert not checks.check_tap_off(tap_off(best=1400))[0]
+
+
+@pytest.mark.parametrize("hs_codes", [(0, 1, 0), (0, 0, -1), (2, 0, 0)])
+def test_tap_off_needs_the_code_held_at_zero(hs_codes):
+    assert not checks.check_tap_off(tap_off(hs_codes=hs_codes))[0]
+
+
+@pytest.mark.parametrize("history", [
+    [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", 3]],
+    [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "LOCKED", 0]],
+    [[0, "LOAD", 0], [5000, "TRACK", 0], [70000, "SEARCH", 0], [90000, "LOCKED", 0]]])
+def test_tap_off_needs_track_after_the_search(history):
+    result = tap_off(history=history)
+    if history[-1][1] == "FAIL":
+        result.update(state="FAIL", cause=3)
+    assert not checks.check_tap_off(result)[0]
+
+
+@pytest.mark.parametrize("change", [lambda r: r.update(trace=[]), lambda r: r.update(trace=[[0]]),
+                                    lambda r: r.update(status="0x406"), lambda r: r.update(status=1 << 16),
+                                    lambda r: r.update(registers=r["registers"][:0x10])])
+def test_tap_off_with_garbled_input_fails(change):
+    result = tap_off()
+    change(result)
     with pytest.raises(checks.CaseError):
-        checks.check_floor(result)
+        checks.check_tap_off(result)
+
+
+def restarted_off(stale=0, cal_batches=40, before_status=0x0406, **extra):
+    result = tap_off(**extra)
+    result.update(cal_batches=cal_batches, cal_sliding_off=stale,
+                  before_restart={"state": "LOCKED", "codes": dict(CODES, hs_code=0), "status": before_status})
+    result["history"] = [[0, "RESET", 0], [64, "LOAD", 0], [600, "CAL", 0]] + result["history"][1:]
+    return result
+
+
+def test_restart_clears_the_tap_off_bit():
+    assert checks.check_restart_tap_off(restarted_off())[0]
+    assert not checks.check_restart_tap_off(restarted_off(stale=2))[0]
+    assert not checks.check_restart_tap_off(restarted_off(cal_batches=0))[0]
+    assert not checks.check_restart_tap_off(restarted_off(before_status=0x0006))[0]
+    assert not checks.check_restart_tap_off(restarted_off(off=False))[0]
+
+
+def test_restart_with_garbled_status_fails():
+    with pytest.raises(checks.CaseError):
+        checks.check_restart_tap_off(restarted_off(before_status=None))
 
 
 # h1 ON THE DATA SLICERS

@@ -42,7 +42,8 @@ def test_out_of_range_probe_fails():
 
 
 def test_status_fields():
-    assert decode_status(0x0322) == {"state": "CAL", "cause": 2, "refused": 1, "prbs_locked": 1}
+    assert decode_status(0x0322) == {"state": "CAL", "cause": 2, "refused": 1, "prbs_locked": 1, "sliding_off": 0}
+    assert decode_status(0x0406) == {"state": "LOCKED", "cause": 0, "refused": 0, "prbs_locked": 0, "sliding_off": 1}
     assert decode_status(0x0047)["state"] == "FAIL"
     assert decode_status(0x0047)["cause"] == 4
     with pytest.raises(ValueError):

@@ -594,6 +594,31 @@ def test_train_lane_stops_on_a_simulator_failure(monkeypatch, tmp_path):
         lane_bench.train_lane(tmp_path / "params.json", 7, 5, tmp_path)
 
 
+HISTORY = [[0, "RESET", 0], [64, "LOAD", 0], [592, "CAL", 0], [5232, "ADAPT", 0], [44032, "SEARCH", 0],
+           [52624, "TRACK", 0], [85280, "LOCKED", 0]]
+
+
+def ended(status, history=HISTORY):
+    dump = registers()
+    dump[0x01] = status
+    return {"registers": dump, "history": history}
+
+
+def test_sliding_tap_placed_or_off():
+    assert lane_bench.sliding_tap_on(ended(0x0006)) is True
+    assert lane_bench.sliding_tap_on(ended(0x0406)) is False
+    assert lane_bench.sliding_tap_on(ended(0x0206)) is True        # checker lock, bit 9, is not bit 10
+    # an ambiguous search never reaches TRACK, so nothing was placed
+    assert lane_bench.sliding_tap_on(ended(0x0037, HISTORY[:5] + [[52624, "FAIL", 3]])) is False
+
+
+@pytest.mark.parametrize("result", [ended(None), ended(1 << 16), {"history": HISTORY}, {"registers": registers()},
+                                    ended(0x0006, history=[[0]])])
+def test_sliding_tap_of_a_garbled_result_fails(result):
+    with pytest.raises(MeasureError):
+        lane_bench.sliding_tap_on(result)
+
+
 # COMMAND BENCH ARGUMENTS
 def test_bench_setup_makes_its_folder(tmp_path):
     parser = lane_bench.bench_parser()

@@ -262,11 +262,12 @@ def test_no_echo_falls_under_the_floor():
     tail = {3: -0.004, 4: -0.003, 5: -0.00225, 6: -0.0017, 7: -0.0013, 8: -0.001, 9: -0.0008}
     search = placement.place_cursors(cursor_array(tail), FIRST)
     assert search.position == 3 and search.best == pytest.approx(0.005) and search.second == 0
-    assert not search.ambiguous
+    assert not search.ambiguous and not search.off
+    # under the floor the tap stays off, which is no ambiguous search
     search = placement.place_cursors(cursor_array(tail), FIRST, floor=0.006)
-    assert search.position == 3 and search.ambiguous
+    assert search.position == 3 and search.off and not search.ambiguous
     nothing = placement.place_cursors(cursor_array({0: 0.3, 5: 0.004}), FIRST)
-    assert nothing.position is None and nothing.ambiguous
+    assert nothing.position is None and nothing.off and not nothing.ambiguous
 
 
 def test_margin_and_ties():
@@ -274,10 +275,32 @@ def test_margin_and_ties():
     values = lags({4: -0.010, 7: -0.006})
     assert not placement.place(values, margin=0.008).ambiguous
     assert placement.place(values, margin=0.00801).ambiguous
-    assert placement.place(values, floor=0.02).ambiguous
-    assert not placement.place(values, floor=0.0199).ambiguous
+    # a winner equal to the floor has reached it, as in the logic
+    assert not placement.place(values, floor=0.02).off
+    assert placement.place(values, floor=0.02001).off
     tie = placement.place(lags({4: -0.010, 7: -0.010}), margin=0.001)
-    assert tie.position == 4 and tie.ambiguous
+    assert tie.position == 4 and tie.ambiguous and not tie.off
+
+
+def test_the_three_ends_of_a_search():
+    # scores 20 at 4 and 12 at 7, floor 15 and margin 5 place 4
+    values = lags({4: -0.010, 7: -0.006})
+    ends = lambda search: (search.position, search.ambiguous, search.off)
+    assert ends(placement.place(values, floor=0.015, margin=0.005)) == (4, False, False)
+    # the margin judges only a winner at or above the floor
+    assert ends(placement.place(values, floor=0.015, margin=0.009)) == (4, True, False)
+    assert ends(placement.place(values, floor=0.025, margin=0.009)) == (4, False, True)
+    # a tied winner is ambiguous at any score, a tied runner-up does not matter
+    assert ends(placement.place(values, floor=0.025, tied={4, 5})) == (4, True, False)
+    assert ends(placement.place(values, floor=0.015, tied={4, 5})) == (4, True, False)
+    assert ends(placement.place(values, floor=0.015, margin=0.005, tied={7, 8})) == (4, False, False)
+    # with nothing scored there is no winner to be tied
+    assert ends(placement.place(lags({}), floor=0.015, tied={3, 4})) == (None, False, True)
+
+
+def test_tied_lags_outside_the_search_fail():
+    with pytest.raises(ValueError):
+        placement.place(lags({4: -0.010}), tied={1, 4})
 
 
 @pytest.mark.parametrize("change", [
@@ -511,12 +534,48 @@ def test_python_lms_follows_the_polarity(sign):
     assert state["search_winner"] in (None, 5, 7)
 
 
-def test_python_lms_without_echo_is_ambiguous():
+def test_python_lms_without_echo_leaves_the_tap_off():
     params = make_params()
     h = cursor_array({0: 0.3, 1: 0.02, 3: -0.0015, 4: -0.001, 5: -0.0007})
     state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=40_000)
-    assert state["ambiguous"] and state["slide"] == 0
-    assert state["search_best"] <= lms.SEARCH_FLOOR
+    assert state["off"] and not state["ambiguous"] and state["slide"] == 0
+    assert state["search_best"] < lms.SEARCH_FLOOR
+    assert model_bench.lms_placement(params, 7, (h, h), seed=2)[0] is None
+
+
+# SEARCH CASES OF THE MODEL BENCH
+def search_result(state="LOCKED", cause=0, status=0x0406, hs_code=0):
+    registers = [0] * 32
+    registers[1] = status
+    return {"state": state, "cause": cause, "codes": dict(ZERO_CODES, hs_code=hs_code), "registers": registers}
+
+
+@pytest.mark.parametrize("result, end", [
+    (search_result(), "off"),
+    (search_result(status=0x0006, hs_code=-12), "placed"),
+    (search_result("FAIL", 3, 0x0037), "ambiguous"),
+    (search_result("FAIL", 4, 0x0047), "FAIL cause 4"),
+    (search_result("FAIL", 3, 0x0437), "FAIL cause 3, STATUS bit 10 set with hs_code 0"),
+    (search_result(hs_code=3), "LOCKED cause 0, STATUS bit 10 set with hs_code 3"),
+    (search_result("TRACK", 0, 0x0405), "TRACK cause 0, STATUS bit 10 set with hs_code 0"),
+    (search_result(status=0x0206), "placed")])            # checker lock, bit 9, is not bit 10
+def test_search_end(result, end):
+    assert model_bench.search_end(result) == end
+
+
+def test_search_ends_count_the_misses():
+    # the channel without echo must lock with the tap off, the PRBS7 cases must be ambiguous
+    assert model_bench.SEARCH_ENDS == {"no_echo": "off", "prbs7_6": "ambiguous", "prbs7_7": "ambiguous"}
+
+
+@pytest.mark.parametrize("change", [lambda r: r.pop("registers"), lambda r: r["registers"].__setitem__(1, None),
+                                    lambda r: r["registers"].__setitem__(1, 1 << 16), lambda r: r.pop("codes"),
+                                    lambda r: r.update(registers=[0])])
+def test_search_end_of_a_garbled_result_fails(change):
+    result = search_result()
+    change(result)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.search_end(result)
 
 
 # BLOCK MEASUREMENTS
@@ -739,9 +798,9 @@ def test_params_only_writes_the_swept_parameter_set(tmp_path, monkeypatch, capsy
     assert "ctle_code = 3\n" in printed and "tail_3ui_mv = 4.50\n" in printed and "tail_budget_mv = 5.00\n" in printed
 
 
-@pytest.mark.parametrize("ambiguous, placed", [(False, 5), (True, 0)])
-def test_print_search_figures(monkeypatch, capsys, ambiguous, placed):
-    state = {"ambiguous": ambiguous, "position": 5, "search_best": 2968.0, "search_second": 2234.0}
+@pytest.mark.parametrize("ambiguous, off, placed", [(False, False, 5), (True, False, 0), (False, True, 0)])
+def test_print_search_figures(monkeypatch, capsys, ambiguous, off, placed):
+    state = {"ambiguous": ambiguous, "off": off, "position": 5, "search_best": 2968.0, "search_second": 2234.0}
     monkeypatch.setattr(lms, "train", lambda *arguments, **keywords: state)
     h = cursor_array({**SIDE_LOBE, 0: 0.3})
     model_bench.print_search("echo5", h, FIRST, make_params(), 6, (h, h))
