@@ -113,7 +113,7 @@ All registers are 16 bits on clk100. A write to a read-only register, or of a va
 | Address | Name | Access | Reset | Accepted writes | Fields |
 |---|---|---|---|---|---|
 | 0x00 | CTRL | rw | 0 | 0 to 3 | bit 0 run, bit 1 keep_adapt (LMS stays on in LOCKED), and an accepted write restarts the sequencer from RESET and clears PRBS_ERRORS |
-| 0x01 | STATUS | ro, write clears bit 8 | 0 | any | bits 2:0 state, bits 7:4 FAIL cause, bit 8 refused write, bit 9 PRBS7 checker locked, other bits 0 |
+| 0x01 | STATUS | ro, write clears bit 8 | 0 | any | bits 2:0 state, bits 7:4 FAIL cause, bit 8 refused write, bit 9 PRBS7 checker locked, bit 10 sliding tap off (no echo above the search floor), other bits 0 |
 | 0x02 | CTLE | rw | 4 | 0 to 7 | bits 2:0 CTLE code, applied in LOAD |
 | 0x03 | H2 | ro | 0 | none | bits 5:0 h2_code as driven (bit 5 sign) |
 | 0x04 | HS | ro | 0 | none | bits 5:0 hs_code as driven (bit 5 sign) |
@@ -153,7 +153,7 @@ The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to 
 2. Write CTLE with the recommended code (below), because its reset value is 4.
 3. Leave SEARCH_FLOOR bit 15 clear for an echo from two like low-impedance discontinuities (negative centre lobe). Set it for a channel whose echo has a positive centre lobe.
 4. Send PRBS31 or random data, and write CTRL = 0x0001.
-5. Poll STATUS until the state is LOCKED (6) or FAIL (7). On FAIL, read the cause and the search registers, then write CTRL again to retry.
+5. Poll STATUS until the state is LOCKED (6) or FAIL (7). On FAIL, read the cause and the search registers, then write CTRL again to retry. LOCKED with STATUS bit 10 set is a normal lock (see below).
 6. For a PRBS7 check after LOCKED, send PRBS7, write 0 to PRBS_ERRORS, wait for STATUS bit 9 and read PRBS_ERRORS.
 
 The sequencer times every training state in clk100 cycles from its entry. A state still in place when its timer reaches its TIMEOUT register ends in FAIL with cause 1. With run clear the sequencer waits in RESET with the taps and thresholds at zero, and LOCKED and FAIL hold until CTRL is written.
@@ -164,8 +164,8 @@ The sequencer times every training state in clk100 cycles from its entry. A stat
 | LOAD | 1 | drives ctle_code from CTLE, waits for the CTLE to settle | 32 cycles after entry | 128 |
 | CAL | 2 | cal_en high, taps at 0, binary search of the six trims | the search ends | 512 |
 | ADAPT | 3 | coarse search of both levels, then LMS on the levels and h2 | ADAPT_SAMPLES usable samples after the coarse search | 4096 |
-| SEARCH | 4 | correlations over 2048 usable samples, placement of the sliding tap, LMS continues | the ranking ends | 1536 |
-| TRACK | 5 | LMS on the levels, h2 and the sliding tap | TRACK_SAMPLES usable samples | 4096 |
+| SEARCH | 4 | correlations over 2048 usable samples, placement of the sliding tap (or tap left off), LMS continues | the ranking ends | 1536 |
+| TRACK | 5 | LMS on the levels, h2 and the sliding tap (unless it was left off) | TRACK_SAMPLES usable samples | 4096 |
 | LOCKED | 6 | codes frozen, or still adapting with CTRL bit 1 | CTRL write | none |
 | FAIL | 7 | codes held, cal_en low, cause in STATUS | CTRL write | none |
 
@@ -173,10 +173,14 @@ The sequencer times every training state in clk100 cycles from its entry. A stat
 |---|---|
 | 1 | time-out of a training state |
 | 2 | a trim ended at -256 or 255 at the end of CAL |
-| 3 | ambiguous search: the winner is ahead of the runner-up by less than SEARCH_MARGIN, is under the floor in SEARCH_FLOOR (or no lag scored), or is tied to another lag |
+| 3 | ambiguous search: the winner is tied to another lag, or it reaches the floor in SEARCH_FLOOR and is ahead of the runner-up by less than SEARCH_MARGIN |
 | 4 | a level or h2 at its rail at the end of ADAPT, or a level, h2 or the sliding tap at its rail at the end of TRACK |
 
-A training without a failure takes about 5,320 cycles (53 us, 85,000 UI) on random data, and the time-outs add up to 10,432 cycles (104 us, 166,912 UI). Codes freeze in LOCKED, so every tap is final at the lock. Training on PRBS7 ties the lags at 6 to 8 UI and ends in FAIL cause 3, and so does a channel without an echo, whose tail scores under the floor. FAIL holds the codes, so after cause 3 the lane keeps the levels, h1 and h2 as trained so far, with the sliding tap at zero. No figure in this datasheet comes from that state.
+A training without a failure takes about 5,320 cycles (53 us, 85,000 UI) on random data, and the time-outs add up to 10,432 cycles (104 us, 166,912 UI). Codes freeze in LOCKED, so every tap is final at the lock.
+
+When no lag scores as high as SEARCH_FLOOR, the channel shows no echo that stands out of its own tail. The search then leaves the sliding tap off (HS reads 0, HS_POS 0) and sets STATUS bit 10, and training goes on through TRACK to LOCKED. The lane carries data with the levels, h1 and h2 trained, and this is not a fault. A channel without an echo locks this way. On a channel that does have an echo near 5 UI, bit 10 means that its echo scored under the floor and is not cancelled, so the eye is smaller than with the tap placed. The bit is cleared by the next write to CTRL.
+
+Training on PRBS7 ties the lags at 6 to 8 UI and ends in FAIL cause 3 whatever the channel, so train on PRBS31 or random data. FAIL holds the codes, so after cause 3 the lane keeps the levels, h1 and h2 as trained so far, with the sliding tap at zero. No figure in this datasheet comes from that state.
 
 ### Recommended CTLE code
 
@@ -247,8 +251,8 @@ Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone C
 | Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI 2ab6c63 |
 | Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI 2ab6c63 |
 | PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | none | model bench, model, CI 2ab6c63 |
-| Logic bench failures (of 21 cases) | 0 | | | 0 | logic bench, RTL in Icarus, CI 2ab6c63 |
-| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, CI 2ab6c63 |
+| Logic bench failures (of 22 cases) | 0 | | | 0 | logic bench, RTL in Icarus, run folder search/tapoff-logic |
+| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, run folder search/tapoff-reset |
 
 The model bench's block simulations in CI 2ab6c63 also ran on the extracted summer, so every model figure above is on its block figures.
 
@@ -293,6 +297,6 @@ signoff/pending lists every item that is not met or not built:
 
 Some limits of the training belong to the channel rather than to a row:
 
-- The search floor lies about two standard deviations of a score's spread from both the tail at ss code 6 and the echo at 8 UI at ff, so a small share of trainings on those channels can end on the wrong side of it.
+- The search floor lies about two standard deviations of a score's spread from both the tail at ss code 6 and the echo at 8 UI at ff, so a small share of trainings on those channels can end on the wrong side of it. The tail then gets the sliding tap on cursor 3, or the echo at 8 UI is left uncancelled in LOCKED with STATUS bit 10 set.
 - SEARCH_FLOOR bit 15 must match the echo's polarity. With the default on a channel whose echo has a positive centre, the search places the echo's negative leading lobe.
 - A data level beyond 255 error-slicer codes cannot be reached, and ADAPT then ends in FAIL cause 4.

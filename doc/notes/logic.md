@@ -52,8 +52,8 @@ After reset the sequencer waits in RESET. An accepted write to CTRL restarts it 
 | LOAD | 1 | drives ctle_code from the CTLE register | 32 cycles after entry |
 | CAL | 2 | cal_en, h2_code and hs_code held at 0, trim search | the search ends (FAIL cause 2 if a trim is at -256 or 255) |
 | ADAPT | 3 | coarse level search, then LMS on both levels and h2 | ADAPT_SAMPLES usable samples after the coarse search (FAIL cause 4 if a level or h2 is at its rail) |
-| SEARCH | 4 | correlations over 2048 usable samples, LMS continues | ranking ends (FAIL cause 3 if ambiguous) |
-| TRACK | 5 | LMS on levels, h2 and the sliding tap | TRACK_SAMPLES usable samples (FAIL cause 4 if a level, h2 or hs is at its rail) |
+| SEARCH | 4 | correlations over 2048 usable samples, LMS continues | ranking ends (FAIL cause 3 if ambiguous, sliding tap left off if no echo reaches the floor) |
+| TRACK | 5 | LMS on levels, h2 and the sliding tap (unless it was left off) | TRACK_SAMPLES usable samples (FAIL cause 4 if a level, h2 or hs is at its rail) |
 | LOCKED | 6 | codes frozen, or adapting if CTRL.keep_adapt | CTRL write |
 | FAIL | 7 | codes held, cal_en low, cause in STATUS | CTRL write |
 
@@ -86,7 +86,7 @@ LMS then runs on every usable sample, with e the error sign of that sample:
 
 - level (of the sample's half) += s(e)
 - h2 += s(e) s(d[n-2])
-- hs += s(e) s(d[n-p]), p = hs_pos + 3 (TRACK and later only)
+- hs += s(e) s(d[n-p]), p = hs_pos + 3 (TRACK and later, and only when the search placed the tap)
 
 Each tap sums its updates in a signed accumulator. When the accumulator has reached +threshold or -threshold, the code steps one LSB up or down on the next word and the accumulator restarts from that word's sum. Deciding on the registered accumulator keeps the adder and the compare out of series. h2 and hs run from -31 to 31 and leave as sign-magnitude codes, and a positive code cancels a positive cursor. Codes stop at their rails, and a rail at the end of ADAPT or TRACK is FAIL cause 4. The sliding tap starts adapting four cycles into TRACK, after hs_pos has passed its output flop and the word statistics.
 
@@ -102,17 +102,23 @@ The echo of two like connector discontinuities (both low in impedance) has a neg
 
 After the sums are complete, the candidates go one a cycle through a short pipeline (selection, sum of the neighbours and the sign of c_p, difference, signed score, compare with the two best so far). The negation of the signed score is a 16-bit adder like the magnitude it replaced, so no stage gained an adder.
 
-The search is ambiguous, and ends in FAIL cause 3 without a placement, in three cases:
+Every search ends in exactly one of three ways, judged in this order:
 
-- the winner's score leads the runner-up's by less than SEARCH_MARGIN counts;
-- the winner's score is under the floor in SEARCH_FLOOR bits 11:0, or no candidate scored at all;
-- the winner's lag is tied to another lag on the usable samples.
+| End | When | Then |
+|---|---|---|
+| ambiguous | the winner's lag is tied to another lag on the usable samples (at any score), or the winner reaches the floor in SEARCH_FLOOR bits 11:0 and leads the runner-up by less than SEARCH_MARGIN | FAIL cause 3, nothing placed |
+| off | no candidate scored, or the winner is untied and under the floor | STATUS bit 10 set, hs_code held at 0 and hs_pos at 0, on to TRACK and LOCKED |
+| placed | the winner reaches the floor and leads by SEARCH_MARGIN or more | hs_pos set, hs adapted in TRACK |
 
-The floor handles a channel without echo. Its tail still has a winner, and with a clear lead when the other lags score 0, so the margin alone would place the tap on the tail. The default of the floor is sized under Defaults.
+"Reaches the floor" is SEARCH_BEST >= SEARCH_FLOOR bits 11:0, both halved, and "leads by less than the margin" is SEARCH_BEST - SEARCH_SECOND < SEARCH_MARGIN, both on the unhalved scores. model/placement.py holds the same rule on the model's counts (twice the registers), and the Python LMS of the model uses it.
+
+The floor handles a channel without echo. Its tail still has a winner, and with a clear lead when the other lags score 0, so the margin alone would place the tap on the tail. Under the floor no echo stands out of the tail, and the lane carries data without the sliding tap, so the search leaves the tap off and training goes on. A channel must not be refused for having no echo. The margin only judges a winner that has reached the floor, because a lead among scores under it says nothing about an echo. A tie is ambiguous at any score, because it comes from the data pattern (PRBS7) and not from the channel, and training must then be repeated on random data. The default of the floor is sized under Defaults.
+
+STATUS bit 10 is set at the end of the ranking and cleared with the codes in RESET, so every CTRL write clears it within two cycles. The sequencer keeps adapt_sliding low while it is set, in TRACK and in LOCKED with keep_adapt.
 
 A tie is what PRBS7 (x^7 + x^6 + 1) does to the search. On a usable sample d[n] = 1 and d[n-1] is fixed, so d[n-6], d[n-7] and d[n-8] are one variable up to sign, and c_6 = -c_7 exactly. With a side lobe of the echo next to them, the score of one of these lags can still lead by well over a margin set for noise. For every pair of lags and each half the search counts the words in which the two decisions agreed and the words in which they differed. A pair with fewer than three words of either kind in either half is tied. Counting words rather than setting a flag keeps one decision error from hiding a tie. On PRBS31 every pair sees both relations within the first few words.
 
-SEARCH_BEST and SEARCH_SECOND hold the two largest scores, halved, and SEARCH_RESULT holds the winner and whether it was tied, so a failed search can be read back.
+SEARCH_BEST and SEARCH_SECOND hold the two largest scores, halved, and SEARCH_RESULT holds the winner and whether it was tied, so a failed search, or one that left the tap off, can be read back.
 
 ## PRBS7 checker
 
@@ -125,7 +131,7 @@ All registers are 16 bits on clk100, and every address of the 5-bit space is in 
 | Address | Name | Access | Reset | Range | Contents |
 |---|---|---|---|---|---|
 | 0x00 | CTRL | rw | 0 | 0 to 3 | bit 0 run (a write restarts from RESET), bit 1 keep_adapt |
-| 0x01 | STATUS | ro, write clears bit 8 | 0 | | bits 2:0 state, 7:4 FAIL cause, 8 refused write, 9 checker locked (bit 3 reads 0) |
+| 0x01 | STATUS | ro, write clears bit 8 | 0 | | bits 2:0 state, 7:4 FAIL cause, 8 refused write, 9 checker locked, 10 sliding tap left off by the search (bit 3 reads 0) |
 | 0x02 | CTLE | rw | 4 | 0 to 7 | CTLE boost code, applied in LOAD |
 | 0x03 | H2 | ro | 0 | | h2_code as driven (sign-magnitude) |
 | 0x04 | HS | ro | 0 | | hs_code as driven (sign-magnitude) |
@@ -205,7 +211,7 @@ At ss code 7 the tail at 3 UI is -11.5 mV, and two cases fail there:
 
 Both are gone at code 6, where the tail is -6.1 mV.
 
-The floor is about two standard deviations of a score's seed-to-seed spread from both the tail at ss code 6 and the echo at 8 UI at ff (see Defaults), so a small share of trainings on those two channels can still end on the wrong side of it.
+The floor is about two standard deviations of a score's seed-to-seed spread from both the tail at ss code 6 and the echo at 8 UI at ff (see Defaults), so a small share of trainings on those two channels can still end on the wrong side of it. A tail over the floor gets the sliding tap on cursor 3, and an echo at 8 UI under it is left uncancelled, with LOCKED and STATUS bit 10 set. Before the tap could be left off, that echo ended in FAIL cause 3 and a retry.
 
 The polarity in SEARCH_FLOOR must match the channel. With the default (negative) on a channel whose echo has a positive centre, the search places the echo's negative leading lobe (see Failures met).
 
@@ -267,5 +273,6 @@ The routed result (run folder flow):
 - On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This followed from the excess rule, and it is the reason for the budget on the residual tail at 3 UI. With the polarity gate the positive side lobe at 4 UI can no longer win.
 - The excess |2 c_p - c_(p-1) - c_(p+1)| discarded the echo's polarity. The positive side lobes of the echo (0.36 to 0.8 of its centre) scored nearly as high as the centre, with runner-up over winner of 0.90 to 0.99 on the model's cursors (tt 5 UI, ss 5 and 7 UI, ff 8 UI), so those searches ended ambiguous or on the leading lobe. The search now ranks the signed curvature of the lags that have the expected sign (see Sliding-tap search). Ranked that way, the model's cursors place every echo from 3 to 8 UI at tt, ss and ff (model notes, Attempts on the sliding-tap placement).
 - On the channel without echo at tt the search locked on cursor 3 with a sliding code of -1. Its excess (327 counts) led the runner-up (246) by more than the margin, while every echo placement scored 1386 to 1809. The search now also needs the winner to reach SEARCH_FLOOR.
+- With the floor in place, a winner under it ended training in FAIL cause 3, so the channel without echo was refused (logic bench, SEARCH_BEST 327 against 976, run folder search/signoff-logic), and at 2 Gb/s the logic reported FAIL while the lane carried its 162 bits without error with the tap off (lane_2g, CI 2ab6c63). A winner under the floor now leaves the sliding tap off with STATUS bit 10 set, and training goes on to TRACK and LOCKED. The logic bench's channel without echo locks with the tap off (SEARCH_BEST 315, run folder search/tapoff-logic), and PRBS7 with the echo at 6 UI still ends in FAIL cause 3 on the tie (SEARCH_BEST 2496, over the floor).
 - The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder search/side).
 - A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.

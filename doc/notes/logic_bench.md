@@ -38,7 +38,7 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 
 | Case | Setup | Passes when |
 |---|---|---|
-| training_prbs31 | divider phase 0 | LOCKED with hs_pos + 3 on the link's echo_cursor |
+| training_prbs31 | divider phase 0 | LOCKED with hs_pos + 3 on the link's echo_cursor and STATUS bit 10 clear |
 | prbs7_after_lock | after LOCKED, a second link instance with PRBS7 | checker locked within 4,096 UI, then 0 errors over 32,768 UI after clearing PRBS_ERRORS |
 | checker_counts_injected | 12 rx_data bits inverted between the model and the logic, 1,001 UI apart | the count rises by exactly 12 |
 | calibration_fail | offset of slicer e_a at 1.5 times the widest trim range (256 threshold LSB) | FAIL cause 2, never LOCKED |
@@ -52,13 +52,14 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 | accepted_search_floor_positive | write 0x8064 to SEARCH_FLOOR | as above |
 | accepted_h1_scale_29 | write 29 to H1_SCALE | as above |
 | divider_phase_1 to 3 | clk100 on clk400 edge 1, 2 or 3 | LOCKED on the echo |
-| prbs7_training_echo6 | PRBS7 training, echo at 6 UI | FAIL cause 3 without passing through TRACK or LOCKED |
-| no_echo_under_floor | channel without echo | FAIL cause 3 without TRACK or LOCKED, SEARCH_BEST under the floor in SEARCH_FLOOR |
+| prbs7_training_echo6 | PRBS7 training, echo at 6 UI | FAIL cause 3 without passing through TRACK or LOCKED, STATUS bit 10 clear |
+| no_echo_tap_off | channel without echo | LOCKED through SEARCH and TRACK with STATUS bit 10 set, hs_code 0 in every trace row and at the end, SEARCH_BEST under the floor in SEARCH_FLOOR |
+| restart_clears_tap_off | channel without echo, a CTRL write once LOCKED with the tap off | STATUS bit 10 clear in every word of CAL after the restart, then no_echo_tap_off's verdict on the second training |
 | positive_echo_placed | echo alone from cursor 2 on mirrored (positive centre), SEARCH_FLOOR bit 15 set | LOCKED on the echo's cursor |
 | leading_lobe_at_centre_size | the echo's leading lobe raised to the size of its centre, default polarity | LOCKED on the echo's cursor |
 | large_h1_thresholds | -45 mV added to h1 (about -52 mV in all), default H1_SCALE | LOCKED, link h1 of 40 mV or more, and every A and B code less its trim within 4 data-slicer LSB of +h1 (A) or -h1 (B) |
 
-Divider phase 0 is the first case. The extra cursor of the rail case is 2.5 times the full scale with the sign of the echo's centre, so the echo plus it lies beyond the DAC and still has the polarity that the search expects. The rail case also checks where the FAIL came from, because a fault that rails h2 in ADAPT gives the same cause.
+Divider phase 0 is the first case. Every case that asks for LOCKED on the echo also asks for STATUS bit 10 clear, so a tap left off never passes for a placement. The extra cursor of the rail case is 2.5 times the full scale with the sign of the echo's centre, so the echo plus it lies beyond the DAC and still has the polarity that the search expects. The rail case also checks where the FAIL came from, because a fault that rails h2 in ADAPT gives the same cause.
 
 The mirrored echo of the polarity case leaves cursors 0 and 1 alone, because the echo alone (with the connectors less without) also holds the connectors' change of the main pulse, -29 mV on h0 and +35 mV on h1 at tt. The h1 case takes the link's h1 as the mean of the two halves' cursor 1 at the trained code, and A and B as their codes less their trims, so the calibration does not enter. A scale of one (H1_SCALE = 16) would leave them about 14 LSB short.
 
@@ -68,7 +69,7 @@ The reset test generates its testbench (tb_reset.sv in its run folder) from the 
 
 ## Results
 
-The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the RTL of the signed search, the floor (976 counts) and the h1 scale and on the committed parameter set (model, tt, bring-up code 7), run folder search/signoff-logic, and with `python3 dv/logic_bench.py` on a copy with the planted fault dv/faults/lms_sign.patch and the floor at 950, run folder search/logic2_fault. The clean run took 2.5 minutes with two sessions at a time, and a run of the same bench with the floor at 950 (run folder search/logic2) gave the same verdicts.
+The logic bench was run with `python3 dv/logic_bench.py --jobs 1` on the RTL that leaves the sliding tap off under the floor (floor 976 counts, H1_SCALE 28) and on the committed parameter set (model, tt, bring-up code 7), run folder search/tapoff-logic, and the same way on a copy with the planted fault dv/faults/lms_sign.patch, run folder search/logic1_fault. One session ran at a time, and the clean run took about 4 minutes on a shared machine.
 
 | Case | Clean | With the fault |
 |---|---|---|
@@ -77,21 +78,24 @@ The logic bench was run through `signoff sim signoff/gumtap.toml logic` on the R
 | checker_counts_injected | PASS, 12 of 12 | FAIL, not reached |
 | calibration_fail | PASS, FAIL cause 2 from CAL | PASS |
 | sliding_tap_rail | PASS, FAIL cause 4 from TRACK, hs_code -31 | FAIL, rail from ADAPT |
-| restart_after_lock | PASS, h2 and hs were -9 and -10, held at 0 in CAL, LOCKED again at 84,752 UI | FAIL |
+| restart_after_lock | PASS, h2 and hs were -8 and -8, held at 0 in CAL, LOCKED again at 84,752 UI | FAIL |
 | refused_read_only, refused_ctle_8 | PASS | PASS |
 | refused_search_floor_bit12, refused_h1_scale_64 | PASS | PASS |
 | accepted_ctle_5, accepted_search_floor_positive, accepted_h1_scale_29 | PASS | PASS |
 | divider_phase_1 to 3 | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
-| prbs7_training_echo6 | PASS, FAIL cause 3 from SEARCH | FAIL, cause 4 |
-| no_echo_under_floor | PASS, FAIL cause 3 from SEARCH, SEARCH_BEST 327 under the floor of 976 | FAIL, cause 4 |
+| prbs7_training_echo6 | PASS, FAIL cause 3 from SEARCH, winner tied (SEARCH_BEST 2496) | FAIL, cause 4 |
+| no_echo_tap_off | PASS, LOCKED at 85,280 UI with the tap off, SEARCH_BEST 315 under the floor of 976 | FAIL, cause 4 |
+| restart_clears_tap_off | PASS, bit 10 clear through CAL, LOCKED again at 84,752 UI with the tap off, SEARCH_BEST 375 | FAIL, not reached |
 | positive_echo_placed | PASS, LOCKED at 85,408 UI on cursor 5 | FAIL, cause 4 |
 | leading_lobe_at_centre_size | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
-| large_h1_thresholds | PASS, h1 -51.7 mV, A and B within 0.7 data-slicer LSB | FAIL, cause 4 |
-| failures | 0 | 13 |
+| large_h1_thresholds | PASS, h1 -52.1 mV, A and B within 1.0 data-slicer LSB | FAIL, cause 4 |
+| failures | 0 | 14 |
+
+Before the tap could be left off, no_echo_under_floor asked for FAIL cause 3 on the same link and passed with SEARCH_BEST 327 (run folder search/signoff-logic).
 
 The same large-h1 link with H1_SCALE written to 16, which is the scale of the previous RTL, leaves A and B 13.7 LSB short, and the case fails (run folder search/side).
 
-The reset test prints `unknown_outputs = 0` on this RTL, run folder search/reset1. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
+The reset test prints `unknown_outputs = 0` on this RTL, run folder search/tapoff-reset. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
 
 ## Speed
 
@@ -105,7 +109,7 @@ The harness reads the outputs and writes the captures once per clk100 period, so
 | of which Link.capture | about 1.3 s |
 | the same capture stream replayed into the RTL by a plain Verilog testbench, without cocotb | 7.1 to 7.5 s |
 
-So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is thirteen sessions of 7,000 to about 210,000 UI (the restart session trains twice).
+So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is fourteen sessions of 7,000 to about 210,000 UI (the two restart sessions train twice).
 
 ## Failures met
 

@@ -17,7 +17,7 @@ The model works on symbols d = 2b - 1 and on one sampling instant per half. Bit 
 
 The sampling phase is fixed per link, like the bench clocks of the lane. It is the phase within a UI of the peak that leaves the largest h0 less every cursor from -3 to 60 that an ideal DFE does not take (h1 by unrolling, h2, and the sliding cursor picked by the logic's search rule), at the bring-up CTLE code.
 
-The search rule is model/placement.py, which the phase choice, the Python LMS and the bench's search figures all call. With the expected polarity s (-1 by default, for the negative centre lobe of two low-impedance connector pairs), a candidate p of 3 to 8 is eligible only when its own correlation c(p) has the sign s, and eligible candidates are ranked by s (2 c(p) - c(p-1) - c(p+1)). Ineligible candidates and negative scores count as zero, as in the logic. The winner must exceed an absolute floor and lead the runner-up by a margin, or the search is ambiguous. On pulse cursors the rule runs on h2 cancelled, as ADAPT leaves it, with no floor or margin.
+The search rule is model/placement.py, which the phase choice, the Python LMS and the bench's search figures all call. With the expected polarity s (-1 by default, for the negative centre lobe of two low-impedance connector pairs), a candidate p of 3 to 8 is eligible only when its own correlation c(p) has the sign s, and eligible candidates are ranked by s (2 c(p) - c(p-1) - c(p+1)). Ineligible candidates and negative scores count as zero, as in the logic. A winner tied to another lag is ambiguous. A winner under an absolute floor, or no winner at all, leaves the tap off, and a winner at or above the floor must lead the runner-up by a margin, or the search is ambiguous (logic notes, Sliding-tap search). On pulse cursors the rule runs on h2 cancelled, as ADAPT leaves it, with no floor or margin.
 
 The echo's cursor is the cursor of 2 to 10 with the most negative sample of the echo alone (the pulse with the echo connectors less the pulse with them replaced by line, at the same phase), the earlier one on a tie (model/link.py echo_cursor_of). The connectors are low in impedance, so the centre lobe is negative, and the largest magnitude is not used because the leading side lobe can come close to it.
 
@@ -102,7 +102,7 @@ We compared the model's pulse with a transient pulse of the transistor front end
 
 The bring-up code is the one with the largest trained eye on the nominal channel among the codes whose tail stays in budget, each code at its own best phase. The tail is cursor 3 of the channel without echo, and its budget is half the echo's centre at 8 UI, both at that code and corner. A code is in budget when |tail| is under the budget. When no code is, the bench takes the code with the smallest |tail| over budget, prints tail_in_budget = 0 and says so on stderr. The bench prints the eye, tail and budget of every code, and the chosen code with its tail and budget.
 
-The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL. Levels and h2 adapt for 80,000 UI, the search places the sliding tap by the rule of model/placement.py over about 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. An ambiguous search leaves the sliding tap off. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
+The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL. Levels and h2 adapt for 80,000 UI, the search places the sliding tap by the rule of model/placement.py over about 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. A search that ends ambiguous or off leaves the sliding tap off. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
 
 The Python search has a margin of 64 counts and a floor of 1952 counts, both in units of 2 c(p) - c(p-1) - c(p+1) (model/lms.py). The logic's score registers hold half of that, so these are the logic's defaults of 32 and 976 counts (SEARCH_MARGIN and SEARCH_FLOOR). The Python floor was 2048 counts when the seeds below were run (commit 2b27cfe) and has followed the logic since commit f1ad00c. It still sits between the channel without echo and the smallest echo at the chosen codes, and every winner's count in the placement table below falls on the same side of both floors. Over seeds 1 to 5 the channel without echo scored up to 1142 counts at tt and up to 1826 at ss (the tail at 3 UI), and the echoes at 5, 7 and 8 UI scored at least 2212 (ss, 7 UI).
 
@@ -149,18 +149,19 @@ model/model_bench.py runs as the signoff command bench `model` at every corner:
 
 1. the block simulations and the CTLE code sweep, writing the parameter set to $SIGNOFF_DIR/model_params.json;
 2. the pulse of every placement from 3 to 8 UI with and without its echo connectors, and of the channel without echo, from the channel generator, with the search rule on their cursors and the Python LMS placement of each;
-3. the RTL trained through dv/train.py on PRBS31 for 300,000 UI on each placement, two at a time, and three cases that must end in an ambiguous search (FAIL cause 3): the channel without echo on PRBS31, and PRBS7 with the echo at 6 and at 7 UI.
+3. the RTL trained through dv/train.py on PRBS31 for 300,000 UI on each placement, two at a time, and three search cases: the channel without echo on PRBS31, which must end LOCKED with the sliding tap off (STATUS bit 10 set, hs_code 0), and PRBS7 with the echo at 6 and at 7 UI, which must end in an ambiguous search (FAIL cause 3, bit 10 clear).
 
 | Figure | Meaning |
 |---|---|
 | cursor_hits | placements that end LOCKED with the position map's cursor at the final hs_pos on the echo's cursor, and the pulse there less the sliding DAC's share under a third of the echo |
 | settle_ui | worst placement: first trace UI after which h2, the sliding code and both levels stay within 2 LSB of their final codes and hs_pos is final; a placement that does not lock counts 300,000 |
-| ambiguous_misses | cases of the three above that did not end in an ambiguous search |
+| ambiguous_misses | search cases of the three above that did not end as they must |
+| no_echo_state, no_echo_cause, no_echo_sliding_off, no_echo_hs_code, and the same for prbs7_6 and prbs7_7 | end state (index of RESET to FAIL), FAIL cause, 1 when the case ended LOCKED with the tap off, and the final sliding code |
 | tail_3ui_mv, tail_budget_mv, tail_in_budget | cursor 3 of the channel without echo at the bring-up code, half the echo at 8 UI there, and 1 when the first is under the second |
 | echoN_cursor, echoN_mv, echoN_placed, echoN_residual_mv | per placement |
 | ctle_code, trained_eye_codeN_mv, tail_3ui_codeN_mv, tail_budget_codeN_mv | the sweep |
 | echoN_search_winner, echoN_search_ratio, no_echo_search_winner, no_echo_search_ratio | the search rule on the model's cursors: winner (0 when no candidate is eligible) and runner-up over winner |
-| echoN_lms_placed, echoN_lms_best, echoN_lms_second, and the same for no_echo | the Python LMS on the same channel: placed cursor (0 when its search is ambiguous) and its two best scores in counts |
+| echoN_lms_placed, echoN_lms_best, echoN_lms_second, and the same for no_echo | the Python LMS on the same channel: placed cursor (0 when its search is ambiguous or off) and its two best scores in counts |
 | level_code_max | the larger of (h0 +- h1) / threshold LSB, against the thdac's 255 |
 
 ## Results
@@ -186,6 +187,12 @@ Model figures of the fresh-clone CI run on commit 01b4f7b (model bench at tt, ss
 | PRBS7 eye of the trained codes, with / without the sliding tap (mV) | 466.0 / 456.8 | 518.1 / 514.1 | 352.5 / 345.7 |
 
 The ss code keeps its tail in budget by 0.01 mV, so a small change of the front end can move the choice to code 5 (tail -0.9 mV, trained eye about 483 mV), which places every echo as well in the Python LMS (run folder sweep2 of the bring-up change). At ff no code meets the tail budget, because the tail is positive at every code, and the signed search never ranks a positive lag, so every echo is still placed.
+
+## Search cases with the tap left off
+
+ambiguous_misses used to count every one of the three search cases that did not end in FAIL cause 3, the channel without echo included. A lane that refuses a channel without an echo cannot be shipped, though, and that channel carries data with the sliding tap off. The logic therefore leaves the tap off when the winner is under the floor and locks (logic notes, Sliding-tap search), and the count follows: the channel without echo is a miss unless it ends LOCKED with STATUS bit 10 set and hs_code 0, and each PRBS7 case is a miss unless it ends in FAIL cause 3 with bit 10 clear. The row's bound stays at 0. The PRBS7 cases still end ambiguous, because their winner is tied to another lag, which is ambiguous at any score.
+
+RESULTS_PLACEHOLDER
 
 ## Results before the signed search
 
