@@ -247,7 +247,7 @@ Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone C
 | Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI 2ab6c63 |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI 2ab6c63 |
 | UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,152 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI 2ab6c63 |
-| Trainings that must end ambiguous but did not (of 3) | 0 | 0 | 0 | 0 | model bench, model with the real RTL, CI 2ab6c63 |
+| Search cases that did not end as they must (of 3: the channel without echo LOCKED with the sliding tap off, PRBS7 at 6 and 7 UI in FAIL cause 3) | 0 | not run | not run | 0 | model bench, model with the real RTL, run folder search/model-tt |
 | Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI 2ab6c63 |
 | Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI 2ab6c63 |
 | PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | none | model bench, model, CI 2ab6c63 |

@@ -192,7 +192,15 @@ The ss code keeps its tail in budget by 0.01 mV, so a small change of the front 
 
 ambiguous_misses used to count every one of the three search cases that did not end in FAIL cause 3, the channel without echo included. A lane that refuses a channel without an echo cannot be shipped, though, and that channel carries data with the sliding tap off. The logic therefore leaves the tap off when the winner is under the floor and locks (logic notes, Sliding-tap search), and the count follows: the channel without echo is a miss unless it ends LOCKED with STATUS bit 10 set and hs_code 0, and each PRBS7 case is a miss unless it ends in FAIL cause 3 with bit 10 clear. The row's bound stays at 0. The PRBS7 cases still end ambiguous, because their winner is tied to another lag, which is ambiguous at any score.
 
-RESULTS_PLACEHOLDER
+The model bench ran once at tt on this rule (`signoff sim signoff/gumtap.toml model --corner tt`, run folder search/model-tt, extracted summer and every other leaf's schematic in the block simulations, model with the real RTL in the trainings):
+
+| Case | End | SEARCH_BEST (floor 976) | Counted |
+|---|---|---|---|
+| channel without echo, PRBS31 | LOCKED at 85,280 UI, STATUS 0x0406 (bit 10 set), hs_code 0 | 357, winner cursor 3 | no miss |
+| PRBS7, echo at 6 UI | FAIL cause 3, winner tied (cursor 6) | 2422 | no miss |
+| PRBS7, echo at 7 UI | FAIL cause 3, winner tied (cursor 7) | 2754 | no miss |
+
+ambiguous_misses was 0, and every echo from 3 to 8 UI was still placed on its own cursor (cursor_hits 6, settle_ui 80,640 UI), with the same bring-up code (7), tail (-1.29 mV against 3.86 mV) and PRBS7 eyes (385.88 / 381.56 mV) as CI 2ab6c63. The Python LMS leaves the tap off on the same channel (no_echo_lms_best 1134 against its floor of 1952). ss and ff were not run on this rule.
 
 ## Results before the signed search
 
