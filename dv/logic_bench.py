@@ -22,9 +22,12 @@ SEED = 1
 # REGISTERS
 CTLE = 0x02
 SEARCH_BEST = 0x0F
+SEARCH_MARGIN = 0x17
 SEARCH_FLOOR = 0x1E
 H1_SCALE = 0x1F
 POSITIVE = 0x8000          # SEARCH_FLOOR bit 15, centre lobe expected positive
+FLOOR_BITS = 0x0FFF
+WIDEST = 4095              # SEARCH_MARGIN or floor beyond any score the echo at 5 UI reaches
 
 # The offset is 1.5 times the widest trim range. The extra cursor is 2.5 times the sliding
 # DAC's full scale and negative like the echo's centre lobe, so the echo plus it lies beyond
@@ -119,6 +122,12 @@ def sessions(model):
         ]),
         ("restart_no_echo", "restart", dict(training(), link=link(echo_ui=None)), [
             ("restart_clears_tap_off", checks.check_restart_tap_off),
+        ]),
+        ("margin_wide", "train", dict(training(setup_writes=[[SEARCH_MARGIN, WIDEST]]), link=link()), [
+            ("lead_under_margin_ambiguous", checks.check_margin_ambiguous),
+        ]),
+        ("floor_high", "train", dict(training(setup_writes=[[SEARCH_FLOOR, WIDEST, FLOOR_BITS]]), link=link()), [
+            ("echo_under_floor_tap_off", checks.check_tap_off),
         ]),
         ("positive_echo", "train", dict(training(setup_writes=[[SEARCH_FLOOR, POSITIVE, POSITIVE]]),
                                         link=link(invert_echo=True)), [

@@ -1,6 +1,10 @@
 STATUS_ADDRESS = 0x01
 SEARCH_BEST = 0x0F
+SEARCH_SECOND = 0x10
+SEARCH_MARGIN = 0x17
+SEARCH_RESULT = 0x1D
 SEARCH_FLOOR = 0x1E
+WINNER_TIED = 1 << 3       # SEARCH_RESULT
 TRIMS = {"e_a": 0x08, "e_b": 0x09, "o_a": 0x0B, "o_b": 0x0C}
 REFUSED = 1 << 8
 SLIDING_OFF = 1 << 10
@@ -131,6 +135,22 @@ def check_tap_off(result):
         return False, f"sliding tap off with SEARCH_BEST {best} at or above the floor {floor}"
     return True, (f"LOCKED at {field(result, 'locked_ui')} UI with the sliding tap off (STATUS bit 10, hs_code 0 "
                   f"throughout), SEARCH_BEST {best} under the floor {floor}")
+
+
+def check_margin_ambiguous(result):
+    """An ambiguous search whose untied winner reached the floor but led by less than SEARCH_MARGIN."""
+    passed, text = check_ambiguous(result)
+    if not passed:
+        return passed, text
+    best, second = register(result, SEARCH_BEST), register(result, SEARCH_SECOND)
+    floor, margin = register(result, SEARCH_FLOOR) & 0xFFF, register(result, SEARCH_MARGIN)
+    if register(result, SEARCH_RESULT) & WINNER_TIED:
+        return False, "ambiguous on a tied winner, not on the margin"
+    if best < floor:
+        return False, f"SEARCH_BEST {best} under the floor {floor}, so the margin was not judged"
+    if best - second >= margin:
+        return False, f"ambiguous with a lead of {best - second} at or above the margin {margin}"
+    return True, f"FAIL cause 3, SEARCH_BEST {best} over the floor {floor}, lead {best - second} under the margin {margin}"
 
 
 def check_restart_tap_off(result):

@@ -152,7 +152,7 @@ def test_accepted_write():
 @pytest.mark.parametrize("verdict", [checks.check_locked, checks.check_restart, checks.check_prbs_clean,
                                      checks.check_injected, checks.check_ambiguous, checks.check_sliding_rail,
                                      lambda r: checks.check_fail(r, 2), lambda r: checks.check_refused(r, "bad"),
-                                     checks.check_tap_off, checks.check_restart_tap_off,
+                                     checks.check_tap_off, checks.check_restart_tap_off, checks.check_margin_ambiguous,
                                      lambda r: checks.check_h1_thresholds(r, 0.0017, 4, 0.04)])
 def test_garbled_result_fails(verdict):
     for result in ({}, None, {"state": "LOCKED"}):
@@ -212,6 +212,35 @@ def test_tap_off_with_garbled_input_fails(change):
     change(result)
     with pytest.raises(checks.CaseError):
         checks.check_tap_off(result)
+
+
+def margin_case(best=1604, second=863, margin=4095, floor_register=976, tied=False, cause=3):
+    history = [[0, "LOAD", 0], [5000, "ADAPT", 0], [70000, "SEARCH", 0], [90000, "FAIL", cause]]
+    result = trained("FAIL", cause, history=history)
+    result["registers"] = [0] * 32
+    result["registers"][0x0F], result["registers"][0x10] = best, second
+    result["registers"][0x17], result["registers"][0x1E] = margin, floor_register
+    result["registers"][0x1D] = 2 | tied << 3
+    return result
+
+
+def test_margin_ambiguous_known_answer():
+    assert checks.check_margin_ambiguous(margin_case())[0]
+    assert checks.check_margin_ambiguous(margin_case(margin=742))[0]
+    assert not checks.check_margin_ambiguous(margin_case(margin=741))[0]
+
+
+@pytest.mark.parametrize("case", [margin_case(tied=True), margin_case(best=900, second=100),
+                                  margin_case(cause=4), margin_case(floor_register=0x8000 | 1700)])
+def test_margin_ambiguous_needs_an_untied_winner_over_the_floor(case):
+    assert not checks.check_margin_ambiguous(case)[0]
+
+
+def test_margin_ambiguous_with_garbled_registers_fails():
+    result = margin_case()
+    result["registers"] = result["registers"][:0x18]
+    with pytest.raises(checks.CaseError):
+        checks.check_margin_ambiguous(result)
 
 
 def restarted_off(stale=0, cal_batches=40, before_status=0x0406, **extra):

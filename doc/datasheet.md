@@ -251,7 +251,7 @@ Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone C
 | Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI 2ab6c63 |
 | Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI 2ab6c63 |
 | PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | none | model bench, model, CI 2ab6c63 |
-| Logic bench failures (of 22 cases) | 0 | | | 0 | logic bench, RTL in Icarus, run folder search/tapoff-logic |
+| Logic bench failures (of 24 cases) | 0 | | | 0 | logic bench, RTL in Icarus, run folder search/tapoff-logic2 |
 | Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, run folder search/tapoff-reset |
 
 The model bench's block simulations in CI 2ab6c63 also ran on the extracted summer, so every model figure above is on its block figures.

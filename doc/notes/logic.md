@@ -273,6 +273,6 @@ The routed result (run folder flow):
 - On a stand-in link whose tail at 3 UI (+6 mV) opposes the echo's centre lobe there (-14 mV), the side lobe at 4 UI ends up larger than the net cursor at 3 UI, and the search places the tap at 4. This followed from the excess rule, and it is the reason for the budget on the residual tail at 3 UI. With the polarity gate the positive side lobe at 4 UI can no longer win.
 - The excess |2 c_p - c_(p-1) - c_(p+1)| discarded the echo's polarity. The positive side lobes of the echo (0.36 to 0.8 of its centre) scored nearly as high as the centre, with runner-up over winner of 0.90 to 0.99 on the model's cursors (tt 5 UI, ss 5 and 7 UI, ff 8 UI), so those searches ended ambiguous or on the leading lobe. The search now ranks the signed curvature of the lags that have the expected sign (see Sliding-tap search). Ranked that way, the model's cursors place every echo from 3 to 8 UI at tt, ss and ff (model notes, Attempts on the sliding-tap placement).
 - On the channel without echo at tt the search locked on cursor 3 with a sliding code of -1. Its excess (327 counts) led the runner-up (246) by more than the margin, while every echo placement scored 1386 to 1809. The search now also needs the winner to reach SEARCH_FLOOR.
-- With the floor in place, a winner under it ended training in FAIL cause 3, so the channel without echo was refused (logic bench, SEARCH_BEST 327 against 976, run folder search/signoff-logic), and at 2 Gb/s the logic reported FAIL while the lane carried its 162 bits without error with the tap off (lane_2g, CI 2ab6c63). A winner under the floor now leaves the sliding tap off with STATUS bit 10 set, and training goes on to TRACK and LOCKED. The logic bench's channel without echo locks with the tap off (SEARCH_BEST 315, run folder search/tapoff-logic), and PRBS7 with the echo at 6 UI still ends in FAIL cause 3 on the tie (SEARCH_BEST 2496, over the floor).
+- With the floor in place, a winner under it ended training in FAIL cause 3, so the channel without echo was refused (logic bench, SEARCH_BEST 327 against 976, run folder search/signoff-logic), and at 2 Gb/s the logic reported FAIL while the lane carried its 162 bits without error with the tap off (lane_2g, CI 2ab6c63). A winner under the floor now leaves the sliding tap off with STATUS bit 10 set, and training goes on to TRACK and LOCKED. The logic bench's channel without echo locks with the tap off (SEARCH_BEST 315, run folder search/tapoff-logic2), PRBS7 with the echo at 6 UI still ends in FAIL cause 3 on the tie (SEARCH_BEST 2496, over the floor), and the echo at 5 UI with SEARCH_MARGIN at 4095 ends in FAIL cause 3 on the margin (logic bench notes, Results).
 - The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder search/side).
 - A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.

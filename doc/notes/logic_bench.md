@@ -55,6 +55,8 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 | prbs7_training_echo6 | PRBS7 training, echo at 6 UI | FAIL cause 3 without passing through TRACK or LOCKED, STATUS bit 10 clear |
 | no_echo_tap_off | channel without echo | LOCKED through SEARCH and TRACK with STATUS bit 10 set, hs_code 0 in every trace row and at the end, SEARCH_BEST under the floor in SEARCH_FLOOR |
 | restart_clears_tap_off | channel without echo, a CTRL write once LOCKED with the tap off | STATUS bit 10 clear in every word of CAL after the restart, then no_echo_tap_off's verdict on the second training |
+| lead_under_margin_ambiguous | SEARCH_MARGIN written to 4095 | FAIL cause 3 without TRACK or LOCKED, STATUS bit 10 clear, winner untied (SEARCH_RESULT bit 3) and SEARCH_BEST at or over the floor, with a lead under SEARCH_MARGIN |
+| echo_under_floor_tap_off | SEARCH_FLOOR bits 11:0 written to 4095 | as no_echo_tap_off: the echo scores under that floor, so its tap is left off |
 | positive_echo_placed | echo alone from cursor 2 on mirrored (positive centre), SEARCH_FLOOR bit 15 set | LOCKED on the echo's cursor |
 | leading_lobe_at_centre_size | the echo's leading lobe raised to the size of its centre, default polarity | LOCKED on the echo's cursor |
 | large_h1_thresholds | -45 mV added to h1 (about -52 mV in all), default H1_SCALE | LOCKED, link h1 of 40 mV or more, and every A and B code less its trim within 4 data-slicer LSB of +h1 (A) or -h1 (B) |
@@ -69,7 +71,7 @@ The reset test generates its testbench (tb_reset.sv in its run folder) from the 
 
 ## Results
 
-The logic bench was run with `python3 dv/logic_bench.py --jobs 1` on the RTL that leaves the sliding tap off under the floor (floor 976 counts, H1_SCALE 28) and on the committed parameter set (model, tt, bring-up code 7), run folder search/tapoff-logic, and the same way on a copy with the planted fault dv/faults/lms_sign.patch, run folder search/logic1_fault. One session ran at a time, and the clean run took about 4 minutes on a shared machine.
+The logic bench was run with `python3 dv/logic_bench.py --jobs 1` on the RTL that leaves the sliding tap off under the floor (floor 976 counts, H1_SCALE 28) and on the committed parameter set (model, tt, bring-up code 7), run folder search/tapoff-logic2, and the same way on a copy with the planted fault dv/faults/lms_sign.patch, run folder search/logic1_fault (the last two cases in search/logic1_fault_extra). One session ran at a time, and the sessions of the clean run took 161 s in all on a shared machine. An earlier clean run without the last two cases (search/tapoff-logic) gave the same verdicts and figures.
 
 | Case | Clean | With the fault |
 |---|---|---|
@@ -86,10 +88,12 @@ The logic bench was run with `python3 dv/logic_bench.py --jobs 1` on the RTL tha
 | prbs7_training_echo6 | PASS, FAIL cause 3 from SEARCH, winner tied (SEARCH_BEST 2496) | FAIL, cause 4 |
 | no_echo_tap_off | PASS, LOCKED at 85,280 UI with the tap off, SEARCH_BEST 315 under the floor of 976 | FAIL, cause 4 |
 | restart_clears_tap_off | PASS, bit 10 clear through CAL, LOCKED again at 84,752 UI with the tap off, SEARCH_BEST 375 | FAIL, not reached |
+| lead_under_margin_ambiguous | PASS, FAIL cause 3, SEARCH_BEST 1604 over the floor of 976, lead 741 under 4095, winner untied | FAIL, cause 4 |
+| echo_under_floor_tap_off | PASS, LOCKED at 85,408 UI with the tap off, SEARCH_BEST 1609 under 4095 | FAIL, cause 4 |
 | positive_echo_placed | PASS, LOCKED at 85,408 UI on cursor 5 | FAIL, cause 4 |
 | leading_lobe_at_centre_size | PASS, LOCKED at 85,280 UI on cursor 5 | FAIL, cause 4 |
 | large_h1_thresholds | PASS, h1 -52.1 mV, A and B within 1.0 data-slicer LSB | FAIL, cause 4 |
-| failures | 0 | 14 |
+| failures | 0 | 16 |
 
 Before the tap could be left off, no_echo_under_floor asked for FAIL cause 3 on the same link and passed with SEARCH_BEST 327 (run folder search/signoff-logic).
 
@@ -109,7 +113,7 @@ The harness reads the outputs and writes the captures once per clk100 period, so
 | of which Link.capture | about 1.3 s |
 | the same capture stream replayed into the RTL by a plain Verilog testbench, without cocotb | 7.1 to 7.5 s |
 
-So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is fourteen sessions of 7,000 to about 210,000 UI (the two restart sessions train twice).
+So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is sixteen sessions of 7,000 to about 210,000 UI (the two restart sessions train twice).
 
 ## Failures met
 
