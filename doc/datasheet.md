@@ -275,7 +275,7 @@ The routed logic has 11,832 cells with 112,012 um2 of cell area, on a die of 507
 
 ### 2 Gb/s stretch
 
-The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). In CI 2ab6c63, on the extracted summer, it compared 162 PRBS7 bits without an error, with an eye of 228.9 mV at the summer output (277.6 mV on the summer's schematic with 6 um load fingers, run folder lane2g/out-tt1). The training ended in FAIL cause 3, because at 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it. The lane therefore ran with the sliding tap off. Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
+The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). In CI 2ab6c63, on the extracted summer, it compared 162 PRBS7 bits without an error, with an eye of 228.9 mV at the summer output (277.6 mV on the summer's schematic with 6 um load fingers, run folder lane2g/out-tt1). At 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it, so no lag scores as high as the floor. In CI 2ab6c63 the training therefore ended in FAIL cause 3. With the search that leaves the tap off under the floor, it locks with the sliding tap off and STATUS bit 10 set (SEARCH_BEST 662 against 976), and the lane compared 162 PRBS7 bits without an error with an eye of 236.5 mV at the summer output (lane_2g bench, extracted summer, other leaves schematic, run folder search/lane2g-tt). Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
 
 The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_training_tt.png) and the bathtub (doc/model_bathtub_tt.png) are drawn at tt from the lane and model benches of CI 01b4f7b, on the summer's schematic with 6 um load fingers, and have not been redrawn on the extracted summer. `make channel` draws the channel's loss (channel/loss.png).
 

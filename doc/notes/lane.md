@@ -306,11 +306,13 @@ The lane compares every bit at 2 Gb/s with the summer's eye still 277.6 mV open.
 
 The echo moves with the rate. The committed echo card (9.0 inches) puts the centre lobe of the echo 5.00 UI after the main peak at 1.6 Gb/s and 6.22 UI after it at 2 Gb/s (`echo_lobe_ui`), which is still inside the search's 3 to 8 UI. At the link's sampling phase the lobe is split over two cursors, -3.65 mV at cursor 6 and -3.13 mV at cursor 7, and the channel's own tail after the CTLE at code 5 is +3.67 and +4.21 mV there. The cursors that the search sees are therefore +0.02 and +1.08 mV, and only cursor 3 (-3.31 mV, the CTLE's tail) has the expected negative sign. The rule of model/placement.py on these cursors scores cursor 3 alone (9.6 mV), and the logic finds no winner that clears its floor and margin, so it calls the search ambiguous and ends in FAIL with cause 3. The lane then runs with the sliding tap off (hs_code 0) and the echo left in the eye. h2, the levels and h1 had trained before the search, so the data slicers carry h1.
 
+Since the search leaves the tap off when its winner is under the floor (logic notes, Sliding-tap search), the same training locks. We ran `signoff sim signoff/gumtap.toml lane_2g --corner tt -j 1` on that RTL into search/lane2g-tt (extracted summer, other leaves schematic). The training ended LOCKED (train_state 6, cause 0, train_ui 105,296 with the 20,000 UI hold) with STATUS 0x0406, so bit 10 was set and sliding_tap_on printed 0. SEARCH_BEST was 662 against the floor of 976, on an untied winner at cursor 6, and hs_code and hs_pos ended at 0 (slide_position 3, echo_cursor 6). The lane compared 162 PRBS7 bits without an error, with an eye of 236.5 mV at the summer output against a model eye of 244.11 mV (3.23%), at bring-up code 5.
+
 The logic's word clock is 125 MHz at 2 Gb/s. The RTL and the link model are cycle-based, one batch of four captures for every clk100 cycle, so the training is the same at any rate, and the testbench keeps its 400 and 100 MHz clocks in simulated time. Timing at 125 MHz is not proven. The flow trial (logic notes) reported a minimum period of 8.8 ns for the clk100 logic at the slow corner, over the 8 ns of 125 MHz, and its clk400 to clk100 handoff had 0.63 ns of slack at 2.5 ns, against the 0.5 ns that a 2 ns clk400 takes away.
 
 What limits the 2 Gb/s run:
 
-- The sliding tap is not placed, because the echo's centre lobe straddles cursors 6 and 7 and the channel's tail cancels it. A search for a two-cursor echo, or an echo card sized for 2 Gb/s, would be needed.
+- The sliding tap is not placed, because the echo's centre lobe straddles cursors 6 and 7 and the channel's tail cancels it. The training now locks with the tap off instead of failing. A search for a two-cursor echo, or an echo card sized for 2 Gb/s, would be needed to cancel the echo.
 - The eye is 155 mV smaller than at 1.6 Gb/s. The main cursor falls to 192 mV at code 5, which the code sweep chose for its tail budget, and h1 grows to 52 mV.
 - It ran at tt only, on 162 bits, with devices that are silent in transient, so it proves no error rate. The logic's timing at 125 MHz is open, as above.
 
