@@ -217,27 +217,14 @@ end
 let step = 0
 let weight = 256
 save v(vdd) v(sump) v(sumn) v(qa) v(qb) v(qx) v(vbn) v(padp) v(padn) i(vdd)
+save v(xsum.rep) v(xsum.vref) v(xsum.vtail) v(xsum.pg)
 stop when time > 0.62n
 tran 10p 76.6n
 let supply = v(vdd)[0]
 
 * OPERATING POINT CHECK
-* A point outside these windows voids the run, so no figure comes from a false start.
-let op_bias_v = v(vbn)[0]
-let op_summer_v = (v(sump)[0] + v(sumn)[0])/2
-let op_pad_v = (v(padp)[0] + v(padn)[0])/2
-let op_supply_ma = -1000*i(vdd)[0]
-echo "op_bias_v = $&op_bias_v"
-echo "op_summer_v = $&op_summer_v"
-echo "op_pad_v = $&op_pad_v"
-echo "op_supply_ma = $&op_supply_ma"
-* lt and gt, because > in a let line is a redirection
-let op_bad = (op_bias_v lt 0.85) + (op_bias_v gt 1.10) + (op_summer_v lt 1.10) + (op_summer_v gt 1.65)
-let op_bad = op_bad + (op_pad_v lt 0.95) + (op_pad_v gt 1.25) + (op_supply_ma lt 6) + (op_supply_ma gt 20)
-if op_bad > 0
-  echo "Error: false operating point"
-  quit 1
-end
+.include slicer_op.inc
+
 while step < 9
   foreach s a b x
     let code = u$s + weight - 256
