@@ -79,6 +79,43 @@ Other trips moved further. At ff 24 of the 120 trips fell outside the gap of the
 
 With the extracted summer and its 4.5 um load fingers in front, the first fresh-clone CI run (on 2ab6c63, six-level ramps) printed no offset for ff sample 3: slicer x never changed its decision on the rising ramp after the -150 mV run. The shorter loads lower the summer's gain, and the driver's steps reach the summer output with a gain near 0.63 at ff, so the ramp of 15 mV at the driver spanned only about +-9.5 mV around the null there. Holding the same sample on ramps of twice the span (run folder s3/out, bench copies with each decision printed) put that trip between -28.2 and -24.6 mV, 6.6 to 10.2 mV under the null of -18.0 mV, just outside the narrow ramp. A trip inside the row's limit must lie inside the ramp, so ramp is now 20 mV at the driver, which spans about +-12.6 mV at the summer output at ff and more at tt and ss, where the gain is higher. Each step is then about 2.5 mV at ff, as before. The ramp is still fixed at the driver, so another change of the summer's gain moves its span again. Setting the ramp from the gain that the two runs measure, as the centring already does, would hold the span at the summer output, but it is not built. With this ramp, ff samples 1 to 14 gave 2.10 to 10.75 mV, sample 3 being the worst (run folder rload/slicer20-ff, stopped after sample 14 to leave the machine to CI). In the fresh-clone CI run on fa0323e every sample gave a figure, with the worst at 6.67 mV (tt, sample 3), 6.16 mV (ss, sample 15) and 10.75 mV (ff, sample 3), on the extracted summer.
 
+### Operating-point check on the replica loop
+
+The bench's windows on the bias line, the summer output common mode (1.10 to 1.65 V), the pads and the supply current (6 to 20 mA) let a railed replica loop through. With the error amplifier's mirror and MP planted back at their first sizes (summer notes, Failures met) in a copy of the nominal tt deck, rep sat 210 mV above vref and vtail at 0.784 V, while the output common mode (1.594 V) and the supply current (7.20 mA) stayed inside those windows (run folder opcheck/railed-tt, extracted summer). At ff the same plant put the common mode at 1.721 V, which the old window did catch (opcheck/railed-ff).
+
+The check now lives in benches/slicer_op.inc, which the bench includes right after its operating point and tests/test_slicer_opcheck.py runs on a small deck with forced node voltages. It also reads the summer's rep, vref, vtail and pg. These nets are labelled in the summer's top cell and keep their names in the extracted netlist, unlike the divider and replica-load taps. Every figure starts outside its window, so a node that the netlist lacks fails the check. The deck knows its corner only by its supply (1.8, 1.71 and 1.89 V), and any other supply fails it.
+
+| Figure | Window | tt | ss | ff |
+|---|---|---|---|---|
+| op_loop_mv, rep less vref (mV) | -30 to 30 | -11.37 to 11.33 | -12.09 to 10.12 | -10.61 to 12.51 |
+| op_tail_v, the main tails' gate (V) | 0.84 to 0.90 (tt), 0.81 to 0.87 (ss), 0.86 to 0.91 (ff) | 0.862 to 0.875 | 0.834 to 0.847 | 0.882 to 0.894 |
+| op_pg_v, printed only (V) | | 0.760 to 0.777 | 0.834 to 0.852 | 0.748 to 0.765 |
+
+The ranges are those of the 20 mismatch samples at each corner, from a copy of the bench that stopped after the check (run folder opcheck/probe-op, extracted summer). Each tail window is that range widened by at least 15 mV and rounded outward to 10 mV. The error amplifier's offset spreads rep by 6.5 mV rms over the samples, and 10 of the 60 samples lie more than 10 mV from vref, so the loop window is 30 mV, about 4.5 sigma, against the 0.2 V of a railed loop. Without mismatch the loop sits 3.4, 2.3 and 4.4 mV above vref at tt, ss and ff (opcheck/probe-op-nom), and the schematic summer gives the same loop figures within 0.2 mV and vtail within 2 mV (opcheck/probe-op-sch).
+
+The whole bench at ff with the new check (run folder opcheck/slicer-ff, `signoff sim`, extracted summer) gave a figure in all 20 samples, worst 10.75 mV (sample 3), the same as the fresh-clone CI run on fa0323e. tt and ss were run only up to the check (opcheck/probe-op), not whole.
+
+The lane and model benches check their own operating points with windows of the same kind (lane notes), and they do not read the replica loop yet.
+
+### Power-up against the nodeset start at ff
+
+Every corner starts from the nodesets of the tt point (pg at 0.79 V, where the loop settles near 0.76 V at ff). We compared that start once with a power-up from 0 V at ff, without mismatch, on the extracted summer. The nodeset start is the bench itself (run folder opcheck/nom-ff, `signoff sim`). The power-up is a copy of that run's deck, converted by a script in the run folder: vdd, iref and cal_en ramp from 0 over 2 ns, the nodesets are gone, the transient starts with `uic`, the coupling caps start at the pads' common mode (1.157 V), and the whole stimulus is delayed by 400 ns (opcheck/powerup-ff, repeated in opcheck/powerup-ff2 to read the latch outputs).
+
+| At the first clock edge | Nodeset start (t = 0) | Power-up (400 ns) |
+|---|---|---|
+| rep, vref (V) | 1.4744, 1.4700 | 1.4743, 1.4700 |
+| rep less vref (mV) | 4.44 | 4.34 |
+| pg (V) | 0.7578 | 0.7578 |
+| vtail (V) | 0.8862 | 0.8862 |
+| summer output common mode (V) | 1.4202 | 1.4201 |
+| vbn, pads (V) | 0.9348, 1.1570 | 0.9349, 1.1569 |
+| supply current (mA) | 9.13 | 9.21 |
+| qa, qb, qx | high, low, high | high, high, high |
+| trim codes a, b, x | -2, -2, 0 | 0, -1, -1 |
+| offset_mv | 3.13 | 3.32 |
+
+The power-up settles by 200 ns (vtail 0.8864 V, rep 1.4747 V) and lands on the analog point of the nodeset start within 0.2 mV on every node above. The 0.08 mA of supply current was not traced. The trim codes differ by up to two codes and the offset by 0.19 mV. The latches start in other states (qb high after the power-up, low from the nodesets), and the trim's first decisions depend on those states, as in ff sample 16 (Failures met). The mismatch samples and the tt and ss corners were not powered up.
+
 ### Attempt against the kickback on the summer output (not kept)
 
 In the lane the three slicers of a half share the summer output, about 550 ohm per side. When the tail switches on, each pair draws gate charge in proportion to the input it sees, and the shared node drops by a fixed fraction of the signal for a few tens of picoseconds while a slicer near its threshold is still integrating. Once the pair drains part, each input also kicks through its own gate-drain charge. With the committed slicer the summer output falls by 15% of its level within 25 ps of the slicer clock edge, so the error slicer, read at that edge, tripped far above code x LSB. The attempt halved both pairs (M1 to M4 at m 2) and neutralised their gate-drain charge with four dummies (nfet_01v8 W 2.5 m 1, drain and source tied, each input and threshold line on the opposite pair drain). The dip fell to 6% at 25 ps and 9% at its largest (fixture/kickshape.py on the fine ramps of tt-base-zero and tt-bothsmall-zero).
@@ -284,6 +321,8 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
   | op_summer_v, output common mode (V) | 1.10 to 1.65 | 1.347 to 1.397 | 1.297 to 1.342 | 1.398 to 1.453 |
   | op_pad_v (V) | 0.95 to 1.25 | 1.100 to 1.105 | 1.045 to 1.049 | 1.155 to 1.160 |
   | op_supply_ma (mA) | 6 to 20 | 7.62 to 8.25 | 7.16 to 7.66 | 8.18 to 8.95 |
+
+  These windows alone let a railed replica loop through, so the check now also holds rep against vref and the main tails' gate (Operating-point check on the replica loop).
 
   The summer's loop has no second state. A power-up of the whole deck from 0 V (vdd ramped over 2 ns, `uic`, coupling caps charged to the pads' common mode) reaches the Newton point at tt and in ff samples 9 and 13: at 400 ns vtail is 0.859 and 0.863 V and rep 1.471 and 1.467 V at ff, against 0.859 and 0.863 V and 1.472 and 1.469 V from Newton. The tails carry no current for the first 100 ns or so while the error amplifier pulls pg down from vdd across CC, and the loop then settles by 200 ns. The false point came from the solver, not from the circuit.
 
