@@ -399,3 +399,49 @@ placement rules on the model's cursors. Each case below was seen in a run.
        one finger, and a second deck shows the drop.
      - resmult bench (rows res_mult_generic, res_mult_nested, mim_mult, ctle_load_mult,
        rx_term_resistance); mult_drop bench
+
+Review of the drawn summer and the routed logic
+-----------------------------------------------
+
+The lane on the drawn summer's extraction, the routed logic, the datasheet and the report were read
+again with the diff since the trained lane, AC runs of the summer's replica loop on its extraction,
+placements on the model's cursors, trainings of the RTL on the model and a fresh-clone CI run. Each
+case below was seen in a run or computed from a run's figures. D1 belongs to the second sliding tap
+and D5 to the logic's energy, which are not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - The slicer bench's operating-point check accepted a summer common mode of 1.10 to 1.65 V
+       and 6 to 20 mA, so a railed replica loop (rep about 0.2 V above vref) passed. A copy with
+       the loop's first, too small error amplifier gave rep 210 mV above vref, vtail 0.784 V, a
+       common mode of 1.594 V and 7.20 mA at tt, inside every old window.
+     - hides a fault
+     - The check (benches/slicer_op.inc) also holds rep against vref and the main tail node in a
+       window per corner. The loop window is 30 mV, not 10 mV: the error amplifier's mismatch
+       offset (about 6.5 mV rms) puts 10 of the 60 sampled points of tt, ss and ff 10 to 12.5 mV
+       from vref, and a railed loop sits about 200 mV away (slicer notes). Started from 0 V at ff,
+       the bench reaches the nodeset start's operating point within 0.2 mV on rep, vref, pg, vtail
+       and the common mode.
+     - slicer bench at every corner; tests/test_slicer_opcheck.py (rep 0.2 V above and below
+       vref, the tail outside its window, a missing node)
+   * - D6
+     - A search whose winner was under the floor ended training in FAIL 3, so the channel without
+       echo failed (best 787 counts at tt against 976), and at 2 Gb/s the logic reported FAIL
+       while the lane carried 162 bits without an error with the tap off.
+     - blocks link-up on clean channels
+     - An untied winner under the floor leaves the sliding tap off, sets STATUS bit 10 and goes on
+       through TRACK to LOCKED. A tie, or a winner at or above the floor that leads the runner-up
+       by less than SEARCH_MARGIN, is still an ambiguous FAIL, so PRBS7 training still fails.
+       The model's placement follows the same rule.
+     - model bench (the channel without echo must end LOCKED with the tap off and the PRBS7
+       cases in an ambiguous FAIL, project row search_ambiguous_cases); logic bench cases
+       no_echo_tap_off, restart_clears_tap_off, lead_under_margin_ambiguous and
+       echo_under_floor_tap_off; lane_2g prints train_state and sliding_tap_on
