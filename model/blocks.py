@@ -240,12 +240,18 @@ def memory_figures(threshold, block, period, tail=4):
 # Each rx_half copy has its own clock buffer loaded by the even chain's ten flops, as k0 is in the lane.
 ERROR_CODES = (60, 140)  # around the levels that the RTL trains, about 90 to 130 codes
 DATA_CODE = 4            # A at +4 and B at -4, about h1 at tt
-ZERO_INPUT = -0.23       # summer input of the cycle before each test, about -300 mV at its output
+# A previous 0 or 1 has the test bit's own size and the opposite or the same sign, as a
+# lane's zero and one have about the size of the level that its error slicer tracks.
+HISTORIES = (-1, 1)
 SUMMER_GAIN = 1.3        # first guess for the test levels only
 SEARCH_SPAN = (0.8, 3.0)  # tests at the summer output, in thdac outputs at the error code
 SEARCH_STEPS = 85        # trip resolution of span / 85, about 1.8 mV at the summer input at code 60
-SEARCH_PASSES = (6, 4, 3)  # tests of each halves run, which close 85 steps to one
+SEARCH_PASSES = (6, 4, 3)  # tests of each history in each halves run, which close 85 steps to one
 HALVES_LEAD = 0.25e-9    # the halves decks start at their operating point, so the clock starts early
+# The summer input moves between bits on a ramp of 0.9 UI centred on the bit boundary. After a 0
+# the summer output then still rises at the slicer clock edge, at about the 0.4 mV/ps of the
+# model's 0 to 1 step in the lane at tt, and after a 1 it is flat, as in the lane.
+BIT_RAMP = 0.9
 
 
 def halves_deck(setup, inputs):
@@ -271,20 +277,39 @@ def halves_deck(setup, inputs):
     return text
 
 
-def halves_run(setup, name, tests):
+def bit_steps(tests, edges, delay):
+    """Summer input levels and the centres of their ramps: a previous bit, then a test bit, each clock cycle.
+
+    tests holds (previous, level) per clock edge. The test bit's UI ends half a UI after the
+    sampling instant (the clock pin's edge plus delay), and the previous bit holds the UI before
+    it, as the other half's bit does in the lane. The run starts at the first previous bit.
+    """
+    if len(tests) != len(edges) or not len(tests):
+        raise MeasureError(f"{len(tests)} tests for {len(edges)} clock edges")
+    levels, times = [tests[0][0]], [0.0]
+    for (previous, level), edge in zip(tests, edges):
+        boundary = edge + delay - lane_bench.UI / 2
+        levels += [previous, level]
+        times += [boundary - lane_bench.UI, boundary]
+    if times[1] - BIT_RAMP * lane_bench.UI / 2 <= 0:
+        raise MeasureError("the first bit's ramp starts before the run")
+    return levels, times
+
+
+def halves_run(setup, name, tests, delay):
     """Summer output at each test's slicer clock edge and the error slicer's decision, for each half.
 
-    tests[half] holds summer input levels. Every test cycle follows a cycle at ZERO_INPUT, so the error
-    slicer meets each test after a large zero as it does on data.
+    tests[half] holds (previous, level) pairs of summer input levels, one test per clock cycle.
     """
-    count = 2 * len(tests[0])
+    count = len(tests[0])
+    if any(len(pairs) != count for pairs in tests):
+        raise MeasureError("both halves need as many tests")
     first = HALVES_LEAD + 2 * lane_bench.CLOCK
     edges = first + lane_bench.CLOCK * np.arange(count)
-    changes = [0.0] + [edge - lane_bench.CLOCK / 2 + 100e-12 for edge in edges]
     inputs = []
-    for levels in tests:
-        sequence = [ZERO_INPUT] + [value for level in levels for value in (ZERO_INPUT, level)]
-        inputs.append(lane_bench.differential_steps(setup.ctle_common, sequence, changes))
+    for pairs in tests:
+        levels, times = bit_steps(pairs, edges, delay)
+        inputs.append(lane_bench.differential_steps(setup.ctle_common, levels, times, BIT_RAMP * lane_bench.UI))
     probes = ["v(k0)", "v(k1)", "v(err0)", "v(err1)", "v(xhalf0.sump)", "v(xhalf0.sumn)", "v(xhalf1.sump)",
               "v(xhalf1.sumn)", "v(vbn)", "i(vdd)"]
     stop = first + count * lane_bench.CLOCK
@@ -297,10 +322,10 @@ def halves_run(setup, name, tests):
     time, results = wave["time"], []
     for half in (0, 1):
         clock = measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2)
-        at = measure.edges_after(clock, edges[1::2], lane_bench.UI)
+        at = measure.edges_after(clock, edges, lane_bench.UI)
         summer = measure.sample(time, wave[f"v(xhalf{half}.sump)"] - wave[f"v(xhalf{half}.sumn)"], at)
         decisions = measure.logic_levels(
-            measure.sample(time, wave[f"v(err{half})"], edges[1::2] + 0.55 * lane_bench.CLOCK), setup.vdd)
+            measure.sample(time, wave[f"v(err{half})"], edges + 0.55 * lane_bench.CLOCK), setup.vdd)
         results.append((summer, decisions))
     return results
 
@@ -361,22 +386,35 @@ def trip_line(codes, trips):
     return lsb, first - low * lsb
 
 
-def error_slicer_line(setup, dac_lsb):
-    """LSB and offset of the error slicer, referred to the summer output at its slicer clock edge.
+def error_slicer_lines(setup, dac_lsb, delay):
+    """LSB and offset of the error slicer after a previous 0, and its trip after a 1 less that after a 0.
 
-    The three slicers of a half share the summer output as in the lane, so their kickback is in
-    the trip. Each code's trip comes from a search over three short halves runs.
+    Both are referred to the summer output at the slicer clock edge. The three slicers of a half
+    share the summer output as in the lane, so their kickback is in the trip. Each copy tests both
+    histories on alternate clock cycles, so one search of four trips (each code after a 0 and
+    after a 1) takes three short halves runs. The shift is the mean of the two codes', which is
+    its value at code 100, among the trained levels.
     """
     scales = [code * dac_lsb / SUMMER_GAIN for code in ERROR_CODES]
     low, high = SEARCH_SPAN
     runs = iter(range(1, len(SEARCH_PASSES) + 1))
 
     def run(indices):
-        tests = [[(low + (high - low) * index / SEARCH_STEPS) * scale for index in points]
-                 for points, scale in zip(indices, scales)]
-        return halves_run(setup, f"halves{next(runs)}", tests)
+        tests = []
+        for half, scale in enumerate(scales):
+            levels = [[(low + (high - low) * index / SEARCH_STEPS) * scale for index in indices[2 * half + k]]
+                      for k in range(len(HISTORIES))]
+            tests.append([(sign * level, level) for pair in zip(*levels) for sign, level in zip(HISTORIES, pair)])
+        results = []
+        for summer, decisions in halves_run(setup, f"halves{next(runs)}", tests, delay):
+            results += [(summer[k::2], decisions[k::2]) for k in range(len(HISTORIES))]
+        return results
 
-    return trip_line(ERROR_CODES, trip_search(run, len(ERROR_CODES)))
+    trips = trip_search(run, len(ERROR_CODES) * len(HISTORIES))
+    after_zero, after_one = trips[0::2], trips[1::2]
+    lsb, offset = trip_line(ERROR_CODES, after_zero)
+    shifts = [one - zero for zero, one in zip(after_zero, after_one)]
+    return lsb, offset, float(np.mean(shifts)), shifts
 
 
 # ALL BLOCKS
@@ -395,9 +433,10 @@ def measure_corner(setup, corner, temp, noise=True):
     # - history (minus half the memory, which is negative), and that is taken off.
     memory_input = memory * threshold_lsb / dac_lsb
     neutral = offset + memory_input / 2
-    error_lsb, error_offset = error_slicer_line(setup, dac_lsb)
+    # The error slicer's own decisions in the halves runs are about as often 1 as 0, so its trips
+    # are taken at neutral history.
+    error_lsb, error_offset, shift, _ = error_slicer_lines(setup, dac_lsb, delay)
     error_memory = memory * error_lsb / dac_lsb
-    error_neutral = error_offset + error_memory / 2
     frequencies, transfer, impedance, noise_rms, points = front_end_response(setup, noise)
     if not all(0.7 < value < 1.2 for value in points["vbn"]) or not all(
             1.0 < value < 1.7 for value in points["summer_common"]):
@@ -413,8 +452,9 @@ def measure_corner(setup, corner, temp, noise=True):
         noise_rms={str(c): float(noise_rms[c]) for c in model_params.CODES},
         h2_lsb=float(h2_lsb), slide_lsb=float(slide_lsb), position_map=positions,
         threshold_lsb={name: float(error_lsb if name.endswith("x") else threshold_lsb) for name in slicers},
-        offsets={name: float(error_neutral if name.endswith("x") else neutral) for name in slicers},
+        offsets={name: float(error_offset if name.endswith("x") else neutral) for name in slicers},
         memory={name: float(error_memory if name.endswith("x") else memory_input) for name in slicers},
+        history_shift={name: float(shift) for name in model_params.ERROR_SLICERS},
         memory_tau=float(tau), sampling_delay=float(delay), resolve_time=float(resolve),
         summer_common=float(setup.common),
         sources={
@@ -425,7 +465,9 @@ def measure_corner(setup, corner, temp, noise=True):
             "threshold_lsb, offsets, sampling_delay": "A and B and the sampling delay: lane bench slicer blocks "
                                                       "(clkbuf, three slicers, ramps approached from below); "
                                                       "error slicers: two rx_half copies, trips at codes 60 and "
-                                                      "140 after a zero, summer output at the slicer clock edge",
+                                                      "140 after a 0 UI, summer output at the slicer clock edge",
+            "history_shift": "the same rx_half copies, trip after a 1 UI less trip after a 0 UI at each code, "
+                             "mean of codes 60 and 140",
             "memory, memory_tau, resolve_time": "thp - thn of a slicer after 24 cycles of +150 mV less after "
                                                 "24 cycles of -150 mV, scaled to the slicer input; "
                                                 "clock to q at +-5 mV",

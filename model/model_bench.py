@@ -271,6 +271,7 @@ def main(argv=None):
     print(f"slide_lsb_mv = {params.slide_lsb * 1e3:.3f}")
     print(f"threshold_lsb_mv = {params.threshold_lsb['e_x'] * 1e3:.3f}")
     print(f"slicer_offset_mv = {params.offsets['e_x'] * 1e3:.2f}")
+    print(f"error_history_shift_mv = {params.history_shift['e_x'] * 1e3:.2f}")
     print(f"threshold_memory_mv = {params.memory['e_x'] * 1e3:.2f}")
     print(f"sampling_delay_ps = {params.sampling_delay * 1e12:.1f}")
     print(f"resolve_time_ps = {params.resolve_time * 1e12:.1f}")

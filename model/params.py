@@ -15,6 +15,7 @@ import driver  # noqa: E402
 
 UI = driver.BIT_PERIOD
 SLICERS = ("e_a", "e_b", "e_x", "o_a", "o_b", "o_x")
+ERROR_SLICERS = ("e_x", "o_x")
 CODES = range(8)
 STEP_HZ = 25e6           # front-end grid, well under the 200 MHz scale of its features
 TOP_HZ = 12.5e9          # the driver's 100 ps edges leave nothing above this
@@ -44,6 +45,7 @@ class Params:
     threshold_lsb: dict      # slicer -> V at the slicer input per code step
     offsets: dict            # slicer -> V at the slicer input
     memory: dict             # slicer -> trip after +150 mV history less trip after -150 mV, V
+    history_shift: dict      # error slicer -> trip after a previous 1 less trip after a previous 0, V
     memory_tau: float        # s, decay of the threshold memory
     sampling_delay: float    # clock pin midpoint to the sampling instant, s
     resolve_time: float      # clock midpoint to q at vdd/2 for a decision at least 5 mV from the trip, s
@@ -117,6 +119,10 @@ class Params:
             if any(not isinstance(v, (int, float)) or not math.isfinite(v) or abs(v) > 0.5
                    for v in table.values()):
                 fail(f"{name} holds a value that is not a voltage")
+        if not isinstance(self.history_shift, dict) or sorted(self.history_shift) != sorted(ERROR_SLICERS) or any(
+                isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or abs(v) > 0.2
+                for v in self.history_shift.values()):
+            fail(f"history_shift needs the error slicers {ERROR_SLICERS} in volts")
         if any(not 0 < v < 0.01 for v in self.threshold_lsb.values()):
             fail("threshold_lsb must be positive and under 10 mV")
         if not 0 < self.memory_tau < 1e-6 or not 0 < self.sampling_delay < 2 * self.ui:
