@@ -117,6 +117,7 @@ class Link:
         self.pattern = pattern
         self.noise = noise
         self.offsets = dict(params.offsets)
+        self.history_shift = dict(params.history_shift)
         self.extra = {}
         self.sent = []
         self.echo = echo
@@ -241,6 +242,8 @@ class Link:
         thresholds = {}
         for name in model_params.SLICERS:
             thresholds[name] = codes["thr_" + name] * lsb[name] + offsets[name]
+        # cal_en holds the summer input at zero, so no previous bit reaches the error slicers there
+        shifts = {name: 0.0 if cal else value for name, value in self.history_shift.items()}
         decisions = self.decisions
         data = error = 0
         summer = []
@@ -256,7 +259,10 @@ class Link:
             outcome = {}
             for slicer in "abx":
                 name = half + slicer
-                q = y > thresholds[name] + swing[name] / 2 * state[name]
+                threshold = thresholds[name] + swing[name] / 2 * state[name]
+                if decisions[n - 1] and name in shifts:
+                    threshold += shifts[name]
+                q = y > threshold
                 state[name] = decay * state[name] + (1 - decay) * (1.0 if q else -1.0)
                 outcome[slicer] = q
             bit = int(unrolled(outcome["a"], outcome["b"], decisions[n - 1], force))
