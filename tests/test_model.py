@@ -34,6 +34,7 @@ def make_params(**changes):
         threshold_lsb={name: 0.002 for name in model_params.SLICERS},
         offsets={name: 0.0 for name in model_params.SLICERS},
         memory={name: 0.0 for name in model_params.SLICERS},
+        history_shift={name: 0.0 for name in model_params.ERROR_SLICERS},
         memory_tau=20e-9, sampling_delay=105e-12, resolve_time=190e-12, summer_common=1.37,
         sources={}, bring_up_code=3)
     values.update(changes)
@@ -159,6 +160,70 @@ def test_memory_moves_the_trip_against_the_data():
     assert link.memory_swing["e_a"] < -0.020
     link.memory_state["e_a"] = 1.0
     assert link.memory_swing["e_a"] / 2 * link.memory_state["e_a"] < -0.010
+
+
+def error_ones(link, codes, captures, half, before):
+    """Error bits of the ones of one half (0 even, 1 odd) that follow a before."""
+    found = []
+    link.capture(codes)
+    for _ in range(captures):
+        _, error = link.capture(codes)
+        sent = link.sent[-5:]
+        found += [(error >> i) & 1 for i in range(4)
+                  if (len(link.sent) - 4 + i) % 2 == half and sent[i + 1] == 1 and sent[i] == before]
+    return found
+
+
+@pytest.mark.parametrize("shift", [0.006, -0.006])
+def test_history_shift_moves_the_error_trip_after_a_one(shift):
+    # ones sit at 0.3 V and the error slicers at 148 x 2 mV = 296 mV, 4 mV under them
+    params = make_params(history_shift={"e_x": shift, "o_x": shift})
+    codes = dict(ZERO_CODES, thr_e_x=148, thr_o_x=148)
+    after_one = error_ones(make_link({0: 0.3}, params), codes, 100, 0, 1)
+    after_zero = error_ones(make_link({0: 0.3}, params), codes, 100, 1, 0)
+    assert set(after_one) == {0 if shift > 0 else 1}
+    assert set(after_zero) == {1}
+
+
+def test_history_shift_leaves_the_data_slicers_and_calibration():
+    params = make_params(history_shift={"e_x": 0.2, "o_x": 0.2})
+    _, sent, data = run(make_link({0: 0.3}, params), ZERO_CODES)
+    assert np.array_equal(data, sent)
+    link = make_link({0: 0.3}, make_params(history_shift={"e_x": 0.2, "o_x": 0.2},
+                                           offsets=dict(make_params().offsets, e_x=-0.004, o_x=-0.004)))
+    link.decisions[-1] = 1
+    errors = [link.capture(dict(ZERO_CODES, cal_en=1, cal_force=1))[1] for _ in range(10)]
+    assert all(error == 0b1111 for error in errors)
+
+
+def train_levels(params, cursors, captures=6000):
+    """Sign-sign LMS of both levels as the logic runs it: even on ones after a one, odd on ones after a zero."""
+    link = make_link(cursors, params, seed=7)
+    codes = dict(ZERO_CODES, thr_e_a=20, thr_o_a=20, thr_e_b=-20, thr_o_b=-20, thr_e_x=100, thr_o_x=100)
+    trace = []
+    link.capture(codes)
+    for _ in range(captures):
+        _, error = link.capture(codes)
+        sent = link.sent[-5:]
+        for i in range(4):
+            half = "o" if (len(link.sent) - 4 + i) % 2 else "e"
+            if sent[i + 1] == 1 and sent[i] == (1 if half == "e" else 0):
+                codes[f"thr_{half}_x"] += 1 if (error >> i) & 1 else -1
+        trace.append((codes["thr_e_x"], codes["thr_o_x"]))
+    settled = np.array(trace[captures // 2:])
+    return settled[:, 0].mean(), settled[:, 1].mean()
+
+
+@pytest.mark.parametrize("shift", [0.012, -0.012])
+def test_history_shift_moves_the_trained_level_of_ones_after_a_one(shift):
+    # a 1 after a 1 reads 0.34 V and a 1 after a 0 reads 0.26 V; a shift of x moves only the
+    # even level, by x / LSB = 6 codes, and h1 with it by half of that
+    cursors = {0: 0.3, 1: 0.04}
+    plain = train_levels(make_params(), cursors)
+    shifted = train_levels(make_params(history_shift={"e_x": shift, "o_x": shift}), cursors)
+    assert plain[0] == pytest.approx(170, abs=1) and plain[1] == pytest.approx(130, abs=1)
+    assert shifted[0] - plain[0] == pytest.approx(-shift / 0.002, abs=1)
+    assert shifted[1] == pytest.approx(plain[1], abs=1)
 
 
 # PATTERNS
@@ -619,6 +684,54 @@ def test_trip_search_fails_on_an_open_bracket():
         blocks.trip_search(SlicerStandIn((0.05, 0.06)), 2, passes=(6, 2))
 
 
+def test_bit_steps_put_the_previous_bit_in_the_ui_before_the_test():
+    edges = np.array([3e-9, 4.25e-9])
+    levels, times = blocks.bit_steps([(-0.1, 0.1), (0.2, 0.2)], edges, 100e-12)
+    assert levels == [-0.1, -0.1, 0.1, 0.2, 0.2]
+    # test bits start half a UI (312.5 ps) before the sampling instant at edge + 100 ps
+    assert times == pytest.approx([0.0, 2.1625e-9, 2.7875e-9, 3.4125e-9, 4.0375e-9])
+    assert np.diff(times[1:]) == pytest.approx([blocks.lane_bench.UI] * 3)
+    with pytest.raises(blocks.MeasureError):
+        blocks.bit_steps([(-0.23, 0.1)], edges, 100e-12)
+    with pytest.raises(blocks.MeasureError):
+        blocks.bit_steps([(-0.23, 0.1)], np.array([0.5e-9]), 0.0)
+
+
+class HalvesStandIn:
+    """Summer output 1.3 x the test input; each copy's error slicer trips at its own level after a 0 and after a 1."""
+
+    def __init__(self, trips):
+        self.trips, self.calls = trips, []
+
+    def __call__(self, setup, name, tests, delay):
+        self.calls.append((name, tests, delay))
+        results = []
+        for pairs, (after_zero, after_one) in zip(tests, self.trips):
+            summer = np.array([1.3 * level for _, level in pairs])
+            trip = np.array([after_one if previous > 0 else after_zero for previous, _ in pairs])
+            results.append((summer, (summer > trip).astype(int)))
+        return results
+
+
+@pytest.mark.parametrize("shift", [0.012, -0.008])
+def test_error_slicer_lines_known_answer(monkeypatch, shift):
+    # trips of 160 mV at code 60 and 420 mV at code 140 after a 0: 3.25 mV per code and -35 mV
+    stand_in = HalvesStandIn([(0.160, 0.160 + shift), (0.420, 0.420 + shift)])
+    monkeypatch.setattr(blocks, "halves_run", stand_in)
+    lsb, offset, found, shifts = blocks.error_slicer_lines(None, 2.0e-3, 110e-12)
+    steps = [2.2 * code * 2.0e-3 / 85 for code in blocks.ERROR_CODES]   # grid steps at the summer input
+    assert lsb == pytest.approx(3.25e-3, abs=1.3 * steps[1] / 80)
+    assert offset == pytest.approx(-0.035, abs=1.3 * steps[1])
+    assert shifts[0] == pytest.approx(shift, abs=1.3 * steps[0])
+    assert shifts[1] == pytest.approx(shift, abs=1.3 * steps[1])
+    assert found == pytest.approx(np.mean(shifts))
+    assert len(stand_in.calls) == len(blocks.SEARCH_PASSES)
+    for name, tests, delay in stand_in.calls:
+        assert delay == 110e-12 and len(tests) == 2
+        assert [previous / level for previous, level in tests[0]] == [-1, 1] * (len(tests[0]) // 2)
+        assert len(tests[0]) == len(tests[1]) and len(tests[0]) <= 2 * blocks.SEARCH_PASSES[0]
+
+
 def test_memory_figures():
     period, tau = 1.25e-9, 20e-9
     ratio = math.exp(-period / tau)
@@ -676,6 +789,17 @@ def test_missing_or_garbled_params_fail(tmp_path):
     (tmp_path / "sign.json").write_text(json.dumps(data))
     with pytest.raises(model_params.ParamsError):
         model_params.Params.load(tmp_path / "sign.json")
+    data = json.loads((tmp_path / "p.json").read_text())
+    del data["history_shift"]
+    (tmp_path / "no_shift.json").write_text(json.dumps(data))
+    with pytest.raises(model_params.ParamsError, match="history_shift"):
+        model_params.Params.load(tmp_path / "no_shift.json")
+    for garbled in ({"e_x": 0.01}, {"e_x": 0.01, "o_x": "2 mV"}, {"e_x": 0.01, "o_x": float("nan")},
+                    {"e_x": 0.01, "o_x": 0.01, "e_a": 0.0}, [0.01, 0.01]):
+        data["history_shift"] = garbled
+        (tmp_path / "bad_shift.json").write_text(json.dumps(data))
+        with pytest.raises(model_params.ParamsError, match="history_shift"):
+            model_params.Params.load(tmp_path / "bad_shift.json")
     data = json.loads((tmp_path / "p.json").read_text())
     data["transfer"]["odd"]["7"] = data["transfer"]["odd"]["7"][:2]
     (tmp_path / "short_table.json").write_text(json.dumps(data))
