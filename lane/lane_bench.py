@@ -579,13 +579,22 @@ def lane_figures(setup, levels, sequence, even_sample, delay, wave):
     order_errors = measure.bus_order_errors(shift, measure.words_to_bits(errors_words), SETTLE_BITS, samples,
                                             (levels["level_even_v"], levels["level_odd_v"]), 0.01)
 
+    # trained levels against the summer output on the pattern each error slicer judges
+    level_figures = {}
+    for half, parity, before in (("even", 0, 1), ("odd", 1, 0)):
+        trained = levels[f"level_{half}_v"] * 1e3
+        summer = measure.pattern_mean(samples, bits, previous, compared, parity, before) * 1e3
+        level_figures.update({f"level_trained_{half}_mv": trained, f"level_summer_{half}_mv": summer,
+                              f"level_diff_{half}_mv": trained - summer})
+
     # energy and pad balance
     power = setup.vdd * -wave["i(vdd)"] + wave["v(iref)"] * IREF
     energy = measure.energy_per_bit(time, power, start, stop, 1 / UI)
     pads = measure.mean_over(time, wave["v(inp)"] - wave["v(inn)"], start, stop)
     figures = {"prbs_errors": errors, "prbs_bits": count, "capture_shift": shift, "eye_height_mv": eye * 1e3,
                "edge_to_sampling_ps": float(np.mean(instants - crossings)) * 1e12,
-               "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pads * 1e3, "bus_order_errors": order_errors}
+               "energy_pj_per_bit": energy * 1e12, "pad_mean_mv": pads * 1e3, "bus_order_errors": order_errors,
+               **level_figures}
     return figures, crossings
 
 
@@ -677,11 +686,12 @@ def check_trained_codes(codes, registers):
 def lane_levels(params, codes):
     """h1 and the two data levels in volts at the summer output, from the error slicers' codes.
 
-    A slicer trips at code x LSB plus its offset, so the error slicer's trained code gives the
-    level that its error sign was judged against.
+    A level is where its error slicer trips on the pattern that it judges: code x LSB plus its
+    offset, and for the even half (a 1 after a 1) plus the trip's shift after a previous 1.
     """
     volts = {half: codes[f"thr_{half}_x"] * params.threshold_lsb[f"{half}_x"] + params.offsets[f"{half}_x"]
              for half in "eo"}
+    volts["e"] += params.history_shift["e_x"]
     return {"h1": (volts["e"] - volts["o"]) / 2, "level_even_v": volts["e"], "level_odd_v": volts["o"]}
 
 

@@ -209,6 +209,20 @@ def bus_order_errors(shift, error_bits, first, samples, levels, guard):
     return errors
 
 
+def pattern_mean(samples, bits, previous, indices, parity, before):
+    """Mean of the samples of ones after a before, on the bits whose index has the given parity."""
+    samples = np.asarray(samples, dtype=float)
+    bits, previous, indices = (np.asarray(values, dtype=int) for values in (bits, previous, indices))
+    if not (samples.size == bits.size == previous.size == indices.size) or samples.size == 0:
+        raise MeasureError("pattern samples, bits and indices differ in count")
+    if parity not in (0, 1) or before not in (0, 1):
+        raise MeasureError(f"parity {parity} and previous bit {before} must be 0 or 1")
+    chosen = (indices % 2 == parity) & (bits == 1) & (previous == before)
+    if not np.any(chosen):
+        raise MeasureError(f"no 1 after a {before} among the bits of parity {parity}")
+    return float(samples[chosen].mean())
+
+
 # OPERATING POINT
 def window_faults(values, windows):
     """Each value outside its (low, high) window, as text. A value without a window, or a window

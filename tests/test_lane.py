@@ -165,6 +165,7 @@ def test_check_trained_codes_need_the_registers():
 class Params:
     threshold_lsb = {"e_x": 0.002, "o_x": 0.001}
     offsets = {"e_x": 0.004, "o_x": -0.003}
+    history_shift = {"e_x": 0.0, "o_x": 0.0}
 
 
 def test_lane_levels_known_answer():
@@ -172,6 +173,18 @@ def test_lane_levels_known_answer():
     assert levels["level_even_v"] == pytest.approx(0.304)
     assert levels["level_odd_v"] == pytest.approx(-0.103)
     assert levels["h1"] == pytest.approx(0.2035)
+
+
+@pytest.mark.parametrize("even, odd", [(0.012, 0.005), (-0.012, 0.005)])
+def test_lane_levels_take_the_shift_after_a_one_for_the_even_half(even, odd):
+    # the even error slicer judges ones after a one, so its level is its trip after a 1; the odd
+    # one judges ones after a zero, where its trip is the line itself
+    params = Params()
+    params.history_shift = {"e_x": even, "o_x": odd}
+    levels = lane_bench.lane_levels(params, trained(thr_e_x=150, thr_o_x=-100))
+    assert levels["level_even_v"] == pytest.approx(0.304 + even)
+    assert levels["level_odd_v"] == pytest.approx(-0.103)
+    assert levels["h1"] == pytest.approx(0.2035 + even / 2)
 
 
 def test_eye_error_pct_known_answer():
@@ -487,6 +500,27 @@ def test_lane_figures_known_answer():
     assert figures["energy_pj_per_bit"] == pytest.approx((1.8 * 0.010 + 50e-6) * UI * 1e12, rel=1e-3)
     assert figures["pad_mean_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["bus_order_errors"] == 0
+
+
+def test_lane_figures_levels_known_answer():
+    # ones after a one read H0 + H1 and ones after a zero H0 - H1; the levels sit 20 mV outside
+    codes, sequence, wave = lane_wave()
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
+    assert figures["level_trained_even_mv"] == pytest.approx(340.0)
+    assert figures["level_summer_even_mv"] == pytest.approx(320.0, abs=0.1)
+    assert figures["level_diff_even_mv"] == pytest.approx(20.0, abs=0.1)
+    assert figures["level_trained_odd_mv"] == pytest.approx(260.0)
+    assert figures["level_summer_odd_mv"] == pytest.approx(280.0, abs=0.1)
+    assert figures["level_diff_odd_mv"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_lane_figures_levels_of_each_half_come_from_its_own_summer():
+    codes, sequence, wave = lane_wave()
+    for leg, sign in (("sump", 1), ("sumn", -1)):
+        wave[f"v(xlane.xodd.{leg})"] = wave[f"v(xlane.xodd.{leg})"] + sign * 0.025
+    figures = lane_bench.lane_figures(Bench(), codes, sequence, EVEN_SAMPLE, DELAY, wave)[0]
+    assert figures["level_summer_even_mv"] == pytest.approx(320.0, abs=0.1)
+    assert figures["level_summer_odd_mv"] == pytest.approx(330.0, abs=0.1)
 
 
 def test_lane_figures_read_the_slicer_clock_edges():

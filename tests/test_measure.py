@@ -236,6 +236,27 @@ def test_switch_point_rejects_mismatched_lengths():
 
 
 # BUS ORDER
+def test_pattern_mean_known_answer():
+    # indices 10 to 17: ones after a one at 12 (even) and 13 (odd), ones after a zero at 11 and 16
+    samples = [0.1, 0.2, 0.3, 0.4, -0.5, -0.6, 0.7, -0.8]
+    bits = [0, 1, 1, 1, 0, 0, 1, 0]
+    previous = [1, 0, 1, 1, 1, 0, 0, 1]
+    indices = range(10, 18)
+    assert measure.pattern_mean(samples, bits, previous, indices, 0, 1) == pytest.approx(0.3)
+    assert measure.pattern_mean(samples, bits, previous, indices, 1, 1) == pytest.approx(0.4)
+    assert measure.pattern_mean(samples, bits, previous, indices, 1, 0) == pytest.approx(0.2)
+    assert measure.pattern_mean(samples, bits, previous, indices, 0, 0) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("change", [{"samples": [0.1]}, {"parity": 2}, {"before": -1}, {"bits": [0] * 4}])
+def test_pattern_mean_rejects_bad_or_empty_input(change):
+    arguments = dict(samples=[0.1, 0.2, 0.3, 0.4], bits=[1, 1, 0, 1], previous=[1, 1, 1, 0], indices=range(4),
+                     parity=0, before=1)
+    arguments.update(change)
+    with pytest.raises(MeasureError):
+        measure.pattern_mean(**arguments)
+
+
 def test_bus_order_known_answer():
     samples = [0.30, 0.10, 0.30, 0.10]          # summer output of sent bits 10 to 13
     levels = (0.20, 0.25)                       # even, odd
