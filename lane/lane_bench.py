@@ -687,11 +687,12 @@ def lane_levels(params, codes):
     """h1 and the two data levels in volts at the summer output, from the error slicers' codes.
 
     A level is where its error slicer trips on the pattern that it judges: code x LSB plus its
-    offset, and for the even half (a 1 after a 1) plus the trip's shift after a previous 1.
+    offset, and for the even half (a 1 after a 1) plus the trip's shift after a previous 1 at that code.
     """
     volts = {half: codes[f"thr_{half}_x"] * params.threshold_lsb[f"{half}_x"] + params.offsets[f"{half}_x"]
              for half in "eo"}
-    volts["e"] += params.history_shift["e_x"]
+    start, slope = params.history_shift["e_x"]
+    volts["e"] += start + slope * codes["thr_e_x"]
     return {"h1": (volts["e"] - volts["o"]) / 2, "level_even_v": volts["e"], "level_odd_v": volts["o"]}
 
 

@@ -387,13 +387,13 @@ def trip_line(codes, trips):
 
 
 def error_slicer_lines(setup, dac_lsb, delay):
-    """LSB and offset of the error slicer after a previous 0, and its trip after a 1 less that after a 0.
+    """LSB and offset of the error slicer after a previous 0, and the line of its trip after a 1 less that after a 0.
 
     Both are referred to the summer output at the slicer clock edge. The three slicers of a half
     share the summer output as in the lane, so their kickback is in the trip. Each copy tests both
     histories on alternate clock cycles, so one search of four trips (each code after a 0 and
-    after a 1) takes three short halves runs. The shift is the mean of the two codes', which is
-    its value at code 100, among the trained levels.
+    after a 1) takes three short halves runs. Returns the LSB and offset after a 0, the shift at
+    code 0 and its change per code, and the shifts at ERROR_CODES.
     """
     scales = [code * dac_lsb / SUMMER_GAIN for code in ERROR_CODES]
     low, high = SEARCH_SPAN
@@ -413,8 +413,9 @@ def error_slicer_lines(setup, dac_lsb, delay):
     trips = trip_search(run, len(ERROR_CODES) * len(HISTORIES))
     after_zero, after_one = trips[0::2], trips[1::2]
     lsb, offset = trip_line(ERROR_CODES, after_zero)
+    lsb_one, offset_one = trip_line(ERROR_CODES, after_one)
     shifts = [one - zero for zero, one in zip(after_zero, after_one)]
-    return lsb, offset, float(np.mean(shifts)), shifts
+    return lsb, offset, [offset_one - offset, lsb_one - lsb], shifts
 
 
 # ALL BLOCKS
@@ -454,7 +455,7 @@ def measure_corner(setup, corner, temp, noise=True):
         threshold_lsb={name: float(error_lsb if name.endswith("x") else threshold_lsb) for name in slicers},
         offsets={name: float(error_offset if name.endswith("x") else neutral) for name in slicers},
         memory={name: float(error_memory if name.endswith("x") else memory_input) for name in slicers},
-        history_shift={name: float(shift) for name in model_params.ERROR_SLICERS},
+        history_shift={name: [float(value) for value in shift] for name in model_params.ERROR_SLICERS},
         memory_tau=float(tau), sampling_delay=float(delay), resolve_time=float(resolve),
         summer_common=float(setup.common),
         sources={
@@ -466,8 +467,8 @@ def measure_corner(setup, corner, temp, noise=True):
                                                       "(clkbuf, three slicers, ramps approached from below); "
                                                       "error slicers: two rx_half copies, trips at codes 60 and "
                                                       "140 after a 0 UI, summer output at the slicer clock edge",
-            "history_shift": "the same rx_half copies, trip after a 1 UI less trip after a 0 UI at each code, "
-                             "mean of codes 60 and 140",
+            "history_shift": "the same rx_half copies, line through the trips after a 1 UI at codes 60 and 140 "
+                             "less the line after a 0 UI",
             "memory, memory_tau, resolve_time": "thp - thn of a slicer after 24 cycles of +150 mV less after "
                                                 "24 cycles of -150 mV, scaled to the slicer input; "
                                                 "clock to q at +-5 mV",

@@ -117,7 +117,6 @@ class Link:
         self.pattern = pattern
         self.noise = noise
         self.offsets = dict(params.offsets)
-        self.history_shift = dict(params.history_shift)
         self.extra = {}
         self.sent = []
         self.echo = echo
@@ -243,7 +242,8 @@ class Link:
         for name in model_params.SLICERS:
             thresholds[name] = codes["thr_" + name] * lsb[name] + offsets[name]
         # cal_en holds the summer input at zero, so no previous bit reaches the error slicers there
-        shifts = {name: 0.0 if cal else value for name, value in self.history_shift.items()}
+        shifts = {name: 0.0 if cal else p.trip_shift(name, codes["thr_" + name])
+                  for name in model_params.ERROR_SLICERS}
         decisions = self.decisions
         data = error = 0
         summer = []

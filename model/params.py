@@ -45,7 +45,7 @@ class Params:
     threshold_lsb: dict      # slicer -> V at the slicer input per code step
     offsets: dict            # slicer -> V at the slicer input
     memory: dict             # slicer -> trip after +150 mV history less trip after -150 mV, V
-    history_shift: dict      # error slicer -> trip after a previous 1 less trip after a previous 0, V
+    history_shift: dict      # error slicer -> [V at code 0, V per code], trip after a previous 1 less after a 0
     memory_tau: float        # s, decay of the threshold memory
     sampling_delay: float    # clock pin midpoint to the sampling instant, s
     resolve_time: float      # clock midpoint to q at vdd/2 for a decision at least 5 mV from the trip, s
@@ -120,9 +120,10 @@ class Params:
                    for v in table.values()):
                 fail(f"{name} holds a value that is not a voltage")
         if not isinstance(self.history_shift, dict) or sorted(self.history_shift) != sorted(ERROR_SLICERS) or any(
-                isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or abs(v) > 0.2
-                for v in self.history_shift.values()):
-            fail(f"history_shift needs the error slicers {ERROR_SLICERS} in volts")
+                not isinstance(line, list) or len(line) != 2
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in line)
+                or abs(line[0]) > 0.2 or abs(line[1]) > 0.001 for line in self.history_shift.values()):
+            fail(f"history_shift needs [V at code 0, V per code] for the error slicers {ERROR_SLICERS}")
         if any(not 0 < v < 0.01 for v in self.threshold_lsb.values()):
             fail("threshold_lsb must be positive and under 10 mV")
         if not 0 < self.memory_tau < 1e-6 or not 0 < self.sampling_delay < 2 * self.ui:
@@ -131,6 +132,11 @@ class Params:
             fail(f"bring_up_code {self.bring_up_code} is not a CTLE code")
         if not 0 < self.ui < 1e-8:
             fail("ui out of range")
+
+    def trip_shift(self, name, code):
+        """Trip of an error slicer after a previous 1 less its trip after a previous 0, at a threshold code."""
+        start, slope = self.history_shift[name]
+        return start + slope * code
 
     # FRONT END
     def grid(self):

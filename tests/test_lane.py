@@ -165,7 +165,7 @@ def test_check_trained_codes_need_the_registers():
 class Params:
     threshold_lsb = {"e_x": 0.002, "o_x": 0.001}
     offsets = {"e_x": 0.004, "o_x": -0.003}
-    history_shift = {"e_x": 0.0, "o_x": 0.0}
+    history_shift = {"e_x": [0.0, 0.0], "o_x": [0.0, 0.0]}
 
 
 def test_lane_levels_known_answer():
@@ -175,16 +175,18 @@ def test_lane_levels_known_answer():
     assert levels["h1"] == pytest.approx(0.2035)
 
 
-@pytest.mark.parametrize("even, odd", [(0.012, 0.005), (-0.012, 0.005)])
+@pytest.mark.parametrize("even, odd", [([0.012, 0.0], [0.005, 0.0]), ([-0.012, 0.0], [0.005, 0.0]),
+                                       ([-0.003, 0.0001], [0.0, 0.0])])
 def test_lane_levels_take_the_shift_after_a_one_for_the_even_half(even, odd):
-    # the even error slicer judges ones after a one, so its level is its trip after a 1; the odd
-    # one judges ones after a zero, where its trip is the line itself
+    # the even error slicer judges ones after a one, so its level is its trip after a 1 at its
+    # code (-3 mV + 150 x 0.1 mV = 12 mV); the odd one judges ones after a zero, on the line alone
     params = Params()
     params.history_shift = {"e_x": even, "o_x": odd}
+    shift = even[0] + 150 * even[1]
     levels = lane_bench.lane_levels(params, trained(thr_e_x=150, thr_o_x=-100))
-    assert levels["level_even_v"] == pytest.approx(0.304 + even)
+    assert levels["level_even_v"] == pytest.approx(0.304 + shift)
     assert levels["level_odd_v"] == pytest.approx(-0.103)
-    assert levels["h1"] == pytest.approx(0.2035 + even / 2)
+    assert levels["h1"] == pytest.approx(0.2035 + shift / 2)
 
 
 def test_eye_error_pct_known_answer():

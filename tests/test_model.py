@@ -34,7 +34,7 @@ def make_params(**changes):
         threshold_lsb={name: 0.002 for name in model_params.SLICERS},
         offsets={name: 0.0 for name in model_params.SLICERS},
         memory={name: 0.0 for name in model_params.SLICERS},
-        history_shift={name: 0.0 for name in model_params.ERROR_SLICERS},
+        history_shift={name: [0.0, 0.0] for name in model_params.ERROR_SLICERS},
         memory_tau=20e-9, sampling_delay=105e-12, resolve_time=190e-12, summer_common=1.37,
         sources={}, bring_up_code=3)
     values.update(changes)
@@ -174,10 +174,12 @@ def error_ones(link, codes, captures, half, before):
     return found
 
 
-@pytest.mark.parametrize("shift", [0.006, -0.006])
-def test_history_shift_moves_the_error_trip_after_a_one(shift):
-    # ones sit at 0.3 V and the error slicers at 148 x 2 mV = 296 mV, 4 mV under them
-    params = make_params(history_shift={"e_x": shift, "o_x": shift})
+@pytest.mark.parametrize("line, shift", [([0.006, 0.0], 0.006), ([-0.006, 0.0], -0.006),
+                                         ([-0.0014, 0.00005], 0.006), ([0.0014, -0.00005], -0.006)])
+def test_history_shift_moves_the_error_trip_after_a_one(line, shift):
+    # ones sit at 0.3 V and the error slicers at 148 x 2 mV = 296 mV, 4 mV under them; the shift
+    # is taken at the slicer's own code (-1.4 mV + 148 x 0.05 mV = 6 mV)
+    params = make_params(history_shift={"e_x": line, "o_x": line})
     codes = dict(ZERO_CODES, thr_e_x=148, thr_o_x=148)
     after_one = error_ones(make_link({0: 0.3}, params), codes, 100, 0, 1)
     after_zero = error_ones(make_link({0: 0.3}, params), codes, 100, 1, 0)
@@ -186,10 +188,10 @@ def test_history_shift_moves_the_error_trip_after_a_one(shift):
 
 
 def test_history_shift_leaves_the_data_slicers_and_calibration():
-    params = make_params(history_shift={"e_x": 0.2, "o_x": 0.2})
+    params = make_params(history_shift={"e_x": [0.2, 0.0], "o_x": [0.2, 0.0]})
     _, sent, data = run(make_link({0: 0.3}, params), ZERO_CODES)
     assert np.array_equal(data, sent)
-    link = make_link({0: 0.3}, make_params(history_shift={"e_x": 0.2, "o_x": 0.2},
+    link = make_link({0: 0.3}, make_params(history_shift={"e_x": [0.2, 0.0], "o_x": [0.2, 0.0]},
                                            offsets=dict(make_params().offsets, e_x=-0.004, o_x=-0.004)))
     link.decisions[-1] = 1
     errors = [link.capture(dict(ZERO_CODES, cal_en=1, cal_force=1))[1] for _ in range(10)]
@@ -220,7 +222,7 @@ def test_history_shift_moves_the_trained_level_of_ones_after_a_one(shift):
     # even level, by x / LSB = 6 codes, and h1 with it by half of that
     cursors = {0: 0.3, 1: 0.04}
     plain = train_levels(make_params(), cursors)
-    shifted = train_levels(make_params(history_shift={"e_x": shift, "o_x": shift}), cursors)
+    shifted = train_levels(make_params(history_shift={"e_x": [shift, 0.0], "o_x": [shift, 0.0]}), cursors)
     assert plain[0] == pytest.approx(170, abs=1) and plain[1] == pytest.approx(130, abs=1)
     assert shifted[0] - plain[0] == pytest.approx(-shift / 0.002, abs=1)
     assert shifted[1] == pytest.approx(plain[1], abs=1)
@@ -713,18 +715,22 @@ class HalvesStandIn:
         return results
 
 
-@pytest.mark.parametrize("shift", [0.012, -0.008])
-def test_error_slicer_lines_known_answer(monkeypatch, shift):
+@pytest.mark.parametrize("shifts", [(0.006, 0.018), (0.018, 0.006), (-0.008, -0.004)])
+def test_error_slicer_lines_known_answer(monkeypatch, shifts):
     # trips of 160 mV at code 60 and 420 mV at code 140 after a 0: 3.25 mV per code and -35 mV
-    stand_in = HalvesStandIn([(0.160, 0.160 + shift), (0.420, 0.420 + shift)])
+    stand_in = HalvesStandIn([(0.160, 0.160 + shifts[0]), (0.420, 0.420 + shifts[1])])
     monkeypatch.setattr(blocks, "halves_run", stand_in)
-    lsb, offset, found, shifts = blocks.error_slicer_lines(None, 2.0e-3, 110e-12)
-    steps = [2.2 * code * 2.0e-3 / 85 for code in blocks.ERROR_CODES]   # grid steps at the summer input
-    assert lsb == pytest.approx(3.25e-3, abs=1.3 * steps[1] / 80)
-    assert offset == pytest.approx(-0.035, abs=1.3 * steps[1])
-    assert shifts[0] == pytest.approx(shift, abs=1.3 * steps[0])
-    assert shifts[1] == pytest.approx(shift, abs=1.3 * steps[1])
-    assert found == pytest.approx(np.mean(shifts))
+    lsb, offset, line, found = blocks.error_slicer_lines(None, 2.0e-3, 110e-12)
+    steps = [1.3 * 2.2 * code * 2.0e-3 / 85 for code in blocks.ERROR_CODES]   # grid steps at the summer output
+    assert lsb == pytest.approx(3.25e-3, abs=steps[1] / 80)
+    assert offset == pytest.approx(-0.035, abs=steps[1])
+    assert found == pytest.approx(shifts, abs=steps[1])
+    assert found[0] == pytest.approx(shifts[0], abs=steps[0])
+    # 6 and 18 mV at codes 60 and 140 is 0.15 mV per code and -3 mV at code 0
+    slope = (shifts[1] - shifts[0]) / 80
+    assert line[1] == pytest.approx(slope, abs=2 * steps[1] / 80)
+    assert line[0] + 60 * line[1] == pytest.approx(found[0])
+    assert line[0] + 140 * line[1] == pytest.approx(found[1])
     assert len(stand_in.calls) == len(blocks.SEARCH_PASSES)
     for name, tests, delay in stand_in.calls:
         assert delay == 110e-12 and len(tests) == 2
@@ -794,8 +800,10 @@ def test_missing_or_garbled_params_fail(tmp_path):
     (tmp_path / "no_shift.json").write_text(json.dumps(data))
     with pytest.raises(model_params.ParamsError, match="history_shift"):
         model_params.Params.load(tmp_path / "no_shift.json")
-    for garbled in ({"e_x": 0.01}, {"e_x": 0.01, "o_x": "2 mV"}, {"e_x": 0.01, "o_x": float("nan")},
-                    {"e_x": 0.01, "o_x": 0.01, "e_a": 0.0}, [0.01, 0.01]):
+    for garbled in ({"e_x": [0.01, 0.0]}, {"e_x": [0.01, 0.0], "o_x": ["2 mV", 0.0]},
+                    {"e_x": [0.01, 0.0], "o_x": [float("nan"), 0.0]}, {"e_x": [0.01, 0.0], "o_x": 0.01},
+                    {"e_x": [0.01, 0.0], "o_x": [0.01]}, {"e_x": [0.01, 0.0], "o_x": [0.01, 0.0], "e_a": [0.0, 0.0]},
+                    [0.01, 0.01]):
         data["history_shift"] = garbled
         (tmp_path / "bad_shift.json").write_text(json.dumps(data))
         with pytest.raises(model_params.ParamsError, match="history_shift"):
