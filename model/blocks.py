@@ -248,10 +248,10 @@ SEARCH_SPAN = (0.8, 3.0)  # tests at the summer output, in thdac outputs at the 
 SEARCH_STEPS = 85        # trip resolution of span / 85, about 1.8 mV at the summer input at code 60
 SEARCH_PASSES = (6, 4, 3)  # tests of each history in each halves run, which close 85 steps to one
 HALVES_LEAD = 0.25e-9    # the halves decks start at their operating point, so the clock starts early
-# The summer input moves between bits on a ramp of 0.9 UI centred on the bit boundary. After a 0
-# the summer output then still rises at the slicer clock edge, at about the 0.4 mV/ps of the
-# model's 0 to 1 step in the lane at tt, and after a 1 it is flat, as in the lane.
-BIT_RAMP = 0.9
+# The summer input moves between bits on a ramp of 0.8 UI centred on the bit boundary. After a 0
+# the summer output then still rises at the slicer clock edge, by about a thousandth of the step
+# per ps as the model's 0 to 1 step does in the lane at tt, and after a 1 it is flat.
+BIT_RAMP = 0.8
 
 
 def halves_deck(setup, inputs):
