@@ -51,7 +51,37 @@ A closed or missing transistor eye gives no percentage and fails the bench.
 
 ## Data levels
 
-The bus-order check compares each error sign with the summer output at its slicer clock edge against its half's level. Each level in volts is the error slicer's trained code times the threshold LSB plus the slicer offset, both from the parameter set. The model measures these two figures for the error slicers behind the summer, with the A and B slicers on the same node, and refers them to the summer output at the slicer clock edge (model notes). A level is therefore where the error slicer trips on a flat input after a zero. In the lane the trip still moves with the previous bit (Error signs).
+Each half's level in volts is where its error slicer trips on the pattern that it judges. The even error slicer judges ones after a one, so its level is the trained code times the threshold LSB plus the offset plus the history shift. The odd one judges ones after a zero, so its level is the code times the LSB plus the offset. All three figures come from the parameter set, measured on the error slicers behind the summer with the A and B slicers on the same node and referred to the summer output at the slicer clock edge (model notes, Error slicer trip after a 0 and after a 1). h1 for both eyes is half the difference of these two levels.
+
+The bench prints each level beside the summer output's own level on the same pattern, so that a model that trains on the wrong trip shows up in the lane:
+
+| Figure | Meaning |
+|---|---|
+| level_trained_even_mv, level_trained_odd_mv | the level in volts above, from the code that the logic trained |
+| level_summer_even_mv, level_summer_odd_mv | mean summer output at the slicer clock edges over the compared ones after a one (even bits) or after a zero (odd bits) |
+| level_diff_even_mv, level_diff_odd_mv | trained less summer |
+
+The summer's level is a mean over the 162 compared PRBS7 bits (19 ones after a one among the even bits and 20 ones after a zero among the odd bits), while SS-LMS settles the trained level at the median of the PRBS31 samples that it judged, so a difference of a few mV is expected from the patterns alone. The bus-order check compares each error sign with the summer output at its slicer clock edge against the same two levels, with a 10 mV guard. Every bit of a half is judged against its half's level, whatever its previous bit, so a trip that moves with the previous bit still counts against the check (Error signs).
+
+### Levels at tt with the history shift
+
+We ran `signoff sim signoff/gumtap.toml lane --corner tt -j 1` twice on the present circuit (extracted summer, other leaves schematic), first with the 0.9 UI bit ramp in the model's halves runs (run folder errmodel/lane-tt) and then with the 0.8 UI ramp that the model keeps (errmodel/lane-tt-r08). Both trainings locked at 105,296 UI with the sliding tap on cursor 5.
+
+| Figure at tt | ramp 0.9 UI (lane-tt) | ramp 0.8 UI (lane-tt-r08) |
+|---|---|---|
+| history shift at code 100 (mV), model | 12.41 | 7.28 |
+| thr_e_x, thr_o_x | 90, 97 | 90, 94 |
+| level_trained_even_mv, level_summer_even_mv, level_diff_even_mv | 223.4, 222.2, 1.13 | 224.3, 222.2, 2.10 |
+| level_trained_odd_mv, level_summer_odd_mv, level_diff_odd_mv | 229.8, 205.9, 23.86 | 228.5, 206.1, 22.37 |
+| bus_order_errors | 1 | 4 |
+| prbs_errors (prbs_bits), eye_height_mv, model_eye_error_pct | 0 (162), 364.2, 3.97 | 0 (162), 367.8, 3.58 |
+
+The even level now lies within about 2 mV of the summer output's own level on a one after a one. The odd level lies 22 mV above its own. That gap is not the error slicer's history shift, which the odd half does not take:
+
+- The model trains each level on its summer output at the effective sampling instant, while the trips are referred to the summer output at the slicer clock edge, 32 ps earlier. After a 0 the lane's summer output still rises at the edge (0.43 mV/ps, mean over the 20 compared ones after a zero in lane-tt-r08), so at the edge it reads about 14 mV below its value at the instant. After a 1 it falls at 0.23 mV/ps (19 ones), which moves it about 7 mV the other way.
+- The model's summer output is about 3.6% above the transistor lane's (model_eye_error_pct), which is about 8 mV on a level of 225 mV.
+
+The two together give the 22 mV on the odd half and cancel on the even half. The fixture's step after a 1 is flat, where the lane's falls at the edge, which leaves the model's trip after a 1 a few mV low. Closing the odd gap needs the model's error slicers to judge the summer output at the clock edge (or the trips referred to the sampling instant) as well as the shift. It is open.
 
 ## Sliding tap placement
 

@@ -10,7 +10,7 @@ The model works on symbols d = 2b - 1 and on one sampling instant per half. Bit 
 - Pulse. One symbol is a 625 ps bit of 0.8 V EMF with 100 ps linear edges (half the driver's open-circuit swing, so the response is the one to d = +1 against d = 0). p(t) is the inverse FFT of its spectrum times V_oc Z_in/(Z_in + Z_s) H on a 12.5 MHz grid to 12.5 GHz (80 ns period, 5 ps steps).
 - Cursors. h_k = p(phase + k UI) for k = -3 to 60, at each half's instant. The even and odd halves use their own H (the two summers are identical and load the CTLE alike, so the two tables agree).
 - Summer output: y[n] = sum over k of h_k d[n-k] + noise - L_h2 c_h2 q[n-2] - L_s c_s s q[n-c], where q are the lane's own decisions (as +-1), c_h2 and c_s are the signed tap codes, and (c, s) is the position map's entry at hs_pos.
-- Slicers: q = 1 when y > code L_thr + offset + (M/2) m, with m the slicer's memory state. m follows the slicer's own decisions, m <- a m + (1 - a)(+-1), a = exp(-1.25 ns / tau) per evaluation.
+- Slicers: q = 1 when y > code L_thr + offset + (M/2) m + S q[n-1], with m the slicer's memory state. m follows the slicer's own decisions, m <- a m + (1 - a)(+-1), a = exp(-1.25 ns / tau) per evaluation. S is the error slicer's history shift, zero for A and B and under cal_en, and q[n-1] is the lane's previous decision as 0 or 1.
 - Unrolled h1: a half takes slicer A when the other half's latest decision was 1 and B when it was 0. cal_force bit 0 forces A and bit 1 forces B. cal_en sets the input term to zero and leaves the DAC terms, the offsets, the memory and the noise.
 - Noise: Gaussian, seeded by the link's seed, with the rms of the summer's output noise from .noise (pads, termination, CTLE and summer, 100 ohm source, integrated to 20 GHz).
 - Patterns: PRBS31 (x^31 + x^28 + 1) and PRBS7 (x^7 + x^6 + 1), started from a state drawn from the seed.
@@ -32,7 +32,7 @@ model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SI
 | h2 and sliding LSB | lane bench tap steps (DC, codes +-31) |
 | position map | summer at sliding code +31 behind slide_mux, inputs at the CTLE's common mode; for each hs_pos every history input is raised alone, and the one that moves the output by most of twice the full scale is the selected cursor, with the sign of the move |
 | threshold LSB, offset, sampling delay | lane bench slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
-| error slicers' threshold LSB and offset | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test cycle follows a zero of about -300 mV; the trip is searched on a grid of 85 steps from 0.8 to 3 times the thdac output at the error code (at the summer output, through a first guess of its gain) in three runs of 6, 4 and 3 tests, each run inside the bracket left by the runs before; the trip is the summer output at the slicer clock edge midway between the two grid points around it |
+| error slicers' threshold LSB and offset, history shift | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test bit follows a previous bit of its own size, negative for a 0 and positive for a 1, the two on alternate clock cycles; each trip is searched on a grid of 85 steps from 0.8 to 3 times the thdac output at the error code (at the summer output, through a first guess of its gain) in three runs of 6, 4 and 3 tests of each history, each run inside the bracket left by the runs before; the trip is the summer output at the slicer clock edge midway between the two grid points around it |
 | threshold memory, its time constant, resolving time | the same fixture with one slicer under 24 cycles of +150 mV then 24 of -150 mV, its thp - thn read at every edge; a second slicer flips at +-5 mV every cycle and its slowest clock-to-q is the resolving time |
 
 Notes on the slicer figures:
@@ -40,9 +40,36 @@ Notes on the slicer figures:
 - No slicer bench figure reaches the model (benches share no results), so the model measures its own memory from the thdac outputs: thp - thn over the last 4 edges of the + block less that of the - block, referred to the slicer input by the ratio of the threshold LSB at the input to the DAC's own LSB. The time constant comes from one first-order fit of both blocks. When the memory is lost in the kickback's scatter the fit finds no decay, or one faster than two cycles, and the time constant is taken as one block (30 ns).
 - The slicer blocks' ramps come from below after a run of zeros, so their offset holds the shift of a - history. The model's offset is that figure plus half the (negative) memory, which is the slicer's offset at a neutral history.
 - The three slicers of a half share the summer output, whose output resistance is about 550 ohm per side. Once they start to evaluate, their kickback pulls that node, and an error slicer near its threshold is still resolving while the A and B slicers, far from theirs, kick hardest. Referred to the summer output at the slicer clock edge, the error slicer therefore trips well above code x LSB of the slicer blocks, and its LSB there is about 1.8 times theirs (3.158 mV at tt and 2.960 mV at ss, lane runs kick/out-tt2 and kick/out-ss1). The model takes the error slicers' LSB and offset from the rx_half fixture, where the kickback is in the trip, and keeps the slicer blocks' figures for A and B. The memory of each is scaled by its own LSB over the DAC's.
-- The fixture tests flat levels after a zero. In the lane a one after a zero is still rising at the clock edge, and the trip moves with the previous bit by about 20 mV at tt and 50 mV at ss (lane notes, Error signs), which a single LSB and offset do not carry.
 - The error slicer's trip is close to linear in its code. At tt, four codes in one fixture run gave 162.2, 285.6, 420.0 and 613.1 mV at codes 60, 100, 140 and 200, within 4 mV of one line of 3.23 mV per code (coarse ramps only, schematic, run folders kick/fixture/p1 and p2).
 - The lane has no mismatch, so the three slicers of each kind get the same offset, gain and memory in both halves.
+
+### Error slicer trip after a 0 and after a 1
+
+The error slicer's trip moves with the previous bit. In the lane it meets each bit one UI after the other half's bit, and after a 0 the summer output is still rising at the slicer clock edge, while after a 1 it is flat. The kickback of the three slicers on the shared summer output differs between the two as well. SS-LMS in silicon settles each level where its error slicer trips on the pattern that it judges, so the even level (a one after a one) and the odd level (a one after a zero) see different trips, and h1 with them.
+
+The halves runs therefore give every test bit a previous bit. Each clock cycle of a copy holds the previous bit for one UI and the test bit for the next, which ends half a UI after the sampling instant (the clock pin's edge plus sampling_delay), as the two halves' bits sit in the lane. The summer input moves between the bits on a ramp of 0.8 UI centred on the bit boundary. After a 0 the summer output then still rises at the slicer clock edge, by about 1/1,270 of the step per ps at tt, where the model's 0-to-1 step in the lane rises by about 1/1,080 of its 475 mV per ps there (0.44 mV/ps). After a 1 it is flat within 0.08 mV/ps. The previous bit has the test bit's own size, with the opposite sign for a 0 and the same sign for a 1, because the level that an error slicer tracks is the size of the lane's ones. The two histories alternate from cycle to cycle, so one search of four trips (codes 60 and 140, each after a 0 and after a 1) takes the same three halves runs of 12, 8 and 6 cycles as the search after a 0 alone did.
+
+- The threshold LSB and offset come from the trips after a 0, as before.
+- history_shift is the line through the two trips after a 1 less the line through the two trips after a 0, stored per error slicer as the shift at code 0 and its change per code. It is referred to the summer output at the slicer clock edge, and both error slicers take it, because they are the same circuit.
+- The error slicer decides 1 on about half of its tests in these runs, so its trips are taken at neutral history, without the memory correction that the A and B slicers get.
+
+The link adds the shift at the error slicer's own code to its threshold when the lane's previous decision was 1, except under cal_en, where the summer input is held at zero. The RTL then trains the even level where the transistors trip after a 1 and the odd level on the line alone. A shift of +x lowers the even level's code by x / LSB and h1 by x/2, which tests/test_model.py checks with a sign-sign LMS on the link.
+
+`make model-params` at tt on the present circuit (run folder errmodel, params/blocks_ramp08 and params/model_tt.json, extracted summer, other leaves schematic) gave the figures below. The column with a 0.9 UI ramp is the run before it (params/blocks_ramp09), whose summer output after a 0 still rose at about 1/510 of the step per ps at the clock edge.
+
+| Error slicer behind the summer, tt | ramp 0.8 UI | ramp 0.9 UI |
+|---|---|---|
+| threshold LSB after a 0 (mV) | 2.565 | 2.492 |
+| offset after a 0 (mV) | -12.61 | -11.90 |
+| trip after a 1 less trip after a 0, code 60 / code 140 (mV) | 2.73 / 11.83 | 6.88 / 17.93 |
+| history_shift at code 0 (mV), per code (uV) | -4.10, 113.8 | -1.41, 138.2 |
+| history_shift at code 100 (mV) | 7.28 | 12.41 |
+
+- The trip after a 1 lies above the trip after a 0, as in the lane (lane notes, Error signs), and the shift grows with the code, because the step from a 0 of the test bit's size is steeper at the larger code.
+- The shift moves by 5 mV between the two ramps, so the summer output's slope at the clock edge carries much of it. The fixture's step is a linear ramp through the summer's own pole, while the lane's has the slower tail of the channel and CTLE, so the shift is known to a few mV.
+- The searches read each trip to half a grid step (about 1.2 mV at code 60 and 2.5 mV at code 140 at the summer output), so each shift is good to about 2.5 and 5 mV.
+- In the lane at tt the even level trained on this model lies within about 2 mV of the summer output's own level on a one after a one, and the odd level 22 mV above its own on a one after a zero (lane notes, Levels at tt with the history shift). The link judges its summer output at the effective sampling instant, 32 ps after the clock edge to which the trips are referred, and after a 0 the summer output rises by about 14 mV in between. That gap is open.
+- The three halves runs took 56, 36 and 28 s of ngspice's analysis time at tt on the shared machine (74, 46 and 31 s with the 0.9 UI ramp), no more than the search after a 0 alone in the table below.
 
 ### CPU time of the block runs
 
@@ -321,4 +348,6 @@ Every PRBS7 case (echo at 6 and 7 UI) ended ambiguous on the tie. At tt, ss code
 - **Wrong search rule in the model.** Our first rule ranked |c(p)| less the mean of |c(p-1)| and |c(p+1)|, and with the nominal echo at tt it picked cursor 4. The logic then ranked |2 c(p) - c(p-1) - c(p+1)|, which picks 5 there, so the model took that rule. That rule scores a positive side lobe about as high as the negative centre, and at ss code 7 it placed the echo at 5 UI on its leading lobe. The logic now ranks by the expected polarity, and the model's phase choice, its Python LMS and the bench's search figures call one function with the same rule (model/placement.py).
 - **Bring-up code over the tail budget.** The sweep took the largest trained eye, which at ss was code 7 with a tail at 3 UI of -11.5 mV against a budget of 6.7 mV. With the echo at 3 UI cursor 3 was then beyond the sliding DAC's full scale, and the tail won the search with the echo at 7 UI. The sweep now takes the largest eye among the codes in budget (Bring-up CTLE code).
 - **Source impedance halved.** The first channel port pushed 0.5 A into each leg and read the differential voltage as the impedance, which gave 60 ohm at 1 MHz instead of 120 ohm. Each leg now takes 1 A in opposite phase.
+- **Previous bit of a fixed size.** The first halves runs with both histories put a fixed -0.23 V or +0.23 V at the summer input (about -300 or +300 mV at its output) in the UI before every test. At code 60 the tests lie near 160 mV, so the summer output fell from the previous 1 through the slicer clock edge at about -0.6 mV/ps, where a lane's one after a one is flat, and at code 140 it rose (run folder errmodel, first model-params run, not kept). The previous bit now has the test bit's own size.
+- **Bit ramp too steep.** With a ramp of 0.9 UI the input ramp still ran at the slicer clock edge, and after a 0 the summer output rose at about a five-hundredth of the step per ps, twice the model's lane step at tt (0.44 mV/ps on a step of about 475 mV, extracted summer). The ramp is now 0.8 UI and ends about 34 ps before the edge. The run with 0.9 UI is kept as params/blocks_ramp09 in run folder errmodel.
 - **Front end without nodesets.** The lane bench's Setup dropped its nodesets for source stepping while the model was being built, so the front-end deck now relies on gminsteps=0 and checks vbn and the summer common mode of every code.
