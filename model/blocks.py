@@ -466,9 +466,10 @@ def measure_corner(setup, corner, temp, noise=True):
             "threshold_lsb, offsets, sampling_delay": "A and B and the sampling delay: lane bench slicer blocks "
                                                       "(clkbuf, three slicers, ramps approached from below); "
                                                       "error slicers: two rx_half copies, trips at codes 60 and "
-                                                      "140 after a 0 UI, summer output at the slicer clock edge",
-            "history_shift": "the same rx_half copies, line through the trips after a 1 UI at codes 60 and 140 "
-                             "less the line after a 0 UI",
+                                                      "140 after a previous 0, summer output at the slicer "
+                                                      "clock edge",
+            "history_shift": "the same rx_half copies and runs, line through the trips after a previous 1 at "
+                             "codes 60 and 140 less the line after a previous 0",
             "memory, memory_tau, resolve_time": "thp - thn of a slicer after 24 cycles of +150 mV less after "
                                                 "24 cycles of -150 mV, scaled to the slicer input; "
                                                 "clock to q at +-5 mV",
