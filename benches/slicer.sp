@@ -147,8 +147,7 @@ cw_sump sump 0 10f
 cw_sumn sumn 0 10f
 Xsla sump sumn thap than k qa qab vdd 0 slicer
 Xslb sump sumn thbp thbn k qb qbb vdd 0 slicer
-Xhx sump sumn k hxp hxn kx vdd 0 errhold
-Xslx hxp hxn thxp thxn kx qx qxb vdd 0 slicer
+Xslx sump sumn thxp thxn k qx qxb vdd 0 slicer
 Xml qa qb lo k lo lo dec vdd 0 mux_latch
 Xff qx k err vdd 0 dff
 
@@ -195,7 +194,6 @@ Xff qx k err vdd 0 dff
 + v(xslb.spb)=1.8 v(xslb.snb)=1.8 v(qb)=0 v(qbb)=1.8 v(xslx.xa)=1.8 v(xslx.tail)=1.15 v(xslx.xb)=1.8
 + v(xslx.outn)=1.8 v(xslx.outp)=1.8 v(xslx.sp)=0 v(xslx.sn)=0 v(xslx.spb)=1.8 v(xslx.snb)=1.8
 + v(qx)=1.8 v(qxb)=0
-.nodeset v(hxp)=1.36 v(hxn)=1.36 v(kx)=0 v(xhx.clkb)=1.8 v(xhx.cg)=0
 .nodeset v(xml.fbn)=1.8 v(xml.sa_p)=1.8 v(xml.selan)=1.8 v(xml.sa_n)=0 v(xml.sela)=0 v(xml.enan)=1.8
 + v(xml.ea_n)=0.06 v(xml.ena)=0 v(xml.enbn)=1.8 v(xml.eb_n)=1.47 v(xml.enb)=0 v(xml.l)=0
 + v(xml.pa)=1.65 v(xml.na)=0 v(xml.pb)=0.36 v(xml.nb)=0 v(xml.cb)=1.8 v(xml.kp_p)=0.31 v(dec)=1.8

@@ -92,8 +92,7 @@ Vcmb cmb_src 0 1.28
 Rcmb cmb_src cmb 1k
 Xsla sump sumn cm cm rest qa qab vdd 0 slicer
 Xslb sump sumn cm cm rest qb qbb vdd 0 slicer
-Xhx sump sumn rest hxp hxn kx vdd 0 errhold
-Xslx hxp hxn cm cm kx err errb vdd 0 slicer
+Xslx sump sumn cm cm rest err errb vdd 0 slicer
 
 * CLOCK LOADS
 * k180 also carries the odd slicers and latch, and k0 the even ones: three slicer clock pins of 15 fF and

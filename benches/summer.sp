@@ -43,8 +43,7 @@ Vhsd hsd 0 {vdd}
 Xsum cp cn outp outn h2d hsd h2s h2m h2m h2m h2m h2m zero hsm hsm hsm hsm hsm vbn vdd 0 summer
 
 * LOAD
-* three slicers on each output with their threshold DACs, clock at rest, behind the route of the lane;
-* the third is the error slicer behind its sampling switches
+* three slicers on each output with their threshold DACs, clock at rest, behind the route of the lane
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 Vslk slk_src 0 0
@@ -54,8 +53,7 @@ Xth2 zero zero zero zero zero zero zero zero zero t2p t2n vbn vdd 0 thdac
 Xth3 zero zero zero zero zero zero zero zero zero t3p t3n vbn vdd 0 thdac
 Xsl1 outp outn t1p t1n slk q1 q1b vdd 0 slicer
 Xsl2 outp outn t2p t2n slk q2 q2b vdd 0 slicer
-Xh3 outp outn slk h3p h3n k3 vdd 0 errhold
-Xsl3 h3p h3n t3p t3n k3 q3 q3b vdd 0 slicer
+Xsl3 outp outn t3p t3n slk q3 q3b vdd 0 slicer
 
 * SATURATION SENSES
 * Each sense device copies one summer device (size, gate and drain) from the summer's nets, so its

@@ -21,10 +21,7 @@ xthx tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 tx8 thxp thxn vbn vdd vss thdac
 * SLICERS
 xsla sump sumn thap than clk qa qab vdd vss slicer
 xslb sump sumn thbp thbn clk qb qbb vdd vss slicer
-* The error slicer decides on a copy of the summer output held from the clock edge, so neither the
-* data slicers' kickback nor the summer output's slope after the edge reaches its decision.
-xhx sump sumn clk hxp hxn kx vdd vss errhold
-xslx hxp hxn thxp thxn kx err errb vdd vss slicer
+xslx sump sumn thxp thxn clk err errb vdd vss slicer
 
 * UNROLLED H1
 xmux qa qb sel clk fa fb dec vdd vss mux_latch

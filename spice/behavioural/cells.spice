@@ -69,12 +69,6 @@ aff dcmp dclk null null dq dqb gum_dff
 adac [dq dqb] [q qb] gum_dac
 .ends slicer
 
-.subckt errhold inp inn clk hp hn clkd vdd vss
-rp inp hp 1
-rn inn hn 1
-rk clk clkd 1
-.ends errhold
-
 .subckt mux_latch a b sel clk fa fb q vdd vss
 bpick y vss v = ((v(fa) > 0.9) || ((v(sel) > 0.9) && (v(fb) < 0.9))) ? v(a) : v(b)
 aadc [y clk] [dy dclk] gum_adc
