@@ -259,6 +259,69 @@ Every met row that these runs cover holds with the halved pairs: offset after tr
 
 The halved pairs were not taken into the committed cells. The summer was redrawn in the same change (summer notes), so every figure above stands on the previous summer, the lane at ss was not run with them, and H1_SCALE would need a reset value near 20 instead of 28. The committed slicer and thdac therefore stay, and the kickback stays open (signoff/pending) until the halved pairs are run on the present summer at every corner.
 
+### Attempt: sampling switches in front of the error slicer (not kept)
+
+This attempt was built, run and then taken out again, so the committed rx_half still has its error slicer on the shared summer output. The leaf (xschem/errhold.sch) and its bench changes are in the project's history, in the merge of the attempt and its revert. It is the third recorded attempt against the error slicer's history-dependent trip, after the halved, neutralised pairs and their second trial (above).
+
+The error slicer of each half decided on a copy of the summer output held from the slicer clock edge (xschem/errhold.sch, instantiated in rx_half as xhx). Two PMOS switches (M1, M2) connect sump and sumn to the error slicer's inputs while clk is low and open as clk rises. A 1 kohm poly resistor in series with their gates delays the opening by about 20 ps, to land the hold on the clock edge. Two half-size dummies (M3, M4) on the held nodes, driven by clk inverted, take back the switches' clock feedthrough. Two inverters (M5 to M8) give the error slicer its own clock, kx, 60 to 90 ps after clk, so that it starts from a settled held copy, where neither the data slicers' kickback nor the summer output's slope after the edge can reach it. The data slicers and the mux_latch are unchanged and still clocked by clk.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| inp, inn | in | summer output |
+| clk | in | the half's slicer clock, low tracks |
+| hp, hn | out | held copy, to the error slicer's inputs |
+| clkd | out | the error slicer's clock |
+| vdd, vss | supply | |
+
+We measured the trip after a 0 and after a 1 in design probes: two rx_half copies behind the extracted summer, each with its own clock buffer, A at +4, B at -4 and the error slicer at code 100. Every tested UI follows one UI at the level of a 0 (-230 mV at the summer input) in one copy and of a 1 (+230 mV) in the other, and the step into the tested UI comes half a UI before the slicer clock edge through a 200 ps RC, so that a one after a zero is still rising at the edge as in the lane. The test levels step by 6 mV at the summer input, and the trip is the summer output at the clock edge midway between the last 0 and the first 1, known to about 3 mV. The shift is the trip after a 1 less the trip after a 0 (run folders under errpath/probe/runs, extracted summer, other leaves schematic).
+
+| Trip after a 1 less after a 0 (mV) | tt | ss | ff |
+|---|---|---|---|
+| committed slicer on the summer output (base200-CORNER) | +8.0 | +13.1 | not run |
+| sampling switches, ideal 1 kohm gate resistor (g1000-CORNER) | -0.3 | +1.8 | -4.6 |
+| sampling switches as built, poly gate resistor (final-tt, final-ss, final2-ff) | -0.3 | +7.4 | -10.3 |
+
+The probe gives a smaller shift than the lane (about 20 mV at tt and 50 mV at ss), because its inputs are plainer than the channel's. The poly gate resistor is 1,025, 1,187 and 881 ohm at tt, ss and ff, so at ff the hold comes earlier than with 1 kohm, and the ff shift is close to the 10 mV guard.
+
+The lane bench ran once at ss on this circuit (`signoff sim signoff/gumtap.toml lane --corner ss -j 1`, run folder errpath/lane-ss, extracted summer, other leaves schematic). It trained to LOCKED with the sliding tap on the echo's cursor (5), and compared 162 PRBS7 bits without error.
+
+| Lane at ss | CI run on 2ab6c63 | sampling switches |
+|---|---|---|
+| bus_order_errors | 2 | 0 |
+| eye_height_mv | 371.4 | 359.4 |
+| model_eye_mv, model_eye_error_pct | 388.5, 4.61 | 389.47, 8.38 |
+| energy_pj_per_bit | 17.44 | 17.73 |
+| pad_mean_mv | -5.9 | -5.857 |
+| error-slicer LSB and offset behind the summer (mV) | 1.95 | 3.330, -45.30 |
+
+The eye at the summer output is 12 mV lower, most likely from the switches' load, which the model's front end (bare slicers on the summer) does not carry, so the model eye error doubled. With the error slicers' LSB now 2.54 times the data slicers' (3.33 against 1.31 mV), the H1_SCALE default of 28 sixteenths carries only about 0.69 of h1 (22.09 mV here) to A and B. The lane was not run at tt or ff.
+
+Other figures of the sizes as built:
+
+- Trip at code 100 after a 0, referred to the summer output at the edge: 342 mV at tt and 304 mV at ss, against 235 and 197 mV on the committed slicer. The held copy is about 0.81 of the summer output at the edge, and the slicer's own kickback on the floating inputs takes more. The model's error-slicer line on this circuit gives an LSB of 3.874 mV and an offset of -60.3 mV at ss (probe/model-ss). At ff its search found no trip at code 60 below the top of its span (199 mV at the summer output), so the model's block simulations fail at ff on this circuit (probe/model-ff).
+- Load on each summer output with the clock low, from AC at 1.5 GHz: 30.2, 31.3 and 29.2 fF at tt, ss and ff, against 7.25, 7.19 and 7.42 fF for the error slicer alone (probe/load). The switches' channel and junctions are most of it.
+- h2 settling of the extracted summer with the third slicer behind the switches: 297.7, 392.4 and 236.6 ps at tt, ss and ff, against 245.7, 327.4 and 196.6 ps (`signoff run signoff/summer.toml`, run folder errpath/summer-signoff, SIGNOFF PASS). The row's 400 ps still holds at ss, with 7.6 ps to spare.
+- Sliding candidate margin at ss: 50.3 ps, against 117.3 ps in the CI run on 2ab6c63, with sliding_retime_slack 317.5 ps (run folder errpath/slide-ss). The row holds, but the switches' load on the summer output costs 67 ps of it.
+- Slicer offset after trim at ss, samples 1 and 2 only: 4.73 and 2.58 mV, with the bench's operating-point check passed (run folder errpath/slicer-ss2). The 20 samples and the other corners were not run.
+- Clock to err at ss, the slowest decision of the probe: 354.5 ps. The capture flop on the other phase takes it 625 ps after the edge, and its setup at ss is 196 ps (digital notes), which leaves 74 ps.
+
+Sizes:
+
+- M1, M2 (W 8): the low side of the summer output, near 1.2 V with the signal, has only about 0.3 V of overdrive on a PMOS with its body at vdd. At 4 um the held copy lagged the summer output by about 30 ps.
+- R1 (about 1 kohm): gated straight from clk, the 8 um switches held the summer output about 20 ps before the edge (shift -13.1 mV at tt, v4-tt), and 12 um switches did worse (-17.2 mV, v5-tt). 500 ohm left -6.7 mV (g500-tt).
+- M3, M4 (W 4, half the switch): without them the feedthrough of the clock's rising edge lifted the held inputs by about 250 mV at tt, and the error slicer found no trip in the probe's range.
+- M5 to M8 (8/4 and 16/8): the error slicer's clock pin is about 30 fF. With 1/0.5 and 4/2 inverters kx came 130 ps after clk.
+
+The rx_half pin list was unchanged. The leaf was in every cell list of signoff/gumtap.toml, in the fixtures of signoff/summer.toml, and in the behavioural cells (a plain pass-through), and the slicer, summer and slide_mux benches put it in front of their third slicer.
+
+We took it out because it fails three things that a landing needs, although it met the bus order at ss:
+
+- The switches load each summer output with about 23 fF more than the error slicer alone, which leaves h2 settling 7.6 ps under its 400 ps row at ss and costs 67 ps of the sliding candidate margin.
+- The error slicer's own kickback pulls the floating held copy down. In the model's block simulations at tt the held common mode fell to about 0.95 V (run folder h1scale/dbg), where the input pair of the four-input slicer carries little of the tail current against the threshold pair, so the trip line bends and the halves search of the model found no trip inside its span at code 140 (tt, ff) and a trip that was not monotonic at ss (run folders h1scale/tt, ss, ff, extracted summer).
+- The probe still shows a 10.3 mV shift at ff, at the guard.
+
+A next attempt needs a held copy whose common mode holds through the decision, for example a hold capacitance large enough for the slicer's gate charge behind a buffer that keeps it off the summer output, and a switch that tracks both sides alike (a PMOS with its body on its source, or a bootstrapped gate).
+
 ### Bench run time
 
 The thmem and slicer benches already ran with KLU and bypass. Both figures hang on single decisions near a trip, so they follow the solver's small errors, and a longer step that saves time moves them. Both benches therefore keep their 10 ps step and now save only the nets they measure, which leaves every printed figure as it was. The trials ran at tt on copies of the decks of the fresh-clone CI run, on one thread under signoff's start-up file, two at a time on the loaded machine. The CPU time is the analysis time that ngspice reports (rusage). The unchanged thmem deck ran twice, beside the 25 ps trial (532 s) and beside the saved-nets trial (460 s).
@@ -296,6 +359,12 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
 ## Failures met
 
 - **Error slicer trip far above its code behind the summer.** The three slicers of a half draw gate charge from the shared summer output as they start to evaluate, in proportion to the signal. The pairs (m 4) pull the node down by 15% within 25 ps of the clock edge, so the error slicer's LSB referred to the summer output at the edge is 1.8 times the data slicers' LSB from the slicer blocks. Halved, neutralised pairs cut it to 1.2 to 1.3 times, but the lane rows did not improve and the ff training ended ambiguous, so that attempt was not kept (see "Attempt against the kickback on the summer output"). A second trial with the signed search placed every echo at ff and held every met row that it ran, with the error slicers' LSB 1.19 to 1.31 times the data slicers' (see "Second trial with the signed search"). Open.
+- **Error slicer's trip moved with the previous bit.** Read on the shared summer output, the error slicer keeps resolving after the clock edge, while a one after a zero is still rising and the data slicers' kickback pulls the node down. We tried sampling switches in front of it (Attempt: sampling switches in front of the error slicer). These failures were met on the way, each in the probe at tt unless stated:
+  - Switches of 4 um gated by clk, without dummies and with slow inverters: the feedthrough lifted the held inputs by 250 mV, and at ss the decisions were not monotonic along the ramp (new1-ss). Fix: dummies and faster inverters.
+  - Switches gated by clk held the summer output too early (above). Fix: the gate resistor.
+  - A series resistor alone (1 and 2 kohm, no switches) between the summer output and the error slicer: the slicer's own kickback on the resistor raised its trip above 355 mV at code 100 (rc1000-tt, rc2000-tt). Not kept.
+  - The threshold lines held by matching switches as well: the trip's gain came back (LSB 1.84 mV at ff, probe/model-sym4-ff), but the trip after a 0 stayed 11 to 21 mV above the trip after a 1 for 4, 6 and 8 um switches and gate resistors of 0.5 to 3.5 kohm (sym4-tt to sym8r1500-tt). After a 0 the held copy is about 0.80 of the summer output at the edge, after a 1 about 0.87, because the copy lags a rising input. Not kept.
+  - The switches as built still left a 10.3 mV shift at ff in the probe, let the held common mode fall under the slicer's own kickback, and loaded each summer output with about 23 fF more than the error slicer did (h2 settling 392.4 ps at ss). Taken out again (Attempt: sampling switches in front of the error slicer). Open.
 - **False operating point of the slicer bench at ff, on the replica-biased summer.** In the fresh-clone CI run (build/signoff/gumtap/spec/slicer of a fresh clone) ff samples 9, 13 and 19 printed no offset. Under the kit's ngbehavior=hsa, plain Newton from the all-zero start failed, dynamic gmin stepping failed, and true gmin stepping stopped on this point:
 
   | Node | False point (sample 9) | Real point (sample 13) |
