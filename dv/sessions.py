@@ -30,22 +30,24 @@ def make_link(settings):
     if settings.get("invert_echo"):
         # The connectors also reshape the main pulse (h0 and h1 of the echo alone are tens of mV),
         # so only the echo from cursor 2 on is mirrored.
-        for k, volts in enumerate(echo_alone(link), start=-PRECURSORS):
+        echo, edge = echo_alone(link)
+        for k, (volts, edge_volts) in enumerate(zip(echo, edge), start=-PRECURSORS):
             if k >= 2:
-                link.add_cursor(k, -2 * volts)
+                link.add_cursor(k, -2 * volts, -2 * edge_volts)
     if settings.get("leading_share") is not None:
-        echo = echo_alone(link)
-        centre = echo[link.echo_cursor + PRECURSORS]
-        leading = echo[link.echo_cursor - 1 + PRECURSORS]
         # the raised leading lobe keeps the sign opposite to the centre's
-        link.add_cursor(link.echo_cursor - 1, -settings["leading_share"] * centre - leading)
+        share = settings["leading_share"]
+        raised = [-share * echo[link.echo_cursor + PRECURSORS] - echo[link.echo_cursor - 1 + PRECURSORS]
+                  for echo in echo_alone(link)]
+        link.add_cursor(link.echo_cursor - 1, *raised)
     return link
 
 
 def echo_alone(link):
-    if link.echo is None:
+    """The echo alone at the sampling instant and at the slicer clock edge."""
+    if link.echo is None or link.edge_echo is None:
         raise ValueError("the link has no echo to change")
-    return list(link.echo)
+    return list(link.echo), list(link.edge_echo)
 
 
 def main_cursors(link, code):

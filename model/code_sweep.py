@@ -19,13 +19,13 @@ def placements(params, code, ports):
     """Echo's cursor and size, the rule's winner on the cursors and the Python LMS placement, per channel."""
     rows = []
     for placement in model_bench.PLACEMENTS:
-        pair, echo, cursor = model_bench.echo_alone(params, code, ports, placement)
+        pair, edge, echo, cursor = model_bench.echo_alone(params, code, ports, placement)
         winner, ratio = model_bench.search_ratio(pair[0], FIRST)
-        placed, state = model_bench.lms_placement(params, code, pair)
+        placed, state = model_bench.lms_placement(params, code, edge)
         rows.append((placement, cursor, echo[cursor - FIRST], winner, ratio, placed, state))
-    _, plain = model_bench.cursor_pair(params, code, ports[None])
+    phase, plain = model_bench.cursor_pair(params, code, ports[None])
     winner, ratio = model_bench.search_ratio(plain[0], FIRST)
-    placed, state = model_bench.lms_placement(params, code, plain)
+    placed, state = model_bench.lms_placement(params, code, model_bench.edge_pair(params, code, ports[None], phase))
     rows.append((None, None, 0.0, winner, ratio, placed, state))
     return rows
 

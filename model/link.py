@@ -107,12 +107,19 @@ def echo_cursor_of(echo, first):
 
 # LINK
 class Link:
-    def __init__(self, params, table, pattern="prbs31", seed=1, noise=True, echo=None, echo_cursor=None):
-        """table(code) gives the cursors (even, odd) of the summer outputs, h[k] from k = -PRECURSORS."""
+    def __init__(self, params, table, edge_table, pattern="prbs31", seed=1, noise=True, echo=None, echo_cursor=None,
+                 edge_echo=None):
+        """table(code) gives the cursors (even, odd) of the summer outputs, h[k] from k = -PRECURSORS.
+
+        table holds them at the effective sampling instant, where A and B decide, and edge_table at
+        the slicer clock edge (sampling_delay earlier), where the error slicers' trips are referred.
+        echo and edge_echo are the echo alone at the two instants.
+        """
         if pattern not in PATTERNS:
             raise ValueError(f"pattern {pattern!r} is not one of {sorted(PATTERNS)}")
         self.params = params
         self.table = table
+        self.edge_table = edge_table
         self.ui = params.ui
         self.pattern = pattern
         self.noise = noise
@@ -120,8 +127,10 @@ class Link:
         self.extra = {}
         self.sent = []
         self.echo = echo
+        self.edge_echo = edge_echo
         self.echo_cursor = echo_cursor
         self.last_summer = []
+        self.last_summer_edge = []
 
         # memory: swing between the settled shifts, and the decay per evaluation
         decay_memory = math.exp(-24 * 2 * self.ui / params.memory_tau)
@@ -134,11 +143,13 @@ class Link:
         self.state = seed_state(pattern, seed)
         self.rng = np.random.default_rng(seed)
         self.cursor_cache = {}
+        self.edge_cache = {}
         self.signs = np.zeros(0, dtype=np.int8)
         self.base = 0
         self.decisions = [0] * 10    # before the first bit every history bit reads 0
         self.count = 0
         self.filtered = np.zeros(0)
+        self.filtered_edge = np.zeros(0)
         self.noise_samples = np.zeros(0)
         self.filtered_code = None
         self.filtered_from = 0
@@ -151,17 +162,22 @@ class Link:
             raise ValueError("the parameter set has no bring-up code yet, so a phase code must be given")
         tau, even = model_pulse.summer_pulse(params, code, port, "even")
         phase = best_phase(tau, even, params.ui)
-        echo = echo_cursor = None
+        edge = phase - params.sampling_delay
+        echo = echo_cursor = edge_echo = None
         if echo_port is not None:
             _, plain = model_pulse.summer_pulse(params, code, echo_port, "even")
             echo = model_pulse.cursors(tau, even - plain, phase, params.ui)
+            edge_echo = model_pulse.cursors(tau, even - plain, edge, params.ui)
             echo_cursor = echo_cursor_of(echo, -model_pulse.PRECURSORS)
+        pulses = {}
 
-        def table(ctle_code):
-            return [model_pulse.cursors(*model_pulse.summer_pulse(params, ctle_code, port, half), phase, params.ui)
-                    for half in ("even", "odd")]
+        def at(ctle_code, instant):
+            if ctle_code not in pulses:
+                pulses[ctle_code] = [model_pulse.summer_pulse(params, ctle_code, port, half) for half in ("even", "odd")]
+            return [model_pulse.cursors(tau, shape, instant, params.ui) for tau, shape in pulses[ctle_code]]
 
-        link = cls(params, table, pattern, seed, noise, echo, echo_cursor)
+        link = cls(params, lambda ctle_code: at(ctle_code, phase), lambda ctle_code: at(ctle_code, edge),
+                   pattern, seed, noise, echo, echo_cursor, edge_echo)
         link.phase = phase
         return link
 
@@ -183,19 +199,30 @@ class Link:
     # CURSORS
     def cursors(self, code):
         """h[k] of each half at its own sampling instant, k from -PRECURSORS, with the added cursors."""
-        if code not in self.cursor_cache:
-            self.cursor_cache[code] = [np.asarray(h, dtype=float) for h in self.table(code)]
+        return self.cached(code, self.table, self.cursor_cache, 0)
+
+    def edge_cursors(self, code):
+        """h[k] of each half at its slicer clock edge, with the added cursors."""
+        return self.cached(code, self.edge_table, self.edge_cache, 1)
+
+    def cached(self, code, table, cache, column):
+        if code not in cache:
+            cache[code] = [np.asarray(h, dtype=float) for h in table(code)]
         first = -model_pulse.PRECURSORS
-        result = [h.copy() for h in self.cursor_cache[code]]
+        result = [h.copy() for h in cache[code]]
         for k, volts in self.extra.items():
             for h in result:
-                h[k - first] += volts
+                h[k - first] += volts[column]
         return result
 
-    def add_cursor(self, k, volts):
+    def add_cursor(self, k, volts, edge_volts=None):
+        """Add volts to cursor k of both halves, and edge_volts (volts when not given) at the clock edge."""
         if not -model_pulse.PRECURSORS <= k <= model_pulse.POSTCURSORS:
             raise ValueError(f"cursor {k} outside the model's span")
-        self.extra[k] = self.extra.get(k, 0.0) + volts
+        if edge_volts is None:
+            edge_volts = volts
+        sample, edge = self.extra.get(k, (0.0, 0.0))
+        self.extra[k] = (sample + volts, edge + edge_volts)
         self.filtered_code = None
 
     # STREAM
@@ -215,12 +242,16 @@ class Link:
             self.extend()
         start = self.count
         stop = self.signs.size + self.base - last
-        even, odd = self.cursors(code)
         offset = -self.base
-        values_even = channel_samples(even, -model_pulse.PRECURSORS, self.signs, start + offset, stop + offset)
-        values_odd = channel_samples(odd, -model_pulse.PRECURSORS, self.signs, start + offset, stop + offset)
         parity = (np.arange(start, stop) & 1).astype(bool)
-        self.filtered = np.where(parity, values_odd, values_even)
+
+        def samples(pair):
+            even, odd = (channel_samples(h, -model_pulse.PRECURSORS, self.signs, start + offset, stop + offset)
+                         for h in pair)
+            return np.where(parity, odd, even)
+
+        self.filtered = samples(self.cursors(code))
+        self.filtered_edge = samples(self.edge_cursors(code))
         sigma = self.params.noise_rms[str(code)] if self.noise else 0.0
         self.noise_samples = self.rng.normal(0.0, sigma, stop - start) if sigma else np.zeros(stop - start)
         self.filtered_from = start
@@ -246,15 +277,17 @@ class Link:
                   for name in model_params.ERROR_SLICERS}
         decisions = self.decisions
         data = error = 0
-        summer = []
+        summer, summer_edge = [], []
         base = self.count - self.filtered_from
         for i in range(4):
             n = len(decisions)
-            y = 0.0 if cal else self.filtered[base + i]
-            y += self.noise_samples[base + i]
-            y -= dac_term(h2_code, p.h2_lsb, 2 * decisions[n - 2] - 1)
-            y -= dac_term(slide_code, p.slide_lsb, 2 * decisions[n - cursor] - 1)
+            taps = self.noise_samples[base + i]
+            taps -= dac_term(h2_code, p.h2_lsb, 2 * decisions[n - 2] - 1)
+            taps -= dac_term(slide_code, p.slide_lsb, 2 * decisions[n - cursor] - 1)
+            y = taps + (0.0 if cal else self.filtered[base + i])
+            y_edge = taps + (0.0 if cal else self.filtered_edge[base + i])
             summer.append(y)
+            summer_edge.append(y_edge)
             half = "o_" if (self.count + i) & 1 else "e_"
             outcome = {}
             for slicer in "abx":
@@ -262,7 +295,8 @@ class Link:
                 threshold = thresholds[name] + swing[name] / 2 * state[name]
                 if decisions[n - 1] and name in shifts:
                     threshold += shifts[name]
-                q = y > threshold
+                # the error slicers' trips are referred to the summer output at their clock edge
+                q = (y_edge if name in shifts else y) > threshold
                 state[name] = decay * state[name] + (1 - decay) * (1.0 if q else -1.0)
                 outcome[slicer] = q
             bit = int(unrolled(outcome["a"], outcome["b"], decisions[n - 1], force))
@@ -275,4 +309,5 @@ class Link:
         self.sent.extend(int(s > 0) for s in self.signs[start:start + 4])
         self.count += 4
         self.last_summer = summer
+        self.last_summer_edge = summer_edge
         return data, error

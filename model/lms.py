@@ -14,7 +14,7 @@ H1_SCALE = 28            # the logic's H1_SCALE default, error-slicer over data-
 
 
 def received(cursors, first, signs, noise):
-    """Channel samples of each bit at its half's instant, plus noise, before the tap DACs."""
+    """Channel samples of each bit on its half's cursors, plus noise, before the tap DACs."""
     even, odd = cursors
     last = first + len(even) - 1
     values_even = model_link.channel_samples(even, first, signs, last, signs.size + first)
@@ -23,7 +23,7 @@ def received(cursors, first, signs, noise):
     return last, np.where(parity, values_odd, values_even) + noise[last:signs.size + first]
 
 
-def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_UI,
+def train(edge_cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_UI,
           polarity=placement.POLARITY, floor=SEARCH_FLOOR, margin=SEARCH_MARGIN):
     """Sign-sign LMS of the levels, h2 and the sliding tap on decisions equal to the sent bits.
 
@@ -32,14 +32,19 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
     and then every tap tracks. Each tap moves at most one LSB per block of BLOCK UI. A search
     that ends ambiguous (a FAIL in the logic) or off leaves the sliding tap off, and the levels
     and h2 still track.
+
+    Only the error slicers are judged here, so the cursors (even, odd) are those at the slicer
+    clock edge, where their trips are referred. Each trip holds the slicer's offset and, after
+    a previous 1, its history shift at its own code, as in the link.
     """
     first = -model_pulse.PRECURSORS
     total = adapt_ui + SEARCH_SAMPLES * 4 + track_ui
-    bits, _ = model_link.prbs((31, 28), total + len(cursors[0]) + 16, model_link.seed_state("prbs31", seed))
+    bits, _ = model_link.prbs((31, 28), total + len(edge_cursors[0]) + 16, model_link.seed_state("prbs31", seed))
     signs = model_link.symbols(bits).astype(float)
     rng = np.random.default_rng(seed)
-    start, values = received(cursors, first, signs, rng.normal(0.0, noise_rms, signs.size))
+    start, values = received(edge_cursors, first, signs, rng.normal(0.0, noise_rms, signs.size))
     lsb = params.threshold_lsb["e_x"]
+    offset = {half: params.offsets[half + "_x"] for half in "eo"}
     state = {"level_even": 0, "level_odd": 0, "h2": 0, "slide": 0, "position": 3, "ambiguous": False, "off": False,
              "search_winner": None, "search_best": 0.0, "search_second": 0.0}
 
@@ -50,7 +55,12 @@ def train(cursors, params, noise_rms, seed=1, adapt_ui=ADAPT_UI, track_ui=TRACK_
         y -= state["slide"] * params.slide_lsb * signs[n - cursor]
         even = (n % 2 == 0) & (signs[n] > 0) & (signs[n - 1] > 0)
         odd = (n % 2 == 1) & (signs[n] > 0) & (signs[n - 1] < 0)
-        level = np.where(n % 2 == 0, state["level_even"], state["level_odd"]) * lsb
+        trip = {half: state["level_" + name] * lsb + offset[half]
+                for half, name in (("e", "even"), ("o", "odd"))}
+        shift = {half: params.trip_shift(half + "_x", state["level_" + name])
+                 for half, name in (("e", "even"), ("o", "odd"))}
+        level = np.where(n % 2 == 0, trip["e"], trip["o"])
+        level = level + np.where(signs[n - 1] > 0, np.where(n % 2 == 0, shift["e"], shift["o"]), 0.0)
         return np.sign(y - level), even, odd
 
     def step(n, slide):

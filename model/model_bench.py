@@ -64,22 +64,28 @@ def cursor_pair(params, code, port, phase=None):
     return phase, [model_pulse.cursors(tau, shape, phase, params.ui) for shape in (even, odd)]
 
 
+def edge_pair(params, code, port, phase):
+    """Cursors of both halves at the slicer clock edge of a sampling phase, where the error slicers judge."""
+    return cursor_pair(params, code, port, phase - params.sampling_delay)[1]
+
+
 # CTLE CODE
 def echo_alone(params, code, ports, placement_ui):
-    """Cursors of the placement's channel, the echo alone at that channel's phase, and the echo's cursor."""
+    """Cursors of the placement's channel at its phase and at its clock edge, the echo alone at that
+    phase, and the echo's cursor."""
     first = -model_pulse.PRECURSORS
     with_echo, without = ports[placement_ui]
     phase, pair = cursor_pair(params, code, with_echo)
     _, base = cursor_pair(params, code, without, phase)
     echo = pair[0] - base[0]
-    return pair, echo, model_link.echo_cursor_of(echo, first)
+    return pair, edge_pair(params, code, with_echo, phase), echo, model_link.echo_cursor_of(echo, first)
 
 
 def tail_and_budget(params, code, ports):
     """Cursor 3 of the channel without echo, and half the echo at 8 UI, both at this code."""
     first = -model_pulse.PRECURSORS
     _, plain = cursor_pair(params, code, ports[None])
-    _, echo, cursor = echo_alone(params, code, ports, BUDGET_PLACEMENT)
+    _, _, echo, cursor = echo_alone(params, code, ports, BUDGET_PLACEMENT)
     return float(plain[0][TAIL_CURSOR - first]), abs(float(echo[cursor - first])) / 2
 
 
@@ -92,8 +98,8 @@ def code_sweep(params, nominal, ports, seed=SEED):
     first = -model_pulse.PRECURSORS
     rows = {}
     for code in model_params.CODES:
-        _, pair = cursor_pair(params, code, nominal)
-        state = lms.train(pair, params, params.noise_rms[str(code)], seed)
+        phase, pair = cursor_pair(params, code, nominal)
+        state = lms.train(edge_pair(params, code, nominal, phase), params, params.noise_rms[str(code)], seed)
         codes = lms.codes_of(state, code)
         height = eye.prbs7_cursor_eye(pair[0], first, codes, params)[0]
         rows[code] = SweepRow(height, codes, *tail_and_budget(params, code, ports))
@@ -179,15 +185,16 @@ def search_ratio(h, first, polarity=model_placement.POLARITY):
     return search.position, search.second / search.best
 
 
-def lms_placement(params, code, pair, seed=SEED):
-    """Python LMS on one channel's cursors: the placed cursor, or None when its search is ambiguous or off."""
-    state = lms.train(pair, params, params.noise_rms[str(code)], seed)
+def lms_placement(params, code, edge, seed=SEED):
+    """Python LMS on one channel's cursors at the clock edge: the placed cursor, or None when its search
+    is ambiguous or off."""
+    state = lms.train(edge, params, params.noise_rms[str(code)], seed)
     return None if state["ambiguous"] or state["off"] else state["position"], state
 
 
-def print_search(name, h, first, params, code, pair):
+def print_search(name, h, first, params, code, edge):
     winner, ratio = search_ratio(h, first)
-    placed, state = lms_placement(params, code, pair)
+    placed, state = lms_placement(params, code, edge)
     print(f"{name}_search_winner = {winner or 0}")
     print(f"{name}_search_ratio = {ratio:.3f}")
     print(f"{name}_lms_placed = {placed or 0}")
@@ -325,18 +332,20 @@ def main(argv=None):
     with_slide, without_slide = sliding_tap_eyes(params, sweep[code].codes, nominal)
     print(f"eye_with_sliding_tap_mv = {with_slide * 1e3:.2f}")
     print(f"eye_without_sliding_tap_mv = {without_slide * 1e3:.2f}")
-    _, plain = cursor_pair(params, code, ports[None])
-    print_search("no_echo", plain[0], first, params, code, plain)
+    phase, plain = cursor_pair(params, code, ports[None])
+    plain_edge = edge_pair(params, code, ports[None], phase)
+    print_search("no_echo", plain[0], first, params, code, plain_edge)
     print(f"main_cursor_mv = {plain[0][-first] * 1e3:.1f}")
     echoes = {}
     for placement in PLACEMENTS:
         # at the phase the link of this placement samples at
-        pair, echo, cursor = echo_alone(params, code, ports, placement)
+        pair, edge, echo, cursor = echo_alone(params, code, ports, placement)
         echoes[placement] = (pair[0], echo, cursor)
         print(f"echo{placement}_cursor = {cursor}")
         print(f"echo{placement}_mv = {echo[cursor - first] * 1e3:.2f}")
-        print_search(f"echo{placement}", pair[0], first, params, code, pair)
-    h0, h1 = plain[0][-first], plain[0][1 - first]
+        print_search(f"echo{placement}", pair[0], first, params, code, edge)
+    # the levels are trained where the error slicers judge, at the clock edge
+    h0, h1 = plain_edge[0][-first], plain_edge[0][1 - first]
     lsb = params.threshold_lsb["e_x"]
     levels = [(h0 + h1) / lsb, (h0 - h1) / lsb]
     print(f"level_code_max = {max(levels):.1f}")

@@ -51,7 +51,7 @@ def cursor_array(values):
 def make_link(values, params=None, pattern="prbs31", seed=3):
     params = params or make_params()
     h = cursor_array(values)
-    return model_link.Link(params, lambda code: (h, h), pattern, seed, noise=False)
+    return model_link.Link(params, lambda code: (h, h), lambda code: (h, h), pattern, seed, noise=False)
 
 
 def run(link, codes, captures=200):
@@ -146,7 +146,7 @@ def test_noise_is_seeded_and_sized():
     h = cursor_array({0: 0.3})
     outputs = []
     for _ in range(2):
-        link = model_link.Link(params, lambda code: (h, h), "prbs31", 5, noise=True)
+        link = model_link.Link(params, lambda code: (h, h), lambda code: (h, h), "prbs31", 5, noise=True)
         output, sent, _ = run(link, ZERO_CODES, 2000)
         outputs.append(output - 0.3 * (2 * sent - 1))
     assert np.array_equal(outputs[0], outputs[1])
