@@ -228,6 +228,107 @@ def test_history_shift_moves_the_trained_level_of_ones_after_a_one(shift):
     assert shifted[1] == pytest.approx(plain[1], abs=1)
 
 
+
+# ERROR SLICERS AT THE CLOCK EDGE
+def edge_link(sample, edge, params=None, seed=3):
+    """A link whose summer output has h0 = sample at the sampling instant and h0 = edge at the clock edge."""
+    h, g = cursor_array({0: sample}), cursor_array({0: edge})
+    return model_link.Link(params or make_params(), lambda code: (h, h), lambda code: (g, g), "prbs31", seed,
+                           noise=False)
+
+
+def error_of_ones(link, codes, captures=100):
+    found = []
+    for _ in range(captures):
+        _, error = link.capture(codes)
+        found += [(error >> i) & 1 for i in range(4) if link.sent[-4 + i]]
+    return found
+
+
+@pytest.mark.parametrize("sample, edge", [(0.30, 0.26), (0.26, 0.30)])
+def test_error_slicers_trip_on_the_clock_edge_value(sample, edge):
+    # 2 mV per code: ones read 1 up to code 129 (258 mV) and 0 from code 131 when the edge reads 260 mV
+    flip = round(edge / 0.002)
+    for code, expected in ((flip - 1, {1}), (flip + 1, {0})):
+        codes = dict(ZERO_CODES, thr_e_x=code, thr_o_x=code)
+        assert set(error_of_ones(edge_link(sample, edge), codes)) == expected
+
+
+@pytest.mark.parametrize("sample, edge", [(0.30, 0.26), (0.26, 0.30)])
+def test_data_slicers_stay_at_the_sampling_instant(sample, edge):
+    flip = round(sample / 0.002)
+    for code, ones in ((flip - 1, True), (flip + 1, False)):
+        codes = dict(ZERO_CODES, thr_e_a=code, thr_o_a=code, thr_e_b=code, thr_o_b=code)
+        output, sent, data = run(edge_link(sample, edge), codes)
+        assert np.array_equal(data, sent if ones else np.zeros_like(sent))
+        assert np.allclose(output, sample * (2 * sent - 1))
+
+
+def test_taps_and_noise_reach_both_instants():
+    params = make_params(noise_rms={str(c): 0.002 for c in range(8)})
+    link = edge_link(0.30, 0.26, params)
+    codes = dict(ZERO_CODES, h2_code=10)
+    for _ in range(50):
+        link.capture(codes)
+        assert np.allclose(np.array(link.last_summer) - np.array(link.last_summer_edge), 0.04 * (2 * np.array(link.sent[-4:]) - 1))
+
+
+def test_added_cursor_takes_its_own_clock_edge_value():
+    link = edge_link(0.30, 0.26)
+    link.add_cursor(2, 0.010, -0.004)
+    link.add_cursor(3, 0.006)
+    assert link.cursors(0)[1][2 - FIRST] == pytest.approx(0.010)
+    assert link.edge_cursors(0)[1][2 - FIRST] == pytest.approx(-0.004)
+    assert link.edge_cursors(0)[0][3 - FIRST] == pytest.approx(0.006)
+    assert link.edge_cursors(0)[0][-FIRST] == pytest.approx(0.26)
+
+
+def test_link_from_ports_takes_the_edge_sampling_delay_earlier(monkeypatch):
+    # a pulse that rises faster than it falls, so the edge before the instant and the one after differ
+    tau = np.arange(16000) * 5e-12
+    def lobe(start):
+        x = np.clip(tau - start, 0.0, None) / 300e-12
+        return x * np.exp(1 - x)
+
+    echo = -0.01 * lobe(3e-9 + 5 * 625e-12)
+    shapes = {"port": 0.4 * lobe(3e-9) + echo, "plain": 0.4 * lobe(3e-9)}
+    monkeypatch.setattr(model_pulse, "summer_pulse", lambda params, code, port, half="even": (tau, shapes[port]))
+    params = make_params(sampling_delay=40e-12)
+    link = model_link.Link.from_ports(params, "port", "plain", noise=False, phase_code=3)
+    before = model_pulse.cursors(tau, shapes["port"], link.phase - 40e-12, params.ui)
+    after = model_pulse.cursors(tau, shapes["port"], link.phase + 40e-12, params.ui)
+    assert np.abs(before - after).max() > 0.02
+    assert np.allclose(link.edge_cursors(3)[1], before)
+    assert np.allclose(link.cursors(3)[0], model_pulse.cursors(tau, shapes["port"], link.phase, params.ui))
+    assert np.allclose(link.edge_echo, model_pulse.cursors(tau, echo, link.phase - 40e-12, params.ui))
+    assert np.allclose(link.echo, model_pulse.cursors(tau, echo, link.phase, params.ui))
+
+
+def test_python_lms_trains_the_levels_on_the_clock_edge_trip():
+    # ones after a one read 0.28 V and after a zero 0.24 V at the edge; the even trip sits 6 mV
+    # higher after a one and both trips 4 mV lower for the offset, in 2 mV codes
+    params = make_params(history_shift={"e_x": [0.006, 0.0], "o_x": [0.006, 0.0]},
+                         offsets=dict(make_params().offsets, e_x=-0.004, o_x=-0.004))
+    h = cursor_array({0: 0.26, 1: 0.02})
+    state = lms.train((h, h), params, 0.001, seed=2, adapt_ui=40_000, track_ui=20_000)
+    assert abs(state["level_even"] - (0.28 + 0.004 - 0.006) / 0.002) <= 1
+    assert abs(state["level_odd"] - (0.24 + 0.004) / 0.002) <= 1
+
+
+def test_code_sweep_trains_on_the_clock_edge(monkeypatch):
+    # the sampling phase reads 0.30 V, the clock edge 0.26 V and the instant after it 0.34 V
+    values = {0.0: 0.30, -105e-12: 0.26, 105e-12: 0.34}
+
+    def cursor_pair(params, code, port, phase=None):
+        h = cursor_array({0: values[round(phase or 0.0, 15)], 1: 0.02})
+        return phase or 0.0, [h, h]
+
+    monkeypatch.setattr(model_bench, "cursor_pair", cursor_pair)
+    monkeypatch.setattr(model_bench, "tail_and_budget", lambda params, code, ports: (0.0, 0.005))
+    rows = model_bench.code_sweep(make_params(), "nominal", {})
+    codes = rows[0].codes
+    assert abs(codes["thr_e_x"] - 140) <= 2 and abs(codes["thr_o_x"] - 120) <= 2
+
 # PATTERNS
 def test_prbs_matches_the_project_generator():
     bits, state = model_link.prbs((7, 6), 300, 0x7F)
