@@ -4,13 +4,13 @@ The link model (model/) is a bit-by-bit Python model of the lane from the bench 
 
 ## Equations
 
-The model works on symbols d = 2b - 1 and on one sampling instant per half. Bit n belongs to the even half when n is even.
+The model works on symbols d = 2b - 1 and on two instants per half: the effective sampling instant, where A and B decide, and the slicer clock edge, sampling_delay earlier, where the error slicers decide. Bit n belongs to the even half when n is even.
 
 - Front end. Each channel is reduced to its far end: the open-circuit voltage per volt of driver EMF, V_oc(f), and the differential source impedance Z_s(f), from one ngspice AC run of the channel netlist (no transistors). The pads see V_pad = V_oc Z_in / (Z_in + Z_s), where Z_in(f) is the lane's differential input impedance at the CTLE code in force. The summer output is V_sum = H(f) V_pad, with H(f) the transfer from the pad differential to that half's summer output.
 - Pulse. One symbol is a 625 ps bit of 0.8 V EMF with 100 ps linear edges (half the driver's open-circuit swing, so the response is the one to d = +1 against d = 0). p(t) is the inverse FFT of its spectrum times V_oc Z_in/(Z_in + Z_s) H on a 12.5 MHz grid to 12.5 GHz (80 ns period, 5 ps steps).
-- Cursors. h_k = p(phase + k UI) for k = -3 to 60, at each half's instant. The even and odd halves use their own H (the two summers are identical and load the CTLE alike, so the two tables agree).
+- Cursors. h_k = p(phase + k UI) for k = -3 to 60, at each half's sampling instant, and g_k = p(phase - sampling_delay + k UI) at its clock edge. The even and odd halves use their own H (the two summers are identical and load the CTLE alike, so the two tables agree).
 - Summer output: y[n] = sum over k of h_k d[n-k] + noise - L_h2 c_h2 q[n-2] - L_s c_s s q[n-c], where q are the lane's own decisions (as +-1), c_h2 and c_s are the signed tap codes, and (c, s) is the position map's entry at hs_pos.
-- Slicers: q = 1 when y > code L_thr + offset + (M/2) m + S q[n-1], with m the slicer's memory state. m follows the slicer's own decisions, m <- a m + (1 - a)(+-1), a = exp(-1.25 ns / tau) per evaluation. S is the error slicer's history shift, zero for A and B and under cal_en, and q[n-1] is the lane's previous decision as 0 or 1.
+- Slicers: q = 1 when y > code L_thr + offset + (M/2) m + S q[n-1], with m the slicer's memory state. The error slicers compare y built on g_k instead of h_k, with the same taps and noise. m follows the slicer's own decisions, m <- a m + (1 - a)(+-1), a = exp(-1.25 ns / tau) per evaluation. S is the error slicer's history shift, zero for A and B and under cal_en, and q[n-1] is the lane's previous decision as 0 or 1.
 - Unrolled h1: a half takes slicer A when the other half's latest decision was 1 and B when it was 0. cal_force bit 0 forces A and bit 1 forces B. cal_en sets the input term to zero and leaves the DAC terms, the offsets, the memory and the noise.
 - Noise: Gaussian, seeded by the link's seed, with the rms of the summer's output noise from .noise (pads, termination, CTLE and summer, 100 ohm source, integrated to 20 GHz).
 - Patterns: PRBS31 (x^31 + x^28 + 1) and PRBS7 (x^7 + x^6 + 1), started from a state drawn from the seed.
@@ -68,8 +68,14 @@ The link adds the shift at the error slicer's own code to its threshold when the
 - The trip after a 1 lies above the trip after a 0, as in the lane (lane notes, Error signs), and the shift grows with the code, because the step from a 0 of the test bit's size is steeper at the larger code.
 - The shift moves by 5 mV between the two ramps, so the summer output's slope at the clock edge carries much of it. The fixture's step is a linear ramp through the summer's own pole, while the lane's has the slower tail of the channel and CTLE, so the shift is known to a few mV.
 - The searches read each trip to half a grid step (about 1.2 mV at code 60 and 2.5 mV at code 140 at the summer output), so each shift is good to about 2.5 and 5 mV.
-- In the lane at tt the even level trained on this model lies within about 2 mV of the summer output's own level on a one after a one, and the odd level 22 mV above its own on a one after a zero (lane notes, Levels at tt with the history shift). The link judges its summer output at the effective sampling instant, 32 ps after the clock edge to which the trips are referred, and after a 0 the summer output rises by about 14 mV in between. That gap is open.
+- In the lane at tt the even level trained on this model lies within about 2 mV of the summer output's own level on a one after a one, and the odd level 22 mV above its own on a one after a zero (lane notes, Levels at tt with the history shift). The link then judged its summer output at the effective sampling instant, 32 ps after the clock edge to which the trips are referred, and after a 0 the summer output rises by about 14 mV in between. The error slicers now judge at the clock edge (Error slicers at the clock edge).
 - The three halves runs took 56, 36 and 28 s of ngspice's analysis time at tt on the shared machine (74, 46 and 31 s with the 0.9 UI ramp), no more than the search after a 0 alone in the table below.
+
+### Error slicers at the clock edge
+
+The error slicers' trips are referred to the summer output at the slicer clock edge, so the link judges each error slicer on the summer output there, and A and B on the summer output at the effective sampling instant. The link holds the cursors of both halves at both instants (the table and the edge table of model/link.py), filters the bit stream through both, and adds the same tap DAC terms and the same noise sample to each. An added cursor carries its own value at the clock edge, and the inverted echo and the raised leading lobe of the logic bench take it from the echo alone at the clock edge. The Python LMS of the code sweep judges the cursors at the clock edge as well, with the error slicer's offset and history shift, so the code sweep trains the levels where the RTL trains them on the link.
+
+The levels, and h1 with them, now belong to the clock edge, as do the lane bench's levels and its summer levels. A and B still take h1 from the difference of the levels, as the logic drives them, and judge at the sampling instant. A one after a zero still rises at the clock edge, so h1 trained at the edge comes out larger than the h1 of the cursors at the sampling instant.
 
 ### CPU time of the block runs
 
@@ -129,7 +135,7 @@ We compared the model's pulse with a transient pulse of the transistor front end
 
 The bring-up code is the one with the largest trained eye on the nominal channel among the codes whose tail stays in budget, each code at its own best phase. The tail is cursor 3 of the channel without echo, and its budget is half the echo's centre at 8 UI, both at that code and corner. A code is in budget when |tail| is under the budget. When no code is, the bench takes the code with the smallest |tail| over budget, prints tail_in_budget = 0 and says so on stderr. The bench prints the eye, tail and budget of every code, and the chosen code with its tail and budget.
 
-The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL. Levels and h2 adapt for 80,000 UI, the search places the sliding tap by the rule of model/placement.py over about 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. A search that ends ambiguous or off leaves the sliding tap off. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
+The training for this sweep is a fast Python sign-sign LMS (model/lms.py), not the RTL. Levels and h2 adapt for 80,000 UI, the search places the sliding tap by the rule of model/placement.py over about 2048 error samples, and every tap then tracks for 60,000 UI, on decisions equal to the sent bits. Like the link's error slicers it judges the cursors at the clock edge, with each error slicer's offset and its history shift after a 1. A search that ends ambiguous or off leaves the sliding tap off. The eye is then taken on one PRBS7 period as the lane takes it, without noise.
 
 The Python search has a margin of 64 counts and a floor of 1952 counts, both in units of 2 c(p) - c(p-1) - c(p+1) (model/lms.py). The logic's score registers hold half of that, so these are the logic's defaults of 32 and 976 counts (SEARCH_MARGIN and SEARCH_FLOOR). The Python floor was 2048 counts when the seeds below were run (commit 2b27cfe) and has followed the logic since commit f1ad00c. It still sits between the channel without echo and the smallest echo at the chosen codes, and every winner's count in the placement table below falls on the same side of both floors. Over seeds 1 to 5 the channel without echo scored up to 1142 counts at tt and up to 1826 at ss (the tail at 3 UI), and the echoes at 5, 7 and 8 UI scored at least 2212 (ss, 7 UI).
 
