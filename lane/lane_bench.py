@@ -842,6 +842,7 @@ def main(argv=None):
     params.save(params_path)
     delay = params.sampling_delay
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
+    print(f"clock_lead_ps = {params.clock_lead * 1e12:.1f}")
     print(f"slicer_offset_mv = {params.offsets['e_x'] * 1e3:.2f}")
     print(f"threshold_lsb_mv = {params.threshold_lsb['e_x'] * 1e3:.3f}")
     print(f"data_slicer_offset_mv = {params.offsets['e_a'] * 1e3:.2f}")

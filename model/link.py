@@ -112,7 +112,7 @@ class Link:
         """table(code) gives the cursors (even, odd) of the summer outputs, h[k] from k = -PRECURSORS.
 
         table holds them at the effective sampling instant, where A and B decide, and edge_table at
-        the slicer clock edge (sampling_delay earlier), where the error slicers' trips are referred.
+        the buffered slicer clock edge (clock_lead earlier), where the error slicers' trips are referred.
         echo and edge_echo are the echo alone at the two instants.
         """
         if pattern not in PATTERNS:
@@ -162,7 +162,7 @@ class Link:
             raise ValueError("the parameter set has no bring-up code yet, so a phase code must be given")
         tau, even = model_pulse.summer_pulse(params, code, port, "even")
         phase = best_phase(tau, even, params.ui)
-        edge = phase - params.sampling_delay
+        edge = params.edge_phase(phase)
         echo = echo_cursor = edge_echo = None
         if echo_port is not None:
             _, plain = model_pulse.summer_pulse(params, code, echo_port, "even")

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -17,6 +19,7 @@ from model import params as model_params  # noqa: E402
 from model import placement as model_placement  # noqa: E402
 from model import pulse as model_pulse  # noqa: E402
 import lane_bench  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PLACEMENTS = range(3, 9)
@@ -66,7 +69,7 @@ def cursor_pair(params, code, port, phase=None):
 
 def edge_pair(params, code, port, phase):
     """Cursors of both halves at the slicer clock edge of a sampling phase, where the error slicers judge."""
-    return cursor_pair(params, code, port, phase - params.sampling_delay)[1]
+    return cursor_pair(params, code, port, params.edge_phase(phase))[1]
 
 
 # CTLE CODE
@@ -134,7 +137,41 @@ def corner_params(setup, corner, temp, folder):
     Returns (params, sweep rows). The lane bench calls this for its own parameter set.
     """
     params = blocks.measure_corner(setup, corner, temp)
+    params.clock_lead = measure_clock_lead(setup, params.sampling_delay)
+    params.sources["clock_lead"] = ("the sampling delay less the clock pin to buffered clock delay of the "
+                                    "rx_half copies of the error slicers' runs, quiet input")
+    params.check("clock lead")
     return params, choose_code(params, folder)
+
+
+CLOCK_CYCLES = 4
+
+
+def measure_clock_lead(setup, delay):
+    """Time from the buffered slicer clock edge to the sampling instant, in the error slicers' fixture.
+
+    The error slicers' trips are read where each rx_half copy's buffered clock (k0, k1) rises, which
+    trails the clock pin by the buffer's delay under the lane's load. The sampling instant is the
+    pin's rise plus the slicer blocks' sampling delay. The first cycle is left out.
+    """
+    quiet = (f"0 {setup.ctle_common - 0.01}", f"0 {setup.ctle_common + 0.01}")
+    stop = blocks.HALVES_LEAD + (CLOCK_CYCLES + 1) * lane_bench.CLOCK
+    probes = ["v(ck)", "v(k0)", "v(k1)", "v(vbn)"]
+    text = blocks.halves_deck(setup, [quiet, quiet]) + f".tran {lane_bench.STEP:g} {stop:.6e}\n"
+    text += lane_bench.control(blocks.RUN, probes, "clock_lead.txt")
+    lane_bench.run_ngspice(setup.folder, "clock_lead", text)
+    wave = measure.read_wrdata(setup.folder / "clock_lead.txt", probes)
+    time = wave["time"]
+    pins = measure.rising_edges(time, wave["v(ck)"], setup.vdd / 2)
+    pins = pins[pins > blocks.HALVES_LEAD + lane_bench.CLOCK / 2]
+    if len(pins) < CLOCK_CYCLES - 1:
+        raise MeasureError(f"clock lead: {len(pins)} clock pin edges after the first cycle")
+    buffered = [measure.edges_after(measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2),
+                                           pins, lane_bench.UI) - pins for half in (0, 1)]
+    lead = delay - float(np.mean(buffered))
+    if not 0 < lead < delay:
+        raise MeasureError(f"clock lead {lead * 1e12:.1f} ps is not between 0 and the sampling delay")
+    return lead
 
 
 def choose_code(params, folder):
@@ -311,6 +348,7 @@ def main(argv=None):
     print(f"error_history_shift_code100_mv = {params.trip_shift('e_x', 100) * 1e3:.2f}")
     print(f"threshold_memory_mv = {params.memory['e_x'] * 1e3:.2f}")
     print(f"sampling_delay_ps = {params.sampling_delay * 1e12:.1f}")
+    print(f"clock_lead_ps = {params.clock_lead * 1e12:.1f}")
     print(f"resolve_time_ps = {params.resolve_time * 1e12:.1f}")
     for position, (cursor, sign) in enumerate(params.position_map):
         print(f"position_{position}_cursor = {cursor * sign}")

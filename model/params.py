@@ -52,6 +52,7 @@ class Params:
     summer_common: float     # V, operating point check
     sources: dict            # parameter group -> the block simulation it came from
     bring_up_code: int = None   # CTLE code of the largest trained eye, set after the code sweep
+    clock_lead: float = None    # s, buffered slicer clock edge to the sampling instant, set after the blocks
     generator: str = ""
     version: int = VERSION
 
@@ -128,10 +129,19 @@ class Params:
             fail("threshold_lsb must be positive and under 10 mV")
         if not 0 < self.memory_tau < 1e-6 or not 0 < self.sampling_delay < 2 * self.ui:
             fail("memory_tau or sampling_delay out of range")
+        if self.clock_lead is not None and (isinstance(self.clock_lead, bool) or not isinstance(
+                self.clock_lead, (int, float)) or not 0 < self.clock_lead < self.sampling_delay):
+            fail(f"clock_lead {self.clock_lead!r} is not between 0 and the sampling delay")
         if self.bring_up_code is not None and self.bring_up_code not in CODES:
             fail(f"bring_up_code {self.bring_up_code} is not a CTLE code")
         if not 0 < self.ui < 1e-8:
             fail("ui out of range")
+
+    def edge_phase(self, phase):
+        """The buffered slicer clock edge of a sampling phase, where the error slicers' trips are referred."""
+        if self.clock_lead is None:
+            raise ParamsError("the parameter set has no clock_lead, so the error slicers' instant is unknown")
+        return phase - self.clock_lead
 
     def trip_shift(self, name, code):
         """Trip of an error slicer after a previous 1 less its trip after a previous 0, at a threshold code."""

@@ -36,7 +36,7 @@ def make_params(**changes):
         memory={name: 0.0 for name in model_params.SLICERS},
         history_shift={name: [0.0, 0.0] for name in model_params.ERROR_SLICERS},
         memory_tau=20e-9, sampling_delay=105e-12, resolve_time=190e-12, summer_common=1.37,
-        sources={}, bring_up_code=3)
+        sources={}, bring_up_code=3, clock_lead=30e-12)
     values.update(changes)
     return model_params.Params(**values)
 
@@ -283,7 +283,7 @@ def test_added_cursor_takes_its_own_clock_edge_value():
     assert link.edge_cursors(0)[0][-FIRST] == pytest.approx(0.26)
 
 
-def test_link_from_ports_takes_the_edge_sampling_delay_earlier(monkeypatch):
+def test_link_from_ports_takes_the_edge_clock_lead_earlier(monkeypatch):
     # a pulse that rises faster than it falls, so the edge before the instant and the one after differ
     tau = np.arange(16000) * 5e-12
     def lobe(start):
@@ -293,7 +293,7 @@ def test_link_from_ports_takes_the_edge_sampling_delay_earlier(monkeypatch):
     echo = -0.01 * lobe(3e-9 + 5 * 625e-12)
     shapes = {"port": 0.4 * lobe(3e-9) + echo, "plain": 0.4 * lobe(3e-9)}
     monkeypatch.setattr(model_pulse, "summer_pulse", lambda params, code, port, half="even": (tau, shapes[port]))
-    params = make_params(sampling_delay=40e-12)
+    params = make_params(clock_lead=40e-12)
     link = model_link.Link.from_ports(params, "port", "plain", noise=False, phase_code=3)
     before = model_pulse.cursors(tau, shapes["port"], link.phase - 40e-12, params.ui)
     after = model_pulse.cursors(tau, shapes["port"], link.phase + 40e-12, params.ui)
@@ -302,6 +302,14 @@ def test_link_from_ports_takes_the_edge_sampling_delay_earlier(monkeypatch):
     assert np.allclose(link.cursors(3)[0], model_pulse.cursors(tau, shapes["port"], link.phase, params.ui))
     assert np.allclose(link.edge_echo, model_pulse.cursors(tau, echo, link.phase - 40e-12, params.ui))
     assert np.allclose(link.echo, model_pulse.cursors(tau, echo, link.phase, params.ui))
+    with pytest.raises(model_params.ParamsError, match="clock_lead"):
+        model_link.Link.from_ports(make_params(clock_lead=None), "port", "plain", noise=False, phase_code=3)
+
+
+@pytest.mark.parametrize("lead", [0.0, -1e-12, 105e-12, 200e-12, True, "30e-12"])
+def test_clock_lead_outside_the_sampling_delay_fails(lead):
+    with pytest.raises(model_params.ParamsError, match="clock_lead"):
+        make_params(clock_lead=lead).check()
 
 
 def test_python_lms_trains_the_levels_on_the_clock_edge_trip():
@@ -317,7 +325,7 @@ def test_python_lms_trains_the_levels_on_the_clock_edge_trip():
 
 def test_code_sweep_trains_on_the_clock_edge(monkeypatch):
     # the sampling phase reads 0.30 V, the clock edge 0.26 V and the instant after it 0.34 V
-    values = {0.0: 0.30, -105e-12: 0.26, 105e-12: 0.34}
+    values = {0.0: 0.30, -30e-12: 0.26, 30e-12: 0.34}
 
     def cursor_pair(params, code, port, phase=None):
         h = cursor_array({0: values[round(phase or 0.0, 15)], 1: 0.02})
@@ -1022,11 +1030,13 @@ def test_params_only_writes_the_swept_parameter_set(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(model_pulse, "channel_text", lambda *arguments: "")
     monkeypatch.setattr(model_pulse, "channel_port", lambda *arguments: "nominal")
     monkeypatch.setattr(blocks, "measure_corner", lambda setup, corner, temp: make_params(bring_up_code=None))
+    monkeypatch.setattr(model_bench, "measure_clock_lead", lambda setup, delay: 25e-12)
     out = tmp_path / "model_tt.json"
     assert model_bench.main(["--header", "h", "--netlist", "n", "--dir", str(tmp_path / "run"),
                              "--params-only", str(out)]) == 0
     params = model_params.Params.load(out)
     assert params.bring_up_code == 3 and "model-params" in params.generator
+    assert params.clock_lead == pytest.approx(25e-12)
     printed = capsys.readouterr().out
     assert "ctle_code = 3\n" in printed and "tail_3ui_mv = 4.50\n" in printed and "tail_budget_mv = 5.00\n" in printed
 
