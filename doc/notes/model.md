@@ -4,11 +4,11 @@ The link model (model/) is a bit-by-bit Python model of the lane from the bench 
 
 ## Equations
 
-The model works on symbols d = 2b - 1 and on two instants per half: the effective sampling instant, where A and B decide, and the slicer clock edge, sampling_delay earlier, where the error slicers decide. Bit n belongs to the even half when n is even.
+The model works on symbols d = 2b - 1 and on two instants per half: the effective sampling instant, where A and B decide, and the buffered slicer clock edge, clock_lead earlier, where the error slicers decide. Bit n belongs to the even half when n is even.
 
 - Front end. Each channel is reduced to its far end: the open-circuit voltage per volt of driver EMF, V_oc(f), and the differential source impedance Z_s(f), from one ngspice AC run of the channel netlist (no transistors). The pads see V_pad = V_oc Z_in / (Z_in + Z_s), where Z_in(f) is the lane's differential input impedance at the CTLE code in force. The summer output is V_sum = H(f) V_pad, with H(f) the transfer from the pad differential to that half's summer output.
 - Pulse. One symbol is a 625 ps bit of 0.8 V EMF with 100 ps linear edges (half the driver's open-circuit swing, so the response is the one to d = +1 against d = 0). p(t) is the inverse FFT of its spectrum times V_oc Z_in/(Z_in + Z_s) H on a 12.5 MHz grid to 12.5 GHz (80 ns period, 5 ps steps).
-- Cursors. h_k = p(phase + k UI) for k = -3 to 60, at each half's sampling instant, and g_k = p(phase - sampling_delay + k UI) at its clock edge. The even and odd halves use their own H (the two summers are identical and load the CTLE alike, so the two tables agree).
+- Cursors. h_k = p(phase + k UI) for k = -3 to 60, at each half's sampling instant, and g_k = p(phase - clock_lead + k UI) at its clock edge. The even and odd halves use their own H (the two summers are identical and load the CTLE alike, so the two tables agree).
 - Summer output: y[n] = sum over k of h_k d[n-k] + noise - L_h2 c_h2 q[n-2] - L_s c_s s q[n-c], where q are the lane's own decisions (as +-1), c_h2 and c_s are the signed tap codes, and (c, s) is the position map's entry at hs_pos.
 - Slicers: q = 1 when y > code L_thr + offset + (M/2) m + S q[n-1], with m the slicer's memory state. The error slicers compare y built on g_k instead of h_k, with the same taps and noise. m follows the slicer's own decisions, m <- a m + (1 - a)(+-1), a = exp(-1.25 ns / tau) per evaluation. S is the error slicer's history shift, zero for A and B and under cal_en, and q[n-1] is the lane's previous decision as 0 or 1.
 - Unrolled h1: a half takes slicer A when the other half's latest decision was 1 and B when it was 0. cal_force bit 0 forces A and bit 1 forces B. cal_en sets the input term to zero and leaves the DAC terms, the offsets, the memory and the noise.
@@ -33,6 +33,7 @@ model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SI
 | position map | summer at sliding code +31 behind slide_mux, inputs at the CTLE's common mode; for each hs_pos every history input is raised alone, and the one that moves the output by most of twice the full scale is the selected cursor, with the sign of the move |
 | threshold LSB, offset, sampling delay | lane bench slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
 | error slicers' threshold LSB and offset, history shift | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test bit follows a previous bit of its own size, negative for a 0 and positive for a 1, the two on alternate clock cycles; each trip is searched on a grid of 85 steps from 0.8 to 3 times the thdac output at the error code (at the summer output, through a first guess of its gain) in three runs of 6, 4 and 3 tests of each history, each run inside the bracket left by the runs before; the trip is the summer output at the slicer clock edge midway between the two grid points around it |
+| clock_lead | the same two rx_half copies with a quiet input for five clock cycles; the sampling delay less the mean delay from the clock pin to each copy's buffered clock, both through vdd/2, first cycle left out |
 | threshold memory, its time constant, resolving time | the same fixture with one slicer under 24 cycles of +150 mV then 24 of -150 mV, its thp - thn read at every edge; a second slicer flips at +-5 mV every cycle and its slowest clock-to-q is the resolving time |
 
 Notes on the slicer figures:
@@ -73,7 +74,7 @@ The link adds the shift at the error slicer's own code to its threshold when the
 
 ### Error slicers at the clock edge
 
-The error slicers' trips are referred to the summer output at the slicer clock edge, so the link judges each error slicer on the summer output there, and A and B on the summer output at the effective sampling instant. The link holds the cursors of both halves at both instants (the table and the edge table of model/link.py), filters the bit stream through both, and adds the same tap DAC terms and the same noise sample to each. An added cursor carries its own value at the clock edge, and the inverted echo and the raised leading lobe of the logic bench take it from the echo alone at the clock edge. The Python LMS of the code sweep judges the cursors at the clock edge as well, with the error slicer's offset and history shift, so the code sweep trains the levels where the RTL trains them on the link.
+The error slicers' trips are referred to the summer output where each rx_half copy's buffered clock rises, so the link judges each error slicer on the summer output there, and A and B on the summer output at the effective sampling instant. The time between the two is clock_lead, the sampling delay less the delay from the clock pin to the buffered clock. The model bench measures that delay in the rx_half fixture of the error slicers' runs, with a quiet input, over four clock cycles after the first (model/model_bench.py measure_clock_lead, about 80 s at tt). Run alone on the header and cells of lane run errinstant/lane-tt-pindelay at tt (run folder errinstant/cltest, extracted summer, other leaves schematic, input common mode 1.4 V) it gave 32.6 ps against a sampling delay of 113.5 ps, where the lane bench's edge_to_sampling_ps has read 32 ps at tt. The link holds the cursors of both halves at both instants (the table and the edge table of model/link.py), filters the bit stream through both, and adds the same tap DAC terms and the same noise sample to each. An added cursor carries its own value at the clock edge, and the inverted echo and the raised leading lobe of the logic bench take it from the echo alone at the clock edge. The Python LMS of the code sweep judges the cursors at the clock edge as well, with the error slicer's offset and history shift, so the code sweep trains the levels where the RTL trains them on the link.
 
 The levels, and h1 with them, now belong to the clock edge, as do the lane bench's levels and its summer levels. A and B still take h1 from the difference of the levels, as the logic drives them, and judge at the sampling instant. A one after a zero still rises at the clock edge, so h1 trained at the edge comes out larger than the h1 of the cursors at the sampling instant.
 
@@ -371,4 +372,5 @@ Every PRBS7 case (echo at 6 and 7 UI) ended ambiguous on the tie. At tt, ss code
 - **Source impedance halved.** The first channel port pushed 0.5 A into each leg and read the differential voltage as the impedance, which gave 60 ohm at 1 MHz instead of 120 ohm. Each leg now takes 1 A in opposite phase.
 - **Previous bit of a fixed size.** The first halves runs with both histories put a fixed -0.23 V or +0.23 V at the summer input (about -300 or +300 mV at its output) in the UI before every test. At code 60 the tests lie near 160 mV, so the summer output fell from the previous 1 through the slicer clock edge at about -0.6 mV/ps, where a lane's one after a one is flat, and at code 140 it rose (run folder errmodel, first model-params run, not kept). The previous bit now has the test bit's own size.
 - **Bit ramp too steep.** With a ramp of 0.9 UI the input ramp still ran at the slicer clock edge, and after a 0 the summer output rose at about a five-hundredth of the step per ps, twice the model's lane step at tt (0.44 mV/ps on a step of about 475 mV, extracted summer). The ramp is now 0.8 UI and ends about 34 ps before the edge. The run with 0.9 UI is kept as params/blocks_ramp09 in run folder errmodel.
+- **Error slicers judged at the clock pin.** The first link with error slicers at the clock edge took it as the sampling phase less sampling_delay, which is measured from the clock pin, not from the buffered clock where the trips are read. At tt that put the error slicers 113.5 ps before the sampling instant instead of about 32 ps. In the lane bench (run folder errinstant/lane-tt-pindelay, stopped in the transient) the trained odd level fell to code 71 from 94, h2 to -7, and the training ended in FAIL (cause 3, ambiguous search) after 72,640 UI with the sliding tap off. The instant now comes from clock_lead, measured in the rx_half fixture.
 - **Front end without nodesets.** The lane bench's Setup dropped its nodesets for source stepping while the model was being built, so the front-end deck now relies on gminsteps=0 and checks vbn and the summer common mode of every code.
