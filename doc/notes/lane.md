@@ -81,7 +81,19 @@ The even level now lies within about 2 mV of the summer output's own level on a 
 - The model trains each level on its summer output at the effective sampling instant, while the trips are referred to the summer output at the slicer clock edge, 32 ps earlier. After a 0 the lane's summer output still rises at the edge (0.43 mV/ps, mean over the 20 compared ones after a zero in lane-tt-r08), so at the edge it reads about 14 mV below its value at the instant. After a 1 it falls at 0.23 mV/ps (19 ones), which moves it about 7 mV the other way.
 - The model's summer output is about 3.6% above the transistor lane's (model_eye_error_pct), which is about 8 mV on a level of 225 mV.
 
-The two together give the 22 mV on the odd half and cancel on the even half. The fixture's step after a 1 is flat, where the lane's falls at the edge, which leaves the model's trip after a 1 a few mV low. Closing the odd gap needs the model's error slicers to judge the summer output at the clock edge (or the trips referred to the sampling instant) as well as the shift. It is open.
+The two together give the 22 mV on the odd half and cancel on the even half. The fixture's step after a 1 is flat, where the lane's falls at the edge, which leaves the model's trip after a 1 a few mV low. Closing the odd gap needs the model's error slicers to judge the summer output at the clock edge as well as the shift.
+
+The link's error slicers now judge the summer output at the buffered slicer clock edge, clock_lead before the sampling instant (model notes, Error slicers at the clock edge). We ran the lane bench once more at tt on that model (run folder errinstant/lane-tt, extracted summer, other leaves schematic). clock_lead came out at 31.4 ps, against an edge_to_sampling_ps of 32.13 in the lane. The training locked at 105,296 UI with the sliding tap on cursor 5.
+
+| Figure at tt, errinstant/lane-tt | Value |
+|---|---|
+| thr_e_x, thr_o_x, h2_code, hs_code | 91, 89, -7, -6 |
+| level_trained_even_mv, level_summer_even_mv, level_diff_even_mv | 227.0, 222.2, 4.87 |
+| level_trained_odd_mv, level_summer_odd_mv, level_diff_odd_mv | 215.6, 205.9, 9.78 |
+| bus_order_errors | 3 |
+| prbs_errors (prbs_bits), eye_height_mv, model_eye_mv, model_eye_error_pct | 0 (162), 382.1, 379.94, -0.56 |
+
+The odd gap fell from 22.4 to 9.8 mV, and the even one rose from 2.1 to 4.9 mV. Both trained levels still lie above the summer output's own, by more than the patterns alone explain, and lane_bus_order is still missed (3 bits). The shift after a 1 and the model's summer output at the clock edge are both known only to a few mV (model notes), so we have not taken the remaining gaps apart.
 
 ## Sliding tap placement
 

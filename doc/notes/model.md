@@ -69,14 +69,14 @@ The link adds the shift at the error slicer's own code to its threshold when the
 - The trip after a 1 lies above the trip after a 0, as in the lane (lane notes, Error signs), and the shift grows with the code, because the step from a 0 of the test bit's size is steeper at the larger code.
 - The shift moves by 5 mV between the two ramps, so the summer output's slope at the clock edge carries much of it. The fixture's step is a linear ramp through the summer's own pole, while the lane's has the slower tail of the channel and CTLE, so the shift is known to a few mV.
 - The searches read each trip to half a grid step (about 1.2 mV at code 60 and 2.5 mV at code 140 at the summer output), so each shift is good to about 2.5 and 5 mV.
-- In the lane at tt the even level trained on this model lies within about 2 mV of the summer output's own level on a one after a one, and the odd level 22 mV above its own on a one after a zero (lane notes, Levels at tt with the history shift). The link then judged its summer output at the effective sampling instant, 32 ps after the clock edge to which the trips are referred, and after a 0 the summer output rises by about 14 mV in between. The error slicers now judge at the clock edge (Error slicers at the clock edge).
+- In the lane at tt the even level trained on this model lies within about 2 mV of the summer output's own level on a one after a one, and the odd level 22 mV above its own on a one after a zero (lane notes, Levels at tt with the history shift). The link then judged its summer output at the effective sampling instant, 32 ps after the clock edge to which the trips are referred, and after a 0 the summer output rises by about 14 mV in between. The error slicers now judge at the clock edge, which brought the odd gap to 9.8 mV (Error slicers at the clock edge).
 - The three halves runs took 56, 36 and 28 s of ngspice's analysis time at tt on the shared machine (74, 46 and 31 s with the 0.9 UI ramp), no more than the search after a 0 alone in the table below.
 
 ### Error slicers at the clock edge
 
 The error slicers' trips are referred to the summer output where each rx_half copy's buffered clock rises, so the link judges each error slicer on the summer output there, and A and B on the summer output at the effective sampling instant. The time between the two is clock_lead, the sampling delay less the delay from the clock pin to the buffered clock. The model bench measures that delay in the rx_half fixture of the error slicers' runs, with a quiet input, over four clock cycles after the first (model/model_bench.py measure_clock_lead, about 80 s at tt). Run alone on the header and cells of lane run errinstant/lane-tt-pindelay at tt (run folder errinstant/cltest, extracted summer, other leaves schematic, input common mode 1.4 V) it gave 32.6 ps against a sampling delay of 113.5 ps, where the lane bench's edge_to_sampling_ps has read 32 ps at tt. The link holds the cursors of both halves at both instants (the table and the edge table of model/link.py), filters the bit stream through both, and adds the same tap DAC terms and the same noise sample to each. An added cursor carries its own value at the clock edge, and the inverted echo and the raised leading lobe of the logic bench take it from the echo alone at the clock edge. The Python LMS of the code sweep judges the cursors at the clock edge as well, with the error slicer's offset and history shift, so the code sweep trains the levels where the RTL trains them on the link.
 
-The levels, and h1 with them, now belong to the clock edge, as do the lane bench's levels and its summer levels. A and B still take h1 from the difference of the levels, as the logic drives them, and judge at the sampling instant. A one after a zero still rises at the clock edge, so h1 trained at the edge comes out larger than the h1 of the cursors at the sampling instant.
+The levels, and h1 with them, now belong to the clock edge, as do the lane bench's levels and its summer levels. A and B still take h1 from the difference of the levels, as the logic drives them, and judge at the sampling instant. In the lane bench at tt the odd level, trained on ones after a zero, then came within 9.8 mV of the summer output's own level at the clock edges, from 22.4 mV, and the even level within 4.9 mV, from 2.1 mV (run folder errinstant/lane-tt, lane notes, Levels at tt with the history shift).
 
 ### CPU time of the block runs
 
