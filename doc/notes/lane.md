@@ -93,7 +93,7 @@ The link's error slicers now judge the summer output at the buffered slicer cloc
 | bus_order_errors | 3 |
 | prbs_errors (prbs_bits), eye_height_mv, model_eye_mv, model_eye_error_pct | 0 (162), 382.1, 379.94, -0.56 |
 
-The odd gap fell from 22.4 to 9.8 mV, and the even one rose from 2.1 to 4.9 mV. Both trained levels still lie above the summer output's own, by more than the patterns alone explain, and lane_bus_order is still missed (3 bits). The shift after a 1 and the model's summer output at the clock edge are both known only to a few mV (model notes), so we have not taken the remaining gaps apart.
+The odd gap fell from 22.4 to 9.8 mV, and the even one rose from 2.1 to 4.9 mV. Both trained levels still lie above the summer output's own, the odd one by more than the few mV that the patterns alone give, and lane_bus_order is still missed (3 bits). The shift after a 1 and the model's summer output at the clock edge are both known only to a few mV (model notes), so we have not taken the remaining gaps apart.
 
 ## Sliding tap placement
 
