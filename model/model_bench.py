@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -17,6 +19,7 @@ from model import params as model_params  # noqa: E402
 from model import placement as model_placement  # noqa: E402
 from model import pulse as model_pulse  # noqa: E402
 import lane_bench  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PLACEMENTS = range(3, 9)
@@ -64,22 +67,28 @@ def cursor_pair(params, code, port, phase=None):
     return phase, [model_pulse.cursors(tau, shape, phase, params.ui) for shape in (even, odd)]
 
 
+def edge_pair(params, code, port, phase):
+    """Cursors of both halves at the slicer clock edge of a sampling phase, where the error slicers judge."""
+    return cursor_pair(params, code, port, params.edge_phase(phase))[1]
+
+
 # CTLE CODE
 def echo_alone(params, code, ports, placement_ui):
-    """Cursors of the placement's channel, the echo alone at that channel's phase, and the echo's cursor."""
+    """Cursors of the placement's channel at its phase and at its clock edge, the echo alone at that
+    phase, and the echo's cursor."""
     first = -model_pulse.PRECURSORS
     with_echo, without = ports[placement_ui]
     phase, pair = cursor_pair(params, code, with_echo)
     _, base = cursor_pair(params, code, without, phase)
     echo = pair[0] - base[0]
-    return pair, echo, model_link.echo_cursor_of(echo, first)
+    return pair, edge_pair(params, code, with_echo, phase), echo, model_link.echo_cursor_of(echo, first)
 
 
 def tail_and_budget(params, code, ports):
     """Cursor 3 of the channel without echo, and half the echo at 8 UI, both at this code."""
     first = -model_pulse.PRECURSORS
     _, plain = cursor_pair(params, code, ports[None])
-    _, echo, cursor = echo_alone(params, code, ports, BUDGET_PLACEMENT)
+    _, _, echo, cursor = echo_alone(params, code, ports, BUDGET_PLACEMENT)
     return float(plain[0][TAIL_CURSOR - first]), abs(float(echo[cursor - first])) / 2
 
 
@@ -92,8 +101,8 @@ def code_sweep(params, nominal, ports, seed=SEED):
     first = -model_pulse.PRECURSORS
     rows = {}
     for code in model_params.CODES:
-        _, pair = cursor_pair(params, code, nominal)
-        state = lms.train(pair, params, params.noise_rms[str(code)], seed)
+        phase, pair = cursor_pair(params, code, nominal)
+        state = lms.train(edge_pair(params, code, nominal, phase), params, params.noise_rms[str(code)], seed)
         codes = lms.codes_of(state, code)
         height = eye.prbs7_cursor_eye(pair[0], first, codes, params)[0]
         rows[code] = SweepRow(height, codes, *tail_and_budget(params, code, ports))
@@ -128,7 +137,41 @@ def corner_params(setup, corner, temp, folder):
     Returns (params, sweep rows). The lane bench calls this for its own parameter set.
     """
     params = blocks.measure_corner(setup, corner, temp)
+    params.clock_lead = measure_clock_lead(setup, params.sampling_delay)
+    params.sources["clock_lead"] = ("the sampling delay less the clock pin to buffered clock delay of the "
+                                    "rx_half copies of the error slicers' runs, quiet input")
+    params.check("clock lead")
     return params, choose_code(params, folder)
+
+
+CLOCK_CYCLES = 4
+
+
+def measure_clock_lead(setup, delay):
+    """Time from the buffered slicer clock edge to the sampling instant, in the error slicers' fixture.
+
+    The error slicers' trips are read where each rx_half copy's buffered clock (k0, k1) rises, which
+    trails the clock pin by the buffer's delay under the lane's load. The sampling instant is the
+    pin's rise plus the slicer blocks' sampling delay. The first cycle is left out.
+    """
+    quiet = (f"0 {setup.ctle_common - 0.01}", f"0 {setup.ctle_common + 0.01}")
+    stop = blocks.HALVES_LEAD + (CLOCK_CYCLES + 1) * lane_bench.CLOCK
+    probes = ["v(ck)", "v(k0)", "v(k1)", "v(vbn)"]
+    text = blocks.halves_deck(setup, [quiet, quiet]) + f".tran {lane_bench.STEP:g} {stop:.6e}\n"
+    text += lane_bench.control(blocks.RUN, probes, "clock_lead.txt")
+    lane_bench.run_ngspice(setup.folder, "clock_lead", text)
+    wave = measure.read_wrdata(setup.folder / "clock_lead.txt", probes)
+    time = wave["time"]
+    pins = measure.rising_edges(time, wave["v(ck)"], setup.vdd / 2)
+    pins = pins[pins > blocks.HALVES_LEAD + lane_bench.CLOCK / 2]
+    if len(pins) < CLOCK_CYCLES - 1:
+        raise MeasureError(f"clock lead: {len(pins)} clock pin edges after the first cycle")
+    buffered = [measure.edges_after(measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2),
+                                           pins, lane_bench.UI) - pins for half in (0, 1)]
+    lead = delay - float(np.mean(buffered))
+    if not 0 < lead < delay:
+        raise MeasureError(f"clock lead {lead * 1e12:.1f} ps is not between 0 and the sampling delay")
+    return lead
 
 
 def choose_code(params, folder):
@@ -179,15 +222,16 @@ def search_ratio(h, first, polarity=model_placement.POLARITY):
     return search.position, search.second / search.best
 
 
-def lms_placement(params, code, pair, seed=SEED):
-    """Python LMS on one channel's cursors: the placed cursor, or None when its search is ambiguous or off."""
-    state = lms.train(pair, params, params.noise_rms[str(code)], seed)
+def lms_placement(params, code, edge, seed=SEED):
+    """Python LMS on one channel's cursors at the clock edge: the placed cursor, or None when its search
+    is ambiguous or off."""
+    state = lms.train(edge, params, params.noise_rms[str(code)], seed)
     return None if state["ambiguous"] or state["off"] else state["position"], state
 
 
-def print_search(name, h, first, params, code, pair):
+def print_search(name, h, first, params, code, edge):
     winner, ratio = search_ratio(h, first)
-    placed, state = lms_placement(params, code, pair)
+    placed, state = lms_placement(params, code, edge)
     print(f"{name}_search_winner = {winner or 0}")
     print(f"{name}_search_ratio = {ratio:.3f}")
     print(f"{name}_lms_placed = {placed or 0}")
@@ -304,6 +348,7 @@ def main(argv=None):
     print(f"error_history_shift_code100_mv = {params.trip_shift('e_x', 100) * 1e3:.2f}")
     print(f"threshold_memory_mv = {params.memory['e_x'] * 1e3:.2f}")
     print(f"sampling_delay_ps = {params.sampling_delay * 1e12:.1f}")
+    print(f"clock_lead_ps = {params.clock_lead * 1e12:.1f}")
     print(f"resolve_time_ps = {params.resolve_time * 1e12:.1f}")
     for position, (cursor, sign) in enumerate(params.position_map):
         print(f"position_{position}_cursor = {cursor * sign}")
@@ -325,18 +370,20 @@ def main(argv=None):
     with_slide, without_slide = sliding_tap_eyes(params, sweep[code].codes, nominal)
     print(f"eye_with_sliding_tap_mv = {with_slide * 1e3:.2f}")
     print(f"eye_without_sliding_tap_mv = {without_slide * 1e3:.2f}")
-    _, plain = cursor_pair(params, code, ports[None])
-    print_search("no_echo", plain[0], first, params, code, plain)
+    phase, plain = cursor_pair(params, code, ports[None])
+    plain_edge = edge_pair(params, code, ports[None], phase)
+    print_search("no_echo", plain[0], first, params, code, plain_edge)
     print(f"main_cursor_mv = {plain[0][-first] * 1e3:.1f}")
     echoes = {}
     for placement in PLACEMENTS:
         # at the phase the link of this placement samples at
-        pair, echo, cursor = echo_alone(params, code, ports, placement)
+        pair, edge, echo, cursor = echo_alone(params, code, ports, placement)
         echoes[placement] = (pair[0], echo, cursor)
         print(f"echo{placement}_cursor = {cursor}")
         print(f"echo{placement}_mv = {echo[cursor - first] * 1e3:.2f}")
-        print_search(f"echo{placement}", pair[0], first, params, code, pair)
-    h0, h1 = plain[0][-first], plain[0][1 - first]
+        print_search(f"echo{placement}", pair[0], first, params, code, edge)
+    # the levels are trained where the error slicers judge, at the clock edge
+    h0, h1 = plain_edge[0][-first], plain_edge[0][1 - first]
     lsb = params.threshold_lsb["e_x"]
     levels = [(h0 + h1) / lsb, (h0 - h1) / lsb]
     print(f"level_code_max = {max(levels):.1f}")
