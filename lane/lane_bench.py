@@ -644,7 +644,7 @@ def saturated(value):
     return max(-256, min(255, value))
 
 
-H1_SCALE_DEFAULT = 28    # H1_SCALE at reset, error-slicer LSB over data-slicer LSB in 1/16
+H1_SCALE_DEFAULT = 23    # H1_SCALE at reset, error-slicer LSB over data-slicer LSB in 1/16
 
 
 def scaled_h1(level_even, level_odd, scale):

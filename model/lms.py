@@ -10,7 +10,7 @@ SEARCH_SAMPLES = 2048
 TRACK_UI = 60_000
 SEARCH_FLOOR = 1952      # counts of 2 c(p) - c(p-1) - c(p+1), twice the logic's SEARCH_FLOOR default of 976
 SEARCH_MARGIN = 64       # twice the logic's margin default of 32
-H1_SCALE = 28            # the logic's H1_SCALE default, error-slicer over data-slicer LSB in 1/16
+H1_SCALE = 23            # the logic's H1_SCALE default, error-slicer over data-slicer LSB in 1/16
 
 
 def received(cursors, first, signs, noise):

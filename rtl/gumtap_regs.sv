@@ -96,7 +96,7 @@ module gumtap_regs #(
   localparam logic [15:0] TIMEOUT_TRACK_DEFAULT  = 16'd4096;
   localparam logic [11:0] SEARCH_MARGIN_DEFAULT  = 12'd32;
   localparam logic [11:0] SEARCH_FLOOR_DEFAULT   = 12'd976;
-  localparam logic [5:0]  H1_SCALE_DEFAULT       = 6'd28;
+  localparam logic [5:0]  H1_SCALE_DEFAULT       = 6'd23;
   localparam logic [9:0]  LEVEL_STEP_DEFAULT     = 10'd16;
   localparam logic [9:0]  H2_STEP_DEFAULT        = 10'd16;
   localparam logic [9:0]  HS_STEP_DEFAULT        = 10'd16;
