@@ -143,9 +143,9 @@ All registers are 16 bits on clk100. A write to a read-only register, or of a va
 | 0x1c | TRACK_SAMPLES | rw | 8192 | 1 to 65535 | usable samples of TRACK |
 | 0x1d | SEARCH_RESULT | ro | 0 | none | bits 2:0 winner (0 to 5 for cursor 3 to 8), bit 3 winner tied to another lag |
 | 0x1e | SEARCH_FLOOR | rw | 976 (0x03d0) | bits 14:12 zero | bits 11:0 least score of a winner, halved (counts), bit 15 set when the echo's centre lobe is expected positive |
-| 0x1f | H1_SCALE | rw | 28 | 0 to 63 | bits 5:0 error-slicer LSB over data-slicer LSB, in sixteenths |
+| 0x1f | H1_SCALE | rw | 23 | 0 to 63 | bits 5:0 error-slicer LSB over data-slicer LSB, in sixteenths |
 
-The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to nearest. A sets its threshold at h1 plus its trim, B at -h1 plus its trim, and each error slicer at its half's level plus its trim. The default of 28 (1.75) lies within 0.6%, 3.4% and 8.2% of the ratio measured at tt, ss and ff in CI 01b4f7b (1.739, 1.693 and 1.617, summer schematic with 6 um load fingers). On the extracted summer with 4.5 um load fingers the lane bench of CI 2ab6c63 printed error- and data-slicer LSBs of 2.645 and 1.780 mV at tt, 1.945 and 1.310 mV at ss and 3.227 and 2.220 mV at ff, a ratio of 1.49, 1.48 and 1.45, so the default now lies 18 to 20% above it. The lane rows of that run were met with the default. A characterised part can have its own ratio written.
+The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to nearest. A sets its threshold at h1 plus its trim, B at -h1 plus its trim, and each error slicer at its half's level plus its trim. The default of 23 (1.44) comes from the model's block simulations on the extracted summer with 4.5 um load fingers, which give error- and data-slicer LSBs of 2.565 and 1.780 mV at tt, 1.798 and 1.310 mV at ss and 3.165 and 2.220 mV at ff, a ratio of 23.1, 22.0 and 22.8 sixteenths (make model-params and the same block simulations at ss and ff on commit 39b6883, run folder final). The default therefore lies within 4.7% of the ratio at every corner. The logic bench's large-h1 case on that parameter set leaves A and B within 2.8 data-slicer LSB of h1. A characterised part can have its own ratio written.
 
 ## Bring-up
 
