@@ -432,7 +432,9 @@ and D5 to the logic's energy, which are not built yet (signoff/pending).
        output's own level at the slicer clock edges. The circuit is not repaired: sampling
        switches in front of the error slicer met the bus order at ss (0 bits) but loaded the
        summer beyond its settling budget and bent the trip line at ff, so they were taken out
-       (slicer notes). lane_bus_order stays in signoff/pending after three recorded attempts.
+       (slicer notes). In the fresh-clone CI run on e7360d1 the count is 3, 2 and 0 bits at tt,
+       ss and ff, and the trained levels sit 3.1 to 14.1 mV above the summer output's own, so
+       lane_bus_order stays in signoff/pending after three recorded attempts.
      - lane bench (level_trained_*_mv, level_summer_*_mv, level_diff_*_mv, bus_order_errors) at
        tt, ss and ff; model bench (error_history_shift_code100_mv); tests/test_model.py
        (history shift and instants)

@@ -21,9 +21,17 @@ from model import pulse as model_pulse  # noqa: E402
 TAPS = (("h2_code", "h2"), ("hs_code", "sliding"), ("thr_e_x", "level even"), ("thr_o_x", "level odd"))
 
 
-def training_trace(trainings, placement, out, title):
-    """Codes of one training against UI, from the model bench's trainings.json."""
-    rows = trainings[str(placement)]["trace"]
+def load_training(run, placement):
+    """The one training of a placement that the model bench left in its run folder."""
+    files = sorted((run / f"train_echo{placement}").glob("*/result.json"))
+    if len(files) != 1:
+        raise SystemExit(f"{run}: {len(files)} trainings at {placement} UI, one expected")
+    return json.loads(files[0].read_text())
+
+
+def training_trace(training, out, title):
+    """Codes of one training against UI."""
+    rows = training["trace"]
     ui = np.array([row[0] for row in rows])
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     for key, label in TAPS[:2]:
@@ -66,11 +74,10 @@ def main(argv=None):
     parser.add_argument("--label", default="model, tt")
     args = parser.parse_args(argv)
     params = model_params.Params.load(args.run / "model_params.json")
-    trainings = json.loads((args.run / "trainings.json").read_text())
-    training_trace(trainings, args.placement, args.trace,
-                   f"RTL trained on the {args.label}, echo at {args.placement} UI, PRBS31")
+    training = load_training(args.run, args.placement)
+    training_trace(training, args.trace, f"RTL trained on the {args.label}, echo at {args.placement} UI, PRBS31")
     port = model_pulse.channel_port(model_pulse.channel_text(args.placement, True))
-    codes = trainings[str(args.placement)]["codes"]
+    codes = training["codes"]
     rows = bathtub_plot(params, port, codes, args.bathtub,
                         f"BER estimate, {args.label}, noise {params.noise_rms[str(codes['ctle_code'])] * 1e3:.2f} "
                         f"mV rms, jitter {eye.JITTER_UI:.0%} UI rms")

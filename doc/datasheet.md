@@ -212,26 +212,26 @@ The echo's centre lobe is negative between two positive side lobes, because both
 
 ## Performance
 
-Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. CI fa0323e, after the slicer bench's ramps were sized to the row's limit, repeated every other gumtap figure to the last digit and gave the slicer offset. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. The summer's own rows come from signoff/summer.toml on the extracted netlist with the same 4.5 um load fingers (run folder rload/summer-signoff, SIGNOFF PASS). At each corner the lane bench trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. ngspice's devices carry no noise in transient, so the bit count proves no error rate.
+Every figure below names its source and its run. CI e7360d1 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. Rows that name another run (the summer's own rows, the gain deck, the BER estimate) were not repeated in it.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Eye height at the summer output, at the slicer clock edges (mV) | 365.0 | 371.4 | 281.8 | at least 40 at ss with the summer extracted | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Model eye for the same codes, bits and instants (mV) | 379.7 | 388.5 | 290.7 | none | lane bench, model, CI 2ab6c63 |
-| Model eye against the transistor eye (%) | 4.04 | 4.61 | 3.16 | at most 20 | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Energy of the analog lane with clock buffers (pJ/bit) | 19.88 | 17.44 | 22.62 | at most 28 at tt | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -4.9 | -10 to 10 | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| rx_err and bit-0 order errors (bits) | 11 | 2 | 3 | 0 | lane bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI 2ab6c63 |
+| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Eye height at the summer output, at the slicer clock edges (mV) | 382.7 | 392.8 | 284.7 | at least 40 at ss with the summer extracted | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Model eye for the same codes, bits and instants (mV) | 379.9 | 393.9 | 290.8 | none | lane bench, model, CI e7360d1 |
+| Model eye against the transistor eye (%) | -0.73 | 0.28 | 2.12 | at most 20 | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 19.88 | 17.42 | 22.61 | at most 28 at tt | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -4.9 | -10 to 10 | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| rx_err and bit-0 order errors (bits) | 3 | 2 | 0 | 0 | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI e7360d1 |
 | Sampling phase with a model BER estimate under 1e-12 (UI) | -0.355 to +0.375 | not made | not made | none | model bench, model, CI 01b4f7b (summer schematic, 6 um load fingers) |
-| CTLE boost at 800 MHz over DC, code 7 (dB) | 11.6 | 10.8 | 10.7 | at least 7 | ctle bench, schematic, CI 2ab6c63 |
-| Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI 2ab6c63 |
-| rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI 2ab6c63 |
+| CTLE boost at 800 MHz over DC, code 7 (dB) | 11.6 | 10.8 | 10.7 | at least 7 | ctle bench, schematic, CI e7360d1 |
+| Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI e7360d1 |
+| rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI e7360d1 |
 | Pad common mode (V) | 1.102 | 1.047 | 1.157 | none | resmult bench, schematic, runs resmult/out-resmult-tt, -ss, -ff |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 6.67 | 6.16 | 10.75 | at most 12 | slicer bench, extracted summer, other leaves schematic, CI fa0323e |
-| Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, other leaves schematic, CI 2ab6c63 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 6.67 | 6.16 | 10.75 | at most 12 | slicer bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, other leaves schematic, CI e7360d1 |
 | Summer main tail margin, lowest (mV) | 224.8 | 56.7 | 413.5 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
 | Summer output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | 1.2 to 1.5 | summer bench, extracted layout, run rload/summer-signoff |
 | Sliding DAC full scale (mV) | 45.98 | 44.43 | 45.81 | at least 36 | summer bench, extracted layout, run rload/summer-signoff |
@@ -242,19 +242,19 @@ Every figure below names its source and its run. CI 2ab6c63 is the fresh-clone C
 | Summer DC gain with 55 fF per output | 1.130 | 1.114 | 1.167 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer gain at 800 MHz with 55 fF per output | 1.106 | 1.078 | 1.152 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer and bias cell supply current (mA) | 2.35 | 1.86 | 2.93 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
-| Sliding candidate margin to the sampling edge (ps) | 256.0 | 117.3 | 338.0 | at least 0 | slide_mux bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic, CI 2ab6c63 |
-| Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI 2ab6c63 |
-| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI 2ab6c63 |
-| UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,152 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI 2ab6c63 |
-| Search cases that did not end as they must (of 3: the channel without echo LOCKED with the sliding tap off, PRBS7 at 6 and 7 UI in FAIL cause 3) | 0 | not run | not run | 0 | model bench, model with the real RTL, run folder search/model-tt |
-| Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI 2ab6c63 |
-| Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI 2ab6c63 |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 385.9 / 381.6 | 405.8 / 404.6 | 294.6 / 293.0 | none | model bench, model, CI 2ab6c63 |
-| Logic bench failures (of 24 cases) | 0 | | | 0 | logic bench, RTL in Icarus, run folder search/tapoff-logic2 |
-| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, run folder search/tapoff-reset |
+| Sliding candidate margin to the sampling edge (ps) | 256.0 | 117.3 | 338.0 | at least 0 | slide_mux bench, extracted summer, other leaves schematic, CI e7360d1 |
+| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI e7360d1 |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI e7360d1 |
+| UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,920 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI e7360d1 |
+| Search cases that did not end as they must (of 3: the channel without echo LOCKED with the sliding tap off, PRBS7 at 6 and 7 UI in FAIL cause 3) | 0 | 0 | 0 | 0 | model bench, model with the real RTL, CI e7360d1 |
+| Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI e7360d1 |
+| Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI e7360d1 |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 388.5 / 383.7 | 394.6 / 394.6 | 289.9 / 281.0 | none | model bench, model, CI e7360d1 |
+| Logic bench failures (of 24 cases) | 0 | | | 0 | logic bench, RTL in Icarus, CI e7360d1 |
+| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, CI e7360d1 |
 
-The model bench's block simulations in CI 2ab6c63 also ran on the extracted summer, so every model figure above is on its block figures.
+The model bench's block simulations in CI e7360d1 also ran on the extracted summer, so every model figure above is on its block figures.
 
 The BER estimate is taken at tt for the codes that the RTL trained with the echo at 5 UI. It assumes the summer's output noise of 0.93 mV rms, from .noise at code 7, and 1% UI rms of jitter. It is an estimate from Gaussian noise and jitter, not a simulated error rate. It was made on the summer's schematic with 6 um load fingers and has not been repeated on the extracted summer, whose model eye at tt is 385.9 mV against 466.0 mV in CI 01b4f7b.
 
@@ -275,7 +275,7 @@ The routed logic has 11,832 cells with 112,012 um2 of cell area, on a die of 507
 
 ### 2 Gb/s stretch
 
-The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). In CI 2ab6c63, on the extracted summer, it compared 162 PRBS7 bits without an error, with an eye of 228.9 mV at the summer output (277.6 mV on the summer's schematic with 6 um load fingers, run folder lane2g/out-tt1). At 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it, so no lag scores as high as the floor. In CI 2ab6c63 the training therefore ended in FAIL cause 3. With the search that leaves the tap off under the floor, it locks with the sliding tap off and STATUS bit 10 set (SEARCH_BEST 662 against 976), and the lane compared 162 PRBS7 bits without an error with an eye of 236.5 mV at the summer output (lane_2g bench, extracted summer, other leaves schematic, run folder search/lane2g-tt). Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
+The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). At 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it, so no lag scores as high as the floor. In CI e7360d1 the training therefore locked with the sliding tap off and STATUS bit 10 set, and the lane compared 162 PRBS7 bits without an error with an eye of 249.7 mV at the summer output (lane_2g bench, extracted summer, other leaves schematic). In CI 2ab6c63, before a winner under the floor left the tap off, the same training ended in FAIL cause 3. Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
 
 The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_training_tt.png) and the bathtub (doc/model_bathtub_tt.png) are drawn at tt from the lane and model benches of CI 01b4f7b, on the summer's schematic with 6 um load fingers, and have not been redrawn on the extracted summer. `make channel` draws the channel's loss (channel/loss.png).
 
@@ -284,7 +284,7 @@ The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_tra
 signoff/pending lists every item that is not met or not built:
 
 - Slicer bench resolution (slicer_bench_resolution). The slicer bench reads each trip on ramps of eleven levels, about 2.5 mV apart at the summer output at ff, and each ramp spans the row's 12 mV. Near its trip a slicer's decision at ff depends on its earlier decisions over a band of several mV, so a trip read on a ramp moves with the ramp's levels. The offset row is met in CI fa0323e (worst 10.75 mV at ff, sample 3).
-- Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 11, 2 and 3 of 162 error signs disagree with the summer output against the trained level (CI 2ab6c63). The same runs gave no PRBS7 error.
+- Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 3, 2 and 0 of 162 error signs disagree with the summer output against the trained level at tt, ss and ff (CI e7360d1, 11, 2 and 3 in CI 2ab6c63). The model now carries the error slicer's trip after a 0 and after a 1, so the logic trains the levels where the transistors trip, and the trained levels sit 3 to 14 mV above the summer output's own levels (CI e7360d1). The same runs gave no PRBS7 error.
 - Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE corrects h1 for the error slicers' larger LSB, but the kickback itself is not reduced. Halved, neutralised slicer pairs were tried on the previous summer and are not taken in.
 - Tail budget at ff (tail_budget). The tail at 3 UI is positive and over its budget at every code (3.62 mV against 2.54 mV at code 7 in CI 2ab6c63), so the bring-up code falls back to 7. Every echo is still placed.
 - Crossed corners (crossed_corners). The lane and model benches did not run at the six crossed corners. On the extracted summer with 4.5 um load fingers only the summer bench ran there, and it met every summer row, with the sliding 16-cell bit at 16.6 mV at ss_hot_rc_low and the main tail margin at 76.4 mV there (run folder xsum/out).
