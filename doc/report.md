@@ -30,10 +30,10 @@ gumtap applies the same idea to a 1.6 Gb/s half-rate receiver lane in SKY130 at 
 
 The paper gives the aim of its placement, to find the location of the largest ISI (section 4.1), and a location counter that steps through positions (section 2.2). The largest cursor is the wrong target here for two reasons. The residual tail after the single-zero CTLE is of the same order as a distant echo. At ff the tail at 3 UI stays above half the echo at 8 UI at every CTLE code (3.62 against 2.54 mV at code 7, CI run, model bench, model), and a search by magnitude placed the tap on the tail in the first lane (design review L1). The echo of two like low-impedance discontinuities is also three-lobed, with a negative centre lobe between positive side lobes. Its leading lobe is 0.36 to 0.78 of the centre, and the magnitude of the curvature scored it at 0.90 to 0.99 of the centre (model notes, third attempt, `make search-study`, model), which left those searches ambiguous or on the side lobe (design review T2).
 
-The logic does not scan. In SEARCH it sums c_p, the correlation of the error sign with d[n-p] for p = 2 to 9, over 2048 usable samples, all lags at once. For each candidate p = 3 to 8 it forms t(p) = 2 c_p - c_(p-1) - c_(p+1). The score is s t(p) when c_p itself has the expected sign s and s t(p) is positive, and zero otherwise. s is negative by default and positive when SEARCH_FLOOR bit 15 is set. The tap goes to the largest score. The search ends in FAIL cause 3 when the winner is ahead of the runner-up by less than SEARCH_MARGIN (32), scores under SEARCH_FLOOR (976), both in halved counts, or is tied to another lag on the usable samples, which PRBS7 always causes at lags 6 to 8.
+The logic does not scan. In SEARCH it sums c_p, the correlation of the error sign with d[n-p] for p = 2 to 9, over 2048 usable samples, all lags at once. For each candidate p = 3 to 8 it forms t(p) = 2 c_p - c_(p-1) - c_(p+1). The score is s t(p) when c_p itself has the expected sign s and s t(p) is positive, and zero otherwise. s is negative by default and positive when SEARCH_FLOOR bit 15 is set. The tap goes to the largest score. The search ends in FAIL cause 3 when the winner is tied to another lag on the usable samples, which PRBS7 always causes at lags 6 to 8, or when it reaches SEARCH_FLOOR (976) but is ahead of the runner-up by less than SEARCH_MARGIN (32), both in halved counts. A winner under the floor means that no echo stands out of the channel's tail, so the tap stays off, STATUS bit 10 is set and the training goes on to LOCKED.
 
 - On the model's cursors with the leading lobe raised to 0.8 and 1.0 of the centre, the unsigned curvature placed a side lobe in 1 to 6 of 12 cases and the signed rule in none (model notes, fourth attempt, run folders params and search/study, model).
-- The RTL trained on the model placed every echo from 3 to 8 UI at tt, ss and ff (cursor_hits 6 of 6), with every tap within 2 LSB of final by 81,152 UI at worst, and every case that must end ambiguous did (CI run, model bench, model with the real RTL). In the lane bench the tap sat on the echo's cursor 5 at every corner (CI run, model with the real RTL).
+- The RTL trained on the model placed every echo from 3 to 8 UI at tt, ss and ff (cursor_hits 6 of 6), with every tap within 2 LSB of final by 81,920 UI at worst, the channel without echo locked with the tap off and both PRBS7 cases ended ambiguous (fresh-clone CI run on e7360d1, model bench, model with the real RTL). In the lane bench the tap sat on the echo's cursor 5 at every corner (CI run, model with the real RTL).
 - The floor lies about two standard deviations of the seed-to-seed spread from both neighbours. Over six seeds the tail at ss code 6 without echo scored 717 to 937 counts and the echo at 8 UI at ff 1013 to 1218 (logic notes, run folders search/train1 and search/seeds, model with the real RTL).
 - The polarity bit must match the channel. A positive echo with the default polarity locked on its negative leading lobe (logic notes, run folder search/side, model with the real RTL).
 
