@@ -48,7 +48,7 @@ layout-picture: build/layout/summer.gds
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff pending lane-tt lane-behavioural
+.PHONY: test pytest signoff pending lane-tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -71,11 +71,6 @@ test: netlist pytest rtl-lint
 # DESIGN RUNS
 lane-tt: netlist layout
 	signoff sim signoff/gumtap.toml lane --corner tt
-
-lane-behavioural:
-	@mkdir -p build/behavioural
-	$(PYTHON) lane/lane_bench.py --stand-ins --header spice/behavioural/header.spice \
-	  --netlist spice/behavioural/cells.spice --dir build/behavioural
 
 # One lane at tt with the listed cells as transistors and the rest behavioural,
 # e.g. make lane-mixed TRANSISTORS=rx_pad,rx_term,bias,ctle

@@ -134,7 +134,6 @@ The first command netlists the schematics and runs the transistor lane at tt (ab
 | make pytest | unit tests of the measurements, the code fit, the channel, the driver, the model and the logic benches' checks |
 | make signoff | `signoff run` on every configuration in signoff/ |
 | make lane-tt | the lane bench at tt through `signoff sim` |
-| make lane-behavioural | the lane bench on behavioural stand-ins (spice/behavioural), for debugging only |
 | make lane-mixed TRANSISTORS=a,b | the lane with the listed leaves as transistors and the rest behavioural |
 | make rtl-lint | Yosys (read_slang) on the logic, failing on any latch or error, then a generic synthesis |
 | make logic-bench, make reset-bench | the cocotb bench of the logic around the model, and the Icarus reset test |

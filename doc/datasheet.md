@@ -292,7 +292,6 @@ signoff/pending lists every item that is not met or not built:
 - Multi-finger devices (nf_bins). At ss and ff multi-finger devices differ from single fingers by up to 37% near threshold in slide_mux and 18 to 24% in mux_latch. The cells are not redrawn.
 - Two sliding taps (second_sliding_tap). Not built. Room is kept for a second one in the summer and the search.
 - The 2 Gb/s tap (lane_2g_tap). At 2 Gb/s the sliding tap is not on the echo's cursor (2 Gb/s stretch).
-- Behavioural lane (lane_behavioural). The debugging target did not finish in 20 minutes. It is not in CI.
 - CI time (ci_time). The fresh-clone CI run on fa0323e, with the extracted summer in the lane and model benches, took 4,656 s on 8 cores against an aim of 30 minutes (2,893 s for the gumtap rows and 1,484 s for the faults).
 
 Some limits of the training belong to the channel rather than to a row:

@@ -384,5 +384,5 @@ What limits the 2 Gb/s run:
 - **Error signs against the fitted levels.** At tt, 2 of the 162 compared error signs disagreed with the summer output against its fitted level, outside the 10 mV guard. The levels are built from the threshold LSB and offset of a trip search in 8 mV steps, and the first thdac's outputs settled in about 20 ns under the slicer's kickback, so the fitted level could sit several mV off. With the slicer and thdac redesigned against kickback memory, the tt lane shows no disagreement (bus_order_errors 0), and the measured offset at tt dropped from 9.1 mV to 0.0 mV.
 - **Slicer kickback in the eye and the levels.** With the eye read at the effective sampling instant, model_eye_error_pct was 21.89 at tt and 26.07 at ss, and rx_err stayed 0 on every compared bit (trained/out-tt1, trained/out-ss1). The three slicers of a half kick back onto the shared summer output (about 550 ohm per side), which scales it by about 0.81 at the effective instant, and the error slicer near its threshold trips more than 130 mV above the level that the slicer blocks assign to its code. We first suspected the threshold gain at codes near 200, but it is within 1% of the gain at code 100 (gain-ss, thdac-ss). Both eyes are now read at the slicer clock edges, as the plan defines the eye, which brought the error to 3.82% at tt and 6.06% at ss. The model now takes the error slicers' LSB and offset from two rx_half copies behind the summer, so rx_err reads 1 on 37 of the 81 compared ones at tt and 25 at ss. The kickback itself is not reduced (slicer notes), and the trip still moves with the previous bit by 20 mV at tt and about 50 mV at ss (Error signs), so lane_bus_order is still missed at both corners.
 - **Tap one cursor early at ss.** The training locked with hs_pos 1 (cursor 4) while the echo's cursor is 5, because the excess rule ranks cursor 4 first on the model's ss cursors. The search is being reworked (logic notes).
-- **Stand-ins stopped at the position map.** With the model's block simulations in the lane bench, `make lane-behavioural` stopped at the position map's own vbn check, because the behavioural bias gave exactly 0.700 V. Its resistor now sets the schematic's 0.97 V, and a run with `--codes-only` on the stand-ins reaches the model's eye.
+- **Stand-ins stopped at the position map.** With the model's block simulations in the lane bench, `make lane-behavioural` stopped at the position map's own vbn check, because the behavioural bias gave exactly 0.700 V. Its resistor now sets the schematic's 0.97 V, and a run with `--codes-only` on the stand-ins reaches the model's eye. The whole behavioural lane's transient had still not finished after 20 minutes, so the `make lane-behavioural` target was removed. The stand-ins stay for `make lane-mixed`, which replaces chosen leaves by their schematics.
 - **Short tail at 2 Gb/s.** The first lane_2g run (lane2g/out-tt) reported 79 errors of 162 bits, and capture_shift 16. The received stream was the sent PRBS7 without an error, but its last compared word came after the run ended. The channel's flight time (about 7 ns to the sampling instant) is fixed, so at 500 ps it takes more bits, and the alignments that covered the whole window were all wrong ones. The last compared word is captured 24 bits after the window at tt, and the stretch rate now has a 28-bit tail (lane2g/out-tt1, 0 errors, capture_shift 10).
