@@ -59,7 +59,7 @@ The model's BER estimate at tt is made for the codes that the RTL trained with t
 
 Block figures that the lane bench measured in the run on e7360d1, at tt, ss and ff: main cursor 224.9, 238.4 and 173.8 mV at the summer output, h2 LSB 2.65, 2.55 and 2.65 mV, sliding LSB 1.48, 1.43 and 1.48 mV, data-slicer threshold LSB 1.78, 1.31 and 2.22 mV at the slicer input, error-slicer threshold LSB 2.57, 1.80 and 3.17 mV behind the summer after a 0, the error slicer's trip after a 1 less after a 0 at code 100 of 7.3, 8.4 and 2.6 mV, and the slicer clock edge 31.4, 39.3 and 20.1 ps ahead of the sampling instant. The error-slicer LSBs are lower than in the run on 2ab6c63 (2.65, 1.95 and 3.23 mV), because the model's halves runs now step the summer input through a previous bit on a 0.8 UI ramp, as the lane does, instead of from a flat zero (model notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench, the longest job, and the model bench's block simulations dominate CI. The fresh-clone run on e7360d1 took 2,943 s on 8 cores with nothing else running: 1,938 s for the gumtap rows, 840 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration (100 s of rows). That is still over the 30 minutes that CI aims at (signoff/pending ci_time). The earlier run on fa0323e took 4,656 s, with six stray slicer simulations beside it for ten minutes. In the run on e7360d1, 567 unit tests passed, gumtap ended SIGNOFF OPEN with 32 of 33 items (only lane_bus_order failing, pending) and its three faults caught, and signoff/summer.toml ended SIGNOFF PASS.
+The lane bench, the longest job, and the model bench's block simulations dominate CI. The fresh-clone run on e7360d1 took 2,943 s on 8 cores with nothing else running: 1,938 s for the gumtap rows, 840 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration (100 s of rows). A second fresh-clone run, on da1ef12 (documents, the plot script and the Makefile changed since), repeated every gumtap figure to the last digit in 2,765 s (1,839 s for the rows, 775 s for the faults). That is still over the 30 minutes that CI aims at (signoff/pending ci_time). The earlier run on fa0323e took 4,656 s, with six stray slicer simulations beside it for ten minutes. In the run on e7360d1, 567 unit tests passed, gumtap ended SIGNOFF OPEN with 32 of 33 items (only lane_bus_order failing, pending) and its three faults caught, and signoff/summer.toml ended SIGNOFF PASS.
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
