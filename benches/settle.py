@@ -4,8 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lane"))
-from measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata
 
 
 def settle_times(time, output, drive, vdd, steps, hold=1e-9, guard=250e-12):

@@ -1,30 +1,23 @@
 #!/usr/bin/env python3
-import argparse
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "lane"), str(ROOT / "channel"), str(ROOT)]
-# The model's modules import lane_bench, so run as a script this file registers itself under that
-# name. Otherwise they would load a second copy, with its own CHECK_POINTS and SimulationError.
-sys.modules.setdefault("lane_bench", sys.modules[__name__])
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "channel"), str(ROOT)]
 
+import deck  # noqa: E402
+from deck import CLOCK, CLOCK_OHMS, CODE_OHMS, EDGE, IREF, STEP, UI, clock_source, code_source, control  # noqa: E402
+from deck import deck_head, printed, run_ngspice, MeasureError, SimulationError  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
 import driver  # noqa: E402
 import prbs  # noqa: E402
 
-UI = driver.BIT_PERIOD
-CLOCK = 2 * UI
 CAPTURE_PERIOD = 2 * CLOCK  # clk400 from the divider
 WORD_PERIOD = 8 * CLOCK  # clk100, the logic's clock
 STRETCH = UI != driver.DESIGN_PERIOD
-EDGE = 50e-12
 # The compared window holds as many ones as zeros of the PRBS7, so that the mean pad differential
 # measures only the offset left on the coupling capacitors.
 SETTLE_BITS = 16
@@ -33,10 +26,6 @@ COMPARED_BITS = 162
 # fixed flight time is more bits, and tt needs 24 there, so the stretch rate gets a spare word.
 TAIL_BITS = 28 if STRETCH else 16
 LEAD_IN = 4e-9
-CODE_OHMS = 1000
-CLOCK_OHMS = 50
-IREF = 50e-6
-STEP = 10e-12  # maximum time step of the lane runs; edges get finer steps from the error control
 RESET_OHMS = 1000
 RESET_CYCLES = 4  # ck90 periods with rst_n low after the first edge
 RESET_EDGES = 3  # the divider's clk400 and clk100 first rise on the third ck90 edge after the release
@@ -67,95 +56,8 @@ POWER_UP = 500e-9  # vbn (R1 and the tail gates) and the channel's common mode h
 POWER_UP_SAVED = 1e-9  # end of the power-up that is written out
 POWER_UP_STEP = 1e-9
 
-# OPERATING POINT WINDOWS
-# Every corner's block figures lie inside: vbn 0.935 to 1.007 V (bias notes), summer output
-# common mode 1.31 to 1.43 V (summer notes). Supply windows are in mA for each deck.
-BIAS_WINDOW = (0.85, 1.10)
-PAD_WINDOW = (0.95, 1.25)  # rx_term's VCM, 1.05 to 1.16 V in our runs
-SUMMER_WINDOW = (1.10, 1.65)
-SUPPLY_WINDOWS = {"taps": (2.0, 8.0), "slicers": (1.0, 8.0), "halves": (5.0, 18.0), "front end": (6.0, 20.0),
-                  "lane": (8.0, 24.0)}
-CHECK_POINTS = True  # off only for behavioural stand-ins, which draw no supply current
-
-
-# NGSPICE
-class SimulationError(RuntimeError):
-    pass
-
-
-def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if "error" in line.lower() and "warning" not in line.lower()]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"ngspice failed on {name}: {(failed or ['exit %d' % result.returncode])[0]}")
-    return result.stdout
-
-
-# Source stepping goes straight from plain Newton to source stepping. Under signoff's start-up
-# file (ngbehavior=hsa) true gmin stepping settled the ff front end on a false point.
-STEPPING = {"source stepping": "gminsteps=0", "gmin stepping": ""}
-
-
-def deck_head(setup, title, *extra, stepping="source stepping"):
-    includes = [setup.header, setup.netlist, *extra]
-    options = f".options bypass=1 {STEPPING[stepping]}".rstrip()
-    return "\n".join([f"* {title}", *(f".include {path}" for path in includes), options, ""])
-
-
-def control(analysis, vectors, out):
-    return "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "option numdgt=9", analysis, f"wrdata {out} {' '.join(vectors)}", ".endc", ".end", ""])
-
-
-def check_operating_point(deck, bias, summers=(), supply=None, pads=None):
-    """Fail unless the bias line, the summer common modes, the supply current and the pads' common
-    mode lie in their windows.
-
-    supply is the current drawn from vdd in amperes, judged against the deck's window.
-    """
-    values = {"vbn": bias}
-    windows = {"vbn": BIAS_WINDOW}
-    if pads is not None:
-        values["pad common mode"] = pads
-        windows["pad common mode"] = PAD_WINDOW
-    for index, common in enumerate(summers):
-        values[f"summer common mode {index}"] = common
-        windows[f"summer common mode {index}"] = SUMMER_WINDOW
-    if supply is not None:
-        values["supply mA"] = supply * 1e3
-        windows["supply mA"] = SUPPLY_WINDOWS[deck]
-    faults = measure.window_faults(values, windows)
-    if faults and CHECK_POINTS:
-        raise MeasureError(f"{deck}: false operating point ({'; '.join(faults)})")
-
 
 # SOURCES
-def code_source(net, bit, vdd):
-    return f"v_{net} {net}_src 0 {vdd if bit else 0}\nr_{net} {net}_src {net} {CODE_OHMS}"
-
-
-def clock_source(net, first_rise, vdd, paired=False):
-    # Edges and width sit a few fs off the picosecond grid, so that no breakpoint interval is
-    # a whole number of maximum steps (ngspice then aborts with a time step too small).
-    period = CLOCK
-    edge = EDGE + 1.3e-15
-    width = period / 2 - edge + 0.7e-15
-    if paired:
-        # One phase must fall exactly where its complement rises. Breakpoints 0.7 fs apart made
-        # ngspice restart from a 0.07 fs step at every clock edge, about 20 steps each time.
-        width = period / 2 - edge
-    delay = first_rise - edge / 2
-    while delay < 0:
-        delay += period
-    return (f"v_{net} {net}_src 0 pulse(0 {vdd} {delay:.9e} {edge:.9e} {edge:.9e} {width:.9e} {period:.6e})\n"
-            f"r_{net} {net}_src {net} {CLOCK_OHMS}")
-
-
 def first_ck90_rise(clock_rise):
     """The lane's first ck90 rise, in its first clock period, at the phase that clock_rise sets."""
     first = (clock_rise + CLOCK / 4) % CLOCK
@@ -260,173 +162,6 @@ def lane_instance(setup, codes, clock_rise, bits, pad_common=None, lead_in=LEAD_
     return "\n".join(lines)
 
 
-# BLOCK SIMULATIONS
-def printed(output, name, count):
-    """Values that ngspice printed as 'name = value', exactly count of them."""
-    values = [line.split("=", 1)[1] for line in output.splitlines() if line.strip().startswith(f"{name} =")]
-    try:
-        values = [float(value) for value in values]
-    except ValueError as error:
-        raise MeasureError(f"unparsed value of {name}: {error}") from error
-    if len(values) != count:
-        raise MeasureError(f"{len(values)} values of {name} printed instead of {count}")
-    return values
-
-
-def slicer_fixture(setup, inputs, codes):
-    """A clock buffer loaded as in the lane, driving three slicers with their own inputs and thresholds."""
-    vdd = setup.vdd
-    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}",
-             "xbias iref vbn vdd 0 bias", "xck ck k vdd 0 clkbuf"]
-    for index, (wave, code) in enumerate(zip(inputs, codes)):
-        lines.append(f"v_ip{index} ip{index}_src 0 pwl({wave[0]})")
-        lines.append(f"v_in{index} in{index}_src 0 pwl({wave[1]})")
-        lines.append(f"r_ip{index} ip{index}_src ip{index} 200")
-        lines.append(f"r_in{index} in{index}_src in{index} 200")
-        for k, bit in enumerate(measure.twos_complement(code, 9)):
-            lines.append(code_source(f"b{index}_{k}", bit, vdd))
-        lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
-        lines.append(f"xs{index} ip{index} in{index} thp{index} thn{index} k q{index} qb{index} vdd 0 slicer")
-    lines.append("xml q0 q1 q2 k 0 0 ml vdd 0 mux_latch")
-    lines += [f"xf{k} 0 k f{k} vdd 0 dff" for k in range(12)]
-    return "\n".join(lines)
-
-
-def pwl_text(points):
-    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-
-
-def differential_steps(common, levels, times, edge=20e-12):
-    """PWL texts for the two legs of a differential input that holds levels[k] from times[k]."""
-    plus, minus = [(0.0, common + levels[0] / 2)], [(0.0, common - levels[0] / 2)]
-    for level, start in zip(levels[1:], times[1:]):
-        previous = plus[-1][1] - common
-        plus += [(start - edge / 2, common + previous), (start + edge / 2, common + level / 2)]
-        minus += [(start - edge / 2, common - previous), (start + edge / 2, common - level / 2)]
-    return pwl_text(plus), pwl_text(minus)
-
-
-def threshold_voltages(setup, code):
-    """Differential thdac output at +code and -code, which centres the trip-point ramps."""
-    vdd = setup.vdd
-    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias"]
-    for index, value in enumerate((code, -code)):
-        for k, bit in enumerate(measure.twos_complement(value, 9)):
-            lines.append(code_source(f"b{index}_{k}", bit, vdd))
-        lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
-    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n"
-    text += ".control\nset num_threads=1\nop\nprint v(thp0)-v(thn0) v(thp1)-v(thn1)\nprint v(vbn)\n.endc\n.end\n"
-    output = run_ngspice(setup.folder, "thresholds", text)
-    check_operating_point("thresholds", printed(output, "v(vbn)", 1)[0])
-    values = [float(line.split("=")[1]) for line in output.splitlines() if "v(thp" in line and "=" in line]
-    if len(values) != 2 or not values[0] > 0 > values[1]:
-        raise MeasureError(f"threshold DAC outputs at +-{code}: {values}")
-    return values
-
-
-def slicer_run(setup, name, scan, spans, code, count, below):
-    """One run of the slicer fixture.
-
-    With scan, slicer 0 sees a 40 mV step swept across its clock edges. Slicers 1 and 2 sit at
-    threshold codes +code and -code and see rising ramps over spans, after warm-up cycles below
-    them by below, so that every trip point is approached from below.
-    """
-    first = 2e-9 + 2 * CLOCK
-    edges = first + CLOCK * np.arange(count)
-    offsets = -60e-12 + 330e-12 * np.arange(count) / (count - 1)
-    quiet = (f"0 {setup.common - 0.01}", f"0 {setup.common + 0.01}")
-    waves = [quiet]
-    if scan:
-        levels, times = [-0.02], [0.0]
-        for edge, offset in zip(edges, offsets):
-            levels += [0.02, -0.02]
-            times += [edge + offset, edge + CLOCK / 2 + 100e-12]
-        waves = [differential_steps(setup.common, levels, times)]
-    ramps = []
-    for low, high in spans:
-        ramp = np.linspace(low, high, count)
-        times = [0.0] + [edge - CLOCK / 2 + 100e-12 for edge in edges]
-        waves.append(differential_steps(setup.common, [low - below] + list(ramp), times))
-        ramps.append(ramp)
-    stop = first + count * CLOCK
-    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code]) + "\n"
-    text += ".options klu\n" + clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
-    probes = ["v(q0)", "v(q1)", "v(q2)", "v(vbn)", "i(vdd)"]
-    text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, f"{name}.txt")
-    run_ngspice(setup.folder, name, text)
-    wave = measure.read_wrdata(setup.folder / f"{name}.txt", probes)
-    check_operating_point("slicers", wave["v(vbn)"][0], supply=-wave["i(vdd)"][0])
-    instants = edges + 0.55 * CLOCK
-    decisions = [measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
-                 for index in range(3)]
-
-    delay = measure.switch_point(decisions[0], offsets, 1) if scan else None
-    trips = [measure.switch_point(bits, ramp, 0) for bits, ramp in zip(decisions[1:], ramps)]
-    return delay, trips
-
-
-def slicer_blocks(setup, code=100, count=40):
-    """Sampling delay, input offset and threshold LSB of a slicer behind its clock buffer.
-
-    The ramps run from a fifth to 1.6 times the DAC outputs at threshold codes +code and -code,
-    in steps of about 8 mV. A finer second ramp was dropped, because these slicers trip up to
-    about 15 mV later after a long run of large overdrive than after small steps, which the
-    fine ramp then missed.
-    """
-    spans = [tuple(sorted((0.2 * volts - 0.05 * np.sign(volts), 1.6 * volts + 0.05 * np.sign(volts))))
-             for volts in threshold_voltages(setup, code)]
-    delay, trips = slicer_run(setup, "slicers", True, spans, code, count, 0.1)
-    return delay, (trips[0] + trips[1]) / 2, (trips[0] - trips[1]) / (2 * code)
-
-
-def tap_steps(setup):
-    """h2 and sliding DAC steps at the summer output, from DC runs at full scale."""
-    vdd = setup.vdd
-    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias",
-             "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
-             "xctle inp inn cp cn c1 c1 c1 cal vbn vdd 0 ctle",
-             f"v_c1 c1 0 {vdd}", f"v_cal cal 0 {vdd}",
-             "xsum cp cn op on h2d hsd h2s m1 m1 m1 m1 m1 hss m1 m1 m1 m1 m1 vbn vdd 0 summer",
-             f"v_m1 m1 0 {vdd}", "v_h2s h2s 0 0", "v_hss hss 0 0", "v_h2d h2d 0 0", "v_hsd hsd 0 0",
-             "cl_p op 0 45f", "cl_n on 0 45f"]
-    runs = []
-    for name in ("h2d", "hsd"):
-        for level in (vdd, 0):
-            runs.append(f"alter v_h2d dc = 0\nalter v_hsd dc = 0\nalter v_{name} dc = {level}\nop\n"
-                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2\nprint (v(cp)+v(cn))/2\n"
-                        f"print v(vbn)\nprint -i(vdd)")
-    text = deck_head(setup, "tap steps") + "\n".join(lines) + "\n"
-    text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
-    output = run_ngspice(setup.folder, "taps", text)
-    values = printed(output, "v(op)-v(on)", 4)
-    commons = printed(output, "(v(op)+v(on))/2", 4)
-    inputs = printed(output, "(v(cp)+v(cn))/2", 4)
-    bias = printed(output, "v(vbn)", 4)
-    supplies = printed(output, "-i(vdd)", 4)
-    for point in zip(bias, commons, supplies):
-        check_operating_point("taps", point[0], point[1:2], point[2])
-    h2 = (values[1] - values[0]) / 62
-    slide = (values[3] - values[2]) / 62
-    if h2 <= 0 or slide <= 0:
-        raise MeasureError(f"a tap DAC has the wrong sign: h2 {h2:g}, sliding {slide:g}")
-    return h2, slide, float(np.mean(commons)), float(np.mean(inputs))
-
-
-def summers_with_slicers():
-    """Both summers on cp/cn with taps off, each loaded by its three slicers and their thdacs at code 0."""
-    lines = []
-    for half in ("even", "odd"):
-        lines.append(f"x{half}_sum cp cn {half}_p {half}_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer")
-        # route to the slicers, as in rx_half
-        lines += [f"cw_{half}_p {half}_p 0 10f", f"cw_{half}_n {half}_n 0 10f"]
-        for slicer in "abx":
-            zeros = " ".join(["lo"] * 9)
-            lines.append(f"x{half}_th{slicer} {zeros} {half}_t{slicer}p {half}_t{slicer}n vbn vdd 0 thdac")
-            lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
-                         f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
-    return lines
-
-
 # LANE RUN
 def lane_run(setup, codes, delay, phase):
     sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
@@ -447,7 +182,7 @@ def lane_run(setup, codes, delay, phase):
     # KLU cannot add a matrix entry for a nodeset on a net that only XSPICE bridges drive, which
     # the behavioural stand-ins have, so they keep the default solver.
     body = lane_instance(setup, codes, clock_rise, sequence) + node_sets(settled)
-    body += ".options klu\n" if CHECK_POINTS else ""
+    body += ".options klu\n" if deck.CHECK_POINTS else ""
     text = deck_head(setup, "lane", *setup.levels) + body
     text += f".tran {STEP:g} {stop:.6e}\n" + control("run", probes, "lane.txt")
     run_ngspice(setup.folder, "lane", text)
@@ -523,7 +258,7 @@ def node_sets(settled):
 def check_lane_point(wave):
     """The operating-point check on the first row of the lane's waves."""
     commons = [(wave[f"v(xlane.x{half}.sump)"][0] + wave[f"v(xlane.x{half}.sumn)"][0]) / 2 for half in ("even", "odd")]
-    check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
+    deck.check_operating_point("lane", wave["v(xlane.vbn)"][0], commons, -wave["i(vdd)"][0],
                           (wave["v(inp)"][0] + wave["v(inn)"][0]) / 2)
 
 
@@ -766,68 +501,32 @@ def divider_clocks(setup, wave, start):
     return rates
 
 
-def model_placement(params, folder):
+def model_placement(params, lane_port, plain_port):
     """Sampling phase of the model link on the lane's channel, the cursors there, and the echo alone.
 
     The phase is the link's (best_phase of the even pulse at the bring-up code). The echo is the
-    pulse of the lane's channel less that of the same channel with its echo connectors as line,
-    both at that phase.
+    pulse of the lane's channel less that of the same channel with its echo connectors as line
+    (plain_port), both at that phase.
     """
-    import generate
-    from model import model_bench, pulse
+    from model import model_bench
 
-    folder.mkdir(parents=True, exist_ok=True)
-    lane_port = pulse.channel_port(CHANNEL.read_text(), folder)
-    plain_port = pulse.channel_port(generate.netlist_text(echo=False, workdir=folder), folder)
     phase, pair = model_bench.cursor_pair(params, params.bring_up_code, lane_port)
     _, plain = model_bench.cursor_pair(params, params.bring_up_code, plain_port, phase)
     return phase, pair[0], pair[0] - plain[0]
 
 
 # MAIN
-class Setup:
-    def __init__(self, header, netlist, folder, vdd, levels):
-        self.header, self.netlist, self.folder = header, netlist, Path(folder)
-        self.vdd = vdd
-        self.levels = levels
-        self.common = 1.3
-        self.ctle_common = 1.4
-
-
-def bench_parser():
-    """Arguments of a command bench, with signoff's environment as their defaults."""
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    return parser
-
-
-def bench_setup(parser, args, levels=()):
-    """The Setup of a command bench, with its run folder made."""
-    if not (args.header and args.netlist and args.dir):
-        parser.error("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR (or --header, --netlist, --dir)")
-    setup = Setup(Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve(), args.vdd,
-                  list(levels))
-    setup.folder.mkdir(parents=True, exist_ok=True)
-    return setup
-
-
 def main(argv=None):
-    parser = bench_parser()
+    parser = deck.bench_parser()
     parser.add_argument("--codes-only", action="store_true",
                         help="stop after the training, the placement and the model's eye")
     parser.add_argument("--stand-ins", action="store_true",
                         help="the cells are behavioural stand-ins, so the operating points are not checked")
     args = parser.parse_args(argv)
     levels = [str(ROOT / "spice" / "rx_half.spice"), str(ROOT / "spice" / "rx_lane.spice"), str(CHANNEL)]
-    setup = bench_setup(parser, args, levels)
+    setup = deck.bench_setup(parser, args, levels)
     failures = []
-    global CHECK_POINTS
-    CHECK_POINTS = not args.stand_ins
+    deck.CHECK_POINTS = not args.stand_ins
     if args.stand_ins:
         print("operating points not checked: behavioural stand-ins", file=sys.stderr)
 
@@ -836,7 +535,10 @@ def main(argv=None):
     from model import model_bench
     from model import pulse as model_pulse
 
-    params, _ = model_bench.corner_params(setup, args.corner, args.temp, setup.folder / "channels")
+    channels = setup.folder / "channels"
+    nominal = model_bench.nominal_port(channels)
+    ports = model_bench.channel_ports(channels, (model_bench.BUDGET_PLACEMENT,))
+    params, _ = model_bench.corner_params(setup, args.corner, args.temp, nominal, ports)
     params.generator = f"lane/lane_bench.py at {args.corner}"
     params_path = setup.folder / "model_params.json"
     params.save(params_path)
@@ -873,7 +575,8 @@ def main(argv=None):
         print(f"{name} = {codes[name]}")
 
     # placement and phase
-    phase, cursors, echo = model_placement(params, setup.folder / "channels")
+    lane_port = model_pulse.channel_port(CHANNEL.read_text(), channels)
+    phase, cursors, echo = model_placement(params, lane_port, ports[None])
     first = -model_pulse.PRECURSORS
     placed, sign = params.position_map[codes["hs_pos"]]
     cursor = model_bench.model_link.echo_cursor_of(echo, first)
@@ -885,7 +588,7 @@ def main(argv=None):
     print(f"tap_position_error = {abs(placed - cursor)}")
     if STRETCH:
         print(f"ui_ps = {UI * 1e12:.1f}")
-        print(f"echo_lobe_ui = {echo_lobe_ui(setup.folder / 'channels'):.3f}")
+        print(f"echo_lobe_ui = {echo_lobe_ui(channels):.3f}")
 
     # model eye on the lane's bits and codes, at the effective sampling instants
     sequence = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
@@ -895,7 +598,7 @@ def main(argv=None):
     instants = even_sample + compared * UI
     lane_levels_v = lane_levels(params, codes)
     eye_codes = dict(codes, h1=lane_levels_v["h1"])
-    at_sampling = model_eye.lane_eye(params_path, eye_codes, sequence, launch, instants, compared, CHANNEL)
+    at_sampling = model_eye.lane_eye(params_path, eye_codes, sequence, launch, instants, compared, lane_port)
     print(f"model_eye_sampling_mv = {at_sampling * 1e3:.2f}")
     info = {"params": str(params_path), "train_state": state, "train_cause": result["cause"],
             "train_ui": result["ui"], "echo_ui": echo_ui, "codes": codes, "registers": result["registers"],
@@ -927,7 +630,7 @@ def main(argv=None):
             print(f"{net}_mhz = {mhz:.1f}")
 
     # model eye at the lane's slicer clock edges
-    model = model_eye.lane_eye(params_path, eye_codes, sequence, launch, edges, compared, CHANNEL)
+    model = model_eye.lane_eye(params_path, eye_codes, sequence, launch, edges, compared, lane_port)
     print(f"model_eye_mv = {model * 1e3:.2f}")
     info.update(slicer_clock_edges_s=edges.tolist(), model_eye_mv=model * 1e3)
     (setup.folder / "codes.json").write_text(json.dumps(info, indent=1))

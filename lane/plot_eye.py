@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "channel"))
 import driver  # noqa: E402
 import measure  # noqa: E402

@@ -1,9 +1,9 @@
 import numpy as np
 
-from model import params as model_params  # also puts lane/ and channel/ on the path
-import lane_bench
+from model import params as model_params  # also puts benches/ and channel/ on the path
+import deck
 import measure
-from lane_bench import IREF, code_source, deck_head, run_ngspice
+from deck import CLOCK, IREF, STEP, UI, code_source, deck_head, printed, run_ngspice
 from measure import MeasureError
 
 
@@ -11,9 +11,152 @@ SOURCE_OHMS = 50         # each leg of the channel's 100 ohm differential impeda
 COUPLING = "100n"
 HISTORY = (3, 4, 5, 6, 7, 8)
 RUN = "run\nrusage time"  # the log then holds the time of the analysis
+THRESHOLD_CODE = 100
 
+
+# TAP STEPS
+def tap_steps(setup):
+    """h2 and sliding DAC steps at the summer output, from DC runs at full scale."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias",
+             "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
+             "xctle inp inn cp cn c1 c1 c1 cal vbn vdd 0 ctle",
+             f"v_c1 c1 0 {vdd}", f"v_cal cal 0 {vdd}",
+             "xsum cp cn op on h2d hsd h2s m1 m1 m1 m1 m1 hss m1 m1 m1 m1 m1 vbn vdd 0 summer",
+             f"v_m1 m1 0 {vdd}", "v_h2s h2s 0 0", "v_hss hss 0 0", "v_h2d h2d 0 0", "v_hsd hsd 0 0",
+             "cl_p op 0 45f", "cl_n on 0 45f"]
+    runs = []
+    for name in ("h2d", "hsd"):
+        for level in (vdd, 0):
+            runs.append(f"alter v_h2d dc = 0\nalter v_hsd dc = 0\nalter v_{name} dc = {level}\nop\n"
+                        f"print v(op)-v(on)\nprint (v(op)+v(on))/2\nprint (v(cp)+v(cn))/2\n"
+                        f"print v(vbn)\nprint -i(vdd)")
+    text = deck_head(setup, "tap steps") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
+    output = run_ngspice(setup.folder, "taps", text)
+    values = printed(output, "v(op)-v(on)", 4)
+    commons = printed(output, "(v(op)+v(on))/2", 4)
+    inputs = printed(output, "(v(cp)+v(cn))/2", 4)
+    bias = printed(output, "v(vbn)", 4)
+    supplies = printed(output, "-i(vdd)", 4)
+    for point in zip(bias, commons, supplies):
+        deck.check_operating_point("taps", point[0], point[1:2], point[2])
+    h2 = (values[1] - values[0]) / 62
+    slide = (values[3] - values[2]) / 62
+    if h2 <= 0 or slide <= 0:
+        raise MeasureError(f"a tap DAC has the wrong sign: h2 {h2:g}, sliding {slide:g}")
+    return h2, slide, float(np.mean(commons)), float(np.mean(inputs))
+
+
+
+# SLICER BLOCKS
+def slicer_fixture(setup, inputs, codes):
+    """A clock buffer loaded as in the lane, driving three slicers with their own inputs and thresholds."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}",
+             "xbias iref vbn vdd 0 bias", "xck ck k vdd 0 clkbuf"]
+    for index, (wave, code) in enumerate(zip(inputs, codes)):
+        lines.append(f"v_ip{index} ip{index}_src 0 pwl({wave[0]})")
+        lines.append(f"v_in{index} in{index}_src 0 pwl({wave[1]})")
+        lines.append(f"r_ip{index} ip{index}_src ip{index} 200")
+        lines.append(f"r_in{index} in{index}_src in{index} 200")
+        for k, bit in enumerate(measure.twos_complement(code, 9)):
+            lines.append(code_source(f"b{index}_{k}", bit, vdd))
+        lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
+        lines.append(f"xs{index} ip{index} in{index} thp{index} thn{index} k q{index} qb{index} vdd 0 slicer")
+    lines.append("xml q0 q1 q2 k 0 0 ml vdd 0 mux_latch")
+    lines += [f"xf{k} 0 k f{k} vdd 0 dff" for k in range(12)]
+    return "\n".join(lines)
+
+
+def threshold_voltages(setup, code):
+    """Differential thdac output at +code and -code, which centres the trip-point ramps."""
+    vdd = setup.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", f"iiref vref iref {IREF}", "xbias iref vbn vdd 0 bias"]
+    for index, value in enumerate((code, -code)):
+        for k, bit in enumerate(measure.twos_complement(value, 9)):
+            lines.append(code_source(f"b{index}_{k}", bit, vdd))
+        lines.append(f"xth{index} {' '.join(f'b{index}_{k}' for k in range(9))} thp{index} thn{index} vbn vdd 0 thdac")
+    text = deck_head(setup, "threshold voltages") + "\n".join(lines) + "\n"
+    text += ".control\nset num_threads=1\nop\nprint v(thp0)-v(thn0) v(thp1)-v(thn1)\nprint v(vbn)\n.endc\n.end\n"
+    output = run_ngspice(setup.folder, "thresholds", text)
+    deck.check_operating_point("thresholds", printed(output, "v(vbn)", 1)[0])
+    values = [float(line.split("=")[1]) for line in output.splitlines() if "v(thp" in line and "=" in line]
+    if len(values) != 2 or not values[0] > 0 > values[1]:
+        raise MeasureError(f"threshold DAC outputs at +-{code}: {values}")
+    return values
+
+
+def slicer_run(setup, name, scan, spans, code, count, below):
+    """One run of the slicer fixture.
+
+    With scan, slicer 0 sees a 40 mV step swept across its clock edges. Slicers 1 and 2 sit at
+    threshold codes +code and -code and see rising ramps over spans, after warm-up cycles below
+    them by below, so that every trip point is approached from below.
+    """
+    first = 2e-9 + 2 * CLOCK
+    edges = first + CLOCK * np.arange(count)
+    offsets = -60e-12 + 330e-12 * np.arange(count) / (count - 1)
+    quiet = (f"0 {setup.common - 0.01}", f"0 {setup.common + 0.01}")
+    waves = [quiet]
+    if scan:
+        levels, times = [-0.02], [0.0]
+        for edge, offset in zip(edges, offsets):
+            levels += [0.02, -0.02]
+            times += [edge + offset, edge + CLOCK / 2 + 100e-12]
+        waves = [deck.differential_steps(setup.common, levels, times)]
+    ramps = []
+    for low, high in spans:
+        ramp = np.linspace(low, high, count)
+        times = [0.0] + [edge - CLOCK / 2 + 100e-12 for edge in edges]
+        waves.append(deck.differential_steps(setup.common, [low - below] + list(ramp), times))
+        ramps.append(ramp)
+    stop = first + count * CLOCK
+    text = deck_head(setup, "slicer blocks") + slicer_fixture(setup, waves, [0, code, -code]) + "\n"
+    text += ".options klu\n" + deck.clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
+    probes = ["v(q0)", "v(q1)", "v(q2)", "v(vbn)", "i(vdd)"]
+    text += f".tran {STEP:g} {stop:.6e}\n" + deck.control("run", probes, f"{name}.txt")
+    run_ngspice(setup.folder, name, text)
+    wave = measure.read_wrdata(setup.folder / f"{name}.txt", probes)
+    deck.check_operating_point("slicers", wave["v(vbn)"][0], supply=-wave["i(vdd)"][0])
+    instants = edges + 0.55 * CLOCK
+    decisions = [measure.logic_levels(measure.sample(wave["time"], wave[f"v(q{index})"], instants), setup.vdd)
+                 for index in range(3)]
+
+    delay = measure.switch_point(decisions[0], offsets, 1) if scan else None
+    trips = [measure.switch_point(bits, ramp, 0) for bits, ramp in zip(decisions[1:], ramps)]
+    return delay, trips
+
+
+def slicer_blocks(setup, volts, code=THRESHOLD_CODE, count=40):
+    """Sampling delay, input offset and threshold LSB of a slicer behind its clock buffer.
+
+    volts holds the DAC outputs at threshold codes +code and -code (threshold_voltages). The
+    ramps run from a fifth to 1.6 times these in steps of about 8 mV. A finer second ramp was
+    dropped, because these slicers trip up to about 15 mV later after a long run of large
+    overdrive than after small steps, which the fine ramp then missed.
+    """
+    spans = [tuple(sorted((0.2 * value - 0.05 * np.sign(value), 1.6 * value + 0.05 * np.sign(value))))
+             for value in volts]
+    delay, trips = slicer_run(setup, "slicers", True, spans, code, count, 0.1)
+    return delay, (trips[0] + trips[1]) / 2, (trips[0] - trips[1]) / (2 * code)
 
 # FRONT END
+def summers_with_slicers():
+    """Both summers on cp/cn with taps off, each loaded by its three slicers and their thdacs at code 0."""
+    lines = []
+    for half in ("even", "odd"):
+        lines.append(f"x{half}_sum cp cn {half}_p {half}_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vdd 0 summer")
+        # route to the slicers, as in rx_half
+        lines += [f"cw_{half}_p {half}_p 0 10f", f"cw_{half}_n {half}_n 0 10f"]
+        for slicer in "abx":
+            zeros = " ".join(["lo"] * 9)
+            lines.append(f"x{half}_th{slicer} {zeros} {half}_t{slicer}p {half}_t{slicer}n vbn vdd 0 thdac")
+            lines.append(f"x{half}_sl{slicer} {half}_p {half}_n {half}_t{slicer}p {half}_t{slicer}n ck "
+                         f"{half}_q{slicer} {half}_qb{slicer} vdd 0 slicer")
+    return lines
+
+
 def front_end_deck(setup):
     """Pads, rx_term, CTLE and both summers loaded by their slicers and thdacs, from 100 ohm differential.
 
@@ -31,9 +174,9 @@ def front_end_deck(setup):
              "xpadp inp vdd 0 rx_pad", "xpadn inn vdd 0 rx_pad", "xterm inp inn vdd 0 rx_term",
              "xctle inp inn cp cn c0 c1 c2 lo vbn vdd 0 ctle",
              code_source("c0", 0, vdd), code_source("c1", 0, vdd), code_source("c2", 0, vdd),
-             "v_lo lo_src 0 0", f"r_lo lo_src lo {lane_bench.CODE_OHMS}",
-             "v_ck ck_src 0 0", f"r_ck ck_src ck {lane_bench.CLOCK_OHMS}", ""]
-    return "\n".join(lines + lane_bench.summers_with_slicers()) + "\n"
+             "v_lo lo_src 0 0", f"r_lo lo_src lo {deck.CODE_OHMS}",
+             "v_ck ck_src 0 0", f"r_ck ck_src ck {deck.CLOCK_OHMS}", ""]
+    return "\n".join(lines + summers_with_slicers()) + "\n"
 
 
 def front_end_response(setup, noise=True):
@@ -166,8 +309,6 @@ def decode_positions(table):
     return result
 
 
-printed = lane_bench.printed
-
 
 # SLICER MEMORY AND RESOLVING TIME
 MEMORY_BLOCK = 24        # cycles of one history, as in the thdac's memory figure
@@ -182,26 +323,26 @@ def slicer_memory(setup):
     its resolving time.
     """
     count = 2 * MEMORY_BLOCK
-    first = 2e-9 + 2 * lane_bench.CLOCK
-    edges = first + lane_bench.CLOCK * np.arange(count)
-    changes = [0.0] + [edge - lane_bench.CLOCK / 2 + 100e-12 for edge in edges]
+    first = 2e-9 + 2 * CLOCK
+    edges = first + CLOCK * np.arange(count)
+    changes = [0.0] + [edge - CLOCK / 2 + 100e-12 for edge in edges]
     blocks = [MEMORY_LEVEL if index < MEMORY_BLOCK else -MEMORY_LEVEL for index in range(count)]
     flips = [0.005 if index % 2 == 0 else -0.005 for index in range(count)]
-    waves = [lane_bench.differential_steps(setup.common, [0.0] + blocks, changes),
-             lane_bench.differential_steps(setup.common, [-0.005] + flips, changes),
+    waves = [deck.differential_steps(setup.common, [0.0] + blocks, changes),
+             deck.differential_steps(setup.common, [-0.005] + flips, changes),
              (f"0 {setup.common - 0.01}", f"0 {setup.common + 0.01}")]
-    stop = first + count * lane_bench.CLOCK
-    text = deck_head(setup, "slicer memory") + lane_bench.slicer_fixture(setup, waves, [0, 0, 0]) + "\n"
-    text += ".options gminsteps=0\n" + lane_bench.clock_source("ck", first - 2 * lane_bench.CLOCK, setup.vdd) + "\n"
+    stop = first + count * CLOCK
+    text = deck_head(setup, "slicer memory") + slicer_fixture(setup, waves, [0, 0, 0]) + "\n"
+    text += ".options gminsteps=0\n" + deck.clock_source("ck", first - 2 * CLOCK, setup.vdd) + "\n"
     probes = ["v(thp0)", "v(thn0)", "v(q1)", "v(k)", "v(vbn)"]
-    text += f".tran {lane_bench.STEP:g} {stop:.6e}\n" + lane_bench.control(RUN, probes, "memory.txt")
+    text += f".tran {STEP:g} {stop:.6e}\n" + deck.control(RUN, probes, "memory.txt")
     run_ngspice(setup.folder, "memory", text)
     wave = measure.read_wrdata(setup.folder / "memory.txt", probes)
     if not 0.7 < wave["v(vbn)"][0] < 1.2:
         raise MeasureError(f"slicer memory: false operating point, vbn {wave['v(vbn)'][0]:.3f} V")
-    quiet = float(measure.sample(wave["time"], wave["v(thp0)"] - wave["v(thn0)"], [first - lane_bench.CLOCK])[0])
+    quiet = float(measure.sample(wave["time"], wave["v(thp0)"] - wave["v(thn0)"], [first - CLOCK])[0])
     threshold = measure.sample(wave["time"], wave["v(thp0)"] - wave["v(thn0)"], edges) - quiet
-    memory, tau = memory_figures(threshold, MEMORY_BLOCK, lane_bench.CLOCK)
+    memory, tau = memory_figures(threshold, MEMORY_BLOCK, CLOCK)
 
     clock = measure.rising_edges(wave["time"], wave["v(k)"], setup.vdd / 2)
     rises = measure.rising_edges(wave["time"], wave["v(q1)"], setup.vdd / 2)
@@ -271,9 +412,9 @@ def halves_deck(setup, inputs):
         lines.append(f"xhalf{half} ip{half} in{half} k{half} lo {taps} {' '.join(ports)} lo lo dec{half} err{half} "
                      f"vbn vdd 0 rx_half")
         lines += [f"xf{half}_{k} lo k{half} f{half}_{k} vdd 0 dff" for k in range(10)]
-    text = deck_head(setup, "slicers behind the summer", lane_bench.ROOT / "spice" / "rx_half.spice")
+    text = deck_head(setup, "slicers behind the summer", deck.ROOT / "spice" / "rx_half.spice")
     text += ".options klu\n"
-    text += "\n".join(lines) + "\n" + lane_bench.clock_source("ck", HALVES_LEAD, vdd) + "\n"
+    text += "\n".join(lines) + "\n" + deck.clock_source("ck", HALVES_LEAD, vdd) + "\n"
     return text
 
 
@@ -288,10 +429,10 @@ def bit_steps(tests, edges, delay):
         raise MeasureError(f"{len(tests)} tests for {len(edges)} clock edges")
     levels, times = [tests[0][0]], [0.0]
     for (previous, level), edge in zip(tests, edges):
-        boundary = edge + delay - lane_bench.UI / 2
+        boundary = edge + delay - UI / 2
         levels += [previous, level]
-        times += [boundary - lane_bench.UI, boundary]
-    if times[1] - BIT_RAMP * lane_bench.UI / 2 <= 0:
+        times += [boundary - UI, boundary]
+    if times[1] - BIT_RAMP * UI / 2 <= 0:
         raise MeasureError("the first bit's ramp starts before the run")
     return levels, times
 
@@ -304,28 +445,28 @@ def halves_run(setup, name, tests, delay):
     count = len(tests[0])
     if any(len(pairs) != count for pairs in tests):
         raise MeasureError("both halves need as many tests")
-    first = HALVES_LEAD + 2 * lane_bench.CLOCK
-    edges = first + lane_bench.CLOCK * np.arange(count)
+    first = HALVES_LEAD + 2 * CLOCK
+    edges = first + CLOCK * np.arange(count)
     inputs = []
     for pairs in tests:
         levels, times = bit_steps(pairs, edges, delay)
-        inputs.append(lane_bench.differential_steps(setup.ctle_common, levels, times, BIT_RAMP * lane_bench.UI))
+        inputs.append(deck.differential_steps(setup.ctle_common, levels, times, BIT_RAMP * UI))
     probes = ["v(k0)", "v(k1)", "v(err0)", "v(err1)", "v(xhalf0.sump)", "v(xhalf0.sumn)", "v(xhalf1.sump)",
               "v(xhalf1.sumn)", "v(vbn)", "i(vdd)"]
-    stop = first + count * lane_bench.CLOCK
-    text = halves_deck(setup, inputs) + f".tran {lane_bench.STEP:g} {stop:.6e}\n"
-    text += lane_bench.control(RUN, probes, f"{name}.txt")
+    stop = first + count * CLOCK
+    text = halves_deck(setup, inputs) + f".tran {STEP:g} {stop:.6e}\n"
+    text += deck.control(RUN, probes, f"{name}.txt")
     run_ngspice(setup.folder, name, text)
     wave = measure.read_wrdata(setup.folder / f"{name}.txt", probes)
     commons = [(wave[f"v(xhalf{half}.sump)"][0] + wave[f"v(xhalf{half}.sumn)"][0]) / 2 for half in (0, 1)]
-    lane_bench.check_operating_point("halves", wave["v(vbn)"][0], commons, -wave["i(vdd)"][0])
+    deck.check_operating_point("halves", wave["v(vbn)"][0], commons, -wave["i(vdd)"][0])
     time, results = wave["time"], []
     for half in (0, 1):
         clock = measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2)
-        at = measure.edges_after(clock, edges, lane_bench.UI)
+        at = measure.edges_after(clock, edges, UI)
         summer = measure.sample(time, wave[f"v(xhalf{half}.sump)"] - wave[f"v(xhalf{half}.sumn)"], at)
         decisions = measure.logic_levels(
-            measure.sample(time, wave[f"v(err{half})"], edges + 0.55 * lane_bench.CLOCK), setup.vdd)
+            measure.sample(time, wave[f"v(err{half})"], edges + 0.55 * CLOCK), setup.vdd)
         results.append((summer, decisions))
     return results
 
@@ -418,16 +559,69 @@ def error_slicer_lines(setup, dac_lsb, delay):
     return lsb, offset, [offset_one - offset, lsb_one - lsb], shifts
 
 
+# CLOCK LEAD
+CLOCK_CYCLES = 4
+
+
+def clock_lead(setup, delay):
+    """Time from the buffered slicer clock edge to the sampling instant, in the error slicers' fixture.
+
+    The error slicers' trips are read where each rx_half copy's buffered clock (k0, k1) rises, which
+    trails the clock pin by the buffer's delay under the lane's load. The sampling instant is the
+    pin's rise plus the slicer blocks' sampling delay. The first cycle is left out.
+    """
+    quiet = (f"0 {setup.ctle_common - 0.01}", f"0 {setup.ctle_common + 0.01}")
+    stop = HALVES_LEAD + (CLOCK_CYCLES + 1) * CLOCK
+    probes = ["v(ck)", "v(k0)", "v(k1)", "v(vbn)"]
+    text = halves_deck(setup, [quiet, quiet]) + f".tran {STEP:g} {stop:.6e}\n"
+    text += deck.control(RUN, probes, "clock_lead.txt")
+    run_ngspice(setup.folder, "clock_lead", text)
+    wave = measure.read_wrdata(setup.folder / "clock_lead.txt", probes)
+    time = wave["time"]
+    pins = measure.rising_edges(time, wave["v(ck)"], setup.vdd / 2)
+    pins = pins[pins > HALVES_LEAD + CLOCK / 2]
+    if len(pins) < CLOCK_CYCLES - 1:
+        raise MeasureError(f"clock lead: {len(pins)} clock pin edges after the first cycle")
+    buffered = [measure.edges_after(measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2), pins, UI) - pins
+                for half in (0, 1)]
+    lead = delay - float(np.mean(buffered))
+    if not 0 < lead < delay:
+        raise MeasureError(f"clock lead {lead * 1e12:.1f} ps is not between 0 and the sampling delay")
+    return lead
+
+
 # ALL BLOCKS
 def measure_corner(setup, corner, temp, noise=True):
     """Every model parameter of one corner from its block simulations."""
-    h2_lsb, slide_lsb, setup.common, setup.ctle_common = lane_bench.tap_steps(setup)
-    positions = position_map(setup, setup.ctle_common)
-    delay, offset, threshold_lsb = lane_bench.slicer_blocks(setup)
-    code = 100
-    plus, minus = lane_bench.threshold_voltages(setup, code)
-    dac_lsb = (plus - minus) / (2 * code)
-    memory, tau, resolve = slicer_memory(setup)
+
+    def taps(done):
+        h2_lsb, slide_lsb, setup.common, setup.ctle_common = tap_steps(setup)
+        return h2_lsb, slide_lsb
+
+    def slicers(done):
+        volts = threshold_voltages(setup, THRESHOLD_CODE)
+        return (volts, *slicer_blocks(setup, volts))
+
+    def error_slicers(done):
+        volts, delay = done["slicers"][:2]
+        return error_slicer_lines(setup, (volts[0] - volts[1]) / (2 * THRESHOLD_CODE), delay)
+
+    # Tap steps, slicer blocks and the halves runs depend on each other and take about half the
+    # time of all runs, so they come first and the rest fill the other worker.
+    done = deck.run_steps([
+        deck.Step("taps", taps),
+        deck.Step("slicers", slicers, ["taps"]),
+        deck.Step("error slicers", error_slicers, ["slicers"]),
+        deck.Step("front end", lambda done: front_end_response(setup, noise)),
+        deck.Step("clock lead", lambda done: clock_lead(setup, done["slicers"][1]), ["slicers"]),
+        deck.Step("positions", lambda done: position_map(setup, setup.ctle_common), ["taps"]),
+        deck.Step("memory", lambda done: slicer_memory(setup), ["taps"]),
+    ])
+    h2_lsb, slide_lsb = done["taps"]
+    positions = done["positions"]
+    (plus, minus), delay, offset, threshold_lsb = done["slicers"]
+    dac_lsb = (plus - minus) / (2 * THRESHOLD_CODE)
+    memory, tau, resolve = done["memory"]
 
     # Refer the memory to the slicer input. The ramps of the slicer blocks come from below, after
     # a run of zeros about as long as the memory's block, so their offset holds the shift of a
@@ -436,15 +630,15 @@ def measure_corner(setup, corner, temp, noise=True):
     neutral = offset + memory_input / 2
     # The error slicer's own decisions in the halves runs are about as often 1 as 0, so its trips
     # are taken at neutral history.
-    error_lsb, error_offset, shift, _ = error_slicer_lines(setup, dac_lsb, delay)
+    error_lsb, error_offset, shift, _ = done["error slicers"]
     error_memory = memory * error_lsb / dac_lsb
-    frequencies, transfer, impedance, noise_rms, points = front_end_response(setup, noise)
+    frequencies, transfer, impedance, noise_rms, points = done["front end"]
     if not all(0.7 < value < 1.2 for value in points["vbn"]) or not all(
             1.0 < value < 1.7 for value in points["summer_common"]):
         raise MeasureError(f"front end: false operating point {points}")
 
     slicers = model_params.SLICERS
-    return model_params.Params(
+    params = model_params.Params(
         corner=corner, vdd=setup.vdd, temp=temp, ui=model_params.UI,
         frequencies=[float(f) for f in frequencies],
         transfer={half: {str(c): model_params.complex_pairs(transfer[half][c]) for c in model_params.CODES}
@@ -461,9 +655,9 @@ def measure_corner(setup, corner, temp, noise=True):
         sources={
             "transfer, input_impedance, noise_rms": "AC and .noise of pads, rx_term, CTLE and both summers loaded "
                                                     "by their slicers and thdacs, 100 ohm source, each code",
-            "h2_lsb, slide_lsb": "lane bench tap steps (DC, full-scale codes)",
+            "h2_lsb, slide_lsb": "tap steps (DC, full-scale codes)",
             "position_map": "DC steps of each slide_mux input into a summer at sliding code +31, each hs_pos",
-            "threshold_lsb, offsets, sampling_delay": "A and B and the sampling delay: lane bench slicer blocks "
+            "threshold_lsb, offsets, sampling_delay": "A and B and the sampling delay: slicer blocks "
                                                       "(clkbuf, three slicers, ramps approached from below); "
                                                       "error slicers: two rx_half copies, trips at codes 60 and "
                                                       "140 after a previous 0, summer output at the slicer "
@@ -474,3 +668,8 @@ def measure_corner(setup, corner, temp, noise=True):
                                                 "24 cycles of -150 mV, scaled to the slicer input; "
                                                 "clock to q at +-5 mV",
         })
+    params.clock_lead = done["clock lead"]
+    params.sources["clock_lead"] = ("the sampling delay less the clock pin to buffered clock delay of the "
+                                    "rx_half copies of the error slicers' runs, quiet input")
+    params.check("clock lead")
+    return params

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
@@ -58,14 +57,12 @@ def eye_height(samples, bits, previous, h1):
     return measure.eye_height(samples, bits, previous, h1)
 
 
-def lane_eye(params_path, codes, bits, launch, instants, indices, channel_netlist):
+def lane_eye(params_path, codes, bits, launch, instants, indices, port):
     """Model eye height (V) for a lane run: its parameter file, loaded codes, bits, instants and channel.
 
-    channel_netlist is the channel subckt file the lane ran (subckt channel).
+    port is the channel_port of the channel netlist that the lane ran.
     """
     params = model_params.Params.load(params_path)
-    text = Path(channel_netlist).read_text()
-    port = model_pulse.channel_port(text)
     samples = summer_samples(params, port, codes, bits, launch, instants, indices)
     bits = np.asarray(bits, dtype=int)
     indices = np.asarray(indices, dtype=int)

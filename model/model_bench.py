@@ -7,8 +7,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -18,8 +16,7 @@ from model import link as model_link  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import placement as model_placement  # noqa: E402
 from model import pulse as model_pulse  # noqa: E402
-import lane_bench  # noqa: E402
-import measure  # noqa: E402
+import deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PLACEMENTS = range(3, 9)
@@ -48,14 +45,23 @@ class BenchError(RuntimeError):
 
 
 # CHANNELS AND CURSORS
-def channel_ports(folder, placements=PLACEMENTS):
-    """Ports of every placement with and without its echo connectors, and of the channel without echo."""
-    ports = {}
+def channel_ports(folder, placements=PLACEMENTS, known=None):
+    """Ports of every placement with and without its echo connectors, and of the channel without echo (None).
+
+    Ports already in known are kept rather than simulated again.
+    """
+    ports = dict(known or {})
     for placement in placements:
-        ports[placement] = tuple(model_pulse.channel_port(model_pulse.channel_text(placement, echo, folder), folder)
-                                 for echo in (True, False))
-    ports[None] = model_pulse.channel_port(model_pulse.channel_text(None, False, folder), folder)
+        if placement not in ports:
+            ports[placement] = tuple(model_pulse.channel_port(model_pulse.channel_text(placement, echo, folder),
+                                                              folder) for echo in (True, False))
+    if None not in ports:
+        ports[None] = model_pulse.channel_port(model_pulse.channel_text(None, False, folder), folder)
     return ports
+
+
+def nominal_port(folder):
+    return model_pulse.channel_port(model_pulse.channel_text(None, True, folder), folder)
 
 
 def cursor_pair(params, code, port, phase=None):
@@ -131,53 +137,19 @@ def bring_up_code(rows):
     return min(codes, key=lambda code: abs(rows[code].tail) / rows[code].budget), False
 
 
-def corner_params(setup, corner, temp, folder):
+def corner_params(setup, corner, temp, nominal, ports):
     """Block simulations and the CTLE code sweep of one corner: the parameter set, with its bring-up code.
 
-    Returns (params, sweep rows). The lane bench calls this for its own parameter set.
+    nominal is the nominal channel's port and ports holds at least the budget placement and the
+    channel without echo (channel_ports). Returns (params, sweep rows). The lane bench calls this
+    for its own parameter set.
     """
     params = blocks.measure_corner(setup, corner, temp)
-    params.clock_lead = measure_clock_lead(setup, params.sampling_delay)
-    params.sources["clock_lead"] = ("the sampling delay less the clock pin to buffered clock delay of the "
-                                    "rx_half copies of the error slicers' runs, quiet input")
-    params.check("clock lead")
-    return params, choose_code(params, folder)
+    return params, choose_code(params, nominal, ports)
 
 
-CLOCK_CYCLES = 4
-
-
-def measure_clock_lead(setup, delay):
-    """Time from the buffered slicer clock edge to the sampling instant, in the error slicers' fixture.
-
-    The error slicers' trips are read where each rx_half copy's buffered clock (k0, k1) rises, which
-    trails the clock pin by the buffer's delay under the lane's load. The sampling instant is the
-    pin's rise plus the slicer blocks' sampling delay. The first cycle is left out.
-    """
-    quiet = (f"0 {setup.ctle_common - 0.01}", f"0 {setup.ctle_common + 0.01}")
-    stop = blocks.HALVES_LEAD + (CLOCK_CYCLES + 1) * lane_bench.CLOCK
-    probes = ["v(ck)", "v(k0)", "v(k1)", "v(vbn)"]
-    text = blocks.halves_deck(setup, [quiet, quiet]) + f".tran {lane_bench.STEP:g} {stop:.6e}\n"
-    text += lane_bench.control(blocks.RUN, probes, "clock_lead.txt")
-    lane_bench.run_ngspice(setup.folder, "clock_lead", text)
-    wave = measure.read_wrdata(setup.folder / "clock_lead.txt", probes)
-    time = wave["time"]
-    pins = measure.rising_edges(time, wave["v(ck)"], setup.vdd / 2)
-    pins = pins[pins > blocks.HALVES_LEAD + lane_bench.CLOCK / 2]
-    if len(pins) < CLOCK_CYCLES - 1:
-        raise MeasureError(f"clock lead: {len(pins)} clock pin edges after the first cycle")
-    buffered = [measure.edges_after(measure.rising_edges(time, wave[f"v(k{half})"], setup.vdd / 2),
-                                           pins, lane_bench.UI) - pins for half in (0, 1)]
-    lead = delay - float(np.mean(buffered))
-    if not 0 < lead < delay:
-        raise MeasureError(f"clock lead {lead * 1e12:.1f} ps is not between 0 and the sampling delay")
-    return lead
-
-
-def choose_code(params, folder):
-    """Sweep every code on the channels written to folder and set the parameter set's bring-up code."""
-    nominal = model_pulse.channel_port(model_pulse.channel_text(None, True, folder), folder)
-    ports = channel_ports(folder, (BUDGET_PLACEMENT,))
+def choose_code(params, nominal, ports):
+    """Sweep every code and set the parameter set's bring-up code."""
     sweep = code_sweep(params, nominal, ports)
     params.bring_up_code = bring_up_code(sweep)[0]
     return sweep
@@ -330,16 +302,18 @@ def load_train():
 
 # MAIN
 def main(argv=None):
-    parser = lane_bench.bench_parser()
+    parser = deck.bench_parser()
     parser.add_argument("--params-only", type=Path, default=os.environ.get("MODEL_PARAMS_ONLY"),
                         help="write the parameter file here and stop (make model-params)")
     args = parser.parse_args(argv)
-    setup = lane_bench.bench_setup(parser, args)
+    setup = deck.bench_setup(parser, args)
     folder = setup.folder
 
     # block simulations and CTLE code
     channel_folder = folder / "channels"
-    params, sweep = corner_params(setup, args.corner, args.temp, channel_folder)
+    nominal = nominal_port(channel_folder)
+    ports = channel_ports(channel_folder, (BUDGET_PLACEMENT,))
+    params, sweep = corner_params(setup, args.corner, args.temp, nominal, ports)
     code = params.bring_up_code
     print(f"h2_lsb_mv = {params.h2_lsb * 1e3:.3f}")
     print(f"slide_lsb_mv = {params.slide_lsb * 1e3:.3f}")
@@ -364,9 +338,8 @@ def main(argv=None):
         return 0
 
     # echoes and threshold range
-    ports = channel_ports(channel_folder)
+    ports = channel_ports(channel_folder, known=ports)
     first = -model_pulse.PRECURSORS
-    nominal = model_pulse.channel_port(model_pulse.channel_text(None, True, channel_folder), channel_folder)
     with_slide, without_slide = sliding_tap_eyes(params, sweep[code].codes, nominal)
     print(f"eye_with_sliding_tap_mv = {with_slide * 1e3:.2f}")
     print(f"eye_without_sliding_tap_mv = {without_slide * 1e3:.2f}")
@@ -444,7 +417,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (lane_bench.SimulationError, MeasureError, model_params.ParamsError, model_pulse.PulseError,
+    except (deck.SimulationError, MeasureError, model_params.ParamsError, model_pulse.PulseError,
             BenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
-import lane_bench  # noqa: E402
+import deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 FIRST_CURSOR = 3
@@ -33,12 +33,12 @@ def position_map_errors(position_map):
 
 # MAIN
 def main(argv=None):
-    parser = lane_bench.bench_parser()
+    parser = deck.bench_parser()
     args = parser.parse_args(argv)
-    setup = lane_bench.bench_setup(parser, args)
+    setup = deck.bench_setup(parser, args)
 
     # The map is read at the CTLE's common mode, as the model's block simulations read it.
-    _, _, setup.common, setup.ctle_common = lane_bench.tap_steps(setup)
+    _, _, setup.common, setup.ctle_common = blocks.tap_steps(setup)
     position_map = blocks.position_map(setup, setup.ctle_common)
     print(f"ctle_common_v = {setup.ctle_common:.4f}")
     for position, (cursor, sign) in enumerate(position_map):
@@ -50,6 +50,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (lane_bench.SimulationError, MeasureError) as error:
+    except (deck.SimulationError, MeasureError) as error:
         print(f"position bench failed: {error}", file=sys.stderr)
         sys.exit(1)

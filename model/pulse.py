@@ -2,7 +2,7 @@ import tempfile
 
 import numpy as np
 
-from model import params as model_params  # also puts lane/ and channel/ on the path
+from model import params as model_params  # also puts benches/ and channel/ on the path
 import driver
 import ngspice
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lane"))
+sys.path[:0] = [str(Path(__file__).resolve().parent.parent / folder) for folder in ("lane", "benches")]
 
 import fit  # noqa: E402
 from measure import MeasureError  # noqa: E402

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lane"))
 
 import lane_bench  # noqa: E402
 from lane_bench import CLOCK, UI  # noqa: E402
+import deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 import prbs  # noqa: E402
 
@@ -202,37 +203,6 @@ def test_eye_error_pct_rejects_missing_or_closed(model, transistor):
         lane_bench.eye_error_pct(model, transistor)
 
 
-def test_operating_point_real_and_false():
-    lane_bench.check_operating_point("front end", 0.935, (1.519, 1.52), 6.7e-3)
-    with pytest.raises(MeasureError, match="front end: false operating point"):
-        lane_bench.check_operating_point("front end", 0.030, (1.519, 1.52), 0.19)
-    with pytest.raises(MeasureError, match="summer common mode 1"):
-        lane_bench.check_operating_point("lane", 0.935, (1.519, 1.79), 6.7e-3)
-    with pytest.raises(KeyError):
-        lane_bench.check_operating_point("unknown deck", 0.935, (), 6.7e-3)
-
-
-def test_operating_point_pads_window():
-    lane_bench.check_operating_point("lane", 0.966, (1.37, 1.37), 9.3e-3, 1.102)
-    with pytest.raises(MeasureError, match="pad common mode"):
-        lane_bench.check_operating_point("lane", 0.966, (1.37, 1.37), 9.3e-3, 0.086)
-
-
-class Files:
-    header, netlist = Path("header.spice"), Path("cells.spice")
-
-
-def test_deck_head_stepping():
-    source = lane_bench.deck_head(Files(), "deck", "rx_lane.spice")
-    gmin = lane_bench.deck_head(Files(), "deck", "rx_lane.spice", stepping="gmin stepping")
-    assert source.splitlines()[0] == "* deck"
-    assert ".include rx_lane.spice" in source
-    assert ".options bypass=1 gminsteps=0" in source.splitlines()
-    assert ".options bypass=1" in gmin.splitlines() and "gminsteps" not in gmin
-    with pytest.raises(KeyError):
-        lane_bench.deck_head(Files(), "deck", stepping="newton")
-
-
 # POWER-UP
 def power_up_wave():
     steps = np.arange(4.0)
@@ -332,12 +302,6 @@ def test_lane_clocks_run_through_the_reset(clock_rise):
     assert (rises["ck0"] - clock_rise) / CLOCK == pytest.approx(round((rises["ck0"] - clock_rise) / CLOCK), abs=1e-6)
 
 
-def test_single_clock_stays_off_the_grid():
-    points = pulse_breakpoints(lane_bench.clock_source("ck", 2e-9, 1.8), "v_ck")
-    width = points[2] - points[1]
-    assert width - (CLOCK / 2 - (lane_bench.EDGE + 1.3e-15)) == pytest.approx(0.7e-15, abs=1e-18)
-
-
 CHANNEL_TEXT = """* two cards
 .subckt channel_leg in out gnd
 T1 in gnd n1 gnd z0=50 td=218.175p rel=10
@@ -370,8 +334,8 @@ def test_power_up_runs_on_the_dc_channel(monkeypatch, tmp_path):
             return "(v(inp)+v(inn))/2 = 1.157\n"
         raise lane_bench.SimulationError("stop after the deck")
 
-    setup = lane_bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8,
-                             ["rx_half.spice", "rx_lane.spice", str(lane_bench.CHANNEL)])
+    setup = deck.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8,
+                       ["rx_half.spice", "rx_lane.spice", str(lane_bench.CHANNEL)])
     monkeypatch.setattr(lane_bench, "run_ngspice", fake_ngspice)
     with pytest.raises(lane_bench.SimulationError):
         lane_bench.power_up(setup, codes())
@@ -653,21 +617,3 @@ def test_sliding_tap_placed_or_off():
 def test_sliding_tap_of_a_garbled_result_fails(result):
     with pytest.raises(MeasureError):
         lane_bench.sliding_tap_on(result)
-
-
-# COMMAND BENCH ARGUMENTS
-def test_bench_setup_makes_its_folder(tmp_path):
-    parser = lane_bench.bench_parser()
-    args = parser.parse_args(["--header", "h.spice", "--netlist", "n.spice", "--dir", str(tmp_path / "run"),
-                              "--vdd", "1.71", "--corner", "ss"])
-    setup = lane_bench.bench_setup(parser, args, ["a.spice"])
-    assert setup.folder.is_dir() and setup.vdd == 1.71 and setup.levels == ["a.spice"] and args.corner == "ss"
-
-
-def test_bench_setup_needs_the_signoff_files(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    parser = lane_bench.bench_parser()
-    args = parser.parse_args(["--header", "h.spice", "--dir", str(tmp_path)])
-    with pytest.raises(SystemExit):
-        lane_bench.bench_setup(parser, args)

@@ -860,7 +860,7 @@ def test_bit_steps_put_the_previous_bit_in_the_ui_before_the_test():
     assert levels == [-0.1, -0.1, 0.1, 0.2, 0.2]
     # test bits start half a UI (312.5 ps) before the sampling instant at edge + 100 ps
     assert times == pytest.approx([0.0, 2.1625e-9, 2.7875e-9, 3.4125e-9, 4.0375e-9])
-    assert np.diff(times[1:]) == pytest.approx([blocks.lane_bench.UI] * 3)
+    assert np.diff(times[1:]) == pytest.approx([blocks.UI] * 3)
     with pytest.raises(blocks.MeasureError):
         blocks.bit_steps([(-0.23, 0.1)], edges, 100e-12)
     with pytest.raises(blocks.MeasureError):
@@ -1026,11 +1026,11 @@ def test_params_only_writes_the_swept_parameter_set(tmp_path, monkeypatch, capsy
         return plain_pair(params, code, port, phase)
 
     monkeypatch.setattr(model_bench, "cursor_pair", cursor_pair)
-    monkeypatch.setattr(model_bench, "channel_ports", lambda folder, placements=None: ports)
+    monkeypatch.setattr(model_bench, "channel_ports", lambda folder, placements=None, known=None: ports)
     monkeypatch.setattr(model_pulse, "channel_text", lambda *arguments: "")
     monkeypatch.setattr(model_pulse, "channel_port", lambda *arguments: "nominal")
-    monkeypatch.setattr(blocks, "measure_corner", lambda setup, corner, temp: make_params(bring_up_code=None))
-    monkeypatch.setattr(model_bench, "measure_clock_lead", lambda setup, delay: 25e-12)
+    monkeypatch.setattr(blocks, "measure_corner",
+                        lambda setup, corner, temp: make_params(bring_up_code=None, clock_lead=25e-12))
     out = tmp_path / "model_tt.json"
     assert model_bench.main(["--header", "h", "--netlist", "n", "--dir", str(tmp_path / "run"),
                              "--params-only", str(out)]) == 0
