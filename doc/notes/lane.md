@@ -204,6 +204,42 @@ At ss and ff only the lane transient was rerun, on the decks of the CI run with 
 
 The summer outputs of the two ss runs differ by 1.9 mV rms and up to 8.6 mV, while the slicer clock edges agree within 0.1 ps, so the eye, a minimum over 162 samples, carries a numerical error of several mV at a 10 ps maximum step whichever way the steps fall. Which of the two ss eyes is nearer the truth needs a run at a finer step, which was not made.
 
+### Bench code and block runs side by side
+
+The Python of the lane and model benches is layered so that model/ no longer reaches into lane/:
+
+| Module | Holds |
+|---|---|
+| benches/deck.py | ngspice runner, deck head and control block, code, clock and PWL sources, operating-point windows, command-bench arguments, the step pool |
+| benches/measure.py | measurements on ngspice waves (crossings, samples, eye, bit alignment, energy, windows) |
+| model/blocks.py | every block simulation of the parameter set: tap steps, slicer blocks and their fixture, front end, position map, slicer memory, error slicers behind the summer, clock lead |
+| model/model_bench.py | channel ports, CTLE code sweep, trainings and the model bench's figures |
+| lane/lane_bench.py | the lane run: codes, power-up, transient and its figures |
+
+lane/ imports model/ and benches/, model/ imports benches/, and benches/ imports only channel/. lane/measure.py is a link to benches/measure.py, because flow/lane_timing.py still finds the measurements in lane/.
+
+The block simulations of a corner run as steps of deck.run_steps, at most two ngspice processes at a time (deck.WORKERS). A step starts once the steps that it needs have ended, and among the steps that are ready the one listed first starts. The tap steps, the slicer blocks and the three halves runs of the error slicers need each other's results and take a little over half of the block runs' time, so they are listed first. The front end, the clock lead, the position map and the slicer memory fill the second worker. A third worker would find nothing to start while the halves runs end, and two workers keep the slide_mux_decode fault, which runs the model bench at up to three corners at once, at no more than six ngspice processes on 8 cores. Note that a lane or model bench now uses two cores during its block runs, even under `signoff sim -j 1`.
+
+Two kinds of run were simulated twice within one bench run and are now simulated once. The threshold DAC at code 100 ran for the slicer blocks and again for the threshold LSB. The channel ports of the nominal channel, the budget placement and the channel without echo ran twice in the model bench, and the lane bench ran the committed channel three times and the channel without echo twice. Each of these takes under a second.
+
+No run was shortened, because none of them keeps its figures at a shorter length. The lane's 16 tail bits are one more than the capture of the last compared word needs, its 16 settling bits carry the channel's and the taps' history into the compared window, and 500 ns is the only power-up that has been shown to start the lane at ff (Operating point). The memory, slicer and halves runs set their figures by their cycle counts (model notes).
+
+We ran both benches at tt with `signoff sim signoff/gumtap.toml BENCH --corner tt -j 1` on the branch point (commit 15631fc) and on this layout, on two cores of the shared machine (extracted summer, other leaves schematic). Wall and CPU time of the whole command (user and system of every child process) are from /usr/bin/time, and the times of the block runs and the transient from the times of their files.
+
+| Bench at tt | Before | After |
+|---|---|---|
+| lane, wall (s) | 1,182 (citime/before-lane-tt) | 1,123 (citime/after-lane-tt) |
+| lane, block runs and code sweep, wall (s) | 308 | 171 |
+| lane, transient, wall (s) | 812 | 924 |
+| lane, CPU (s) | 1,127 | 1,276 |
+| model, wall (s) | 417 and 391 (citime/before-model-tt, before-model-tt2) | 199 and 196 (citime/after-model-tt, after-model-tt2) |
+| model, block runs and code sweep, wall (s) | 303 and 331 | 145 and 142 |
+| model, CPU (s) | 414 and 405 | 363 and 341 |
+
+The block runs are the same decks less the repeated ones, so their CPU time is unchanged to within a few seconds, and their wall time fell to about half because two run at a time. The measured CPU time moved by more than that in both directions, with the load that other work put on the machine. The lane transient ran the same deck in both lane runs and wrote the same waves byte for byte, and it took 112 s more in the second.
+
+Every figure that the lane bench printed (51) and every figure that the model bench printed (127) came out identical, before and after, to the last digit, and identical to the fresh-clone CI run on da1ef12 at tt. The model's parameter file is the same apart from the wording of its sources.
+
 ## Results
 
 The fresh-clone CI run on commit 01b4f7b (the signed search, its floor, H1_SCALE, the bring-up code within the tail budget and the summer with its replica tail bias; CI time 4,200 s on a shared machine) gave these lane figures, schematic, with the model's eye beside them:

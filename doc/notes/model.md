@@ -29,9 +29,9 @@ model/blocks.py runs these decks at every corner through $SIGNOFF_HEADER and $SI
 |---|---|
 | H(f) of each half and Z_in(f), codes 0 to 7 | pads, rx_term, CTLE and both summers, each loaded by its three slicers and thdacs as in the lane, driven from 2 x 50 ohm through 100 nF; one operating point, one AC sweep (1 MHz, then 25 MHz to 12.5 GHz in 25 MHz steps) and one .noise per code, codes set by `alter` |
 | output noise rms, codes 0 to 7 | .noise of the same deck with the default solver |
-| h2 and sliding LSB | lane bench tap steps (DC, codes +-31) |
+| h2 and sliding LSB | tap steps (DC, codes +-31) |
 | position map | summer at sliding code +31 behind slide_mux, inputs at the CTLE's common mode; for each hs_pos every history input is raised alone, and the one that moves the output by most of twice the full scale is the selected cursor, with the sign of the move |
-| threshold LSB, offset, sampling delay | lane bench slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
+| threshold LSB, offset, sampling delay | slicer blocks (clock buffer, three slicers, 40 mV step swept across the clock edges, ramps at codes +-100) |
 | error slicers' threshold LSB and offset, history shift | two copies of rx_half driven at the summer's input, each with its own clock buffer and the ten flops that k0 drives in the lane; A and B at codes +4 and -4, the error slicer at code 60 in one copy and 140 in the other; every test bit follows a previous bit of its own size, negative for a 0 and positive for a 1, the two on alternate clock cycles; each trip is searched on a grid of 85 steps from 0.8 to 3 times the thdac output at the error code (at the summer output, through a first guess of its gain) in three runs of 6, 4 and 3 tests of each history, each run inside the bracket left by the runs before; the trip is the summer output at the slicer clock edge midway between the two grid points around it |
 | clock_lead | the same two rx_half copies with a quiet input for five clock cycles; the sampling delay less the mean delay from the clock pin to each copy's buffered clock, both through vdd/2, first cycle left out |
 | threshold memory, its time constant, resolving time | the same fixture with one slicer under 24 cycles of +150 mV then 24 of -150 mV, its thp - thn read at every edge; a second slicer flips at +-5 mV every cycle and its slowest clock-to-q is the resolving time |
@@ -74,7 +74,7 @@ The link adds the shift at the error slicer's own code to its threshold when the
 
 ### Error slicers at the clock edge
 
-The error slicers' trips are referred to the summer output where each rx_half copy's buffered clock rises, so the link judges each error slicer on the summer output there, and A and B on the summer output at the effective sampling instant. The time between the two is clock_lead, the sampling delay less the delay from the clock pin to the buffered clock. The model bench measures that delay in the rx_half fixture of the error slicers' runs, with a quiet input, over four clock cycles after the first (model/model_bench.py measure_clock_lead, about 80 s at tt). Run alone on the header and cells of lane run errinstant/lane-tt-pindelay at tt (run folder errinstant/cltest, extracted summer, other leaves schematic, input common mode 1.4 V) it gave 32.6 ps against a sampling delay of 113.5 ps, where the lane bench's edge_to_sampling_ps has read 32 ps at tt. The link holds the cursors of both halves at both instants (the table and the edge table of model/link.py), filters the bit stream through both, and adds the same tap DAC terms and the same noise sample to each. An added cursor carries its own value at the clock edge, and the inverted echo and the raised leading lobe of the logic bench take it from the echo alone at the clock edge. The Python LMS of the code sweep judges the cursors at the clock edge as well, with the error slicer's offset and history shift, so the code sweep trains the levels where the RTL trains them on the link.
+The error slicers' trips are referred to the summer output where each rx_half copy's buffered clock rises, so the link judges each error slicer on the summer output there, and A and B on the summer output at the effective sampling instant. The time between the two is clock_lead, the sampling delay less the delay from the clock pin to the buffered clock. The model bench measures that delay in the rx_half fixture of the error slicers' runs, with a quiet input, over four clock cycles after the first (model/blocks.py clock_lead, about 80 s at tt). Run alone on the header and cells of lane run errinstant/lane-tt-pindelay at tt (run folder errinstant/cltest, extracted summer, other leaves schematic, input common mode 1.4 V) it gave 32.6 ps against a sampling delay of 113.5 ps, where the lane bench's edge_to_sampling_ps has read 32 ps at tt. The link holds the cursors of both halves at both instants (the table and the edge table of model/link.py), filters the bit stream through both, and adds the same tap DAC terms and the same noise sample to each. An added cursor carries its own value at the clock edge, and the inverted echo and the raised leading lobe of the logic bench take it from the echo alone at the clock edge. The Python LMS of the code sweep judges the cursors at the clock edge as well, with the error slicer's offset and history shift, so the code sweep trains the levels where the RTL trains them on the link.
 
 The levels, and h1 with them, now belong to the clock edge, as do the lane bench's levels and its summer levels. A and B still take h1 from the difference of the levels, as the logic drives them, and judge at the sampling instant. In the lane bench at tt the odd level, trained on ones after a zero, then came within 9.8 mV of the summer output's own level at the clock edges, from 22.4 mV, and the even level within 4.9 mV, from 2.1 mV (run folder errinstant/lane-tt, lane notes, Levels at tt with the history shift).
 
@@ -106,7 +106,7 @@ Both searches read each trip to half a grid step (about 1.2 mV at code 60 and 2.
 
 - The CI run's fine ramp rerun with KLU and nothing else moved both trips at tt by one step of that ramp (163.3 to 165.7 mV and 415.9 to 420.9 mV), which gives 3.190 mV and -26.6 mV.
 - A 20 ps maximum step moved the coarse trips at tt from 163 to 144 mV and from 411 to 349 mV, and the slicer blocks' A and B trips by one ramp step each (threshold LSB 1.740 to 1.819 mV), so every block run keeps 10 ps.
-- The memory figure (about 1 mV at the thdac) lies within the thdac output's scatter of about 1 mV from one clock edge to the next. KLU alone moved it by 0.7 mV, so the memory deck keeps the default solver. The slicer blocks under KLU gave the same trips and sampling delay in 27% less time, but that deck is built by the lane bench and was not changed.
+- The memory figure (about 1 mV at the thdac) lies within the thdac output's scatter of about 1 mV from one clock edge to the next. KLU alone moved it by 0.7 mV, so the memory deck keeps the default solver. The slicer blocks under KLU gave the same trips and sampling delay in 27% less time.
 
 The position map also runs alone as the posmap bench at every corner, which holds the project row sliding_position_map and catches the slide_mux decode fault without the long model bench (digital notes).
 
