@@ -238,7 +238,7 @@ We ran both benches at tt with `signoff sim signoff/gumtap.toml BENCH --corner t
 
 The block runs are the same decks less the repeated ones, so their CPU time is unchanged to within a few seconds, and their wall time fell to about half because two run at a time. The measured CPU time moved by more than that in both directions, with the load that other work put on the machine. The lane transient ran the same deck in both lane runs and wrote the same waves byte for byte, and it took 112 s more in the second.
 
-Every figure that the lane bench printed (51) and every figure that the model bench printed (127) came out identical, before and after, to the last digit, and identical to the fresh-clone CI run on da1ef12 at tt. The model's parameter file is the same apart from the wording of its sources.
+Every figure that the lane bench printed (51) and every figure that the model bench printed (127) came out identical, before and after, to the last digit, and identical to the fresh-clone CI run on da1ef12 at tt. The model's parameter file is the same apart from the wording of its sources. The model bench at ff on this layout (citime/after-model-ff, 361 s wall) also repeated the 127 figures of the CI run at ff.
 
 ## Results
 
