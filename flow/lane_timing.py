@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "lane"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
