@@ -35,6 +35,34 @@ module gumtap_logic (
   gumtap_reset_sync sync400 (.clk(clk400), .rst_n, .rst_sync_n(rst400_n));
   gumtap_reset_sync sync100 (.clk(clk100), .rst_n, .rst_sync_n(rst100_n));
 
+  // CLOCK GATES
+  // Calibration, the search, the statistics and LMS stop in LOCKED and FAIL, unless keep_adapt
+  // keeps the statistics and LMS running in LOCKED. The gates open on the state itself, so a
+  // restart clocks RESET's clear into every engine. They close one cycle late, so an engine
+  // that a time-out left busy takes its abort into FAIL exactly as it would ungated.
+  localparam logic [2:0] LOCKED = 3'd6;
+  localparam logic [2:0] FAIL   = 3'd7;
+
+  logic [2:0] state;
+  logic       keep_adapt;
+  logic       training, training_held, train_enable, adapt_enable;
+  logic       train_clk, adapt_clk;
+
+  assign training = (state != LOCKED) && (state != FAIL);
+
+  always_ff @(posedge clk100 or negedge rst100_n) begin
+    if (!rst100_n)
+      training_held <= 1'b1;
+    else
+      training_held <= training;
+  end
+
+  assign train_enable = training || training_held;
+  assign adapt_enable = train_enable || (state == LOCKED && keep_adapt);
+
+  gumtap_clock_gate train_gate (.clk(clk100), .enable(train_enable), .gated_clk(train_clk));
+  gumtap_clock_gate adapt_gate (.clk(clk100), .enable(adapt_enable), .gated_clk(adapt_clk));
+
   // GEARBOX
   logic [15:0] word_err;
 
@@ -52,13 +80,13 @@ module gumtap_logic (
   logic [7:0][7:0]   equal_even, opposite_even, equal_odd, opposite_odd;
 
   gumtap_word_stats stats (
-    .clk(clk100), .rst_n(rst100_n), .word_valid, .word_data(word), .word_err, .hs_pos,
+    .clk(adapt_clk), .rst_n(rst100_n), .word_valid, .word_data(word), .word_err, .hs_pos,
     .valid(stats_valid), .data_ones_even, .data_ones_odd, .err_ones_even, .err_ones_odd,
     .usable_even, .usable_odd, .above_even, .above_odd, .usable_total,
     .h2_sum, .hs_sum, .corr_sum, .equal_even, .opposite_even, .equal_odd, .opposite_odd);
 
   // REGISTERS
-  logic              restart, prbs_clear, run, keep_adapt;
+  logic              restart, prbs_clear, run;
   logic [2:0]        ctle;
   logic [15:0]       timeout_reset, timeout_load, timeout_cal, timeout_adapt, timeout_search, timeout_track;
   logic [11:0]       search_margin, search_floor;
@@ -66,7 +94,6 @@ module gumtap_logic (
   logic [5:0]        h1_scale;
   logic [9:0]        level_step, h2_step, hs_step;
   logic [15:0]       adapt_samples, track_samples;
-  logic [2:0]        state;
   logic [3:0]        cause;
   logic              prbs_locked;
   logic signed [8:0] level_even, level_odd;
@@ -103,7 +130,7 @@ module gumtap_logic (
   logic [1:0] force_next;
 
   gumtap_offset_cal offset_cal (
-    .clk(clk100), .rst_n(rst100_n), .clear(clear_codes), .start(cal_start), .abort(!cal_active),
+    .clk(train_clk), .rst_n(rst100_n), .clear(clear_codes), .start(cal_start), .abort(!cal_active),
     .stats_valid, .data_ones_even, .data_ones_odd, .err_ones_even, .err_ones_odd,
     .cal_force(force_next), .busy(), .done(cal_done), .rail(cal_rail),
     .trim_e_a, .trim_e_b, .trim_e_x, .trim_o_a, .trim_o_b, .trim_o_x);
@@ -113,14 +140,14 @@ module gumtap_logic (
   logic [2:0]        position;
 
   gumtap_adapt adapt (
-    .clk(clk100), .rst_n(rst100_n), .clear(clear_codes), .coarse_start, .abort(!adapt_active),
+    .clk(adapt_clk), .rst_n(rst100_n), .clear(clear_codes), .coarse_start, .abort(!adapt_active),
     .adapt_main, .adapt_sliding, .stats_valid, .usable_even, .usable_odd, .above_even, .above_odd,
     .h2_sum, .hs_sum, .level_threshold(level_step), .h2_threshold(h2_step), .hs_threshold(hs_step),
     .coarse_busy(), .coarse_done, .level_even, .level_odd, .h2, .hs,
     .level_rail, .h2_rail, .hs_rail);
 
   gumtap_sliding_search search (
-    .clk(clk100), .rst_n(rst100_n), .clear(clear_codes), .start(search_start), .abort(!search_active),
+    .clk(train_clk), .rst_n(rst100_n), .clear(clear_codes), .start(search_start), .abort(!search_active),
     .stats_valid, .usable_total, .corr_sum, .equal_even, .opposite_even, .equal_odd, .opposite_odd,
     .margin(search_margin), .score_floor(search_floor), .positive(search_positive), .busy(), .done(search_done), .ambiguous(search_ambiguous), .aliased(search_aliased),
     .sliding_off, .position, .winner(search_winner),

@@ -190,7 +190,7 @@ module gumtap_sequencer (
       end else begin
         if (timed_state && timer != 16'hffff)
           timer <= timer + 16'd1;
-        if ((lms_phase || state == TRACK) && stats_valid)
+        if (((state == ADAPT && lms_phase) || state == TRACK) && stats_valid)
           samples <= samples + 17'(usable_total);
       end
 
