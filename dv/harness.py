@@ -247,3 +247,64 @@ class LinkBench:
             "cal_sliding_off": self.cal_sliding_off,
             "echo_cursor": self.link.echo_cursor,
         }
+
+
+class EdgeCounter:
+    """Counts the rising edges of named clocks inside the logic between start() and stop()."""
+
+    def __init__(self, logic, names):
+        self.signals = {name: getattr(logic, name) for name in names}
+        self.counts = dict.fromkeys(names, 0)
+        self.counting = False
+        self._tasks = []
+
+    def start(self):
+        self.counts = dict.fromkeys(self.signals, 0)
+        self.counting = True
+        if not self._tasks:
+            self._tasks = [cocotb.start_soon(self._count(name, signal)) for name, signal in self.signals.items()]
+
+    def stop(self):
+        self.counting = False
+        return dict(self.counts)
+
+    async def _count(self, name, signal):
+        edge = RisingEdge(signal)
+        while True:
+            await edge
+            if self.counting:
+                self.counts[name] += 1
+
+
+class ChangeCounter:
+    """Counts the clk100 periods in which any of the named registers changed value."""
+
+    def __init__(self, clock, handles):
+        self.clock = clock
+        self.handles = handles
+        self.changes = 0
+        self.periods = 0
+        self.counting = False
+        self._task = None
+
+    def start(self):
+        self.changes = 0
+        self.periods = 0
+        self.counting = True
+        if self._task is None:
+            self._task = cocotb.start_soon(self._watch())
+
+    def stop(self):
+        self.counting = False
+        return {"periods": self.periods, "changes": self.changes}
+
+    async def _watch(self):
+        edge = FallingEdge(self.clock)
+        previous = None
+        while True:
+            await edge
+            values = tuple(str(handle.value) for handle in self.handles)
+            if self.counting:
+                self.periods += 1
+                self.changes += previous is not None and values != previous
+            previous = values

@@ -36,6 +36,7 @@ OFFSET_SCALE = 1.5
 CURSOR_SCALE = -2.5
 
 PRBS7_CHECK = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768, "flips": 12, "flip_spacing": 1001}
+FAIL_CLOCK_UIS = 8192
 
 # The added h1 takes the model's own h1 (-6.7 mV at tt) past -50 mV. A and B must then sit at
 # +-h1 within H1_TOLERANCE data-slicer LSB, where a scale of one would leave them about 13 LSB short.
@@ -80,14 +81,21 @@ def sessions(model):
             ("prbs7_after_lock", checks.check_prbs_clean),
             ("checker_counts_injected", checks.check_injected),
         ]),
-        ("calibration_fail", "train", dict(training(), link=link(offsets={"e_a": OFFSET_SCALE * threshold_scale})), [
+        ("calibration_fail", "train", dict(training(clock_uis=FAIL_CLOCK_UIS),
+                                           link=link(offsets={"e_a": OFFSET_SCALE * threshold_scale})), [
             ("calibration_fail", lambda result: checks.check_fail(result, 2)),
+            ("clocks_stopped_in_fail", checks.check_clocks_stopped_in_fail),
         ]),
         ("rail", "train", dict(training(), link=link(cursors=[["echo", CURSOR_SCALE * sliding_scale]])), [
             ("sliding_tap_rail", checks.check_sliding_rail),
         ]),
         ("restart", "restart", dict(training(), link=link()), [
             ("restart_after_lock", checks.check_restart),
+        ]),
+        ("gating", "gating", dict(training(prbs7=PRBS7_CHECK), link=link()), [
+            ("clocks_stopped_in_locked", checks.check_gated_locked),
+            ("restart_with_keep_adapt", checks.check_restart),
+            ("keep_adapt_runs_lms", checks.check_keep_adapt),
         ]),
         ("registers", "registers", dict(training(writes=[
             ["read_only", SEARCH_BEST, 0x0001],

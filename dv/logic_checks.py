@@ -8,6 +8,9 @@ WINNER_TIED = 1 << 3       # SEARCH_RESULT
 TRIMS = {"e_a": 0x08, "e_b": 0x09, "o_a": 0x0B, "o_b": 0x0C}
 REFUSED = 1 << 8
 SLIDING_OFF = 1 << 10
+LOCKED_CODE = 6            # STATUS state field
+FAIL_CODE = 7
+CLOCKS = ("clk100", "train_clk", "adapt_clk")
 
 
 class CaseError(ValueError):
@@ -285,3 +288,63 @@ def check_accepted(result, name):
     if changed:
         return False, f"write also changed {' '.join(f'{a:#04x}' for a in changed)}"
     return True, f"write of {write['data']:#x} to {write['address']:#04x} taken"
+
+
+# CLOCK GATING
+def clock_counts(watch, where):
+    """Edges of clk100 and of the two gated clocks over a watched stretch."""
+    if not isinstance(watch, dict):
+        raise CaseError(f"no {where} stretch")
+    edges = watch.get("edges")
+    if not isinstance(edges, dict) or any(not isinstance(edges.get(name), int) for name in CLOCKS):
+        raise CaseError(f"garbled clock counts in the {where} stretch")
+    if edges["clk100"] <= 0:
+        raise CaseError(f"clk100 did not run in the {where} stretch")
+    return edges
+
+
+def check_gated_locked(result):
+    """In LOCKED with PRBS7 traffic the gated clocks stand still while the checker counts."""
+    mission = field(result, "mission")
+    edges = clock_counts(mission, "mission")
+    if mission["states"] != [LOCKED_CODE]:
+        return False, f"left LOCKED during the stretch (states {mission['states']})"
+    if edges["train_clk"] or edges["adapt_clk"]:
+        return False, (f"gated clocks ran in LOCKED: train_clk {edges['train_clk']}, adapt_clk {edges['adapt_clk']} "
+                       f"edges over {edges['clk100']} of clk100")
+    if mission["injected"] <= 0 or mission["counted"] != mission["injected"] or not mission["checker_locked"]:
+        return False, f"checker counted {mission['counted']} errors for {mission['injected']} injected"
+    return True, (f"no gated clock edge over {edges['clk100']} clk100 periods of PRBS7, "
+                  f"{mission['counted']} errors counted for {mission['injected']} injected")
+
+
+def check_keep_adapt(result):
+    """With keep_adapt, LMS and the statistics keep their clock in LOCKED and the codes move."""
+    if field(result, "state") != "LOCKED":
+        return False, f"training with keep_adapt ends in {result['state']}"
+    watch = field(result, "keep_adapt")
+    edges = clock_counts(watch, "keep_adapt")
+    if watch["states"] != [LOCKED_CODE]:
+        return False, f"left LOCKED during the stretch (states {watch['states']})"
+    if edges["adapt_clk"] != edges["clk100"]:
+        return False, f"adapt_clk {edges['adapt_clk']} edges against {edges['clk100']} of clk100"
+    if edges["train_clk"]:
+        return False, f"train_clk ran {edges['train_clk']} edges in LOCKED"
+    if 2 * watch["lms_changes"] < watch["lms_periods"]:
+        return False, f"LMS accumulators moved in {watch['lms_changes']} of {watch['lms_periods']} periods"
+    return True, (f"adapt_clk on every clk100 edge ({edges['clk100']}), train_clk still, "
+                  f"LMS accumulators moved in {watch['lms_changes']} of {watch['lms_periods']} periods")
+
+
+def check_clocks_stopped_in_fail(result):
+    """Once in FAIL the gated clocks stand still."""
+    if field(result, "state") != "FAIL":
+        return False, f"ends in {result['state']}, expected FAIL"
+    watch = field(result, "clocks")
+    edges = clock_counts(watch, "FAIL")
+    if watch["states"] != [FAIL_CODE]:
+        return False, f"left FAIL during the stretch (states {watch['states']})"
+    if edges["train_clk"] or edges["adapt_clk"]:
+        return False, (f"gated clocks ran in FAIL: train_clk {edges['train_clk']}, adapt_clk {edges['adapt_clk']} "
+                       f"edges over {edges['clk100']} of clk100")
+    return True, f"no gated clock edge over {edges['clk100']} clk100 periods in FAIL"

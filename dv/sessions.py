@@ -2,12 +2,18 @@ import json
 import os
 
 import cocotb
+from cocotb.triggers import Timer
 
-from dv.harness import CTLE, CTRL, LOCKED, PRBS_ERRORS, STATUS, LinkBench
+from dv.harness import CTLE, CTRL, FAIL, LOCKED, PRBS_ERRORS, STATUS, ChangeCounter, EdgeCounter, LinkBench
 
 REGISTER_COUNT = 32
 UI_GUARD = 256
+TRACE_STEP = 256
 CHECKER_LOCKED = 1 << 9
+RUN = 1 << 0                   # CTRL
+KEEP_ADAPT = 1 << 1
+CLOCKS = ("clk100", "train_clk", "adapt_clk")
+LMS_TAPS = ("tap_level_even", "tap_level_odd", "tap_h2", "tap_hs")
 
 
 def load_config():
@@ -100,12 +106,38 @@ def finish(bench, config, result):
     save(config, result)
 
 
+async def watch_clocks(bench, uis, flips=0, spacing=1):
+    """Streams uis UI, optionally with flips bit errors, counting the clocks' edges and the
+    clk100 periods in which an LMS accumulator moved."""
+    logic = bench.dut.dut
+    edges = EdgeCounter(logic, CLOCKS)
+    lms = ChangeCounter(logic.clk100, [getattr(logic.adapt, tap).accumulator for tap in LMS_TAPS])
+    states = set()
+    base = bench.prbs_errors
+    first_flip = bench.ui + UI_GUARD
+    bench.inject([first_flip + spacing * k for k in range(flips)])
+    flipped = bench.flipped
+    edges.start()
+    lms.start()
+    end_ui = bench.ui + uis
+    while bench.ui < end_ui:
+        await bench.run(min(TRACE_STEP, end_ui - bench.ui))
+        states.add(bench.state)
+    counts = edges.stop()
+    lms_counts = lms.stop()
+    return {"uis": uis, "edges": counts, "lms_changes": lms_counts["changes"], "lms_periods": lms_counts["periods"],
+            "states": sorted(states), "injected": bench.flipped - flipped, "counted": bench.prbs_errors - base}
+
+
 # TRAINING
 @cocotb.test()
 async def train(dut):
     config = load_config()
     bench = await start(dut, config)
-    finish(bench, config, await training(bench, config))
+    result = await training(bench, config)
+    if config.get("clock_uis"):
+        result["clocks"] = await watch_clocks(bench, config["clock_uis"])
+    finish(bench, config, result)
 
 
 # TRAINING, THEN PRBS7 TRAFFIC AND INJECTED ERRORS
@@ -179,4 +211,62 @@ async def registers(dut):
                         "status": status, "status_cleared": await bench.read(STATUS)}
     result = bench.summary()
     result["writes"] = writes
+    finish(bench, config, result)
+
+
+# CLOCK GATING: MISSION MODE, RESTART WITH keep_adapt, LMS IN LOCKED
+@cocotb.test()
+async def gating(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    before = await training(bench, config)
+    if bench.state != LOCKED:
+        finish(bench, config, dict(before, before_restart=before))
+        return
+
+    check = config["prbs7"]
+    bench.link = make_link(dict(config["link"], pattern="prbs7"))
+    await bench.run(check["lock_uis"], lambda b: b.status & CHECKER_LOCKED)
+    await bench.run(check["settle_uis"])
+    mission = await watch_clocks(bench, check["uis"], check["flips"], check["flip_spacing"])
+    mission["checker_locked"] = bool(bench.status & CHECKER_LOCKED)
+
+    bench.link = make_link(config["link"])
+    await bench.write(CTRL, RUN | KEEP_ADAPT)
+    bench.restart_origin()
+    await bench.run(config["uis"], bench.settled(config["hold_uis"]))
+    result = bench.summary()
+    result["registers"] = await dump(bench)
+    result["before_restart"] = {"state": before["state"], "codes": before["codes"], "status": before["status"]}
+    result["mission"] = mission
+    result["keep_adapt"] = await watch_clocks(bench, check["uis"]) if bench.state == LOCKED else None
+    finish(bench, config, result)
+
+
+# WAVEFORMS FOR POWER
+# Training is dumped from reset to the first LOCKED, mission mode over PRBS7 traffic after lock.
+@cocotb.test()
+async def dump_training(dut):
+    config = load_config()
+    # The dump starts inside reset, after the testbench's own start-up at time zero.
+    await Timer(1, "ns")
+    dut.dump_start.value = 1
+    bench = await start(dut, config)
+    await begin_training(bench, config)
+    await bench.run(config["uis"], lambda b: b.state in (LOCKED, FAIL))
+    finish(bench, config, bench.summary())
+
+
+@cocotb.test()
+async def dump_mission(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    result = await training(bench, config)
+    if bench.state == LOCKED:
+        check = config["prbs7"]
+        bench.link = make_link(dict(config["link"], pattern="prbs7"))
+        await bench.run(check["lock_uis"], lambda b: b.status & CHECKER_LOCKED)
+        await bench.run(check["settle_uis"])
+        dut.dump_start.value = 1
+        result["mission"] = await watch_clocks(bench, check["uis"])
     finish(bench, config, result)

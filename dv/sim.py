@@ -75,6 +75,18 @@ def build(out_dir):
     return build_dir
 
 
+def waveform_runner():
+    """An Icarus runner whose simulation may write VCD. cocotb's runner passes vvp -none unless
+    it is asked for its own FST dump, and -none silences the testbench's $dumpfile as well."""
+    from cocotb_tools.runner import Icarus
+
+    class VcdIcarus(Icarus):
+        def _test_command(self):
+            return [[word for word in command if word != "-none"] + ["-vcd"] for command in super()._test_command()]
+
+    return VcdIcarus()
+
+
 def run(session, config, out_dir, name):
     """Runs the cocotb test `session` of dv/sessions.py with config; returns its result dict."""
     from cocotb_tools.runner import get_results, get_runner
@@ -92,6 +104,9 @@ def run(session, config, out_dir, name):
 
     runner = get_runner("icarus")
     plusargs = [f"+divider_phase={config.get('divider_phase', 0)}"]
+    if config.get("vcd"):
+        runner = waveform_runner()
+        plusargs.append(f"+vcd={Path(config['vcd']).resolve()}")
     try:
         runner.test(test_module="dv.sessions", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog", testcase=session, build_dir=build_dir,
                     test_dir=test_dir, results_xml=str(results_xml), plusargs=plusargs, seed=SEED,

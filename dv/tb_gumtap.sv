@@ -68,6 +68,18 @@ module tb_gumtap;
     .word(word), .word_valid(word_valid), .prbs_errors(prbs_errors), .status(status)
   );
 
+  // WAVEFORMS
+  // +vcd=FILE dumps the logic from the first rise of dump_start to the end of the run.
+  reg dump_start = 1'b0;
+  reg [8*1024-1:0] vcd_file;
+
+  initial
+    if ($value$plusargs("vcd=%s", vcd_file)) begin
+      @(posedge dump_start);
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+    end
+
   // PROBES
   // One wide read per batch costs far less than one read per port.
   wire [74:0] codes = {cal_force, cal_en, thr_o_x, thr_o_b, thr_o_a, thr_e_x, thr_e_b, thr_e_a,

@@ -358,3 +358,60 @@ def test_crashed_session_fails_its_cases():
     item = ("prbs31", "train", {}, [("a", checks.check_locked), ("b", checks.check_locked)])
     rows = verdicts(item, None, "prbs31: simulation failed\nlog")
     assert [(case, passed) for case, passed, _ in rows] == [("a", False), ("b", False)]
+
+
+# CLOCK GATING
+def watched(clk100=2048, train=0, adapt=0, states=(6,), injected=12, counted=12, lms=(0, 2048)):
+    return {"uis": 32768, "edges": {"clk100": clk100, "train_clk": train, "adapt_clk": adapt},
+            "lms_changes": lms[0], "lms_periods": lms[1], "states": list(states),
+            "injected": injected, "counted": counted}
+
+
+def gated(mission=None, keep=None, state="LOCKED"):
+    result = trained(state=state)
+    result["mission"] = dict(mission or watched(), checker_locked=True)
+    result["keep_adapt"] = keep or watched(adapt=2048, lms=(1900, 2048))
+    return result
+
+
+def test_gated_clocks_still_in_locked_pass():
+    assert checks.check_gated_locked(gated())[0]
+
+
+@pytest.mark.parametrize("mission", [
+    watched(train=1), watched(adapt=2048), watched(states=(5, 6)), watched(counted=11), watched(injected=0)])
+def test_gated_clocks_running_or_checker_short_fail(mission):
+    assert not checks.check_gated_locked(gated(mission=mission))[0]
+
+
+def test_gated_clocks_without_a_stretch_are_garbled():
+    result = gated()
+    del result["mission"]
+    with pytest.raises(checks.CaseError):
+        checks.check_gated_locked(result)
+    result = gated(mission=watched(clk100=0))
+    with pytest.raises(checks.CaseError, match="clk100"):
+        checks.check_gated_locked(result)
+
+
+def test_keep_adapt_runs_lms():
+    assert checks.check_keep_adapt(gated())[0]
+
+
+@pytest.mark.parametrize("keep", [
+    watched(adapt=2047, lms=(1900, 2048)), watched(adapt=2048, train=3, lms=(1900, 2048)),
+    watched(adapt=2048, lms=(1000, 2048)), watched(adapt=2048, states=(7,), lms=(1900, 2048))])
+def test_keep_adapt_short_of_lms_fails(keep):
+    assert not checks.check_keep_adapt(gated(keep=keep))[0]
+
+
+def test_keep_adapt_needs_locked():
+    assert not checks.check_keep_adapt(gated(state="FAIL"))[0]
+
+
+def test_clocks_stopped_in_fail():
+    result = dict(trained(state="FAIL", cause=2), clocks=watched(states=(7,)))
+    assert checks.check_clocks_stopped_in_fail(result)[0]
+    assert not checks.check_clocks_stopped_in_fail(dict(result, clocks=watched(states=(7,), adapt=5)))[0]
+    assert not checks.check_clocks_stopped_in_fail(dict(result, clocks=watched(states=(7,), train=5)))[0]
+    assert not checks.check_clocks_stopped_in_fail(dict(result, state="LOCKED"))[0]
