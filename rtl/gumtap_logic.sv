@@ -79,8 +79,25 @@ module gumtap_logic (
   logic [7:0][5:0]   corr_sum;
   logic [7:0][7:0]   equal_even, opposite_even, equal_odd, opposite_odd;
 
+  // The adder trees of the statistics take the live word from the ungated gearbox, so their
+  // inputs are held at zero while the gate is shut. The hold is a flop, because the state decode
+  // in front of the gate is too slow to go ahead of the trees. It opens one cycle after the gate,
+  // and the first word after a restart is then counted as zeros in RESET, where nothing reads it.
+  logic        stats_open;
+  logic [15:0] stats_data, stats_err;
+
+  always_ff @(posedge clk100 or negedge rst100_n) begin
+    if (!rst100_n)
+      stats_open <= 1'b1;
+    else
+      stats_open <= adapt_enable;
+  end
+
+  assign stats_data = word & {16{stats_open}};
+  assign stats_err  = word_err & {16{stats_open}};
+
   gumtap_word_stats stats (
-    .clk(adapt_clk), .rst_n(rst100_n), .word_valid, .word_data(word), .word_err, .hs_pos,
+    .clk(adapt_clk), .rst_n(rst100_n), .word_valid, .word_data(stats_data), .word_err(stats_err), .hs_pos,
     .valid(stats_valid), .data_ones_even, .data_ones_odd, .err_ones_even, .err_ones_odd,
     .usable_even, .usable_odd, .above_even, .above_odd, .usable_total,
     .h2_sum, .hs_sum, .corr_sum, .equal_even, .opposite_even, .equal_odd, .opposite_odd);
