@@ -10,9 +10,7 @@ from dv import logic_bench  # noqa: E402
 from dv import sim  # noqa: E402
 from dv.train import HOLD_UI  # noqa: E402
 
-# Waveforms of the logic for power: training from reset to the first LOCKED on PRBS31 with the
-# echo at 5 UI, and mission mode, PRBS7 traffic in LOCKED after the checker has locked.
-MISSION = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768}
+MISSION = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768}   # PRBS7 in LOCKED, as prbs7_after_lock
 
 
 def configs(model, out_dir):

@@ -6,6 +6,7 @@ gumtap_logic turns the lane's 4-bit captures into 16-bit words, trains every cod
 |---|---|
 | gumtap_logic.sv | top, output flops to the lane |
 | gumtap_reset_sync.sv | asynchronous assert, synchronous release, one per clock |
+| gumtap_clock_gate.sv | clock gate, the kit's cell in synthesis |
 | gumtap_gearbox.sv | 400 MHz capture and handoff to clk100 |
 | gumtap_word_stats.sv | usable samples, sign sums and correlations of one word |
 | gumtap_sequencer.sv | states, time-outs and FAIL causes |
@@ -18,7 +19,7 @@ gumtap_logic turns the lane's 4-bit captures into 16-bit words, trains every cod
 | gumtap_prbs7_checker.sv | PRBS7 checker |
 | gumtap_regs.sv | register block |
 
-Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr.
+Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr. The training engines run on two gated copies of clk100 (Clock gating and power).
 
 ## Gearbox
 
@@ -221,7 +222,7 @@ A data level beyond 255 codes cannot be reached by a 9-bit threshold. Such a lev
 
 ## Lint and synthesis
 
-`make rtl-lint` reads every file with Yosys's read_slang, elaborates gumtap_logic, runs proc and fails on any latch or any problem that `check` finds, then runs `synth -top gumtap_logic` to show that the design maps. The same sources compile in Icarus with -g2012. Icarus prints "constant selects in always_* processes are not fully supported" for a few part-selects. That only widens the sensitivity list and does not change the result.
+`make rtl-lint` reads the kit's typical Liberty as black boxes and every file with Yosys's read_slang and SYNTHESIS defined, so the clock gate is the kit's cell, elaborates gumtap_logic, runs proc and fails on any latch or any problem that `check` finds, then runs `synth -top gumtap_logic` to show that the design maps. The same sources compile in Icarus with -g2012. Icarus prints "constant selects in always_* processes are not fully supported" for a few part-selects. That only widens the sensitivity list and does not change the result.
 
 The logic needs its adders built by ABC for the clock period, not from the platform's full-adder cells. A sky130_fd_sc_hd full adder takes about 0.8 ns from carry in to carry out at the slow corner, so a ripple chain of 14 bits fills a clk100 cycle on its own. We ran the kit's stock OpenROAD flow to clock tree synthesis as a trial (slow and fast corners, clk400 at 2.5 ns and clk100 at 10 ns with a common origin, input delays of 0.3 ns after the falling edge of clk400). With the platform's adder map the slow corner was 2.1 ns short. With ADDER_MAP_FILE left empty, as in the stock gcd design, the final RTL met setup with 0.63 ns of slack and hold with 0.14 ns (11,048 cells, 99,235 um2 of cells). The worst setup path there is the clk400 to clk100 handoff, behind a delay cell that the hold repair inserted because the clk100 tree reached its flops about 1 ns after the clk400 tree (slow corner). The clk100 logic on its own reported a minimum period of 8.8 ns. The flow should therefore clear ADDER_MAP_FILE and keep the two clock trees balanced.
 
@@ -245,21 +246,88 @@ The SDC times clk400 (2.5 ns) and clk100 (10 ns) as related clocks. The lane's f
 
 The register port has a fifth of the clk100 period on each side (2.0 ns max, 0.5 ns min in, 0 ns min out), rst_n is a false path, and every delay is derated by 5% early and late at both corners.
 
-The routed result (run folder flow):
+The routed result with the clock gates (run folder gating, `make flow` on the RTL of commit f2aeb9e, reports kept in gating/flow):
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 0.206 | 1.051 |
-| Worst hold slack (ns) | 0.133 | 0.134 |
-| Gearbox handoff, setup / hold slack (ns) | 0.745 / 0.631 | 1.963 / 0.160 |
-| Register clock latency, clk100 / clk400 (ns) | 1.27 to 1.52 / 1.45 to 1.61 | 0.51 to 0.62 / 0.56 to 0.62 |
-| Total power (mW) | 30.4 | 44.1 |
+| Worst setup slack (ns) | 0.062 | 1.290 |
+| Worst hold slack (ns) | 0.205 | 0.136 |
+| Gearbox handoff, setup / hold slack (ns) | 0.453 / 0.804 | 1.852 / 0.226 |
+| Clock gating check at the two gates, setup / hold slack (ns) | 3.666 / 3.409 | 7.811 / 1.132 |
+| Register clock latency, clk100 / clk400 (ns) | 1.71 to 2.18 / 2.02 to 2.26 | 0.68 to 0.85 / 0.78 to 0.87 |
+| Total power, the tool's default activity (mW) | 31.9 | 46.1 |
 
-- The worst setup path at the slow corner is the sum of the neighbours in the sliding-tap search (search.right to search.neighbours), as the rough check predicted. The worst hold path is an rx_data input into the gearbox, now behind the balanced clk400 tree.
+- The worst setup path at the slow corner is now the register port, reg_addr through the read multiplexer to reg_rdata, which has 2 ns of input delay and 2 ns of output delay. The sum of the neighbours in the search, the worst path before the gates, has 0.37 ns or more.
+- The clock tree builder takes each gate's output as a clock net of its own (644 sinks behind train_clk, 532 behind adapt_clk, 414 on clk100 directly) and delays the clk100 register tree with two buffers to match them. Eight clkbuf_16 cells balance clk400 against it.
 - The router and the antenna check left no violation.
-- The logic has 11,832 cells (9 of them antenna diodes) with 112,012 um2 of cell area, without taps and fill, on a die of 507 x 507 um (257,343 um2) at 46% utilisation.
-- The power is OpenROAD's estimate with its default switching activity, not from simulated activity.
-- The run took 34 minutes on two cores (59 minutes of CPU time), of which the detailed router took about half, so CI does not run the flow. `make flow` ends by recording the figures of its reports in flow/result.txt, with a SHA-256 digest of the RTL files and the flow's own files, and the flow bench reads that record. The bench fails when the record is missing or unreadable, lacks a figure, or was made for other RTL or flow files, and the recording fails when a report is missing or older than the RTL or a flow file.
+- The logic has 11,977 cells with 113,727 um2 of cell area, without taps and fill, on a die of 258,150 um2 (508 x 508 um).
+- Power with the activity of the logic bench is in Clock gating and power.
+- The place and route took 24 minutes on two cores. Earlier runs without the gates took 34 minutes, about half of it in the detailed router, so CI does not run the flow. `make flow` ends by recording the figures of its reports in flow/result.txt, with a SHA-256 digest of the RTL files, the flow's own files and the inputs of the simulated activity, and the flow bench reads that record. Only a change to the RTL or the flow's own files reruns place and route, and a change to the benches reruns the waveforms and the power reports alone. The bench fails when the record is missing or unreadable, lacks a figure, or was made for other inputs, and the recording fails when a report is missing or older than its inputs.
+
+## Clock gating and power
+
+Calibration, the sliding-tap search, the word statistics and LMS have work only while the sequencer trains. In LOCKED and FAIL their clocks are stopped by two latch-based gates (gumtap_clock_gate.sv), which are the kit's integrated gate sky130_fd_sc_hd__dlclkp_1 in synthesis and a latch and an AND in Icarus. The latch is open while clk100 is low, so an enable that changes after a rising edge reaches the gate before the next one, and the flow times it as a clock gating check.
+
+| Gated clock | Drives | Enabled |
+|---|---|---|
+| train_clk | gumtap_offset_cal (with its six SARs), gumtap_sliding_search | every state but LOCKED and FAIL |
+| adapt_clk | gumtap_word_stats, gumtap_adapt (coarse search, SARs, four LMS taps) | as train_clk, and in LOCKED while CTRL.keep_adapt is set |
+
+Everything else stays on clk100 or clk400: the gearbox, the PRBS7 checker, the registers, the sequencer, the thresholds and the output flops. They are what mission mode needs.
+
+- The enables are decoded from the sequencer's state, so they open in the first cycle of RESET after a CTRL write. RESET's clear then reaches every engine as it does without the gates, and the trained codes are cleared as before.
+- The enables close one cycle after the state leaves training (a flop, training_held). An engine that a time-out left busy then takes its abort into FAIL, so cal_force and the engines' state end as they would ungated.
+- Trained codes (trims, levels, h2, hs, position, search results) are held in their flops while the clocks are stopped. The outputs to the lane come from them through clk100 flops, so nothing the lane sees changes.
+- The statistics' adder trees take the live word from the gearbox. Their inputs are forced to zero by a clk100 flop that follows adapt_enable, so the trees are quiet while adapt_clk is stopped. The flop opens one cycle after the gate, and the first word after a restart is counted as zeros in RESET, where nothing reads it.
+- The sequencer counts usable samples only in ADAPT after its coarse search and in TRACK, where the count is read. It used to count in every later state as well.
+
+keep_adapt can only change with a CTRL write, which is a restart, so the statistics never reopen in LOCKED on stale words.
+
+The logic bench checks the gates (logic bench notes): no gated edge in FAIL, none in LOCKED over 32,768 UI of PRBS7 while the checker counts injected errors, and with keep_adapt adapt_clk on every edge and the LMS accumulators moving.
+
+### Power with simulated activity
+
+`make flow` ends by measuring power on the routed netlist with the activity of two simulations of the logic bench (logic bench notes, Waveforms for power): training, from reset to the first LOCKED, and mission mode, 32,768 UI of PRBS7 in LOCKED. The RTL waveforms do not name the routed netlist's pins, so flow/activity.py moves them onto it, and flow/power.tcl reads the result with read_vcd into OpenSTA and reports power at the slow and fast Liberty corners with the final SPEF.
+
+- Each flop's output takes its register bit. Synthesis names every flop after its register, with the flat bit index.
+- The driver of every net that kept an RTL name takes that signal, and the input ports take theirs.
+- The clock trees follow their roots (clk100, clk400 and each gate's output) through buffers and inverters.
+- A register with a flop beyond its RTL width has been re-encoded by synthesis (the search's phase became one-hot), and it is left out whole. A register re-encoded at its own width would not be caught this way.
+
+OpenSTA propagates the activity from these pins through the combinational cells. The annotation covers the flops well and the combinational pins only through that propagation:
+
+| Annotated by the waveforms | Training | Mission mode |
+|---|---|---|
+| Flops | 1,500 of 1,628 (92.1%) | 1,500 of 1,628 (92.1%) |
+| Cell output pins | 1,867 of 11,789 (15.8%) | 1,867 of 11,789 (15.8%) |
+
+The flops that are left out are the correlations of the search (search.corr, 112 flops, an unpacked array that Icarus does not dump), the search's candidate pipeline positions (12, also unpacked) and the search's one-hot phase. The flow bench fails when OpenSTA annotates another number of pins than activity.py wrote, because a name that did not match would otherwise drop out silently.
+
+| Routed logic, run folder gating (`make flow` on the RTL of commit f2aeb9e, reports in gating/flow) | slow | fast |
+|---|---|---|
+| Power, the tool's default activity (mW) | 31.9 | 46.1 |
+| Power in training, simulated activity (mW) | 21.4 | 31.0 |
+| Power in mission mode, simulated activity (mW) | 7.8 | 11.3 |
+| Energy per bit at 1.6 Gb/s, training (pJ/bit) | 13.4 | 19.4 |
+| Energy per bit at 1.6 Gb/s, mission mode (pJ/bit) | 4.9 | 7.1 |
+
+The reports are build/flow/reports/sky130hd/gumtap_logic/base/7_power_training.rpt and 7_power_mission.rpt, with the coverage in build/activity, and `make flow` records them:
+
+| Key in flow/result.txt | Figure |
+|---|---|
+| power_slow_mw, power_fast_mw | power with the tool's default activity |
+| power_train_slow_mw, power_train_fast_mw | power in training |
+| power_mission_slow_mw, power_mission_fast_mw | power in mission mode |
+| annotated_train_flops_pct, annotated_train_drivers_pct | share of flops and of cell output pins annotated in training |
+| annotated_mission_flops_pct, annotated_mission_drivers_pct | the same in mission mode |
+
+These are OpenSTA's figures on the routed netlist and its extracted SPEF with simulated activity, not from a transistor simulation. Training takes about 85,000 UI (53 us), so the mission-mode figure is the one that lasts. Of the 7.8 mW at slow in mission mode, 2.9 mW are the clock trees that still run (clk400 and the ungated clk100 registers), 2.1 mW the flops and 2.8 mW the combinational cells.
+
+The figure with the tool's default activity is kept for comparison with earlier runs, but it is no measure of the gates. Without waveforms the gates' enables take a default activity like every other net, and the figure rose from 28.3 mW (gates alone) to 31.9 mW at slow when the held inputs were added, while both simulated figures fell.
+
+The routed logic has 11,977 cells (113,727 um2 of cell area) and met timing with no routing or antenna violation (Place and route). The inputs of the waveforms are in the digest of flow/result.txt, except the link model's code, which makes the captures. A change there that moves the training calls for `make flow` by hand.
+
+We measured the gates in two steps. With the clocks gated alone (run folder gating/flow_gated) mission mode drew 11.74 mW at slow and 16.91 mW at fast, training 21.72 and 31.59 mW. Setting the activity of the gearbox's word flops to zero in mission mode took the slow figure to 5.66 mW, so about 5.8 mW went into the statistics' trees (and the small PRBS7 checker) switching on the live word behind a stopped clock. The held inputs took mission mode to 7.8 mW with no change to any logic bench figure. The routed logic before the gates drew 29.6 mW at slow with the default activity (19 pJ/bit), and no simulated figure exists for it.
 
 ## Failures met
 
@@ -278,3 +346,6 @@ The routed result (run folder flow):
 - With the floor in place, a winner under it ended training in FAIL cause 3, so the channel without echo was refused (logic bench, SEARCH_BEST 327 against 976, run folder search/signoff-logic), and at 2 Gb/s the logic reported FAIL while the lane carried its 162 bits without error with the tap off (lane_2g, CI 2ab6c63). A winner under the floor now leaves the sliding tap off with STATUS bit 10 set, and training goes on to TRACK and LOCKED. The logic bench's channel without echo locks with the tap off (SEARCH_BEST 315, run folder search/tapoff-logic2), PRBS7 with the echo at 6 UI still ends in FAIL cause 3 on the tie (SEARCH_BEST 2496, over the floor), and the echo at 5 UI with SEARCH_MARGIN at 4095 ends in FAIL cause 3 on the margin (logic bench notes, Results).
 - The data slicers took h1 in error-slicer codes, whose LSB behind the summer is about 1.8 times theirs, so A and B carried 0.55 of h1. With H1_SCALE written to 16 (the old behaviour) the logic bench's large-h1 case ends with A and B 13.7 data-slicer LSB short of +-51.7 mV, and with the default of 28 within 0.7 LSB (run folder search/side).
 - A positive echo (the nominal echo mirrored from cursor 2 on) with the polarity left at its default locks on cursor 4, the echo's negative leading lobe (best 1214 against 1126 counts, run folder search/side). The polarity bit must therefore match the channel's discontinuities. With bit 15 set the same link places cursor 5.
+- With the clocks gated alone, mission mode still drew 11.7 mW at slow on simulated activity, about 5.8 mW of it in the statistics' adder trees, which took the live word from the ungated gearbox behind their stopped clock (run folder gating/flow_gated). Their inputs are now held at zero while adapt_clk is stopped, and mission mode draws 7.8 mW.
+- The first mapping of the waveforms onto the netlist gave the search's phase flops the RTL's bits, while synthesis had re-encoded that register as one-hot (five flops for three bits). A register with a flop beyond its RTL width is now left out whole.
+- flow/power.tcl first captured report_power with its command in braces, which the capture evaluates outside the script's scope, so $corner was unknown and the report came out empty. The command is now built with list, and the flow bench fails on a report without a total at each corner.

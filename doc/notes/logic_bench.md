@@ -42,8 +42,12 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 | prbs7_after_lock | after LOCKED, a second link instance with PRBS7 | checker locked within 4,096 UI, then 0 errors over 32,768 UI after clearing PRBS_ERRORS |
 | checker_counts_injected | 12 rx_data bits inverted between the model and the logic, 1,001 UI apart | the count rises by exactly 12 |
 | calibration_fail | offset of slicer e_a at 1.5 times the widest trim range (256 threshold LSB) | FAIL cause 2, never LOCKED |
+| clocks_stopped_in_fail | the same session, 8,192 UI more once FAIL has held | no rising edge of train_clk or adapt_clk while clk100 runs, state FAIL throughout |
 | sliding_tap_rail | 2.5 times the sliding DAC's full scale (31 LSB) taken from the echo cursor | FAIL cause 4 at the end of TRACK with hs_code at +-31 |
 | restart_after_lock | a CTRL write once LOCKED | CAL seen with h2_code and hs_code at 0 in every word of it (they were not 0 before), then LOCKED on the echo again |
+| clocks_stopped_in_locked | after LOCKED, PRBS7 from a second link instance, 32,768 UI once the checker has locked, with 12 bits inverted 1,001 UI apart | no rising edge of train_clk or adapt_clk over the stretch, state LOCKED throughout, the checker locked and counting exactly 12 |
+| restart_with_keep_adapt | then a CTRL write of 3 (run and keep_adapt) on a fresh PRBS31 link | restart_after_lock's verdict on the second training |
+| keep_adapt_runs_lms | 32,768 UI in LOCKED after that training | adapt_clk on every clk100 edge, no train_clk edge, and an LMS accumulator (levels, h2 or hs) moving in at least half of the clk100 periods |
 | refused_read_only | write 0x0001 to SEARCH_BEST (0x0f), idle sequencer | STATUS bit 8 set, all 32 addresses read back unchanged (STATUS aside), bit 8 cleared by a STATUS write |
 | refused_ctle_8 | write 8 to CTLE | as above |
 | refused_search_floor_bit12 | write 0x1000 to SEARCH_FLOOR | as above |
@@ -64,6 +68,12 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 Divider phase 0 is the first case. Every case that asks for LOCKED on the echo also asks for STATUS bit 10 clear, so a tap left off never passes for a placement. The extra cursor of the rail case is 2.5 times the full scale with the sign of the echo's centre, so the echo plus it lies beyond the DAC and still has the polarity that the search expects. The rail case also checks where the FAIL came from, because a fault that rails h2 in ADAPT gives the same cause.
 
 The mirrored echo of the polarity case leaves cursors 0 and 1 alone, because the echo alone (with the connectors less without) also holds the connectors' change of the main pulse, -29 mV on h0 and +35 mV on h1 at tt. The h1 case takes the link's h1 as the mean of the two halves' cursor 1 at the trained code, and A and B as their codes less their trims, so the calibration does not enter. A scale of one (H1_SCALE = 16) would leave them about 14 LSB short.
+
+The gating cases count the rising edges of train_clk, adapt_clk and clk100 inside the logic, and the LMS case reads the four accumulators of gumtap_adapt once per clk100 period. A copy of the RTL whose clock gate passes clk100 straight through (the behavioural branch of gumtap_clock_gate.sv edited by hand, run folder gating/fault_open) fails clocks_stopped_in_fail, clocks_stopped_in_locked and keep_adapt_runs_lms, each with the gated clocks on all 513 or 2,049 clk100 edges, and passes the rest.
+
+## Waveforms for power
+
+dv/power_waves.py runs two sessions with the logic dumped to VCD (the testbench's +vcd plusarg), on PRBS31 seed 1 with the echo at 5 UI and the bring-up code of the committed parameter set. dump_training dumps from 1 ns, inside reset, to the first LOCKED (about 85,300 UI after the run bit). dump_mission trains without a dump, moves to PRBS7 as prbs7_after_lock does, and dumps 32,768 UI of traffic once the checker has locked. `make flow` makes them in build/activity, and they are never committed. cocotb's Icarus runner passes vvp -none unless it is asked for its own FST, which also silences the testbench's $dumpfile, so these two sessions run through a runner that passes -vcd instead.
 
 ## Reset test
 
@@ -101,6 +111,8 @@ The same large-h1 link with H1_SCALE written to 16, which is the scale of the pr
 
 The reset test prints `unknown_outputs = 0` on this RTL, run folder search/tapoff-reset. Its unit tests show that an output flop without reset gives 16 unknown bits, named.
 
+With the clock gates (H1_SCALE 23), `python3 dv/logic_bench.py --jobs 2` passes all 28 cases, run folder gating/logic3. The 24 earlier cases print the same figures as before the gates (LOCKED at 85,280 UI on cursor 5 for training_prbs31, the restart at 84,752 UI). The gating cases saw no gated edge over 513 clk100 periods in FAIL and 2,049 in LOCKED with 12 errors counted for 12 injected, the second training with keep_adapt locked at 85,344 UI on cursor 5, and with keep_adapt the LMS accumulators moved in 2,002 of 2,048 periods. The reset test prints `unknown_outputs = 0` on the same RTL (run folder gating/reset3).
+
 ## Speed
 
 The harness reads the outputs and writes the captures once per clk100 period, so its own cost is small next to the RTL in Icarus and the model's set-up. We timed the first 40,000 UI (10,000 clk400 cycles) of a training at tt with the committed RTL while other simulations shared the machine (load average about 7, run folders out-time-null, out-time-model and replay):
@@ -113,7 +125,7 @@ The harness reads the outputs and writes the captures once per clk100 period, so
 | of which Link.capture | about 1.3 s |
 | the same capture stream replayed into the RTL by a plain Verilog testbench, without cocotb | 7.1 to 7.5 s |
 
-So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is sixteen sessions of 7,000 to about 210,000 UI (the two restart sessions train twice).
+So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts. Turning off the lag correlations or the lag-pair relations of gumtap_word_stats in a scratch copy of the RTL saved about 2 s each in the replay. A whole bench run is seventeen sessions of 7,000 to about 210,000 UI (the two restart sessions and the gating session train twice).
 
 ## Failures met
 
