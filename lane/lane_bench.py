@@ -6,13 +6,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "channel"), str(ROOT)]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "channel"), str(ROOT / "flow"), str(ROOT)]
 
 import deck  # noqa: E402
 from deck import CLOCK, CLOCK_OHMS, CODE_OHMS, EDGE, IREF, STEP, UI, clock_source, code_source, control  # noqa: E402
 from deck import deck_head, printed, run_ngspice, MeasureError, SimulationError  # noqa: E402
 import measure  # noqa: E402
 import driver  # noqa: E402
+import flow_bench  # noqa: E402
 import prbs  # noqa: E402
 
 CAPTURE_PERIOD = 2 * CLOCK  # clk400 from the divider
@@ -43,6 +44,11 @@ SLIDING_OFF = 1 << 10  # STATUS bit 10, no echo above the search's floor
 REGISTERS = {"h2": 0x03, "hs": 0x04, "hs_pos": 0x05, "level_even": 0x06, "level_odd": 0x07,
              "trim_e_a": 0x08, "trim_e_b": 0x09, "trim_e_x": 0x0A, "trim_o_a": 0x0B, "trim_o_b": 0x0C,
              "trim_o_x": 0x0D, "h1_scale": 0x1F}
+# WHOLE IP
+# The routed logic's power is reported at the flow's slow and fast Liberty corners only, so the
+# lane at ss is paired with slow and at ff with fast.
+LOGIC_CORNERS = {"ss": "slow", "ff": "fast"}
+LOGIC_MODES = ("mission", "train")
 
 # POWER-UP
 # Neither stepping method finds the whole lane's operating point at ff. The lane is therefore
@@ -621,6 +627,8 @@ def main(argv=None):
     if "rst_n" in lane_ports():
         figures.update(reset_figures(setup, wave, reset_release(even_sample - delay)))
         failures += reset_faults(figures)
+    if not STRETCH:
+        figures.update(whole_ip_energy(figures["energy_pj_per_bit"], args.corner))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if abs(figures["pad_mean_mv"]) > 10:
@@ -639,6 +647,21 @@ def main(argv=None):
     except MeasureError as error:
         failures.append(f"model eye error: {error}")
     return report(failures)
+
+
+def whole_ip_energy(lane_pj_per_bit, corner, record=flow_bench.RECORD, digest=None):
+    """Energy per bit of the analog lane plus the routed logic, in mission mode and in training,
+    from the logic's power that make flow recorded with simulated activity. Empty at a corner
+    that the flow has no Liberty for."""
+    logic = LOGIC_CORNERS.get(corner)
+    if logic is None:
+        return {}
+    try:
+        values = flow_bench.read_record(record, flow_bench.inputs_digest() if digest is None else digest)
+    except flow_bench.ReportError as error:
+        raise MeasureError(f"no logic power for the whole IP: {error}") from error
+    return {f"ip_energy_{mode}_pj_per_bit": lane_pj_per_bit + float(values[f"power_{mode}_{logic}_mw"]) * UI * 1e9
+            for mode in LOGIC_MODES}
 
 
 def report(failures):

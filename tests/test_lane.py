@@ -617,3 +617,45 @@ def test_sliding_tap_placed_or_off():
 def test_sliding_tap_of_a_garbled_result_fails(result):
     with pytest.raises(MeasureError):
         lane_bench.sliding_tap_on(result)
+
+
+# WHOLE IP ENERGY
+def logic_record(path, slow=(7.8, 21.4), fast=(11.3, 31.0), digest="d" * 64):
+    values = {"setup_slack_ns": 0.06, "hold_slack_ns": 0.1, "route_violations": 0, "derate_pct": 5,
+              "power_slow_mw": 31.9, "power_fast_mw": 46.1}
+    for corner, (mission, train) in (("slow", slow), ("fast", fast)):
+        values[f"power_mission_{corner}_mw"] = mission
+        values[f"power_train_{corner}_mw"] = train
+    lane_bench.flow_bench.write_record(path, values, digest)
+    return path
+
+
+def test_whole_ip_energy_known_answer(tmp_path):
+    record = logic_record(tmp_path / "result.txt")
+    fast = lane_bench.whole_ip_energy(22.61, "ff", record, "d" * 64)
+    slow = lane_bench.whole_ip_energy(17.42, "ss", record, "d" * 64)
+    # 11.3 mW over 1.6 Gb/s is 7.0625 pJ/bit, 7.8 mW is 4.875 pJ/bit
+    assert fast["ip_energy_mission_pj_per_bit"] == pytest.approx(29.6725, abs=1e-6)
+    assert fast["ip_energy_train_pj_per_bit"] == pytest.approx(22.61 + 31.0 / 1.6, abs=1e-6)
+    assert slow["ip_energy_mission_pj_per_bit"] == pytest.approx(22.295, abs=1e-6)
+
+
+def test_whole_ip_energy_pairs_ss_with_slow_and_ff_with_fast(tmp_path):
+    record = logic_record(tmp_path / "result.txt", slow=(2.0, 2.0), fast=(20.0, 20.0))
+    assert lane_bench.whole_ip_energy(10.0, "ss", record, "d" * 64)["ip_energy_mission_pj_per_bit"] == \
+        pytest.approx(11.25)
+    assert lane_bench.whole_ip_energy(10.0, "ff", record, "d" * 64)["ip_energy_mission_pj_per_bit"] == \
+        pytest.approx(22.5)
+    assert lane_bench.whole_ip_energy(10.0, "tt", record, "d" * 64) == {}
+
+
+def test_whole_ip_energy_needs_a_current_record(tmp_path):
+    record = logic_record(tmp_path / "result.txt")
+    with pytest.raises(MeasureError):
+        lane_bench.whole_ip_energy(20.0, "ff", record, "e" * 64)
+    with pytest.raises(MeasureError):
+        lane_bench.whole_ip_energy(20.0, "ff", tmp_path / "missing.txt", "d" * 64)
+    text = record.read_text().replace("power_mission_fast_mw = 11.3", "power_mission_fast_mw = lots")
+    record.write_text(text)
+    with pytest.raises((MeasureError, ValueError)):
+        lane_bench.whole_ip_energy(20.0, "ff", record, "d" * 64)
