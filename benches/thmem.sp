@@ -61,30 +61,72 @@ Cflops k 0 93f
 set num_threads=1
 
 * TRIP SEARCH
-* The decision of interest follows the clock edge at 30.6 ns and is read 0.55 periods later.
-* Nine halvings of +-40 mV after each history give 0.16 mV resolution.
+* The decision of interest follows the clock edge at 30.6 ns and is read 0.55 periods later. Each
+* trip is found to one cell of 0.16 mV on +-40 mV. After +hist nine halvings find it. After -hist the
+* search steps out from that cell by 1, 1, 2, 4 ... cells until the decision changes and then halves.
+* For a decision that rises with vtest this gives the same cell as nine halvings, in two or three
+* runs when the memory is a cell or less.
 * The trips move by up to 2 mV between 5, 10, 15 and 25 ps steps and with reltol 1e-4 (slicer notes).
 * The step stays at 10 ps so that the figures match earlier runs.
+
+* Vectors made after a tran belong to its plot and are lost at the next run, so the ones that cross
+* runs are made here.
+let cell = 0.08/512
+let runs = 0
+let below = 0
 foreach history 0.15 -0.15
   alterparam hist=$history
-  set low = -0.04
-  set high = 0.04
-  repeat 9
-    let middle = ($low + $high)/2
+  if $history > 0
+    let low = 0
+    let high = 512
+    let probe = 256
+  else
+    let low = -1
+    let high = -1
+    let probe = below + 1
+  end
+  let stride = 1
+
+  * widen from the first trip's cell, then halve
+  while (low < 0) or (high < 0) or (high - low > 1)
+    let middle = -0.04 + probe*cell
     set middle = "$&middle"
     alterparam vtest=$middle
     reset
     save v(q) v(vdd)
     tran 10p 31.4n
+    let runs = runs + 1
     meas tran qlevel find v(q) at=31.29n
     meas tran supply find v(vdd) at=31.29n
     if qlevel > supply/2
-      set high = $middle
+      let high = probe
     else
-      set low = $middle
+      let low = probe
+    end
+    if low < 0
+      let probe = high - stride
+      if probe <= 0
+        let low = 0
+      end
+      if high <= below
+        let stride = 2*stride
+      end
+    end
+    if high < 0
+      let probe = low + stride
+      if probe >= 512
+        let high = 512
+      end
+      if low > below + 1
+        let stride = 2*stride
+      end
+    end
+    if (low >= 0) and (high >= 0)
+      let probe = floor((low + high)/2)
     end
   end
-  let trip = 500*($low + $high)
+  let below = low
+  let trip = 1000*(-0.04 + (low + 0.5)*cell)
   if $history > 0
     set trip_up = "$&trip"
   else
@@ -96,5 +138,6 @@ let memory = abs($trip_up - $trip_down)
 echo "trip_up_mv = $trip_up"
 echo "trip_down_mv = $trip_down"
 echo "memory_mv = $&memory"
+echo "search_runs = $&runs"
 .endc
 .end
