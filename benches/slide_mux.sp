@@ -110,7 +110,15 @@ foreach p 3 8
   alterparam pos = $p
   reset
   save v(ck0) v(k0) v(k180) v(sl_o) v(hs_o) v(sump) v(sumn) v(vdd) v(ep2) v(op2) v(op3) v(op6)
-  tran 5p 14.5n
+
+  * Each run ends half a period after the last settling window it reads, which closes at 12 ns for
+  * position 3 and 13.25 ns for position 8 at every corner. A window that would pass the end fails
+  * the run below, instead of being read short.
+  let tstop = 12.5e-9
+  if $p = 8
+    let tstop = 13.75e-9
+  end
+  tran 5p $&tstop
   let half = v(vdd)[0] / 2
 
   * the first two steps of hs_o after 8 ns, when the deepest position carries the pattern, the ck0
@@ -185,6 +193,15 @@ foreach p 3 8
   let spacing = abs(launch_rise - launch_fall)
   if (spacing lt 2.4e-9) or (spacing gt 2.6e-9)
     echo "position $p: hs_o does not hold each value for two periods"
+    let margin_rise_ps = -1000
+    let margin_fall_ps = -1000
+  end
+  let last_window = launch_rise + period
+  if launch_fall gt launch_rise
+    let last_window = launch_fall + period
+  end
+  if last_window gt tstop
+    echo "position $p: the settling window ends after the run"
     let margin_rise_ps = -1000
     let margin_fall_ps = -1000
   end
