@@ -84,6 +84,10 @@ foreach history 0.15 -0.15
     let low = -1
     let high = -1
     let probe = below + 1
+    if probe >= 512
+      let high = 512
+      let probe = below
+    end
   end
   let stride = 1
 

@@ -61,6 +61,10 @@ def halving(trip_mv):
     (-20.3, 33.3),    # far up
     (10.0, 45.0),     # above the window
     (10.0, -45.0),    # below the window
+    (45.0, 10.0),     # first trip above the window
+    (45.0, 45.0),
+    (-45.0, -45.0),   # both below the window
+    (-45.0, 10.0),
 ])
 def test_search_matches_halving(tmp_path, trip_up_mv, trip_down_mv):
     figures = run_search(tmp_path, trip_up_mv, trip_down_mv)
