@@ -83,7 +83,7 @@ Every figure below, except the first-cut table, comes from the schematics throug
 
 ### Divider reset
 
-The div bench (benches/div.sp) runs eight starts side by side, each a clkbuf and div with clk400b driving eight capture flops and 50 fF on clk400 and clk100. In each start the divider runs from its own power-up state, rst_n falls at a different phase, and rst_n rises seven periods later at 0.3 to 0.95 of a period after a ck90 edge. A start counts as a word phase error when clk100 does not rise on the third ck90 edge after the release, when it does not rise with clk400 (within 50 ps), when its first period is off 10 ns by more than 0.1 ns, or when any output moves while rst_n is low.
+The div bench (benches/div.sp) runs eight starts side by side, each a clkbuf and div with clk400b driving eight capture flops and 50 fF on clk400 and clk100. In each start the divider runs from its own power-up state, rst_n falls at a different phase between 1.0 and 3.6 ns, and rst_n rises five periods after the first ck90 edge at 0.3 to 0.95 of a period after a ck90 edge. A start counts as a word phase error when clk100 does not rise on the third ck90 edge after the release, when it does not rise with clk400 (within 50 ps), when its first period is off 10 ns by more than 0.1 ns, or when any output moves while rst_n is low.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -192,6 +192,31 @@ Other settings that were tried:
 - Starting the slide_mux clocks and patterns 1.25 ns earlier, with KLU, left every figure within 0.01 ps, but the run took 152 s against 143 s, within the scatter of the loaded machine.
 
 Runs: decktime/trials/div-base, div-klu-bp-12p, div-klu-bp-12p-ss, div-klu-bp-12p-ff, slide_mux-base and smux-klu (trials), decktime/out-div-tt2 and out-slide_mux-tt1 (signoff sim, schematic).
+
+Both benches were later shortened where nothing is measured. In the fresh-clone CI run on da1ef12 they took 317 s (div) and 369 s (slide_mux) of CPU over the three corners, under eight jobs at a time.
+
+- div spent its first 3.5 ns before any rst_n fell and ended 0.8 ns after the last clk100 rise that it reads. The whole reset schedule now starts two ck90 periods (2.5 ns) earlier, so every fall and release keeps its phase to ck90, and the run ends at 21.25 ns instead of 24 ns. The last second clk100 rise is at 20.68 ns (ss).
+- slide_mux ran both positions to 14.5 ns, while the last settling window that it reads closes at 12 ns for position 3 and 13.25 ns for position 8 at every corner. Each run now ends half a period after its window, at 12.5 ns and 13.75 ns. A window that would pass the end sets both margins of that position to -1000 ps with a message, so the row fails instead of reading a window cut short. Up to its end the transient is the one it was, so every figure is printed exactly as before.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| div word_phase_errors, CI run / new deck | 0 / 0 | 0 / 0 | 0 / 0 |
+| div first_period_ns of the eight starts, CI run | 10.0 | 10.0 | 9.99999 to 10.0 |
+| div first_period_ns of the eight starts, new deck | 10.0 | 10.0 to 10.0001 | 9.99999 to 10.0 |
+| div sync_sample_ps, CI run / new deck | 148.79 / 148.54 | 188.11 / 188.08 | 119.76 / 119.60 |
+| div edge times less the 2.5 ns shift, largest move (ps) | 0.06 | 0.05 | 0.01 |
+| slide_mux, every printed figure | as in CI | as in CI | as in CI |
+| slide_mux candidate_margin_ps, worst, CI run and new deck | 256.04 | 117.34 | 337.97 |
+| div accepted time points, CI run / new deck | 2,362 / 2,102 | 2,324 / 2,068 | 2,386 / 2,125 |
+| slide_mux accepted time points of both runs, CI run / new deck | 6,262 / 5,662 | 6,262 / 5,662 | 6,262 / 5,662 |
+| div CPU (s), CI run under load | 90 | 83 | 143 |
+| div CPU (s), old deck / new deck, one job | 91 / 88 | 69 / 78 | 99 / 85 |
+| slide_mux CPU (s), CI run under load | 144 | 108 | 116 |
+| slide_mux CPU (s), old deck / new deck, one job | 118 / 92 | 71 / 81 | 91 / 88 |
+
+The div figures move by less than the 1.5 ps to which the 12 ps step holds an edge. first_period_ns moves in its last printed digit as before (above). The CPU times are user time from /usr/bin/time around signoff sim, one job at a time on a machine that carried other jobs (load 6 to 8 on 8 cores). Identical runs there scattered by up to 30%, more than these changes save, so the accepted time points measure the work that went (11% for div and 10% for slide_mux).
+
+Runs: decks/div-tt, div-ss, div-ff, slide_mux-tt, slide_mux-ss and slide_mux-ff (signoff sim on the new decks), decks/base-div-CORNER and base-slide_mux-CORNER (signoff sim on the decks before the change), all with the extracted summer in slide_mux and the schematics elsewhere.
 
 ## Budgets missed
 

@@ -39,7 +39,7 @@ Runs: thmem-final2-CORNER (memory, development runs whose ss and ff figures diff
 
 The residual offsets after trim are all negative (the trip sits below the null) and are larger at ss. At ss the worst sample comes from one slicer after the run at +150 mV (-7.6 mV, against -1.4 mV for the other two), while the memory bench gives much less. The difference between the trim (cal_en high) and the traffic that follows (cal_en low, a different CTLE output state feeding the summer) has not been separated from memory yet.
 
-- Threshold memory is the trip after 24 cycles of +150 mV less the trip after 24 cycles of -150 mV, each found by nine halvings of a +-40 mV window on the first decision after the run (benches/thmem.sp). The inputs come from 550 ohm and 30 fF around the common mode of a summer in the same run, the slicer's thdac is at code 4, and the two other slicers of the half share the inputs at codes +53 and -54. The figure is printed as a magnitude (memory_mv), with the two trips beside it (trip_up_mv, trip_down_mv).
+- Threshold memory is the trip after 24 cycles of +150 mV less the trip after 24 cycles of -150 mV, each found to one cell of 0.16 mV on a +-40 mV window on the first decision after the run (benches/thmem.sp, nine halvings after +150 mV and a search outward from that cell after -150 mV, see Shorter runs). The inputs come from 550 ohm and 30 fF around the common mode of a summer in the same run, the slicer's thdac is at code 4, and the two other slicers of the half share the inputs at codes +53 and -54. The figure is printed as a magnitude (memory_mv), with the two trips beside it (trip_up_mv, trip_down_mv).
 - Offset after trim is the worst of the three slicers of a half and of the two histories, per mismatch sample (benches/slicer.sp, see below).
 - Decision time is from the 50% point of the slicer's clock to q crossing vdd/2, with +-5 mV alternating from 50 ohm, so q changes on every decision.
 - Sampling delay and threshold LSB come from the lane bench's own slicer fixture (slicer_blocks, 200 ohm input sources, trips at codes +-100), run on its own with these cells.
@@ -345,6 +345,41 @@ Through signoff sim the committed decks print the figures of the CI run exactly,
 In thmem the trips moved by up to 2 mV with the step and the tolerance. trip_up_mv less trip_down_mv was -0.31 mV at 5 ps, -1.41 mV at 10 ps, +0.31 mV at 15 ps, -2.50 mV at 25 ps and +0.63 mV at 10 ps with reltol 1e-4. The memory figure is therefore known to about 2 mV, not to the search's 0.16 mV, although every run stays inside the 3 mV row. The cause was not traced. In the slicer bench the trim's last bits are single decisions on a residue below one threshold LSB (1.7 mV at tt), and the ramps read each trip at levels 2.5 mV apart (5 mV at the time of these trials), so a small change in the summer output can move a trip to the next level.
 
 Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p, thmem-5p, thmem-reltol, slicer-base2-tt1, slicer-save-tt1, slicer-20p-tt1, slicer-30p-tt1 and slicer-50p-tt1 (trials), decktime/out-thmem-tt1, out-slicer-tt1 and out-slicer-ss1 (signoff sim, schematic).
+
+### Shorter runs
+
+In the fresh-clone CI run on da1ef12 the slicer bench took 5,184 CPU seconds (60 samples of about 86 s) and thmem 1,198 s (about 400 s a corner), under eight jobs at a time. Both were looked at again for work that a run repeats.
+
+thmem finds each trip with a fresh 31.4 ns transient per test level, so the 24 cycles before the test are simulated again for every level. The search after +150 mV still takes nine halvings. After -150 mV it now starts from the cell of the first trip, tests the cell edge above it, steps out by 1, 1, 2, 4 ... cells until the decision changes, and then halves. For a decision that rises with the test level, which the halving assumes as well, it ends in the same cell as nine halvings. A memory of one cell or less takes two or three runs, so a corner needs 11 or 12 transients instead of 18. The count is printed as search_runs. tests/test_thmem_search.py runs the bench's own search on an ideal comparator and checks both trips against nine halvings, for trips in one cell, one cell apart either way, far apart and outside the +-40 mV window.
+
+Every figure came out as in the CI run, and the second search tested the same levels with the same decisions as the halving's last steps. The resolution is the search's cell of 0.16 mV.
+
+| thmem (extracted summer, other leaves schematic) | tt | ss | ff |
+|---|---|---|---|
+| trip_up_mv / trip_down_mv, CI run on da1ef12 | 11.6406 / 11.7969 | 8.51562 / 8.67188 | 12.4219 / 12.2656 |
+| memory_mv, CI run on da1ef12 | 0.1563 | 0.15626 | 0.1563 |
+| trip_up_mv / trip_down_mv, new search | 11.6406 / 11.7969 | 8.51562 / 8.67188 | 12.4219 / 12.2656 |
+| memory_mv, new search | 0.1563 | 0.15626 | 0.1563 |
+| transients, before / after | 18 / 11 | 18 / 11 | 18 / 12 |
+| accepted time points of all transients, before / after | 62,226 / 38,027 | 61,776 / 37,752 | 62,226 / 41,484 |
+| CPU (s), CI run under load | 393 | 397 | 408 |
+| CPU (s), old deck / new deck, one job on the loaded machine | 375 / 174 | 396 / 213 | 335 / 238 |
+
+The CPU times are user time from /usr/bin/time around signoff sim. Identical runs on the shared machine scattered by up to 30% (182 and 238 s for the new deck at ff), so the accepted time points, 39% fewer at tt and ss and 33% fewer at ff, measure the saving better.
+
+Runs: decks/thmem-final-tt, thmem-final-ss and thmem-final-ff (signoff sim on the new deck), decks/base-thmem-tt, base-thmem-ss and base-thmem-ff (signoff sim on the deck before the change), all with the extracted summer. The runs in decks/thmem-tt, thmem-ss and thmem-ff, on the search before its last fix for a first trip in the top cell, printed the same figures.
+
+The slicer bench was not changed. A profile of tt sample 1 (65.5 s of CPU on the loaded machine, run folder decks/exp/slprof) put 25.5 s in the 23.7 ns of the trim, where PRBS7 drives the pads, 10.9 s in the 15 ns of the two runs after it and 29.1 s in the 37.9 ns of the two ramps and the run between them. The step is already the largest that keeps the trim codes (Bench run time). Two shorter sequences were tried on copies of the CI deck for single samples:
+
+| Trial | CPU (s) | tt sample 1 | ff sample 3 | ff sample 16 |
+|---|---|---|---|---|
+| CI run on da1ef12 (trims a, b, x and offset_mv) | 53.7 (tt 1) | -3, -9, -7, 3.80 | -15, 6, 0, 10.75 | 0, -12, 3, 4.68 |
+| each trim decision on the first clock edge after the code change, so the trim takes 9 periods instead of 18 | 40.6 (tt 1) | -3, -8, -8, 5.24 | -15, 6, 1, 10.82 | 0, -12, 3, 2.32 |
+| the first -150 mV run after the trim cut from 6 to 3 cycles | 54.5 (ff 16) | | | 0, -12, 3, 3.03 |
+
+Both moved a sample's figure by more than a trip's resolution of about 1.3 mV, so neither was kept. In ff sample 16 the trims and the null stayed (3.59 and 3.63 mV against 3.59 mV), but slicer b's trip after the -150 mV run moved from 4.68 to 2.16 and 2.19 mV, one ramp level. This is the dependence on earlier decisions of the pending row slicer_bench_resolution. Any change before the last ramp moves the decisions there, so only the 0.5 ns after the last read (0.5% of the run) could go without moving a figure, and that was not worth a rerun of the 60 samples.
+
+Runs: decks/exp/trial/s1-tt_sample_1, s1-ff_sample_3, s1-ff_sample_16 and s3-ff_sample_16 (copies of the CI decks with the CI run's header and cells, extracted summer), decks/exp/base_tt1 (the CI deck of tt sample 1 on this machine).
 
 ## Design notes
 
