@@ -196,7 +196,7 @@ Runs: decktime/trials/div-base, div-klu-bp-12p, div-klu-bp-12p-ss, div-klu-bp-12
 Both benches were later shortened where nothing is measured. In the fresh-clone CI run on da1ef12 they took 317 s (div) and 369 s (slide_mux) of CPU over the three corners, under eight jobs at a time.
 
 - div spent its first 3.5 ns before any rst_n fell and ended 0.8 ns after the last clk100 rise that it reads. The whole reset schedule now starts two ck90 periods (2.5 ns) earlier, so every fall and release keeps its phase to ck90, and the run ends at 21.25 ns instead of 24 ns. The last second clk100 rise is at 20.68 ns (ss).
-- slide_mux ran both positions to 14.5 ns, while the last settling window that it reads closes at 12 ns for position 3 and 13.25 ns for position 8 at every corner. Each run now ends half a period after its window, at 12.5 ns and 13.75 ns. A window that would pass the end sets both margins of that position to -1000 ps with a message, so the row fails instead of reading a window cut short. Up to its end the transient is the one it was, so every figure is printed exactly as before.
+- slide_mux ran both positions to 14.5 ns, while the last settling window that it reads closes at 12 ns for position 3 and 13.25 ns for position 8 at every corner. Each run now ends half a period after its window, at 12.5 ns and 13.75 ns. A window that would pass the end sets both margins of that position to -1000 ps with a message, so the row fails instead of reading a window cut short. A copy of the tt deck that ended position 3 at 11.9 ns printed the message and -1000 ps for both margins (run folder decks/exp/smux-guard). Up to its end the transient is the one it was, so every figure is printed exactly as before.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

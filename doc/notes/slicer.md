@@ -377,9 +377,9 @@ The slicer bench was not changed. A profile of tt sample 1 (65.5 s of CPU on the
 | each trim decision on the first clock edge after the code change, so the trim takes 9 periods instead of 18 | 40.6 (tt 1) | -3, -8, -8, 5.24 | -15, 6, 1, 10.82 | 0, -12, 3, 2.32 |
 | the first -150 mV run after the trim cut from 6 to 3 cycles | 54.5 (ff 16) | | | 0, -12, 3, 3.03 |
 
-Both moved a sample's figure by more than a trip's resolution of about 1.3 mV, so neither was kept. In ff sample 16 the trims and the null stayed (3.59 and 3.63 mV against 3.59 mV), but slicer b's trip after the -150 mV run moved from 4.68 to 2.16 and 2.19 mV, one ramp level. This is the dependence on earlier decisions of the pending row slicer_bench_resolution. Any change before the last ramp moves the decisions there, so only the 0.5 ns after the last read (0.5% of the run) could go without moving a figure, and that was not worth a rerun of the 60 samples.
+Both moved a sample's figure by more than a trip's resolution of about 1.3 mV, so neither was kept. The one-edge trim then ran for all 20 ff samples. The trims of 18 samples changed, 12 samples moved by 1.3 mV or more (by up to 4.0 mV, sample 8 from 9.50 to 5.50 mV), and the worst sample stayed sample 3 at 10.82 mV against 10.75 mV. It saved about a quarter of the CPU time of a sample. In ff sample 16 the trims and the null stayed (3.59 and 3.63 mV against 3.59 mV), but slicer b's trip after the -150 mV run moved from 4.68 to 2.16 and 2.19 mV, one ramp level. This is the dependence on earlier decisions of the pending row slicer_bench_resolution. Any change before the last ramp moves the decisions there, so only the 0.5 ns after the last read (0.5% of the run) could go without moving a figure, and that was not worth a rerun of the 60 samples.
 
-Runs: decks/exp/trial/s1-tt_sample_1, s1-ff_sample_3, s1-ff_sample_16 and s3-ff_sample_16 (copies of the CI decks with the CI run's header and cells, extracted summer), decks/exp/base_tt1 (the CI deck of tt sample 1 on this machine).
+Runs: decks/exp/trial/s1-tt_sample_1, s1-ff_sample_1 to s1-ff_sample_20 and s3-ff_sample_16 (copies of the CI decks with the CI run's header and cells, extracted summer), decks/exp/base_tt1 (the CI deck of tt sample 1 on this machine).
 
 ## Design notes
 
