@@ -6,9 +6,11 @@ module gumtap_gearbox (
   input  logic [3:0]  rx_err,
   input  logic        clk100,
   input  logic        rst100_n,
+  input  logic        stats_clk,       // clk100 gated with the statistics
   output logic [15:0] word_data,
-  output logic [15:0] word_err,
-  output logic        word_valid
+  output logic        word_valid,
+  output logic [15:0] stats_data,
+  output logic [15:0] stats_err
 );
 
   // CAPTURE AND SHIFT ON CLK400
@@ -42,12 +44,23 @@ module gumtap_gearbox (
   always_ff @(posedge clk100 or negedge rst100_n) begin
     if (!rst100_n) begin
       word_data  <= '0;
-      word_err   <= '0;
       word_valid <= 1'b0;
     end else begin
       word_data  <= shift_data;
-      word_err   <= shift_err;
       word_valid <= full;
+    end
+  end
+
+  // The statistics take their own copy on their gated clock, so their adder trees hold still
+  // while it is stopped, and the words to the checker do not drive them. The error word is used
+  // by the statistics alone.
+  always_ff @(posedge stats_clk or negedge rst100_n) begin
+    if (!rst100_n) begin
+      stats_data <= '0;
+      stats_err  <= '0;
+    end else begin
+      stats_data <= shift_data;
+      stats_err  <= shift_err;
     end
   end
 

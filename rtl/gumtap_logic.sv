@@ -42,6 +42,7 @@ module gumtap_logic (
   // that a time-out left busy takes its abort into FAIL exactly as it would ungated.
   localparam logic [2:0] LOCKED = 3'd6;
   localparam logic [2:0] FAIL   = 3'd7;
+  localparam int         SETTLE_CYCLES = 4;    // depth of the threshold pipeline
 
   logic [2:0] state;
   logic       keep_adapt;
@@ -63,12 +64,34 @@ module gumtap_logic (
   gumtap_clock_gate train_gate (.clk(clk100), .enable(train_enable), .gated_clk(train_clk));
   gumtap_clock_gate adapt_gate (.clk(clk100), .enable(adapt_enable), .gated_clk(adapt_clk));
 
+  // The registers take a clock edge only for a write.
+  logic reg_clk;
+
+  gumtap_clock_gate reg_gate (.clk(clk100), .enable(reg_we), .gated_clk(reg_clk));
+
+  // The sequencer, the thresholds and the output flops only move while the engines run or after
+  // a write (a restart, or H1_SCALE in LOCKED). Their gate stays open for SETTLE_CYCLES after
+  // either, so the threshold pipeline carries the last change through to the lane.
+  logic [SETTLE_CYCLES-1:0] settle;
+  logic                     control_enable, control_clk;
+
+  always_ff @(posedge clk100 or negedge rst100_n) begin
+    if (!rst100_n)
+      settle <= '0;
+    else
+      settle <= {settle[SETTLE_CYCLES-2:0], adapt_enable || reg_we};
+  end
+
+  assign control_enable = adapt_enable || reg_we || (settle != '0);
+
+  gumtap_clock_gate control_gate (.clk(clk100), .enable(control_enable), .gated_clk(control_clk));
+
   // GEARBOX
-  logic [15:0] word_err;
+  logic [15:0] stats_data, stats_err;
 
   gumtap_gearbox gearbox (
-    .clk400, .rst400_n, .rx_data, .rx_err, .clk100, .rst100_n,
-    .word_data(word), .word_err, .word_valid);
+    .clk400, .rst400_n, .rx_data, .rx_err, .clk100, .rst100_n, .stats_clk(adapt_clk),
+    .word_data(word), .word_valid, .stats_data, .stats_err);
 
   // WORD STATISTICS
   logic              stats_valid;
@@ -78,23 +101,6 @@ module gumtap_logic (
   logic signed [5:0] h2_sum, hs_sum;
   logic [7:0][5:0]   corr_sum;
   logic [7:0][7:0]   equal_even, opposite_even, equal_odd, opposite_odd;
-
-  // The adder trees of the statistics take the live word from the ungated gearbox, so their
-  // inputs are held at zero while the gate is shut. The hold is a flop, because the state decode
-  // in front of the gate is too slow to go ahead of the trees. It opens one cycle after the gate,
-  // and the first word after a restart is then counted as zeros in RESET, where nothing reads it.
-  logic        stats_open;
-  logic [15:0] stats_data, stats_err;
-
-  always_ff @(posedge clk100 or negedge rst100_n) begin
-    if (!rst100_n)
-      stats_open <= 1'b1;
-    else
-      stats_open <= adapt_enable;
-  end
-
-  assign stats_data = word & {16{stats_open}};
-  assign stats_err  = word_err & {16{stats_open}};
 
   gumtap_word_stats stats (
     .clk(adapt_clk), .rst_n(rst100_n), .word_valid, .word_data(stats_data), .word_err(stats_err), .hs_pos,
@@ -120,7 +126,7 @@ module gumtap_logic (
   logic              search_aliased, sliding_off;
 
   gumtap_regs #(.CTLE_DEFAULT(CTLE_DEFAULT)) regs (
-    .clk(clk100), .rst_n(rst100_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .clk(reg_clk), .rst_n(rst100_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .state, .cause, .prbs_locked, .prbs_errors, .h2_code, .hs_code, .hs_pos,
     .level_even, .level_odd, .trim_e_a, .trim_e_b, .trim_e_x, .trim_o_a, .trim_o_b, .trim_o_x,
     .best_score, .second_score, .search_winner, .search_aliased, .sliding_off,
@@ -135,7 +141,7 @@ module gumtap_logic (
   logic level_rail, h2_rail, hs_rail;
 
   gumtap_sequencer sequencer (
-    .clk(clk100), .rst_n(rst100_n), .restart, .run, .keep_adapt,
+    .clk(control_clk), .rst_n(rst100_n), .restart, .run, .keep_adapt,
     .timeout_reset, .timeout_load, .timeout_cal, .timeout_adapt, .timeout_search, .timeout_track,
     .adapt_samples, .track_samples, .stats_valid, .usable_total,
     .cal_done, .cal_rail, .coarse_done, .search_done, .search_ambiguous, .sliding_off,
@@ -182,14 +188,14 @@ module gumtap_logic (
   endfunction
 
   gumtap_thresholds thresholds (
-    .clk(clk100), .rst_n(rst100_n), .use_h1, .h1_scale, .level_even, .level_odd,
+    .clk(control_clk), .rst_n(rst100_n), .use_h1, .h1_scale, .level_even, .level_odd,
     .trim_e_a, .trim_e_b, .trim_e_x, .trim_o_a, .trim_o_b, .trim_o_x,
     .thr_e_a, .thr_e_b, .thr_e_x, .thr_o_a, .thr_o_b, .thr_o_x);
 
   logic hold_taps;
   assign hold_taps = (state == 3'd0) || (state == 3'd1) || (state == 3'd2);
 
-  always_ff @(posedge clk100 or negedge rst100_n) begin
+  always_ff @(posedge control_clk or negedge rst100_n) begin
     if (!rst100_n) begin
       ctle_code <= CTLE_DEFAULT;
       h2_code   <= '0;

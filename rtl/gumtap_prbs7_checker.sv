@@ -17,7 +17,6 @@ module gumtap_prbs7_checker (
   logic        seeded;
   logic [1:0]  clean_words;
   logic [15:0] predicted;
-  logic [4:0]  mismatches;
 
   // PREDICTION
   // d[n] = d[n-6] xor d[n-7], unrolled over the word
@@ -30,16 +29,25 @@ module gumtap_prbs7_checker (
     predicted = sequence_bits[22:7];
   end
 
+  // COMPARE
+  // Acquisition needs only a clean word, which an OR of the difference gives at once. The count
+  // and the loss of lock take the difference from a flop, so while the checker stays locked the
+  // popcount sees only real mismatches instead of the skew between word and prediction.
+  logic [15:0] difference, compared;
+  logic        clean_word;
+  logic [4:0]  mismatches;             // of the word compared one cycle earlier
+  logic        losing;                 // that word dropped lock
+
+  assign difference = predicted ^ word;
+  assign clean_word = (difference == '0);
+
   // Mismatches as a tree of small adders
-  logic [15:0] difference;
   logic [1:0]  pairs [8];
   logic [2:0]  quads [4];
   logic [3:0]  octets [2];
 
-  assign difference = predicted ^ word;
-
   for (genvar i = 0; i < 8; i++) begin : g_pairs
-    assign pairs[i] = {1'b0, difference[2*i]} + {1'b0, difference[2*i+1]};
+    assign pairs[i] = {1'b0, compared[2*i]} + {1'b0, compared[2*i+1]};
   end
   for (genvar i = 0; i < 4; i++) begin : g_quads
     assign quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
@@ -48,11 +56,18 @@ module gumtap_prbs7_checker (
     assign octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
   end
   assign mismatches = {1'b0, octets[0]} + {1'b0, octets[1]};
+  assign losing     = (mismatches >= 5'(UNLOCK_BITS));
 
-  // The count of a locked word is added one cycle later, so the popcount and
-  // the 16-bit addition are not in series.
+  // A word that dropped lock is handled one cycle late, as if lock had dropped on time: the next
+  // word reseeds and is not counted. The count of a locked word reaches errors two cycles later,
+  // so the popcount and the 16-bit addition are not in series.
+  logic        in_lock, in_seed;
+  logic        cleared;                // the compared word came before a clear
   logic [4:0]  pending;
   logic [16:0] next_errors;
+
+  assign in_lock     = locked && !losing;
+  assign in_seed     = seeded && !losing;
   assign next_errors = {1'b0, errors} + 17'(pending);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -62,29 +77,34 @@ module gumtap_prbs7_checker (
       clean_words <= '0;
       locked      <= 1'b0;
       errors      <= '0;
+      compared    <= '0;
+      cleared     <= 1'b0;
       pending     <= '0;
     end else begin
       if (clear_count)
         errors <= '0;
       else
         errors <= next_errors[16] ? 16'hffff : next_errors[15:0];
-      pending <= (word_valid && locked && !clear_count) ? mismatches : 5'd0;
+      pending  <= (clear_count || cleared) ? 5'd0 : mismatches;
+      cleared  <= clear_count;
+      compared <= (word_valid && in_lock) ? difference : '0;
+
+      if (losing) begin
+        locked      <= 1'b0;
+        seeded      <= 1'b0;
+        clean_words <= '0;
+      end
 
       if (word_valid) begin
-        if (locked) begin
+        if (in_lock) begin
           // Free run on the prediction, so one bit error counts once
           state <= predicted[15:9];
-          if (mismatches >= 5'(UNLOCK_BITS)) begin
-            locked      <= 1'b0;
-            seeded      <= 1'b0;
-            clean_words <= '0;
-          end
         end else begin
           // Reseed from the received bits until the prediction holds. An
           // all-zero seed is the LFSR's stuck state and never counts.
           state  <= word[15:9];
           seeded <= (word[15:9] != 7'd0);
-          if (seeded && mismatches == 0) begin
+          if (in_seed && clean_word) begin
             if (clean_words == 2'(LOCK_WORDS - 1))
               locked <= 1'b1;
             clean_words <= clean_words + 2'd1;
