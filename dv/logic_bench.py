@@ -25,6 +25,7 @@ SEARCH_BEST = 0x0F
 SEARCH_MARGIN = 0x17
 SEARCH_FLOOR = 0x1E
 H1_SCALE = 0x1F
+TIMEOUT_TRACK = 0x16
 POSITIVE = 0x8000          # SEARCH_FLOOR bit 15, centre lobe expected positive
 FLOOR_BITS = 0x0FFF
 WIDEST = 4095              # SEARCH_MARGIN or floor beyond any score the echo at 5 UI reaches
@@ -37,6 +38,10 @@ CURSOR_SCALE = -2.5
 
 PRBS7_CHECK = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768, "flips": 12, "flip_spacing": 1001}
 FAIL_CLOCK_UIS = 8192
+
+# Writes in LOCKED. H1_SCALE at twice its default moves A and B, so the thresholds must follow.
+LOCKED_WRITES = [[H1_SCALE, 46], [TIMEOUT_TRACK, 0x1234], [SEARCH_MARGIN, 100]]
+IDLE_UIS = 8192
 
 # The added h1 takes the model's own h1 (-6.7 mV at tt) past -50 mV. A and B must then sit at
 # +-h1 within H1_TOLERANCE data-slicer LSB, where a scale of one would leave them about 13 LSB short.
@@ -115,6 +120,11 @@ def sessions(model):
             ("accepted_h1_scale_29", lambda result: checks.check_accepted(result, "h1_scale_29")),
         ]),
     ]
+    items.append(("locked_writes", "locked_writes", dict(training(idle_uis=IDLE_UIS, locked_writes=LOCKED_WRITES,
+                                                                 read_only=SEARCH_BEST), link=link()), [
+        ("gated_clocks_idle_without_writes", checks.check_register_clock_idle),
+        ("register_writes_in_locked", checks.check_locked_writes),
+    ]))
     for phase in (1, 2, 3):
         items.append((f"phase{phase}", "train", dict(training(divider_phase=phase), link=link()), [
             (f"divider_phase_{phase}", checks.check_locked),

@@ -10,7 +10,8 @@ REFUSED = 1 << 8
 SLIDING_OFF = 1 << 10
 LOCKED_CODE = 6            # STATUS state field
 FAIL_CODE = 7
-CLOCKS = ("clk100", "train_clk", "adapt_clk")
+GATED_CLOCKS = ("train_clk", "adapt_clk", "reg_clk", "control_clk")
+CLOCKS = ("clk100",) + GATED_CLOCKS
 
 
 class CaseError(ValueError):
@@ -292,7 +293,7 @@ def check_accepted(result, name):
 
 # CLOCK GATING
 def clock_counts(watch, where):
-    """Edges of clk100 and of the two gated clocks over a watched stretch."""
+    """Edges of clk100 and of the gated clocks over a watched stretch."""
     if not isinstance(watch, dict):
         raise CaseError(f"no {where} stretch")
     edges = watch.get("edges")
@@ -303,15 +304,19 @@ def clock_counts(watch, where):
     return edges
 
 
+def running(edges):
+    counts = ", ".join(f"{name} {edges[name]}" for name in GATED_CLOCKS if edges[name])
+    return f"{counts} edges over {edges['clk100']} of clk100"
+
+
 def check_gated_locked(result):
     """In LOCKED with PRBS7 traffic the gated clocks stand still while the checker counts."""
     mission = field(result, "mission")
     edges = clock_counts(mission, "mission")
     if mission["states"] != [LOCKED_CODE]:
         return False, f"left LOCKED during the stretch (states {mission['states']})"
-    if edges["train_clk"] or edges["adapt_clk"]:
-        return False, (f"gated clocks ran in LOCKED: train_clk {edges['train_clk']}, adapt_clk {edges['adapt_clk']} "
-                       f"edges over {edges['clk100']} of clk100")
+    if any(edges[name] for name in GATED_CLOCKS):
+        return False, f"gated clocks ran in LOCKED: {running(edges)}"
     if mission["injected"] <= 0 or mission["counted"] != mission["injected"] or not mission["checker_locked"]:
         return False, f"checker counted {mission['counted']} errors for {mission['injected']} injected"
     return True, (f"no gated clock edge over {edges['clk100']} clk100 periods of PRBS7, "
@@ -344,7 +349,70 @@ def check_clocks_stopped_in_fail(result):
     edges = clock_counts(watch, "FAIL")
     if watch["states"] != [FAIL_CODE]:
         return False, f"left FAIL during the stretch (states {watch['states']})"
-    if edges["train_clk"] or edges["adapt_clk"]:
-        return False, (f"gated clocks ran in FAIL: train_clk {edges['train_clk']}, adapt_clk {edges['adapt_clk']} "
-                       f"edges over {edges['clk100']} of clk100")
+    if any(edges[name] for name in GATED_CLOCKS):
+        return False, f"gated clocks ran in FAIL: {running(edges)}"
     return True, f"no gated clock edge over {edges['clk100']} clk100 periods in FAIL"
+
+
+# REGISTERS IN LOCKED
+H1_SCALE_ADDRESS = 0x1F
+LEVELS = (0x06, 0x07)                       # LEVEL_EVEN, LEVEL_ODD
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def h1_thresholds(registers):
+    """Thresholds of A and B that the RTL derives from the levels, the trims and H1_SCALE."""
+    level_even, level_odd = (signed(registers[address], 16) for address in LEVELS)
+    product = (level_even - level_odd) * registers[H1_SCALE_ADDRESS] + 16
+    h1 = max(-512, min(511, product >> 5))
+    signs = {"e_a": 1, "e_b": -1, "o_a": 1, "o_b": -1}
+    return {f"thr_{key}": max(-256, min(255, sign * h1 + signed(registers[TRIMS[key]], 16)))
+            for key, sign in signs.items()}
+
+
+def check_register_clock_idle(result):
+    """In LOCKED without a write the register and control clocks stand still."""
+    if field(result, "state") != "LOCKED":
+        return False, f"training ends in {result['state']}"
+    idle = field(result, "idle")
+    edges = clock_counts(idle, "idle")
+    if idle["states"] != [LOCKED_CODE]:
+        return False, f"left LOCKED during the stretch (states {idle['states']})"
+    if any(edges[name] for name in GATED_CLOCKS):
+        return False, f"gated clocks ran in LOCKED without a write: {running(edges)}"
+    return True, f"no gated clock edge over {edges['clk100']} clk100 periods in LOCKED without a write"
+
+
+def check_locked_writes(result):
+    """Writes in LOCKED are taken and read back, a refused one sets STATUS bit 8 until STATUS is
+    written, the register clock takes one edge a write, and A and B follow a new H1_SCALE."""
+    writes = field(result, "locked_writes")
+    try:
+        taken, before, after = writes["taken"], writes["before"], writes["after"]
+        edges, count = writes["edges"], writes["count"]
+        codes_before, codes_after = writes["codes_before"], writes["codes_after"]
+        refused, cleared = writes["refused_status"], writes["cleared_status"]
+        expected_before, expected_after = h1_thresholds(before), h1_thresholds(after)
+        moved = {key: codes_after[key] for key in expected_after if codes_after[key] != codes_before[key]}
+        wrong = {key: (codes_after[key], value) for key, value in expected_after.items() if codes_after[key] != value}
+        stale = {key: (codes_before[key], value) for key, value in expected_before.items() if codes_before[key] != value}
+        unread = [address for address, data in taken if after[address] != data]
+    except (KeyError, IndexError, TypeError) as error:
+        raise CaseError(f"garbled register record ({error})") from error
+    if writes["states"] != [LOCKED_CODE]:
+        return False, f"left LOCKED during the writes (states {writes['states']})"
+    if unread:
+        return False, f"written registers read otherwise: {' '.join(f'{a:#04x}' for a in unread)}"
+    if not refused & REFUSED or cleared & REFUSED:
+        return False, f"STATUS {refused:#06x} after the refused write, {cleared:#06x} after clearing"
+    if edges["reg_clk"] != count:
+        return False, f"register clock took {edges['reg_clk']} edges for {count} writes"
+    if stale or wrong or not moved:
+        return False, f"A and B do not follow H1_SCALE (code, expected): before {stale}, after {wrong}"
+    return True, (f"{count} writes in LOCKED on {edges['reg_clk']} register clock edges, read back, "
+                  f"refused one reported and cleared, A and B moved with H1_SCALE to "
+                  f"{' '.join(f'{key} {value}' for key, value in sorted(moved.items()))}")

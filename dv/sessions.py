@@ -12,7 +12,7 @@ TRACE_STEP = 256
 CHECKER_LOCKED = 1 << 9
 RUN = 1 << 0                   # CTRL
 KEEP_ADAPT = 1 << 1
-CLOCKS = ("clk100", "train_clk", "adapt_clk")
+CLOCKS = ("clk100", "train_clk", "adapt_clk", "reg_clk", "control_clk")
 LMS_TAPS = ("tap_level_even", "tap_level_odd", "tap_h2", "tap_hs")
 
 
@@ -240,6 +240,39 @@ async def gating(dut):
     result["before_restart"] = {"state": before["state"], "codes": before["codes"], "status": before["status"]}
     result["mission"] = mission
     result["keep_adapt"] = await watch_clocks(bench, check["uis"]) if bench.state == LOCKED else None
+    finish(bench, config, result)
+
+
+# REGISTERS IN LOCKED: THE REGISTER CLOCK RUNS FOR WRITES ALONE
+@cocotb.test()
+async def locked_writes(dut):
+    config = load_config()
+    bench = await start(dut, config)
+    result = await training(bench, config)
+    result["idle"] = None
+    result["locked_writes"] = None
+    if bench.state != LOCKED:
+        finish(bench, config, result)
+        return
+
+    result["idle"] = await watch_clocks(bench, config["idle_uis"])
+    before = await dump(bench)
+    codes_before = dict(bench.codes)
+    edges = EdgeCounter(bench.dut.dut, CLOCKS)
+    edges.start()
+    for address, data in config["locked_writes"]:
+        await bench.write(address, data)
+    await bench.write(config["read_only"], 1)
+    refused = await bench.read(STATUS)
+    await bench.write(STATUS, 0)
+    cleared = await bench.read(STATUS)
+    counts = edges.stop()
+    await bench.run(UI_GUARD)
+    result["locked_writes"] = {
+        "taken": config["locked_writes"], "count": len(config["locked_writes"]) + 2, "edges": counts,
+        "before": before, "after": await dump(bench), "codes_before": codes_before, "codes_after": dict(bench.codes),
+        "refused_status": refused, "cleared_status": cleared, "states": sorted({bench.state}),
+    }
     finish(bench, config, result)
 
 
