@@ -39,8 +39,9 @@ CURSOR_SCALE = -2.5
 PRBS7_CHECK = {"lock_uis": 4096, "settle_uis": 2048, "uis": 32_768, "flips": 12, "flip_spacing": 1001}
 FAIL_CLOCK_UIS = 8192
 
-# Writes in LOCKED. H1_SCALE at twice its default moves A and B, so the thresholds must follow.
-LOCKED_WRITES = [[H1_SCALE, 46], [TIMEOUT_TRACK, 0x1234], [SEARCH_MARGIN, 100]]
+# Writes in LOCKED. H1_SCALE at twice its default moves A and B, and it is written last, so only
+# the hold of the control gate after a write carries it through the threshold pipeline.
+LOCKED_WRITES = [[TIMEOUT_TRACK, 0x1234], [SEARCH_MARGIN, 100], [H1_SCALE, 46]]
 IDLE_UIS = 8192
 
 # The added h1 takes the model's own h1 (-6.7 mV at tt) past -50 mV. A and B must then sit at

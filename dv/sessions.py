@@ -260,12 +260,12 @@ async def locked_writes(dut):
     codes_before = dict(bench.codes)
     edges = EdgeCounter(bench.dut.dut, CLOCKS)
     edges.start()
-    for address, data in config["locked_writes"]:
-        await bench.write(address, data)
     await bench.write(config["read_only"], 1)
     refused = await bench.read(STATUS)
     await bench.write(STATUS, 0)
     cleared = await bench.read(STATUS)
+    for address, data in config["locked_writes"]:
+        await bench.write(address, data)
     counts = edges.stop()
     await bench.run(UI_GUARD)
     result["locked_writes"] = {

@@ -361,8 +361,10 @@ def test_crashed_session_fails_its_cases():
 
 
 # CLOCK GATING
-def watched(clk100=2048, train=0, adapt=0, states=(6,), injected=12, counted=12, lms=(0, 2048)):
-    return {"uis": 32768, "edges": {"clk100": clk100, "train_clk": train, "adapt_clk": adapt},
+def watched(clk100=2048, train=0, adapt=0, states=(6,), injected=12, counted=12, lms=(0, 2048), registers=0,
+            control=0):
+    return {"uis": 32768, "edges": {"clk100": clk100, "train_clk": train, "adapt_clk": adapt,
+                                    "reg_clk": registers, "control_clk": control},
             "lms_changes": lms[0], "lms_periods": lms[1], "states": list(states),
             "injected": injected, "counted": counted}
 
@@ -379,7 +381,8 @@ def test_gated_clocks_still_in_locked_pass():
 
 
 @pytest.mark.parametrize("mission", [
-    watched(train=1), watched(adapt=2048), watched(states=(5, 6)), watched(counted=11), watched(injected=0)])
+    watched(train=1), watched(adapt=2048), watched(registers=1), watched(control=2048), watched(states=(5, 6)),
+    watched(counted=11), watched(injected=0)])
 def test_gated_clocks_running_or_checker_short_fail(mission):
     assert not checks.check_gated_locked(gated(mission=mission))[0]
 
@@ -414,4 +417,65 @@ def test_clocks_stopped_in_fail():
     assert checks.check_clocks_stopped_in_fail(result)[0]
     assert not checks.check_clocks_stopped_in_fail(dict(result, clocks=watched(states=(7,), adapt=5)))[0]
     assert not checks.check_clocks_stopped_in_fail(dict(result, clocks=watched(states=(7,), train=5)))[0]
+    assert not checks.check_clocks_stopped_in_fail(dict(result, clocks=watched(states=(7,), control=5)))[0]
     assert not checks.check_clocks_stopped_in_fail(dict(result, state="LOCKED"))[0]
+
+
+# REGISTERS IN LOCKED
+def dump(h1_scale=46, level_even=40, level_odd=-20, trims=(3, -5, 0, 7, -250)):
+    registers = [0] * 32
+    registers[0x06], registers[0x07] = level_even & 0xFFFF, level_odd & 0xFFFF
+    for address, trim in zip((0x08, 0x09, 0x0A, 0x0B, 0x0C), trims):
+        registers[address] = trim & 0xFFFF
+    registers[0x16], registers[0x17], registers[0x1F] = 0x1234, 100, h1_scale
+    return registers
+
+
+def test_h1_thresholds_known_answer():
+    # difference 60: (60 x 46 + 16) >> 5 = 86, and (60 x 23 + 16) >> 5 = 43
+    assert checks.h1_thresholds(dump()) == {"thr_e_a": 89, "thr_e_b": -91, "thr_o_a": 93, "thr_o_b": -256}
+    assert checks.h1_thresholds(dump(h1_scale=23))["thr_e_a"] == 46
+    # a negative difference rounds toward minus infinity, as the arithmetic shift does
+    assert checks.h1_thresholds(dump(level_even=-20, level_odd=40))["thr_e_a"] == -86 + 3
+
+
+def locked_writes(edges=None, after=None, codes_after=None, refused=0x0106, cleared=0x0006, states=(6,)):
+    writes = [[0x16, 0x1234], [0x17, 100], [0x1F, 46]]
+    return dict(trained(), idle=watched(clk100=513), locked_writes={
+        "taken": writes, "count": 5, "edges": edges or {"clk100": 40, "reg_clk": 5},
+        "before": dump(h1_scale=23), "after": after or dump(),
+        "codes_before": checks.h1_thresholds(dump(h1_scale=23)),
+        "codes_after": codes_after or checks.h1_thresholds(dump()),
+        "refused_status": refused, "cleared_status": cleared, "states": list(states)})
+
+
+def test_locked_writes_pass():
+    assert checks.check_locked_writes(locked_writes())[0]
+    assert checks.check_register_clock_idle(locked_writes())[0]
+
+
+@pytest.mark.parametrize("case", [
+    {"edges": {"clk100": 40, "reg_clk": 40}}, {"edges": {"clk100": 40, "reg_clk": 4}},
+    {"after": dump(h1_scale=23)}, {"codes_after": checks.h1_thresholds(dump(h1_scale=23))},
+    {"codes_after": dict(checks.h1_thresholds(dump()), thr_o_b=-255)},
+    {"refused": 0x0006}, {"cleared": 0x0106}, {"states": (6, 7)}])
+def test_locked_writes_missed_fail(case):
+    assert not checks.check_locked_writes(locked_writes(**case))[0]
+
+
+def test_locked_writes_garbled_or_missing():
+    result = locked_writes()
+    del result["locked_writes"]["codes_after"]["thr_o_a"]
+    with pytest.raises(checks.CaseError):
+        checks.check_locked_writes(result)
+    with pytest.raises(checks.CaseError):
+        checks.check_locked_writes(trained())
+
+
+def test_register_clock_idle_fails_on_any_gated_edge():
+    for idle in (watched(clk100=513, registers=1), watched(clk100=513, control=513), watched(clk100=513, train=2),
+                 watched(clk100=513, states=(6, 0))):
+        assert not checks.check_register_clock_idle(dict(locked_writes(), idle=idle))[0]
+    assert not checks.check_register_clock_idle(dict(locked_writes(), state="FAIL"))[0]
+    with pytest.raises(checks.CaseError, match="clk100"):
+        checks.check_register_clock_idle(dict(locked_writes(), idle=watched(clk100=0)))
