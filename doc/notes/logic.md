@@ -19,13 +19,13 @@ gumtap_logic turns the lane's 4-bit captures into 16-bit words, trains every cod
 | gumtap_prbs7_checker.sv | PRBS7 checker |
 | gumtap_regs.sv | register block |
 
-Every code that reaches the lane leaves through a clk100 flop, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr. The training engines run on two gated copies of clk100 (Clock gating and power).
+Every code that reaches the lane leaves through a flop on control_clk, a gated copy of clk100, so the codes only change on a rising edge of clk100. reg_rdata is combinational on reg_addr. Only the gearbox's clk100 side, the PRBS7 checker and a few control flops run on clk100 itself, and everything else runs on gated copies of it (Clock gating and power).
 
 ## Gearbox
 
 The lane launches rx_data and rx_err on the falling edge of clk400, and the gearbox takes them on the rising edge into the top nibble of two 16-bit shift registers. Each clk400 cycle shifts the registers down by four, so bit 0 is always the oldest bit. Because every capture starts on an even bit, bit 0 of the word and every even position is an even-half sample whatever the word boundary.
 
-clk100 flops take the whole shift register on every rising edge of clk100. The word they take is the last four captures, launched one clk400 period (2.5 ns) earlier, so consecutive words are contiguous for every one of the four divider phases. A capture counter sets word_valid once four captures have been made after reset.
+clk100 flops take the whole data shift register on every rising edge of clk100. The word they take is the last four captures, launched one clk400 period (2.5 ns) earlier, so consecutive words are contiguous for every one of the four divider phases. A capture counter sets word_valid once four captures have been made after reset. The statistics take their own copy of the data and error words on adapt_clk, on the same edges, and the error word goes nowhere else.
 
 The handoff assumes the following:
 
@@ -123,11 +123,11 @@ SEARCH_BEST and SEARCH_SECOND hold the two largest scores, halved, and SEARCH_RE
 
 ## PRBS7 checker
 
-The checker works on whole words and needs no alignment. While unlocked it seeds its seven-bit state from the last seven received bits of each word, predicts the next word with d[n] = d[n-6] xor d[n-7], and locks after two consecutive words are predicted exactly. An all-zero seed never counts, because it is the generator's stuck state. Once locked it runs free on its own prediction, so a single bit error is counted once (a self-synchronising checker would count it three times). A word's errors reach the count one cycle after the word, and the count saturates at 65535. A word with five or more errors drops lock, and the checker reseeds. The count is cleared by a write of 0 to PRBS_ERRORS and by any CTRL write. STATUS bit 9 shows lock.
+The checker works on whole words and needs no alignment. While unlocked it seeds its seven-bit state from the last seven received bits of each word, predicts the next word with d[n] = d[n-6] xor d[n-7], and locks after two consecutive words are predicted exactly. An all-zero seed never counts, because it is the generator's stuck state. Once locked it runs free on its own prediction, so a single bit error is counted once (a self-synchronising checker would count it three times). Acquisition compares each word as it arrives (no mismatch at all). The count and the loss of lock work on the difference word from a flop, so a word's errors reach the count two cycles after the word, and the count saturates at 65535. A word with five or more errors drops lock one cycle after it, and the next word is then handled as if lock had dropped on time: it reseeds the state and is not counted. STATUS bit 9 therefore falls one clk100 cycle later than the word that lost lock. The count is cleared by a write of 0 to PRBS_ERRORS and by any CTRL write. STATUS bit 9 shows lock.
 
 ## Registers
 
-All registers are 16 bits on clk100, and every address of the 5-bit space is in use. A write to a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
+All registers are 16 bits on reg_clk, clk100 gated by reg_we, so they take a clock edge only for a write. Every address of the 5-bit space is in use. A write to a read-only register, or a value outside a field's range, leaves every register unchanged and sets STATUS bit 8. Bit 8 stays set until STATUS is written (with any value). Signed codes read sign-extended to 16 bits.
 
 | Address | Name | Access | Reset | Range | Contents |
 |---|---|---|---|---|---|
@@ -246,44 +246,49 @@ The SDC times clk400 (2.5 ns) and clk100 (10 ns) as related clocks. The lane's f
 
 The register port has a fifth of the clk100 period on each side (2.0 ns max, 0.5 ns min in, 0 ns min out), rst_n is a false path, and every delay is derated by 5% early and late at both corners.
 
-The routed result with the clock gates (run folder gating, `make flow` on the RTL of commit f2aeb9e, reports kept in gating/flow):
+The routed result with the four clock gates (run folder gating2, `make flow` on the RTL of commit 17d7803, reports in gating2/repo/build/flow):
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 0.062 | 1.290 |
-| Worst hold slack (ns) | 0.205 | 0.136 |
-| Gearbox handoff, setup / hold slack (ns) | 0.453 / 0.804 | 1.852 / 0.226 |
-| Clock gating check at the two gates, setup / hold slack (ns) | 3.666 / 3.409 | 7.811 / 1.132 |
-| Register clock latency, clk100 / clk400 (ns) | 1.71 to 2.18 / 2.02 to 2.26 | 0.68 to 0.85 / 0.78 to 0.87 |
-| Total power, the tool's default activity (mW) | 31.9 | 46.1 |
+| Worst setup slack (ns) | 0.109 | 1.290 |
+| Worst hold slack (ns) | 0.227 | 0.124 |
+| Gearbox handoff (word, statistics copy), setup / hold slack (ns) | 0.420 / 0.524 | 1.804 / 0.132 |
+| Clock gating check at the four gates, setup / hold slack (ns) | 2.129 / 1.577 | 7.148 / 0.843 |
+| Register clock latency, clk100 / clk400 (ns) | 1.91 to 2.27 / 2.05 to 2.31 | 0.74 to 0.89 / 0.79 to 0.89 |
+| Total power, the tool's default activity (mW) | 20.6 | 29.8 |
 
-- The worst setup path at the slow corner is now the register port, reg_addr through the read multiplexer to reg_rdata, which has 2 ns of input delay and 2 ns of output delay. The sum of the neighbours in the search, the worst path before the gates, has 0.37 ns or more.
-- The clock tree builder takes each gate's output as a clock net of its own (644 sinks behind train_clk, 532 behind adapt_clk, 414 on clk100 directly) and delays the clk100 register tree with two buffers to match them. Eight clkbuf_16 cells balance clk400 against it.
+- The worst setup path at the slow corner is the register port, reg_addr through the read multiplexer to reg_rdata, which has 2 ns of input delay and 2 ns of output delay.
+- The clock tree builder takes each gate's output as a clock net of its own (644 sinks behind train_clk, 564 behind adapt_clk, 195 behind reg_clk, 150 behind control_clk, 73 on clk100 directly) and delays the clk100 register tree to match them. Eight clkbuf_16 cells balance clk400 against it.
+- The worst clock gating check is control_gate's setup at the slow corner, from the state decode, and reg_gate's hold, from the reg_we port.
 - The router and the antenna check left no violation.
-- The logic has 11,977 cells with 113,727 um2 of cell area, without taps and fill, on a die of 258,150 um2 (508 x 508 um).
+- The logic has 11,960 cells with 114,510 um2 of cell area, without taps and fill, on a die of 261,714 um2.
 - Power with the activity of the logic bench is in Clock gating and power.
-- The place and route took 24 minutes on two cores. Earlier runs without the gates took 34 minutes, about half of it in the detailed router, so CI does not run the flow. `make flow` ends by recording the figures of its reports in flow/result.txt, with a SHA-256 digest of the RTL files, the flow's own files and the inputs of the simulated activity, and the flow bench reads that record. Only a change to the RTL or the flow's own files reruns place and route, and a change to the benches reruns the waveforms and the power reports alone. The bench fails when the record is missing or unreadable, lacks a figure, or was made for other inputs, and the recording fails when a report is missing or older than its inputs.
+- The place and route took 25 minutes on two cores. Earlier runs without the gates took 34 minutes, about half of it in the detailed router, so CI does not run the flow. `make flow` ends by recording the figures of its reports in flow/result.txt, with a SHA-256 digest of the RTL files, the flow's own files and the inputs of the simulated activity, and the flow bench reads that record. Only a change to the RTL or the flow's own files reruns place and route, and a change to the benches reruns the waveforms and the power reports alone. The bench fails when the record is missing or unreadable, lacks a figure, or was made for other inputs, and the recording fails when a report is missing or older than its inputs.
 
 ## Clock gating and power
 
-Calibration, the sliding-tap search, the word statistics and LMS have work only while the sequencer trains. In LOCKED and FAIL their clocks are stopped by two latch-based gates (gumtap_clock_gate.sv), which are the kit's integrated gate sky130_fd_sc_hd__dlclkp_1 in synthesis and a latch and an AND in Icarus. The latch is open while clk100 is low, so an enable that changes after a rising edge reaches the gate before the next one, and the flow times it as a clock gating check.
+Calibration, the sliding-tap search, the word statistics and LMS have work only while the sequencer trains. The register block has work only on a write, and the sequencer, the thresholds and the output flops only while the engines run or after a write. Four latch-based gates (gumtap_clock_gate.sv) stop their clocks otherwise. Each is the kit's integrated gate sky130_fd_sc_hd__dlclkp_1 in synthesis and a latch and an AND in Icarus. The latch is open while clk100 is low, so an enable that changes after a rising edge reaches the gate before the next one, and the flow times it as a clock gating check.
 
 | Gated clock | Drives | Enabled |
 |---|---|---|
-| train_clk | gumtap_offset_cal (with its six SARs), gumtap_sliding_search | every state but LOCKED and FAIL |
-| adapt_clk | gumtap_word_stats, gumtap_adapt (coarse search, SARs, four LMS taps) | as train_clk, and in LOCKED while CTRL.keep_adapt is set |
+| train_clk | gumtap_offset_cal (with its six SARs), gumtap_sliding_search | every state but LOCKED and FAIL, and the first cycle after them |
+| adapt_clk | the gearbox's word copy for the statistics, gumtap_word_stats, gumtap_adapt (coarse search, SARs, four LMS taps) | as train_clk, and in LOCKED while CTRL.keep_adapt is set |
+| reg_clk | gumtap_regs | reg_we |
+| control_clk | gumtap_sequencer, gumtap_thresholds, the output flops to the lane | adapt_clk's enable or reg_we, and the four cycles after either |
 
-Everything else stays on clk100 or clk400: the gearbox, the PRBS7 checker, the registers, the sequencer, the thresholds and the output flops. They are what mission mode needs.
+Only the gearbox (clk400 and its clk100 word), the PRBS7 checker, the reset synchronisers and three control flops (training_held and the four-bit settle shift register) stay on ungated clocks. They are what mission mode needs.
 
 - The enables are decoded from the sequencer's state, so they open in the first cycle of RESET after a CTRL write. RESET's clear then reaches every engine as it does without the gates, and the trained codes are cleared as before.
 - The enables close one cycle after the state leaves training (a flop, training_held). An engine that a time-out left busy then takes its abort into FAIL, so cal_force and the engines' state end as they would ungated.
-- Trained codes (trims, levels, h2, hs, position, search results) are held in their flops while the clocks are stopped. The outputs to the lane come from them through clk100 flops, so nothing the lane sees changes.
-- The statistics' adder trees take the live word from the gearbox. Their inputs are forced to zero by a clk100 flop that follows adapt_enable, so the trees are quiet while adapt_clk is stopped. The flop opens one cycle after the gate, and the first word after a restart is counted as zeros in RESET, where nothing reads it.
+- Trained codes (trims, levels, h2, hs, position, search results) are held in their flops while the clocks are stopped. The outputs to the lane come from them through the control_clk flops, so nothing the lane sees changes.
+- The thresholds are a pipeline of four flops from the levels, the trims and H1_SCALE to the codes. control_clk therefore stays open for four cycles after the last adapt_clk edge and after every write, so the last level and a write of H1_SCALE in LOCKED reach A and B. In LOCKED without a write, control_clk is stopped.
+- The sequencer moves out of LOCKED or FAIL only on a CTRL write, which opens control_clk through reg_we. With keep_adapt it is clocked in LOCKED, as before.
+- The statistics take their word from their own flops on adapt_clk, so their adder trees hold still while the clock is stopped and the checker's word no longer drives them. When the gate opens after a restart, the first word they count is the one held from before, in RESET, where nothing reads it.
 - The sequencer counts usable samples only in ADAPT after its coarse search and in TRACK, where the count is read. It used to count in every later state as well.
 
 keep_adapt can only change with a CTRL write, which is a restart, so the statistics never reopen in LOCKED on stale words.
 
-The logic bench checks the gates (logic bench notes): no gated edge in FAIL, none in LOCKED over 32,768 UI of PRBS7 while the checker counts injected errors, and with keep_adapt adapt_clk on every edge and the LMS accumulators moving.
+The logic bench checks the gates (logic bench notes): no gated edge in FAIL, none in LOCKED over 32,768 UI of PRBS7 while the checker counts injected errors, none in LOCKED over 8,192 UI without a write, exactly one reg_clk edge for each write in LOCKED with A and B following a new H1_SCALE, and with keep_adapt adapt_clk on every edge and the LMS accumulators moving.
 
 ### Power with simulated activity
 
@@ -298,18 +303,20 @@ OpenSTA propagates the activity from these pins through the combinational cells.
 
 | Annotated by the waveforms | Training | Mission mode |
 |---|---|---|
-| Flops | 1,500 of 1,628 (92.1%) | 1,500 of 1,628 (92.1%) |
-| Cell output pins | 1,867 of 11,789 (15.8%) | 1,867 of 11,789 (15.8%) |
+| Flops | 1,536 of 1,664 (92.3%) | 1,536 of 1,664 (92.3%) |
+| Cell output pins | 1,901 of 11,774 (16.1%) | 1,901 of 11,774 (16.1%) |
 
 The flops that are left out are the correlations of the search (search.corr, 112 flops, an unpacked array that Icarus does not dump), the search's candidate pipeline positions (12, also unpacked) and the search's one-hot phase. The flow bench fails when OpenSTA annotates another number of pins than activity.py wrote, because a name that did not match would otherwise drop out silently.
 
-| Routed logic, run folder gating (`make flow` on the RTL of commit f2aeb9e, reports in gating/flow) | slow | fast |
+| Routed logic, run folder gating2 (`make flow` on the RTL of commit 17d7803, reports in gating2/repo/build/flow) | slow | fast |
 |---|---|---|
-| Power, the tool's default activity (mW) | 31.9 | 46.1 |
-| Power in training, simulated activity (mW) | 21.4 | 31.0 |
-| Power in mission mode, simulated activity (mW) | 7.8 | 11.3 |
-| Energy per bit at 1.6 Gb/s, training (pJ/bit) | 13.4 | 19.4 |
-| Energy per bit at 1.6 Gb/s, mission mode (pJ/bit) | 4.9 | 7.1 |
+| Power, the tool's default activity (mW) | 20.6 | 29.8 |
+| Power in training, simulated activity (mW) | 19.8 | 28.8 |
+| Power in mission mode, simulated activity (mW) | 3.14 | 4.47 |
+| Energy per bit at 1.6 Gb/s, training (pJ/bit) | 12.4 | 18.0 |
+| Energy per bit at 1.6 Gb/s, mission mode (pJ/bit) | 1.96 | 2.79 |
+
+In mission mode the whole IP at 1.6 Gb/s, the analog lane at ff (22.61 pJ/bit, lane bench, extracted summer, other leaves schematic) with the logic at the fast corner, comes to 25.40 pJ/bit against the 28 pJ/bit limit. With the lane at ss (17.42 pJ/bit) and the logic at the slow corner it is 19.38 pJ/bit. The logic's share at fast may grow to 5.39 pJ/bit (8.6 mW) before the limit is reached.
 
 The reports are build/flow/reports/sky130hd/gumtap_logic/base/7_power_training.rpt and 7_power_mission.rpt, with the coverage in build/activity, and `make flow` records them:
 
@@ -321,13 +328,35 @@ The reports are build/flow/reports/sky130hd/gumtap_logic/base/7_power_training.r
 | annotated_train_flops_pct, annotated_train_drivers_pct | share of flops and of cell output pins annotated in training |
 | annotated_mission_flops_pct, annotated_mission_drivers_pct | the same in mission mode |
 
-These are OpenSTA's figures on the routed netlist and its extracted SPEF with simulated activity, not from a transistor simulation. Training takes about 85,000 UI (53 us), so the mission-mode figure is the one that lasts. Of the 7.8 mW at slow in mission mode, 2.9 mW are the clock trees that still run (clk400 and the ungated clk100 registers), 2.1 mW the flops and 2.8 mW the combinational cells.
+These are OpenSTA's figures on the routed netlist and its extracted SPEF with simulated activity, not from a transistor simulation. Training takes about 85,000 UI (53 us), so the mission-mode figure is the one that lasts.
 
 The figure with the tool's default activity is kept for comparison with earlier runs, but it is no measure of the gates. Without waveforms the gates' enables take a default activity like every other net, and the figure rose from 28.3 mW (gates alone) to 31.9 mW at slow when the held inputs were added, while both simulated figures fell.
 
-The routed logic has 11,977 cells (113,727 um2 of cell area) and met timing with no routing or antenna violation (Place and route). The inputs of the waveforms are in the digest of flow/result.txt, except the link model's code, which makes the captures. A change there that moves the training calls for `make flow` by hand.
+The routed logic has 11,960 cells (114,510 um2 of cell area) and met timing with no routing or antenna violation (Place and route). The inputs of the waveforms are in the digest of flow/result.txt, except the link model's code, which makes the captures. A change there that moves the training calls for `make flow` by hand.
 
 We measured the gates in two steps. With the clocks gated alone (run folder gating/flow_gated) mission mode drew 11.74 mW at slow and 16.91 mW at fast, training 21.72 and 31.59 mW. Setting the activity of the gearbox's word flops to zero in mission mode took the slow figure to 5.66 mW, so about 5.8 mW went into the statistics' trees (and the small PRBS7 checker) switching on the live word behind a stopped clock. The held inputs took mission mode to 7.8 mW with no change to any logic bench figure. The routed logic before the gates drew 29.6 mW at slow with the default activity (19 pJ/bit), and no simulated figure exists for it.
+
+With the two training gates and the held inputs (run folder gating, RTL of commit f2aeb9e) mission mode drew 7.82 mW at slow and 11.28 mW at fast, 7.1 pJ/bit at fast and 29.7 pJ/bit for the whole IP with the lane at ff, over the limit. We split that run's report by instance (report_power per cell at fast, each combinational cell charged to the flops its output reaches, analysis scripts in run folder gating2/analysis) and found three large consumers that mission mode does not need:
+
+- The PRBS7 checker's logic drew 3.0 mW of the 11.3 mW, 2.3 mW of it in the popcount that feeds the count. The word and the prediction come from different flops, and OpenSTA takes their activities as independent, so the difference of two equal words toggled as if it were random and the adder tree multiplied that. In silicon the tree would also glitch on the skew between the two. The count and the loss of lock now take the difference from a flop, whose activity comes from the waveforms (PRBS7 checker).
+- The ungated clk100 tree and the registers on it drew about 2.2 mW in the tree and 0.9 mW in the register block's flops alone, which were clocked every cycle. The register block, the sequencer, the thresholds and the output flops now have their own gates, and 73 registers remain on clk100 itself.
+- The buffer trees of the gearbox's word into the statistics drew about 0.8 mW, although the statistics' inputs were held at zero. The statistics now take their own copy of the word on adapt_clk.
+
+The logic bench gave the same figures as before on every earlier case (run folder gating2/logic_final), and the three changes took mission mode to 3.14 mW at slow and 4.47 mW at fast. The checker's count and loss of lock are one clk100 cycle later than before. A comparison of the old and the new checker in Icarus on 200,000 words of PRBS7 with single and burst errors, clears and gaps in word_valid (run folder gating2/checker_equiv) found the new count always equal to the old one a cycle earlier, and lock equal except in the cycle after each of the 2,423 losses of lock.
+
+What remains in mission mode, from the same split of the new run (fast corner, 4.47 mW):
+
+| Consumer | mW | Share |
+|---|---|---|
+| clk400 clock tree (38 sinks) | 1.10 | 24.6% |
+| Gearbox capture shift registers on clk400 (data, error, counter) | 0.94 | 21.0% |
+| clk100 clock tree up to the gates and to its 73 registers | 0.77 | 17.2% |
+| Eight clkbuf_16 cells that balance clk400 against clk100 | 0.75 | 16.9% |
+| PRBS7 checker, flops and logic | 0.53 | 11.9% |
+| Gearbox word flops on clk100 | 0.17 | 3.8% |
+| Everything else (hold buffers, synchronisers, gates, word port) | 0.21 | 4.7% |
+
+The clk400 side is now 2.8 mW, or 62%. Its error shift register is used by the statistics alone, so a gate on clk400 for it, and cheaper balance cells, are the next steps if the budget tightens.
 
 ## Failures met
 
@@ -349,3 +378,4 @@ We measured the gates in two steps. With the clocks gated alone (run folder gati
 - With the clocks gated alone, mission mode still drew 11.7 mW at slow on simulated activity, about 5.8 mW of it in the statistics' adder trees, which took the live word from the ungated gearbox behind their stopped clock (run folder gating/flow_gated). Their inputs are now held at zero while adapt_clk is stopped, and mission mode draws 7.8 mW.
 - The first mapping of the waveforms onto the netlist gave the search's phase flops the RTL's bits, while synthesis had re-encoded that register as one-hot (five flops for three bits). A register with a flop beyond its RTL width is now left out whole.
 - flow/power.tcl first captured report_power with its command in braces, which the capture evaluates outside the script's scope, so $corner was unknown and the report came out empty. The command is now built with list, and the flow bench fails on a report without a total at each corner.
+- With the training gates alone, mission mode still drew 11.3 mW at fast, over the 8.6 mW that the energy limit leaves the logic (run folder gating). The PRBS7 checker's popcount, the ungated clk100 registers and the statistics' word buffers were the largest parts. The checker's difference is now registered, the register block, the sequencer, the thresholds and the output flops are gated, and the statistics take a gated word copy, and mission mode draws 4.47 mW at fast (run folder gating2).

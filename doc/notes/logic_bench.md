@@ -42,10 +42,10 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 | prbs7_after_lock | after LOCKED, a second link instance with PRBS7 | checker locked within 4,096 UI, then 0 errors over 32,768 UI after clearing PRBS_ERRORS |
 | checker_counts_injected | 12 rx_data bits inverted between the model and the logic, 1,001 UI apart | the count rises by exactly 12 |
 | calibration_fail | offset of slicer e_a at 1.5 times the widest trim range (256 threshold LSB) | FAIL cause 2, never LOCKED |
-| clocks_stopped_in_fail | the same session, 8,192 UI more once FAIL has held | no rising edge of train_clk or adapt_clk while clk100 runs, state FAIL throughout |
+| clocks_stopped_in_fail | the same session, 8,192 UI more once FAIL has held | no rising edge of a gated clock (train_clk, adapt_clk, reg_clk, control_clk) while clk100 runs, state FAIL throughout |
 | sliding_tap_rail | 2.5 times the sliding DAC's full scale (31 LSB) taken from the echo cursor | FAIL cause 4 at the end of TRACK with hs_code at +-31 |
 | restart_after_lock | a CTRL write once LOCKED | CAL seen with h2_code and hs_code at 0 in every word of it (they were not 0 before), then LOCKED on the echo again |
-| clocks_stopped_in_locked | after LOCKED, PRBS7 from a second link instance, 32,768 UI once the checker has locked, with 12 bits inverted 1,001 UI apart | no rising edge of train_clk or adapt_clk over the stretch, state LOCKED throughout, the checker locked and counting exactly 12 |
+| clocks_stopped_in_locked | after LOCKED, PRBS7 from a second link instance, 32,768 UI once the checker has locked, with 12 bits inverted 1,001 UI apart | no rising edge of a gated clock over the stretch, state LOCKED throughout, the checker locked and counting exactly 12 |
 | restart_with_keep_adapt | then a CTRL write of 3 (run and keep_adapt) on a fresh PRBS31 link | restart_after_lock's verdict on the second training |
 | keep_adapt_runs_lms | 32,768 UI in LOCKED after that training | adapt_clk on every clk100 edge, no train_clk edge, and an LMS accumulator (levels, h2 or hs) moving in at least half of the clk100 periods |
 | refused_read_only | write 0x0001 to SEARCH_BEST (0x0f), idle sequencer | STATUS bit 8 set, all 32 addresses read back unchanged (STATUS aside), bit 8 cleared by a STATUS write |
@@ -55,6 +55,8 @@ The bench reads the committed model parameter set tests/cases/model_tt.json (tt)
 | accepted_ctle_5 | write 5 to CTLE | taken, no bit 8, no other register moved |
 | accepted_search_floor_positive | write 0x8064 to SEARCH_FLOOR | as above |
 | accepted_h1_scale_29 | write 29 to H1_SCALE | as above |
+| gated_clocks_idle_without_writes | after LOCKED, 8,192 UI without a write | no rising edge of a gated clock, state LOCKED throughout |
+| register_writes_in_locked | then a refused write to SEARCH_BEST, a STATUS write, and writes of 0x1234 to TIMEOUT_TRACK, 100 to SEARCH_MARGIN and 46 to H1_SCALE, in that order | STATUS bit 8 set by the refused write and cleared by the STATUS write, the three registers read back as written, exactly one reg_clk edge for each of the five writes, state LOCKED, and A and B of both halves moved to the codes that the levels, the trims and the new H1_SCALE give |
 | divider_phase_1 to 3 | clk100 on clk400 edge 1, 2 or 3 | LOCKED on the echo |
 | prbs7_training_echo6 | PRBS7 training, echo at 6 UI | FAIL cause 3 without passing through TRACK or LOCKED, STATUS bit 10 clear |
 | no_echo_tap_off | channel without echo | LOCKED through SEARCH and TRACK with STATUS bit 10 set, hs_code 0 in every trace row and at the end, SEARCH_BEST under the floor in SEARCH_FLOOR |
@@ -69,7 +71,15 @@ Divider phase 0 is the first case. Every case that asks for LOCKED on the echo a
 
 The mirrored echo of the polarity case leaves cursors 0 and 1 alone, because the echo alone (with the connectors less without) also holds the connectors' change of the main pulse, -29 mV on h0 and +35 mV on h1 at tt. The h1 case takes the link's h1 as the mean of the two halves' cursor 1 at the trained code, and A and B as their codes less their trims, so the calibration does not enter. A scale of one (H1_SCALE = 16) would leave them about 14 LSB short.
 
-The gating cases count the rising edges of train_clk, adapt_clk and clk100 inside the logic, and the LMS case reads the four accumulators of gumtap_adapt once per clk100 period. A copy of the RTL whose clock gate passes clk100 straight through (the behavioural branch of gumtap_clock_gate.sv edited by hand, run folder gating/fault_open) fails clocks_stopped_in_fail, clocks_stopped_in_locked and keep_adapt_runs_lms, each with the gated clocks on all 513 or 2,049 clk100 edges, and passes the rest.
+The gating cases count the rising edges of clk100 and of the four gated clocks inside the logic, and the LMS case reads the four accumulators of gumtap_adapt once per clk100 period. A copy of the RTL whose clock gate passes clk100 straight through (the behavioural branch of gumtap_clock_gate.sv edited by hand, run folder gating/fault_open) fails clocks_stopped_in_fail, clocks_stopped_in_locked and keep_adapt_runs_lms, each with the gated clocks on all 513 or 2,049 clk100 edges, and passes the rest.
+
+H1_SCALE is written last in register_writes_in_locked, so no later write clocks the threshold pipeline and only the control gate's hold after a write can carry the new scale to A and B. Three copies of the RTL edited by hand fail the two new cases and pass the other (run folder gating2, fault_regopen, fault_nosettle and fault_controlopen):
+
+| Copy | gated_clocks_idle_without_writes | register_writes_in_locked |
+|---|---|---|
+| reg_gate enabled always | FAIL, reg_clk on 513 of 513 clk100 edges | FAIL, 14 reg_clk edges for 5 writes |
+| control gate without its hold (adapt_enable or reg_we alone) | PASS | FAIL, A and B still at -2 and -4 instead of 0 and -6 |
+| control gate enabled always | FAIL, control_clk on 513 of 513 clk100 edges | PASS |
 
 ## Waveforms for power
 
@@ -113,6 +123,8 @@ The reset test prints `unknown_outputs = 0` on this RTL, run folder search/tapof
 
 With the clock gates (H1_SCALE 23), `python3 dv/logic_bench.py --jobs 2` passes all 28 cases, run folder gating/logic3. The 24 earlier cases print the same figures as before the gates (LOCKED at 85,280 UI on cursor 5 for training_prbs31, the restart at 84,752 UI). The gating cases saw no gated edge over 513 clk100 periods in FAIL and 2,049 in LOCKED with 12 errors counted for 12 injected, the second training with keep_adapt locked at 85,344 UI on cursor 5, and with keep_adapt the LMS accumulators moved in 2,002 of 2,048 periods. The reset test prints `unknown_outputs = 0` on the same RTL (run folder gating/reset3).
 
+With the register, control and statistics-copy gates and the retimed checker, `python3 dv/logic_bench.py --jobs 2` passes all 30 cases, run folder gating2/logic_final. The 28 earlier cases print the same lines as in gating/logic3. The new cases saw no gated edge over 513 clk100 periods in LOCKED without a write, and five writes in LOCKED on five reg_clk edges, with A and B of both halves moving from -2 and -4 to 0 and -6 after H1_SCALE went from 23 to 46. The reset test prints `unknown_outputs = 0` on the same RTL (run folder gating2/reset1).
+
 ## Speed
 
 The harness reads the outputs and writes the captures once per clk100 period, so its own cost is small next to the RTL in Icarus and the model's set-up. We timed the first 40,000 UI (10,000 clk400 cycles) of a training at tt with the committed RTL while other simulations shared the machine (load average about 7, run folders out-time-null, out-time-model and replay):
@@ -137,3 +149,4 @@ So the RTL itself costs about 0.7 ms of Icarus per clk400 cycle while it adapts.
 - **Rail case ended ambiguous.** The rail case added 2.5 times the sliding DAC's full scale, positive, to the echo's cursor. Once the search expected a negative centre lobe, that cursor had the wrong sign and scored nothing, so the search ended in FAIL cause 3 instead of the rail (run folder search/logic1). The added cursor now has the sign of the echo's centre.
 - **Mirrored echo moved the levels.** The first positive echo was the whole echo alone inverted. The echo alone also holds the connectors' change of the main pulse (-29 mV on h0 and +35 mV on h1 at tt), so the levels ended 49 codes apart instead of 4. Only the echo from cursor 2 on is mirrored now.
 - **No reserved address left.** SEARCH_FLOOR and H1_SCALE took 0x1e and 0x1f, so the refused write of 0x0001 to 0x1f became a write to the read-only SEARCH_BEST, and the new fields got their own refused and accepted writes.
+- **Threshold hold not caught.** The first register_writes_in_locked wrote H1_SCALE before the other writes, and each later write clocked the threshold pipeline one step. The copy whose control gate had no hold after a write therefore passed. H1_SCALE is now the last write, and that copy fails.
