@@ -406,8 +406,8 @@ Review of the drawn summer and the routed logic
 The lane on the drawn summer's extraction, the routed logic, the datasheet and the report were read
 again with the diff since the trained lane, AC runs of the summer's replica loop on its extraction,
 placements on the model's cursors, trainings of the RTL on the model and a fresh-clone CI run. Each
-case below was seen in a run or computed from a run's figures. D1 belongs to the second sliding tap
-and D5 to the logic's energy, which are not built yet (signoff/pending).
+case below was seen in a run or computed from a run's figures. D1 belongs to the second sliding tap,
+which is not built yet (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -463,6 +463,24 @@ and D5 to the logic's energy, which are not built yet (signoff/pending).
        and the common mode.
      - slicer bench at every corner; tests/test_slicer_opcheck.py (rep 0.2 V above and below
        vref, the tail outside its window, a missing node)
+   * - D5
+     - The routed logic drew 30.4 mW at slow and 44.1 mW at fast with the flow's default
+       activity, more than the analog lane: calibration, word statistics, LMS and the search kept
+       switching after LOCKED, where only the gearbox, the PRBS checker and the registers have
+       work. The datasheet gave the logic's power in mW only.
+     - energy per bit of the product
+     - Four clock gates on the kit's integrated gate cell: calibration and the search stop outside
+       training, word statistics and LMS also in LOCKED unless keep_adapt is set, the register
+       block runs only on a write, and the sequencer, thresholds and output flops run while an
+       engine works and for four cycles after a write. The flow reports power with the activity
+       of the logic bench's training and of LOCKED PRBS7 traffic: 3.14 mW at slow and 4.47 mW at
+       fast in mission mode, 19.8 and 28.8 mW in training (make flow on 17d7803, run folder
+       gating2; the activity annotates 92% of the flops and 16% of the cell outputs, the rest is
+       propagated by the tool). The whole IP in mission mode is held to 28 pJ/bit.
+     - flow bench (power per mode and corner from the recorded result); logic bench cases
+       clocks_stopped_in_locked, clocks_stopped_in_fail, keep_adapt_runs_lms,
+       restart_with_keep_adapt, gated_clocks_idle_without_writes and register_writes_in_locked;
+       project row ip_energy_mission (lane bench at ss and ff)
    * - D6
      - A search whose winner was under the floor ended training in FAIL 3, so the channel without
        echo failed (best 787 counts at tt against 976), and at 2 Gb/s the logic reported FAIL
