@@ -91,43 +91,43 @@ C {devices/lab_pin.sym} 620 430 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l44 lab=vbn}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l45 lab=vss}
 T {SWITCHED DEGENERATION CAPACITORS} 1200 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M7 L=0.15 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M7 L=0.15 W=14 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 0 {name=l46 lab=a0}
 C {devices/lab_pin.sym} 1320 130 0 0 {name=l47 lab=sp}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l48 lab=c0}
 C {devices/lab_pin.sym} 1320 100 0 0 {name=l49 lab=vss}
-T {10 um per cap unit, the two switches stay well under the reactance of their cap at 800 MHz} 1360 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {14 um per cap unit, the two switches stay well under the reactance of their cap at 800 MHz} 1360 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C1 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l50 lab=a0}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l51 lab=b0}
-T {206 fF unit, 7 units put the zero near 150 MHz at tt} 1760 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M8 L=0.15 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {288 fF unit, so code 7 still brings the tail at 3 UI into budget at ff's low R and C; tt and ss bring up on lower codes} 1760 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M8 L=0.15 W=14 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 70 0 0 {name=l52 lab=b0}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l53 lab=sn}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l54 lab=c0}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M9 L=0.15 W=10 nf=2 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M9 L=0.15 W=14 nf=2 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l56 lab=a1}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l57 lab=sp}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l58 lab=c1}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 400 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 400 0 0 {name=C2 model=cap_mim_m3_1 W=11.8 L=11.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 370 0 0 {name=l60 lab=a1}
 C {devices/lab_pin.sym} 1700 430 0 0 {name=l61 lab=b1}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M10 L=0.15 W=10 nf=2 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M10 L=0.15 W=14 nf=2 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 370 0 0 {name=l62 lab=b1}
 C {devices/lab_pin.sym} 2120 430 0 0 {name=l63 lab=sn}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l64 lab=c1}
 C {devices/lab_pin.sym} 2120 400 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=M11 L=0.15 W=10 nf=2 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=M11 L=0.15 W=14 nf=2 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 670 0 0 {name=l66 lab=a2}
 C {devices/lab_pin.sym} 1320 730 0 0 {name=l67 lab=sp}
 C {devices/lab_pin.sym} 1280 700 0 0 {name=l68 lab=c2}
 C {devices/lab_pin.sym} 1320 700 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 700 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 700 0 0 {name=C3 model=cap_mim_m3_1 W=11.8 L=11.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 670 0 0 {name=l70 lab=a2}
 C {devices/lab_pin.sym} 1700 730 0 0 {name=l71 lab=b2}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=M12 L=0.15 W=10 nf=2 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=M12 L=0.15 W=14 nf=2 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 670 0 0 {name=l72 lab=b2}
 C {devices/lab_pin.sym} 2120 730 0 0 {name=l73 lab=sn}
 C {devices/lab_pin.sym} 2080 700 0 0 {name=l74 lab=c2}

@@ -171,6 +171,8 @@ The rule on the model's cursors (h2 cancelled, no floor) picks the same cursor f
 - The sweep's eyes moved from the parameter runs (565.2 and 594.8 mV at ss codes 6 and 7) to 566.0 and 605.0 mV, because the phase choice and the Python search now use the signed rule.
 - The committed tests/cases/model_tt.json gives code 7 under the new choice too, so it was not regenerated.
 
+With the CTLE's 288 fF degeneration unit (CTLE notes, Tail at 3 UI at ff) the bring-up codes are 5, 4 and 7 at tt, ss and ff, and every corner is in budget: -1.17 against 3.87 mV, -3.29 against 4.70 mV and -0.54 against 3.24 mV (model, parameter runs in run folders tail/a1/model-CORNER, extracted summer, other leaves schematic). tests/cases/model_tt.json was made on the 206 fF unit and was not regenerated.
+
 ## Eye, bathtub and BER estimate
 
 model/eye.py computes the eye as the lane bench does: the smallest distance between ones and zeros of the summer output less h1 d[n-1], with h1 = (level_even - level_odd)/2. `lane_eye()` takes the lane's parameter file, the codes loaded into the lane, its bits, the launch of its first bit, the instants and the channel netlist, and gives the model's eye for model_eye_error_pct. The lane bench passes the instants at which its slicer clocks crossed vdd/2, so both eyes are read at the same times.
