@@ -97,7 +97,37 @@ Model figures from a parameter run at each corner (run folders tail/a1/model-COR
 - Two codes are in budget at every corner (4 and 5 at tt, 3 and 4 at ss, 6 and 7 at ff), so a small shift of the front end does not leave a corner without one.
 - The transistor front end moved further than the fitted stage predicted. The wider switches add capacitance of their own, and the fit puts part of the banks' effect into Cp.
 - tt and ss now bring up on lower codes. The tt eye is unchanged and the ss and ff eyes grow.
-- The Python placements are in run folder tail/a1/sweep (`model/code_sweep.py` on the three parameter files). The smallest winner over runner-up is at ss with the echo at 5 UI (2816 against 2422 counts, margin 64).
+- The Python placements are in run folder tail/a1/sweep (`model/code_sweep.py` on the three parameter files). The smallest winner over runner-up is at ss with the echo at 5 UI (2816 against 2422 counts, against a margin of 64).
+
+The model bench then trained the real RTL on the model at every corner (run folders tail/a1/full-CORNER, model with the real RTL, block figures from the extracted summer and the other leaves' schematics):
+
+| Figure | tt, code 5 | ss, code 4 | ff, code 7 |
+|---|---|---|---|
+| placed cursor for the echo at 3 to 8 UI | 3, 4, 5, 6, 7, 8 | 3, 4, 5, 6, 7, 8 | 3, 4, 5, 6, 7, 8 |
+| cursor_hits (of 6) | 6 | 6 | 6 |
+| settle_ui, worst placement | 80,384 | 80,640 | 80,384 |
+| channel without echo | LOCKED, tap off (STATUS bit 10) | LOCKED, tap off (STATUS bit 10) | LOCKED, tap off (STATUS bit 10) |
+| ambiguous_misses (of 3) | 0 | 0 | 0 |
+| PRBS7 eye of the trained codes, with / without the sliding tap (mV) | 387.96 / 382.89 | 411.81 / 411.55 | 356.06 / 351.85 |
+| largest level code | 103.8 | 155.0 | 83.1 |
+
+The lane bench ran once at ff (run folder tail/a1/lane-ff, extracted summer, other leaves schematic), against the CI run on e7360d1. The RTL trained at code 7 and locked after 105,296 UI with the sliding tap on the echo's cursor (5).
+
+| Lane at ff | 288 fF unit | CI, 206 fF unit |
+|---|---|---|
+| PRBS7 errors (bits compared) | 0 (162) | 0 (162) |
+| eye height at the slicer clock edges (mV) | 356.0 | 284.7 |
+| model eye against the transistor eye (%) | 2.95 | 2.12 |
+| energy (pJ/bit) | 22.58 | 22.61 |
+| mean pad differential (mV) | -4.89 | -4.93 |
+| main cursor / h1 in the model (mV) | 209.2 / -13.7 | 173.8 / 1.1 |
+| trained level less the summer's own level, even / odd (mV) | 3.7 / 12.0 | 5.9 / 11.3 |
+| rx_err and bit-0 order errors (bits) | 2 | 0 |
+
+- Every row of the lane that was met at ff is still met.
+- lane_bus_order, already missed at tt and ss, now counts 2 bits at ff as well. Its cause is the error slicer's trip moving with the previous bit (slicer and lane notes). With more boost, h1 at ff is now negative, as it is at tt, and the odd level sits 12.0 mV above the summer's own level.
+- tt and ss bring up on other codes now, and the lane bench was not run there.
+- The cal_en residuals, the offset samples and the crossed corners (corner notes) were not rerun with the 288 fF unit. The banks carry no DC current, so the DC rows of the Results table stand.
 
 ## Benches
 
