@@ -125,7 +125,7 @@ The lane bench ran once at ff (run folder tail/a1/lane-ff, extracted summer, oth
 | rx_err and bit-0 order errors (bits) | 2 | 0 |
 
 - Every row of the lane that was met at ff is still met.
-- lane_bus_order, already missed at tt and ss, now counts 2 bits at ff as well. Its cause is the error slicer's trip moving with the previous bit (slicer and lane notes). With more boost, h1 at ff is now negative, as it is at tt, and the odd level sits 12.0 mV above the summer's own level.
+- lane_bus_order, already missed at tt and ss, now counts 2 bits at ff as well. Its cause is the error slicer's trip moving with the previous bit (slicer and lane notes). With more boost, h1 at ff went from 1.1 to -13.7 mV, and the odd level sits 12.0 mV above the summer's own level.
 - tt and ss bring up on other codes now, and the lane bench was not run there.
 - The cal_en residuals, the offset samples and the crossed corners (corner notes) were not rerun with the 288 fF unit. The banks carry no DC current, so the DC rows of the Results table stand.
 
