@@ -111,22 +111,21 @@ The model bench then trained the real RTL on the model at every corner (run fold
 | PRBS7 eye of the trained codes, with / without the sliding tap (mV) | 387.96 / 382.89 | 411.81 / 411.55 | 356.06 / 351.85 |
 | largest level code | 103.8 | 155.0 | 83.1 |
 
-The lane bench ran once at ff (run folder tail/a1/lane-ff, extracted summer, other leaves schematic), against the CI run on e7360d1. The RTL trained at code 7 and locked after 105,296 UI with the sliding tap on the echo's cursor (5).
+The lane bench ran at every corner (run folders tail/a1/lane-CORNER, extracted summer, other leaves schematic), with the CI run on e7360d1 in parentheses. At each corner the RTL trained at the bring-up code and locked after 105,296 UI with the sliding tap on the echo's cursor (5).
 
-| Lane at ff | 288 fF unit | CI, 206 fF unit |
-|---|---|---|
-| PRBS7 errors (bits compared) | 0 (162) | 0 (162) |
-| eye height at the slicer clock edges (mV) | 356.0 | 284.7 |
-| model eye against the transistor eye (%) | 2.95 | 2.12 |
-| energy (pJ/bit) | 22.58 | 22.61 |
-| mean pad differential (mV) | -4.89 | -4.93 |
-| main cursor / h1 in the model (mV) | 209.2 / -13.7 | 173.8 / 1.1 |
-| trained level less the summer's own level, even / odd (mV) | 3.7 / 12.0 | 5.9 / 11.3 |
-| rx_err and bit-0 order errors (bits) | 2 | 0 |
+| Lane | tt, code 5 | ss, code 4 | ff, code 7 |
+|---|---|---|---|
+| PRBS7 errors (bits compared) | 0 (162) | 0 (162) | 0 (162) |
+| eye height at the slicer clock edges (mV) | 380.2 (382.7) | 414.4 (392.8) | 356.0 (284.7) |
+| model eye against the transistor eye (%) | 0.50 (-0.73) | -0.24 (0.28) | 2.95 (2.12) |
+| energy (pJ/bit) | 19.89 (19.88) | 17.41 (17.42) | 22.58 (22.61) |
+| mean pad differential (mV) | -5.39 (-5.39) | -5.83 (-5.85) | -4.89 (-4.93) |
+| main cursor / h1 in the model (mV) | 224.9 / -3.2 (224.9 / -2.7) | 251.2 / 18.7 (238.4 / 22.1) | 209.2 / -13.7 (173.8 / 1.1) |
+| trained level less the summer's own level, even / odd (mV) | 5.1 / 11.5 (4.8 / 9.6) | 5.1 / 14.1 (3.1 / 14.1) | 3.7 / 12.0 (5.9 / 11.3) |
+| rx_err and bit-0 order errors (bits) | 7 (3) | 2 (2) | 2 (0) |
 
-- Every row of the lane that was met at ff is still met.
-- lane_bus_order, already missed at tt and ss, now counts 2 bits at ff as well. Its cause is the error slicer's trip moving with the previous bit (slicer and lane notes). With more boost, h1 at ff went from 1.1 to -13.7 mV, and the odd level sits 12.0 mV above the summer's own level.
-- tt and ss bring up on other codes now, and the lane bench was not run there.
+- Every row of the lane that was met is still met at every corner.
+- lane_bus_order was already missed at tt and ss. It now counts 7, 2 and 2 bits against 3, 2 and 0. Its cause is the error slicer's trip moving with the previous bit (slicer and lane notes), and the odd level's gap to the summer's own level grew by 1.9 mV at tt and 0.7 mV at ff. We have not taken the counts apart further.
 - The cal_en residuals, the offset samples and the crossed corners (corner notes) were not rerun with the 288 fF unit. The banks carry no DC current, so the DC rows of the Results table stand.
 
 ## Benches
