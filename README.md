@@ -98,15 +98,19 @@ The run on 2ab6c63 met every lane and model row except lane_bus_order, which was
 
 ## The logic placed and routed
 
-flow/run.sh takes gumtap_logic through the kit's stock OpenROAD flow for sky130hd, from synthesis with read_slang to detailed routing, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% early and late derate. The constraints (flow/gumtap_logic.sdc) carry clk400 at 2.5 ns and clk100 at 10 ns with the offset between them, and the input delays of rx_data and rx_err after the falling edge of clk400, both measured on the transistor lane's waves at tt, ss and ff (flow/lane_timing.py). The flow stops at the routed, timed database, because its own `make lvs` fails as installed. It takes 34 minutes on two cores, so `make flow` records its figures in flow/result.txt with a digest of its inputs, and the flow bench in CI reads that record (logic notes).
+flow/run.sh takes gumtap_logic through the kit's stock OpenROAD flow for sky130hd, from synthesis with read_slang to detailed routing, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% early and late derate. The constraints (flow/gumtap_logic.sdc) carry clk400 at 2.5 ns and clk100 at 10 ns with the offset between them, and the input delays of rx_data and rx_err after the falling edge of clk400, both measured on the transistor lane's waves at tt, ss and ff (flow/lane_timing.py). The flow stops at the routed, timed database, because its own `make lvs` fails as installed. Place and route take about 25 minutes on two cores, so `make flow` records its figures in flow/result.txt with a digest of its inputs, and the flow bench in CI reads that record (logic notes).
 
-| Routed logic (run folder flow2, `make flow` on commit 39b6883) | slow | fast |
+Four clock gates on the kit's integrated gate cell stop what has no work. Calibration and the search run only in training. Word statistics and LMS also stop in LOCKED, unless CTRL's keep_adapt keeps them running. The register block is clocked only on a write, and the sequencer, the thresholds and the flops that drive the lane's codes run while a training engine works and for four clk100 cycles after a write. In mission mode only clk400's gearbox, the word flops and the PRBS7 checker switch. `make flow` reports power on the routed netlist with the activity of two Icarus runs of the logic bench (reset to LOCKED, and 32,768 UI of PRBS7 in LOCKED), which annotate 92% of the flops and 16% of the cell outputs; the tool propagates activity to the rest.
+
+| Routed logic (run folder gating2, `make flow` on commit 17d7803) | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 0.274 | 1.430 |
-| Worst hold slack (ns) | 0.137 | 0.125 |
-| Power, the tool's default switching activity (mW) | 29.6 | 42.9 |
+| Worst setup slack, clock gating checks included (ns) | 0.109 | 1.290 |
+| Worst hold slack (ns) | 0.227 | 0.124 |
+| Power in mission mode, LOCKED with PRBS7 traffic (mW, pJ/bit at 1.6 Gb/s) | 3.14, 1.96 | 4.47, 2.79 |
+| Power in training, reset to LOCKED (mW, pJ/bit) | 19.8, 12.4 | 28.8, 18.0 |
+| Power with the tool's default switching activity (mW) | 20.6 | 29.8 |
 
-The routed logic has 11,797 cells (112,036 um2 of cell area) on a die of 509 by 509 um, with no routing or antenna violation.
+The routed logic has 11,960 cells (114,510 um2 of cell area) on a die of 261,714 um2, with no routing or antenna violation. The whole IP's energy in mission mode, the analog lane plus the routed logic, is a project row held to 28 pJ/bit with the lane at ss paired with the slow corner and the lane at ff with the fast one (results table).
 
 ## The 2 Gb/s stretch
 
