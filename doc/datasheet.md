@@ -262,16 +262,22 @@ The summer's load fingers were shortened from 6 um to 4.5 um (about 415 ohm per 
 
 ### Routed logic
 
-gumtap_logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (flow/run.sh, `make flow`) at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, on the constraints given under Ports. The flow takes 34 minutes on two cores, so CI does not run it. `make flow` records its figures in flow/result.txt with a digest of the RTL and flow files, and the flow bench in CI reads that record.
+gumtap_logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (flow/run.sh, `make flow`) at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, on the constraints given under Ports. Place and route take about 25 minutes on two cores, so CI does not run them. `make flow` records its figures in flow/result.txt with a digest of the RTL, the flow files and the benches that make the switching activity, and the flow bench in CI reads that record.
+
+Four clock gates stop the logic that has no work. Calibration and the search are clocked only in training. Word statistics and LMS also stop in LOCKED and FAIL, unless CTRL bit 1 (keep_adapt) is set. The register block is clocked only on a write. The sequencer, the thresholds and the flops that drive the lane's codes run while a training engine works and for four clk100 cycles after a write, so a write of H1_SCALE in LOCKED reaches the A and B thresholds. The PRBS7 error count and the drop of STATUS bit 9 on a loss of lock come one clk100 cycle after the word that caused them.
 
 | Figure | slow | fast | Limit | Source |
 |---|---|---|---|---|
-| Worst setup slack (ns) | 0.206 | 1.051 | at least 0 | flow, run folder flow |
-| Worst hold slack (ns) | 0.133 | 0.134 | at least 0 | flow, run folder flow |
-| Routing and antenna violations | 0 | | 0 | flow, run folder flow |
-| Timing derate, early and late (%) | 5 | 5 | at least 5 | flow, run folder flow |
+| Worst setup slack, clock gating checks included (ns) | 0.109 | 1.290 | at least 0 | flow, `make flow` on 17d7803 |
+| Worst hold slack (ns) | 0.227 | 0.124 | at least 0 | flow, `make flow` on 17d7803 |
+| Routing and antenna violations | 0 | | 0 | flow, `make flow` on 17d7803 |
+| Timing derate, early and late (%) | 5 | 5 | at least 5 | flow, `make flow` on 17d7803 |
+| Power in mission mode, LOCKED with PRBS7 traffic (mW) | 3.14 | 4.47 | | flow power with simulated activity |
+| Energy in mission mode at 1.6 Gb/s (pJ/bit) | 1.96 | 2.79 | | same |
+| Power in training, reset to LOCKED (mW) | 19.8 | 28.8 | | same |
+| Energy in training at 1.6 Gb/s (pJ/bit) | 12.4 | 18.0 | | same |
 
-The routed logic has 11,832 cells with 112,012 um2 of cell area, on a die of 507 by 507 um. OpenROAD estimates its power at 30.4 mW at the slow corner. The estimate uses the tool's default switching activity, not the logic's simulated activity.
+The power comes from OpenSTA on the routed netlist and its parasitics, with the switching activity of two Icarus runs of the logic bench: training from reset to LOCKED, and 32,768 UI of PRBS7 traffic in LOCKED. The runs annotate 92% of the flops and 16% of the cell outputs, and the tool propagates activity to the other cells. The routed logic has 11,960 cells with 114,510 um2 of cell area, on a die of 261,714 um2. The whole IP's energy per bit, the analog lane plus the routed logic, is given with the corner figures.
 
 ### 2 Gb/s stretch
 
