@@ -80,3 +80,32 @@ lane-mixed: netlist
 	$(PYTHON) lane/mixed.py --transistors "$(TRANSISTORS)" --out build/mixed/cells.spice
 	$(PYTHON) lane/tt_header.py > build/mixed/header.spice
 	$(PYTHON) lane/lane_bench.py --stand-ins --header build/mixed/header.spice --netlist build/mixed/cells.spice --dir build/mixed
+
+# CROSSED CORNERS
+# The lane's own benches at the crossings of process, supply, temperature and passives, on the
+# extracted summer. The configuration sits outside signoff/*.toml so that `make signoff` and CI
+# never run it. Each bench keeps its own section in the record, so the lane and model benches
+# and the short benches can be run apart.
+CROSSED_CONFIG := signoff/crossed/gumtap.toml
+CROSSED_RECORD := signoff/crossed/record.md
+BENCHES ?= lane model
+CORNERS ?= ss_cold ff_hot_low ff_rc_high ss_rc_low ss_hot_rc_low ff_cold_rc_high
+JOBS ?= 2
+CROSSED_OUT ?= build/crossed
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+.PHONY: crossed crossed-record
+
+crossed: netlist fixtures layout
+	@mkdir -p $(dir $(CROSSED_OUT))
+	{ git rev-parse HEAD; git status --porcelain; } > $(CROSSED_OUT).tree
+	-signoff sim $(CROSSED_CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNERS))) \
+	  -j $(JOBS) --out $(CROSSED_OUT) > $(CROSSED_OUT).log 2>&1
+	@$(MAKE) --no-print-directory crossed-record
+
+# Collects and judges the runs of CROSSED_OUT again, without simulating.
+crossed-record:
+	$(PYTHON) signoff/crossed/record.py --config $(CROSSED_CONFIG) --out $(CROSSED_OUT) \
+	  --benches $(BENCHES) --corners $(CORNERS) --record $(CROSSED_RECORD)
