@@ -374,3 +374,4 @@ Every PRBS7 case (echo at 6 and 7 UI) ended ambiguous on the tie. At tt, ss code
 - **Bit ramp too steep.** With a ramp of 0.9 UI the input ramp still ran at the slicer clock edge, and after a 0 the summer output rose at about a five-hundredth of the step per ps, twice the model's lane step at tt (0.44 mV/ps on a step of about 475 mV, extracted summer). The ramp is now 0.8 UI and ends about 34 ps before the edge. The run with 0.9 UI is kept as params/blocks_ramp09 in run folder errmodel.
 - **Error slicers judged at the clock pin.** The first link with error slicers at the clock edge took it as the sampling phase less sampling_delay, which is measured from the clock pin, not from the buffered clock where the trips are read. At tt that put the error slicers 113.5 ps before the sampling instant instead of about 32 ps. In the lane bench (run folder errinstant/lane-tt-pindelay, stopped in the transient) the trained odd level fell to code 71 from 94, h2 to -7, and the training ended in FAIL (cause 3, ambiguous search) after 72,640 UI with the sliding tap off. The instant now comes from clock_lead, measured in the rx_half fixture.
 - **Front end without nodesets.** The lane bench's Setup dropped its nodesets for source stepping while the model was being built, so the front-end deck now relies on gminsteps=0 and checks vbn and the summer common mode of every code.
+- **Error slicer decisions that fall back at ss_rc_low.** At the ss_rc_low crossing (1.8 V, 27 C, res and cap low, extracted summer, other leaves schematic) the third halves run of the error-slicer search stopped both the lane and the model bench with "pass 3, half 1: the trip is not monotonic: 10" (run folder crossed/lane-model, lane and model at ss_rc_low). The copy of half 0 at code 60 after a 1 decided 1 at 156.61 mV and 0 at 158.18 mV of summer output, one grid step higher, so its decision near the trip still depends on what it decided before, over a band wider than the step. This is the effect that the slicer bench meets near its trip at ff (slicer_bench_resolution). The search stops on it by design, so the crossing has no parameter set. A fix would read a trip that does not depend on the order of the tests, for example by testing each level twice in opposite order and taking the middle of the band where the decisions mix, and print the band's width. It is not made yet, because it changes the parameter sets at the locked corners too.
