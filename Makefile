@@ -85,7 +85,7 @@ lane-mixed: netlist
 # The lane's own benches at the crossings of process, supply, temperature and passives, on the
 # extracted summer. The configuration sits outside signoff/*.toml so that `make signoff` and CI
 # never run it. Each bench keeps its own section in the record, so the lane and model benches
-# and the short benches can be run apart.
+# and the short benches can be run apart. The record's own edits do not count as uncommitted changes.
 CROSSED_CONFIG := signoff/crossed/gumtap.toml
 CROSSED_RECORD := signoff/crossed/record.md
 BENCHES ?= lane model
@@ -100,7 +100,7 @@ comma := ,
 
 crossed: netlist fixtures layout
 	@mkdir -p $(dir $(CROSSED_OUT))
-	{ git rev-parse HEAD; git status --porcelain; } > $(CROSSED_OUT).tree
+	{ git rev-parse HEAD; git status --porcelain -- . ':!$(CROSSED_RECORD)'; } > $(CROSSED_OUT).tree
 	-signoff sim $(CROSSED_CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNERS))) \
 	  -j $(JOBS) --out $(CROSSED_OUT) > $(CROSSED_OUT).log 2>&1
 	@$(MAKE) --no-print-directory crossed-record
