@@ -116,6 +116,8 @@ def test_row_of_other_corners_is_reference_only(rows):
     assert not misses and not stretch
     assert any(row.name == "energy" and "would miss" in text for _, row, text in reference)
     assert not any(row.name == "energy" for _, row, _ in record.judge([lane_run(corner="tt")], rows)[2])
+    _, _, reference = record.judge([lane_run(LANE_LOG.replace("energy_pj_per_bit = 19.88\n", ""))], rows)
+    assert any(row.name == "energy" and "not printed" in text for _, row, text in reference)
 
 
 def test_stretch_row_is_listed_apart(rows):

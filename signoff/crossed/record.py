@@ -190,7 +190,9 @@ def judge(runs, rows):
         for row in (row for row in rows if row.bench == run.bench):
             values = run.figures.get(row.figure.lower())
             if not applies(row, run.corner):
-                if values and not any(map(row.fault, values)):
+                if not values:
+                    text = f"{row.figure} not printed ({row.limit_text()})"
+                elif not any(map(row.fault, values)):
                     text = f"{row.figure} = {format_value(values)}, meets {row.limit_text()}"
                 else:
                     text = f"{row.figure} = {format_value(values)}, would miss {row.limit_text()}"
