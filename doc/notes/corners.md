@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners tie process, supply, temperature and the passives together: ss runs at 1.71 V and 125 C with res and cap high, ff at 1.89 V and -40 C with res and cap low. The specification's range (1.8 V within 5%, -40 to 125 C) allows other combinations, and a receiver can meet its worst case at one of them. We ran the shortest bench of each block once at six crossed corners, outside CI, on the schematic netlists of every leaf. The summer has since been drawn and extracted (summer notes, Layout). The lane and model benches still simulate its schematic, and every crossed-corner run in this note was made on the schematic.
+The locked corners tie process, supply, temperature and the passives together: ss runs at 1.71 V and 125 C with res and cap high, ff at 1.89 V and -40 C with res and cap low. The specification's range (1.8 V within 5%, -40 to 125 C) allows other combinations, and a receiver can meet its worst case at one of them. We ran the shortest bench of each block once at six crossed corners, outside CI, on the schematic netlists of every leaf. The summer has since been drawn and extracted (summer notes, Layout), and every bench that contains a summer now simulates its extracted netlist. The snapshot in Results was made on the schematic. The summer bench ran on the extracted summer in The extracted summer at the crossings, and the lane and model benches in The lane and model benches at the crossings.
 
 | Corner | Process | vdd (V) | Temperature (C) | res and cap | Question |
 |---|---|---|---|---|---|
@@ -67,15 +67,128 @@ The drawn summer with its 4.5 um load fingers (summer notes, Load fingers) ran i
 | sliding full scale, lowest (mV) | 41.79 | 42.35 | 44.26 | 46.92 | 43.17 | 45.87 |
 | sliding 16-cell bit margin, lowest (mV) | 168.4 | 137.7 | 223.1 | 112.2 | 16.6 | 205.7 |
 
-The sliding 16-cell bit keeps only 16.6 mV at ss_hot_rc_low, against 94 mV on the schematic with 6 um loads, because its cells now carry a third more current. The other benches were not run at the crossings on this summer.
+The sliding 16-cell bit keeps only 16.6 mV at ss_hot_rc_low, against 94 mV on the schematic with 6 um loads, because its cells now carry a third more current. The lane and model benches ran at the crossings on this summer later (next section).
+
+## The lane and model benches at the crossings
+
+`make crossed` runs the project's own benches at the six crossings through signoff/crossed/gumtap.toml, which includes signoff/gumtap.toml and adds the six corners. The file sits outside signoff/*.toml, so `make signoff` and CI never run it. BENCHES, CORNERS and JOBS choose the benches, the crossings and how many runs go at a time, and every run has one ngspice thread. The target writes every figure of every run into signoff/crossed/record.md, with the commit that was simulated, whether the tree had uncommitted changes and the run folder, and judges each figure against the rows of signoff/gumtap.limits.toml and the project rows of signoff/gumtap.toml. A row is held at a crossing when it holds at every locked corner. The rows held at one locked corner only (the typical PRBS rows, energy at tt and the eye at ss) are listed there for reference and are not misses. A run that fails, or a figure that a row needs and that is missing or garbled, is a miss.
+
+The lane and model benches ran at all six crossings on commit 2231957 with no uncommitted changes, two runs at a time (run folder crossed/lane-model). The summer is its extracted netlist with 4.5 um load fingers and every other leaf is its schematic. The lane bench took 20 to 24 minutes a crossing and the model bench 5 to 10. As at the locked corners, the lane bench trains the real RTL on the link model (PRBS31, seed 1, echo at 5 UI), loads the codes into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. Eye heights and levels are from the extracted lane, the model eye and the last four rows of each table from the model.
+
+### ss_cold (ss, 1.71 V, -40 C, res and cap high)
+
+| Figure | Limit | Value |
+|---|---|---|
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (162) |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 (stretch at every corner) | 460.9 |
+| Model eye for the same codes and instants (mV), against the transistor eye (%) | 20 | 454.9, -1.31 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt (reference) | 17.38 |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 12 |
+| Sliding position placed by the logic, echo's cursor | equal (project row) | 5, 5 |
+| Training | LOCKED | LOCKED (cause 0) after 105,296 UI, sliding tap placed |
+| Trained level less the summer output's own level, even / odd half (mV) |  | -1.4 / 11.2 |
+| Echo placements of 3 to 8 UI on which the model's tap lands | 6 | 6 |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 83,968 |
+| Trainings that end other than they must (of 3) | 0 (project row) | 0 |
+| Bring-up CTLE code, tail at 3 UI against its budget (mV) | tail under budget (project) | 6, -2.68 / 5.15 |
+
+Misses: lane_bus_order (12 bits against 0).
+
+### ff_hot_low (ff, 1.71 V, 125 C, res and cap low)
+
+| Figure | Limit | Value |
+|---|---|---|
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (162) |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 (stretch at every corner) | 264.0 |
+| Model eye for the same codes and instants (mV), against the transistor eye (%) | 20 | 267.3, 1.24 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt (reference) | 19.04 |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 0 |
+| Sliding position placed by the logic, echo's cursor | equal (project row) | 5, 5 |
+| Training | LOCKED | LOCKED (cause 0) after 105,296 UI, sliding tap placed |
+| Trained level less the summer output's own level, even / odd half (mV) |  | 2.7 / 9.6 |
+| Echo placements of 3 to 8 UI on which the model's tap lands | 6 | 6 |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 |
+| Trainings that end other than they must (of 3) | 0 (project row) | 0 |
+| Bring-up CTLE code, tail at 3 UI against its budget (mV) | tail under budget (project) | 7, 1.89 / 2.32 |
+
+Misses: none.
+
+### ff_rc_high (ff, 1.8 V, 27 C, res and cap high)
+
+| Figure | Limit | Value |
+|---|---|---|
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (162) |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 (stretch at every corner) | 448.6 |
+| Model eye for the same codes and instants (mV), against the transistor eye (%) | 20 | 446.9, -0.38 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt (reference) | 19.14 |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 6 |
+| Sliding position placed by the logic, echo's cursor | equal (project row) | 5, 5 |
+| Training | LOCKED | LOCKED (cause 0) after 105,296 UI, sliding tap placed |
+| Trained level less the summer output's own level, even / odd half (mV) |  | 6.0 / 12.6 |
+| Echo placements of 3 to 8 UI on which the model's tap lands | 6 | 6 |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 |
+| Trainings that end other than they must (of 3) | 0 (project row) | 0 |
+| Bring-up CTLE code, tail at 3 UI against its budget (mV) | tail under budget (project) | 6, -3.98 / 5.11 |
+
+Misses: lane_bus_order (6 bits against 0).
+
+### ss_rc_low (ss, 1.8 V, 27 C, res and cap low)
+
+Neither bench gave a figure. Both stopped in the error-slicer search of their block simulations with "pass 3, half 1: the trip is not monotonic: 10", before the training (model notes, Failures met). The record therefore lists every lane and model row at ss_rc_low as a miss: PRBS7 errors and bits, model eye agreement, bus order, pad balance, tap on the echo, echo placements, settling and search cases.
+
+### ss_hot_rc_low (ss, 1.71 V, 125 C, res and cap low)
+
+| Figure | Limit | Value |
+|---|---|---|
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (162) |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 (stretch at every corner) | 264.7 |
+| Model eye for the same codes and instants (mV), against the transistor eye (%) | 20 | 271.6, 2.60 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt (reference) | 18.88 |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 1 |
+| Sliding position placed by the logic, echo's cursor | equal (project row) | 5, 5 |
+| Training | LOCKED | LOCKED (cause 0) after 105,296 UI, sliding tap placed |
+| Trained level less the summer output's own level, even / odd half (mV) |  | 1.3 / 8.5 |
+| Echo placements of 3 to 8 UI on which the model's tap lands | 6 | 6 |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 |
+| Trainings that end other than they must (of 3) | 0 (project row) | 0 |
+| Bring-up CTLE code, tail at 3 UI against its budget (mV) | tail under budget (project) | 7, 2.62 / 2.32 |
+
+Misses: lane_bus_order (1 bit against 0). The tail at 3 UI is over its budget at every CTLE code (10.76 mV against 0.76 mV at code 0, 2.62 mV against 2.32 mV at code 7), so the model falls back to code 7 and prints tail_in_budget = 0, as at ff. No row of the record holds this figure.
+
+### ff_cold_rc_high (ff, 1.89 V, -40 C, res and cap high)
+
+| Figure | Limit | Value |
+|---|---|---|
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (162) |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 (stretch at every corner) | 477.5 |
+| Model eye for the same codes and instants (mV), against the transistor eye (%) | 20 | 481.9, 0.93 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt (reference) | 20.74 |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 4 |
+| Sliding position placed by the logic, echo's cursor | equal (project row) | 5, 5 |
+| Training | LOCKED | LOCKED (cause 0) after 105,296 UI, sliding tap placed |
+| Trained level less the summer output's own level, even / odd half (mV) |  | 5.9 / 16.2 |
+| Echo placements of 3 to 8 UI on which the model's tap lands | 6 | 6 |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 |
+| Trainings that end other than they must (of 3) | 0 (project row) | 0 |
+| Bring-up CTLE code, tail at 3 UI against its budget (mV) | tail under budget (project) | 6, -3.16 / 5.41 |
+
+Misses: lane_bus_order (4 bits against 0).
+
+### What the lane and model benches show at the crossings
+
+- Where the benches ran, the lane is error-free over its 162 bits, the training locks with the sliding tap on the echo's cursor, the model places all six echoes and settles within 83,968 UI, and both search cases end as they must. The model eye is within 2.6% of the transistor eye everywhere.
+- The eye is smallest at the two hot crossings with res and cap low (264.0 mV at ff_hot_low, 264.7 mV at ss_hot_rc_low), below the 284.7 mV of the locked ff corner, because the main cursor at the summer output falls to 159 and 163 mV there. The cold crossings and ff_rc_high give 448.6 to 477.5 mV, above every locked corner.
+- Energy stays between 17.38 and 20.74 pJ/bit, under the 28 pJ/bit held at tt.
+- The bus-order count misses at four of the five crossings that ran (12, 6, 4 and 1 bits), against 3, 2 and 0 bits at tt, ss and ff. This is the open row lane_bus_order, and the crossings make it worse, most at ss_cold. We did not separate how much of it comes from the error slicer's trip after a 1 (7.6 mV above its trip after a 0 at code 100 at ss_cold, 10.4 and 11.5 mV at ff_rc_high and ff_cold_rc_high) and how much from the summer output's slope after the clock edge.
+- The bring-up code is 6 at the cold crossings and ff_rc_high, where the tail at 3 UI is negative, and 7 at the hot ones. At ss_hot_rc_low the tail is over its budget at every code (open row tail_budget).
 
 ## What the crossings show
 
-Every specification row is met at every crossing, except the slicer offset at ss_cold, which misses by 0.39 mV in one of 20 samples, within the bench's resolution (below). Every budget of the plan that misses at a crossing misses at a locked corner too. On the previous summer h2 settling missed at two crossings only.
+In the schematic snapshot every specification row is met at every crossing, except the slicer offset at ss_cold, which misses by 0.39 mV in one of 20 samples, within the bench's resolution (below). Every budget of the plan that misses at a crossing misses at a locked corner too. On the previous summer h2 settling missed at two crossings only.
 
 - h2 settling is slowest at ss_cold (333.0 ps) and ss_rc_low (317.7 ps), both on the rising step, against 284.4 ps at the locked ss, and meets the plan's 350 ps budget everywhere. The previous summer gave 355.0 and 351.7 ps at these crossings. We did not separate which change of the new summer (the h2 cells at W 2, vcas near 1.43 V, the tail bias) gained the 22 to 34 ps. The slow corners are the ss ones at -40 and 27 C, where the threshold is highest. The hot ss corners (ss, ss_hot_rc_low) are faster although their mobility is lower, which points at the overdrive of the DAC's steering and sign devices rather than at the load's RC.
 - The slicer offset is worst at ss_cold (12.39 mV) and ff_rc_high (11.56 mV, with a second sample at 11.06 mV), and ff_cold_rc_high gives 9.53 mV. In each of these samples one slicer trips 9 to 12 mV below the null after at least one history, while the other two slicers stay within about 6 mV. The trip is the mean of two ramp levels about 6 mV apart at the summer output, so each figure is known to about +-3 mV, and the bench cannot tell 12.4 mV from 10 mV. On the new summer the slicer gives 3.93 mV at tt, 8.12 mV at ss, 10.17 mV at ss_cold and 8.58 mV at ff_rc_high (run folders out-slicer-CORNER of that change), so the ss_cold miss below is not repeated, and the ff figure is in the failures below.
-- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt). On the new summer thmem gives 1.56 mV at tt, 0.78 mV at ss, 1.87 mV at ss_rc_low and 0.94 mV at ff_rc_high (run folders out-thmem-CORNER of that change). The four crossings left were run later on the same summer's schematic, still with its 6 um load fingers (run folders xthmem/CORNER): 0.47 mV at ss_cold, 0.16 mV at ff_hot_low, 0.47 mV at ss_hot_rc_low and 0.16 mV at ff_cold_rc_high, so thmem on the new summer is met at all six crossings. On the extracted summer with 4.5 um load fingers only the summer bench has run at the crossings (The extracted summer at the crossings).
+- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt). On the new summer thmem gives 1.56 mV at tt, 0.78 mV at ss, 1.87 mV at ss_rc_low and 0.94 mV at ff_rc_high (run folders out-thmem-CORNER of that change). The four crossings left were run later on the same summer's schematic, still with its 6 um load fingers (run folders xthmem/CORNER): 0.47 mV at ss_cold, 0.16 mV at ff_hot_low, 0.47 mV at ss_hot_rc_low and 0.16 mV at ff_cold_rc_high, so thmem on the new summer is met at all six crossings. On the extracted summer with 4.5 um load fingers the summer, lane and model benches have run at the crossings.
 - The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner. Both are hot with res and cap low, and the loss is in the gain at 800 MHz. The CTLE and input cells did not change since the earlier snapshot, and their figures repeat it to the last digit.
 - slide_mux meets both rows everywhere, with the least candidate margin at ss (227.7 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). On the new summer (run folders out-slide_mux-CORNER of that change) the candidate margin moved by -10 to +52 ps against the previous summer, and the slack and delay repeat to the last digit. Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
 - The divider starts every one of its eight releases on the right word phase with a 10.000 ns first period at every corner run.
@@ -90,6 +203,9 @@ At the crossings:
 - slicer at ff_rc_high, for reference: 11.56 mV in sample 6 meets the row by 0.44 mV with the same pattern (slicer B at -11.56 and -9.31 mV, A and X within 1.4 mV), so the same resolution applies.
 - dc at ss_cold, ss_rc_low and ff_cold_rc_high: CTLE output common mode 1.290, 1.474 and 1.458 V, outside the 1.3 to 1.4 V where the summer's gain was checked. That range is not a budget.
 - slide_mux at every ss crossing: delay 158.8 to 181.6 ps against the plan's 80 ps at ss.
+- lane at ss_cold, ff_rc_high, ss_hot_rc_low and ff_cold_rc_high on the extracted summer: 12, 6, 1 and 4 rx_err and bit-0 order errors against the lane_bus_order row's 0 (run folder crossed/lane-model).
+- lane and model at ss_rc_low on the extracted summer: both benches stopped in their block simulations, so every lane and model row is a miss there (Failures met).
+- model at ss_hot_rc_low on the extracted summer: the tail at 3 UI is over its budget at every CTLE code (2.62 mV against 2.32 mV at code 7), as at the locked ff corner.
 
 The previous summer also missed the plan's 350 ps h2 settling at ss_cold and ss_rc_low, its output common mode at ff (1.513 V, above the slicers' input range), its main tail's saturation at ss (-25 mV), the 2 mV h2 LSB at ff (1.943 mV) and the saturation of its sliding 16-cell bit at every corner. The new summer meets all of these.
 
@@ -100,11 +216,12 @@ At the locked corners, for reference (not caused by a crossing):
 
 ## Not run
 
-- The lane and model benches take 10 to 90 minutes a corner, so they were left out at the crossings. On the new summer the lane bench ran at ss and the model bench's block simulations at ss and ff (summer notes).
+- The lane and model benches ran at every crossing on the extracted summer, but at ss_rc_low both stopped in their block simulations, so that crossing has no lane or model figure (The lane and model benches at the crossings).
 - On the new summer the slicer bench was rerun only at tt, ss, ff, ss_cold and ff_rc_high. thmem ran at every locked corner and crossing.
 - The slicer and the divider were not rerun at the locked corners, because their figures there come from the fresh-clone CI run and the digital notes.
 
 ## Failures met
 
+- The lane and model benches at ss_rc_low stopped in the third halves run of the error-slicer search ("the trip is not monotonic: 10"). The error slicer of half 0 at code 60 after a 1 decided 1 at 156.61 mV and 0 at 158.18 mV of summer output, so near its trip its decision depends on its earlier ones over more than one search step. The search stops on such a result by design. The fix, a trip read so that it does not depend on the order of the tests, is described in the model notes (Failures met) and is not made yet.
 - The first dc deck kept its tap steps in vectors, which each op run left behind in its own plot, so the later lines found nothing and ngspice stopped. The steps are now carried in control variables.
 - The slicer bench at ff on the new summer lost 3 of its 20 samples (9, 13 and 19) with "a trip lies outside its ramp". Dynamic gmin stepping failed in every ff sample, and in these three true gmin stepping settled on a false point with the CTLE outputs at 0.12 V and the summer's replica node at 0.04 V. vbn and the CTLE then recovered only during the trim, so the trim railed (codes up to 256) and the summer output did not follow the runs (5 mV for a run of 150 mV). Sample 9 rerun from its own deck with source stepping (gminsteps=0) found the real point (CTLE outputs 1.56 V, replica node 1.47 V) and gave 5.92 mV (run folder diag9). The slicer bench now uses source stepping. Its ff rerun (out-slicer2-ff) measured samples 1 to 12 (1.00 to 10.80 mV), but in sample 13 source stepping failed too and the transient's own operating point had not converged after 13 minutes, so the run was stopped and samples 13 to 20 were not run. The slicer row at ff on the new summer is therefore open: the operating point of the slicer deck at ff needs a start that converges in every sample (for example the lane's power-up with nodesets).
