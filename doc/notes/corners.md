@@ -174,6 +174,16 @@ Misses: lane_bus_order (1 bit against 0). The tail at 3 UI is over its budget at
 
 Misses: lane_bus_order (4 bits against 0).
 
+### The short benches at the crossings
+
+thmem ran at all six crossings through `make crossed` on commit 487f11f with no uncommitted changes (run folder crossed/thmem, extracted summer with 4.5 um load fingers, other leaves schematic). Every run meets the threshold_memory row of -3 to 3 mV:
+
+| thmem, extracted summer | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|
+| Trip after +150 mV history (mV) | 10.23 | 10.23 | 10.23 | 13.52 | 10.70 | 9.92 |
+| Trip after -150 mV history (mV) | 9.14 | 10.55 | 9.30 | 13.52 | 10.08 | 11.64 |
+| Threshold memory (mV) | 1.09 | 0.31 | 0.94 | 0.00 | 0.63 | 1.72 |
+
 ### What the lane and model benches show at the crossings
 
 - Where the benches ran, the lane is error-free over its 162 bits, the training locks with the sliding tap on the echo's cursor, the model places all six echoes and settles within 83,968 UI, and both search cases end as they must. The model eye is within 2.6% of the transistor eye everywhere.
@@ -188,7 +198,7 @@ In the schematic snapshot every specification row is met at every crossing, exce
 
 - h2 settling is slowest at ss_cold (333.0 ps) and ss_rc_low (317.7 ps), both on the rising step, against 284.4 ps at the locked ss, and meets the plan's 350 ps budget everywhere. The previous summer gave 355.0 and 351.7 ps at these crossings. We did not separate which change of the new summer (the h2 cells at W 2, vcas near 1.43 V, the tail bias) gained the 22 to 34 ps. The slow corners are the ss ones at -40 and 27 C, where the threshold is highest. The hot ss corners (ss, ss_hot_rc_low) are faster although their mobility is lower, which points at the overdrive of the DAC's steering and sign devices rather than at the load's RC.
 - The slicer offset is worst at ss_cold (12.39 mV) and ff_rc_high (11.56 mV, with a second sample at 11.06 mV), and ff_cold_rc_high gives 9.53 mV. In each of these samples one slicer trips 9 to 12 mV below the null after at least one history, while the other two slicers stay within about 6 mV. The trip is the mean of two ramp levels about 6 mV apart at the summer output, so each figure is known to about +-3 mV, and the bench cannot tell 12.4 mV from 10 mV. On the new summer the slicer gives 3.93 mV at tt, 8.12 mV at ss, 10.17 mV at ss_cold and 8.58 mV at ff_rc_high (run folders out-slicer-CORNER of that change), so the ss_cold miss below is not repeated, and the ff figure is in the failures below.
-- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt). On the new summer thmem gives 1.56 mV at tt, 0.78 mV at ss, 1.87 mV at ss_rc_low and 0.94 mV at ff_rc_high (run folders out-thmem-CORNER of that change). The four crossings left were run later on the same summer's schematic, still with its 6 um load fingers (run folders xthmem/CORNER): 0.47 mV at ss_cold, 0.16 mV at ff_hot_low, 0.47 mV at ss_hot_rc_low and 0.16 mV at ff_cold_rc_high, so thmem on the new summer is met at all six crossings. On the extracted summer with 4.5 um load fingers the summer, lane and model benches have run at the crossings.
+- Threshold memory is met everywhere. The worst crossing is ss_rc_low (2.97 mV, trips 8.52 and 11.48 mV), which is at the limit within the bench's resolution of 0.16 mV per trip, while the locked corners give at most 1.41 mV (tt). On the new summer thmem gives 1.56 mV at tt, 0.78 mV at ss, 1.87 mV at ss_rc_low and 0.94 mV at ff_rc_high (run folders out-thmem-CORNER of that change). The four crossings left were run later on the same summer's schematic, still with its 6 um load fingers (run folders xthmem/CORNER): 0.47 mV at ss_cold, 0.16 mV at ff_hot_low, 0.47 mV at ss_hot_rc_low and 0.16 mV at ff_cold_rc_high, so thmem on the new summer is met at all six crossings. On the extracted summer with 4.5 um load fingers it is met at all six as well, worst at ff_cold_rc_high (1.72 mV, The short benches at the crossings).
 - The CTLE boost is lowest at ss_hot_rc_low (9.44 dB) and ff_hot_low (9.94 dB), about 1 dB under the lowest locked corner. Both are hot with res and cap low, and the loss is in the gain at 800 MHz. The CTLE and input cells did not change since the earlier snapshot, and their figures repeat it to the last digit.
 - slide_mux meets both rows everywhere, with the least candidate margin at ss (227.7 ps) and the least retiming slack at ss and ss_hot_rc_low (317.5 ps). On the new summer (run folders out-slide_mux-CORNER of that change) the candidate margin moved by -10 to +52 ps against the previous summer, and the slack and delay repeat to the last digit. Its delay misses the plan's 80 ps at ss at every corner, worst at ss_cold (181.6 ps against 175.3 ps at ss), as the digital notes show at the locked corners.
 - The divider starts every one of its eight releases on the right word phase with a 10.000 ns first period at every corner run.
@@ -217,7 +227,7 @@ At the locked corners, for reference (not caused by a crossing):
 ## Not run
 
 - The lane and model benches ran at every crossing on the extracted summer, but at ss_rc_low both stopped in their block simulations, so that crossing has no lane or model figure (The lane and model benches at the crossings).
-- On the new summer the slicer bench was rerun only at tt, ss, ff, ss_cold and ff_rc_high. thmem ran at every locked corner and crossing.
+- On the new summer the slicer bench was rerun only at tt, ss, ff, ss_cold and ff_rc_high. thmem ran at every locked corner and crossing, and again at every crossing on the extracted summer with 4.5 um load fingers.
 - The slicer and the divider were not rerun at the locked corners, because their figures there come from the fresh-clone CI run and the digital notes.
 
 ## Failures met
