@@ -217,3 +217,17 @@ def test_main_without_tree_state_fails(tmp_path):
     code = record.main(["--config", str(CONFIG), "--out", str(out), "--benches", "lane", "--corners", "ss_cold",
                         "--record", str(target)])
     assert code == 2 and not target.exists()
+
+
+def test_failed_samples_are_told_apart(tmp_path, rows):
+    out = make_out(tmp_path, "")
+    entries = record.load_config(CONFIG)[1]
+    for seed in range(1, 21):
+        text = "Error: false operating point\n" if seed in (4, 9) else f"offset_mv = {seed / 4}\n"
+        write_run(out, "slicer", f"ss_cold_sample_{seed}", text, "run.log")
+    summary = "slicer ss_cold mismatch: 2 of 20 runs failed: ngspice: Error: false operating point; see x\n"
+    runs = record.collect(out, summary, ["slicer"], ["ss_cold"], entries, rows)
+    assert [run.sample for run in runs if run.fault and not run.group] == [4, 9]
+    assert sum(run.group for run in runs) == 1
+    assert missed(runs, rows) == {("ss_cold", None), ("ss_cold sample 4", None), ("ss_cold sample 4", "slicer_offset"),
+                                  ("ss_cold sample 9", None), ("ss_cold sample 9", "slicer_offset")}
