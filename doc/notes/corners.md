@@ -184,6 +184,15 @@ thmem ran at all six crossings through `make crossed` on commit 487f11f with no 
 | Trip after -150 mV history (mV) | 9.14 | 10.55 | 9.30 | 13.52 | 10.08 | 11.64 |
 | Threshold memory (mV) | 1.09 | 0.31 | 0.94 | 0.00 | 0.63 | 1.72 |
 
+The slicer bench ran its 20 mismatch samples through `make crossed` on commit 65806da with no uncommitted changes at the four crossings where the drawn summer's slicer had not been rerun (run folder crossed/slicer, extracted summer, other leaves schematic). At ff_hot_low every sample gives a figure and the worst offset after trim is 3.05 mV (sample 6, samples from 0.22 mV), well inside the 12 mV row. At ss_rc_low, ss_hot_rc_low and ff_cold_rc_high every sample stopped at the deck's operating-point check ("false operating point"), so the record lists all 60 samples as misses. The points look real: the replica loop sits within 13.2 mV of vref and vbn between 0.92 and 1.02 V in every sample. It is the tail window that rejects them, because the deck picks it from the supply alone (0.84 to 0.90 V at 1.8 V, 0.81 to 0.87 V at 1.71 V, 0.86 to 0.91 V at 1.89 V), and at these crossings vtail sits at 0.912 to 0.927 V, 0.880 to 0.896 V and 0.849 to 0.860 V.
+
+| vtail of the summer in the slicer bench (V) | Window at this supply (V) | Samples voided |
+|---|---|---|
+| ff_hot_low, 0.824 to 0.838 | 0.81 to 0.87 | 0 of 20 |
+| ss_rc_low, 0.912 to 0.927 | 0.84 to 0.90 | 20 of 20 |
+| ss_hot_rc_low, 0.880 to 0.896 | 0.81 to 0.87 | 20 of 20 |
+| ff_cold_rc_high, 0.849 to 0.860 | 0.86 to 0.91 | 20 of 20 |
+
 ### What the lane and model benches show at the crossings
 
 - Where the benches ran, the lane is error-free over its 162 bits, the training locks with the sliding tap on the echo's cursor, the model places all six echoes and settles within 83,968 UI, and both search cases end as they must. The model eye is within 2.6% of the transistor eye everywhere.
@@ -215,6 +224,7 @@ At the crossings:
 - slide_mux at every ss crossing: delay 158.8 to 181.6 ps against the plan's 80 ps at ss.
 - lane at ss_cold, ff_rc_high, ss_hot_rc_low and ff_cold_rc_high on the extracted summer: 12, 6, 1 and 4 rx_err and bit-0 order errors against the lane_bus_order row's 0 (run folder crossed/lane-model).
 - lane and model at ss_rc_low on the extracted summer: both benches stopped in their block simulations, so every lane and model row is a miss there (Failures met).
+- slicer at ss_rc_low, ss_hot_rc_low and ff_cold_rc_high on the extracted summer: every sample voided by the deck's tail window, so the slicer_offset row has no figure there (run folder crossed/slicer).
 - model at ss_hot_rc_low on the extracted summer: the tail at 3 UI is over its budget at every CTLE code (2.62 mV against 2.32 mV at code 7), as at the locked ff corner.
 
 The previous summer also missed the plan's 350 ps h2 settling at ss_cold and ss_rc_low, its output common mode at ff (1.513 V, above the slicers' input range), its main tail's saturation at ss (-25 mV), the 2 mV h2 LSB at ff (1.943 mV) and the saturation of its sliding 16-cell bit at every corner. The new summer meets all of these.
@@ -227,11 +237,12 @@ At the locked corners, for reference (not caused by a crossing):
 ## Not run
 
 - The lane and model benches ran at every crossing on the extracted summer, but at ss_rc_low both stopped in their block simulations, so that crossing has no lane or model figure (The lane and model benches at the crossings).
-- On the new summer the slicer bench was rerun only at tt, ss, ff, ss_cold and ff_rc_high. thmem ran at every locked corner and crossing, and again at every crossing on the extracted summer with 4.5 um load fingers.
+- On the new summer the slicer bench was rerun only at tt, ss, ff, ss_cold and ff_rc_high. On the extracted summer with 4.5 um load fingers it ran at ff_hot_low, and at ss_rc_low, ss_hot_rc_low and ff_cold_rc_high its operating-point check voided every sample, so the slicer row has no figure at those three crossings on this summer. thmem ran at every locked corner and crossing, and again at every crossing on the extracted summer with 4.5 um load fingers.
 - The slicer and the divider were not rerun at the locked corners, because their figures there come from the fresh-clone CI run and the digital notes.
 
 ## Failures met
 
+- The slicer bench voided every sample at ss_rc_low, ss_hot_rc_low and ff_cold_rc_high at its operating-point check, because its window on the summer's vtail is chosen by the supply alone and holds at the locked corner of that supply only. A crossing needs its own window. One way is a window per corner that the configuration passes to the deck as a parameter, checked against the summer bench's operating point at that corner, with the supply's window kept as the default for the locked corners.
 - The lane and model benches at ss_rc_low stopped in the third halves run of the error-slicer search ("the trip is not monotonic: 10"). The error slicer of half 0 at code 60 after a 1 decided 1 at 156.61 mV and 0 at 158.18 mV of summer output, so near its trip its decision depends on its earlier ones over more than one search step. The search stops on such a result by design. The fix, a trip read so that it does not depend on the order of the tests, is described in the model notes (Failures met) and is not made yet.
 - The first dc deck kept its tap steps in vectors, which each op run left behind in its own plot, so the later lines found nothing and ngspice stopped. The steps are now carried in control variables.
 - The slicer bench at ff on the new summer lost 3 of its 20 samples (9, 13 and 19) with "a trip lies outside its ramp". Dynamic gmin stepping failed in every ff sample, and in these three true gmin stepping settled on a false point with the CTLE outputs at 0.12 V and the summer's replica node at 0.04 V. vbn and the CTLE then recovered only during the trim, so the trim railed (codes up to 256) and the summer output did not follow the runs (5 mV for a run of 150 mV). Sample 9 rerun from its own deck with source stepping (gminsteps=0) found the real point (CTLE outputs 1.56 V, replica node 1.47 V) and gave 5.92 mV (run folder diag9). The slicer bench now uses source stepping. Its ff rerun (out-slicer2-ff) measured samples 1 to 12 (1.00 to 10.80 mV), but in sample 13 source stepping failed too and the transient's own operating point had not converged after 13 minutes, so the run was stopped and samples 13 to 20 were not run. The slicer row at ff on the new summer is therefore open: the operating point of the slicer deck at ff needs a start that converges in every sample (for example the lane's power-up with nodesets).
