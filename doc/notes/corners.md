@@ -193,6 +193,8 @@ The slicer bench ran its 20 mismatch samples through `make crossed` on commit 65
 | ss_hot_rc_low, 0.880 to 0.896 | 0.81 to 0.87 | 20 of 20 |
 | ff_cold_rc_high, 0.849 to 0.860 | 0.86 to 0.91 | 20 of 20 |
 
+To see what the slicer does there, we ran the same bench once more at these three crossings from a private copy of the tree in which every supply's tail window was widened to 0.80 to 0.95 V, so that a railed loop is still caught by the loop and bias windows (run folder crossed/slicerwin-out, the change in crossed/slicerwin.diff, `signoff sim` with the crossed configuration, not through `make crossed` and not in the record). Every sample gave a figure and none had a trip outside its ramp. The worst offsets after trim are 7.69 mV at ss_rc_low (sample 19), 5.06 mV at ss_hot_rc_low (sample 8) and 7.93 mV at ff_cold_rc_high (sample 3), all under the 12 mV row. These are diagnostic figures of a changed check, so the row stays open at these crossings until the bench's own window holds there.
+
 ### What the lane and model benches show at the crossings
 
 - Where the benches ran, the lane is error-free over its 162 bits, the training locks with the sliding tap on the echo's cursor, the model places all six echoes and settles within 83,968 UI, and both search cases end as they must. The model eye is within 2.6% of the transistor eye everywhere.
