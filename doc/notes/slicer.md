@@ -404,3 +404,4 @@ Runs: decktime/trials/thmem-base, thmem-25p, thmem-base2, thmem-save, thmem-15p,
   | ff | 19 | 10.33 (sample 10) |
 
   ff sample 16 prints "a trip lies outside its ramp". Its operating point is the real one (vbn 0.927 V, pads 1.158 V, 8.34 mA), and its trim gives codes 10, -9 and -6. Slicer A trips 5.2 mV below the null on the falling ramp, but after the -150 mV run it decides 1 on every edge of the rising ramp from -11.4 mV on, so its trip there lies more than 10.5 mV below the null. In the CI run the same sample trimmed A to the same code 10 (B to -10) and A tripped 3.3 mV below the null. Rerun by hand with the output latches of A and B started in the opposite states (run folder t/s16flip), the trim gave codes 11, -9 and -7 and the sample 5.74 mV. The first decisions of the trim therefore depend on the state the output latches start in, and one code of A moves its trip after the -150 mV run by more than 7 mV in this sample. The ff row stays open on this sample until that is understood. It is not an operating-point failure, and the start was not tuned to hide it. After the summer's tap drivers were resized for its layout (summer notes, Tap drivers), the ff bench gave a figure in all 20 samples, worst 10.53 mV, with the summer's schematic in front (run folder hsfix/slicer-ff). The dependence on the latches' first states was not studied further, so it may return with another change in front of the slicer.
+- **Tail window at the crossed corners.** The operating-point check picks its vtail window by the supply, so a crossed corner is held to the window of the locked corner with the same supply. At ss_rc_low (1.8 V), ss_hot_rc_low (1.71 V) and ff_cold_rc_high (1.89 V) on the extracted summer vtail sat at 0.912 to 0.927, 0.880 to 0.896 and 0.849 to 0.860 V with the loop within 13.2 mV of vref, and every sample was voided (run folder crossed/slicer). With the window widened to 0.80 to 0.95 V in a private copy all 60 samples gave figures, at most 7.93 mV (crossed/slicerwin-out, corner notes). The fix is a window for each corner, passed by the configuration, with the supply's window as the default at the locked corners. It is not made yet.
