@@ -94,7 +94,7 @@ The lane in three runs, from the summer schematic to the extracted summer with 4
 | Eye height, extracted summer with 4.5 um fingers, CI run on 2ab6c63 (mV) | 365.0 | 371.4 | 281.8 |
 | Energy, same three runs (pJ/bit) | 18.7, 18.8, 19.88 | 16.6, 16.7, 17.44 | 21.1, 21.2, 22.62 |
 
-The run on 2ab6c63 met every lane and model row except lane_bus_order, which was already open, placed all six echoes at every corner and left at least 117.3 ps of sliding candidate margin (ss). The crossed corners ran only the summer bench on the extracted summer with 4.5 um fingers (every summer row met, crossed-corner notes). The lane and model benches did not run at the crossings.
+The run on 2ab6c63 met every lane and model row except lane_bus_order, which was already open, placed all six echoes at every corner and left at least 117.3 ps of sliding candidate margin (ss). `make crossed` runs the project's benches at six crossed corners through signoff/crossed/gumtap.toml, outside CI, and writes every figure and every miss to signoff/crossed/record.md. On commit 2231957 (extracted summer, the CTLE's earlier 206 fF degeneration unit) the lane was error-free over 162 bits with the sliding tap on the echo at five crossings, the bus-order count missed at four of them, and at ss_rc_low the model's error-slicer search stopped on a decision that falls back near its trip (crossed-corner notes, signoff/pending crossed_corners).
 
 ## The logic placed and routed
 
