@@ -135,13 +135,14 @@ The first command netlists the schematics and runs the transistor lane at tt (ab
 |---|---|
 | make netlist | xschem netlists of every leaf into build/xschem |
 | make layout, make layout-picture | the summer's layout into build/layout/summer.gds, and its picture doc/summer_layout.png |
-| make pytest | unit tests of the measurements, the code fit, the channel, the driver, the model and the logic benches' checks |
+| make pytest | unit tests of the bench library (benches/deck.py: the ngspice runner, deck head and sources; benches/measure.py: the measurements), the measurements, the code fit, the channel, the driver, the model and the logic benches' checks |
 | make signoff | `signoff run` on every configuration in signoff/ |
 | make lane-tt | the lane bench at tt through `signoff sim` |
 | make lane-mixed TRANSISTORS=a,b | the lane with the listed leaves as transistors and the rest behavioural |
 | make rtl-lint | Yosys (read_slang) on the logic, failing on any latch or error, then a generic synthesis |
 | make logic-bench, make reset-bench | the cocotb bench of the logic around the model, and the Icarus reset test |
 | make model-params | the model's block simulations at tt, written to tests/cases/model_tt.json |
+| make crossed | the lane and model benches (BENCHES) at the six crossed corners (CORNERS) through signoff/crossed/gumtap.toml, JOBS at a time, with every figure judged against the limits in signoff/crossed/record.md together with the commit that made it; about 100 minutes on two cores |
 | make channel | the channel netlist and loss plot from channel/params.toml |
 | make search-study | the model's parameter sets at tt, ss and ff, and the sliding-tap placement rules ranked on their cursors at codes 5 to 7 (build/search-study); STUDY_PARAMS="a.json b.json" ranks existing parameter files instead |
 | make flow | the logic (rtl/) through the stock OpenROAD flow for sky130hd at its slow and fast corners to the routed, timed database in build/flow (flow/run.sh, about 34 minutes on two cores), rerun only when rtl/ or flow/ changes; it records its figures in flow/result.txt with a digest of the RTL and the flow's files, and the flow bench (`make flow-bench`, and CI) reads that record instead of running the flow, and fails when the record is missing, unreadable or made for other files |
