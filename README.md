@@ -135,7 +135,7 @@ The first command netlists the schematics and runs the transistor lane at tt (ab
 |---|---|
 | make netlist | xschem netlists of every leaf into build/xschem |
 | make layout, make layout-picture | the summer's layout into build/layout/summer.gds, and its picture doc/summer_layout.png |
-| make pytest | unit tests of the bench library (benches/deck.py: the ngspice runner, deck head and sources; benches/measure.py: the measurements), the measurements, the code fit, the channel, the driver, the model and the logic benches' checks |
+| make pytest | unit tests of the bench library (benches/deck.py: the ngspice runner, deck head and sources; benches/measure.py: the measurements), the code fit, the channel, the driver, the model and the logic benches' checks |
 | make signoff | `signoff run` on every configuration in signoff/ |
 | make lane-tt | the lane bench at tt through `signoff sim` |
 | make lane-mixed TRANSISTORS=a,b | the lane with the listed leaves as transistors and the rest behavioural |
