@@ -354,73 +354,74 @@ C {devices/lab_pin.sym} 2500 1650 0 0 {name=l223 lab=en8}
 C {devices/lab_pin.sym} 2540 1650 0 0 {name=l224 lab=vss}
 T {static, min} 2480 1698 0 0 0.15 0.15 {}
 T {SELECTION GATES} -60 1900 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNtg3 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two-finger devices are mult=2 pairs of single fingers with a shared drain, because the kit scales its corner shift with the instance W} -60 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNtg3 L=0.15 W=0.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l225 lab=d3}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l226 lab=x}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l227 lab=en3}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l228 lab=vss}
 T {two fingers, six of these load x} -40 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MPtg3 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MPtg3 L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2030 0 0 {name=l229 lab=x}
 C {devices/lab_pin.sym} 380 1970 0 0 {name=l230 lab=d3}
 C {devices/lab_pin.sym} 340 2000 0 0 {name=l231 lab=en3n}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l232 lab=vdd}
 T {p at 2x the n, passes the 1} 320 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=MNtg4 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=MNtg4 L=0.15 W=0.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1970 0 0 {name=l233 lab=d4}
 C {devices/lab_pin.sym} 740 2030 0 0 {name=l234 lab=x}
 C {devices/lab_pin.sym} 700 2000 0 0 {name=l235 lab=en4}
 C {devices/lab_pin.sym} 740 2000 0 0 {name=l236 lab=vss}
 T {two fingers, six of these load x} 680 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2000 0 0 {name=MPtg4 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2000 0 0 {name=MPtg4 L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2030 0 0 {name=l237 lab=x}
 C {devices/lab_pin.sym} 1100 1970 0 0 {name=l238 lab=d4}
 C {devices/lab_pin.sym} 1060 2000 0 0 {name=l239 lab=en4n}
 C {devices/lab_pin.sym} 1100 2000 0 0 {name=l240 lab=vdd}
 T {p at 2x the n, passes the 1} 1040 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=MNtg5 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=MNtg5 L=0.15 W=0.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1970 0 0 {name=l241 lab=d5}
 C {devices/lab_pin.sym} 1460 2030 0 0 {name=l242 lab=x}
 C {devices/lab_pin.sym} 1420 2000 0 0 {name=l243 lab=en5}
 C {devices/lab_pin.sym} 1460 2000 0 0 {name=l244 lab=vss}
 T {two fingers, six of these load x} 1400 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MPtg5 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MPtg5 L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2030 0 0 {name=l245 lab=x}
 C {devices/lab_pin.sym} 1820 1970 0 0 {name=l246 lab=d5}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l247 lab=en5n}
 C {devices/lab_pin.sym} 1820 2000 0 0 {name=l248 lab=vdd}
 T {p at 2x the n, passes the 1} 1760 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 2000 0 0 {name=MNtg6 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2000 0 0 {name=MNtg6 L=0.15 W=0.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1970 0 0 {name=l249 lab=d6}
 C {devices/lab_pin.sym} 2180 2030 0 0 {name=l250 lab=x}
 C {devices/lab_pin.sym} 2140 2000 0 0 {name=l251 lab=en6}
 C {devices/lab_pin.sym} 2180 2000 0 0 {name=l252 lab=vss}
 T {two fingers, six of these load x} 2120 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 2000 0 0 {name=MPtg6 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2000 0 0 {name=MPtg6 L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 2030 0 0 {name=l253 lab=x}
 C {devices/lab_pin.sym} 2540 1970 0 0 {name=l254 lab=d6}
 C {devices/lab_pin.sym} 2500 2000 0 0 {name=l255 lab=en6n}
 C {devices/lab_pin.sym} 2540 2000 0 0 {name=l256 lab=vdd}
 T {p at 2x the n, passes the 1} 2480 2048 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2260 0 0 {name=MNtg7 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2260 0 0 {name=MNtg7 L=0.15 W=0.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l257 lab=d7}
 C {devices/lab_pin.sym} 20 2290 0 0 {name=l258 lab=x}
 C {devices/lab_pin.sym} -20 2260 0 0 {name=l259 lab=en7}
 C {devices/lab_pin.sym} 20 2260 0 0 {name=l260 lab=vss}
 T {two fingers, six of these load x} -40 2308 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2260 0 0 {name=MPtg7 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2260 0 0 {name=MPtg7 L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2290 0 0 {name=l261 lab=x}
 C {devices/lab_pin.sym} 380 2230 0 0 {name=l262 lab=d7}
 C {devices/lab_pin.sym} 340 2260 0 0 {name=l263 lab=en7n}
 C {devices/lab_pin.sym} 380 2260 0 0 {name=l264 lab=vdd}
 T {p at 2x the n, passes the 1} 320 2308 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2260 0 0 {name=MNtg8 L=0.15 W=1.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2260 0 0 {name=MNtg8 L=0.15 W=0.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 2230 0 0 {name=l265 lab=d8}
 C {devices/lab_pin.sym} 740 2290 0 0 {name=l266 lab=x}
 C {devices/lab_pin.sym} 700 2260 0 0 {name=l267 lab=en8}
 C {devices/lab_pin.sym} 740 2260 0 0 {name=l268 lab=vss}
 T {two fingers, six of these load x} 680 2308 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2260 0 0 {name=MPtg8 L=0.15 W=2.0 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2260 0 0 {name=MPtg8 L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2290 0 0 {name=l269 lab=x}
 C {devices/lab_pin.sym} 1100 2230 0 0 {name=l270 lab=d8}
 C {devices/lab_pin.sym} 1060 2260 0 0 {name=l271 lab=en8n}
