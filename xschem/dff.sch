@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 1460 760 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1420 790 0 0 {name=l35 lab=mb}
 C {devices/lab_pin.sym} 1460 790 0 0 {name=l36 lab=vdd}
 T {drives s1 through the slave gate} 1400 838 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 790 0 0 {name=MNm L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 790 0 0 {name=MNm L=0.15 W=2.0 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 760 0 0 {name=l37 lab=m2}
 C {devices/lab_pin.sym} 1820 820 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1780 790 0 0 {name=l39 lab=mb}
 C {devices/lab_pin.sym} 1820 790 0 0 {name=l40 lab=vss}
-T {n of the slave driver, s1 falls through MNtgs} 1760 838 0 0 0.15 0.15 {}
+T {n of the slave driver, s1 falls through MNtgs into it} 1760 838 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 790 0 0 {name=MPfbma L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 820 0 0 {name=l41 lab=fbm_p}
 C {devices/lab_pin.sym} 2180 760 0 0 {name=l42 lab=vdd}
@@ -140,12 +140,12 @@ C {devices/lab_pin.sym} 20 1720 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} -20 1750 0 0 {name=l83 lab=s1}
 C {devices/lab_pin.sym} 20 1750 0 0 {name=l84 lab=vdd}
 T {10 fF in about 40 ps at tt} -40 1798 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1750 0 0 {name=MNq L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1750 0 0 {name=MNq L=0.15 W=2.6 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1720 0 0 {name=l85 lab=q}
 C {devices/lab_pin.sym} 380 1780 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 340 1750 0 0 {name=l87 lab=s1}
 C {devices/lab_pin.sym} 380 1750 0 0 {name=l88 lab=vss}
-T {n of q, edges within 20% of the p} 320 1798 0 0 0.15 0.15 {}
+T {n of q at 0.65x the p, the falling q is the slow edge at ss} 320 1798 0 0 0.15 0.15 {}
 T {WIRE} -60 2000 0 0 0.35 0.35 {}
 C {devices/capa.sym} 0 2100 0 0 {name=cw_q m=1 value=2f}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l89 lab=q}

@@ -149,54 +149,54 @@ C {devices/lab_pin.sym} 1100 960 0 0 {name=l88 lab=vss}
 T {n at 0.4x, only the fall ends the branch} 1040 1008 0 0 0.15 0.15 {}
 T {CLOCKED INPUT STAGES ONTO L} -60 1210 0 0 0.35 0.35 {}
 T {two-finger devices are mult=2 pairs of single fingers with a shared drain, because the kit scales its corner shift with the instance W} -60 1255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1310 0 0 {name=MPina L=0.15 W=2.25 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1310 0 0 {name=MPina L=0.15 W=2.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1340 0 0 {name=l89 lab=l}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l90 lab=pa}
 C {devices/lab_pin.sym} -20 1310 0 0 {name=l91 lab=a}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l92 lab=vdd}
-T {data next to l, 9 fF pin with n} -40 1358 0 0 0.15 0.15 {}
+T {data next to l, 9 fF pin with n, trimmed as the n grew} -40 1358 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1310 0 0 {name=MPena L=0.15 W=4.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1340 0 0 {name=l93 lab=pa}
 C {devices/lab_pin.sym} 380 1280 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 340 1310 0 0 {name=l95 lab=enan}
 C {devices/lab_pin.sym} 380 1310 0 0 {name=l96 lab=vdd}
 T {wide, hides its drain off l} 320 1358 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1310 0 0 {name=MNina L=0.15 W=0.8 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1310 0 0 {name=MNina L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1280 0 0 {name=l97 lab=l}
 C {devices/lab_pin.sym} 740 1340 0 0 {name=l98 lab=na}
 C {devices/lab_pin.sym} 700 1310 0 0 {name=l99 lab=a}
 C {devices/lab_pin.sym} 740 1310 0 0 {name=l100 lab=vss}
-T {n data device at 0.36x the p} 680 1358 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1310 0 0 {name=MNena L=0.15 W=1.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {n data device at 0.5x the p, the rising q is the slow edge at ss} 680 1358 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1310 0 0 {name=MNena L=0.15 W=2.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1280 0 0 {name=l101 lab=na}
 C {devices/lab_pin.sym} 1100 1340 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1060 1310 0 0 {name=l103 lab=ena}
 C {devices/lab_pin.sym} 1100 1310 0 0 {name=l104 lab=vss}
-T {wide, hides its drain off l} 1040 1358 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1310 0 0 {name=MPinb L=0.15 W=2.25 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide, 2x the n data device it feeds} 1040 1358 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1310 0 0 {name=MPinb L=0.15 W=2.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1340 0 0 {name=l105 lab=l}
 C {devices/lab_pin.sym} 1460 1280 0 0 {name=l106 lab=pb}
 C {devices/lab_pin.sym} 1420 1310 0 0 {name=l107 lab=b}
 C {devices/lab_pin.sym} 1460 1310 0 0 {name=l108 lab=vdd}
-T {data next to l, 9 fF pin with n} 1400 1358 0 0 0.15 0.15 {}
+T {data next to l, 9 fF pin with n, trimmed as the n grew} 1400 1358 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1310 0 0 {name=MPenb L=0.15 W=4.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1340 0 0 {name=l109 lab=pb}
 C {devices/lab_pin.sym} 1820 1280 0 0 {name=l110 lab=vdd}
 C {devices/lab_pin.sym} 1780 1310 0 0 {name=l111 lab=enbn}
 C {devices/lab_pin.sym} 1820 1310 0 0 {name=l112 lab=vdd}
 T {wide, hides its drain off l} 1760 1358 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1310 0 0 {name=MNinb L=0.15 W=0.8 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1310 0 0 {name=MNinb L=0.15 W=1.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1280 0 0 {name=l113 lab=l}
 C {devices/lab_pin.sym} 2180 1340 0 0 {name=l114 lab=nb}
 C {devices/lab_pin.sym} 2140 1310 0 0 {name=l115 lab=b}
 C {devices/lab_pin.sym} 2180 1310 0 0 {name=l116 lab=vss}
-T {n data device at 0.36x the p} 2120 1358 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 1310 0 0 {name=MNenb L=0.15 W=1.5 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {n data device at 0.5x the p, the rising q is the slow edge at ss} 2120 1358 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1310 0 0 {name=MNenb L=0.15 W=2.0 nf=1 mult=2 ad="expr('@W * 0.29 / 2')" pd="expr('@W + 0.29')" as="expr('@W * 0.29')" ps="expr('2 * (@W + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1280 0 0 {name=l117 lab=nb}
 C {devices/lab_pin.sym} 2540 1340 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 2500 1310 0 0 {name=l119 lab=enb}
 C {devices/lab_pin.sym} 2540 1310 0 0 {name=l120 lab=vss}
-T {wide, hides its drain off l} 2480 1358 0 0 0.15 0.15 {}
+T {wide, 2x the n data device it feeds} 2480 1358 0 0 0.15 0.15 {}
 T {KEEPER, HOLDS L WHILE CLK LOW} -60 1560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1660 0 0 {name=MPcb L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1690 0 0 {name=l121 lab=cb}
