@@ -4,9 +4,11 @@ The lane's digital cells are static CMOS at L = 0.15 with no standard cells. The
 
 ## Cells
 
-**dff** is a static master-slave flop with transmission gates. d goes through one small inverter before the master gate, so the chain, the slide_mux and the capture never see the master's large inverter. The master holds m1 with a minimum clocked keeper and drives the slave gate through two inverters (a small one for the keeper and a 5/1.5 um stage for s1). The master is open while clk is low and the slave while clk is high. One local inverter makes cb, and the clk pin drives the other gate of each pair directly, so the n side of the slave gate starts moving s1 before cb falls. q comes from an inverter on the slave node.
+**dff** is a static master-slave flop with transmission gates. d goes through one small inverter before the master gate, so the chain, the slide_mux and the capture never see the master's large inverter. The master holds m1 with a minimum clocked keeper and drives the slave gate through two inverters (a small one for the keeper and a 5/2 um stage for s1). The master is open while clk is low and the slave while clk is high. One local inverter makes cb, and the clk pin drives the other gate of each pair directly, so the n side of the slave gate starts moving s1 before cb falls. q comes from an inverter on the slave node.
 
 **mux_latch** has two clocked input stages (one for a, one for b) that drive the latch node l, and an output inverter that drives q. In each stage the data devices sit next to l and wide enable devices sit at the rails, so the data path has no transmission gate. The enables are NAND(sela, clk) and its inverse (and the same for b). sela = fa or (sel and not fb), so fa wins when both force inputs are high. A minimum keeper holds l while clk is low.
+
+The two-finger devices of mux_latch and slide_mux are drawn as pairs of single fingers (mult=2) with the junction areas of a shared drain, so that each finger is simulated as the device it stands for (Multi-finger devices).
 
 | fa | fb | sel | q follows |
 |---|---|---|---|
@@ -64,7 +66,7 @@ rx_lane's ports, in order: inp inn vdd vss iref rst_n ck0 ck90 ck180 ck270, then
 | div | cw_clk400b 20 fF | about 130 um of met2 at 0.15 fF/um along eight capture flops |
 | clkbuf | cw_out 30 fF | about 200 um of met2 at 0.15 fF/um to 3 slicers, 1 latch and up to 11 flops |
 
-Pin capacitances come from the charge drawn over one edge through 50 ohm. The dff d pin was measured at ss in the dffc runs (see Results), and the others at tt on the first-cut cells. The dff clk pin has not been measured again since its master gate's p device went from 2 to 1.2 um, so it is now somewhat below the first-cut value.
+Pin capacitances come from the charge drawn over one edge through 50 ohm. The dff d pin was measured at ss in the dffc runs (see Results), and the others at tt on the first-cut cells. The mux_latch a and b pins were not measured again after the data devices were resized for the ss budget. Their gate width went from 6.1 to 6.0 um (p 4.5 to 4.0 um, n 1.6 to 2.0 um), so the table value still holds to within a few percent. The dff clk pin has not been measured again since its master gate's p device went from 2 to 1.2 um, so it is now somewhat below the first-cut value.
 
 | Pin | fF |
 |---|---|
@@ -129,7 +131,7 @@ The fault entry slide_mux_decode (tests/faults/slide_mux_decode.patch) enables e
 
 ### dff
 
-The dffc runs (digital/scratch, dffchar2.py, schematic) put 26 flops on one clkbuf, about the lane's load, and each flop drives 8 fF and the d pin of a second flop. Clock to q runs from the 50% point at the flop's clk pin. Setup is where clock to q grows by 10%, and the capture limit is the latest d edge that is still taken on that clock edge, both before the clk pin.
+The dffc runs (digital/scratch, dffchar2.py, schematic), on the dff before its sizing for the ss budget, put 26 flops on one clkbuf, about the lane's load, and each flop drives 8 fF and the d pin of a second flop. Clock to q runs from the 50% point at the flop's clk pin. Setup is where clock to q grows by 10%, and the capture limit is the latest d edge that is still taken on that clock edge, both before the clk pin.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -140,19 +142,48 @@ The dffc runs (digital/scratch, dffchar2.py, schematic) put 26 flops on one clkb
 
 No d edge later than the capture limit is taken, and the shortest clock to q is 68 ps at ff, so flops in a chain on one clock cannot race. Because the master regenerates after a late d, clock to q grows slowly from the setup point to the capture limit instead of failing at once. A mux_latch driving a history flop (h1char.py at ss, a dff d pin, a mux_latch sel pin and 15 fF on the flop's q, both flops on one heavily loaded clkbuf) shows what this means for the h1 path. With the first dff the latch's a input could change up to 560 ps after the ck180 pin edge and still be taken, with q 118 ps later than for early data. With the present dff the limit is 600 ps, and for a change at 540 ps q is 20 ps later than with the first dff.
 
-The mux_latch drives the lane's load (a dff d pin, a mux_latch sel pin and its 5 fF wire) in the mux runs (muxchar.py, clk held high, force to the input under test):
+The first mux runs (muxchar.py, schematic) gave a or b to q of 95 / 88, 129 / 111 and 73 / 71 ps (rise / fall) at tt, ss and ff.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| mux_latch a or b to q, rise / fall (ps) | 95 / 88 | 129 / 111 | 73 / 71 |
+### Leaf budgets at ss
+
+The leaf runs (leaves/char, char.py, schematic) measure mux_latch and dff at each corner's supply and temperature through the signoff header. The mux_latch drives the lane's load (a dff d pin, a mux_latch sel pin and its 5 fF wire). For a or b to q, clk is held high and the input under test is forced. For clk to q, the data changes while clk is low. The dff deck puts 26 flops on one clkbuf driven from a 50 ohm source. Each flop drives 8 fF and the d pin of an unclocked flop, and its d toggles every cycle. Clock to q runs from the 50% point at the clk pin. The deck reproduces the first mux runs to within 1 ps at every corner. Its dff figures are within 3 ps of the dffc runs at tt and ff and 5 to 9 ps below them at ss, because it does not copy their load arrangement exactly.
+
+We gave mux_latch wider n data devices (1.6 to 2.0 um) and n enables (3.0 to 4.0 um) and trimmed the p data devices (4.5 to 4.0 um), so the slow rising q now pulls l down through a stronger stack while the a and b pins keep their gate width. In dff the n device of q went from 1.5 to 2.6 um and the master's n driver of m2 from 1.5 to 2.0 um. Neither change touches a clk pin, so the clock buffers carry the same load.
+
+| Figure (rise / fall, ps) | Cell | tt | ss | ff |
+|---|---|---|---|---|
+| mux_latch a or b to q | before | 95.4 / 87.7 | 128.6 / 111.0 | 73.5 / 70.6 |
+| | paired fingers only | 95.4 / 87.7 | 130.1 / 112.0 | not run |
+| | sized | 79.7 / 91.7 | 106.6 / 116.8 | 62.2 / 73.6 |
+| mux_latch clk to q, data waiting | before | 165.5 / 141.6 | 223.9 / 186.5 | 126.3 / 110.1 |
+| | paired fingers only | not run | 225.2 / 187.4 | not run |
+| | sized | 155.0 / 144.5 | 207.8 / 190.7 | 119.5 / 112.3 |
+| dff clock to q | before | 89.5 / 109.1 | 115.6 / 144.5 | 68.4 / 82.8 |
+| | sized | 92.4 / 98.7 | 118.8 / 129.2 | 71.1 / 75.2 |
+
+The average supply current of the mux deck (the latch clocked at 400 MHz with data changing every other cycle, plus its loads) rises from 55.2 to 56.4 uA at ss (2.2%), and that of the dff deck (clkbuf and 52 flops, d toggling every cycle) from 2501 to 2597 uA at ss (3.8%). In the lane at ss the energy went from 17.42 to 17.47 pJ/bit (lane-ss and lane-ss-2 below).
+
+The sized cells were checked in every bench that holds them (all signoff sim, schematic):
+
+| Figure | tt | ss | ff | CI run on da1ef12 (tt / ss / ff) |
+|---|---|---|---|---|
+| candidate_margin_ps, worst | 261.2 | 116.35 | 362.99 | 256.04 / 117.34 / 337.97 |
+| slide_mux_slack_ps, worst | 407.6 | 337.33 | 462.48 | 395.45 / 317.48 / 450.91 |
+| slide_mux_delay_ps, worst | 131.5 | 177.2 | 96.0 | 131.0 / 175.3 / 97.4 |
+| threshold_memory (mV) | 0.31 | 0.47 | 0.63 | 0.16 / 0.16 / 0.16 |
+| word_phase_errors | 0 | 0 | 0 | 0 / 0 / 0 |
+| sync_sample_ps | 148.79 | 188.11 | 119.76 | the same |
+
+Runs: leaves/size1/slide_mux-CORNER, thmem-CORNER and div-CORNER. The thmem bench resolves trips in steps of about 0.16 mV, and the memory moved by one to three such steps (at ff the two trips rose by 1.4 and 0.9 mV). The lane at ss (leaves/lane-ss-2) gave prbs_errors 0 of 162 bits, eye height 395.8 mV (392.8 mV in the CI run), model agreement 0.16% (0.28%), pad balance -5.856 mV (-5.854 mV) and bus_order_errors 0 (2). The bring-up code, the sliding position and the trained levels are unchanged, while the trained h1 threshold codes came out at plus and minus 19 against 21 to 23 in the CI run.
+
+The slicer bench loads each slicer with a mux_latch, so we reran the CI run's decks of its worst samples with the sized cells swapped in (leaves/slicer, schematic). Offsets after trim came out at 5.62, 4.86 and 6.13 mV for ff samples 3, 8 and 10 (10.75, 9.50 and 8.52 mV in the CI run) and 3.78 mV for tt sample 3 (6.67 mV). The single trips moved by up to 7 mV in both directions, about as much as the ramp dependence that the slicer notes report at ff, so these runs show that the rows still hold but not that the offsets improved.
 
 ### Cells not changed since the first cut
 
-mux_latch, slide_mux and clkbuf have kept their devices. These first-cut figures (plain ngspice decks, schematic) were not run again:
+clkbuf has kept its devices. These first-cut figures (plain ngspice decks, schematic) were not run again:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mux_latch clk to q, data waiting (ps) | 165 | 214 | 134 |
 | clkbuf in to out, rise / fall (ps) | 80 / 84 | 95 / 101 | 63 / 67 |
 | clkbuf edge 20-80%, rise / fall (ps) | 49 / 40 | 56 / 51 | 42 / 30 |
 
@@ -171,7 +202,11 @@ Every device with nf above 1 in clkbuf, ctle, div, mux_latch, slide_mux and summ
 
 Runs: digital/nf (nf_check.py, one operating point per device and bias through the signoff header of each corner, nf_tt.txt, nf_ss.txt, nf_ff.txt).
 
-At tt the two agree exactly, so the model bin follows W/nf. At the corners a multi-finger device moves less than its single fingers would, as if the corner shift followed the total W, most near threshold and most for narrow fingers (slide_mux's 0.5 um n gates). A multi-finger device therefore reads up to 15% strong at ss and 16% weak at ff in strong inversion, which is optimistic for delay at ss. The worst such devices are the slide_mux gates, which are now out of the sliding loop, and the mux_latch data devices (+7.8% at ss).
+At tt the two agree exactly, so the model bin follows W/nf. At the corners a multi-finger device moves less than its single fingers would, most near threshold and most for narrow fingers (slide_mux's 0.5 um n gates). The cause is in the kit's continuous models: each device's threshold shift (delvto) is scaled by a narrow-width factor of the instance's W, and for a multi-finger device that is the total width, not the finger's. A multi-finger device therefore read up to 15% strong at ss and 16% weak at ff in strong inversion, which is optimistic for delay at ss.
+
+The two-finger devices of mux_latch (ten) and slide_mux (twelve) are now drawn as single fingers of W/2 with mult=2, which the symbol passes to the instance as m. Their junction areas are those of the two-finger device with its shared drain, so only the corner shift changes. One operating point per device and bias (the five biases above, leaves/nf, nf_m_check.py) put every mult=2 device within 0.0001% of two separate single-finger instances at tt, ss and ff, while the two-finger devices that they replace differed by up to +36.9% at ss and -41.7% at ff. The other cells' multi-finger devices (clkbuf, ctle, div and summer) are not redrawn.
+
+The redraw was checked before the sizing below (leaves/nf1, signoff sim, schematic). position_map_errors is 0 at every corner with the map 3 to 8. The slide_mux bench gave the CI run's figures exactly at tt. At ss, slide_mux_delay_ps grew by 1.3 to 1.6 ps and slide_mux_slack_ps fell by 1.0 to 1.5 ps, and every candidate_margin_ps stayed within 0.01 ps. At ff the delay fell by 0.7 to 0.9 ps. The lane at ss (leaves/lane-ss) gave prbs_errors 0 of 162 bits, eye height 395.5 mV, energy 17.42 pJ/bit and model agreement -0.67%. The div bench holds none of the redrawn cells and was not run for it. The slide_mux decode fault, carried over to the redrawn gates, still gives the map 8, 3, 4, 5, 6, 7 and position_map_errors = 6 at ss (leaves/fault-posmap-ss).
 
 ### Bench run time
 
@@ -195,9 +230,9 @@ Runs: decktime/trials/div-base, div-klu-bp-12p, div-klu-bp-12p-ss, div-klu-bp-12
 
 ## Budgets missed
 
-- mux_latch, a or b to q, is 129 ps rising at ss against 120 ps, with the lane's load on q.
+- mux_latch, a or b to q, now meets its 120 ps at ss (116.8 ps falling, Leaf budgets at ss). Before the sizing it took 130.1 ps rising.
 - slide_mux, d to y, is 175 ps at ss against the old 80 ps. With the retiming flop the slide_mux is no longer in the 1 UI loop, and its budget becomes the half period from position 3's input to the retiming edge less the flop's setup (slide_mux_slack_ps above).
-- dff, clock to q, is 149 ps falling at ss against 120 ps, measured from a clk pin that carries 26 flops. The first cut's 117 ps came from a 50 ohm source on the clk pin and is not comparable.
+- dff, clock to q, is 129.2 ps falling at ss against 120 ps in the leaf runs (144.5 ps before the sizing, 149 ps in the dffc runs), measured from a clk pin that carries 26 flops. The first cut's 117 ps came from a 50 ohm source on the clk pin and is not comparable.
 
 ## Design notes
 
@@ -211,4 +246,6 @@ Runs: decktime/trials/div-base, div-klu-bp-12p, div-klu-bp-12p-ss, div-klu-bp-12
 - A slide_mux bench with the odd slicers clocked put their kickback on the summer output, larger than one sliding LSB, right at the sampling edge, so the settling time always ended after the edge. The slicers now rest, and the sampling edge comes from k180.
 - Scratch decks run without signoff's start-up file (ngbehavior=hsa) gave multi-finger currents up to 76% away from nf single fingers even at tt. Every figure in this note comes from decks with the start-up file.
 - Some SKY130 model bins are broken. nfet_01v8 at L = 0.15 with W = 6 nf = 4 stops with "u0 not positive" at every corner, and W = 4.5 nf = 4 stops at ss with "Pclm not positive". The same per-finger width at other totals (W = 3 nf = 2) works.
+- Attempt at the multi-finger bins, kept. In the kit's continuous models a multi-finger device takes the corner's threshold shift of its total width, so a two-finger device was up to 37% stronger at ss than its two fingers. We drew the two-finger devices of mux_latch and slide_mux as mult=2 pairs of single fingers (Multi-finger devices).
+- Attempt at the ss budgets of mux_latch and dff, kept. At ss the rising q of mux_latch (130.1 ps) was the slow edge, because l falls through two n devices in series against the drains of the wide p data devices. Sweeps of single changes on the paired-finger cell, with the ss models but at 1.8 V and 27 C, gave -12 ps for wider n data devices, -6 ps for wider n enables, -8 ps for narrower p data devices and nothing for a wider output p device. The combination that keeps the a and b gate width (n data 2.0 um, n enable 4.0 um, p data 4.0 um) brought it to 106.6 / 116.8 ps at ss. For the dff's falling q, a wider q n device gave -11 ps, a faster cb with a larger clk pin and a wider slave gate gave nothing, and the m2 n driver took back the rise that the larger s1 load cost. The dff still misses 120 ps by 9 ps. The next step would be a stronger slave path, which loads the clk pin and so the clock buffers.
 - With equal div buffers, clk400b lagged by 52 ps because of its heavier load and the slower rise of the slave node that drives it. Cross-coupled inverters between the two buffer chains cut the skew to 13 ps, but they moved clk400 28 ps away from clk100, so we removed them. A wider n device in the clk400b output stage lines the edges up and keeps clk100 aligned.
