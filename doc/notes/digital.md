@@ -163,7 +163,7 @@ We gave mux_latch wider n data devices (1.6 to 2.0 um) and n enables (3.0 to 4.0
 
 The average supply current of the mux deck (the latch clocked at 400 MHz with data changing every other cycle, plus its loads) rises from 55.2 to 56.4 uA at ss (2.2%), and that of the dff deck (clkbuf and 52 flops, d toggling every cycle) from 2501 to 2597 uA at ss (3.8%). In the lane at ss the energy went from 17.42 to 17.47 pJ/bit (lane-ss and lane-ss-2 below).
 
-The sized cells were checked in every bench that holds them (all signoff sim, schematic):
+The sized cells were checked in the slide_mux, thmem, div and slicer benches at tt, ss and ff and in the lane at ss (all signoff sim, schematic). The model bench, the lane at tt and ff and lane_2g were not run with them.
 
 | Figure | tt | ss | ff | CI run on da1ef12 (tt / ss / ff) |
 |---|---|---|---|---|
