@@ -176,7 +176,7 @@ The sized cells were checked in the slide_mux, thmem, div and slicer benches at 
 
 Runs: leaves/size1/slide_mux-CORNER, thmem-CORNER and div-CORNER. The thmem bench resolves trips in steps of about 0.16 mV, and the memory moved by one to three such steps (at ff the two trips rose by 1.4 and 0.9 mV). The lane at ss (leaves/lane-ss-2) gave prbs_errors 0 of 162 bits, eye height 395.8 mV (392.8 mV in the CI run), model agreement 0.16% (0.28%), pad balance -5.856 mV (-5.854 mV) and bus_order_errors 0 (2). The bring-up code, the sliding position and the trained levels are unchanged, while the trained h1 threshold codes came out at plus and minus 19 against 21 to 23 in the CI run.
 
-The slicer bench loads each slicer with a mux_latch. With the sized cells its worst offset after trim over the 20 samples is 6.42 mV at ss and 6.31 mV at ff (6.16 and 10.75 mV in the CI run), against 12 mV (leaves/size1/slicer-ss and slicer-ff). The CI run's decks of ff samples 3, 8 and 10 and tt sample 3, rerun with the sized cells swapped in (leaves/slicer), gave the same offsets as the bench, 5.62, 4.86, 6.13 and 3.78 mV (10.75, 9.50, 8.52 and 6.67 mV in the CI run). The single trips moved by up to 7.3 mV in both directions, at tt as well as at ff. The slicer notes report trips at ff that move by up to 9 mV with the ramp's levels alone, so these runs show that the rows still hold, not that the offsets improved.
+The slicer bench loads each slicer with a mux_latch. With the sized cells its worst offset after trim over the 20 samples is 5.46, 6.42 and 6.31 mV at tt, ss and ff (6.67, 6.16 and 10.75 mV in the CI run), against 12 mV (leaves/size1/slicer-tt, slicer-ss and slicer-ff). The CI run's decks of ff samples 3, 8 and 10 and tt sample 3, rerun with the sized cells swapped in (leaves/slicer), gave the same offsets as the bench, 5.62, 4.86, 6.13 and 3.78 mV (10.75, 9.50, 8.52 and 6.67 mV in the CI run). The single trips moved by up to 7.3 mV in both directions, at tt as well as at ff. The slicer notes report trips at ff that move by up to 9 mV with the ramp's levels alone, so these runs show that the rows still hold, not that the offsets improved.
 
 ### Cells not changed since the first cut
 
