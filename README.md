@@ -13,51 +13,56 @@ Every leaf of the data path is an xschem schematic in xschem/ on the kit's devic
 
 ## Results
 
-Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic. The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit e7360d1, except the routed logic's, which `make flow` recorded on the same RTL. At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. The trained levels come from the error slicers' codes through the model's LSB, offset and history shift, and the summer output's own levels are the mean at the slicer clock edges over the compared ones of each half's pattern (a one after a one for the even half, a one after a zero for the odd half). ngspice's devices are silent in transient, so the bit count proves no error rate.
+Every figure below is from transistor schematics, from the summer's extracted layout, or from the link model, as the last column says. In every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) the summer is its extracted netlist and every other leaf its schematic. The figures come from the fresh-clone CI run (`.ci/run`, which calls `signoff run` on signoff/gumtap.toml and signoff/summer.toml at the corners of the locked limits) on commit fd27398, except the routed logic's, which `make flow` recorded on the same RTL (commit 17d7803). At each corner the lane bench runs the model's block simulations, trains the real RTL in Icarus on the link model (PRBS31, seed 1, echo at 5 UI), loads every code the logic ended with into the transistor lane and compares 162 PRBS7 bits after 16 settling bits. The logic reached LOCKED at every corner, with the sliding tap on the echo's cursor. The trained levels come from the error slicers' codes through the model's LSB, offset and history shift, and the summer output's own levels are the mean at the slicer clock edges over the compared ones of each half's pattern (a one after a one for the even half, a one after a zero for the odd half). ngspice's devices are silent in transient, so the bit count proves no error rate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (at least 127 bits) | 0 (162) | 0 (162) | 0 (162) | lane bench, extracted summer, other leaves schematic |
-| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 382.7 | 392.8 | 284.7 | lane bench, extracted summer, other leaves schematic |
-| Model eye for the same codes, bits and instants (mV) | | 379.9 | 393.9 | 290.8 | lane bench, model |
-| Model eye against the transistor eye (%) | 20 | -0.73 | 0.28 | 2.12 | lane bench, extracted summer, other leaves schematic |
-| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 19.88 | 17.42 | 22.61 | lane bench, extracted summer, other leaves schematic |
-| CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 11.6 | 10.8 | 10.7 | ctle bench, schematic |
-| Differential input return loss to 800 MHz (dB) | -10 | -23.1 | -17.8 | -19.8 | input bench, schematic |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 6.67 | 6.16 | 10.75 | slicer bench, extracted summer, other leaves schematic |
+| Eye height at the summer output, at the slicer clock edges (mV) | 40 at ss with the summer extracted | 380.4 | 417.2 | 361.9 | lane bench, extracted summer, other leaves schematic |
+| Model eye for the same codes, bits and instants (mV) | | 382.1 | 415.0 | 362.6 | lane bench, model |
+| Model eye against the transistor eye (%) | 20 | 0.46 | -0.54 | 0.19 | lane bench, extracted summer, other leaves schematic |
+| Energy of the analog lane with clock buffers (pJ/bit) | 28 at tt | 19.91 | 17.45 | 22.67 | lane bench, extracted summer, other leaves schematic |
+| Energy of the whole IP in mission mode, lane plus routed logic (pJ/bit) | 28 at ss and ff (project row) | | 19.42 | 25.46 | lane bench, with the logic's power at the flow's slow (ss) and fast (ff) corner recorded by `make flow` on 17d7803 |
+| Energy of the whole IP in training (pJ/bit) | | | 29.84 | 40.66 | same |
+| CTLE boost at 800 MHz over DC, code 7 (dB) | 7 | 13.1 | 12.0 | 12.6 | ctle bench, schematic |
+| Differential input return loss to 800 MHz (dB) | -10 | -23.0 | -17.6 | -19.9 | input bench, schematic |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 12 | 4.79 | 6.40 | 8.18 | slicer bench, extracted summer, other leaves schematic |
 | Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, block figures from the extracted summer, other leaves schematic |
-| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 | 81,920 | 80,640 | model bench, model with the real RTL |
+| UI until every tap is within 2 LSB of final, worst placement | 200,000 | 80,640 | 81,664 | 72,192 | model bench, model with the real RTL |
 | Trainings that end other than they must: no echo in LOCKED with the tap off, PRBS7 at 6 and 7 UI in an ambiguous FAIL (of 3) | 0 (project row) | 0 | 0 | 0 | model bench, model with the real RTL |
-| Bring-up CTLE code, its tail at 3 UI against the budget (mV) | tail under budget (project) | 7, -1.29 / 3.86 | 5, -0.95 / 4.44 | 7, 3.62 / 2.54 | model bench, model |
+| Bring-up CTLE code, its tail at 3 UI against the budget (mV) | tail under budget (project) | 5, -1.17 / 3.87 | 4, -3.29 / 4.70 | 7, -0.54 / 3.24 | model bench, model |
 | Sliding position placed by the logic in the lane, echo's cursor | equal (project row) | 5, 5 | 5, 5 | 5, 5 | lane bench, model |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 388.5 / 383.7 | 394.6 / 394.6 | 289.9 / 281.0 | model bench, model |
-| Threshold memory, +150 mV history less -150 mV history (mV) | -3 to 3 (project row) | 0.16 | 0.16 | 0.16 | thmem bench, extracted summer, other leaves schematic |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | | 388.0 / 382.9 | 415.7 / 415.7 | 360.7 / 351.2 | model bench, model |
+| Threshold memory, +150 mV history less -150 mV history (mV) | -3 to 3 (project row) | 1.25 | 0.47 | 0.63 | thmem bench, extracted summer, other leaves schematic |
 | Divider word-phase errors over 8 reset releases | 0 (project row) | 0 | 0 | 0 | div bench, schematic |
-| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 256.0 | 117.3 | 338.0 | slide_mux bench, extracted summer, other leaves schematic |
+| Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 261.2 | 116.4 | 363.0 | slide_mux bench, extracted summer, other leaves schematic |
 | slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic |
 | rx_term DC resistance, inp to inn (ohm) | 80 to 120 (project row) | 99.8 | 118.6 | 83.9 | resmult bench, schematic |
 | Summer h2 step settled to 1 LSB, three slicers on each output (ps) | 400 (summer row) | 245.7 | 327.4 | 196.6 | summer bench, extracted layout |
 | Summer main tail margin, lowest (mV) | 0 (summer row) | 224.8 | 56.7 | 413.5 | summer bench, extracted layout |
 | Summer output common mode (V) | 1.2 to 1.5 (summer row) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | summer bench, extracted layout |
 | Sliding DAC full scale (mV), 16-cell bit margin (mV) | 36, 0 (summer rows) | 45.98, 208.5 | 44.43, 120.2 | 45.81, 231.4 | summer bench, extracted layout |
-| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.9 | -4.9 | lane bench, extracted summer, other leaves schematic |
-| rx_err and bit-0 order errors (bits) | 0 (project row) | 3 | 2 | 0 | lane bench, extracted summer, other leaves schematic |
-| Trained level less the summer output's own level at the slicer clock edges, even / odd half (mV) | | 4.8 / 9.6 | 3.1 / 14.1 | 5.9 / 11.3 | lane bench, extracted summer, other leaves schematic, levels through the model |
-| Logic bench failures (of 24 cases), reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
-| Routed logic: worst setup and hold slack at the slow and fast corners, 5% derate (ns); violations | 0, 0; 0 | 0.274, 0.125; 0 | | | flow bench, the result recorded by `make flow` on commit 39b6883 |
+| Mean pad differential over the compared bits (mV) | +-10 (project row) | -5.4 | -5.8 | -4.9 | lane bench, extracted summer, other leaves schematic |
+| rx_err and bit-0 order errors (bits) | 0 (project row) | 6 | 1 | 7 | lane bench, extracted summer, other leaves schematic |
+| Trained level less the summer output's own level at the slicer clock edges, even / odd half (mV) | | 5.2 / 11.7 | 4.2 / 13.8 | 3.9 / 11.8 | lane bench, extracted summer, other leaves schematic, levels through the model |
+| Logic bench failures (of 30 cases), reset unknowns | 0, 0 | 0, 0 | | | logic and reset benches, RTL in Icarus |
+| Routed logic: worst setup and hold slack at the slow and fast corners, 5% derate (ns); violations | 0, 0; 0 | 0.109, 0.124; 0 | | | flow bench, the result recorded by `make flow` on commit 17d7803 |
 | PRBS7 errors at 2 Gb/s, tt (bits compared) | 0, stretch | 0 (162) | | | lane_2g bench, extracted summer, other leaves schematic |
 
 What is still missed, each with its reason in signoff/pending:
 
-- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so some error signs disagree with the summer output against the trained level outside the 10 mV guard (lane_bus_order). The model now measures each error slicer's trip after a 0 and after a 1 and judges the error slicers at their clock edge, so the logic trains on what the transistors decide. Three circuit attempts are recorded in the slicer notes. The last, sampling switches in front of the error slicer, gave 0 bits at ss but loaded the summer to within 7.6 ps of its h2 settling row, and its held copy sagged under the slicer's own kickback, so it was taken out.
-- At ff the tail at 3 UI after the CTLE is positive and above half the echo at 8 UI at every code, so the bring-up code falls back to code 7 (tail_budget). The signed search does not place a positive tail.
-- Near its trip a slicer's decision at ff depends on its earlier decisions, so a trip read on a ramp still moves with the ramp's levels (slicer_bench_resolution).
+- The three slicers of a half share the summer output. Their kickback and the summer output's own slope after the clock edge move the error slicer's trip with the previous bit, so some error signs disagree with the summer output against the trained level outside the 10 mV guard (lane_bus_order, slicer_kickback). The model measures each error slicer's trip after a 0 and after a 1 and judges the error slicers at their clock edge, so the logic trains on what the transistors decide. Three circuit attempts are recorded in the slicer notes. The last, sampling switches in front of the error slicer, gave 0 bits at ss but loaded the summer to within 7.6 ps of its h2 settling row, and its held copy sagged under the slicer's own kickback, so it was taken out.
+- At the crossed corners (`make crossed`, on the CTLE's earlier 206 fF unit) the lane is error-free with the tap on the echo at five of six, the bus-order count misses at four, and at ss_rc_low the model's error-slicer search stops on a decision that falls back near its trip (crossed_corners).
+- The multi-finger devices of clkbuf, div, ctle and summer are still simulated with the corner shift of their total width (nf_bins). The dff's clock to q is 129 ps at ss against the plan's 120 ps, and the slicer decision above 200 ps (block_budgets).
+- Near its trip a slicer's decision at ff depends on its earlier decisions, so a trip read on a ramp still moves with the ramp's levels (slicer_bench_resolution), and the slicer bench's operating-point check holds the replica loop within 30 mV, not 10 mV (slicer_loop_window).
+- At 2 Gb/s the training locks with the sliding tap off (lane_2g_tap), and the second sliding tap is not built (second_sliding_tap).
+- CI takes longer than its 30-minute aim (ci_time).
 
 The sliding tap is placed by the signed curvature of the error correlations, with the echo's expected polarity (negative for two like connector discontinuities) and a floor on the winner's score. The bring-up CTLE code is the largest trained eye among the codes whose tail at 3 UI is under half the echo at 8 UI. A winner under the floor means that no echo stands out of the channel's tail: the sliding tap stays off, STATUS bit 10 is set and the training goes on to LOCKED, so a clean channel links. A tie, or a winner that leads by less than SEARCH_MARGIN, is still an ambiguous FAIL. The logic carries h1 to the data slicers scaled by H1_SCALE, the ratio of the error slicers' LSB behind the summer to the data slicers' LSB, 23 sixteenths at reset from the model's block simulations on the extracted summer (design review T1 to T6, D2, D3 and D6).
 
 The model's BER estimate at tt is made for the codes that the RTL trained with the echo at 5 UI in the model bench of the CI run on e7360d1, on the extracted summer. It stays under 1e-12 from -0.36 to +0.375 UI of sampling phase. It assumes the summer's output noise of 0.74 mV rms from .noise at code 7 and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
 
-Block figures that the lane bench measured in the run on e7360d1, at tt, ss and ff: main cursor 224.9, 238.4 and 173.8 mV at the summer output, h2 LSB 2.65, 2.55 and 2.65 mV, sliding LSB 1.48, 1.43 and 1.48 mV, data-slicer threshold LSB 1.78, 1.31 and 2.22 mV at the slicer input, error-slicer threshold LSB 2.57, 1.80 and 3.17 mV behind the summer after a 0, the error slicer's trip after a 1 less after a 0 at code 100 of 7.3, 8.4 and 2.6 mV, and the slicer clock edge 31.4, 39.3 and 20.1 ps ahead of the sampling instant. The error-slicer LSBs are lower than in the run on 2ab6c63 (2.65, 1.95 and 3.23 mV), because the model's halves runs now step the summer input through a previous bit on a 0.8 UI ramp, as the lane does, instead of from a flat zero (model notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
+Block figures that the lane bench measured in the run on fd27398, at tt, ss and ff: main cursor 224.9, 251.2 and 209.2 mV at the summer output, h2 LSB 2.65, 2.55 and 2.65 mV, sliding LSB 1.48, 1.43 and 1.48 mV, data-slicer threshold LSB 1.82, 1.31 and 2.26 mV at the slicer input, error-slicer threshold LSB 2.57, 1.80 and 3.17 mV behind the summer after a 0, and the slicer clock edge 31.3, 39.3 and 20.1 ps ahead of the sampling instant. The model bench measured the error slicer's trip after a 1 less after a 0 at code 100 as 7.3, 11.0 and 1.0 mV. The main cursor is higher at ss and ff than before the CTLE's degeneration unit grew from 206 to 288 fF (238.4 and 173.8 mV in the run on e7360d1), because each bring-up code now boosts more (CTLE notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
 The lane bench, the longest job, and the model bench's block simulations dominate CI. The fresh-clone run on e7360d1 took 2,943 s on 8 cores with nothing else running: 1,938 s for the gumtap rows, 840 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration (100 s of rows). A second fresh-clone run, on da1ef12 (documents, the plot script and the Makefile changed since), repeated every gumtap figure to the last digit in 2,765 s (1,839 s for the rows, 775 s for the faults). That is still over the 30 minutes that CI aims at (signoff/pending ci_time). The earlier run on fa0323e took 4,656 s, with six stray slicer simulations beside it for ten minutes. In the run on e7360d1, 567 unit tests passed, gumtap ended SIGNOFF OPEN with 32 of 33 items (only lane_bus_order failing, pending) and its three faults caught, and signoff/summer.toml ended SIGNOFF PASS.
 

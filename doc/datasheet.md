@@ -184,15 +184,15 @@ Training on PRBS7 ties the lags at 6 to 8 UI and ends in FAIL cause 3 whatever t
 
 ### Recommended CTLE code
 
-The model bench picks the bring-up code as the code with the largest trained eye among those whose tail at 3 UI stays under half the echo at 8 UI. These are the codes of CI 2ab6c63 (model on the extracted summer), whose tails and budgets are in the Performance table.
+The model bench picks the bring-up code as the code with the largest trained eye among those whose tail at 3 UI stays within half the echo at 8 UI. These are the codes of CI fd27398 (model on the extracted summer), whose tails and budgets are in the Performance table.
 
-| Corner | Code | Tail at 3 UI |
-|---|---|---|
-| tt | 7 | in budget |
-| ss | 5 | in budget |
-| ff | 7 | over budget at every code, so the bench falls back to code 7 |
+| Corner | Code | Codes in budget | Tail at 3 UI against its budget (mV) |
+|---|---|---|---|
+| tt | 5 | 4, 5 | -1.17 / 3.87 |
+| ss | 4 | 3, 4 | -3.29 / 4.70 |
+| ff | 7 | 6, 7 | -0.54 / 3.24 |
 
-At ss, code 6 over-equalises on the extracted summer (tail -5.29 mV against a budget of 4.82 mV), so the bench chooses code 5, where it chose 6 on the summer's schematic in CI 01b4f7b. On that schematic code 7 at ss (tail -11.5 mV) ended in FAIL cause 4 with the echo at 3 UI and in FAIL cause 3 with the echo at 7 UI, while the channel without echo locked on cursor 3 (model with the real RTL, run folders under search/final2). At ff the tail is positive at every code, and the search ranks only lags with the expected (negative) sign, so every echo is still placed at code 7.
+The CTLE's degeneration unit is 288 fF. With the earlier 206 fF unit the zero at code 7 sat 37% higher at ff than at tt (low poly resistance and MIM capacitance), the tail at 3 UI was positive and over budget at every code there, and the bench fell back to code 7 (CTLE notes, Tail at 3 UI at ff). Higher codes over-equalise at tt and ss.
 
 ## Channel
 
@@ -212,26 +212,28 @@ The echo's centre lobe is negative between two positive side lobes, because both
 
 ## Performance
 
-Every figure below names its source and its run. CI e7360d1 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. Rows that name another run (the summer's own rows, the gain deck, the BER estimate) were not repeated in it.
+Every figure below names its source and its run. CI fd27398 is the fresh-clone CI run (`.ci/run`, which calls `signoff run` at the locked corners) on that commit. In it every bench that contains a summer (lane, lane_2g, model, slicer, thmem, slide_mux and posmap) simulated the summer's extracted netlist, with its 4.5 um load fingers, and every other leaf as its schematic. Rows that name another run (the summer's own rows, the gain deck, the BER estimate) were not repeated in it.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Eye height at the summer output, at the slicer clock edges (mV) | 382.7 | 392.8 | 284.7 | at least 40 at ss with the summer extracted | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Model eye for the same codes, bits and instants (mV) | 379.9 | 393.9 | 290.8 | none | lane bench, model, CI e7360d1 |
-| Model eye against the transistor eye (%) | -0.73 | 0.28 | 2.12 | at most 20 | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Energy of the analog lane with clock buffers (pJ/bit) | 19.88 | 17.42 | 22.61 | at most 28 at tt | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Mean pad differential over the compared bits (mV) | -5.4 | -5.9 | -4.9 | -10 to 10 | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| rx_err and bit-0 order errors (bits) | 3 | 2 | 0 | 0 | lane bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI e7360d1 |
+| PRBS7 errors at 1.6 Gb/s on the trained codes (bits compared) | 0 (162) | 0 (162) | 0 (162) | 0 (at least 127 bits) | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| Eye height at the summer output, at the slicer clock edges (mV) | 380.4 | 417.2 | 361.9 | at least 40 at ss with the summer extracted | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| Model eye for the same codes, bits and instants (mV) | 382.1 | 415.0 | 362.6 | none | lane bench, model, CI fd27398 |
+| Model eye against the transistor eye (%) | 0.46 | -0.54 | 0.19 | at most 20 | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| Energy of the analog lane with clock buffers (pJ/bit) | 19.91 | 17.45 | 22.67 | at most 28 at tt | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| Energy of the whole IP in mission mode, lane plus routed logic (pJ/bit) | | 19.42 | 25.46 | at most 28 at ss and ff (project row) | lane bench, CI fd27398, with the logic's power at the flow's slow (ss) and fast (ff) corner from `make flow` on 17d7803 |
+| Energy of the whole IP in training (pJ/bit) | | 29.84 | 40.66 | none | same |
+| Supply current of the analog lane at its operating point (mA) | 13.83 | 12.57 | 15.24 | none | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| Mean pad differential over the compared bits (mV) | -5.4 | -5.8 | -4.9 | -10 to 10 | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| rx_err and bit-0 order errors (bits) | 6 | 1 | 7 | 0 | lane bench, extracted summer, other leaves schematic, CI fd27398 |
+| Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI fd27398 |
 | Sampling phase with a model BER estimate under 1e-12 (UI) | -0.355 to +0.375 | not made | not made | none | model bench, model, CI 01b4f7b (summer schematic, 6 um load fingers) |
-| CTLE boost at 800 MHz over DC, code 7 (dB) | 11.6 | 10.8 | 10.7 | at least 7 | ctle bench, schematic, CI e7360d1 |
-| Differential input return loss to 800 MHz (dB) | -23.1 | -17.8 | -19.8 | at most -10 | input bench, schematic, CI e7360d1 |
-| rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI e7360d1 |
+| CTLE boost at 800 MHz over DC, code 7 (dB) | 13.1 | 12.0 | 12.6 | at least 7 | ctle bench, schematic, CI fd27398 |
+| Differential input return loss to 800 MHz (dB) | -23.0 | -17.6 | -19.9 | at most -10 | input bench, schematic, CI fd27398 |
+| rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI fd27398 |
 | Pad common mode (V) | 1.102 | 1.047 | 1.157 | none | resmult bench, schematic, runs resmult/out-resmult-tt, -ss, -ff |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | 6.67 | 6.16 | 10.75 | at most 12 | slicer bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Threshold memory, +150 mV history less -150 mV history (mV) | 0.16 | 0.16 | 0.16 | -3 to 3 | thmem bench, extracted summer, other leaves schematic, CI e7360d1 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | 4.79 | 6.40 | 8.18 | at most 12 | slicer bench, extracted summer, other leaves schematic, CI fd27398 |
+| Threshold memory, +150 mV history less -150 mV history (mV) | 1.25 | 0.47 | 0.63 | -3 to 3 | thmem bench, extracted summer, other leaves schematic, CI fd27398 |
 | Summer main tail margin, lowest (mV) | 224.8 | 56.7 | 413.5 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
 | Summer output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | 1.2 to 1.5 | summer bench, extracted layout, run rload/summer-signoff |
 | Sliding DAC full scale (mV) | 45.98 | 44.43 | 45.81 | at least 36 | summer bench, extracted layout, run rload/summer-signoff |
@@ -242,19 +244,19 @@ Every figure below names its source and its run. CI e7360d1 is the fresh-clone C
 | Summer DC gain with 55 fF per output | 1.130 | 1.114 | 1.167 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer gain at 800 MHz with 55 fF per output | 1.106 | 1.078 | 1.152 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer and bias cell supply current (mA) | 2.35 | 1.86 | 2.93 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
-| Sliding candidate margin to the sampling edge (ps) | 256.0 | 117.3 | 338.0 | at least 0 | slide_mux bench, extracted summer, other leaves schematic, CI e7360d1 |
-| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic, CI e7360d1 |
-| Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI e7360d1 |
-| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI e7360d1 |
-| UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,920 | 80,640 | at most 200,000 | model bench, model with the real RTL, CI e7360d1 |
-| Search cases that did not end as they must (of 3: the channel without echo LOCKED with the sliding tap off, PRBS7 at 6 and 7 UI in FAIL cause 3) | 0 | 0 | 0 | 0 | model bench, model with the real RTL, CI e7360d1 |
-| Bring-up CTLE code | 7 | 5 | 7 | none | model bench, model, CI e7360d1 |
-| Tail at 3 UI against its budget at the bring-up code (mV) | -1.29 / 3.86 | -0.95 / 4.44 | 3.62 / 2.54 | tail under budget | model bench, model, CI e7360d1 |
-| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 388.5 / 383.7 | 394.6 / 394.6 | 289.9 / 281.0 | none | model bench, model, CI e7360d1 |
-| Logic bench failures (of 24 cases) | 0 | | | 0 | logic bench, RTL in Icarus, CI e7360d1 |
-| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, CI e7360d1 |
+| Sliding candidate margin to the sampling edge (ps) | 261.2 | 116.4 | 363.0 | at least 0 | slide_mux bench, extracted summer, other leaves schematic, CI fd27398 |
+| slide_mux positions that do not select cursor hs_pos + 3 | 0 | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic, CI fd27398 |
+| Divider word-phase errors over 8 reset releases | 0 | 0 | 0 | 0 | div bench, schematic, CI fd27398 |
+| Echo placements of 3 to 8 UI on which the trained tap lands | 6 | 6 | 6 | 6 | model bench, model with the real RTL, CI fd27398 |
+| UI until every tap is within 2 LSB of final, worst placement | 80,640 | 81,664 | 72,192 | at most 200,000 | model bench, model with the real RTL, CI fd27398 |
+| Search cases that did not end as they must (of 3: the channel without echo LOCKED with the sliding tap off, PRBS7 at 6 and 7 UI in FAIL cause 3) | 0 | 0 | 0 | 0 | model bench, model with the real RTL, CI fd27398 |
+| Bring-up CTLE code | 5 | 4 | 7 | none | model bench, model, CI fd27398 |
+| Tail at 3 UI against its budget at the bring-up code (mV) | -1.17 / 3.87 | -3.29 / 4.70 | -0.54 / 3.24 | tail under budget | model bench, model, CI fd27398 |
+| PRBS7 model eye of the trained codes, with / without the sliding tap (mV) | 388.0 / 382.9 | 415.7 / 415.7 | 360.7 / 351.2 | none | model bench, model, CI fd27398 |
+| Logic bench failures (of 30 cases) | 0 | | | 0 | logic bench, RTL in Icarus, CI fd27398 |
+| Reset unknowns | 0 | | | 0 | reset bench, RTL in Icarus, CI fd27398 |
 
-The model bench's block simulations in CI e7360d1 also ran on the extracted summer, so every model figure above is on its block figures.
+The model bench's block simulations in CI fd27398 also ran on the extracted summer, so every model figure above is on its block figures.
 
 The BER estimate is taken at tt for the codes that the RTL trained with the echo at 5 UI. It assumes the summer's output noise of 0.93 mV rms, from .noise at code 7, and 1% UI rms of jitter. It is an estimate from Gaussian noise and jitter, not a simulated error rate. It was made on the summer's schematic with 6 um load fingers and has not been repeated on the extracted summer, whose model eye at tt is 385.9 mV against 466.0 mV in CI 01b4f7b.
 
@@ -281,24 +283,23 @@ The power comes from OpenSTA on the routed netlist and its parasitics, with the 
 
 ### 2 Gb/s stretch
 
-The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). At 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it, so no lag scores as high as the floor. In CI e7360d1 the training therefore locked with the sliding tap off and STATUS bit 10 set, and the lane compared 162 PRBS7 bits without an error with an eye of 249.7 mV at the summer output (lane_2g bench, extracted summer, other leaves schematic). In CI 2ab6c63, before a winner under the floor left the tap off, the same training ended in FAIL cause 3. Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
+The lane bench also ran at tt at 2 Gb/s (GUMTAP_RATE=2e9, UI 500 ps, 1 GHz clock phases, clk400 at 500 MHz and clk100 at 125 MHz). At 2 Gb/s the echo's centre lobe lies 6.22 UI after the main peak, split over cursors 6 and 7, where the channel's tail cancels it, so no lag scores as high as the floor. In CI fd27398 the training therefore locked with the sliding tap off and STATUS bit 10 set, and the lane compared 162 PRBS7 bits without an error with an eye of 274.6 mV at the summer output (lane_2g bench, extracted summer, other leaves schematic). In CI 2ab6c63, before a winner under the floor left the tap off, the same training ended in FAIL cause 3. Its row (prbs_errors_2g) is a stretch and gates nothing. The logic's timing at 125 MHz is not proven, because the flow constrains clk400 at 2.5 ns.
 
-The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_training_tt.png) and the bathtub (doc/model_bathtub_tt.png) are drawn at tt from the lane and model benches of CI 01b4f7b, on the summer's schematic with 6 um load fingers, and have not been redrawn on the extracted summer. `make channel` draws the channel's loss (channel/loss.png).
+The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_training_tt.png) and the bathtub (doc/model_bathtub_tt.png) are drawn at tt from the lane and model benches of CI fd27398, on the extracted summer (lane/plot_eye.py, model/plots.py). `make channel` draws the channel's loss (channel/loss.png).
 
 ## Known limits
 
 signoff/pending lists every item that is not met or not built:
 
-- Slicer bench resolution (slicer_bench_resolution). The slicer bench reads each trip on ramps of eleven levels, about 2.5 mV apart at the summer output at ff, and each ramp spans the row's 12 mV. Near its trip a slicer's decision at ff depends on its earlier decisions over a band of several mV, so a trip read on a ramp moves with the ramp's levels. The offset row is met in CI fa0323e (worst 10.75 mV at ff, sample 3).
-- Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 3, 2 and 0 of 162 error signs disagree with the summer output against the trained level at tt, ss and ff (CI e7360d1, 11, 2 and 3 in CI 2ab6c63). The model now carries the error slicer's trip after a 0 and after a 1, so the logic trains the levels where the transistors trip, and the trained levels sit 3 to 14 mV above the summer output's own levels (CI e7360d1). The same runs gave no PRBS7 error.
-- Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE corrects h1 for the error slicers' larger LSB, but the kickback itself is not reduced. Halved, neutralised slicer pairs were tried on the previous summer and are not taken in.
-- Tail budget at ff (tail_budget). The tail at 3 UI is positive and over its budget at every code (3.62 mV against 2.54 mV at code 7 in CI 2ab6c63), so the bring-up code falls back to 7. Every echo is still placed.
-- Crossed corners (crossed_corners). The lane and model benches did not run at the six crossed corners. On the extracted summer with 4.5 um load fingers only the summer bench ran there, and it met every summer row, with the sliding 16-cell bit at 16.6 mV at ss_hot_rc_low and the main tail margin at 76.4 mV there (run folder xsum/out).
-- Leaf budgets (block_budgets). At ss mux_latch takes 129 ps against 120 ps, dff clock to q 149 ps against 120 ps, and the slicer decision more than 200 ps.
-- Multi-finger devices (nf_bins). At ss and ff multi-finger devices differ from single fingers by up to 37% near threshold in slide_mux and 18 to 24% in mux_latch. The cells are not redrawn.
+- Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 6, 1 and 7 of 162 error signs disagree with the summer output against the trained level at tt, ss and ff (CI fd27398). The model carries the error slicer's trip after a 0 and after a 1, so the logic trains the levels where the transistors trip, and the trained levels sit 4 to 14 mV above the summer output's own levels. The same runs gave no PRBS7 error.
+- Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE corrects h1 for the error slicers' larger LSB, but the kickback itself is not reduced.
+- Crossed corners (crossed_corners). `make crossed` on the CTLE's earlier 206 fF unit: at five of six crossings the lane is error-free over 162 bits with the tap on the echo, but the bus-order count misses at four, and at ss_rc_low the model's error-slicer search stops on a decision that falls back near its trip. The slicer bench's operating-point check voids the samples at three crossings (crossed-corner notes).
+- Leaf budgets (block_budgets). At ss dff clock to q takes 129 ps against the plan's 120 ps, and the slicer decision more than 200 ps. mux_latch meets its 120 ps (117 ps).
+- Multi-finger devices (nf_bins). mux_latch and slide_mux are drawn with single fingers. At ss and ff the multi-finger devices of clkbuf, div, ctle and summer still differ from single fingers by up to 15% near threshold.
+- Slicer bench resolution (slicer_bench_resolution, slicer_loop_window). Near its trip a slicer's decision at ff depends on its earlier decisions over a band of several mV, so a trip read on a ramp moves with the ramp's levels. The operating-point check holds the replica loop within 30 mV of its reference, not 10 mV.
 - Two sliding taps (second_sliding_tap). Not built. Room is kept for a second one in the summer and the search.
-- The 2 Gb/s tap (lane_2g_tap). At 2 Gb/s the sliding tap is not on the echo's cursor (2 Gb/s stretch).
-- CI time (ci_time). The fresh-clone CI run on fa0323e, with the extracted summer in the lane and model benches, took 4,656 s on 8 cores against an aim of 30 minutes (2,893 s for the gumtap rows and 1,484 s for the faults).
+- The 2 Gb/s tap (lane_2g_tap). At 2 Gb/s the training locks with the sliding tap off (2 Gb/s stretch).
+- CI time (ci_time). The fresh-clone CI run takes longer than its 30-minute aim (README).
 
 Some limits of the training belong to the channel rather than to a row:
 

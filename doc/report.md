@@ -6,7 +6,7 @@ gumtap applies the same idea to a 1.6 Gb/s half-rate receiver lane in SKY130 at 
 
 ## Carried over, changed and not here
 
-"CI run" below is the fresh-clone CI run on commit 2ab6c63 (README). In it every bench that contains a summer simulated the summer's extracted layout, with its 4.5 um load fingers, and every other leaf its schematic.
+"CI run" below is the fresh-clone CI run on commit fd27398 (README). In it every bench that contains a summer simulated the summer's extracted layout, with its 4.5 um load fingers, and every other leaf its schematic.
 
 | Item | Paper | gumtap | Status | Reason |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ gumtap applies the same idea to a 1.6 Gb/s half-rate receiver lane in SKY130 at 
 | Rate | 10 GT/s (section 3) | 1.6 Gb/s NRZ | changed | The slicer resolves 5 mV in 245.2 ps at ss (CI run, model bench's block simulation, extracted summer), 39% of the 625 ps UI |
 | Clocking | not described | half rate, ck0 and ck180 at 800 MHz, one summer per half, 4-bit capture at 400 MHz | changed | Each slicer and the h2 DAC get 2 UI, and h2 comes from the same half's previous decision |
 | h1 | fixed tap, loop not described (section 4.1) | unrolled, slicers A and B at +h1 and -h1, mux_latch picks one by the other half's decision | changed | A direct h1 loop would have to resolve and settle a DAC within one UI. The slicer (245.2 ps at ss, CI run, extracted summer) and the h2 DAC (259.6 ps at ss, summer notes, run taps2/sim-sch-4, schematic) already need 505 ps of the 625 ps |
-| Fixed taps | 10 (section 4.1) | 2 | changed | After the CTLE the tail at 3 UI is -1.29, -0.95 and 3.62 mV at tt, ss and ff against main cursors of 249.5, 263.8 and 193.4 mV (CI run, model bench, model) |
+| Fixed taps | 10 (section 4.1) | 2 | changed | After the CTLE at the bring-up code the tail at 3 UI is -1.17, -3.29 and -0.54 mV at tt, ss and ff against main cursors of 249.4, 277.5 and 232.5 mV (CI run, model bench, model) |
 | Sliding taps | 5, placed as far as cursor 34 (section 4.1) | 1, cursors 3 to 8 | changed | At 1.6 Gb/s the echo lands 3 to 8 UI out. One tap keeps the history chains and slide_mux small, and room is kept for a second one (signoff/pending) |
 | Placement rule | the algorithm must find the location of the largest ISI (section 4.1) | signed curvature of the error correlations, own-sign gate, floor | changed | The largest ISI is often the CTLE's tail or the echo's side lobe here (see Search rule) |
 | Tap adaptation | taps converge adaptively, and the text gives no update rule (section 4.1) | sign-sign LMS from one error slicer per half, in a fixed sequence | changed | Signs and counters only, so the loops live in the 100 MHz logic |
@@ -33,7 +33,7 @@ The paper gives the aim of its placement, to find the location of the largest IS
 The logic does not scan. In SEARCH it sums c_p, the correlation of the error sign with d[n-p] for p = 2 to 9, over 2048 usable samples, all lags at once. For each candidate p = 3 to 8 it forms t(p) = 2 c_p - c_(p-1) - c_(p+1). The score is s t(p) when c_p itself has the expected sign s and s t(p) is positive, and zero otherwise. s is negative by default and positive when SEARCH_FLOOR bit 15 is set. The tap goes to the largest score. The search ends in FAIL cause 3 when the winner is tied to another lag on the usable samples, which PRBS7 always causes at lags 6 to 8, or when it reaches SEARCH_FLOOR (976) but is ahead of the runner-up by less than SEARCH_MARGIN (32), both in halved counts. A winner under the floor means that no echo stands out of the channel's tail, so the tap stays off, STATUS bit 10 is set and the training goes on to LOCKED.
 
 - On the model's cursors with the leading lobe raised to 0.8 and 1.0 of the centre, the unsigned curvature placed a side lobe in 1 to 6 of 12 cases and the signed rule in none (model notes, fourth attempt, run folders params and search/study, model).
-- The RTL trained on the model placed every echo from 3 to 8 UI at tt, ss and ff (cursor_hits 6 of 6), with every tap within 2 LSB of final by 81,920 UI at worst, the channel without echo locked with the tap off and both PRBS7 cases ended ambiguous (fresh-clone CI run on e7360d1, model bench, model with the real RTL). In the lane bench the tap sat on the echo's cursor 5 at every corner (CI run, model with the real RTL).
+- The RTL trained on the model placed every echo from 3 to 8 UI at tt, ss and ff (cursor_hits 6 of 6), with every tap within 2 LSB of final by 81,664 UI at worst, the channel without echo locked with the tap off and both PRBS7 cases ended ambiguous (CI run, model bench, model with the real RTL). In the lane bench the tap sat on the echo's cursor 5 at every corner (CI run, model with the real RTL).
 - The floor lies about two standard deviations of the seed-to-seed spread from both neighbours. Over six seeds the tail at ss code 6 without echo scored 717 to 937 counts and the echo at 8 UI at ff 1013 to 1218 (logic notes, run folders search/train1 and search/seeds, model with the real RTL).
 - The polarity bit must match the channel. A positive echo with the default polarity locked on its negative leading lobe (logic notes, run folder search/side, model with the real RTL).
 
@@ -55,4 +55,4 @@ The paper's connectors were measured with a vector network analyser, with the fi
 
 ## Limits
 
-A single sliding tap cancels only the echo's centre lobe, and its side lobes stay. The model's PRBS7 eye of the trained codes is 385.9, 405.8 and 294.6 mV at tt, ss and ff with the sliding tap and 381.6, 404.6 and 293.0 mV without it (CI run, model bench, model). That gain of 0.3 to 1.1% is far from the paper's 30% (section 5), although on a different channel and rate. The trained transistor lane gave 0 PRBS7 errors in 162 bits and eyes of 365.0, 371.4 and 281.8 mV at the summer output (CI run, lane bench, extracted summer), which proves no error rate. The summer is the only drawn analog cell, and CI's lane runs on its extracted layout. Its load fingers were shortened from 6 um to 4.5 um, which brought the extracted output pole back near the schematic's (4.38 GHz at tt, against 3.35 GHz with 6 um fingers, summer notes, run folders lay2/ac/after, rload/drawn and rload/cur, extracted) and lowered its gain from 1.34 to 1.13 at tt, so the lane's eyes are lower than on the schematic. Its h2 step settles in 327.4 ps at ss (run folder rload/summer-signoff, extracted), inside the 400 ps row and the plan's 350 ps budget. signoff/pending lists what is still open, among it the error signs that disagree with the summer output on 11, 2 and 3 of 162 bits (CI run, lane bench, extracted summer), the tail at 3 UI at ff that no CTLE code keeps in budget, the slicer offset row, which gave no figure at ff sample 3 in the CI run, and the second sliding tap. gumtap has no CDR, no transmitter and no adaptive CTLE.
+A single sliding tap cancels only the echo's centre lobe, and its side lobes stay. The model's PRBS7 eye of the trained codes is 388.0, 415.7 and 360.7 mV at tt, ss and ff with the sliding tap and 382.9, 415.7 and 351.2 mV without it (CI run, model bench, model). That gain of 0 to 2.7% is far from the paper's 30% (section 5), although on a different channel and rate. The trained transistor lane gave 0 PRBS7 errors in 162 bits and eyes of 380.4, 417.2 and 361.9 mV at the summer output (CI run, lane bench, extracted summer), which proves no error rate. The summer is the only drawn analog cell, and CI's lane runs on its extracted layout. Its load fingers were shortened from 6 um to 4.5 um, which brought the extracted output pole back near the schematic's (4.38 GHz at tt, against 3.35 GHz with 6 um fingers, summer notes, run folders lay2/ac/after, rload/drawn and rload/cur, extracted) and lowered its gain from 1.34 to 1.13 at tt, so the lane's eyes are lower than on the schematic. Its h2 step settles in 327.4 ps at ss (run folder rload/summer-signoff, extracted), inside the 400 ps row and the plan's 350 ps budget. signoff/pending lists what is still open, among it the error signs that disagree with the summer output on 6, 1 and 7 of 162 bits (CI run, lane bench, extracted summer), the crossed corners, and the second sliding tap. gumtap has no CDR, no transmitter and no adaptive CTLE.
