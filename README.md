@@ -60,15 +60,15 @@ What is still missed, each with its reason in signoff/pending:
 
 The sliding tap is placed by the signed curvature of the error correlations, with the echo's expected polarity (negative for two like connector discontinuities) and a floor on the winner's score. The bring-up CTLE code is the largest trained eye among the codes whose tail at 3 UI is under half the echo at 8 UI. A winner under the floor means that no echo stands out of the channel's tail: the sliding tap stays off, STATUS bit 10 is set and the training goes on to LOCKED, so a clean channel links. A tie, or a winner that leads by less than SEARCH_MARGIN, is still an ambiguous FAIL. The logic carries h1 to the data slicers scaled by H1_SCALE, the ratio of the error slicers' LSB behind the summer to the data slicers' LSB, 23 sixteenths at reset from the model's block simulations on the extracted summer (design review T1 to T6, D2, D3 and D6).
 
-The model's BER estimate at tt is made for the codes that the RTL trained with the echo at 5 UI in the model bench of the CI run on e7360d1, on the extracted summer. It stays under 1e-12 from -0.36 to +0.375 UI of sampling phase. It assumes the summer's output noise of 0.74 mV rms from .noise at code 7 and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
+The model's BER estimate at tt is made for the codes that the RTL trained with the echo at 5 UI in the model bench of the CI run on fd27398, on the extracted summer. It stays under 1e-12 from about -0.36 to +0.37 UI of sampling phase. It assumes the summer's output noise of 0.74 mV rms from .noise at the bring-up code and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
 
 Block figures that the lane bench measured in the run on fd27398, at tt, ss and ff: main cursor 224.9, 251.2 and 209.2 mV at the summer output, h2 LSB 2.65, 2.55 and 2.65 mV, sliding LSB 1.48, 1.43 and 1.48 mV, data-slicer threshold LSB 1.82, 1.31 and 2.26 mV at the slicer input, error-slicer threshold LSB 2.57, 1.80 and 3.17 mV behind the summer after a 0, and the slicer clock edge 31.3, 39.3 and 20.1 ps ahead of the sampling instant. The model bench measured the error slicer's trip after a 1 less after a 0 at code 100 as 7.3, 11.0 and 1.0 mV. The main cursor is higher at ss and ff than before the CTLE's degeneration unit grew from 206 to 288 fF (238.4 and 173.8 mV in the run on e7360d1), because each bring-up code now boosts more (CTLE notes). The channel's loss is 14.0 dB at 800 MHz for the bare 40 inch trace and 15.45 dB with the connectors and stub, and the echo's centre lobe lands 5 UI after the main pulse's peak at the pads (channel notes).
 
-The lane bench, the longest job, and the model bench's block simulations dominate CI. The fresh-clone run on e7360d1 took 2,943 s on 8 cores with nothing else running: 1,938 s for the gumtap rows, 840 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration (100 s of rows). A second fresh-clone run, on da1ef12 (documents, the plot script and the Makefile changed since), repeated every gumtap figure to the last digit in 2,765 s (1,839 s for the rows, 775 s for the faults). That is still over the 30 minutes that CI aims at (signoff/pending ci_time). The earlier run on fa0323e took 4,656 s, with six stray slicer simulations beside it for ten minutes. In the run on e7360d1, 567 unit tests passed, gumtap ended SIGNOFF OPEN with 32 of 33 items (only lane_bus_order failing, pending) and its three faults caught, and signoff/summer.toml ended SIGNOFF PASS.
+The slicer bench's 60 mismatch samples (about 5,200 CPU seconds) and the lane bench at its four runs (about 5,800) dominate CI, whose gumtap rows are bound by CPU on 8 cores. The fresh-clone run on fd27398 took 2,585 s with nothing else running: 1,876 s for the gumtap rows, 562 s for its three faults, and the rest for the netlists, the layout, the unit tests and the summer's configuration (97 s of rows). The bench code now lives below the lane and model benches in benches/deck.py and benches/measure.py, and those two benches run their block simulations two ngspice processes at a time, which brought the faults from 775 s (run on da1ef12) to 562 s, since the slide_mux decode fault reruns the model bench at three corners. thmem now searches its second trip outward from the first (11 or 12 transients a corner instead of 18), and div and slide_mux end where their last measurement does, with the same figures (slicer and digital notes). The gumtap rows took 1,876 s against 1,839 s on da1ef12, because the redrawn leaves and the CTLE change moved the work of other benches. A shorter slicer run moved ff samples by more than the bench's resolution, so it was not kept. CI is still over its 30-minute aim (signoff/pending ci_time). In the run on fd27398, 669 unit tests passed, gumtap ended SIGNOFF OPEN with 33 of 34 items (only lane_bus_order failing, pending) and its three faults caught, and signoff/summer.toml ended SIGNOFF PASS.
 
 ![channel loss](channel/loss.png) ![eye at the summer output, tt](doc/eye_tt.png) ![model training trace, tt](doc/model_training_tt.png) ![model bathtub, tt](doc/model_bathtub_tt.png)
 
-The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of the fresh-clone CI run on e7360d1, on the extracted summer (lane/plot_eye.py, model/plots.py).
+The eye plot, the training trace (echo at 5 UI) and the bathtub are drawn from the lane and model benches at tt of the fresh-clone CI run on fd27398, on the extracted summer (lane/plot_eye.py, model/plots.py).
 
 ## The drawn summer
 
@@ -119,7 +119,7 @@ The routed logic has 11,960 cells (114,510 um2 of cell area) on a die of 261,714
 
 ## The 2 Gb/s stretch
 
-The lane bench at tt with GUMTAP_RATE=2e9 (UI 500 ps, 1 GHz clocks, clk100 at 125 MHz) trains the logic on the model at that rate and compares 162 PRBS7 bits in the transistor lane. In the CI run on e7360d1 the training locked with the sliding tap off (STATUS bit 10), because at 2 Gb/s the echo's centre lobe straddles cursors 6 and 7 and the channel's tail cancels it there, so no lag scores as high as the floor. The lane compared every bit without an error with a 249.7 mV eye (model 250.2 mV), and prints slide_position 3 (hs_pos 0, tap off) against echo_cursor 6 (lane notes, signoff/pending lane_2g_tap). The row prbs_errors_2g is a stretch and gates nothing. The logic's timing at 125 MHz is not proven.
+The lane bench at tt with GUMTAP_RATE=2e9 (UI 500 ps, 1 GHz clocks, clk100 at 125 MHz) trains the logic on the model at that rate and compares 162 PRBS7 bits in the transistor lane. In the CI run on fd27398 the training locked with the sliding tap off (STATUS bit 10), because at 2 Gb/s the echo's centre lobe straddles cursors 6 and 7 and the channel's tail cancels it there, so no lag scores as high as the floor. The lane compared every bit without an error with a 274.6 mV eye (model 274.4 mV), and prints slide_position 3 (hs_pos 0, tap off) against echo_cursor 6 (lane notes, signoff/pending lane_2g_tap). The row prbs_errors_2g is a stretch and gates nothing. The logic's timing at 125 MHz is not proven.
 
 ## Sign-off
 

@@ -227,7 +227,7 @@ Every figure below names its source and its run. CI fd27398 is the fresh-clone C
 | Mean pad differential over the compared bits (mV) | -5.4 | -5.8 | -4.9 | -10 to 10 | lane bench, extracted summer, other leaves schematic, CI fd27398 |
 | rx_err and bit-0 order errors (bits) | 6 | 1 | 7 | 0 | lane bench, extracted summer, other leaves schematic, CI fd27398 |
 | Sliding position placed by the logic in the lane, echo's cursor | 5, 5 | 5, 5 | 5, 5 | equal | lane bench, model, CI fd27398 |
-| Sampling phase with a model BER estimate under 1e-12 (UI) | -0.355 to +0.375 | not made | not made | none | model bench, model, CI 01b4f7b (summer schematic, 6 um load fingers) |
+| Sampling phase with a model BER estimate under 1e-12 (UI) | about -0.36 to +0.37 | not made | not made | none | model bench, model, CI fd27398 (extracted summer) |
 | CTLE boost at 800 MHz over DC, code 7 (dB) | 13.1 | 12.0 | 12.6 | at least 7 | ctle bench, schematic, CI fd27398 |
 | Differential input return loss to 800 MHz (dB) | -23.0 | -17.6 | -19.9 | at most -10 | input bench, schematic, CI fd27398 |
 | rx_term DC resistance, inp to inn (ohm) | 99.8 | 118.6 | 83.9 | 80 to 120 | resmult bench, schematic, CI fd27398 |
@@ -258,7 +258,7 @@ Every figure below names its source and its run. CI fd27398 is the fresh-clone C
 
 The model bench's block simulations in CI fd27398 also ran on the extracted summer, so every model figure above is on its block figures.
 
-The BER estimate is taken at tt for the codes that the RTL trained with the echo at 5 UI. It assumes the summer's output noise of 0.93 mV rms, from .noise at code 7, and 1% UI rms of jitter. It is an estimate from Gaussian noise and jitter, not a simulated error rate. It was made on the summer's schematic with 6 um load fingers and has not been repeated on the extracted summer, whose model eye at tt is 385.9 mV against 466.0 mV in CI 01b4f7b.
+The BER estimate is taken at tt for the codes that the RTL trained with the echo at 5 UI. It assumes the summer's output noise of 0.74 mV rms, from .noise at the bring-up code, and 1% UI rms of jitter. It is an estimate from Gaussian noise and jitter, not a simulated error rate.
 
 The summer's load fingers were shortened from 6 um to 4.5 um (about 415 ohm per side) in the schematic and the layout together, which brought the extracted output pole back near the schematic's (4.48, 3.63 and 5.55 GHz with 6 um fingers). The replica loop raises every tail and DAC current by the same ratio, so the output common mode and both LSBs stay where they were, while the gain falls. The lane's main cursor is 224.9, 238.4 and 173.8 mV at tt, ss and ff (lane bench, CI 2ab6c63), against 267, 306 and 206 mV on the summer's schematic with 6 um fingers in the fresh-clone CI run on 6cf05aa, and the eyes are lower by about as much (365.0, 371.4 and 281.8 mV against 434.0, 465.9 and 325.5 mV). At ss the bring-up code moved from 6 to 5. The summer alone draws about 2.87 mA at ff, over the plan's 2.5 mA budget for it.
 
