@@ -38,7 +38,7 @@ Every figure below is from transistor schematics, from the summer's extracted la
 | Sliding candidate margin to the sampling edge (ps) | 0 (project row) | 261.2 | 116.4 | 363.0 | slide_mux bench, extracted summer, other leaves schematic |
 | slide_mux positions that do not select cursor hs_pos + 3 | 0 (project row) | 0 | 0 | 0 | posmap bench, extracted summer, other leaves schematic |
 | rx_term DC resistance, inp to inn (ohm) | 80 to 120 (project row) | 99.8 | 118.6 | 83.9 | resmult bench, schematic |
-| Summer h2 step settled to 1 LSB, three slicers on each output (ps) | 400 (summer row) | 245.7 | 327.4 | 196.6 | summer bench, extracted layout |
+| Summer h2 step settled to 1 LSB, three slicers on each output (ps) | 400 (summer row) | 236.2 | 321.8 | 189.7 | summer bench, extracted layout |
 | Summer main tail margin, lowest (mV) | 0 (summer row) | 224.8 | 56.7 | 413.5 | summer bench, extracted layout |
 | Summer output common mode (V) | 1.2 to 1.5 (summer row) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | summer bench, extracted layout |
 | Sliding DAC full scale (mV), 16-cell bit margin (mV) | 36, 0 (summer rows) | 45.98, 208.5 | 44.43, 120.2 | 45.81, 231.4 | summer bench, extracted layout |

@@ -238,7 +238,7 @@ Every figure below names its source and its run. CI fd27398 is the fresh-clone C
 | Summer output common mode (V) | 1.363 to 1.364 | 1.315 to 1.318 | 1.421 | 1.2 to 1.5 | summer bench, extracted layout, run rload/summer-signoff |
 | Sliding DAC full scale (mV) | 45.98 | 44.43 | 45.81 | at least 36 | summer bench, extracted layout, run rload/summer-signoff |
 | Sliding DAC 16-cell bit margin (mV) | 208.5 | 120.2 | 231.4 | at least 0 | summer bench, extracted layout, run rload/summer-signoff |
-| h2 settling, full-scale step, d rise / fall (ps) | 234.3 / 245.7 | 321.2 / 327.4 | 171.7 / 196.6 | at most 400 | summer bench, extracted layout, run rload/summer-signoff |
+| h2 settling, full-scale step, slower edge (ps) | 236.2 | 321.8 | 189.7 | at most 400 | summer bench, extracted layout, CI fd27398 (its h2 code flop is the sized dff) |
 | h2 LSB at the summer output (mV) | 2.642 | 2.541 | 2.635 | none | summer bench, extracted layout, run rload/summer-signoff |
 | Summer bandwidth with 55 fF per output (GHz) | 4.38 | 3.62 | 5.34 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |
 | Summer DC gain with 55 fF per output | 1.130 | 1.114 | 1.167 | none | gain deck, extracted layout, runs rload/drawn and rload/cur |

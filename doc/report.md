@@ -55,4 +55,4 @@ The paper's connectors were measured with a vector network analyser, with the fi
 
 ## Limits
 
-A single sliding tap cancels only the echo's centre lobe, and its side lobes stay. The model's PRBS7 eye of the trained codes is 388.0, 415.7 and 360.7 mV at tt, ss and ff with the sliding tap and 382.9, 415.7 and 351.2 mV without it (CI run, model bench, model). That gain of 0 to 2.7% is far from the paper's 30% (section 5), although on a different channel and rate. The trained transistor lane gave 0 PRBS7 errors in 162 bits and eyes of 380.4, 417.2 and 361.9 mV at the summer output (CI run, lane bench, extracted summer), which proves no error rate. The summer is the only drawn analog cell, and CI's lane runs on its extracted layout. Its load fingers were shortened from 6 um to 4.5 um, which brought the extracted output pole back near the schematic's (4.38 GHz at tt, against 3.35 GHz with 6 um fingers, summer notes, run folders lay2/ac/after, rload/drawn and rload/cur, extracted) and lowered its gain from 1.34 to 1.13 at tt, so the lane's eyes are lower than on the schematic. Its h2 step settles in 327.4 ps at ss (run folder rload/summer-signoff, extracted), inside the 400 ps row and the plan's 350 ps budget. signoff/pending lists what is still open, among it the error signs that disagree with the summer output on 6, 1 and 7 of 162 bits (CI run, lane bench, extracted summer), the crossed corners, and the second sliding tap. gumtap has no CDR, no transmitter and no adaptive CTLE.
+A single sliding tap cancels only the echo's centre lobe, and its side lobes stay. The model's PRBS7 eye of the trained codes is 388.0, 415.7 and 360.7 mV at tt, ss and ff with the sliding tap and 382.9, 415.7 and 351.2 mV without it (CI run, model bench, model). That gain of 0 to 2.7% is far from the paper's 30% (section 5), although on a different channel and rate. The trained transistor lane gave 0 PRBS7 errors in 162 bits and eyes of 380.4, 417.2 and 361.9 mV at the summer output (CI run, lane bench, extracted summer), which proves no error rate. The summer is the only drawn analog cell, and CI's lane runs on its extracted layout. Its load fingers were shortened from 6 um to 4.5 um, which brought the extracted output pole back near the schematic's (4.38 GHz at tt, against 3.35 GHz with 6 um fingers, summer notes, run folders lay2/ac/after, rload/drawn and rload/cur, extracted) and lowered its gain from 1.34 to 1.13 at tt, so the lane's eyes are lower than on the schematic. Its h2 step settles in 321.8 ps at ss (CI run, summer bench, extracted), inside the 400 ps row and the plan's 350 ps budget. signoff/pending lists what is still open, among it the error signs that disagree with the summer output on 6, 1 and 7 of 162 bits (CI run, lane bench, extracted summer), the crossed corners, and the second sliding tap. gumtap has no CDR, no transmitter and no adaptive CTLE.
