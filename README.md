@@ -125,8 +125,7 @@ The lane bench at tt with GUMTAP_RATE=2e9 (UI 500 ps, 1 GHz clocks, clk100 at 12
 
 The project needs the `signoff` command of this machine (read `signoff help`). It runs the project's benches at the corners of signoff/gumtap.limits.toml and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in signoff/pending, which CI prints. That list also holds every part of the specification that is not built yet.
 
-`signoff run --release` was run once on each configuration, in the clone of the fresh-clone CI run on fd27398, after that run. signoff/summer.toml ended SIGNOFF PASS. signoff/gumtap.toml ended SIGNOFF FAIL, because under --release an open row fails: lane_bus_order (7 bits at ff, 33 of 34 spec items met, its three faults caught). gumtap is therefore not released. Every other row in signoff/pending is a part of this project, not a locked row, and the rows without three recorded attempts are listed there too.
-
+`signoff run --release` was run once on each configuration, in the clone of the fresh-clone CI run on fd27398, after that run. signoff/summer.toml ended SIGNOFF PASS. signoff/gumtap.toml ended SIGNOFF FAIL, because under --release an open row fails: lane_bus_order (7 bits at ff, 33 of 34 spec items met, its three faults caught). gumtap is therefore not released. The other rows of signoff/pending are the project's own items, which the command does not judge, and most of them have fewer than three recorded attempts.
 
 ## Use
 
