@@ -58,7 +58,7 @@ What is still missed, each with its reason in signoff/pending:
 - At 2 Gb/s the training locks with the sliding tap off (lane_2g_tap), and the second sliding tap is not built (second_sliding_tap).
 - CI takes longer than its 30-minute aim (ci_time).
 
-The sliding tap is placed by the signed curvature of the error correlations, with the echo's expected polarity (negative for two like connector discontinuities) and a floor on the winner's score. The bring-up CTLE code is the largest trained eye among the codes whose tail at 3 UI is under half the echo at 8 UI. A winner under the floor means that no echo stands out of the channel's tail: the sliding tap stays off, STATUS bit 10 is set and the training goes on to LOCKED, so a clean channel links. A tie, or a winner that leads by less than SEARCH_MARGIN, is still an ambiguous FAIL. The logic carries h1 to the data slicers scaled by H1_SCALE, the ratio of the error slicers' LSB behind the summer to the data slicers' LSB, 23 sixteenths at reset from the model's block simulations on the extracted summer (design review T1 to T6, D2, D3 and D6).
+The sliding tap is placed by the signed curvature of the error correlations, with the echo's expected polarity (negative for two like connector discontinuities) and a floor on the winner's score. The bring-up CTLE code is the largest trained eye among the codes whose tail at 3 UI is under half the echo at 8 UI. A winner under the floor means that no echo stands out of the channel's tail: the sliding tap stays off, STATUS bit 10 is set and the training goes on to LOCKED, so a clean channel links. A tie, or a winner that leads by less than SEARCH_MARGIN, is still an ambiguous FAIL. The logic carries h1 to the data slicers scaled by H1_SCALE, the ratio of the error slicers' LSB behind the summer to the data slicers' LSB on the slicer blocks alone, 23 sixteenths at reset from the model's block simulations on the extracted summer (design review T1 to T6, D2, D3 and D6).
 
 The model's BER estimate at tt is made for the codes that the RTL trained with the echo at 5 UI in the model bench of the CI run on fd27398, on the extracted summer. It stays under 1e-12 from about -0.36 to +0.37 UI of sampling phase. It assumes the summer's output noise of 0.74 mV rms from .noise at the bring-up code and 1% UI rms of jitter, and it is an estimate, not a simulated error rate.
 

@@ -145,7 +145,7 @@ All registers are 16 bits on clk100. A write to a read-only register, or of a va
 | 0x1e | SEARCH_FLOOR | rw | 976 (0x03d0) | bits 14:12 zero | bits 11:0 least score of a winner, halved (counts), bit 15 set when the echo's centre lobe is expected positive |
 | 0x1f | H1_SCALE | rw | 23 | 0 to 63 | bits 5:0 error-slicer LSB over data-slicer LSB, in sixteenths |
 
-The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to nearest. A sets its threshold at h1 plus its trim, B at -h1 plus its trim, and each error slicer at its half's level plus its trim. The default of 23 (1.44) comes from the model's block simulations on the extracted summer with 4.5 um load fingers, which give error- and data-slicer LSBs of 2.565 and 1.780 mV at tt, 1.798 and 1.310 mV at ss and 3.165 and 2.220 mV at ff, a ratio of 23.1, 22.0 and 22.8 sixteenths (make model-params and the same block simulations at ss and ff on commit 39b6883, run folder final). The default therefore lies within 4.7% of the ratio at every corner. The logic bench's large-h1 case on that parameter set leaves A and B within 2.8 data-slicer LSB of h1. A characterised part can have its own ratio written.
+The data slicers take h1 = (LEVEL_EVEN - LEVEL_ODD) x H1_SCALE / 32, rounded to nearest. A sets its threshold at h1 plus its trim, B at -h1 plus its trim, and each error slicer at its half's level plus its trim. The default of 23 (1.44) comes from the model's block simulations on the extracted summer with 4.5 um load fingers, which give error- and data-slicer LSBs of 2.565 and 1.780 mV at tt, 1.798 and 1.310 mV at ss and 3.165 and 2.220 mV at ff, a ratio of 23.1, 22.0 and 22.8 sixteenths (make model-params and the same block simulations at ss and ff on commit 39b6883, run folder final). The data-slicer LSB in this ratio is read on the slicer blocks alone, each fed from 200 ohm, and the error slicer's behind the shared summer. The default is therefore not shown to put A and B at h1 in the lane. The logic bench's large-h1 case on that parameter set leaves A and B within 2.8 data-slicer LSB of h1. A characterised part can have its own ratio written.
 
 ## Bring-up
 
@@ -180,7 +180,7 @@ A training without a failure takes about 5,320 cycles (53 us, 85,000 UI) on rand
 
 When no lag scores as high as SEARCH_FLOOR, the channel shows no echo that stands out of its own tail. The search then leaves the sliding tap off (HS reads 0, HS_POS 0) and sets STATUS bit 10, and training goes on through TRACK to LOCKED. The lane carries data with the levels, h1 and h2 trained, and this is not a fault. A channel without an echo locks this way. On a channel that does have an echo near 5 UI, bit 10 means that its echo scored under the floor and is not cancelled, so the eye is smaller than with the tap placed. The bit is cleared by the next write to CTRL.
 
-Training on PRBS7 ties the lags at 6 to 8 UI and ends in FAIL cause 3 whatever the channel, so train on PRBS31 or random data. FAIL holds the codes, so after cause 3 the lane keeps the levels, h1 and h2 as trained so far, with the sliding tap at zero. No figure in this datasheet comes from that state.
+Training on PRBS7 ties the lags at 6 to 8 UI, so a search won at one of them ends in FAIL cause 3, while a winner at 3 to 5 UI is not tied and is placed. Train on PRBS31 or random data. FAIL holds the codes, so after cause 3 the lane keeps the levels, h1 and h2 as trained so far, with the sliding tap at zero. No figure in this datasheet comes from that state.
 
 ### Recommended CTLE code
 
@@ -292,7 +292,7 @@ The eye at the summer output (doc/eye_tt.png), the training trace (doc/model_tra
 signoff/pending lists every item that is not met or not built:
 
 - Error-sign order (lane_bus_order). The error slicer shares the summer output with both data slicers. Their kickback and the output's own slope after the clock edge move its trip with the previous bit, so 6, 1 and 7 of 162 error signs disagree with the summer output against the trained level at tt, ss and ff (CI fd27398). The model carries the error slicer's trip after a 0 and after a 1, so the logic trains the levels where the transistors trip, and the trained levels sit 4 to 14 mV above the summer output's own levels. The same runs gave no PRBS7 error.
-- Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE corrects h1 for the error slicers' larger LSB, but the kickback itself is not reduced.
+- Slicer kickback (slicer_kickback). The kickback dips the summer output by about 15% at the sampling instant. H1_SCALE scales h1 by the ratio of the two LSBs (Registers), but the kickback itself is not reduced.
 - Crossed corners (crossed_corners). `make crossed` on the CTLE's earlier 206 fF unit: at five of six crossings the lane is error-free over 162 bits with the tap on the echo, but the bus-order count misses at four, and at ss_rc_low the model's error-slicer search stops on a decision that falls back near its trip. The slicer bench's operating-point check voids the samples at three crossings (crossed-corner notes).
 - Leaf budgets (block_budgets). At ss dff clock to q takes 129 ps against the plan's 120 ps, and the slicer decision more than 200 ps. mux_latch meets its 120 ps (117 ps).
 - Multi-finger devices (nf_bins). mux_latch and slide_mux are drawn with single fingers. At ss and ff the multi-finger devices of clkbuf, div, ctle and summer still differ from single fingers by up to 15% near threshold.

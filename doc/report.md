@@ -47,7 +47,7 @@ The paper's taps and CTLE adapt together (sections 2.2 and 4.1). Our logic works
 4. SEARCH places the sliding tap as above, while LMS continues.
 5. TRACK adds LMS on the sliding tap, then the logic enters LOCKED.
 
-The data slicers take h1 scaled by H1_SCALE (23 sixteenths since the extracted summer, 28 on the summer's schematic), because behind the shared summer output the error slicer's LSB was about 1.75 times theirs on the summer's schematic (design review T6). On the extracted summer the lane bench measured 1.45 to 1.49 times (CI run, lane bench, extracted summer). By the logic notes' count a training takes about 85,000 UI, and the time-outs add up to 166,912 UI against the 200,000 UI budget. In the lane bench the RTL locked at every corner and the run ended at 105,296 UI, which includes the 20,000 UI that the bench holds after the lock (CI run, lane notes, model with the real RTL). PRBS31 is needed because PRBS7 ties lags 6 to 8 on every usable sample (design review R1).
+The data slicers take h1 scaled by H1_SCALE (23 sixteenths since the extracted summer, 28 on the summer's schematic), because behind the shared summer output the error slicer's LSB was about 1.75 times theirs on the slicer blocks alone, each fed from 200 ohm, on the summer's schematic (design review T6). On the extracted summer the lane bench measured 1.45 to 1.49 times, with the data slicers' LSB read the same way on the slicer blocks alone (CI run, lane bench, extracted summer), so the default is not shown to put A and B at h1 in the lane. By the logic notes' count a training takes about 85,000 UI, and the time-outs add up to 166,912 UI against the 200,000 UI budget. In the lane bench the RTL locked at every corner and the run ended at 105,296 UI, which includes the 20,000 UI that the bench holds after the lock (CI run, lane notes, model with the real RTL). PRBS31 is needed because PRBS7 ties lags 6 to 8 on every usable sample (design review R1).
 
 ## Channel
 

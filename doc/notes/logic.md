@@ -75,7 +75,7 @@ Each trim is a binary search over -256 to 255 that starts at 0. A decision of 1 
 | thr_e_x | level_even + trim_e_x |
 | thr_o_x | level_odd + trim_o_x |
 
-The levels are counted in error-slicer codes, and h1 is half their difference. Behind the summer the error slicers' LSB is about 1.8 times that of the data slicers, because their trip includes the kickback of A and B (model notes). The data slicers therefore take h1_data = (level_even - level_odd) x H1_SCALE / 32, rounded to nearest (half up), where H1_SCALE is the ratio of the two LSBs in sixteenths. Without the scale, A and B would carry 0.55 of h1, which on a channel with h1 near 50 mV leaves them 22 mV short.
+The levels are counted in error-slicer codes, and h1 is half their difference. Behind the summer the error slicers' LSB is about 1.8 times that of the data slicers on the slicer blocks alone, because their trip includes the kickback of A and B (model notes). The data slicers therefore take h1_data = (level_even - level_odd) x H1_SCALE / 32, rounded to nearest (half up), where H1_SCALE is the ratio of the two LSBs in sixteenths. Without the scale, A and B would carry 0.55 of h1, which on a channel with h1 near 50 mV leaves them 22 mV short.
 
 The difference, the product with the rounding constant, a clamp to -512..511 and the sums each have their own flop, so A and B follow a level change four clk100 cycles later. Every sum saturates to -256..255 and never wraps, and the clamp does not change any saturated result because the trims lie within -256..255. h1 is held at zero through CAL and the coarse level search, so the data slicers decide at their trims while the levels are still far off.
 
@@ -192,9 +192,9 @@ The two cases that bound the floor are the tail at ss code 6 and the echo at 8 U
 
 The default of 976 counts lies midway between the highest tail and the lowest echo that we saw, and within 5 counts of midway between the two means. The curvature has six times the variance of one correlation over 2048 samples, so a score (halved) has a noise of about sqrt(6 x 2048) / 2 = 55 counts rms, and the seeds spread by 72 to 78 counts rms. The floor is therefore about two standard deviations from either mean, and a training at ss code 6 without echo, or at ff with the echo at 8 UI, can still end on the wrong side. The two scores differ by the ratio of the cursors themselves (14.6 mV of curvature for the tail against 20.2 mV for the echo in the model notes' study), so a longer search is the way to more margin. At 4096 samples the gap between the means would grow to about three standard deviations each way. At ss code 7 the tail at 3 UI (-11.5 mV) scores as high as the echoes, and no floor separates them. That code breaks the tail budget at 3 UI, and the bring-up code at ss is to move to 6.
 
-H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data slicers' LSB. The model's parameter sets give 3.161 / 1.740 mV = 1.817 at tt, 2.919 / 1.708 mV = 1.709 at ss and 2.604 / 1.541 mV = 1.689 at ff. The default of 28 (1.75) puts A and B within 3.7% of h1 at every corner, which is 1.9 mV, or 1.1 data-slicer LSB, on an h1 of 52 mV. A finer step would not help, because the spread comes from the corners. On the redrawn summer the fresh-clone CI run (commit 01b4f7b, lane bench slicer blocks and rx_half fixture, schematic) gives 3.026 / 1.740 mV = 1.739 at tt, 2.218 / 1.310 mV = 1.693 at ss and 3.590 / 2.220 mV = 1.617 at ff, because the slicers' input LSB follows the summer's output common mode. The default of 28 is then within 0.6%, 3.4% and 8.2%, which on an h1 of 52 mV at ff would leave A and B 4 mV (1.9 data-slicer LSB) beyond it. A part that is characterised can have its own ratio written.
+H1_SCALE is the ratio of the error slicers' LSB behind the summer to the data slicers' LSB on the slicer blocks alone, each fed from 200 ohm. Behind the shared summer the data slicers' trip grows as the error slicer's does, so this ratio is not shown to put A and B at h1 in the lane. The model's parameter sets give 3.161 / 1.740 mV = 1.817 at tt, 2.919 / 1.708 mV = 1.709 at ss and 2.604 / 1.541 mV = 1.689 at ff. The default of 28 (1.75) lies within 3.7% of that ratio at every corner, which on an h1 of 52 mV is 1.9 mV, or 1.1 data-slicer LSB. A finer step would not help, because the spread comes from the corners. On the redrawn summer the fresh-clone CI run (commit 01b4f7b, lane bench slicer blocks and rx_half fixture, schematic) gives 3.026 / 1.740 mV = 1.739 at tt, 2.218 / 1.310 mV = 1.693 at ss and 3.590 / 2.220 mV = 1.617 at ff, because the slicers' input LSB follows the summer's output common mode. The default of 28 is then within 0.6%, 3.4% and 8.2%, which on an h1 of 52 mV at ff would leave A and B 4 mV (1.9 data-slicer LSB) beyond it. A part that is characterised can have its own ratio written.
 
-On the extracted summer with 4.5 um load fingers the model's block simulations (make model-params at tt and the same runs at ss and ff on commit 39b6883, run folder final) give 2.565 / 1.780 mV = 23.1 sixteenths at tt, 1.798 / 1.310 mV = 22.0 at ss and 3.165 / 2.220 mV = 22.8 at ff. The reset value is now 23, within 4.7% of every corner, where 28 lay 18 to 21% above. The routed logic was rerun on it (make flow). The logic bench's large-h1 case on the regenerated parameter set leaves A and B within 2.8 data-slicer LSB of h1 (tolerance 4).
+On the extracted summer with 4.5 um load fingers the model's block simulations (make model-params at tt and the same runs at ss and ff on commit 39b6883, run folder final) give 2.565 / 1.780 mV = 23.1 sixteenths at tt, 1.798 / 1.310 mV = 22.0 at ss and 3.165 / 2.220 mV = 22.8 at ff. The reset value is now 23, within 4.7% of that ratio at every corner, where 28 lay 18 to 21% above. The routed logic was rerun on it (make flow). The logic bench's large-h1 case on the regenerated parameter set leaves A and B within 2.8 data-slicer LSB of h1 (tolerance 4).
 
 ## Known limits
 
