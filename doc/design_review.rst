@@ -494,7 +494,7 @@ which is not built yet (signoff/pending).
        cases in an ambiguous FAIL, project row search_ambiguous_cases); logic bench cases
        no_echo_tap_off, restart_clears_tap_off, lead_under_margin_ambiguous and
        echo_under_floor_tap_off; lane_2g prints train_state and sliding_tap_on
-   * - D7
+   * - W1
      - Documents said H1_SCALE's default puts A and B at h1, and PRBS7 training fails on any
        channel.
      - overclaim
